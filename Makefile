@@ -1,0 +1,53 @@
+# ebsampleclock: builds the netlists from the xschem leaf schematics, runs the tests and the sign-off.
+# Built files go under build/, which is never committed.
+
+SHELL      := bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIG     := signoff/ebsampleclock.toml
+PYTHON     ?= python3
+
+.PHONY: all netlists test unit signoff lock clean readme \
+        bench-vco bench-cspd bench-outbuf bench-loop
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes the cell as a commented .subckt; signoff restores it. Runs started together
+# need their own undo store (traps.md), and HOME needs a .xschem folder.
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $${HOME:-/root}/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	    -o $(abspath $(@D)) -N $(notdir $@) $< >$(@D)/$*.xschem.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; cat $(@D)/$*.xschem.log; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# The README's test command: unit tests, then the whole sign-off on every configuration.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists lock
+	@set -e; for c in $(CONFIGS); do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)'; \
+	done
+
+lock:
+	signoff lock
+
+# One bench at the typical corner, while designing.
+bench-%: netlists
+	signoff sim $(CONFIG) $* --corner tt
+
+readme:
+	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md
+
+clean:
+	rm -rf build
