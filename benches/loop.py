@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""The closed-loop bench: ebsampleclock's whole analog loop as transistors, locking from a preset.
+
+It runs benches/loop.sp with signoff's header ($SIGNOFF_HEADER: models, corner, .param vdd and vcc) and
+the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
+
+1. holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter) that find the band whose
+   frequency at mid control is nearest ratio x 250 MHz, then the control voltage of that frequency (the
+   preset code and voltage that the logic's band search and the helper would leave);
+2. one holdover run at that preset, 40 ns, that reads the timing of the VCO edges, the divided clock,
+   ref4 and the sampling pulse; from it the reference's delay is chosen so that ref4 meets div inside
+   the helper's dead zone and the first sampling instant sits START_PS away from the detector's zero
+   (the middle of the sampling pulse on a VCO edge);
+3. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
+
+It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
+record. Every figure is computed from what ngspice wrote in this run; a failed simulation or a missing
+or garbled waveform exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+TOP = ROOT / "spice" / "ebsc_analog.spice"
+F_REF = 250e6
+START_PS = 35.0          # start phase error aimed at: the row asks for at least 20 ps
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "400")) * 1e-9
+STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"loop.py: ${name} is not set; run it as a signoff command bench")
+    return value
+
+
+class Bench:
+    def __init__(self):
+        self.header = Path(env("SIGNOFF_HEADER"))
+        self.netlist = Path(env("SIGNOFF_NETLIST"))
+        self.folder = Path(env("SIGNOFF_DIR"))
+        self.ratio = int(float(os.environ.get("SIGNOFF_RATIO", "32")))
+        if self.ratio not in (31, 32):
+            sys.exit(f"loop.py: ratio {self.ratio} is neither 31 nor 32")
+        self.f_target = self.ratio * F_REF
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.vcc = float(env("SIGNOFF_VCC"))
+        text = DECK.read_text()
+        if not re.search(r"(?m)^\.include \.\./spice/ebsc_analog\.spice$", text):
+            sys.exit("loop.py: benches/loop.sp no longer includes ../spice/ebsc_analog.spice")
+        self.deck = text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"')
+        self.runs = 0
+
+    def run(self, name, tstop, vectors, **params):
+        """One ngspice run of the deck; returns {vector: (t, v)} read back from its wrdata file."""
+        self.runs += 1
+        tmax = 1.0 / (self.f_target * STEPS_PER_CYCLE)
+        data = self.folder / f"{name}.txt"
+        lines = [f"ebsampleclock closed-loop bench, run {name}",
+                 f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 self.deck.split("\n", 1)[1]]
+        lines += [f".param {key}={value}" for key, value in params.items()]
+        lines += [".options method=trap", ".control", "set num_threads=1", "set wr_vecnames",
+                  f"save {' '.join(vectors)}",
+                  f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
+                  f"wrdata {data} {' '.join(vectors)}", "quit", ".endc", ".end"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix", line)]
+        if done.returncode != 0 or bad or not data.exists():
+            sys.exit(f"loop.py: ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+        t, columns = measure.read_table(data, len(vectors))
+        return t, dict(zip(vectors, columns))
+
+    # ---- holdover runs: band and control voltage
+
+    def holdover_frequency(self, band, vinit, tstop=8e-9):
+        t, v = self.run(f"hold_b{band}_v{vinit:.4f}", tstop, ["v(xana.lp)", "v(xana.ln)"],
+                        ratio=self.ratio, band=band, vinit=vinit, tref=tstop * 2, otaon=0, cpon=0)
+        tank = v["v(xana.lp)"] - v["v(xana.ln)"]
+        return measure.frequency(t, tank, tstop * 0.5, tstop)
+
+    def preset(self):
+        """The band nearest the target at mid control, then the control voltage by the local slope."""
+        lo, hi, seen = 0, 31, {}
+        while lo <= hi:                      # code 0 is the highest band
+            mid = (lo + hi) // 2
+            seen[mid] = self.holdover_frequency(mid, 0.6)
+            if seen[mid] > self.f_target:
+                lo = mid + 1
+            else:
+                hi = mid - 1
+        band = min(seen, key=lambda code: abs(seen[code] - self.f_target))
+        f_lo, f_hi = self.holdover_frequency(band, 0.45), self.holdover_frequency(band, 0.75)
+        kvco = (f_hi - f_lo) / 0.30
+        if kvco <= 0:
+            sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} ({f_lo:.6g} -> {f_hi:.6g} Hz)")
+        vinit = 0.45 + (self.f_target - f_lo) / kvco
+        if not 0.2 <= vinit <= 1.0:
+            sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
+        return band, vinit, kvco
+
+    # ---- the timing run and the reference's delay
+
+    def timing(self, band, vinit):
+        """Holdover from the preset with the reference starting at t = 0: edges of the tank, the sampling
+        pulse's middles, ref4 and div, and the holdover frequency."""
+        tstop = 40e-9
+        vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(ref4)", "v(div)"]
+        t, v = self.run(f"timing_v{vinit:.5f}", tstop, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=0,
+                        otaon=0, cpon=0)
+        half = self.vdd / 2
+        tank = v["v(xana.lp)"] - v["v(xana.ln)"]
+        edges = {"vco": measure.crossings(t, tank, 0.0, "rise"), "middles": self.middles(t, v["v(xana.samp)"]),
+                 "ref4": measure.crossings(t, v["v(ref4)"], half, "rise"), "div": measure.crossings(t, v["v(div)"], half, "rise"),
+                 "f_hold": measure.frequency(t, tank, 10e-9, tstop)}
+        if len(edges["div"]) < 1 or len(edges["ref4"]) < 1 or len(edges["middles"]) < 3:
+            raise measure.MeasureError("the timing run shows too few div, ref4 or sampling edges")
+        return edges
+
+    def middles(self, t, samp):
+        """Middles of the sampling pulses (midpoints of their VDD/2 crossings): the reference sampling instants."""
+        half = self.vdd / 2
+        rise, fall = measure.crossings(t, samp, half, "rise"), measure.crossings(t, samp, half, "fall")
+        if not len(rise):
+            raise measure.MeasureError("the sampling pulse never rises")
+        fall = fall[fall > rise[0]]
+        n = min(len(rise), len(fall))
+        return (rise[:n] + fall[:n]) / 2
+
+    def reference_delay(self, edges):
+        """The reference's delay: a ref4 edge on a div edge (the middle of the helper's dead zone), the first
+        reference edge after 8 ns (the tank and the dividers have started), and the first sampling instant
+        START_PS early against a VCO edge (the held output is zero where the edge sits on the instant)."""
+        period = 1.0 / self.f_target
+        delay = (edges["div"][-1] - edges["ref4"][0]) % 16e-9
+        while delay < 8e-9:
+            delay += 16e-9
+        instant = edges["middles"][0] + delay
+        if instant > edges["vco"][-1] - period:
+            raise measure.MeasureError("the first sampling instant falls after the timing run")
+        offset = measure.edge_offsets(edges["vco"], np.array([instant]), period)[0]
+        return delay + offset - START_PS * 1e-12
+
+    # ---- the closed-loop run
+
+    def closed_loop(self, band, vinit, delay, first_ref4):
+        vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
+                   "v(dz)", "i(vcc)", "i(vdd)"]
+        return self.run("loop", TSTOP, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=delay, otaon=1, cpon=1,
+                        tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
+
+    def figures(self, t, v, delay):
+        period_ref = 1.0 / F_REF
+        period = 1.0 / self.f_target
+        middles = self.middles(t, v["v(xana.samp)"])
+        vco_edges = measure.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
+        phases = measure.edge_offsets(vco_edges, middles[middles < vco_edges[-1] - period], period)
+        start_error = abs(phases[0] - phases[-1]) * 1e12
+        t_end = t[-1]
+        t0 = t_end - 16 * period_ref
+        out = v["v(clk_p)"] - v["v(clk_n)"]
+        f_out = measure.frequency(t, out, t0, t_end)
+        freq_error = measure.freq_error_ppm(f_out, self.f_target)
+        power = measure.average_power_mw(t, [v["i(vcc)"], v["i(vdd)"]], [self.vcc, self.vdd], t0, t_end)
+        spur = measure.sideband_dbc(t, out, self.f_target, F_REF, t0, t_end)
+        settled = t > t0
+        return {
+            "start_error_ps": start_error,
+            "freq_error_ppm": freq_error,
+            "power_mw": power,
+            "ref_spur_dbc": spur,
+            "f_out_ghz": f_out / 1e9,
+            "start_phase_ps": phases[0] * 1e12,
+            "end_phase_ps": phases[-1] * 1e12,
+            "phase_drift_last16_ps": (phases[-1] - phases[-17]) * 1e12 if len(phases) > 17 else float("nan"),
+            "vctrl_end_v": float(np.mean(v["v(xana.vctrl)"][settled])),
+            "dz_end_v": float(np.mean(v["v(dz)"][settled])),
+            "ref_delay_ns": delay * 1e9,
+        }
+
+
+def main():
+    bench = Bench()
+    try:
+        band, vinit, kvco = bench.preset()
+        edges = bench.timing(band, vinit)
+        error = edges["f_hold"] / bench.f_target - 1
+        if abs(error) > 200e-6:              # one correction of the preset by the measured slope
+            vinit -= error * bench.f_target / kvco
+            edges = bench.timing(band, vinit)
+        delay = bench.reference_delay(edges)
+        t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0])
+        values = bench.figures(t, v, delay)
+    except measure.MeasureError as error:
+        sys.exit(f"loop.py: {error}")
+    print(f"ratio = {bench.ratio}")
+    print(f"band = {band}")
+    print(f"vinit_v = {vinit:.5f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"tstop_ns = {TSTOP * 1e9:.1f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
