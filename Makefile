@@ -8,12 +8,23 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIG     := signoff/ebsampleclock.toml
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python3
+# The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists test unit signoff lock clean readme \
+.PHONY: all setup netlists test unit signoff lock clean readme \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
+
+# The Python packages that the project imports, in a virtual environment under build/.
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -29,10 +40,10 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # The README's test command: unit tests, then the whole sign-off on every configuration.
 test: unit signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists lock
+signoff: setup netlists lock
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \

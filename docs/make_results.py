@@ -1,0 +1,192 @@
+"""Write the README's results table from a sign-off run's spec/values.csv.
+
+    python3 docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md [--config signoff/ebsampleclock.toml]
+
+values.csv is what `signoff run` or `signoff sim` leaves in BUILD/spec/: a header `row,where,value,unit,netlist`,
+then one line for each value a row measured (`where` is the corner and its changed conditions, or a statistic
+over samples; `netlist` is schematic, configured or layout). The configuration's [[spec]] rows (with its
+includes) give each row's figure. The table replaces the lines between `<!-- results:begin -->` and
+`<!-- results:end -->`. A missing or garbled input fails with a non-zero exit, and the README is left as it was.
+"""
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results:begin -->"
+END = "<!-- results:end -->"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "configured", "layout")
+
+# Where each bench's figures come from. The transistor benches stay "schematic" until their blocks are
+# drawn and the configuration simulates the extracted netlists; then their entry becomes "extracted".
+SOURCE = {
+    "vco": "schematic",
+    "cspd": "schematic",
+    "outbuf": "schematic",
+    "loop": "schematic",
+    "wire2x": "extracted",
+    "model": "model",
+    "agreement": "model and schematic",
+    "logic": "RTL with model",
+    "reset": "RTL",
+    "flow": "digital layout",
+}
+TRANSISTOR_BENCHES = ("vco", "cspd", "outbuf", "loop", "wire2x")
+
+
+class ResultsError(Exception):
+    """An input that the table cannot be made from."""
+
+
+def spec_rows(config, root):
+    """{row name: [[spec]] entry} from the configuration and every file it includes (paths from root)."""
+    rows, seen, todo = {}, set(), [Path(config)]
+    while todo:
+        path = todo.pop(0)
+        full = path if path.is_absolute() else root / path
+        if full in seen:
+            continue
+        seen.add(full)
+        try:
+            data = tomllib.loads(full.read_text())
+        except FileNotFoundError:
+            raise ResultsError(f"{path}: no such configuration") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ResultsError(f"{path}: {error}") from None
+        include = data.get("include", [])
+        todo += [Path(one) for one in ([include] if isinstance(include, str) else include)]
+        for entry in data.get("spec", []):
+            if "name" not in entry or "figure" not in entry:
+                raise ResultsError(f"{path}: a [[spec]] row without name or figure: {entry}")
+            rows[entry["name"]] = entry
+    if not rows:
+        raise ResultsError(f"{config}: no [[spec]] row")
+    return rows
+
+
+def read_values(path, rows):
+    """The lines of values.csv as dicts with value as a float, checked against the configuration's rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != HEADER:
+        raise ResultsError(f"{path}: first line is {lines[0] if lines else 'missing'}, expected {','.join(HEADER)}")
+    found = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise ResultsError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
+        line = dict(zip(HEADER, fields))
+        try:
+            value = float(line["value"])
+        except ValueError:
+            raise ResultsError(f"{path}:{number}: value {line['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ResultsError(f"{path}:{number}: value {line['value']!r} is not finite")
+        if line["row"] not in rows:
+            raise ResultsError(f"{path}:{number}: row {line['row']!r} is not in the configuration")
+        if not line["where"]:
+            raise ResultsError(f"{path}:{number}: no corner or condition")
+        if line["unit"] != rows[line["row"]].get("unit", ""):
+            raise ResultsError(f"{path}:{number}: unit {line['unit']!r}, the row says {rows[line['row']].get('unit', '')!r}")
+        if line["netlist"] not in NETLISTS:
+            raise ResultsError(f"{path}:{number}: netlist {line['netlist']!r} is none of {', '.join(NETLISTS)}")
+        found.append(line | {"value": value, "figure": rows[line["row"]]["figure"]})
+    if not found:
+        raise ResultsError(f"{path}: no values")
+    return found
+
+
+def source(figure, netlist=None):
+    """The figure's source by SOURCE, checked against the netlist that the run used (if it ran)."""
+    bench = figure.split(".", 1)[0]
+    if bench not in SOURCE:
+        raise ResultsError(f"figure {figure}: bench {bench} has no entry in SOURCE")
+    said = SOURCE[bench]
+    if netlist is not None and bench in TRANSISTOR_BENCHES:
+        ran = "schematic" if netlist == "schematic" else "extracted"
+        if said != ran:
+            raise ResultsError(f"figure {figure}: SOURCE says {said}, but the run simulated the {ran} netlist")
+    return said
+
+
+def run_of(values_path):
+    """What made values.csv: the command, from its folder's name, and the verdict of report.json beside it."""
+    folder = Path(values_path).resolve().parent.parent
+    name, _, benches = folder.name.partition(".sim.")
+    command = f"signoff sim {name} {benches.replace('+', ' ')}" if benches else f"signoff run {name}"
+    report = folder / "report.json"
+    if not report.exists():
+        return command + " (no report.json: not a sign-off)"
+    try:
+        verdict = json.loads(report.read_text())["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise ResultsError(f"{report}: no verdict") from None
+    return f"{command}, verdict SIGNOFF {verdict}"
+
+
+def table(values_path, rows):
+    values = read_values(values_path, rows)
+    stamp = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
+    run = f"{values_path}, {stamp:%Y-%m-%d %H:%M} UTC"
+    lines = [f"Generated by docs/make_results.py from {values_path} ({run_of(values_path)}, "
+             f"written {stamp:%Y-%m-%d %H:%M} UTC). Rows with no value were not measured in that run.",
+             "",
+             "| figure | corner/conditions | value | unit | source | run |",
+             "|---|---|---|---|---|---|"]
+
+    def cells(name, entry):
+        stretch = " (stretch)" if entry.get("stretch") else ""
+        return f"{entry['figure']} ({name}){stretch}"
+
+    for line in values:
+        entry = rows[line["row"]]
+        lines.append(f"| {cells(line['row'], entry)} | {line['where']} | {line['value']:.6g} | {line['unit']} | "
+                     f"{source(line['figure'], line['netlist'])} | {run} |")
+    measured = {line["row"] for line in values}
+    for name, entry in rows.items():
+        if name not in measured:
+            lines.append(f"| {cells(name, entry)} | | not measured | {entry.get('unit', '')} | "
+                         f"{source(entry['figure'])} | {run} |")
+    return lines
+
+
+def replace_block(text, block, readme):
+    lines = text.splitlines()
+    begins = [k for k, line in enumerate(lines) if line.strip() == BEGIN]
+    ends = [k for k, line in enumerate(lines) if line.strip() == END]
+    if len(begins) != 1 or len(ends) != 1 or begins[0] > ends[0]:
+        raise ResultsError(f"{readme}: needs one line {BEGIN} and, after it, one line {END}")
+    return "\n".join(lines[:begins[0] + 1] + block + lines[ends[0]:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("readme", help="the README to update")
+    parser.add_argument("--config", default="signoff/ebsampleclock.toml", help="configuration whose [[spec]] rows name the figures")
+    parser.add_argument("--root", default=".", help="project root, for the configuration's include paths")
+    args = parser.parse_args(argv)
+    try:
+        rows = spec_rows(args.config, Path(args.root))
+        block = table(args.values, rows)
+        readme = Path(args.readme)
+        if not readme.is_file():
+            raise ResultsError(f"{readme}: no such file")
+        readme.write_text(replace_block(readme.read_text(), block, readme))
+    except ResultsError as error:
+        print(f"make_results: {error}", file=sys.stderr)
+        return 1
+    print(f"make_results: wrote {len(block) - 4} table lines into {args.readme}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
