@@ -1,0 +1,224 @@
+outbuf bench: glitch-free gating of the 8 GHz output while the enable toggles at 20 phases
+* The outbuf cell (cells/outbuf.sch) between a VCO-like source and its off-chip load.
+*
+* Input: an 8.0 GHz differential sine, common mode VCC, 0.5 V differential peak (0.25 V each side),
+*   each side through 100 ohm (the tank's source impedance, estimate).
+* Enable: a VDD-level CMOS request from the logic (a source through 1 kohm, a gate's output resistance,
+*   as in benches/loop.sp), 80 ps 0-100 % edges (64 ps 10-90 %). One PULSE: first rise at t0 = 1 ns,
+*   then an edge every dd = 6.05 input periods (756.25 ps), 20 edges. Each edge lands 1/20 of a period
+*   (6.25 ps) later in the input phase than the one before, so the 10 rises and the 10 falls each take
+*   10 phases spread over one period (20 phases in all), with 6 periods of steady state between them.
+* Load: 100 ohm differential (the converter's termination, off chip) and 150 fF per side of pad and
+*   package (estimate, as in benches/loop.sp).
+* Bias: 50 uA sourced into ib from VCC, standing in for the bias cell's ib_outbuf output (estimate).
+*
+* Writes outbuf_tran.txt (wrdata: time, v(clk_p)-v(clk_n), time, v(in_p)-v(in_n)) into the run folder;
+* benches/outbuf_post.py reads it and prints min_pulse_pct, the pulse and burst counts and the swing.
+* Prints here: icc_ma (VCC current of the cell, ib excluded), vdis_mv (disabled differential output),
+* vce_max_v / vcb_max_v (worst collector-emitter and collector-base voltage of every HBT over the run),
+* cin_ff (input capacitance per side at 8 GHz, differential drive, disabled state, from .ac).
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* VCO-like differential input (the ac terms serve the input-capacitance figure only)
+vinp sinp 0 dc {vcc} ac 1 0 sin({vcc} 0.25 8e9 0 0 0)
+vinn sinn 0 dc {vcc} ac 1 180 sin({vcc} -0.25 8e9 0 0 0)
+rinp sinp in_p 100
+rinn sinn in_n 100
+
+* Enable request: rises at 1 ns, an edge every 756.25 ps; the run stops 0.63 ns after the 20th edge
+ven ens 0 pulse(0 {vdd} 1n 80p 80p 676.25p 1.5125n)
+ren ens en 1k
+
+* Bias current (estimate of the bias cell's output)
+iib vcc ib 50u
+
+xdut vcc vdd 0 in_p in_n en ib clk_p clk_n outbuf
+
+* Off-chip load and pad estimate
+rload clk_p clk_n 100
+cpadp clk_p 0 150f
+cpadn clk_n 0 150f
+
+.control
+set wr_vecnames
+tran 0.5p 16n 0 1.25p
+let vod = v(clk_p) - v(clk_n)
+let vid = v(in_p) - v(in_n)
+wrdata outbuf_tran.txt vod vid
+* VCC current drawn by the cell: the supply's current less the 50 uA of ib
+meas tran ivcc avg i(vcc) from=1n to=16n
+let icc_ma = -1000 * ivcc - 0.05
+echo "icc_ma = $&icc_ma"
+* disabled output: the last 300 ps before the first enable edge
+meas tran vdis avg vod from=0.7n to=1n
+let vdis_mv = 1000 * vdis
+echo "vdis_mv = $&vdis_mv"
+* worst VCE and VCB of every HBT of the cell (nets as in cells/outbuf.sch)
+* BEGIN VCE
+let vce_w = -10
+let vcb_w = -10
+let x = vecmax(v(ib) - v(xdut.eb0))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(ib) - v(ib))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xm1) - v(xdut.em1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xm1) - v(ib))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xr) - v(xdut.er))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xr) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xh) - v(xdut.vbn))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xh) - v(xdut.nr))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xbi) - v(xdut.ebi))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xbi) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ckn) - v(xdut.ei))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ckn) - v(xdut.bip))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ckp) - v(xdut.ei))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ckp) - v(xdut.bin))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.eti) - v(xdut.eei))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.eti) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(vcc) - v(xdut.cklp))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(vcc) - v(xdut.ckp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(vcc) - v(xdut.ckln))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(vcc) - v(xdut.ckn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xe1) - v(xdut.ee))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xe1) - v(xdut.ent))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.xe2) - v(xdut.ee))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xe2) - v(xdut.enb))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(vdd) - v(xdut.ee))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(vdd) - v(xdut.vref))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ecn) - v(xdut.xe1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ecn) - v(xdut.vcas))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ecp) - v(xdut.xe2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ecp) - v(xdut.vcas))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q1n) - v(xdut.et1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q1n) - v(xdut.ecp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q1p) - v(xdut.et1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q1p) - v(xdut.ecn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q1n) - v(xdut.eh1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q1n) - v(xdut.q1p))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q1p) - v(xdut.eh1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q1p) - v(xdut.q1n))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.et1) - v(xdut.ec1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.et1) - v(xdut.cklp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.eh1) - v(xdut.ec1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.eh1) - v(xdut.ckln))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ec1) - v(xdut.ee1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ec1) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q2n) - v(xdut.et2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q2n) - v(xdut.q1p))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q2p) - v(xdut.et2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q2p) - v(xdut.q1n))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q2n) - v(xdut.eh2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q2n) - v(xdut.q2p))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.q2p) - v(xdut.eh2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q2p) - v(xdut.q2n))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.et2) - v(xdut.ec2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.et2) - v(xdut.ckln))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.eh2) - v(xdut.ec2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.eh2) - v(xdut.cklp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.ec2) - v(xdut.ee2))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.ec2) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.egt) - v(xdut.egc))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.egt) - v(xdut.cklp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.egd) - v(xdut.egc))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.egd) - v(xdut.ckln))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.yp) - v(xdut.egd))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.yp) - v(vcc))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.yn) - v(xdut.egt))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.yn) - v(xdut.q2p))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.yp) - v(xdut.egt))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.yp) - v(xdut.q2n))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.egc) - v(xdut.eeg))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.egc) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(clk_n) - v(xdut.eo))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(clk_n) - v(xdut.yp))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(clk_p) - v(xdut.eo))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(clk_p) - v(xdut.yn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+let x = vecmax(v(xdut.eto) - v(xdut.eeo))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.eto) - v(xdut.vbn))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* END VCE
+echo "vce_max_v = $&vce_w"
+echo "vcb_max_v = $&vcb_w"
+ac lin 1 8e9 8e9
+let yin = -i(vinp) / v(in_p)
+let cin = 1e15 * imag(yin) / (2 * pi * 8e9)
+let cin_ff = real(cin)
+echo "cin_ff = $&cin_ff"
+.endc
+
+.end
