@@ -10,6 +10,7 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 *   tref      delay of the reference's first edge, which sets the start phase error
 *   otaon     1: ota_en rises at tota (the logic's loss-of-reference detector releases the OTA once the
 *             reference is there); 0: ota_en stays low, vctrl is held (holdover)
+*   vcoon     vco_en (0 only in the power-up run that finds the DC state)
 *   cpon      1: cp_en rises at tcp (the sequencer enables the helper after the first ref4 edge has
 *             cleared the pfd); 0: the helper stays off
 * The reference is a 250 MHz square wave 0..VDD with 100 ps (10-90 %) edges through 50 ohm. The logic's
@@ -19,7 +20,7 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 
 .include ../spice/ebsc_analog.spice
 
-.param ratio=32 band=16 vinit=0.6 tref=10n otaon=1 cpon=1 tota=11n tcp=30n
+.param ratio=32 band=16 vinit=0.6 tref=10n otaon=1 cpon=1 tota=11n tcp=30n vcoon=1 pu=0
 .param sel={ratio < 31.5 ? 1 : 0}
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
@@ -27,8 +28,9 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 .param bit3={floor(band/8) - 2*floor(band/16)}
 .param bit4={floor(band/16) - 2*floor(band/32)}
 
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* pu = 1 only in the power-up run: the supplies ramp up from zero in 2 ns (no operating point).
+vcc vcc 0 PWL(0 {vcc*(1-pu)} 2n {vcc})
+vdd vdd 0 PWL(0 {vdd*(1-pu)} 2n {vdd})
 
 vref refs 0 PULSE(0 {vdd} {tref} 125p 125p 1.875n 4n)
 rref refs ref_in 50
@@ -43,7 +45,7 @@ vb3 b3s 0 {bit3*vdd}
 rb3 b3s b3 1k
 vb4 b4s 0 {bit4*vdd}
 rb4 b4s b4 1k
-vvcoen vcoens 0 {vdd}
+vvcoen vcoens 0 {vcoon*vdd}
 rvcoen vcoens vco_en 1k
 vbiasen biasens 0 {vdd}
 rbiasen biasens bias_en 1k
@@ -63,5 +65,6 @@ rload clk_p clk_n 100
 cpadp clk_p 0 150f
 cpadn clk_n 0 150f
 
-* The preset control voltage, and a kick that starts the tank from its balanced operating point.
-.ic v(xana.vctrl)={vinit} v(xana.lp)={vcc+0.005} v(xana.ln)={vcc-0.005}
+* The preset control voltage (the operating point puts the loop filter's inner plate at the same
+* voltage), and a 30 mV imbalance of the tank that starts the oscillation from the operating point.
+.ic v(xana.vctrl)={vinit} v(xana.lp)={(1-pu)*(vcc+0.03)} v(xana.ln)={(1-pu)*(vcc-0.03)}
