@@ -1,0 +1,27 @@
+# The closed loop found no operating point
+
+What failed: the whole analog loop (spice/ebsc_analog.spice in benches/loop.sp) and the loaded tank
+(benches/loop_tank.sp) had no DC operating point in ngspice at tt: plain Newton, dynamic and true gmin
+stepping, source stepping and the transient-op fallback all failed, usually after "The temperature
+limiting function received NaN" and with "trouble with xbias.xq2". Starting from zero instead (uic)
+failed at the first time point with the supplies applied as a step, and with a 30 mV .ic on the tank.
+
+Cause: the circuit holds many bistable or nearly floating parts that each solve alone: the bias cell's
+self-biased core (which also has a zero-current state), the level shifters in bias, cspd and outbuf,
+the CML latches, the flip-flops, and the detector's pair emitters, which float while samp and rst are
+low (the state at the operating point, with the reference low). From ngspice's default starting point
+the Newton iterations wander into states where the HBT model's self-heating gives NaN. Which run fails
+changes with small edits of any cell (seen while the detector was being changed).
+
+Fix, in benches/loop.py: each deck is first run as the chip powers up: the supplies ramp from zero in
+2 ns (pu = 1), the VCO is disabled, there is no reference, and the run lasts 800 ns so that the bias
+cell has started (165 to 550 ns over corners, docs/notes/bias.md). That run uses gear (trap's ringing
+stalled the time step at about 270 ns, when the bias core switches on) and keeps only its last
+nanosecond. Its node voltages become .nodeset starting guesses for every later run of that deck, and
+those runs use `.options noopiter` (straight to gmin stepping from the guesses), which converges with
+the tank's 30 mV .ic kick in place. The power-up run costs about half a minute.
+
+Not fixed: the cells themselves still have these DC ambiguities; a bench that instantiates the whole
+loop without this power-up step may not converge. The detector's floating emitters (docs/notes/cspd.md)
+are the one part that a cell change could remove; a first attempt worsened the detector's offset and
+was not kept.
