@@ -37,8 +37,8 @@ DECK = ROOT / "benches" / "loop.sp"
 TANK = ROOT / "benches" / "loop_tank.sp"
 TOP = ROOT / "spice" / "ebsc_analog.spice"
 F_REF = 250e6
-START_PS = 35.0          # start phase error aimed at: the row asks for at least 20 ps
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "400")) * 1e-9
+START_PS = 25.0          # start phase error aimed at: the row asks for at least 20 ps
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "320")) * 1e-9
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 POWERUP_S = 800e-9       # power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
 

@@ -67,4 +67,4 @@ cpadn clk_n 0 150f
 
 * The preset control voltage (the operating point puts the loop filter's inner plate at the same
 * voltage), and a 30 mV imbalance of the tank that starts the oscillation from the operating point.
-.ic v(xana.vctrl)={vinit} v(xana.lp)={(1-pu)*(vcc+0.03)} v(xana.ln)={(1-pu)*(vcc-0.03)}
+.ic v(xana.vctrl)={(1-pu)*vinit} v(xana.lp)={(1-pu)*(vcc+0.03)} v(xana.ln)={(1-pu)*(vcc-0.03)}
