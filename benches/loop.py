@@ -11,8 +11,8 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 2. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
    preset, 30 ns, that reads the timing of the VCO edges, the divided clock,
    ref4 and the sampling pulse; from it the reference's delay is chosen so that ref4 meets div inside
-   the helper's dead zone and the first sampling instant sits START_PS away from the detector's zero
-   (the middle of the sampling pulse on a VCO edge);
+   the helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle
+   of the sampling pulse at the detector);
 3. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
@@ -37,7 +37,10 @@ DECK = ROOT / "benches" / "loop.sp"
 TANK = ROOT / "benches" / "loop_tank.sp"
 TOP = ROOT / "spice" / "ebsc_analog.spice"
 F_REF = 250e6
-START_PS = 25.0          # start phase error aimed at: the row asks for at least 20 ps
+# Where the first sampling instant is put against the VCO edge: the edge 15 ps early. The detector's
+# zero lies 15 to 21 ps late (its untrimmed offset, benches/cspd.sp), so the loop starts about 30 to
+# 36 ps from its lock point; the row lock_start_error asks for at least 20 ps.
+START_PS = -15.0
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "320")) * 1e-9
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 POWERUP_S = 800e-9       # power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
@@ -192,8 +195,8 @@ class Bench:
 
     def reference_delay(self, edges):
         """The reference's delay: a ref4 edge on a div edge (the middle of the helper's dead zone), the first
-        reference edge after 10 ns (the supplies, the bias, the tank and the dividers have started), and the first sampling instant
-        START_PS early against a VCO edge (the held output is zero where the edge sits on the instant)."""
+        reference edge after 10 ns (the tank and the dividers have started), and the first sampling instant
+        placed so that the VCO edge comes START_PS after it."""
         period = 1.0 / self.f_target
         delay = (edges["div"][-1] - edges["ref4"][0]) % 16e-9
         while delay < 10e-9:

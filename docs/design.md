@@ -80,3 +80,23 @@ schematic makes the kit's subcircuit compute them from w and ng). The kit's para
 | tspcdiv | VDD | 1.0 mA | 1.2 mW |
 | refbuf, pulsegen, pfd, cp | VDD | 1.0 mA | 1.2 mW |
 | **total** | | | **40.6 mW** (limit 45 mW) |
+
+## Loop parameters (first cut, typical corner, schematic)
+| parameter | value | from |
+|---|---|---|
+| detector gain Kpd | 2.71 mV/ps = 53.9 mV/rad of VCO phase | benches/cspd.sp, tt |
+| share of the reference period with the held sample at the OTA | about 0.64 (rst starts 2.55 ns after the sampling instant) | benches/cspd.sp, tt |
+| OTA transconductance | 100 uS (81 to 121 uS over corners) | benches/ota.sp |
+| Kvco, band of 8.0 GHz | 2 pi x 195 MHz/V | benches/vco.sp, tt |
+| vco control-input capacitance | 0.73 pF (varactor nodes behind 10 kohm) | benches/vco.sp, tt |
+| loop filter | R = 9 kohm, C1 = 8 pF, C2 = 0.1 pF (+ the vco's 0.73 pF) | cells/lpf.sch |
+| crossover, phase margin | 5.8 MHz, about 56 deg (continuous-time estimate) | cells/lpf.sch header |
+
+## Simulation choices that hold for every bench
+- cmldiv2's npn13G2 devices run with selft = 0: the kit model's self-heating network gave NaN under
+  ngspice's gmin and source stepping, and the chain then had no operating point at the slow corner
+  (docs/notes/cmldiv2.md). The self-heating left out is at most about 4 K per device there.
+- The closed-loop bench finds its DC state by a power-up run (docs/notes/loop_operating_point.md).
+- The oscillator bench loads the tank with the real cspd and first cmldiv2 and with an estimate of the
+  outbuf input (16 fF per side against its measured 15 fF): with the outbuf cell in that deck the
+  operating point failed at the fast corner (docs/notes/vco.md).
