@@ -32,7 +32,10 @@ Topology.
 5. Switch drive: upb = nand2_2(up, en), upa = inv_1(upb); dnb = nand2_2(dn, en), dna = inv_1(dnb).
 Supply: about 100 uA of steered current flows all the time (up and down), plus 50 uA in the MN1-MP1 branch,
 plus the 50 uA of ib. Wire loads: 2.1 fF cap_cmim on each internal net and on vctrl (estimate).
-Junction areas: as = ad = 0 in the schematic, so the kit MOS model computes them from w and ng.} -400 -698 0 0 0.3 0.3 {}
+Junction areas: as = ad = 0 in the schematic, so the kit MOS model computes them from w and ng.
+Design bench benches/pfdcp.sp (schematic, 40 ps offset sweep): tt 27 C (signoff sim) Tdz +354 / -309 ps,
+Icp up/down at 0.6 V 51.3/50.7 uA; slow 105 C (by hand) Tdz +481 / -463 ps, which is outside the window (open,
+docs/notes/pfd.md); fast -40 C (by hand, 20 ps sweep) Tdz +274 / -231 ps.} -400 -764 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=up}

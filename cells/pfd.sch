@@ -39,7 +39,10 @@ Topology.
    hold are met by construction, whatever the phase between ref4 and div.
 Wire loads: 2.1 fF cap_cmim (1.14 x 1.14 um, an estimate of about 20 um of metal) on each internal net and on the
 outputs. Junction areas: the kit's standard-cell netlists carry their own; the kit MOS model computes the rest
-(as = ad = 0). Power: a few uA static, about 20 to 30 uA at 62.5 MHz (design bench benches/pfdcp.sp).} -400 -852 0 0 0.3 0.3 {}
+(as = ad = 0). Power: a few uA static, about 20 to 30 uA at 62.5 MHz (design bench benches/pfdcp.sp).
+Design bench benches/pfdcp.sp (schematic, 40 ps offset sweep): tt 27 C (signoff sim) Tdz +354 / -309 ps,
+Icp up/down at 0.6 V 51.3/50.7 uA; slow 105 C (by hand) Tdz +481 / -463 ps, which is outside the window (open,
+docs/notes/pfd.md); fast -40 C (by hand, 20 ps sweep) Tdz +274 / -231 ps.} -400 -918 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ref4}

@@ -11,7 +11,12 @@
   nor2(pub, pd) (the Q_N lead now widens ux, and the reset's end gives no glitch, since Q_N rises before Q falls);
   the pump's dumps moved to mid-range (docs/notes/cp.md); rppd shortened from 18 um to 7 um.
 
-## The gates still set much of Tdz
-- Open: with the RC now about 0.1 ns, most of Tdz is gate asymmetry and the pulse that the and2 and the pump's
-  input gates swallow, which moves with the MOS corner more than the kit's RC does. See the corner figures of
-  benches/pfdcp.sp; a faster custom and2 and inverter pair would give the RC a larger share.
+## Tdz too wide at the slow corner (open)
+- Failed: benches/pfdcp.sp (schematic) gives tdz_pos/tdz_neg of 354/309 ps at tt 27 C (signoff sim, 40 ps
+  sweep), 481/463 ps at slow 105 C (hand run, same deck) and 274/231 ps at fast -40 C (hand run, the earlier
+  20 ps sweep of the same deck). The slow corner is outside the 220 to 450 ps window.
+- Cause: with the RC now about 0.1 ns, most of Tdz is gate asymmetry and the pulse that the and2 and the
+  pump's input gates swallow, which moves with the MOS corner (about x1.4 slow, x0.75 fast) far more than the
+  kit's RC does. The spread (about 250 ps) is wider than the window (230 ps), so no value of Ru fits both ends.
+- Next: faster custom gates for the filter's and2 and the pump's switch drive, so that the RC carries most of
+  Tdz; or a longer RC with less gate delay. Not done yet.
