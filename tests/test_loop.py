@@ -1,0 +1,100 @@
+"""Tests of the closed-loop bench's own measurements (benches/loop.py): the raw-file reader that gives the
+power-up state, and the figures computed from a closed-loop run, on signals with a known answer."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+F_REF = 250e6
+
+
+def write_raw(path, names, rows):
+    lines = ["Title: t", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_last_point_is_read(tmp_path):
+    raw = tmp_path / "a.raw"
+    write_raw(raw, ["time", "v(a)", "v(x1.b)"], [[1e-12, 0.5, 0.25], [2e-12, 1.5, 0.75]])
+    names, values = loop.read_last_point(raw)
+    assert names == ["time", "v(a)", "v(x1.b)"]
+    assert values == [2e-12, 1.5, 0.75]          # the last point, not the first
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut", "word", "count"])
+def test_garbled_raw_fails(tmp_path, damage):
+    raw = tmp_path / "a.raw"
+    write_raw(raw, ["time", "v(a)", "v(b)"], [[1e-12, 0.5, 0.25], [2e-12, 1.5, 0.75]])
+    text = raw.read_text()
+    if damage == "missing":
+        raw.unlink()
+    elif damage == "cut":
+        raw.write_text(text.rsplit("\t", 1)[0] + "\n")
+    elif damage == "word":
+        raw.write_text(text.replace("7.500000000000000e-01", "seven"))
+    else:
+        raw.write_text(text.replace("No. Variables: 3", "No. Variables: 4"))
+    with pytest.raises(measure.MeasureError):
+        loop.read_last_point(raw)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "h.spice", "SIGNOFF_NETLIST": tmp_path / "c.spice",
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    return loop.Bench()
+
+
+def closed_loop_signals(f_out, phase_ps, n_ref=80, i_vcc=-10e-3, i_vdd=-1e-3):
+    """A tank whose edge comes phase_ps(t) after each sampling instant, an output at f_out, supplies."""
+    t = np.arange(0, n_ref / F_REF, 1 / (8e9 * 50))
+    f_vco = 32 * F_REF
+    delay = phase_ps(t) * 1e-12
+    tank = 0.5 * np.sin(2 * np.pi * f_vco * (t - delay) - 2 * np.pi * f_vco * 0.5e-9)
+    # Sampling pulses: 70 ps wide at VDD/2 with 20 ps ramps, their middles at 0.5 ns + k x 4 ns.
+    offset = (t - 0.5e-9 + 2e-9) % (1 / F_REF) - 2e-9
+    samp = 1.2 * np.clip((35e-12 - np.abs(offset)) / 20e-12 + 0.5, 0, 1)
+    out = 0.1 * np.sin(2 * np.pi * f_out * t)
+    return t, {"v(xana.lp)": 2.5 + tank / 2, "v(xana.ln)": 2.5 - tank / 2, "v(xana.samp)": samp,
+               "v(clk_p)": 2.3 + out / 2, "v(clk_n)": 2.3 - out / 2, "v(xana.vctrl)": np.full_like(t, 0.6),
+               "v(dz)": np.full_like(t, 1.2), "i(vcc)": np.full_like(t, i_vcc), "i(vdd)": np.full_like(t, i_vdd)}
+
+
+def test_figures_known_answers(bench):
+    f_out = 8e9 * (1 + 5e-6)                      # 5 ppm high
+    t, v = closed_loop_signals(f_out, lambda t: 30 * np.exp(-t / 60e-9))
+    values = bench.figures(t, v, 1e-9)
+    assert values["start_error_ps"] == pytest.approx(30 * np.exp(-0.5e-9 / 60e-9) - 30 * np.exp(-316.5e-9 / 60e-9), abs=0.6)
+    assert values["start_phase_ps"] > 25          # the edge comes after the instant: positive
+    assert values["freq_error_ppm"] == pytest.approx(5, abs=0.3)
+    assert values["power_mw"] == pytest.approx(10e-3 * 2.5 * 1e3 + 1e-3 * 1.2 * 1e3, rel=1e-6)
+
+
+def test_figures_sign_of_an_early_edge(bench):
+    t, v = closed_loop_signals(8e9, lambda t: -20 + 0 * t)
+    values = bench.figures(t, v, 1e-9)
+    assert values["start_phase_ps"] == pytest.approx(-20, abs=0.5)
+    assert values["start_error_ps"] == pytest.approx(0, abs=0.5)
+    assert values["freq_error_ppm"] == pytest.approx(0, abs=0.3)
+
+
+def test_figures_refuse_a_run_without_sampling_pulses(bench):
+    t, v = closed_loop_signals(8e9, lambda t: 0 * t)
+    v["v(xana.samp)"] = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError):
+        bench.figures(t, v, 1e-9)
