@@ -37,6 +37,27 @@ names its run and whether it comes from the schematic, the model or an extracted
 <!-- results:begin -->
 <!-- results:end -->
 
+## What stands and what does not
+
+Every analog block of the diagram is a transistor schematic under `cells/` (its header gives the topology
+and the reason for each size) and `spice/ebsc_analog.spice` wires them. The closed loop is simulated whole,
+as transistors, by `benches/loop.py`. Not built yet: the control logic, the sampled loop model and its
+agreement with the transistors, the logic's flow, the drawn detector and pulse generator, the faults and
+the wire-capacitance report. `signoff/pending` lists each of these and every row not met, with its reason.
+Design failures met on the way, with their causes and fixes, are in `docs/notes/`; `docs/design.md` holds
+the contract between the blocks and the first-cut loop parameters.
+
+Known limits of the first cut (schematic benches; details in the notes):
+- the oscillator bench loads the tank with an estimate of the output buffer's input (16 fF per side
+  against its measured 15 fF), since with the buffer cell in that deck the operating point failed at the
+  fast corner (docs/notes/vco.md);
+- the detector's gain falls to 1.1 mV/ps at the fast corner, where the sampling pulse is 47 ps wide
+  (77 ps at tt, 123 ps at slow), and its untrimmed offset is +15 to +21 ps (docs/notes/cspd.md);
+- the helper's dead zone is +481/-463 ps at the slow corner, above the 450 ps aimed at (docs/notes/pfd.md);
+- tspcdiv stops dividing at the slow corner at -40 C for inputs of 1.94 GHz and up (docs/notes/tspcdiv.md);
+- the closed-loop bench needs a power-up run to find the circuit's DC state
+  (docs/notes/loop_operating_point.md), and takes over an hour per corner.
+
 ## Set-up and use
 
 On a fresh machine with the kit (`$PDK_ROOT`), ngspice, xschem and `signoff`:
