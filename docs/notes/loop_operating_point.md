@@ -25,3 +25,14 @@ Not fixed: the cells themselves still have these DC ambiguities; a bench that in
 loop without this power-up step may not converge. The detector's floating emitters (docs/notes/cspd.md)
 are the one part that a cell change could remove; a first attempt worsened the detector's offset and
 was not kept.
+
+Still failing at the slow and fast corners: in the CI run of this first cut, the first tank run after the
+power-up found no operating point at slow ("trouble with xbias.xq2") nor at fast ("trouble with
+xout.xqr"), so the closed loop was not simulated at those corners and rows lock_corners,
+lock_start_error (at slow and fast) and ref_spur (slow) have no value. The power-up state is a guess
+for the operating point, not a solution of it; the cells' own DC ambiguities (bias core, level
+shifters, the detector's floating emitters) are the cause to remove next.
+
+A trial outside the bench (hand runs of the CI run's own tank decks, not kept): with selft = 0 on every
+npn13G2 the fast corner's tank run found its operating point, the slow corner's still did not, again at
+the bias core's xq2.
