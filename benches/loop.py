@@ -41,7 +41,7 @@ F_REF = 250e6
 # zero lies 15 to 21 ps late (its untrimmed offset, benches/cspd.sp), so the loop starts about 30 to
 # 36 ps from its lock point; the row lock_start_error asks for at least 20 ps.
 START_PS = -15.0
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "320")) * 1e-9
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "240")) * 1e-9
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 POWERUP_S = 800e-9       # power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
 

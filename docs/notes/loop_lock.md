@@ -18,3 +18,7 @@ against the ref4-div skew, and whether the helper pulls at the first cycles afte
 Fix: open. The loop filter, the detector and the oscillator locked as expected in the behavioural loop
 (benches/behavioural/run.sh, helper not modelled); the next run keeps cp_en low to separate the
 sampling loop from the helper, then brings the helper back with the dead zone checked.
+
+Since that run the closed-loop run is 240 ns long, not 320 ns: the whole CI run took about 104 minutes
+against its limit of 120, and the loop does not settle in either length until the helper's pull is
+fixed. The figures above are from the 320 ns run; lengthen the run again with the fix.
