@@ -81,7 +81,7 @@ schematic makes the kit's subcircuit compute them from w and ng). The kit's para
 | refbuf, pulsegen, pfd, cp | VDD | 1.0 mA | 1.2 mW |
 | **total** | | | **40.6 mW** (limit 45 mW) |
 
-## Loop parameters (first cut, typical corner, schematic)
+## Loop parameters (first cut, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt`, 2026-12-19)
 | parameter | value | from |
 |---|---|---|
 | detector gain Kpd | 2.71 mV/ps = 53.9 mV/rad of VCO phase | benches/cspd.sp, tt |
