@@ -1,12 +1,17 @@
 """Write the README's results table from a sign-off run's spec/values.csv.
 
-    python3 docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md [--config signoff/ebsampleclock.toml]
+    python3 docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md \
+        [--config signoff/ebsampleclock.toml] [--pending signoff/pending] [--commit HASH]
 
 values.csv is what `signoff run` or `signoff sim` leaves in BUILD/spec/: a header `row,where,value,unit,netlist`,
 then one line for each value a row measured (`where` is the corner and its changed conditions, or a statistic
 over samples; `netlist` is schematic, configured or layout). The configuration's [[spec]] rows (with its
-includes) give each row's figure. The table replaces the lines between `<!-- results:begin -->` and
-`<!-- results:end -->`. A missing or garbled input fails with a non-zero exit, and the README is left as it was.
+includes) give each row's figure and limits; signoff/pending says which rows are open. Each line gives the
+row's limit, the value, its margin to the limit (positive inside it, in the row's unit), its status (met,
+missed, pending or stretch) and its source. One line above the table names the run: its command, the
+commit and the date, with the values' path relative to the project's root. The table replaces the lines
+between `<!-- results:begin -->` and `<!-- results:end -->`. A missing or garbled input fails with a
+non-zero exit, and the README is left as it was.
 """
 
 import argparse
@@ -14,6 +19,8 @@ import csv
 import datetime
 import json
 import math
+import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -132,29 +139,103 @@ def run_of(values_path):
     return f"{command}, verdict SIGNOFF {verdict}"
 
 
-def table(values_path, rows):
+def read_pending(path):
+    """The keys of signoff/pending: {key: reason}. Comment lines start with '#'; every other line is a key
+    and a reason of at least three words."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    keys = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if len(reason.split()) < 3:
+            raise ResultsError(f"{path}:{number}: key {key!r} without a reason of three words or more")
+        keys[key] = reason.strip()
+    return keys
+
+
+def limit_text(entry):
+    """The row's limit as words: 'max 7.7', 'min 8.05', '4 to 8', or 'quoted' for a row with no bound."""
+    low, high = entry.get("min"), entry.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if high is not None:
+        return f"max {high:g}"
+    if low is not None:
+        return f"min {low:g}"
+    return "quoted"
+
+
+def margin(entry, value):
+    """Distance of value inside the row's bounds (negative outside), or None for a row with no bound."""
+    sides = []
+    if entry.get("max") is not None:
+        sides.append(entry["max"] - value)
+    if entry.get("min") is not None:
+        sides.append(value - entry["min"])
+    return min(sides) if sides else None
+
+
+def status(name, entry, value, pending, config_name):
+    """stretch (gates nothing), met, or pending/missed for a value outside its bounds."""
+    if entry.get("stretch"):
+        return "stretch"
+    room = margin(entry, value)
+    if room is not None and room >= 0:
+        return "met"
+    return "pending" if f"{config_name}:spec:{name}" in pending else "missed"
+
+
+def commit_of(root):
+    """The project's commit, from git; a tree that git can't read fails."""
+    try:
+        done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=10", "HEAD"], capture_output=True, text=True)
+    except OSError as error:
+        raise ResultsError(f"git: {error}") from None
+    if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", done.stdout.strip()):
+        raise ResultsError(f"{root}: no git commit ({done.stderr.strip() or done.stdout.strip()})")
+    return done.stdout.strip()
+
+
+def relative(path, root):
+    """path relative to the project's root; a path outside it is named by its part from build/ on."""
+    path, root = Path(path).resolve(), Path(root).resolve()
+    try:
+        return str(path.relative_to(root))
+    except ValueError:
+        parts = path.parts
+        if "build" in parts:
+            return str(Path(*parts[parts.index("build"):]))
+        raise ResultsError(f"{path}: neither under the project's root {root} nor under a build/ folder") from None
+
+
+def table(values_path, rows, pending, commit, root=".", config_name="ebsampleclock"):
     values = read_values(values_path, rows)
     stamp = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
-    run = f"{values_path}, {stamp:%Y-%m-%d %H:%M} UTC"
-    lines = [f"Generated by docs/make_results.py from {values_path} ({run_of(values_path)}, "
-             f"written {stamp:%Y-%m-%d %H:%M} UTC). Rows with no value were not measured in that run.",
+    where = relative(values_path, root)
+    lines = [f"Generated by docs/make_results.py. Run: {run_of(values_path)}, commit {commit}, "
+             f"{stamp:%Y-%m-%d %H:%M} UTC; values from {where}. Margin: distance inside the limit, in the row's "
+             "unit (negative: outside). Rows with no value were not measured in that run.",
              "",
-             "| figure | corner/conditions | value | unit | source | run |",
-             "|---|---|---|---|---|---|"]
-
-    def cells(name, entry):
-        stretch = " (stretch)" if entry.get("stretch") else ""
-        return f"{entry['figure']} ({name}){stretch}"
-
+             "| row | figure | corner/conditions | limit | value | unit | margin | status | source |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for line in values:
-        entry = rows[line["row"]]
-        lines.append(f"| {cells(line['row'], entry)} | {line['where']} | {line['value']:.6g} | {line['unit']} | "
-                     f"{source(line['figure'], line['netlist'])} | {run} |")
+        name = line["row"]
+        entry = rows[name]
+        room = margin(entry, line["value"])
+        lines.append(f"| {name} | {entry['figure']} | {line['where']} | {limit_text(entry)} | {line['value']:.6g} | "
+                     f"{line['unit']} | {'' if room is None else f'{room:.3g}'} | "
+                     f"{status(name, entry, line['value'], pending, config_name)} | "
+                     f"{source(line['figure'], line['netlist'])} |")
     measured = {line["row"] for line in values}
     for name, entry in rows.items():
         if name not in measured:
-            lines.append(f"| {cells(name, entry)} | | not measured | {entry.get('unit', '')} | "
-                         f"{source(entry['figure'])} | {run} |")
+            state = "stretch" if entry.get("stretch") else (
+                "pending" if f"{config_name}:spec:{name}" in pending else "not run")
+            lines.append(f"| {name} | {entry['figure']} | | {limit_text(entry)} | not measured | "
+                         f"{entry.get('unit', '')} | | {state} | {source(entry['figure'])} |")
     return lines
 
 
@@ -173,10 +254,18 @@ def main(argv=None):
     parser.add_argument("readme", help="the README to update")
     parser.add_argument("--config", default="signoff/ebsampleclock.toml", help="configuration whose [[spec]] rows name the figures")
     parser.add_argument("--root", default=".", help="project root, for the configuration's include paths")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of open rows (from the root)")
+    parser.add_argument("--commit", help="the commit that the run was made from (default: the root's HEAD)")
     args = parser.parse_args(argv)
     try:
-        rows = spec_rows(args.config, Path(args.root))
-        block = table(args.values, rows)
+        root = Path(args.root)
+        rows = spec_rows(args.config, root)
+        pending = read_pending(root / args.pending)
+        commit = args.commit or commit_of(root)
+        if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+            raise ResultsError(f"commit {commit!r} is not a hash")
+        config_name = Path(args.config).name.removesuffix(".toml")
+        block = table(args.values, rows, pending, commit, root, config_name)
         readme = Path(args.readme)
         if not readme.is_file():
             raise ResultsError(f"{readme}: no such file")
