@@ -1,0 +1,456 @@
+// ebsc_ctrl: control logic of ebsampleclock (synthesisable SystemVerilog, no initial blocks, no delays).
+//
+// Clocks. clk is div from the divider chain (62.5 MHz at lock; it stops in standby because the VCO is
+// off). ref4 is the reference / 4 (62.5 MHz), asynchronous to clk. rst_n is asserted asynchronously
+// and released through a two-flop synchroniser in each clock domain.
+//
+// ref4 domain (small, no state machine):
+//   - the band-search window: a 7-bit counter that runs for exactly 128 ref4 periods (act_r high) after
+//     a request (win_req, two-flop synchronised), then raises ack_r until the request drops (four-phase
+//     handshake). act_r and ack_r are single flops, synchronised back into clk with two flops each.
+//   - a free-running 3-bit counter whose bit 2 (a toggle every 4 ref4 periods) tells the clk domain
+//     that the reference is present. A 62.5 MHz clock cannot see the edges of a 62.5 MHz signal
+//     itself (the two are aligned at lock), so the clk domain watches this slow toggle instead.
+//   - the lock counter: dz is synchronised with two flops on ref4 and so sampled once per ref4 cycle;
+//     while armed (lk_arm, from the clk domain), 32 consecutive dz samples set lk_r; a dz-low sample
+//     clears it and, if lk_r was set, flips miss_r (a toggle, so that a single-cycle miss crosses into
+//     clk without loss).
+//
+// clk domain: a state machine (code in STATUS[6:4]):
+//   0 BOOT   16 clk cycles after reset for the oscillator and bias, then SEARCH (or TRACK in manual mode).
+//   1 SEARCH pre_en = 1 (vctrl held at the pump's preset), OTA and pump off. Binary search of the band
+//            code from 16, one 128-cycle ref4 window per step, counting clk cycles inside the window
+//            (act_r synchronised). The target count is 128 at either ratio (div = f_vco / (4 * ratio)).
+//            Code 0 is the highest band: a count above 128 (VCO fast) keeps the trial bit (code goes up),
+//            otherwise the bit is cleared. After the five steps, the neighbour across the boundary is
+//            measured (c + 1 if the last trial c was fast, else c) and the code with the count nearest
+//            128 over all measured codes is kept. |count - 128| > TOL there (an end code with the count
+//            still off, as with a reference 10 % off) sets cal_fail and parks in FAIL. A loss of the
+//            reference or a window that never completes (watchdog, 512 clk) sets cal_fail and lor (HOLD).
+//   2 TRACK  helper handover: pre_en = 0, cp_en = 1 (helper pump), ota_en = 1 (sampling loop); the
+//            helper's dead zone hands over to the detector. lock is lk_r synchronised (32 consecutive
+//            ref4 cycles with dz). lol is set by a dz-low sample after lock was set and stays set until
+//            STATUS is written with bit 1 set (there is no read strobe, so reads do not clear it). No lock
+//            within 1024 clk cycles (16 us) runs the band search again (manual mode: sets cal_fail).
+//   3 HOLD   loss of reference (no toggle of the ref4 presence bit for 64 clk cycles): lor = 1, OTA
+//            tristated (ota_en = 0), pump off, preset off: vctrl holds on the loop filter (holdover).
+//            After 16 presence toggles without a time-out the reference counts as back: CHECK.
+//   4 CHECK  one window with vctrl still held (OTA and pump off): |count - 128| <= TOL hands back to
+//            the helper and the detector (TRACK, relock with the held band); otherwise the hold drifted
+//            out of the band and the band search runs (SEARCH).
+//   5 STBY   entered by writing CTRL bit 0. vco_en = bias_en = 0 (the flop en_q is cleared), every other
+//            enable low, band code kept. clk stops. wake sets en_q asynchronously (asynchronous set of a
+//            flop, no clock needed), the oscillator starts, clk returns, and en_q (synchronised) moves the
+//            state machine on.
+//   6 WAKE   8 clk cycles (128 ns: clk itself shows the oscillator and dividers run; the bias settles),
+//            then TRACK with the held band (no band search) if the band
+//            was calibrated (or manual), else SEARCH.
+//   7 FAIL   band search failed: vctrl at the preset, OTA and pump off, cal_fail = 1, until a register
+//            action (force search, ratio change, manual band) or a loss of reference.
+//
+// Registers (reg_addr; writes on clk when reg_we = 1, ignored in standby; reads are combinational):
+//   0 CTRL   rw  [0] standby request (reads 1 in standby) [1] sel31 [2] out_en request
+//                [3] force band search (write 1, reads 0) [4] manual band mode
+//                A change of sel31 or of the manual bit, or bit 3, restarts the band search (or, in
+//                manual mode, the handover with the manual band). Writing only out_en leaves the loop alone.
+//   1 MBAND  rw  [4:0] manual band code; a write in manual mode applies it and hands over again.
+//   2 STATUS r   [0] lock [1] lol [2] lor [3] cal_fail [6:4] state; write [1] = 1 clears lol.
+//   3 BAND   r   [4:0] band code now on the oscillator.
+//   4 COUNT  r   clk cycles counted in the last completed window.
+//   5..7     r   0.
+//
+// out_en follows the CTRL request except in standby (the output buffer retimes it).
+module ebsc_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ref4,
+    input  logic       dz,
+    input  logic       wake,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic [4:0] band,
+    output logic       vco_en,
+    output logic       bias_en,
+    output logic       cp_en,
+    output logic       ota_en,
+    output logic       pre_en,
+    output logic       sel31,
+    output logic       out_en,
+    output logic       lock,
+    output logic       lol,
+    output logic       lor,
+    output logic       cal_fail
+);
+
+  // Target count: clk cycles inside 128 ref4 periods at the wanted frequency (either ratio).
+  localparam logic [7:0] TARGET = 8'd128;
+  // Largest |count - 128| accepted at the end of the search and in CHECK. One count is 1/128 of the
+  // frequency (62.5 MHz at 8 GHz); the count of a window carries +-1 from the two synchronisers.
+  localparam logic [7:0] TOL = 8'd2;
+  // The final comparison of the two candidate codes adds two windows each.
+  localparam logic [8:0] TARGET2 = 9'd256;
+  localparam logic [8:0] TOL2 = 9'd4;
+  localparam logic [2:0] F_PHASE = 3'd7;     // sbit in the final comparison
+
+  localparam logic [2:0] S_BOOT = 3'd0, S_SEARCH = 3'd1, S_TRACK = 3'd2, S_HOLD = 3'd3,
+                         S_CHECK = 3'd4, S_STBY = 3'd5, S_WAKE = 3'd6, S_FAIL = 3'd7;
+  localparam logic [1:0] W_IDLE = 2'd0, W_SETTLE = 2'd1, W_REQ = 2'd2;
+  localparam logic [2:0] A_CTRL = 3'd0, A_MBAND = 3'd1, A_STATUS = 3'd2, A_BAND = 3'd3, A_COUNT = 3'd4;
+
+  // ------------------------------------------------------------------ reset release per domain
+  logic rc1, rc2, rr1, rr2;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rc2, rc1} <= 2'b00;
+    else        {rc2, rc1} <= {rc1, 1'b1};
+  always_ff @(posedge ref4 or negedge rst_n)
+    if (!rst_n) {rr2, rr1} <= 2'b00;
+    else        {rr2, rr1} <= {rr1, 1'b1};
+  wire rstc_n = rc2;
+  wire rstr_n = rr2;
+
+  // ------------------------------------------------------------------ ref4 domain
+  logic       win_req;            // clk domain flop
+  logic       lk_arm;             // clk domain flop
+  logic       req_r1, req_r2, arm_r1, arm_r2, dz_r1, dz_r2;
+  logic       act_r, ack_r, lk_r, miss_r;
+  logic [6:0] wcnt_r;
+  logic [2:0] alive_r;
+  logic [4:0] lcnt_r;
+
+  always_ff @(posedge ref4 or negedge rstr_n)
+    if (!rstr_n) begin
+      req_r1 <= 1'b0; req_r2 <= 1'b0; arm_r1 <= 1'b0; arm_r2 <= 1'b0; dz_r1 <= 1'b0; dz_r2 <= 1'b0;
+      act_r <= 1'b0; ack_r <= 1'b0; wcnt_r <= 7'd0; alive_r <= 3'd0;
+      lcnt_r <= 5'd0; lk_r <= 1'b0; miss_r <= 1'b0;
+    end else begin
+      req_r1 <= win_req; req_r2 <= req_r1;
+      arm_r1 <= lk_arm;  arm_r2 <= arm_r1;
+      dz_r1  <= dz;      dz_r2  <= dz_r1;
+      alive_r <= alive_r + 3'd1;
+      // window: act_r high for exactly 128 ref4 periods
+      if (act_r) begin
+        wcnt_r <= wcnt_r + 7'd1;
+        if (wcnt_r == 7'd127) begin
+          act_r <= 1'b0;
+          ack_r <= 1'b1;
+        end
+      end else if (ack_r) begin
+        if (!req_r2) ack_r <= 1'b0;
+      end else if (req_r2) begin
+        act_r  <= 1'b1;
+        wcnt_r <= 7'd0;
+      end
+      // lock: 32 consecutive dz samples
+      if (!arm_r2) begin
+        lcnt_r <= 5'd0;
+        lk_r   <= 1'b0;
+      end else if (dz_r2) begin
+        if (lcnt_r == 5'd31) lk_r <= 1'b1;
+        else                 lcnt_r <= lcnt_r + 5'd1;
+      end else begin
+        lcnt_r <= 5'd0;
+        if (lk_r) begin
+          lk_r   <= 1'b0;
+          miss_r <= ~miss_r;
+        end
+      end
+    end
+
+  // ------------------------------------------------------------------ synchronisers into clk
+  logic act_s1, act_s, ack_s1, ack_s, alv_s1, alv_s, alv_p, lk_s1, lk_s, mis_s1, mis_s, mis_p;
+  always_ff @(posedge clk or negedge rstc_n)
+    if (!rstc_n) begin
+      act_s1 <= 1'b0; act_s <= 1'b0; ack_s1 <= 1'b0; ack_s <= 1'b0;
+      alv_s1 <= 1'b0; alv_s <= 1'b0; alv_p <= 1'b0;
+      lk_s1 <= 1'b0; lk_s <= 1'b0; mis_s1 <= 1'b0; mis_s <= 1'b0; mis_p <= 1'b0;
+    end else begin
+      act_s1 <= act_r;      act_s <= act_s1;
+      ack_s1 <= ack_r;      ack_s <= ack_s1;
+      alv_s1 <= alive_r[2]; alv_s <= alv_s1; alv_p <= alv_s;
+      lk_s1  <= lk_r;       lk_s  <= lk_s1;
+      mis_s1 <= miss_r;     mis_s <= mis_s1; mis_p <= mis_s;
+    end
+  wire tog  = alv_s ^ alv_p;   // the reference is alive
+  wire miss = mis_s ^ mis_p;   // a dz-low ref4 cycle after lock
+
+  // ------------------------------------------------------------------ standby enable (async set by wake)
+  logic       en_q, en_s1, en_s2;
+  logic       go_sby;
+  logic [2:0] state, nstate;
+  wire        en_set_n = rst_n & ~wake;
+  always_ff @(posedge clk or negedge en_set_n)
+    if (!en_set_n)   en_q <= 1'b1;
+    else if (go_sby) en_q <= 1'b0;
+  always_ff @(posedge clk or negedge rstc_n)
+    if (!rstc_n) begin
+      en_s1 <= 1'b1; en_s2 <= 1'b1;
+    end else if (go_sby) begin
+      en_s1 <= 1'b0; en_s2 <= 1'b0;
+    end else begin
+      en_s1 <= en_q; en_s2 <= en_s1;
+    end
+  assign vco_en  = en_q;
+  assign bias_en = en_q;
+
+  // ------------------------------------------------------------------ clk-domain registers
+  logic [4:0] code_q, lo_code, mband_q;
+  logic [7:0] ccnt, last_cnt;
+  logic [8:0] acc_lo, acc_hi;
+  logic [2:0] sbit;
+  logic [1:0] fidx;
+  logic [1:0] we_st;
+  logic [3:0] we_cnt, gen_cnt, rcnt, arm_hold;
+  logic [8:0] wdog;
+  logic [9:0] lt;
+  logic [6:0] lto;
+  logic       seen, sel31_q, oen_q, man_q, cal_ok, lol_q, lor_q, cal_fail_q, lock_q;
+  logic       pre_q, cp_q, ota_q, oute_q;
+
+  // window engine events
+  wire win_end = (we_st == W_REQ) && seen && !act_s;
+  wire win_to  = (we_st == W_REQ) && (wdog == 9'd511);
+
+  // count against the target
+  wire       fast = ccnt > TARGET;
+  wire [7:0] aerr = fast ? (ccnt - TARGET) : (TARGET - ccnt);
+  wire [4:0] bitm = 5'd1 << sbit;
+  wire [4:0] kept = fast ? code_q : (code_q & ~bitm);
+  wire       sar  = (sbit != F_PHASE);
+  // final comparison: two windows on each of lo_code and lo_code + 1, against 2 x 128
+  wire [8:0] acc_hi_f = acc_hi + {1'b0, ccnt};
+  wire [8:0] e_lo = (acc_lo > TARGET2) ? (acc_lo - TARGET2) : (TARGET2 - acc_lo);
+  wire [8:0] e_hi = (acc_hi_f > TARGET2) ? (acc_hi_f - TARGET2) : (TARGET2 - acc_hi_f);
+  // on equal errors both codes sit on one side of the target (the bands are monotonic): the one
+  // nearer the target is then the slower code if both are fast, else the faster code
+  wire       pick_hi = (e_hi < e_lo) || ((e_hi == e_lo) && (acc_hi_f > TARGET2));
+  wire [4:0] fin_code = pick_hi ? (lo_code + 5'd1) : lo_code;
+  wire [8:0] fin_err  = pick_hi ? e_hi : e_lo;
+  wire       fin_fail = fin_err > TOL2;
+  wire       srch_last = !sar && (fidx == 2'd3);
+  wire       no_settle = !sar && ((fidx == 2'd0) || (fidx == 2'd2));   // same code again
+
+  wire ref_lost = lto[6];
+  wire ref_back = (state == S_HOLD) && tog && !ref_lost && (rcnt == 4'd15);
+  wire lt_to    = (state == S_TRACK) && !lock_q && (lt == 10'd1023);
+  wire gen_done = (state == S_WAKE) ? (gen_cnt == 4'd7) : (gen_cnt == 4'd15);
+
+  // register writes
+  wire wr      = reg_we && (state != S_STBY);
+  wire wr_ctrl = wr && (reg_addr == A_CTRL);
+  wire wr_mb   = wr && (reg_addr == A_MBAND);
+  wire wr_st   = wr && (reg_addr == A_STATUS);
+  wire ctl_chg = (reg_wdata[1] != sel31_q) || reg_wdata[3] || (reg_wdata[4] != man_q);
+
+  logic go_search, go_manual;
+  always_comb begin
+    nstate    = state;
+    go_search = 1'b0;
+    go_manual = 1'b0;
+    go_sby    = 1'b0;
+    case (state)
+      S_BOOT:   if (gen_done) begin
+                  if (man_q) go_manual = 1'b1;
+                  else       go_search = 1'b1;
+                end
+      S_SEARCH: if (ref_lost || win_to)       nstate = S_HOLD;
+                else if (win_end && srch_last) nstate = fin_fail ? S_FAIL : S_TRACK;
+      S_TRACK:  if (ref_lost)                 nstate = S_HOLD;
+                else if (lt_to && !man_q)     go_search = 1'b1;
+      S_HOLD:   if (ref_back)                 nstate = S_CHECK;
+      S_CHECK:  if (ref_lost || win_to)       nstate = S_HOLD;
+                else if (win_end) begin
+                  if ((aerr <= TOL) || man_q) nstate = S_TRACK;
+                  else                        go_search = 1'b1;
+                end
+      S_STBY:   if (en_s2)                    nstate = S_WAKE;
+      S_WAKE:   if (gen_done) begin
+                  if (man_q || cal_ok) nstate = S_TRACK;
+                  else                 go_search = 1'b1;
+                end
+      S_FAIL:   if (ref_lost)                 nstate = S_HOLD;
+      default:                                nstate = S_BOOT;
+    endcase
+    if (wr_ctrl) begin
+      if (reg_wdata[0])                go_sby    = 1'b1;
+      else if (ctl_chg && reg_wdata[4]) go_manual = 1'b1;
+      else if (ctl_chg)                 go_search = 1'b1;
+    end else if (wr_mb && man_q) begin
+      go_manual = 1'b1;
+    end
+    if (go_sby)         nstate = S_STBY;
+    else if (go_manual) nstate = S_TRACK;
+    else if (go_search) nstate = S_SEARCH;
+  end
+
+  // window engine control
+  wire srch_step = (state == S_SEARCH) && (nstate == S_SEARCH) && win_end && !srch_last && !go_search;
+  wire we_start  = go_search || srch_step || ((nstate == S_CHECK) && (state != S_CHECK));
+  wire we_abort  = (nstate != S_SEARCH) && (nstate != S_CHECK);
+  wire rearm     = (state == S_TRACK) && go_manual;
+
+  always_ff @(posedge clk or negedge rstc_n)
+    if (!rstc_n) begin
+      state <= S_BOOT;
+      code_q <= 5'd16; lo_code <= 5'd16; mband_q <= 5'd16; acc_lo <= 9'd0; acc_hi <= 9'd0;
+      ccnt <= 8'd0; last_cnt <= 8'd0; sbit <= 3'd4; fidx <= 2'd0;
+      we_st <= W_IDLE; we_cnt <= 4'd0; gen_cnt <= 4'd0; rcnt <= 4'd0; arm_hold <= 4'd0; wdog <= 9'd0; lt <= 10'd0;
+      lto <= 7'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
+      sel31_q <= 1'b0; oen_q <= 1'b0; man_q <= 1'b0; cal_ok <= 1'b0;
+      lol_q <= 1'b0; lor_q <= 1'b0; cal_fail_q <= 1'b0; lock_q <= 1'b0;
+      pre_q <= 1'b0; cp_q <= 1'b0; ota_q <= 1'b0; oute_q <= 1'b0;
+    end else begin
+      state <= nstate;
+
+      // registers
+      if (wr_ctrl) begin
+        sel31_q <= reg_wdata[1];
+        oen_q   <= reg_wdata[2];
+        man_q   <= reg_wdata[4];
+      end
+      if (wr_mb) mband_q <= reg_wdata[4:0];
+
+      // outputs, registered from the next state
+      pre_q  <= (nstate == S_SEARCH) || (nstate == S_FAIL);
+      cp_q   <= (nstate == S_TRACK);
+      ota_q  <= (nstate == S_TRACK);
+      lk_arm <= (nstate == S_TRACK) && !rearm && (arm_hold == 4'd0);
+      lor_q  <= (nstate == S_HOLD);
+      lock_q <= (nstate == S_TRACK) && (state == S_TRACK) && !rearm && (arm_hold == 4'd0) && lk_s;
+      // a new handover inside TRACK (manual band written) disarms the lock counter for 15 clk cycles,
+      // long enough for the ref4 domain to see it and for a stale lk_r to clear
+      if (rearm)                   arm_hold <= 4'd15;
+      else if (arm_hold != 4'd0)   arm_hold <= arm_hold - 4'd1;
+      oute_q <= oen_q && (nstate != S_STBY);
+
+      // boot and wake timer
+      if ((state == S_BOOT) || (state == S_WAKE)) begin
+        if (!gen_done) gen_cnt <= gen_cnt + 4'd1;
+      end else begin
+        gen_cnt <= 4'd0;
+      end
+
+      // reference presence: clk cycles since the last toggle, toggles seen in HOLD
+      if (tog || (state == S_STBY) || (state == S_WAKE)) lto <= 7'd0;
+      else if (!lto[6])                                  lto <= lto + 7'd1;
+      if ((state != S_HOLD) || ref_lost) rcnt <= 4'd0;
+      else if (tog && (rcnt != 4'd15))   rcnt <= rcnt + 4'd1;
+
+      // lock time-out in TRACK
+      if ((state != S_TRACK) || (nstate != S_TRACK) || lock_q) lt <= 10'd0;
+      else                                                   lt <= lt + 10'd1;
+
+      // loss of lock: sticky, cleared by writing STATUS bit 1
+      if ((state == S_TRACK) && miss)        lol_q <= 1'b1;
+      else if (wr_st && reg_wdata[1])        lol_q <= 1'b0;
+
+      // band code, search and calibration flags
+      if (go_manual) begin
+        code_q     <= wr_mb ? reg_wdata[4:0] : mband_q;
+        cal_ok     <= 1'b1;
+        cal_fail_q <= 1'b0;
+      end else if (go_search) begin
+        code_q     <= 5'd16;
+        sbit       <= 3'd4;
+        fidx       <= 2'd0;
+        cal_ok     <= 1'b0;
+        cal_fail_q <= 1'b0;
+      end else if (state == S_SEARCH) begin
+        if (nstate == S_HOLD) begin
+          cal_fail_q <= 1'b1;              // reference absent or the window never completed
+        end else if (win_end) begin
+          if (sar) begin
+            if (sbit != 3'd0) begin
+              code_q <= kept | (bitm >> 1);          // next trial bit
+              sbit   <= sbit - 3'd1;
+            end else begin
+              // SAR done: kept is the slowest code still fast (or 0); compare it with its slower
+              // neighbour (at code 31, compare 30 and 31)
+              lo_code <= (kept == 5'd31) ? 5'd30 : kept;
+              code_q  <= (kept == 5'd31) ? 5'd30 : kept;
+              sbit    <= F_PHASE;
+              fidx    <= 2'd0;
+            end
+          end else begin
+            fidx <= fidx + 2'd1;
+            case (fidx)
+              2'd0: acc_lo <= {1'b0, ccnt};
+              2'd1: begin
+                      acc_lo <= acc_lo + {1'b0, ccnt};
+                      code_q <= lo_code + 5'd1;
+                    end
+              2'd2: acc_hi <= {1'b0, ccnt};
+              default: begin
+                      acc_hi <= acc_hi_f;
+                      code_q <= fin_code;
+                      if (fin_fail) cal_fail_q <= 1'b1;
+                      else          cal_ok     <= 1'b1;
+                    end
+            endcase
+          end
+        end
+      end else if ((state == S_CHECK) && (nstate == S_TRACK)) begin
+        cal_ok <= 1'b1;
+      end else if (lt_to && man_q) begin
+        cal_fail_q <= 1'b1;                // manual band: no lock within the time-out
+      end
+
+      // window engine (a step of the state machine on win_end restarts or aborts it)
+      if (win_end) last_cnt <= ccnt;
+      if (we_start) begin
+        we_st   <= W_SETTLE;
+        we_cnt  <= (srch_step && no_settle) ? 4'd15 : 4'd0;
+        win_req <= 1'b0;
+      end else if (we_abort) begin
+        we_st   <= W_IDLE;
+        win_req <= 1'b0;
+      end else begin
+        case (we_st)
+          W_SETTLE: if (we_cnt != 4'd15) we_cnt <= we_cnt + 4'd1;
+                    else if (!ack_s && !act_s) begin
+                      we_st   <= W_REQ;
+                      win_req <= 1'b1;
+                      ccnt    <= 8'd0;
+                      seen    <= 1'b0;
+                      wdog    <= 9'd0;
+                    end
+          W_REQ: begin
+                   wdog <= wdog + 9'd1;
+                   if (act_s) begin
+                     seen <= 1'b1;
+                     if (ccnt != 8'hff) ccnt <= ccnt + 8'd1;
+                   end
+                   if (win_end || win_to) begin
+                     we_st   <= W_IDLE;
+                     win_req <= 1'b0;
+                   end
+                 end
+          default: we_st <= W_IDLE;
+        endcase
+      end
+    end
+
+  assign band     = code_q;
+  assign sel31    = sel31_q;
+  assign out_en   = oute_q;
+  assign pre_en   = pre_q;
+  assign cp_en    = cp_q;
+  assign ota_en   = ota_q;
+  assign lock     = lock_q;
+  assign lol      = lol_q;
+  assign lor      = lor_q;
+  assign cal_fail = cal_fail_q;
+
+  always_comb begin
+    case (reg_addr)
+      A_CTRL:   reg_rdata = {3'b000, man_q, 1'b0, oen_q, sel31_q, state == S_STBY};
+      A_MBAND:  reg_rdata = {3'b000, mband_q};
+      A_STATUS: reg_rdata = {1'b0, state, cal_fail_q, lor_q, lol_q, lock_q};
+      A_BAND:   reg_rdata = {3'b000, code_q};
+      A_COUNT:  reg_rdata = last_cnt;
+      default:  reg_rdata = 8'h00;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Logic bench: runs every case of tb/test_ctrl.py (cocotb on Icarus, rtl/ebsc_ctrl.sv closed around the
+loop model model/plant.py) and prints, on stdout and nothing else:
+    unlisted_failures = N   failed cases not in tb/listed_misses.txt
+    cases = N               cases run (each reported once)
+    listed_misses = N       failed cases that tb/listed_misses.txt lists, with their reasons
+Per-case results go to stderr and to logic_results.jsonl in the run folder ($SIGNOFF_DIR, else
+build/logic). Exits non-zero when the simulation cannot run: a missing tool or model, a failed
+compile, a crash, or a case that did not report. No process corner bears on it (RTL against the model).
+Run time: about 2-4 minutes on one core.
+"""
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+from logic_results import ResultError, read_listed_misses, read_records, summarise  # noqa: E402
+
+
+def fail(msg):
+    print(f"run_logic: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--case", action="append", help="run only this case (repeatable; while designing)")
+    ap.add_argument("--model-root", default=str(ROOT),
+                    help="folder holding the model/ package (default: the project root)")
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
+    a = ap.parse_args()
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    model_root = Path(a.model_root).resolve()
+    if not (model_root / "model" / "plant.py").is_file() or not (model_root / "model" / "params.py").is_file():
+        fail(f"no loop model under {model_root}/model (plant.py, params.py)")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as e:
+        fail(f"cocotb is not installed: {e}")
+    import test_ctrl_cases  # noqa: F401  (the case list, without importing cocotb's simulator side)
+    cases = test_ctrl_cases.CASES
+    if a.case:
+        bad = [c for c in a.case if c not in cases]
+        if bad:
+            fail("unknown case " + ", ".join(bad))
+        cases = a.case
+
+    out = Path(a.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    results = out / "logic_results.jsonl"
+    if results.exists():
+        results.unlink()
+    listed = read_listed_misses((ROOT / "tb" / "listed_misses.txt").read_text())
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[ROOT / "rtl" / "ebsc_ctrl.sv", ROOT / "tb" / "tb_top.sv"], hdl_toplevel="tb_top",
+                     build_args=["-g2012"], timescale=("1ns", "1fs"), build_dir=out / "sim_build",
+                     always=True, log_file=out / "build.log")
+    except (Exception, SystemExit) as e:
+        fail(f"compile failed ({e}); see {out / 'build.log'}")
+    # the runner hands sys.path to the simulator's Python as PYTHONPATH
+    sys.path[:0] = [str(model_root)]
+    env = {"LOGIC_RESULTS": str(results)}
+    try:
+        runner.test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
+                    test_dir=out, extra_env=env, testcase=cases if a.case else None,
+                    results_xml=str(out / "results.xml"), log_file=out / "sim.log", seed=1)
+    except (Exception, SystemExit) as e:
+        print(f"run_logic: simulation ended with {e!r}", file=sys.stderr)
+
+    try:
+        recs = read_records(results.read_text() if results.exists() else "")
+        listed_run = {c: r for c, r in listed.items() if c in cases}
+        if a.case:
+            listed_run = {c: r for c, r in listed.items() if c in cases}
+        unlisted, n, misses, failed, stale = summarise(cases, recs, listed_run)
+    except ResultError as e:
+        fail(f"{e} (see {out / 'sim.log'})")
+    for r in recs:
+        tag = "pass" if r["passed"] else ("LISTED MISS" if r["case"] in listed else "FAIL")
+        print(f"  {r['case']:24s} {tag:11s} {r['reason']}  {r.get('figures', {})}", file=sys.stderr)
+    for c in stale:
+        print(f"run_logic: {c} is listed as a miss but passed: remove it from tb/listed_misses.txt",
+              file=sys.stderr)
+    print(f"unlisted_failures = {unlisted}")
+    print(f"cases = {n}")
+    print(f"listed_misses = {misses}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+// tb_top: cocotb harness around ebsc_ctrl (bench only, not product RTL). The clocks are generated here
+// so that Python acts once per ref4 period, not on every edge: clk (div) and ref4 run at half-periods
+// that the bench sets in femtoseconds from the loop model's f_div and from the reference; clk_run = 0
+// stops div (the VCO is off in standby), ref_run = 0 stops ref4 (reference absent). Both stop low.
+`timescale 1ns/1fs
+module tb_top;
+  logic       clk = 1'b0, ref4 = 1'b0;
+  logic       rst_n, dz, wake, reg_we;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic [7:0] reg_rdata;
+  logic [4:0] band;
+  logic       vco_en, bias_en, cp_en, ota_en, pre_en, sel31, out_en, lock, lol, lor, cal_fail;
+  integer     clk_half_fs = 8000000;
+  integer     ref_half_fs = 8000000;
+  logic       clk_run = 1'b1;
+  logic       ref_run = 1'b1;
+
+  always begin
+    if (clk_run) begin
+      #(clk_half_fs * 1.0e-6) clk = clk_run ? ~clk : 1'b0;
+    end else begin
+      clk = 1'b0;
+      @(posedge clk_run);
+    end
+  end
+  always begin
+    if (ref_run) begin
+      #(ref_half_fs * 1.0e-6) ref4 = ref_run ? ~ref4 : 1'b0;
+    end else begin
+      ref4 = 1'b0;
+      @(posedge ref_run);
+    end
+  end
+
+  ebsc_ctrl u (
+      .clk(clk), .rst_n(rst_n), .ref4(ref4), .dz(dz), .wake(wake),
+      .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+      .band(band), .vco_en(vco_en), .bias_en(bias_en), .cp_en(cp_en), .ota_en(ota_en),
+      .pre_en(pre_en), .sel31(sel31), .out_en(out_en), .lock(lock), .lol(lol), .lor(lor),
+      .cal_fail(cal_fail));
+endmodule

@@ -1,0 +1,526 @@
+"""Cocotb cases of ebsc_ctrl with its loops closed around the loop model (model.plant.Plant).
+
+One coroutine (Loop.run) acts once per ref4 period: it reads the logic's controls, advances the plant by
+that period (4 / ref_hz; 16 ns with the reference absent), drives dz from the plant, and sets the period
+of clk (div) from the plant's f_div (clk stops when f_div is 0, in standby). ref4 comes from the
+reference (present, absent, or off by a share). In standby the plant jumps over the whole stay in one
+step while div is stopped and ref4 keeps running in tb_top (no Python per edge).
+
+Each case writes one record (name, passed, reason, figures) as a JSON line to $LOGIC_RESULTS; the
+runner (tb/run_logic.py) counts them against CASES and tb/listed_misses.txt.
+"""
+import json
+import os
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model.params import Params
+from model.plant import Plant
+
+# Register map of rtl/ebsc_ctrl.sv
+A_CTRL, A_MBAND, A_STATUS, A_BAND, A_COUNT = 0, 1, 2, 3, 4
+S_BOOT, S_SEARCH, S_TRACK, S_HOLD, S_CHECK, S_STBY, S_WAKE, S_FAIL = range(8)
+
+F_REF = 250e6
+COLD_LOCK_MAX_US = 30.0       # specification: cold start to the lock flag
+RELOCK_MAX_US = 4.0           # specification: relock after a standby of up to 1 ms, band held
+
+from test_ctrl_cases import CASES  # noqa: F401
+
+
+class Loop:
+    """The plant and the logic, one ref4 period per step."""
+
+    def __init__(self, dut, ratio=32, ref_hz=F_REF, band=16, vctrl=0.2, phase_s=37e-12, seed=None,
+                 params=None):
+        # the plant's generator (VCO and divider phase at each restart); fixed unless LOGIC_SEED is set
+        seed = int(os.environ.get("LOGIC_SEED", "1")) if seed is None else seed
+        # cold start: the loop filter empty (vctrl at the bottom of its range), the VCO in band 16
+        self.dut = dut
+        self.p = params or Params.typical(ratio=ratio)
+        self.plant = Plant(self.p, band=band, vctrl=vctrl, phase_s=phase_s, seed=seed)
+        self.ref_hz = ref_hz
+        self.jump_s = 0.0          # pending plant jump while div is stopped (standby)
+        self.kick_s = 0.0          # pending phase hit
+        self.hist = []             # (t_ns, state, lock, f_vco, vctrl, dz, locked)
+        self.out = None
+        self.task = None
+        ACTIVE.append(self)
+
+    def ctl(self):
+        d = self.dut
+        return {"band": int(d.band.value), "vco_en": int(d.vco_en.value), "bias_en": int(d.bias_en.value),
+                "ota_en": int(d.ota_en.value), "cp_en": int(d.cp_en.value), "pre_en": int(d.pre_en.value),
+                "sel31": int(d.sel31.value), "ref_hz": self.ref_hz}
+
+    def set_ref(self, ref_hz):
+        self.ref_hz = ref_hz
+        if ref_hz > 0:
+            self.dut.ref_half_fs.value = int(round(0.5 * 4.0 / ref_hz * 1e15))
+            self.dut.ref_run.value = 1
+        else:
+            self.dut.ref_run.value = 0
+
+    def set_div(self, f_div):
+        if f_div > 0:
+            self.dut.clk_half_fs.value = int(round(0.5 / f_div * 1e15))
+            self.dut.clk_run.value = 1
+        else:
+            self.dut.clk_run.value = 0
+
+    async def run(self):
+        d = self.dut
+        t_last = now_ns()
+        while True:
+            if self.ref_hz > 0:
+                # a ref4 edge, or (the reference just went away) a time-out one period on
+                await First(RisingEdge(d.ref4), Timer(int(6.0 / self.ref_hz * 1e9), unit="ns"))
+            else:
+                await Timer(16, unit="ns")
+            await Timer(1, unit="ns")      # dz settles after the ref4 edge (pfd delay)
+            t = now_ns()
+            dt, t_last = (t - t_last) * 1e-9, t
+            ctl = self.ctl()
+            if self.kick_s:
+                self.plant.kick(self.kick_s)
+                self.kick_s = 0.0
+            if self.jump_s and not ctl["vco_en"]:
+                jump, self.jump_s = self.jump_s, 0.0
+                self.set_div(0.0)
+                d.dz.value = 0
+                await Timer(int(round(jump * 1e9)), unit="ns")
+                t = now_ns()
+                self.out = self.plant.step(dt + (t - t_last) * 1e-9, ctl)
+                t_last = t
+                continue
+            self.out = o = self.plant.step(dt, ctl)
+            d.dz.value = int(o["dz"])
+            self.set_div(o["f_div"])
+            self.hist.append((now_ns(), int(d.u.state.value), int(d.lock.value), o["f_vco"], o["vctrl"],
+                              int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"]))
+
+    async def start(self, reset_ns=100):
+        d = self.dut
+        d.rst_n.value = 0
+        d.wake.value = 0
+        d.reg_we.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        d.dz.value = 0
+        self.set_ref(self.ref_hz)
+        self.set_div(self.p.band_freq_hz[self.plant.band] / (4 * self.p.ratio))
+        self.task = cocotb.start_soon(self.run())
+        await Timer(reset_ns, unit="ns")
+        d.rst_n.value = 1
+
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk)
+        d.reg_addr.value = addr
+        d.reg_wdata.value = data
+        d.reg_we.value = 1
+        await FallingEdge(d.clk)
+        d.reg_we.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        d.reg_addr.value = addr
+        await Timer(1, unit="ns")
+        return int(d.reg_rdata.value)
+
+    async def wait_for(self, cond, max_us, step_ns=100):
+        """Wait until cond() holds; return the time waited (us), or None at max_us."""
+        t0 = now_ns()
+        while now_ns() - t0 < max_us * 1e3:
+            if cond():
+                return (now_ns() - t0) * 1e-3
+            await Timer(step_ns, unit="ns")
+        return None
+
+    def states_since(self, t_ns):
+        return {h[1] for h in self.hist if h[0] >= t_ns}
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+        if os.environ.get("LOGIC_TRACE"):
+            last = None
+            for h in self.hist:
+                if h[1] != last:
+                    cocotb.log.info("trace t=%.3f us state=%d lock=%d f=%.6f GHz vctrl=%.3f band=%d sel31=%d",
+                                    h[0] * 1e-3, h[1], h[2], h[3] * 1e-9, h[4], h[7], h[8])
+                    last = h[1]
+            if os.environ.get("LOGIC_TRACE") == "2":
+                for h in self.hist:
+                    cocotb.log.info("step %s", h)
+
+
+def now_ns():
+    return get_sim_time("ns")
+
+
+def record(name, passed, reason, **fig):
+    path = os.environ.get("LOGIC_RESULTS")
+    line = json.dumps({"case": name, "passed": bool(passed), "reason": reason, "figures": fig})
+    if path:
+        with open(path, "a") as f:
+            f.write(line + "\n")
+    cocotb.log.info(line)
+
+
+class Check:
+    """Collects failed conditions of one case."""
+
+    def __init__(self):
+        self.bad = []
+
+    def __call__(self, cond, what):
+        if not cond:
+            self.bad.append(what)
+        return cond
+
+    def reason(self):
+        return "; ".join(self.bad) if self.bad else "ok"
+
+
+def band_for(p, f_target):
+    """Band code whose frequency at v_ref_band is nearest f_target."""
+    return min(range(32), key=lambda k: abs(p.band_freq_hz[k] - f_target))
+
+
+ACTIVE = []
+
+
+async def case(dut, name, body):
+    """Runs body(check) and records the case whatever happens."""
+    chk = Check()
+    fig = {}
+    try:
+        fig = await body(chk) or {}
+    except Exception as e:                  # a crash inside a case is that case's failure
+        chk.bad.append(f"exception {type(e).__name__}: {e}")
+    finally:
+        while ACTIVE:
+            ACTIVE.pop().stop()
+    record(name, not chk.bad, chk.reason(), **fig)
+    assert not chk.bad, chk.reason()
+
+
+async def locked_loop(dut, chk, ratio=32, **kw):
+    """Cold start to lock (helper for the cases that begin locked)."""
+    lp = Loop(dut, ratio=ratio, **kw)
+    await lp.start()
+    if ratio == 31:
+        await Timer(200, unit="ns")
+        await lp.write(A_CTRL, 0x02)
+    t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60)
+    chk(t is not None, "no lock after cold start")
+    await Timer(2, unit="us")
+    return lp, t
+
+
+def f_err_ppm(lp, ratio):
+    return abs(lp.out["f_vco"] / (ratio * lp.ref_hz) - 1) * 1e6
+
+
+async def cold_start(dut, chk, ratio):
+    lp = Loop(dut, ratio=ratio)
+    await lp.start()
+    t0 = now_ns()
+    if ratio == 31:
+        await Timer(200, unit="ns")         # out of reset (its synchroniser), then the ratio
+        await lp.write(A_CTRL, 0x02)
+        chk(await lp.read(A_CTRL) == 0x02, "sel31 write not taken")
+    t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+    chk(t is not None, "lock never set")
+    chk(t is None or t <= COLD_LOCK_MAX_US, f"lock after {t} us > {COLD_LOCK_MAX_US} us")
+    await Timer(3, unit="us")
+    chk(int(dut.lock.value) == 1, "lock not held")
+    chk(int(dut.cal_fail.value) == 0, "cal_fail set")
+    chk(int(dut.ota_en.value) == 1 and int(dut.cp_en.value) == 1 and int(dut.pre_en.value) == 0,
+        "handover enables wrong")
+    ppm = f_err_ppm(lp, ratio)
+    chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+    chk(lp.out["locked"], "plant not locked")
+    chk(S_SEARCH in lp.states_since(t0), "no band search")
+    fig = {"lock_us": t, "band": int(dut.band.value), "freq_error_ppm": ppm,
+           "count": await lp.read(A_COUNT)}
+    lp.stop()
+    return fig
+
+
+@cocotb.test()
+async def cold_start_32(dut):
+    await case(dut, "cold_start_32", lambda chk: cold_start(dut, chk, 32))
+
+
+@cocotb.test()
+async def cold_start_31(dut):
+    await case(dut, "cold_start_31", lambda chk: cold_start(dut, chk, 31))
+
+
+@cocotb.test()
+async def ref_absent(dut):
+    async def body(chk):
+        lp = Loop(dut, ref_hz=0.0)
+        await lp.start()
+        t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, 40)
+        chk(t is not None, "cal_fail never set")
+        await Timer(2, unit="us")
+        chk(int(dut.lor.value) == 1, "lor not set")
+        chk(int(dut.lock.value) == 0, "lock set")
+        chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
+        lp.stop()
+        return {"cal_fail_us": t}
+    await case(dut, "ref_absent", body)
+
+
+async def ref_off(dut, chk, share, end_code):
+    lp = Loop(dut, ref_hz=F_REF * (1 + share))
+    await lp.start()
+    t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, 40)
+    chk(t is not None, "cal_fail never set")
+    await Timer(2, unit="us")
+    chk(int(dut.lock.value) == 0, "lock set")
+    chk(int(dut.band.value) == end_code, f"band {int(dut.band.value)}, not the end code {end_code}")
+    chk(int(dut.u.state.value) == S_FAIL, "not parked in FAIL")
+    chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
+    fig = {"cal_fail_us": t, "count": await lp.read(A_COUNT)}
+    lp.stop()
+    return fig
+
+
+@cocotb.test()
+async def ref_high_10pct(dut):
+    await case(dut, "ref_high_10pct", lambda chk: ref_off(dut, chk, +0.10, 0))
+
+
+@cocotb.test()
+async def ref_low_10pct(dut):
+    await case(dut, "ref_low_10pct", lambda chk: ref_off(dut, chk, -0.10, 31))
+
+
+async def lose_reference(dut, chk, lp, absent_us):
+    f0 = lp.out["f_vco"]
+    lp.set_ref(0.0)
+    t_lor = await lp.wait_for(lambda: int(dut.lor.value) == 1, 5, step_ns=16)
+    chk(t_lor is not None, "lor never set")
+    chk(t_lor is None or t_lor < 2.0, f"lor after {t_lor} us")
+    await Timer(absent_us, unit="us")
+    chk(int(dut.lor.value) == 1, "lor not held")
+    chk(int(dut.ota_en.value) == 0, "OTA not tristated")
+    chk(int(dut.cp_en.value) == 0, "pump not off")
+    chk(int(dut.lock.value) == 0, "lock still set")
+    drift = abs(lp.out["f_vco"] - f0)
+    chk(drift < 5e6, f"frequency moved {drift / 1e6:.2f} MHz in holdover")
+    return t_lor, drift
+
+
+@cocotb.test()
+async def lor_while_locked(dut):
+    async def body(chk):
+        lp, _ = await locked_loop(dut, chk)
+        t_lor, drift = await lose_reference(dut, chk, lp, 20)
+        lp.stop()
+        return {"lor_us": t_lor, "holdover_drift_mhz": drift / 1e6}
+    await case(dut, "lor_while_locked", body)
+
+
+@cocotb.test()
+async def ref_return_relock(dut):
+    async def body(chk):
+        lp, _ = await locked_loop(dut, chk)
+        band0 = int(dut.band.value)
+        await lose_reference(dut, chk, lp, 10)
+        t0 = now_ns()
+        lp.set_ref(F_REF)
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 30, step_ns=16)
+        chk(t is not None, "no relock after the reference returned")
+        chk(int(dut.lor.value) == 0, "lor still set")
+        chk(S_SEARCH not in lp.states_since(t0), "band search after a short holdover")
+        chk(int(dut.band.value) == band0, "band changed")
+        await Timer(2, unit="us")
+        ppm = f_err_ppm(lp, 32)
+        chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+        lp.stop()
+        return {"relock_us": t}
+    await case(dut, "ref_return_relock", body)
+
+
+@cocotb.test()
+async def standby_1ms_wake(dut):
+    async def body(chk):
+        lp, _ = await locked_loop(dut, chk)
+        band0 = int(dut.band.value)
+        v0 = lp.out["vctrl"]
+        await lp.write(A_CTRL, 0x01)
+        await Timer(100, unit="ns")
+        chk(int(dut.vco_en.value) == 0 and int(dut.bias_en.value) == 0, "vco_en/bias_en not low")
+        chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0 and int(dut.pre_en.value) == 0,
+            "enables not low in standby")
+        chk(int(dut.out_en.value) == 0, "out_en in standby")
+        lp.jump_s = 1e-3
+        await Timer(1, unit="ms")
+        await Timer(200, unit="ns")
+        chk(int(dut.clk_run.value) == 0, "div still running in standby")
+        chk(int(dut.band.value) == band0, "band not held in standby")
+        droop = v0 - lp.out["vctrl"]
+        t0 = now_ns()
+        dut.wake.value = 1
+        await Timer(1, unit="ns")
+        chk(int(dut.vco_en.value) == 1 and int(dut.bias_en.value) == 1,
+            "wake did not raise vco_en/bias_en without the clock")
+        await Timer(20, unit="ns")
+        dut.wake.value = 0
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+        chk(t is not None, "no relock after wake")
+        chk(t is None or t <= RELOCK_MAX_US, f"relock after {t} us > {RELOCK_MAX_US} us")
+        chk(S_SEARCH not in lp.states_since(t0), "band search after wake")
+        chk(int(dut.band.value) == band0, "band changed")
+        await Timer(2, unit="us")
+        ppm = f_err_ppm(lp, 32)
+        chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+        lp.stop()
+        return {"relock_us": t, "standby_droop_mv": droop * 1e3}
+    await case(dut, "standby_1ms_wake", body)
+
+
+@cocotb.test()
+async def neighbour_harmonic(dut):
+    async def body(chk):
+        # The plant starts sampled-locked on 31 x 250 MHz while the logic wants 32 x 250 MHz.
+        p = Params.typical()
+        f_h = 31 * F_REF
+        b = band_for(p, f_h)
+        v = p.v_ref_band + (f_h - p.band_freq_hz[b]) / p.kvco(b)
+        lp = Loop(dut, band=b, vctrl=v, params=p)
+        await lp.start()
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+        chk(t is not None, "lock never set")
+        await Timer(3, unit="us")
+        ppm = f_err_ppm(lp, 32)
+        chk(ppm < 10, f"frequency {lp.out['f_vco'] / 1e9:.4f} GHz, not 8.0 GHz ({ppm:.0f} ppm)")
+        chk(int(dut.lock.value) == 1, "lock not held")
+        lp.stop()
+        return {"lock_us": t, "start_band": b}
+    await case(dut, "neighbour_harmonic", body)
+
+
+@cocotb.test()
+async def reset_during_search(dut):
+    async def body(chk):
+        lp = Loop(dut)
+        await lp.start()
+        await Timer(5, unit="us")
+        chk(int(dut.u.state.value) == S_SEARCH, "not in band search at 5 us")
+        dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        chk(int(dut.band.value) == 16, "band not reset asynchronously")
+        chk(int(dut.pre_en.value) == 0 and int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0,
+            "enables not reset")
+        chk(int(dut.vco_en.value) == 1 and int(dut.bias_en.value) == 1, "vco_en/bias_en low in reset")
+        await Timer(200, unit="ns")
+        dut.rst_n.value = 1
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+        chk(t is not None, "no lock after the reset")
+        await Timer(2, unit="us")
+        ppm = f_err_ppm(lp, 32)
+        chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+        lp.stop()
+        return {"lock_us": t}
+    await case(dut, "reset_during_search", body)
+
+
+@cocotb.test()
+async def registers(dut):
+    async def body(chk):
+        lp, _ = await locked_loop(dut, chk)
+        r = await lp.read(A_STATUS)
+        chk(r & 0x0f == 0x01 and (r >> 4) & 7 == S_TRACK, f"STATUS {r:#04x} when locked")
+        chk(await lp.read(A_BAND) == int(dut.band.value), "BAND readback")
+        c = await lp.read(A_COUNT)
+        chk(abs(c - 128) <= 2, f"COUNT {c}")
+        for a in (5, 6, 7):
+            chk(await lp.read(a) == 0, f"address {a} not 0")
+        # out_en alone leaves the loop alone
+        await lp.write(A_CTRL, 0x04)
+        await Timer(200, unit="ns")
+        chk(int(dut.out_en.value) == 1, "out_en not set")
+        chk(await lp.read(A_CTRL) == 0x04, "CTRL readback")
+        chk(int(dut.lock.value) == 1, "out_en write disturbed lock")
+        # manual band: written band applied, no search, handover
+        mb = (int(dut.band.value) + 1) % 32
+        await lp.write(A_MBAND, mb)
+        chk(await lp.read(A_MBAND) == mb, "MBAND readback")
+        t0 = now_ns()
+        await lp.write(A_CTRL, 0x14)
+        await Timer(200, unit="ns")
+        chk(int(dut.band.value) == mb, "manual band not applied")
+        chk(int(dut.u.state.value) == S_TRACK, "manual band not handed over")
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+        chk(t is not None, "no lock on the manual band")
+        chk(S_SEARCH not in lp.states_since(t0), "search in manual mode")
+        # back to automatic with a forced search
+        t0 = now_ns()
+        await lp.write(A_CTRL, 0x0c)
+        await Timer(200, unit="ns")
+        chk(await lp.read(A_CTRL) & 0x18 == 0, "force bit or manual bit reads back set")
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 40, step_ns=16)
+        chk(t is not None, "no lock after a forced search")
+        chk(S_SEARCH in lp.states_since(t0), "forced search did not run")
+        chk(int(dut.out_en.value) == 1, "out_en lost")
+        lp.stop()
+        return {"count": c}
+    await case(dut, "registers", body)
+
+
+@cocotb.test()
+async def lol_phase_hit(dut):
+    async def body(chk):
+        lp, _ = await locked_loop(dut, chk)
+        chk(int(dut.lol.value) == 0, "lol set before the hit")
+        lp.kick_s = 1.0e-9                   # outside the helper's dead zone
+        t = await lp.wait_for(lambda: int(dut.lol.value) == 1, 2, step_ns=16)
+        chk(t is not None, "lol not set by the phase hit")
+        t2 = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+        chk(t2 is not None, "no relock after the phase hit")
+        await Timer(1, unit="us")
+        chk(int(dut.lol.value) == 1, "lol not sticky")
+        chk((await lp.read(A_STATUS)) & 0x02 == 0x02, "lol not in STATUS")
+        await lp.write(A_STATUS, 0x02)
+        await Timer(100, unit="ns")
+        chk(int(dut.lol.value) == 0, "lol not cleared by the register")
+        chk(int(dut.lock.value) == 1, "lock lost by the clear")
+        lp.stop()
+        return {"lol_us": t, "relock_us": t2}
+    await case(dut, "lol_phase_hit", body)
+
+
+@cocotb.test()
+async def standby_during_search(dut):
+    async def body(chk):
+        # standby requested before the band is calibrated: after wake the search runs again
+        lp = Loop(dut)
+        await lp.start()
+        await Timer(6, unit="us")
+        await lp.write(A_CTRL, 0x01)
+        await Timer(200, unit="ns")
+        chk(int(dut.vco_en.value) == 0, "no standby")
+        lp.jump_s = 100e-6
+        await Timer(100, unit="us")
+        t0 = now_ns()
+        dut.wake.value = 1
+        await Timer(20, unit="ns")
+        dut.wake.value = 0
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+        chk(t is not None, "no lock after wake")
+        chk(S_SEARCH in lp.states_since(t0), "no band search for an uncalibrated band")
+        await Timer(2, unit="us")
+        ppm = f_err_ppm(lp, 32)
+        chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+        lp.stop()
+        return {"lock_us": t}
+    await case(dut, "standby_during_search", body)
