@@ -17,16 +17,20 @@
 //     clk without loss).
 //
 // clk domain: a state machine (code in STATUS[6:4]):
-//   0 BOOT   16 clk cycles after reset for the oscillator and bias, then SEARCH (or TRACK in manual mode).
+//   0 BOOT   16 clk cycles after reset for the oscillator and bias, vctrl already at the preset
+//            (pre_en = 1), then SEARCH (or TRACK in manual mode).
 //   1 SEARCH pre_en = 1 (vctrl held at the pump's preset), OTA and pump off. Binary search of the band
 //            code from 16, one 128-cycle ref4 window per step, counting clk cycles inside the window
 //            (act_r synchronised). The target count is 128 at either ratio (div = f_vco / (4 * ratio)).
 //            Code 0 is the highest band: a count above 128 (VCO fast) keeps the trial bit (code goes up),
-//            otherwise the bit is cleared. After the five steps, the neighbour across the boundary is
-//            measured (c + 1 if the last trial c was fast, else c) and the code with the count nearest
-//            128 over all measured codes is kept. |count - 128| > TOL there (an end code with the count
-//            still off, as with a reference 10 % off) sets cal_fail and parks in FAIL. A loss of the
-//            reference or a window that never completes (watchdog, 512 clk) sets cal_fail and lor (HOLD).
+//            otherwise the bit is cleared. The first window waits 64 clk cycles for the preset to settle,
+//            each new code 16. One count is 1/128 of the frequency (62.5 MHz at 8 GHz), more than a band
+//            step, so after the five steps the slowest code c still fast and its slower neighbour c + 1
+//            (30 and 31 at the end) are counted again over two windows each, and the one nearer 2 x 128
+//            is kept (on equal counts the one that monotonic bands put nearer). Its error above TOL2
+//            (an end code with the count still off, as with a reference 10 % off) sets cal_fail and
+//            parks in FAIL. A loss of the reference or a window that never completes (watchdog, 512
+//            clk) sets cal_fail and lor (HOLD). Nine windows in all: about 22 us at 250 MHz.
 //   2 TRACK  helper handover: pre_en = 0, cp_en = 1 (helper pump), ota_en = 1 (sampling loop); the
 //            helper's dead zone hands over to the detector. lock is lk_r synchronised (32 consecutive
 //            ref4 cycles with dz). lol is set by a dz-low sample after lock was set and stays set until
@@ -42,9 +46,9 @@
 //            enable low, band code kept. clk stops. wake sets en_q asynchronously (asynchronous set of a
 //            flop, no clock needed), the oscillator starts, clk returns, and en_q (synchronised) moves the
 //            state machine on.
-//   6 WAKE   8 clk cycles (128 ns: clk itself shows the oscillator and dividers run; the bias settles),
-//            then TRACK with the held band (no band search) if the band
-//            was calibrated (or manual), else SEARCH.
+//   6 WAKE   8 clk cycles (128 ns: clk itself shows that the oscillator and dividers run; the bias
+//            settles), then TRACK with the held band (no band search) if the band was calibrated (or
+//            manual), else SEARCH (standby entered during a search).
 //   7 FAIL   band search failed: vctrl at the preset, OTA and pump off, cal_fail = 1, until a register
 //            action (force search, ratio change, manual band) or a loss of reference.
 //
@@ -59,7 +63,8 @@
 //   4 COUNT  r   clk cycles counted in the last completed window.
 //   5..7     r   0.
 //
-// out_en follows the CTRL request except in standby (the output buffer retimes it).
+// out_en follows the CTRL request except in standby (the output buffer retimes it). A wake held high
+// keeps en_q set, so a standby request then only passes through STBY and relocks.
 module ebsc_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -93,6 +98,8 @@ module ebsc_ctrl (
   localparam logic [8:0] TARGET2 = 9'd256;
   localparam logic [8:0] TOL2 = 9'd4;
   localparam logic [2:0] F_PHASE = 3'd7;     // sbit in the final comparison
+  localparam logic [5:0] SETTLE_END = 6'd63;  // settle counter end: 64 clk after a search starts,
+                                             // 16 after a new trial code
 
   localparam logic [2:0] S_BOOT = 3'd0, S_SEARCH = 3'd1, S_TRACK = 3'd2, S_HOLD = 3'd3,
                          S_CHECK = 3'd4, S_STBY = 3'd5, S_WAKE = 3'd6, S_FAIL = 3'd7;
@@ -201,7 +208,8 @@ module ebsc_ctrl (
   logic [2:0] sbit;
   logic [1:0] fidx;
   logic [1:0] we_st;
-  logic [3:0] we_cnt, gen_cnt, rcnt, arm_hold;
+  logic [5:0] we_cnt;
+  logic [3:0] gen_cnt, rcnt, arm_hold;
   logic [8:0] wdog;
   logic [9:0] lt;
   logic [6:0] lto;
@@ -237,11 +245,15 @@ module ebsc_ctrl (
   wire gen_done = (state == S_WAKE) ? (gen_cnt == 4'd7) : (gen_cnt == 4'd15);
 
   // register writes
-  wire wr      = reg_we && (state != S_STBY);
+  wire wr      = reg_we && rstc_n && (state != S_STBY);
+  wire wd_sby   = reg_wdata[0];
+  wire wd_sel31 = reg_wdata[1];
+  wire wd_force = reg_wdata[3];
+  wire wd_man   = reg_wdata[4];
   wire wr_ctrl = wr && (reg_addr == A_CTRL);
   wire wr_mb   = wr && (reg_addr == A_MBAND);
   wire wr_st   = wr && (reg_addr == A_STATUS);
-  wire ctl_chg = (reg_wdata[1] != sel31_q) || reg_wdata[3] || (reg_wdata[4] != man_q);
+  wire ctl_chg = (wd_sel31 != sel31_q) || wd_force || (wd_man != man_q);
 
   logic go_search, go_manual;
   always_comb begin
@@ -273,8 +285,8 @@ module ebsc_ctrl (
       default:                                nstate = S_BOOT;
     endcase
     if (wr_ctrl) begin
-      if (reg_wdata[0])                go_sby    = 1'b1;
-      else if (ctl_chg && reg_wdata[4]) go_manual = 1'b1;
+      if (wd_sby)                      go_sby    = 1'b1;
+      else if (ctl_chg && wd_man)       go_manual = 1'b1;
       else if (ctl_chg)                 go_search = 1'b1;
     end else if (wr_mb && man_q) begin
       go_manual = 1'b1;
@@ -295,7 +307,7 @@ module ebsc_ctrl (
       state <= S_BOOT;
       code_q <= 5'd16; lo_code <= 5'd16; mband_q <= 5'd16; acc_lo <= 9'd0; acc_hi <= 9'd0;
       ccnt <= 8'd0; last_cnt <= 8'd0; sbit <= 3'd4; fidx <= 2'd0;
-      we_st <= W_IDLE; we_cnt <= 4'd0; gen_cnt <= 4'd0; rcnt <= 4'd0; arm_hold <= 4'd0; wdog <= 9'd0; lt <= 10'd0;
+      we_st <= W_IDLE; we_cnt <= 6'd0; gen_cnt <= 4'd0; rcnt <= 4'd0; arm_hold <= 4'd0; wdog <= 9'd0; lt <= 10'd0;
       lto <= 7'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
       sel31_q <= 1'b0; oen_q <= 1'b0; man_q <= 1'b0; cal_ok <= 1'b0;
       lol_q <= 1'b0; lor_q <= 1'b0; cal_fail_q <= 1'b0; lock_q <= 1'b0;
@@ -312,7 +324,7 @@ module ebsc_ctrl (
       if (wr_mb) mband_q <= reg_wdata[4:0];
 
       // outputs, registered from the next state
-      pre_q  <= (nstate == S_SEARCH) || (nstate == S_FAIL);
+      pre_q  <= (nstate == S_BOOT) || (nstate == S_SEARCH) || (nstate == S_FAIL);
       cp_q   <= (nstate == S_TRACK);
       ota_q  <= (nstate == S_TRACK);
       lk_arm <= (nstate == S_TRACK) && !rearm && (arm_hold == 4'd0);
@@ -400,14 +412,16 @@ module ebsc_ctrl (
       if (win_end) last_cnt <= ccnt;
       if (we_start) begin
         we_st   <= W_SETTLE;
-        we_cnt  <= (srch_step && no_settle) ? 4'd15 : 4'd0;
+        // settle: the first trial of a search waits for the preset (its RC, about 0.3 us), a new
+        // code for the bank, the same code again not at all
+        we_cnt  <= (srch_step && no_settle) ? SETTLE_END : (go_search ? 6'd0 : SETTLE_END - 6'd15);
         win_req <= 1'b0;
       end else if (we_abort) begin
         we_st   <= W_IDLE;
         win_req <= 1'b0;
       end else begin
         case (we_st)
-          W_SETTLE: if (we_cnt != 4'd15) we_cnt <= we_cnt + 4'd1;
+          W_SETTLE: if (we_cnt != SETTLE_END) we_cnt <= we_cnt + 6'd1;
                     else if (!ack_s && !act_s) begin
                       we_st   <= W_REQ;
                       win_req <= 1'b1;

@@ -389,6 +389,37 @@ async def standby_1ms_wake(dut):
 
 
 @cocotb.test()
+async def standby_wake_phases(dut):
+    async def body(chk):
+        # eight standby (1 ms) and wake cycles in a row: each restart draws a new VCO and divider phase
+        # from the plant's seeded generator; the worst relock counts
+        lp, _ = await locked_loop(dut, chk)
+        band0 = int(dut.band.value)
+        times = []
+        for n in range(8):
+            await lp.write(A_CTRL, 0x01)
+            await Timer(100, unit="ns")
+            lp.jump_s = 1e-3
+            await Timer(1, unit="ms")
+            await Timer(200, unit="ns")
+            t0 = now_ns()
+            dut.wake.value = 1
+            await Timer(20, unit="ns")
+            dut.wake.value = 0
+            t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+            chk(t is not None, f"no relock after wake {n + 1}")
+            chk(S_SEARCH not in lp.states_since(t0), f"band search after wake {n + 1}")
+            times.append(t if t is not None else float("inf"))
+            await Timer(2, unit="us")
+        chk(int(dut.band.value) == band0, "band changed")
+        worst = max(times)
+        chk(worst <= RELOCK_MAX_US, f"worst relock {worst} us > {RELOCK_MAX_US} us (all: {times})")
+        lp.stop()
+        return {"relock_us": times, "worst_relock_us": worst}
+    await case(dut, "standby_wake_phases", body)
+
+
+@cocotb.test()
 async def neighbour_harmonic(dut):
     async def body(chk):
         # The plant starts sampled-locked on 31 x 250 MHz while the logic wants 32 x 250 MHz.

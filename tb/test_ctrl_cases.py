@@ -1,4 +1,5 @@
 """The cases of the logic bench (tb/test_ctrl.py), in the order they run; tb/run_logic.py counts against it."""
 CASES = ["cold_start_32", "cold_start_31", "ref_absent", "ref_high_10pct", "ref_low_10pct",
-         "lor_while_locked", "ref_return_relock", "standby_1ms_wake", "neighbour_harmonic",
+         "lor_while_locked", "ref_return_relock", "standby_1ms_wake", "standby_wake_phases",
+         "neighbour_harmonic",
          "reset_during_search", "registers", "lol_phase_hit", "standby_during_search"]
