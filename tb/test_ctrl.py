@@ -39,7 +39,11 @@ class Loop:
         seed = int(os.environ.get("LOGIC_SEED", "1")) if seed is None else seed
         # cold start: the loop filter empty (vctrl at the bottom of its range), the VCO in band 16
         self.dut = dut
-        self.p = params or Params.typical(ratio=ratio)
+        if params is None:
+            params = Params.typical()
+            params.ratio = ratio
+        self.p = params
+        self.band0 = band
         self.plant = Plant(self.p, band=band, vctrl=vctrl, phase_s=phase_s, seed=seed)
         self.ref_hz = ref_hz
         self.jump_s = 0.0          # pending plant jump while div is stopped (standby)
@@ -110,7 +114,7 @@ class Loop:
         d.reg_wdata.value = 0
         d.dz.value = 0
         self.set_ref(self.ref_hz)
-        self.set_div(self.p.band_freq_hz[self.plant.band] / (4 * self.p.ratio))
+        self.set_div(self.p.band_freq_hz[self.band0] / (4 * self.p.ratio))
         self.task = cocotb.start_soon(self.run())
         await Timer(reset_ns, unit="ns")
         d.rst_n.value = 1
@@ -426,7 +430,9 @@ async def neighbour_harmonic(dut):
         p = Params.typical()
         f_h = 31 * F_REF
         b = band_for(p, f_h)
-        v = p.v_ref_band + (f_h - p.band_freq_hz[b]) / p.kvco(b)
+        k = p.kvco_hz_per_v
+        k = k[b] if isinstance(k, (list, tuple)) else k
+        v = p.v_ref_band + (f_h - p.band_freq_hz[b]) / k
         lp = Loop(dut, band=b, vctrl=v, params=p)
         await lp.start()
         t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
