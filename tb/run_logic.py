@@ -7,7 +7,7 @@ loop model model/plant.py) and prints, on stdout and nothing else:
 Per-case results go to stderr and to logic_results.jsonl in the run folder ($SIGNOFF_DIR, else
 build/logic). Exits non-zero when the simulation cannot run: a missing tool or model, a failed
 compile, a crash, or a case that did not report. No process corner bears on it (RTL against the model).
-Run time: about 2-4 minutes on one core.
+Run time: about 40 s on one core (the standby cases let Icarus run ref4 through 9 ms of standby).
 """
 import argparse
 import os
@@ -78,8 +78,6 @@ def main():
     try:
         recs = read_records(results.read_text() if results.exists() else "")
         listed_run = {c: r for c, r in listed.items() if c in cases}
-        if a.case:
-            listed_run = {c: r for c, r in listed.items() if c in cases}
         unlisted, n, misses, failed, stale = summarise(cases, recs, listed_run)
     except ResultError as e:
         fail(f"{e} (see {out / 'sim.log'})")

@@ -8,6 +8,10 @@ step while div is stopped and ref4 keeps running in tb_top (no Python per edge).
 
 Each case writes one record (name, passed, reason, figures) as a JSON line to $LOGIC_RESULTS; the
 runner (tb/run_logic.py) counts them against CASES and tb/listed_misses.txt.
+
+The plant's seed is 1 (fixed); LOGIC_SEED=N changes it while designing (it draws the VCO and divider
+phase at each restart). LOGIC_TRACE=1 logs the state changes of each case, LOGIC_TRACE=2 every step.
+Relock and lock times are taken in 16 ns steps from the wake (or the reset release) to the lock flag.
 """
 import json
 import os
