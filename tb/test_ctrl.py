@@ -138,12 +138,14 @@ class Loop:
         await Timer(1, unit="ns")
         return int(d.reg_rdata.value)
 
-    async def wait_for(self, cond, max_us, step_ns=100):
-        """Wait until cond() holds; return the time waited (us), or None at max_us."""
+    async def wait_for(self, cond, max_us, step_ns=100, since=None):
+        """Wait until cond() holds; return the time (us) from `since` (ns; default: now), or None at
+        max_us."""
         t0 = now_ns()
+        since = t0 if since is None else since
         while now_ns() - t0 < max_us * 1e3:
             if cond():
-                return (now_ns() - t0) * 1e-3
+                return (now_ns() - since) * 1e-3
             await Timer(step_ns, unit="ns")
         return None
 
@@ -242,7 +244,7 @@ async def cold_start(dut, chk, ratio):
         await Timer(200, unit="ns")         # out of reset (its synchroniser), then the ratio
         await lp.write(A_CTRL, 0x02)
         chk(await lp.read(A_CTRL) == 0x02, "sel31 write not taken")
-    t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+    t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16, since=t0)
     chk(t is not None, "lock never set")
     chk(t is None or t <= COLD_LOCK_MAX_US, f"lock after {t} us > {COLD_LOCK_MAX_US} us")
     await Timer(3, unit="us")
@@ -383,7 +385,7 @@ async def standby_1ms_wake(dut):
             "wake did not raise vco_en/bias_en without the clock")
         await Timer(20, unit="ns")
         dut.wake.value = 0
-        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
         chk(t is not None, "no relock after wake")
         chk(t is None or t <= RELOCK_MAX_US, f"relock after {t} us > {RELOCK_MAX_US} us")
         chk(S_SEARCH not in lp.states_since(t0), "band search after wake")
@@ -414,7 +416,7 @@ async def standby_wake_phases(dut):
             dut.wake.value = 1
             await Timer(20, unit="ns")
             dut.wake.value = 0
-            t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16)
+            t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
             chk(t is not None, f"no relock after wake {n + 1}")
             chk(S_SEARCH not in lp.states_since(t0), f"band search after wake {n + 1}")
             times.append(t if t is not None else float("inf"))

@@ -20,12 +20,12 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
   One count is 1/128 of the frequency (62.5 MHz at 8 GHz) against bands 40 MHz apart, so single
   windows could not tell band 14 (count 129) from band 15 (128 or 129).
 - Fix: after the five binary-search steps the two candidate codes are counted over two windows each
-  (nine windows in all). Band 15 (lock at 0.50 V) is chosen; cold start 25.9 us, relock 3.54 us
-  (standby_1ms_wake, seed 1).
+  (nine windows in all). Band 15 (lock at 0.50 V) is chosen; cold start 25.9 us, relock 3.56 us
+  (standby_1ms_wake, seed 1, from the wake edge).
 
 ## Relock after standby is marginal over the restart phase
 - What fails (listed miss): standby_wake_phases, eight 1 ms standby and wake cycles: relock 2.6 to
-  4.016 us in the whole bench run (limit 4 us). A standalone sweep of the plant's seed (LOGIC_SEED = 1 to
+  4.036 us in the whole bench run, from the wake edge (limit 4 us). A standalone sweep of the plant's seed (LOGIC_SEED = 1 to
   11, standby_1ms_wake) gave 0.8 to 4.08 us.
 - Cause (seen in the trace of the LOGIC_SEED=9 relock): the VCO and divider restart at a random phase;
   the helper pumps vctrl down to its 0.2 V floor (-60 MHz) for about 1.4 us, then overshoots to +45 MHz
