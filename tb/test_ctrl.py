@@ -55,6 +55,8 @@ class Loop:
         self.hist = []             # (t_ns, state, lock, f_vco, vctrl, dz, locked)
         self.out = None
         self.task = None
+        self.dz_script = []        # dz values that replace the plant's, one per ref4 cycle (directed cases)
+        self.dz_log = []           # (dz driven, lock) per ref4 cycle while a script runs
         ACTIVE.append(self)
 
     def ctl(self):
@@ -104,7 +106,12 @@ class Loop:
                 t_last = t
                 continue
             self.out = o = self.plant.step(dt, ctl)
-            d.dz.value = int(o["dz"])
+            if self.dz_script:
+                v = self.dz_script.pop(0)
+                d.dz.value = v
+                self.dz_log.append((v, int(d.lock.value)))
+            else:
+                d.dz.value = int(o["dz"])
             self.set_div(o["f_div"])
             self.hist.append((now_ns(), int(d.u.state.value), int(d.lock.value), o["f_vco"], o["vctrl"],
                               int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"]))
@@ -540,6 +547,36 @@ async def lol_phase_hit(dut):
         lp.stop()
         return {"lol_us": t, "relock_us": t2}
     await case(dut, "lol_phase_hit", body)
+
+
+@cocotb.test()
+async def lock_needs_32(dut):
+    async def body(chk):
+        # directed dz (the plant still runs the clock): in TRACK on a manual band, runs of 31 dz cycles
+        # broken by one miss must never set lock; a run of 32 must, within the synchronisers' latency
+        lp = Loop(dut, band=15, vctrl=0.5)
+        await lp.start()
+        await Timer(300, unit="ns")
+        await lp.write(A_MBAND, 15)
+        await lp.write(A_CTRL, 0x10)
+        await Timer(300, unit="ns")
+        chk(int(dut.u.state.value) == S_TRACK, "manual band not in TRACK")
+        lp.dz_log = []
+        lp.dz_script = [0] * 8 + ([1] * 31 + [0]) * 3 + [1] * 48
+        await Timer(int((len(lp.dz_script) + 4) * 16), unit="ns")
+        log = lp.dz_log
+        first = next((k for k, (_, lk) in enumerate(log) if lk), None)
+        start32 = 8 + 32 * 3                 # index of the first cycle of the 32-cycle run
+        chk(first is not None, "lock never set by 32 consecutive dz")
+        if first is not None:
+            # lock is read at the same 1 ns after the ref4 edge as dz is driven: the flag can follow
+            # the 32nd dz (index start32 + 31) only after the two ref4 and three clk synchroniser stages
+            delay = first - (start32 + 31)
+            chk(delay >= 1, f"lock set {-delay + 1} ref4 cycles before the 32nd dz")
+            chk(delay <= 6, f"lock set {delay} ref4 cycles after the 32nd dz")
+        lp.stop()
+        return {"lock_after_32nd_dz_ref4_cycles": None if first is None else first - (start32 + 31)}
+    await case(dut, "lock_needs_32", body)
 
 
 @cocotb.test()

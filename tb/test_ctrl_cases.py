@@ -2,4 +2,5 @@
 CASES = ["cold_start_32", "cold_start_31", "ref_absent", "ref_high_10pct", "ref_low_10pct",
          "lor_while_locked", "ref_return_relock", "standby_1ms_wake", "standby_wake_phases",
          "neighbour_harmonic",
-         "reset_during_search", "registers", "lol_phase_hit", "standby_during_search"]
+         "reset_during_search", "registers", "lol_phase_hit", "lock_needs_32",
+         "standby_during_search"]

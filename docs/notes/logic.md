@@ -25,8 +25,9 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
 
 ## Relock after standby is marginal over the restart phase
 - What fails (listed miss): standby_wake_phases, eight 1 ms standby and wake cycles: relock 2.6 to
-  4.036 us in the whole bench run, from the wake edge (limit 4 us). A standalone sweep of the plant's seed (LOGIC_SEED = 1 to
-  11, standby_1ms_wake) gave 0.8 to 4.08 us.
+  4.036 us in the whole bench run, from the wake edge (limit 4 us). A standalone sweep of the plant's
+  seed (LOGIC_SEED = 1 to 11, standby_1ms_wake, then timed from the end of the 20 ns wake pulse) gave
+  0.8 to 4.08 us.
 - Cause (seen in the trace of the LOGIC_SEED=9 relock): the VCO and divider restart at a random phase;
   the helper pumps vctrl down to its 0.2 V floor (-60 MHz) for about 1.4 us, then overshoots to +45 MHz
   before the dead zone holds. The logic's own share is about 0.2 us (WAKE 8 clk, then the lock flag's
