@@ -569,11 +569,12 @@ async def lock_needs_32(dut):
         start32 = 8 + 32 * 3                 # index of the first cycle of the 32-cycle run
         chk(first is not None, "lock never set by 32 consecutive dz")
         if first is not None:
-            # lock is read at the same 1 ns after the ref4 edge as dz is driven: the flag can follow
-            # the 32nd dz (index start32 + 31) only after the two ref4 and three clk synchroniser stages
+            # lock is read at the same 1 ns after the ref4 edge as dz is driven: the flag follows the
+            # 32nd dz (index start32 + 31) after dz's two ref4 stages and the counting edge, then three
+            # clk stages (lk_s1, lk_s, lock_q) at an arbitrary clk phase: 1 to 7 ref4 cycles
             delay = first - (start32 + 31)
             chk(delay >= 1, f"lock set {-delay + 1} ref4 cycles before the 32nd dz")
-            chk(delay <= 6, f"lock set {delay} ref4 cycles after the 32nd dz")
+            chk(delay <= 7, f"lock set {delay} ref4 cycles after the 32nd dz")
         lp.stop()
         return {"lock_after_32nd_dz_ref4_cycles": None if first is None else first - (start32 + 31)}
     await case(dut, "lock_needs_32", body)
