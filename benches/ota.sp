@@ -1,192 +1,258 @@
-ebsampleclock ota: transconductance over input common mode, linearity, output range and resistance, tristate leakage, supply (design bench)
-* Schematic netlists of the ota and of the bias cell that feeds it. Three ota instances (x1, x2, x3) at
-* input common mode 1.4, 1.75 and 2.1 V (the cspd's held-output range), each biased by its own bias cell
-* (xb1..xb3, en high) through ib_ota; the bias cells' other outputs go into a 0.7 V source (stand-in
-* for the other consumers' diodes, an estimate). Each ota has its own VCC source (its supply current).
-* Inputs: in_p = CM + vid/2, in_n = CM - vid/2, each through 1 kohm (estimate of the cspd's held output
-* impedance). Output: each vctrl through a 0 V ammeter (va1..va3) to one source vout (the loop filter
-* node held at a fixed voltage); iout = current out of the ota into vctrl (positive raises vctrl).
-* en: through 1 kohm from ven (VDD); rpd pulls it low (1 ohm, en about 1 mV) for the tristate
-* section, which runs first from the en-low operating point, then rpd is opened (1e12 ohm) for the rest.
-* Figures: gm_cm14_us, gm_cm175_us, gm_cm21_us (d iout / d vid at vid = 0, vout = 0.6 V);
-* gm30_min_pct (smallest incremental gm at vid = +-30 mV against vid = 0, over the three CM);
-* lin30_err_pct (largest |iout(+-30 mV) / (gm0 x 30 mV) - 1|, over the three CM);
-* vos_mv (input offset of the CM 1.75 V instance: vid where iout = 0, vout = 0.6 V);
-* rout_02_mohm, rout_06_mohm, rout_10_mohm (-d vout / d iout at vout = 0.2, 0.6, 1.0 V, smallest of the
-* three CM); vout_5mohm_v (lowest vout from which the output resistance is 5 Mohm or more, largest
-* of the three CM); gm_o02_us, gm_o10_us (gm of the CM 1.75 V instance with vout held at 0.2 and 1.0 V);
-* ileak_p_02_pa .. ileak_n_10_pa (en low: largest |iout| of the three instances at vout = 0.2, 0.6 and
-* 1.0 V, vid = +0.1 V (p) and -0.1 V (n); separate operating points, because a DC sweep of vout in
-* tristate does not converge at ss, -40 C);
-* icc_ua, icc_off_ua (VCC current of the CM 1.75 V ota, en high and en low; the 50 uA of ib comes from
-* the bias cell and is not in it).
+ebsampleclock ota: Gm, linearity, phase into the loop filter, output resistance, enable steps, disabled leakage, supply (design bench)
+* Cells: the ota and the bias cell that feeds it (schematic netlists), the cp, vco and coil cells as the
+* real load on vctrl. Corner from the signoff header (vdd, vcc, temp, models).
+* Drive: in_p / in_n = CM +- vid/2 from a bench source through 100 kohm into a 300 fF capacitor to VSS on
+* each input (stand-in for the cspd's held output: a charge on 250-400 fF, high impedance), then a 0 V
+* ammeter (vip, vin) into the ota pin. CM = 1.75 V unless a figure says otherwise (cspd output range
+* 1.4-2.1 V). ib_ota comes from the bias cell (en high); its other outputs go into a 0.7 V source (stand-in
+* for the other consumers' diodes, an estimate), except ib_vco and ib_cp which feed the vco and the cp.
+* en: VDD-level, from a source with 100 ps edges through 1 kohm (a logic gate's output).
+* Load on vctrl (behind the 0 V ammeter va; i(va) > 0 is current out of the ota into vctrl): the loop
+* filter of the contract (kit rppd R about 5 kohm in series with cap_cmim C1 about 30 pF, and C2 about
+* 2 pF, all to VSS), the cp cell (en = 0, up = dn = 0) and the vco's control input (vco cell, en = 0,
+* band 00000, coil cell on lp/ln). vctrl is held at vhold through a 1 kH bench inductor lh: a short at DC
+* (so the DC figures are taken with vctrl at vhold), open above 10 kHz (2.5e10 ohm at 4 MHz, so the AC and
+* transient currents go into the filter), and in the transient it keeps carrying its initial (en = 0)
+* current, the disabled leakage, of picoamperes.
+* Figures (x is one of 14 = CM 1.4 V, 175 = 1.75 V, 21 = 2.1 V):
+*   gm_us: d i(va) / d vid at vid = 0, vctrl = 0.6 V, CM 1.75 V; gm_cm14_us, gm_cm21_us: the same at CM
+*     1.4 and 2.1 V; gm_o015_us, gm_o11_us: the same with vctrl at 0.15 V and 1.1 V (output range).
+*   lin60_err_pct: largest |i(va)(+-60 mV) / (gm x (+-60 mV)) - 1| over the three CM;
+*   gm60_pct: smallest incremental gm at vid = +-60 mV relative to gm at 0, over the three CM.
+*   ilim_p_ua, ilim_n_ua: i(va) at vid = +0.4 V and -0.4 V (CM 1.75 V, vctrl 0.6 V): the current limit.
+*   iout0_na: i(va) at vid = 0 (CM 1.75 V, vctrl 0.6 V): the systematic offset current.
+*   phase_4mhz_deg: phase lag of i(va) / (v(in_p) - v(in_n)) at 4 MHz (0 for an ideal transconductor;
+*     the pin voltages, so the source network's own pole is not counted), en = 1, vctrl 0.6 V, CM 1.75 V.
+*   fp_mhz: equivalent single non-dominant pole, 4 MHz / tan(phase lag at 4 MHz);
+*   fp45_mhz: frequency where the lag reaches 45 deg (AC sweep 100 kHz to 10 GHz, 20 points a decade).
+*   cin_ff: input capacitance seen on in_p under the differential drive, Im(i(vip)) / (2 pi f v(in_p)) at 1 MHz.
+*   rout_mohm: -d vhold / d i(va) at vctrl = 0.6 V (vid = 0, CM 1.75 V); rout_02_mohm, rout_10_mohm at
+*     0.2 V and 1.0 V; rout_015_mohm, rout_11_mohm at 0.15 V and 1.1 V (ends of the output range);
+*     vout_10mohm_v: the lowest vctrl from which the output resistance is 10 Mohm or more (first rise
+*     through 10 Mohm of the sweep 0.1-1.15 V).
+*   step_on_mv: v(vctrl) 300 ns after en rises minus v(vctrl) 1 ns before it (vid = 0, vctrl from 0.6 V,
+*     real filter load); step_off_mv: the same for en falling. step_on_pk_mv, step_off_pk_mv: largest
+*     |v(vctrl) - v(vctrl) before the edge| within 300 ns after the edge (the spike on C2). The systematic
+*     offset current (iout0_na) adds iout0 x 300 ns / 32 pF to step_on (0.01 mV per nA).
+*   leak_na: en = 0, largest |i(va)| over vctrl = 0.15, 0.6, 1.1 V and vid = +-0.1 V (separate operating
+*     points), CM 1.75 V.
+*   icc_ua, icc_off_ua: current from the ota's own VCC source with en = 1 and en = 0 (the 50 uA of ib
+*     comes from the bias cell and is not in it).
+*   The ota has no HBT and no lv MOS (every device is hv MOS, rated 3.3 V, on VCC up to 2.625 V), so no
+*     VCE/VCB or lv-voltage figure applies; the bench prints none.
+* Run time: about 1 minute per corner (one thread). Transient: 2.1 us at a 0.2 ns maximum step.
 
-.param cm1=1.4 cm2=1.75 cm3=2.1
 vccb vccb 0 {vcc}
 vddb vddb 0 {vdd}
-vcc1 vcc1 0 {vcc}
-vcc2 vcc2 0 {vcc}
-vcc3 vcc3 0 {vcc}
+vcco vcco 0 {vcc}
 vddo vddo 0 {vdd}
 vld ld 0 0.7
-ven ens 0 {vdd}
-ren ens en 1k
-rpd en 0 1
-vid id 0 0
-vout vo 0 0.6
+vzero z 0 0
 
-* ---- bias cells
-xb1 vccb vddb 0 vddb ld ld ib1 ld ld ld ld ld bias
-xb2 vccb vddb 0 vddb ld ld ib2 ld ld ld ld ld bias
-xb3 vccb vddb 0 vddb ld ld ib3 ld ld ld ld ld bias
-
+* ---- bias cell (en high)
+xb vccb vddb 0 vddb ibv ld ibo ld ld ld ld ibc bias
 * The bias cell's self-biased core has a second, zero-current DC state; these nodesets (initial guesses
-* only) start the DC solution near its running state. Without them the operating point fails at ss, -40 C.
-.nodeset
-+ v(xb1.g)={vcc-1.25} v(xb1.c)=0.9 v(xb1.b)=0.77 v(xb1.e2)=0.07 v(xb1.ns)=0 v(xb1.nd)=0.57
-+ v(xb1.pl)={vdd-0.6} v(xb1.enh)={vcc} v(xb1.enb)=0 v(xb1.x1)=0
-+ v(xb2.g)={vcc-1.25} v(xb2.c)=0.9 v(xb2.b)=0.77 v(xb2.e2)=0.07 v(xb2.ns)=0 v(xb2.nd)=0.57
-+ v(xb2.pl)={vdd-0.6} v(xb2.enh)={vcc} v(xb2.enb)=0 v(xb2.x1)=0
-+ v(xb3.g)={vcc-1.25} v(xb3.c)=0.9 v(xb3.b)=0.77 v(xb3.e2)=0.07 v(xb3.ns)=0 v(xb3.nd)=0.57
-+ v(xb3.pl)={vdd-0.6} v(xb3.enh)={vcc} v(xb3.enb)=0 v(xb3.x1)=0
+* only) start the DC solution near its running state.
+.nodeset v(xb.g)={vcc-1.25} v(xb.c)=0.9 v(xb.b)=0.77 v(xb.e2)=0.07 v(xb.ns)=0 v(xb.nd)=0.57
++ v(xb.pl)={vdd-0.6} v(xb.enh)={vcc} v(xb.enb)=0 v(xb.x1)=0
 
-* ---- inputs
-vc1 c1 0 {cm1}
-vc2 c2 0 {cm2}
-vc3 c3 0 {cm3}
-ep1 p1s c1 id 0 0.5
-en1 n1s c1 id 0 -0.5
-ep2 p2s c2 id 0 0.5
-en2 n2s c2 id 0 -0.5
-ep3 p3s c3 id 0 0.5
-en3 n3s c3 id 0 -0.5
-rp1 p1s p1 1k
-rn1 n1s n1 1k
-rp2 p2s p2 1k
-rn2 n2s n2 1k
-rp3 p3s p3 1k
-rn3 n3s n3 1k
+* ---- inputs: CM +- vid/2 through 100 kohm onto 300 fF, then the pin ammeters
+vcm cm 0 1.75
+vid id 0 dc 0 ac 1
+ep ps cm id 0 0.5
+en1 ns cm id 0 -0.5
+rsp ps hp 100k
+rsn ns hn 100k
+chp hp 0 300f
+chn hn 0 300f
+vip hp inp 0
+vin hn inn 0
 
-* ---- otas
-x1 vcc1 vddo 0 p1 n1 en ib1 o1 ota
-x2 vcc2 vddo 0 p2 n2 en ib2 o2 ota
-x3 vcc3 vddo 0 p3 n3 en ib3 o3 ota
-va1 o1 vo 0
-va2 o2 vo 0
-va3 o3 vo 0
+* ---- enable: vend (DC level) plus vpul (the transient's edges), through 1 kohm
+vend end 0 0
+vpul ens end pulse(0 {vdd} 100n 100p 100p 1u 10u)
+ren ens en 1k
+
+* ---- the ota
+x1 vcco vddo 0 inp inn en ibo o ota
+va o vc 0
+
+* ---- load on vctrl: contract loop filter, cp (off), vco control input (vco off), coil
+xr vc vz 0 rppd w=2e-6 l=38e-6 m=1 b=0
+xc1 vz 0 cap_cmim w=70.7e-6 l=70.7e-6 m=4
+xc2 vc 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xcp vddo 0 z z z ibc vc cp
+xvco vccb vddo 0 vc z z z z z z ibv lp ln vco
+xcoil vccb 0 lp ln coil
+vhold hold 0 0.6
+.csparam vdd_c={vdd}
+lh hold vc 1k
 
 .control
-* Vectors live in the plot of their analysis, so each section prints its figures before the next analysis.
-* ---- tristate: en low
+* Vectors live in the plot of their analysis: each section prints its figures before the next one.
+* ---- disabled (en = 0): supply and leakage at separate operating points
 alter vid dc = 0.1
+alter vhold dc = 0.6
 op
-let icc_off_ua = -i(vcc2) * 1e6
+let icc_off_ua = -i(vcco) * 1e6
 echo "icc_off_ua = $&icc_off_ua"
-alter vid dc = 0.1
-alter vout dc = 0.2
+let lk = 1e9 * abs(i(va))
+set lk1 = $&lk
+alter vhold dc = 0.15
 op
-let lk1 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_p_02_pa = $&lk1"
-alter vout dc = 0.6
+let lk = 1e9 * abs(i(va))
+set lk2 = $&lk
+alter vhold dc = 1.1
 op
-let lk2 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_p_06_pa = $&lk2"
-alter vout dc = 1.0
-op
-let lk3 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_p_10_pa = $&lk3"
+let lk = 1e9 * abs(i(va))
+set lk3 = $&lk
 alter vid dc = -0.1
-alter vout dc = 0.2
 op
-let lk4 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_n_02_pa = $&lk4"
-alter vout dc = 0.6
+let lk = 1e9 * abs(i(va))
+set lk4 = $&lk
+alter vhold dc = 0.6
 op
-let lk5 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_n_06_pa = $&lk5"
-alter vout dc = 1.0
+let lk = 1e9 * abs(i(va))
+set lk5 = $&lk
+alter vhold dc = 0.15
 op
-let lk6 = 1e12 * max(max(abs(i(va1)), abs(i(va2))), abs(i(va3)))
-echo "ileak_n_10_pa = $&lk6"
-alter vout dc = 0.6
+let lk = 1e9 * abs(i(va))
+set lk6 = $&lk
+echo "leak_na_each = $lk1 $lk2 $lk3 $lk4 $lk5 $lk6"
+let leak_na = max(max(max($lk1, $lk2), max($lk3, $lk4)), max($lk5, $lk6))
+echo "leak_na = $&leak_na"
+* ---- enabled (en = 1)
+alter vend dc = $&vdd_c
+alter vhold dc = 0.6
 alter vid dc = 0
-alter rpd = 1e12
 op
-let icc_ua = -i(vcc2) * 1e6
+let icc_ua = -i(vcco) * 1e6
+let iout0_na = i(va) * 1e9
 echo "icc_ua = $&icc_ua"
-* ---- gm against vid at vout = 0.6 V
-dc vid -0.1 0.1 0.001
-let g1 = deriv(i(va1))
-let g2 = deriv(i(va2))
-let g3 = deriv(i(va3))
-meas dc m_g1 find g1 at=0
-meas dc m_g2 find g2 at=0
-meas dc m_g3 find g3 at=0
-meas dc m_g1p find g1 at=0.03
-meas dc m_g1n find g1 at=-0.03
-meas dc m_g2p find g2 at=0.03
-meas dc m_g2n find g2 at=-0.03
-meas dc m_g3p find g3 at=0.03
-meas dc m_g3n find g3 at=-0.03
-meas dc m_i1p find i(va1) at=0.03
-meas dc m_i1n find i(va1) at=-0.03
-meas dc m_i2p find i(va2) at=0.03
-meas dc m_i2n find i(va2) at=-0.03
-meas dc m_i3p find i(va3) at=0.03
-meas dc m_i3n find i(va3) at=-0.03
-meas dc m_vos when i(va2)=0
-let gm_cm14_us = m_g1 * 1e6
-let gm_cm175_us = m_g2 * 1e6
-let gm_cm21_us = m_g3 * 1e6
-let gm30_min_pct = 100 * min(min(min(m_g1p / m_g1, m_g1n / m_g1), min(m_g2p / m_g2, m_g2n / m_g2)), min(m_g3p / m_g3, m_g3n / m_g3))
-let e1 = max(abs(m_i1p / (m_g1 * 0.03) - 1), abs(m_i1n / (m_g1 * -0.03) - 1))
-let e2 = max(abs(m_i2p / (m_g2 * 0.03) - 1), abs(m_i2n / (m_g2 * -0.03) - 1))
-let e3 = max(abs(m_i3p / (m_g3 * 0.03) - 1), abs(m_i3n / (m_g3 * -0.03) - 1))
-let lin30_err_pct = 100 * max(max(e1, e2), e3)
-let vos_mv = m_vos * 1e3
+echo "iout0_na = $&iout0_na"
+* ---- gm against vid at the three CM (vctrl 0.6 V)
+alter vcm dc = 1.4
+dc vid -0.1 0.1 0.002
+let g = deriv(i(va))
+meas dc ga find g at=0
+meas dc gap find g at=0.06
+meas dc gan find g at=-0.06
+meas dc iap find i(va) at=0.06
+meas dc ian find i(va) at=-0.06
+let gm_cm14_us = ga * 1e6
+let ea = max(abs(iap / (ga * 0.06) - 1), abs(ian / (ga * -0.06) - 1))
+let ra = min(gap / ga, gan / ga)
+set ea_s = $&ea
+set ra_s = $&ra
 echo "gm_cm14_us = $&gm_cm14_us"
-echo "gm_cm175_us = $&gm_cm175_us"
+alter vcm dc = 2.1
+dc vid -0.1 0.1 0.002
+let g = deriv(i(va))
+meas dc gc find g at=0
+meas dc gcp find g at=0.06
+meas dc gcn find g at=-0.06
+meas dc icp find i(va) at=0.06
+meas dc icn find i(va) at=-0.06
+let gm_cm21_us = gc * 1e6
+let ec = max(abs(icp / (gc * 0.06) - 1), abs(icn / (gc * -0.06) - 1))
+let rc = min(gcp / gc, gcn / gc)
+set ec_s = $&ec
+set rc_s = $&rc
 echo "gm_cm21_us = $&gm_cm21_us"
-echo "gm30_min_pct = $&gm30_min_pct"
-echo "lin30_err_pct = $&lin30_err_pct"
-echo "vos_mv = $&vos_mv"
-* ---- output resistance against vout at vid = 0
-dc vout 0.1 1.1 0.01
-let r1 = -1 / deriv(i(va1))
-let r2 = -1 / deriv(i(va2))
-let r3 = -1 / deriv(i(va3))
-meas dc m_r1a find r1 at=0.2
-meas dc m_r2a find r2 at=0.2
-meas dc m_r3a find r3 at=0.2
-meas dc m_r1b find r1 at=0.6
-meas dc m_r2b find r2 at=0.6
-meas dc m_r3b find r3 at=0.6
-meas dc m_r1c find r1 at=1.0
-meas dc m_r2c find r2 at=1.0
-meas dc m_r3c find r3 at=1.0
-let rout_02_mohm = 1e-6 * min(min(m_r1a, m_r2a), m_r3a)
-let rout_06_mohm = 1e-6 * min(min(m_r1b, m_r2b), m_r3b)
-let rout_10_mohm = 1e-6 * min(min(m_r1c, m_r2c), m_r3c)
-echo "rout_02_mohm = $&rout_02_mohm"
-echo "rout_06_mohm = $&rout_06_mohm"
-echo "rout_10_mohm = $&rout_10_mohm"
-meas dc m_v1 when r1=5e6 cross=1
-meas dc m_v2 when r2=5e6 cross=1
-meas dc m_v3 when r3=5e6 cross=1
-let vout_5mohm_v = max(max(m_v1, m_v2), m_v3)
-echo "vout_5mohm_v = $&vout_5mohm_v"
+alter vcm dc = 1.75
+dc vid -0.4 0.4 0.002
+let g = deriv(i(va))
+meas dc gb find g at=0
+meas dc gbp find g at=0.06
+meas dc gbn find g at=-0.06
+meas dc ibp find i(va) at=0.06
+meas dc ibn find i(va) at=-0.06
+meas dc ilp find i(va) at=0.398
+meas dc iln find i(va) at=-0.398
+let gm_us = gb * 1e6
+let eb = max(abs(ibp / (gb * 0.06) - 1), abs(ibn / (gb * -0.06) - 1))
+let rb = min(gbp / gb, gbn / gb)
+let lin60_err_pct = 100 * max(max($ea_s, eb), $ec_s)
+let gm60_pct = 100 * min(min($ra_s, rb), $rc_s)
+let ilim_p_ua = ilp * 1e6
+let ilim_n_ua = iln * 1e6
+echo "gm_us = $&gm_us"
+echo "lin60_err_pct = $&lin60_err_pct"
+echo "gm60_pct = $&gm60_pct"
+echo "ilim_p_ua = $&ilim_p_ua"
+echo "ilim_n_ua = $&ilim_n_ua"
 * ---- gm at the ends of the output range
-alter vout dc = 0.2
-dc vid -0.05 0.05 0.001
-let g2lo = deriv(i(va2))
-meas dc m_g2lo find g2lo at=0
-let gm_o02_us = m_g2lo * 1e6
-echo "gm_o02_us = $&gm_o02_us"
-alter vout dc = 1.0
-dc vid -0.05 0.05 0.001
-let g2hi = deriv(i(va2))
-meas dc m_g2hi find g2hi at=0
-let gm_o10_us = m_g2hi * 1e6
-echo "gm_o10_us = $&gm_o10_us"
+alter vhold dc = 0.15
+dc vid -0.02 0.02 0.002
+let g = deriv(i(va))
+meas dc glo find g at=0
+let gm_o015_us = glo * 1e6
+echo "gm_o015_us = $&gm_o015_us"
+alter vhold dc = 1.1
+dc vid -0.02 0.02 0.002
+let g = deriv(i(va))
+meas dc ghi find g at=0
+let gm_o11_us = ghi * 1e6
+echo "gm_o11_us = $&gm_o11_us"
+* ---- output resistance against vctrl (vid = 0)
+alter vid dc = 0
+dc vhold 0.1 1.15 0.01
+let r = -1 / deriv(i(va))
+meas dc r015 find r at=0.15
+meas dc r02 find r at=0.2
+meas dc r06 find r at=0.6
+meas dc r10 find r at=1.0
+meas dc r11 find r at=1.1
+let rout_015_mohm = r015 * 1e-6
+let rout_02_mohm = r02 * 1e-6
+let rout_mohm = r06 * 1e-6
+let rout_10_mohm = r10 * 1e-6
+let rout_11_mohm = r11 * 1e-6
+echo "rout_015_mohm = $&rout_015_mohm"
+echo "rout_02_mohm = $&rout_02_mohm"
+echo "rout_mohm = $&rout_mohm"
+echo "rout_10_mohm = $&rout_10_mohm"
+echo "rout_11_mohm = $&rout_11_mohm"
+meas dc v10m when r=1e7 rise=1
+let vout_10mohm_v = v10m
+echo "vout_10mohm_v = $&vout_10mohm_v"
+* ---- AC: phase of the current into the filter against the pin voltages
+alter vhold dc = 0.6
+ac dec 20 1e5 1e10
+let h = i(va) / (v(inp) - v(inn))
+let lag = -180 / pi * cph(h)
+meas ac lag4 find lag at=4e6
+meas ac f45 when lag=45 cross=1
+let iim = imag(i(vip))
+let vre = real(v(inp))
+meas ac iin find iim at=1e6
+meas ac vinp find vre at=1e6
+let phase_4mhz_deg = lag4
+let fp_mhz = 4 / tan(lag4 * pi / 180)
+let fp45_mhz = f45 * 1e-6
+let cin_ff = 1e15 * abs(iin / (2 * pi * 1e6 * vinp))
+echo "phase_4mhz_deg = $&phase_4mhz_deg"
+echo "fp_mhz = $&fp_mhz"
+echo "fp45_mhz = $&fp45_mhz"
+echo "cin_ff = $&cin_ff"
+* ---- enable and disable with the real filter load (vid = 0, vctrl from 0.6 V)
+alter vend dc = 0
+tran 0.2n 1.5u 0 0.2n
+meas tran von0 find v(vc) at=99n
+meas tran von1 find v(vc) at=400n
+meas tran vonmax max v(vc) from=100n to=400n
+meas tran vonmin min v(vc) from=100n to=400n
+meas tran voff0 find v(vc) at=1099n
+meas tran voff1 find v(vc) at=1400n
+meas tran voffmax max v(vc) from=1100n to=1400n
+meas tran voffmin min v(vc) from=1100n to=1400n
+let step_on_mv = 1e3 * (von1 - von0)
+let step_on_pk_mv = 1e3 * max(abs(vonmax - von0), abs(vonmin - von0))
+let step_off_mv = 1e3 * (voff1 - voff0)
+let step_off_pk_mv = 1e3 * max(abs(voffmax - voff0), abs(voffmin - voff0))
+echo "step_on_mv = $&step_on_mv"
+echo "step_on_pk_mv = $&step_on_pk_mv"
+echo "step_off_mv = $&step_off_mv"
+echo "step_off_pk_mv = $&step_off_pk_mv"
 .endc
 .end

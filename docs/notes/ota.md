@@ -32,3 +32,72 @@
   po, pt, nos and nds to their rails in tristate (Spo, Spt, Snos, Snds), so no node floats; the bench
   gives .nodeset initial guesses for the bias cores' running state. With ideal 50 uA ib sources the
   fixed ota's tristate operating point converges at ss, -40 C without help (hand run).
+
+## Enable moved vctrl by 0.13 V (landed cut)
+- What failed: in the closed-loop rerun at tt with waveforms saved (landed cut, before this repair),
+  the pull-down mirror gate nd sat at VSS while the ota was disabled; after enable it climbed at
+  18 mV/ns and was still at 0.49 V 59 ns later. Until it settled the ota sourced about 14 uA into
+  vctrl whatever its input; vctrl rose 0.13 V and the VCO ran 3750 ppm fast. Every enable (relock
+  after loss of reference or standby) does the same. That rerun is not repeated here.
+- Cause (the nd waveform of that run): the tristate switches Snd and Scn clamped nd and the cascode
+  bias vcn to VSS, and the 32/4 um x 4 x 2 mirror gates came back on microamps.
+- Fix: nothing in the signal path is switched; tail, loads, mirrors and cascode biases stay biased
+  while disabled, and only the output node o is steered, by Son to vctrl or by Soff to the dummy node
+  dm (held at about 0.65 V by the divider Rd1/Rd2). benches/ota.sp (signoff sim ... ota, 2026-12-19,
+  schematic): step_on_mv 0.28 / 0.25 / 0.35 and step_off_mv -0.20 / -0.17 / -0.25 at tt / slow / fast
+  (peaks on C2 2.1 / 1.4 / 2.9 and 1.9 / 1.4 / 2.7 mV), limit 5 mV; disabled leakage leak_na at most
+  2.4e-5 nA (slow), limit 1 nA. In the tt deck rerun by hand with the internal nodes saved, nd stays
+  within 1 uV across the enable edge, every internal node has settled within 10 ns, and the charge the
+  ota delivers in the first 50 ns after enable is 5.5 fC (0.17 mV on C1); after that vctrl drifts at
+  the systematic offset current (iout0_na, about 10 nA).
+
+## Internal pole at 10-18 MHz (landed cut)
+- What failed: tt AC run of the ota cell with the bias cell: -25 deg at 6 MHz; the loop had 24-28 deg
+  of phase margin instead of the about 56 deg estimated (runs before this repair, not repeated here).
+- Cause: the same node nd: the 32/4 um x 4 x 2 pull-down mirror at 10 uA.
+- Fix, attempt 1 (prototype netlist in benches/ota.sp, hand run, 2026-12-19): 8/2 um mirror with a
+  resistor-biased cascode gate (31 kohm between the cascode gate and nd): phase_4mhz_deg 4.7 at tt,
+  5.5 at slow (fp_mhz 47 and 42), next to the 6 deg limit. AC of the internal nodes at 4 MHz (tt): x2
+  lagged 0.7 deg, nd 6.7 deg behind x2: the 31 kohm with the cascode gates sits inside the diode loop.
+- Fix, attempt 2: cascode gates on the fixed bias vcn (Rcn and the diode Mcn), 6/1 um mirror devices:
+  phase_4mhz_deg 2.0 / 2.3 / 1.8 and fp_mhz 115 / 101 / 130 at tt / slow / fast (benches/ota.sp,
+  schematic, 2026-12-19), limit 6 deg and 40 MHz.
+
+## Level shifter with two DC states (landed cut)
+- What failed: the closed loop found no operating point at slow and fast; the cross-coupled VDD-to-VCC
+  level shifter LN1/LN2/LP1/LP2 was one of the cells' DC ambiguities (closed-loop runs before this
+  repair, not repeated here).
+- Cause: a cross-coupled pair is a latch: both of its states solve the DC equations whatever en is.
+- Fix: a shifter without feedback: Ls pulls enbh down against the weak load Lp, and an hv inverter
+  makes enh. The cell alone (ideal 50 uA into ib, inputs at 1.75 V, vctrl at 0.6 V) finds its operating
+  point with the default op at tt, slow and fast, with en = 0 and with en = 1 (hand runs, 2026-12-19;
+  ngspice passes through its dynamic gmin stepping). enh and enbh end within 8 mV of their rails.
+
+## Gm spread with the real bias cell (during this repair)
+- What failed: with a plain 5:7 tail mirror and rppd degeneration, benches/ota.sp (prototype netlist,
+  hand run, 2026-12-19) gave Gm 77.5 / 98.9 / 123.5 uS at slow / tt / fast: -22 / +25 %, limit +-20 %.
+- Cause: the current limit (about 13 uA) and Gm (100 uS) fix the input full scale at about 130 mV, so
+  the degeneration can only be about half of 1/Gm1; the other half is the pair's 1/gm = n Ut / I. The
+  bias cell's ib is flat with temperature (50.4 / 49.7 / 48.1 uA at -40 / 27 / 105 C, tt) and moves
+  -11 / +12 % at slow / fast (44.1 / 55.8 uA into 0.7 V, hand run); rppd moves +10 / -10 %: every term
+  is low at slow and high at fast.
+- Fix: a Widlar tail in weak inversion (Mb 4/1 um x 40 to Mt x 320 with Rt), whose current rises with
+  temperature, and rhigh (+3 / -11 % over the bench corners) for Rs and Rt: gm_us 89.2 / 100.9 / 119.6
+  (-11.6 / +18.5 %), gm_cm21_us at fast 120.5 (+19.4 %, the worst, close to the limit), current limit
+  13.8 / 13.0 / 13.0 uA (benches/ota.sp, schematic, 2026-12-19).
+
+## Output resistance below 0.5 V (open)
+- What fails: rout_mohm is 14.6 / 12.1 / 13.3 at 0.6 V but 10 Mohm or more only from 0.47-0.55 V up
+  (vout_10mohm_v), and 0.12-0.28 Mohm at 0.2 V (benches/ota.sp, schematic, 2026-12-19). The contract
+  asks 10 Mohm over the control range 0.2-1.0 V.
+- Cause: the hv NMOS cascode leaves saturation below about 0.4 V (with the bottom devices at 0.17 V):
+  the NMOS side alone measured 0.19 Mohm at 0.2 V, 1.4 Mohm at 0.3 V and 15 Mohm at 0.6 V (prototype,
+  the NMOS cascode's drain on its own source, tt, hand run).
+- Attempts (prototype, tt, NMOS side alone, hand runs 2026-12-19): (1) hv mirrors 8/2, 16/2, 32/2 and
+  16/4 um with the bottom devices at 0.07-0.12 V: 0.08-0.6 Mohm at 0.2 V, 0.4-2.9 Mohm at 0.3 V;
+  (2) the four mirror devices as lv NMOS: 0.14-0.6 Mohm at 0.2 V and 2.0-5.3 Mohm at 0.6 V; (3) lv
+  cascodes on hv bottom devices: 0.22-0.36 Mohm at 0.2 V, 4.4-11.5 Mohm at 0.6 V. None reaches
+  10 Mohm at 0.2-0.3 V; a gain-boosted cascode would (more devices, not tried).
+- Effect on the loop (estimate from the figures, not simulated): 0.12 Mohm with C1 = 30 pF is a leak
+  pole at 44 kHz, 0.7 deg of phase at the 3.8 MHz crossover; Gm at 0.15 V is 12-17 % below mid range
+  (gm_o015_us 89 / 74 / 110 uS).
