@@ -14,13 +14,15 @@ ebsampleclock ota: Gm, linearity, phase into the loop filter, output resistance,
 * (so the DC figures are taken with vctrl at vhold), open above 10 kHz (2.5e10 ohm at 4 MHz, so the AC and
 * transient currents go into the filter), and in the transient it keeps carrying its initial (en = 0)
 * current, the disabled leakage, of picoamperes.
-* Figures (x is one of 14 = CM 1.4 V, 175 = 1.75 V, 21 = 2.1 V):
+* Figures:
 *   gm_us: d i(va) / d vid at vid = 0, vctrl = 0.6 V, CM 1.75 V; gm_cm14_us, gm_cm21_us: the same at CM
 *     1.4 and 2.1 V; gm_o015_us, gm_o11_us: the same with vctrl at 0.15 V and 1.1 V (output range).
 *   lin60_err_pct: largest |i(va)(+-60 mV) / (gm x (+-60 mV)) - 1| over the three CM;
 *   gm60_pct: smallest incremental gm at vid = +-60 mV relative to gm at 0, over the three CM.
 *   ilim_p_ua, ilim_n_ua: i(va) at vid = +0.4 V and -0.4 V (CM 1.75 V, vctrl 0.6 V): the current limit.
-*   iout0_na: i(va) at vid = 0 (CM 1.75 V, vctrl 0.6 V): the systematic offset current.
+*   iout0_na: i(va) at vid = 0 (CM 1.75 V, vctrl 0.6 V): the systematic offset current; iout0_02_na,
+*     iout0_10_na: the same with vctrl at 0.2 V and 1.0 V (where the output resistance has fallen, it
+*     grows: the NMOS side loses current).
 *   phase_4mhz_deg: phase lag of i(va) / (v(in_p) - v(in_n)) at 4 MHz (0 for an ideal transconductor;
 *     the pin voltages, so the source network's own pole is not counted), en = 1, vctrl 0.6 V, CM 1.75 V.
 *   fp_mhz: equivalent single non-dominant pole, 4 MHz / tan(phase lag at 4 MHz);
@@ -40,7 +42,8 @@ ebsampleclock ota: Gm, linearity, phase into the loop filter, output resistance,
 *     comes from the bias cell and is not in it).
 *   The ota has no HBT and no lv MOS (every device is hv MOS, rated 3.3 V, on VCC up to 2.625 V), so no
 *     VCE/VCB or lv-voltage figure applies; the bench prints none.
-* Run time: about 1 minute per corner (one thread). Transient: 2.1 us at a 0.2 ns maximum step.
+* Run time: about 50 s per corner (one thread; tt 51 s, 2026-12-19). Transient: 1.5 us at a 0.2 ns maximum
+* step (en rises at 100 ns and falls at 1.1 us, 100 ps edges).
 
 vccb vccb 0 {vcc}
 vddb vddb 0 {vdd}
@@ -213,6 +216,12 @@ echo "rout_02_mohm = $&rout_02_mohm"
 echo "rout_mohm = $&rout_mohm"
 echo "rout_10_mohm = $&rout_10_mohm"
 echo "rout_11_mohm = $&rout_11_mohm"
+meas dc i02 find i(va) at=0.2
+meas dc i10 find i(va) at=1.0
+let iout0_02_na = i02 * 1e9
+let iout0_10_na = i10 * 1e9
+echo "iout0_02_na = $&iout0_02_na"
+echo "iout0_10_na = $&iout0_10_na"
 meas dc v10m when r=1e7 rise=1
 let vout_10mohm_v = v10m
 echo "vout_10mohm_v = $&vout_10mohm_v"

@@ -4,23 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {ota: differential to single-ended transconductor driving the loop filter node vctrl (current out of the vctrl pin, into the filter, when in_p > in_n). All 23 MOS are hv (no lv MOS, no HBT); 6 kit resistors; 8 wire-load capacitors. The previous cut had 41 MOS.
+T {ota: differential to single-ended transconductor driving the loop filter node vctrl (current out of the vctrl pin, into the filter, when in_p > in_n). All 28 MOS are hv (no lv MOS, no HBT); 4 kit resistors; 8 wire-load capacitors. The previous cut had 41 MOS.
 Topology: rhigh-degenerated hv NMOS pair M1/M2 on a Widlar tail Mt/Rt; hv PMOS diode loads Px1/Px2; output mirrors at 1:4: Po (from x1) pushes into the output node o, Pt (from x2) feeds the cascoded NMOS mirror Mnd/Mndc whose copy Mno/Mnoc pulls from o. PMOS cascodes Pc/Pc2 sit on the fixed gate vcp (Pcb fed by Mcb), NMOS cascodes on the fixed gate vcn (Mcn fed by Rcn).
-o is steered by two hv NMOS switches: Son to vctrl (en = 1) or Soff to the dummy node dm (en = 0), which the divider Rd1/Rd2 holds at about 0.65 V. iout = Gm (in_p - in_n).
+o is steered by two hv NMOS switches: Son to vctrl (en = 1) or Soff to the dummy node dm (en = 0), which the unity-gain buffer Pbt/Pb1/Pb2/Nb1/Nb2 holds at vctrl's own voltage (within 7 mV, hand op runs). iout = Gm (in_p - in_n).
 Reasons (figures from benches/ota.sp, schematic, signoff sim ... ota --corner tt/slow/fast, 2026-12-19, unless named otherwise):
-- Enable. The landed cut clamped the pull-down mirror gate nd to VSS while disabled; after enable nd took about 60 ns to return and the ota sourced about 14 uA into vctrl meanwhile (vctrl +0.13 V). Here nothing in the signal path is switched: tail, loads, mirrors and both cascode biases run in both states (icc_off_ua is icc_ua less the 3-5 uA of the level shifter) and only o moves between vctrl and dm. Across the enable edge nd stays within 1 uV (tt deck rerun by hand with nd saved).
-- Break-before-make: Ls (1/0.45 um, gate en at VDD level) pulls enbh down hard; the weak Lp (0.3/10 um, gate at VSS, 3 uA) pulls it up. The inverter In (1/0.45) / Ip (0.3/0.45, weak) makes enh. Enabling, enbh falls within 1 ns (Soff opens) before enh rises (Son closes at about 2 ns); disabling, enbh rises in about 10 ns and enh falls when enbh crosses the inverter's low threshold, while Soff is still off. The switches never conduct together, so vctrl is never tied to dm. This shifter has a single DC state for either en (the cross-coupled shifter it replaces had two, one of the DC ambiguities of the closed loop).
-- Son, Soff 2/0.45 um, gates at VCC level: Son passes vctrl up to 1.1 V at slow (gm_o11_us within 1 % of mid range). Disabled, Son's gate is at VSS: leakage into vctrl (leak_na) 1.6e-6 / 2.4e-5 / 7.5e-7 nA at tt / slow / fast (limit 1 nA).
-- dm: Rd1/Rd2 rppd 0.5/185 and 0.5/65 um (about 96 and 34 kohm, 19 uA): 25 kohm Thevenin, so even the full output current (13 uA) moves dm by 0.33 V at most and the cascodes stay saturated while disabled; dm sits within 0.1 V of the lock range's middle, so the charge of o (about 25 fF) moved on each edge is under 12 fC (0.4 mV on C1).
+- Enable. The landed cut clamped the pull-down mirror gate nd to VSS while disabled; after enable nd took about 60 ns to return and the ota sourced about 14 uA into vctrl meanwhile (vctrl +0.13 V). Here nothing in the signal path is switched: tail, loads, mirrors and both cascode biases run in both states (icc_off_ua is within 3 uA of icc_ua: the level shifter's current) and only o moves between vctrl and dm. Across the enable edge nd stays within 1 uV (tt deck rerun by hand with nd saved).
+- Break-before-make: Ls (1/0.45 um, gate en at VDD level) pulls enbh down hard; the weak Lp (0.3/10 um, gate at VSS, 3 uA) pulls it up. The inverter In (1/0.45 um) / Ip (0.3/25 um, weak) makes enh. Enabling, enbh falls within 5 ns (Soff opens) and enh rises slowly, so Son closes about 50 ns later; disabling, enbh rises in about 10 ns and enh falls when enbh crosses the inverter's low threshold, while Soff is still off. The slow enh (Son closes about 50 ns after en) also spreads what is left of the charge exchange. Coupling from enbh takes enh to about -0.4 V for some ns (the long Ip gate), harmless: Son only turns harder off. The switches never conduct together, so vctrl is never tied to dm. This shifter has a single DC state for either en (the cross-coupled shifter it replaces had two, one of the DC ambiguities of the closed loop).
+- Son, Soff 2/0.45 um, gates at VCC level: Son passes vctrl up to 1.1 V at slow (gm_o11_us within 1 % of mid range). Disabled, Son's gate is at VSS: leakage into vctrl (leak_na) at most 2.4e-5 nA over tt / slow / fast (limit 1 nA).
+- dm buffer: a PMOS-input 5-transistor amplifier in unity gain, input Pb1 (4/1 um x 2) on vctrl, Pb2 on dm, mirror Nb1/Nb2 (2/1 um), tail Pbt (4/2 um x 2 on vcp, 20 uA). dm follows vctrl over the control range, so o does not move when Son closes and no charge of o reaches vctrl. Its tail covers the full output current (13 uA) that the disabled ota may dump into dm with its input saturated. A fixed dm (rppd divider at 0.65 V) put the charge of o (about 45 fF x 0.42 V) on C2: spikes of 8.5 mV (slow) at vctrl = 0.2 V with a fast Son, 5.0 / 6.6 mV (slow / fast) with the slow enh (docs/notes/ota.md). The buffer's input gate current is inside leak_na.
 - Input pair 80/0.5 um, 16 fingers: near weak inversion at 26 uA a side (input capacitance cin_ff 115-123 fF under differential drive, which adds to the cspd's hold capacitance). Degeneration Rs1/Rs2 rhigh 2/0.7 um (about 0.8 kohm). The current limit (k x tail = 13 uA) and Gm = 100 uS fix the input full scale at about 130 mV, so Rs can only be about half of 1/Gm1: the other half is 1/gm = nUt/I, which moves with temperature and with ib.
 - Tail: Widlar mirror Mb (4/1 um x 40, weak inversion at 50 uA; ib pin at 0.66 V) to Mt (4/1 um x 320) with Rt (rhigh 1/0.8 um): about 52 uA, rising with temperature, so the pair's 1/gm spread is partly cancelled. With a plain 5:7 mirror and rppd degeneration the bench gave 77.5 / 98.9 / 123.5 uS (slow / tt / fast); now 89.2 / 100.9 / 119.6 uS. rhigh (bench corners +3 / -11 %) in place of rppd (+10 / -10 %) for Rs and Rt lifts the slow corner. L = 1 um on Mb/Mt holds Gm within 2 % over the 1.4-2.1 V input common mode.
 - Loads Px1/Px2 2/0.5 um x 20, output devices Po/Pt 2/0.5 um x 5 (ratio 1/4), cascodes Pc/Pc2 the same: short L keeps the x poles fast (0.7 deg of lag at 4 MHz, AC of the internal nodes, hand run); equal cascoded VSD keeps the ratio (iout0_na about 10 nA, 0.1 mV of input offset).
-- NMOS mirror Mnd/Mndc/Mno/Mnoc 6/1 um with the cascode gate on the fixed vcn: Mcn 1/1 um fed by Rcn (rhigh 0.5/55 um, about 165 kohm, 9 uA) sets the bottom devices at VDS = 0.17 V. A resistor-biased cascode gate in the diode loop with 8/2 um devices put a pole at 34 MHz (4.7 deg at 4 MHz); the fixed vcn and 6/1 um give phase_4mhz_deg 2.0 / 2.3 / 1.8 (fp_mhz 115 / 101 / 130).
+- NMOS mirror: Mnd/Mno 6/1 um, cascodes Mndc/Mnoc 48/1 um (4 fingers), cascode gates on the fixed vcn: Mcn 4/1 um fed by Rcn (rhigh 0.5/55 um, about 165 kohm, 9 uA) sets the bottom devices at VDS = 0.16 V. A resistor-biased cascode gate in the diode loop with 8/2 um devices put a pole at 34 MHz (4.7 deg at 4 MHz); with the fixed vcn only the small 6/1 um gates load nd: phase_4mhz_deg 2.4 / 2.7 / 2.1, fp_mhz 97 / 84 / 111. The wide cascodes (low saturation voltage) keep the NMOS side in saturation down to about 0.35 V: with 6/1 um cascodes vout_10mohm_v was 0.48 / 0.55 / 0.47 V and the offset current at 0.2 V 301 / 559 / 192 nA.
 - Pcb 4/2 um on Mcb (4/1 um x 8, 10 uA): vcp about 1.23 V at tt, Po/Pt at VSD about 0.4 V; Pc stays saturated with vctrl up to 1.1 V.
-- Output resistance: the PMOS side is about 0.3 Gohm; the NMOS cascode sets rout_mohm 14.6 / 12.1 / 13.3 at 0.6 V and 22 / 21 / 19 at 1.0 V, 10 Mohm or more only from 0.47-0.55 V up (vout_10mohm_v); 0.12-0.28 Mohm at 0.2 V, where the hv cascode is out of saturation (open, docs/notes/ota.md). Gm at vctrl = 0.15 V is 12-17 % below mid range (gm_o015_us), within 1 % at 1.1 V.
-Figures, tt / slow / fast: gm_us 100.9 / 89.2 / 119.6 (gm_cm14_us 99.6 / 88.0 / 118.2, gm_cm21_us 101.7 / 89.8 / 120.5); lin60_err_pct 4.3 / 3.2 / 5.6; ilim_p_ua 13.0 / 13.8 / 13.0; phase_4mhz_deg 2.0 / 2.3 / 1.8; fp45_mhz 98 / 86 / 110; rout_mohm 14.6 / 12.1 / 13.3; step_on_mv 0.28 / 0.25 / 0.35 (peak 2.1 / 1.4 / 2.9); step_off_mv -0.20 / -0.17 / -0.25 (peak 1.9 / 1.4 / 2.7); leak_na under 3e-5; icc_ua 107 / 105 / 115 from VCC (below the 0.3-0.5 mA allowed), icc_off_ua 103 / 102 / 110.
+- Output resistance: the PMOS side is about 0.3 Gohm; the NMOS cascode sets rout_mohm 18.5 / 15.9 / 20.3 at 0.6 V and 23 / 20 / 25 at 1.0 V, 10 Mohm or more from 0.35 / 0.42 / 0.31 V up (vout_10mohm_v); 0.45 / 0.22 / 0.79 Mohm at 0.2 V, where the hv cascode leaves saturation (open, docs/notes/ota.md): there the offset current at vid = 0 is iout0_02_na 101 / 212 / 62 nA (1-2.4 mV of input offset). Gm at vctrl = 0.15 V is 3-8 % below mid range (gm_o015_us), within 1 % at 1.1 V.
+Figures, tt / slow / fast: gm_us 101.0 / 89.2 / 119.7 (gm_cm14_us 99.7 / 88.0 / 118.3, gm_cm21_us 101.8 / 89.8 / 120.7: -12.8 to +19.5 % of tt's 101.0); lin60_err_pct 4.2 / 3.1 / 5.5 (gm60_pct 88 / 91 / 84); ilim_p_ua 13.0 / 13.8 / 13.0; phase_4mhz_deg 2.4 / 2.7 / 2.1; fp_mhz 97 / 84 / 111; fp45_mhz 84 / 74 / 96; rout_mohm 18.5 / 15.9 / 20.3; vctrl at 0.6 V: step_on_mv 0.24 / 0.24 / 0.25 (peak 0.37 / 0.31 / 0.74), step_off_mv -0.19 / -0.16 / -0.24 (peak 1.6 / 1.1 / 2.2); at 0.2 V and 1.0 V (hand runs of the bench transient, slow / fast): step_on 2.67 / 1.09 and -0.08 / -0.03 mV (at 0.2 V about 2.0 / 0.6 mV of it is the drift of the offset current iout0_02_na over 300 ns), peaks 2.7 / 1.1 and 0.35 / 0.63 mV, step_off -0.76 / -0.45 and -0.04 / -0.13 mV (peaks 1.4 / 2.9 and 0.74 / 1.6 mV); leak_na 1.5e-6 / 7.3e-5 / 2.4e-7; icc_ua 110 / 108 / 118 from VCC (below the 0.3-0.5 mA allowed), icc_off_ua 108 / 107 / 116; cin_ff 117 / 115 / 123. At tt, -40 C and 105 C (signoff sim ... --at temp=..., with 6/1 um cascodes and the divider for dm): gm_us 96.4 and 105.5, ilim_p_ua 10.3 and 16.4, phase_4mhz_deg 2.1 and 2.0, leak_na 7e-7 and 1.3e-4. Saturation recovery: after vid returns to 0 from +-0.3 V (one mirror starved), iout is within 0.1 uA of its final value in about 10 ns (hand run, tt, ideal ib, vctrl held, 6/1 um cascodes).
 DC: the cell alone (ideal 50 uA into ib, inputs at 1.75 V, vctrl held at 0.6 V) finds its operating point with the default op at tt, slow and fast, en = 0 and en = 1 (ngspice went through its dynamic gmin stepping); every node is driven in both states.
-Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on x1, x2, tl, nd, vcn, o, enh, enbh (estimate). Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -400 -1300 0 0 0.3 0.3 {}
+Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on x1, x2, tl, nd, vcn, o, enh, enbh (estimate; dm, bt, d1 sit beside their devices, none). Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -400 -1300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1300 520 0 0 {name=p26 lab=VCC}
 C {sg13g2_pr/rhigh.sym} 1600 520 0 0 {name=Rcn w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=p27 lab=VCC}
 C {lab_pin.sym} 1600 550 0 0 {name=p28 lab=vcn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 520 0 0 {name=Mcn l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 520 0 0 {name=Mcn l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 490 0 0 {name=p29 lab=vcn}
 C {lab_pin.sym} 1900 520 0 0 {name=p30 lab=vcn}
 C {lab_pin.sym} 1940 550 0 0 {name=p31 lab=VSS}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 980 1070 0 0 {name=p65 lab=nd}
 C {lab_pin.sym} 940 1040 0 0 {name=p66 lab=vcp}
 C {lab_pin.sym} 980 1010 0 0 {name=p67 lab=pt}
 C {lab_pin.sym} 980 1040 0 0 {name=p68 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=Mndc l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=Mndc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=p69 lab=nd}
 C {lab_pin.sym} -20 1300 0 0 {name=p70 lab=vcn}
 C {lab_pin.sym} 20 1330 0 0 {name=p71 lab=nds}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 340 1270 0 0 {name=p73 lab=nds}
 C {lab_pin.sym} 300 1300 0 0 {name=p74 lab=nd}
 C {lab_pin.sym} 340 1330 0 0 {name=p75 lab=VSS}
 C {lab_pin.sym} 340 1300 0 0 {name=p76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1300 0 0 {name=Mnoc l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1300 0 0 {name=Mnoc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 0 {name=p77 lab=o}
 C {lab_pin.sym} 620 1300 0 0 {name=p78 lab=vcn}
 C {lab_pin.sym} 660 1330 0 0 {name=p79 lab=nos}
@@ -136,12 +136,6 @@ C {lab_pin.sym} 340 1530 0 0 {name=p89 lab=o}
 C {lab_pin.sym} 300 1560 0 0 {name=p90 lab=enbh}
 C {lab_pin.sym} 340 1590 0 0 {name=p91 lab=dm}
 C {lab_pin.sym} 340 1560 0 0 {name=p92 lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 1560 0 0 {name=Rd1 w=0.5e-6 l=185e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1530 0 0 {name=p93 lab=VCC}
-C {lab_pin.sym} 640 1590 0 0 {name=p94 lab=dm}
-C {sg13g2_pr/rppd.sym} 960 1560 0 0 {name=Rd2 w=0.5e-6 l=65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1530 0 0 {name=p95 lab=dm}
-C {lab_pin.sym} 960 1590 0 0 {name=p96 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1560 0 0 {name=Ls l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1530 0 0 {name=p97 lab=enbh}
 C {lab_pin.sym} 1260 1560 0 0 {name=p98 lab=en}
@@ -157,7 +151,7 @@ C {lab_pin.sym} 1940 1530 0 0 {name=p105 lab=enh}
 C {lab_pin.sym} 1900 1560 0 0 {name=p106 lab=enbh}
 C {lab_pin.sym} 1940 1590 0 0 {name=p107 lab=VSS}
 C {lab_pin.sym} 1940 1560 0 0 {name=p108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=Ip l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=Ip l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1590 0 0 {name=p109 lab=enh}
 C {lab_pin.sym} 2220 1560 0 0 {name=p110 lab=enbh}
 C {lab_pin.sym} 2260 1530 0 0 {name=p111 lab=VCC}
@@ -186,3 +180,28 @@ C {lab_pin.sym} 1920 1850 0 0 {name=p126 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2240 1820 0 0 {name=Cw_enbh model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1790 0 0 {name=p127 lab=enbh}
 C {lab_pin.sym} 2240 1850 0 0 {name=p128 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=Pbt l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=p129 lab=bt}
+C {lab_pin.sym} -20 2080 0 0 {name=p130 lab=vcp}
+C {lab_pin.sym} 20 2050 0 0 {name=p131 lab=VCC}
+C {lab_pin.sym} 20 2080 0 0 {name=p132 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=Pb1 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2110 0 0 {name=p133 lab=d1}
+C {lab_pin.sym} 300 2080 0 0 {name=p134 lab=vctrl}
+C {lab_pin.sym} 340 2050 0 0 {name=p135 lab=bt}
+C {lab_pin.sym} 340 2080 0 0 {name=p136 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=Pb2 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2110 0 0 {name=p137 lab=dm}
+C {lab_pin.sym} 620 2080 0 0 {name=p138 lab=dm}
+C {lab_pin.sym} 660 2050 0 0 {name=p139 lab=bt}
+C {lab_pin.sym} 660 2080 0 0 {name=p140 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2080 0 0 {name=Nb1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2050 0 0 {name=p141 lab=d1}
+C {lab_pin.sym} 940 2080 0 0 {name=p142 lab=d1}
+C {lab_pin.sym} 980 2110 0 0 {name=p143 lab=VSS}
+C {lab_pin.sym} 980 2080 0 0 {name=p144 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2080 0 0 {name=Nb2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2050 0 0 {name=p145 lab=dm}
+C {lab_pin.sym} 1260 2080 0 0 {name=p146 lab=d1}
+C {lab_pin.sym} 1300 2110 0 0 {name=p147 lab=VSS}
+C {lab_pin.sym} 1300 2080 0 0 {name=p148 lab=VSS}

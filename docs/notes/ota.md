@@ -43,10 +43,10 @@
   bias vcn to VSS, and the 32/4 um x 4 x 2 mirror gates came back on microamps.
 - Fix: nothing in the signal path is switched; tail, loads, mirrors and cascode biases stay biased
   while disabled, and only the output node o is steered, by Son to vctrl or by Soff to the dummy node
-  dm (held at about 0.65 V by the divider Rd1/Rd2). benches/ota.sp (signoff sim ... ota, 2026-12-19,
-  schematic): step_on_mv 0.28 / 0.25 / 0.35 and step_off_mv -0.20 / -0.17 / -0.25 at tt / slow / fast
-  (peaks on C2 2.1 / 1.4 / 2.9 and 1.9 / 1.4 / 2.7 mV), limit 5 mV; disabled leakage leak_na at most
-  2.4e-5 nA (slow), limit 1 nA. In the tt deck rerun by hand with the internal nodes saved, nd stays
+  dm (held at vctrl's voltage by a unity-gain buffer, see the enable spike below). benches/ota.sp
+  (signoff sim ... ota, 2026-12-19, schematic): step_on_mv 0.24 / 0.24 / 0.25 and step_off_mv
+  -0.19 / -0.16 / -0.24 at tt / slow / fast (peaks 0.37 / 0.31 / 0.74 and 1.6 / 1.1 / 2.2 mV), limit
+  5 mV; disabled leakage leak_na at most 7.3e-5 nA (slow), limit 1 nA. In the tt deck rerun by hand with the internal nodes saved (first version, divider for dm), nd stays
   within 1 uV across the enable edge, every internal node has settled within 10 ns, and the charge the
   ota delivers in the first 50 ns after enable is 5.5 fC (0.17 mV on C1); after that vctrl drifts at
   the systematic offset current (iout0_na, about 10 nA).
@@ -86,18 +86,51 @@
   (-11.6 / +18.5 %), gm_cm21_us at fast 120.5 (+19.4 %, the worst, close to the limit), current limit
   13.8 / 13.0 / 13.0 uA (benches/ota.sp, schematic, 2026-12-19).
 
-## Output resistance below 0.5 V (open)
-- What fails: rout_mohm is 14.6 / 12.1 / 13.3 at 0.6 V but 10 Mohm or more only from 0.47-0.55 V up
-  (vout_10mohm_v), and 0.12-0.28 Mohm at 0.2 V (benches/ota.sp, schematic, 2026-12-19). The contract
-  asks 10 Mohm over the control range 0.2-1.0 V.
+## Output resistance at the bottom of the control range (open)
+- What fails: with 6/1 um NMOS cascodes, rout_mohm was 14.6 / 12.1 / 13.3 at 0.6 V but 10 Mohm or more
+  only from 0.48 / 0.55 / 0.47 V up (vout_10mohm_v), 0.12-0.28 Mohm at 0.2 V, and the offset current at
+  vid = 0 and vctrl = 0.2 V (iout0_02_na) was 301 / 559 / 192 nA at tt / slow / fast (benches/ota.sp,
+  schematic, 2026-12-19). The contract asks 10 Mohm over the control range 0.2-1.0 V.
 - Cause: the hv NMOS cascode leaves saturation below about 0.4 V (with the bottom devices at 0.17 V):
   the NMOS side alone measured 0.19 Mohm at 0.2 V, 1.4 Mohm at 0.3 V and 15 Mohm at 0.6 V (prototype,
   the NMOS cascode's drain on its own source, tt, hand run).
 - Attempts (prototype, tt, NMOS side alone, hand runs 2026-12-19): (1) hv mirrors 8/2, 16/2, 32/2 and
   16/4 um with the bottom devices at 0.07-0.12 V: 0.08-0.6 Mohm at 0.2 V, 0.4-2.9 Mohm at 0.3 V;
   (2) the four mirror devices as lv NMOS: 0.14-0.6 Mohm at 0.2 V and 2.0-5.3 Mohm at 0.6 V; (3) lv
-  cascodes on hv bottom devices: 0.22-0.36 Mohm at 0.2 V, 4.4-11.5 Mohm at 0.6 V. None reaches
-  10 Mohm at 0.2-0.3 V; a gain-boosted cascode would (more devices, not tried).
-- Effect on the loop (estimate from the figures, not simulated): 0.12 Mohm with C1 = 30 pF is a leak
-  pole at 44 kHz, 0.7 deg of phase at the 3.8 MHz crossover; Gm at 0.15 V is 12-17 % below mid range
-  (gm_o015_us 89 / 74 / 110 uS).
+  cascodes on hv bottom devices: 0.22-0.36 Mohm at 0.2 V, 4.4-11.5 Mohm at 0.6 V; (4) wide hv cascodes
+  (12, 24, 48, 96 um at L = 1 um) on the 6/1 um bottom devices: 48/1 um kept: 0.44 Mohm at 0.2 V,
+  6.2 Mohm at 0.3 V, 19 Mohm at 0.6 V, for 0.2 deg more phase at 4 MHz (96 um: 0.9 deg more).
+- Now (48/1 um cascodes; benches/ota.sp, schematic, 2026-12-19): rout_mohm 18.5 / 15.9 / 20.3 at 0.6 V,
+  vout_10mohm_v 0.35 / 0.42 / 0.31 V, rout_02_mohm 0.45 / 0.22 / 0.79, iout0_02_na 101 / 212 / 62 nA
+  (1-2.4 mV of input offset), gm_o015_us 96 / 82 / 116 uS (3-8 % below mid range). Still short of
+  10 Mohm below 0.31-0.42 V; a gain-boosted cascode would reach it (more devices, not tried).
+- Effect on the loop (estimate from these figures, not simulated): 0.22 Mohm with C1 = 30 pF is a leak
+  pole at 24 kHz, 0.4 deg of phase at the 3.8 MHz crossover, and a static offset of the held sample of
+  up to 2.4 mV (about 1 ps at 2.5 mV/ps).
+
+## Enable spike at the ends of the control range (during this repair)
+- What fails: with Son closing within 2 ns (Ip 0.3/0.45 um), the bench's transient rerun by hand with
+  vctrl at 0.2 V (slow) gave a spike of 8.5 mV on vctrl after enable (5.5 mV at 1.0 V), above the 5 mV
+  target, though the settled step was 0.6 mV plus the drift of the offset current.
+- Cause (waveforms of o, enh, enbh and vctrl saved in that run): o sits at dm (0.62 V) while disabled and
+  moves to vctrl when Son closes; its charge (about 45 fF x 0.42 V = 19 fC, mostly the drain of the
+  48 um cascode and the 10 fF wire-load estimate) lands on C2 (2 pF) before R moves it into C1.
+- Attempt 1: a slow rise of enh (Ip 0.3/25 um) spreads the transfer a little: 5.0 mV at 0.2 V and
+  2.2 mV at 1.0 V at slow, 6.6 and 3.5 mV at fast (hand runs, 2026-12-19). Kept; still above 5 mV at
+  0.2 V. The settled steps stay small: 3.0 / 1.6 mV at 0.2 V after 300 ns (slow / fast), of which
+  about 2.0 / 0.6 mV is the drift of the offset current there (iout0_02_na), and 0.6 mV is the charge.
+- Attempt 2 (not kept): steering under the cascodes (Po and Mno each feed a cascode to vctrl and one to
+  dm through a switch pair, dummy switches in the reference branches; 31 MOS). The spike went away
+  (peaks 3.5 / 1.6 mV at 0.2 V and 2.9 / 0.7 mV at 1.0 V, slow / fast, hand runs; slow gm_us 88.0,
+  step_on 0.29 mV, step_off -0.37 mV at 0.6 V), but the source of each cascode behind an open switch
+  (two nodes in either state) is then held only by subthreshold currents, which the contract forbids
+  and which stopped the landed cut's DC solution at -40 C. Holding those nodes at a fixed voltage moves
+  them by 0.6-0.9 V on each edge, which brings the charge back (estimate, not simulated).
+- Attempt 3 (not kept): 8 um switches in attempt 2 injected more channel charge through the cascodes:
+  8.4 mV of spike on disable at 0.6 V (slow, hand run).
+- Fix (attempt 4, kept): dm driven by a unity-gain buffer from vctrl (PMOS-input 5-transistor amplifier,
+  20 uA, in place of the divider; 28 MOS), so o stays at vctrl's voltage while disabled. Bench transient
+  rerun by hand at 0.2 V and 1.0 V (2026-12-19, schematic): peaks 2.7 / 1.1 mV and 0.35 / 0.63 mV on
+  enable, 1.4 / 2.9 and 0.74 / 1.6 mV on disable (slow / fast); settled steps 2.67 / 1.09 mV at 0.2 V
+  after 300 ns, of which about 2.0 / 0.6 mV is the drift of the offset current there (iout0_02_na,
+  see the output resistance note), -0.08 / -0.03 mV at 1.0 V. At 0.6 V see benches/ota.sp's step_*.
