@@ -10,15 +10,15 @@ o is steered by two hv NMOS switches: Son to vctrl (en = 1) or Soff to the dummy
 Reasons (figures from benches/ota.sp, schematic, signoff sim ... ota --corner tt/slow/fast, 2026-12-19, unless named otherwise):
 - Enable. The landed cut clamped the pull-down mirror gate nd to VSS while disabled; after enable nd took about 60 ns to return and the ota sourced about 14 uA into vctrl meanwhile (vctrl +0.13 V). Here nothing in the signal path is switched: tail, loads, mirrors and both cascode biases run in both states (icc_off_ua is within 3 uA of icc_ua: the level shifter's current) and only o moves between vctrl and dm. Across the enable edge nd stays within 1 uV (tt deck rerun by hand with nd saved).
 - Break-before-make: Ls (1/0.45 um, gate en at VDD level) pulls enbh down hard; the weak Lp (0.3/10 um, gate at VSS, 3 uA) pulls it up. The inverter In (1/0.45 um) / Ip (0.3/25 um, weak) makes enh. Enabling, enbh falls within 5 ns (Soff opens) and enh rises slowly, so Son closes about 50 ns later; disabling, enbh rises in about 10 ns and enh falls when enbh crosses the inverter's low threshold, while Soff is still off. The slow enh (Son closes about 50 ns after en) also spreads what is left of the charge exchange. Coupling from enbh takes enh to about -0.4 V for some ns (the long Ip gate), harmless: Son only turns harder off. The switches never conduct together, so vctrl is never tied to dm. This shifter has a single DC state for either en (the cross-coupled shifter it replaces had two, one of the DC ambiguities of the closed loop).
-- Son, Soff 2/0.45 um, gates at VCC level: Son passes vctrl up to 1.1 V at slow (gm_o11_us within 1 % of mid range). Disabled, Son's gate is at VSS: leakage into vctrl (leak_na) at most 2.4e-5 nA over tt / slow / fast (limit 1 nA).
+- Son, Soff 2/0.45 um, gates at VCC level: Son passes vctrl up to 1.1 V at slow (gm_o11_us within 1 % of mid range). Disabled, Son's gate is at VSS: leakage into vctrl (leak_na) at most 7.3e-5 nA over tt / slow / fast (limit 1 nA).
 - dm buffer: a PMOS-input 5-transistor amplifier in unity gain, input Pb1 (4/1 um x 2) on vctrl, Pb2 on dm, mirror Nb1/Nb2 (2/1 um), tail Pbt (4/2 um x 2 on vcp, 20 uA). dm follows vctrl over the control range, so o does not move when Son closes and no charge of o reaches vctrl. Its tail covers the full output current (13 uA) that the disabled ota may dump into dm with its input saturated. A fixed dm (rppd divider at 0.65 V) put the charge of o (about 45 fF x 0.42 V) on C2: spikes of 8.5 mV (slow) at vctrl = 0.2 V with a fast Son, 5.0 / 6.6 mV (slow / fast) with the slow enh (docs/notes/ota.md). The buffer's input gate current is inside leak_na.
 - Input pair 80/0.5 um, 16 fingers: near weak inversion at 26 uA a side (input capacitance cin_ff 115-123 fF under differential drive, which adds to the cspd's hold capacitance). Degeneration Rs1/Rs2 rhigh 2/0.7 um (about 0.8 kohm). The current limit (k x tail = 13 uA) and Gm = 100 uS fix the input full scale at about 130 mV, so Rs can only be about half of 1/Gm1: the other half is 1/gm = nUt/I, which moves with temperature and with ib.
-- Tail: Widlar mirror Mb (4/1 um x 40, weak inversion at 50 uA; ib pin at 0.66 V) to Mt (4/1 um x 320) with Rt (rhigh 1/0.8 um): about 52 uA, rising with temperature, so the pair's 1/gm spread is partly cancelled. With a plain 5:7 mirror and rppd degeneration the bench gave 77.5 / 98.9 / 123.5 uS (slow / tt / fast); now 89.2 / 100.9 / 119.6 uS. rhigh (bench corners +3 / -11 %) in place of rppd (+10 / -10 %) for Rs and Rt lifts the slow corner. L = 1 um on Mb/Mt holds Gm within 2 % over the 1.4-2.1 V input common mode.
-- Loads Px1/Px2 2/0.5 um x 20, output devices Po/Pt 2/0.5 um x 5 (ratio 1/4), cascodes Pc/Pc2 the same: short L keeps the x poles fast (0.7 deg of lag at 4 MHz, AC of the internal nodes, hand run); equal cascoded VSD keeps the ratio (iout0_na about 10 nA, 0.1 mV of input offset).
+- Tail: Widlar mirror Mb (4/1 um x 40, weak inversion at 50 uA; ib pin at 0.66 V) to Mt (4/1 um x 320) with Rt (rhigh 1/0.8 um): about 52 uA, rising with temperature, so the pair's 1/gm spread is partly cancelled. With a plain 5:7 mirror and rppd degeneration the bench gave 77.5 / 98.9 / 123.5 uS (slow / tt / fast); now 89.2 / 101.0 / 119.7 uS. rhigh (bench corners +3 / -11 %) in place of rppd (+10 / -10 %) for Rs and Rt lifts the slow corner. L = 1 um on Mb/Mt holds Gm within 2 % over the 1.4-2.1 V input common mode.
+- Loads Px1/Px2 2/0.5 um x 20, output devices Po/Pt 2/0.5 um x 5 (ratio 1/4), cascodes Pc/Pc2 the same: short L keeps the x poles fast (0.7 deg of lag at 4 MHz, AC of the internal nodes, hand run); equal cascoded VSD keeps the ratio (iout0_na 7-10 nA, 0.1 mV of input offset).
 - NMOS mirror: Mnd/Mno 6/1 um, cascodes Mndc/Mnoc 48/1 um (4 fingers), cascode gates on the fixed vcn: Mcn 4/1 um fed by Rcn (rhigh 0.5/55 um, about 165 kohm, 9 uA) sets the bottom devices at VDS = 0.16 V. A resistor-biased cascode gate in the diode loop with 8/2 um devices put a pole at 34 MHz (4.7 deg at 4 MHz); with the fixed vcn only the small 6/1 um gates load nd: phase_4mhz_deg 2.4 / 2.7 / 2.1, fp_mhz 97 / 84 / 111. The wide cascodes (low saturation voltage) keep the NMOS side in saturation down to about 0.35 V: with 6/1 um cascodes vout_10mohm_v was 0.48 / 0.55 / 0.47 V and the offset current at 0.2 V 301 / 559 / 192 nA.
 - Pcb 4/2 um on Mcb (4/1 um x 8, 10 uA): vcp about 1.23 V at tt, Po/Pt at VSD about 0.4 V; Pc stays saturated with vctrl up to 1.1 V.
 - Output resistance: the PMOS side is about 0.3 Gohm; the NMOS cascode sets rout_mohm 18.5 / 15.9 / 20.3 at 0.6 V and 23 / 20 / 25 at 1.0 V, 10 Mohm or more from 0.35 / 0.42 / 0.31 V up (vout_10mohm_v); 0.45 / 0.22 / 0.79 Mohm at 0.2 V, where the hv cascode leaves saturation (open, docs/notes/ota.md): there the offset current at vid = 0 is iout0_02_na 101 / 212 / 62 nA (1-2.4 mV of input offset). Gm at vctrl = 0.15 V is 3-8 % below mid range (gm_o015_us), within 1 % at 1.1 V.
-Figures, tt / slow / fast: gm_us 101.0 / 89.2 / 119.7 (gm_cm14_us 99.7 / 88.0 / 118.3, gm_cm21_us 101.8 / 89.8 / 120.7: -12.8 to +19.5 % of tt's 101.0); lin60_err_pct 4.2 / 3.1 / 5.5 (gm60_pct 88 / 91 / 84); ilim_p_ua 13.0 / 13.8 / 13.0; phase_4mhz_deg 2.4 / 2.7 / 2.1; fp_mhz 97 / 84 / 111; fp45_mhz 84 / 74 / 96; rout_mohm 18.5 / 15.9 / 20.3; vctrl at 0.6 V: step_on_mv 0.24 / 0.24 / 0.25 (peak 0.37 / 0.31 / 0.74), step_off_mv -0.19 / -0.16 / -0.24 (peak 1.6 / 1.1 / 2.2); at 0.2 V and 1.0 V (hand runs of the bench transient, slow / fast): step_on 2.67 / 1.09 and -0.08 / -0.03 mV (at 0.2 V about 2.0 / 0.6 mV of it is the drift of the offset current iout0_02_na over 300 ns), peaks 2.7 / 1.1 and 0.35 / 0.63 mV, step_off -0.76 / -0.45 and -0.04 / -0.13 mV (peaks 1.4 / 2.9 and 0.74 / 1.6 mV); leak_na 1.5e-6 / 7.3e-5 / 2.4e-7; icc_ua 110 / 108 / 118 from VCC (below the 0.3-0.5 mA allowed), icc_off_ua 108 / 107 / 116; cin_ff 117 / 115 / 123. At tt, -40 C and 105 C (signoff sim ... --at temp=..., with 6/1 um cascodes and the divider for dm): gm_us 96.4 and 105.5, ilim_p_ua 10.3 and 16.4, phase_4mhz_deg 2.1 and 2.0, leak_na 7e-7 and 1.3e-4. Saturation recovery: after vid returns to 0 from +-0.3 V (one mirror starved), iout is within 0.1 uA of its final value in about 10 ns (hand run, tt, ideal ib, vctrl held, 6/1 um cascodes).
+Figures, tt / slow / fast: gm_us 101.0 / 89.2 / 119.7 (gm_cm14_us 99.7 / 88.0 / 118.3, gm_cm21_us 101.8 / 89.8 / 120.7: -12.8 to +19.5 % of tt's 101.0); lin60_err_pct 4.2 / 3.1 / 5.5 (gm60_pct 88 / 91 / 84); ilim_p_ua 13.0 / 13.8 / 13.0; phase_4mhz_deg 2.4 / 2.7 / 2.1; fp_mhz 97 / 84 / 111; fp45_mhz 84 / 74 / 96; rout_mohm 18.5 / 15.9 / 20.3; vctrl at 0.6 V: step_on_mv 0.24 / 0.24 / 0.25 (peak 0.37 / 0.31 / 0.74), step_off_mv -0.19 / -0.16 / -0.24 (peak 1.6 / 1.1 / 2.2); at 0.2 V and 1.0 V (hand runs of the bench transient, slow / fast): step_on 2.67 / 1.09 and -0.08 / -0.03 mV (at 0.2 V about 2.0 / 0.6 mV of it is the drift of the offset current iout0_02_na over 300 ns), peaks 2.7 / 1.1 and 0.35 / 0.63 mV, step_off -0.76 / -0.45 and -0.04 / -0.13 mV (peaks 1.4 / 2.9 and 0.74 / 1.6 mV); leak_na 1.5e-6 / 7.3e-5 / 2.4e-7; icc_ua 110 / 108 / 118 from VCC (below the 0.3-0.5 mA allowed), icc_off_ua 108 / 107 / 116; cin_ff 117 / 115 / 123. At tt, -40 C and 105 C (signoff sim ... --corner tt --at temp=...): gm_us 96.6 and 105.6, ilim_p_ua 10.3 and 16.4 (above the 15 uA aimed at, hot), phase_4mhz_deg 2.4 and 2.4, rout_mohm 20.8 and 16.0, vout_10mohm_v 0.28 and 0.44 V, step_on_mv 0.24 and 0.24 (peaks 0.41 and 0.34), step_off_mv -0.19 and -0.19 (peaks 1.8 and 1.4), leak_na 1.9e-7 and 2.9e-4, icc_ua 96 and 128. Saturation recovery: after vid returns to 0 from +-0.3 V (one mirror starved), iout is within 0.5 uA of its final value 10 ns later and within 10 nA by 50 ns (hand run, tt, ideal ib, vctrl held at 0.6 V).
 DC: the cell alone (ideal 50 uA into ib, inputs at 1.75 V, vctrl held at 0.6 V) finds its operating point with the default op at tt, slow and fast, en = 0 and en = 1 (ngspice went through its dynamic gmin stepping); every node is driven in both states.
 Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on x1, x2, tl, nd, vcn, o, enh, enbh (estimate; dm, bt, d1 sit beside their devices, none). Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -400 -1300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
