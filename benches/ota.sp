@@ -37,7 +37,8 @@ ebsampleclock ota: Gm, linearity, phase into the loop filter, output resistance,
 *     |v(vctrl) - v(vctrl) before the edge| within 300 ns after the edge (the spike on C2). The systematic
 *     offset current (iout0_na) adds iout0 x 300 ns / 32 pF to step_on (0.01 mV per nA).
 *   leak_na: en = 0, largest |i(va)| over vctrl = 0.15, 0.6, 1.1 V and vid = +-0.1 V (separate operating
-*     points), CM 1.75 V.
+*     points), CM 1.75 V; leak_na_each lists the six values (nA) in the order 0.6, 0.15, 1.1 V at +0.1 V,
+*     then 1.1, 0.6, 0.15 V at -0.1 V.
 *   icc_ua, icc_off_ua: current from the ota's own VCC source with en = 1 and en = 0 (the 50 uA of ib
 *     comes from the bias cell and is not in it).
 *   The ota has no HBT and no lv MOS (every device is hv MOS, rated 3.3 V, on VCC up to 2.625 V), so no
