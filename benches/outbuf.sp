@@ -14,9 +14,14 @@ outbuf bench: glitch-free gating of the 8 GHz output while the enable toggles at
 *
 * Writes outbuf_tran.txt (wrdata: time, v(clk_p)-v(clk_n), time, v(in_p)-v(in_n)) into the run folder;
 * benches/outbuf_post.py reads it and prints min_pulse_pct, the pulse and burst counts and the swing.
-* Prints here: icc_ma (VCC current of the cell, ib excluded), vdis_mv (disabled differential output),
+* Prints here: icc_ma (VCC current of the cell, ib excluded, averaged over the run), icc_on_ma / icc_off_ma
+* (the same inside the first enabled burst, 1.3-1.7 ns, and before the first enable edge, 0.7-1.0 ns),
+* vdis_mv (disabled differential output),
 * vce_max_v / vcb_max_v (worst collector-emitter and collector-base voltage of every HBT over the run),
 * cin_ff (input capacitance per side at 8 GHz, differential drive, disabled state, from .ac).
+* The VCE/VCB block lists every npn13G2 of cells/outbuf.sch by its nets (29 devices); it must follow the cell.
+* Run time: about 25 s per run on this machine (16 ns of trap at 0.5 ps); one corner with its 8 mismatch
+* samples, 2 runs at a time, under 2 minutes.
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -51,6 +56,13 @@ wrdata outbuf_tran.txt vod vid
 meas tran ivcc avg i(vcc) from=1n to=16n
 let icc_ma = -1000 * ivcc - 0.05
 echo "icc_ma = $&icc_ma"
+* the same in each state: enabled (inside the first burst) and disabled (before the first enable edge)
+meas tran ivon avg i(vcc) from=1.3n to=1.7n
+let icc_on_ma = -1000 * ivon - 0.05
+echo "icc_on_ma = $&icc_on_ma"
+meas tran ivoff avg i(vcc) from=0.7n to=1n
+let icc_off_ma = -1000 * ivoff - 0.05
+echo "icc_off_ma = $&icc_off_ma"
 * disabled output: the last 300 ps before the first enable edge
 meas tran vdis avg vod from=0.7n to=1n
 let vdis_mv = 1000 * vdis
@@ -59,157 +71,150 @@ echo "vdis_mv = $&vdis_mv"
 * BEGIN VCE
 let vce_w = -10
 let vcb_w = -10
+* QB0
 let x = vecmax(v(ib) - v(xdut.eb0))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(ib) - v(ib))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xm1) - v(xdut.em1))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xm1) - v(ib))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xr) - v(xdut.er))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xr) - v(xdut.vbn))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xh) - v(xdut.vbn))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xh) - v(xdut.nr))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xbi) - v(xdut.ebi))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xbi) - v(xdut.vbn))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QI1
 let x = vecmax(v(xdut.ckn) - v(xdut.ei))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.ckn) - v(xdut.bip))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QI2
 let x = vecmax(v(xdut.ckp) - v(xdut.ei))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.ckp) - v(xdut.bin))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.eti) - v(xdut.eei))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.eti) - v(xdut.vbn))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QF1
 let x = vecmax(v(vcc) - v(xdut.cklp))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(vcc) - v(xdut.ckp))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QF2
 let x = vecmax(v(vcc) - v(xdut.ckln))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(vcc) - v(xdut.ckn))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xe1) - v(xdut.ee))
+* QE1
+let x = vecmax(v(xdut.xe) - v(xdut.ee))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xe1) - v(xdut.ent))
+let x = vecmax(v(xdut.xe) - v(en))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.xe2) - v(xdut.ee))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.xe2) - v(xdut.enb))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(vdd) - v(xdut.ee))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(vdd) - v(xdut.vref))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.ecn) - v(xdut.xe1))
+* QK1
+let x = vecmax(v(xdut.ecn) - v(xdut.xe))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.ecn) - v(xdut.vcas))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.ecp) - v(xdut.xe2))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.ecp) - v(xdut.vcas))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.q1n) - v(xdut.et1))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.q1n) - v(xdut.ecp))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QD1A
 let x = vecmax(v(xdut.q1p) - v(xdut.et1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q1p) - v(xdut.ecn))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QD1B
+let x = vecmax(v(xdut.q1n) - v(xdut.et1))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.q1n) - v(xdut.vref))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QH1A
 let x = vecmax(v(xdut.q1n) - v(xdut.eh1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q1n) - v(xdut.q1p))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QH1B
 let x = vecmax(v(xdut.q1p) - v(xdut.eh1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q1p) - v(xdut.q1n))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QC1A
 let x = vecmax(v(xdut.et1) - v(xdut.ec1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.et1) - v(xdut.cklp))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QC1B
 let x = vecmax(v(xdut.eh1) - v(xdut.ec1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.eh1) - v(xdut.ckln))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QT1
 let x = vecmax(v(xdut.ec1) - v(xdut.ee1))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.ec1) - v(xdut.vbn))
+let x = vecmax(v(xdut.ec1) - v(ib))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QD2A
 let x = vecmax(v(xdut.q2n) - v(xdut.et2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q2n) - v(xdut.q1p))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QD2B
 let x = vecmax(v(xdut.q2p) - v(xdut.et2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q2p) - v(xdut.q1n))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QH2A
 let x = vecmax(v(xdut.q2n) - v(xdut.eh2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q2n) - v(xdut.q2p))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QH2B
 let x = vecmax(v(xdut.q2p) - v(xdut.eh2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.q2p) - v(xdut.q2n))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QC2A
 let x = vecmax(v(xdut.et2) - v(xdut.ec2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.et2) - v(xdut.ckln))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QC2B
 let x = vecmax(v(xdut.eh2) - v(xdut.ec2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.eh2) - v(xdut.cklp))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QT2
 let x = vecmax(v(xdut.ec2) - v(xdut.ee2))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.ec2) - v(xdut.vbn))
+let x = vecmax(v(xdut.ec2) - v(ib))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QGA
 let x = vecmax(v(xdut.egt) - v(xdut.egc))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.egt) - v(xdut.cklp))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QGB
 let x = vecmax(v(xdut.egd) - v(xdut.egc))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.egd) - v(xdut.ckln))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QGD
 let x = vecmax(v(xdut.yp) - v(xdut.egd))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.yp) - v(vcc))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QGE1
 let x = vecmax(v(xdut.yn) - v(xdut.egt))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.yn) - v(xdut.q2p))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QGE2
 let x = vecmax(v(xdut.yp) - v(xdut.egt))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.yp) - v(xdut.q2n))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QTG
 let x = vecmax(v(xdut.egc) - v(xdut.eeg))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.egc) - v(xdut.vbn))
+let x = vecmax(v(xdut.egc) - v(ib))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QO1
 let x = vecmax(v(clk_n) - v(xdut.eo))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(clk_n) - v(xdut.yp))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QO2
 let x = vecmax(v(clk_p) - v(xdut.eo))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(clk_p) - v(xdut.yn))
-let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-let x = vecmax(v(xdut.eto) - v(xdut.eeo))
-let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.eto) - v(xdut.vbn))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
 * END VCE
 echo "vce_max_v = $&vce_w"

@@ -1,6 +1,8 @@
 # outbuf: design failures and their fixes
 
-Hand runs of benches/outbuf.sp with a per-device VCE/VCB print, schematic, at the signoff corners.
+Hand runs of benches/outbuf.sp with a per-device VCE/VCB print, schematic, at the signoff corners. Entries 1-4 concern the
+first cut (PMOS-mirror bias, CMOS-inverter enable converter, 102 devices), whose bias chain and converter were replaced by
+entries 5-10 (76 devices, no MOS).
 
 ## 1. Bias chain over BVCEO at VCC = 2.625 V
 - What failed: first cut, fast corner (VCC 2.625 V, -40 C): QR (beta-helped reference) VCE 1.69 V, QM1 (copy of ib
@@ -36,3 +38,52 @@ Hand runs of benches/outbuf.sp with a per-device VCE/VCB print, schematic, at th
   Self-heating stays on (selft=1).
 - The top devices of the latches dip to VCE of about 0.25 V at the slow corner for a few ps around clock edges (soft
   saturation); the pulse figures there stay above 49 %.
+
+## 5. First cut: operating point only through gmin stepping, none as the tank load
+- What failed: the first cut alone (ideal 50 uA into ib, in_p/in_n at VCC, en 0 or VDD, corner libraries with mismatch seed 1,
+  hand op runs 2026-12-19): direct Newton failed at 18 of 18 points (tt/slow/fast x -40/27/105 C x en), dynamic gmin stepping
+  failed at 12 and true gmin stepping found the point; in the vco bench's circuit (bias, coil, vco, cspd, cmldiv2 of this tree)
+  with the cell as the tank load, op at fast -40 C failed in gmin stepping, source stepping and the transient op.
+- Cause, seen: every failing run prints "The temperature limiting function received NaN" (HBT self-heating) before it stops.
+  Why the iterations reach that state: guess (many stacked stages and the bias feedback loop QR/QH/PMOS mirror, all starting
+  from ngspice's initial junction voltages).
+- Fix: the bias is one diode (QB0) with copies, the converter one npn switch and a cascode, no MOS and 26 fewer devices.
+  New cell, same hand runs: 18 of 18 points converge (direct Newton at 1, dynamic gmin stepping at 14, true gmin at 4).
+  Not fixed: direct Newton still fails wherever two stacked latches are present (seen by removing parts: with ib = 0 and
+  selft = 0 on every device, L1 or L2 alone converge directly, both together do not). In the vco bench circuit the new cell
+  also failed at fast -40 C and tt 27 C (as did the circuit without any outbuf in gmin and source stepping; it then converged
+  in the transient op). The whole-loop bench keeps its power-up start (docs/notes/loop_operating_point.md).
+
+## 6. Latch DC state moved by the clock's DC offset
+- What failed: first run of the new cell at tt, mismatch sample 8: 11 enabled bursts (post exits 1). Waveform at t = 0 with
+  en = 0: cklp - ckln = -32 mV, q1p - q1n = +27 mV, q2p - q2n = +160 mV (enabled), the output enabled for the first 40 ps.
+- Cause: the clock is balanced at DC only within the input stage's offset (fixed base bias: sigma 16.8 mV over 24 seeds, hand
+  op runs). At -32 mV L1 has 78 % of its tail in its hold pair; the operating point then lies near L1's unstable point.
+  With a fully driven data pair a latch has one DC state only while at least a third of its tail is in the data pair
+  (clock offset under about 17 mV).
+- Fix: each input base biased from its own collector (RBP/RBN 10 k) with a divider to VSS (RDP/RDN 106 k): clock offset sigma
+  4.5-5 mV, at most 12.3 mV over 40 seeds (tt 27 C, slow 105 C, fast -40 C), every latch in the state set by en in all 80 ops.
+
+## 7. hv NMOS enable switch too weak at the slow corner
+- What failed: converter with an sg13_hv_nmos switch (3/0.45 um) in a resistor chain: at slow the output never enabled
+  (post: 0 crossings); ecn fell only to 2.012 V against a threshold of 2.015 V (waveform).
+- Cause: at VGS = 1.14 V, ss, 105 C the hv NMOS carries 17 uA per um of width in saturation (hand DC run); the chain asked
+  for 190 uA. A wider switch would load ecn (drain) and en (gate) with tens of fF.
+- Fix: npn switch QE1 (base on en, RE 2.1 k) under the cascode QK1.
+
+## 8. Short pulse after a late enable edge at the slow corner
+- What failed: slow, mismatch sample 6: 45.06 % (ecn swing 0.9 V, 5 kohm load, threshold 0.86 VCC).
+- Cause, seen in the waveform: ecn crossed the threshold 20 ps before L1 closed; L1 kept -80 mV, then ecn's remaining 0.4 V
+  of fall coupled into q1p during the hold and pushed q1 through zero; L2 passed the slow q1 and its output still moved
+  after the rising clock edge (output pulse 56 ps).
+- Fix: ecn swing 0.3-0.55 V around vref = 0.92 VCC with a 2.5 kohm load (less swing after the crossing, half the time
+  constant): slow mismatch minimum 46.95 %, slow nominal 48.45 %.
+
+## 9. Converter cascode over BVCEO at the fast corner
+- What failed: QE1 VCE 1.49 V at fast (cascode base at 0.86 VCC), then QK1 1.39 V (0.79 VCC).
+- Fix: vcas = 0.805 VCC shares VCC between the two: QE1 1.35 V, QK1 1.35 V at fast.
+
+## 10. Input capacitance from the bias resistors
+- What failed: cin_ff 19.4 fF per side with RDP/RDN as rppd 106 kohm (204 um long).
+- Cause: the rppd model's area and perimeter capacitance, about 10 fF at each end of that resistor.
+- Fix: rhigh (39 um): cin_ff 14.1 fF tt, 14.4 fF fast.
