@@ -101,10 +101,15 @@ let x = vecmax(v(xdut.xe) - v(xdut.ee))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 let x = vecmax(v(xdut.xe) - v(en))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-* QK1
-let x = vecmax(v(xdut.ecn) - v(xdut.xe))
+* QK2
+let x = vecmax(v(xdut.ecn) - v(xdut.xk))
 let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-let x = vecmax(v(xdut.ecn) - v(xdut.vcas))
+let x = vecmax(v(xdut.ecn) - v(xdut.vcas2))
+let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
+* QK1
+let x = vecmax(v(xdut.xk) - v(xdut.xe))
+let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+let x = vecmax(v(xdut.xk) - v(xdut.vcas1))
 let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
 * QD1A
 let x = vecmax(v(xdut.q1p) - v(xdut.et1))

@@ -47,12 +47,14 @@ entries 5-10 (76 devices, no MOS).
 - Cause, seen: every failing run prints "The temperature limiting function received NaN" (HBT self-heating) before it stops.
   Why the iterations reach that state: guess (many stacked stages and the bias feedback loop QR/QH/PMOS mirror, all starting
   from ngspice's initial junction voltages).
-- Fix: the bias is one diode (QB0) with copies, the converter one npn switch and a cascode, no MOS and 26 fewer devices.
-  New cell, same hand runs: 18 of 18 points converge (direct Newton at 1, dynamic gmin stepping at 14, true gmin at 4).
-  Not fixed: direct Newton still fails wherever two stacked latches are present (seen by removing parts: with ib = 0 and
-  selft = 0 on every device, L1 or L2 alone converge directly, both together do not). In the vco bench circuit the new cell
-  also failed at fast -40 C and tt 27 C (as did the circuit without any outbuf in gmin and source stepping; it then converged
-  in the transient op). The whole-loop bench keeps its power-up start (docs/notes/loop_operating_point.md).
+- Fix: the bias is one diode (QB0) with copies, the converter one npn switch under two cascodes, no MOS, 23 fewer devices.
+  Final cell, same hand runs: 18 of 18 points converge (direct Newton at 2, dynamic gmin stepping at 11, true gmin at 5).
+  Not fixed: direct Newton still fails wherever the two stacked latches are both present (seen by removing parts of an earlier
+  version with selft = 0 on every device: L1 or L2 alone converge directly, both together do not). In the vco bench's circuit
+  with the final cell as the tank load (hand op runs, en high): fast -40 C converges (in the transient op, after gmin and
+  source stepping fail); tt 27 C, fast 27 C and slow 105 C fail, each ending "trouble with xbias.xq2" (the bias cell's core),
+  where the first cut ended in the outbuf's own devices. The whole-loop bench keeps its power-up start
+  (docs/notes/loop_operating_point.md).
 
 ## 6. Latch DC state moved by the clock's DC offset
 - What failed: first run of the new cell at tt, mismatch sample 8: 11 enabled bursts (post exits 1). Waveform at t = 0 with
@@ -79,11 +81,20 @@ entries 5-10 (76 devices, no MOS).
 - Fix: ecn swing 0.3-0.55 V around vref = 0.92 VCC with a 2.5 kohm load (less swing after the crossing, half the time
   constant): slow mismatch minimum 46.95 %, slow nominal 48.45 %.
 
-## 9. Converter cascode over BVCEO at the fast corner
-- What failed: QE1 VCE 1.49 V at fast (cascode base at 0.86 VCC), then QK1 1.39 V (0.79 VCC).
-- Fix: vcas = 0.805 VCC shares VCC between the two: QE1 1.35 V, QK1 1.35 V at fast.
+## 9. Converter cascode over BVCEO
+- What failed: QE1 under one cascode: VCE 1.49 V at fast (cascode base at 0.86 VCC), then QK1 1.39 V (0.79 VCC); with
+  0.805 VCC both 1.35 V at fast -40 C, but QE1 1.50 V at fast 105 C and 1.41 V at tt 105 C (hand runs, per-device print).
+- Cause: with QE1 off, the cascode carries only RKA's 20 uA; its Vbe falls by about 0.3 V from -40 to 105 C and moves that
+  much of VCC from one device to the other, while both together hold VCC - 50 mV.
+- Fix: a second cascode (QK2, base 0.84 VCC, over QK1 at 0.68 VCC): QK1 takes a fixed 0.4 V and the off device's share moves
+  in a smaller total (worst figures in the cell header).
 
 ## 10. Input capacitance from the bias resistors
 - What failed: cin_ff 19.4 fF per side with RDP/RDN as rppd 106 kohm (204 um long).
 - Cause: the rppd model's area and perimeter capacitance, about 10 fF at each end of that resistor.
 - Fix: rhigh (39 um): cin_ff 14.1 fF tt, 14.4 fF fast.
+
+## 11. Followers trimmed too far (not kept)
+- What failed: RF 7 kohm in place of 6 kohm (to trim the fast corner's current): slow nominal 43.36 % (hand run).
+- Cause: guess (slower falling edges of cklp/ckln at the slow corner move the clock's crossing in the latches and the gate).
+- Fix: RF stays 6 kohm (slow 48.84 %); the current was trimmed in the output tail instead (RTO 620 to 650 ohm).
