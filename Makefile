@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists test unit signoff lock clean readme \
+.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -56,6 +56,16 @@ lock:
 # One bench at the typical corner, while designing.
 bench-%: netlists
 	signoff sim $(CONFIG) $* --corner tt
+
+# The control logic: synthesis check (no latch), the cocotb bench around the loop model, the reset test.
+synth-logic:
+	yosys -q -p "read_slang rtl/ebsc_ctrl.sv; synth -top ebsc_ctrl; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
+
+logic: setup
+	$(PYTHON) tb/run_logic.py
+
+reset: setup
+	$(PYTHON) tb/run_reset.py
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md

@@ -17,7 +17,10 @@ overdrive so they stay saturated with a pin at 1.0 V on a 1.14 V VDD).
 Enable (en, VDD level): inverter In/Ip gives enb; level shifter LN1/LN2/LP1/LP2 gives enh on VCC. en low: Psw pulls g to VCC, Moff clears c,
 Ms3 holds the start-up off, Plo pulls pl to VDD: every output off, standby current below 2 uA.
 Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on g, b, ns, nd, pl, enh, enb (estimate for 50 to 100 um of routing each).
-Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -400 -368 0 0 0.3 0.3 {}
+Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).
+Q1 and Q2 run with selft = 0: the kit model's self-heating network returned NaN during ngspice's operating-point search of the
+closed loop and of the oscillator bench ('trouble with xbias.xq2' at slow and tt). They carry 10-20 uA at VCE below 1 V (under 20 uW),
+so they heat by 0.01 to 0.5 K: leaving self-heating out moves nothing that the bench can see.} -400 -368 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
@@ -50,12 +53,12 @@ C {lab_pin.sym} 980 710 0 0 {name=p25 lab=g}
 C {lab_pin.sym} 940 680 0 0 {name=p26 lab=g}
 C {lab_pin.sym} 980 650 0 0 {name=p27 lab=VCC}
 C {lab_pin.sym} 980 680 0 0 {name=p28 lab=VCC}
-C {sg13g2_pr/npn13G2.sym} 1280 680 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1280 680 0 0 {name=Q2 model="npn13G2 selft=0" spiceprefix=X Nx=8}
 C {lab_pin.sym} 1300 650 0 0 {name=p29 lab=b}
 C {lab_pin.sym} 1260 680 0 0 {name=p30 lab=b}
 C {lab_pin.sym} 1300 710 0 0 {name=p31 lab=e2}
 C {lab_pin.sym} 1300 680 0 0 {name=p32 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1600 680 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 680 0 0 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 650 0 0 {name=p33 lab=c}
 C {lab_pin.sym} 1580 680 0 0 {name=p34 lab=b}
 C {lab_pin.sym} 1620 710 0 0 {name=p35 lab=VSS}
