@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 7 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -26,11 +26,14 @@ T {dn} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
 L 7 -100 80 -80 80 {}
 T {en} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ib dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=pre dir=in}
 L 7 -100 100 -80 100 {}
-T {ib} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vctrl dir=inout}
+T {pre} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ib dir=inout}
 L 7 -100 120 -80 120 {}
-T {vctrl} -75 114 0 0 0.2 0.2 {}
-T {@symname} 0 145 0 0 0.3 0.3 {hcenter=true}
+T {ib} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vctrl dir=inout}
+L 7 -100 140 -80 140 {}
+T {vctrl} -75 134 0 0 0.2 0.2 {}
+T {@symname} 0 165 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}

@@ -19,3 +19,35 @@
 - Cause: dpu sat at about 0.45 V and dnd at about 0.8 V while dumping; on steering to vctrl (0.6 V) the
   mirror current first recharges its own drain capacitance (about 0.1 pF for the wide MP2).
 - Fix: dump diodes (MDU NMOS 4/0.5 um, MDD PMOS 16/0.5 um) hold dpu and dnd at about 0.5 to 0.65 V.
+
+## Linear pump too weak against the detector; no preset
+- Failed: the landed pump (about 50 uA for the width of the pfd's pulse beyond the dead zone) gave +35 / -40 fC per
+  ref4 cycle at +-1.0 ns (landed design, benches/pfdcp.sp tt), less than the detector's 55 fC peak: false locks out to
+  about +-1.4 ns (docs/notes/pfd.md). The helper loop alone was underdamped (zeta about 0.11, linearised estimate with
+  Icp 50 uA, R 5 kohm, C1 30 pF, Kvco 200 MHz/V, N 128). The logic's band search had no way to set vctrl.
+- Fix: a one-shot per side: every rising edge of up or dn, with en = 1, steers about 28 uA to vctrl for about 9.5 ns
+  (the charge is a ratio of two mirror currents times a cap_cmim and a gate threshold, so it does not follow ib);
+  a preset divider switched by the new input pre. Figures: cells/cp.sch header.
+
+## The one-shot lasted 11.5 ns and the bench's window cut it
+- Failed: with Ctu = 8.2 um square (100 fF) the one-shot lasted 11.5 ns at tt (12.7 ns slow, 10.2 ns fast; cp alone
+  with a 0.6 V source, scratch bench), over the contract's 12 ns at slow; in benches/pfdcp.sp the charge per cycle
+  then depended on the previous cycle (245 to 308 fC up at tt, 167 to 314 fC down at slow), and inside the dead zone
+  a cycle after a pumping one showed 44 fC.
+- Cause: the one-shot began about 0.7 ns after the ref4 edge and ran past the end of the bench's 16 ns window
+  (5 ns before to 11 ns after the edge), so its tail fell into the next cycle's window (seen in the cycle list:
+  charges of alternating signs were both short by about 60 fC; the cp alone with the loop filter load gave 309 and
+  -281 fC whatever the order of the pulses).
+- Fix: Ctu = 7.45 um square (83 fF; about 9.5 ns at tt), pump currents up 6 % (MP2 68 um, MN2 4.45 um), and the
+  bench's window moved to 4 ns before .. 12 ns after the edge. Charge per pulse at tt after it: 269 fC up (268.6 to
+  269.6 over all pumping cycles), 257 fC down (255.3 to 258.7).
+
+## A dc sweep settled on the one-shot's metastable point
+- Failed: benches/pfdcp.sp at slow and fast (schematic, signoff sim, 2026-12-19) gave ileak_off_na = 5176 and 3935
+  (en = 0, pre = 0), while the cp alone found its intended op in every static state (qu = qd = 0).
+- Cause (seen in a rerun of the dc part that printed the one-shot's nodes): the up one-shot sat at qu = 0.586 V,
+  sbu = 0.582 V, etu = 0.61 V, vcu = 0.03 V: the latch's metastable point. The timer, which should reset any set
+  latch, did not act: with etu near mid-supply the discharge MNSu (0.3/0.13 um) outran the 5 uA source.
+- Fix: MNSu/MNSd 0.3/1 um (weak) and the nor's qu input MNEu1/MNEd1 1 um: a partial qu now pulls etu low and lets
+  the timer charge vcu, which clears the latch, so qu = 0 is the only dc state with up = 0. Figures after it: the
+  cp header (benches/pfdcp.sp, ileak_off_na).

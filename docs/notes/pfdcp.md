@@ -22,3 +22,20 @@
   the part that had run (zero charge past +0.57 ns).
 - Fix: 1 ohm of source resistance in each supply, tmax back to 10 ps, and the deck now quits with an error
   when the transient ends before its stop time, so a stalled run can no longer print figures.
+
+## The bench took 60 minutes
+- Failed: the landed bench needed about 60 minutes at tt: kit flip-flops and gates as transistors in the pfd, four
+  static pump instances simulated through the whole transient, a 10 ps step limit.
+- Fix: own flip-flops and gates (pfd 88 MOS, cp 55 MOS); the static figures (preset, leakage) come from op and dc
+  analyses of the same instances through a test resistor that is 1 ohm in the dc sweeps and 1 Tohm in the
+  transient; the offsets come from a table (fine steps only where the edges lie) written into the div source by
+  `alter @vdiv[pwl]`; 50 ps step limit. Run time: see the bench header.
+
+## The charge window cut the one-shot
+- Failed: with a window of 5 ns before to 11 ns after each ref4 edge, and later 4 ns before to 12 ns after, the
+  charge per cycle depended on the cycle before (docs/notes/cp.md), and at slow a cycle inside the dead zone that
+  followed a pumping one showed +23.7 fC (2026-12-19, slow).
+- Cause: the one-shot lasts 8.4 to 10.4 ns and starts up to about 1.3 ns after the ref4 edge at slow (the pfd's
+  delay to up grows with the RC), so its tail crossed into the next cycle's window (seen in the cycle list: the
+  extra charge had the sign of the cycle before).
+- Fix: window 3 ns before to 13 ns after the edge; the earliest pulse (dn at -3 ns) starts after the window opens.
