@@ -39,9 +39,10 @@ Topology (100 MOS; the landed version used three kit flip-flops, a kit latch and
    than about 0.8 RC. Once up rises, MNFu shorts Ru (regeneration while ux is high) and MNHu-MNGu pull cu down while rst is
    high (regeneration after ux has ended); MPRu keeps cu from being precharged until the reset ends, so every surviving
    pulse is a full pulse that lasts at least until the end of the reset: an edge gives either a full charge or none. Ru sets the
-   half-width (about 8 to 10 ps per um of l at tt, benches/pfdcp.sp).
-   The kit's rppd and cap_cmim move by +11/-11 % and +10/-10 % at the slow and fast corners (wcs, bcs): that, not the
-   gates, sets the spread over the corners.
+   half-width (10 to 20 ps per um of l, benches/pfdcp.sp: l 32 um gave 135 / 195-205 ps at fast / slow, 33 um
+   155 / 205-215 ps).
+   The kit's rppd and cap_cmim move by +11/-11 % and +10/-10 % at the slow and fast corners (wcs, bcs): that sets
+   most of the spread over the corners; the gate delay subtracted in item 3 narrows it.
 5. dz: the hit latch hb = nor3(up, dn, h), h = nor2(clr, hb) is set by any surviving pulse (level-sensitive, so a pulse that
    is still high when the clear ends sets it again). A falling-edge flip-flop of div (static: two transmission-gate latches
    with weak keepers 0.15/0.5 um, master open while div = 1) takes hb as dz; clr = nor2(div, c3), with c3 the inverted div
@@ -69,7 +70,7 @@ the cp and the pfd together, ref4/div through 1 kohm and two inverters, the cont
 (+-5 ps: the table's 10 ps steps.) Every half-width is inside 130-230 ps except the dz flag's at fast (-125 ps,
 open: 5 ps short); the flag's edge lies inside the charge's at every corner, so dz never reads 1 in a pumping cycle.
 Each cell alone (plain op, default options; ref4/div at (0,0) (0,1) (1,0) (1,1)) converges at tt, slow and fast
-(scratch decks of this schematic, 2026-12-19); a static state may hold either flip-flop set, as in the loop.} -400 -2416 0 0 0.3 0.3 {}
+(scratch decks of this schematic, 2026-12-19); a static state may hold either flip-flop set, as in the loop.} -400 -2452 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ref4}

@@ -30,7 +30,7 @@
 - Cause: a linear pump (charge proportional to the pulse beyond the dead zone) is weak just outside the zone, exactly
   where the detector is strongest; the zone's width came from gate delays (kit cells), which move with the MOS corner.
 - Fix: each surviving pulse fires a one-shot in the cp (a fixed charge of about 265 fC, docs/notes/cp.md); the dead
-  zone is an RC of kit devices against a reference path of the same gates, in own static flip-flops and gates (88 MOS).
+  zone is an RC of kit devices against a reference path of the same gates, in own static flip-flops and gates (100 MOS).
   Figures after it: cells/pfd.sch header (benches/pfdcp.sp at tt, slow, fast).
 
 ## Dead zone halved when the precharge waited for the reset
@@ -40,7 +40,8 @@
 - Cause (guess, not yet seen in a saved waveform): before the change a surviving pulse near the edge was a runt
   that the pump's one-shot and the hit latch missed, which widened the apparent zone; with the reset holding cu low
   every pulse that trips the filter is full (the charge per cycle became binary: 0 or 269 fC, cycle list of the run).
-- Fix: Ru l = 21.5 um (13 um: 110 ps, 20 um: 160 ps, 24 um: 200 ps at tt).
+- Fix: Ru l = 21.5 um (13 um: 110 ps, 20 um: 160 ps, 24 um: 200 ps at tt); later 33 um, once a gate delay was
+  subtracted (the delayed q in ux and dx, cells/pfd.sch item 3) to narrow the spread over the corners.
 
 ## Hit latch and pump disagreed near the edge
 - Failed: at +-210 ps (tt, Ru 16.5 um) dz = 0 although the pump gave no charge; at -220 ps the pump gave 41 fC,

@@ -26,7 +26,7 @@
 ## The bench took 60 minutes
 - Failed: the landed bench needed about 60 minutes at tt: kit flip-flops and gates as transistors in the pfd, four
   static pump instances simulated through the whole transient, a 10 ps step limit.
-- Fix: own flip-flops and gates (pfd 88 MOS, cp 55 MOS); the static figures (preset, leakage) come from op and dc
+- Fix: own flip-flops and gates (pfd 100 MOS, cp 55 MOS); the static figures (preset, leakage) come from op and dc
   analyses of the same instances through a test resistor that is 1 ohm in the dc sweeps and 1 Tohm in the
   transient; the offsets come from a table (fine steps only where the edges lie) written into the div source by
   `alter @vdiv[pwl]`; 50 ps step limit. Run time: see the bench header.
