@@ -27,12 +27,16 @@ r8 ib_cp VSS 10k
 .model beh_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model beh_dac dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .model beh_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model beh_inv d_inverter(rise_delay=1p fall_delay=1p)
 
-.subckt refbuf VDD VSS ref_in ref_ck ref4
+.subckt refbuf VDD VSS ref_in rst_n ref_ck ref4
+* rst_n low resets the /4 as the cell does: q1 set, q2 cleared, ref4 low; ref4 then rises at the
+* second rising ref_ck edge after rst_n rises.
 bck ref_ck VSS v = {0.6 + 0.6*tanh((v(ref_in) - 0.6)/0.05)}
-aadc [ref_ck] [dck] beh_adc
-a1 q1b dck null null q1 q1b beh_dff
-a2 q2b q1 null null q2 q2b beh_dff
+aadc [ref_ck rst_n] [dck drn] beh_adc
+ainv drn drst beh_inv
+a1 q1b dck drst null q1 q1b beh_dff
+a2 q2b q1 null drst q2 q2b beh_dff
 adac [q2] [ref4] beh_dac
 .ends refbuf
 

@@ -27,7 +27,7 @@
   inverters square the edge. Hand run at slow, 105 C, 8.8 GHz: ck toggles at fin/4 rail to rail; at fast, -40 C,
   7.0 GHz likewise. The chain's operating point is found at all nine corner/temperature points.
 
-## No clock at the slow corner at -40 C (open)
+## No clock at the slow corner at -40 C (fixed by a preamplifier, see below)
 - What failed: signoff sim signoff/ebsampleclock.toml divider --corner slow --at temp=-40 (ss, 1.14 V, -40 C,
   schematic): no div edge at 8.0 GHz; the run's figures are empty. A hand run at 8.0 and 8.8 GHz shows the input
   stage's second self-biased inverter swinging only about 0.6 V p-p (0.27-0.89 V) and ck not toggling.
@@ -39,3 +39,48 @@
 - Fix (not done yet): a current-biased preamplifier whose gain does not collapse at cold ss, e.g. an NMOS
   differential pair on a mirror of ib (the 50 uA now tied off) with rppd loads, ahead of the inverters; or a
   larger CML swing at the tspcdiv input.
+
+## Current-biased preamplifier in place of the self-biased inverters (fix of the above)
+- What failed: see the previous section; the landed self-biased inverters took about 400 ps at ss 1.14 V -40 C
+  and gave no clock (runs on the landed design, reported with the repair; not repeated here).
+- Cause: as above (both MOS thresholds rise at cold ss; a self-biased CMOS inverter at 1.14 V sits near both).
+- Fix: a pseudo-differential NMOS pair (4u on in_p, 4.6u on in_n, sources at VSS) whose gates are biased at
+  the ib mirror diode (1u/0.13u, 50 uA) through 20 kohm rppd, AC-coupled from the CML through the same 96 fF,
+  with a PMOS mirror load: one output pa that swings rail to rail and needs one PMOS Vgs plus one NMOS Vds of
+  supply. The wider in_n device makes pa, and so ck, rest low at DC. Then two inverters to ck. 9 MOS where the
+  landed input stage had 17; the two ripple flip-flops after the first take their clock pairs from the
+  previous stage (o3 with f3_s1, o4 with f4_s1) instead of their own inverters (8 MOS fewer): 113 MOS in all
+  (129 before).
+- Figures after the fix: benches/divider.sp (two real cmldiv2 ahead), 2026-12-19, schematic; see the table in
+  the cell's header. A hand run of the same chain at ss 1.14 V -40 C, 8.0 GHz showed pa swinging 0.01-1.07 V
+  and ck rail to rail.
+
+## A glitch on q2 at the slow corner (seen, harmless so far)
+- What was seen: the first divider-bench run of the repaired cell at slow (ss 1.14 V 105 C, 8.0 GHz) traced a
+  div edge 0.5 ns later than the same bench at 7.75 GHz. A hand run of the chain (same corner, waveforms of ck,
+  q2, ckc, o3-o5, div saved) showed q2 dipping from 1.14 V to 0.50 V for about 45 ps, 48 ps after a ck rising
+  edge at which it stays high; the bench's trace, which searched the first q2 fall in its window, took that dip.
+- Cause: guess: the TSPC output stage's NMOS stack (ck and y) conducts for a moment at the ck edge before the
+  precharged y falls; not confirmed from the internal nodes.
+- Effect: ckc (not q2) clocks the counter; it moved by less than 0.2 V and every ratio is right at all five
+  conditions. The bench now traces the div edge through ckc. Not checked whether the landed cell had it.
+
+## Miscount at 2.2 GHz at the slow corner (open)
+- What failed: signoff sim signoff/ebsampleclock.toml divider --corner slow (ss 1.14 V 105 C, 2026-12-19,
+  schematic): ratio_8g8_s0 = 191.8 at 8.8 GHz (2.2 GHz into tspcdiv; must be 128). 8.0 and 7.75 GHz are right
+  at every corner and at ss -40 C and ff 105 C.
+- Cause: a hand run of the chain at that corner and frequency (ck, pa, q1, q2, ckc, div saved): ck on time
+  (454 ps periods) but reaching only 1.12 V, pa only 0.94 V; q1 and q2 toggled irregularly and q2 never passed
+  0.79 V. The TSPC stages did not settle inside the short ck high time with the weak clock.
+- Tried (hand runs, same corner and frequency): flip-flops doubled (ck then reached 0.90 V: worse); also the
+  NAND gates doubled and the two inverters 1.5x (ck 1.07 V, count still wrong); also the preamplifier 1.5x and
+  the inverters 2x (ck 0.97 V, pa 0.89 V: the larger inverter loads pa). A third inverter (n 4u p 8u, taper of 2,
+  the preamplifier's polarity swapped to keep ck in phase with in_p) divided right (ck -0.05-1.20 V, q1 and q2
+  at 4 ck periods, div period 128 input periods) but the cell alone, and the chain, lost the DC operating point
+  at ss 1.14 V -40 C (gmin and source stepping failed, NaN reported at the ib pin); with Mib 2u/0.26u or 4u/0.52u
+  it converged but pa sat at 0.59-0.66 V at DC. Cause of the lost operating point: not found (guess: the Newton
+  path from the zero initial guess through the high-gain preamplifier).
+- Status: the cell keeps two inverters; the range end at 2.2 GHz holds at tt, fast, ss -40 C and ff 105 C
+  (benches/divider.sp, ratio_8g8_s0 = 128.00 at each, 2026-12-19) but not at slow (191.8). Next: a faster prescaler clock path that keeps the operating point
+  (for example a larger second inverter with a smaller TSPC clock load), or a VCO range that stays below
+  about 8.5 GHz at the slow corner.
