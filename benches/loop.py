@@ -6,25 +6,33 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
-   voltage of that frequency (the preset code and voltage that the logic's band search and the helper
+   voltage of that frequency from the local slope, and one more tank run at that voltage, whose
+   frequency error is the preset's (the code and voltage that the logic's band search and the helper
    would leave);
 2. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
-   preset, 30 ns, that reads the timing of the VCO edges, the divided clock,
-   ref4 and the sampling pulse; from it the reference's delay is chosen so that ref4 meets div inside
-   the helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle
-   of the sampling pulse at the detector);
+   preset, TIMING_S long, that reads the timing of the VCO edges, the divided clock, ref4 and the
+   sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
+   helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
+   the sampling pulse at the detector);
 3. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
+   Its step is 1/50 of the VCO period, and 1/200 in the last SPUR_CYCLES reference cycles, where the
+   spectrum is read (breakpoints of a dummy PWL source force the finer step there alone).
+
+Every run starts from the circuit's own operating point (vctrl preset by .ic; the tank, balanced at the
+operating point, is started by a 40 ps current kick). Where ngspice finds no operating point, the bench
+falls back to a power-up run whose last node voltages become .nodeset guesses, and prints
+powerup_fallback = 1 (docs/notes/loop_operating_point.md).
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
-record. Every run starts from the operating point with the preset initial conditions.
-Every figure is computed from what ngspice wrote in this run; a failed simulation or a missing
-or garbled waveform exits non-zero.
+record, among them bench_minutes, the bench's own run time. Every figure is computed from what ngspice
+wrote in this run; a failed simulation or a missing or garbled waveform exits non-zero.
 """
 
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -37,13 +45,22 @@ DECK = ROOT / "benches" / "loop.sp"
 TANK = ROOT / "benches" / "loop_tank.sp"
 TOP = ROOT / "spice" / "ebsc_analog.spice"
 F_REF = 250e6
-# Where the first sampling instant is put against the VCO edge: the edge 15 ps early. The detector's
-# zero lies 15 to 21 ps late (its untrimmed offset, benches/cspd.sp), so the loop starts about 30 to
-# 36 ps from its lock point; the row lock_start_error asks for at least 20 ps.
-START_PS = -15.0
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "240")) * 1e-9
+# Where the first sampling instant is put against the VCO edge: START_PS after it (negative: the edge
+# comes early). The detector's untrimmed zero (its lock point, benches/cspd.sp) lies between about 0 and
+# +20 ps, so the loop starts 30 to 50 ps from its lock point; the row lock_start_error asks for 20 ps.
+START_PS = -30.0
+# The closed-loop run: long enough for the start error to settle to well under the 10 ppm of
+# lock_typical over the last 16 reference cycles (settling time from the loop's bandwidth and margin,
+# docs/design.md, "Loop parameters").
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "360")) * 1e-9
+TIMING_S = 20e-9         # the holdover timing run
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
-POWERUP_S = 800e-9       # power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
+SPUR_STEPS = 200         # and 200 where a spectrum is read
+SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
+TANK_S = 8e-9            # each tank run
+POWERUP_S = 800e-9       # fallback power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
+OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
+                       r"|source stepping failed|singular matrix|timestep too small)")
 
 
 def read_last_point(path):
@@ -65,6 +82,15 @@ def read_last_point(path):
     return names, last
 
 
+def fine_window(t0, t1, step):
+    """A dummy PWL source whose breakpoints, `step` apart over [t0, t1], hold ngspice's time step to
+    about `step` there (half the spacing: ngspice cuts the step after each breakpoint; measured on an
+    8 GHz tank, breakpoints 1.25 ps apart gave a largest step of 0.66 ps)."""
+    n = int(round((t1 - t0) / (2 * step)))
+    points = " ".join(f"{t0 + k * 2 * step:.7e} {1e-3 * (k % 2)}" for k in range(n + 1))
+    return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -72,8 +98,17 @@ def env(name):
     return value
 
 
+class SimulationFailed(RuntimeError):
+    """An ngspice run that failed; `op` tells whether it failed at its operating point."""
+
+    def __init__(self, message, op):
+        super().__init__(message)
+        self.op = op
+
+
 class Bench:
     def __init__(self):
+        self.started = time.time()
         self.header = Path(env("SIGNOFF_HEADER"))
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
@@ -87,31 +122,44 @@ class Bench:
         if not re.search(r"(?m)^\.include \.\./spice/ebsc_analog\.spice$", text):
             sys.exit("loop.py: benches/loop.sp no longer includes ../spice/ebsc_analog.spice")
         self.nodesets = {}
+        self.fallbacks = []
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
 
-    def run(self, name, tstop, vectors, deck="loop", **params):
-        """One ngspice run of a deck from the operating point, with the preset initial conditions and the
-        power-up state as starting guesses; returns (t, {vector: v}) read back from its wrdata file."""
+    def run(self, name, tstop, vectors, deck="loop", extra=(), **params):
+        """One ngspice run of a deck from its operating point; returns (t, {vector: v}) read back from its
+        wrdata file. Where the operating point is not found, the deck's power-up state is found once
+        (power_up) and the run is repeated from it."""
         tmax = 1.0 / (self.f_target * STEPS_PER_CYCLE)
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
-        self.ngspice(name, deck, params, control, self.nodesets.get(deck, []))
+        try:
+            self.ngspice(name, deck, params, control, [*extra, *self.nodesets.get(deck, [])],
+                         klu=deck not in self.nodesets)
+        except SimulationFailed as failure:
+            if not failure.op or deck in self.nodesets:
+                sys.exit(f"loop.py: {failure}")
+            print(f"loop.py: run {name}: no operating point from the circuit; power-up fallback for deck {deck}",
+                  file=sys.stderr)
+            self.fallbacks.append(deck)
+            fallback = {key: value for key, value in params.items() if key not in ("vcoon", "pu")}
+            self.power_up(deck, **fallback)
+            return self.run(name, tstop, vectors, deck, extra, **params)
         if not data.exists():
             sys.exit(f"loop.py: ngspice run {name} wrote no {data.name}")
         t, columns = measure.read_table(data, len(vectors))
         return t, dict(zip(vectors, columns))
 
-    def ngspice(self, name, deck, params, control, extra=(), method="trap"):
+    def ngspice(self, name, deck, params, control, extra=(), method="trap", klu=True, options=""):
         lines = [f"ebsampleclock closed-loop bench, run {name}",
                  f'.include "{self.header}"', f'.include "{self.netlist}"',
                  self.decks[deck].split("\n", 1)[1], *extra]
         lines += [f".param {key}={value}" for key, value in params.items()]
-        # noopiter: straight to gmin stepping from the power-up state, which converges where a plain
-        # Newton start does not (docs/notes/loop_operating_point.md).
-        lines += [f".options method={method} noopiter", ".control", "set num_threads=1", "set wr_vecnames", *control,
-                  "quit", ".endc", ".end"]
+        # KLU: about 14 % faster on this loop (traps.md); it is left out with .nodeset guesses, which
+        # may sit on nodes that only OSDI devices touch ("doAnalyses: out of memory" in ngspice 45).
+        lines += [f".options method={method}{' klu' if klu else ''} {options}".rstrip(), ".control",
+                  "set num_threads=1", "set wr_vecnames", *control, "quit", ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
@@ -120,65 +168,69 @@ class Bench:
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix", line)]
         if done.returncode != 0 or bad:
-            sys.exit(f"loop.py: ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+            op = bool(OP_FAILED.search(text)) and "Initial Transient Solution" not in text
+            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
 
     def power_up(self, deck, **params):
-        """The circuit's DC state, found the way the chip finds it: a transient from zero with the supplies
-        ramping up in 2 ns (pu = 1), the VCO disabled and no reference, run until the bias has started (POWERUP_S),
-        integrated with gear (trap's ringing stalls its time step when the bias core switches on). Its last
-        node voltages become the starting guesses (.nodeset) of every later operating point of this deck,
-        whose many bistable parts (latches, level shifters, the self-biased bias core) otherwise leave
-        ngspice's operating point without a solution (docs/notes/loop_operating_point.md)."""
+        """Fallback only: the circuit's DC state found the way the chip finds it, a transient from zero
+        with the supplies ramping up in 2 ns (pu = 1), the VCO disabled and no reference, run until the
+        bias has started (POWERUP_S), integrated with gear. Its last node voltages become the starting
+        guesses (.nodeset) of every later operating point of this deck, which then run with
+        `.options noopiter` (straight to gmin stepping from the guesses)."""
         raw = self.folder / f"powerup_{deck}.raw"
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
-        self.ngspice(f"powerup_{deck}", deck, params, control, method="gear")
+        try:
+            self.ngspice(f"powerup_{deck}", deck, {**params, "vcoon": 0, "pu": 1}, control, method="gear", klu=False)
+        except SimulationFailed as failure:
+            sys.exit(f"loop.py: {failure}")
         names, values = read_last_point(raw)
         nodes = [(n, v) for n, v in zip(names, values) if n.startswith("v(") and "#" not in n]
         if len(nodes) < 10:
             raise measure.MeasureError(f"{raw.name}: only {len(nodes)} node voltages")
-        self.nodesets[deck] = [f".nodeset {n}={v:.6g}" for n, v in nodes]
+        self.nodesets[deck] = [f".nodeset {n}={v:.6g}" for n, v in nodes] + [".options noopiter"]
 
-    # ---- holdover runs: band and control voltage
+    # ---- tank runs: band and control voltage
 
-    def holdover_frequency(self, band, vinit, tstop=8e-9):
-        t, v = self.run(f"tank_b{band}_v{vinit:.4f}", tstop, ["v(lp)", "v(ln)"], deck="tank", band=band, vtune=vinit)
-        return measure.frequency(t, v["v(lp)"] - v["v(ln)"], tstop * 0.5, tstop)
+    def tank_frequency(self, band, vtune):
+        t, v = self.run(f"tank_b{band}_v{vtune:.4f}", TANK_S, ["v(lp)", "v(ln)"], deck="tank", band=band, vtune=vtune)
+        return measure.frequency(t, v["v(lp)"] - v["v(ln)"], TANK_S * 0.5, TANK_S)
 
     def preset(self):
-        """The band nearest the target at mid control, then the control voltage by the local slope."""
+        """The band nearest the target at mid control (binary search, code 0 the highest band), the control
+        voltage by the local slope, and the frequency at that voltage (the preset's error)."""
         lo, hi, seen = 0, 31, {}
-        while lo <= hi:                      # code 0 is the highest band
+        while lo <= hi:
             mid = (lo + hi) // 2
-            seen[mid] = self.holdover_frequency(mid, 0.6)
+            seen[mid] = self.tank_frequency(mid, 0.6)
             if seen[mid] > self.f_target:
                 lo = mid + 1
             else:
                 hi = mid - 1
         band = min(seen, key=lambda code: abs(seen[code] - self.f_target))
-        f_lo, f_hi = self.holdover_frequency(band, 0.45), self.holdover_frequency(band, 0.75)
+        f_lo, f_hi = self.tank_frequency(band, 0.45), self.tank_frequency(band, 0.75)
         kvco = (f_hi - f_lo) / 0.30
         if kvco <= 0:
             sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} ({f_lo:.6g} -> {f_hi:.6g} Hz)")
         vinit = 0.45 + (self.f_target - f_lo) / kvco
         if not 0.2 <= vinit <= 1.0:
             sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
-        return band, vinit, kvco
+        f_preset = self.tank_frequency(band, vinit)
+        return band, vinit, kvco, f_preset
 
     # ---- the timing run and the reference's delay
 
     def timing(self, band, vinit):
-        """Holdover from the preset with the reference starting at t = 0: edges of the tank, the sampling
-        pulse's middles, ref4 and div, and the holdover frequency."""
-        tstop = 30e-9
+        """Holdover from the preset with the reference's first edge at tref = 1 ns: edges of the tank, the
+        sampling pulse's middles, ref4 and div."""
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(ref4)", "v(div)"]
-        t, v = self.run(f"timing_v{vinit:.5f}", tstop, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=0,
-                        otaon=0, cpon=0)
+        t, v = self.run(f"timing_v{vinit:.5f}", TIMING_S, vectors, ratio=self.ratio, band=band, vinit=vinit,
+                        tref=1e-9, otaon=0, cpon=0)
         half = self.vdd / 2
         tank = v["v(xana.lp)"] - v["v(xana.ln)"]
         edges = {"vco": measure.crossings(t, tank, 0.0, "rise"), "middles": self.middles(t, v["v(xana.samp)"]),
                  "ref4": measure.crossings(t, v["v(ref4)"], half, "rise"), "div": measure.crossings(t, v["v(div)"], half, "rise"),
-                 "f_hold": measure.frequency(t, tank, 12e-9, tstop)}
+                 "f_hold": measure.frequency(t, tank, TIMING_S / 2, TIMING_S), "tref": 1e-9}
         if len(edges["div"]) < 1 or len(edges["ref4"]) < 1 or len(edges["middles"]) < 3:
             raise measure.MeasureError("the timing run shows too few div, ref4 or sampling edges")
         return edges
@@ -194,26 +246,33 @@ class Bench:
         return (rise[:n] + fall[:n]) / 2
 
     def reference_delay(self, edges):
-        """The reference's delay: a ref4 edge on a div edge (the middle of the helper's dead zone), the first
-        reference edge after 10 ns (the tank and the dividers have started), and the first sampling instant
-        placed so that the VCO edge comes START_PS after it."""
+        """The reference's first edge in the closed-loop run: shifted from the timing run's so that a ref4
+        edge falls on a div edge (the middle of the helper's dead zone), the first reference edge comes after
+        8 ns (the tank and the dividers have started), and the first sampling instant is placed so that the
+        VCO edge comes START_PS after it. The shift is a whole number of VCO periods plus the start
+        offset, and the div edge used is the timing run's last, so the alignment is read where the
+        divider has settled."""
         period = 1.0 / self.f_target
-        delay = (edges["div"][-1] - edges["ref4"][0]) % 16e-9
-        while delay < 10e-9:
-            delay += 16e-9
-        instant = edges["middles"][0] + delay
+        shift = (edges["div"][-1] - edges["ref4"][0]) % 16e-9
+        while edges["tref"] + shift < 8e-9:
+            shift += 16e-9
+        instant = edges["middles"][0] + shift
         if instant > edges["vco"][-1] - period:
             raise measure.MeasureError("the first sampling instant falls after the timing run")
         offset = measure.edge_offsets(edges["vco"], np.array([instant]), period)[0]
-        return delay + offset - START_PS * 1e-12
+        return edges["tref"] + shift + offset - START_PS * 1e-12
 
     # ---- the closed-loop run
 
-    def closed_loop(self, band, vinit, delay, first_ref4):
+    def closed_loop(self, band, vinit, delay, first_ref4, tstop=None, fine=True):
+        """The closed-loop run; returns (t, {vector: v}). first_ref4 is the first ref4 edge's time after
+        the reference's first edge (from the timing run): the pump is enabled 2 ns after it."""
+        tstop = TSTOP if tstop is None else tstop
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
-                   "v(dz)", "i(vcc)", "i(vdd)"]
-        return self.run("loop", TSTOP, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=delay, otaon=1, cpon=1,
-                        tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
+                   "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)"]
+        extra = fine_window(tstop - SPUR_CYCLES / F_REF, tstop, 1.0 / (self.f_target * SPUR_STEPS)) if fine else []
+        return self.run("loop", tstop, vectors, extra=extra, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
+                        otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
 
     def figures(self, t, v, delay):
         period_ref = 1.0 / F_REF
@@ -228,9 +287,9 @@ class Bench:
         f_out = measure.frequency(t, out, t0, t_end)
         freq_error = measure.freq_error_ppm(f_out, self.f_target)
         power = measure.average_power_mw(t, [v["i(vcc)"], v["i(vdd)"]], [self.vcc, self.vdd], t0, t_end)
-        spur = measure.sideband_dbc(t, out, self.f_target, F_REF, t0, t_end)
+        spur = measure.sideband_dbc(t, out, self.f_target, F_REF, t_end - SPUR_CYCLES * period_ref, t_end)
         settled = t > t0
-        return {
+        values = {
             "start_error_ps": start_error,
             "freq_error_ppm": freq_error,
             "power_mw": power,
@@ -243,24 +302,21 @@ class Bench:
             "dz_end_v": float(np.mean(v["v(dz)"][settled])),
             "ref_delay_ns": delay * 1e9,
         }
+        for pump in ("up", "dn"):
+            name = f"v(xana.{pump})"
+            if name in v:      # helper pulses over the last 16 reference cycles (0 when the dead zone holds)
+                values[f"{pump}_pulses_last16"] = float(len(measure.crossings(t[settled], v[name][settled], self.vdd / 2, "rise")))
+        return values
 
 
 def main():
     bench = Bench()
     try:
-        bench.power_up("tank", band=16, vtune=0.6, vcoon=0, pu=1)
-        band, vinit, kvco = bench.preset()
-        bench.power_up("loop", ratio=bench.ratio, band=band, vinit=vinit, tref=1, otaon=0, cpon=0, vcoon=0, pu=1)
+        band, vinit, kvco, f_preset = bench.preset()
+        preset_error = (f_preset / bench.f_target - 1) * 1e6
         edges = bench.timing(band, vinit)
-        for _ in range(2):                   # up to two corrections of the preset by the measured slope
-            error = edges["f_hold"] / bench.f_target - 1
-            if abs(error) < 30e-6:
-                break
-            vinit -= error * bench.f_target / kvco
-            edges = bench.timing(band, vinit)
-        preset_error = (edges["f_hold"] / bench.f_target - 1) * 1e6
         delay = bench.reference_delay(edges)
-        t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0])
+        t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"])
         values = bench.figures(t, v, delay)
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
@@ -269,9 +325,12 @@ def main():
     print(f"vinit_v = {vinit:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"preset_error_ppm = {preset_error:.2f}")
+    print(f"holdover_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
+    print(f"powerup_fallback = {1 if bench.fallbacks else 0}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")
 
 
 if __name__ == "__main__":

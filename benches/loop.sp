@@ -13,6 +13,8 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 *   vcoon     vco_en (0 only in the power-up run that finds the DC state)
 *   cpon      1: cp_en rises at tcp (the sequencer enables the helper after the first ref4 edge has
 *             cleared the pfd); 0: the helper stays off
+*   tref      also releases rst_n (the logic's reset, which resets refbuf's /4) 0.5 ns before the
+*             reference's first edge, so that ref4's phase follows the reference's start
 * The reference is a 250 MHz square wave 0..VDD with 100 ps (10-90 %) edges through 50 ohm. The logic's
 * outputs are VDD-level sources through 1 kohm (a gate's output resistance). The output drives 100 ohm
 * differential (the converter's termination) with 150 fF of pad and package per side. ref4, div and dz
@@ -57,8 +59,13 @@ vsel sels 0 {sel*vdd}
 rsel sels sel31 1k
 voen oens 0 {vdd}
 roen oens out_en 1k
+vpre pres 0 0
+rpre pres pre_en 1k
+vrstn rstns 0 PWL(0 0 {tref-0.5n} 0 {tref-0.4n} {vdd})
+rrstn rstns rst_n 1k
 
-xana vcc vdd 0 ref_in clk_p clk_n b0 b1 b2 b3 b4 vco_en bias_en cp_en ota_en sel31 out_en ref4 div dz
+xana vcc vdd 0 ref_in clk_p clk_n rst_n b0 b1 b2 b3 b4 vco_en bias_en cp_en ota_en pre_en sel31 out_en
++ ref4 div dz
 + ebsc_analog
 
 rload clk_p clk_n 100
@@ -66,5 +73,8 @@ cpadp clk_p 0 150f
 cpadn clk_n 0 150f
 
 * The preset control voltage (the operating point puts the loop filter's inner plate at the same
-* voltage), and a 30 mV imbalance of the tank that starts the oscillation from the operating point.
-.ic v(xana.vctrl)={(1-pu)*vinit} v(xana.lp)={(1-pu)*(vcc+0.03)} v(xana.ln)={(1-pu)*(vcc-0.03)}
+* voltage). The tank is balanced at the operating point; a 40 ps, 300 uA current pulse from ln to lp
+* (12 fC, about 10 mV across the tank) starts it, instead of a voltage across the coil, whose 1.6 ohm
+* halves would carry tens of mA at the operating point.
+.ic v(xana.vctrl)={(1-pu)*vinit}
+ikick xana.ln xana.lp PULSE(0 {300u*vcoon} 50p 10p 10p 30p 1)

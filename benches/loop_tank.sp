@@ -57,4 +57,6 @@ xrcp ib_cp 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xrota ib_ota 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xcd2p d2_p 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 xcd2n d2_n 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-.ic v(lp)={(1-pu)*(vcc+0.03)} v(ln)={(1-pu)*(vcc-0.03)}
+* The tank is balanced at the operating point; a 40 ps, 300 uA current pulse from ln to lp (12 fC,
+* about 10 mV across the tank) starts it (as in benches/loop.sp).
+ikick ln lp PULSE(0 {300u*vcoon} 50p 10p 10p 30p 1)

@@ -6,7 +6,8 @@
 *   lp/ln -> cmldiv2 (8 -> 4 GHz) -> cmldiv2 (4 -> 2 GHz) -> tspcdiv (/32, or /31 with sel31) -> div;
 *   pfd compares div with ref4 (ref/4) -> up/dn through its dead zone -> cp -> vctrl; dz to the logic;
 *   lp/ln -> outbuf (enable out_en retimed at 8 GHz inside it) -> clk_p/clk_n into 100 ohm differential.
-* The logic's signals are ports: b0..b4, vco_en, bias_en, cp_en, ota_en, sel31, out_en are VDD-level
+* The logic's signals are ports: rst_n (the chip's reset, which also resets refbuf's /4), b0..b4, vco_en,
+* bias_en, cp_en, ota_en, pre_en (the pump's vctrl preset for band search), sel31, out_en are VDD-level
 * inputs; ref4, div (the logic's clock, ctrl_clk) and dz go to the logic.
 *
 * Estimated wire loads of the routes between blocks are kit MIM capacitors (cap_cmim, about
@@ -17,10 +18,10 @@
 *   d4, d2 (CML, differential): 50 um each side, about 5 fF;  ref4, div, dz to the pfd and the logic:
 *   200 um, about 20 fF;  up, dn: 30 um, about 3 fF.
 
-.subckt ebsc_analog VCC VDD VSS ref_in clk_p clk_n b0 b1 b2 b3 b4 vco_en bias_en cp_en ota_en sel31 out_en
-+ ref4 div dz
+.subckt ebsc_analog VCC VDD VSS ref_in clk_p clk_n rst_n b0 b1 b2 b3 b4 vco_en bias_en cp_en ota_en pre_en
++ sel31 out_en ref4 div dz
 xbias   VCC VDD VSS bias_en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp bias
-xrefbuf VDD VSS ref_in ref_ck ref4 refbuf
+xrefbuf VDD VSS ref_in rst_n ref_ck ref4 refbuf
 xpulse  VDD VSS ref_ck samp rst pulsegen
 xcspd   VCC VDD VSS lp ln samp rst ib_cspd pd_p pd_n cspd
 xota    VCC VDD VSS pd_p pd_n ota_en ib_ota vctrl ota
@@ -31,7 +32,7 @@ xdiv1   VCC VSS lp ln ib_div1 d4_p d4_n cmldiv2
 xdiv2   VCC VSS d4_p d4_n ib_div2 d2_p d2_n cmldiv2
 xtspc   VDD VSS d2_p d2_n sel31 ib_tspc div tspcdiv
 xpfd    VDD VSS ref4 div up dn dz pfd
-xcp     VDD VSS up dn cp_en ib_cp vctrl cp
+xcp     VDD VSS up dn cp_en pre_en ib_cp vctrl cp
 xout    VCC VDD VSS lp ln out_en ib_outbuf clk_p clk_n outbuf
 
 * Estimated wire loads (see above).

@@ -7,8 +7,10 @@ topology and the reason for each size; this page gives the contract between bloc
 - VCC = 2.5 V (2.375 to 2.625 V): HBT blocks (vco, cspd, ota, cmldiv2, outbuf, bias core).
 - VDD = 1.2 V (1.14 to 1.26 V): CMOS blocks (refbuf, pulsegen, tspcdiv, pfd, cp) and the logic.
 - VSS = 0: one ground for both. Temperature -40 to 105 C.
-- Every logic control (band b0..b4, vco_en, bias_en, cp_en, ota_en, sel31, out_en) is a VDD-level CMOS
-  signal, static or slow. A block that needs it at another level converts it inside itself.
+- Every logic control (band b0..b4, vco_en, bias_en, cp_en, ota_en, pre_en, sel31, out_en) is a VDD-level
+  CMOS signal, static or slow. A block that needs it at another level converts it inside itself.
+- Ports added to blocks.md's lists: refbuf's rst_n (low resets its /4 asynchronously; the chip's rst_n),
+  cp's pre with the logic's output pre_en (1 holds vctrl at the pump's preset voltage, for band search).
 - npn13G2 limits (kit process specification): BVCEO 1.4-1.6 V, BVCBO 3.8-4.8 V. Every HBT block keeps
   each device's VCE and VCB inside them over the whole swing at VCC = 2.625 V and prints the worst value
   from its bench. sg13_lv_* devices see at most VDD (+10 %) across any two terminals.
@@ -47,7 +49,7 @@ ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf come from VCC; ib_tspc and 
 | cell | ports, in order |
 |---|---|
 | bias | VCC VDD VSS en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp |
-| refbuf | VDD VSS ref_in ref_ck ref4 |
+| refbuf | VDD VSS ref_in rst_n ref_ck ref4 |
 | pulsegen | VDD VSS ref_ck samp rst |
 | cspd | VCC VDD VSS vco_p vco_n samp rst ib out_p out_n |
 | ota | VCC VDD VSS in_p in_n en ib vctrl |
@@ -57,7 +59,7 @@ ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf come from VCC; ib_tspc and 
 | cmldiv2 | VCC VSS in_p in_n ib out_p out_n |
 | tspcdiv | VDD VSS in_p in_n sel31 ib div |
 | pfd | VDD VSS ref4 div up dn dz |
-| cp | VDD VSS up dn en ib vctrl |
+| cp | VDD VSS up dn en pre ib vctrl |
 | outbuf | VCC VDD VSS in_p in_n en ib clk_p clk_n |
 
 ## Wire loads
