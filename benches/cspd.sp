@@ -1,63 +1,83 @@
-cspd bench: detector gain and offset of the charge-sampling phase detector against the VCO edge time
-* The real refbuf and pulsegen cells make samp and rst from a 250 MHz reference; the cspd cell samples a
-* VCO-like 8.0 GHz differential sine; its outputs drive the real ota cell (cells/ota.sch).
+cspd bench: detector gain, offset and hold share of the charge-sampling phase detector against the VCO edge time
+* The real bias cell feeds the detector (ib_cspd) and the pulse generator's window current (ib_pg); the
+* real refbuf and pulsegen cells make samp and rst from a 250 MHz reference; the cspd cell samples a
+* VCO-like 8.0 GHz differential sine.
 *
-* Reference: 0..VDD, 100 ps 0-100 % edges, through 50 ohm. It starts high and falls at 0.2 ns, so the
-*   first reset phase (about 1 ns after that fall) clears the sampling capacitors before the first
-*   sample, taken after the rising edge at 2.2 ns; the held output is read 1.5 ns after that sample.
-* VCO: 8.0 GHz sine, common mode VCC, 0.25 V peak each side (0.5 V differential peak), each side
-*   through 100 ohm (the tank's source impedance, estimate). Its phase ph (degrees) is swept in 16
-*   steps of 22.5 degrees (7.8 ps); each step is a new transient from the operating point (alterparam,
-*   reset), so every point is one clean sample of one phase.
-* Loads: the ota cell on out_p/out_n (en high, ib 50 uA from a bench source, vctrl held at 0.6 V by a
-*   bench source standing in for the loop filter node), plus the estimated wire loads of
-*   spice/ebsc_analog.spice (samp, rst, ref_ck 6 fF; ref4 20 fF; pd_p/pd_n 4 fF).
-* Bias: 50 uA sourced from VCC into each ib (bench sources standing in for the bias cell's outputs).
+* Reference: 0..VDD, 100 ps 0-100 % edges, through 50 ohm, period 4 ns; the deck starts from the
+*   operating point with the reference low (the loop's static state) and the reference rises at 0.2 ns:
+*   the reset phase at that edge clears the sampling capacitors, the sample follows about 1 ns later
+*   (1.5 ns at slow), and the held output is read 0.8 ns after the middle of the sample.
+* VCO: 8.0 GHz sine, common mode VCC (the tank's), 0.3 V peak each side (0.6 V differential peak),
+*   each side through 175 ohm (350 ohm differential, the tank's source impedance, estimate); the cspd
+*   couples it to its bases through its own capacitors (AC coupled). Its phase ph (degrees) is swept in
+*   16 steps of 22.5 degrees (7.8 ps); each step is a new transient from the operating point
+*   (alterparam, reset), so every point is one clean sample of one phase.
+* Loads: the OTA's input capacitance as a cap_cmim estimate on each output (150 fF: the present ota
+*   cell measured 146-157 fF at 100 MHz over tt/slow/fast in a hand run, in-phase input; the OTA is
+*   being repaired, so this stays an estimate and is not the OTA's final load), plus the estimated
+*   wire loads of spice/ebsc_analog.spice (ref_ck, samp, rst 6 fF; ref4 20 fF; pd_p/pd_n 4 fF).
 *
 * Per point: tmid = middle of the samp pulse at the cspd input (midpoint of its VDD/2 crossings);
 *   tz = the first rising zero crossing of v(vco_p) - v(vco_n) at the cspd pins after tmid - 62.5 ps;
 *   dt = tz - tmid (VCO edge time against the sampling instant, positive = VCO late, in [-T/2, T/2));
-*   vh = v(out_p) - v(out_n) at tmid + 1.5 ns (hold phase).
+*   vh = v(out_p) - v(out_n) at tmid + 0.8 ns (hold phase).
 * Prints kpd_mv_per_ps (slope of vh against dt between the two points that bracket the zero crossing of
 *   positive slope), offset_ps (dt at that zero crossing, linear interpolation), samp_width_ps,
-*   ref_to_samp_ps (ref_in VDD/2 rising crossing to tmid), rst_start_ns / rst_end_ns (rst VDD/2
-*   crossings after tmid), vcm_hold_v (output common mode at the read time), vdmax_mv (largest |vh|),
-*   icc_cspd_ma (VCC current of the cspd, ib excluded), idd_cspd_ua (its VDD current),
-*   idd_refpulse_ma (refbuf + pulsegen VDD current), vce_max_v / vcb_max_v / vbc_fwd_max_v (worst HBT
-*   collector-emitter, collector-base and forward base-collector voltage over every point), and
+*   vcm_hold_v (output common mode at the read time, mean over the points), vdmax_mv (largest |vh|),
+*   vce_max_v / vcb_max_v / vbc_fwd_max_v (worst HBT collector-emitter, collector-base and forward
+*   base-collector voltage over every point);
+*   from one more transient at the phase nearest the zero crossing, run over two periods: hold_share
+*   (D = (fall of the cspd's internal reset gate rstn through VDD/2 at the next reference edge - samp
+*   falling VDD/2 crossing) / 4 ns), ref_to_samp_ps, rst_gap_ps (end of reset at the switches, rstn
+*   rising through VDD/2, to samp rising), reset_residual (|vh| just before the next sample over |vh| at
+*   the read time: the share of a held sample the reset leaves), icc_cspd_ma (VCC current of the cspd),
+*   idd_cspd_ua (its VDD current), idd_refpulse_ma (refbuf + pulsegen VDD current);
+*   the loop model's charge figures: c_eff_ff (capacitance of each output node for a differential
+*   charge, from .ac in the hold state: 2 / (w |v(out_p) - v(out_n)|) for +1 A into out_p and -1 A into
+*   out_n at 50 MHz, OTA estimate and wiring included), kq_fc_per_ps (differential charge per ps of VCO
+*   edge offset, kpd_mv_per_ps * c_eff_ff / 1000), i_eff_ma (the current that gives the gain,
+*   kpd * c_eff / 2), i_tail_ma (8 x the measured ib_cspd current: the tail mirror ratio of
+*   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample:
+*   (vrst - vcm_hold) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
+* Run time: about 8 min at tt on one core (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
+*   per VCO period).
 
 .param ph=0
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}
 vddc VDDC 0 {vdd}
+ven en 0 {vdd}
+
+* bias: the real cell; ammeter on ib_cspd
+xb VCC VDD 0 en ib_vco ib_cspdb ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg bias
+vib ib_cspdb ib 0
 
 * reference through 50 ohm
-vref rsrc 0 pulse({vdd} 0 0.2n 100p 100p 1.9n 4n)
+vref rsrc 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 rref rsrc ref_in 50
 xrb VDD 0 ref_in ref_ck ref4 refbuf
-xpg VDD 0 ref_ck samp rst pulsegen
+xpg VDD 0 ref_ck ib_pg samp rst pulsegen
 xw_refck ref_ck 0 cap_cmim w=1.9u l=1.9u m=1
 xw_ref4  ref4   0 cap_cmim w=3.6u l=3.6u m=1
 xw_samp  samp   0 cap_cmim w=1.9u l=1.9u m=1
 xw_rst   rst    0 cap_cmim w=1.9u l=1.9u m=1
 
-* VCO-like source through 100 ohm per side (ac term: input capacitance only)
-vvp vps 0 dc {vcc} ac 1 sin({vcc} 0.25 8e9 0 0 {ph})
-vvn vns 0 dc {vcc} sin({vcc} -0.25 8e9 0 0 {ph})
-rvp vps vco_p 100
-rvn vns vco_n 100
+* VCO-like source through 175 ohm per side (ac term: input capacitance only)
+vvp vps 0 dc {vcc} ac 1 sin({vcc} 0.3 8e9 0 0 {ph})
+vvn vns 0 dc {vcc} sin({vcc} -0.3 8e9 0 0 {ph})
+rvp vps vco_p 175
+rvn vns vco_n 175
 
-iib VCC ib 50u
 xd VCC VDDC 0 vco_p vco_n samp rst ib out_p out_n cspd
 xw_pdp out_p 0 cap_cmim w=1.6u l=1.6u m=1
 xw_pdn out_n 0 cap_cmim w=1.6u l=1.6u m=1
-
-* next stage: the real OTA
-vcco VCCO 0 {vcc}
-iibo VCCO ibo 50u
-xota VCCO VDD 0 out_p out_n VDD ibo vctrl ota
-vctl vctrl 0 0.6
+* next stage: the OTA's input capacitance (cap_cmim estimate, see the header)
+xota_p out_p 0 cap_cmim w=10u l=10u m=1
+xota_n out_n 0 cap_cmim w=10u l=10u m=1
+* test currents for c_eff (ac only)
+itp 0 out_p dc 0 ac 0
+itn 0 out_n dc 0 ac 0
 
 .control
 let npts = 16
@@ -73,7 +93,7 @@ while k < npts
   let phv = 360 - 22.5 * k
   alterparam ph = $&phv
   reset
-  tran 0.5p 4.3n 0 2.5p
+  tran 2p 2.8n
   let vhalf = v(VDD)[0] / 2
   meas tran ts1 when v(samp)=$&vhalf rise=1
   meas tran ts2 when v(samp)=$&vhalf fall=1
@@ -81,7 +101,7 @@ while k < npts
   let tlo = tmid - 62.5p
   let vdf = v(vco_p) - v(vco_n)
   meas tran tz when vdf=0 rise=1 td=$&tlo
-  let tread = tmid + 1.5n
+  let tread = tmid + 0.8n
   let vdo = v(out_p) - v(out_n)
   let vco = (v(out_p) + v(out_n)) / 2
   meas tran vh find vdo at=$&tread
@@ -91,76 +111,55 @@ while k < npts
   let wds[k] = ts2 - ts1
   let vcms[k] = vc
 * worst HBT voltages over the run (nets of cells/cspd.sch); max(a, b) = (a + b + |a - b|) / 2
-* VCE: cascodes, sampling pair, dump pair and its cascode, bias diodes
+* VCE: output and dump cascodes, sampling pair, bias diodes
   let x = vecmax(v(out_p) - v(xd.xp))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
   let x = vecmax(v(out_n) - v(xd.xn))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+  let x = vecmax(v(xd.vdump) - v(xd.xp))
+  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
+  let x = vecmax(v(xd.vdump) - v(xd.xn))
+  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
   let x = vecmax(v(xd.xp) - v(xd.em))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
   let x = vecmax(v(xd.xn) - v(xd.em))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.xd) - v(xd.ed))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.vdump) - v(xd.xd))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
   let x = vecmax(v(xd.na) - v(xd.vb1))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
   let x = vecmax(v(xd.vb1) - v(xd.vr))
   let vce_w = (vce_w + x + abs(vce_w - x)) / 2
 * VCB (reverse)
-  let x = vecmax(v(out_p) - v(xd.na))
+  let x = vecmax(v(out_p) - v(xd.so))
   let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(out_n) - v(xd.na))
+  let x = vecmax(v(out_n) - v(xd.so))
   let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.vdump) - v(xd.na))
+  let x = vecmax(v(xd.vdump) - v(xd.sd))
   let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
   let x = vecmax(v(xd.xp) - v(xd.bp))
   let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
   let x = vecmax(v(xd.xn) - v(xd.bn))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.xd) - v(xd.bp))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.xd) - v(xd.bn))
   let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
 * forward base-collector voltage (saturation)
   let x = vecmax(v(xd.bp) - v(xd.xp))
   let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
   let x = vecmax(v(xd.bn) - v(xd.xn))
   let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.bp) - v(xd.xd))
+  let x = vecmax(v(xd.so) - v(out_p))
   let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.bn) - v(xd.xd))
+  let x = vecmax(v(xd.so) - v(out_n))
   let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.na) - v(out_p))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.na) - v(out_n))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.na) - v(xd.vdump))
+  let x = vecmax(v(xd.sd) - v(xd.vdump))
   let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
   let dtk = dts[k]
   let vhk = vhs[k]
   echo "point $&k ph $&phv dt $&dtk vh $&vhk"
   let k = k + 1
 end
-* timing and currents, from the last point's run
-meas tran tref when v(ref_in)=$&vhalf rise=1
-meas tran tr1 when v(rst)=$&vhalf rise=1
-meas tran tr2 when v(rst)=$&vhalf fall=1
-let ref_to_samp_ps = (tmid - tref) * 1e12
-let rst_start_ns = (tr1 + 4n - tmid) * 1e9
-let rst_end_ns = (tr2 + 4n - tmid) * 1e9
-let tc0 = tmid - 2n
-meas tran icc avg i(vcc) from=$&tc0 to=$&tmid
-meas tran iddc avg i(vddc) from=$&tc0 to=$&tmid
-meas tran idd avg i(vdd) from=$&tc0 to=$&tmid
-let icc_cspd_ma = -1000 * icc - 0.05
-let idd_cspd_ua = -1e6 * iddc
-let idd_refpulse_ma = -1000 * idd
 * zero crossing of positive slope (dt rises with k except at one wrap)
 let kpd = 0
 let off = 0
 let nz = 0
+let kz = 0
 let k = 0
 while k < npts - 1
   let k1 = k + 1
@@ -170,6 +169,7 @@ while k < npts - 1
         let kpd = (vhs[k1] - vhs[k]) / (dts[k1] - dts[k])
         let off = dts[k] - vhs[k] / kpd
         let nz = nz + 1
+        let kz = k1
       end
     end
   end
@@ -190,20 +190,86 @@ else
   echo "no single zero crossing of positive slope found: nz = $&nz"
 end
 echo "samp_width_ps = $&samp_width_ps"
-echo "ref_to_samp_ps = $&ref_to_samp_ps"
-echo "rst_start_ns = $&rst_start_ns"
-echo "rst_end_ns = $&rst_end_ns"
 echo "vcm_hold_v = $&vcm_hold_v"
 echo "vdmax_mv = $&vdmax_mv"
-echo "icc_cspd_ma = $&icc_cspd_ma"
-echo "idd_cspd_ua = $&idd_cspd_ua"
-echo "idd_refpulse_ma = $&idd_refpulse_ma"
 echo "vce_max_v = $&vce_max_v"
 echo "vcb_max_v = $&vcb_max_v"
 echo "vbc_fwd_max_v = $&vbc_fwd_max_v"
-* input admittance of vco_p at 8 GHz (operating point: hold state, dump pair on)
+set kpdv = "$&kpd_mv_per_ps"
+set vcmv = "$&vcm_hold_v"
+set nzv = "$&nz"
+* timing, hold share, reset residual and currents: the phase just past the zero crossing, two periods
+let phz = 360 - 22.5 * kz
+alterparam ph = $&phz
+reset
+tran 2p 6.6n
+let vhalf = v(VDD)[0] / 2
+meas tran tq1 when v(samp)=$&vhalf rise=1
+meas tran tq2 when v(samp)=$&vhalf fall=1
+meas tran tref when v(ref_in)=$&vhalf rise=1
+meas tran tn1 when v(xd.rstn)=$&vhalf rise=1
+meas tran tn2 when v(xd.rstn)=$&vhalf fall=2
+meas tran tq3 when v(samp)=$&vhalf rise=2
+let tm = (tq1 + tq2) / 2
+let hold_share = (tn2 - tq2) / 4n
+let ref_to_samp_ps = (tm - tref) * 1e12
+let rst_gap_ps = (tq1 - tn1) * 1e12
+let vdo = v(out_p) - v(out_n)
+let trd = tm + 0.8n
+let tpre = tq3 - 20p
+meas tran vr1 find vdo at=$&trd
+meas tran vr2 find vdo at=$&tpre
+let reset_residual = abs(vr2) / abs(vr1)
+let tc0 = tm + 0.5n
+let tc1 = tm + 4.5n
+meas tran icc avg i(vcc) from=$&tc0 to=$&tc1
+meas tran iddc avg i(vddc) from=$&tc0 to=$&tc1
+meas tran idd avg i(vdd) from=$&tc0 to=$&tc1
+meas tran ibc avg i(vib) from=$&tc0 to=$&tc1
+let icc_cspd_ma = -1000 * icc - 1000 * ibc
+let idd_cspd_ua = -1e6 * iddc
+let idd_refpulse_ma = -1000 * idd
+let i_tail_ma = 8000 * ibc
+meas tran vrs avg v(xd.vrst) from=$&tc0 to=$&tc1
+echo "hold_share = $&hold_share"
+echo "ref_to_samp_ps = $&ref_to_samp_ps"
+echo "rst_gap_ps = $&rst_gap_ps"
+echo "reset_residual = $&reset_residual"
+echo "icc_cspd_ma = $&icc_cspd_ma"
+echo "idd_cspd_ua = $&idd_cspd_ua"
+echo "idd_refpulse_ma = $&idd_refpulse_ma"
+echo "i_tail_ma = $&i_tail_ma"
+set itv = "$&i_tail_ma"
+set vrsv = "$&vrs"
+* capacitance of the outputs for a differential charge (hold state: the operating point)
+alter itp acmag = 1
+alter itn acmag = -1
+alter vvp acmag = 0
+ac lin 1 50e6 50e6
+let vdac = v(out_p) - v(out_n)
+let c_eff_ff = 2 / (2 * pi * 50e6 * abs(vdac)) * 1e15
+let c_eff_ff = real(c_eff_ff)
+let kpdm = $kpdv
+let itm = $itv
+let vcmm = $vcmv
+let vrsm = $vrsv
+let kq_fc_per_ps = kpdm * c_eff_ff / 1000
+let i_eff_ma = kpdm * c_eff_ff / 2000
+let i_eff_ratio = i_eff_ma / itm
+let qcm_fc = (vrsm - vcmm) * c_eff_ff
+echo "c_eff_ff = $&c_eff_ff"
+if $nzv = 1
+  echo "kq_fc_per_ps = $&kq_fc_per_ps"
+  echo "i_eff_ma = $&i_eff_ma"
+  echo "i_eff_ratio = $&i_eff_ratio"
+end
+echo "qcm_fc = $&qcm_fc"
+* input admittance of vco_p at 8 GHz (operating point: hold state, dump cascodes on)
+alter itp acmag = 0
+alter itn acmag = 0
+alter vvp acmag = 1
 ac lin 1 8e9 8e9
-let yin = (1 - v(vco_p)) / 100 / v(vco_p)
+let yin = (1 - v(vco_p)) / 175 / v(vco_p)
 let cin_ff = imag(yin) / (2 * pi * 8e9) * 1e15
 let rin_kohm = 1 / real(yin) / 1000
 echo "cin_ff = $&cin_ff"

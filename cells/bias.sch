@@ -12,7 +12,7 @@ Q1 sits at VCE = Vgs(Mf) (about 0.9 V) and Q2 at VCE = Vbe: both far below BVCEO
 Cc (1 pF cmim on c) is the dominant pole of the loop: without it the core rings and oscillates at start-up. Start-up: weak always-on PMOS Ps
 (0.3/20 um, about 1 uA) pulls ns high while c is low, and Ms1 (long, 0.3/8 um so the kick stays small) pulls g down; Ms2 (gate c) ends it once the core runs.
 Outputs: VCC side, hv PMOS 4/2 um, m=5 of the core unit (L = 2 um for output resistance), into ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf.
-VDD side: Pt (unit) copies I into lv NMOS diode Nd (2/4 um); Nm (1.92/4 um: 4 % narrower, trims its higher VDS) feeds the lv PMOS diode Pl on VDD; ib_tspc and ib_cp are m=5 copies (16/1 um, low
+VDD side: Pt (unit) copies I into lv NMOS diode Nd (2/4 um); Nm (1.92/4 um: 4 % narrower, trims its higher VDS) feeds the lv PMOS diode Pl on VDD; ib_tspc, ib_cp and ib_pg (the pulse generator's window current, last port) are m=5 copies (16/1 um, low
 overdrive so they stay saturated with a pin at 1.0 V on a 1.14 V VDD).
 Enable (en, VDD level): inverter In/Ip gives enb; level shifter LN1/LN2/LP1/LP2 gives enh on VCC. en low: Psw pulls g to VCC, Moff clears c,
 Ms3 holds the start-up off, Plo pulls pl to VDD: every output off, standby current below 2 uA.
@@ -30,6 +30,7 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=ib_div2}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ib_outbuf}
 C {opin.sym} -400 400 0 0 {name=p11 lab=ib_tspc}
 C {opin.sym} -400 440 0 0 {name=p12 lab=ib_cp}
+C {opin.sym} -400 480 0 0 {name=p12b lab=ib_pg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=P1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=p13 lab=b}
 C {lab_pin.sym} -20 680 0 0 {name=p14 lab=g}
@@ -199,6 +200,11 @@ C {lab_pin.sym} 660 1750 0 0 {name=p143 lab=ib_cp}
 C {lab_pin.sym} 620 1720 0 0 {name=p144 lab=pl}
 C {lab_pin.sym} 660 1690 0 0 {name=p145 lab=VDD}
 C {lab_pin.sym} 660 1720 0 0 {name=p146 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2020 0 0 {name=O9 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2050 0 0 {name=p143b lab=ib_pg}
+C {lab_pin.sym} 620 2020 0 0 {name=p144b lab=pl}
+C {lab_pin.sym} 660 1990 0 0 {name=p145b lab=VDD}
+C {lab_pin.sym} 660 2020 0 0 {name=p146b lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 960 1720 0 0 {name=Cw1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1690 0 0 {name=p147 lab=g}
 C {lab_pin.sym} 960 1750 0 0 {name=p148 lab=VSS}

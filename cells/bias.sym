@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 260 {}
-L 4 80 260 -80 260 {}
-L 4 -80 260 -80 -20 {}
+L 4 80 -20 80 280 {}
+L 4 80 280 -80 280 {}
+L 4 -80 280 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VCC dir=inout}
 L 7 -100 0 -80 0 {}
 T {VCC} -75 -6 0 0 0.2 0.2 {}
@@ -47,5 +47,8 @@ T {ib_tspc} -75 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=ib_cp dir=out}
 L 7 -100 220 -80 220 {}
 T {ib_cp} -75 214 0 0 0.2 0.2 {}
-T {@symname} 0 265 0 0 0.3 0.3 {hcenter=true}
+B 5 -102.5 237.5 -97.5 242.5 {name=ib_pg dir=out}
+L 7 -100 240 -80 240 {}
+T {ib_pg} -75 234 0 0 0.2 0.2 {}
+T {@symname} 0 285 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}

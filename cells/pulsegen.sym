@@ -20,6 +20,9 @@ T {VSS} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=ref_ck dir=in}
 L 7 -100 40 -80 40 {}
 T {ref_ck} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=in}
+L 7 -100 60 -80 60 {}
+T {ib} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=samp dir=out}
 L 7 80 60 100 60 {}
 T {samp} 75 54 0 1 0.2 0.2 {}

@@ -53,3 +53,50 @@ states, and the detector bench moved: kpd 2.84 mV/ps, offset +22.0 ps at tt; kpd
 
 **Fix.** Open: the `.ic` line of the tank deck (kick the tank another way, or solve the operating point
 without it); a cell-side clamp of em that does not move the window is still to be found.
+
+# cspd: emitter switching, floating pair nodes, the level shifter and the corner spread of the gain
+
+**What failed.** On the landed cell (reruns of benches/cspd.sp at tt, slow and fast, schematic): Kpd
+1.1 / 2.7 / 2.4 mV/ps (fast / tt / slow), 2.5x over the corners; em, xp and xn floated while samp was
+low and slewing them took 20-36 % of the tail's charge; the header's 2 I / Cs = 6.4 mV/ps did not give
+the measured 2.7 mV/ps (0.52 of the 0.8 mA flowed at the lock instant, 377 fF with the OTA gates); the
+cell's floating nodes and its VDD-to-VCC latch were among the causes of the closed loop having no DC
+operating point at slow and fast.
+
+**Cause.** The pair was switched at its emitters (M4/M5 on the tail), so it carried no current outside
+samp and its nodes were set only by leakage; the triangular samp never turned M4 fully on; the gain
+followed the window width (a gate delay, 47-123 ps).
+
+**Fix.** The pair now conducts the tail at all times and its collector currents are steered by two
+cascode pairs (outputs / dump) whose bases are moved by samp through coupling capacitors; the window is
+bias-tracked and flat-topped (docs/notes/pulsegen.md); the reset switches are driven from VDD with vrst
+= 0.65 VCC (no level shifter). Figures after the fix: header of cells/cspd.sch.
+
+**What failed while sizing (hand runs, build/work, schematic).**
+- Level shifters for the reset gate: a ratioed pull-down with a PMOS pull-up, a cross-coupled latch and
+  a mirror shifter all moved rstn 0.35-0.6 ns after rst (waveforms of ls, lz, lsb, rstn at tt: each hv
+  inverter stage took 100-170 ps); the latch also needs its ratio to define its DC state. Fix: no
+  shifter; vrst is low enough (1.54-1.70 V) that the hv PMOS switches are off with their gates at VDD.
+- Steering offset of 0.3 V between sd and so in the hold: at slow (105 C) the held outputs sat at a
+  common mode of 1.27 V instead of about 1.5 V (first slow sweep). Cause (operating point at slow): the
+  output cascodes had VBE = 0.40 V in the hold, passing about 1e-4 of the tail (35 nA) into the outputs
+  for the whole period. Fix: 0.45 V offset (Rb 9 kohm); the slow common mode is then 1.52 V.
+- Reset residual 0.28 (benches/cspd.sp, tt, schematic, 2026-12-19): 28 % of a held difference was left
+  after the 0.36 ns reset. Cause: the equaliser Mre (16 um) has a time constant of about 0.25 ns with
+  the 250 fF differential load (residual e^-1.4). Fix: Mre 32 um, driver 8/4 um, reset 2 stages longer
+  (rst = NOR(r1, d7)); figure after the fix in the header.
+
+**Still open.**
+- The gain's formula: the bench's i_eff (kpd * c_eff / 2) is about 1.6 x the tail current 9 x ib, while
+  the common-mode charge drawn per sample (qcm_fc, 4.7 fC per side at tt) is only a third of
+  I_tail * W / 2. So the window that steers the tail fully is shorter than samp (the dump base sd falls
+  about 30 ps after so rises and more slowly, waveforms of so and sd at tt), and the slope at the lock
+  point exceeds 2 I_tail / C_eff. The cause of the excess slope is not yet seen (guess: the charge of
+  the cascode emitter nodes xp/xn, which follow the bases so/sd and swing 0.4 V at the window's end).
+  The header quotes the measured i_eff with c_eff instead of a formula from I_tail.
+- Kpd spread: slow is about 0.7 x tt (bias current 0.87 x at slow, c_eff 1.1 x, window 1.2 x), outside
+  the +-20 % aim; >= 1.5 mV/ps holds.
+- vbc_fwd_max_v about 0.69 V at tt: at the window's end so falls faster than sd rises, both cascode
+  bases are low for about 10 ps and the conducting side's x node dips to about 0.67 V while its base
+  peaks at 1.35 V (waveforms of xn, bn, so, sd). A faster sd edge (a stronger sampb inverter or a
+  smaller Cfd) would shorten it.

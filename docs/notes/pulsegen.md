@@ -26,3 +26,35 @@ need yet stronger drive or a smaller switch load.
 **Open.** The pulse width follows the inverter delay: 47 ps at fast, 77 ps at tt, 123 ps at slow
 (benches/cspd.sp, schematic). At fast the detector gain drops to about 1.1 mV/ps. A width set by an
 RC (rppd, cmim) or by a delay locked to the reference would hold it nearer T_vco/2.
+
+# pulsegen: a window that tracks the process, a flat top, and the reset taken from the rising edge
+
+**What failed (3).** The landed cell (one inverter's delay into a cmim) gave a sampling window of 47 / 77
+/ 123 ps at fast / tt / slow, triangular and never reaching VDD, and timed rst from the falling
+reference edge, so the hold share followed the reference's duty cycle (reruns of benches/cspd.sp at the
+three corners, schematic).
+
+**Cause.** The window was a single gate delay (0.6-1.6 x over the corners); the output stage did not
+reach full swing within it; rst came from the falling edge by construction.
+
+**Fix.** The window is now the time a current of 8 x ib (ib = 50 uA from the bias cell's new ib_pg)
+takes to discharge a cmim node (xd) to the threshold of an inverter pair, less the delay of an equal
+inverter pair on the other NAND input; the reset is a pulse from the rising edge (rst = NOR(r1, d5)) and
+the sample follows it (reset first, then sample, then hold until the next edge). Figures after the fix:
+see the header of cells/pulsegen.sch and the report of benches/pulsegen.sp.
+
+**What failed (4), while sizing (hand runs, tt, build/work, schematic).**
+- Current source above the switch (its source switched): the mirror gate vbn dipped from 0.59 to
+  0.45 V through the source-gate capacitance when the switch closed (waveform of vbn and ns), and the
+  window came out 271 ps. Fix: switch on top (Msw, gate x), current source Mcs with its source at VSS.
+- Ramp started by x and fed straight to the NAND: the NAND output pn dipped only to 0.42 V (waveform
+  of pn, x, xd) because xd was already falling while x rose; with 8 units there was no pulse at all,
+  with 6 units 96 ps. Fix: the ramp is read through inv_2 + inv_4 (xdd) and x reaches the NAND through
+  an equal inv_2 + inv_4 (xe).
+- With inv_1 as first stage of those pairs, xe rose over 60 ps (inv_1 into inv_4, waveform of xe):
+  the window came out 0 ps at Cd = 16 fF and 95 ps at 24 fF. Fix: inv_2 first stages, NAND 8/8 um.
+- Still open: the window is steep in Cd near its lower end (at slow, 26 ps at Cd = 16 fF, 76 ps at
+  18.4 fF, 92 ps at 20 fF; hand runs), i.e. the gate-pair mismatch still makes a large part of the
+  window. The chosen Cd (18.4 fF) gives 63 / 76 / 38 / 80 ps at tt / slow / fast at 105 C / slow at
+  -40 C in the hand runs; a window set by the ramp alone (a comparator with matched input paths, or a
+  delay locked to the reference) would remove the cliff.
