@@ -2,8 +2,8 @@ ebsampleclock bias: output currents, pin-voltage sensitivity, standby and supply
 * Schematic netlist of the bias cell. Three instances, each on its own VCC and VDD sources (all at the
 * corner's {vcc} and {vdd}) so that each one's supply current is measured alone.
 * x1: every output into a diode-connected consumer of its kind, through a 0 V ammeter: npn13G2 (Nx=1)
-*     for ib_vco .. ib_outbuf (the HBT blocks' mirror diodes), sg13_lv_nmos 2/0.5 um for ib_tspc and
-*     ib_cp (the CMOS blocks' mirror diodes). These loads are estimates of the consumers' inputs.
+*     for ib_vco .. ib_outbuf (the HBT blocks' mirror diodes), sg13_lv_nmos 2/0.5 um for ib_tspc,
+*     ib_cp and ib_pg (the CMOS blocks' mirror diodes). These loads are estimates of the consumers' inputs.
 *     10 fF of estimated wire load on every output pin.
 * x2, x3: every output held at 0.4 V (x2) and at 1.0 V (x3), the ends of the consumers' pin range.
 * en: 0..VDD with 1 ns edges through 1 kohm (a logic driver), low until 1 us, high until 6 us, low again.
@@ -27,7 +27,7 @@ ren ens en 1k
 cen en 0 5f
 
 * ---- x1: diode loads
-x1 vcc1 vdd1 0 en a1 a2 a3 a4 a5 a6 a7 a8 bias
+x1 vcc1 vdd1 0 en a1 a2 a3 a4 a5 a6 a7 a8 a9 bias
 va1 a1 d1 0
 va2 a2 d2 0
 va3 a3 d3 0
@@ -36,6 +36,7 @@ va5 a5 d5 0
 va6 a6 d6 0
 va7 a7 d7 0
 va8 a8 d8 0
+va9 a9 d9 0
 xq1 d1 d1 0 0 npn13G2 Nx=1
 xq2 d2 d2 0 0 npn13G2 Nx=1
 xq3 d3 d3 0 0 npn13G2 Nx=1
@@ -44,6 +45,7 @@ xq5 d5 d5 0 0 npn13G2 Nx=1
 xq6 d6 d6 0 0 npn13G2 Nx=1
 xm7 d7 d7 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xm8 d8 d8 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xm9 d9 d9 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 ca1 a1 0 10f
 ca2 a2 0 10f
 ca3 a3 0 10f
@@ -52,9 +54,10 @@ ca5 a5 0 10f
 ca6 a6 0 10f
 ca7 a7 0 10f
 ca8 a8 0 10f
+ca9 a9 0 10f
 
 * ---- x2: pins at 0.4 V; x3: pins at 1.0 V
-x2 vcc2 vdd2 0 en b1 b2 b3 b4 b5 b6 b7 b8 bias
+x2 vcc2 vdd2 0 en b1 b2 b3 b4 b5 b6 b7 b8 b9 bias
 vb1 b1 0 0.4
 vb2 b2 0 0.4
 vb3 b3 0 0.4
@@ -63,7 +66,8 @@ vb5 b5 0 0.4
 vb6 b6 0 0.4
 vb7 b7 0 0.4
 vb8 b8 0 0.4
-x3 vcc3 vdd3 0 en c1 c2 c3 c4 c5 c6 c7 c8 bias
+vb9 b9 0 0.4
+x3 vcc3 vdd3 0 en c1 c2 c3 c4 c5 c6 c7 c8 c9 bias
 vc1 c1 0 1.0
 vc2 c2 0 1.0
 vc3 c3 0 1.0
@@ -72,6 +76,7 @@ vc5 c5 0 1.0
 vc6 c6 0 1.0
 vc7 c7 0 1.0
 vc8 c8 0 1.0
+vc9 c9 0 1.0
 
 .control
 tran 2n 9u 0 5n
@@ -95,6 +100,9 @@ meas tran m_i_vco_10_ua avg i(vc1) from=4.5u to=5.5u
 meas tran m_i_outbuf_10_ua avg i(vc6) from=4.5u to=5.5u
 meas tran m_i_tspc_10_ua avg i(vc7) from=4.5u to=5.5u
 meas tran m_i_cp_10_ua avg i(vc8) from=4.5u to=5.5u
+meas tran m_i_pg_ua avg i(va9) from=4.5u to=5.5u
+meas tran m_i_pg_04_ua avg i(vb9) from=4.5u to=5.5u
+meas tran m_i_pg_10_ua avg i(vc9) from=4.5u to=5.5u
 meas tran m_icc_ua avg ic1 from=4.5u to=5.5u
 meas tran m_idd_ua avg id1 from=4.5u to=5.5u
 meas tran m_icc_off_ua avg ic1 from=0.5u to=0.9u
@@ -136,6 +144,9 @@ let i_vco_10_ua = m_i_vco_10_ua * 1e6
 let i_outbuf_10_ua = m_i_outbuf_10_ua * 1e6
 let i_tspc_10_ua = m_i_tspc_10_ua * 1e6
 let i_cp_10_ua = m_i_cp_10_ua * 1e6
+let i_pg_ua = m_i_pg_ua * 1e6
+let i_pg_04_ua = m_i_pg_04_ua * 1e6
+let i_pg_10_ua = m_i_pg_10_ua * 1e6
 let icc_ua = m_icc_ua * 1e6
 let idd_ua = m_idd_ua * 1e6
 let icc_off_ua = m_icc_off_ua * 1e6
@@ -156,6 +167,9 @@ echo "i_tspc_04_ua = $&i_tspc_04_ua"
 echo "i_tspc_10_ua = $&i_tspc_10_ua"
 echo "i_cp_04_ua = $&i_cp_04_ua"
 echo "i_cp_10_ua = $&i_cp_10_ua"
+echo "i_pg_ua = $&i_pg_ua"
+echo "i_pg_04_ua = $&i_pg_04_ua"
+echo "i_pg_10_ua = $&i_pg_10_ua"
 echo "icc_ua = $&icc_ua"
 echo "idd_ua = $&idd_ua"
 echo "itot_ua = $&itot_ua"

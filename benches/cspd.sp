@@ -36,9 +36,9 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   charge, from .ac in the hold state: 2 / (w |v(out_p) - v(out_n)|) for +1 A into out_p and -1 A into
 *   out_n at 50 MHz, OTA estimate and wiring included), kq_fc_per_ps (differential charge per ps of VCO
 *   edge offset, kpd_mv_per_ps * c_eff_ff / 1000), i_eff_ma (the current that gives the gain,
-*   kpd * c_eff / 2), i_tail_ma (8 x the measured ib_cspd current: the tail mirror ratio of
-*   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample:
-*   (vrst - vcm_hold) * c_eff);
+*   kpd * c_eff / 2), i_tail_ma (9 x the measured ib_cspd current: the tail mirror ratio of
+*   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample
+*   at that phase: (output common mode 20 ps before samp - output common mode at the read time) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
 * Run time: about 8 min at tt on one core (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
 *   per VCO period).
@@ -217,6 +217,7 @@ let rst_gap_ps = (tq1 - tn1) * 1e12
 let vdo = v(out_p) - v(out_n)
 let trd = tm + 0.8n
 let tpre = tq3 - 20p
+let tpre1 = tq1 - 20p
 meas tran vr1 find vdo at=$&trd
 meas tran vr2 find vdo at=$&tpre
 let reset_residual = abs(vr2) / abs(vr1)
@@ -229,8 +230,11 @@ meas tran ibc avg i(vib) from=$&tc0 to=$&tc1
 let icc_cspd_ma = -1000 * icc - 1000 * ibc
 let idd_cspd_ua = -1e6 * iddc
 let idd_refpulse_ma = -1000 * idd
-let i_tail_ma = 8000 * ibc
-meas tran vrs avg v(xd.vrst) from=$&tc0 to=$&tc1
+let i_tail_ma = 9000 * ibc
+let vcmo = (v(out_p) + v(out_n)) / 2
+meas tran vcpre find vcmo at=$&tpre1
+meas tran vcrd find vcmo at=$&trd
+let dvcm = vcpre - vcrd
 echo "hold_share = $&hold_share"
 echo "ref_to_samp_ps = $&ref_to_samp_ps"
 echo "rst_gap_ps = $&rst_gap_ps"
@@ -240,7 +244,7 @@ echo "idd_cspd_ua = $&idd_cspd_ua"
 echo "idd_refpulse_ma = $&idd_refpulse_ma"
 echo "i_tail_ma = $&i_tail_ma"
 set itv = "$&i_tail_ma"
-set vrsv = "$&vrs"
+set dvcmv = "$&dvcm"
 * capacitance of the outputs for a differential charge (hold state: the operating point)
 alter itp acmag = 1
 alter itn acmag = -1
@@ -251,12 +255,11 @@ let c_eff_ff = 2 / (2 * pi * 50e6 * abs(vdac)) * 1e15
 let c_eff_ff = real(c_eff_ff)
 let kpdm = $kpdv
 let itm = $itv
-let vcmm = $vcmv
-let vrsm = $vrsv
+let dvcmm = $dvcmv
 let kq_fc_per_ps = kpdm * c_eff_ff / 1000
 let i_eff_ma = kpdm * c_eff_ff / 2000
 let i_eff_ratio = i_eff_ma / itm
-let qcm_fc = (vrsm - vcmm) * c_eff_ff
+let qcm_fc = dvcmm * c_eff_ff
 echo "c_eff_ff = $&c_eff_ff"
 if $nzv = 1
   echo "kq_fc_per_ps = $&kq_fc_per_ps"

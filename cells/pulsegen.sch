@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {pulsegen: from each rising edge of ref_ck, the reset phase rst of the detector's sampling capacitors, then the sampling pulse samp. Port order: VDD VSS ref_ck ib samp rst (ib: 50 uA from the bias cell's ib_pg). CMOS on VDD; every timing is taken from the rising reference edge, so nothing follows the reference's duty cycle.
-Reset first, then the sample: rst = NOR(r1, d7) is high from the rising edge until the edge has passed seven stages of the delay chain (about 0.36 ns at tt, benches/pulsegen.sp); samp follows once the edge has passed all eight stages and the window's two buffers, 0.3 ns after the reset switches have opened (rst_gap_ps). The held sample then stands at the OTA from the end of samp until the next edge's reset: hold share D = 0.81 at tt, 0.72 at slow, 0.87 at fast, the same within 1e-4 at 30, 50 and 70 % duty (benches/pulsegen.sp). A reset timed late in the period would need a delay of about 2.7 ns held to +-10 %, which a delay line of gates or of RC does not give over the corners (0.8 to 1.2 x for RC, 0.7 to 1.5 x for gates).
-Delay chain: inv_2 (r1, the inverted reference), seven inv_1 each loaded with cmim 10 fF (Cc1-Cc7, about 80 ps per stage at tt), inv_2 (d8), inv_8 (x). Gates only, with sharp edges, because the delay before samp is in series with the sampling instant (a slow RC edge would add its threshold noise as jitter).
-Window: x rises; the starved stage (Mpu 2 um pull-up, switch Msw 4 um, current source Mcs 8 x 2/0.5 um mirrored from the ib diode Mbd 2/0.5 um, filtered by Rf 5 kohm and Cb 216 fF) discharges xd (Cd cmim 32 fF plus the gates) with 8 x ib; xd passes inv_1 + inv_2 to xdd, and x passes an equal inv_1 + inv_2 to xe, so that the window is the ramp time plus only the difference of two matched gate pairs. samp = AND(xe, xdd) via the NAND Mnp1/Mnp2 (6 um), Mnn1/Mnn2 (4 um) and three inverters (6/3, 12/6, 24/12 um): 66 ps at tt, 86 ps at slow, 49 ps at fast at the cspd input (VDD/2 crossings, benches/pulsegen.sp), near half the 8 GHz period (62.5 ps) and inside 31-94 ps. The ramp current follows the bias cell (about 43 / 50 / 57 uA at slow / tt / fast) and the cap the cmim corner, so the window tracks an RC product instead of a gate delay (the former single-gate window ran 47-123 ps).
-Flat top: the last inverter (24/12 um) drives the cspd's two 25 fF coupling caps and its local inverter (about 20 fF with the wire); samp stays above 0.95 VDD for 34 ps at tt (25 ps at fast, 39 ps at slow) with 26/22 ps 10-90 % edges.
+Reset first, then the sample: rst = NOR(r1, d7) is high from the rising edge until the edge has passed seven stages of the delay chain (0.51 ns at tt, benches/pulsegen.sp); samp follows once the edge has passed all eight stages and the window's buffers, 131 / 183 / 97 ps (tt / slow / fast) after the cspd's reset switches have opened. The held sample then stands at the OTA from the end of samp until the next edge's reset: hold share D = 0.83 at tt, 0.74 at slow, 0.88 at fast, the same within 3e-4 at 30, 50 and 70 % duty (benches/pulsegen.sp). The reference-to-sample delay is 1.04 / 1.50 / 0.72 ns. A reset timed late in the period would need a delay of about 2.7 ns held to +-10 %, which a delay line of gates or of RC does not give over the corners (0.8 to 1.2 x for RC, 0.7 to 1.5 x for gates).
+Delay chain: inv_2 (r1, the inverted reference), seven inv_1 each loaded with cmim 10 fF (Cc1-Cc7, about 70 ps per stage at tt), inv_2 (d8), inv_8 (x). Gates only, with sharp edges, because the delay before samp is in series with the sampling instant (a slow RC edge would add its threshold noise as jitter).
+Window: x rises; the starved stage (Mpu 2 um pull-up, switch Msw 4 um, current source Mcs 8 x 2/0.5 um mirrored from the ib diode Mbd 2/0.5 um, filtered by Rf 5 kohm and Cb 216 fF) discharges xd (Cd cmim 18 fF plus the gates) with 8 x ib; xd passes inv_2 + inv_4 to xdd, and x passes an equal inv_2 + inv_4 to xe, so that the window is the ramp time plus only the difference of two matched gate pairs. samp = AND(xe, xdd) via the NAND Mnp1/Mnp2, Mnn1/Mnn2 (8 um each) and three inverters (8/4, 12/6, 24/12 um): 61.6 ps at tt, 74.6 ps at slow, 47.3 ps at fast at the cspd input (VDD/2 crossings, benches/pulsegen.sp, 2026-12-19), near half the 8 GHz period (62.5 ps) and inside 31-94 ps; hand runs at the other temperature extremes gave 80 ps at slow and -40 C and 38 ps at fast and 105 C. The window is steep in Cd below about 16 fF (docs/notes/pulsegen.md). The ramp current follows the bias cell (about 43 / 50 / 57 uA at slow / tt / fast) and the cap the cmim corner, so the window tracks an RC product instead of a gate delay (the former single-gate window ran 47-123 ps).
+Flat top: the last inverter (24/12 um) drives the cspd's two 25 fF coupling caps and its local inverter (about 20 fF with the wire); samp stays above 0.95 VDD for 29 / 25 / 24 ps (tt / slow / fast) with 26 / 23 ps 10-90 % rise / fall at tt (39 / 33 ps at slow).
 Why half a VCO period: the window holds exactly one VCO zero crossing at lock with the tail fully steered, and the gain factor sin(0.5 w_vco T_P) is first-order flat at T_P = T_vco/2 (charge-sampling-fractional-n-pll-thesis, section 4.2.1, eq. 4.7).
-Wire loads: Cw_* cmim estimates of 2-3 fF on r1, x, xe, xdd, pn, pb. MOS junction areas from the kit model (as = ad = 0).} -800 -1600 0 0 0.3 0.3 {}
+Supply: 0.22 mA from VDD at tt (idd_pg_ua). Wire loads: Cw_* cmim estimates of 2-3 fF on r1, x, xe, xdd, pn, pb. MOS junction areas from the kit model (as = ad = 0).} -800 -1600 0 0 0.3 0.3 {}
 C {iopin.sym} -800 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -800 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -800 80 0 0 {name=p2 lab=ref_ck}

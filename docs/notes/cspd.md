@@ -70,7 +70,14 @@ followed the window width (a gate delay, 47-123 ps).
 **Fix.** The pair now conducts the tail at all times and its collector currents are steered by two
 cascode pairs (outputs / dump) whose bases are moved by samp through coupling capacitors; the window is
 bias-tracked and flat-topped (docs/notes/pulsegen.md); the reset switches are driven from VDD with vrst
-= 0.65 VCC (no level shifter). Figures after the fix: header of cells/cspd.sch.
+= 0.65 VCC (no level shifter). After the fix (signoff sim signoff/ebsampleclock.toml cspd, schematic,
+2026-12-19, OTA load as a 150 fF cmim estimate): Kpd 2.43 / 1.73 / 2.63 mV/ps at tt / slow / fast
+(1.5x over the corners instead of 2.5x), offset 16.1 / 15.5 / 13.2 ps, 0.41 ps one sigma of mismatch at
+tt (8 samples), output common mode 1.62 / 1.53 / 1.70 V, hold share 0.83 / 0.74 / 0.88. The cell
+alone finds its operating point (`op`, default options; hand runs) at tt, slow and fast with samp/rst
+at 0/0, 0/1, 1/0 and 1/1, through ngspice's own gmin stepping after the first Newton attempt and with
+the kit HBT's message "temperature limiting function received NaN" once per run, as the landed cell
+did.
 
 **What failed while sizing (hand runs, build/work, schematic).**
 - Level shifters for the reset gate: a ratioed pull-down with a PMOS pull-up, a cross-coupled latch and
@@ -84,7 +91,7 @@ bias-tracked and flat-topped (docs/notes/pulsegen.md); the reset switches are dr
 - Reset residual 0.28 (benches/cspd.sp, tt, schematic, 2026-12-19): 28 % of a held difference was left
   after the 0.36 ns reset. Cause: the equaliser Mre (16 um) has a time constant of about 0.25 ns with
   the 250 fF differential load (residual e^-1.4). Fix: Mre 32 um, driver 8/4 um, reset 2 stages longer
-  (rst = NOR(r1, d7)); figure after the fix in the header.
+  (rst = NOR(r1, d7)); after the fix 0.08 / 0.05 / 0.06 at tt / slow / fast.
 
 **Still open.**
 - The gain's formula: the bench's i_eff (kpd * c_eff / 2) is about 1.6 x the tail current 9 x ib, while
@@ -93,7 +100,11 @@ bias-tracked and flat-topped (docs/notes/pulsegen.md); the reset switches are dr
   about 30 ps after so rises and more slowly, waveforms of so and sd at tt), and the slope at the lock
   point exceeds 2 I_tail / C_eff. The cause of the excess slope is not yet seen (guess: the charge of
   the cascode emitter nodes xp/xn, which follow the bases so/sd and swing 0.4 V at the window's end).
-  The header quotes the measured i_eff with c_eff instead of a formula from I_tail.
+  i_eff / I_tail = 1.36 / 1.19 / 1.18 and qcm_fc = 5.8 / 6.7 / 3.2 fC at tt / slow / fast. The header's
+  formula Kpd = 2 k I_tail / c_eff carries k = 1.25 as a measured factor (within 9 % at each corner).
+- The largest HBT collector-emitter voltage over the sweep is 1.71 V at fast (1.67 at tt), above the
+  1.4-1.6 V BVCEO; which device is not printed by the bench (guess: a dump cascode while its emitter
+  node dips at the window's end). Not fixed.
 - Kpd spread: slow is about 0.7 x tt (bias current 0.87 x at slow, c_eff 1.1 x, window 1.2 x), outside
   the +-20 % aim; >= 1.5 mV/ps holds.
 - vbc_fwd_max_v about 0.69 V at tt: at the window's end so falls faster than sd rises, both cascode

@@ -40,8 +40,10 @@ reach full swing within it; rst came from the falling edge by construction.
 **Fix.** The window is now the time a current of 8 x ib (ib = 50 uA from the bias cell's new ib_pg)
 takes to discharge a cmim node (xd) to the threshold of an inverter pair, less the delay of an equal
 inverter pair on the other NAND input; the reset is a pulse from the rising edge (rst = NOR(r1, d5)) and
-the sample follows it (reset first, then sample, then hold until the next edge). Figures after the fix:
-see the header of cells/pulsegen.sch and the report of benches/pulsegen.sp.
+the sample follows it (reset first, then sample, then hold until the next edge). After the fix
+(signoff sim with a private copy of the configuration adding the pulsegen bench, benches/pulsegen.sp,
+schematic, 2026-12-19): window 61.6 / 74.6 / 47.3 ps at tt / slow / fast, samp above 0.95 VDD for
+29 / 25 / 24 ps, hold share D 0.83 / 0.74 / 0.88, the same within 3e-4 at 30, 50 and 70 % duty.
 
 **What failed (4), while sizing (hand runs, tt, build/work, schematic).**
 - Current source above the switch (its source switched): the mirror gate vbn dipped from 0.59 to
@@ -56,5 +58,5 @@ see the header of cells/pulsegen.sch and the report of benches/pulsegen.sp.
 - Still open: the window is steep in Cd near its lower end (at slow, 26 ps at Cd = 16 fF, 76 ps at
   18.4 fF, 92 ps at 20 fF; hand runs), i.e. the gate-pair mismatch still makes a large part of the
   window. The chosen Cd (18.4 fF) gives 63 / 76 / 38 / 80 ps at tt / slow / fast at 105 C / slow at
-  -40 C in the hand runs; a window set by the ramp alone (a comparator with matched input paths, or a
+  -40 C in the hand runs (before the reset tap moved from d5 to d7; the window path is unchanged); a window set by the ramp alone (a comparator with matched input paths, or a
   delay locked to the reference) would remove the cliff.
