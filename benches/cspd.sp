@@ -40,7 +40,7 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample
 *   at that phase: (output common mode 20 ps before samp - output common mode at the read time) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
-* Run time: about 8 min at tt on one core (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
+* Run time: about 4.5 min at tt on one core, measured on a loaded machine (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
 *   per VCO period).
 
 .param ph=0
