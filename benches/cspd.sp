@@ -56,7 +56,7 @@ vib ib_cspdb ib 0
 * reference through 50 ohm
 vref rsrc 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 rref rsrc ref_in 50
-xrb VDD 0 ref_in ref_ck ref4 refbuf
+xrb VDD 0 ref_in VDD ref_ck ref4 refbuf
 xpg VDD 0 ref_ck ib_pg samp rst pulsegen
 xw_refck ref_ck 0 cap_cmim w=1.9u l=1.9u m=1
 xw_ref4  ref4   0 cap_cmim w=3.6u l=3.6u m=1

@@ -91,6 +91,73 @@ def fine_window(t0, t1, step):
     return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
 
 
+KIT_BUILTIN = {"cap_cmim", "npn13g2"}       # kit cells built of ngspice's own elements (C and R, VBIC)
+
+
+def join_lines(text):
+    """SPICE text as logical lines: '+' continuations joined, comments and blank lines dropped, lower case."""
+    lines = []
+    for raw in text.lower().split("\n"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def builtin_nodes(texts):
+    """Flattened names of the nodes that a built-in ngspice device touches, in the circuit that the texts
+    (cell netlists, the levels above, a deck's top) describe: R, C, L, V, I elements, and instances of the
+    kit cells in KIT_BUILTIN. Nodes only MOS (PSP) and the kit resistors (r3_cmc) touch are OSDI-only.
+    Instances of subcircuits defined in the texts are expanded; any other subcircuit counts as OSDI."""
+    subckts, top, current = {}, [], None
+    for text in texts:
+        for line in join_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                subckts[current][1].append(words)
+            elif not words[0].startswith("."):
+                top.append(words)
+    safe = set()
+
+    def walk(elements, names, prefix, depth):
+        if depth > 20:
+            raise measure.MeasureError("subcircuits nest more than 20 deep")
+
+        def node(local):
+            return local if local in ("0", "gnd") else names.get(local, prefix + local)
+        for words in elements:
+            kind = words[0][0]
+            if kind == "x":
+                plain = [w for w in words[1:] if "=" not in w]
+                if not plain:
+                    continue
+                cell, nodes = plain[-1], plain[:-1]
+                if cell in subckts:
+                    ports, body = subckts[cell]
+                    inner = {port: node(n) for port, n in zip(ports, nodes)}
+                    walk(body, inner, f"{prefix}{words[0]}.", depth + 1)
+                elif cell in KIT_BUILTIN:
+                    safe.update(node(n) for n in nodes)
+            elif kind in "rclvi":
+                safe.update(node(n) for n in words[1:3])
+    walk(top, {}, "", 0)
+    return safe
+
+
+def nodeset_lines(guesses, safe=None):
+    """.nodeset lines for the guessed node voltages (only the nodes in safe, if given)."""
+    return [f".nodeset v({n})={v:.6g}" for n, v in sorted(guesses.items()) if safe is None or n in safe]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -121,31 +188,52 @@ class Bench:
         text = DECK.read_text()
         if not re.search(r"(?m)^\.include \.\./spice/ebsc_analog\.spice$", text):
             sys.exit("loop.py: benches/loop.sp no longer includes ../spice/ebsc_analog.spice")
-        self.nodesets = {}
-        self.fallbacks = []
+        self.op_paths = {}
+        self.safe = {}
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
 
     def run(self, name, tstop, vectors, deck="loop", extra=(), **params):
         """One ngspice run of a deck from its operating point; returns (t, {vector: v}) read back from its
-        wrdata file. Where the operating point is not found, the deck's power-up state is found once
-        (power_up) and the run is repeated from it."""
+        wrdata file. The operating point is sought in stages, each logged in self.op_paths:
+          plain   the circuit alone (KLU);
+          guided  .nodeset guesses from an aided operating point of the same deck and parameters (rshunt,
+                  see guesses()), on the nodes that a built-in device touches (KLU);
+          sparse  the same guesses on every node, sparse solver;
+          powerup the guesses from a power-up transient (power_up()), sparse solver.
+        The run itself always simulates the circuit as drawn: the aid shapes only the starting guess."""
         tmax = 1.0 / (self.f_target * STEPS_PER_CYCLE)
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
-        try:
-            self.ngspice(name, deck, params, control, [*extra, *self.nodesets.get(deck, [])],
-                         klu=deck not in self.nodesets)
-        except SimulationFailed as failure:
-            if not failure.op or deck in self.nodesets:
-                sys.exit(f"loop.py: {failure}")
-            print(f"loop.py: run {name}: no operating point from the circuit; power-up fallback for deck {deck}",
-                  file=sys.stderr)
-            self.fallbacks.append(deck)
-            fallback = {key: value for key, value in params.items() if key not in ("vcoon", "pu")}
-            self.power_up(deck, **fallback)
-            return self.run(name, tstop, vectors, deck, extra, **params)
+        failures = []
+        for stage in ("plain", "guided", "sparse", "powerup"):
+            if stage == "guided":
+                guesses = self.guesses(name, deck, params, extra)
+            elif stage == "powerup":
+                guesses = self.power_up(name, deck, params, extra)
+            try:
+                if stage == "plain":
+                    self.ngspice(name, deck, params, control, extra)
+                elif stage == "guided":
+                    safe = self.safe_nodes(deck)
+                    self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses, safe)])
+                else:
+                    self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False)
+            except SimulationFailed as failure:
+                failures.append(f"{stage}: {failure}")
+                if not failure.op:
+                    break
+                continue
+            self.op_paths[name] = stage
+            if stage != "plain":
+                print(f"loop.py: run {name}: operating point by stage {stage} ({len(failures)} earlier failed)",
+                      file=sys.stderr)
+            break
+        else:
+            sys.exit("loop.py: no operating point in any stage: " + " | ".join(failures))
+        if name not in self.op_paths:
+            sys.exit("loop.py: " + failures[-1])
         if not data.exists():
             sys.exit(f"loop.py: ngspice run {name} wrote no {data.name}")
         t, columns = measure.read_table(data, len(vectors))
@@ -156,8 +244,9 @@ class Bench:
                  f'.include "{self.header}"', f'.include "{self.netlist}"',
                  self.decks[deck].split("\n", 1)[1], *extra]
         lines += [f".param {key}={value}" for key, value in params.items()]
-        # KLU: about 14 % faster on this loop (traps.md); it is left out with .nodeset guesses, which
-        # may sit on nodes that only OSDI devices touch ("doAnalyses: out of memory" in ngspice 45).
+        # KLU: about 14 % faster on this loop (traps.md). ngspice 45 with KLU aborts ("doAnalyses: out of
+        # memory") on a .nodeset that sits on a node that only OSDI devices touch, so guided runs set
+        # guesses only on nodes that a built-in device touches (safe_nodes).
         lines += [f".options method={method}{' klu' if klu else ''} {options}".rstrip(), ".control",
                   "set num_threads=1", "set wr_vecnames", *control, "quit", ".endc", ".end"]
         path = self.folder / f"{name}.sp"
@@ -166,29 +255,52 @@ class Bench:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix", line)]
+        bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix|out of memory", line)]
         if done.returncode != 0 or bad:
-            op = bool(OP_FAILED.search(text)) and "Initial Transient Solution" not in text
+            op = bool(OP_FAILED.search(text) or "out of memory" in text) and "Initial Transient Solution" not in text
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
 
-    def power_up(self, deck, **params):
-        """Fallback only: the circuit's DC state found the way the chip finds it, a transient from zero
-        with the supplies ramping up in 2 ns (pu = 1), the VCO disabled and no reference, run until the
-        bias has started (POWERUP_S), integrated with gear. Its last node voltages become the starting
-        guesses (.nodeset) of every later operating point of this deck, which then run with
-        `.options noopiter` (straight to gmin stepping from the guesses)."""
-        raw = self.folder / f"powerup_{deck}.raw"
+    def guesses(self, name, deck, params, extra):
+        """Node voltages of an aided operating point of the deck: ngspice's op with rshunt = 1 Gohm on every
+        node (a convergence aid, which finds a solution where the plain op wanders off between the
+        circuit's bistable and self-biased parts). The solution of the circuit as drawn lies within
+        about 1 nA x 1 Gohm of it on any node, so it serves as a starting guess."""
+        raw = self.folder / f"{name}.guess.raw"
+        control = ["set filetype=ascii", "op", f"write {raw} all"]
+        try:
+            self.ngspice(f"{name}.guess", deck, params, control, extra, klu=False, options="rshunt=1e9")
+        except SimulationFailed as failure:
+            print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
+            return {}
+        names, values = read_last_point(raw)
+        return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
+                if "#" not in n and not n.startswith("i(") and n != "time"}
+
+    def safe_nodes(self, deck):
+        """The deck's nodes that a built-in ngspice device touches (ideal sources and passives of the bench,
+        the kit's cap_cmim and npn13G2), flattened with ngspice's names (instance path, dot, net)."""
+        if deck not in self.safe:
+            self.safe[deck] = builtin_nodes([self.netlist.read_text(), TOP.read_text(),
+                                             self.decks[deck].split("\n", 1)[1]])
+        return self.safe[deck]
+
+    def power_up(self, name, deck, params, extra):
+        """Last stage: the circuit's DC state found the way the chip finds it, a transient from zero with
+        the supplies ramping up in 2 ns (pu = 1), the VCO disabled and no reference, run until the bias
+        has started (POWERUP_S), integrated with gear. Its last node voltages are the guesses."""
+        raw = self.folder / f"{name}.powerup.raw"
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
         try:
-            self.ngspice(f"powerup_{deck}", deck, {**params, "vcoon": 0, "pu": 1}, control, method="gear", klu=False)
+            self.ngspice(f"{name}.powerup", deck, {**params, "vcoon": 0, "pu": 1}, control, extra, method="gear",
+                         klu=False)
         except SimulationFailed as failure:
             sys.exit(f"loop.py: {failure}")
         names, values = read_last_point(raw)
-        nodes = [(n, v) for n, v in zip(names, values) if n.startswith("v(") and "#" not in n]
+        nodes = {n[2:-1]: v for n, v in zip(names, values) if n.startswith("v(") and "#" not in n}
         if len(nodes) < 10:
             raise measure.MeasureError(f"{raw.name}: only {len(nodes)} node voltages")
-        self.nodesets[deck] = [f".nodeset {n}={v:.6g}" for n, v in nodes] + [".options noopiter"]
+        return nodes
 
     # ---- tank runs: band and control voltage
 
@@ -327,7 +439,8 @@ def main():
     print(f"preset_error_ppm = {preset_error:.2f}")
     print(f"holdover_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
-    print(f"powerup_fallback = {1 if bench.fallbacks else 0}")
+    stages = ("plain", "guided", "sparse", "powerup")
+    print(f"op_stage_worst = {max(stages.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")

@@ -37,7 +37,7 @@ rlow lows low 1k
 vhigh highs 0 {vdd}
 rhigh highs high 1k
 
-xbias vcc vdd 0 en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp bias
+xbias vcc vdd 0 en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg bias
 xcoil vcc 0 lp ln coil
 xvco  vcc vdd 0 vctrl b0 b1 b2 b3 b4 vco_en ib_vco lp ln vco
 xcspd vcc vdd 0 lp ln low high ib_cspd pd_p pd_n cspd
@@ -55,6 +55,7 @@ xcpd2 pd_n 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 xrtspc ib_tspc 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xrcp ib_cp 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xrota ib_ota 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
+xrpg ib_pg 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xcd2p d2_p 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 xcd2n d2_n 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 * The tank is balanced at the operating point; a 40 ps, 300 uA current pulse from ln to lp (12 fC,

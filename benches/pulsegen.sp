@@ -34,7 +34,7 @@ xb VCC VDD 0 en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib
 vib ib_pgb ib_pg 0
 vref rsrc 0 pulse(0 {vdd} 0.2n 100p 100p {4n*duty-100p} 4n)
 rref rsrc ref_in 50
-xrb VDD 0 ref_in ref_ck ref4 refbuf
+xrb VDD 0 ref_in VDD ref_ck ref4 refbuf
 xpg VDDP 0 ref_ck ib_pg samp rst pulsegen
 xw_refck ref_ck 0 cap_cmim w=1.9u l=1.9u m=1
 xw_ref4  ref4   0 cap_cmim w=3.6u l=3.6u m=1

@@ -20,9 +20,9 @@
 
 .subckt ebsc_analog VCC VDD VSS ref_in clk_p clk_n rst_n b0 b1 b2 b3 b4 vco_en bias_en cp_en ota_en pre_en
 + sel31 out_en ref4 div dz
-xbias   VCC VDD VSS bias_en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp bias
+xbias   VCC VDD VSS bias_en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg bias
 xrefbuf VDD VSS ref_in rst_n ref_ck ref4 refbuf
-xpulse  VDD VSS ref_ck samp rst pulsegen
+xpulse  VDD VSS ref_ck ib_pg samp rst pulsegen
 xcspd   VCC VDD VSS lp ln samp rst ib_cspd pd_p pd_n cspd
 xota    VCC VDD VSS pd_p pd_n ota_en ib_ota vctrl ota
 xlpf    vctrl VSS lpf

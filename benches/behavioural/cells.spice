@@ -4,7 +4,7 @@
 * XSPICE digital models, which the product never does. Same names and ports as the leaf cells
 * (docs/design.md), so that benches/behavioural/run.sh can mix them with transistor cells.
 
-.subckt bias VCC VDD VSS en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp
+.subckt bias VCC VDD VSS en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg
 i1 VCC ib_vco 50u
 i2 VCC ib_cspd 50u
 i3 VCC ib_ota 50u
@@ -13,6 +13,7 @@ i5 VCC ib_div2 50u
 i6 VCC ib_outbuf 50u
 i7 VDD ib_tspc 50u
 i8 VDD ib_cp 50u
+i9 VDD ib_pg 50u
 * The behavioural consumers have no diode on their ib pins: 10 kohm stands in for it.
 r1 ib_vco VSS 10k
 r2 ib_cspd VSS 10k
@@ -22,6 +23,7 @@ r5 ib_div2 VSS 10k
 r6 ib_outbuf VSS 10k
 r7 ib_tspc VSS 10k
 r8 ib_cp VSS 10k
+r9 ib_pg VSS 10k
 .ends bias
 
 .model beh_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
@@ -40,7 +42,8 @@ a2 q2b q1 null drst q2 q2b beh_dff
 adac [q2] [ref4] beh_dac
 .ends refbuf
 
-.subckt pulsegen VDD VSS ref_ck samp rst
+.subckt pulsegen VDD VSS ref_ck ib samp rst
+* ib (the window's bias current) is not used by this stand-in.
 * samp: ref_ck and not ref_ck delayed by about 60 ps (an RC delay); rst: a 1 ns window 1.5 ns later.
 rd1 ref_ck d1 1k
 cd1 d1 VSS 60f
@@ -114,7 +117,7 @@ rr ref4 VSS 1meg
 rd div VSS 1meg
 .ends pfd
 
-.subckt cp VDD VSS up dn en ib vctrl
+.subckt cp VDD VSS up dn en pre ib vctrl
 rc vctrl VSS 1e12
 .ends cp
 
