@@ -48,15 +48,15 @@ C {iopin.sym} -400 440 0 0 {name=p11 lab=lp}
 C {iopin.sym} -400 480 0 0 {name=p12 lab=ln}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=lp}
-C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=ln}
+C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=bq1}
 C {lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 370 0 0 {name=l5 sig_type=std_logic lab=ln}
-C {lab_pin.sym} 180 400 0 0 {name=l6 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 180 400 0 0 {name=l6 sig_type=std_logic lab=bq2}
 C {lab_pin.sym} 220 430 0 0 {name=l7 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 220 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rs w=6e-6 l=7.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rs w=6e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l9 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 400 430 0 0 {name=l10 sig_type=std_logic lab=tx}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Qt1 model=npn13G2 spiceprefix=X Nx=10}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l11 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 580 400 0 0 {name=l12 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 430 0 0 {name=l13 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l15 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 800 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Qt2 model=npn13G2 spiceprefix=X Nx=10}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l17 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 980 400 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 430 0 0 {name=l19 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1020 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l21 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=Qt3 model=npn13G2 spiceprefix=X Nx=10}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1420 370 0 0 {name=l23 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1380 400 0 0 {name=l24 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1420 430 0 0 {name=l25 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1420 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l27 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1600 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=Qt4 model=npn13G2 spiceprefix=X Nx=10}
@@ -88,17 +88,17 @@ C {lab_pin.sym} 1820 370 0 0 {name=l29 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 400 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 430 0 0 {name=l31 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 1820 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l33 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 2000 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=Qr model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2220 370 0 0 {name=l35 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2220 370 0 0 {name=l35 sig_type=std_logic lab=cr}
+C {lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2220 430 0 0 {name=l37 sig_type=std_logic lab=er}
 C {lab_pin.sym} 2220 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rr w=1e-6 l=7.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rrh w=2e-6 l=3.09e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=er}
-C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=er2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mep l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 600 0 0 {name=l42 sig_type=std_logic lab=en}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 630 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mpass l=0.13u w=20.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 630 0 0 {name=l51 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 600 0 0 {name=l52 sig_type=std_logic lab=VDD}
@@ -122,10 +122,10 @@ C {lab_pin.sym} 820 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Cnb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l57 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 630 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cfa model=cap_cmim w=11.02e-6 l=11.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cfa model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l59 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1200 630 0 0 {name=l60 sig_type=std_logic lab=ln}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cfb model=cap_cmim w=11.02e-6 l=11.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cfb model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l61 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1400 630 0 0 {name=l62 sig_type=std_logic lab=lp}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Ccp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -134,10 +134,10 @@ C {lab_pin.sym} 1600 630 0 0 {name=l64 sig_type=std_logic lab=vp}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l65 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1800 630 0 0 {name=l66 sig_type=std_logic lab=vn}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=Rsp w=1e-6 l=38.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=Rsp w=1e-6 l=6.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l67 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2000 630 0 0 {name=l68 sig_type=std_logic lab=vp}
-C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=Rsn w=1e-6 l=38.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=Rsn w=1e-6 l=6.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 570 0 0 {name=l69 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2200 630 0 0 {name=l70 sig_type=std_logic lab=vn}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 800 0 0 {name=Mvph l=0.2u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
@@ -175,13 +175,13 @@ C {lab_pin.sym} 1400 830 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Cvgl model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 770 0 0 {name=l95 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1600 830 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C0p model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C0p model=cap_cmim w=3.207e-6 l=3.207e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l97 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1800 830 0 0 {name=l98 sig_type=std_logic lab=s0p}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C0n model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C0n model=cap_cmim w=3.207e-6 l=3.207e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l99 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2000 830 0 0 {name=l100 sig_type=std_logic lab=s0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=Msw0 l=0.13u w=6.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=Msw0 l=0.13u w=7.34u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l101 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 2180 800 0 0 {name=l102 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2220 830 0 0 {name=l103 sig_type=std_logic lab=s0n}
@@ -208,13 +208,13 @@ C {lab_pin.sym} 1020 970 0 0 {name=l117 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 980 1000 0 0 {name=l118 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1020 1030 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1p model=cap_cmim w=4.384e-6 l=4.384e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1p model=cap_cmim w=4.535e-6 l=4.535e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l121 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1200 1030 0 0 {name=l122 sig_type=std_logic lab=s1p}
-C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=C1n model=cap_cmim w=4.384e-6 l=4.384e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=C1n model=cap_cmim w=4.535e-6 l=4.535e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l123 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1400 1030 0 0 {name=l124 sig_type=std_logic lab=s1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Msw1 l=0.13u w=13.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Msw1 l=0.13u w=14.68u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l125 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1580 1000 0 0 {name=l126 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1620 1030 0 0 {name=l127 sig_type=std_logic lab=s1n}
@@ -241,13 +241,13 @@ C {lab_pin.sym} 420 1170 0 0 {name=l141 sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 380 1200 0 0 {name=l142 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 1230 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2p model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2p model=cap_cmim w=6.413e-6 l=6.413e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l145 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 600 1230 0 0 {name=l146 sig_type=std_logic lab=s2p}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C2n model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C2n model=cap_cmim w=6.413e-6 l=6.413e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l147 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 800 1230 0 0 {name=l148 sig_type=std_logic lab=s2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Msw2 l=0.13u w=27.44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Msw2 l=0.13u w=29.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l149 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 980 1200 0 0 {name=l150 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1020 1230 0 0 {name=l151 sig_type=std_logic lab=s2n}
@@ -274,13 +274,13 @@ C {lab_pin.sym} 2220 1170 0 0 {name=l165 sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 2180 1200 0 0 {name=l166 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2220 1230 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1200 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3p model=cap_cmim w=8.768e-6 l=8.768e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3p model=cap_cmim w=9.070e-6 l=9.070e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l169 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 0 1430 0 0 {name=l170 sig_type=std_logic lab=s3p}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=C3n model=cap_cmim w=8.768e-6 l=8.768e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=C3n model=cap_cmim w=9.070e-6 l=9.070e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l171 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 200 1430 0 0 {name=l172 sig_type=std_logic lab=s3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Msw3 l=0.13u w=54.88u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Msw3 l=0.13u w=58.72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l173 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 380 1400 0 0 {name=l174 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 420 1430 0 0 {name=l175 sig_type=std_logic lab=s3n}
@@ -307,13 +307,13 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l189 sig_type=std_logic lab=b3b}
 C {lab_pin.sym} 1580 1400 0 0 {name=l190 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1620 1430 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1400 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=C4p model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=C4p model=cap_cmim w=12.827e-6 l=12.827e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 0 {name=l193 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1800 1430 0 0 {name=l194 sig_type=std_logic lab=s4p}
-C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=C4n model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=C4n model=cap_cmim w=12.827e-6 l=12.827e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1370 0 0 {name=l195 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2000 1430 0 0 {name=l196 sig_type=std_logic lab=s4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=Msw4 l=0.13u w=109.76u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=Msw4 l=0.13u w=117.44u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1370 0 0 {name=l197 sig_type=std_logic lab=s4p}
 C {lab_pin.sym} 2180 1400 0 0 {name=l198 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2220 1430 0 0 {name=l199 sig_type=std_logic lab=s4n}
@@ -358,3 +358,57 @@ C {lab_pin.sym} 2000 1630 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 1600 0 0 {name=Cwv model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1570 0 0 {name=l227 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2200 1630 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cc1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l_0_1800a sig_type=std_logic lab=ln}
+C {lab_pin.sym} 0 1830 0 0 {name=l_0_1800b sig_type=std_logic lab=bq1}
+C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=Cc2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1770 0 0 {name=l_200_1800a sig_type=std_logic lab=lp}
+C {lab_pin.sym} 200 1830 0 0 {name=l_200_1800b sig_type=std_logic lab=bq2}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=Rb1 w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1770 0 0 {name=l_400_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 400 1830 0 0 {name=l_400_1800b sig_type=std_logic lab=bq1}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=Rb2 w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1770 0 0 {name=l_600_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 600 1830 0 0 {name=l_600_1800b sig_type=std_logic lab=bq2}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=Rbt w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1770 0 0 {name=l_800_1800a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 800 1830 0 0 {name=l_800_1800b sig_type=std_logic lab=vbb}
+C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=Rbb w=1e-6 l=86.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1770 0 0 {name=l_1000_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 1000 1830 0 0 {name=l_1000_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Cbb model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l_1200_1800a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1200 1830 0 0 {name=l_1200_1800b sig_type=std_logic lab=vbb}
+C {sg13g2_pr/rsil.sym} 1400 1800 0 0 {name=Rrs w=0.5e-6 l=204e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1770 0 0 {name=l_1400_1800a sig_type=std_logic lab=er2}
+C {lab_pin.sym} 1400 1830 0 0 {name=l_1400_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=Rf w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1770 0 0 {name=l_1600_1800a sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1600 1830 0 0 {name=l_1600_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1800 1800 0 0 {name=Qf model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1770 0 0 {name=l_1800_1800c sig_type=std_logic lab=cf}
+C {lab_pin.sym} 1780 1800 0 0 {name=l_1800_1800b sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1820 1830 0 0 {name=l_1800_1800e sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1820 1800 0 0 {name=l_1800_1800s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=Qt5 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 20 1970 0 0 {name=l_0_2000c sig_type=std_logic lab=tx}
+C {lab_pin.sym} -20 2000 0 0 {name=l_0_2000b sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 2030 0 0 {name=l_0_2000e sig_type=std_logic lab=et5}
+C {lab_pin.sym} 20 2000 0 0 {name=l_0_2000s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=Rt5 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1970 0 0 {name=l_200_2000a sig_type=std_logic lab=et5}
+C {lab_pin.sym} 200 2030 0 0 {name=l_200_2000b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 2000 0 0 {name=Qt6 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 420 1970 0 0 {name=l_400_2000c sig_type=std_logic lab=tx}
+C {lab_pin.sym} 380 2000 0 0 {name=l_400_2000b sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 2030 0 0 {name=l_400_2000e sig_type=std_logic lab=et6}
+C {lab_pin.sym} 420 2000 0 0 {name=l_400_2000s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Rt6 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1970 0 0 {name=l_600_2000a sig_type=std_logic lab=et6}
+C {lab_pin.sym} 600 2030 0 0 {name=l_600_2000b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=Rcf w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1970 0 0 {name=l_800_2000a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 800 2030 0 0 {name=l_800_2000b sig_type=std_logic lab=cf}
+C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=Rx w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1970 0 0 {name=l_1000_2000a sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1000 2030 0 0 {name=l_1000_2000b sig_type=std_logic lab=cr}
