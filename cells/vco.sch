@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l11 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 580 400 0 0 {name=l12 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 430 0 0 {name=l13 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l15 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 800 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Qt2 model=npn13G2 spiceprefix=X Nx=10}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l17 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 980 400 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 430 0 0 {name=l19 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1020 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l21 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=Qt3 model=npn13G2 spiceprefix=X Nx=10}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1420 370 0 0 {name=l23 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1380 400 0 0 {name=l24 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1420 430 0 0 {name=l25 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1420 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l27 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1600 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=Qt4 model=npn13G2 spiceprefix=X Nx=10}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1820 370 0 0 {name=l29 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 400 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 430 0 0 {name=l31 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 1820 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l33 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 2000 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=Qr model=npn13G2 spiceprefix=X Nx=1}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 1200 1830 0 0 {name=l_1200_1800b sig_type=std_logic lab=vbb}
 C {sg13g2_pr/rsil.sym} 1400 1800 0 0 {name=Rrs w=0.5e-6 l=204e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l_1400_1800a sig_type=std_logic lab=er2}
 C {lab_pin.sym} 1400 1830 0 0 {name=l_1400_1800b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=Rf w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=Rf w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l_1600_1800a sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1600 1830 0 0 {name=l_1600_1800b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1800 1800 0 0 {name=Qf model=npn13G2 spiceprefix=X Nx=1}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 20 1970 0 0 {name=l_0_2000c sig_type=std_logic lab=tx}
 C {lab_pin.sym} -20 2000 0 0 {name=l_0_2000b sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 2030 0 0 {name=l_0_2000e sig_type=std_logic lab=et5}
 C {lab_pin.sym} 20 2000 0 0 {name=l_0_2000s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=Rt5 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=Rt5 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1970 0 0 {name=l_200_2000a sig_type=std_logic lab=et5}
 C {lab_pin.sym} 200 2030 0 0 {name=l_200_2000b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 400 2000 0 0 {name=Qt6 model=npn13G2 spiceprefix=X Nx=10}
@@ -403,10 +403,10 @@ C {lab_pin.sym} 420 1970 0 0 {name=l_400_2000c sig_type=std_logic lab=tx}
 C {lab_pin.sym} 380 2000 0 0 {name=l_400_2000b sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 2030 0 0 {name=l_400_2000e sig_type=std_logic lab=et6}
 C {lab_pin.sym} 420 2000 0 0 {name=l_400_2000s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Rt6 w=2e-6 l=3.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Rt6 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1970 0 0 {name=l_600_2000a sig_type=std_logic lab=et6}
 C {lab_pin.sym} 600 2030 0 0 {name=l_600_2000b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=Rcf w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=Rcf w=0.5e-6 l=9.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l_800_2000a sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 2030 0 0 {name=l_800_2000b sig_type=std_logic lab=cf}
 C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=Rx w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
