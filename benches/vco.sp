@@ -39,10 +39,10 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   overlap_min_mhz = min over k of f(k+1, 1.0) - f(k, 0.2) (code 0 is the highest band), band_8g0,
 *   band_7g75 (code whose linear lock estimate is nearest vctrl 0.6), kvco_8g0_mhz_per_v
 *   ((f(0.8)-f(0.4))/0.4 V), kvco_8g0_min/max_mhz_per_v (smallest/largest slope of the four 0.2 V
-*   segments over 0.2-1.0 V), kvco_7g75_mhz_per_v (from that band's 0.2 and 1.0 V points), vlock_8g0_v
+*   segments over 0.2-1.0 V), kvco_7g75_mhz_per_v (from that band's 0.2 and 1.0 V points, predicted unless simulated), vlock_8g0_v
 *   (piecewise linear over the five control points), amp_min_v / amp_max_v (over all 25 transients; codes 0 and 31 hold the extremes),
-*   amp_8g0_v, icore_ma (vco + coil from VCC, band_8g0 at 0.6 V), worst_vce_v / worst_vcb_v (over every transient: largest
-*   collector-emitter and reverse collector-base voltage of any npn13G2 over every transient),
+*   amp_8g0_v, icore_ma (vco + coil from VCC, band_8g0 at 0.6 V), worst_vce_v / worst_vcb_v (largest
+*   collector-emitter and reverse collector-base voltage of any npn13G2 of the vco cell over every transient),
 *   worst_vbc_fwd_v (largest forward base-collector voltage of the core pair Q1/Q2), min_vce_core_v
 *   (smallest VCE of Q1/Q2), worst_lv_v (largest voltage of a varactor node or a bank switch node to VSS,
 *   and of a varactor gate to its source/drain), cin_vctrl_ff (capacitance into vctrl at 1 MHz, band_8g0,
@@ -82,6 +82,10 @@ Rb4 b4s b4 1k
 
 Xcoil vccv 0 lp ln coil
 Xvco vccv vdd 0 vctrl b0 b1 b2 b3 b4 en ib lp ln vco
+* convergence aid: without it the DC point of the bias cell + vco fails gmin and source stepping at fast
+* -40 C for some codes (trouble in xbias.xq2); the vco cell alone converges without any (benches/vco_op.sp).
+* Even with it, 2 of 25 points at fast -40 C still fail (signoff sim ... --corner fast --at temp=-40, 2026-12-19).
+.nodeset v(ib)=1.8 v(xvco.nf)=1.02 v(xbias.b)=0.80 v(xbias.c)=0.87 v(xbias.g)=1.42
 * start-up kick (see header)
 Ikick 0 lp PULSE(0 2m 10p 10p 10p 40p)
 * loads: the real next stages (see header)

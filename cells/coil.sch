@@ -7,8 +7,8 @@ E {}
 T {coil: pi model of the differential tank coil of the vco, centre tap on VCC. Ports: VCC VSS lp ln.
 Plain L, R and C on purpose: the kit has no inductor model, and this is the one cell where they stand.
 L1/L2 0.35 nH from lp and ln to the centre tap (0.70 nH differential; the halves are not coupled, so the common-mode inductance, 0.175 nH, is larger than a real
-  coupled winding's). Chosen for the amplitude: Rp = Q x 2 pi f L is about 350 ohm differential at 8 GHz, which with the vco's 3 mA tail and its bank and varactor
-  losses gives 0.48-0.70 V differential peak over all bands at tt (0.4-0.8 V wanted); 0.6 nH gave 0.31-0.55 V and 0.8 nH up to 0.81 V. It needs 1.13 pF per side at 8 GHz.
+  coupled winding's). Chosen for the amplitude: Rp = Q x 2 pi f L is about 350 ohm differential at 8 GHz, which with the vco's 3.3 mA tail and its bank and varactor
+  losses gives 0.424-0.783 V differential peak over all bands, tt/slow/fast and -40/27/105 C (0.4-0.8 V wanted; benches/vco.sp, 2026-12-19); 0.6 nH gave 0.31-0.55 V at tt. It needs 1.13 pF per side at 8 GHz.
 R1/R2 1.608 ohm: winding loss in series with each half (3.2 ohm differential).
 C1/C2 20 fF with R3/R4 500 ohm: each end's oxide capacitance to the substrate and the substrate loss, to VSS.
 Q = Im(Z)/Re(Z) of the differential impedance, centre tap at AC ground: 10.0 at 8 GHz (9.5 at 7.5 GHz, 10.3 at 8.4 GHz); differential inductance seen at 8 GHz 0.709 nH (hand AC run, 27 C).

@@ -4,34 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {vco: cross-coupled npn13G2 LC oscillator core with a 5-bit switched cap_cmim bank and an NMOS varactor; the tank coil is the separate cell coil on lp/ln.
-Ports: VCC VDD VSS vctrl b0 b1 b2 b3 b4 en ib lp ln. Figures: benches/vco.sp (schematic: coil, the bias cell, the cspd and cmldiv2 inputs on lp/ln, outbuf input estimated).
-Core. Q1/Q2 (Nx=2) cross-coupled directly: each base on the other collector, collectors on lp/ln, which the coil's centre tap holds at VCC. Nx=2 because each device
-  carries the whole 3 mA at the peaks (model range 3 mA per Nx); gm is about 20 times what the 350 ohm tank needs, so start-up is sure at every corner.
-  Direct coupling: VCB = -(lp - ln), forward by at most the differential amplitude (0.86 V at fast, -40 C); VCE peaks at VBE + swing, about 0.9 V.
-Tail. Qt1..Qt4 (Nx=10 each, emitter resistors Rt1..Rt4, rppd 4/1.4 um, 108 ohm) copy the 50 uA that ib sinks in the diode Qr (Nx=1, Rr rppd 1/7.42 um, 2 kohm): 40 units at
-  3 mA against 1 unit at 50 uA is a current density ratio of only 1.5, so the ratio is set by Rr/Rt (0.1 V across each) and drifts little with temperature.
-  ib sits at about 0.86 V at 50 uA (0.79 to 0.92 V over the corners). Rs (rppd 6/7.12 um, 320 ohm) drops about 0.95 V between the common emitter ce and the
-  tail collector tx, so that the tail's VCE stays near 0.8-1.0 V instead of 2 V: the worst VCE of any HBT is 1.04 V over the nine corner and temperature points.
-Enable (en, VDD level). Mep/Men (lv PMOS 1/0.13 um, NMOS 0.5/0.13 um) make enb. en = 1: Mpass (lv PMOS 20/0.13 um, ng=4) joins the tail bases nb to Qr's base
-  (drop under 3 mV for the tail's 4-8 uA of base current); en = 0: Mpass opens and Moff (lv NMOS 1/0.13 um) pulls nb to VSS, so the core carries no current while ib still
-  sinks in Qr at its normal pin voltage. Cnb (cmim 20x20 um, 0.6 pF) filters nb.
-Band bank. Bit k (b0..b4, b4 heaviest): two cap_cmim of side 3.1 x sqrt(2^k) um (14.9 fF for b0 to 233 fF for b4), from lp and ln to the two sides of switch Msw_k
-  (lv NMOS, L 0.13 um, W = 6.86 x 2^k um in fingers of 3.43 um; b0 6.86 um with about 95 ohm on). The switch sits between the two caps, so each side sees Ron/2:
-  Q of a switched unit about 25 at 8 GHz (estimate from Ron). Bit 1 (gate at VDD) switches its caps in (lower frequency); code 0 is the highest band. Switch node bias: inverter
-  Mi_k gives bkb; the divider Rd_ka/Rd_kb (rppd 0.5/95.9 um, 50 kohm each) gives m_k = 0 when the bit is 1 (VGS = VDD) and VDD/2 when it is 0, and Rb_kp/Rb_kn
-  (50 kohm) put both switch nodes on m_k: off, the nodes swing about 0.6 +- 0.25 V, the junctions stay reverse-biased and no lv terminal pair sees more than about 0.9 V.
-  Code steps of 30-65 MHz against 100-160 MHz of varactor range per band: adjacent bands overlap by 39 MHz or more at every point (bench).
-Fixed tank capacitance. Cfa/Cfb (cmim 11.02x11.02 um, 184 fF each, between lp and ln in both plate orientations) set the band centre with the real loads.
-Varactor. Ccp/Ccn (cmim 11.5x11.5 um, 200 fF) couple lp/ln to vp/vn, which Rsp/Rsn (rppd 1/38.2 um, 10 kohm) hold at vctrl; vctrl draws no DC current.
+T {vco: cross-coupled npn13G2 LC oscillator core with AC-coupled bases, a 5-bit switched cap_cmim bank and an NMOS varactor; the tank coil is the separate cell coil on lp/ln.
+Ports: VCC VDD VSS vctrl b0 b1 b2 b3 b4 en ib lp ln. Figures: benches/vco.sp (schematic; coil, the bias cell, the cspd and cmldiv2 inputs on lp/ln, outbuf input estimated), signoff sim ... vco, 2026-12-19.
+Core. Q1/Q2 (Nx=2; each carries the whole tail current at the peaks). Each base is driven from the opposite collector through Cc1/Cc2 (cmim 9x9 um, about 120 fF) and biased
+  through Rb1/Rb2 (rppd 1/11.5 um, 3.0 kohm) from vbb = 0.885 VCC (Rbt rppd 1/11 um, 2.9 kohm; Rbb rppd 1/86.5 um, 22.4 kohm; Cbb cmim 10x10 um to VCC), about 0.29 V
+  below the collectors' DC level. With the bases directly on the collectors the core saturated at fast (forward base-collector 0.86 V, VCE 0.15 V); now, over the
+  nine corner and temperature points, the largest forward base-collector voltage is 0.44 V and the smallest VCE of Q1/Q2 is 0.43 V, while the largest VCE of any HBT
+  is 1.33 V (BVCEO 1.4-1.6 V) and the largest reverse VCB is 1.06 V (BVCBO 3.8-4.8 V). Rb x Cc (0.37 ns) is short against the bench's 2 ns points and long against a period.
+Tail. Qt1..Qt6 (Nx=10, emitter Rt rppd 2/3.19 um, 450 ohm) copy the reference Qr (Nx=1) at equal current density, with 0.25 V across each emitter resistor.
+  Qr's emitter resistor is rhigh (Rrh, 2/3.09 um, 2.2 kohm) in series with rsil (Rrs, 0.5/204 um, 2.8 kohm), against rppd in the tail: ib comes from the bias cell's
+  rppd (44 uA at slow 105 C to 56 uA at fast -40 C), and the ratio (rhigh + rsil)/rppd rises at wcs and with temperature by about as much, so the tail holds
+  3.2-3.4 mA over the nine points (the core needed 3.2 mA at slow 105 C for 0.42 V in the lowest band, and at most 3.5 mA at fast -40 C for 0.8 V in the highest; one
+  ib-proportional current gave 2.7 to 3.4 mA). Qf (Nx=1, beta helper) drives the bases from ib, so the tail's base current (up to 20 % of ib at slow 105 C, where the
+  HBT's beta is about 300) no longer comes out of the reference; Rf (rppd 0.5/18 um, 9.4 kohm) biases Qf at about 0.1 mA; Rcf (rppd 0.5/9.9 um, 5.2 kohm, a drop that follows nf) in Qf's
+  collector and Rx (rppd 0.5/19.2 um, 10 kohm) in Qr's collector keep their VCE under 1.4 V. The ib pin sits at 1.7-1.9 V (VBE of Qr and Qf plus 0.25 V).
+  Rs (rppd 6/2.0 um, 98 ohm) between the common emitter ce and the tail collectors tx keeps the tail's VCE under 1.4 V at fast and above 0.5 V at slow.
+  Frequency against tail current: +20 % of ib moves the top band 6.2 MHz at fast 105 C (147 MHz with the bases on the collectors).
+Enable (en, VDD level). Mep/Men (lv PMOS 1/0.13 um, NMOS 0.5/0.13 um) make enb. en = 1: Mpass (lv PMOS 20/0.13 um, ng=4) joins the tail bases nb to nf; en = 0: Mpass
+  opens and Moff (lv NMOS 1/0.13 um) pulls nb to VSS, so the core carries no current while ib still sinks in Qr/Qf at its normal pin voltage. Cnb (cmim 20x20 um) filters nb.
+  benches/vco_op.sp: a plain op converges at tt, slow and fast with en = 0 and 1 (VCC current with en = 0: 0.18-0.23 mA, the vbb divider, Qf and ib).
+Band bank. Bit k (b0..b4, b4 heaviest): two cap_cmim of side 3.207 x sqrt(2^k) um (b0 3.207 um, b4 12.827 um) from lp and ln to the two sides of switch Msw_k (lv NMOS,
+  L 0.13 um, W = 7.34 x 2^k um). The switch sits between the two caps, so each side sees Ron/2. Bit 1 (gate at VDD) switches its caps in (lower frequency); code 0 is
+  the highest band. Switch node bias: inverter Mi_k gives bkb; the divider Rd_ka/Rd_kb (rppd 0.5/95.9 um, 50 kohm each) gives m_k = 0 when the bit is 1 and VDD/2 when it
+  is 0, and Rb_kp/Rb_kn (50 kohm) put both switch nodes on m_k (defined in every state, benches/vco_op.sp). Caps and switches are 7 % larger in area than the first cut,
+  which widens the range by about 0.7 %: steps of 30-70 MHz against 100-170 MHz of varactor range per band; overlap 37 MHz or more at every point.
+Fixed tank capacitance. Cfa/Cfb (cmim 10.91x10.91 um, both plate orientations between lp and ln) set the band centre with the real loads.
+Varactor. Ccp/Ccn (cmim 11.5x11.5 um, 200 fF) couple lp/ln to vp/vn, which Rsp/Rsn (rppd 1/6.1 um, 1.65 kohm) hold at vctrl; vctrl draws no DC current. The feed pole
+  (v(vp)/v(vctrl), -3 dB) is 245-313 MHz over the nine points and the control input is 690-730 fF at 1 MHz (benches/vco.sp feed_pole_mhz, cin_vctrl_ff); with 10 kohm it was 43.7 MHz.
   Four lv NMOS with rfmode=1 (not sg13_svaricap), W 36 um, L 0.2 um, 18 fingers of 2 um, source and drain on vp (or vn), body at VSS: Mvph/Mvnh with gates on vgh
-  (0.975 VDD, about 1.17 V) and Mvpl/Mvnl on vgl (0.625 VDD, about 0.75 V), from the divider Rvt/Rvm/Rvb (rppd 0.5 um wide: 1.2/16.8/30 kohm, 25 uA), decoupled by
-  Cvgh/Cvgl (cmim 12x12 um, 0.22 pF). VGS = vg - vctrl: a higher vctrl depletes the channels, the capacitance falls and the frequency rises. Two gate levels
-  spread the C-V step over the 0.2-1.0 V control range (one level gave 290 MHz/V at mid range and 50 MHz/V at the ends). L 0.2 um: capacitance ratio about 2.3
-  with Q 16-25 at 8 GHz (0.13 um: ratio 1.6; 0.3 um: Q near 5). Cc/(Cc+Cvar) about 0.6 keeps the swing on vp/vn near 0.25 V: vp/vn stay under 1.3 V to VSS
-  and vgh - vp under 1.3 V (lv limit VDD + 10 %), printed by the bench as worst_lv_v (1.25 to 1.29 V).
+  (0.975 VDD) and Mvpl/Mvnl on vgl (0.625 VDD), from the divider Rvt/Rvm/Rvb (rppd 0.5 um wide), decoupled by Cvgh/Cvgl (cmim 12x12 um). VGS = vg - vctrl: a higher
+  vctrl depletes the channels, the capacitance falls and the frequency rises. Two gate levels spread the C-V step over the control range: Kvco of the band holding
+  8.0 GHz is 168-205 MHz/V from 0.4 to 0.8 V; its 0.2 V segments span 29-248 MHz/V, the lowest at 0.8-1.0 V, where the vgh pair is nearly depleted (vgh is at VDD already).
+  vp/vn stay under 1.3 V to VSS and vgh - vp under 1.3 V: worst_lv_v 1.24 V.
 Wire loads (estimates, cap_cmim): Cwp/Cwn 14.9 fF (3.1x3.1 um) on lp/ln for the tank routes to the three consumers (about 150 um each side);
   Cwe 3.2 fF on ce; Cwgp/Cwgn 2.4 fF on vp/vn; Cwv 5.2 fF on vctrl. MOS junction areas: as = ad = 0, so the kit subcircuit computes them from w and ng (pre-layout).
+Power: 3.34-3.59 mA from VCC (tail, vbb divider, Qf) over the nine points, 8.0-9.2 mW; the budget named 3 mA, 7.5 mW: the tail was raised for the amplitude floor at slow 105 C.
 npn13G2 with the kit's default self-heating (selft=1); substrate pins on VSS.} -400 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=VDD}

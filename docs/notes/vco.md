@@ -71,3 +71,76 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   fast -40 C either (hand run, same models); without the outbuf the deck converges at every point.
 - Fix (in the bench, for now): the outbuf input is an estimate, 16 fF of cap_cmim per side (its header gives
   about 15 fF), flagged in benches/vco.sp. The real cell goes back in once its operating point converges.
+
+## Core saturated at fast with the bases on the collectors (repair of 2026-12-19)
+- What failed: with each base DC-coupled to the opposite collector, the core saturated at fast, -40 C
+  (forward base-collector 0.86 V, VCE down to 0.15 V, reruns of benches/vco.sp with waveforms saved), and
+  +20 % of tail current moved the top band 147 MHz at fast 105 C: tail noise became phase noise.
+- Cause: with direct coupling VCB = -(lp - ln), so the base-collector junction is forward by the whole
+  differential amplitude (0.86 V at fast), seen in v(lp) - v(ln) against v(ce).
+- Fix: Cc1/Cc2 (cmim 9x9 um) couple the bases, biased at vbb = 0.885 VCC through 3 kohm. Over the nine
+  corner and temperature points (signoff sim ... vco --corner tt/slow/fast, 2026-12-19): forward VBC at most
+  0.44 V, VCE of Q1/Q2 at least 0.43 V, largest VCE of any HBT 1.33 V; +20 % of ib moves the top band
+  6.2 MHz at fast 105 C (hand run, benches/vco.sp reduced to that point, ib raised by a bench source).
+
+## Amplitude 0.14-0.28 V in the low bands at slow after AC coupling
+- What failed: with the AC-coupled core on the old tail (2.3 mA at slow 105 C), the lowest band at slow 105 C
+  settled at 0.28 V after 3 ns (0.14 V at 1.6 ns; hand runs in build/work, envelope read in 0.5 ns windows).
+- Cause: the tail current, not the coupling: the amplitude per mA of tail in that band is 0.15 V/mA above a
+  0.5 mA threshold (two tail currents at each point), and the tail was ib x 51 at slow 105 C against ib x 69 at
+  fast -40 C, with ib itself 44 against 56 uA (the bias cell's rppd). The ratio drifted because the tail's base
+  current came out of the reference: er/Rr showed Qr's emitter current 8.9 uA below ib at slow 105 C (beta
+  about 300) and 1.3 uA below at fast -40 C (beta about 2500).
+- Fix: Qf beta helper; Qr's emitter resistor rhigh + rsil against rppd in the tail, sized from a resistor
+  op run at the nine points so that ib x (rhigh + rsil)/rppd stays flat; tail units at the reference's
+  density. Core current 3.34-3.59 mA over the nine points (op sweep and icore_ma); amplitude 0.424 to 0.783 V
+  over all bands, corners and -40/27/105 C (amp_min_v/amp_max_v).
+
+## Qr and Qf over BVCEO with the beta helper
+- What failed: worst_vce_v = 1.55 V at tt and 1.68 V at fast -40 C (benches/vco.sp, hand and signoff runs).
+- Cause: Qf's collector on VCC (VCE = VCC - VBE - 0.25 V) and Qr's collector on the ib pin (VCE = two VBE).
+- Fix: Rx 10 kohm in Qr's collector; in Qf's collector first Rcf 8 kohm (Qf at 55 uA): still 1.49 V at
+  fast 105 C, where Qf's current and so the drop were smallest (hand run printing each device's VCE). Then
+  Rf 9.4 kohm (Qf at about 0.1 mA, set by nf/Rf so the drop follows nf) and Rcf 5.2 kohm: Qf's VCE 1.33 V at
+  fast 105 C and 0.78 V (forward VBC 0.28 V) at slow -40 C; worst_vce_v 1.33 V over the nine points.
+
+## Bench: trap bias, start-up and cost
+- What failed: the oscillator bench ran trap at 2.5 ps (50 steps per cycle): frequencies about 1300 ppm
+  (10 MHz) low; its .ic of +-30 mV across the tank forced 18.7 mA into each coil half at t = 0; 64 points
+  of 2.4 ns took about 23 minutes per corner and temperature.
+- Cause: trap's phase error on an LC tank falls as h^2 (period extrapolated to 125.018 ps); the .ic is a
+  voltage across 1.6 ohm.
+- Fix: each run measures the step error on the band holding 8.0 GHz at 2.5, 1.25 and 0.625 ps and corrects
+  every frequency by it (step_corr_ppm 1318-1358 ppm, residual_ppm under 8 ppm); a 2 mA, 40 ps current
+  pulse into lp starts the tank (amp_settle_pct under 4 %); codes other than 0, the five single bits
+  and the checks 7, 15, 31 come from the bank's superposition in 1/f^2 (superpos_err_mhz under 2.6 MHz).
+  A run now takes 4-6 minutes on one core.
+
+## Varactor feed pole at 43.7 MHz
+- What failed: Rsp/Rsn of 10 kohm against the varactor nodes made a pole at 43.7 MHz inside the loop
+  (-7.5 deg at 5.8 MHz).
+- Fix: 1.65 kohm (rppd 1/6.1 um): feed pole 245-313 MHz, control input 690-730 fF (feed_pole_mhz, cin_vctrl_ff).
+
+## Kvco flat at the top of the control range (pending)
+- What failed: in the band holding 8.0 GHz, the slope over 0.8-1.0 V is 29-136 MHz/V (kvco_8g0_min_mhz_per_v),
+  under the 150 MHz/V of the contract; over 0.4-0.8 V it is 168-205 MHz/V.
+- Cause (from the C-V placement, not yet from a waveform): the vgh pair's channel is nearly depleted once
+  vctrl passes about vgh - Vth (with body effect) = 0.6-0.7 V, and vgh is already at 0.975 VDD; the lv gate
+  limit keeps vgh from going higher.
+- Fix: none yet. A third, thick-oxide (hv NMOS) varactor pair on a gate level from VCC would place a step
+  near 0.9 V (guess, not simulated).
+
+## Bench DC point fails at fast -40 C for some codes (pending)
+- What failed: signoff sim ... vco --corner fast --at temp=-40 (2026-12-19): "Transient op failed,
+  timestep too small, trouble with xbias.xq2" at 3 of 25 points (codes 1 and 8 at 1.0 V), then with
+  .nodeset on ib and nf at 2 (codes 7 and 31 at 0.2 V); every other corner and temperature converged.
+- Cause (guess, from the failing instance only): the bias cell's self-biased core loses its DC solution
+  during gmin and source stepping now that its ib_vco output sits at 1.9 V (beta helper), outside the
+  0.4-1.0 V pin range its header states. The vco cell alone converges at tt, slow and fast with en = 0
+  and 1 (benches/vco_op.sp, op_fail = 0).
+- Fix: none yet; a nodeset on the bias core (b, c, g) fixed one of the two failing points in a hand op run.
+
+## The real outbuf on the tank (h/outbuf at 9302a92)
+- What failed: with the outbuf cell in place of the 16 fF stand-in, every point at fast -40 C had no DC
+  point (trouble with xbias.xq2), also with the nodesets; bias + coil + outbuf without the vco fails the
+  same way (hand op runs in build/work). The stand-in stays in benches/vco.sp.
