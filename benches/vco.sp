@@ -84,7 +84,7 @@ Xcoil vccv 0 lp ln coil
 Xvco vccv vdd 0 vctrl b0 b1 b2 b3 b4 en ib lp ln vco
 * convergence aid: without it the DC point of the bias cell + vco fails gmin and source stepping at fast
 * -40 C for some codes (trouble in xbias.xq2); the vco cell alone converges without any (benches/vco_op.sp).
-* Even with it, 2 of 25 points at fast -40 C still fail (signoff sim ... --corner fast --at temp=-40, 2026-12-19).
+* Even with it, 1 of 25 points at fast -40 C still fails (signoff sim ... --corner fast --at temp=-40, 2026-12-19).
 .nodeset v(ib)=1.8 v(xvco.nf)=1.02 v(xbias.b)=0.80 v(xbias.c)=0.87 v(xbias.g)=1.42
 * start-up kick (see header)
 Ikick 0 lp PULSE(0 2m 10p 10p 10p 40p)

@@ -133,12 +133,13 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
 ## Bench DC point fails at fast -40 C for some codes (pending)
 - What failed: signoff sim ... vco --corner fast --at temp=-40 (2026-12-19): "Transient op failed,
   timestep too small, trouble with xbias.xq2" at 3 of 25 points (codes 1 and 8 at 1.0 V), then with
-  .nodeset on ib and nf at 2 (codes 7 and 31 at 0.2 V); every other corner and temperature converged.
+  .nodeset on ib and nf at 2 (codes 7 and 31 at 0.2 V), and with the bias core (b, c, g) added at 1
+  (see the run); every other corner and temperature converged.
 - Cause (guess, from the failing instance only): the bias cell's self-biased core loses its DC solution
   during gmin and source stepping now that its ib_vco output sits at 1.9 V (beta helper), outside the
   0.4-1.0 V pin range its header states. The vco cell alone converges at tt, slow and fast with en = 0
   and 1 (benches/vco_op.sp, op_fail = 0).
-- Fix: none yet; a nodeset on the bias core (b, c, g) fixed one of the two failing points in a hand op run.
+- Fix: none yet (the nodesets are a bench aid, not a fix).
 
 ## The real outbuf on the tank (h/outbuf at 9302a92)
 - What failed: with the outbuf cell in place of the 16 fF stand-in, every point at fast -40 C had no DC
