@@ -134,7 +134,7 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
 - What failed: signoff sim ... vco --corner fast --at temp=-40 (2026-12-19): "Transient op failed,
   timestep too small, trouble with xbias.xq2" at 3 of 25 points (codes 1 and 8 at 1.0 V), then with
   .nodeset on ib and nf at 2 (codes 7 and 31 at 0.2 V), and with the bias core (b, c, g) added at 1
-  (see the run); every other corner and temperature converged.
+  (code 31 at 0.2 V); every other corner and temperature converged.
 - Cause (guess, from the failing instance only): the bias cell's self-biased core loses its DC solution
   during gmin and source stepping now that its ib_vco output sits at 1.9 V (beta helper), outside the
   0.4-1.0 V pin range its header states. The vco cell alone converges at tt, slow and fast with en = 0
