@@ -4,34 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {vco: cross-coupled npn13G2 LC oscillator core with a 5-bit switched cap_cmim bank and an NMOS varactor; the tank coil is the separate cell coil on lp/ln.
-Ports: VCC VDD VSS vctrl b0 b1 b2 b3 b4 en ib lp ln. Figures: benches/vco.sp (schematic: coil, the bias cell, the cspd and cmldiv2 inputs on lp/ln, outbuf input estimated).
-Core. Q1/Q2 (Nx=2) cross-coupled directly: each base on the other collector, collectors on lp/ln, which the coil's centre tap holds at VCC. Nx=2 because each device
-  carries the whole 3 mA at the peaks (model range 3 mA per Nx); gm is about 20 times what the 350 ohm tank needs, so start-up is sure at every corner.
-  Direct coupling: VCB = -(lp - ln), forward by at most the differential amplitude (0.86 V at fast, -40 C); VCE peaks at VBE + swing, about 0.9 V.
-Tail. Qt1..Qt4 (Nx=10 each, emitter resistors Rt1..Rt4, rppd 4/1.4 um, 108 ohm) copy the 50 uA that ib sinks in the diode Qr (Nx=1, Rr rppd 1/7.42 um, 2 kohm): 40 units at
-  3 mA against 1 unit at 50 uA is a current density ratio of only 1.5, so the ratio is set by Rr/Rt (0.1 V across each) and drifts little with temperature.
-  ib sits at about 0.86 V at 50 uA (0.79 to 0.92 V over the corners). Rs (rppd 6/7.12 um, 320 ohm) drops about 0.95 V between the common emitter ce and the
-  tail collector tx, so that the tail's VCE stays near 0.8-1.0 V instead of 2 V: the worst VCE of any HBT is 1.04 V over the nine corner and temperature points.
-Enable (en, VDD level). Mep/Men (lv PMOS 1/0.13 um, NMOS 0.5/0.13 um) make enb. en = 1: Mpass (lv PMOS 20/0.13 um, ng=4) joins the tail bases nb to Qr's base
-  (drop under 3 mV for the tail's 4-8 uA of base current); en = 0: Mpass opens and Moff (lv NMOS 1/0.13 um) pulls nb to VSS, so the core carries no current while ib still
-  sinks in Qr at its normal pin voltage. Cnb (cmim 20x20 um, 0.6 pF) filters nb.
-Band bank. Bit k (b0..b4, b4 heaviest): two cap_cmim of side 3.1 x sqrt(2^k) um (14.9 fF for b0 to 233 fF for b4), from lp and ln to the two sides of switch Msw_k
-  (lv NMOS, L 0.13 um, W = 6.86 x 2^k um in fingers of 3.43 um; b0 6.86 um with about 95 ohm on). The switch sits between the two caps, so each side sees Ron/2:
-  Q of a switched unit about 25 at 8 GHz (estimate from Ron). Bit 1 (gate at VDD) switches its caps in (lower frequency); code 0 is the highest band. Switch node bias: inverter
-  Mi_k gives bkb; the divider Rd_ka/Rd_kb (rppd 0.5/95.9 um, 50 kohm each) gives m_k = 0 when the bit is 1 (VGS = VDD) and VDD/2 when it is 0, and Rb_kp/Rb_kn
-  (50 kohm) put both switch nodes on m_k: off, the nodes swing about 0.6 +- 0.25 V, the junctions stay reverse-biased and no lv terminal pair sees more than about 0.9 V.
-  Code steps of 30-65 MHz against 100-160 MHz of varactor range per band: adjacent bands overlap by 39 MHz or more at every point (bench).
-Fixed tank capacitance. Cfa/Cfb (cmim 11.02x11.02 um, 184 fF each, between lp and ln in both plate orientations) set the band centre with the real loads.
-Varactor. Ccp/Ccn (cmim 11.5x11.5 um, 200 fF) couple lp/ln to vp/vn, which Rsp/Rsn (rppd 1/38.2 um, 10 kohm) hold at vctrl; vctrl draws no DC current.
+T {vco: cross-coupled npn13G2 LC oscillator core with AC-coupled bases, a 5-bit switched cap_cmim bank and an NMOS varactor; the tank coil is the separate cell coil on lp/ln.
+Ports: VCC VDD VSS vctrl b0 b1 b2 b3 b4 en ib lp ln. Figures: benches/vco.sp (schematic; coil, the bias cell, the cspd and cmldiv2 inputs on lp/ln, outbuf input estimated), signoff sim ... vco, 2026-12-19.
+Core. Q1/Q2 (Nx=2; each carries the whole tail current at the peaks). Each base is driven from the opposite collector through Cc1/Cc2 (cmim 9x9 um, about 120 fF) and biased
+  through Rb1/Rb2 (rppd 1/11.5 um, 3.0 kohm) from vbb = 0.885 VCC (Rbt rppd 1/11 um, 2.9 kohm; Rbb rppd 1/86.5 um, 22.4 kohm; Cbb cmim 10x10 um to VCC), about 0.29 V
+  below the collectors' DC level. With the bases directly on the collectors the core saturated at fast (forward base-collector 0.86 V, VCE 0.15 V); now, over the
+  nine corner and temperature points, the largest forward base-collector voltage is 0.44 V and the smallest VCE of Q1/Q2 is 0.43 V, while the largest VCE of any HBT
+  is 1.33 V (BVCEO 1.4-1.6 V) and the largest reverse VCB is 1.06 V (BVCBO 3.8-4.8 V). Rb x Cc (0.37 ns) is short against the bench's 2 ns points and long against a period.
+Tail. Qt1..Qt6 (Nx=10, emitter Rt rppd 2/3.19 um, 450 ohm) copy the reference Qr (Nx=1) at equal current density, with 0.25 V across each emitter resistor.
+  Qr's emitter resistor is rhigh (Rrh, 2/3.09 um, 2.2 kohm) in series with rsil (Rrs, 0.5/204 um, 2.8 kohm), against rppd in the tail: ib comes from the bias cell's
+  rppd (44 uA at slow 105 C to 56 uA at fast -40 C), and the ratio (rhigh + rsil)/rppd rises at wcs and with temperature by about as much, so the tail holds
+  3.2-3.4 mA over the nine points (the core needed 3.2 mA at slow 105 C for 0.42 V in the lowest band, and at most 3.5 mA at fast -40 C for 0.8 V in the highest; one
+  ib-proportional current gave 2.7 to 3.4 mA). Qf (Nx=1, beta helper) drives the bases from ib, so the tail's base current (up to 20 % of ib at slow 105 C, where the
+  HBT's beta is about 300) no longer comes out of the reference; Rf (rppd 0.5/18 um, 9.4 kohm) biases Qf at about 0.1 mA; Rcf (rppd 0.5/9.9 um, 5.2 kohm, a drop that follows nf) in Qf's
+  collector and Rx (rppd 0.5/19.2 um, 10 kohm) in Qr's collector keep their VCE under 1.4 V. The ib pin sits at 1.7-1.9 V (VBE of Qr and Qf plus 0.25 V).
+  Rs (rppd 6/2.0 um, 98 ohm) between the common emitter ce and the tail collectors tx keeps the tail's VCE under 1.4 V at fast and above 0.5 V at slow.
+  Frequency against tail current: +20 % of ib moves the top band 6.2 MHz at fast 105 C (147 MHz with the bases on the collectors).
+Enable (en, VDD level). Mep/Men (lv PMOS 1/0.13 um, NMOS 0.5/0.13 um) make enb. en = 1: Mpass (lv PMOS 20/0.13 um, ng=4) joins the tail bases nb to nf; en = 0: Mpass
+  opens and Moff (lv NMOS 1/0.13 um) pulls nb to VSS, so the core carries no current while ib still sinks in Qr/Qf at its normal pin voltage. Cnb (cmim 20x20 um) filters nb.
+  benches/vco_op.sp: a plain op converges at tt, slow and fast with en = 0 and 1 (VCC current with en = 0: 0.18-0.23 mA, the vbb divider, Qf and ib).
+Band bank. Bit k (b0..b4, b4 heaviest): two cap_cmim of side 3.207 x sqrt(2^k) um (b0 3.207 um, b4 12.827 um) from lp and ln to the two sides of switch Msw_k (lv NMOS,
+  L 0.13 um, W = 7.34 x 2^k um). The switch sits between the two caps, so each side sees Ron/2. Bit 1 (gate at VDD) switches its caps in (lower frequency); code 0 is
+  the highest band. Switch node bias: inverter Mi_k gives bkb; the divider Rd_ka/Rd_kb (rppd 0.5/95.9 um, 50 kohm each) gives m_k = 0 when the bit is 1 and VDD/2 when it
+  is 0, and Rb_kp/Rb_kn (50 kohm) put both switch nodes on m_k (defined in every state, benches/vco_op.sp). Caps and switches are 7 % larger in area than the first cut,
+  which widens the range by about 0.7 %: steps of 30-70 MHz against 100-170 MHz of varactor range per band; overlap 37 MHz or more at every point.
+Fixed tank capacitance. Cfa/Cfb (cmim 10.91x10.91 um, both plate orientations between lp and ln) set the band centre with the real loads.
+Varactor. Ccp/Ccn (cmim 11.5x11.5 um, 200 fF) couple lp/ln to vp/vn, which Rsp/Rsn (rppd 1/6.1 um, 1.65 kohm) hold at vctrl; vctrl draws no DC current. The feed pole
+  (v(vp)/v(vctrl), -3 dB) is 245-313 MHz over the nine points and the control input is 690-730 fF at 1 MHz (benches/vco.sp feed_pole_mhz, cin_vctrl_ff); with 10 kohm it was 43.7 MHz.
   Four lv NMOS with rfmode=1 (not sg13_svaricap), W 36 um, L 0.2 um, 18 fingers of 2 um, source and drain on vp (or vn), body at VSS: Mvph/Mvnh with gates on vgh
-  (0.975 VDD, about 1.17 V) and Mvpl/Mvnl on vgl (0.625 VDD, about 0.75 V), from the divider Rvt/Rvm/Rvb (rppd 0.5 um wide: 1.2/16.8/30 kohm, 25 uA), decoupled by
-  Cvgh/Cvgl (cmim 12x12 um, 0.22 pF). VGS = vg - vctrl: a higher vctrl depletes the channels, the capacitance falls and the frequency rises. Two gate levels
-  spread the C-V step over the 0.2-1.0 V control range (one level gave 290 MHz/V at mid range and 50 MHz/V at the ends). L 0.2 um: capacitance ratio about 2.3
-  with Q 16-25 at 8 GHz (0.13 um: ratio 1.6; 0.3 um: Q near 5). Cc/(Cc+Cvar) about 0.6 keeps the swing on vp/vn near 0.25 V: vp/vn stay under 1.3 V to VSS
-  and vgh - vp under 1.3 V (lv limit VDD + 10 %), printed by the bench as worst_lv_v (1.25 to 1.29 V).
+  (0.975 VDD) and Mvpl/Mvnl on vgl (0.625 VDD), from the divider Rvt/Rvm/Rvb (rppd 0.5 um wide), decoupled by Cvgh/Cvgl (cmim 12x12 um). VGS = vg - vctrl: a higher
+  vctrl depletes the channels, the capacitance falls and the frequency rises. Two gate levels spread the C-V step over the control range: Kvco of the band holding
+  8.0 GHz is 168-205 MHz/V from 0.4 to 0.8 V; its 0.2 V segments span 29-248 MHz/V, the lowest at 0.8-1.0 V, where the vgh pair is nearly depleted (vgh is at VDD already).
+  vp/vn stay under 1.3 V to VSS and vgh - vp under 1.3 V: worst_lv_v 1.24 V.
 Wire loads (estimates, cap_cmim): Cwp/Cwn 14.9 fF (3.1x3.1 um) on lp/ln for the tank routes to the three consumers (about 150 um each side);
   Cwe 3.2 fF on ce; Cwgp/Cwgn 2.4 fF on vp/vn; Cwv 5.2 fF on vctrl. MOS junction areas: as = ad = 0, so the kit subcircuit computes them from w and ng (pre-layout).
+Power: 3.34-3.59 mA from VCC (tail, vbb divider, Qf) over the nine points, 8.0-9.2 mW; the budget named 3 mA, 7.5 mW: the tail was raised for the amplitude floor at slow 105 C.
 npn13G2 with the kit's default self-heating (selft=1); substrate pins on VSS.} -400 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
@@ -48,15 +55,15 @@ C {iopin.sym} -400 440 0 0 {name=p11 lab=lp}
 C {iopin.sym} -400 480 0 0 {name=p12 lab=ln}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=lp}
-C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=ln}
+C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=bq1}
 C {lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 370 0 0 {name=l5 sig_type=std_logic lab=ln}
-C {lab_pin.sym} 180 400 0 0 {name=l6 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 180 400 0 0 {name=l6 sig_type=std_logic lab=bq2}
 C {lab_pin.sym} 220 430 0 0 {name=l7 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 220 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rs w=6e-6 l=7.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rs w=6e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l9 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 400 430 0 0 {name=l10 sig_type=std_logic lab=tx}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Qt1 model=npn13G2 spiceprefix=X Nx=10}
@@ -64,7 +71,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l11 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 580 400 0 0 {name=l12 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 430 0 0 {name=l13 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l15 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 800 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Qt2 model=npn13G2 spiceprefix=X Nx=10}
@@ -72,7 +79,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l17 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 980 400 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 430 0 0 {name=l19 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1020 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l21 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=Qt3 model=npn13G2 spiceprefix=X Nx=10}
@@ -80,7 +87,7 @@ C {lab_pin.sym} 1420 370 0 0 {name=l23 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1380 400 0 0 {name=l24 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1420 430 0 0 {name=l25 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1420 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l27 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1600 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=Qt4 model=npn13G2 spiceprefix=X Nx=10}
@@ -88,17 +95,17 @@ C {lab_pin.sym} 1820 370 0 0 {name=l29 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 400 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 430 0 0 {name=l31 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 1820 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l33 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 2000 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=Qr model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2220 370 0 0 {name=l35 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2220 370 0 0 {name=l35 sig_type=std_logic lab=cr}
+C {lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2220 430 0 0 {name=l37 sig_type=std_logic lab=er}
 C {lab_pin.sym} 2220 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rr w=1e-6 l=7.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rrh w=2e-6 l=3.09e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=er}
-C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=er2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mep l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 600 0 0 {name=l42 sig_type=std_logic lab=en}
@@ -110,7 +117,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 630 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mpass l=0.13u w=20.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 630 0 0 {name=l51 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 600 0 0 {name=l52 sig_type=std_logic lab=VDD}
@@ -122,10 +129,10 @@ C {lab_pin.sym} 820 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=Cnb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l57 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 630 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cfa model=cap_cmim w=11.02e-6 l=11.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cfa model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l59 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1200 630 0 0 {name=l60 sig_type=std_logic lab=ln}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cfb model=cap_cmim w=11.02e-6 l=11.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=Cfb model=cap_cmim w=10.91e-6 l=10.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l61 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1400 630 0 0 {name=l62 sig_type=std_logic lab=lp}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Ccp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -134,10 +141,10 @@ C {lab_pin.sym} 1600 630 0 0 {name=l64 sig_type=std_logic lab=vp}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l65 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1800 630 0 0 {name=l66 sig_type=std_logic lab=vn}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=Rsp w=1e-6 l=38.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=Rsp w=1e-6 l=6.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l67 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2000 630 0 0 {name=l68 sig_type=std_logic lab=vp}
-C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=Rsn w=1e-6 l=38.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=Rsn w=1e-6 l=6.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 570 0 0 {name=l69 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2200 630 0 0 {name=l70 sig_type=std_logic lab=vn}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 800 0 0 {name=Mvph l=0.2u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
@@ -175,13 +182,13 @@ C {lab_pin.sym} 1400 830 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=Cvgl model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 770 0 0 {name=l95 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1600 830 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C0p model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C0p model=cap_cmim w=3.207e-6 l=3.207e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l97 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1800 830 0 0 {name=l98 sig_type=std_logic lab=s0p}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C0n model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C0n model=cap_cmim w=3.207e-6 l=3.207e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l99 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2000 830 0 0 {name=l100 sig_type=std_logic lab=s0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=Msw0 l=0.13u w=6.86u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=Msw0 l=0.13u w=7.34u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l101 sig_type=std_logic lab=s0p}
 C {lab_pin.sym} 2180 800 0 0 {name=l102 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2220 830 0 0 {name=l103 sig_type=std_logic lab=s0n}
@@ -208,13 +215,13 @@ C {lab_pin.sym} 1020 970 0 0 {name=l117 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 980 1000 0 0 {name=l118 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1020 1030 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1p model=cap_cmim w=4.384e-6 l=4.384e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1p model=cap_cmim w=4.535e-6 l=4.535e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l121 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1200 1030 0 0 {name=l122 sig_type=std_logic lab=s1p}
-C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=C1n model=cap_cmim w=4.384e-6 l=4.384e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=C1n model=cap_cmim w=4.535e-6 l=4.535e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l123 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1400 1030 0 0 {name=l124 sig_type=std_logic lab=s1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Msw1 l=0.13u w=13.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Msw1 l=0.13u w=14.68u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l125 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1580 1000 0 0 {name=l126 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1620 1030 0 0 {name=l127 sig_type=std_logic lab=s1n}
@@ -241,13 +248,13 @@ C {lab_pin.sym} 420 1170 0 0 {name=l141 sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 380 1200 0 0 {name=l142 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 1230 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2p model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2p model=cap_cmim w=6.413e-6 l=6.413e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l145 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 600 1230 0 0 {name=l146 sig_type=std_logic lab=s2p}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C2n model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C2n model=cap_cmim w=6.413e-6 l=6.413e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l147 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 800 1230 0 0 {name=l148 sig_type=std_logic lab=s2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Msw2 l=0.13u w=27.44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Msw2 l=0.13u w=29.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l149 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 980 1200 0 0 {name=l150 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1020 1230 0 0 {name=l151 sig_type=std_logic lab=s2n}
@@ -274,13 +281,13 @@ C {lab_pin.sym} 2220 1170 0 0 {name=l165 sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 2180 1200 0 0 {name=l166 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2220 1230 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1200 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3p model=cap_cmim w=8.768e-6 l=8.768e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3p model=cap_cmim w=9.070e-6 l=9.070e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l169 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 0 1430 0 0 {name=l170 sig_type=std_logic lab=s3p}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=C3n model=cap_cmim w=8.768e-6 l=8.768e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=C3n model=cap_cmim w=9.070e-6 l=9.070e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l171 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 200 1430 0 0 {name=l172 sig_type=std_logic lab=s3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Msw3 l=0.13u w=54.88u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Msw3 l=0.13u w=58.72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l173 sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 380 1400 0 0 {name=l174 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 420 1430 0 0 {name=l175 sig_type=std_logic lab=s3n}
@@ -307,13 +314,13 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l189 sig_type=std_logic lab=b3b}
 C {lab_pin.sym} 1580 1400 0 0 {name=l190 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1620 1430 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1400 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=C4p model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=C4p model=cap_cmim w=12.827e-6 l=12.827e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 0 {name=l193 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1800 1430 0 0 {name=l194 sig_type=std_logic lab=s4p}
-C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=C4n model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=C4n model=cap_cmim w=12.827e-6 l=12.827e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1370 0 0 {name=l195 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2000 1430 0 0 {name=l196 sig_type=std_logic lab=s4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=Msw4 l=0.13u w=109.76u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=Msw4 l=0.13u w=117.44u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1370 0 0 {name=l197 sig_type=std_logic lab=s4p}
 C {lab_pin.sym} 2180 1400 0 0 {name=l198 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2220 1430 0 0 {name=l199 sig_type=std_logic lab=s4n}
@@ -358,3 +365,57 @@ C {lab_pin.sym} 2000 1630 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 1600 0 0 {name=Cwv model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1570 0 0 {name=l227 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2200 1630 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cc1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l_0_1800a sig_type=std_logic lab=ln}
+C {lab_pin.sym} 0 1830 0 0 {name=l_0_1800b sig_type=std_logic lab=bq1}
+C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=Cc2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1770 0 0 {name=l_200_1800a sig_type=std_logic lab=lp}
+C {lab_pin.sym} 200 1830 0 0 {name=l_200_1800b sig_type=std_logic lab=bq2}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=Rb1 w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1770 0 0 {name=l_400_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 400 1830 0 0 {name=l_400_1800b sig_type=std_logic lab=bq1}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=Rb2 w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1770 0 0 {name=l_600_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 600 1830 0 0 {name=l_600_1800b sig_type=std_logic lab=bq2}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=Rbt w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1770 0 0 {name=l_800_1800a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 800 1830 0 0 {name=l_800_1800b sig_type=std_logic lab=vbb}
+C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=Rbb w=1e-6 l=86.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1770 0 0 {name=l_1000_1800a sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 1000 1830 0 0 {name=l_1000_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Cbb model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l_1200_1800a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1200 1830 0 0 {name=l_1200_1800b sig_type=std_logic lab=vbb}
+C {sg13g2_pr/rsil.sym} 1400 1800 0 0 {name=Rrs w=0.5e-6 l=204e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1770 0 0 {name=l_1400_1800a sig_type=std_logic lab=er2}
+C {lab_pin.sym} 1400 1830 0 0 {name=l_1400_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=Rf w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1770 0 0 {name=l_1600_1800a sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1600 1830 0 0 {name=l_1600_1800b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1800 1800 0 0 {name=Qf model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1770 0 0 {name=l_1800_1800c sig_type=std_logic lab=cf}
+C {lab_pin.sym} 1780 1800 0 0 {name=l_1800_1800b sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1820 1830 0 0 {name=l_1800_1800e sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1820 1800 0 0 {name=l_1800_1800s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=Qt5 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 20 1970 0 0 {name=l_0_2000c sig_type=std_logic lab=tx}
+C {lab_pin.sym} -20 2000 0 0 {name=l_0_2000b sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 2030 0 0 {name=l_0_2000e sig_type=std_logic lab=et5}
+C {lab_pin.sym} 20 2000 0 0 {name=l_0_2000s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=Rt5 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1970 0 0 {name=l_200_2000a sig_type=std_logic lab=et5}
+C {lab_pin.sym} 200 2030 0 0 {name=l_200_2000b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 2000 0 0 {name=Qt6 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 420 1970 0 0 {name=l_400_2000c sig_type=std_logic lab=tx}
+C {lab_pin.sym} 380 2000 0 0 {name=l_400_2000b sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 2030 0 0 {name=l_400_2000e sig_type=std_logic lab=et6}
+C {lab_pin.sym} 420 2000 0 0 {name=l_400_2000s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Rt6 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1970 0 0 {name=l_600_2000a sig_type=std_logic lab=et6}
+C {lab_pin.sym} 600 2030 0 0 {name=l_600_2000b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=Rcf w=0.5e-6 l=9.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1970 0 0 {name=l_800_2000a sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 800 2030 0 0 {name=l_800_2000b sig_type=std_logic lab=cf}
+C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=Rx w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1970 0 0 {name=l_1000_2000a sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1000 2030 0 0 {name=l_1000_2000b sig_type=std_logic lab=cr}
