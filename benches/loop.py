@@ -46,9 +46,10 @@ TANK = ROOT / "benches" / "loop_tank.sp"
 TOP = ROOT / "spice" / "ebsc_analog.spice"
 F_REF = 250e6
 # Where the first sampling instant is put against the VCO edge: START_PS after it (negative: the edge
-# comes early). The detector's untrimmed zero (its lock point, benches/cspd.sp) lies between about 0 and
-# +20 ps, so the loop starts 30 to 50 ps from its lock point; the row lock_start_error asks for 20 ps.
-START_PS = -30.0
+# comes early). The detector's untrimmed zero, its lock point, lies 13 to 16 ps late (benches/cspd.sp:
+# 16.1 / 15.5 / 13.2 ps at tt / slow / fast), so the loop starts 23 to 26 ps from its lock point; the
+# row lock_start_error asks for 20 ps.
+START_PS = -10.0
 # The closed-loop run: long enough for the start error to settle to well under the 10 ppm of
 # lock_typical over the last 16 reference cycles (settling time from the loop's bandwidth and margin,
 # docs/design.md, "Loop parameters").
@@ -91,6 +92,7 @@ def fine_window(t0, t1, step):
     return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
 
 
+BIAS_OUTPUTS = ("ib_vco", "ib_cspd", "ib_ota", "ib_div1", "ib_div2", "ib_outbuf", "ib_tspc", "ib_cp", "ib_pg")
 KIT_BUILTIN = {"cap_cmim", "npn13g2"}       # kit cells built of ngspice's own elements (C and R, VBIC)
 
 
@@ -190,6 +192,8 @@ class Bench:
             sys.exit("loop.py: benches/loop.sp no longer includes ../spice/ebsc_analog.spice")
         self.op_paths = {}
         self.safe = {}
+        self.plain_fails = set()
+        self.bias_nodes = None
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
 
@@ -208,6 +212,8 @@ class Bench:
                    f"wrdata {data} {' '.join(vectors)}"]
         failures = []
         for stage in ("plain", "guided", "sparse", "powerup"):
+            if stage == "plain" and deck in self.plain_fails:
+                continue               # the plain operating point of this deck failed once already
             if stage == "guided":
                 guesses = self.guesses(name, deck, params, extra)
             elif stage == "powerup":
@@ -224,6 +230,8 @@ class Bench:
                 failures.append(f"{stage}: {failure}")
                 if not failure.op:
                     break
+                if stage == "plain":
+                    self.plain_fails.add(deck)
                 continue
             self.op_paths[name] = stage
             if stage != "plain":
@@ -267,14 +275,39 @@ class Bench:
         about 1 nA x 1 Gohm of it on any node, so it serves as a starting guess."""
         raw = self.folder / f"{name}.guess.raw"
         control = ["set filetype=ascii", "op", f"write {raw} all"]
+        prefix = {"tank": "xbias.", "loop": "xana.xbias."}[deck]
+        bias = [f".nodeset v({prefix}{n})={v:.6g}" for n, v in sorted(self.bias_core().items())]
         try:
-            self.ngspice(f"{name}.guess", deck, params, control, extra, klu=False, options="rshunt=1e9")
+            self.ngspice(f"{name}.guess", deck, params, control, [*extra, *bias], klu=False, options="rshunt=1e9")
         except SimulationFailed as failure:
             print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
             return {}
         names, values = read_last_point(raw)
         return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
                 if "#" not in n and not n.startswith("i(") and n != "time"}
+
+    def bias_core(self):
+        """Node voltages inside the bias cell alone at this corner (its outputs into the consumers' pin
+        voltage through rppd loads), from ngspice's op: the starting guesses of the guided stage's bias core."""
+        if self.bias_nodes is None:
+            raw = self.folder / "bias_alone.raw"
+            loads = [f"xr{k} {pin} 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0" for k, pin in enumerate(BIAS_OUTPUTS)]
+            lines = ["ebsampleclock closed-loop bench, the bias cell alone", f'.include "{self.header}"',
+                     f'.include "{self.netlist}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+                     f"xbias vcc vdd 0 en {' '.join(BIAS_OUTPUTS)} bias", *loads, ".control", "set num_threads=1",
+                     "set filetype=ascii", "op", f"write {raw} all", "quit", ".endc", ".end"]
+            path = self.folder / "bias_alone.sp"
+            path.write_text("\n".join(lines) + "\n")
+            with open(self.folder / "bias_alone.log", "w") as out:
+                done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
+            if done.returncode != 0 or not raw.exists():
+                sys.exit(f"loop.py: the bias cell alone has no operating point (exit {done.returncode}); see bias_alone.log")
+            names, values = read_last_point(raw)
+            self.bias_nodes = {n[len("v(xbias."):-1]: v for n, v in zip(names, values)
+                               if n.startswith("v(xbias.") and "#" not in n and n[len("v(xbias."):-1].count(".") == 0}
+            if len(self.bias_nodes) < 3:
+                sys.exit(f"loop.py: bias_alone.raw holds only {len(self.bias_nodes)} nodes of the bias cell")
+        return self.bias_nodes
 
     def safe_nodes(self, deck):
         """The deck's nodes that a built-in ngspice device touches (ideal sources and passives of the bench,
