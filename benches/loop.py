@@ -6,9 +6,8 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
-   voltage of that frequency from the local slope, and one more tank run at that voltage, whose
-   frequency error is the preset's (the code and voltage that the logic's band search and the helper
-   would leave);
+   voltage of that frequency from the local slope (the code and voltage that the logic's band search and
+   the helper would leave); the preset's frequency error is read in the timing run;
 2. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
    preset, TIMING_S long, that reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
@@ -50,15 +49,15 @@ F_REF = 250e6
 # 16.1 / 15.5 / 13.2 ps at tt / slow / fast), so the loop starts 23 to 26 ps from its lock point; the
 # row lock_start_error asks for 20 ps.
 START_PS = -10.0
-# The closed-loop run: long enough for the start error to settle to well under the 10 ppm of
-# lock_typical over the last 16 reference cycles (settling time from the loop's bandwidth and margin,
-# docs/design.md, "Loop parameters").
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "360")) * 1e-9
+# The closed-loop run: long enough for the start error to settle under the 10 ppm of lock_typical over
+# the last 16 reference cycles. The loop's time response (cells/lpf.sch, its sums) leaves a 25 ps start
+# error at about 1 ppm after 420 ns; 440 ns leaves room for the helper's first cycles.
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "440")) * 1e-9
 TIMING_S = 20e-9         # the holdover timing run
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 SPUR_STEPS = 200         # and 200 where a spectrum is read
 SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
-TANK_S = 8e-9            # each tank run
+TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
 POWERUP_S = 800e-9       # fallback power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
                        r"|source stepping failed|singular matrix|timestep too small)")
@@ -342,8 +341,8 @@ class Bench:
         return measure.frequency(t, v["v(lp)"] - v["v(ln)"], TANK_S * 0.5, TANK_S)
 
     def preset(self):
-        """The band nearest the target at mid control (binary search, code 0 the highest band), the control
-        voltage by the local slope, and the frequency at that voltage (the preset's error)."""
+        """The band nearest the target at mid control (binary search, code 0 the highest band) and the control
+        voltage by the local slope; the preset's error is read from the timing run's holdover frequency."""
         lo, hi, seen = 0, 31, {}
         while lo <= hi:
             mid = (lo + hi) // 2
@@ -360,8 +359,7 @@ class Bench:
         vinit = 0.45 + (self.f_target - f_lo) / kvco
         if not 0.2 <= vinit <= 1.0:
             sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
-        f_preset = self.tank_frequency(band, vinit)
-        return band, vinit, kvco, f_preset
+        return band, vinit, kvco
 
     # ---- the timing run and the reference's delay
 
@@ -457,8 +455,7 @@ class Bench:
 def main():
     bench = Bench()
     try:
-        band, vinit, kvco, f_preset = bench.preset()
-        preset_error = (f_preset / bench.f_target - 1) * 1e6
+        band, vinit, kvco = bench.preset()
         edges = bench.timing(band, vinit)
         delay = bench.reference_delay(edges)
         t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"])
@@ -469,8 +466,7 @@ def main():
     print(f"band = {band}")
     print(f"vinit_v = {vinit:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"preset_error_ppm = {preset_error:.2f}")
-    print(f"holdover_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
+    print(f"preset_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
     stages = ("plain", "guided", "sparse", "powerup")
     print(f"op_stage_worst = {max(stages.index(stage) for stage in bench.op_paths.values())}")
