@@ -10,7 +10,10 @@ topology and the reason for each size; this page gives the contract between bloc
 - Every logic control (band b0..b4, vco_en, bias_en, cp_en, ota_en, pre_en, sel31, out_en) is a VDD-level
   CMOS signal, static or slow. A block that needs it at another level converts it inside itself.
 - Ports added to blocks.md's lists: refbuf's rst_n (low resets its /4 asynchronously; the chip's rst_n),
-  cp's pre with the logic's output pre_en (1 holds vctrl at the pump's preset voltage, for band search).
+  cp's pre with the logic's output pre_en (1 holds vctrl at the pump's preset voltage, for band search),
+  pulsegen's ib with bias's ib_pg (the window's bias current, so that the window tracks the process).
+- The logic's registers (rtl/ebsc_ctrl.sv header): 0 CTRL (standby, sel31, out_en, force search, manual
+  band), 1 MBAND, 2 STATUS (lock, lol, lor, cal_fail, state; writing bit 1 clears lol), 3 BAND, 4 COUNT.
 - npn13G2 limits (kit process specification): BVCEO 1.4-1.6 V, BVCBO 3.8-4.8 V. Every HBT block keeps
   each device's VCE and VCB inside them over the whole swing at VCC = 2.625 V and prints the worst value
   from its bench. sg13_lv_* devices see at most VDD (+10 %) across any two terminals.
@@ -41,16 +44,17 @@ the highest band and code 31 the lowest.
 
 ## Bias
 The bias block sources a 50 uA reference current out of each ib_* pin into its consumer, which sinks it
-to VSS through its own diode-connected npn13G2 or NMOS (pin voltage 0.4 to 1.0 V) and mirrors it up.
-ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf come from VCC; ib_tspc and ib_cp from VDD. en low
-(standby) turns every output off.
+to VSS through its own diode-connected npn13G2 or NMOS (pin voltage 0.4 to 1.0 V, except the vco's,
+whose beta helper holds its pin at 1.7 to 1.9 V, and the outbuf's, 0.86 to 1.06 V) and mirrors it up.
+ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf come from VCC; ib_tspc, ib_cp and ib_pg (the pulse
+generator's window current) from VDD. en low (standby) turns every output off.
 
 ## Port order of the leaf cells
 | cell | ports, in order |
 |---|---|
-| bias | VCC VDD VSS en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp |
+| bias | VCC VDD VSS en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg |
 | refbuf | VDD VSS ref_in rst_n ref_ck ref4 |
-| pulsegen | VDD VSS ref_ck samp rst |
+| pulsegen | VDD VSS ref_ck ib samp rst |
 | cspd | VCC VDD VSS vco_p vco_n samp rst ib out_p out_n |
 | ota | VCC VDD VSS in_p in_n en ib vctrl |
 | lpf | vctrl VSS |
@@ -61,6 +65,7 @@ ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf come from VCC; ib_tspc and 
 | pfd | VDD VSS ref4 div up dn dz |
 | cp | VDD VSS up dn en pre ib vctrl |
 | outbuf | VCC VDD VSS in_p in_n en ib clk_p clk_n |
+| ebsc_ctrl (logic) | clk rst_n ref4 dz wake reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[4:0] vco_en bias_en cp_en ota_en pre_en sel31 out_en lock lol lor cal_fail |
 
 ## Wire loads
 Each schematic carries its estimated wire loads as kit capacitors (cap_cmim sized to the estimate) on
@@ -70,35 +75,48 @@ schematic makes the kit's subcircuit compute them from w and ng). The kit's para
 (cparasitic) is not used, because signoff's netlist reader does not know it as a kit device.
 
 ## Power budget at typical (VCC 2.5 V, VDD 1.2 V, locked, 100 ohm differential load)
-| block | supply | current | power |
+The first budget and, beside it, what each block's bench measured at tt after the repairs (schematic,
+2026-12-19); the total that counts is loop.power_mw of the closed-loop bench.
+| block | supply | budget | measured at tt |
 |---|---|---|---|
-| vco core | VCC | 3.0 mA | 7.5 mW |
-| cmldiv2, 8 -> 4 GHz | VCC | 2.2 mA | 5.5 mW |
-| cmldiv2, 4 -> 2 GHz | VCC | 2.2 mA | 5.5 mW |
-| outbuf (retiming, gate, output stage into 100 ohm) | VCC | 6.0 mA | 15.0 mW |
-| cspd | VCC | 1.0 mA | 2.5 mW |
-| ota | VCC | 0.3 mA | 0.8 mW |
-| bias (core and eight 50 uA outputs) | VCC, VDD | 0.6 mA | 1.4 mW |
-| tspcdiv | VDD | 1.0 mA | 1.2 mW |
-| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA | 1.2 mW |
-| **total** | | | **40.6 mW** (limit 45 mW) |
+| vco core | VCC | 3.0 mA, 7.5 mW | 3.47 mA (benches/vco.sp) |
+| cmldiv2, 8 -> 4 GHz | VCC | 2.2 mA, 5.5 mW | not rerun |
+| cmldiv2, 4 -> 2 GHz | VCC | 2.2 mA, 5.5 mW | not rerun |
+| outbuf (retiming, gate, output stage into 100 ohm) | VCC | 6.0 mA, 15.0 mW | 5.05 mA (benches/outbuf.sp) |
+| cspd | VCC | 1.0 mA, 2.5 mW | 0.76 mA (benches/cspd.sp) |
+| ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA (benches/ota.sp) |
+| bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
+| tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.59 mA (benches/divider.sp) |
+| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.14 mA refbuf + pulsegen, 0.02 mA pfd, 0.14 mA cp (benches/refbuf.sp, pfdcp.sp) |
+| **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 
-## Loop parameters (first cut, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt`, 2026-12-19)
-| parameter | value | from |
+## Loop parameters (repaired blocks, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt|slow|fast`, 2026-12-19)
+| parameter | tt / slow / fast | from |
 |---|---|---|
-| detector gain Kpd | 2.71 mV/ps = 53.9 mV/rad of VCO phase | benches/cspd.sp, tt |
-| share of the reference period with the held sample at the OTA | about 0.64 (rst starts 2.55 ns after the sampling instant) | benches/cspd.sp, tt |
-| OTA transconductance | 100 uS (81 to 121 uS over corners) | benches/ota.sp |
-| Kvco, band of 8.0 GHz | 2 pi x 195 MHz/V | benches/vco.sp, tt |
-| vco control-input capacitance | 0.73 pF (varactor nodes behind 10 kohm) | benches/vco.sp, tt |
-| loop filter | R = 9 kohm, C1 = 8 pF, C2 = 0.1 pF (+ the vco's 0.73 pF) | cells/lpf.sch |
-| crossover, phase margin | 5.8 MHz, about 56 deg (continuous-time estimate) | cells/lpf.sch header |
+| detector gain Kpd | 2.43 / 1.73 / 2.63 mV/ps (2.43 mV/ps = 48.3 mV/rad of VCO phase at tt) | benches/cspd.sp |
+| detector offset (untrimmed lock point, VCO edge late) | 16.1 / 15.5 / 13.2 ps | benches/cspd.sp |
+| hold share D (reference period with the held sample at the OTA) | 0.83 / 0.74 / 0.88 | benches/cspd.sp |
+| reference to sampling instant | 1.04 / 1.50 / 0.72 ns | benches/cspd.sp |
+| sampling window (samp at VDD/2) | 61.6 / 74.6 / 47.3 ps | benches/pulsegen.sp |
+| OTA transconductance, current limit | 101 / 89 / 120 uS; 13.0 / 13.8 / 13.0 uA | benches/ota.sp |
+| OTA equivalent internal pole | 97 / 84 / 111 MHz | benches/ota.sp |
+| Kvco at mid range (0.4-0.8 V) | 197 / 203 / 170 MHz/V (27 C) | benches/vco.sp |
+| vco control input | 0.69-0.73 pF behind 1.65 kohm (pole 245-313 MHz) | benches/vco.sp |
+| loop filter | R = 4.5 kohm, C1 = 20 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
+| crossover, phase margin, closed-loop bandwidth | 3.8 MHz, 57 deg, 5.8 MHz at tt (continuous-time estimate) | cells/lpf.sch header; the model bench measures them |
+| helper dead zone (charge / dz flag) | +-185..195 / 205..215 / 155 ps; dz +-165 / 175..185 / 125..135 ps | benches/pfdcp.sp |
+| helper charge per surviving pulse | 268-282 / 288-310 / 242-255 fC (28 uA for about 10 ns) | benches/pfdcp.sp |
+| pump preset (pre = 1) | 0.593 / 0.562 / 0.627 V through 4.1 / 4.6 / 3.6 kohm | benches/pfdcp.sp |
+| refbuf delay to ref_ck / ref4 | 111 / 149 / 87 ps; 535 / 768 / 383 ps | benches/refbuf.sp |
+| divider chain, VCO to div | 0.80 / 1.14 / 0.58 ns | benches/divider.sp |
 
 ## Simulation choices that hold for every bench
 - cmldiv2's npn13G2 devices run with selft = 0: the kit model's self-heating network gave NaN under
   ngspice's gmin and source stepping, and the chain then had no operating point at the slow corner
   (docs/notes/cmldiv2.md). The self-heating left out is at most about 4 K per device there.
-- The closed-loop bench finds its DC state by a power-up run (docs/notes/loop_operating_point.md).
+- The bias cell's core HBTs run with selft = 0 (their heating is 0.01 to 0.5 K; cells/bias.sch).
+- The closed-loop bench finds each operating point in stages, a guided guess where the plain op fails
+  (docs/notes/loop_operating_point.md).
 - The oscillator bench loads the tank with the real cspd and first cmldiv2 and with an estimate of the
-  outbuf input (16 fF per side against its measured 15 fF): with the outbuf cell in that deck the
-  operating point failed at the fast corner (docs/notes/vco.md).
+  outbuf input (16 fF per side against its measured 14-15 fF): with the outbuf cell in that deck the
+  operating point failed at the fast corner, in the bias cell (docs/notes/vco.md).

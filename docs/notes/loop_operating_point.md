@@ -1,38 +1,51 @@
-# The closed loop found no operating point
+# The closed-loop decks' operating point
 
+## First cut: no operating point, a power-up run as the only way in
 What failed: the whole analog loop (spice/ebsc_analog.spice in benches/loop.sp) and the loaded tank
 (benches/loop_tank.sp) had no DC operating point in ngspice at tt: plain Newton, dynamic and true gmin
 stepping, source stepping and the transient-op fallback all failed, usually after "The temperature
-limiting function received NaN" and with "trouble with xbias.xq2". Starting from zero instead (uic)
-failed at the first time point with the supplies applied as a step, and with a 30 mV .ic on the tank.
+limiting function received NaN" and with "trouble with xbias.xq2". The first cut found its DC state by a
+power-up transient (supplies ramped from zero in 2 ns, VCO off, 800 ns for the bias cell to start) whose
+last node voltages became .nodeset guesses, and still found none at slow ("trouble with xbias.xq2") and
+fast ("trouble with xout.xqr").
 
-Cause: the circuit holds many bistable or nearly floating parts that each solve alone: the bias cell's
-self-biased core (which also has a zero-current state), the level shifters in bias, cspd and outbuf,
-the CML latches, the flip-flops, and the detector's pair emitters, which float while samp and rst are
-low (the state at the operating point, with the reference low). From ngspice's default starting point
-the Newton iterations wander into states where the HBT model's self-heating gives NaN. Which run fails
-changes with small edits of any cell (seen while the detector was being changed).
+Cause, as far as seen: several cells had parts whose DC state only leakage or a latch defined (the
+detector's pair emitters, refbuf's /4 with its reset tied off, the level shifters of bias, ota and cspd,
+the outbuf's latches). Those are repaired in the cells (their headers and notes), and each cell alone
+now finds a plain operating point at tt, slow and fast. The decks as a whole still do not.
 
-Fix, in benches/loop.py: each deck is first run as the chip powers up: the supplies ramp from zero in
-2 ns (pu = 1), the VCO is disabled, there is no reference, and the run lasts 800 ns so that the bias
-cell has started (165 to 550 ns over corners, docs/notes/bias.md). That run uses gear (trap's ringing
-stalled the time step at about 270 ns, when the bias core switches on) and keeps only its last
-nanosecond. Its node voltages become .nodeset starting guesses for every later run of that deck, and
-those runs use `.options noopiter` (straight to gmin stepping from the guesses), which converges with
-the tank's 30 mV .ic kick in place. The power-up run costs about half a minute.
+## Repaired cells: the tank deck's operating point still fails
+What failed: benches/loop_tank.sp with the repaired cells, at tt (hand runs of the decks that
+`signoff sim signoff/ebsampleclock.toml loop --corner tt` wrote, 2026-12-19):
+- band 15 and band 7 at vctrl 0.6 V: the plain operating point fails with KLU ("singular matrix: check
+  node xout.egc", then "Transient op failed, timestep too small") and with the sparse solver (after the
+  self-heating NaN, every stepping method fails);
+- with selft = 0 forced on all 65 HBTs of the deck (a test copy of the cell netlists, not kept) there is
+  no NaN, but the operating point still fails: self-heating is not the cause;
+- taking single blocks out of the deck (the outbuf, or the cspd) lets band 15 converge, taking out the
+  dividers does not: the failure is not in one cell, the solver's path through the whole deck decides;
+- `.options itl1=1000 gminsteps=100 srcsteps=100`, `gmin=1e-11` and `rshunt=1e12` did not help;
+  `rshunt=1e9` (1 Gohm from every node to ground) did: band 7 converged;
+- bands 11 and 12 failed even with rshunt = 1e9, at the bias cell's core ("trouble with xbias.xq2",
+  its HBTs already at selft = 0); the same op with .nodeset on the core's nodes b, c, g (their values from
+  the bias cell alone) converged.
 
-Not fixed: the cells themselves still have these DC ambiguities; a bench that instantiates the whole
-loop without this power-up step may not converge. The detector's floating emitters (docs/notes/cspd.md)
-are the one part that a cell change could remove; a first attempt worsened the detector's offset and
-was not kept.
+Cause: not found in one place. The bias core (a self-biased loop with a start-up) is where the solver
+stalls most often; the rest is the size of the deck. A guess, not seen: Newton steps through the latches
+of the dividers and the outbuf pull the bias core's loop into its degenerate region.
 
-Still failing at the slow and fast corners: in the CI run of this first cut, the first tank run after the
-power-up found no operating point at slow ("trouble with xbias.xq2") nor at fast ("trouble with
-xout.xqr"), so the closed loop was not simulated at those corners and rows lock_corners,
-lock_start_error (at slow and fast) and ref_spur (slow) have no value. The power-up state is a guess
-for the operating point, not a solution of it; the cells' own DC ambiguities (bias core, level
-shifters, the detector's floating emitters) are the cause to remove next.
+Fix, in benches/loop.py (`Bench.run`): each run's operating point is sought in stages, and the stage
+that served is printed (loop.op_stage_worst: 0 plain, 1 guided, 2 sparse, 3 power-up):
+1. plain: the circuit alone, KLU (skipped for the rest of the bench once it failed for that deck);
+2. guided: an aided op of the same deck and parameters, with rshunt = 1 Gohm and .nodeset on the bias
+   core from the bias cell's own op at the corner, gives starting guesses; the run proper (no rshunt: the
+   circuit as drawn) starts from them with KLU. ngspice 45 with KLU aborts ("doAnalyses: out of memory",
+   seen on this deck) when a .nodeset sits on a node that only OSDI devices touch, so the guided stage
+   sets guesses only on nodes that a built-in device touches (`builtin_nodes`: ideal bench sources and
+   passives, the kit's cap_cmim and npn13G2);
+3. sparse: the same guesses on every node, with the sparse solver;
+4. power-up: the first cut's power-up transient as the source of the guesses, sparse solver.
+In the first run at tt (2026-12-19) the tank runs all converged in the guided stage.
 
-A trial outside the bench (hand runs of the CI run's own tank decks, not kept): with selft = 0 on every
-npn13G2 the fast corner's tank run found its operating point, the slow corner's still did not, again at
-the bias core's xq2.
+Not fixed: the plain operating point of the decks. The bias cell's robustness inside large decks is being
+reworked (its own note); with it the plain stage should serve and the bench gets faster.
