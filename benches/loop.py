@@ -192,6 +192,7 @@ class Bench:
         self.op_paths = {}
         self.safe = {}
         self.plain_fails = set()
+        self.last_op = {}
         self.bias_nodes = None
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
@@ -201,7 +202,8 @@ class Bench:
         wrdata file. The operating point is sought in stages, each logged in self.op_paths:
           plain   the circuit alone (KLU);
           guided  .nodeset guesses from an aided operating point of the same deck and parameters (rshunt,
-                  see guesses()), on the nodes that a built-in device touches (KLU);
+                  see guesses(); itself started from the bias cell's own op and the deck's last op but
+                  for the oscillator's nodes), on the nodes that a built-in device touches (KLU);
           sparse  the same guesses on every node, sparse solver;
           powerup the guesses from a power-up transient (power_up()), sparse solver.
         The run itself always simulates the circuit as drawn: the aid shapes only the starting guess."""
@@ -215,6 +217,8 @@ class Bench:
                 continue               # the plain operating point of this deck failed once already
             if stage == "guided":
                 guesses = self.guesses(name, deck, params, extra)
+            elif stage == "sparse" and not guesses:
+                continue               # no guesses: the same as the plain stage
             elif stage == "powerup":
                 guesses = self.power_up(name, deck, params, extra)
             try:
@@ -233,6 +237,8 @@ class Bench:
                     self.plain_fails.add(deck)
                 continue
             self.op_paths[name] = stage
+            if stage != "plain" and guesses:
+                self.last_op[deck] = guesses
             if stage != "plain":
                 print(f"loop.py: run {name}: operating point by stage {stage} ({len(failures)} earlier failed)",
                       file=sys.stderr)
@@ -275,9 +281,14 @@ class Bench:
         raw = self.folder / f"{name}.guess.raw"
         control = ["set filetype=ascii", "op", f"write {raw} all"]
         prefix = {"tank": "xbias.", "loop": "xana.xbias."}[deck]
-        bias = [f".nodeset v({prefix}{n})={v:.6g}" for n, v in sorted(self.bias_core().items())]
+        known = {f"{prefix}{n}": v for n, v in self.bias_core().items()}
+        # The last operating point of this deck, but for the oscillator's nodes (another band code or
+        # control voltage moves them): guesses for the rest of the circuit.
+        vco = {"tank": "xvco.", "loop": "xana.xvco."}[deck]
+        known.update({n: v for n, v in self.last_op.get(deck, {}).items() if not n.startswith(vco)})
         try:
-            self.ngspice(f"{name}.guess", deck, params, control, [*extra, *bias], klu=False, options="rshunt=1e9")
+            self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
+                         options="rshunt=1e9")
         except SimulationFailed as failure:
             print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
             return {}
