@@ -217,8 +217,10 @@ class Bench:
                 continue               # the plain operating point of this deck failed once already
             if stage == "guided":
                 guesses = self.guesses(name, deck, params, extra)
+                if not guesses:
+                    continue           # the aided op failed: no guesses, the same as the plain stage
             elif stage == "sparse" and not guesses:
-                continue               # no guesses: the same as the plain stage
+                continue
             elif stage == "powerup":
                 guesses = self.power_up(name, deck, params, extra)
             try:
