@@ -1,0 +1,12 @@
+"""ebsampleclock's sampled z-domain loop model (numpy, scipy): one file per part of the loop.
+
+params     the record of measured parameters (benches/model.py measures it)
+detector   the charge-sampling phase detector and its hold
+filter     the OTA into the loop filter impedance (and the varactor feed)
+oscillator the VCO: its bands and the phase it integrates
+helper     the frequency helper (pfd and charge pump) with its dead zone
+loop       open-loop gain on the unit circle, closed-loop transfer functions, bandwidth, phase margin
+noise      the jitter estimate from device noise, shaped by the loop
+plant      the analog loop in time, as the logic sees it (one reference cycle at a time)
+sequence   the logic's sequence on top of the plant: start-up, band search, helper handover, lock
+"""

@@ -1,0 +1,135 @@
+"""The logic's sequence on top of the plant, in ref4 cycles (16 ns at 250 MHz):
+
+1. start-up: bias_en, vco_en and pre_en (vctrl held at the preset) for START_REF4 cycles;
+2. band search: a binary search over the five band bits, MSB first, each trial code settling for
+   SETTLE_REF4 cycles and then counted over a WINDOW_REF4-cycle window of ref4 (div edges against
+   WINDOW_REF4: more div edges means the VCO is fast, so the trial bit, which adds capacitance, stays);
+3. helper handover: pre_en = 0, ota_en = 1, cp_en = 1;
+4. lock: the flag rises after LOCK_REF4 consecutive ref4 cycles with dz = 1.
+Relock after standby: the band code is held; bias and VCO restart for START_REF4 cycles with the
+OTA and pump off, then step 3 and 4.
+The counts are the logic's (docs/design.md and the specification: 128-cycle windows, 32 cycles of dz).
+"""
+
+import math
+
+import numpy as np
+
+from .plant import Plant
+
+START_REF4 = 32      # bias and VCO start-up, vctrl at the preset (0.5 us)
+SETTLE_REF4 = 4      # after each trial code, before its window
+WINDOW_REF4 = 128    # count window of the band search
+LOCK_REF4 = 32       # consecutive ref4 cycles with dz = 1 for the lock flag
+TIMEOUT_S = 100e-6   # a run that has no lock flag by then has failed
+
+
+class SequenceError(RuntimeError):
+    """The sequence did not reach its lock flag."""
+
+
+def ref4_period(p):
+    return 4.0 / p.f_ref
+
+
+def count_window(plant, ctl, cycles, rng):
+    """Number of div rising edges in a window of `cycles` ref4 cycles: floor(phase0 + sum f_div dt),
+    the counter's reading with the divider's phase at the window's start drawn from the generator."""
+    dt = 4.0 / ctl["ref_hz"]
+    total = rng.uniform(0.0, 1.0)
+    for _ in range(cycles):
+        total += plant.step(dt, ctl)["f_div"] * dt
+    return int(math.floor(total))
+
+
+def band_search(plant, ctl, rng, trace):
+    """Binary search: for each bit from b4 to b0, set it, count; keep it when the VCO counts fast
+    (too many div edges: the bit's capacitance is needed), else clear it.
+
+    Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
+    University, 2014, section 4.2.3 (binary search successive approximation: the step halves each
+    iteration, one frequency comparison per step).
+    """
+    code = 0
+    dt = 4.0 / ctl["ref_hz"]
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        ctl["band"] = trial
+        for _ in range(SETTLE_REF4):
+            plant.step(dt, ctl)
+        count = count_window(plant, ctl, WINDOW_REF4, rng)
+        if count > WINDOW_REF4:
+            code = trial
+        trace.append((plant.t, trial, count))
+    ctl["band"] = code
+    return code
+
+
+def lock(plant, ctl, t_limit):
+    """Run with the helper and the OTA on until LOCK_REF4 consecutive ref4 cycles have dz = 1; returns
+    the time of the flag.
+
+    Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
+    University, 2014, section 4.1.1 (the lock state) and 4.1.2 (hand-over from acquisition to tracking).
+    """
+    dt = 4.0 / ctl["ref_hz"]
+    run = 0
+    while plant.t < t_limit:
+        out = plant.step(dt, ctl)
+        run = run + 1 if out["dz"] else 0
+        if run >= LOCK_REF4:
+            return plant.t, out
+    raise SequenceError(f"no lock flag within {t_limit * 1e6:.1f} us")
+
+
+def cold_start(p, seed=1, vctrl0=0.0):
+    """Enable to the lock flag with the band search: returns a dict of the times (s), the code and the
+    plant's state at the flag."""
+    rng = np.random.default_rng(seed)
+    plant = Plant(p, band=0, vctrl=max(vctrl0, p.vctrl_min), seed=seed)
+    ctl = {"band": 0, "vco_en": 1, "bias_en": 1, "ota_en": 0, "cp_en": 0, "pre_en": 1,
+           "sel31": int(p.ratio == 31), "ref_hz": p.f_ref}
+    dt = ref4_period(p)
+    plant.step(dt, dict(ctl, vco_en=0, bias_en=0, pre_en=0))     # before the enable: all off
+    plant.t = 0.0
+    plant.next_edge = 0.0
+    for _ in range(START_REF4):
+        plant.step(dt, ctl)
+    trace = []
+    code = band_search(plant, ctl, rng, trace)
+    t_search = plant.t
+    ctl.update(pre_en=0, ota_en=1, cp_en=1)
+    t_flag, out = lock(plant, ctl, TIMEOUT_S)
+    return {"t_flag": t_flag, "t_search": t_search, "band": code, "trace": trace, "plant": plant, "ctl": ctl,
+            "at_flag": out}
+
+
+def settle(plant, ctl, t_more):
+    """Run on in lock for t_more seconds (until the sampling loop has settled)."""
+    dt = 4.0 / ctl["ref_hz"]
+    end = plant.t + t_more
+    out = None
+    while plant.t < end - 1e-15:
+        out = plant.step(dt, ctl)
+    return out
+
+
+def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6):
+    """Lock (cold start), settle, standby for standby_s with the band held (vctrl droops by the leakage),
+    then wake: returns the time from the wake to the lock flag and the droop of vctrl."""
+    start = cold_start(p, seed)
+    plant, ctl = start["plant"], start["ctl"]
+    settle(plant, ctl, settle_s)
+    v_before = float(plant.x[1])
+    sleep = dict(ctl, vco_en=0, bias_en=0, ota_en=0, cp_en=0, pre_en=0)
+    plant.step(standby_s, sleep)
+    v_after = float(plant.x[1])
+    t_wake = plant.t
+    wake = dict(ctl, ota_en=0, cp_en=0)
+    dt = ref4_period(p)
+    for _ in range(START_REF4):
+        plant.step(dt, wake)
+    ctl = dict(ctl, ota_en=1, cp_en=1)
+    t_flag, out = lock(plant, ctl, t_wake + TIMEOUT_S)
+    return {"t_relock": t_flag - t_wake, "droop_v": v_before - v_after, "band": start["band"],
+            "cold": start, "at_flag": out, "plant": plant}
