@@ -1,0 +1,332 @@
+"""Measurements of the model bench (benches/model.py): fits and readings on what ngspice wrote.
+
+Every function raises FitError on missing, garbled or unusable input (NaN, too few points, no crossing
+or more than one where one is asked, a fit that does not converge or lands outside its physical range);
+none returns a silent zero. SI units throughout.
+"""
+
+import math
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class FitError(ValueError):
+    """An input that a measurement cannot use."""
+
+
+def _finite_array(x, name, n_min=1):
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name}: not numbers") from None
+    if a.ndim != 1 or len(a) < n_min:
+        raise FitError(f"{name}: need at least {n_min} values, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise FitError(f"{name}: a value is not finite")
+    return a
+
+
+# ---- the ngspice log: "RESULT name value" lines
+
+RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_results(text, names):
+    """The values of the RESULT lines that the bench's control blocks echo, for every name asked (a
+    name missing, given twice or not a finite number fails)."""
+    found = {}
+    for line in text.splitlines():
+        m = RESULT.match(line.strip())
+        if not m:
+            continue
+        name, word = m.groups()
+        if name in found:
+            raise FitError(f"RESULT {name} printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise FitError(f"RESULT {name}: {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FitError(f"RESULT {name}: {word!r} is not finite")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise FitError(f"no RESULT line for {', '.join(missing)}")
+    return found
+
+
+# ---- detector
+
+def zero_crossing(x, y):
+    """x0 where y crosses zero rising (y < 0 then y >= 0 with rising x), and the slope of the chord
+    between the two bracketing points: (x0, slope). Exactly one rising crossing must exist, counted
+    around the period (x is a phase sweep: the points are taken in the order of x)."""
+    x = _finite_array(x, "x", 3)
+    y = _finite_array(y, "y", 3)
+    if len(x) != len(y):
+        raise FitError("x and y differ in length")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise FitError("two points share one x")
+    idx = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if len(idx) != 1:
+        raise FitError(f"{len(idx)} rising zero crossings, need exactly 1")
+    i = idx[0]
+    slope = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
+    return float(x[i] - y[i] / slope), float(slope)
+
+
+def hold_share(t_samp_fall, t_rst_rise, period):
+    """D = (first rst rise after the sample - samp fall) / T: the share of the reference period with the
+    held sample at the OTA."""
+    t_rst = _finite_array(t_rst_rise, "rst rise times")
+    later = t_rst[t_rst > t_samp_fall]
+    if not len(later):
+        raise FitError("no rst rise after the sample")
+    d = (later[0] - t_samp_fall) / period
+    if not 0 < d <= 1:
+        raise FitError(f"hold share {d:g} outside (0, 1]")
+    return float(d)
+
+
+# ---- loop filter
+
+def admittance_rc(f, r, c1, c2):
+    """Y = s C2 + s C1 / (1 + s R C1)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fit_filter(f, z):
+    """R, C1 and C2 from the impedance Z(f) of the filter node: least squares of the admittance against
+    Y = s C2 + s C1 / (1 + s R C1), relative to |Y| at each point, on log parameters. The start comes from
+    the low-frequency capacitance (C1 + C2) and the high-frequency one (C2). Fails when the fit leaves a
+    residual above 2 % or a parameter outside 1 ohm..1 Gohm, 1 fF..1 nF."""
+    f = _finite_array(f, "f", 6)
+    z = np.asarray(z, dtype=complex)
+    if z.shape != f.shape or not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise FitError("impedance: one finite non-zero value per frequency needed")
+    if np.any(np.diff(f) <= 0):
+        raise FitError("frequencies must rise")
+    y = 1 / z
+    w = 2 * np.pi * f
+    c_lo = y[0].imag / w[0]
+    c_hi = y[-1].imag / w[-1]
+    if not (c_lo > 0 and c_hi > 0 and c_lo > c_hi):
+        raise FitError(f"the filter node does not look like R-C1 with C2 across (C {c_lo:g} -> {c_hi:g} F)")
+    c2 = c_hi
+    c1 = c_lo - c_hi
+    g = y.real / (w ** 2 * c1 ** 2)                  # Re Y = w^2 R C1^2 / (1 + (w R C1)^2)
+    r0 = float(np.median(g[g > 0])) if np.any(g > 0) else 1e3
+
+    def residual(logp):
+        r, c1_, c2_ = np.exp(logp)
+        d = (admittance_rc(f, r, c1_, c2_) - y) / np.abs(y)
+        return np.concatenate([d.real, d.imag])
+
+    fit = least_squares(residual, np.log([r0, c1, c2]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    r, c1, c2 = np.exp(fit.x)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if not fit.success or worst > 0.02:
+        raise FitError(f"filter fit left a residual of {worst:.3g}")
+    for name, v, lo, hi in (("R", r, 1.0, 1e9), ("C1", c1, 1e-15, 1e-9), ("C2", c2, 1e-15, 1e-9)):
+        if not lo <= v <= hi:
+            raise FitError(f"fitted {name} = {v:g} outside {lo:g}..{hi:g}")
+    return float(r), float(c1), float(c2)
+
+
+def fit_series_rc(f, y):
+    """Rs and Cs of a series R-C from its admittance Y(f) = s Cs / (1 + s Rs Cs) (the vco's control input:
+    the feed resistors and the varactor), by least squares relative to |Y|."""
+    f = _finite_array(f, "f", 4)
+    y = np.asarray(y, dtype=complex)
+    if y.shape != f.shape or not np.all(np.isfinite(y)):
+        raise FitError("admittance: one finite value per frequency needed")
+    w = 2 * np.pi * f
+    c0 = y[0].imag / w[0]
+    if c0 <= 0:
+        raise FitError(f"control input is not capacitive at {f[0]:g} Hz")
+    g = y.real / (w ** 2 * c0 ** 2)
+    r0 = float(np.median(g[g > 0])) if np.any(g > 0) else 1e3
+
+    def residual(logp):
+        r, c = np.exp(logp)
+        d = (1j * w * c / (1 + 1j * w * r * c) - y) / np.abs(y)
+        return np.concatenate([d.real, d.imag])
+
+    fit = least_squares(residual, np.log([r0, c0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    r, c = np.exp(fit.x)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if not fit.success or worst > 0.05:
+        raise FitError(f"series R-C fit left a residual of {worst:.3g}")
+    return float(r), float(c)
+
+
+# ---- oscillator bands
+
+def bank_table(c_code, f_anchor):
+    """All 32 band frequencies from the capacitance of each code (c_code: {code: capacitance at the tank,
+    from .ac, the same offset for every code}) and two transient anchors f_anchor {code: frequency}:
+    1 / (2 pi f)^2 = L (C0 + dC(code)) gives L and C0 from the anchors; dC(code) is the sum of the bits'
+    capacitances (each bit's from .ac: c(2^k) - c(0)). Returns (freqs[32], L, C0, bits[5])."""
+    if 0 not in c_code or any((1 << k) not in c_code for k in range(5)):
+        raise FitError("bank_table needs the capacitance of codes 0, 1, 2, 4, 8 and 16")
+    if len(f_anchor) != 2:
+        raise FitError("bank_table needs two anchors")
+    bits = [c_code[1 << k] - c_code[0] for k in range(5)]
+    if any(not math.isfinite(b) or b <= 0 for b in bits):
+        raise FitError(f"a bank bit adds no capacitance: {bits}")
+
+    def dc(code):
+        return sum(b for k, b in enumerate(bits) if code >> k & 1)
+
+    (ca, fa), (cb, fb) = sorted(f_anchor.items())
+    if not (0 <= ca < cb <= 31) or not (fa > fb > 0):
+        raise FitError(f"anchors must be two codes with the higher code lower in frequency: {f_anchor}")
+    ya, yb = 1 / (2 * math.pi * fa) ** 2, 1 / (2 * math.pi * fb) ** 2
+    inductance = (yb - ya) / (dc(cb) - dc(ca))
+    c0 = ya / inductance - dc(ca)
+    if inductance <= 0 or c0 <= 0:
+        raise FitError(f"anchors give L = {inductance:g}, C0 = {c0:g}")
+    freqs = [1 / (2 * math.pi * math.sqrt(inductance * (c0 + dc(code)))) for code in range(32)]
+    return freqs, inductance, c0, bits
+
+
+# ---- helper
+
+def dead_zone(offsets, charges, q_side, share=0.1):
+    """Dead-zone edges from the charge per ref4 cycle against the div offset: on each side, the offset
+    where the charge, with the sign of its side (positive offset: positive charge), first reaches share x
+    that side's full charge (q_side = (negative side, positive side), magnitudes) going out from zero,
+    by linear interpolation. Returns (neg, pos) as positive half-widths. Each side must rise through its
+    threshold exactly once and stay above it."""
+    x = _finite_array(offsets, "offsets", 4)
+    q = _finite_array(charges, "charges", 4)
+    if len(x) != len(q):
+        raise FitError("offsets and charges differ in length")
+    q_side = _finite_array(q_side, "q_side", 2)
+    if len(q_side) != 2 or np.any(q_side <= 0) or not 0 < share < 1:
+        raise FitError("q_side must be two positive charges and share inside (0, 1)")
+    edges = []
+    for side, q_full in ((-1, q_side[0]), (+1, q_side[1])):
+        keep = side * x > 0
+        xs, qs = side * x[keep], side * q[keep]
+        o = np.argsort(xs)
+        xs, qs = xs[o], qs[o]
+        level = share * q_full
+        up = np.nonzero((qs[:-1] < level) & (qs[1:] >= level))[0]
+        name = "negative" if side < 0 else "positive"
+        if len(xs) < 2 or qs[0] >= level:
+            raise FitError(f"the {name} side has no point inside the dead zone")
+        if len(up) != 1 or np.any(qs[up[0] + 1:] < level):
+            raise FitError(f"the charge on the {name} side does not rise through {level:g} C once")
+        i = up[0]
+        edges.append(float(xs[i] + (level - qs[i]) * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])))
+    return edges[0], edges[1]
+
+
+def worst_of(values, pick):
+    """The smallest (pick = "min") or the largest (pick = "max") of a list of figures."""
+    v = _finite_array(values, "values")
+    if pick == "min":
+        return float(np.min(v))
+    if pick == "max":
+        return float(np.max(v))
+    raise FitError(f"pick must be min or max, not {pick!r}")
+
+
+def crossing_time(t, v, level, edge="rise", after=None):
+    """The first time v crosses level on the given edge (after `after`), by linear interpolation."""
+    t = _finite_array(t, "t", 2)
+    v = _finite_array(v, "v", 2)
+    if len(t) != len(v) or np.any(np.diff(t) <= 0):
+        raise FitError("t must rise, one v per t")
+    s = v - level if edge == "rise" else level - v
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if after is not None:
+        idx = idx[t[idx + 1] > after]
+    if not len(idx):
+        raise FitError(f"no {edge} crossing of {level:g}")
+    i = idx[0]
+    return float(t[i] + (0 - s[i]) * (t[i + 1] - t[i]) / (s[i + 1] - s[i]))
+
+
+def read_columns(path, ncols):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames: one header line, then rows of
+    ncols numbers (the scale first). Fails on a missing file, a row of another width, a non-number, NaN,
+    or fewer than two rows."""
+    try:
+        lines = open(path, encoding="ascii", errors="replace").read().splitlines()
+    except OSError as error:
+        raise FitError(f"{path}: {error}") from None
+    rows = []
+    for lineno, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if lineno == 1 and not _is_number(words[0]):
+            continue
+        if len(words) != ncols:
+            raise FitError(f"{path}:{lineno}: {len(words)} columns, expected {ncols}")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise FitError(f"{path}:{lineno}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise FitError(f"{path}: {len(rows)} rows, need at least 2")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+    return data
+
+
+def _is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
+def sine_zero(dt, v, period):
+    """The rising zero of v = a + b sin(theta) + c cos(theta), theta = 2 pi dt / T, fitted by least
+    squares to at least three points: theta0 = asin(-a / R) - atan2(c, b), R = hypot(b, c) (the branch
+    where R cos(theta + phi) > 0), returned as dt in [-T/2, T/2)."""
+    dt = _finite_array(dt, "dt", 3)
+    v = _finite_array(v, "v", 3)
+    if len(dt) != len(v):
+        raise FitError("dt and v differ in length")
+    if not (math.isfinite(period) and period > 0):
+        raise FitError("period must be positive")
+    th = 2 * math.pi * dt / period
+    m = np.column_stack([np.ones_like(th), np.sin(th), np.cos(th)])
+    (a, b, c), *_ = np.linalg.lstsq(m, v, rcond=None)
+    r = math.hypot(b, c)
+    if r <= abs(a):
+        raise FitError(f"the fitted characteristic (offset {a:g}, amplitude {r:g}) never crosses zero")
+    th0 = math.asin(-a / r) - math.atan2(c, b)
+    x = th0 * period / (2 * math.pi)
+    return float((x + period / 2) % period - period / 2)
+
+
+def phase_for_offset(ph_deg, dt, period, dt_target):
+    """The source phase (degrees) that puts the VCO edge dt_target after the sampling instant, from
+    points (ph, dt) where dt = C - ph / 360 T (mod T): C by the circular mean over the points."""
+    ph = _finite_array(ph_deg, "ph", 1)
+    d = _finite_array(dt, "dt", 1)
+    if len(ph) != len(d):
+        raise FitError("ph and dt differ in length")
+    ang = 2 * math.pi * (d / period + ph / 360.0)
+    spread = abs(np.mean(np.exp(1j * ang)))
+    if spread < 0.99:
+        raise FitError(f"the points disagree on the delay of the sampling instant (coherence {spread:.3f})")
+    c = np.angle(np.mean(np.exp(1j * ang))) / (2 * math.pi) * period
+    return float(((c - dt_target) / period * 360.0) % 360.0)
+
+
+def wrap(x, period):
+    """x folded into [-T/2, T/2)."""
+    return float((x + period / 2) % period - period / 2)
