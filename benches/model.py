@@ -33,7 +33,12 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_us and relock_us (the
 logic's sequence on the plant, worst of SEEDS fixed seeds), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
-Exits non-zero when a simulation fails or a figure cannot be computed.
+Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
+printed first): a cold start with no lock flag within 100 us is such a figure.
+Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (bench `model`); the tank's
+transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
+at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
+Bench `agreement` adds benches/loop.py's power-up, preset, timing and closed-loop runs (its own run time).
 """
 
 import concurrent.futures

@@ -71,8 +71,9 @@ class Params:
 
     @classmethod
     def typical(cls, ratio=32):
-        """First-cut typical figures: 32 bands 40 MHz apart (code 0 the highest), 8.0 GHz in band 15 near
-        0.62 V; detector, OTA and helper at their contract targets (the contract of the block repairs)."""
+        """First-cut typical figures: 32 bands 40 MHz apart (code 0 the highest), 8.0 GHz in band 15 at
+        0.5 V; detector, OTA, filter and helper at the loop's first-cut targets (Kpd 2.5 mV/ps, D 0.64, Gm
+        100 uS, R 5 kohm, C1 30 pF, C2 2 pF, Kvco 200 MHz/V, dead zone 180 ps, 300 fC per helper pulse)."""
         bands = [8.62e9 - 40e6 * code for code in range(32)]
         return cls(ratio=ratio, band_freq_hz=bands)
 

@@ -1,4 +1,4 @@
-"""The analog loop in time, as the logic sees it: the interface of docs (model_api) for the logic bench.
+"""The analog loop in time, as the logic sees it: the interface that the logic bench (tb/) drives.
 
 Plant(params, band, vctrl, phase_s, seed).step(dt, ctl) advances the analog state by dt seconds,
 reference edge by reference edge:
@@ -81,13 +81,13 @@ class Plant:
         pump = bool(c["cp_en"]) and bool(c["bias_en"])
         g_pre = 1.0 / self.p.r_preset_ohm if c["pre_en"] else 0.0
         t_end = self.t + dt
-        idle = not (self.running and (ota or pump))
+        idle = not self.running
         while self.t < t_end - 1e-18:
             if self.next_edge <= self.t + 1e-18:
                 self._edge(ota, pump)
                 continue
             stop = min(t_end, self.next_edge)
-            if idle:                                # nothing samples: one segment to the end (standby)
+            if idle:                                # no VCO, nothing to sample: one segment to the end (standby)
                 n = 0
                 if math.isfinite(self.next_edge) and t_end >= self.next_edge:
                     n = int((t_end - self.next_edge) * self.ref_hz) + 1

@@ -1,0 +1,39 @@
+# The sampled loop model on the cells of 2026-12-19 (tt, ratio 32)
+
+Run: `python3 benches/model.py model` under a private sign-off configuration with the model bench
+(`signoff sim ... model --corner tt`, SIGNOFF_RATIO = 32), schematic netlists of this tree, 2026-12-19.
+Parameters measured by the bench (model figures, schematic):
+Kpd 3.48 mV/ps, offset 14.5 ps, hold share 0.628, Gm 100 uS with 17.1 deg of lag at 4 MHz (equivalent pole
+13.0 MHz), current limit 19.4 uA, filter R 8.98 kohm, C1 8.03 pF, C2 0.108 pF + vco input 0.713 pF behind
+5.0 kohm (pole 44.6 MHz) + 10.7 fF direct, Kvco 200.5 MHz/V in band 9 (8.023 GHz at 0.6 V), tank amplitude
+0.61 V, helper dead zone -329/+355 ps, helper charge 28.6 fC (positive side) and 37.4 fC (negative side) at
++-1 ns, vctrl leakage in standby -234 pA (it charges vctrl).
+
+## 1. No lock flag from a cold start
+What failed: model.cold_start_us and model.relock_us have no value: the sequence (band search, helper
+handover) reaches no lock flag within 100 us (seed 1; exit 1).
+Cause (seen in the model's trace, `model.sequence` on the plant with these parameters): after the band
+search (band 8) the sampling loop phase-locks the VCO at 8.000 GHz within about 1 us, with the divider
+10.1 ns away from ref4 at the pfd; dz stays 0 for the rest of the run, the pump gives a 28.6 fC down pulse
+every ref4 cycle and the OTA returns it (it can give about 19 uA x 0.63 x 16 ns = 195 fC per ref4 cycle).
+The sampling loop holds the phase, so the helper never slips the VCO by whole cycles towards its dead zone.
+A helper pulse must outweigh what the detector and OTA return per ref4 cycle (about 56 fC for a held
+sample of the peak 54 mV at Gm 100 uS and D 0.63).
+Fix: the pump's fixed charge of 200-400 fC of the loop targets. With the same record and only
+q_helper_c = 300 fC (a model what-if, not a measured cell), the model gives cold start 13.2 us and relock
+4.7 us (worst of 8 seeds).
+
+## 2. Phase margin and bandwidth off target
+What failed: model.phase_margin_deg 18.7 deg (row: at least 50), model.bandwidth_mhz 11.3 MHz (row: 4 to 8),
+crossover 6.36 MHz.
+Cause (from the sampled open loop at these parameters): the loop gain is higher than the filter was sized
+for (Kpd 3.48 mV/ps against the 2.71 of docs/design.md puts the crossover at 6.4 MHz, above the filter's
+zero at 2.2 MHz by less than the 3.8 MHz target implies), and the OTA's lag of 17 deg at 4 MHz (equivalent
+pole 13 MHz) plus the shunt pole of C2 with R take most of the zero's lead.
+Fix: the OTA's poles (at most 6 deg of lag at 4 MHz) and the filter of the loop targets (R 5 kohm, C1 30 pF,
+C2 2 pF); the model bench gives the figure after each block repair.
+
+## Estimates, not simulations
+jitter_rms_ps (0.19 ps at tt) is an estimate from .noise and simulated sensitivities: the VCO's share uses
+the tank's input-referred noise current at its DC operating point and an impulse sensitivity function of
+rms 1/sqrt(2) (a sinusoidal tank), not yet the ISF from charge kicks nor .noise over the cycle's bias points.
