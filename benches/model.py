@@ -16,7 +16,8 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
   amplitude; .ac of vctrl (1 MHz..3 GHz) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
-  across lp-ln) for the oscillator's phase noise;
+  across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
+  in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
 - detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): 16 phases of a sine of the tank's measured
   amplitude at the target; Kpd and offset at the rising zero crossing (chord of the two bracketing points),
   the hold share D from the samp fall to the rst rise, the held common mode;
@@ -246,6 +247,43 @@ class Blocks:
         self.r.run("tank_noise", "tank", ctl, {"band": band, "vtune": vtune, "aci": 1, "acv": 0})
         n = fit.read_columns(data, 2)
         return float(np.interp(f0, n[:, 0], n[:, 1]) ** 2)
+
+    def tank_isf(self, band, vtune, q_max, kicks=20, spacing=3):
+        """The impulse sensitivity function from small charge kicks in one transient: `kicks` triangular
+        current pulses across lp-ln (4 ps, charge 0.5 % of q_max), `spacing` + 1/kicks cycles apart so that
+        they fall at phases spread over the cycle, against the same run without kicks (the same PWL at zero
+        current, so both runs share their breakpoints). Each kick's phase step is the change of the zero
+        crossings' delay between the runs, read just before the next kick (the amplitude has settled):
+        Gamma(phase) = -2 pi f0 d(delay) q_max / dq. Returns (Gamma_rms, phases, gammas)."""
+        f0 = self.r.f_target
+        per = 1 / f0
+        dq = 0.005 * q_max
+        width = 4e-12
+        peak = 2 * dq / width
+        t_first = 1.0e-9
+        times = [t_first + k * (spacing + 1 / kicks) * per for k in range(kicks)]
+        stop = times[-1] + (spacing + 1) * per
+        step = per / 100
+
+        def one(scale):
+            pts = [(0.0, 0.0)]
+            for t in times:
+                pts += [(t, 0.0), (t + width / 2, peak * scale), (t + width, 0.0)]
+            pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+            tag = f"tank_isf_{'kick' if scale else 'ref'}"
+            data = self.r.folder / f"{tag}.txt"
+            self.r.run(tag, "tank", [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "let vd = v(lp) - v(ln)",
+                                     f"wrdata {data} vd"],
+                       {"band": band, "vtune": f"{vtune:.5f}", "aci": 0, "acv": 0}, extra=[f"ikick lp ln PWL({pwl})"])
+            d = fit.read_columns(data, 2)
+            return d[:, 0], d[:, 1]
+
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            (tk, vk), (tr, vr) = pool.map(one, (1.0, 0.0))
+        try:
+            return fit.isf_from_kicks(tk, vk, tr, vr, [t + width / 2 for t in times], f0, dq / q_max)
+        except fit.FitError as error:
+            raise BenchError(f"isf: {error}") from None
 
     # ---- detector
 
@@ -484,6 +522,7 @@ def measure(runner):
         v_lock = 0.45 + (f_t - f_lo) / kvco
         amp = (amp_lo + amp_hi) / 2
         tn_job = pool.submit(b.tank_noise, band, min(max(v_lock, 0.2), 1.0))
+        isf_job = pool.submit(b.tank_isf, band, min(max(v_lock, 0.2), 1.0), amp / ((2 * math.pi * f_t) ** 2 * ind))
         leak_job = pool.submit(b.leak, min(max(v_lock, 0.2), 1.0))
         det = b.detector(amp, pool)
         ota = b.ota(det["vcm"])
@@ -493,6 +532,7 @@ def measure(runner):
         sigma_ref, sigma_v_ref, slope_ref = ref_job.result()
         v_reset2, s_hold = dnoise_job.result()
         in2 = tn_job.result()
+        gamma_rms, isf_phases, isf_gammas = isf_job.result()
         leak = leak_job.result()
         preset = preset_job.result()
     # band frequencies at v_ref_band = 0.6 V: the table, shifted so the target band meets its own transients
@@ -530,7 +570,9 @@ def measure(runner):
         "leak_pa": leak * 1e12, "v_preset_v": p.v_preset, "r_preset_kohm": p.r_preset_ohm / 1e3,
         "preset_measured": 0 if preset is None else 1,
     }
-    noise_in = {"in2": in2, "q_max": c_eff * amp, "v_reset2": v_reset2, "s_hold": s_hold, "ota_f": ota["noise_f"],
+    rec["isf_gamma_rms"] = gamma_rms
+    rec["isf_gamma_max"] = float(max(abs(g) for g in isf_gammas))
+    noise_in = {"in2": in2, "q_max": c_eff * amp, "gamma_rms": gamma_rms, "v_reset2": v_reset2, "s_hold": s_hold, "ota_f": ota["noise_f"],
                 "ota_i2": ota["noise_i2"], "sigma_ref": sigma_ref, "sigma_v_ref": sigma_v_ref, "slope_ref": slope_ref}
     return p, rec, noise_in
 
@@ -540,7 +582,7 @@ def jitter(p, n, temp_c):
     simulated sensitivities."""
     f = noise.band()
     shares = {}
-    l_vco = noise.vco_free_running(f, n["in2"], 1 / math.sqrt(2), n["q_max"])
+    l_vco = noise.vco_free_running(f, n["in2"], n["gamma_rms"], n["q_max"])
     shares["vco"] = noise.vco_share(p, f, l_vco)
     s_reset = noise.sampled_white_timing(math.sqrt(n["v_reset2"]) / p.kpd_v_per_s, p.f_ref)
     shares["detector_ktc"] = noise.input_timing_share(p, f, s_reset * np.ones_like(f))
@@ -551,7 +593,8 @@ def jitter(p, n, temp_c):
     shares["filter_r"] = noise.resistor_share(p, f, temp_c)
     out = {k: noise.rms_jitter(f, v, p.f_target) for k, v in shares.items()}
     out["total"] = noise.rms_jitter(f, sum(shares.values()), p.f_target)
-    out["vco_free_1mhz_dbc"] = 10 * math.log10(float(noise.vco_free_running(np.array([1e6]), n["in2"], 1 / math.sqrt(2), n["q_max"])[0]))
+    out["vco_free_1mhz_dbc"] = 10 * math.log10(float(noise.vco_free_running(np.array([1e6]), n["in2"], n["gamma_rms"],
+                                                                            n["q_max"])[0]))
     return out
 
 
@@ -628,7 +671,6 @@ def agreement(runner, p):
     sys.path.insert(0, str(HERE))
     import loop
     import measure as tm
-    from model.plant import Plant
     b = loop.Bench()
     try:
         b.power_up("tank", band=16, vtune=0.6, vcoon=0, pu=1)
@@ -650,24 +692,38 @@ def agreement(runner, p):
         phases = tm.edge_offsets(vco_edges, middles, period)
     except tm.MeasureError as error:
         raise BenchError(f"transistor loop: {error}") from None
-    if len(phases) < 8:
-        raise BenchError(f"the transistor loop gave {len(phases)} reference edges, too few to compare")
-    # the model from the same start: the band, the holdover frequency (vctrl where the model's band meets it),
-    # the phase at the first sampling instant; the OTA on from that edge, the helper from the first ref4 edge
-    v_model = p.v_ref_band + (edges["f_hold"] - p.band_freq_hz[band]) / p.kvco(band)
-    plant = Plant(p, band=band, vctrl=v_model, phase_s=float(phases[0]))
+    return compare(p, band, edges["f_hold"], phases, vinit)
+
+
+def model_phases(p, band, f_start, phase0, count):
+    """The plant from a start: the band, the frequency f_start (vctrl where the model's band meets it), the
+    VCO edge phase0 after the first sampling instant; OTA and helper on from the first edge. Returns the
+    phase at each of `count` reference edges and the start vctrl."""
+    from model.plant import Plant
+    v_model = p.v_ref_band + (f_start - p.band_freq_hz[band]) / p.kvco(band)
+    plant = Plant(p, band=band, vctrl=v_model, phase_s=float(phase0))
     ctl = {"band": band, "vco_en": 1, "bias_en": 1, "ota_en": 1, "cp_en": 1, "pre_en": 0,
            "sel31": int(p.ratio == 31), "ref_hz": p.f_ref}
-    model_phase = []
-    for k in range(len(phases)):
+    out = []
+    for _ in range(count):
         plant.step(1.0 / p.f_ref, ctl)
-        model_phase.append(plant.last_dt)
-    model_phase = np.array(model_phase)
+        out.append(plant.last_dt)
+    return np.array(out), v_model
+
+
+def compare(p, band, f_start, phases, vinit=float("nan")):
+    """step_error_pct: the largest |transistor phase - model phase| over the reference edges, as a share of
+    the transistor run's start error |phase[0] - phase[-1]|; step_error_own_end_pct compares each run's
+    phase against its own last."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) < 8 or not np.all(np.isfinite(phases)):
+        raise BenchError(f"the transistor loop gave {phases.size} usable reference edges, too few to compare")
+    model_phase, v_model = model_phases(p, band, f_start, phases[0], len(phases))
     start = abs(phases[0] - phases[-1])
     if start < 1e-12:
         raise BenchError(f"the transistor run starts {start * 1e12:.3g} ps from its end: no step to compare")
-    diff = np.abs(np.array(phases) - model_phase)
-    own = np.abs((np.array(phases) - phases[-1]) - (model_phase - model_phase[-1]))
+    diff = np.abs(phases - model_phase)
+    own = np.abs((phases - phases[-1]) - (model_phase - model_phase[-1]))
     return {"step_error_pct": float(diff.max() / start * 100), "step_error_own_end_pct": float(own.max() / start * 100),
             "start_error_ps": start * 1e12, "edges": float(len(phases)), "band": float(band),
             "vinit_v": vinit, "model_vctrl_start_v": v_model, "tran_end_phase_ps": phases[-1] * 1e12,

@@ -330,3 +330,48 @@ def phase_for_offset(ph_deg, dt, period, dt_target):
 def wrap(x, period):
     """x folded into [-T/2, T/2)."""
     return float((x + period / 2) % period - period / 2)
+
+
+def crossings(t, v, level=0.0):
+    """Every rising crossing of level, by linear interpolation (at least two)."""
+    t = _finite_array(t, "t", 3)
+    v = _finite_array(v, "v", 3)
+    if len(t) != len(v) or np.any(np.diff(t) <= 0):
+        raise FitError("t must rise, one v per t")
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if len(idx) < 2:
+        raise FitError(f"{len(idx)} rising crossings of {level:g}, need at least 2")
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def isf_from_kicks(t_kick, v_kick, t_ref, v_ref, kick_times, f0, dq_over_qmax):
+    """The impulse sensitivity function from a run with small charge kicks and the same run without:
+    delay(n) = (n-th rising zero crossing, kicked) - (the same, reference); each kick's phase step is the
+    change of the delay from the last crossing before it to the last crossing before the next kick (or
+    the run's end): Gamma = -2 pi f0 d(delay) / (dq / q_max) at the kick's phase (its time after the last
+    reference crossing, in cycles). Returns (Gamma_rms over the kicks, phases, gammas)."""
+    ek = crossings(t_kick, v_kick)
+    er = crossings(t_ref, v_ref)
+    times = _finite_array(kick_times, "kick times", 2)
+    if np.any(np.diff(times) <= 0):
+        raise FitError("kick times must rise")
+    n = min(len(ek), len(er))
+    ek, er = ek[:n], er[:n]
+    if np.max(np.abs(ek - er)) > 0.25 / f0:
+        raise FitError("the kicked run has lost the reference run's cycles (a kick too large)")
+    delay = ek - er
+    phases, gammas = [], []
+    for k, t in enumerate(times):
+        before = np.nonzero(er < t)[0]
+        if not len(before):
+            raise FitError("a kick comes before the first zero crossing")
+        i0 = before[-1]
+        nxt = times[k + 1] if k + 1 < len(times) else er[-1] + 1e-18
+        i1 = np.nonzero(er < nxt)[0][-1]
+        if i1 <= i0:
+            raise FitError("no zero crossing between two kicks")
+        phases.append(float(((t - er[i0]) * f0) % 1.0))
+        gammas.append(float(-2 * math.pi * f0 * (delay[i1] - delay[i0]) / dq_over_qmax))
+    g = np.array(gammas)
+    return float(math.sqrt(np.mean(g ** 2))), phases, gammas

@@ -96,24 +96,40 @@ def closed_loop(p, f_hz, band=None):
     return l / (1 + l), 1 / (1 + l)
 
 
+def closed_loop_poles(p, band=None):
+    """The eigenvalues of Phi - Gamma Kpd Gm C: the sampled closed loop's poles (stable inside |z| = 1).
+
+    Source: "Charge-sampling DTC based fractional-N phase-locked loop with background DTC gain
+    calibration", MSc thesis, Delft University of Technology, 2022, section 3.1.1 (the closed loop,
+    equation 3.1), sampled.
+    """
+    phi, gamma, c = sampled_matrices(p, band)
+    return np.linalg.eigvals(phi - p.kpd_v_per_s * p.gm_s * gamma @ c)
+
+
 def _grid(p):
     return np.logspace(3, math.log10(0.499 * p.f_ref), 1500)
 
 
 def crossover_and_margin(p, band=None):
-    """f_c where |L| = 1 (the first from below), and the phase margin 180 deg + arg L(f_c).
+    """f_c where |L| = 1 (the first from below), and the phase margin 180 deg + arg L(f_c), with the phase
+    followed continuously from the lowest frequency (where a type-II loop sits at -180 deg).
 
     Source: same thesis, section 3.1.1, equation 3.9 (phase margin at |H_ol| = 1).
     """
     f = _grid(p)
-    mag = np.abs(open_loop(p, f, band))
+    l = open_loop(p, f, band)
+    mag = np.abs(l)
     idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
     if not len(idx):
         raise ValueError("the open-loop gain never falls through 1 below half the reference frequency")
     i = idx[0]
     fc = brentq(lambda x: abs(open_loop(p, x, band)[0]) - 1, f[i], f[i + 1], xtol=1e-6 * f[i])
-    phase = math.degrees(np.angle(open_loop(p, fc, band)[0]))
-    return fc, 180.0 + phase
+    phase = np.unwrap(np.angle(l))
+    phase -= 2 * math.pi * math.floor((phase[0] + 1.5 * math.pi) / (2 * math.pi))   # phase[0] in [-270, 90) deg
+    at_fc = np.angle(open_loop(p, fc, band)[0])
+    at_fc += 2 * math.pi * round((phase[i] - at_fc) / (2 * math.pi))                # on the branch of f[i]
+    return fc, 180.0 + math.degrees(at_fc)
 
 
 def bandwidth(p, band=None):
@@ -122,6 +138,9 @@ def bandwidth(p, band=None):
 
     Source: same thesis, section 3.1.1, equation 3.8 (f_-3dB of H_cl).
     """
+    poles = closed_loop_poles(p, band)
+    if np.max(np.abs(poles)) >= 1:
+        raise ValueError(f"the sampled closed loop is unstable (a pole at |z| = {np.max(np.abs(poles)):.4f})")
     f = _grid(p)
     h, _ = closed_loop(p, f, band)
     g = np.abs(h) - 1 / math.sqrt(2)

@@ -299,3 +299,15 @@ def test_params_round_trip_and_garbled_record(tmp_path):
         typical(r_ohm=-1.0).validate()
     with pytest.raises(ParamsError):
         typical(ratio=30).validate()
+
+
+def test_unstable_loop_has_negative_margin_and_no_bandwidth():
+    """A zero resistor far too small leaves the two integrators with no lead: the margin goes negative
+    (or near zero) and the closed loop has a pole outside the unit circle."""
+    p = typical(r_ohm=50.0, c2_f=20e-12, ota_pole_hz=5e6)
+    _, pm = loop.crossover_and_margin(p)
+    assert pm < 0
+    assert np.max(np.abs(loop.closed_loop_poles(p))) > 1
+    with pytest.raises(ValueError):
+        loop.bandwidth(p)
+    assert np.max(np.abs(loop.closed_loop_poles(typical()))) < 1

@@ -241,10 +241,77 @@ def test_subckt_ports_and_expand():
 def test_jitter_shares_add_up():
     from model.params import Params
     p = Params.typical()
-    n = {"in2": 5e-22, "q_max": 2.8e-13, "v_reset2": 3e-8, "s_hold": 4.5e-18, "ota_f": np.logspace(3, 9, 61),
+    n = {"in2": 5e-22, "q_max": 2.8e-13, "gamma_rms": 0.7, "v_reset2": 3e-8, "s_hold": 4.5e-18, "ota_f": np.logspace(3, 9, 61),
          "ota_i2": np.full(61, 7e-24), "sigma_ref": 12e-15}
     j = bench.jitter(p, n, 27.0)
     parts = [v for k, v in j.items() if k not in ("total", "vco_free_1mhz_dbc")]
     assert j["total"] == pytest.approx(math.sqrt(sum(x * x for x in parts)), rel=1e-6)
     n2 = dict(n, in2=4 * n["in2"])
     assert bench.jitter(p, n2, 27.0)["vco"] == pytest.approx(2 * j["vco"], rel=1e-6)
+
+
+# ---- agreement: the comparison of a run's phases with the plant's
+
+def test_compare_with_itself_and_with_a_wrong_model():
+    import dataclasses
+    from model.params import Params
+    p = Params.typical()
+    band, f_start = 15, p.f_target * (1 + 5e-6)
+    phases, _ = bench.model_phases(p, band, f_start, p.offset_s + 30e-12, 120)
+    same = bench.compare(p, band, f_start, phases)
+    assert same["step_error_pct"] < 1e-6 and same["start_error_ps"] == pytest.approx(30, abs=1)
+    slow = dataclasses.replace(p, gm_s=p.gm_s / 2)           # a model with half the loop gain
+    assert bench.compare(slow, band, f_start, phases)["step_error_pct"] > 10
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, band, f_start, phases[:5])
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, band, f_start, np.full(20, p.offset_s))      # no step
+    garbled = phases.copy()
+    garbled[3] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, band, f_start, garbled)
+
+
+# ---- impulse sensitivity function from kicks
+
+def kicked_sine(f0, kick_times, gamma, dq, t_end, points_per_cycle=100):
+    """A sine whose phase steps by gamma(phase) dq at each kick (phase in cycles after a rising zero)."""
+    t = np.arange(0, t_end, 1 / (f0 * points_per_cycle))
+    phase = np.zeros_like(t)
+    total = 0.0
+    for tk in kick_times:
+        x = (tk * f0) % 1.0                          # phase of the unkicked sine (the reference)
+        total += gamma(x) * dq
+        phase[t >= tk] = total
+    return t, np.sin(2 * np.pi * f0 * t + phase), np.sin(2 * np.pi * f0 * t)
+
+
+def test_isf_of_a_sinusoidal_tank():
+    f0, dq = 8e9, 0.005
+    per = 1 / f0
+    kicks = [1e-9 + k * (3 + 1 / 20) * per for k in range(20)]
+    t, vk, vr = kicked_sine(f0, kicks, lambda x: -math.sin(2 * math.pi * x), dq, kicks[-1] + 4 * per)
+    rms, phases, gammas = fit.isf_from_kicks(t, vk, t, vr, kicks, f0, dq)
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    for x, g in zip(phases, gammas):
+        assert g == pytest.approx(-math.sin(2 * math.pi * x), abs=0.03)
+    # a kick of twice the charge read as the same charge: twice the ISF (a factor of 2 shows)
+    t, vk2, _ = kicked_sine(f0, kicks, lambda x: -2 * math.sin(2 * math.pi * x), dq, kicks[-1] + 4 * per)
+    assert fit.isf_from_kicks(t, vk2, t, vr, kicks, f0, dq)[0] == pytest.approx(2 / math.sqrt(2), rel=0.03)
+
+
+def test_isf_refuses_garbled():
+    f0 = 8e9
+    per = 1 / f0
+    kicks = [1e-9 + k * 3.05 * per for k in range(4)]
+    t, vk, vr = kicked_sine(f0, kicks, lambda x: 0.5, 0.005, kicks[-1] + 4 * per)
+    with pytest.raises(fit.FitError):
+        fit.isf_from_kicks(t, vk, t, vr, kicks[::-1], f0, 0.005)
+    with pytest.raises(fit.FitError):
+        fit.isf_from_kicks(t, vk, t, vr, [0.0] + kicks[1:], f0, 0.005)      # a kick before the first edge
+    bad = vk.copy()
+    bad[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.isf_from_kicks(t, bad, t, vr, kicks, f0, 0.005)
+    with pytest.raises(fit.FitError):
+        fit.crossings(t[:50], np.ones(50))

@@ -34,6 +34,7 @@ Fix: the OTA's poles (at most 6 deg of lag at 4 MHz) and the filter of the loop 
 C2 2 pF); the model bench gives the figure after each block repair.
 
 ## Estimates, not simulations
-jitter_rms_ps (0.19 ps at tt) is an estimate from .noise and simulated sensitivities: the VCO's share uses
-the tank's input-referred noise current at its DC operating point and an impulse sensitivity function of
-rms 1/sqrt(2) (a sinusoidal tank), not yet the ISF from charge kicks nor .noise over the cycle's bias points.
+jitter_rms_ps is an estimate from .noise and simulated sensitivities (0.19 ps at tt in the first run, with
+an ISF rms of 1/sqrt(2) assumed; the bench now measures the ISF from 20 charge kicks in one transient). The
+VCO's noise current is the tank's input-referred .noise at its DC operating point, not yet .noise at bias
+points over the cycle weighted by the ISF (the noise's modulation over the cycle is left out).
