@@ -12,14 +12,15 @@ cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agree
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
-  per cycle) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
+  per cycle, 1.8 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
   (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
   amplitude; .ac of vctrl (1 MHz..3 GHz) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
-- detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): 16 phases of a sine of the tank's measured
-  amplitude at the target; Kpd and offset at the rising zero crossing (chord of the two bracketing points),
+- detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): a sine of the tank's measured amplitude at
+  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero) and 2 phases 4 ps either
+  side of that zero; Kpd and offset at the rising zero crossing (chord of the two bracketing points),
   the hold share D from the samp fall to the rst rise, the held common mode;
 - OTA (model_ota.sp, ota with the bias cell): .ac 1 kHz..1 GHz gives Gm (1 kHz) and the pole that gives the
   same phase lag at 4 MHz; a dc sweep of vid +-0.4 V the current limit (smaller side); .noise the output
@@ -191,12 +192,12 @@ def _echo(name, expr):
     return [f"let {name} = {expr}", f'echo "RESULT {name} $&{name}"']
 
 
-def period_lines(tag_from="1.0n"):
-    """Frequency from 8 periods of rising zero crossings of v(lp) - v(ln) after tag_from; differential peak
-    amplitude over the last 1 ns (the transient of 2.4 ns)."""
-    return [f"meas tran ta when v(lp)=v(ln) rise=1 from={tag_from}", f"meas tran tb when v(lp)=v(ln) rise=9 from={tag_from}",
-            "let vd = v(lp) - v(ln)", "meas tran vmx max vd from=1.4n to=2.4n", "meas tran vmn min vd from=1.4n to=2.4n",
-            *_echo("f", "8/(tb - ta)"), *_echo("amp", "(vmx - vmn)/2")]
+def period_lines():
+    """Frequency from 5 periods of rising zero crossings of v(lp) - v(ln) after 1.0 ns; differential peak
+    amplitude from 1.2 ns to the end (the transient of 1.8 ns)."""
+    return ["meas tran ta when v(lp)=v(ln) rise=1 from=1.0n", "meas tran tb when v(lp)=v(ln) rise=6 from=1.0n",
+            "let vd = v(lp) - v(ln)", "meas tran vmx max vd from=1.2n to=1.8n", "meas tran vmn min vd from=1.2n to=1.8n",
+            *_echo("f", "5/(tb - ta)"), *_echo("amp", "(vmx - vmn)/2")]
 
 
 class Blocks:
@@ -230,7 +231,7 @@ class Blocks:
 
     def tank_tran(self, band, vtune, tag):
         step = 1.0 / (self.r.f_target * 200)          # 200 steps per cycle (trap runs an LC tank slow at 50)
-        log = self.r.run(tag, "tank", [f"tran {step:.4g} 2.4n 0 {step:.4g}", *period_lines()],
+        log = self.r.run(tag, "tank", [f"tran {step:.4g} 1.8n 0 {step:.4g}", *period_lines()],
                          {"band": band, "vtune": vtune})
         res = self.r.results(log, ["f", "amp"], tag)
         if res["amp"] < 0.05:
@@ -320,10 +321,10 @@ class Blocks:
         return points
 
     def detector(self, amp, pool):
-        """Four phases 90 degrees apart; a sine fit puts the rising zero; two more phases 4 ps either side
+        """Three phases 120 degrees apart; a sine fit puts the rising zero; two more phases 4 ps either side
         of it; Kpd is the chord of the two points that bracket the zero, the offset its interpolated zero."""
         period = 1 / self.r.f_target
-        pts = self.detector_points([0.0, 90.0, 180.0, 270.0], amp, pool, "c")
+        pts = self.detector_points([0.0, 120.0, 240.0], amp, pool, "c")
         try:
             zero = fit.sine_zero([p["dt"] for p in pts], [p["vh"] for p in pts], period)
             phs = [fit.phase_for_offset([p["ph"] for p in pts], [p["dt"] for p in pts], period, zero + d)

@@ -9,9 +9,15 @@ Kpd 3.48 mV/ps, offset 14.5 ps, hold share 0.628, Gm 100 uS with 17.1 deg of lag
 0.61 V, helper dead zone -329/+355 ps, helper charge 28.6 fC (positive side) and 37.4 fC (negative side) at
 +-1 ns, vctrl leakage in standby -234 pA (it charges vctrl).
 
+At slow (ratio 32, `signoff sim build/model.toml model --corner slow --at ratio=32`, a private configuration
+with the model bench, 2026-12-19): Kpd 3.24 mV/ps, hold share 0.661, Gm 81 uS with 22.5 deg of lag at 4 MHz,
+R 10.0 kohm, C1 8.84 pF, C2 0.85 pF, Kvco 228 MHz/V, dead zone -447/+447 ps, helper charge 21.1 fC; model:
+crossover 5.97 MHz, phase margin 13.8 deg, bandwidth 10.2 MHz, jitter 0.28 ps (estimate), no lock flag.
+
 ## 1. No lock flag from a cold start
-What failed: model.cold_start_us and model.relock_us have no value: the sequence (band search, helper
-handover) reaches no lock flag within 100 us (seed 1; exit 1).
+What failed: model.cold_start_us and model.relock_us have no value at tt and slow: the sequence (band
+search, helper handover) reaches no lock flag within 100 us (seed 1); the bench exits 1, so no model row
+gets a value.
 Cause (seen in the model's trace, `model.sequence` on the plant with these parameters): after the band
 search (band 8) the sampling loop phase-locks the VCO at 8.000 GHz within about 1 us, with the divider
 10.1 ns away from ref4 at the pfd; dz stays 0 for the rest of the run, the pump gives a 28.6 fC down pulse
