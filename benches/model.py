@@ -41,6 +41,14 @@ Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (be
 transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's power-up, preset, timing and closed-loop runs (its own run time).
+Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
+the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
+jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
+jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps, offset_ps,
+hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf, kvco_mhz_per_v, dz_half_ps, q_helper_fc, leak_pa, ...).
+The helper pump is not a noise source here: in lock it sits in its dead zone and gives no charge.
+Printed (bench agreement): step_error_pct, step_error_own_end_pct (each run against its own end phase),
+start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps.
 """
 
 import concurrent.futures
@@ -65,7 +73,7 @@ from model import loop as zloop, noise, sequence  # noqa: E402
 from model.params import Params  # noqa: E402
 
 F_REF = 250e6
-PARALLEL = 2          # ngspice runs at once
+PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
