@@ -668,8 +668,6 @@ def main():
         sys.exit("model.py: " + "; ".join(failures))
 
 
-if __name__ == "__main__":
-    main()
 
 
 def agreement(runner, p):
@@ -737,3 +735,7 @@ def compare(p, band, f_start, phases, vinit=float("nan")):
             "start_error_ps": start * 1e12, "edges": float(len(phases)), "band": float(band),
             "vinit_v": vinit, "model_vctrl_start_v": v_model, "tran_end_phase_ps": phases[-1] * 1e12,
             "model_end_phase_ps": model_phase[-1] * 1e12, "worst_edge": float(np.argmax(diff))}
+
+
+if __name__ == "__main__":
+    main()
