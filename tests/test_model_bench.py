@@ -315,3 +315,14 @@ def test_isf_refuses_garbled():
         fit.isf_from_kicks(t, bad, t, vr, kicks, f0, 0.005)
     with pytest.raises(fit.FitError):
         fit.crossings(t[:50], np.ones(50))
+
+
+def test_bench_without_signoff_fails_plainly():
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    for mode in ("model", "agreement"):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), mode], capture_output=True, text=True,
+                              env=env, cwd=ROOT)
+        assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+    assert callable(bench.agreement) and callable(bench.measure) and callable(bench.model_figures)
