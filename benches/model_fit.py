@@ -198,11 +198,12 @@ def bank_table(c_code, f_anchor):
 # ---- helper
 
 def dead_zone(offsets, charges, q_side, share=0.1):
-    """Dead-zone edges from the charge per ref4 cycle against the div offset: on each side, the offset
-    where the charge, with the sign of its side (positive offset: positive charge), first reaches share x
-    that side's full charge (q_side = (negative side, positive side), magnitudes) going out from zero,
-    by linear interpolation. Returns (neg, pos) as positive half-widths. Each side must rise through its
-    threshold exactly once and stay above it."""
+    """Dead-zone edges from the charge per ref4 cycle against the div offset: on each side (positive
+    offset: positive charge), the edge lies between the outermost point whose charge, with the sign of its
+    side, stays below share x that side's full charge (q_side = (negative side, positive side), magnitudes)
+    and the next point out, by linear interpolation; a partial pulse near the edge may be non-monotonic.
+    Returns (neg, pos) as positive half-widths. Each side needs a point below its level inside and one
+    above it further out."""
     x = _finite_array(offsets, "offsets", 4)
     q = _finite_array(charges, "charges", 4)
     if len(x) != len(q):
@@ -217,13 +218,13 @@ def dead_zone(offsets, charges, q_side, share=0.1):
         o = np.argsort(xs)
         xs, qs = xs[o], qs[o]
         level = share * q_full
-        up = np.nonzero((qs[:-1] < level) & (qs[1:] >= level))[0]
         name = "negative" if side < 0 else "positive"
-        if len(xs) < 2 or qs[0] >= level:
+        below = np.nonzero(qs < level)[0]
+        if len(xs) < 2 or not len(below) or qs[0] >= level:
             raise FitError(f"the {name} side has no point inside the dead zone")
-        if len(up) != 1 or np.any(qs[up[0] + 1:] < level):
-            raise FitError(f"the charge on the {name} side does not rise through {level:g} C once")
-        i = up[0]
+        i = below[-1]
+        if i + 1 >= len(xs):
+            raise FitError(f"the charge on the {name} side never reaches {level:g} C")
         edges.append(float(xs[i] + (level - qs[i]) * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])))
     return edges[0], edges[1]
 

@@ -326,3 +326,13 @@ def test_bench_without_signoff_fails_plainly():
                               env=env, cwd=ROOT)
         assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
     assert callable(bench.agreement) and callable(bench.measure) and callable(bench.model_figures)
+
+
+def test_dead_zone_partial_pulses_not_monotonic():
+    """Near the edge a partial pulse may read 4.0 fC at 300 ps and 3.2 fC at 301 ps (seen at fast): the edge
+    is taken past the outermost point below the level."""
+    offs = [100e-12, 200e-12, 271e-12, 300e-12, 301e-12, 1e-9, -100e-12, -1e-9]
+    q = [0.0, 0.0, 2.4e-15, 4.0e-15, 3.2e-15, 34.8e-15, 0.0, -40e-15]
+    neg, pos = fit.dead_zone(offs, q, (40e-15, 34.8e-15))
+    assert 301e-12 < pos < 1e-9
+    assert 100e-12 < neg < 1e-9
