@@ -14,10 +14,17 @@ with the model bench, 2026-12-19): Kpd 3.24 mV/ps, hold share 0.661, Gm 81 uS wi
 R 10.0 kohm, C1 8.84 pF, C2 0.85 pF, Kvco 228 MHz/V, dead zone -447/+447 ps, helper charge 21.1 fC; model:
 crossover 5.97 MHz, phase margin 13.8 deg, bandwidth 10.2 MHz, jitter 0.28 ps (estimate), no lock flag.
 
+At fast (ratio 32, same way, 2026-12-19): Kpd 1.52 mV/ps, hold share 0.600, Gm 121 uS with 13.7 deg of lag
+at 4 MHz, R 8.0 kohm, C1 7.23 pF, C2 0.81 pF, Kvco 156 MHz/V, dead zone -236/+307 ps, helper charge 34.8 fC,
+ISF rms 0.75; model: crossover 3.18 MHz, phase margin 26.6 deg, bandwidth 5.70 MHz, jitter 0.19 ps
+(estimate); seed 1 reaches its lock flag, seed 2 does not within 100 us.
+At tt, ratio 31 (same way): phase margin 17.6 deg, bandwidth 11.6 MHz, jitter 0.20 ps with the measured ISF
+rms 0.727, no lock flag.
+
 ## 1. No lock flag from a cold start
 What failed: model.cold_start_us and model.relock_us have no value at tt and slow: the sequence (band
-search, helper handover) reaches no lock flag within 100 us (seed 1); the bench exits 1, so no model row
-gets a value.
+search, helper handover) reaches no lock flag within 100 us (seed 1; at fast, seed 2); the bench exits 1,
+so no model row gets a value.
 Cause (seen in the model's trace, `model.sequence` on the plant with these parameters): after the band
 search (band 8) the sampling loop phase-locks the VCO at 8.000 GHz within about 1 us, with the divider
 10.1 ns away from ref4 at the pfd; dz stays 0 for the rest of the run, the pump gives a 28.6 fC down pulse
