@@ -155,6 +155,9 @@ class Runner:
         self.f_target = self.ratio * F_REF
         self.ports = subckt_ports(self.netlist.read_text(errors="replace"))
         self.slots = threading.Semaphore(PARALLEL)
+        lower = {cell: [q.lower() for q in ports] for cell, ports in self.ports.items()}
+        if "ib" in lower.get("pulsegen", []) and "ib_pg" not in lower.get("bias", []):
+            raise BenchError("the pulsegen cell has an ib port but the bias cell no ib_pg output to feed it")
         self.env = dict(os.environ)
         init = self.folder.parent.parent.parent / "spice"      # signoff's .spiceinit (OSDI models)
         if "SPICE_USERINIT_DIR" not in self.env and (init / ".spiceinit").is_file():
