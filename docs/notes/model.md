@@ -51,3 +51,12 @@ jitter_rms_ps is an estimate from .noise and simulated sensitivities (0.19 ps at
 an ISF rms of 1/sqrt(2) assumed; the bench now measures the ISF from 20 charge kicks in one transient). The
 VCO's noise current is the tank's input-referred .noise at its DC operating point, not yet .noise at bias
 points over the cycle weighted by the ISF (the noise's modulation over the cycle is left out).
+
+## 3. Agreement: the path runs, the figure does not mean anything yet
+Run: `LOOP_TSTOP_NS=40 signoff sim build/model.toml agreement --corner tt` (private configuration, closed
+loop shortened to 40 ns to try the path, 2026-12-19, schematic). 8 reference edges: the transistor loop went
+from about -15.5 ps to -16.6 ps, the model from the same start to -4.0 ps; step_error_pct read 1167 %
+against a start error of 1.07 ps (the start error is the first phase against the last, as in
+benches/loop.py, and a 40 ns run has not settled). Not a result: it needs the whole closed-loop run, and a
+transistor loop that locks (docs/notes/loop_lock.md). The model's start vctrl for the same holdover
+frequency was 0.689 V against the transistors' 0.648 V (its band table reads band 10 about 8 MHz high).
