@@ -59,4 +59,5 @@ from about -15.5 ps to -16.6 ps, the model from the same start to -4.0 ps; step_
 against a start error of 1.07 ps (the start error is the first phase against the last, as in
 benches/loop.py, and a 40 ns run has not settled). Not a result: it needs the whole closed-loop run, and a
 transistor loop that locks (docs/notes/loop_lock.md). The model's start vctrl for the same holdover
-frequency was 0.689 V against the transistors' 0.648 V (its band table reads band 10 about 8 MHz high).
+frequency was 0.689 V against the transistors' 0.648 V: its band table reads band 10 about 8 MHz low against
+the loop's tank (which carries the outbuf cell and the second divider, not their estimates; a guess).
