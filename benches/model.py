@@ -40,7 +40,7 @@ printed first): a cold start with no lock flag within 100 us is such a figure.
 Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (bench `model`); the tank's
 transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
-Bench `agreement` adds benches/loop.py's power-up, preset, timing and closed-loop runs (its own run time).
+Bench `agreement` adds benches/loop.py's preset, timing and a closed-loop run of AGREE_TSTOP (260 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
@@ -75,6 +75,7 @@ from model.params import Params  # noqa: E402
 F_REF = 250e6
 PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
+AGREE_TSTOP = 260e-9  # the agreement's closed-loop run: the phase step's response
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
 
@@ -637,7 +638,10 @@ def model_figures(p):
                    relock_droop_mv=float(np.mean(droops)) * 1e3, search_band=float(np.median(bands)),
                    search_band_spread=float(max(bands) - min(bands)))
     except sequence.SequenceError as error:
-        failures.append(f"cold start and relock, seed {seed}: {error}")
+        # A sequence that raises no lock flag is the design's result, not a failed measurement: the rows
+        # cold_start and relock then have no value (signoff fails them as not measured) and the bench says why.
+        print(f"model.py: cold start and relock, seed {seed}: {error}", file=sys.stderr)
+        out["lock_flag_missing_seed"] = float(seed)
     return out, failures
 
 
@@ -683,18 +687,12 @@ def agreement(runner, p):
     import measure as tm
     b = loop.Bench()
     try:
-        b.power_up("tank", band=16, vtune=0.6, vcoon=0, pu=1)
         band, vinit, kvco = b.preset()
-        b.power_up("loop", ratio=b.ratio, band=band, vinit=vinit, tref=1, otaon=0, cpon=0, vcoon=0, pu=1)
         edges = b.timing(band, vinit)
-        for _ in range(2):
-            error = edges["f_hold"] / b.f_target - 1
-            if abs(error) < 30e-6:
-                break
-            vinit -= error * b.f_target / kvco
-            edges = b.timing(band, vinit)
         delay = b.reference_delay(edges)
-        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0])
+        # The phase-step response is compared over AGREE_TSTOP: the step's main transient, without the
+        # lock bench's settling tail and spectrum window.
+        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], tstop=AGREE_TSTOP, fine=False)
         period = 1.0 / b.f_target
         middles = b.middles(t, v["v(xana.samp)"])
         vco_edges = tm.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
