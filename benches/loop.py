@@ -91,6 +91,9 @@ def fine_window(t0, t1, step):
     return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
 
 
+# Instances and nets of the tank deck that spice/ebsc_analog.spice holds under the same names.
+TANK_SHARED = {"xbias", "xcoil", "xvco", "xcspd", "xdiv1", "xdiv2", "xout", "lp", "ln", "vctrl", "d4_p", "d4_n",
+               "d2_p", "d2_n", "ib_vco", "ib_cspd", "ib_div1", "ib_div2", "ib_outbuf"}
 BIAS_OUTPUTS = ("ib_vco", "ib_cspd", "ib_ota", "ib_div1", "ib_div2", "ib_outbuf", "ib_tspc", "ib_cp", "ib_pg")
 KIT_BUILTIN = {"cap_cmim", "npn13g2"}       # kit cells built of ngspice's own elements (C and R, VBIC)
 
@@ -241,6 +244,8 @@ class Bench:
             self.op_paths[name] = stage
             if stage != "plain" and guesses:
                 self.last_op[deck] = guesses
+            elif stage == "plain" and deck == "tank":
+                self.last_op.pop(deck, None)
             if stage != "plain":
                 print(f"loop.py: run {name}: operating point by stage {stage} ({len(failures)} earlier failed)",
                       file=sys.stderr)
@@ -287,6 +292,11 @@ class Bench:
         # The last operating point of this deck, but for the oscillator's nodes (another band code or
         # control voltage moves them): guesses for the rest of the circuit.
         vco = {"tank": "xvco.", "loop": "xana.xvco."}[deck]
+        if deck == "loop" and "tank" in self.last_op:
+            # The tank deck holds the same bias, vco, cspd, dividers and outbuf (instance names as in
+            # spice/ebsc_analog.spice): its last operating point guesses theirs inside xana.
+            known.update({f"xana.{n}": v for n, v in self.last_op["tank"].items()
+                          if n.split(".", 1)[0] in TANK_SHARED})
         known.update({n: v for n, v in self.last_op.get(deck, {}).items() if not n.startswith(vco)})
         try:
             self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,

@@ -14,7 +14,7 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
   per cycle, 1.8 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
   (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
-  amplitude; .ac of vctrl (1 MHz..3 GHz) fits the control input's series R-C (its capacitance goes into
+  amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
@@ -229,7 +229,7 @@ class Blocks:
             ctl += [f"alterparam band={code}", "alterparam aci=1", "alterparam acv=0", "reset", f"ac lin 1 {f0:.6g} {f0:.6g}",
                     *_echo(f"c_{code}", f"imag(-1/(v(lp)-v(ln)))/(2*pi*{f0:.6g})")]
         data = self.r.folder / "tank_vctrl_ac.txt"
-        ctl += ["alterparam band=16", "alterparam aci=0", "alterparam acv=1", "reset", "ac dec 10 1e6 3e9",
+        ctl += ["alterparam band=16", "alterparam aci=0", "alterparam acv=1", "reset", "ac dec 10 1e6 1e9",
                 "let yin = -i(vtune)/v(vctrl)", "let yre = real(yin)", "let yim = imag(yin)",
                 f"wrdata {data} yre yim"]
         log = self.r.run("tank_ac", "tank", ctl, {"band": 0, "vtune": 0.6})

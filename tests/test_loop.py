@@ -98,3 +98,29 @@ def test_figures_refuse_a_run_without_sampling_pulses(bench):
     v["v(xana.samp)"] = np.zeros_like(t)
     with pytest.raises(measure.MeasureError):
         bench.figures(t, v, 1e-9)
+
+
+def test_builtin_nodes_flatten_and_classify():
+    cells = """* two cells
+.subckt inner a b
+XM1 a g VSS VSS sg13_lv_nmos w=1u l=0.13u
+XR1 g mid VSS rppd w=1u l=2u
+XC1 b VSS cap_cmim w=2u l=2u
+.ends
+.subckt outer p q VSS
+xi p q inner
+XQ1 q p e VSS npn13G2 Nx=1
++ selft=0
+.ends outer
+"""
+    top = "v1 in 0 1\nxo in out 0 outer\nr9 out 0 1k\n"
+    safe = loop.builtin_nodes([cells, top])
+    # ideal bench elements and the kit's cap_cmim and npn13G2 make their nodes safe, with ngspice's names:
+    # a port takes its parent's net (inner's b is out), a local net its instance path (inner's VSS,
+    # not a port of inner, is xo.xi.vss)
+    assert safe == {"in", "out", "xo.e", "xo.xi.vss", "0"}
+    # nodes that only MOS (PSP) and rppd (r3_cmc) touch are OSDI-only: never safe
+    assert "xo.xi.g" not in safe and "xo.xi.mid" not in safe
+    lines = loop.nodeset_lines({"xo.xi.g": 0.5, "out": 1.25}, safe)
+    assert lines == [".nodeset v(out)=1.25"]
+    assert loop.nodeset_lines({"b": 2, "a": 1}) == [".nodeset v(a)=1", ".nodeset v(b)=2"]
