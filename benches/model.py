@@ -236,7 +236,7 @@ class Blocks:
         res = self.r.results(log, [f"c_{c}" for c in (0, 1, 2, 4, 8, 16)], "tank_ac")
         table = fit.read_columns(data, 3)
         try:   # the control input: the feed resistors to the varactor (series R-C) and the direct gate load
-            r_feed, c_var, c_direct = fit.fit_filter(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]))
+            r_feed, c_var, c_direct = fit.fit_filter(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]), tolerance=0.05)
         except fit.FitError as error:
             raise BenchError(f"vco control input: {error}") from None
         return {c: res[f"c_{c}"] for c in (0, 1, 2, 4, 8, 16)}, r_feed, c_var, c_direct
@@ -309,7 +309,7 @@ class Blocks:
             part, phs = job
             ctl = []
             for k, ph in enumerate(phs):
-                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 6.3n 0 2.5p",
+                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 7.2n 0 2.5p",
                         "let vhalf = v(VDD)[0] / 2",
                         "meas tran ta1 when v(samp)=vhalf rise=1", "meas tran ta2 when v(samp)=vhalf fall=1",
                         "meas tran tr1 when v(rst)=vhalf rise=1 td=ta2",

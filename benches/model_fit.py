@@ -100,11 +100,13 @@ def admittance_rc(f, r, c1, c2):
     return s * c2 + s * c1 / (1 + s * r * c1)
 
 
-def fit_filter(f, z):
+def fit_filter(f, z, tolerance=0.02):
     """R, C1 and C2 from the impedance Z(f) of the filter node: least squares of the admittance against
     Y = s C2 + s C1 / (1 + s R C1), relative to |Y| at each point, on log parameters. The start comes from
     the low-frequency capacitance (C1 + C2) and the high-frequency one (C2). Fails when the fit leaves a
-    residual above 2 % or a parameter outside 1 ohm..1 Gohm, 1 fF..1 nF."""
+    residual above `tolerance` (2 %: the loop filter cell; the vco's control input, whose varactor feed
+    is distributed over two feed resistors and four varactors, is fitted to 5 %) or a parameter outside
+    1 ohm..1 Gohm, 1 fF..1 nF."""
     f = _finite_array(f, "f", 6)
     z = np.asarray(z, dtype=complex)
     if z.shape != f.shape or not np.all(np.isfinite(z)) or np.any(z == 0):
@@ -130,7 +132,7 @@ def fit_filter(f, z):
     fit = least_squares(residual, np.log([r0, c1, c2]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
     r, c1, c2 = np.exp(fit.x)
     worst = float(np.max(np.abs(residual(fit.x))))
-    if not fit.success or worst > 0.02:
+    if not fit.success or worst > tolerance:
         raise FitError(f"filter fit left a residual of {worst:.3g}")
     for name, v, lo, hi in (("R", r, 1.0, 1e9), ("C1", c1, 1e-15, 1e-9), ("C2", c2, 1e-15, 1e-9)):
         if not lo <= v <= hi:

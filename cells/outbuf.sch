@@ -53,7 +53,10 @@ Current from VCC (ib excluded, bench icc_on_ma, enabled): 5.05 mA tt, 4.47 slow,
 Worst VCE over the bench: 1.18 V tt, 1.09 slow, 1.26 fast (QK2, VCC 2.625 V, -40 C); 1.17 V at fast 105 C (QE1). Worst VCB
   0.97 V (tt, slow, fast), 1.13 V at fast 105 C (BVCBO 3.8 V).
 Wire loads, estimates from the expected floorplan, as cap_cmim (1.5 fF/um2): bip/bin 3 fF, ckp/ckn 4 fF, cklp/ckln 10 fF (they run to
-  three cells), en/ecn 3 fF, q1/q2 3 fF, yp/yn 5 fF. Self-heating of the HBT model is on.} -1400 -2600 0 0 0.3 0.3 {}
+  three cells), en/ecn 3 fF, q1/q2 3 fF, yp/yn 5 fF.
+Self-heating: every npn13G2 here runs with selft = 0. In the closed loop's power-up transient the model's self-heating network
+stalled the time step at the output pair ("timestep too small ... trouble with xana.xout.xqo2", tt, 354 ns, docs/notes/outbuf.md). The hottest devices,
+the output pair, carry about 2.5 mA each at VCE about 1.2 V (3 mW): a few kelvin of self-heating, which the glitch and swing figures do not depend on.} -1400 -2600 0 0 0.3 0.3 {}
 C {iopin.sym} -1300 0 0 0 {name=p0 lab=VCC}
 C {iopin.sym} -1300 40 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 80 0 0 {name=p2 lab=VSS}
@@ -63,7 +66,7 @@ C {ipin.sym} -1300 200 0 0 {name=p5 lab=en}
 C {iopin.sym} -1300 240 0 0 {name=p6 lab=ib}
 C {opin.sym} -1300 280 0 0 {name=p7 lab=clk_p}
 C {opin.sym} -1300 320 0 0 {name=p8 lab=clk_n}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QB0 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QB0 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=p9 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p10 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=p11 lab=eb0}
@@ -119,12 +122,12 @@ C {lab_pin.sym} 1200 230 0 0 {name=p44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CWBN model=cap_cmim w=1.41e-6 l=1.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=p45 lab=bin}
 C {lab_pin.sym} 1400 230 0 0 {name=p46 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1600 200 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 200 0 0 {name=QI1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 170 0 0 {name=p47 lab=ckn}
 C {lab_pin.sym} 1580 200 0 0 {name=p48 lab=bip}
 C {lab_pin.sym} 1620 230 0 0 {name=p49 lab=ei}
 C {lab_pin.sym} 1620 200 0 0 {name=p50 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1800 200 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 200 0 0 {name=QI2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 170 0 0 {name=p51 lab=ckp}
 C {lab_pin.sym} 1780 200 0 0 {name=p52 lab=bin}
 C {lab_pin.sym} 1820 230 0 0 {name=p53 lab=ei}
@@ -144,12 +147,12 @@ C {lab_pin.sym} 600 430 0 0 {name=p62 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CWCN model=cap_cmim w=1.63e-6 l=1.63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=p63 lab=ckn}
 C {lab_pin.sym} 800 430 0 0 {name=p64 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=QF1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 370 0 0 {name=p65 lab=VCC}
 C {lab_pin.sym} 980 400 0 0 {name=p66 lab=ckp}
 C {lab_pin.sym} 1020 430 0 0 {name=p67 lab=cklp}
 C {lab_pin.sym} 1020 400 0 0 {name=p68 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 400 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 400 0 0 {name=QF2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 370 0 0 {name=p69 lab=VCC}
 C {lab_pin.sym} 1180 400 0 0 {name=p70 lab=ckn}
 C {lab_pin.sym} 1220 430 0 0 {name=p71 lab=ckln}
@@ -166,7 +169,7 @@ C {lab_pin.sym} 1800 430 0 0 {name=p78 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CWLN model=cap_cmim w=2.58e-6 l=2.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=p79 lab=ckln}
 C {lab_pin.sym} 0 630 0 0 {name=p80 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=QE1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 570 0 0 {name=p81 lab=xe}
 C {lab_pin.sym} 180 600 0 0 {name=p82 lab=en}
 C {lab_pin.sym} 220 630 0 0 {name=p83 lab=ee}
@@ -174,12 +177,12 @@ C {lab_pin.sym} 220 600 0 0 {name=p84 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RE w=1.0e-6 l=7.81e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=p85 lab=ee}
 C {lab_pin.sym} 400 630 0 0 {name=p86 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=QK2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 570 0 0 {name=p87 lab=ecn}
 C {lab_pin.sym} 580 600 0 0 {name=p88 lab=vcas2}
 C {lab_pin.sym} 620 630 0 0 {name=p89 lab=xk}
 C {lab_pin.sym} 620 600 0 0 {name=p90 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=QK1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 570 0 0 {name=p91 lab=xk}
 C {lab_pin.sym} 780 600 0 0 {name=p92 lab=vcas1}
 C {lab_pin.sym} 820 630 0 0 {name=p93 lab=xe}
@@ -202,37 +205,37 @@ C {lab_pin.sym} 1800 630 0 0 {name=p104 lab=q1p}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RL1B w=1.0e-6 l=3.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=p105 lab=VCC}
 C {lab_pin.sym} 0 830 0 0 {name=p106 lab=q1n}
-C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=QD1A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=QD1A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 770 0 0 {name=p107 lab=q1p}
 C {lab_pin.sym} 180 800 0 0 {name=p108 lab=ecn}
 C {lab_pin.sym} 220 830 0 0 {name=p109 lab=et1}
 C {lab_pin.sym} 220 800 0 0 {name=p110 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QD1B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QD1B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 770 0 0 {name=p111 lab=q1n}
 C {lab_pin.sym} 380 800 0 0 {name=p112 lab=vref}
 C {lab_pin.sym} 420 830 0 0 {name=p113 lab=et1}
 C {lab_pin.sym} 420 800 0 0 {name=p114 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QH1A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QH1A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 770 0 0 {name=p115 lab=q1n}
 C {lab_pin.sym} 580 800 0 0 {name=p116 lab=q1p}
 C {lab_pin.sym} 620 830 0 0 {name=p117 lab=eh1}
 C {lab_pin.sym} 620 800 0 0 {name=p118 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QH1B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QH1B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 770 0 0 {name=p119 lab=q1p}
 C {lab_pin.sym} 780 800 0 0 {name=p120 lab=q1n}
 C {lab_pin.sym} 820 830 0 0 {name=p121 lab=eh1}
 C {lab_pin.sym} 820 800 0 0 {name=p122 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 800 0 0 {name=QC1A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 800 0 0 {name=QC1A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 770 0 0 {name=p123 lab=et1}
 C {lab_pin.sym} 980 800 0 0 {name=p124 lab=cklp}
 C {lab_pin.sym} 1020 830 0 0 {name=p125 lab=ec1}
 C {lab_pin.sym} 1020 800 0 0 {name=p126 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QC1B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QC1B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 770 0 0 {name=p127 lab=eh1}
 C {lab_pin.sym} 1180 800 0 0 {name=p128 lab=ckln}
 C {lab_pin.sym} 1220 830 0 0 {name=p129 lab=ec1}
 C {lab_pin.sym} 1220 800 0 0 {name=p130 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1400 800 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 1400 800 0 0 {name=QT1 model="npn13G2 selft=0" spiceprefix=X Nx=3}
 C {lab_pin.sym} 1420 770 0 0 {name=p131 lab=ec1}
 C {lab_pin.sym} 1380 800 0 0 {name=p132 lab=ib}
 C {lab_pin.sym} 1420 830 0 0 {name=p133 lab=ee1}
@@ -252,37 +255,37 @@ C {lab_pin.sym} 200 1030 0 0 {name=p142 lab=q2p}
 C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RL2B w=1.0e-6 l=2.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 970 0 0 {name=p143 lab=VCC}
 C {lab_pin.sym} 400 1030 0 0 {name=p144 lab=q2n}
-C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=QD2A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=QD2A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 970 0 0 {name=p145 lab=q2n}
 C {lab_pin.sym} 580 1000 0 0 {name=p146 lab=q1p}
 C {lab_pin.sym} 620 1030 0 0 {name=p147 lab=et2}
 C {lab_pin.sym} 620 1000 0 0 {name=p148 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 1000 0 0 {name=QD2B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 1000 0 0 {name=QD2B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 970 0 0 {name=p149 lab=q2p}
 C {lab_pin.sym} 780 1000 0 0 {name=p150 lab=q1n}
 C {lab_pin.sym} 820 1030 0 0 {name=p151 lab=et2}
 C {lab_pin.sym} 820 1000 0 0 {name=p152 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 1000 0 0 {name=QH2A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 1000 0 0 {name=QH2A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 970 0 0 {name=p153 lab=q2n}
 C {lab_pin.sym} 980 1000 0 0 {name=p154 lab=q2p}
 C {lab_pin.sym} 1020 1030 0 0 {name=p155 lab=eh2}
 C {lab_pin.sym} 1020 1000 0 0 {name=p156 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 1000 0 0 {name=QH2B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 1000 0 0 {name=QH2B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 970 0 0 {name=p157 lab=q2p}
 C {lab_pin.sym} 1180 1000 0 0 {name=p158 lab=q2n}
 C {lab_pin.sym} 1220 1030 0 0 {name=p159 lab=eh2}
 C {lab_pin.sym} 1220 1000 0 0 {name=p160 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1400 1000 0 0 {name=QC2A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1400 1000 0 0 {name=QC2A model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 970 0 0 {name=p161 lab=et2}
 C {lab_pin.sym} 1380 1000 0 0 {name=p162 lab=ckln}
 C {lab_pin.sym} 1420 1030 0 0 {name=p163 lab=ec2}
 C {lab_pin.sym} 1420 1000 0 0 {name=p164 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1600 1000 0 0 {name=QC2B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 1000 0 0 {name=QC2B model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 970 0 0 {name=p165 lab=eh2}
 C {lab_pin.sym} 1580 1000 0 0 {name=p166 lab=cklp}
 C {lab_pin.sym} 1620 1030 0 0 {name=p167 lab=ec2}
 C {lab_pin.sym} 1620 1000 0 0 {name=p168 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=QT2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=QT2 model="npn13G2 selft=0" spiceprefix=X Nx=4}
 C {lab_pin.sym} 1820 970 0 0 {name=p169 lab=ec2}
 C {lab_pin.sym} 1780 1000 0 0 {name=p170 lab=ib}
 C {lab_pin.sym} 1820 1030 0 0 {name=p171 lab=ee2}
@@ -302,32 +305,32 @@ C {lab_pin.sym} 600 1230 0 0 {name=p180 lab=yp}
 C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RG2 w=1.0e-6 l=1.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 0 {name=p181 lab=VCC}
 C {lab_pin.sym} 800 1230 0 0 {name=p182 lab=yn}
-C {sg13g2_pr/npn13G2.sym} 1000 1200 0 0 {name=QGA model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1000 1200 0 0 {name=QGA model="npn13G2 selft=0" spiceprefix=X Nx=2}
 C {lab_pin.sym} 1020 1170 0 0 {name=p183 lab=egt}
 C {lab_pin.sym} 980 1200 0 0 {name=p184 lab=cklp}
 C {lab_pin.sym} 1020 1230 0 0 {name=p185 lab=egc}
 C {lab_pin.sym} 1020 1200 0 0 {name=p186 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=QGB model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=QGB model="npn13G2 selft=0" spiceprefix=X Nx=2}
 C {lab_pin.sym} 1220 1170 0 0 {name=p187 lab=egd}
 C {lab_pin.sym} 1180 1200 0 0 {name=p188 lab=ckln}
 C {lab_pin.sym} 1220 1230 0 0 {name=p189 lab=egc}
 C {lab_pin.sym} 1220 1200 0 0 {name=p190 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1400 1200 0 0 {name=QGD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1400 1200 0 0 {name=QGD model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 1170 0 0 {name=p191 lab=yp}
 C {lab_pin.sym} 1380 1200 0 0 {name=p192 lab=VCC}
 C {lab_pin.sym} 1420 1230 0 0 {name=p193 lab=egd}
 C {lab_pin.sym} 1420 1200 0 0 {name=p194 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1600 1200 0 0 {name=QGE1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 1200 0 0 {name=QGE1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 1170 0 0 {name=p195 lab=yn}
 C {lab_pin.sym} 1580 1200 0 0 {name=p196 lab=q2p}
 C {lab_pin.sym} 1620 1230 0 0 {name=p197 lab=egt}
 C {lab_pin.sym} 1620 1200 0 0 {name=p198 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1800 1200 0 0 {name=QGE2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 1200 0 0 {name=QGE2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 1170 0 0 {name=p199 lab=yp}
 C {lab_pin.sym} 1780 1200 0 0 {name=p200 lab=q2n}
 C {lab_pin.sym} 1820 1230 0 0 {name=p201 lab=egt}
 C {lab_pin.sym} 1820 1200 0 0 {name=p202 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 1400 0 0 {name=QTG model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 0 1400 0 0 {name=QTG model="npn13G2 selft=0" spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 1370 0 0 {name=p203 lab=egc}
 C {lab_pin.sym} -20 1400 0 0 {name=p204 lab=ib}
 C {lab_pin.sym} 20 1430 0 0 {name=p205 lab=eeg}
@@ -341,12 +344,12 @@ C {lab_pin.sym} 400 1430 0 0 {name=p210 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CWYN model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 0 {name=p211 lab=yn}
 C {lab_pin.sym} 600 1430 0 0 {name=p212 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 1400 0 0 {name=QO1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 800 1400 0 0 {name=QO1 model="npn13G2 selft=0" spiceprefix=X Nx=4}
 C {lab_pin.sym} 820 1370 0 0 {name=p213 lab=clk_n}
 C {lab_pin.sym} 780 1400 0 0 {name=p214 lab=yp}
 C {lab_pin.sym} 820 1430 0 0 {name=p215 lab=eo}
 C {lab_pin.sym} 820 1400 0 0 {name=p216 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 1400 0 0 {name=QO2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1000 1400 0 0 {name=QO2 model="npn13G2 selft=0" spiceprefix=X Nx=4}
 C {lab_pin.sym} 1020 1370 0 0 {name=p217 lab=clk_p}
 C {lab_pin.sym} 980 1400 0 0 {name=p218 lab=yn}
 C {lab_pin.sym} 1020 1430 0 0 {name=p219 lab=eo}

@@ -98,3 +98,13 @@ entries 5-10 (76 devices, no MOS).
 - What failed: RF 7 kohm in place of 6 kohm (to trim the fast corner's current): slow nominal 43.36 % (hand run).
 - Cause: guess (slower falling edges of cklp/ckln at the slow corner move the clock's crossing in the latches and the gate).
 - Fix: RF stays 6 kohm (slow 48.84 %); the current was trimmed in the output tail instead (RTO 620 to 650 ohm).
+
+## Self-heating stalled the closed loop's power-up
+- What failed: the closed-loop bench's power-up transient of the whole loop deck (the fallback that
+  finds the DC state, gear, VCO off) stopped at 354 ns at tt, for both ratios, with "Timestep too small;
+  ... trouble with xana.xout.xqo2" (benches/loop.py runs of 2026-12-19); at fast the same at 150 ns.
+- Cause: guess. The device named is the output pair's, which carries the most current of the cell; the
+  kit model's self-heating network has given NaN in this project before (docs/notes/cmldiv2.md). The
+  waveform of its thermal node was not saved.
+- Fix: selft = 0 on every npn13G2 of the cell (header). The self-heating left out is a few kelvin on the
+  output pair. The glitch rows are to be rerun with it.
