@@ -91,6 +91,8 @@ def fine_window(t0, t1, step):
     return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
 
 
+STAGES = ("plain", "guided", "sparse", "aided", "powerup")   # the operating point's stages (Bench.run)
+RSHUNT = 1e9             # ohm, the aided stage's shunt from every node to ground
 # Instances and nets of the tank deck that spice/ebsc_analog.spice holds under the same names.
 TANK_SHARED = {"xbias", "xcoil", "xvco", "xcspd", "xdiv1", "xdiv2", "xout", "lp", "ln", "vctrl", "d4_p", "d4_n",
                "d2_p", "d2_n", "ib_vco", "ib_cspd", "ib_div1", "ib_div2", "ib_outbuf"}
@@ -208,21 +210,27 @@ class Bench:
                   see guesses(); itself started from the bias cell's own op and the deck's last op but
                   for the oscillator's nodes), on the nodes that a built-in device touches (KLU);
           sparse  the same guesses on every node, sparse solver;
+          aided   the same guesses, and the run itself with rshunt (RSHUNT from every node to ground);
           powerup the guesses from a power-up transient (power_up()), sparse solver.
-        The run itself always simulates the circuit as drawn: the aid shapes only the starting guess."""
+        Up to the sparse stage the run simulates the circuit as drawn and the aid shapes only the starting
+        guess. The aided stage is for decks whose operating point has nodes that only leakage defines at DC
+        (the TSPC divider's dynamic nodes while its clock stands still): RSHUNT = 1 Gohm, a simulator
+        conditioning aid like ngspice's gmin, moves any node by at most its voltage / 1 Gohm (2.6 nA at
+        VCC): 0.5 nA into the loop filter's 20 pF drifts vctrl by 25 uV per us, against the OTA's uA; on the
+        detector's 320 fF over its 3.3 ns hold, 15 uV against tens of mV held."""
         tmax = 1.0 / (self.f_target * STEPS_PER_CYCLE)
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
         failures = []
-        for stage in ("plain", "guided", "sparse", "powerup"):
+        for stage in STAGES:
             if stage == "plain" and deck in self.plain_fails:
                 continue               # the plain operating point of this deck failed once already
             if stage == "guided":
                 guesses = self.guesses(name, deck, params, extra)
                 if not guesses:
                     continue           # the aided op failed: no guesses, the same as the plain stage
-            elif stage == "sparse" and not guesses:
+            elif stage in ("sparse", "aided") and not guesses:
                 continue
             elif stage == "powerup":
                 guesses = self.power_up(name, deck, params, extra)
@@ -232,6 +240,9 @@ class Bench:
                 elif stage == "guided":
                     safe = self.safe_nodes(deck)
                     self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses, safe)])
+                elif stage == "aided":
+                    self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False,
+                                 options=f"rshunt={RSHUNT:g}")
                 else:
                     self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False)
             except SimulationFailed as failure:
@@ -300,7 +311,7 @@ class Bench:
         known.update({n: v for n, v in self.last_op.get(deck, {}).items() if not n.startswith(vco)})
         try:
             self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
-                         options="rshunt=1e9")
+                         options=f"rshunt={RSHUNT:g}")
         except SimulationFailed as failure:
             print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
             return {}
@@ -491,8 +502,7 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"preset_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
-    stages = ("plain", "guided", "sparse", "powerup")
-    print(f"op_stage_worst = {max(stages.index(stage) for stage in bench.op_paths.values())}")
+    print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")

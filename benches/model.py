@@ -420,10 +420,14 @@ class Blocks:
                 rise = t0 + k * per + off
                 pts += [(rise, 0.0), (rise + 100e-12, vdd), (rise + per / 2, vdd), (rise + per / 2 + 100e-12, 0.0)]
             pwl = " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
-            stop = t0 + (len(offs) - 0.5) * per
+            # Each cycle's charge window runs from 2.5 ns before its ref4 edge to 13.5 ns after it: the fixed-
+            # charge pump fires after the pfd's delay (0.6-1.0 ns) for at most 12 ns (cells/cp.sch), so a
+            # pulse of cycle k, even at +-1 ns of offset, ends inside its window and the previous cycle's
+            # has ended before it starts.
+            stop = t0 + (len(offs) - 1) * per + 13.5e-9
             ctl = [f"tran 20p {stop:.6g} 0 100p"]
             for k in range(1, len(offs)):
-                a, b = t0 + (k - 0.5) * per, t0 + (k + 0.5) * per
+                a, b = t0 + k * per - 2.5e-9, t0 + k * per + 13.5e-9
                 ctl += ["let q = 0", f"meas tran q integ i(vam) from={a:.6g} to={b:.6g}", *_echo(f"q_{k}", "q")]
             name = f"helper_{tag}{len(results)}"
             results.append(name)

@@ -7,7 +7,7 @@ ebsampleclock model bench: helper dead zone and charge (pfd + cp), short transie
 * one point (the cycles' offsets are the script's list). The pfd drives
 * the cp (en high, pre low, ib 50 uA from the bias cell); the pump output runs through a 0 V ammeter into
 * vctrl, held near 0.6 V by the loop filter cell and 10 kohm to a 0.6 V source. The charge of cycle k is the
-* integral of i(vam) over the ref4 period centred on its ref4 edge (t0 + k tper). The first cycle (k = 0,
+* integral of i(vam) over the ref4 period from 2.5 ns before its ref4 edge (t0 + k tper) to 13.5 ns after it. The first cycle (k = 0,
 * offset 0) clears the start-up state and is not used.
 * Instances are written with named ports (*@ lines); the script puts them in each cell's port order.
 
