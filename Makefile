@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset \
+.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset loop-long \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -66,6 +66,10 @@ logic: setup
 
 reset: setup
 	$(PYTHON) tb/run_reset.py
+
+# The closed loop at tt run long enough to settle (440 ns), for the record (not in CI).
+loop-long: netlists setup
+	LOOP_TSTOP_NS=440 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md

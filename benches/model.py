@@ -496,11 +496,10 @@ class Blocks:
         ctl = ["op", *_echo("i1", "i(vam)"), "alterparam vh=0.9", "reset", "op", *_echo("i2", "i(vam)")]
         log = self.r.run("preset", "preset", ctl, {"vh": 0.3})
         res = self.r.results(log, ["i1", "i2"], "preset")
-        # i(vam): current from the source into vctrl; the preset's Thevenin source gives -i
-        if res["i1"] <= res["i2"]:
-            raise BenchError(f"preset: current {res['i1']:g} A at 0.3 V, {res['i2']:g} A at 0.9 V: no restoring source")
-        r = 0.6 / (res["i1"] - res["i2"])
-        return 0.3 + res["i1"] * r, r
+        try:
+            return fit.thevenin(0.3, res["i1"], 0.9, res["i2"])
+        except fit.FitError as error:
+            raise BenchError(f"preset: {error}") from None
 
 
 # ---------------------------------------------------------------- the whole measurement and the model

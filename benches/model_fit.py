@@ -378,3 +378,16 @@ def isf_from_kicks(t_kick, v_kick, t_ref, v_ref, kick_times, f0, dq_over_qmax):
         gammas.append(float(-2 * math.pi * f0 * (delay[i1] - delay[i0]) / dq_over_qmax))
     g = np.array(gammas)
     return float(math.sqrt(np.mean(g ** 2))), phases, gammas
+
+
+def thevenin(v1, i1, v2, i2):
+    """(Vth, Rth) of a source held at v1 and v2 (v1 < v2) through an ammeter whose current i runs from the
+    holding source into the node: the source drives -i = (Vth - v) / Rth into the node. Fails unless the
+    source restores (i rises with v) and both points are finite."""
+    v1, i1, v2, i2 = (float(_finite_array([x], "point")[0]) for x in (v1, i1, v2, i2))
+    if not v1 < v2:
+        raise FitError(f"the holding voltages {v1:g}, {v2:g} V must rise")
+    if not i1 < i2:
+        raise FitError(f"current {i1:g} A at {v1:g} V, {i2:g} A at {v2:g} V: no restoring source")
+    r = (v2 - v1) / (i2 - i1)
+    return v1 - i1 * r, r

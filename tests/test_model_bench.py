@@ -336,3 +336,18 @@ def test_dead_zone_partial_pulses_not_monotonic():
     neg, pos = fit.dead_zone(offs, q, (40e-15, 34.8e-15))
     assert 301e-12 < pos < 1e-9
     assert 100e-12 < neg < 1e-9
+
+
+def test_thevenin_of_the_preset():
+    # a 0.6 V source behind 4 kohm held at 0.3 V and 0.9 V: it drives +75 uA, then -75 uA into the node,
+    # so the ammeter from the holding source reads -75 uA, then +75 uA
+    v, r = fit.thevenin(0.3, -75e-6, 0.9, 75e-6)
+    assert v == pytest.approx(0.6) and r == pytest.approx(4e3)
+    v, r = fit.thevenin(0.3, -20e-6, 0.9, 130e-6)       # unequal: 0.38 V behind 4 kohm
+    assert v == pytest.approx(0.38) and r == pytest.approx(4e3)
+    with pytest.raises(fit.FitError, match="no restoring source"):
+        fit.thevenin(0.3, 75e-6, 0.9, -75e-6)            # the sign the other way: a negative resistance
+    with pytest.raises(fit.FitError):
+        fit.thevenin(0.9, -75e-6, 0.3, 75e-6)
+    with pytest.raises(fit.FitError):
+        fit.thevenin(0.3, float("nan"), 0.9, 75e-6)
