@@ -22,3 +22,32 @@ sampling loop from the helper, then brings the helper back with the dead zone ch
 Since that run the closed-loop run is 240 ns long, not 320 ns: the whole CI run took about 104 minutes
 against its limit of 120, and the loop does not settle in either length until the helper's pull is
 fixed. The figures above are from the 320 ns run; lengthen the run again with the fix.
+
+# The repaired loop: what the first loop's failure came from, and what changed
+
+What was seen on the first cut (reruns of the landed benches at tt with waveforms saved, 240 ns: 524 ppm,
+393 ppm at ratio 31): the helper gave no up/dn pulse in the first 60 ns and ref4 and div stayed within
+70 ps; the detector held -50 to -85 mV from 11 ns on; the OTA did nothing until about 30 ns, while its
+pull-down mirror gate `nd` climbed from 0 V at 18 mV/ns (0.49 V at 59 ns), so that the OTA sourced about
+14 uA into vctrl whatever its input said; vctrl rose 0.13 V, the VCO went 3750 ppm fast and slipped cycles,
+then beat at 30 MHz. Cause: the OTA's enable (its mirrors clamped to VSS while disabled), with an OTA pole
+at 10-18 MHz and a helper too weak to overrule the detector outside its dead zone.
+
+Fixes, each in its cell and note: the OTA keeps its mirrors biased and switches only its output (vctrl
+steps under 0.4 mV on enable and disable, docs/notes/ota.md); the helper's surviving pulses are fixed
+charges of 240-310 fC, three to four times the detector's peak (docs/notes/cp.md); the detector and pulse
+generator, the refbuf's reset, the oscillator and the filter were repaired as their notes say.
+
+# The sign-off's run is shorter than the loop needs to settle
+
+What fails: the loop's time response from the repaired blocks' figures (cells/lpf.sch, its sums) leaves a
+25 ps phase step at about 22 ppm over the last 16 reference cycles after 300 ns, about 11 ppm after
+360 ns and about 1 ppm after 420 ns. A hand run of the whole loop deck at tt (2026-12-19, 2 ns of it,
+rusage) took 30 ms per time step on one core of a loaded machine: 420 ns at 50 steps per VCO cycle is
+168,000 steps, over 80 minutes, beside the tank and timing runs.
+
+Cause: the cost of the deck, not the loop: its CMOS blocks hold 318 PSP MOS (tspcdiv 113, pfd 100, cp 55,
+refbuf 50), most of the device evaluation time (estimate from the per-device costs of traps.md).
+
+Handling: the sign-off's run is 320 ns, which keeps CI inside its time limit, and the lock rows stay
+pending until the deck is cheaper; `make loop-long` runs 440 ns at tt for the record.
