@@ -24,3 +24,53 @@
   It is a transient tail of the kit's MOS model, not a path in the circuit.
 - Handling: benches/bias.sp reports the standby leakage from the DC standby state (ioff_max_na)
   and the value 2.5 us after disabling separately (idis_max_na), and says which is which.
+
+## DC operating point inside large decks (open)
+- What failed: decks that hold the bias cell with its consumers fail ngspice's operating point with
+  "trouble with xbias.xq2" (every method: direct Newton, dynamic gmin, true gmin, source stepping,
+  transient op). Hand runs (ngspice-45, schematic netlists, 2026-12-19) on an op-only copy of
+  benches/loop_tank.sp (the tank deck: bias, coil, vco, cspd, two cmldiv2, outbuf), corner header as
+  signoff writes it: tt 27 C band 7 vtune 0.6 fails; tt 27 C band 15 vtune 0.6 converges (dynamic gmin).
+- What the solver showed:
+  - At the failing point every node of the deck is NaN in ngspice's "Last Node Voltages" (bias core,
+    consumers, even the 1 kohm-fed band inputs), and the first message of the run is the VBIC model's
+    "temperature limiting function received NaN" (a self-heating npn13G2: the bias's own Q1/Q2 run
+    with selft = 0, so it is a consumer's). The name "xbias.xq2" only says which npn13G2 is tested
+    first for convergence (it is the first one in the deck); it does not locate the runaway.
+    With every npn13G2 of the deck at selft = 0 (test copy) the point still fails, all nodes NaN.
+  - A DC sweep of VCC from 0 to 2.5 V on the same failing deck (VDD, en, band and vtune at their
+    values) converges at every step (0.025 V steps): the operating point exists and is reached
+    continuously; what fails is the search from the all-zero start.
+  - The consumers alone, the bias cell replaced by ideal 50 uA sources (test copy, tt 27 C band 7
+    vtune 0.6 and fast -40 C band 31 vtune 0.2): direct Newton and dynamic gmin stepping fail, true
+    gmin stepping converges. So the consumers (vco with its beta helper at ib 1.8-1.9 V, outbuf)
+    need true (junction) gmin stepping.
+  - The bias cell alone (resistor loads, each method forced alone with ngspice's optran flags):
+    direct Newton fails at 8 of 9 points (tt/slow/fast x -40/27/105 C; slow 27 C converges), true
+    gmin stepping fails at 9 of 9, source stepping fails at 4 of 9 (-40 C at all corners, slow 27 C),
+    dynamic gmin stepping converges at 9 of 9. The cell alone gets its point only from dynamic gmin.
+  - Cause (from the above, mechanism inside the iterations not traced): the bias cell and its
+    consumers have no continuation method in common. The consumers need true gmin stepping, the bias
+    core converges only by dynamic gmin stepping; in the whole deck neither method reaches the end,
+    and in the early iterations, where the core's PMOS gate g is far from its value, the outputs feed
+    the consumers' mirror diodes with currents far from 50 uA (up to the PMOS's full current), which
+    is where a consumer's self-heating HBT returns NaN (guess: the NaN message is seen, the iteration
+    that makes it is not).
+  - With an ideal buffer between g and the output gates (test copy, an E source: not a design), or
+    with the level shifter removed and enh tied to VCC by a 0 V source, tt 27 C band 7 and 11
+    converge (dynamic gmin); fast -40 C band 31 vtune 0.2 still fails with the tied enh. These show
+    how sensitive the search is to the matrix, not a fix.
+- Attempts in the cell (schematic, each tried on the bias alone and on the tank deck at tt 27 C
+  band 7 vtune 0.6 and band 11; none kept):
+  1. Output gates on their own diode node (core g -> PMOS -> hv NMOS mirror -> PMOS diode -> outputs,
+     with its own enable switch): tank deck still fails at bands 7 and 11.
+  2. Non-latching level shifter (LP2 20 um long with its gate on enb, LN1/LP1 removed): fails.
+  3. No PMOS disable switch at all (Psw, level shifter removed): fails.
+  4. Mf with a 20 kohm source resistor (bounded loop gain): the cell alone then passes true gmin at 4
+     of 9 points (was 0); with a 1 Mohm always-on start-up resistor on g in place of Ps/Ms1/Ms2/Ms3
+     (switched by en) source stepping passes at tt 27, fast -40 and slow 105 and direct Newton at
+     tt 27; the tank deck at tt 27 C band 7 still fails with both.
+  A larger always-on start-up current (250-500 kohm on g) makes a second state: at fast -40 C the
+  direct Newton lands on Q1 saturated (c = 0.012 V, b = 0.84 V, g = 1.37 V) instead of the point
+  (c = 0.84 V, b = 0.80 V, g = 1.42 V): any start-up current must stay well below the core current.
+- Status: open. The cell is unchanged; the decks keep their core nodesets.
