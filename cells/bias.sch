@@ -20,7 +20,10 @@ Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on g, b, ns, nd, pl, enh, enb (est
 Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).
 Q1 and Q2 run with selft = 0: the kit model's self-heating network returned NaN during ngspice's operating-point search of the
 closed loop and of the oscillator bench ('trouble with xbias.xq2' at slow and tt). They carry 10-20 uA at VCE below 1 V (under 20 uW),
-so they heat by 0.01 to 0.5 K: leaving self-heating out moves nothing that the bench can see.} -400 -368 0 0 0.3 0.3 {}
+so they heat by 0.01 to 0.5 K: leaving self-heating out moves nothing that the bench can see.
+DC operating point (open, docs/notes/bias.md): alone, with resistor loads, the cell reaches its point only through ngspice's dynamic gmin stepping
+(direct Newton fails at 8 of 9 corner/temperature points, true gmin stepping at 9 of 9; hand runs, schematic); decks that add its consumers,
+which themselves need true gmin stepping, still need the core nodesets (b, c, g).} -400 -368 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
