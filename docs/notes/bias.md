@@ -73,4 +73,12 @@
   A larger always-on start-up current (250-500 kohm on g) makes a second state: at fast -40 C the
   direct Newton lands on Q1 saturated (c = 0.012 V, b = 0.84 V, g = 1.37 V) instead of the point
   (c = 0.84 V, b = 0.80 V, g = 1.42 V): any start-up current must stay well below the core current.
+- The consumers are a cause too (test copies of the same tank deck, tt 27 C band 7 vtune 0.6, the bias
+  cell replaced by ideal 50 uA sources): the full set of consumers converges only by true gmin
+  stepping; without cspd, or without the two dividers, every method but none fails (transient op
+  fails too); coil + vco alone and coil + outbuf alone fail direct Newton, both gmin steppings and
+  source stepping, and converge only through the transient op. A consumer fed by an exact 50 uA
+  reaches its point only by a fallback, so the deck's point hangs on which fallback the bias survives.
+- Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
+  sources 43.2 uA at slow 105 C (44.1 uA at 0.9 V), 49.3 uA at tt 27 C, 55.5 uA at fast -40 C.
 - Status: open. The cell is unchanged; the decks keep their core nodesets.
