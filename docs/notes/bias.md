@@ -75,8 +75,8 @@
   (c = 0.84 V, b = 0.80 V, g = 1.42 V): any start-up current must stay well below the core current.
 - The consumers are a cause too (test copies of the same tank deck, tt 27 C band 7 vtune 0.6, the bias
   cell replaced by ideal 50 uA sources): the full set of consumers converges only by true gmin
-  stepping; without cspd, or without the two dividers, every method but none fails (transient op
-  fails too); coil + vco alone and coil + outbuf alone fail direct Newton, both gmin steppings and
+  stepping; without cspd, or without the two dividers, every method fails (the transient op
+  too); coil + vco alone and coil + outbuf alone fail direct Newton, both gmin steppings and
   source stepping, and converge only through the transient op. A consumer fed by an exact 50 uA
   reaches its point only by a fallback, so the deck's point hangs on which fallback the bias survives.
 - Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
