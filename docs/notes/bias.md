@@ -79,6 +79,17 @@
   too); coil + vco alone and coil + outbuf alone fail direct Newton, both gmin steppings and
   source stepping, and converge only through the transient op. A consumer fed by an exact 50 uA
   reaches its point only by a fallback, so the deck's point hangs on which fallback the bias survives.
+  With the ideal sources, source stepping alone fails too (tt 27 C band 7 vtune 0.6 and fast -40 C
+  band 31 vtune 0.2, then the transient op fails as well): true gmin stepping is the consumers' only
+  route, so a deck converges only if the bias cell survives true gmin stepping inside it.
+- Toward that (bias alone, true gmin stepping forced, test copies, not kept): the core alone (no
+  outputs, no VDD side, enh tied) with a 1 Mohm start-up resistor on g (switched by en, in place of
+  Ps/Ms1/Ms2/Ms3) and a 2 kohm rppd in Q1's emitter (its VBE bounded by a resistor) passes at 8 of 9
+  corner/temperature points (slow -40 C fails); the same changes in the whole cell (outputs, VDD side,
+  level shifter) pass at 2 of 9, and removing any one of those three parts alone does not bring it
+  back. Q1's emitter resistor moves the current (PTAT balance), so R1 and Rc would need a new trim.
+- Deck options, not a cell fix: `.options itl1=500 itl2=200` makes fast -40 C band 31 vtune 0.2
+  converge (dynamic gmin) but not tt 27 C band 7 vtune 0.6.
 - Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
   sources 43.2 uA at slow 105 C (44.1 uA at 0.9 V), 49.3 uA at tt 27 C, 55.5 uA at fast -40 C.
 - Status: open. The cell is unchanged; the decks keep their core nodesets.
