@@ -87,7 +87,7 @@
   Ps/Ms1/Ms2/Ms3) and a 2 kohm rppd in Q1's emitter (its VBE bounded by a resistor) passes at 8 of 9
   corner/temperature points (slow -40 C fails); the same changes in the whole cell (outputs, VDD side,
   level shifter) pass at 2 of 9, and removing any one of those three parts alone does not bring it
-  back. Q1's emitter resistor moves the current (PTAT balance), so R1 and Rc would need a new trim.
+  back; adding the separate output-gate stage of attempt 1 on top passes at 0 of 9. Q1's emitter resistor moves the current (PTAT balance), so R1 and Rc would need a new trim.
 - Deck options, not a cell fix: `.options itl1=500 itl2=200` makes fast -40 C band 31 vtune 0.2
   converge (dynamic gmin) but not tt 27 C band 7 vtune 0.6.
 - Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
