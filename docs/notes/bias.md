@@ -30,13 +30,16 @@
   "trouble with xbias.xq2" (every method: direct Newton, dynamic gmin, true gmin, source stepping,
   transient op). Hand runs (ngspice-45, schematic netlists, 2026-12-19) on an op-only copy of
   benches/loop_tank.sp (the tank deck: bias, coil, vco, cspd, two cmldiv2, outbuf), corner header as
-  signoff writes it: tt 27 C band 7 vtune 0.6 fails; tt 27 C band 15 vtune 0.6 converges (dynamic gmin).
+  signoff writes it: tt 27 C bands 7, 11, 12 (vtune 0.6), slow 105 C band 7 (vtune 0.6) and fast -40 C
+  band 31 (vtune 0.2) fail; tt 27 C band 15 vtune 0.6 converges (dynamic gmin). The 864-point sweep
+  (3 corners x 3 temperatures x 32 bands x 3 vtune) was not run: a failing point costs about 2 minutes.
 - What the solver showed:
   - At the failing point every node of the deck is NaN in ngspice's "Last Node Voltages" (bias core,
     consumers, even the 1 kohm-fed band inputs), and the first message of the run is the VBIC model's
     "temperature limiting function received NaN" (a self-heating npn13G2: the bias's own Q1/Q2 run
-    with selft = 0, so it is a consumer's). The name "xbias.xq2" only says which npn13G2 is tested
-    first for convergence (it is the first one in the deck); it does not locate the runaway.
+    with selft = 0, so it is a consumer's). The name "xbias.xq2" is the first npn13G2 that fails ngspice's
+    convergence test, which stops at the first failing instance; with every node NaN that is the first
+    one in the device list (guess: read from the solver's code, not traced), so it does not locate the runaway.
     With every npn13G2 of the deck at selft = 0 (test copy) the point still fails, all nodes NaN.
   - A DC sweep of VCC from 0 to 2.5 V on the same failing deck (VDD, en, band and vtune at their
     values) converges at every step (0.025 V steps): the operating point exists and is reached
