@@ -12,7 +12,7 @@ cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agree
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
-  per cycle, 1.8 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
+  per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
   (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
   amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
@@ -206,9 +206,10 @@ def _echo(name, expr):
 
 def period_lines():
     """Frequency from 5 periods of rising zero crossings of v(lp) - v(ln) after 1.0 ns; differential peak
-    amplitude from 1.2 ns to the end (the transient of 1.8 ns)."""
+    amplitude from 1.4 ns to the end (the transient of 2.2 ns: six rising crossings of the lowest band,
+    6.86 GHz at slow, need 0.88 ns after 1.0 ns)."""
     return ["meas tran ta when v(lp)=v(ln) rise=1 from=1.0n", "meas tran tb when v(lp)=v(ln) rise=6 from=1.0n",
-            "let vd = v(lp) - v(ln)", "meas tran vmx max vd from=1.2n to=1.8n", "meas tran vmn min vd from=1.2n to=1.8n",
+            "let vd = v(lp) - v(ln)", "meas tran vmx max vd from=1.4n to=2.2n", "meas tran vmn min vd from=1.4n to=2.2n",
             *_echo("f", "5/(tb - ta)"), *_echo("amp", "(vmx - vmn)/2")]
 
 
@@ -243,7 +244,7 @@ class Blocks:
 
     def tank_tran(self, band, vtune, tag):
         step = 1.0 / (self.r.f_target * 200)          # 200 steps per cycle (trap runs an LC tank slow at 50)
-        log = self.r.run(tag, "tank", [f"tran {step:.4g} 1.8n 0 {step:.4g}", *period_lines()],
+        log = self.r.run(tag, "tank", [f"tran {step:.4g} 2.2n 0 {step:.4g}", *period_lines()],
                          {"band": band, "vtune": vtune})
         res = self.r.results(log, ["f", "amp"], tag)
         if res["amp"] < 0.05:

@@ -54,7 +54,7 @@ vld ld 0 0.7
 vzero z 0 0
 
 * ---- bias cell (en high)
-xb vccb vddb 0 vddb ibv ld ibo ld ld ld ld ibc bias
+xb vccb vddb 0 vddb ibv ld ibo ld ld ld ld ibc ld bias
 * The bias cell's self-biased core has a second, zero-current DC state; these nodesets (initial guesses
 * only) start the DC solution near its running state.
 .nodeset v(xb.g)={vcc-1.25} v(xb.c)=0.9 v(xb.b)=0.77 v(xb.e2)=0.07 v(xb.ns)=0 v(xb.nd)=0.57
@@ -85,7 +85,7 @@ va o vc 0
 xr vc vz 0 rppd w=2e-6 l=38e-6 m=1 b=0
 xc1 vz 0 cap_cmim w=70.7e-6 l=70.7e-6 m=4
 xc2 vc 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
-xcp vddo 0 z z z ibc vc cp
+xcp vddo 0 z z z z ibc vc cp
 xvco vccb vddo 0 vc z z z z z z ibv lp ln vco
 xcoil vccb 0 lp ln coil
 vhold hold 0 0.6

@@ -59,11 +59,12 @@ Vmcc vcc vccv 0
 * bias cell and the estimated diodes of its unused outputs
 Vbe bes 0 {vdd}
 Rbe bes ben 1k
-Xbias vcc vdd 0 ben ib ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp bias
+Xbias vcc vdd 0 ben ib ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg bias
 XRu1 ib_ota 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 XRu2 ib_div2 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 XRu3 ib_tspc 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 XRu4 ib_cp 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
+XRpg ib_pg 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 * control and logic drivers
 Vct vcts 0 dc {vc} ac 1
 Rct vcts vctrl 1k
