@@ -199,6 +199,7 @@ class Bench:
         self.op_paths = {}
         self.safe = {}
         self.plain_fails = set()
+        self.first_stage = {}
         self.last_op = {}
         self.bias_nodes = None
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
@@ -224,16 +225,16 @@ class Bench:
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
-        failures = []
+        failures, guesses = [], None
         for stage in STAGES:
             if stage == "plain" and deck in self.plain_fails:
                 continue               # the plain operating point of this deck failed once already
-            if stage == "guided":
+            if STAGES.index(stage) < self.first_stage.get(deck, 0):
+                continue               # an earlier run of this deck needed a later stage
+            if stage in ("guided", "sparse", "aided") and guesses is None:
                 guesses = self.guesses(name, deck, params, extra)
-                if not guesses:
-                    continue           # the aided op failed: no guesses, the same as the plain stage
-            elif stage in ("sparse", "aided") and not guesses:
-                continue
+            if stage in ("guided", "sparse", "aided") and not guesses:
+                continue               # the aided op failed: no guesses, the same as the plain stage
             elif stage == "powerup":
                 guesses = self.power_up(name, deck, params, extra)
             try:
@@ -255,6 +256,8 @@ class Bench:
                     self.plain_fails.add(deck)
                 continue
             self.op_paths[name] = stage
+            if stage in ("aided", "powerup"):
+                self.first_stage[deck] = STAGES.index("aided")
             if stage != "plain" and guesses:
                 self.last_op[deck] = guesses
             elif stage == "plain" and deck == "tank":

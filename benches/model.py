@@ -310,7 +310,7 @@ class Blocks:
             part, phs = job
             ctl = []
             for k, ph in enumerate(phs):
-                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 7.2n 0 2.5p",
+                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 8.5n 0 2.5p",
                         "let vhalf = v(VDD)[0] / 2",
                         "meas tran ta1 when v(samp)=vhalf rise=1", "meas tran ta2 when v(samp)=vhalf fall=1",
                         "meas tran tr1 when v(rst)=vhalf rise=1 td=ta2",
