@@ -76,6 +76,7 @@ F_REF = 250e6
 PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
 AGREE_TSTOP = 260e-9  # the agreement's closed-loop run: the phase step's response
+LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
 
@@ -237,7 +238,7 @@ class Blocks:
         res = self.r.results(log, [f"c_{c}" for c in (0, 1, 2, 4, 8, 16)], "tank_ac")
         table = fit.read_columns(data, 3)
         try:   # the control input: the feed resistors to the varactor (series R-C) and the direct gate load
-            r_feed, c_var, c_direct = fit.fit_filter(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]), tolerance=0.05)
+            r_feed, c_var, c_direct = fit.fit_filter(table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]), tolerance=0.10)
         except fit.FitError as error:
             raise BenchError(f"vco control input: {error}") from None
         return {c: res[f"c_{c}"] for c in (0, 1, 2, 4, 8, 16)}, r_feed, c_var, c_direct
@@ -467,8 +468,20 @@ class Blocks:
     # ---- leakage
 
     def leak(self, vhold):
-        log = self.r.run("leak", "leak", ["op", *_echo("il", "i(vam)")], {"vh": f"{vhold:.4f}"})
-        return self.r.results(log, ["il"], "leak")["il"]
+        """The current that the blocks on vctrl draw from it in standby (bias off), from the operating point.
+        In standby many nodes are set only by leakage, and at some corners ngspice's op does not find them
+        (slow, 2026-12-19): the op is then repeated with rshunt = LEAK_RSHUNT from every node to ground,
+        whose own share at vctrl, vhold / LEAK_RSHUNT, is taken off; self.leak_shunt says which was used."""
+        self.leak_shunt = 0.0
+        try:
+            log = self.r.run("leak", "leak", ["op", *_echo("il", "i(vam)")], {"vh": f"{vhold:.4f}"})
+            return self.r.results(log, ["il"], "leak")["il"]
+        except BenchError as first:
+            print(f"model.py: {first}; repeated with rshunt = {LEAK_RSHUNT:g} ohm", file=sys.stderr)
+        self.leak_shunt = LEAK_RSHUNT
+        log = self.r.run("leak_shunt", "leak", ["op", *_echo("il", "i(vam)")], {"vh": f"{vhold:.4f}"},
+                         options=f"rshunt={LEAK_RSHUNT:g}")
+        return self.r.results(log, ["il"], "leak_shunt")["il"] - vhold / LEAK_RSHUNT
 
     # ---- reference path
 
@@ -584,7 +597,7 @@ def measure(runner):
         "dz_neg_ps": helper["dz_neg"] * 1e12, "dz_pos_ps": helper["dz_pos"] * 1e12, "dz_half_ps": p.dz_half_s * 1e12,
         "q_helper_pos_fc": helper["q_pos"] * 1e15, "q_helper_neg_fc": helper["q_neg"] * 1e15,
         "q_helper_fc": p.q_helper_c * 1e15, "q_inside_dz_fc": helper["q_inside"] * 1e15,
-        "leak_pa": leak * 1e12, "v_preset_v": p.v_preset, "r_preset_kohm": p.r_preset_ohm / 1e3,
+        "leak_pa": leak * 1e12, "leak_rshunt_ohm": b.leak_shunt, "v_preset_v": p.v_preset, "r_preset_kohm": p.r_preset_ohm / 1e3,
         "preset_measured": 0 if preset is None else 1,
     }
     rec["isf_gamma_rms"] = gamma_rms

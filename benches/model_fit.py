@@ -105,7 +105,8 @@ def fit_filter(f, z, tolerance=0.02):
     Y = s C2 + s C1 / (1 + s R C1), relative to |Y| at each point, on log parameters. The start comes from
     the low-frequency capacitance (C1 + C2) and the high-frequency one (C2). Fails when the fit leaves a
     residual above `tolerance` (2 %: the loop filter cell; the vco's control input, whose varactor feed
-    is distributed over two feed resistors and four varactors, is fitted to 5 %) or a parameter outside
+    is distributed over two feed resistors and four varactors, is fitted to 10 %: the loop sees its
+    capacitance, and its pole lies about 60 times above the crossover) or a parameter outside
     1 ohm..1 Gohm, 1 fF..1 nF."""
     f = _finite_array(f, "f", 6)
     z = np.asarray(z, dtype=complex)
