@@ -4,6 +4,8 @@
 2. band search: a binary search over the five band bits, MSB first, each trial code settling for
    SETTLE_REF4 cycles and then counted over a WINDOW_REF4-cycle window of ref4 (div edges against
    WINDOW_REF4: more div edges means the VCO is fast, so the trial bit, which adds capacitance, stays);
+   then the slowest code still fast and the next are counted over FINAL_WINDOWS windows each and the
+   nearer kept, as the logic does;
 3. helper handover: pre_en = 0, ota_en = 1, cp_en = 1;
 4. lock: the flag rises after LOCK_REF4 consecutive ref4 cycles with dz = 1.
 Relock after standby: the band code is held; bias and VCO restart for START_REF4 cycles with the
@@ -20,6 +22,7 @@ from .plant import Plant
 START_REF4 = 32      # bias and VCO start-up, vctrl at the preset (0.5 us)
 SETTLE_REF4 = 4      # after each trial code, before its window
 WINDOW_REF4 = 128    # count window of the band search
+FINAL_WINDOWS = 2    # windows on each of the two final candidate codes
 LOCK_REF4 = 32       # consecutive ref4 cycles with dz = 1 for the lock flag
 TIMEOUT_S = 100e-6   # a run that has no lock flag by then has failed
 
@@ -61,6 +64,22 @@ def band_search(plant, ctl, rng, trace):
         if count > WINDOW_REF4:
             code = trial
         trace.append((plant.t, trial, count))
+    # Final choice, as the logic makes it (rtl/ebsc_ctrl.sv, SEARCH): one window's count is 1/128 of the
+    # frequency (62.5 MHz at 8 GHz), coarser than a band step, so the slowest code still fast and its slower
+    # neighbour are counted again over FINAL_WINDOWS windows each, and the one nearer
+    # FINAL_WINDOWS x WINDOW_REF4 is kept (on equal errors both lie on one side of the target, and the
+    # nearer one is the slower code if both are fast, else the faster code).
+    totals = {}
+    for trial in (code, min(code + 1, 31)):
+        ctl["band"] = trial
+        for _ in range(SETTLE_REF4):
+            plant.step(dt, ctl)
+        totals[trial] = sum(count_window(plant, ctl, WINDOW_REF4, rng) for _ in range(FINAL_WINDOWS))
+        trace.append((plant.t, trial, totals[trial]))
+    target = FINAL_WINDOWS * WINDOW_REF4
+    lo, hi = code, min(code + 1, 31)
+    e_lo, e_hi = abs(totals[lo] - target), abs(totals[hi] - target)
+    code = hi if (e_hi < e_lo or (e_hi == e_lo and totals[hi] > target)) else lo
     ctl["band"] = code
     return code
 

@@ -61,3 +61,17 @@ benches/loop.py, and a 40 ns run has not settled). Not a result: it needs the wh
 transistor loop that locks (docs/notes/loop_lock.md). The model's start vctrl for the same holdover
 frequency was 0.689 V against the transistors' 0.648 V: its band table reads band 10 about 8 MHz low against
 the loop's tank (which carries the outbuf cell and the second divider, not their estimates; a guess).
+
+## 3. No lock flag in some cold starts with the repaired blocks (tt, ratio 32)
+What failed: with the record that the model bench measured at tt on the repaired cells (2026-12-19,
+`signoff sim signoff/ebsampleclock.toml model --corner tt --at ratio=32`; bandwidth 6.55 MHz, phase margin
+56 deg), the sequence raised no lock flag within 100 us for seeds 2, 4, 5, 6 and 7 of the eight.
+Cause (seen in the model's trace of seed 2, printed per ref4 cycle): the binary search alone ended on band
+9, where 8.0 GHz needs vctrl under the 0.2 V floor; the loop sat at the floor, 460 ppm low.
+Fix: the model's band search now ends as the logic's does (rtl/ebsc_ctrl.sv, SEARCH: the slowest code still
+fast and the next counted over two windows each, the nearer kept). Seven of eight seeds then lock, in
+21.0 to 22.9 us (band 10 or 11).
+Still failing: seed 5. Its trace (band 10) settles at 7.99636 GHz with vctrl 0.430 V, dz = 1 in every
+ref4 cycle printed and no helper charge: the helper's phase error does not seem to walk out of the dead
+zone although div slips about 7 ps per ref4 cycle. Cause not seen yet (a guess: the plant's helper phase
+is read modulo a period that hides the slip); cold_start and relock stay without a value meanwhile.
