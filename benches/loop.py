@@ -291,7 +291,10 @@ class Bench:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix|out of memory", line)]
+        solved = "Initial Transient Solution" in text or bool(re.search(r"No\. of Data Rows : [1-9]", text))
+        # "singular matrix" warnings of ngspice's gmin stepping are failures only where no solution followed
+        pattern = r"(?i)^\s*error|timestep too small|aborted|out of memory" + ("" if solved else "|singular matrix")
+        bad = [line for line in text.split("\n") if re.search(pattern, line)]
         if done.returncode != 0 or bad:
             op = bool(OP_FAILED.search(text) or "out of memory" in text) and "Initial Transient Solution" not in text
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
