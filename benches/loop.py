@@ -51,10 +51,11 @@ F_REF = 250e6
 # row lock_start_error asks for 20 ps.
 START_PS = -10.0
 # The closed-loop run. The loop's time response (cells/lpf.sch, its sums) leaves a 25 ps start error at
-# about 11 ppm over the last 16 reference cycles after 360 ns and about 1 ppm after 420 ns; at today's
-# simulation cost (about 30 ms per step on one core) the sign-off's run is 320 ns, which keeps CI inside
-# its time limit; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "320")) * 1e-9
+# about 11 ppm over the last 16 reference cycles after 360 ns and about 1 ppm after 420 ns. At today's
+# simulation cost (30-40 ms per step on a loaded core) the sign-off's run is 200 ns, which keeps CI
+# inside its time limit with every corner run side by side: the lock rows stay open until the deck is
+# cheaper; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "200")) * 1e-9
 TIMING_S = 20e-9         # the holdover timing run
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 SPUR_STEPS = 200         # and 200 where a spectrum is read

@@ -134,7 +134,7 @@ analog, the layout fault and the wire-capacitance report. `signoff/pending` list
 row not met, with its reason.
 
 Known limits (schematic benches; details in the notes and in `signoff/pending`):
-- the closed-loop bench costs about 30 ms per step on one core, so the sign-off's run is 320 ns long, less
+- the closed-loop bench costs about 30 ms per step on one core, so the sign-off's run is 200 ns long, less
   than the loop needs to settle a 25 ps start under 10 ppm (about 420 ns): `make loop-long` runs 440 ns at
   tt for the record (docs/notes/loop_lock.md). The CMOS blocks (tspcdiv, pfd, cp, refbuf) are most of the
   cost, and the comparison of the model with the transistor loop (`agreement`) is left out of CI for it;
@@ -161,12 +161,13 @@ Other targets: `make bench-NAME` (one bench at tt), `make logic`, `make reset`, 
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the list of what is not met yet.
 
-How long CI takes: the four closed-loop runs (tt at both ratios, slow, fast) take about 65-75 minutes each
-on one core and run side by side; the oscillator bench (nine corner and temperature points, 4-6 minutes
-each), the model bench (six corner and ratio points, about 5 minutes each with two ngspice runs), the
-detector and buffer benches with their mismatch samples and the faults fill the other cores. On 8 cores
-that is about 80-90 minutes, an estimate from the runs named (the aim is 30 minutes and the limit held for it 60: the loop's cost above is the reason).
-On 2 cores the same work, about 600 core-minutes, would take about 5 hours, over CI's 120-minute limit.
+How long CI takes (an estimate from the runs named in the notes, 2026-12-19): the closed-loop runs (tt at
+both ratios, slow, fast) take about 45-60 minutes each on one core and run side by side; the oscillator
+bench (nine corner and temperature points, 4-6 minutes each), the model bench (six corner and ratio points,
+about 5 minutes each with two ngspice runs), the detector and buffer benches with their mismatch samples
+and the faults fill the other cores. On 8 cores that is about 65-75 minutes (the aim is 30 minutes and the
+limit held for it 60: the loop's cost above is the reason). On 2 cores the same work, about 450
+core-minutes, would take about 4 hours, over CI's 120-minute limit.
 
 ## Power budget (typical corner, locked, 100 ohm differential load)
 

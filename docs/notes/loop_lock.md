@@ -49,5 +49,5 @@ rusage) took 30 ms per time step on one core of a loaded machine: 420 ns at 50 s
 Cause: the cost of the deck, not the loop: its CMOS blocks hold 318 PSP MOS (tspcdiv 113, pfd 100, cp 55,
 refbuf 50), most of the device evaluation time (estimate from the per-device costs of traps.md).
 
-Handling: the sign-off's run is 320 ns, which keeps CI inside its time limit, and the lock rows stay
+Handling: the sign-off's run is 200 ns, which keeps CI inside its time limit with every corner run side by side, and the lock rows stay
 pending until the deck is cheaper; `make loop-long` runs 440 ns at tt for the record.
