@@ -47,7 +47,8 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   (smallest VCE of Q1/Q2), worst_lv_v (largest voltage of a varactor node or a bank switch node to VSS,
 *   and of a varactor gate to its source/drain), cin_vctrl_ff (capacitance into vctrl at 1 MHz, band_8g0,
 *   0.6 V), feed_pole_mhz (-3 dB frequency of v(vp)/v(vctrl), band_8g0 at 0.6 V), npoint_fail (points whose
-*   measurement failed; any failure also forces fmin_ghz = 99, fmax_ghz = 0, overlap_min_mhz = -999).
+*   measurement failed; after any failure fmin_ghz, fmax_ghz and overlap_min_mhz are not printed, so their
+*   rows fail as not measured).
 * Run time: 25 transients of 800 steps (two of them 1600 and 3200) and one AC run: about 29 transients'
 *   worth, 4 to 8 minutes per corner and temperature on one core (8 to 15 s per transient, by machine load).
 
@@ -420,16 +421,13 @@ while k lt 4
   let k = k + 1
 end
 let kv8 = (fb8[3] - fb8[1])/0.4*1000
-if nfail gt 0
-  let fmin = 99
-  let fmax = 0
-  let ovl = -999
-end
 echo "vctrl_low_v = 0.2"
 echo "vctrl_high_v = 1.0"
-echo "fmin_ghz = $&fmin"
-echo "fmax_ghz = $&fmax"
-echo "overlap_min_mhz = $&ovl"
+if nfail eq 0
+  echo "fmin_ghz = $&fmin"
+  echo "fmax_ghz = $&fmax"
+  echo "overlap_min_mhz = $&ovl"
+end
 echo "band_8g0 = $&b8"
 echo "band_7g75 = $&b775"
 echo "kvco_8g0_mhz_per_v = $&kv8"
