@@ -146,9 +146,9 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   point (trouble with xbias.xq2), also with the nodesets; bias + coil + outbuf without the vco fails the
   same way (hand op runs in build/work). The stand-in stays in benches/vco.sp.
 
-## Bench: no operating point for two transients at tt, 105 C
+## Bench: no operating point for four transients at tt, 105 C
 - What failed: in the whole sign-off run of 2026-12-19 (CI, schematic), the oscillator bench at tt,
-  105 C found no operating point for two of its transients ("Transient op failed, timestep too small" after
+  105 C found no operating point for four of its transients ("Transient op failed, timestep too small" after
   gmin and source stepping), while the other eight corner and temperature points ran and met the tuning
   rows (fmin 6.87-7.58 GHz, fmax 8.20-8.97 GHz, overlap at least 37.4 MHz).
 - Cause: not found; the same operating-point weakness of the bias cell inside large decks as in
