@@ -49,3 +49,17 @@ In the first run at tt (2026-12-19) the tank runs all converged in the guided st
 
 Not fixed: the plain operating point of the decks. The bias cell's robustness inside large decks is being
 reworked (its own note); with it the plain stage should serve and the bench gets faster.
+
+## The whole sign-off run of 2026-12-19 (CI, schematic, 320 ns closed-loop runs)
+- tt, ratio 32: every tank run converged in the guided stage; the timing run and the closed-loop run in
+  the aided stage (rshunt in the run).
+- tt, ratio 31: the timing run's aided op failed ("trouble with xana.xbias.xq2") and its power-up
+  transient stopped at 354 ns ("Timestep too small ... trouble with xana.xvco.xqt6", a tail device of the
+  oscillator, which runs with self-heating): no closed-loop run, lock_ratio31 has no value.
+- slow: the first tank run found no operating point in any stage (bias core); no value at slow.
+- fast: the first plain tank run that converged printed a "singular matrix" warning of the gmin
+  stepping, which the bench took for a failure and stopped. Fixed: such a warning fails a run only where
+  no solution followed; the next run goes on at fast.
+Next: the same guided start in the oscillator and model benches; selft = 0 on the oscillator's tail
+devices (their heating to be estimated first); a cheaper loop deck, so that the power-up fallback costs
+less.
