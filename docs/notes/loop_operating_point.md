@@ -51,8 +51,8 @@ Not fixed: the plain operating point of the decks. The bias cell's robustness in
 reworked (its own note); with it the plain stage should serve and the bench gets faster.
 
 ## The whole sign-off run of 2026-12-19 (CI, schematic, 320 ns closed-loop runs)
-- tt, ratio 32: every tank run converged in the guided stage; the timing run and the closed-loop run in
-  the aided stage (rshunt in the run).
+- tt, ratio 32: every tank run converged in the guided stage, the timing run in the aided stage (rshunt
+  in the run); its closed-loop run starts from the aided stage.
 - tt, ratio 31: the timing run's aided op failed ("trouble with xana.xbias.xq2") and its power-up
   transient stopped at 354 ns ("Timestep too small ... trouble with xana.xvco.xqt6", a tail device of the
   oscillator, which runs with self-heating): no closed-loop run, lock_ratio31 has no value.
