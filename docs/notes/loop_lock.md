@@ -51,3 +51,13 @@ refbuf 50), most of the device evaluation time (estimate from the per-device cos
 
 Handling: the sign-off's run is 200 ns, which keeps CI inside its time limit with every corner run side by side, and the lock rows stay
 pending until the deck is cheaper; `make loop-long` runs 440 ns at tt for the record.
+
+## The 440 ns run for the record did not finish
+What failed: `make loop-long` (tt, ratio 32, 440 ns; started 2026-12-19 11:27 on a machine that ran the
+whole sign-off beside it) was stopped by the bench's 100-minute time-out: its tank runs (guided stage)
+and timing run (aided stage) took about 11 minutes, and its closed-loop run was still running after 85
+minutes, so it gives no lock figure. At 30-40 ms per step the 176,000 steps of 440 ns need 90 to 120
+minutes.
+Cause: the deck's cost (above).
+Next: run benches/loop.py for the record outside the sign-off's time-out, or make the deck cheaper first
+(own smaller CMOS cells in tspcdiv, pfd, cp and refbuf).
