@@ -139,7 +139,7 @@ row not met, with its reason.
 Known limits (schematic benches; details in the notes and in `signoff/pending`):
 - the closed-loop bench costs about 30 ms per step on one core, so the sign-off's run is 200 ns long, less
   than the loop needs to settle a 25 ps start under 10 ppm (about 420 ns): `make loop-long` runs 440 ns at
-  tt for the record (docs/notes/loop_lock.md). The CMOS blocks (tspcdiv, pfd, cp, refbuf) are most of the
+  tt for the record, which at today's cost overran the bench's 100-minute time-out (docs/notes/loop_lock.md). The CMOS blocks (tspcdiv, pfd, cp, refbuf) are most of the
   cost, and the comparison of the model with the transistor loop (`agreement`) is left out of CI for it;
 - the decks that hold the bias cell with all its consumers find no plain DC operating point: the benches
   go through guided stages (docs/notes/loop_operating_point.md);
