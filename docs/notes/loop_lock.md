@@ -61,3 +61,16 @@ minutes.
 Cause: the deck's cost (above).
 Next: run benches/loop.py for the record outside the sign-off's time-out, or make the deck cheaper first
 (own smaller CMOS cells in tspcdiv, pfd, cp and refbuf).
+
+## The whole sign-off run's closed loop at tt, ratio 32 (320 ns, 2026-12-19, schematic)
+Printed by benches/loop.py in the CI run on a clean clone (bench_minutes 72.65): band 11, vinit 0.566 V,
+preset error -702 ppm (the timing run's holdover frequency against the tank run's), start error
+23.6 ps, freq_error_ppm 66.4 over the last 16 reference cycles (the phase still drifting -4.45 ps in
+them), end phase +13.6 ps (the detector's zero is about +16 ps), vctrl 0.596 V at the end, dz high and no
+up or dn pulse in the last 16 reference cycles, power 32.7 mW.
+Reading: the helper has handed over and the sampling loop is pulling the phase in, but the run is too
+short to settle: besides the phase step, the preset starts about 700 ppm off, a frequency step that the
+type-II loop settles more slowly than the phase step of the sums above. A guess for the 700 ppm: the
+tank deck's loads and the whole loop's differ (the tank deck holds the detector in reset and terminates
+the second divider with an estimate). Next: take the preset from the loop deck itself (the timing run's
+frequency) and correct vinit by Kvco before the closed-loop run.
