@@ -57,6 +57,8 @@ START_PS = -10.0
 # cheaper; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "200")) * 1e-9
 TIMING_S = 20e-9         # the holdover timing run
+PRESET_PPM = 20.0        # the holdover frequency error the preset is corrected to
+PRESET_TRIES = 2         # at most this many more timing runs for the correction
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 SPUR_STEPS = 200         # and 200 where a spectrum is read
 SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
@@ -421,6 +423,22 @@ class Bench:
             raise measure.MeasureError("the timing run shows too few div, ref4 or sampling edges")
         return edges
 
+    def correct_preset(self, band, vinit, kvco, edges):
+        """The tank deck holds the detector in reset and ends the dividers in estimated loads, so its
+        control voltage leaves the whole loop deck's holdover frequency off the target (-702 ppm at tt in
+        the sign-off run of 2026-12-19, docs/notes/loop_lock.md). The preset is moved by the tank runs'
+        Kvco until the timing run's holdover frequency lies within PRESET_PPM of the target (at most
+        PRESET_TRIES more timing runs); the last timing run gives the alignment. Returns (vinit, edges,
+        number of corrections)."""
+        tries = 0
+        while abs(edges["f_hold"] / self.f_target - 1) > PRESET_PPM * 1e-6 and tries < PRESET_TRIES:
+            vinit -= (edges["f_hold"] - self.f_target) / kvco
+            if not 0.2 <= vinit <= 1.0:
+                raise measure.MeasureError(f"the corrected preset vctrl = {vinit:.3f} V lies outside 0.2 to 1.0 V")
+            edges = self.timing(band, vinit)
+            tries += 1
+        return vinit, edges, tries
+
     def middles(self, t, samp):
         """Middles of the sampling pulses (midpoints of their VDD/2 crossings): the reference sampling instants."""
         half = self.vdd / 2
@@ -500,6 +518,8 @@ def main():
     try:
         band, vinit, kvco = bench.preset()
         edges = bench.timing(band, vinit)
+        first_error = edges["f_hold"] / bench.f_target - 1
+        vinit, edges, corrections = bench.correct_preset(band, vinit, kvco, edges)
         delay = bench.reference_delay(edges)
         # The spectrum window (200 steps per cycle) costs about a fifth of the run: it is run where the
         # row ref_spur is held, the slow corner, and the spur is printed only where it was run.
@@ -514,6 +534,8 @@ def main():
     print(f"band = {band}")
     print(f"vinit_v = {vinit:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"tank_preset_error_ppm = {first_error * 1e6:.2f}")
+    print(f"preset_corrections = {corrections}")
     print(f"preset_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
     print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
