@@ -7,13 +7,16 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
    voltage of that frequency from the local slope (the code and voltage that the logic's band search and
-   the helper would leave); the preset's frequency error is read in the timing run;
-2. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
+   the helper would leave);
+2. short holdover runs of the whole loop deck (HOLDOVER_S) that move that control voltage by the tank
+   runs' Kvco until the loop deck's own frequency lies within PRESET_PPM of the target (the tank deck
+   runs about 700 ppm off the loop deck at tt);
+3. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
    preset, TIMING_S long, that reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
    the sampling pulse at the detector);
-3. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
+4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
    Its step is 1/50 of the VCO period, and at the slow corner, where the row ref_spur is held, 1/200 in
    the last SPUR_CYCLES reference cycles, where the spectrum is read (breakpoints of a dummy PWL source
    force the finer step there alone); elsewhere ref_spur_dbc is not printed.
@@ -57,6 +60,7 @@ START_PS = -10.0
 # cheaper; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "200")) * 1e-9
 TIMING_S = 20e-9         # the holdover timing run
+HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)
 PRESET_PPM = 20.0        # the holdover frequency error the preset is corrected to
 PRESET_TRIES = 2         # at most this many more timing runs for the correction
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
@@ -423,21 +427,27 @@ class Bench:
             raise measure.MeasureError("the timing run shows too few div, ref4 or sampling edges")
         return edges
 
-    def correct_preset(self, band, vinit, kvco, edges):
+    def holdover(self, band, vinit):
+        """The whole loop deck's frequency in holdover at this preset (ota_en = 0, cp_en = 0), over the
+        second half of a HOLDOVER_S run."""
+        t, v = self.run(f"holdover_v{vinit:.5f}", HOLDOVER_S, ["v(xana.lp)", "v(xana.ln)"], ratio=self.ratio,
+                        band=band, vinit=vinit, tref=1e-9, otaon=0, cpon=0)
+        return measure.frequency(t, v["v(xana.lp)"] - v["v(xana.ln)"], HOLDOVER_S / 2, HOLDOVER_S)
+
+    def correct_preset(self, band, vinit, kvco, f_hold):
         """The tank deck holds the detector in reset and ends the dividers in estimated loads, so its
         control voltage leaves the whole loop deck's holdover frequency off the target (-702 ppm at tt in
         the sign-off run of 2026-12-19, docs/notes/loop_lock.md). The preset is moved by the tank runs'
-        Kvco until the timing run's holdover frequency lies within PRESET_PPM of the target (at most
-        PRESET_TRIES more timing runs); the last timing run gives the alignment. Returns (vinit, edges,
-        number of corrections)."""
+        Kvco until the loop deck's holdover frequency (holdover()) lies within PRESET_PPM of the target,
+        with at most PRESET_TRIES more holdover runs. Returns (vinit, f_hold, number of corrections)."""
         tries = 0
-        while abs(edges["f_hold"] / self.f_target - 1) > PRESET_PPM * 1e-6 and tries < PRESET_TRIES:
-            vinit -= (edges["f_hold"] - self.f_target) / kvco
+        while abs(f_hold / self.f_target - 1) > PRESET_PPM * 1e-6 and tries < PRESET_TRIES:
+            vinit -= (f_hold - self.f_target) / kvco
             if not 0.2 <= vinit <= 1.0:
                 raise measure.MeasureError(f"the corrected preset vctrl = {vinit:.3f} V lies outside 0.2 to 1.0 V")
-            edges = self.timing(band, vinit)
+            f_hold = self.holdover(band, vinit)
             tries += 1
-        return vinit, edges, tries
+        return vinit, f_hold, tries
 
     def middles(self, t, samp):
         """Middles of the sampling pulses (midpoints of their VDD/2 crossings): the reference sampling instants."""
@@ -517,9 +527,9 @@ def main():
     bench = Bench()
     try:
         band, vinit, kvco = bench.preset()
+        f_first = bench.holdover(band, vinit)
+        vinit, f_hold, corrections = bench.correct_preset(band, vinit, kvco, f_first)
         edges = bench.timing(band, vinit)
-        first_error = edges["f_hold"] / bench.f_target - 1
-        vinit, edges, corrections = bench.correct_preset(band, vinit, kvco, edges)
         delay = bench.reference_delay(edges)
         # The spectrum window (200 steps per cycle) costs about a fifth of the run: it is run where the
         # row ref_spur is held, the slow corner, and the spur is printed only where it was run.
@@ -534,7 +544,7 @@ def main():
     print(f"band = {band}")
     print(f"vinit_v = {vinit:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"tank_preset_error_ppm = {first_error * 1e6:.2f}")
+    print(f"tank_preset_error_ppm = {(f_first / bench.f_target - 1) * 1e6:.2f}")
     print(f"preset_corrections = {corrections}")
     print(f"preset_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")

@@ -40,7 +40,7 @@ printed first): a cold start with no lock flag within 100 us is such a figure.
 Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (bench `model`); the tank's
 transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
-Bench `agreement` adds benches/loop.py's preset, timing and a closed-loop run of AGREE_TSTOP (260 ns, 50 steps per cycle).
+Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (260 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
@@ -705,6 +705,7 @@ def agreement(runner, p):
     b = loop.Bench()
     try:
         band, vinit, kvco = b.preset()
+        vinit, _, _ = b.correct_preset(band, vinit, kvco, b.holdover(band, vinit))
         edges = b.timing(band, vinit)
         delay = b.reference_delay(edges)
         # The phase-step response is compared over AGREE_TSTOP: the step's main transient, without the

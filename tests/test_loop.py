@@ -126,44 +126,37 @@ XQ1 q p e VSS npn13G2 Nx=1
     assert loop.nodeset_lines({"b": 2, "a": 1}) == [".nodeset v(a)=1", ".nodeset v(b)=2"]
 
 
-def timing_of(f_at):
-    """A stand-in for Bench.timing: the holdover frequency of the deck at vinit, and a count of calls."""
-    calls = []
-
-    def timing(band, vinit):
-        calls.append(vinit)
-        return {"f_hold": f_at(vinit)}
-    return timing, calls
-
-
 @pytest.mark.parametrize("offset_ppm", [-702.0, 450.0])
 def test_preset_is_corrected_towards_the_target(bench, offset_ppm):
     # The loop deck runs offset_ppm off the tank deck's line, Kvco 200 MHz/V in both.
     kvco = 200e6
+    calls = []
     f_at = lambda v: bench.f_target * (1 + offset_ppm * 1e-6) + kvco * (v - 0.6)
-    bench.timing, calls = timing_of(f_at)
-    vinit, edges, tries = bench.correct_preset(11, 0.6, kvco, {"f_hold": f_at(0.6)})
+    bench.holdover = lambda band, v: calls.append(v) or f_at(v)
+    vinit, f_hold, tries = bench.correct_preset(11, 0.6, kvco, f_at(0.6))
     assert tries == 1 and len(calls) == 1
-    assert abs(edges["f_hold"] / bench.f_target - 1) < 1e-9
+    assert abs(f_hold / bench.f_target - 1) < 1e-9
     assert vinit == pytest.approx(0.6 - offset_ppm * 1e-6 * bench.f_target / kvco, abs=1e-9)
 
 
 def test_preset_within_its_tolerance_is_kept(bench):
-    bench.timing, calls = timing_of(lambda v: bench.f_target * (1 + 5e-6))
-    vinit, edges, tries = bench.correct_preset(11, 0.6, 200e6, {"f_hold": bench.f_target * (1 + 5e-6)})
+    calls = []
+    bench.holdover = lambda band, v: calls.append(v) or bench.f_target
+    vinit, f_hold, tries = bench.correct_preset(11, 0.6, 200e6, bench.f_target * (1 + 5e-6))
     assert (vinit, tries, calls) == (0.6, 0, [])
 
 
 def test_preset_that_leaves_the_control_range_fails(bench):
-    bench.timing, calls = timing_of(lambda v: bench.f_target * 1.02)
+    bench.holdover = lambda band, v: bench.f_target * 1.02
     with pytest.raises(measure.MeasureError):
-        bench.correct_preset(11, 0.6, 200e6, {"f_hold": bench.f_target * 1.02})
+        bench.correct_preset(11, 0.6, 200e6, bench.f_target * 1.02)
 
 
 def test_preset_stops_after_its_tries(bench):
     # A deck whose frequency moves at half the tank's Kvco: the corrections close in but stop at two.
+    calls = []
     f_at = lambda v: bench.f_target * (1 - 400e-6) + 100e6 * (v - 0.6)
-    bench.timing, calls = timing_of(f_at)
-    vinit, edges, tries = bench.correct_preset(11, 0.6, 200e6, {"f_hold": f_at(0.6)})
+    bench.holdover = lambda band, v: calls.append(v) or f_at(v)
+    vinit, f_hold, tries = bench.correct_preset(11, 0.6, 200e6, f_at(0.6))
     assert tries == loop.PRESET_TRIES == len(calls)
-    assert abs(edges["f_hold"] / bench.f_target - 1) == pytest.approx(100e-6, rel=1e-6)
+    assert abs(f_hold / bench.f_target - 1) == pytest.approx(100e-6, rel=1e-6)
