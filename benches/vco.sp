@@ -50,7 +50,8 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   measurement failed; after any failure fmin_ghz, fmax_ghz and overlap_min_mhz are not printed, so their
 *   rows fail as not measured).
 * Run time: 25 transients of 800 steps (two of them 1600 and 3200) and one AC run: about 29 transients'
-*   worth, 4 to 8 minutes per corner and temperature on one core (8 to 15 s per transient, by machine load).
+*   worth, 1.6 to 2.4 minutes per corner and temperature on one core, two runs side by side on a loaded
+*   machine (signoff sim ... vco --corner tt, slow, fast, 2026-12-19: 99-140 s), up to 8 minutes by load.
 
 .param code=0 vc=0.6
 Vcc vcc 0 {vcc}
@@ -84,10 +85,11 @@ Rb4 b4s b4 1k
 
 Xcoil vccv 0 lp ln coil
 Xvco vccv vdd 0 vctrl b0 b1 b2 b3 b4 en ib lp ln vco
-* convergence aid: without it the DC point of the bias cell + vco fails gmin and source stepping at fast
-* -40 C for some codes (trouble in xbias.xq2); the vco cell alone converges without any (benches/vco_op.sp).
-* Even with it, 1 of 25 points at fast -40 C still fails (signoff sim ... --corner fast --at temp=-40, 2026-12-19).
-.nodeset v(ib)=1.8 v(xvco.nf)=1.02 v(xbias.b)=0.80 v(xbias.c)=0.87 v(xbias.g)=1.42
+* No .nodeset: each point's operating point is the plain one of the circuit as drawn. The fixed nodeset
+* this deck used to carry (ib 1.8, nf 1.02, bias core b 0.80, c 0.87, g 1.42 V: the fast -40 C solution)
+* lies 0.08-0.19 V off the solution at 105 C, and with it four points at tt 105 C found no operating point;
+* without it the operating points of all 21 distinct points converge at all nine corner and temperature
+* points (op sweep of this deck, 2026-12-19; docs/notes/vco.md).
 * start-up kick (see header)
 Ikick 0 lp PULSE(0 2m 10p 10p 10p 40p)
 * loads: the real next stages (see header)

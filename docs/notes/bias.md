@@ -96,3 +96,6 @@
 - Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
   sources 43.2 uA at slow 105 C (44.1 uA at 0.9 V), 49.3 uA at tt 27 C, 55.5 uA at fast -40 C.
 - Status: open. The cell is unchanged; the decks keep their core nodesets.
+- The oscillator bench (benches/vco.sp) no longer carries a core nodeset: its fixed values (the fast -40 C
+  solution) made four points at tt 105 C fail, and without them all of its operating points converge at the
+  nine corner and temperature points, each by dynamic gmin stepping (docs/notes/vco.md).

@@ -139,7 +139,8 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   during gmin and source stepping now that its ib_vco output sits at 1.9 V (beta helper), outside the
   0.4-1.0 V pin range its header states. The vco cell alone converges at tt, slow and fast with en = 0
   and 1 (benches/vco_op.sp, op_fail = 0).
-- Fix: none yet (the nodesets are a bench aid, not a fix).
+- Fix: none then (the nodesets were a bench aid, not a fix). The bench has since dropped the nodeset (last
+  section): without it the 21 distinct points at fast -40 C converge (op sweep, 2026-12-19).
 
 ## The real outbuf on the tank (h/outbuf at 9302a92)
 - What failed: with the outbuf cell in place of the 16 fF stand-in, every point at fast -40 C had no DC
@@ -149,10 +150,51 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
 ## Bench: no operating point for four transients at tt, 105 C
 - What failed: in the whole sign-off run of 2026-12-19 (CI, schematic), the oscillator bench at tt,
   105 C found no operating point for four of its transients ("Transient op failed, timestep too small" after
-  gmin and source stepping), while the other eight corner and temperature points ran and met the tuning
-  rows (fmin 6.87-7.58 GHz, fmax 8.20-8.97 GHz, overlap at least 37.4 MHz).
-- Cause: not found; the same operating-point weakness of the bias cell inside large decks as in
-  docs/notes/bias.md is a guess.
-- Handling: the bench printed sentinel figures (fmin 99 GHz, fmax 0, overlap -999 MHz) after such a
-  failure; it now prints no figure, so the rows fail as not measured there. The rows stand in
-  signoff/pending. Next: the guided operating point of benches/loop.py (bias core and aided guesses).
+  gmin and source stepping, "trouble with xbias.xq2"), so it printed no tuning figure there; the other eight
+  corner and temperature points ran and met the tuning rows. Rerun by hand the same way
+  (`signoff sim ... vco --corner tt --at temp=105`): codes 2 (0.2 and 1.0 V), 15 (1.0 V) and 31 (1.0 V).
+- What the saved nodes showed (op-only copies of that run's deck, ngspice 45, sparse solver, 2026-12-19):
+  - At a failing point every node of the deck is NaN in "Last Node Voltages", the bench's 1 kohm-fed
+    inputs too; "The temperature limiting function received NaN" (a self-heating npn13G2) is printed before
+    the first gmin stepping. xbias.xq2 is only the first HBT of the device list: it does not locate the fault.
+  - The deck carried a fixed `.nodeset v(ib)=1.8 v(xvco.nf)=1.02 v(xbias.b)=0.80 v(xbias.c)=0.87
+    v(xbias.g)=1.42`, the fast -40 C solution. The solution at tt 105 C (op of the same deck, code 4,
+    0.2 V) is ib 1.650, nf 0.938, b 0.615, c 0.886, g 1.277 V: b 0.19 V and g 0.14 V off.
+  - The state from which ngspice releases a nodeset (the same deck with those five nodes held by sources,
+    code 2, 0.2 V, test copy): the bias core's Q1, whose base b is held 0.19 V above its point, sinks 0.85 mA
+    out of the held node c (10 uA at its point), and the vco cell draws 4.6 mA from VCC against 3.49 mA. With
+    the five nodes held at the tt 105 C values instead, the holders carry under 2 uA.
+  - The 21 distinct operating points of the bench (codes 0, 1, 2, 4, 8, 16, 7, 15, 31 at 0.2 and 1.0 V, the
+    8.0 GHz band at 0.4, 0.6, 0.8 V), op sweep of the deck at tt 105 C: 17 of 21 with the fixed nodeset (the
+    four failures of the bench), 18 of 21 with the nodeset moved to the tt 105 C values, 21 of 21 without a
+    nodeset. Without a nodeset, all 21 at all nine corner and temperature points converge (189 of 189,
+    dynamic gmin stepping after the direct Newton; the NaN message still appears once per run).
+  - Self-heating at the tt 105 C point (thermal nodes of the saved op): Q1/Q2 11.2 K, tail Qt1..Qt6 0.63 K,
+    Qr 0.50 K, Qf 1.21 K, the detector's HBTs up to 3.2 K. With selft = 0 on Qt1..Qt6, Qr and Qf (test copy)
+    the fixed nodeset also converges at 189 of 189: the search is sensitive to any change of the matrix (the
+    detector's HBTs at selft = 0 alone also clear the four points), so self-heating is not the cause and the
+    cell keeps it.
+- Cause: the bench's fixed nodeset. A nodeset on five nodes with every other node starting from zero is not
+  a consistent start, and at 105 C its values (the fast -40 C solution) are far from the solution; the solver's
+  path from it failed at four points. The circuit's own operating point is found without it everywhere.
+- Fix (bench): benches/vco.sp carries no nodeset; each point starts from the plain operating point of the
+  circuit as drawn. Over the nine corner and temperature points (signoff sim ... vco --corner tt, slow, fast,
+  2026-12-19, schematic) npoint_fail = 0 and every point meets the tuning rows (fmin at most 7.7 GHz, fmax
+  at least 8.05 GHz, overlap at least 1 MHz):
+
+  | corner | temp C | fmin_ghz | fmax_ghz | overlap_min_mhz | residual_ppm |
+  |--------|--------|----------|----------|-----------------|--------------|
+  | tt     | -40    | 7.2030   | 8.5689   | 57.7            | 0.25         |
+  | tt     | 27     | 7.1978   | 8.5620   | 59.1            | 1.58         |
+  | tt     | 105    | 7.1910   | 8.5502   | 59.0            | 2.25         |
+  | slow   | -40    | 6.8875   | 8.2160   | 37.4            | 0.25         |
+  | slow   | 27     | 6.8796   | 8.2090   | 41.0            | 0.92         |
+  | slow   | 105    | 6.8702   | 8.1986   | 45.4            | 2.92         |
+  | fast   | -40    | 7.5761   | 8.9699   | 71.3            | 10.2         |
+  | fast   | 27     | 7.5717   | 8.9603   | 68.4            | 6.40         |
+  | fast   | 105    | 7.5661   | 8.9451   | 63.5            | 2.90         |
+
+  Each corner and temperature took 99-140 s (two runs side by side on a loaded machine). Every point still
+  reaches its operating point only through dynamic gmin stepping after a failed direct Newton (the bias cell,
+  docs/notes/bias.md), so the search stays sensitive to changes of the deck: a point that fails again shows
+  as npoint_fail and no tuning figure.
