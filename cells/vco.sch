@@ -39,7 +39,9 @@ Varactor. Ccp/Ccn (cmim 11.5x11.5 um, 200 fF) couple lp/ln to vp/vn, which Rsp/R
 Wire loads (estimates, cap_cmim): Cwp/Cwn 14.9 fF (3.1x3.1 um) on lp/ln for the tank routes to the three consumers (about 150 um each side);
   Cwe 3.2 fF on ce; Cwgp/Cwgn 2.4 fF on vp/vn; Cwv 5.2 fF on vctrl. MOS junction areas: as = ad = 0, so the kit subcircuit computes them from w and ng (pre-layout).
 Power: 3.34-3.59 mA from VCC (tail, vbb divider, Qf) over the nine points, 8.0-9.2 mW; the budget named 3 mA, 7.5 mW: the tail was raised for the amplitude floor at slow 105 C.
-npn13G2 with the kit's default self-heating (selft=1); substrate pins on VSS.} -400 -800 0 0 0.3 0.3 {}
+npn13G2: the core pair Q1/Q2 with the kit's default self-heating (selft=1); the tail Qt1-Qt6, its reference Qr and the follower Qf with selft = 0:
+  their self-heating at tt 105 C is 0.63 K (tail), 0.50 K (Qr) and 1.21 K (Qf) (the model's temperature node, op of benches/vco.sp, 2026-12-19), under 3 mV of Vbe,
+  while their thermal nodes stalled the closed-loop power-up run at ratio 31 ('Timestep too small ... xana.xvco.xqt6', docs/notes/loop_operating_point.md). Substrate pins on VSS.} -400 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=VSS}
@@ -66,7 +68,7 @@ C {lab_pin.sym} 220 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rs w=6e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l9 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 400 430 0 0 {name=l10 sig_type=std_logic lab=tx}
-C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Qt1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Qt1 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 620 370 0 0 {name=l11 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 580 400 0 0 {name=l12 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 430 0 0 {name=l13 sig_type=std_logic lab=et1}
@@ -74,7 +76,7 @@ C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rt1 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l15 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 800 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Qt2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Qt2 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 1020 370 0 0 {name=l17 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 980 400 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 430 0 0 {name=l19 sig_type=std_logic lab=et2}
@@ -82,7 +84,7 @@ C {lab_pin.sym} 1020 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Rt2 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l21 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=Qt3 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=Qt3 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 1420 370 0 0 {name=l23 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1380 400 0 0 {name=l24 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1420 430 0 0 {name=l25 sig_type=std_logic lab=et3}
@@ -90,7 +92,7 @@ C {lab_pin.sym} 1420 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=Rt3 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l27 sig_type=std_logic lab=et3}
 C {lab_pin.sym} 1600 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=Qt4 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=Qt4 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 1820 370 0 0 {name=l29 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 400 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 430 0 0 {name=l31 sig_type=std_logic lab=et4}
@@ -98,7 +100,7 @@ C {lab_pin.sym} 1820 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=Rt4 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l33 sig_type=std_logic lab=et4}
 C {lab_pin.sym} 2000 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=Qr model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=Qr model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 2220 370 0 0 {name=l35 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2220 430 0 0 {name=l37 sig_type=std_logic lab=er}
@@ -392,12 +394,12 @@ C {lab_pin.sym} 1400 1830 0 0 {name=l_1400_1800b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=Rf w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l_1600_1800a sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1600 1830 0 0 {name=l_1600_1800b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1800 1800 0 0 {name=Qf model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 1800 0 0 {name=Qf model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 1770 0 0 {name=l_1800_1800c sig_type=std_logic lab=cf}
 C {lab_pin.sym} 1780 1800 0 0 {name=l_1800_1800b sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 1830 0 0 {name=l_1800_1800e sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1820 1800 0 0 {name=l_1800_1800s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=Qt5 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=Qt5 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 1970 0 0 {name=l_0_2000c sig_type=std_logic lab=tx}
 C {lab_pin.sym} -20 2000 0 0 {name=l_0_2000b sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 2030 0 0 {name=l_0_2000e sig_type=std_logic lab=et5}
@@ -405,7 +407,7 @@ C {lab_pin.sym} 20 2000 0 0 {name=l_0_2000s sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=Rt5 w=2e-6 l=3.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1970 0 0 {name=l_200_2000a sig_type=std_logic lab=et5}
 C {lab_pin.sym} 200 2030 0 0 {name=l_200_2000b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 2000 0 0 {name=Qt6 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 400 2000 0 0 {name=Qt6 model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 1970 0 0 {name=l_400_2000c sig_type=std_logic lab=tx}
 C {lab_pin.sym} 380 2000 0 0 {name=l_400_2000b sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 2030 0 0 {name=l_400_2000e sig_type=std_logic lab=et6}

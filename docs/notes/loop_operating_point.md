@@ -63,3 +63,14 @@ reworked (its own note); with it the plain stage should serve and the bench gets
 Next: the same guided start in the oscillator and model benches; selft = 0 on the oscillator's tail
 devices (their heating to be estimated first); a cheaper loop deck, so that the power-up fallback costs
 less.
+
+## Power-up at ratio 31 stalled on a tail device of the oscillator
+What failed: `signoff sim signoff/ebsampleclock.toml loop --corner tt` (ratio 31 point, 2026-12-19,
+schematic): the holdover run's aided op failed ("trouble with xana.xbias.xq2", every node NaN) and its
+power-up fallback stopped at 354 ns with "Timestep too small ... trouble with xana.xvco.xqt6", one of the
+six tail devices, the same as in the CI run before.
+Cause: not shown. A guess: the tail devices' self-heating networks (thermal nodes) make the power-up
+stiff; they heat by only 0.63 K at tt 105 C (the model's temperature node, benches/vco.sp op).
+Fix: the tail Qt1-Qt6, its reference Qr and the follower Qf run with selft = 0 (cells/vco.sch header,
+with the heating figures); the bias cell's operating point is reworked in its own note. To confirm on
+the next loop run at ratio 31.
