@@ -55,10 +55,6 @@ vzero z 0 0
 
 * ---- bias cell (en high)
 xb vccb vddb 0 vddb ibv ld ibo ld ld ld ld ibc ld bias
-* The bias cell's self-biased core has a second, zero-current DC state; these nodesets (initial guesses
-* only) start the DC solution near its running state.
-.nodeset v(xb.g)={vcc-1.25} v(xb.c)=0.9 v(xb.b)=0.77 v(xb.e2)=0.07 v(xb.ns)=0 v(xb.nd)=0.57
-+ v(xb.pl)={vdd-0.6} v(xb.enh)={vcc} v(xb.enb)=0 v(xb.x1)=0
 
 * ---- inputs: CM +- vid/2 through 100 kohm onto 300 fF, then the pin ammeters
 vcm cm 0 1.75

@@ -5,25 +5,32 @@ V {}
 S {}
 E {}
 T {bias: reference currents for every block. Sources 50 uA out of each ib_* pin into the consumer's diode (pin at 0.4 to 1.0 V).
-Core (VCC): self-biased npn loop. Q2 (Nx=8, diode, R1 in its emitter) and Q1 (Nx=1) share base node b; hv PMOS P1+P0 (2 I) feed b, P2 (I) feeds Q1's collector c;
-hv NMOS Mf (gate c) sets the PMOS gate g through the diode P3. The loop forces Q1 to carry I; Rc across b draws Vbe/Rc, so I is about
-(dVbe/R1 + Vbe/Rc)/2: the PTAT term (R1, 33 um) and the CTAT term (Rc, 226 um) cancel to first order in temperature. I = 10 uA at tt.
+Core (VCC): npn Delta-Vbe loop with negative feedback only. Q2 (Nx=8, diode, R1 in its emitter) and Q1 (Nx=1) share base node b; hv PMOS P1+P0 (2 I)
+feed b; RL (rppd 0.5/300 um, about 160 kohm) feeds Q1's collector c from VCC through the switch Pr; hv NMOS Mf (gate c) sets the PMOS gate g through
+the diode P3. More current raises b, Q1 pulls c down, Mf lets g rise, the current falls: no path around the loop raises it, so the loop has one
+operating point and no zero state, and needs no start-up circuit (with en high and the core off, RL pulls c up and Mf turns the core on).
+RL sets Q1's current to (VCC - Vgs(Mf))/RL = 10 uA at tt (c = 0.91 V), equal to the core unit current I as in the PTAT balance below.
+Rc across b draws Vbe/Rc, so I is about (dVbe/R1 + Vbe/Rc)/2: the PTAT term (R1, 33 um) and the CTAT term (Rc, 226 um) cancel to first order in
+temperature. I = 10 uA at tt. Q1's current follows VCC through RL, which enters dVbe only through a logarithm: +1.0 % output current for +5 % VCC
+(benches/bias.sp with VCC 2.625 V, VDD 1.26 V on the tt models, hand run, schematic, 2026-12-19: ib_vco 50.36 uA against 49.83 uA; the first cut: 0.0 %).
 Q1 sits at VCE = Vgs(Mf) (about 0.9 V) and Q2 at VCE = Vbe: both far below BVCEO. Every device that sees VCC is hv (lv only on VDD).
-Cc (1 pF cmim on c) is the dominant pole of the loop: without it the core rings and oscillates at start-up. Start-up: weak always-on PMOS Ps
-(0.3/20 um, about 1 uA) pulls ns high while c is low, and Ms1 (long, 0.3/8 um so the kick stays small) pulls g down; Ms2 (gate c) ends it once the core runs.
+Cc (1 pF cmim on c) is the dominant pole of the loop (c sees RL, about 160 kohm); the turn-on is monotonic (ton 107 ns tt, 144 ns slow, 78 ns fast: benches/bias.sp, signoff sim, schematic, 2026-12-19).
+Why RL and not a PMOS copy on c (the first cut): with a PMOS on c the loop also had a positive path (c -> Mf -> g -> PMOS -> c) and a zero state
+held off by a weak start-up; ngspice's gmin stepping followed that off state (b near 0.1 V) until it ended in a fold and the operating point
+failed in every deck with a consumer (docs/notes/bias.md).
 Outputs: VCC side, hv PMOS 4/2 um, m=5 of the core unit (L = 2 um for output resistance), into ib_vco, ib_cspd, ib_ota, ib_div1, ib_div2, ib_outbuf.
 VDD side: Pt (unit) copies I into lv NMOS diode Nd (2/4 um); Nm (1.92/4 um: 4 % narrower, trims its higher VDS) feeds the lv PMOS diode Pl on VDD; ib_tspc, ib_cp and ib_pg (the pulse generator's window current, last port) are m=5 copies (16/1 um, low
 overdrive so they stay saturated with a pin at 1.0 V on a 1.14 V VDD).
-Enable (en, VDD level): inverter In/Ip gives enb; level shifter LN1/LN2/LP1/LP2 gives enh on VCC. en low: Psw pulls g to VCC, Moff clears c,
-Ms3 holds the start-up off, Plo pulls pl to VDD: every output off, standby current below 2 uA.
-Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on g, b, ns, nd, pl, enh, enb (estimate for 50 to 100 um of routing each).
+Enable (en, VDD level): inverter In/Ip gives enb; level shifter LN1/LN2/LP1/LP2 gives enh (and its complement x1) on VCC. en low: Psw pulls g to VCC,
+Pr (hv PMOS 1/0.45 um, gate x1) opens RL's path, Moff clears c, Plo pulls pl to VDD: every output off, no static path, standby current below 2 uA.
+Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on g, b, nd, pl, enh, enb (estimate for 50 to 100 um of routing each).
 Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).
 Q1 and Q2 run with selft = 0: the kit model's self-heating network returned NaN during ngspice's operating-point search of the
-closed loop and of the oscillator bench ('trouble with xbias.xq2' at slow and tt). They carry 10-20 uA at VCE below 1 V (under 20 uW),
+closed loop and of the oscillator bench ('trouble with xbias.xq2' at slow and tt). They carry 10-20 uA at VCE below 1.2 V (under 25 uW),
 so they heat by 0.01 to 0.5 K: leaving self-heating out moves nothing that the bench can see.
-DC operating point (open, docs/notes/bias.md): alone, with resistor loads, the cell reaches its point only through ngspice's dynamic gmin stepping
-(direct Newton fails at 8 of 9 corner/temperature points, true gmin stepping at 9 of 9; hand runs, schematic); decks that add its consumers,
-which themselves need true gmin stepping, still need the core nodesets (b, c, g).} -400 -368 0 0 0.3 0.3 {}
+DC operating point (docs/notes/bias.md, hand runs, schematic, 2026-12-19): the cell alone and with the outbuf finds a plain operating point at tt, slow
+and fast x -40/27/105 C; the tank deck at 8 of those 9 (band 7; tt -40 C fails); the whole loop deck not yet (open, in the note).
+Pr and RL are the last elements of the netlist (element order changes ngspice's path through the larger decks, see the note).}} -400 -368 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
@@ -47,11 +54,6 @@ C {lab_pin.sym} 340 710 0 0 {name=p17 lab=b}
 C {lab_pin.sym} 300 680 0 0 {name=p18 lab=g}
 C {lab_pin.sym} 340 650 0 0 {name=p19 lab=VCC}
 C {lab_pin.sym} 340 680 0 0 {name=p20 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 680 0 0 {name=P2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 710 0 0 {name=p21 lab=c}
-C {lab_pin.sym} 620 680 0 0 {name=p22 lab=g}
-C {lab_pin.sym} 660 650 0 0 {name=p23 lab=VCC}
-C {lab_pin.sym} 660 680 0 0 {name=p24 lab=VCC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 680 0 0 {name=P3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 710 0 0 {name=p25 lab=g}
 C {lab_pin.sym} 940 680 0 0 {name=p26 lab=g}
@@ -86,26 +88,6 @@ C {lab_pin.sym} 660 910 0 0 {name=p47 lab=c}
 C {lab_pin.sym} 620 940 0 0 {name=p48 lab=enb}
 C {lab_pin.sym} 660 970 0 0 {name=p49 lab=VSS}
 C {lab_pin.sym} 660 940 0 0 {name=p50 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 940 0 0 {name=Ps l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 970 0 0 {name=p51 lab=ns}
-C {lab_pin.sym} 940 940 0 0 {name=p52 lab=VSS}
-C {lab_pin.sym} 980 910 0 0 {name=p53 lab=VCC}
-C {lab_pin.sym} 980 940 0 0 {name=p54 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 940 0 0 {name=Ms2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 910 0 0 {name=p55 lab=ns}
-C {lab_pin.sym} 1260 940 0 0 {name=p56 lab=c}
-C {lab_pin.sym} 1300 970 0 0 {name=p57 lab=VSS}
-C {lab_pin.sym} 1300 940 0 0 {name=p58 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 940 0 0 {name=Ms3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 910 0 0 {name=p59 lab=ns}
-C {lab_pin.sym} 1580 940 0 0 {name=p60 lab=enb}
-C {lab_pin.sym} 1620 970 0 0 {name=p61 lab=VSS}
-C {lab_pin.sym} 1620 940 0 0 {name=p62 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 940 0 0 {name=Ms1 l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 910 0 0 {name=p63 lab=g}
-C {lab_pin.sym} 1900 940 0 0 {name=p64 lab=ns}
-C {lab_pin.sym} 1940 970 0 0 {name=p65 lab=VSS}
-C {lab_pin.sym} 1940 940 0 0 {name=p66 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 940 0 0 {name=In l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 910 0 0 {name=p67 lab=enb}
 C {lab_pin.sym} 2220 940 0 0 {name=p68 lab=en}
@@ -217,9 +199,6 @@ C {lab_pin.sym} 960 1750 0 0 {name=p148 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1280 1720 0 0 {name=Cw2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1690 0 0 {name=p149 lab=b}
 C {lab_pin.sym} 1280 1750 0 0 {name=p150 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 1720 0 0 {name=Cw3 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1690 0 0 {name=p151 lab=ns}
-C {lab_pin.sym} 1600 1750 0 0 {name=p152 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1920 1720 0 0 {name=Cw4 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1690 0 0 {name=p153 lab=nd}
 C {lab_pin.sym} 1920 1750 0 0 {name=p154 lab=VSS}
@@ -232,3 +211,11 @@ C {lab_pin.sym} 0 2010 0 0 {name=p158 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 1980 0 0 {name=Cw7 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1950 0 0 {name=p159 lab=enb}
 C {lab_pin.sym} 320 2010 0 0 {name=p160 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 680 0 0 {name=Pr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 710 0 0 {name=p21 lab=vr}
+C {lab_pin.sym} 620 680 0 0 {name=p22 lab=x1}
+C {lab_pin.sym} 660 650 0 0 {name=p23 lab=VCC}
+C {lab_pin.sym} 660 680 0 0 {name=p24 lab=VCC}
+C {sg13g2_pr/rppd.sym} 960 940 0 0 {name=RL w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 910 0 0 {name=p51 lab=vr}
+C {lab_pin.sym} 960 970 0 0 {name=p52 lab=c}

@@ -25,7 +25,7 @@
 - Handling: benches/bias.sp reports the standby leakage from the DC standby state (ioff_max_na)
   and the value 2.5 us after disabling separately (idis_max_na), and says which is which.
 
-## DC operating point inside large decks (open)
+## DC operating point inside large decks: first investigation (superseded by the next section)
 - What failed: decks that hold the bias cell with its consumers fail ngspice's operating point with
   "trouble with xbias.xq2" (every method: direct Newton, dynamic gmin, true gmin, source stepping,
   transient op). Hand runs (ngspice-45, schematic netlists, 2026-12-19) on an op-only copy of
@@ -95,4 +95,72 @@
   converge (dynamic gmin) but not tt 27 C band 7 vtune 0.6.
 - Compliance checked on the way (bias alone, dynamic gmin, pin held by a source): ib_vco at 1.9 V
   sources 43.2 uA at slow 105 C (44.1 uA at 0.9 V), 49.3 uA at tt 27 C, 55.5 uA at fast -40 C.
-- Status: open. The cell is unchanged; the decks keep their core nodesets.
+- Status then: open; the cause is in the next section.
+
+## DC operating point: the core's off state under gmin stepping (cause seen, core changed)
+- What failed (hand runs, ngspice-45, schematic netlists, 2026-12-19, decks in the form of the tank deck:
+  corner header + all cell netlists): bias + outbuf (the outbuf's tank inputs held at 2.3 V, the other
+  outputs into rppd loads) found no operating point at tt 27 C nor at slow 105 C; the tank deck
+  (benches/loop_tank.sp, band 7, vtune 0.6) failed at tt 105 C, as did the points listed above.
+- What the solver showed (`set ngdebug`, bias + outbuf at tt 27 C): dynamic gmin stepping shrank its
+  step to nothing at gmin = 9.21e-7 and true gmin stepping at 5.24e-7 S ("Further gmin increment" down to
+  "Last gmin step failed"): both continuation paths end at a turning point. Operating points of the same
+  deck with `.options gmin=X` (true gmin stepping then ends at X) show the state the path follows: at
+  X = 1e-5, 1e-6, 7e-7 and 5.5e-7, b = 0.25, 0.19, 0.15, 0.13 V, c = 0.39, 0.66, 0.66, 0.66 V,
+  g = 1.37, 1.63, 1.66, 1.69 V, start-up node ns 2.50, 1.25, 1.03, 0.78 V: Q1 and Q2 are off (b far below a
+  Vbe), the core runs on the gmin conductances, and the point moves towards less current as gmin falls.
+  Source stepping failed at its first step (supplies at 0 %, gmin 1e-2). The every-node-NaN listing comes
+  after the transient op (guess: the Newton step beyond the turning point diverges; not traced).
+- Cause: with Q1 off, the old core's loop c -> Mf -> g -> P2 -> c is pure positive feedback; the
+  gmin conductances at c and b load it, so for large gmin an off state with a small current exists and
+  is stable. As gmin falls the loop gain of that state rises towards 1 and the state ends in a fold
+  (a saddle-node: the Jacobian is singular there), with the operating state on another branch. Every
+  gmin-stepping continuation that passes through large gmin meets the fold. Alone, the cell survived by dynamic gmin stepping only; with a consumer that
+  needs true gmin stepping (the outbuf fed by an ideal 50 uA converges by true gmin stepping only,
+  2026-12-19 hand run at slow) there was no route.
+- Fix (cell): Q1's collector load is a resistor, RL (rppd 0.5/300 um) from VCC through the enable switch Pr,
+  in place of the PMOS copy P2. The loop then has no positive path (more current raises b, Q1 pulls c down,
+  Mf lets g rise), the core has one operating point and no zero state: with en high and the core off RL
+  pulls c up and Mf starts the core, so the start-up circuit (Ps, Ms1, Ms2, Ms3 and ns's wire load) is gone.
+  RL sets Q1 at 10 uA at tt, the PTAT balance of the first cut; the level shifter, Psw, Moff and Cc stay.
+- Results, plain `op` (no nodeset, no rshunt, ngspice's default fallbacks), new cell, hand runs 2026-12-19:
+  - bias alone, resistor loads: converges at tt, slow and fast x -40, 27, 105 C (9 of 9; dynamic gmin
+    stepping at 8, direct Newton at slow 27 C).
+  - bias + outbuf: tt 27 C and slow 105 C (which failed before) converge, and the full 3 x 3 set converges
+    (9 of 9) with Pr and RL last in the netlist. With the same circuit netlisted in the schematic's
+    drawing order (Pr and RL in place of P2 and Ps) slow -40 C failed and tt -40 C needed the transient
+    op: the order of the elements changes ngspice's path, so the netlist keeps Pr and RL last.
+  - tank deck (loop_tank.sp, band 7, vtune 0.6): 8 of 9 (tt -40 C fails, all nodes NaN, after the
+    self-heating warning of a consumer's HBT); band 11, 12 and 15 at tt 27 C and band 31 vtune 0.2 at
+    fast -40 C, which all failed before, converge. tt 105 C band 7 failed with the old cell, converges now.
+  - whole loop deck (benches/loop.sp with spice/ebsc_analog.spice, op only): still fails at tt 27 C, slow
+    105 C and fast -40 C. With every bias output replaced by an ideal 50 uA source the same deck converges
+    at tt 27 C (dynamic gmin stepping); with only the VCC-side or only the VDD-side outputs ideal it fails.
+- Still open (seen, loop deck, tt 27 C): its true gmin stepping fails at its first step (1e-3 S), so
+  dynamic gmin stepping is its only route, and that one turns at 9.30e-7 S (9.28e-7 S with the
+  non-latching shifter below). The gshunt runs that follow are of the test copy with the non-latching
+  shifter (same core). Operating points with
+  `.options gshunt=X` (the diagonal conductance that dynamic gmin stepping adds) at X = 1.1e-6 and
+  9.35e-7: the bias's c moves from 0.06 to 0.54 V (Q1 leaves saturation), and the outbuf's latch nodes
+  swap (q1p/q1n 2.13/2.44 V against 2.42/2.20 V). The bias alone shows the same: with gshunt = 3e-6, g sits
+  at 0.82 V, c at 9 mV and P3 carries 29.6 uA, about 12 times 2.47 uA (0.82 V x 3e-6 S): the shunts on g and on
+  the internal nodes of the devices that hang on g (the 11 PSP gates, Cw1) pull g down and overdrive the core,
+  Q1 saturates. Near 1e-6 the core comes out of saturation, and the loop deck's latches flip in
+  the same range. A guess, not tested: a core whose g is held by a stronger diode, or whose loop can also
+  pull g up, would not pass through that step, and the outbuf's latch (symmetric inputs at DC) is a second
+  fold on the same path. A trial with P3 at m=4 and Mf 8/1 um (diode current 40 uA) kept the loop deck failing
+  at tt 27 C and moved single points of the bias + outbuf and tank sets (one fail each): not kept.
+  A non-latching level shifter (test copy: LN1 against an always-on hv PMOS 0.3/10 um, an hv inverter
+  for enh; the cross-coupled pair removed) gave bias + outbuf 8 of 9 (tt -40 C fails), tank 7 of 9 (fast -40
+  and 27 C fail) and the loop deck at tt 27 C still failing: not kept.
+- Bias bench (benches/bias.sp, `signoff sim ... bias`, schematic, 2026-12-19), before -> after:
+  tt: i_vco 49.76 -> 49.83 uA, i_tspc 49.53 -> 49.59 uA, icc 349.1 -> 348.9 uA, icc_off 0.78 uA -> 2 pA,
+  ton 343 -> 107 ns, vce_max 1.00 -> 1.18 V; slow: i_vco 44.15 -> 43.50 uA, icc_off 0.50 uA -> 0.2 nA,
+  ton 550 -> 144 ns, vce_max 1.03 -> 1.19 V; fast: i_vco 55.85 -> 56.53 uA, icc_off 1.21 uA -> 8 pA,
+  ton 165 -> 78 ns, vce_max 0.94 -> 1.18 V. idd_off and ioff_max_na unchanged. The spread over the corners
+  widens by about 1 % at each end: Q1's current follows VCC (2.375 V at slow, 2.625 V at fast) through RL.
+  Temperature at tt (bias alone, rppd loads, pin voltage): ib_vco 0.7911/0.7883/0.7773 V at -40/27/105 C
+  (old cell 0.7906/0.7872/0.7728 V).
+- Power-up (hand run, the bench's diode loads, supplies and en ramped from 0 in 1 us and in 2 ns, tt 27 C,
+  slow 105 and -40 C, fast -40 and 105 C): the outputs reach their operating current (49.8 uA at tt) 0.1 to
+  0.8 us after the ramp starts, c peaks at 1.03 to 1.19 V.

@@ -47,8 +47,10 @@ that served is printed (loop.op_stage_worst: 0 plain, 1 guided, 2 sparse, 3 powe
 4. power-up: the first cut's power-up transient as the source of the guesses, sparse solver.
 In the first run at tt (2026-12-19) the tank runs all converged in the guided stage.
 
-Not fixed: the plain operating point of the decks. The bias cell's robustness inside large decks is being
-reworked (its own note); with it the plain stage should serve and the bench gets faster.
+Not fixed: the plain operating point of the decks. The bias core no longer has an off state for gmin
+stepping to follow (docs/notes/bias.md, 2026-12-19 hand runs): bias + outbuf converges plainly at 9 of 9
+corner/temperature points and the tank deck (band 7) at 8 of 9, the whole loop deck at none of tt 27 C,
+slow 105 C, fast -40 C; the guided stages stay.
 
 ## The whole sign-off run of 2026-12-19 (CI, schematic, 320 ns closed-loop runs)
 - tt, ratio 32: every tank run converged in the guided stage, the timing run in the aided stage (rshunt
