@@ -136,6 +136,9 @@
   - whole loop deck (benches/loop.sp with spice/ebsc_analog.spice, op only): still fails at tt 27 C, slow
     105 C and fast -40 C. With every bias output replaced by an ideal 50 uA source the same deck converges
     at tt 27 C (dynamic gmin stepping); with only the VCC-side or only the VDD-side outputs ideal it fails.
+  With the bias cell in the deck but its outputs into rppd loads and every consumer on an ideal 50 uA
+  source, it converges at tt 27 C (dynamic gmin stepping); all-ideal also converges at fast -40 C. So
+  what the loop deck cannot pass is the bias's output currents changing along the gmin path (below).
 - Still open (seen, loop deck, tt 27 C): its true gmin stepping fails at its first step (1e-3 S), so
   dynamic gmin stepping is its only route, and that one turns at 9.30e-7 S (9.28e-7 S with the
   non-latching shifter below). The gshunt runs that follow are of the test copy with the non-latching
