@@ -131,8 +131,9 @@
     drawing order (Pr and RL in place of P2 and Ps) slow -40 C failed and tt -40 C needed the transient
     op: the order of the elements changes ngspice's path, so the netlist keeps Pr and RL last.
   - tank deck (loop_tank.sp, band 7, vtune 0.6): 8 of 9 (tt -40 C fails, all nodes NaN, after the
-    self-heating warning of a consumer's HBT); band 11, 12 and 15 at tt 27 C and band 31 vtune 0.2 at
-    fast -40 C, which all failed before, converge. tt 105 C band 7 failed with the old cell, converges now.
+    self-heating warning of a consumer's HBT); band 11 and 12 at tt 27 C and band 31 vtune 0.2 at fast
+    -40 C, which failed before, converge, and so does band 15 at tt 27 C. Band 7 at tt 105 C (failed with
+    the old cell in a run of this set) and at slow 105 C (listed above) converge now.
   - whole loop deck (benches/loop.sp with spice/ebsc_analog.spice, op only): still fails at tt 27 C, slow
     105 C and fast -40 C. With every bias output replaced by an ideal 50 uA source the same deck converges
     at tt 27 C (dynamic gmin stepping); with only the VCC-side or only the VDD-side outputs ideal it fails.
