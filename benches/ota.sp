@@ -33,7 +33,8 @@ ebsampleclock ota: Gm, linearity, phase into the loop filter, output resistance,
 *     vout_10mohm_v: the lowest vctrl from which the output resistance is 10 Mohm or more (first rise
 *     through 10 Mohm of the sweep 0.1-1.15 V).
 *   step_on_mv: v(vctrl) 300 ns after en rises minus v(vctrl) 1 ns before it (vid = 0, vctrl from 0.6 V,
-*     real filter load); step_off_mv: the same for en falling. step_on_pk_mv, step_off_pk_mv: largest
+*     real filter load); step_off_mv: the same for en falling. t_on_ns, t_off_ns: en's edge to the output
+*     switch's gate (enh) crossing 1.2 V (about VCC/2), rising and falling. step_on_pk_mv, step_off_pk_mv: largest
 *     |v(vctrl) - v(vctrl) before the edge| within 300 ns after the edge (the spike on C2). The systematic
 *     offset current (iout0_na) adds iout0 x 300 ns / 32 pF to step_on (0.01 mV per nA).
 *   leak_na: en = 0, largest |i(va)| over vctrl = 0.15, 0.6, 1.1 V and vid = +-0.1 V (separate operating
@@ -252,6 +253,12 @@ meas tran voff0 find v(vc) at=1099n
 meas tran voff1 find v(vc) at=1400n
 meas tran voffmax max v(vc) from=1100n to=1400n
 meas tran voffmin min v(vc) from=1100n to=1400n
+meas tran ton when v(x1.enh)=1.2 rise=1 from=100n
+meas tran toff when v(x1.enh)=1.2 fall=1 from=1100n
+let t_on_ns = 1e9 * ton - 100
+let t_off_ns = 1e9 * toff - 1100
+echo "t_on_ns = $&t_on_ns"
+echo "t_off_ns = $&t_off_ns"
 let step_on_mv = 1e3 * (von1 - von0)
 let step_on_pk_mv = 1e3 * max(abs(vonmax - von0), abs(vonmin - von0))
 let step_off_mv = 1e3 * (voff1 - voff0)

@@ -9,7 +9,7 @@ Topology: rhigh-degenerated hv NMOS pair M1/M2 on a Widlar tail Mt/Rt; hv PMOS d
 o is steered by two hv NMOS switches: Son to vctrl (en = 1) or Soff to the dummy node dm (en = 0), which the unity-gain buffer Pbt/Pb1/Pb2/Nb1/Nb2 holds at vctrl's own voltage (within 7 mV, hand op runs). iout = Gm (in_p - in_n).
 Reasons (figures from benches/ota.sp, schematic, signoff sim ... ota --corner tt/slow/fast, 2026-12-19, unless named otherwise):
 - Enable. The landed cut clamped the pull-down mirror gate nd to VSS while disabled; after enable nd took about 60 ns to return and the ota sourced about 14 uA into vctrl meanwhile (vctrl +0.13 V). Here nothing in the signal path is switched: tail, loads, mirrors and both cascode biases run in both states (icc_off_ua is within 3 uA of icc_ua: the level shifter's current) and only o moves between vctrl and dm. Across the enable edge nd stays within 1 uV (tt deck rerun by hand with nd saved).
-- Break-before-make: Ls (1/0.45 um, gate en at VDD level) pulls enbh down hard; the weak Lp (0.3/10 um, gate at VSS, 3 uA) pulls it up. The inverter In (1/0.45 um) / Ip (0.3/25 um, weak) makes enh. Enabling, enbh falls within 5 ns (Soff opens) and enh rises slowly, so Son closes about 50 ns later; disabling, enbh rises in about 10 ns and enh falls when enbh crosses the inverter's low threshold, while Soff is still off. The slow enh (Son closes about 50 ns after en) also spreads what is left of the charge exchange. Coupling from enbh takes enh to about -0.4 V for some ns (the long Ip gate), harmless: Son only turns harder off. The switches never conduct together, so vctrl is never tied to dm. This shifter has a single DC state for either en (the cross-coupled shifter it replaces had two, one of the DC ambiguities of the closed loop).
+- Break-before-make: Ls (1/0.45 um, gate en at VDD level) pulls enbh down hard; the weak Lp (0.3/10 um, gate at VSS, 3 uA) pulls it up. The inverter In (1/0.45 um) / Ip (0.3/3 um) makes enh. Enabling, enbh falls first (Soff opens) and enh rises after it through Ip; disabling, enbh rises through Lp and enh falls when enbh crosses the inverter's low threshold, while Soff is still off. en to enh crossing 1.2 V: 4.2 / 7.1 / 2.5 ns rising, 12.1 / 19.4 / 7.5 ns falling (tt / slow / fast, benches/ota.sp t_on_ns, t_off_ns, 2026-12-19, schematic); vctrl steps by 0.22-0.23 mV on enable and -0.16 to -0.24 mV on disable, peaks 0.7-2.3 mV on C2 (step_*_mv). Ip was 0.3/25 um, which delayed Son by about 27 ns after en in the closed loop (the loop's phase did not move for the first 27 ns after ota_en, tt run of 2026-12-19, docs/notes/ota.md). The switches never conduct together, so vctrl is never tied to dm. This shifter has a single DC state for either en (the cross-coupled shifter it replaces had two, one of the DC ambiguities of the closed loop).
 - Son, Soff 2/0.45 um, gates at VCC level: Son passes vctrl up to 1.1 V at slow (gm_o11_us within 1 % of mid range). Disabled, Son's gate is at VSS: leakage into vctrl (leak_na) at most 7.3e-5 nA over tt / slow / fast (limit 1 nA).
 - dm buffer: a PMOS-input 5-transistor amplifier in unity gain, input Pb1 (4/1 um x 2) on vctrl, Pb2 on dm, mirror Nb1/Nb2 (2/1 um), tail Pbt (4/2 um x 2 on vcp, 20 uA). dm follows vctrl over the control range, so o does not move when Son closes and no charge of o reaches vctrl. Its tail covers the full output current (13 uA) that the disabled ota may dump into dm with its input saturated. A fixed dm (rppd divider at 0.65 V) put the charge of o (about 45 fF x 0.42 V) on C2: spikes of 8.5 mV (slow) at vctrl = 0.2 V with a fast Son, 5.0 / 6.6 mV (slow / fast) with the slow enh (docs/notes/ota.md). The buffer's input gate current is inside leak_na.
 - Input pair 80/0.5 um, 16 fingers: near weak inversion at 26 uA a side (input capacitance cin_ff 115-123 fF under differential drive, which adds to the cspd's hold capacitance). Degeneration Rs1/Rs2 rhigh 2/0.7 um (about 0.8 kohm). The current limit (k x tail = 13 uA) and Gm = 100 uS fix the input full scale at about 130 mV, so Rs can only be about half of 1/Gm1: the other half is 1/gm = nUt/I, which moves with temperature and with ib.
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1940 1530 0 0 {name=p105 lab=enh}
 C {lab_pin.sym} 1900 1560 0 0 {name=p106 lab=enbh}
 C {lab_pin.sym} 1940 1590 0 0 {name=p107 lab=VSS}
 C {lab_pin.sym} 1940 1560 0 0 {name=p108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=Ip l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=Ip l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1590 0 0 {name=p109 lab=enh}
 C {lab_pin.sym} 2220 1560 0 0 {name=p110 lab=enbh}
 C {lab_pin.sym} 2260 1530 0 0 {name=p111 lab=VCC}

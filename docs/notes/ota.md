@@ -134,3 +134,15 @@
   enable, 1.4 / 2.9 and 0.74 / 1.6 mV on disable (slow / fast); settled steps 2.67 / 1.09 mV at 0.2 V
   after 300 ns, of which about 2.0 / 0.6 mV is the drift of the offset current there (iout0_02_na,
   see the output resistance note), -0.08 / -0.03 mV at 1.0 V. At 0.6 V see benches/ota.sp's step_*.
+
+## The output switch closed about 27 ns after the enable
+What failed: in the closed-loop run at tt (`LOOP_TSTOP_NS=260 signoff sim signoff/ebsampleclock.toml loop
+--corner tt`, 2026-12-19, schematic) the loop's phase at the detector stayed at -9.3 to -9.9 ps and vctrl
+at 0.5944-0.5947 V from ota_en's rise (18.7 ns) until about 45 ns; then vctrl stepped down 28 mV in 8 ns
+(the OTA's current through the filter resistor) and the phase began to move.
+Cause: enh, the gate of the output switch Son, rose through Ip, a 0.3/25 um PMOS of under 1 uA,
+chosen to spread the switch's charge; with about 15 fF on enh it took some 27 ns to reach Son's
+threshold. The ota bench printed no enable delay, so it was not seen there (enh itself was not saved in
+the loop run: the delay is inferred from vctrl and the phase, and then measured on the ota bench).
+Fix: Ip 0.3/3 um; the ota bench now prints t_on_ns and t_off_ns (en to enh crossing 1.2 V): 4.2 / 7.1 /
+2.5 ns on and 12.1 / 19.4 / 7.5 ns off at tt / slow / fast, with vctrl's steps still under 0.25 mV.
