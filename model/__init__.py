@@ -9,4 +9,5 @@ loop       open-loop gain on the unit circle, closed-loop transfer functions, ba
 noise      the jitter estimate from device noise, shaped by the loop
 plant      the analog loop in time, as the logic sees it (one reference cycle at a time)
 sequence   the logic's sequence on top of the plant: start-up, band search, helper handover, lock
+settle     the closed-loop bench's start in time: its 16-cycle frequency error and the settling time
 """

@@ -62,7 +62,7 @@ transistor loop that locks (docs/notes/loop_lock.md). The model's start vctrl fo
 frequency was 0.689 V against the transistors' 0.648 V: its band table reads band 10 about 8 MHz low against
 the loop's tank (which carries the outbuf cell and the second divider, not their estimates; a guess).
 
-## 3. No lock flag in some cold starts with the repaired blocks (tt, ratio 32)
+## 4. No lock flag in some cold starts with the repaired blocks (tt, ratio 32)
 What failed: with the record that the model bench measured at tt on the repaired cells (2026-12-19,
 `signoff sim signoff/ebsampleclock.toml model --corner tt --at ratio=32`; bandwidth 6.55 MHz, phase margin
 56 deg), the sequence raised no lock flag within 100 us for seeds 2, 4, 5, 6 and 7 of the eight.
@@ -75,3 +75,96 @@ Still failing: seed 5. Its trace (band 10) settles at 7.99636 GHz with vctrl 0.4
 ref4 cycle printed and no helper charge: the helper's phase error does not seem to walk out of the dead
 zone although div slips about 7 ps per ref4 cycle. Cause not seen yet (a guess: the plant's helper phase
 is read modulo a period that hides the slip); cold_start and relock stay without a value meanwhile.
+The guess was wrong; the cause is in section 7 (the 455 ppm is the frequency at the ref4 edge, which misses
+the helper's kick; the VCO is phase-locked on average).
+
+## 5. Phase margin 49.6 deg at fast, ratio 31 (filter R 4.5 kohm, C1 20 pF)
+What failed: model.phase_margin_deg 49.6 deg at fast, ratio 31 (row: at least 50); 52.0 at fast, ratio 32,
+54.3-56.0 at tt and slow (`signoff sim signoff/ebsampleclock.toml model --corner C --at ratio=N`, all six,
+2026-12-19, schematic).
+Cause (from the six records the bench wrote, params.json, and model/loop.py): at fast, ratio 31 the
+crossover sits lowest against the filter's zero. Loop gain K = Kpd_rad D Gm 2 pi Kvco (per second per ohm):
+tt32 5.6e3, tt31 5.1e3, fast32 6.0e3, fast31 5.0e3, slow32 3.4e3, slow31 3.1e3; at fast, ratio 31 the
+target lies in band 27, where Kvco is 146 MHz/V (162 at ratio 32, band 20; 201 at tt, ratio 32). The zero
+1 / (2 pi R C1) is 2.21 MHz at fast against 1.77 MHz at tt: rppd (4.00 against 4.48 kohm) and cmim
+(18.0 against 20.0 pF) are both low at fast, R C1 72 ns against 90 ns. So the crossover over the zero
+was 3.55 / 2.21 = 1.61 at fast31 (58.2 deg of lead), 1.88 at fast32, 2.35 at tt32 (67 deg). At fast31's
+crossover the other lags are the shunt pole of R with C2 (52.7 MHz: 3.9 deg), the OTA (116 MHz: 1.8 deg),
+the varactor feed (285 MHz: 0.7 deg) and the hold and sampling (about 2.2 deg): 58.2 - 8.6 = 49.6 deg.
+It is not the third pole nearing the crossover (the guess of signoff/pending): the crossover is low there,
+and the zero's lead is what is short.
+Fix: R 5.5 kohm (rppd l = 42.2 um), C1 36 pF (6 x 63.2 um square), C2 0.1 pF kept (cells/lpf.sch): the
+zero moves 3.9-6x under the crossover at every corner. Chosen on the six records with the filter scaled by
+each corner's measured factor: phase margin at least 53 deg everywhere, the bandwidth inside 4-8 MHz with
+margin at both ends (slow, ratio 31 sets the low end, tt, ratio 32 the high end), the fault of half R
+(tests/faults/lpf_half_r.patch) still under 50 deg at one corner at least, and then the fastest settling
+(section 6). Bandwidth 5.7 MHz at tt is out of reach: the bandwidth's spread over the six points is 1.7x
+(from K), so with tt32 at 5.7 MHz slow31 would fall to about 3.4 MHz.
+Measured by the model bench on the new cell (same command, all six, 2026-12-19, schematic):
+| corner, ratio | crossover MHz | phase margin deg | bandwidth MHz | jitter ps (estimate) | cold start us | relock us |
+|---|---|---|---|---|---|---|
+| tt, 32 | 4.82 | 66.4 | 7.40 | 0.130 | no flag, seeds 1, 2 (others 22.0-23.7) | 2.78-4.61 |
+| tt, 31 | 4.35 | 66.8 | 6.54 | 0.139 | no flag, seed 6 (others 21.9-24.8) | 2.99-4.70 |
+| fast, 32 | 4.66 | 65.4 | 7.07 | 0.124 | no flag, seeds 1-8 | - |
+| fast, 31 | 3.88 | 65.2 | 5.74 | 0.137 | no flag, seeds 1-3, 5-7 (4: 20.6, 8: 23.1) | no flag after those two |
+| slow, 32 | 3.32 | 68.2 | 4.79 | 0.161 | 23.6 (worst of 8) | 4.98 (worst of 8) |
+| slow, 31 | 3.05 | 68.1 | 4.36 | 0.171 | 24.8 (worst of 8) | 5.76 (worst of 8) |
+
+The bench stops at the first seed without a flag (it prints lock_flag_missing_seed); the per-seed figures in
+the last two columns come from model.sequence run on the records the bench wrote (params.json), eight seeds,
+the same code the bench runs.
+
+## 6. Settling time of the closed-loop bench's start
+Run: `python3 -m model.settle PARAMS.json` (model/settle.py) on the record the model bench wrote at tt
+(ratio 32 and 31, new filter, 2026-12-19): the plant starts in the band of the target with the VCO edge
+20 or 25 ps before or after the detector's zero and the VCO -50, 0 or +50 ppm off (the preset's residual
+error), OTA and helper enabled, and the frequency error is read as loop.freq_error_ppm is (the last 16
+reference cycles, 64 ns).
+Result: under 10 ppm from 340 ns on at ratio 32 and 368 ns at ratio 31 (worst of the twelve
+starts: +25 ps with +50 ppm); the previous filter gave 348 ns at tt, ratio 32 (same starts). The
+closed-loop bench needs a run of at least that length at tt (benches/loop.py TSTOP; its 200 ns run is
+too short). Shape of the response (ratio 32, +25 ps, +50 ppm): 404 ppm over the first 64 ns, through zero at 160 ns,
+then the tail of the slow pole by the zero, of the other sign, peaks at 17 ppm near 220 ns and decays with
+about 180 ns: the tail sets the settling time.
+Alternatives seen on the same records (same starts, tt, ratio 32): among the filters with at least 53 deg,
+4-8 MHz with margin, and half R under 50 deg somewhere, settling spans 330-380 ns (R 4.8-5.8 kohm,
+C1 22-38 pF); a higher R settles faster but takes the bandwidth at tt32 to 8 MHz. A filter with
+C1 of 60-80 pF (R 5.8 kohm) keeps the tail under 10 ppm and settles in 165-180 ns, but with it half R
+leaves 61 deg at its worst corner (the fault would not fail phase_margin), and the helper's fixed charge
+moves the frequency 2x less per pulse (model relock up to 7.3 us with the present sequence, against up to
+5.6 us with R 5.5 kohm and C1 36 pF and up to 5.9 us with the old filter, in the seeds that lock).
+
+## 7. No lock flag: the sampling loop holds div just outside the helper's dead zone
+What failed: with the previous filter, seed 5 at tt32 (section 4), seed 1 at fast31 and tt31 raise no lock
+flag within 100 us; with the new filter seeds 1, 2, 9 and 14 of 16 at tt32, and every seed of 16 at fast
+(model.sequence on the old records with the filter scaled); on the new cell's own records, section 5's table.
+Cause (seen in the model's trace, per reference edge and per ref4 cycle: div against ref4 delta, dz, the
+helper's charge, vctrl, v_c1, the detector's dt, printed from model.plant run on the bench's records):
+the VCO is phase-locked at the right harmonic, and div sits at the edge of the dead zone, in a periodic
+sliding state. tt32, seed 5, old filter, from 60.03 us on, a period of 5 ref4 cycles (80 ns): delta
+116.4, 123.6, 130.5 ps (dz = 1), 136.3 ps (dz = 0, an up pulse of 267 fC), 110.6 ps (dz = 1), and again;
+the detector's dt swings -14.4 to +11.3 ps, on average about 18 ps early of its zero (16.1 ps), so that the
+OTA returns the helper's mean charge; the VCO's phase e gains 0.205 cycles in the
+cycle of the pulse (vctrl +330 mV on C2, relaxing through R in about 3.6 ns) and gives it back over the
+next four. The frequency read at the ref4 edges is 233-461 ppm low, but over the period the VCO is exactly
+on target: the 455 ppm of section 4 is the edge-time reading that misses the pulse's kick. fast31, seed 1:
+the same with a period of 2 ref4 cycles (delta 134.8 ps, pump; 120.4 ps, no pump). The lock counter never
+sees 32 dz samples in a row.
+The mechanism: once the detector holds the phase, div against ref4 can only sit at n VCO periods (125 ps at
+8 GHz) from the detector's lock point; the helper stops at the dead zone's edge, and if the nearest lock
+point lies just outside it, each pulse moves the VCO by q R Kvco = 0.17 (fast31) to 0.29 (tt32) of a
+cycle (new filter; 0.14 to 0.24 with the old), less than the half cycle that would carry it over to the next lock point inside, and the detector
+pulls it back before the next ref4 edge. Neither the model nor the logic's sequence makes it: the same
+failures come with the charge spread as a 9.5 ns current pulse (the cp's one-shot) instead of a step on
+vctrl (seeds 1, 2, 9, 14 at tt32, all 16 at fast31, new filter), and the logic counts dz as the
+specification asks. Holding the OTA off for K ref4 cycles after a dz-low sample (tried in the model's
+sequence: K = 8 and 16 with the old filter, 16 and 24 with the new) clears some seeds and not others, and
+stretches relock to 6-99 us: not a fix.
+What would fix it (model what-if, not a measured cell): a helper charge that moves the VCO half a cycle in
+one pulse, q R Kvco >= 0.5, about 3x today's. On the six records of the new filter (the bench's eight
+seeds, q_helper_c scaled): with q x 3 (720-860 fC) every seed locks, cold start 20.2-23.3 us, relock
+1.97-4.13 us (fast31, seed 7, over 4 us); with q x 3.5 (tt32, fast32, fast31, slow31 run) every seed locks,
+cold start 20.3-22.9 us, relock 1.86-3.73 us. With q x 2.5 relock reaches 10 us at fast31 (scaled records,
+16 seeds). The charge is the cp cell's (cells/cp.sch, its one-shot's capacitor and currents).
+Open: cold_start at tt and fast and relock everywhere stay unmet until the cp's charge is raised; relock at
+slow (4.98 and 5.76 us today) is the helper's pull-in after the random restart phase.
