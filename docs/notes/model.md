@@ -113,6 +113,10 @@ Measured by the model bench on the new cell (same command, all six, 2026-12-19, 
 The bench stops at the first seed without a flag (it prints lock_flag_missing_seed); the per-seed figures in
 the last two columns come from model.sequence run on the records the bench wrote (params.json), eight seeds,
 the same code the bench runs.
+The fault tests/faults/lpf_half_r.patch, remade on this cell (rppd l = 21.1 um), on a patched copy of the tree
+(`make netlists`, then `signoff sim signoff/ebsampleclock.toml model --corner fast --at ratio=31`,
+2026-12-19): R 2.47 kohm, phase margin 46.0 deg (row missed), bandwidth 3.74 MHz; the model on the other
+records with R halved gives 48.9 deg at fast, ratio 32 and 50.2-53.9 deg at tt and slow (not run by the bench).
 
 ## 6. Settling time of the closed-loop bench's start
 Run: `python3 -m model.settle PARAMS.json` (model/settle.py) on the record the model bench wrote at tt
