@@ -3,7 +3,8 @@ refbuf bench: squaring, delay, edges, the reference/4 output and its reset
 * 0.5 ns), then (alterparam sel = 0) a 0..VDD sine of the same frequency. rst_n: a VDD-level logic output
 * through 1 kohm with 100 ps edges: low until 5.3 ns (reset; ref_ck high), high until 30.3 ns, low again from
 * 30.3 ns (the asynchronous reset seen from the running state); a second run releases it at 7.3 ns (ref_ck low).
-* Loads: the real pulsegen cell on ref_ck (its samp loaded by the cspd-input estimate of 20 fF) and the
+* Loads: the real pulsegen cell on ref_ck (its samp loaded by the cspd-input estimate of 20 fF; its window
+* current ib from the real bias cell's ib_pg) and the
 * ref_ck wire of spice/ebsc_analog.spice (6 fF); on ref4 the 20 fF wire estimate of spice/ebsc_analog.spice
 * plus 5 fF for the pfd and logic inputs (an estimate: 25 fF cap_cmim in all).
 * Operating points first (op, default options): ref_in at 0 and at VDD, each with rst_n low and high; each
@@ -24,10 +25,15 @@ refbuf bench: squaring, delay, edges, the reference/4 output and its reset
 *   ref4_first2_ns  the same with the release at 7.3 ns (ref_ck low; tran 16 ns): must equal ref4_first_ns
 * Sine drive (tran 16 ns): sine_delay_ps (ref_in VDD/2 rising after 8 ns -> ref_ck VDD/2 rising),
 *   sine_duty_pct.
-* Run time: about 35 s per corner (one thread).
+* Run time: about 20 s per corner (one thread, with the 29-MOS cell).
 
 .param sel=1 vin0=0 rst0=0 trel=5.3n
 vdd VDD 0 {vdd}
+vcc VCC 0 {vcc}
+ven en 0 {vdd}
+* the bias cell on its own VDD (vddb), so that idd_ua counts refbuf + pulsegen only
+vddb VDDB 0 {vdd}
+xb VCC VDDB 0 en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp ib_pg bias
 * the reference: square (sel = 1) in series with a sine (sel = 0); vin0 sets ref_in at DC
 vsq sq 0 pulse({vin0*vdd} {sel*vdd} 0.5n 100p 100p 1.9n 4n)
 vsn rsrc sq sin({(1-sel)*vdd/2} {(1-sel)*vdd/2} 250e6 0.5n 0 -90)
@@ -35,7 +41,7 @@ rref rsrc ref_in 50
 vrst rsrc_n 0 pwl(0 {rst0*vdd} {trel-0.05n} {rst0*vdd} {trel+0.05n} {vdd} 30.25n {vdd} 30.35n 0)
 rrst rsrc_n rst_n 1k
 xrb VDD 0 ref_in rst_n ref_ck ref4 refbuf
-xpg VDD 0 ref_ck samp rst pulsegen
+xpg VDD 0 ref_ck ib_pg samp rst pulsegen
 xw_refck ref_ck 0 cap_cmim w=1.9u l=1.9u m=1
 xw_ref4  ref4   0 cap_cmim w=4.1u l=4.1u m=1
 xw_samp  samp   0 cap_cmim w=3.6u l=3.6u m=1

@@ -87,7 +87,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA (benches/ota.sp) |
 | bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
 | tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.59 mA (benches/divider.sp) |
-| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.14 mA refbuf + pulsegen, 0.02 mA pfd, 0.14 mA cp (benches/refbuf.sp, pfdcp.sp) |
+| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.20 mA refbuf + pulsegen, 0.02 mA pfd, 0.14 mA cp (benches/refbuf.sp, pfdcp.sp) |
 | **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 
 ## Loop parameters (repaired blocks, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt|slow|fast`, 2026-12-19)
@@ -107,7 +107,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | helper dead zone (charge / dz flag) | +-185..195 / 205..215 / 155 ps; dz +-165 / 175..185 / 125..135 ps | benches/pfdcp.sp |
 | helper charge per surviving pulse | 268-282 / 288-310 / 242-255 fC (28 uA for about 10 ns) | benches/pfdcp.sp |
 | pump preset (pre = 1) | 0.593 / 0.562 / 0.627 V through 4.1 / 4.6 / 3.6 kohm | benches/pfdcp.sp |
-| refbuf delay to ref_ck / ref4 | 111 / 149 / 87 ps; 535 / 768 / 383 ps | benches/refbuf.sp |
+| refbuf delay to ref_ck / ref4 | 107 / 144 / 84 ps; 387 / 540 / 289 ps | benches/refbuf.sp |
 | divider chain, VCO to div | 0.80 / 1.14 / 0.58 ns | benches/divider.sp |
 
 ## Simulation choices that hold for every bench

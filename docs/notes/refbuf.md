@@ -35,3 +35,37 @@ ref4 delay); rst_n to ref4 low 203/285/145 ps.
 q at once when the clock was high: in reset the transparent slave held s = mo = 1 while its NAND held q = 1, so
 q fell to not s as soon as rst_n rose. Seen in the same bench at tt: ref4 rose 0.19 ns after the release (at
 5.49 ns) and the first ref4 period was 11.6 ns. The NOR2 master fixed it.
+
+# refbuf: the 50-MOS /4 cost too much in the closed loop; TSPC toggles, and what failed on the way
+
+**What failed.** The static master-slave /4 put 50 PSP MOS into every Newton iteration of the closed loop (7.9 us
+each, the spec's traps.md). The cell now divides with two ripple TSPC toggles and holds its DC state with two weak
+keepers, two leakers and a hold capacitor: 29 MOS (cells/refbuf.sch header). Alone with its loads, a 40 ns
+transient at tt took 1.26-1.46 s instead of 2.80-2.83 s (ngspice rusage, same time points). The steps that failed,
+each seen in scratch runs of the bench deck with q1, a1, b1, a2, b2 and ref4 saved (2026-12-19, schematic):
+
+- **b1 keeper too strong.** With M1k at 0.15u/1u, b1 fell to 0.53 V while q1 was still falling at the first edge
+  after the release; q1 went back to 1.2 V and FF1 never toggled (tt). M1k at 0.15u/3u and stronger stage-3 NMOS
+  (1u) fixed it.
+- **a2 pulled down through M2e.** With the a-gated NMOS above the clocked one in FF2, a2 fell from 1.16 to 0.5 V
+  within 0.1 ns of q1 rising, before b2 had left 1.1 V, and ref4 never rose (tt). The gate-to-source coupling of
+  M2e while y2 fell is the cause named from these waveforms (y2 was not saved). With M2e at the bottom
+  (b2 - M2f - y2 - M2e - VSS) FF2 toggles.
+- **The same order in FF1.** b1 fell from 1.24 to 0.78 V within 0.1 ns of ref_ck rising while a1 stayed at 0 V,
+  so q1 stayed at 0.26-0.5 V while it should be low and ref4 sagged to 0.78 V in the 4 ns it is held (fast). A
+  guess for the cause: b1 shares charge with y1, which an earlier evaluation left low (y1 was not saved). FF1 went
+  back to the a-gated NMOS on top, and the hold capacitor Ch_b1 (4 fF) keeps b1 above 0.86 V; before it, b1 sat
+  at 0.64-0.75 V after q1 fell, at every corner (gate-drain coupling of M1g and M1k's current: a guess).
+- **Reset by a fight.** With only M1r pulling q1 up in reset, each rising ref_ck edge precharged b1 high and
+  stage 3 fought M1r until M1k discharged b1 (0.6 ns at slow, q1 at 0.94 V); a release at 5.3 ns inside that
+  time left q1 at 0.5 V and ref4 rose at 7.05 ns (slow). M1s now pulls a1 high in reset, so stage 2 discharges b1
+  at once and no fight is left.
+- **Floating DC states.** With a1-gated and ref4-gated PMOS keepers in place of the leakers, the operating point
+  at ss 1.14 V -40 C, rst_n high, found q1 = 0.53 V with ref_in low (q1 low has no driver while ref_ck is low)
+  and b2 = 0.52 V with ref4 at 1.12 V from other nodesets (b2 low has no driver while q1 is high). Always-on
+  PMOS leakers (0.15u/10u) on q1 and b2 remove those states: from nine nodesets at tt, slow, fast, ss -40 C and
+  ff 105 C every operating point is q1 = VDD, ref4 = 0.
+
+**The bench.** benches/refbuf.sp still called pulsegen without its ib port ("Too few parameters for subcircuit
+type pulsegen"); it now takes ib_pg from the real bias cell on its own VDD source, so idd_ua stays refbuf plus
+pulsegen.
