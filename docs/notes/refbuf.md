@@ -69,3 +69,12 @@ each seen in scratch runs of the bench deck with q1, a1, b1, a2, b2 and ref4 sav
 **The bench.** benches/refbuf.sp still called pulsegen without its ib port ("Too few parameters for subcircuit
 type pulsegen"); it now takes ib_pg from the real bias cell on its own VDD source, so idd_ua stays refbuf plus
 pulsegen.
+
+**Open.** benches/cspd.sp on the same tree with the 50-MOS and the 29-MOS cell (2026-12-19, schematic): detector
+gain 2.44 and 2.37 mV/ps at tt, 2.60 and 2.28 mV/ps at fast (1.71 at slow with the new cell); offset 16.28 / 16.30
+ps and 13.05 / 13.03 ps, hold share, window and samp width unchanged; ref_to_samp 2.4 ps (tt) and 1.8 ps (fast)
+earlier with the new cell. A guess, not checked: the bench's gain is the slope between two phase points 7.8 ps
+apart, so a shift of the sampling instant moves it along a curved response. The pulsegen bench gives 61.5 / 74.5
+/ 47.3 ps of window with the new cell. The refbuf current in the cspd bench (rst_n high, running) rose from 0.262
+to 0.280 mA with pulsegen; part of it is M1k against the precharge of b1 while ref_ck is low and q1 high (10.8 uA
+at DC with ref_in low, tt).
