@@ -2,7 +2,7 @@ ebsampleclock pfd and cp: dead zone, fixed charge per surviving pulse, dz, prese
 * The frequency helper: phase detector (pfd) and charge pump (cp), schematic netlists, at one corner.
 * Run: signoff sim signoff/ebsampleclock.toml pfdcp --corner tt --out build/sim-pfdcp-tt (also slow, fast).
 * Run time: about 4 to 6 minutes per corner on the shared machine (tt 3.7 min, 2026-12-19; the landed bench took 60).
-* A cycle pumps when |q| > 100 fC; each pumping cycle gave 240 to 312 fC, the others at most 3.8 fC (2026-12-19).
+* A cycle pumps when |q| > 100 fC; each pumping cycle gave 255 to 314 fC, the others at most 9.8 fC (2026-12-19).
 *
 * Stimulus. ref4 and div are 0..VDD sources with 100 ps (0-100 %) edges, each through 1 kohm into two
 * inverters of kit MOS (2/1 um then 4/2 um: the size of the output stage that refbuf and tspcdiv drive

@@ -51,3 +51,18 @@
 - Fix: MNSu/MNSd 0.3/1 um (weak) and the nor's qu input MNEu1/MNEd1 1 um: a partial qu now pulls etu low and lets
   the timer charge vcu, which clears the latch, so qu = 0 is the only dc state with up = 0. Figures after it: the
   cp header (benches/pfdcp.sp, ileak_off_na).
+
+## A cheaper cp (24 MOS): coupling-capacitor trigger
+- Topology: cells/cp.sch header. Replaces the 19-MOS latch one-shots, the replica switches and the preset inverter.
+- Failed: the timer at 27 fF with 1.5 uA (scratch copy, tt, 2026-12-19): the one-shot outlasted the 16 ns cycle (440 fC in
+  consecutive cycles, about 205 fC alternating). Cause: the junctions of the wide discharge NMOS and of the current source
+  (about 8 fF) slowed the ramp to about 37 mV/ns. Fix: 57 fF (6.15 um square) with 5 uA (MPT 12.8/1 um, ng 2).
+- Failed: a 30 fF coupling cap onto a 4 um NMOS lifted gu to 0.78 V and emptied the timer only to 0.57 V (tt, saved nodes gu,
+  vcu): about 45 fC per pulse. Fix: 73 fF (7 um square) onto 8 um, with 8 um for the shared en switch.
+- Failed: with the 100-MOS pfd (output inverter 1/0.5 um) the dead zone grew past 320 ps at tt; with that inverter 3/1.5 um
+  and its Ru at 26 um the zone was 165/155 ps, but pulses near the edge (from the trip to the end of the reset, under about
+  0.1 ns) emptied the timer only in part (103-157 fC at tt). A wider trigger (16 um, 120 fF, Rg 5 kohm) did not help (122 fC,
+  98 fC inside the zone). Cause: the capacitive trigger needs a full rising edge followed by about 0.2 ns of high level; the
+  latch one-shot took any pulse. The 62-MOS pfd's pulses last past the reset: full charges at every corner (cells/cp.sch).
+- Preset with two NMOS switches (no inverter): first RP1 = RP2 (l 30 um): 0.549 V at slow, under 0.55 V; RP1 27 um: 0.560
+  (slow) to 0.648 V (fast).

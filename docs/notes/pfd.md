@@ -70,3 +70,47 @@
   through three PMOS in series; the latch then kept the previous cycle's hit.
 - Fix: the middle inverter of the clear delay 1.5 um long and the clear's NMOS in the nor2 0.6 um. Figures after it:
   the pfd header (dz_run_slip at tt, slow, fast).
+
+## A cheaper pfd (62 MOS): dead-zone spread over the corners too wide at first
+- Failed: benches/pfdcp.sp (scratch copies of the 62-MOS schematic, 2026-12-19) with q = inv(qb) at L 0.3 um, Ru l 44 um,
+  Cu 3.4 um: half-width +145/-125 ps at fast, +195/-175 at tt, +255/-235 at slow; with q at L 0.4 um and Ru 50 um:
+  +175/-145, +215/-195, +265/-255. The spread (0.74-0.81 of tt at fast, 1.23-1.38 at slow) is wider than 130-230 ps allows
+  about any centre.
+- Cause (saved nodes of the +1 ns and edge cycles at tt and slow, Ru 50 um): the charging time from qbu falling to au = 0.6 V
+  grew x1.37 at slow (570 to 780 ps), more than the RC (x1.22 for rppd and cap_cmim at wcs): the trip is near a fixed voltage
+  while the supply is 1.14 V. The window's extension (qd rising after qbd falling) grew x1.48 (270 to 400 ps), so subtracting
+  it narrows the spread only a little. With the filter's PMOS stack at 1 um the charging resistance was mostly MOS (+4 um of
+  Ru: +10 ps; twice the Cu: +120 ps); at 4 um Ru sets it.
+- Fix so far: q at L 0.6 um with the reset's PMOS at L 0.8 um (a slow q alone made the reset close the window first and the
+  hit latch miss the pulses: 12 pumping cycles read dz = 1 at tt), Ru 66 um, and balance caps on xu and qbd: +-125 / 165-175 /
+  225-235 ps at fast / tt / slow (cells/pfd.sch header). Open: 125 ps at fast and 235 ps at slow are 5 ps outside the window.
+  Next: a window with sharp edges in front of the charge path (the nor2 of the 100-MOS version kept 0.82 / 1.11 of tt) or a
+  trip level that follows VDD; not tried.
+
+## Runts when the reset started from the fast qb
+- Failed: with rst = nor2(qbu, qbd) at minimum length, a dn pulse at -150 ps (tt, scratch copy) rose to 0.89 V for 0.2 ns and
+  the pump's trigger emptied its timer only to 0.68 V (no charge; saved nodes dn, gd, vcd).
+- Cause: the window closes at the slow q, the reset starts at the fast qb; near the edge the reset cleared the filter's node
+  before it had regenerated.
+- Fix: the nor's PMOS at L 0.4 um, later 0.8 um: rst rises after the windows have closed.
+
+## dz changed at the div edge
+- Failed: first cut of the dz latch with a transmission gate MPT (div) and one NMOS on xd: 48 cycles whose dz differed 1 ns
+  before and after the div rising edge (tt, scratch copy).
+- Cause: the hit latch clears while both flip-flops are set, which is before rst has pulled xd low; the gate was still open.
+- Fix: the NMOS path gated by xd and qbd in series (closed from div rising).
+
+## The 100-MOS filters with the new dz latches: flag less sensitive than the pump
+- Failed: the 100-MOS flip-flops and filters with the 16-MOS dz part and the 55-MOS cp (scratch copies, 2026-12-19): 4 (fast),
+  6 (tt) and 10 (slow) pumping cycles read dz = 1 (flag edge 10-50 ps outside the charge's); set inputs 4 um and clear 0.6 um
+  fixed slow (225 ps both) but moved the charge's edge 30 ps out and left dz = 0 after a pumping cycle (dz_run_slip 0).
+- Cause (guess, nodes not saved): near the edge the surviving pulse of those filters overlaps rst only briefly.
+- Not used: the 62-MOS version's own filters give pulses that outlast the reset.
+
+## Plain op of the 62-MOS pfd at fast with both clocks high (open)
+- Failed: a plain op of the pfd alone with ref4 = div = 1 at fast (scratch deck of the schematic, 2026-12-19) settled with
+  qbu = qbd = 0.72 V, xu = xd = 0.61 V, rst 0.007 V, au = ad = 0.62 V and up = dn = 1.23 V; the other 11 states and corners
+  settled on the intended states. Widening MNCu/MNCd to 2 um with MPHu/MPHd at 0.6 um did not move that op and made the
+  pulses near the edge runts (180-190 fC at fast), so it was not kept.
+- Cause (guess): the op lands on the metastable point of the x-qb latch that the weak stack MNX2-MNX3 closes while the clock
+  is high; not checked with a .nodeset or a transient from that state.
