@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset loop-long \
+.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -70,6 +70,11 @@ reset: setup
 # The closed loop at tt run long enough to settle (440 ns), for the record (not in CI).
 loop-long: netlists setup
 	LOOP_TSTOP_NS=440 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
+
+# The closed loop at slow with the spectrum read at two step sizes (200 and 400 steps per VCO cycle in
+# adjacent settled windows): how far halving the step moves the reference spur, for the record.
+loop-spur-check: netlists setup
+	LOOP_SPUR_HALVING=1 signoff sim $(CONFIG) loop --corner slow --out build/sim-loop-spur
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md

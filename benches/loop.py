@@ -66,6 +66,10 @@ PRESET_TRIES = 2         # at most this many more timing runs for the correction
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 SPUR_STEPS = 200         # and 200 where a spectrum is read
 SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
+# LOOP_SPUR_HALVING=1 (make loop-spur-check, not in CI): the SPUR_CYCLES before that window run at
+# SPUR_STEPS too and the window itself at twice SPUR_STEPS, so that the spur read at the two step sizes
+# (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
+SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
 POWERUP_S = 800e-9       # fallback power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
@@ -91,13 +95,13 @@ def read_last_point(path):
     return names, last
 
 
-def fine_window(t0, t1, step):
+def fine_window(t0, t1, step, name="fine"):
     """A dummy PWL source whose breakpoints, `step` apart over [t0, t1], hold ngspice's time step to
     about `step` there (half the spacing: ngspice cuts the step after each breakpoint; measured on an
     8 GHz tank, breakpoints 1.25 ps apart gave a largest step of 0.66 ps)."""
     n = int(round((t1 - t0) / (2 * step)))
     points = " ".join(f"{t0 + k * 2 * step:.7e} {1e-3 * (k % 2)}" for k in range(n + 1))
-    return [f"vfine fine 0 PWL(0 0 {points})", "rfine fine 0 1k"]
+    return [f"v{name} {name} 0 PWL(0 0 {points})", f"r{name} {name} 0 1k"]
 
 
 STAGES = ("plain", "guided", "sparse", "aided", "powerup")   # the operating point's stages (Bench.run)
@@ -484,7 +488,14 @@ class Bench:
         tstop = TSTOP if tstop is None else tstop
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
                    "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)"]
-        extra = fine_window(tstop - SPUR_CYCLES / F_REF, tstop, 1.0 / (self.f_target * SPUR_STEPS)) if fine else []
+        window = SPUR_CYCLES / F_REF
+        step = 1.0 / (self.f_target * SPUR_STEPS)
+        if fine and SPUR_HALVING:
+            extra = fine_window(tstop - 2 * window, tstop - window, step) + fine_window(tstop - window, tstop, step / 2, "finer")
+        elif fine:
+            extra = fine_window(tstop - window, tstop, step)
+        else:
+            extra = []
         return self.run("loop", tstop, vectors, extra=extra, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
                         otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
 
@@ -502,12 +513,16 @@ class Bench:
         freq_error = measure.freq_error_ppm(f_out, self.f_target)
         power = measure.average_power_mw(t, [v["i(vcc)"], v["i(vdd)"]], [self.vcc, self.vdd], t0, t_end)
         spur = measure.sideband_dbc(t, out, self.f_target, F_REF, t_end - SPUR_CYCLES * period_ref, t_end)
+        spur_before = measure.sideband_dbc(t, out, self.f_target, F_REF, t_end - 2 * SPUR_CYCLES * period_ref,
+                                           t_end - SPUR_CYCLES * period_ref)
         settled = t > t0
         values = {
             "start_error_ps": start_error,
             "freq_error_ppm": freq_error,
             "power_mw": power,
             "ref_spur_dbc": spur,
+            "ref_spur_200_dbc": spur_before,
+            "ref_spur_step_delta_db": spur - spur_before,
             "f_out_ghz": f_out / 1e9,
             "start_phase_ps": phases[0] * 1e12,
             "end_phase_ps": phases[-1] * 1e12,
@@ -538,6 +553,8 @@ def main():
         values = bench.figures(t, v, delay)
         if not fine:
             del values["ref_spur_dbc"]
+        if not (fine and SPUR_HALVING):
+            del values["ref_spur_200_dbc"], values["ref_spur_step_delta_db"]
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
     print(f"ratio = {bench.ratio}")

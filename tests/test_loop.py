@@ -160,3 +160,15 @@ def test_preset_stops_after_its_tries(bench):
     vinit, f_hold, tries = bench.correct_preset(11, 0.6, 200e6, f_at(0.6))
     assert tries == loop.PRESET_TRIES == len(calls)
     assert abs(f_hold / bench.f_target - 1) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_spur_in_both_windows(bench):
+    # An output with -40 dBc sidebands at +-250 MHz (phase modulation, index 0.02) in both windows.
+    t, v = closed_loop_signals(8e9, lambda t: 0 * t)
+    beta = 2 * 10 ** (-40 / 20)
+    out = 0.1 * np.sin(2 * np.pi * 8e9 * t + beta * np.sin(2 * np.pi * F_REF * t))
+    v["v(clk_p)"], v["v(clk_n)"] = 2.3 + out / 2, 2.3 - out / 2
+    values = bench.figures(t, v, 1e-9)
+    assert values["ref_spur_dbc"] == pytest.approx(-40, abs=0.3)
+    assert values["ref_spur_200_dbc"] == pytest.approx(-40, abs=0.3)
+    assert abs(values["ref_spur_step_delta_db"]) < 0.1
