@@ -3,7 +3,7 @@ tspcdiv alone: DC operating point in its static states
 * output level of cmldiv2 (VCC - 0.14 V) through its 400 ohm loads, ib 50 uA sourced from VDD (stand-in
 * for the bias cell), sel31 a VDD-level logic output through 1 kohm, div loaded by 25 fF (20 fF of wire
 * plus the pfd and logic inputs, an estimate). Each op runs with the default options.
-* Prints, for sel31 = 0 (s0_) and 1 (s1_): *_pa_v (preamplifier output, rests low by design), *_ck_v
+* Prints, for sel31 = 0 (s0_) and 1 (s1_): *_pa_v (preamplifier output, rests high by design), *_ck_v
 * (must be near 0: TSPC precharge), *_div_v, *_idd_ua (VDD current), and vib_tspc_v (ib pin).
 * A missing figure means that op failed. Run time: a few seconds.
 

@@ -146,7 +146,7 @@ Known limits (schematic benches; details in the notes and in `signoff/pending`):
 - the detector's gain at slow is 0.71x of tt, and with the OTA's and the oscillator's spread the loop gain
   spans more than the 4-8 MHz bandwidth window holds at every corner;
 - Kvco falls under 150 MHz/V above 0.8 V of vctrl; the OTA's output resistance falls below 10 Mohm under
-  0.35 V; tspcdiv miscounts at 8.8 GHz at slow; the outbuf draws 3.6 mA in standby.
+  0.35 V; the outbuf draws 3.6 mA in standby.
 
 ## Set-up and use
 
@@ -186,7 +186,7 @@ The budget that the blocks were sized to, and what each block's own bench measur
 | cspd | VCC | 1.0 mA, 2.5 mW | 0.76 mA |
 | ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA |
 | bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
-| tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.59 mA |
+| tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.57 mA |
 | refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.30 mA |
 | **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 

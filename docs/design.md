@@ -86,7 +86,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | cspd | VCC | 1.0 mA, 2.5 mW | 0.76 mA (benches/cspd.sp) |
 | ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA (benches/ota.sp) |
 | bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
-| tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.59 mA (benches/divider.sp) |
+| tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.57 mA (benches/divider.sp) |
 | refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.14 mA refbuf + pulsegen, 0.02 mA pfd, 0.14 mA cp (benches/refbuf.sp, pfdcp.sp) |
 | **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 

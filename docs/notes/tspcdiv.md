@@ -65,7 +65,7 @@
 - Effect: ckc (not q2) clocks the counter; it moved by less than 0.2 V and every ratio is right at all five
   conditions. The bench now traces the div edge through ckc. Not checked whether the landed cell had it.
 
-## Miscount at 2.2 GHz at the slow corner (open)
+## Miscount at 2.2 GHz at the slow corner (fixed by the dynamic counter and one-inverter input, below)
 - What failed: signoff sim signoff/ebsampleclock.toml divider --corner slow (ss 1.14 V 105 C, 2026-12-19,
   schematic): ratio_8g8_s0 = 191.8 at 8.8 GHz (2.2 GHz into tspcdiv; must be 128). 8.0 and 7.75 GHz are right
   at every corner and at ss -40 C and ff 105 C.
@@ -80,7 +80,57 @@
   at ss 1.14 V -40 C (gmin and source stepping failed, NaN reported at the ib pin); with Mib 2u/0.26u or 4u/0.52u
   it converged but pa sat at 0.59-0.66 V at DC. Cause of the lost operating point: not found (guess: the Newton
   path from the zero initial guess through the high-gain preamplifier).
-- Status: the cell keeps two inverters; the range end at 2.2 GHz holds at tt, fast, ss -40 C and ff 105 C
+- Status then: the cell kept two inverters; the range end at 2.2 GHz holds at tt, fast, ss -40 C and ff 105 C
   (benches/divider.sp, ratio_8g8_s0 = 128.00 at each, 2026-12-19) but not at slow (191.8). Next: a faster prescaler clock path that keeps the operating point
   (for example a larger second inverter with a smaller TSPC clock load), or a VCO range that stays below
   about 8.5 GHz at the slow corner.
+
+## Dynamic TSPC counter, mode logic in the prescaler, one-inverter input stage (64 MOS, 113 before)
+- Why: the closed-loop bench costs 30-40 ms per time step on a loaded core (signoff/ebsampleclock.toml,
+  runs of its deck at tt, 2026-12-19), PSP MOS cost 7.9 us per device per Newton iteration (traps.md), and
+  the 113-MOS cell was the largest of the CMOS blocks that make most of that cost.
+- What changed (cells/tspcdiv.sch header): the /8 ripple counter is three 9-MOS TSPC toggles (d = q) in
+  place of three 22-MOS static master-slave flip-flops; the mode gate (NAND3, NOR2, inverter) and the two
+  NAND2 of the prescaler are gone: MC = sel31 and x4 and x5 (counter state 000, from the toggles' own
+  first-stage nodes, x = not (clock or q)) sits with not-Q1 in the first stage of the second prescaler
+  flip-flop; div is the last toggle's output stage; five weak long MOS (0.15u/40u) replace the eight
+  keeper MOS and define every TSPC output at DC; the input stage has one inverter instead of two.
+- Cost (the divider bench's circuit, tt, 8.0 GHz, sel31 = 0, tran 2.2p 4n, 1826 time points, ngspice
+  rusage, fastest of three runs each, 2026-12-19, machine load about 50 on 8 cores): trantime 3.96 s with
+  the 113-MOS cell, 2.77 s with the 64-MOS cell, 0.88 s with no tspcdiv; the cell's share of a time step
+  1.69 ms before, 1.04 ms now (iterations 5982 and 5996). Not measured on the closed-loop deck.
+- Figures: see the cell's header (benches/divider.sp at tt, slow, fast, ss -40 C, ff 105 C;
+  benches/tspcdiv_op.sp at those and tt -40 C, tt 105 C; signoff sim, 2026-12-19, schematic).
+
+## First dynamic cut: miscount at 2.2 GHz at slow (fixed)
+- What failed: hand run of the divider bench's circuit (two cmldiv2 ahead), slow (ss 1.14 V 105 C),
+  8.8 GHz, sel31 = 0, 32 ns, with the dynamic counter behind the landed input stage (15 % offset, two
+  inverters n 1u p 2u and n 2u p 4u): q1 toggled irregularly, one div edge in 32 ns.
+- Saved nodes (ck, pa, f1_x, f1_y, q1, f2_x, f2_y, q2): ck above 0.57 V for 28 % of its period, peak
+  1.0 V; pa above 0.57 V for 41 %; in one cycle f1_y fell only to 0.25 V, and q2 rose to 0.72 V and was
+  left there by charge when ck fell.
+- Cause: the high phase of ck, in which the TSPC second and output stages evaluate, is too short at
+  2.2 GHz at slow: the preamplifier's offset (pa low for longer) and the two inverters' thresholds and
+  delays narrow it.
+- Tried (same run): first inverter n 1.5u p 1.5u (lower threshold): 128; offset 4.3u instead of 4.6u: 128;
+  both: 128.
+- Fix: one inverter (p 4u n 2u) straight from pa, the pair's sides swapped so that pa rests high
+  (Mop 3.4u on in_p, Mdn 4.6u on in_n). A first try with Mop 4u (13 % offset) left pa at only
+  0.42-0.71 V at DC and ck at 1.13 V at slow (tspcdiv_op deck by hand): too little offset for the rest
+  state; 3.4u (26 %) gives pa 0.64-0.90 V and ck under 42 mV. Same run after the fix: ck above 0.57 V
+  for 54 % of its period, -0.03 to 1.20 V; ratio 128.003. All twenty ratio points (four frequencies, five
+  conditions) right by hand and in benches/divider.sp.
+
+## DC operating point lost at ss 1.14 V -40 C with q2 floating (fixed)
+- What failed: the tspcdiv_op deck by hand at ss 1.14 V -40 C with the first dynamic cut (weak definers
+  on q1, o3, o4, o5 only): direct Newton, gmin stepping, source stepping and the transient op all failed;
+  every node voltage was NaN at the end. tt, slow, fast and ff 105 C found it, with q2 at 0.81-1.19 V
+  (no DC path but leakage). Replacing the two rppd with plain resistors did not help. Cut-down copies at
+  ss -40 C passed or failed with no pattern: the input stage alone and the cell up to the last toggle
+  passed; with the output inverter it failed; with the definers added it passed; with the wire caps added
+  it failed again.
+- Cause: guess, not seen in node voltages (all NaN): q2's only DC conductance is the off current of its
+  output stage (about 1e-14 A at ss -40 C), so Newton's matrix is nearly singular at that node.
+- Fix: a fifth definer on q2 (NMOS 0.15u/40u to VSS, gate at ib). The operating point is then found at
+  tt, slow, fast, ss -40 C, ff 105 C, tt -40 C and tt 105 C, both sel31, in the same state (q2 under
+  21 mV), and the pending row tspc_8g8_slow is removed (ratio_8g8_s0 = 128.003 at slow).
