@@ -12,7 +12,7 @@ that swings nearly rail to rail and needs one PMOS Vgs plus one NMOS Vds of supp
 (Mckp 4u, Mckn 2u) makes ck = not pa, in phase with in_p, resting low: the TSPC stages sit in their precharge phase at DC. One inverter, not two: with the two landed inverters (and the landed 15 % offset) ck was above VDD/2 for only 28 % of its period at slow, 8.8 GHz,
 too short for the flip-flops to evaluate; with one it is 54 % there (hand runs, docs/notes/tspcdiv.md), and 2 MOS fewer. The inverter's p 4u n 2u drives the clock gates of both prescaler flip-flops (8 gates, 8.5u) and 4.9 fF of wire at 2.2 GHz.
 Prescaler /4 or /3 at 2 GHz: two 9-transistor TSPC flip-flops (q = not d at the rising ck edge) in a Johnson counter, Q1+ = not Q2, Q2+ = Q1 and not (MC and Q2). FF1 (Mf1a-i): d = q2; stage 1 p 1u/1u n 0.5u,
-stage 2 p 1u n 1u/1u, output stage p 1.5u n 1u/1u (q1 drives FF2 and the ckc inverter). ckc = not q1 (Mi1n 0.5u, Mi1p 1u): the counter's clock (rises when q1 falls, once per prescaler cycle) and the not-Q1 input of FF2.
+stage 2 p 1u n 1u/1u, output stage p 1.5u n 1u/1u (q1 drives the ckc inverter). ckc = not q1 (Mi1n 0.5u, Mi1p 1u): the counter's clock (rises when q1 falls, once per prescaler cycle) and the not-Q1 input of FF2.
 FF2 (Mf2*): the logic sits in its first stage, x2 = not (ckc or (sel31 and x4 and x5 and q2)): pull-up ckc, q2, ck PMOS in series (1.5u each, so that x2 rises within half a ck period at slow), pull-down ckc NMOS 0.5u
 in parallel with the mode stack sel31, x4, x5, q2 (NMOS 1u each, q2 nearest VSS so that its rise shares no stack charge onto x2). The mode inputs have no PMOS: in state 11 with MC = 0, x2 holds the high level it got in state 10
 for one ck period (its inputs do not move then). Stages 2 and 3 as FF1. q2 dips to 0.83 V (tt, 8.0 GHz) and 0.78 V (slow, 8.8 GHz) at a ck edge where it stays high
@@ -21,7 +21,7 @@ Counter /8: three 9-transistor TSPC toggles (d = q; n 0.5u, p 1u) in ripple: T3 
 x4 = not (o3 or o4), x5 = not (o4 or div). Mode: MC = sel31 and x4 and x5, true in counter state 000 only: one /3 cycle in eight gives 4 x 7 + 3 = 31, else 32. MC is sampled when the prescaler leaves state 11, three ck periods
 after the counter's clock edge, so the ripple has settled. div is T5's output stage, sized p 2u, n 2u/2u to drive the pfd input and its wire (about 25 fF).
 DC definers: every TSPC output floats while its clock is low. Five weak long MOS (0.15u / 40u, always on) give each one a DC path: PMOS to VDD (gate VSS) on q1 and div, NMOS to VSS (gate at ib, a mirror of Mib)
-on q2, o3, o4: 0.08-0.26 uA (hand DC runs at tt, ss -40 C, ff 105 C, ss 105 C), against the 7 nA off-current of an output PMOS at ff 105 C and about 0.1 mA of stage drive. The DC state is then one state: ck, ckc, q2,
+on q2, o3, o4: 0.08-0.26 uA at 0.6 V (hand DC runs at tt, ss -40 C, ss 105 C, ff -40 C, ff 105 C), against the 7 nA off-current of a 1.5u output PMOS at ff 105 C and stage drive currents of tens to hundreds of uA. The DC state is then one state: ck, ckc, q2,
 o3, o4 low; q1, div high. Without the one on q2 the operating point was lost at ss 1.14 V -40 C (docs/notes/tspcdiv.md). While held high, o4 (the longest hold of a light node, about 2 ns) stays above 1.06 V at tt, 8.0 GHz and 1.00 V at slow, 8.8 GHz; div above 1.19 V and 1.13 V (hand runs of the divider bench's circuit).
 Bench figures (benches/divider.sp, driven by two real cmldiv2, 2026-12-19, schematic): ratio 128 at 8.0 GHz (sel31 = 0) and 124 at 7.75 GHz (sel31 = 1), and at the range ends 128 at 8.8 GHz and 124 at 7.0 GHz, at tt, slow, fast, ss 1.14 V -40 C and ff 1.26 V 105 C (all twenty within 0.003). Delay from the in_p - in_n rising crossing to div rising: 772/1109/568 ps at tt/slow/fast, 1042 ps at ss -40 C, 637 ps at ff 105 C with sel31 = 0 (779/1091/580, 1013, 644 ps with sel31 = 1);
 from the VCO input through both cmldiv2: 0.80/1.15/0.59 ns.
