@@ -25,7 +25,7 @@ divider chain bench: vco-like source -> cmldiv2 -> cmldiv2 -> tspcdiv -> div
 *  D   0.4 V diff peak (sensitivity) at 7.5 and 8.6 GHz: cmldiv2 chain ratio (must be 4)
 *  E   0.8 V diff peak at 7.5 GHz: worst VCE/VCB of every HBT (at VCC of the corner)
 * A missing figure means that its edge was not found (no division).
-* Run time: about 2.5 minutes per corner (one thread; signoff sim runs of 2026-12-19 with the 64-MOS tspcdiv).
+* Run time: about 2 minutes per corner (one thread; signoff sim runs of 2026-12-19 with the 64-MOS tspcdiv).
 
 .param fin=8g amp=0.25 sel=0
 VCC VCC 0 {vcc}

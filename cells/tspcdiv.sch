@@ -19,15 +19,16 @@ for one ck period (its inputs do not move then). Stages 2 and 3 as FF1. q2 dips 
 (the output stage's NMOS pair conducts until y2 has fallen; hand runs); the count is right, and the bench traces the div edge through ckc.
 Counter /8: three 9-transistor TSPC toggles (d = q; n 0.5u, p 1u) in ripple: T3 on ckc rising (o3), T4 on o3 rising (o4), T5 on o4 rising (div). A toggle's first-stage node is a NOR of its clock and output at no cost:
 x4 = not (o3 or o4), x5 = not (o4 or div). Mode: MC = sel31 and x4 and x5, true in counter state 000 only: one /3 cycle in eight gives 4 x 7 + 3 = 31, else 32. MC is sampled when the prescaler leaves state 11, three ck periods
-after the counter's clock edge, so the ripple has settled. div is T5's output stage, sized p 2u, n 2u/2u to drive the pfd input and its wire (about 25 fF).
+after the counter's clock edge, so the ripple has settled. div is T5's output stage, p 4u, n 3u/3u, with T5's second stage n 1.5u/1.5u and T4's output PMOS 1.5u (o4 clocks the larger T5): div's 10-90 % edges into the real pfd input
+and 20 fF of wire are 113 ps rising and 92 ps falling at tt, 204 and 137 ps at slow (hand runs, 8.0 GHz; the 113-MOS cell's output inverters: 114 and 107 ps at tt).
 DC definers: every TSPC output floats while its clock is low. Five weak long MOS (0.15u / 40u, always on) give each one a DC path: PMOS to VDD (gate VSS) on q1 and div, NMOS to VSS (gate at ib, a mirror of Mib)
 on q2, o3, o4: 0.08-0.26 uA at 0.6 V (hand DC runs at tt, ss -40 C, ss 105 C, ff -40 C, ff 105 C), against the 7 nA off-current of a 1.5u output PMOS at ff 105 C and stage drive currents of tens to hundreds of uA. The DC state is then one state: ck, ckc, q2,
-o3, o4 low; q1, div high. Without the one on q2 the operating point was lost at ss 1.14 V -40 C (docs/notes/tspcdiv.md). While held high, o4 (the longest hold of a light node, about 2 ns) stays above 1.06 V at tt, 8.0 GHz and 1.00 V at slow, 8.8 GHz; div above 1.19 V and 1.13 V (hand runs of the divider bench's circuit).
-Bench figures (benches/divider.sp, driven by two real cmldiv2, 2026-12-19, schematic): ratio 128 at 8.0 GHz (sel31 = 0) and 124 at 7.75 GHz (sel31 = 1), and at the range ends 128 at 8.8 GHz and 124 at 7.0 GHz, at tt, slow, fast, ss 1.14 V -40 C and ff 1.26 V 105 C (all twenty within 0.003). Delay from the in_p - in_n rising crossing to div rising: 772/1109/568 ps at tt/slow/fast, 1042 ps at ss -40 C, 637 ps at ff 105 C with sel31 = 0 (779/1091/580, 1013, 644 ps with sel31 = 1);
-from the VCO input through both cmldiv2: 0.80/1.15/0.59 ns.
-VDD current 0.57/0.52/0.61 mA (tt/slow/fast, dividing at 8.0 GHz; 0.50 mA at ss -40 C, 0.63 mA at ff 105 C), most of it the preamplifier. DC operating point of the cell alone (benches/tspcdiv_op.sp): found at tt, slow, fast and at ss -40 C, ff 105 C, tt -40 C, tt 105 C, the same state for both sel31 (ck 2-41 mV, div at VDD, 0.45-0.51 mA).
-Cost: the divider bench's circuit (two cmldiv2 and this cell, tt, 8.0 GHz, sel31 = 0) for 4 ns at its step of 2.2 ps, 1826 time points: ngspice trantime 3.96 s with the 113-MOS cell, 2.77 s with this one, 0.88 s
-without the cell (fastest of three runs each, 2026-12-19, machine load about 50 on 8 cores): the cell's share of a time step 1.69 ms before, 1.04 ms now.
+o3, o4 low; q1, div high. Without the one on q2 the operating point was lost at ss 1.14 V -40 C (docs/notes/tspcdiv.md). While held high, o4 (the longest hold of a light node, about 2 ns) stays above 1.12 V at tt, 8.0 GHz and 1.06 V at slow, 8.8 GHz; div above 1.19 V and 1.13 V (hand runs of the divider bench's circuit).
+Bench figures (benches/divider.sp, driven by two real cmldiv2, 2026-12-19, schematic): ratio 128 at 8.0 GHz (sel31 = 0) and 124 at 7.75 GHz (sel31 = 1), and at the range ends 128 at 8.8 GHz and 124 at 7.0 GHz, at tt, slow, fast, ss 1.14 V -40 C and ff 1.26 V 105 C (all twenty within 0.003). Delay from the in_p - in_n rising crossing to div rising: 692/992/516 ps at tt/slow/fast, 944 ps at ss -40 C, 576 ps at ff 105 C with sel31 = 0 (702/976/527, 913, 582 ps with sel31 = 1);
+from the VCO input through both cmldiv2: 0.72/1.03/0.54 ns.
+VDD current 0.57/0.52/0.62 mA (tt/slow/fast, dividing at 8.0 GHz; 0.50 mA at ss -40 C, 0.63 mA at ff 105 C), most of it the preamplifier. DC operating point of the cell alone (benches/tspcdiv_op.sp): found at tt, slow, fast and at ss -40 C, ff 105 C, tt -40 C, tt 105 C, the same state for both sel31 (ck 2-41 mV, pa 0.64-0.90 V, div within 0.05 V of VDD, 0.45-0.51 mA).
+Cost: the divider bench's circuit (two cmldiv2 and this cell, tt, 8.0 GHz, sel31 = 0) for 4 ns at its step of 2.2 ps, 1826 time points: ngspice trantime 3.68 s with the 113-MOS cell, 2.53 s with this one, 0.66 s
+without the cell (fastest of eight runs each, 2026-12-19, machine load 9-20 on 8 cores): the cell's share of a time step 1.65 ms before, 1.02 ms now (the deck's 2.02 and 1.39 ms).
 Wire loads (estimates): cap_cmim 4.9 fF (1.8u x 1.8u) on ck, 2 fF (1.15u x 1.15u) on pa, 1.9 fF (1.14u x 1.14u) on q1 q2 ckc o3 o4; div's wire is at the level above (spice/ebsc_analog.spice).} -200 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 N -200 0 -160 0 {lab=VDD}
@@ -296,7 +297,7 @@ C {lab_pin.sym} 820 1170 0 0 {name=l197 lab=t4_b}
 C {lab_pin.sym} 780 1200 0 0 {name=l198 lab=o3}
 C {lab_pin.sym} 820 1230 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=Mt4g l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=Mt4g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1230 0 0 {name=l201 lab=o4}
 C {lab_pin.sym} 980 1200 0 0 {name=l202 lab=y4}
 C {lab_pin.sym} 1020 1170 0 0 {name=l203 lab=VDD}
@@ -331,27 +332,27 @@ C {lab_pin.sym} 620 1430 0 0 {name=l225 lab=y5}
 C {lab_pin.sym} 580 1400 0 0 {name=l226 lab=o4}
 C {lab_pin.sym} 620 1370 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 620 1400 0 0 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mt5e l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mt5e l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l229 lab=y5}
 C {lab_pin.sym} 780 1400 0 0 {name=l230 lab=x5}
 C {lab_pin.sym} 820 1430 0 0 {name=l231 lab=t5_b}
 C {lab_pin.sym} 820 1400 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mt5f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mt5f l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 0 {name=l233 lab=t5_b}
 C {lab_pin.sym} 980 1400 0 0 {name=l234 lab=o4}
 C {lab_pin.sym} 1020 1430 0 0 {name=l235 lab=VSS}
 C {lab_pin.sym} 1020 1400 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=Mt5g l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=Mt5g l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1430 0 0 {name=l237 lab=div}
 C {lab_pin.sym} 1180 1400 0 0 {name=l238 lab=y5}
 C {lab_pin.sym} 1220 1370 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1220 1400 0 0 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=Mt5h l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=Mt5h l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 0 {name=l241 lab=div}
 C {lab_pin.sym} 1380 1400 0 0 {name=l242 lab=o4}
 C {lab_pin.sym} 1420 1430 0 0 {name=l243 lab=t5_c}
 C {lab_pin.sym} 1420 1400 0 0 {name=l244 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mt5i l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mt5i l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l245 lab=t5_c}
 C {lab_pin.sym} -20 1600 0 0 {name=l246 lab=y5}
 C {lab_pin.sym} 20 1630 0 0 {name=l247 lab=VSS}

@@ -96,9 +96,10 @@
   flip-flop; div is the last toggle's output stage; five weak long MOS (0.15u/40u) replace the eight
   keeper MOS and define every TSPC output at DC; the input stage has one inverter instead of two.
 - Cost (the divider bench's circuit, tt, 8.0 GHz, sel31 = 0, tran 2.2p 4n, 1826 time points, ngspice
-  rusage, fastest of three runs each, 2026-12-19, machine load about 50 on 8 cores): trantime 3.96 s with
-  the 113-MOS cell, 2.77 s with the 64-MOS cell, 0.88 s with no tspcdiv; the cell's share of a time step
-  1.69 ms before, 1.04 ms now (iterations 5982 and 5996). Not measured on the closed-loop deck.
+  rusage, fastest of eight runs each, 2026-12-19, machine load 9-20 on 8 cores): trantime 3.68 s with the
+  113-MOS cell, 2.53 s with the 64-MOS cell, 0.66 s with no tspcdiv; the cell's share of a time step
+  1.65 ms before, 1.02 ms now, the deck's 2.02 and 1.39 ms (iterations 5982, 5997, 5899). Timings spread
+  by up to 1.6x between runs on the shared machine. Not measured on the closed-loop deck.
 - Figures: see the cell's header (benches/divider.sp at tt, slow, fast, ss -40 C, ff 105 C;
   benches/tspcdiv_op.sp at those and tt -40 C, tt 105 C; signoff sim, 2026-12-19, schematic).
 
@@ -134,3 +135,14 @@
 - Fix: a fifth definer on q2 (NMOS 0.15u/40u to VSS, gate at ib). The operating point is then found at
   tt, slow, fast, ss -40 C, ff 105 C, tt -40 C and tt 105 C, both sel31, in the same state (q2 under
   21 mV), and the pending row tspc_8g8_slow is removed (ratio_8g8_s0 = 128.003 at slow).
+
+## Slow div edge of the first 64-MOS cut (fixed)
+- What failed: hand run of the divider bench's circuit with the real pfd on div (ref4 from a 62.5 MHz
+  pulse) and 20 fF of wire, 8.8 GHz, sel31 = 0: div's 10-90 % rise 199 ps and fall 131 ps at tt, 333 and
+  186 ps at slow, against 114 and 107 ps for the 113-MOS cell's output inverters (same deck, tt, 8.0 GHz).
+- Cause: div was T5's output stage at p 2u, n 2u/2u, and its gate y5 falls through T5's second stage at
+  n 0.5u/0.5u. Tried (tt, 8.0 GHz): second stage n 1.5u/1.5u alone, rise 176 ps; with p 3u and T4's output
+  PMOS 1.5u, 127 ps.
+- Fix: output stage p 4u, n 3u/3u, second stage n 1.5u/1.5u, T4's output PMOS 1.5u: 113 ps rising, 92 ps
+  falling at tt, 204 and 137 ps at slow (8.0 GHz). The count and the bench figures in the header are of
+  this sizing.
