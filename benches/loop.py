@@ -59,7 +59,8 @@ START_PS = -10.0
 # inside its time limit with every corner run side by side: the lock rows stay open until the deck is
 # cheaper; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "200")) * 1e-9
-TIMING_S = 20e-9         # the holdover timing run
+TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
+                         # (the reference shifted by 7 to 23 ns, see reference_delay)
 HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)
 PRESET_PPM = 20.0        # the holdover frequency error the preset is corrected to
 PRESET_TRIES = 2         # at most this many more timing runs for the correction
