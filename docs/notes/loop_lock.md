@@ -74,3 +74,26 @@ type-II loop settles more slowly than the phase step of the sums above. A guess 
 tank deck's loads and the whole loop's differ (the tank deck holds the detector in reset and terminates
 the second divider with an estimate). Next: take the preset from the loop deck itself (the timing run's
 frequency) and correct vinit by Kvco before the closed-loop run.
+
+## Attempt with the preset corrected on the loop deck (tt, ratio 32, 260 ns, 2026-12-19, schematic)
+Run: `LOOP_TSTOP_NS=260 signoff sim signoff/ebsampleclock.toml loop --corner tt` (the blocks of that day
+before the CMOS cells were cut and the ota's enable was sped up; filter R 4.5 kohm, C1 20 pF).
+Printed: tank_preset_error_ppm -694.8, one correction, preset_error_ppm 1.16 (the holdover frequency of
+the loop deck itself now starts within 2 ppm), start error 26.2 ps, freq_error_ppm 43.1, end phase
+16.2 ps with the phase still drifting -2.8 ps over the last 16 reference cycles, dz high, no up or dn
+pulse in the last 16 cycles, power 32.7 mW, bench_minutes 42.7 (a machine with a load of 15-30).
+Seen in its waveforms (phase at each sampling instant, vctrl, dz, up, dn): the phase held at -9.3 to
+-9.9 ps and vctrl at 0.5944-0.5947 V from ota_en's rise (18.7 ns) until about 45 ns; then vctrl stepped
+down 28 mV in 8 ns and the phase climbed to +20.5 ps at 150 ns (overshoot) and crept back to +16.2 ps
+by 260 ns. The one dn pulse (7.2-23.4 ns) came before cp_en (24.3 ns) and gave no charge.
+Cause of the first 27 ns: the ota's output switch closed late (docs/notes/ota.md, fixed: 2.5-7 ns).
+Cause of the slow end: the filter's zero (4.5 kohm, 20 pF: 1.8 MHz) leaves a slow tail after the
+overshoot (the model's time response shows the same, docs/notes/model.md section 6).
+Next: the filter re-chosen for settling, and the run length set from the model's settling time.
+
+## The cost after the CMOS cells were cut (tt, ratio 32, 70 ns, 2026-12-19)
+Run: `LOOP_TSTOP_NS=70 signoff sim signoff/ebsampleclock.toml loop --corner tt --at ratio=32` with
+tspcdiv 64, pfd 62, cp 24 and refbuf 29 MOS (318 before): the closed-loop run's 28,000 steps took 288 s,
+10.3 ms per step on a machine with a load of 3-6 (17-18 ms per step before, at a load of about 20); the
+whole bench 11.0 minutes (tank runs, two holdover runs, the 26 ns timing run, each through the aided
+operating point at tt). Preset error after one correction -1.9 ppm; power 32.7 mW.
