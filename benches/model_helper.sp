@@ -47,4 +47,7 @@ xr5 ib_x5 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xr6 ib_x6 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xr7 ib_x7 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
 xr8 ib_x8 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
-.ic v(vctrl)=0.6
+* The filter starts settled: vctrl and the node between R and C1 (the lpf cell's vz) at 0.6 V. With vctrl alone
+* set, the initial solution at slow (2026-12-19, R 5.7 kohm, C1 70 pF, and also with R 5.5 kohm, C1 36 pF) passed
+* through a singular matrix at the rppd's internal node before gmin stepping; the charges agree within 0.1 fC.
+.ic v(vctrl)=0.6 v(xlpf.vz)=0.6

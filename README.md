@@ -126,7 +126,7 @@ the rising reference edge; a detector whose pair always conducts; a helper whose
 fixed charge of 240-310 fC, with a dead zone of +-155 to +-215 ps; a refbuf whose /4 is reset from rst_n; a
 TSPC divider with a current-biased preamplifier; an oscillator with AC-coupled core bases, a process-
 compensated tail and a 1.65 kohm varactor feed; an output buffer of HBTs only; and a loop filter sized from
-the measured gains of every corner (R 5.5 kohm, C1 36 pF). The closed loop is simulated whole, as transistors, by
+the measured gains of every corner (R 5.7 kohm, C1 80 pF). The closed loop is simulated whole, as transistors, by
 `benches/loop.py`; the sampled z-domain loop model is in `model/` with its bench `benches/model.py`; the
 control logic `rtl/ebsc_ctrl.sv` has a cocotb bench around the model (`tb/run_logic.py`) and an Icarus
 reset test (`tb/run_reset.py`). Three faults are planted (`tests/faults/`: the logic's band-search sign, the

@@ -102,8 +102,8 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | OTA equivalent internal pole | 97 / 84 / 111 MHz | benches/ota.sp |
 | Kvco at mid range (0.4-0.8 V) | 197 / 203 / 170 MHz/V (27 C) | benches/vco.sp |
 | vco control input | 0.69-0.73 pF behind 1.65 kohm (pole 245-313 MHz) | benches/vco.sp |
-| loop filter | R = 5.5 kohm, C1 = 36 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
-| crossover, phase margin, closed-loop bandwidth | 4.8 MHz, 66.4 deg, 7.40 MHz at tt, ratio 32; 65.2-68.2 deg and 4.36-7.40 MHz over the corners and ratios | benches/model.py (docs/notes/model.md, section 5) |
+| loop filter | R = 5.7 kohm, C1 = 80 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
+| crossover, phase margin, closed-loop bandwidth | 4.97 MHz, 71.1 deg, 7.35 MHz at tt, ratio 32; 71.1-74.2 deg and 4.53-7.35 MHz over the corners and ratios | benches/model.py (docs/notes/model.md, section 8) |
 | helper dead zone (charge / dz flag) | +-185..195 / 205..215 / 155 ps; dz +-165 / 175..185 / 125..135 ps | benches/pfdcp.sp |
 | helper charge per surviving pulse | 268-282 / 288-310 / 242-255 fC (28 uA for about 10 ns) | benches/pfdcp.sp |
 | pump preset (pre = 1) | 0.593 / 0.562 / 0.627 V through 4.1 / 4.6 / 3.6 kohm | benches/pfdcp.sp |

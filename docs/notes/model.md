@@ -172,3 +172,97 @@ cold start 20.3-22.9 us, relock 1.86-3.73 us. With q x 2.5 relock reaches 10 us 
 16 seeds). The charge is the cp cell's (cells/cp.sch, its one-shot's capacitor and currents).
 Open: cold_start at tt and fast and relock everywhere stay unmet until the cp's charge is raised; relock at
 slow (4.98 and 5.76 us today) is the helper's pull-in after the random restart phase.
+
+## 8. Settling of the closed-loop start: 340-368 ns at tt with C1 36 pF
+What failed: with R 5.5 kohm, C1 36 pF the closed-loop bench's start (section 6) needed 340 ns at tt, ratio 32
+and 368 ns at ratio 31 to read under 10 ppm; at 12-17 ms per 2.5 ps step the run length sets most of CI's time.
+Cause (section 6, on the model's time response): the slow closed-loop pole beside the filter's zero leaves a
+tail of the other sign, 17 ppm at its peak near 220 ns, that decays with about 180 ns; the main loop itself is
+under 10 ppm by about 160 ns.
+Fix: R 5.7 kohm (rppd l = 43.7 um), C1 80 pF (10 x 73.0 x 73.0 um of cmim, 53.3e3 um2), C2 0.1 pF kept
+(cells/lpf.sch). Chosen on its merits: bandwidth inside 4-8 MHz with margin at both ends, phase margin, and
+then the fastest settling, with no regard to which fault it catches (section 10 for the fault). Search
+(model what-ifs on the bench's records with the filter scaled by each corner's measured factor, same starts
+as section 6, 2026-12-19): the settling time falls steeply once C1 is large enough that the tail stays under
+10 ppm, then stays flat. On the records of R 5.7 kohm, C1 70 pF (the model bench, all six points): 70 pF leaves
+fast, ratio 31 at 328 ns (its C1 is 63 pF at that corner); 76, 80, 90 and 100 pF give 164 / 180 / 176 / 212 /
+216 / 228 ns (tt32 / tt31 / fast32 / fast31 / slow32 / slow31) within 4 ns; R sets the bandwidth (R 5.9 kohm takes
+tt32 to 7.76 MHz for 4 ns less settling; on section 5's records R 5.0 kohm with C1 70 pF put slow31 at 3.67 MHz). 80 pF keeps 5 % over the C1 where
+fast sets the tail. The cost is relock: with the same helper pulses, relock is 13-20 % longer with C1 80 pF than
+with 36 pF, and neither meets 4 us at fast, ratio 31 (section 9).
+Measured by the model bench on the new cell (`signoff sim signoff/ebsampleclock.toml model --corner C --at
+ratio=N`, all six, 2026-12-19, schematic); settling from `python3 -m model.settle PARAMS.json` on each record;
+cold start and relock with today's helper charge (q_helper_fc of the record: 266 / 241 / 287 fC at tt / fast /
+slow) from model.sequence on the same records, the bench's eight seeds:
+| corner, ratio | crossover MHz | phase margin deg | bandwidth MHz | settling ns (10 ppm) | cold start us | relock us |
+|---|---|---|---|---|---|---|
+| tt, 32 | 4.97 | 71.1 | 7.35 | 164 | no flag, seeds 3, 6, 8 (others 24.1-25.6) | no flag, seed 2 (others 4.67-7.09) |
+| tt, 31 | 4.48 | 72.1 | 6.42 | 180 | no flag, seeds 1, 7 (others 20.5-26.1) | no flag, seeds 2, 3, 6 (others 4.96-6.72) |
+| fast, 32 | 4.68 | 71.9 | 6.67 | 176 | no flag, seeds 1, 2, 4-7 (3, 8: 21.5-23.8) | no flag after seeds 3, 8 |
+| fast, 31 | 3.71 | 73.2 | 5.05 | 212 | no flag, seeds 2-5, 7, 8 (1, 6: 20.8-25.8) | no flag, seed 1 (6: 5.10) |
+| slow, 32 | 3.55 | 73.8 | 4.87 | 216 | 21.0-24.5 (bench) | 2.96-7.38 (bench) |
+| slow, 31 | 3.35 | 74.2 | 4.53 | 228 | 21.6-25.4 (bench) | 2.88-7.31 (bench) |
+
+The worst start is +25 ps with -50 ppm at every point. The closed-loop bench's run needs at least 164 ns at tt,
+ratio 32, 180 ns at tt, ratio 31, 176 ns at fast, ratio 32 and 216 ns at slow, ratio 32 (212 ns at fast, ratio 31,
+228 ns at slow, ratio 31), against 340 / 368 ns with C1 36 pF. With today's charge the larger C1 makes relock
+slower where it locks (slow: 7.38 / 7.31 us against 4.98 / 5.76 us with 36 pF and 6.88 / 6.99 us with 70 pF):
+each helper pulse leaves Q / C1 on the capacitor, 2.2x less than with 36 pF. Section 9 gives the charge that
+locks every seed with this filter.
+The model bench at slow needed a change to run on this tree: its helper deck's initial solution passed through
+a singular matrix at the filter rppd's internal node (warning in helper_c0.log and helper_c1.log; the bench
+fails a run on it), with this filter and also with R 5.5 kohm, C1 36 pF on the same tree (deck rerun by hand).
+benches/model_helper.sp now sets the node between R and C1 to 0.6 V as well as vctrl (.ic): no warning, and the
+charges of the rerun deck agree within 0.1 fC with those of the run that warned.
+
+## 9. The helper's charge for the filter of section 8 (model what-if, not a measured cell)
+Question: the fixed charge Q per surviving pulse with which every seed reaches the lock flag at all six points
+with cold_start <= 30 us and relock <= 4 us, and the pulse current I and length T that the filter tolerates.
+Run: model.sequence (cold_start, relock: the bench's code and eight seeds) on the six records of section 8,
+with q_helper_c set, and the charge given as a current pulse I = Q / T of T = 12 ns from the ref4 edge
+(the plant's step on vctrl replaced by that current into vctrl for T; everything else as recorded), 2026-12-19.
+The vctrl kick of a pulse is about I R (C2 with R settles in R C2 = 4.6 ns; the ramp on C1 adds I T / C1, about
+10 mV). Kept inside the control range 0.2-1.0 V from a mid-range 0.6 V: I R <= 0.4 V, so I <= 0.4 V / R =
+70 uA at tt (R 5.68 kohm), 79 uA at fast (5.07), 63 uA at slow (6.34); with T = 12 ns, Q_max = 0.4 V x T / R =
+845 fC at tt, 947 fC at fast, 757 fC at slow. The phase one pulse moves the VCO is Kvco x R x Q = Kvco x (I R)
+x T, at most 0.70 cycle at fast, ratio 31 (146 MHz/V) with these bounds.
+Q_min (every seed of eight raises the cold-start flag; runs at 400-1000 fC in steps of 100 fC, T 12 ns):
+| corner | Q with a missing flag | Q_min (all flags) | cold start us at Q_min | Q_max (I R = 0.4 V, T 12 ns) |
+|---|---|---|---|---|
+| fast (32, 31) | 600 fC: 32 seeds 2, 3, 5, 8; 31 seeds 1, 2, 4, 7 | 700 fC (Kvco R Q 0.52 at ratio 31) | 20.9-25.4 | 947 fC |
+| tt (32, 31) | 400 fC: 32 seeds 3-8; 31 seeds 1, 5, 7 | 500 fC (0.52 at ratio 31) | 20.6-24.7 | 845 fC |
+| slow (32, 31) | none at 400 fC | 400 fC or less (not run lower) | 21.1-24.5 | 757 fC |
+
+So each corner has a window (fast 700-947, tt 500-845, slow under 400-757 fC), but one charge that keeps today's
+spread over the corners (fast 0.905x, slow 1.078x of tt, cells/cp.sch) has none: fast needs tt's at least
+773 fC, slow needs it at most 702 fC. A pump current set as a voltage over an rppd resistor (I = V / R_p) keeps
+I R constant over the corners and fits every window. With I R = 0.30, 0.35 and 0.38 V (T 12 ns) every seed locks
+at all six points:
+| I R | Q at tt / fast / slow fC | I at tt uA | cold start us (six points) | relock us (six points, worst seed) |
+|---|---|---|---|---|
+| 0.30 V | 634 / 710 / 568 | 52.8 | 20.7-25.3 | 4.37-6.02 (fast31 6.02, fast32 5.87, slow32 4.98) |
+| 0.35 V | 739 / 828 / 662 | 61.6 | 20.6-24.6 | 4.16-5.42 (fast31 5.42, fast32 5.17, slow32 4.78, slow31 4.70, tt32 4.32, tt31 4.16) |
+| 0.38 V | 803 / 899 / 719 | 66.9 | 20.5-24.2 | 4.05-5.17 (fast31 5.17, fast32 5.09, slow32 4.77) |
+
+Recommended: I R = 0.35 V with T = 12 ns (about 62 uA at tt, 55-69 uA over the corners; 739 fC at tt, 662-828 fC),
+which leaves 0.05 V to the 0.4 V kick bound and Q 18 % over fast's Q_min. The pulse ends 4 ns before the next
+ref4 edge. A shorter pulse needs more current for the same Q: at T 10 ns the bound is Q <= 704 fC at tt and 789 fC at
+fast, under fast's 700 fC with no margin.
+Not met: relock <= 4 us at fast (both ratios) and slow, ratio 32 with any charge the kick bound allows (fast31
+best 5.15 us at 1000 fC, already over the bound), and tt only over its bound (3.94-4.05 us at 900-1000 fC). With
+the charge as a step on vctrl (the plant's own model, no kick bound) relock is 10-20 % shorter (fast31 4.35 us, slow32
+4.14 us, tt32 3.82 us at 850 fC) and still over 4 us at fast31. C1 moves it: with C1 36 pF and the same 12 ns pulses
+(700 / 850 fC) relock is 4.70-5.22 us at fast31, 3.97-4.03 us at slow32, 3.34-3.55 us at tt32, 13-20 % shorter
+than with C1 80 pF; no C1 from 36 to 80 pF meets 4 us at fast31. Why relock takes 2.5-5.5 us when one pulse
+moves the VCO more than half a cycle (the restart leaves div up to 64 VCO cycles from its lock point, about
+1 us at one cycle per pulse) is not yet seen in a trace; a guess: the detector samples three times during each
+12 ns pulse and the OTA returns part of the kick before it has carried the VCO over the next lock point.
+
+## 10. The filter fault with C1 80 pF
+tests/faults/lpf_half_r.patch (the zero resistor drawn at half its length, rppd l = 21.85 um) on a patched copy of
+the tree (`make netlists`, then `signoff sim signoff/ebsampleclock.toml model --corner tt --at ratio=32`, 2026-12-19,
+schematic): R 2.86 kohm, crossover 2.61 MHz, bandwidth 3.53 MHz (row bandwidth missed: at least 4), phase margin
+69.4 deg (row met). With C1 80 pF the zero stays far under the crossover, so the margin no longer falls; the
+loop gain through R halves and the bandwidth falls under the row instead. signoff/ebsampleclock.toml's [[fault]]
+entry now names spec:bandwidth. On the other records of section 8 with R halved (model, not run by the bench) the
+bandwidth is 2.38-3.51 MHz at all six points (phase margin 62.6-69.3 deg).
