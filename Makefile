@@ -67,9 +67,9 @@ logic: setup
 reset: setup
 	$(PYTHON) tb/run_reset.py
 
-# The closed loop at tt run long enough to settle (440 ns), for the record (not in CI).
+# The closed loop at tt run 400 ns (the sign-off's run is 250 ns), to show that the lock holds; for the record.
 loop-long: netlists setup
-	LOOP_TSTOP_NS=440 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
+	LOOP_TSTOP_NS=400 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
 
 # The closed loop at slow with the spectrum read at two step sizes (200 and 400 steps per VCO cycle in
 # adjacent settled windows): how far halving the step moves the reference spur, for the record.

@@ -53,12 +53,12 @@ F_REF = 250e6
 # 16.1 / 15.5 / 13.2 ps at tt / slow / fast), so the loop starts 23 to 26 ps from its lock point; the
 # row lock_start_error asks for 20 ps.
 START_PS = -10.0
-# The closed-loop run. The loop's time response (cells/lpf.sch, its sums) leaves a 25 ps start error at
-# about 11 ppm over the last 16 reference cycles after 360 ns and about 1 ppm after 420 ns. At today's
-# simulation cost (30-40 ms per step on a loaded core) the sign-off's run is 200 ns, which keeps CI
-# inside its time limit with every corner run side by side: the lock rows stay open until the deck is
-# cheaper; `make loop-long` runs 440 ns (LOOP_TSTOP_NS) for the record.
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "200")) * 1e-9
+# The closed-loop run. The model's time response on the blocks' measured figures (model/settle.py, filter R
+# 5.7 kohm, C1 80 pF, docs/notes/model.md section 8) settles the bench's start (20-25 ps of phase, either
+# sign, up to 50 ppm of preset error) under 10 ppm over the last 16 reference cycles after 164 ns at tt
+# (180 ns at ratio 31), 176 ns at fast and 216 ns at slow: the run is 250 ns at every corner, about 17
+# minutes at 10 ms per step (cells of 2026-12-19 at tt); `make loop-long` runs 400 ns for the record.
+TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "250")) * 1e-9
 TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
 HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)

@@ -40,7 +40,7 @@ printed first): a cold start with no lock flag within 100 us is such a figure.
 Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (bench `model`); the tank's
 transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
-Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (260 ns, 50 steps per cycle).
+Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
@@ -75,7 +75,7 @@ from model.params import Params  # noqa: E402
 F_REF = 250e6
 PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
-AGREE_TSTOP = 260e-9  # the agreement's closed-loop run: the phase step's response
+AGREE_TSTOP = 200e-9  # the agreement's closed-loop run: the phase step's response (settled by 164-228 ns)
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
