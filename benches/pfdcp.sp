@@ -1,8 +1,10 @@
 ebsampleclock pfd and cp: dead zone, fixed charge per surviving pulse, dz, preset, leakage (design bench)
 * The frequency helper: phase detector (pfd) and charge pump (cp), schematic netlists, at one corner.
 * Run: signoff sim signoff/ebsampleclock.toml pfdcp --corner tt --out build/sim-pfdcp-tt (also slow, fast).
-* Run time: about 4 to 6 minutes per corner on the shared machine (tt 3.7 min, 2026-12-19; the landed bench took 60).
-* A cycle pumps when |q| > 100 fC; each pumping cycle gave 255 to 314 fC, the others at most 9.8 fC (2026-12-19).
+* Run time: under a minute per corner in the runs of 2026-12-19 with the lpf cell load (tt 43 s, slow 46 s; an earlier
+* run at tt took 3.7 min on a busier machine; the landed bench took 60).
+* A cycle pumps when |q| > 100 fC; each pumping cycle gave 831 to 990 fC, the others at most 15.8 fC
+* (tt, slow, fast, 2026-12-19).
 *
 * Stimulus. ref4 and div are 0..VDD sources with 100 ps (0-100 %) edges, each through 1 kohm into two
 * inverters of kit MOS (2/1 um then 4/2 um: the size of the output stage that refbuf and tspcdiv drive
@@ -12,10 +14,10 @@ ebsampleclock pfd and cp: dead zone, fixed charge per surviving pulse, dz, prese
 * up expected): two aligned cycles; +-80 to +-320 ps in 10 ps steps, alternately + and - so that vctrl
 * stays near 0.6 V; +-0.5, +-1 and +-3 ns; then four neighbouring-harmonic slips of 0.5 ns per cycle
 * (-1 .. +1 ns, -0.75 .. +0.75 ns, and the same downwards). The tristate pfd starts each cycle from reset.
-* Load: the pump's output goes through a 0 V ammeter into vctrl, which carries the loop filter of the
-* contract as kit devices: C2 2 pF (cap_cmim 36.5 um square), R 5 kohm (rppd w 2 um l 38.4 um) in series
-* with C1 30 pF (cap_cmim 141 um square). The pump's ib is a 50 uA source from VDD (stand-in for the bias
-* block's ib_cp). dz carries 5 fF (the logic's input and wire, estimate).
+* Load: the pump's output goes through a 0 V ammeter into vctrl, which carries the loop filter cell (lpf:
+* R 5.5 kohm in series with C1 36 pF, C2 0.1 pF) and the vco's control input (0.69 pF behind 0.83 kohm and
+* 20 fF direct, kit devices, from benches/vco.sp's figures). The pump's ib is a 50 uA source from VDD
+* (stand-in for the bias block's ib_cp). dz carries 5 fF (the logic's input and wire, estimate).
 * vctrl starts at the preset: pre = 1 during the operating point and for 5 ns, then 0.
 * Figures (every figure from this run):
 *   vpreset_v, rpreset_kohm: vctrl with pre = 1 (op), and the preset's resistance (dc, through rtest)
@@ -76,10 +78,13 @@ rpre pres pre 1k
 iib vddc ib 50u
 xcp vddc 0 up dn en pre ib cpo cp
 vam cpo vctrl 0
-* loop filter (first estimate of the contract): C2 2 pF at vctrl, R 5 kohm (rppd) in series with C1 30 pF
-XCf2 vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
-XRf vctrl vz 0 rppd w=2e-6 l=38.4e-6 m=1 b=0
-XCf1 vz 0 cap_cmim w=141e-6 l=141e-6 m=1
+* loop filter: the lpf cell (R 5.5 kohm in series with C1 36 pF, C2 0.1 pF at vctrl)
+xlpf vctrl 0 lpf
+* the vco's control input (benches/vco.sp: 690-730 fF behind two 1.65 kohm feeds, about 20 fF direct):
+* rppd 0.83 kohm (w 2 um, l 6.13 um) and cap_cmim 0.69 pF (21.4 um square), 20 fF (3.6 um square), a bench stand-in
+XRv vctrl vvco 0 rppd w=2e-6 l=6.13e-6 m=1 b=0
+XCv vvco 0 cap_cmim w=21.4e-6 l=21.4e-6 m=1
+XCvd vctrl 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 * test port for the static figures: 1 Tohm (open) in the transient, 1 ohm in the dc sweeps
 rtest vctrl vset 1e12
 vset vset 0 0.6
@@ -197,8 +202,8 @@ let dzw = vector(nk)
 let k = 0
 let nchg = 0
 while k lt nk
-* cycle k: from 3 ns before to 13 ns after the ref4 edge (the one-shot lasts about 10 ns and starts up to
-* about 1.3 ns after the edge at slow)
+* cycle k: from 3 ns before to 13 ns after the ref4 edge (the one-shot lasts about 10 ns and its current starts
+* up to about 2.5 ns after the edge at slow)
   let na = floor((t0v + k*tpv - 3n)/10p + 0.5)
   let nb = na + 1600
   let qv[k] = qc[nb] - qc[na]

@@ -9,41 +9,61 @@ Ports VDD VSS up dn en pre ib vctrl. A rising edge of up (dn) from the pfd, with
 (out of) vctrl, however long up (dn) stays high; up = 1 raises the VCO frequency. en = 0: no charge (the one-shots cannot
 fire), output off. pre = 1 holds vctrl at about VDD/2 through a few kohm (the logic's band search); pre = 0 disconnects it.
 
-Why a fixed charge, and its size. The sampling detector (cspd into the OTA) delivers up to 60-80 fC per ref4 cycle at its peak
-(contract figure; the contract's figure is used, not a measurement). A linear pump gave only +35/-40 fC per cycle at +-1.0 ns
-(an earlier design, benches/pfdcp.sp tt), so every detector lock point out to about +-1.4 ns was a stable state in which the
-helper pumped every cycle (false lock). Here every pulse beyond the dead zone gives the same charge Q of 200-400 fC, at least
-twice the detector's peak, at every corner, so the helper wins outside its dead zone from its first ps; current <= 30 uA and
-length <= 12 ns (contract), so that the kick on the loop filter resistor stays near I*R = 28 uA * 5 kohm = 0.14 V for 10 ns
-(smoothed by C2: R*C2 = 10 ns).
-Helper loop alone (benches/pfdcp_map.py, the discrete map per ref4 cycle with the exact R 5 kohm, C1 30 pF, C2 2 pF,
-Kvco 200 MHz/V, N 128, Q 275 fC, Tdz 190 ps): a pulse moves the div edge at once by P = Kvco*R*Q*(C1/Ctot)^2/f = 30 ps
-and changes the frequency by Kvco*Q/Ctot = 1.7 MHz (3.4 ps per cycle); from every start of df0 = 0, +-30, +-60 MHz with x0 = 0,
-+-0.3, +-2, +-7 ns (35 starts) the map enters the dead zone and stays 32 cycles or more within 331 ref4 cycles (21 us),
-after at most 5 reversals of the pulse sign, with at most 4.3 MHz of frequency error left on C1: no limit cycle outside
-the zone. Linearised (the fixed charge as the describing function of a relay with a dead zone), zeta = 0.50 / 0.46 / 0.31 /
-0.15 at 300 ps / 400 ps / 1 ns / 4 ns of error amplitude: a damping of 0.5 holds only near the dead zone, where the handover
-happens; far out the loop slews at a fixed charge per cycle. Model figures: python3 benches/pfdcp_map.py 275 190, 2026-12-19.
-With this version's tt figures (python3 benches/pfdcp_map.py 283 170, 2026-12-19): P = 31 ps, 1.77 MHz per pulse, zeta = 0.54 /
-0.52 / 0.47 / 0.31 / 0.16 at 250 ps / 300 ps / 400 ps / 1 ns / 4 ns; all 35 starts enter the zone within 330 cycles and stay
-45 cycles or more.
+Why a fixed charge. The sampling detector (cspd into the OTA) delivers up to 60-80 fC per ref4 cycle at its peak (contract
+figure, not a measurement). A linear pump gave only +35/-40 fC per cycle at +-1.0 ns (an earlier design, benches/pfdcp.sp tt),
+so every detector lock point out to about +-1.4 ns was a stable state in which the helper pumped every cycle (false lock).
+Here every pulse beyond the dead zone gives the same charge Q, many times the detector's peak.
+Why Q = 0.9 pC (the half-cycle reason, docs/notes/model.md section 7). Once the detector holds the phase, div against ref4
+can only sit at whole VCO periods (125 ps) from the detector's lock point. If the nearest one lies just outside the dead
+zone, a helper pulse has to move the VCO by at least half a cycle to carry div to the next lock point inside it; a smaller
+kick is pulled back by the detector before the next ref4 edge (a periodic sliding state: no lock flag). The kick of one
+pulse is Kvco*R*Q (the charge through the filter's zero resistor R): Kvco*R*Q >= 0.5 cycle. With R = 5.5 kohm
+(cells/lpf.sch) and Kvco 146-230 MHz/V: Q >= 0.4-0.6 pC; the loop model's what-if reached the lock flag from every seed,
+cold start <= 23 us and relock <= 4.1 us, with 3-3.5x the 24-MOS version's 261-297 fC (0.72-1.0 pC). Aim 0.9 pC, so that
+the kick is 0.67-1.15 cycles over the corners' mean charges and Kvco (model figures below). The length stays at about 10 ns (at most 12 ns:
+the one-shot has to end inside its 16 ns ref4 cycle), so the pump current is about 90 uA.
+The kick on vctrl: I*R = 92 uA x 5.5 kohm = 0.5 V, smoothed by C2 and the vco's input (0.8 pF, 4.4 ns): an up pulse from
+vctrl = 0.6 V lifts vctrl to about 1.03 V, a down pulse takes it to about 0.21 V (scratch bench below). From 0.6 V the output
+devices keep most of their current (tt: MP2's source-drain voltage falls from 0.43 to 0.14 V over the pulse, its current from
+96 to 87 uA; MSU drops 20-30 mV; MN2's drain falls to 0.12 V). Near the ends of the range the supply
+limits it, not a device: an up pulse from 0.9 V would need vctrl at 1.35 V and a down pulse from 0.3 V would need -0.15 V,
+so the charge falls there to 0.51-0.72 pC (up from 0.9 V) and 0.57-0.63 pC (down from 0.3 V). Within 12 ns no lower current
+gives the charge; the kick Kvco*R*Q stays >= 0.4 cycle there with Kvco >= 146 MHz/V, the vco's gain near the range ends
+not counted.
+Helper loop alone (benches/pfdcp_map.py, the discrete map per ref4 cycle: R 5.5 kohm, C1 36 pF, C2 0.81 pF = lpf's 0.1 pF
+with the vco input lumped, Tp 10.5 ns, N 128; python3 benches/pfdcp_map.py Q Tdz [C1] [Kvco], 2026-12-19):
+  tt, Q 920 fC, Tdz 170 ps, Kvco 200 MHz/V: kick 121 ps = 0.97 cycle, 5.0 MHz per pulse on C1; zeta (linearised, the fixed
+    charge as the describing function of a relay with a dead zone) = 1.20 / 1.16 / 1.05 / 0.69 / 0.35 at 250 ps / 300 ps /
+    400 ps / 1 ns / 4 ns of error amplitude; all 35 starts (df0 0, +-30, +-60 MHz; x0 0, +-0.3, +-2, +-7 ns) enter the zone
+    within 95 cycles after at most 2 reversals and stay to the end of the run (1405 cycles or more).
+  slow figures, Q 911 fC, Tdz 230 ps, Kvco 230 MHz/V: kick 1.10 cycle; zeta 0.93 / 1.09 / 1.07 / 0.73 / 0.37; all 35 enter
+    within 106 cycles, at most 2 reversals; fast figures, Q 875 fC, Tdz 125 ps, Kvco 146 MHz/V: kick 0.67 cycle; zeta 1.08 /
+    1.01 / 0.90 / 0.58 / 0.29; all 35 enter within 149 cycles. C1 70 pF (tt figures): kick 0.99 cycle, 2.6 MHz per pulse,
+    zeta 1.68 / 1.62 / 1.47 / 0.97 / 0.49, all enter within 147 cycles. In those three runs some starts drift out of the
+    zone after 34-40 cycles with the frequency error left on C1 (up to 5.1 MHz): the map has no detector to hold it.
+  The damping is about 1 near the dead zone, where the handover happens (about 0.5 with the 28 uA version's 283 fC, on the older filter R 5 kohm, C1 30 pF, C2 2 pF); far out
+  the loop slews at a fixed charge per cycle.
 
-Topology (24 MOS; the 55-MOS version before it had replica switches in the bias, 19-MOS latch one-shots and a preset inverter).
+Topology (24 MOS, as the version before; the pump's devices about 3.5x wider, the timer 10 % smaller).
 1. Bias (3): ib (50 uA from the bias block) into the diode MN0 (8/2 um, ng 2); MN1 (4/2 um) feeds 25 uA to the PMOS diode MP1
    (64/1 um, ng 8). Cpb, Cnb (12 um square cap_cmim, 0.2 pF) hold pb and ib. L = 2 um (NMOS) and 1 um (PMOS): mirror current
-   flat over the output range. No replica switches: the pump currents stay within 27.3-28.6 uA (table).
-2. Pump currents, steered at the drains (MP2 and MN2 conduct all the time; no kick of the mirror gates): MP2 (68/1 um, 28 uA)
-   into vctrl through MSU (PMOS 4 um, gate qnu) or into the dump diode MDU (NMOS 2/0.5 um) through MSUD (gate qu); MN2
-   (4.45/2 um, 28 uA) from vctrl through MSD (NMOS 2 um, gate qd) or from the dump MDD (PMOS 8/0.5 um) through MSDD (gate vcd,
-   the down timer node, which is high while idle). The dumps hold the drains near mid-range, so little charge is shared with
-   vctrl when a current is steered to it.
+   flat over the output range. No replica switches.
+2. Pump currents, steered at the drains (MP2 and MN2 conduct all the time; no kick of the mirror gates): MP2 (272/1 um, ng 30,
+   4.25x MP1) into vctrl through MSU (PMOS 12 um, gate qnu) or into the dump diode MDU (NMOS 6/0.5 um) through MSUD (PMOS 12 um,
+   gate qu); MN2 (15.3/2 um, ng 2, 1.9x MN0) from vctrl through MSD (NMOS 6 um, gate qd) or from the dump MDD (PMOS 24/0.5 um)
+   through MSDD (NMOS 6 um, gate vcd, the down timer node, high while idle). MP2's ratio is larger than MN2's: during a pulse
+   its source-drain voltage falls from 0.54 V (dump) to 0.2-0.3 V, and its drain conductance at L = 1 um costs 10-15 %.
+   Pump current 92-95 uA up, 95-100 uA down (table). Switches and dumps are 3x the 28 uA version's: same drain levels (dpu
+   about 0.68 V, dnd about 0.47 V idle at tt), so little charge is shared with vctrl when a current is steered to it.
 3. One-shot, one per side (6 MOS, and MNE shared): up drives the coupling cap Ccu (cap_cmim 7 um square, 73 fF) onto gu, which
-   the rppd Rgu (w 0.5 um, l 30 um, about 16 kohm) holds at VSS; a rising edge of up lifts gu to about 1 V for about 1 ns, and
-   MNKu (8 um) in series with MNE (8 um, gate en, shared by both sides) empties the timer capacitor Ctu (cap_cmim 6.15 um
-   square, 57 fF, plus about 10 fF of junctions and gates) within about 0.1 ns, however far it had recharged. MPTu
-   (12.8/1 um, ng 2, about 5 uA from pb) then recharges it; the pump is on while vcu is below the threshold Vt of qu =
-   inv(vcu) (0.6/0.3 um); qnu = inv(qu) (1/0.5 um) drives MSU. The falling edge of up pulls gu below VSS, so only rising edges
-   fire, whatever the length of up; en = 0 opens MNE: no shot. Down: the same with qd = inv(vcd) into MSD, MSDD on vcd.
+   the rppd Rgu (w 0.5 um, l 30 um, about 16 kohm) holds at VSS; a rising edge of up lifts gu to about 0.85 V (slow) for about 1 ns, and
+   MNKu (8 um) in series with MNE (8 um, gate en, shared by both sides) empties the timer capacitor Ctu (cap_cmim 5.5 um square,
+   46 fF, plus about 12 fF of junctions and gates) within about 0.1 ns, however far it had recharged. MPTu (12.8/1 um, ng 2,
+   about 5 uA from pb) then recharges it; the pump is on while vcu is below the threshold Vt of qu = inv(vcu) (1.2/0.6 um);
+   qnu = inv(qu) (4/2 um) drives MSU. Both inverters are twice the 28 uA version's, for the 3x switch gates: the slow one-shot
+   starts about 1 ns after up and ends about 13 ns after the ref4 edge (pfd 1.45 ns, trigger 1 ns, pump about 10.6 ns). The
+   falling edge of up pulls gu below VSS, so only rising edges fire, whatever the length of up; en = 0 opens MNE: no shot.
+   Down: the same with qd = inv(vcd) into MSD, MSDD on vcd.
    T = Ct*Vt/It and Q = I*T = (I/It)*Ct*Vt. I and It come from the same mirror, so Q does not depend on ib; it moves with the
    cap_cmim (+-10 % at wcs/bcs), the MOS part of Ct and Vt (about VDD/2). The trigger needs a full-swing rising edge of at
    least about 0.2 ns (the pfd's surviving pulses are longer: its item 3): a shorter pulse empties the timer only in part.
@@ -54,26 +74,39 @@ Topology (24 MOS; the 55-MOS version before it had replica switches in the bias,
    falls as vctrl rises.
 Wire loads: cap_cmim Cw_<net> 1.14 um square (2.1 fF) on qu qd qnu vcd dpu dnd vctrl gu gd. Junction areas: as = ad = 0.
 Design bench benches/pfdcp.sp (schematic; signoff sim signoff/ebsampleclock.toml pfdcp --corner C, 2026-12-19;
-the cp and the pfd together, ref4/div through 1 kohm and two inverters, the contract's loop filter at vctrl):
+the cp and the pfd together, ref4/div through 1 kohm and two inverters, at vctrl the lpf cell and the vco's input):
                                                                   tt            slow            fast
-  charge per surviving pulse, up [fC]                            280             295             261
-    min .. max over all pumping cycles                     273 / 288       287 / 308       255 / 268
-  charge per surviving pulse, down [fC]                          287             297             269
-    min .. max over all pumping cycles                     278 / 296       283 / 314       261 / 276
-  largest |charge| of a cycle without pulse [fC]                 1.5             9.8             1.2
-  pump current up / down [uA]                            27.7 / 28.0     27.6 / 27.3     28.4 / 28.6
-  one-shot length up / down (q / i) [ns]                 10.1 / 10.3     10.7 / 10.9       9.2 / 9.4
-  preset: vctrl [V] / resistance [kohm]                 0.605 / 2.12    0.560 / 2.22    0.648 / 2.63
-  leakage into vctrl, en = 0 / idle [nA]                 0.06 / 0.06     0.17 / 0.17     0.02 / 0.02
-  supply current incl. 50 uA ib, inside/pump [uA]          133 / 139       131 / 133       136 / 144
-Against the contract: 200-400 fC, <= 30 uA, <= 12 ns, preset 0.55-0.65 V through <= 5 kohm, leakage <= 1 nA: met at
-tt, slow and fast (bench figures above). The detector's peak is taken from the contract (60-80 fC per ref4 cycle),
-not measured here.
+  charge per surviving pulse, up [fC]                            920             947             875
+    min .. max over all pumping cycles                     893 / 954       861 / 990       852 / 910
+  charge per surviving pulse, down [fC]                          941             911             914
+    min .. max over all pumping cycles                     893 / 976       831 / 955       883 / 945
+  largest |charge| of a cycle without pulse [fC]                 8.7            15.8             5.9
+  pump current up / down [uA]                            91.8 / 97.7     94.1 / 95.1     92.8 / 99.7
+  one-shot length up / down (q / i) [ns]                 10.0 / 9.6      10.1 / 9.6       9.4 / 9.2
+  preset: vctrl [V] / resistance [kohm]                 0.605 / 2.13    0.560 / 2.22    0.648 / 2.63
+  leakage into vctrl, en = 0 / idle [nA]                 0.06 / 0.06     0.21 / 0.21     0.03 / 0.03
+  supply current incl. 50 uA ib, inside/pump [uA]          294 / 290       285 / 275       305 / 306
+  The min .. max spread is the vctrl history: a pulse that starts while the kick of the one before still relaxes (the slips'
+  consecutive cycles) has less headroom. The charge of a cycle without pulse follows an up pulse: the last of that pulse's
+  current and the relaxing kick reaching past the bench's window (13 ns after the ref4 edge).
+Charge vs vctrl (scratch copy of the cp with the lpf cell and the vco's input at vctrl, held at V by 10 Mohm; up/dn from
+0..VDD sources through 1 kohm and two inverters, 0.5 ns pulses 16 ns apart, alternating; first pulse of each sign, fC):
+                        tt up / down       slow up / down      fast up / down
+  vctrl 0.3 V            990 / -598         1031 / -616          948 / -569
+  vctrl 0.6 V            926 / -930          930 / -919          886 / -904
+  vctrl 0.9 V            622 / -942          514 / -927          694 / -939
+  length at half the pulse's current, 0.6 V: 10.0 / 9.7 ns (tt), 10.6 / 9.9 ns (slow), 9.2 / 9.2 ns (fast); at most 11.8 ns
+  (slow, up from 0.9 V, where the current is low and its edge slow).
+Against the target: 0.8-1.1 pC with up and down within 10 % at tt, slow and fast (bench figures above: 831-990 fC, up/down
+within 4.5 %), length <= 12 ns, preset 0.55-0.65 V through <= 5 kohm, leakage <= 1 nA: met on the bench. Not met: the charge
+from a vctrl near the range ends (0.3 V down, 0.9 V up), for the supply reason above. The detector's peak is taken from the
+contract (60-80 fC per ref4 cycle), not measured here.
 The bench's op (pre = 1) and its dc sweeps (en = 0, and idle) reach the intended states at tt, slow and fast (preset and
-leakage figures above). The cp alone (plain op, default options; en, up, dn, pre in 7
-static states, vctrl at 0.6 V or, with pre = 1, open) lands with the one-shots idle (qu = qd = 0, timer nodes at VDD) at tt,
-slow and fast (scratch decks of this schematic, 2026-12-19).
-Cost: see the pfd's header (the two cells are measured together).} -400 -2940 0 0 0.3 0.3 {}
+leakage figures above). The cp alone (plain op, default options; en, up, dn, pre in 7 static states, vctrl at 0.6 V or,
+with pre = 1, open) lands with the one-shots idle (qu = qd = 0, timer nodes at VDD) at tt, slow and fast (scratch decks of
+this schematic, 2026-12-19).
+Cost: 24 MOS, as before (the pfd's header gives the two cells' cost together); widths do not change the cost per Newton
+iteration.} -400 -2940 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=up}
@@ -103,42 +136,42 @@ C {lab_pin.sym} 960 30 0 0 {name=p22 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=Cnb model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=p23 lab=ib}
 C {lab_pin.sym} 1280 30 0 0 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1e-6 w=68e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1e-6 w=272e-6 ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=p25 lab=dpu}
 C {lab_pin.sym} 1580 0 0 0 {name=p26 lab=pb}
 C {lab_pin.sym} 1620 -30 0 0 {name=p27 lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=p28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSU l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSU l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=p29 lab=dpu}
 C {lab_pin.sym} -20 200 0 0 {name=p30 lab=qnu}
 C {lab_pin.sym} 20 170 0 0 {name=p31 lab=vctrl}
 C {lab_pin.sym} 20 200 0 0 {name=p32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MSUD l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MSUD l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=p33 lab=dpu}
 C {lab_pin.sym} 300 200 0 0 {name=p34 lab=qu}
 C {lab_pin.sym} 340 170 0 0 {name=p35 lab=du}
 C {lab_pin.sym} 340 200 0 0 {name=p36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MDU l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MDU l=0.5e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 170 0 0 {name=p37 lab=du}
 C {lab_pin.sym} 620 200 0 0 {name=p38 lab=du}
 C {lab_pin.sym} 660 230 0 0 {name=p39 lab=VSS}
 C {lab_pin.sym} 660 200 0 0 {name=p40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN2 l=2e-6 w=4.45e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN2 l=2e-6 w=15.3e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 0 {name=p41 lab=dnd}
 C {lab_pin.sym} 940 200 0 0 {name=p42 lab=ib}
 C {lab_pin.sym} 980 230 0 0 {name=p43 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=p44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MSD l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MSD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=p45 lab=vctrl}
 C {lab_pin.sym} 1260 200 0 0 {name=p46 lab=qd}
 C {lab_pin.sym} 1300 230 0 0 {name=p47 lab=dnd}
 C {lab_pin.sym} 1300 200 0 0 {name=p48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MSDD l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MSDD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=p49 lab=dd}
 C {lab_pin.sym} 1580 200 0 0 {name=p50 lab=vcd}
 C {lab_pin.sym} 1620 230 0 0 {name=p51 lab=dnd}
 C {lab_pin.sym} 1620 200 0 0 {name=p52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MDD l=0.5e-6 w=8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MDD l=0.5e-6 w=24e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=p53 lab=dd}
 C {lab_pin.sym} -20 400 0 0 {name=p54 lab=dd}
 C {lab_pin.sym} 20 370 0 0 {name=p55 lab=VDD}
@@ -164,15 +197,15 @@ C {lab_pin.sym} 1620 430 0 0 {name=p69 lab=vcu}
 C {lab_pin.sym} 1580 400 0 0 {name=p70 lab=pb}
 C {lab_pin.sym} 1620 370 0 0 {name=p71 lab=VDD}
 C {lab_pin.sym} 1620 400 0 0 {name=p72 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ctu model=cap_cmim w=6.15e-6 l=6.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ctu model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=p73 lab=vcu}
 C {lab_pin.sym} 0 630 0 0 {name=p74 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPAu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPAu l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 0 {name=p75 lab=qu}
 C {lab_pin.sym} 300 600 0 0 {name=p76 lab=vcu}
 C {lab_pin.sym} 340 570 0 0 {name=p77 lab=VDD}
 C {lab_pin.sym} 340 600 0 0 {name=p78 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNAu l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNAu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 570 0 0 {name=p79 lab=qu}
 C {lab_pin.sym} 620 600 0 0 {name=p80 lab=vcu}
 C {lab_pin.sym} 660 630 0 0 {name=p81 lab=VSS}
@@ -193,25 +226,25 @@ C {lab_pin.sym} 20 830 0 0 {name=p91 lab=vcd}
 C {lab_pin.sym} -20 800 0 0 {name=p92 lab=pb}
 C {lab_pin.sym} 20 770 0 0 {name=p93 lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=p94 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=Ctd model=cap_cmim w=6.15e-6 l=6.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=Ctd model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=p95 lab=vcd}
 C {lab_pin.sym} 320 830 0 0 {name=p96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPAd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPAd l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 830 0 0 {name=p97 lab=qd}
 C {lab_pin.sym} 620 800 0 0 {name=p98 lab=vcd}
 C {lab_pin.sym} 660 770 0 0 {name=p99 lab=VDD}
 C {lab_pin.sym} 660 800 0 0 {name=p100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNAd l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNAd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 0 {name=p101 lab=qd}
 C {lab_pin.sym} 940 800 0 0 {name=p102 lab=vcd}
 C {lab_pin.sym} 980 830 0 0 {name=p103 lab=VSS}
 C {lab_pin.sym} 980 800 0 0 {name=p104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MPBu l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MPBu l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 830 0 0 {name=p105 lab=qnu}
 C {lab_pin.sym} 1260 800 0 0 {name=p106 lab=qu}
 C {lab_pin.sym} 1300 770 0 0 {name=p107 lab=VDD}
 C {lab_pin.sym} 1300 800 0 0 {name=p108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MNBu l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MNBu l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=p109 lab=qnu}
 C {lab_pin.sym} 1580 800 0 0 {name=p110 lab=qu}
 C {lab_pin.sym} 1620 830 0 0 {name=p111 lab=VSS}

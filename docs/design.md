@@ -87,7 +87,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA (benches/ota.sp) |
 | bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
 | tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.59 mA (benches/divider.sp) |
-| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.20 mA refbuf + pulsegen, 0.02 mA pfd, 0.14 mA cp (benches/refbuf.sp, pfdcp.sp) |
+| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.20 mA refbuf + pulsegen, 0.02 mA pfd, 0.29 mA cp incl. its 50 uA ib (benches/refbuf.sp, pfdcp.sp) |
 | **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 
 ## Loop parameters (repaired blocks, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt|slow|fast`, 2026-12-19)
@@ -104,9 +104,9 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | vco control input | 0.69-0.73 pF behind 1.65 kohm (pole 245-313 MHz) | benches/vco.sp |
 | loop filter | R = 5.5 kohm, C1 = 36 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
 | crossover, phase margin, closed-loop bandwidth | 4.8 MHz, 66.4 deg, 7.40 MHz at tt, ratio 32; 65.2-68.2 deg and 4.36-7.40 MHz over the corners and ratios | benches/model.py (docs/notes/model.md, section 5) |
-| helper dead zone (charge / dz flag) | +-185..195 / 205..215 / 155 ps; dz +-165 / 175..185 / 125..135 ps | benches/pfdcp.sp |
-| helper charge per surviving pulse | 268-282 / 288-310 / 242-255 fC (28 uA for about 10 ns) | benches/pfdcp.sp |
-| pump preset (pre = 1) | 0.593 / 0.562 / 0.627 V through 4.1 / 4.6 / 3.6 kohm | benches/pfdcp.sp |
+| helper dead zone (charge / dz flag) | +165/-175 / +225/-235 / +-125 ps; the dz flag at the same edges | benches/pfdcp.sp |
+| helper charge per surviving pulse | 893-976 / 831-990 / 852-945 fC (92-100 uA for about 10 ns); 0.51-0.72 pC up from vctrl 0.9 V, 0.57-0.63 pC down from 0.3 V | benches/pfdcp.sp; cells/cp.sch (scratch copy) |
+| pump preset (pre = 1) | 0.605 / 0.560 / 0.648 V through 2.13 / 2.22 / 2.63 kohm | benches/pfdcp.sp |
 | refbuf delay to ref_ck / ref4 | 107 / 144 / 84 ps; 387 / 540 / 289 ps | benches/refbuf.sp |
 | divider chain, VCO to div | 0.80 / 1.14 / 0.58 ns | benches/divider.sp |
 

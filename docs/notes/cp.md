@@ -66,3 +66,43 @@
   latch one-shot took any pulse. The 62-MOS pfd's pulses last past the reset: full charges at every corner (cells/cp.sch).
 - Preset with two NMOS switches (no inverter): first RP1 = RP2 (l 30 um): 0.549 V at slow, under 0.55 V; RP1 27 um: 0.560
   (slow) to 0.648 V (fast).
+
+## The fixed charge was too small to carry div over a detector lock point
+- Failed: with 261-297 fC per pulse (28 uA for about 10 ns) the loop model raised no lock flag for several seeds
+  (docs/notes/model.md, section 7): div sat just outside the dead zone in a periodic sliding state.
+- Cause (the model's trace, section 7): once the detector holds the phase, div can only sit at whole VCO periods from
+  its lock point; a pulse moved the VCO by Kvco*R*Q = 0.17-0.29 cycle, less than the half cycle that carries div to
+  the next lock point inside the zone, and the detector pulled it back.
+- Fix: Q about 0.9 pC (the model's what-if reached every lock flag with 0.72-1.0 pC): the same 24 MOS with the pump
+  about 3.5x wider (MP2 272/1 um, MN2 15.3/2 um, switches and dumps 3x), about 92-100 uA for about 10 ns. Figures:
+  cells/cp.sch header (benches/pfdcp.sp, tt, slow, fast, 2026-12-19: 831-990 fC over all pumping cycles). The bench's
+  load became the lpf cell and the vco's control input (it was the first filter estimate, R 5 kohm, C1 30 pF, C2 2 pF).
+
+## MP2 scaled with the current gave 13 % too little
+- Failed: MP2 216/1 um (3.2x the 28 uA version, expected 87-89 uA) gave 76-77 uA in the pulse at tt (scratch copy
+  with the lpf load, vctrl 0.6 V, 2026-12-19).
+- Cause (saved nodes vdd - dpu, dpu - vctrl, pb): MP2's source-drain voltage fell from 0.54 V (dump) to 0.46-0.20 V
+  during the pulse while pb stayed put (0.43 V source-gate) and MSU dropped 20-55 mV: MP2's drain conductance at
+  L = 1 um, over the larger swing of a 0.45 V kick.
+- Fix: MP2 4.25x MP1 (272 um) against MN2's 1.9x MN0: 92-95 uA up, 95-100 uA down on the bench.
+
+## The slow one-shot reached into the next cycle's window
+- Failed: with Ct 5.75 um square and the 28 uA version's inverters, benches/pfdcp.sp at slow (2026-12-19) gave 81 fC in
+  a cycle without pulse (-230 ps, after a +230 ps up pulse) and 69 fC at 0 ps after +500 ps; the down charge of the
+  cycle after an up pulse fell to 827 fC.
+- Cause (rerun of the written deck printing i(vam) and the running charge around the cycle): the up current began 2.5 ns
+  after the ref4 edge (pfd 1.45 ns, trigger about 1 ns through the two small inverters) and ended 13.5 ns after it,
+  past the bench's window (3 ns before to 13 ns after the edge); about 30 fC of the pulse fell into the next window.
+- Fix: Ct 5.5 um square (10 % shorter), currents up 5 %, qu = inv(vcu) 1.2/0.6 um and qnu = inv(qu) 4/2 um (twice):
+  the current ends 13.0 ns after the edge; 15.8 fC left in a cycle without pulse at slow (8.7 tt, 5.9 fast). The rest is
+  a current of 1.5-2 uA that decays after the switch has turned off; guess, not separated in the run: the displacement
+  current of the cp's own capacitance at vctrl (switch junctions, preset, wire: some 20-30 fF) as the kick relaxes.
+
+## Open: the charge falls near the ends of the control range
+- Seen (scratch copy, cp with the lpf cell and the vco's input, vctrl held by 10 Mohm, first pulse of each sign,
+  2026-12-19): up from 0.9 V 622 / 514 / 694 fC and down from 0.3 V 598 / 616 / 569 fC (tt / slow / fast), against
+  886-930 fC from 0.6 V; vctrl reached 1.10-1.20 V (up) and 0.08-0.10 V (down).
+- Cause: the kick I*R = 0.5 V (5.5 kohm) would take vctrl past the supply (1.35 V up from 0.9 V, -0.15 V down from 0.3 V);
+  the current is limited by the supply, not by a device's size. With at most 12 ns, no lower current gives the charge.
+- Not fixed: the kick there is still about 0.4-0.9 cycle with Kvco 146-230 MHz/V (the vco's gain near the range ends not
+  counted). A longer one-shot at a lower current, or a smaller R, would ease it.
