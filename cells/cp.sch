@@ -18,18 +18,18 @@ can only sit at whole VCO periods (125 ps) from the detector's lock point. If th
 zone, a helper pulse has to move the VCO by at least half a cycle to carry div to the next lock point inside it; a smaller
 kick is pulled back by the detector before the next ref4 edge (a periodic sliding state: no lock flag). The kick of one
 pulse is Kvco*R*Q (the charge through the filter's zero resistor R): Kvco*R*Q >= 0.5 cycle. With R = 5.5 kohm
-(cells/lpf.sch) and Kvco 146-230 MHz/V: Q >= 0.4-0.6 pC; the loop model's what-if reached the lock flag from every seed,
+(cells/lpf.sch) and Kvco 146-230 MHz/V: Q >= 0.40-0.62 pC; the loop model's what-if reached the lock flag from every seed,
 cold start <= 23 us and relock <= 4.1 us, with 3-3.5x the 24-MOS version's 261-297 fC (0.72-1.0 pC). Aim 0.9 pC, so that
-the kick is 0.67-1.15 cycles over the corners' mean charges and Kvco (model figures below). The length stays at about 10 ns (at most 12 ns:
-the one-shot has to end inside its 16 ns ref4 cycle), so the pump current is about 90 uA.
+the kick is 0.67-1.15 cycles over the corners' mean charges and Kvco (model figures below). The length stays at about
+10 ns (at most 12 ns: the one-shot has to end inside its 16 ns ref4 cycle), so the pump current is about 90 uA.
 The kick on vctrl: I*R = 92 uA x 5.5 kohm = 0.5 V, smoothed by C2 and the vco's input (0.8 pF, 4.4 ns): an up pulse from
 vctrl = 0.6 V lifts vctrl to about 1.03 V, a down pulse takes it to about 0.21 V (scratch bench below). From 0.6 V the output
-devices keep most of their current (tt: MP2's source-drain voltage falls from 0.43 to 0.14 V over the pulse, its current from
-96 to 87 uA; MSU drops 20-30 mV; MN2's drain falls to 0.12 V). Near the ends of the range the supply
-limits it, not a device: an up pulse from 0.9 V would need vctrl at 1.35 V and a down pulse from 0.3 V would need -0.15 V,
+devices keep most of their current (tt: MP2's source-drain voltage falls from 0.43 to 0.14 V over the pulse, its current
+from 96 to 87 uA; MSU drops 20-30 mV; MN2's drain falls to 0.12 V). Near the ends of the range the supply limits it, not a
+device: an up pulse from 0.9 V would need vctrl at 1.35 V and a down pulse from 0.3 V would need -0.15 V,
 so the charge falls there to 0.51-0.72 pC (up from 0.9 V) and 0.57-0.63 pC (down from 0.3 V). Within 12 ns no lower current
-gives the charge; the kick Kvco*R*Q stays >= 0.4 cycle there with Kvco >= 146 MHz/V, the vco's gain near the range ends
-not counted.
+gives the charge; the kick Kvco*R*Q there is 0.4-0.9 cycle with Kvco 146-230 MHz/V, under the half cycle at the lowest
+Kvco (the vco's gain near the range ends not counted).
 Helper loop alone (benches/pfdcp_map.py, the discrete map per ref4 cycle: R 5.5 kohm, C1 36 pF, C2 0.81 pF = lpf's 0.1 pF
 with the vco input lumped, Tp 10.5 ns, N 128; python3 benches/pfdcp_map.py Q Tdz [C1] [Kvco], 2026-12-19):
   tt, Q 920 fC, Tdz 170 ps, Kvco 200 MHz/V: kick 121 ps = 0.97 cycle, 5.0 MHz per pulse on C1; zeta (linearised, the fixed
@@ -41,8 +41,13 @@ with the vco input lumped, Tp 10.5 ns, N 128; python3 benches/pfdcp_map.py Q Tdz
     1.01 / 0.90 / 0.58 / 0.29; all 35 enter within 149 cycles. C1 70 pF (tt figures): kick 0.99 cycle, 2.6 MHz per pulse,
     zeta 1.68 / 1.62 / 1.47 / 0.97 / 0.49, all enter within 147 cycles. In those three runs some starts drift out of the
     zone after 34-40 cycles with the frequency error left on C1 (up to 5.1 MHz): the map has no detector to hold it.
-  The damping is about 1 near the dead zone, where the handover happens (about 0.5 with the 28 uA version's 283 fC, on the older filter R 5 kohm, C1 30 pF, C2 2 pF); far out
-  the loop slews at a fixed charge per cycle.
+  The damping is about 1 near the dead zone, where the handover happens (about 0.5 with the 28 uA version's 283 fC, on
+  the older filter R 5 kohm, C1 30 pF, C2 2 pF); far out the loop slews at a fixed charge per cycle.
+Whole loop model on this cell (signoff sim signoff/ebsampleclock.toml model --corner C --at ratio=R, schematic, one
+ngspice at a time, 2026-12-19; its helper bench, benches/model_helper.sp, reads q_helper 969 / 981 / 928 fC and a dead zone
+of 133 / 203 / 103 ps at tt / slow / fast): every seed of 8 reaches the lock flag at all six points; cold start 21.7 / 22.0
+(tt 32 / 31), 22.1 / 21.6 (slow), 22.4 / 22.6 us (fast), relock 2.88 / 2.93, 3.12 / 3.09, 3.33 / 3.50 us (worst seeds);
+phase margin 64.9-68.2 deg, bandwidth 4.52-7.37 MHz (the filter's, unchanged by the cp).
 
 Topology (24 MOS, as the version before; the pump's devices about 3.5x wider, the timer 10 % smaller).
 1. Bias (3): ib (50 uA from the bias block) into the diode MN0 (8/2 um, ng 2); MN1 (4/2 um) feeds 25 uA to the PMOS diode MP1
@@ -52,13 +57,13 @@ Topology (24 MOS, as the version before; the pump's devices about 3.5x wider, th
    4.25x MP1) into vctrl through MSU (PMOS 12 um, gate qnu) or into the dump diode MDU (NMOS 6/0.5 um) through MSUD (PMOS 12 um,
    gate qu); MN2 (15.3/2 um, ng 2, 1.9x MN0) from vctrl through MSD (NMOS 6 um, gate qd) or from the dump MDD (PMOS 24/0.5 um)
    through MSDD (NMOS 6 um, gate vcd, the down timer node, high while idle). MP2's ratio is larger than MN2's: during a pulse
-   its source-drain voltage falls from 0.54 V (dump) to 0.2-0.3 V, and its drain conductance at L = 1 um costs 10-15 %.
+   its source-drain voltage falls from 0.52 V (dump) to 0.43-0.14 V (tt), and its drain conductance at L = 1 um costs 10-15 %.
    Pump current 92-95 uA up, 95-100 uA down (table). Switches and dumps are 3x the 28 uA version's: same drain levels (dpu
    about 0.68 V, dnd about 0.47 V idle at tt), so little charge is shared with vctrl when a current is steered to it.
 3. One-shot, one per side (6 MOS, and MNE shared): up drives the coupling cap Ccu (cap_cmim 7 um square, 73 fF) onto gu, which
-   the rppd Rgu (w 0.5 um, l 30 um, about 16 kohm) holds at VSS; a rising edge of up lifts gu to about 0.85 V (slow) for about 1 ns, and
-   MNKu (8 um) in series with MNE (8 um, gate en, shared by both sides) empties the timer capacitor Ctu (cap_cmim 5.5 um square,
-   46 fF, plus about 12 fF of junctions and gates) within about 0.1 ns, however far it had recharged. MPTu (12.8/1 um, ng 2,
+   the rppd Rgu (w 0.5 um, l 30 um, about 16 kohm) holds at VSS; a rising edge of up lifts gu to about 0.85 V (slow) for
+   about 1 ns, and MNKu (8 um) in series with MNE (8 um, gate en, shared by both sides) empties the timer capacitor Ctu (cap_cmim 5.5 um square,
+   46 fF, plus an estimated 10-12 fF of junctions and gates) within about 0.1 ns, however far it had recharged. MPTu (12.8/1 um, ng 2,
    about 5 uA from pb) then recharges it; the pump is on while vcu is below the threshold Vt of qu = inv(vcu) (1.2/0.6 um);
    qnu = inv(qu) (4/2 um) drives MSU. Both inverters are twice the 28 uA version's, for the 3x switch gates: the slow one-shot
    starts about 1 ns after up and ends about 13 ns after the ref4 edge (pfd 1.45 ns, trigger 1 ns, pump about 10.6 ns). The

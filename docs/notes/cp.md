@@ -77,6 +77,9 @@
   about 3.5x wider (MP2 272/1 um, MN2 15.3/2 um, switches and dumps 3x), about 92-100 uA for about 10 ns. Figures:
   cells/cp.sch header (benches/pfdcp.sp, tt, slow, fast, 2026-12-19: 831-990 fC over all pumping cycles). The bench's
   load became the lpf cell and the vco's control input (it was the first filter estimate, R 5 kohm, C1 30 pF, C2 2 pF).
+- Check: the model bench on this cell (signoff sim ... model, tt, slow, fast at ratios 31 and 32, schematic, 2026-12-19):
+  every seed of 8 reaches the lock flag; cold start 21.6-22.6 us, relock 2.88-3.50 us (worst seeds), with q_helper
+  928-981 fC read by its own helper bench.
 
 ## MP2 scaled with the current gave 13 % too little
 - Failed: MP2 216/1 um (3.2x the 28 uA version, expected 87-89 uA) gave 76-77 uA in the pulse at tt (scratch copy
