@@ -213,6 +213,7 @@ class Bench:
         self.plain_fails = set()
         self.first_stage = {}
         self.last_op = {}
+        self.loop_op = None      # (band, node voltages) of the last loop-deck run's operating point
         self.bias_nodes = None
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
@@ -237,6 +238,13 @@ class Bench:
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
+        op_raw = self.folder / f"{name}.op.raw"
+        if deck == "loop":
+            # The loop deck's operating point is written first (a one-step transient from it, every node
+            # saved: a plain `op` would drop the .ic on vctrl), as the next runs' starting guess (a run at a
+            # corrected preset or of another kind differs from it in little but vctrl).
+            control = ["set filetype=ascii", "save all", f"tran {tmax:.4g} {tmax:.4g} 0 {tmax:.4g}", f"write {op_raw}",
+                       "destroy all", "delete all", *control]
         failures, guesses = [], None
         for stage in STAGES:
             if stage == "plain" and deck in self.plain_fails:
@@ -268,6 +276,10 @@ class Bench:
                     self.plain_fails.add(deck)
                 continue
             self.op_paths[name] = stage
+            if deck == "loop" and op_raw.exists():
+                names, values = read_last_point(op_raw)
+                self.loop_op = (params.get("band"), {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
+                                                     if "#" not in n and not n.startswith("i(") and n != "time"})
             if stage in ("aided", "powerup"):
                 self.first_stage[deck] = STAGES.index("aided")
             if stage != "plain" and guesses:
@@ -329,11 +341,16 @@ class Bench:
             known.update({f"xana.{n}": v for n, v in self.last_op["tank"].items()
                           if n.split(".", 1)[0] in TANK_SHARED})
         known.update({n: v for n, v in self.last_op.get(deck, {}).items() if not n.startswith(vco)})
+        if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
+            known.update(self.loop_op[1])     # the same band: every node of the last loop-deck op
         try:
             self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
                          options=f"rshunt={RSHUNT:g}")
         except SimulationFailed as failure:
             print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
+            if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
+                print(f"loop.py: run {name}: guesses from the last operating point of the loop deck", file=sys.stderr)
+                return dict(self.loop_op[1])
             return {}
         names, values = read_last_point(raw)
         return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
