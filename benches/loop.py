@@ -324,7 +324,8 @@ class Bench:
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
 
     def guesses(self, name, deck, params, extra):
-        """Node voltages of an aided operating point of the deck: ngspice's op with rshunt = 1 Gohm on every
+        """Node voltages of an operating point of the deck: ngspice's op of the deck alone or, where that fails, an
+        aided one: ngspice's op with rshunt = 1 Gohm on every
         node (a convergence aid, which finds a solution where the plain op wanders off between the
         circuit's bistable and self-biased parts). The solution of the circuit as drawn lies within
         about 1 nA x 1 Gohm of it on any node, so it serves as a starting guess."""
@@ -344,8 +345,14 @@ class Bench:
         if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
             known.update(self.loop_op[1])     # the same band: every node of the last loop-deck op
         try:
-            self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
-                         options=f"rshunt={RSHUNT:g}")
+            try:
+                # First ngspice's own op of the deck as drawn, with no guesses (an op drops the .ic on
+                # vctrl: a different problem from the transient's, which sometimes converges where that
+                # one does not; seen at slow, 2026-12-19).
+                self.ngspice(f"{name}.guess", deck, params, control, extra, klu=False)
+            except SimulationFailed:
+                self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
+                             options=f"rshunt={RSHUNT:g}")
         except SimulationFailed as failure:
             print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
             if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
