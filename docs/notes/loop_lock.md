@@ -97,3 +97,16 @@ tspcdiv 64, pfd 62, cp 24 and refbuf 29 MOS (318 before): the closed-loop run's 
 10.3 ms per step on a machine with a load of 3-6 (17-18 ms per step before, at a load of about 20); the
 whole bench 11.0 minutes (tank runs, two holdover runs, the 26 ns timing run, each through the aided
 operating point at tt). Preset error after one correction -1.9 ppm; power 32.7 mW.
+
+## Lock at tt, ratio 32 (250 ns, 2026-12-19, schematic)
+Run: `signoff sim signoff/ebsampleclock.toml loop --corner tt --at ratio=32` on the cut CMOS cells, the
+ota's fast enable, the bias core with one operating point and the filter R 5.7 kohm, C1 80 pF (the
+pump then still the 0.3 pC one; the 0.9 pC pump gives no pulse in a run that starts in the dead zone).
+Printed: band 11, tank_preset_error_ppm -688.6, one correction, preset_error_ppm -1.88, op_stage_worst 0
+(every run's operating point plain), start error 26.5 ps, freq_error_ppm 3.40 (limit 10), end phase
+16.7 ps with 0.22 ps of drift over the last 16 reference cycles, dz high, no up or dn pulse in the last
+16 cycles, vctrl 0.594 V, power 32.7 mW, bench_minutes 21.8 (tank, holdover and timing runs included;
+a machine with a load of about 8).
+Reading: the loop settles as the model's time response says (164 ns at tt, model/settle.py); the end
+phase is the detector's lock point (cspd bench offset about 16 ps at tt), so lock_start_error is read
+on a settled run.

@@ -76,3 +76,21 @@ stiff; they heat by only 0.63 K at tt 105 C (the model's temperature node, bench
 Fix: the tail Qt1-Qt6, its reference Qr and the follower Qf run with selft = 0 (cells/vco.sch header,
 with the heating figures); the bias cell's operating point is reworked in its own note. To confirm on
 the next loop run at ratio 31.
+
+## The loop deck at ratio 31, slow and fast after the cells were cut (2026-12-19)
+What failed: `signoff sim signoff/ebsampleclock.toml loop --corner tt --at ratio=31` and the same at slow and
+fast (ratio 32): every stage of benches/loop.py failed for the holdover runs (plain, guided, sparse,
+aided: "Transient op failed, timestep too small"), and the power-up fallback stopped at 100-190 ns with
+"Timestep too small; timestep = 1.25e-22" on a self-heating HBT: xana.xvco.xq1 or xq2 (the core pair);
+with selft = 0 on the core pair in a scratch copy, at the same instant on xana.xcspd.xqdn.
+Seen by hand runs of the same decks (ratio 31 at tt): the first holdover deck converges plainly in 7 s
+with the 0.3 pC pump and fails with the 0.9 pC pump, the rest of the deck unchanged; at slow the deck's
+`op` (which drops the .ic on vctrl) converges plainly in 15 s while the transient's op with the .ic does
+not, even from .nodeset guesses on all 787 nodes of that op.
+Cause: not found. A guess: the deck has nodes that only leakage or a forced node defines at DC, so that
+small changes of the circuit move ngspice's op search between converging and not.
+Changes in benches/loop.py: each loop-deck run writes its operating point (a one-step transient with
+every node saved), which later runs of the same band use as guesses; the guesses start with ngspice's own
+op of the deck before the aided one.
+Open: lock_ratio31, lock_corners, ref_spur and agreement at slow and fast have no value while these
+operating points fail.
