@@ -71,10 +71,12 @@ reset: setup
 loop-long: netlists setup
 	LOOP_TSTOP_NS=400 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
 
-# The closed loop at slow with the spectrum read at two step sizes (200 and 400 steps per VCO cycle in
-# adjacent settled windows): how far halving the step moves the reference spur, for the record.
+# The closed loop with the spectrum read at two step sizes (200 and 400 steps per VCO cycle in adjacent
+# settled windows): how far halving the step moves the reference spur, for the record (SPUR_CORNER, slow
+# by default, where the row is held).
+SPUR_CORNER ?= slow
 loop-spur-check: netlists setup
-	LOOP_SPUR_HALVING=1 signoff sim $(CONFIG) loop --corner slow --out build/sim-loop-spur
+	LOOP_SPUR_HALVING=1 signoff sim $(CONFIG) loop --corner $(SPUR_CORNER) --at ratio=32 --out build/sim-loop-spur
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md

@@ -67,7 +67,7 @@ PRESET_TRIES = 2         # at most this many more timing runs for the correction
 STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
 SPUR_STEPS = 200         # and 200 where a spectrum is read
 SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
-# LOOP_SPUR_HALVING=1 (make loop-spur-check, not in CI): the SPUR_CYCLES before that window run at
+# LOOP_SPUR_HALVING=1 (make loop-spur-check, not in CI; at any corner): the SPUR_CYCLES before that window run at
 # SPUR_STEPS too and the window itself at twice SPUR_STEPS, so that the spur read at the two step sizes
 # (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
 SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
@@ -573,7 +573,7 @@ def main():
         delay = bench.reference_delay(edges)
         # The spectrum window (200 steps per cycle) costs about a fifth of the run: it is run where the
         # row ref_spur is held, the slow corner, and the spur is printed only where it was run.
-        fine = os.environ.get("SIGNOFF_CORNER") == "slow"
+        fine = os.environ.get("SIGNOFF_CORNER") == "slow" or SPUR_HALVING
         t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=fine)
         values = bench.figures(t, v, delay)
         if not fine:
