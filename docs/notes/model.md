@@ -266,3 +266,12 @@ schematic): R 2.86 kohm, crossover 2.61 MHz, bandwidth 3.53 MHz (row bandwidth m
 loop gain through R halves and the bandwidth falls under the row instead. signoff/ebsampleclock.toml's [[fault]]
 entry now names spec:bandwidth. On the other records of section 8 with R halved (model, not run by the bench) the
 bandwidth is 2.38-3.51 MHz at all six points (phase margin 62.6-69.3 deg).
+
+## 11. Agreement with the transistor loop (sign-off run, commit 46c828b, 2026-12-19)
+Bench `agreement` (`signoff run`, schematic): the model from the same start as the transistor loop
+(band, holdover frequency and the phase at the first reference edge), the phase compared at every
+reference edge over 200 ns: step_error_pct 10.1 at tt (start error 26.7 ps, met) and 22.4 at fast
+(start error 25.4 ps, worst at reference edge 11, over the 20 % row); at slow the transistor deck found
+no operating point (docs/notes/loop_operating_point.md), so there is no figure.
+Cause of the fast miss: not analysed yet (the phases of both runs are in the bench's run folder; a
+guess: the OTA's enable delay and the pump's first cycles are not in the model's start).
