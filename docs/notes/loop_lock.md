@@ -110,3 +110,13 @@ a machine with a load of about 8).
 Reading: the loop settles as the model's time response says (164 ns at tt, model/settle.py); the end
 phase is the detector's lock point (cspd bench offset about 16 ps at tt), so lock_start_error is read
 on a settled run.
+
+## The phase read at the sampling instants alternates by about 1.2 ps (seen in the CI runs of 2026-12-19)
+What was seen: in the closed-loop runs at tt and fast (loop and agreement benches, their loop.txt), the
+phase of the VCO edge against successive sampling instants moves in pairs: -2.7, -2.5, 0.2, 0.3, 2.8,
+2.7 ps ... during the step, and 15.4, 14.2, 15.5, 14.3, 15.6, 14.4 ps once locked (fast, agreement run):
+an alternation of about +-0.6 ps at half the reference rate (125 MHz) on top of the loop's response.
+Cause: not seen yet; a guess: the refbuf's first TSPC toggle, which runs at 125 MHz, loads ref_ck
+differently in its two states, so the sampling pulse comes about 1 ps earlier on every other reference
+edge. ref_ck and the sampling pulse's edges were not saved in these runs. To check: save ref_ck and samp
+in a loop run, and read the refbuf bench's ref_ck edge times cycle by cycle.
