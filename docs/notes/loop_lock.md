@@ -116,7 +116,11 @@ What was seen: in the closed-loop runs at tt and fast (loop and agreement benche
 phase of the VCO edge against successive sampling instants moves in pairs: -2.7, -2.5, 0.2, 0.3, 2.8,
 2.7 ps ... during the step, and 15.4, 14.2, 15.5, 14.3, 15.6, 14.4 ps once locked (fast, agreement run):
 an alternation of about +-0.6 ps at half the reference rate (125 MHz) on top of the loop's response.
-Cause: not seen yet; a guess: the refbuf's first TSPC toggle, which runs at 125 MHz, loads ref_ck
-differently in its two states, so the sampling pulse comes about 1 ps earlier on every other reference
-edge. ref_ck and the sampling pulse's edges were not saved in these runs. To check: save ref_ck and samp
-in a loop run, and read the refbuf bench's ref_ck edge times cycle by cycle.
+Cause, seen on the refbuf bench (benches/refbuf.sp at tt, a scratch copy that writes ref_in, ref_ck and
+samp, 2026-12-19): while the /4 toggles, the rising edges of ref_ck alternate by about 0.35 ps from one
+reference cycle to the next and the middles of the sampling pulses by +-0.74 ps (successive spacings
+4 ns + 1.48 ps and 4 ns - 1.48 ps). The refbuf's first TSPC toggle, clocked by ref_ck at 125 MHz, loads
+ref_ck differently in its two states, and the pulse generator, driven by ref_ck, passes that on.
+Fix: open (not made here, since a change of the refbuf moves the loop deck's operating points). The
+proposal: clock the /4 from its own inverter off node b, so that ref_ck drives a load that does not
+depend on the divider's state, and check the spacings of the sampling middles on the refbuf bench.
