@@ -273,5 +273,13 @@ Bench `agreement` (`signoff run`, schematic): the model from the same start as t
 reference edge over 200 ns: step_error_pct 10.1 at tt (start error 26.7 ps, met) and 22.4 at fast
 (start error 25.4 ps, worst at reference edge 11, over the 20 % row); at slow the transistor deck found
 no operating point (docs/notes/loop_operating_point.md), so there is no figure.
-Cause of the fast miss: not analysed yet (the phases of both runs are in the bench's run folder; a
-guess: the OTA's enable delay and the pump's first cycles are not in the model's start).
+What the two phase records show (the transistor run's loop.txt and model_phases() from the bench's
+params.json, read again by hand): the transistor loop's phase starts to move one reference edge later
+than the model's (-9.8, -10.4, -8.3 ps against -9.8, -9.4, -8.0 ps at fast), then climbs about 1.3 ps per
+edge against the model's 2 ps in the first ten edges, so it trails the model by about four edges at fast
+(2.8 ps against 6.2 ps at edge 10) and by one to two at tt; both end within 0.2 ps of each other. The
+transistor phase also carries the +-0.7 ps alternation of the sampling instants at half the reference rate
+(docs/notes/loop_lock.md), which the model does not hold.
+Cause: not found. Guesses, not checked: the detector's and the OTA's gains at a 25 ps error are lower
+than the small-signal figures the model takes (measured at the lock point), and the OTA's enable 1 ns
+after the first reference edge plus its 2.5-7 ns switch delay is not in the model's start.
