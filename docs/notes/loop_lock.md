@@ -121,6 +121,9 @@ samp, 2026-12-19): while the /4 toggles, the rising edges of ref_ck alternate by
 reference cycle to the next and the middles of the sampling pulses by +-0.74 ps (successive spacings
 4 ns + 1.48 ps and 4 ns - 1.48 ps). The refbuf's first TSPC toggle, clocked by ref_ck at 125 MHz, loads
 ref_ck differently in its two states, and the pulse generator, driven by ref_ck, passes that on.
-Fix: open (not made here, since a change of the refbuf moves the loop deck's operating points). The
-proposal: clock the /4 from its own inverter off node b, so that ref_ck drives a load that does not
-depend on the divider's state, and check the spacings of the sampling middles on the refbuf bench.
+Fix: open (not in the cell yet: a change of the refbuf moves the loop deck's operating points, and it
+needs a whole sign-off run of its own). Tried on a copy of the cell: the /4 clocked by ckd, from its own
+inverter off node b (n 1u, p 2u, 2 fF of wire), the four clock gates of the first flip-flop moved from
+ref_ck to ckd: the sampling middles' alternation fell to +-0.08 ps (spacings +-0.15 ps); ref_ck's delay
+became 115/156/90 ps and ref4's 418/583/312 ps at tt/slow/fast (benches/refbuf.sp), and the loop deck's
+holdover and timing runs found their operating points at tt and fast (guided stage).
