@@ -126,4 +126,6 @@ needs a whole sign-off run of its own). Tried on a copy of the cell: the /4 cloc
 inverter off node b (n 1u, p 2u, 2 fF of wire), the four clock gates of the first flip-flop moved from
 ref_ck to ckd: the sampling middles' alternation fell to +-0.08 ps (spacings +-0.15 ps); ref_ck's delay
 became 115/156/90 ps and ref4's 418/583/312 ps at tt/slow/fast (benches/refbuf.sp), and the loop deck's
-holdover and timing runs found their operating points at tt and fast (guided stage).
+holdover and timing runs found their operating points at tt and fast (guided stage), and the closed loop
+at tt, ratio 32 locked to 3.13 ppm from a 25.6 ps start in 250 ns (`signoff sim ... loop --corner tt --at
+ratio=32` on that copy, 2026-12-19, schematic; ratio 31 and the other corners not run with it).
