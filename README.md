@@ -207,7 +207,9 @@ operating point; the model bench 2.3-2.6 minutes at each of its six points, the 
 minutes at each of nine, the detector and buffer benches with their mismatch samples 0.1-2.1 minutes each.
 Those runs add up to about 240 core-minutes, so on 2 cores CI would take about 2.2 hours (an estimate from
 these times, not run). The closed-loop bench alone printed bench_minutes 21.8 at tt on a machine with a
-load of about 8 (docs/notes/loop_lock.md) and 27.6 inside CI.
+load of about 8 (docs/notes/loop_lock.md) and 27.6 inside CI. A second clean-clone run at commit b18d7c9
+(pending, README and notes changed) gave the same verdict and figures in 48 minutes, with two more
+closed-loop runs sharing the machine.
 
 The lock transient at tt, ratio 32 (`docs/lock_transient.png`, from the loop bench's run in that CI run,
 schematic, drawn by `docs/plot_lock.py`): the phase of the VCO edge against each sampling instant and vctrl
