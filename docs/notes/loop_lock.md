@@ -129,3 +129,18 @@ became 115/156/90 ps and ref4's 418/583/312 ps at tt/slow/fast (benches/refbuf.s
 holdover and timing runs found their operating points at tt and fast (guided stage), and the closed loop
 at tt, ratio 32 locked to 3.13 ppm from a 25.6 ps start in 250 ns (`signoff sim ... loop --corner tt --at
 ratio=32` on that copy, 2026-12-19, schematic; ratio 31 and the other corners not run with it).
+
+## The spur check at two step sizes (tt, 2026-12-19): the fine windows move the VCO's frequency
+Run: `make loop-spur-check SPUR_CORNER=tt` (LOOP_SPUR_HALVING=1: the last four reference cycles of the
+250 ns run at 200 and then 400 steps per VCO cycle, schematic). Printed: freq_error_ppm 302.3,
+ref_spur_dbc -28.5 (400 steps per cycle), ref_spur_200_dbc -27.6, ref_spur_step_delta_db -0.91,
+bench_minutes 35.7. The same deck at 50 steps per cycle throughout locks to 3.4 ppm.
+Reading (a guess, the waveforms not read yet): trap runs the tank about 1300 ppm slow at 50 steps per
+cycle and the error falls as the square of the step (traps.md), so where the step is cut to 1/200 and
+1/400 of the period the oscillator runs some 1200 ppm faster; the last 16 reference cycles, over which
+freq_error_ppm is read, hold those windows, and the phase ramp that the jump leaves inside the spectrum's
+window is likely what the -28 dBc "sidebands" are. The same holds for the sign-off's run at slow (its last
+two reference cycles at 200 steps per cycle), which has not yet reached its closed-loop run.
+Next: read the frequency over 16 cycles that end before the fine window, and read the spur only after the
+loop has settled at the fine step (a fine stretch long enough for the loop to absorb the jump, or the
+fine step over the whole run's last part); then repeat this check.
