@@ -96,6 +96,14 @@ def read_last_point(path):
     return names, last
 
 
+def node_voltages(path):
+    """{node: voltage} of the last point of an ngspice ASCII raw file: node voltages only (no branch
+    currents, device-internal nodes or time)."""
+    names, values = read_last_point(path)
+    return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
+            if "#" not in n and not n.startswith("i(") and n != "time"}
+
+
 def fine_window(t0, t1, step, name="fine"):
     """A dummy PWL source whose breakpoints, `step` apart over [t0, t1], hold ngspice's time step to
     about `step` there (half the spacing: ngspice cuts the step after each breakpoint; measured on an
@@ -277,9 +285,7 @@ class Bench:
                 continue
             self.op_paths[name] = stage
             if deck == "loop" and op_raw.exists():
-                names, values = read_last_point(op_raw)
-                self.loop_op = (params.get("band"), {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
-                                                     if "#" not in n and not n.startswith("i(") and n != "time"})
+                self.loop_op = (params.get("band"), node_voltages(op_raw))
             if stage in ("aided", "powerup"):
                 self.first_stage[deck] = STAGES.index("aided")
             if stage != "plain" and guesses:
@@ -359,9 +365,7 @@ class Bench:
                 print(f"loop.py: run {name}: guesses from the last operating point of the loop deck", file=sys.stderr)
                 return dict(self.loop_op[1])
             return {}
-        names, values = read_last_point(raw)
-        return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
-                if "#" not in n and not n.startswith("i(") and n != "time"}
+        return node_voltages(raw)
 
     def bias_core(self):
         """Node voltages inside the bias cell alone at this corner (its outputs into the consumers' pin
@@ -578,7 +582,7 @@ def main():
         values = bench.figures(t, v, delay)
         if not fine:
             del values["ref_spur_dbc"]
-        if not (fine and SPUR_HALVING):
+        if not SPUR_HALVING:
             del values["ref_spur_200_dbc"], values["ref_spur_step_delta_db"]
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
