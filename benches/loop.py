@@ -17,14 +17,16 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
    the sampling pulse at the detector);
 4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
-   Its step is 1/50 of the VCO period, and at the slow corner, where the row ref_spur is held, 1/200 in
-   the last SPUR_CYCLES reference cycles, where the spectrum is read (breakpoints of a dummy PWL source
-   force the finer step there alone); elsewhere ref_spur_dbc is not printed.
+   Its step is 1/50 of the VCO period. At the slow corner, where the row ref_spur is held, the spectrum
+   is read over the last SPUR_CYCLES reference cycles at that step (ref_spur_steps_per_cycle); elsewhere
+   ref_spur_dbc is not printed. The halving check (LOOP_SPUR_HALVING) runs those cycles at 200 and 400
+   steps per cycle instead (breakpoints of a dummy PWL source force the finer step there alone).
 
 Every run starts from the circuit's own operating point (vctrl preset by .ic; the tank, balanced at the
 operating point, is started by a 40 ps current kick). Where ngspice finds no operating point, the bench
-falls back to a power-up run whose last node voltages become .nodeset guesses, and prints
-powerup_fallback = 1 (docs/notes/loop_operating_point.md).
+tries guesses in stages and last a power-up run at the run's own settings, whose last node voltages force
+the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
+docs/notes/loop_operating_point.md).
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
 record, among them bench_minutes, the bench's own run time. Every figure is computed from what ngspice
@@ -72,7 +74,7 @@ SPUR_CYCLES = 2          # reference cycles at the end of the run where the spec
 # (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
 SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
-POWERUP_S = 800e-9       # fallback power-up run: the bias cell starts in 165 to 550 ns (docs/notes/bias.md)
+POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
                        r"|source stepping failed|singular matrix|timestep too small)")
 
@@ -186,6 +188,17 @@ def nodeset_lines(guesses, safe=None):
     return [f".nodeset v({n})={v:.6g}" for n, v in sorted(guesses.items()) if safe is None or n in safe]
 
 
+def forced_lines(voltages):
+    """.ic lines (no uic) that force the run's initial solution to a power-up state: ngspice then solves only
+    the devices' inner nodes, and the run releases every node at its first step. Left free, so that the
+    initial solution solves them: the control voltage (the deck's own .ic), the kit capacitors' inner node
+    (NAME.1, 55 mohm from the plate: forced, its rounding would drive amperes), the coil's inner nodes (its
+    inductors are shorts at DC: the same) and the self-heating nodes (NAME.t, NAME.dt: the initial solution
+    puts them at the forced state's own heating)."""
+    free = re.compile(r"(^|\.)vctrl$|\.1$|\.d?t$|(^|\.)xcoil\.")
+    return [f".ic v({n})={v:.12g}" for n, v in sorted(voltages.items()) if not free.search(n)]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -235,7 +248,9 @@ class Bench:
                   for the oscillator's nodes), on the nodes that a built-in device touches (KLU);
           sparse  the same guesses on every node, sparse solver;
           aided   the same guesses, and the run itself with rshunt (RSHUNT from every node to ground);
-          powerup the guesses from a power-up transient (power_up()), sparse solver.
+          powerup the node voltages of a power-up transient at the run's own settings (power_up()) as
+                  initial conditions that force the initial solution (forced_lines), sparse solver; later
+                  runs of that deck start at this stage.
         Up to the sparse stage the run simulates the circuit as drawn and the aid shapes only the starting
         guess. The aided stage is for decks whose operating point has nodes that only leakage defines at DC
         (the TSPC divider's dynamic nodes while its clock stands still): RSHUNT = 1 Gohm, a simulator
@@ -274,8 +289,11 @@ class Bench:
                 elif stage == "aided":
                     self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False,
                                  options=f"rshunt={RSHUNT:g}")
-                else:
+                elif stage == "sparse":
                     self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False)
+                else:
+                    # ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch: sparse
+                    self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
                 failures.append(f"{stage}: {failure}")
                 if not failure.op:
@@ -287,7 +305,7 @@ class Bench:
             if deck == "loop" and op_raw.exists():
                 self.loop_op = (params.get("band"), node_voltages(op_raw))
             if stage in ("aided", "powerup"):
-                self.first_stage[deck] = STAGES.index("aided")
+                self.first_stage[deck] = STAGES.index(stage)
             if stage != "plain" and guesses:
                 self.last_op[deck] = guesses
             elif stage == "plain" and deck == "tank":
@@ -360,7 +378,8 @@ class Bench:
                 self.ngspice(f"{name}.guess", deck, params, control, [*extra, *nodeset_lines(known)], klu=False,
                              options=f"rshunt={RSHUNT:g}")
         except SimulationFailed as failure:
-            print(f"loop.py: run {name}: the aided operating point failed too ({failure})", file=sys.stderr)
+            # ngspice's own error lines stay in the stage's log: this run's figures do not come from it
+            print(f"loop.py: run {name}: no aided operating point either (see {name}.guess.log)", file=sys.stderr)
             if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
                 print(f"loop.py: run {name}: guesses from the last operating point of the loop deck", file=sys.stderr)
                 return dict(self.loop_op[1])
@@ -399,19 +418,27 @@ class Bench:
         return self.safe[deck]
 
     def power_up(self, name, deck, params, extra):
-        """Last stage: the circuit's DC state found the way the chip finds it, a transient from zero with
-        the supplies ramping up in 2 ns (pu = 1), the VCO disabled and no reference, run until the bias
-        has started (POWERUP_S), integrated with gear. Its last node voltages are the guesses."""
+        """Last stage: the circuit's DC state found the way the chip finds it, a transient from zero with the
+        supplies ramping up in 2 ns (pu = 1) at the run's own band, ratio and enables: no reference edge
+        (tref past the run), no tank kick (kick = 0: the tank stays balanced), the OTA and the helper off as at
+        every run's start, and in the loop deck the control voltage and the filter's inner plate held at the
+        preset by bench sources through 100 ohm (this run only: the preset's .ic needs a DC state with vctrl
+        already there, and uic would start the capacitors' inner nodes at zero). Integrated with gear until
+        the bias has started (POWERUP_S). Its last node voltages are the guesses; the run proper takes them as
+        initial conditions (forced_lines)."""
         raw = self.folder / f"{name}.powerup.raw"
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
+        held = []
+        if deck == "loop":
+            for k, node in enumerate(("xana.vctrl", "xana.xlpf.vz")):
+                held += [f"vpuhold{k} puhold{k} 0 {{vinit}}", f"rpuhold{k} puhold{k} {node} 100"]
+        powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0}
         try:
-            self.ngspice(f"{name}.powerup", deck, {**params, "vcoon": 0, "pu": 1}, control, extra, method="gear",
-                         klu=False)
+            self.ngspice(f"{name}.powerup", deck, powerup, control, [*extra, *held], method="gear", klu=False)
         except SimulationFailed as failure:
             sys.exit(f"loop.py: {failure}")
-        names, values = read_last_point(raw)
-        nodes = {n[2:-1]: v for n, v in zip(names, values) if n.startswith("v(") and "#" not in n}
+        nodes = node_voltages(raw)
         if len(nodes) < 10:
             raise measure.MeasureError(f"{raw.name}: only {len(nodes)} node voltages")
         return nodes
@@ -575,12 +602,17 @@ def main():
         vinit, f_hold, corrections = bench.correct_preset(band, vinit, kvco, f_first)
         edges = bench.timing(band, vinit)
         delay = bench.reference_delay(edges)
-        # The spectrum window (200 steps per cycle) costs about a fifth of the run: it is run where the
-        # row ref_spur is held, the slow corner, and the spur is printed only where it was run.
-        fine = os.environ.get("SIGNOFF_CORNER") == "slow" or SPUR_HALVING
+        # A finer step in a window at the run's end moves the trap-integrated tank's frequency by about
+        # 1200 ppm (the error goes as the step squared, traps.md), a frequency step that the loop has not
+        # absorbed by the run's end (docs/notes/loop_lock.md): the spectrum window runs only in the
+        # halving check (make loop-spur-check). The spur is printed where the row ref_spur is held, the
+        # slow corner, read at the run's own step, and its steps per cycle with it.
+        fine = SPUR_HALVING
         t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=fine)
         values = bench.figures(t, v, delay)
-        if not fine:
+        if os.environ.get("SIGNOFF_CORNER") == "slow" or fine:
+            values["ref_spur_steps_per_cycle"] = 2 * SPUR_STEPS if fine else STEPS_PER_CYCLE
+        else:
             del values["ref_spur_dbc"]
         if not SPUR_HALVING:
             del values["ref_spur_200_dbc"], values["ref_spur_step_delta_db"]

@@ -10,7 +10,9 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 *   tref      delay of the reference's first edge, which sets the start phase error
 *   otaon     1: ota_en rises at tota (the logic's loss-of-reference detector releases the OTA once the
 *             reference is there); 0: ota_en stays low, vctrl is held (holdover)
-*   vcoon     vco_en (0 only in the power-up run that finds the DC state)
+*   vcoon     vco_en
+*   pu, kick  pu = 1 and kick = 0 only in the power-up run that finds the DC state where ngspice
+*             finds none (supplies from zero, no kick of the tank; benches/loop.py power_up)
 *   cpon      1: cp_en rises at tcp (the sequencer enables the helper after the first ref4 edge has
 *             cleared the pfd); 0: the helper stays off
 *   tref      also releases rst_n (the logic's reset, which resets refbuf's /4) 0.5 ns before the
@@ -22,7 +24,7 @@ ebsampleclock closed loop: every analog block as transistors (spice/ebsc_analog.
 
 .include ../spice/ebsc_analog.spice
 
-.param ratio=32 band=16 vinit=0.6 tref=10n otaon=1 cpon=1 tota=11n tcp=30n vcoon=1 pu=0
+.param ratio=32 band=16 vinit=0.6 tref=10n otaon=1 cpon=1 tota=11n tcp=30n vcoon=1 pu=0 kick=1
 .param sel={ratio < 31.5 ? 1 : 0}
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
@@ -77,4 +79,4 @@ cpadn clk_n 0 150f
 * (12 fC, about 10 mV across the tank) starts it, instead of a voltage across the coil, whose 1.6 ohm
 * halves would carry tens of mA at the operating point.
 .ic v(xana.vctrl)={(1-pu)*vinit}
-ikick xana.ln xana.lp PULSE(0 {300u*vcoon} 50p 10p 10p 30p 1)
+ikick xana.ln xana.lp PULSE(0 {300u*vcoon*kick} 50p 10p 10p 30p 1)

@@ -4,9 +4,10 @@ ebsampleclock closed-loop bench, tank runs: the band and the control voltage of 
 * second as its load, outbuf into 100 ohm), fed by the bias block, with vctrl held at vtune through
 * 1 kohm (the OTA's role). The detector is held in its reset phase here. It gives the frequency of one band at one control voltage, from which the
 * script picks the band and the control voltage that the logic's band search and the helper would leave.
-* Parameters: band (0..31, code 0 the highest band), vtune, vcoon (vco_en; 0 only in the power-up run).
+* Parameters: band (0..31, code 0 the highest band), vtune, vcoon (vco_en), pu and kick (pu = 1, kick = 0
+* only in the power-up run: supplies from zero, no kick of the tank).
 
-.param band=16 vtune=0.6 vcoon=1 pu=0
+.param band=16 vtune=0.6 vcoon=1 pu=0 kick=1
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4) - 2*floor(band/8)}
@@ -60,4 +61,4 @@ xcd2p d2_p 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 xcd2n d2_n 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 * The tank is balanced at the operating point; a 40 ps, 300 uA current pulse from ln to lp (12 fC,
 * about 10 mV across the tank) starts it (as in benches/loop.sp).
-ikick ln lp PULSE(0 {300u*vcoon} 50p 10p 10p 30p 1)
+ikick ln lp PULSE(0 {300u*vcoon*kick} 50p 10p 10p 30p 1)

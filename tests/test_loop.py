@@ -172,3 +172,12 @@ def test_spur_in_both_windows(bench):
     assert values["ref_spur_dbc"] == pytest.approx(-40, abs=0.3)
     assert values["ref_spur_200_dbc"] == pytest.approx(-40, abs=0.3)
     assert abs(values["ref_spur_step_delta_db"]) < 0.1
+
+
+def test_forced_lines_leave_the_inner_and_thermal_nodes_free():
+    voltages = {"xana.vctrl": 0.48, "xana.xlpf.vz": 0.48, "xana.xlpf.xc1.1": 0.48, "xana.xvco.xq1.t": 11.0,
+                "xana.xbias.xr1.dt": 0.0, "xana.xcoil.mp": 2.37, "xcoil.mn": 2.37, "xana.lp": 2.372, "xana.xt": 0.5,
+                "xana.b1": 0.7, "xana.xota.dt1": 0.2}
+    lines = loop.forced_lines(voltages)
+    assert lines == [".ic v(xana.b1)=0.7", ".ic v(xana.lp)=2.372", ".ic v(xana.xlpf.vz)=0.48",
+                     ".ic v(xana.xota.dt1)=0.2", ".ic v(xana.xt)=0.5"]

@@ -144,3 +144,26 @@ two reference cycles at 200 steps per cycle), which has not yet reached its clos
 Next: read the frequency over 16 cycles that end before the fine window, and read the spur only after the
 loop has settled at the fine step (a fine stretch long enough for the loop to absorb the jump, or the
 fine step over the whole run's last part); then repeat this check.
+Estimate (not run) of the fine stretch that would absorb the jump: a frequency step of 1200 ppm (9.6 MHz)
+on a loop with 3.4-5 MHz of crossover leaves a phase error of some 20 ps that decays with the slow
+closed-loop tail (about 130 ns at slow, seen in the slow run below); under the 0.3 ps that a -42 dBc
+reading tolerates takes over 300 ns at 200 steps per cycle, four times the cost of the whole run.
+Change: the closed-loop run keeps its 50 steps per cycle to the end at every corner; at slow the spur is
+read over its last two reference cycles at that step and printed with ref_spur_steps_per_cycle = 50. The
+fine windows run only in `make loop-spur-check`. The spectrum at 200 steps per cycle and the halving check
+stay open (signoff/pending, spur_window).
+
+## Lock at slow, ratios 32 and 31 (250 ns, 2026-12-19, schematic)
+Run: `signoff sim signoff/ebsampleclock.toml loop --corner slow` (both ratios), with the forced start from a
+power-up state (docs/notes/loop_operating_point.md; op_stage_worst 4 in every loop-deck run).
+- ratio 32: band 3, vinit 0.48558 V, Kvco 220 MHz/V, preset error -28.3 ppm; start error 28.2 ps;
+  freq_error 9.79 ppm; power 26.7 mW; ref_spur -75.3 dBc (50 steps per cycle); no helper pulse and dz high
+  over the last 16 reference cycles; bench_minutes 27.9 (machine load 7 to 13).
+- ratio 31: band 9, vinit 0.63522 V, preset error -52.6 ppm; start error 28.1 ps; freq_error 7.14 ppm;
+  ref_spur -80.4 dBc; bench_minutes 27.3.
+The phase at every fourth sampling instant (ratio 32, read back from loop.txt): -8.6 ps at the start, +23.6 ps
+at 87 ns (overshoot), then 21.1 / 20.3 / 19.7 / 19.6 ps at 135 / 183 / 231 / 247 ns: the slow closed-loop tail
+beside the filter's zero, decaying by about 0.69 every 48 ns (time constant about 130 ns). The frequency read
+over the 16 reference cycles that end at 186 / 218 / 250 ns: 22.2 / 14.4 / 9.8 ppm. The model's settling
+figure for slow, ratio 32 (216 ns to 10 ppm, docs/notes/model.md section 8) is shorter than the transistor
+loop's; the row lock_corners is met at slow with 0.2 ppm to spare.

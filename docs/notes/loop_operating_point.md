@@ -94,3 +94,41 @@ every node saved), which later runs of the same band use as guesses; the guesses
 op of the deck before the aided one.
 Open: lock_ratio31, lock_corners, ref_spur and agreement at slow and fast have no value while these
 operating points fail.
+
+## slow: no stage found the loop deck's operating point; a forced start from a power-up state
+What failed: `signoff sim signoff/ebsampleclock.toml loop --corner slow` (2026-12-19, schematic, band 3,
+vinit 0.483 V): every stage failed for the first holdover run (plain, guesses, guided, sparse, aided), each
+ending in the transient op's "Timestep too small; trouble with xana.xbias.xq2"; the old power-up fallback
+(VCO off, reference running) ran to its end, and the op from its node voltages failed the same way.
+Hand runs of that deck (copies in a scratch folder, sparse solver unless named):
+- op and transient op, with and without the .ic on vctrl: all fail; the direct Newton step prints "The
+  temperature limiting function received NaN" (a self-heating HBT) before gmin stepping;
+- with selft = 0 on all 65 HBTs: no NaN, and the op still fails at xana.xbias.xq2;
+- taking out any one group (tspcdiv, pfd and cp, refbuf and pulsegen, ota, outbuf; their outputs tied
+  through 1 Mohm, the bias outputs loaded with rppd): all six still fail;
+- itl1 = 500; gminsteps = srcsteps = 50; gmin = 1e-9; rshunt = 1e8; rshunt = 1e7 with gmin = 1e-10;
+  srcsteps = 200 with noopiter; optran with gear over 600 ns: all fail;
+- the old power-up's last state holds the refbuf and pulse generator mid-edge (the reference was running)
+  and the VCO off, so it was no DC state of the run's circuit; a power-up at the run's own settings (VCO on,
+  no kick, no reference edge, 400 ns, gear, uic) ends at a DC state (its last nanosecond moves no node by
+  more than 18 mV, the core's self-heating nodes by 18 mK), and even with .nodeset on all 787 nodes from it
+  the op fails.
+- .ic (no uic) on every node from that power-up state: ngspice finds the initial solution (it solves only
+  the devices' inner nodes), and the transient runs. Three things had to be left free: the coil's inner
+  nodes (its inductors are shorts at DC: forcing both ends from rounded values drove -2431 A), the kit
+  capacitors' inner node (NAME.1, 55 mohm from the plate), and vctrl with the nodes that follow it (in a
+  power-up with vctrl near 0 V, cp's preset divider node pn and the filter's plate were forced far from
+  the preset and pulled vctrl from 0.483 V to 0.22 V in 2 ns). Held at the preset in the power-up run by two
+  bench sources through 100 ohm (vctrl and the filter's inner plate), the 10 ns holdover from the forced
+  start ran at 7.99942 GHz with vctrl moving 1.8 mV and the filter plate 0.02 mV.
+Cause: not found. The DC state exists (the power-up reaches it and the forced initial solution holds it),
+but Newton from any start, even from that state as .nodeset, diverges; a guess: the direct step from a
+.nodeset start moves the devices' inner nodes (PSP's, VBIC's) far before the first iteration, and the
+deck's latches at their balanced DC point (the dividers' and pfd's gates sit at 0.69 V with the tank
+balanced) leave the Jacobian near singular.
+Fix, in benches/loop.py: the last stage (powerup) runs the power-up at the run's own settings (power_up:
+pu = 1, kick = 0, no reference edge, OTA and helper off, vctrl and the filter's plate held by the bench
+sources through 100 ohm in that run only) and forces the run's initial solution with .ic on its node
+voltages (forced_lines; sparse solver: ngspice 45 with KLU aborts on an .ic of an OSDI-only node); the
+deck's later runs start at that stage. The kick that starts the tank and every setting of the run proper
+are unchanged.
