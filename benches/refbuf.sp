@@ -23,11 +23,23 @@ refbuf bench: squaring, delay, edges, the reference/4 output and its reset
 *   rst_delay_ps    rst_n VDD/2 falling at 30.3 ns -> ref4 VDD/2 falling (asynchronous reset)
 *   idd_ua          average VDD current of refbuf + pulsegen, 12.5-28.5 ns
 *   ref4_first2_ns  the same with the release at 7.3 ns (ref_ck low; tran 16 ns): must equal ref4_first_ns
+* Running /4 (square drive, release at 5.3 ns, no second reset; tran 76 ns, step at most 5 ps): writes
+*   refbuf_samp.txt (wrdata: v(samp), v(ref_ck), v(VDD)) into the run folder; benches/refbuf_post.py reads
+*   the 16 sampling pulses that rise after 12 ns (reference edges 12.5 to 72.5 ns) and prints
+*   samp_alt_ps     the amplitude of the part of the pulse middles (mean of the VDD/2 rise and fall) that
+*                   alternates at half the reference rate: the middles sit at +-samp_alt_ps about a uniform grid
+*   samp_alt4_ps    the same at a quarter of the reference rate (the /4's full pattern)
+*   samp_dev_ps     the largest deviation of a middle from the uniform grid (a line fitted to the 16 middles)
+*   refck_alt_ps    as samp_alt_ps, for the VDD/2 rising crossings of ref_ck
+*   samp_pulses     the number of pulses read (16)
+*   The step: with the fixed cell at tt, samp_alt_ps read 0.047 at 10 and 5 ps and 0.048 at 5 ps with
+*   reltol 1e-5 and vntol 1e-7; at 2 and 1 ps 0.035 and 0.042, with a quarter-rate part of 0.02-0.03 ps that
+*   the other steps do not show (scratch runs of this circuit, 2026-12-19): about 0.01-0.03 ps of numerical scatter.
 * Sine drive (tran 16 ns): sine_delay_ps (ref_in VDD/2 rising after 8 ns -> ref_ck VDD/2 rising),
 *   sine_duty_pct.
-* Run time: about 20 s per corner (one thread, with the 29-MOS cell).
+* Run time: about 35 s per corner (one thread, with the 31-MOS cell; 20 s of it the running /4).
 
-.param sel=1 vin0=0 rst0=0 trel=5.3n
+.param sel=1 vin0=0 rst0=0 trel=5.3n tres=30.3n
 vdd VDD 0 {vdd}
 vcc VCC 0 {vcc}
 ven en 0 {vdd}
@@ -38,7 +50,7 @@ xb VCC VDDB 0 en ib_vco ib_cspd ib_ota ib_div1 ib_div2 ib_outbuf ib_tspc ib_cp i
 vsq sq 0 pulse({vin0*vdd} {sel*vdd} 0.5n 100p 100p 1.9n 4n)
 vsn rsrc sq sin({(1-sel)*vdd/2} {(1-sel)*vdd/2} 250e6 0.5n 0 -90)
 rref rsrc ref_in 50
-vrst rsrc_n 0 pwl(0 {rst0*vdd} {trel-0.05n} {rst0*vdd} {trel+0.05n} {vdd} 30.25n {vdd} 30.35n 0)
+vrst rsrc_n 0 pwl(0 {rst0*vdd} {trel-0.05n} {rst0*vdd} {trel+0.05n} {vdd} {tres-0.05n} {vdd} {tres+0.05n} 0)
 rrst rsrc_n rst_n 1k
 xrb VDD 0 ref_in rst_n ref_ck ref4 refbuf
 xpg VDD 0 ref_ck ib_pg samp rst pulsegen
@@ -130,6 +142,13 @@ echo "ref4_rise_ps = $&ref4_rise_ps"
 echo "ref4_fall_ps = $&ref4_fall_ps"
 echo "rst_delay_ps = $&rst_delay_ps"
 echo "idd_ua = $&idd_ua"
+destroy all
+* ---- the running /4: sampling pulses for benches/refbuf_post.py
+alterparam tres=200n
+reset
+set wr_vecnames
+tran 1p 76n 0 5p
+wrdata refbuf_samp.txt v(samp) v(ref_ck) v(VDD)
 destroy all
 * ---- release while ref_ck is low
 alterparam trel=7.3n

@@ -158,7 +158,7 @@ half a cycle to the next lock point), with a dead zone of +-125 to +-235 ps; a r
 rst_n; a bias core with a single operating point; an oscillator with AC-coupled core bases, a
 process-compensated tail and a 1.65 kohm varactor feed; an output buffer of HBTs only; and a loop filter
 (R 5.7 kohm, C1 80 pF) chosen for the fastest settling with at least 71 degrees of phase margin. The CMOS
-cells (tspcdiv, pfd, cp, refbuf) are the project's own TSPC and static flip-flops, 179 PSP MOS in all
+cells (tspcdiv, pfd, cp, refbuf) are the project's own TSPC and static flip-flops, 181 PSP MOS in all
 (318 before), which brought the closed-loop bench to about 10 ms per step.
 
 The closed loop is simulated whole, as transistors, by `benches/loop.py`: in 250 ns it locks from a 26.5 ps

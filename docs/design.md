@@ -107,7 +107,8 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | helper dead zone (charge / dz flag) | +165/-175 / +225/-235 / +-125 ps; the dz flag at the same edges | benches/pfdcp.sp |
 | helper charge per surviving pulse | 893-976 / 831-990 / 852-945 fC (92-100 uA for about 10 ns); 0.51-0.72 pC up from vctrl 0.9 V, 0.57-0.63 pC down from 0.3 V | benches/pfdcp.sp; cells/cp.sch (scratch copy) |
 | pump preset (pre = 1) | 0.605 / 0.560 / 0.648 V through 2.13 / 2.22 / 2.63 kohm | benches/pfdcp.sp |
-| refbuf delay to ref_ck / ref4 | 107 / 144 / 84 ps; 387 / 540 / 289 ps | benches/refbuf.sp |
+| refbuf delay to ref_ck / ref4 | 115 / 156 / 90 ps; 418 / 583 / 312 ps (the /4 on its own clock inverter off the squarer's first stage, so that its state does not load ref_ck) | benches/refbuf.sp |
+| sampling instant: alternation at half the reference rate | +-0.047 / 0.012 / 0.036 ps (+-0.77 / 1.01 / 0.61 ps with the /4 on ref_ck) | benches/refbuf.sp, refbuf_post.py (samp_alt_ps; docs/notes/refbuf.md) |
 | divider chain, VCO to div | 0.80 / 1.14 / 0.58 ns | benches/divider.sp |
 
 ## Simulation choices that hold for every bench

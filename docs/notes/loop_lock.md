@@ -129,6 +129,9 @@ became 115/156/90 ps and ref4's 418/583/312 ps at tt/slow/fast (benches/refbuf.s
 holdover and timing runs found their operating points at tt and fast (guided stage), and the closed loop
 at tt, ratio 32 locked to 3.13 ppm from a 25.6 ps start in 250 ns (`signoff sim ... loop --corner tt --at
 ratio=32` on that copy, 2026-12-19, schematic; ratio 31 and the other corners not run with it).
+Since then the fix is in cells/refbuf.sch (docs/notes/refbuf.md): the refbuf bench reads the sampling
+middles' alternation as +-0.047 / 0.012 / 0.036 ps at tt / slow / fast (samp_alt_ps); the closed loop has
+not been run with the cell in the tree.
 
 ## The spur check at two step sizes (tt, 2026-12-19): the fine windows move the VCO's frequency
 Run: `make loop-spur-check SPUR_CORNER=tt` (LOOP_SPUR_HALVING=1: the last four reference cycles of the

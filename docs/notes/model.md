@@ -279,7 +279,9 @@ than the model's (-9.8, -10.4, -8.3 ps against -9.8, -9.4, -8.0 ps at fast), the
 edge against the model's 2 ps in the first ten edges, so it trails the model by about four edges at fast
 (2.8 ps against 6.2 ps at edge 10) and by one to two at tt; both end within 0.2 ps of each other. The
 transistor phase also carries the +-0.7 ps alternation of the sampling instants at half the reference rate
-(docs/notes/loop_lock.md), which the model does not hold.
+(docs/notes/loop_lock.md), which the model does not hold; the refbuf now clocks its /4 from its own
+inverter, and the refbuf bench reads that alternation as +-0.05 ps or less (docs/notes/refbuf.md; the
+agreement bench has not been run with it).
 Cause: not found. Guesses, not checked: the detector's and the OTA's gains at a 25 ps error are lower
 than the small-signal figures the model takes (measured at the lock point), and the OTA's enable 1 ns
 after the first reference edge plus its 2.5-7 ns switch delay is not in the model's start.

@@ -78,3 +78,76 @@ apart, so a shift of the sampling instant moves it along a curved response. The 
 / 47.3 ps of window with the new cell. The refbuf current in the cspd bench (rst_n high, running) rose from 0.262
 to 0.280 mA with pulsegen; part of it is M1k against the precharge of b1 while ref_ck is low and q1 high (10.8 uA
 at DC with ref_in low, tt).
+
+# refbuf: the /4's state moved the sampling instants at half the reference rate
+
+**What failed.** In the closed-loop runs the phase read at successive sampling instants moved in pairs
+(docs/notes/loop_lock.md, "The phase read at the sampling instants alternates"). The refbuf bench with the
+29-MOS cell, the /4 running, gives sampling pulses whose middles (mean of the VDD/2 rise and fall of samp)
+sit at +-0.77 / 1.01 / 0.61 ps about a uniform 4 ns grid at tt / slow / fast, alternating from one
+reference edge to the next: a disturbance at 125 MHz, half the reference rate, on the sampling instant.
+ss 1.14 V -40 C and ff 1.26 V 105 C: +-0.83 / 0.67 ps.
+
+**Cause (seen).** FF1's four clock gates (M1b, M1d, M1f, M1h) sat on ref_ck, and their load depends on
+FF1's state, which toggles at every reference edge. Saved in a scratch run of the bench circuit (tt, 29-MOS
+cell, 16 edges from 12.5 ns, 5 ps step): the rising ref_ck edges alternate by +-0.24 ps in step with q1
+(q1 at 0.05 V before the edges that come late, 1.29 V before the early ones), while node b, which drives
+ref_ck's inverter, alternates by +-0.002 ps only. So the alternation is made at ref_ck's own load, not
+upstream, and the pulse generator, timed from ref_ck, passes it on (+-0.77 ps at its output against
++-0.24 ps at ref_ck's VDD/2 crossing; a guess for the larger figure: the load changes ref_ck's slope as
+well, which moves the switching of the pulse generator's first inverter further).
+
+**Fix.** The /4 has its own clock: inverter Mi3 (n 1u, p 2u) on node b drives ckd, which takes the four
+clock gates from ref_ck, with 2 fF of wire estimate (Cw_ckd); 31 MOS (cells/refbuf.sch header). ckd = not b
+is in phase with ref_ck (12-14 ps later at tt), so the /4 still toggles on the rising reference edge and
+ref4 keeps its phase: the first ref4 edge after a release at 5.3 ns is still the one after the reference
+edge at 12.5 ns. In the same scratch run with the new cell, ckd alternates by +-1.0 ps (the state-dependent
+load is now there), ref_ck by +-0.02 ps and b by +-0.001 ps.
+
+**Figures after the fix** (`PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ebsampleclock.toml refbuf
+--corner C --out build/signoff/refbuf-C`, C = tt, slow, fast, 2026-12-19, schematic; the bench's running-/4
+run and benches/refbuf_post.py, which fits the 16 middles to a line plus every pattern of four reference
+cycles):
+
+| figure | tt | slow | fast | 29-MOS cell (tt / slow / fast) |
+|---|---|---|---|---|
+| samp_alt_ps (middles, half the reference rate, +-) | 0.047 | 0.012 | 0.036 | 0.77 / 1.01 / 0.61 |
+| samp_alt4_ps (quarter rate) | 0.0005 | 0.003 | 0.0004 | 0.002 / 0.026 / 0.001 |
+| samp_dev_ps (largest deviation from the grid) | 0.048 | 0.015 | 0.037 | 0.77 / 1.04 / 0.61 |
+| refck_alt_ps (ref_ck rising edges, +-) | 0.021 | 0.030 | 0.018 | 0.24 / 0.31 / 0.20 |
+| delay_ps (ref_in to ref_ck) | 115.4 | 156.3 | 90.2 | 107.1 / 143.8 / 84.1 |
+| ref4_delay_ps (ref_in to ref4) | 418.2 | 582.9 | 312.1 | 387.3 / 539.6 / 289.3 |
+| rst_delay_ps | 163.4 | 228.1 | 119.7 | 163.4 / 228.0 / 119.7 |
+| idd_ua (refbuf + pulsegen) | 202.3 | 188.3 | 218.5 | 199.0 / 185.1 / 214.3 |
+
+The 29-MOS column is the same deck and post script run on the cell of the tree before the fix (its netlist
+in a scratch copy). Hand runs of the bench deck at ss 1.14 V -40 C and ff 1.26 V 105 C: samp_alt_ps 0.051
+and 0.050. The figure's numerical scatter is about 0.01-0.03 ps (steps of 10, 5, 2 and 1 ps, and a tighter
+reltol, at tt: benches/refbuf.sp header). The ref4 delay grew by 31 / 43 / 23 ps (the slower ref_ck, from
+Mi3's gate on b, and ckd's own stage); the loop bench aligns ref4 with div from its own timing run, and
+the pfd's dead zone is 125 ps or more, so the bench needs no change for it.
+
+Other benches at tt with the new cell (`signoff sim ... BENCH --corner tt`, 2026-12-19, schematic; the
+29-MOS cell in a scratch copy of the same deck beside it): pulsegen width_ps 61.34 (61.34), hold_share
+0.826 (0.826), ref_to_samp_ps 1008.0 (1001.6); cspd kpd_mv_per_ps 2.368 (2.352), offset_ps 16.34 (16.26),
+ref_to_samp_ps 1008.2 (1000.4). The pfdcp bench has no refbuf (its ref4 comes from a driver of its own).
+The model bench at tt, slow and fast (`signoff sim -j 1 ... model --corner C`): every row met as before
+except relock, already pending, at slow and fast (4.06 / 4.13 us at slow ratio 31 / 32, 4.22 / 3.97 us at
+fast; 3.71-3.95 us at tt; before: 4.53 / 4.14, 4.18 / 3.79, 3.71-3.87 us); jitter estimate 0.130 / 0.162 /
+0.129 ps worst (before 0.136 / 0.166 / 0.132 ps).
+
+**What failed on the way: the model bench's reference-noise op at fast.** With the new cell,
+benches/model_refnoise.sp (ref_in held at the switching point of ref_ck, rst_n high) found no operating
+point at fast: gmin stepping, source stepping and the transient op failed, ngspice naming a bias-cell HBT
+(xbias.xq2); the same deck with the 29-MOS cell needed gmin stepping and passed. The op is found with the
+new cell at ref_in 0.64 and 0.66 V (either side of the 0.655 V found) and with the /4 in reset. A guess at
+the cause: at the switching point ckd too sits near mid level, so the three inverting stages of FF1 are all
+partly on. At slow the same running deck did give an op, but its ref noise read 0.007 ps against 0.064 ps
+in reset (model jitter_ref_ps at ratio 31), so that op is not trusted either. Fix: the deck holds the /4 in
+reset (rst_n low through 1 kohm); the /4's state does not bear on ref_ck's noise there: with the 29-MOS cell
+at fast, ref_ck's noise over its slope (125 MHz to 100 GHz) read 0.2020 ps running and 0.2037 ps in reset;
+the new cell reads 0.1648 ps in reset (scratch runs of the deck, 2026-12-19).
+
+**Not run with the new cell:** the closed-loop `loop` and `agreement` benches. A copy of this fix (the same
+inverter and wire load) locked the closed loop at tt, ratio 32, to 3.13 ppm (docs/notes/loop_lock.md);
+the cell in the tree has not been through the closed loop.
