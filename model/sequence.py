@@ -9,8 +9,11 @@
 3. helper handover: pre_en = 0, ota_en = 1, cp_en = 1;
 4. lock: the flag rises after LOCK_REF4 consecutive ref4 cycles with dz = 1.
 Relock after standby: the band code is held; bias and VCO restart for START_REF4 cycles with the
-OTA and pump off, then step 3 and 4.
+OTA and pump off; then the divider's phase is stepped to ref4 (align: the logic's ALIGN in WAKE, OTA on,
+pump off), then step 3 and 4.
 The counts are the logic's (docs/design.md and the specification: 128-cycle windows, 32 cycles of dz).
+START_REF4 (0.51 us) is longer than the logic's wake (the bias's turn-on, 78-144 ns on benches/bias.sp,
+then 2 + 8 clk of WAKE): the relock figure keeps that margin.
 """
 
 import math
@@ -25,6 +28,8 @@ WINDOW_REF4 = 128    # count window of the band search
 FINAL_WINDOWS = 2    # windows on each of the two final candidate codes
 LOCK_REF4 = 32       # consecutive ref4 cycles with dz = 1 for the lock flag
 TIMEOUT_S = 100e-6   # a run that has no lock flag by then has failed
+ALIGN_EARLY = 2      # near-half steps within which a crossing after a start in the near half is not trusted
+ALIGN_TIMEOUT = 127  # clk cycles of ALIGN at most (rtl/ebsc_ctrl.sv ALIGN_TO)
 
 
 class SequenceError(RuntimeError):
@@ -101,11 +106,11 @@ def lock(plant, ctl, t_limit):
     raise SequenceError(f"no lock flag within {t_limit * 1e6:.1f} us")
 
 
-def cold_start(p, seed=1, vctrl0=0.0):
+def cold_start(p, seed=1, vctrl0=0.0, plant_class=Plant):
     """Enable to the lock flag with the band search: returns a dict of the times (s), the code and the
     plant's state at the flag."""
     rng = np.random.default_rng(seed)
-    plant = Plant(p, band=0, vctrl=max(vctrl0, p.vctrl_min), seed=seed)
+    plant = plant_class(p, band=0, vctrl=max(vctrl0, p.vctrl_min), seed=seed)
     ctl = {"band": 0, "vco_en": 1, "bias_en": 1, "ota_en": 0, "cp_en": 0, "pre_en": 1,
            "sel31": int(p.ratio == 31), "ref_hz": p.f_ref}
     dt = ref4_period(p)
@@ -133,10 +138,98 @@ def settle(plant, ctl, t_more):
     return out
 
 
-def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6):
+def ref4_at_div(plant):
+    """The logic's sample of ref4 at a rising edge of div: 1 when ref4 rose within the half period before
+    div's edge (div late by less than half a period: ref4 is a square wave of half duty), from the
+    divider's phase h against ref4 (div late by -h div cycles, modulo one)."""
+    return int((-plant.h) % 1.0 < 0.5)
+
+
+class Aligner:
+    """The logic's ALIGN (rtl/ebsc_ctrl.sv, in WAKE), one clk cycle per call: the same flops and the same
+    decisions. ph1/ph2 sample ref4 at div's rising edge, dzc samples dz; a step inverts sel31 for one clk
+    cycle, so that one div period is 4 VCO cycles shorter (ratio 32) or longer (ratio 31): the period
+    after the one in which sel31 is inverted (the tspcdiv takes its mode while div is low and counts it in
+    the next period), so the plant counts the step one ref4 cycle after the decision. In the far half a step every cycle, in
+    the near half one every second; a decision sees the steps up to four cycles back, so one near-half
+    step is unseen when ALIGN ends at dz inside the dead zone or at the crossing of ref4's edge; a
+    crossing within ALIGN_EARLY near-half steps of a start in the near half sends the steps round the
+    whole period.
+
+    Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
+    University, 2014, section 4.1.2 (acquisition aids ahead of the tracking detector); the steps are the
+    divider's own modulus control, applied for one period.
+    """
+
+    def __init__(self, ratio):
+        self.near_v = 1 if ratio == 32 else 0
+        self.ph1 = self.ph2 = self.dzc = 0
+        self.near = self.odd = self.trust = 0
+        self.fresh = 1
+        self.nst = self.to = 0
+        self.steps = 0
+        self.reason = None
+
+    def sample(self, ref4_bit, dz):
+        """Only the samplers (clk runs, ALIGN not on)."""
+        self.ph2, self.ph1, self.dzc = self.ph1, ref4_bit, dz
+
+    def clock(self, ref4_bit, dz):
+        """One clk edge with ALIGN on: returns (end, step) as decided before the edge, then updates the
+        flops as the logic does (ref4_bit: ref4 at this edge; dz: the pfd's dz as it stands at this edge,
+        that of the comparison one div period before)."""
+        ph_near = self.ph2 == self.near_v
+        dec = self.near and not self.odd
+        cross = dec and not self.dzc and not ph_near
+        round_ = cross and not self.trust and self.nst <= ALIGN_EARLY
+        end = (self.to == ALIGN_TIMEOUT) or (dec and self.dzc) or (self.fresh and self.dzc) or (cross and not round_)
+        step = (not end) and (not self.near or dec)
+        if end:
+            self.reason = "timeout" if self.to == ALIGN_TIMEOUT else ("dz" if self.dzc else "crossing")
+        else:
+            fresh, self.fresh = self.fresh, 0
+            self.to = min(self.to + 1, ALIGN_TIMEOUT)
+            if not self.near:
+                if ph_near:
+                    self.near, self.odd, self.nst = 1, 1, 1
+                    self.trust = int(self.trust or not fresh)
+            elif self.odd:
+                self.odd = 0
+            else:
+                self.odd = 1
+                if round_:
+                    self.near, self.odd, self.trust = 0, 0, 1
+                elif self.nst != 3:
+                    self.nst += 1
+        self.sample(ref4_bit, dz)
+        self.steps += int(step)
+        return end, step
+
+
+def align(plant, ctl, aligner):
+    """ALIGN after the wake on the plant: the OTA on, the pump off, a step (sel31 inverted for one ref4
+    cycle, the plant's divider counting one period at the other ratio) wherever the logic makes one;
+    returns the aligner at its end (its reason and steps)."""
+    dt = ref4_period(plant.p)
+    run = dict(ctl, ota_en=1, cp_en=0)
+    dz = plant.dz
+    counted = 0                      # the step the divider counts in this ref4 cycle (set one cycle before)
+    while True:
+        end, step = aligner.clock(ref4_at_div(plant), dz)
+        out = plant.step(dt, dict(run, sel31=ctl["sel31"] ^ counted))
+        dz = out["dz"]
+        counted = int(step)
+        if end:
+            return aligner
+
+
+def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6, plant_class=Plant, align_divider=True):
     """Lock (cold start), settle, standby for standby_s with the band held (vctrl droops by the leakage),
-    then wake: returns the time from the wake to the lock flag and the droop of vctrl."""
-    start = cold_start(p, seed)
+    then wake: the start, ALIGN, the handover; returns the time from the wake to the lock flag, the
+    droop of vctrl and the times of the phases (t_enable: ALIGN starts, t_aligned: the handover).
+    align_divider=False leaves ALIGN out (the wake before it: the handover right after the start), for
+    the record of what ALIGN changed."""
+    start = cold_start(p, seed, plant_class=plant_class)
     plant, ctl = start["plant"], start["ctl"]
     settle(plant, ctl, settle_s)
     v_before = float(plant.x[1])
@@ -146,9 +239,19 @@ def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6):
     t_wake = plant.t
     wake = dict(ctl, ota_en=0, cp_en=0)
     dt = ref4_period(p)
+    aligner = Aligner(p.ratio)
+    out = None
     for _ in range(START_REF4):
-        plant.step(dt, wake)
+        aligner.sample(ref4_at_div(plant), out["dz"] if out else 0)
+        out = plant.step(dt, wake)
+    t_enable = plant.t
+    if align_divider:
+        align(plant, ctl, aligner)
+    else:
+        aligner.reason = "none"
+    t_aligned = plant.t
     ctl = dict(ctl, ota_en=1, cp_en=1)
     t_flag, out = lock(plant, ctl, t_wake + TIMEOUT_S)
     return {"t_relock": t_flag - t_wake, "droop_v": v_before - v_after, "band": start["band"],
-            "cold": start, "at_flag": out, "plant": plant}
+            "cold": start, "at_flag": out, "plant": plant, "t_wake": t_wake, "t_enable": t_enable,
+            "t_aligned": t_aligned, "align_reason": aligner.reason, "align_steps": aligner.steps}

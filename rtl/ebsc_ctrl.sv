@@ -47,8 +47,36 @@
 //            flop, no clock needed), the oscillator starts, clk returns, and en_q (synchronised) moves the
 //            state machine on.
 //   6 WAKE   8 clk cycles (128 ns: clk itself shows that the oscillator and dividers run; the bias
-//            settles), then TRACK with the held band (no band search) if the band was calibrated (or
-//            manual), else SEARCH (standby entered during a search).
+//            settles), then, if the band was calibrated (or manual), the divider's phase is brought to
+//            ref4 (ALIGN, below) and the state moves to TRACK with the held band (no band search);
+//            else SEARCH (standby entered during a search).
+//            ALIGN (inside WAKE, OTA on, pump off): the VCO restarts with the band and vctrl held, so its
+//            frequency is right, but the divider restarts at an arbitrary phase against ref4 (up to a
+//            whole div period, 124-128 VCO cycles). The helper alone would slew that phase through the
+//            filter's C1 and leave a frequency error that takes it microseconds to undo
+//            (docs/notes/model.md, section 12). Instead the divider itself is stepped: sel31 is inverted
+//            for one clk cycle, from a rising edge of div, so that one div period is 4 VCO cycles shorter
+//            (ratio 32: /124 once) or longer (ratio 31: /128 once), the VCO untouched. The tspcdiv takes
+//            its mode in the second half of a div period (div low) and counts it in the next period: a
+//            step set at div edge k moves edge k + 2 and all after it; sel31 changes while div is high,
+//            where it has no effect, so no count is cut (transistor runs of the divider chain,
+//            docs/notes/model.md section 12). ref4 is sampled at each rising edge of clk (two flops,
+//            ph1/ph2): 1 when ref4 rose within the half period before div's edge, so the bit tells on
+//            which half of the period div lies. The steps move div towards ref4's edge from one side: at
+//            ratio 32 (steps make div earlier) the near half is ph = 1, at ratio 31 ph = 0. In the far
+//            half a step every clk cycle; in the near half one every second cycle. A decision sees the
+//            steps made up to four cycles before it (two cycles to the moved edge, two flops), so exactly
+//            one near-half step is still unseen at each decision. ALIGN ends at the first decision that
+//            sees dz = 1 (dzc: dz sampled at clk; the pfd changes dz half a period away from div's rising
+//            edge) or sees ref4's edge passed (ph2); the unseen step has by then carried div one step, 4
+//            VCO cycles, beyond: div has then certainly passed the pfd's zero if the ref4 sample's skew
+//            against the pfd is under one step (0.5 ns), and only past that zero in the direction of the
+//            steps does the pfd read the phase the short way (its reading keeps a whole-cycle memory). A
+//            crossing seen within ALIGN_EARLY near-half steps of a start in the near half is not trusted
+//            (div may have restarted just past the pfd's zero): the steps go on round the whole period.
+//            At most 127 clk (time-out), then TRACK in any case; without a round at most about 55 clk
+//            (0.9 us: 16 + 3 far-half steps, 17 near-half steps two clk apart); the helper then pulls
+//            in the last 0-8 VCO cycles.
 //   7 FAIL   band search failed: vctrl at the preset, OTA and pump off, cal_fail = 1, until a register
 //            action (force search, ratio change, manual band) or a loss of reference.
 //
@@ -100,6 +128,11 @@ module ebsc_ctrl (
   localparam logic [2:0] F_PHASE = 3'd7;     // sbit in the final comparison
   localparam logic [5:0] SETTLE_END = 6'd63;  // settle counter end: 64 clk after a search starts,
                                              // 16 after a new trial code
+  // ALIGN after a wake: near-half steps within which a crossing seen after a start in the near half is
+  // not trusted (the first step's crossing is seen after the second step: one step covers a skew of the
+  // ref4 sample against the pfd of up to 4 VCO cycles, 0.5 ns), and the time-out.
+  localparam logic [1:0] ALIGN_EARLY = 2'd2;
+  localparam logic [6:0] ALIGN_TO    = 7'd127;
 
   localparam logic [2:0] S_BOOT = 3'd0, S_SEARCH = 3'd1, S_TRACK = 3'd2, S_HOLD = 3'd3,
                          S_CHECK = 3'd4, S_STBY = 3'd5, S_WAKE = 3'd6, S_FAIL = 3'd7;
@@ -239,6 +272,22 @@ module ebsc_ctrl (
   wire       srch_last = !sar && (fidx == 2'd3);
   wire       no_settle = !sar && ((fidx == 2'd0) || (fidx == 2'd2));   // same code again
 
+  // ALIGN (in WAKE): ref4 and dz sampled at clk, and the stepper's state
+  logic       ph1, ph2, dzc;
+  logic       al_near, al_odd, al_trust, al_fresh, sel_o;
+  logic [1:0] al_nst;
+  logic [6:0] al_to;
+  wire        al_on    = (state == S_WAKE) && (gen_cnt == 4'd7) && (man_q || cal_ok);
+  wire        near_v   = ~sel31_q;                 // ratio 32: steps make div earlier, near half ph = 1
+  wire        ph_near  = (ph2 == near_v);
+  wire        al_dec   = al_near && !al_odd;       // a near-half decision (every second cycle)
+  wire        al_cross = al_dec && !dzc && !ph_near;
+  wire        al_round = al_cross && !al_trust && (al_nst <= ALIGN_EARLY);
+  wire        al_end   = al_on && ((al_to == ALIGN_TO) || (al_dec && dzc) || (al_fresh && dzc) ||
+                                   (al_cross && !al_round));
+  // a step this cycle: every cycle in the far half (the cycle that finds the near half included), at
+  // each near-half decision that goes on
+  wire        al_step  = al_on && !al_end && (!al_near || al_dec);
   wire ref_lost = lto[6];
   wire ref_back = (state == S_HOLD) && tog && !ref_lost && (rcnt == 4'd15);
   wire lt_to    = (state == S_TRACK) && !lock_q && (lt == 10'd1023);
@@ -278,8 +327,8 @@ module ebsc_ctrl (
                 end
       S_STBY:   if (en_s2)                    nstate = S_WAKE;
       S_WAKE:   if (gen_done) begin
-                  if (man_q || cal_ok) nstate = S_TRACK;
-                  else                 go_search = 1'b1;
+                  if (!(man_q || cal_ok)) go_search = 1'b1;
+                  else if (al_end)        nstate = S_TRACK;
                 end
       S_FAIL:   if (ref_lost)                 nstate = S_HOLD;
       default:                                nstate = S_BOOT;
@@ -326,7 +375,7 @@ module ebsc_ctrl (
       // outputs, registered from the next state
       pre_q  <= (nstate == S_BOOT) || (nstate == S_SEARCH) || (nstate == S_FAIL);
       cp_q   <= (nstate == S_TRACK);
-      ota_q  <= (nstate == S_TRACK);
+      ota_q  <= (nstate == S_TRACK) || ((nstate == S_WAKE) && al_on);   // the detector holds the VCO in ALIGN
       lk_arm <= (nstate == S_TRACK) && !rearm && (arm_hold == 4'd0);
       lor_q  <= (nstate == S_HOLD);
       lock_q <= (nstate == S_TRACK) && (state == S_TRACK) && !rearm && (arm_hold == 4'd0) && lk_s;
@@ -445,8 +494,47 @@ module ebsc_ctrl (
       end
     end
 
+  // ALIGN's flops: the samplers run whenever clk does; the stepper is cleared outside ALIGN
+  always_ff @(posedge clk or negedge rstc_n)
+    if (!rstc_n) begin
+      ph1 <= 1'b0; ph2 <= 1'b0; dzc <= 1'b0; sel_o <= 1'b0;
+      al_near <= 1'b0; al_odd <= 1'b0; al_trust <= 1'b0; al_fresh <= 1'b1; al_nst <= 2'd0; al_to <= 7'd0;
+    end else begin
+      ph1  <= ref4;                 // asynchronous: ph2 is its synchronised copy
+      ph2  <= ph1;
+      dzc  <= dz;                   // the pfd holds dz still around div's rising edge
+      // the sel31 output: the register's next value, inverted for the cycle after a step (one flop, so
+      // the output changes once, right after div's rising edge)
+      sel_o <= (wr_ctrl ? reg_wdata[1] : sel31_q) ^ (al_step && (nstate == S_WAKE));
+      if (!al_on || (nstate != S_WAKE)) begin
+        al_near <= 1'b0; al_odd <= 1'b0; al_trust <= 1'b0; al_fresh <= 1'b1; al_nst <= 2'd0; al_to <= 7'd0;
+      end else begin
+        al_fresh <= 1'b0;
+        if (al_to != ALIGN_TO) al_to <= al_to + 7'd1;
+        if (!al_near) begin
+          if (ph_near) begin        // the near half found: its first step now, then one every second cycle
+            al_near  <= 1'b1;
+            al_odd   <= 1'b1;
+            al_trust <= al_trust || !al_fresh;   // entered from the far half
+            al_nst   <= 2'd1;
+          end
+        end else if (al_odd) begin
+          al_odd <= 1'b0;
+        end else begin
+          al_odd <= 1'b1;
+          if (al_round) begin       // a crossing too near a start in the near half: round the period
+            al_near  <= 1'b0;
+            al_odd   <= 1'b0;
+            al_trust <= 1'b1;
+          end else if (al_nst != 2'd3) begin
+            al_nst <= al_nst + 2'd1;
+          end
+        end
+      end
+    end
+
   assign band     = code_q;
-  assign sel31    = sel31_q;
+  assign sel31    = sel_o;
   assign out_en   = oute_q;
   assign pre_en   = pre_q;
   assign cp_en    = cp_q;

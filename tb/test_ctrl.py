@@ -2,7 +2,11 @@
 
 One coroutine (Loop.run) acts once per ref4 period: it reads the logic's controls, advances the plant by
 that period (4 / ref_hz; 16 ns with the reference absent), drives dz from the plant, and sets the period
-of clk (div) from the plant's f_div (clk stops when f_div is 0, in standby). ref4 comes from the
+of clk (div) from the plant's f_div (clk stops when f_div is 0, in standby) and its phase: the next
+rising edge of clk comes where the plant's divider has its next edge against the last ref4 edge, so the
+logic's sample of ref4 at div's edge (ALIGN) sees the plant's phase. sel31 reaches the plant two ref4
+periods after the logic sets it, as the tspcdiv counts a new mode in the div period after the one in
+which it takes it (docs/notes/model.md section 12). ref4 comes from the
 reference (present, absent, or off by a share). In standby the plant jumps over the whole stay in one
 step while div is stopped and ref4 keeps running in tb_top (no Python per edge).
 
@@ -14,6 +18,7 @@ phase at each restart). LOGIC_TRACE=1 logs the state changes of each case, LOGIC
 Relock and lock times are taken in 16 ns steps from the wake (or the reset release) to the lock flag.
 """
 import json
+import math
 import os
 
 import cocotb
@@ -57,6 +62,7 @@ class Loop:
         self.task = None
         self.dz_script = []        # dz values that replace the plant's, one per ref4 cycle (directed cases)
         self.dz_log = []           # (dz driven, lock) per ref4 cycle while a script runs
+        self.sel_hist = [0, 0]     # sel31 read one and two ref4 periods ago (the logic resets it to 0)
         ACTIVE.append(self)
 
     def ctl(self):
@@ -73,26 +79,51 @@ class Loop:
         else:
             self.dut.ref_run.value = 0
 
-    def set_div(self, f_div):
+    def set_div(self, f_div, t_rise_ns=None):
         if f_div > 0:
             self.dut.clk_half_fs.value = int(round(0.5 / f_div * 1e15))
+            if t_rise_ns is not None:
+                self.dut.clk_t0.value = float(t_rise_ns)
             self.dut.clk_run.value = 1
         else:
             self.dut.clk_run.value = 0
+
+    def next_div_rise(self, sel31_next, t_ref4_ns):
+        """(f_div, time in ns) of the plant's next divider rising edge, counted from the tb's last ref4
+        rising edge at t_ref4_ns as the plant's divider lies against its own last ref4 edge, with the ratio
+        that the next ref4 period counts; None for the time when the plant has no reference edges."""
+        pl = self.plant
+        f = pl.frequency() if pl.running else 0.0
+        ratio = 31 if sel31_next else 32
+        f_div = f / (4 * ratio)
+        if f_div <= 0 or not pl.ref_hz or not math.isfinite(pl.next_edge):
+            return f_div, None
+        t_next4 = pl.next_edge + ((-pl.edge_count) % 4) / pl.ref_hz    # the plant's next ref4 edge
+        t_last4 = t_next4 - 4.0 / pl.ref_hz
+        since = pl.t - t_last4                                          # s since the plant's last ref4 edge
+        phase = (since * pl.ref_hz / 4.0 + pl.h) % 1.0                  # div's phase now, cycles
+        return f_div, t_ref4_ns + (since + (1.0 - phase) / f_div) * 1e9
 
     async def run(self):
         d = self.dut
         t_last = now_ns()
         while True:
+            t_ref4 = None
             if self.ref_hz > 0:
                 # a ref4 edge, or (the reference just went away) a time-out one period on
-                await First(RisingEdge(d.ref4), Timer(int(6.0 / self.ref_hz * 1e9), unit="ns"))
+                got = await First(RisingEdge(d.ref4), Timer(int(6.0 / self.ref_hz * 1e9), unit="ns"))
+                if not isinstance(got, Timer):
+                    t_ref4 = now_ns()
             else:
                 await Timer(16, unit="ns")
             await Timer(1, unit="ns")      # dz settles after the ref4 edge (pfd delay)
             t = now_ns()
             dt, t_last = (t - t_last) * 1e-9, t
             ctl = self.ctl()
+            # the divider counts sel31 two ref4 periods after the logic sets it
+            sel_now = ctl["sel31"]
+            ctl["sel31"] = self.sel_hist[1]
+            self.sel_hist = [sel_now, self.sel_hist[0]]
             if self.kick_s:
                 self.plant.kick(self.kick_s)
                 self.kick_s = 0.0
@@ -112,7 +143,8 @@ class Loop:
                 self.dz_log.append((v, int(d.lock.value)))
             else:
                 d.dz.value = int(o["dz"])
-            self.set_div(o["f_div"])
+            f_div, t_rise = self.next_div_rise(self.sel_hist[1], t_ref4) if t_ref4 is not None else (o["f_div"], None)
+            self.set_div(f_div if o["f_div"] > 0 else 0.0, t_rise)
             self.hist.append((now_ns(), int(d.u.state.value), int(d.lock.value), o["f_vco"], o["vctrl"],
                               int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"]))
 

@@ -178,8 +178,7 @@ Known limits (schematic benches; details in the notes and in `signoff/pending`):
 - at the slow corner the whole loop deck finds no operating point in any stage of the bench (its power-up
   fallback runs, but no operating point follows from its state), so lock at slow, the spur (held at slow)
   and the agreement there have no value yet (docs/notes/loop_operating_point.md);
-- relock after standby is 4.14-4.53 us at slow and 4.18 us at fast, ratio 31, over the 4 us row (model),
-  and the model's step response differs from the transistor loop's by 22.4 % of the start error at fast;
+- the model's step response differs from the transistor loop's by 22.4 % of the start error at fast;
 - the detector's gain at slow is 0.71x of tt; Kvco falls under 150 MHz/V above 0.8 V of vctrl; the OTA's
   output resistance falls below 10 Mohm under 0.35 V; the outbuf draws 3.6 mA in standby.
 

@@ -33,4 +33,13 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
   before the dead zone holds. The logic's own share is about 0.2 us (WAKE 8 clk, then the lock flag's
   synchronisers); enabling the OTA only after the first dz was tried on the plant alone and did not
   shorten the relock (15 seeds, 1.2 to 3.9 us either way).
-- Not fixed in the logic: the pull-in is set by the helper's charge and dead zone and by the loop filter.
+- Not fixed in the logic at the time: the pull-in is set by the helper's charge and dead zone and by the loop
+  filter.
+- Fix (later, docs/notes/model.md section 12): ALIGN in WAKE. The logic samples ref4 at div's rising edge and
+  steps the divider by one short (ratio 32) or long (ratio 31) period at a time, sel31 inverted for one clk
+  cycle, until div has passed ref4's edge (or dz is seen), with the detector on and the pump off; the helper
+  then pulls in the last 0-8 VCO cycles. The bench's clk now follows the plant's divider phase (tb/tb_top.sv
+  clk_t0, tb/test_ctrl.py next_div_rise) and sel31 reaches the plant two ref4 periods late, as the tspcdiv
+  counts a new mode (transistor runs, benches/divider_step.sp). standby_1ms_wake 1.637 us (was 3.637 us),
+  standby_wake_phases 1.41-1.99 us over its eight restarts (was 2.56-4.23 us): off tb/listed_misses.txt; every
+  case passes (make logic, 2026-12-19).

@@ -283,3 +283,101 @@ transistor phase also carries the +-0.7 ps alternation of the sampling instants 
 Cause: not found. Guesses, not checked: the detector's and the OTA's gains at a 25 ps error are lower
 than the small-signal figures the model takes (measured at the lock point), and the OTA's enable 1 ns
 after the first reference edge plus its 2.5-7 ns switch delay is not in the model's start.
+
+## 12. Relock after standby over 4 us: the helper slews a whole divider period through C1
+What failed: model.relock_us 4.18 us at fast, ratio 31, 4.53 and 4.14 us at slow, ratio 31 and 32 (row: at most
+4 us; 3.71-3.87 us at tt, 3.79 us at fast, ratio 32), worst of eight seeds, on the 0.9 pC pump and the 80 pF filter
+(`signoff sim signoff/ebsampleclock.toml model --corner C --at ratio=N --out build/signoff/model-C-N`, all six,
+2026-12-19, schematic).
+Cause (seen in the model's traces: `python3 -m model.relock_trace PARAMS.json --no-align --cycles FILE`, on the
+params.json of those runs; model/relock_trace.py splits the time from the wake to the flag and prints one line
+per ref4 cycle: div against ref4, dz, the pump's charge, vctrl, v_c1, the frequency error, the detector's sample):
+- the start (OTA and pump off, START_REF4) is a fixed 0.512 us and the dz count a fixed 0.516 us at every point
+  and seed; the rest, 1.48-3.50 us, is the pull-in after the handover;
+- the standby costs little: the droop is -0.3 to -10.3 mV (the leakage charges vctrl), the VCO
+  restarts within 24-196 ppm of the target (slow31 seed 8: +23.7 ppm at vctrl 0.512 V; fast31: 10.3 mV, +196 ppm);
+- the pull-in follows the divider's restart phase: the divider restarts at a random phase and the pfd reads it
+  over its whole range, up to a full div period (the plant reads div early by 29-126 VCO cycles at the eight
+  seeds); relock 2.34-3.30 us at 29-43 cycles, 2.94-3.36 us at 64-66, 3.17-4.53 us at 100-126 (all six points);
+- the slew runs through C1. slow31 seed 8 (the worst, 4.528 us), from the wake: 0.53-1.98 us, 90 down pulses
+  carry div over 122 cycles; vctrl reaches its 0.2 V floor at 1.40 us (44 cycles there) and v_c1 falls from
+  0.512 to 0.086 V, so when div meets ref4 at 1.98 us the VCO is 8590 ppm (67 MHz) slow; 1.98-4.01 us, 38 up
+  pulses bring v_c1 back to 0.50 V while div sits at +0.8 to +2.3 cycles on the dead zone's edge (half-width
+  1.57 cycles), the frequency error pushing it out again and again: dz-low cycles break the count until 4.01
+  us; flag at 4.53 us. Slew 1.47 us, recovery 2.03 us. The same shape at every seed and point (one reversal,
+  26-138 pulses down, 15-47 up; vctrl on the floor for up to 145 cycles at fast31);
+- neither the helper's charge nor the OTA's timing changes that: a helper that slews N cycles with a fixed
+  charge per pulse puts N pulses on C1 and has to take them off again. With the restart phase set by hand (a
+  what-if on the slow31 and fast31 records, start 13 cycles) relock is 0.72-1.23 us from 0 cycles, 1.3-1.7 us
+  from 8, 1.6-2.0 us from 12: any slew of more than a few cycles costs about 0.1 us per cycle. Holding the OTA
+  off until the first dz, or the pump paced to every second or third cycle after the handover, moved the worst
+  seed by at most 0.16 us one way or the other (with the fix below, fast31: 2.98 / 3.04 / 3.81 against 3.14 us):
+  not kept.
+Fix (logic, rtl/ebsc_ctrl.sv WAKE; model/sequence.py Aligner and align, the same decisions per clk cycle):
+ALIGN, the divider's phase brought to ref4 by the divider itself before the handover. sel31 is inverted for one
+clk cycle from a rising edge of div, so that one div period is 4 VCO cycles shorter (ratio 32: /124 once) or
+longer (ratio 31: /128 once), with the VCO and the filter untouched; the detector (OTA on, pump off) holds the
+VCO meanwhile. The logic samples ref4 at each rising edge of div (two flops): 1 when ref4 rose within the half
+period before div's edge. Steps every clk cycle in the far half, every second cycle in the near half; ALIGN
+ends at the first decision that sees dz = 1 or sees ref4's edge passed, with one step more already made
+(a decision sees the steps up to four cycles back). That last step puts div past the pfd's zero in the
+direction of the steps even if the logic's ref4 sample is skewed against the pfd by up to one step (0.5 ns),
+and only past its zero does the pfd read the phase the short way (its reading keeps a whole-cycle memory: a
+stop just before it leaves a reading of almost a whole period). A crossing seen within two near-half steps of a
+start in the near half is not trusted (div may have restarted just past the pfd's zero): the steps go round
+the whole period. Time-out 127 clk, then the handover in any case. Then the helper pulls in the last 0-8 cycles.
+The step in the transistors: benches/divider_step.sp (a new design bench: the divider chain of benches/divider.sp
+with sel31 inverted for one period from 0.5 ns after a rising edge of div, as the logic's flop sets it;
+`signoff sim signoff/ebsampleclock.toml divider_step --corner C`, tt, slow and fast, 2026-12-19, schematic), in
+VCO cycles against 128 (124): the period in which sel31 is inverted moves by +0.08 / -0.13 / +0.08 at ratio 32
+(tt / slow / fast) and -0.08 / +0.14 / -0.08 at ratio 31 (the tspcdiv's delay differs by about that between
+its modes: benches/divider.sp, delay_ns and delay31_ns), the next one by -4.08 / -3.87 / -4.08 and +4.08 /
++3.86 / +4.08, the one after by under 0.001; the two together are -4.000 and +4.000 at every corner. The
+tspcdiv takes its mode while div is low and counts it in the next period (hand runs of the same circuit at tt:
+a pulse over the first half of a period only had no effect; one over the second half only stepped the next
+period), so a step set at div edge k
+moves edge k + 2: the logic's decisions and the model count that latency. sel31 changes while div is high,
+where it has no effect: no count is cut.
+Other fixes weighed: the helper's charge is already at the kick bound of section 9 (about 0.5 V of I R
+against 0.4 V, docs/notes/cp.md); the leakage's droop is at most 10.3 mV (196 ppm); the start wait and the dz count are 1.03 us together and set by the bias and
+the specification; the short way alone (the pfd reading at most half a period) would leave 2.7-3.0 us (a what-if
+with the restart phase folded); a divider reset released on ref4 needs a reset in the tspcdiv and the cmldiv2
+cells and still leaves their release delay (0.5-1 ns, 4-8 cycles) to the helper.
+Figures (the model bench on this tree, `signoff sim signoff/ebsampleclock.toml model --corner C --at ratio=N
+--out build/signoff/model-new-C-N`, all six, 2026-12-19, schematic; cells unchanged, so every measured parameter
+and the loop's figures are those of the runs before):
+| corner, ratio | relock us (worst of 8), before | after | ALIGN ends (dz / crossing) | cold start us | bandwidth MHz | phase margin deg | jitter ps (estimate) |
+|---|---|---|---|---|---|---|---|
+| tt, 32 | 3.712 | 2.240 | 3 / 5 | 22.37 | 7.35 | 71.1 | 0.128 |
+| tt, 31 | 3.872 | 2.528 | 2 / 6 | 22.88 | 6.42 | 72.1 | 0.136 |
+| fast, 32 | 3.792 | 2.288 | 0 / 8 | 22.82 | 6.69 | 71.9 | 0.118 |
+| fast, 31 | 4.176 | 3.136 | 0 / 8 | 23.55 | 5.10 | 73.1 | 0.132 |
+| slow, 32 | 4.144 | 2.496 | 1 / 7 | 22.88 | 4.88 | 73.8 | 0.156 |
+| slow, 31 | 4.528 | 2.608 | 6 / 2 | 22.56 | 4.37 | 74.3 | 0.166 |
+
+Every row of the bench is met at all six points; cold start, bandwidth, phase margin and jitter are unchanged
+(the cold start has no ALIGN). What is left of the relock (python3 -m model.relock_trace on the new records):
+start 0.512 us, ALIGN 0.11-0.78 us, pull-in 0.03-1.40 us, count 0.516 us; div at the handover 3-8 VCO cycles
+past ref4 (early at ratio 32, late at 31). The worst, fast31 seed 5 (docs/notes/traces/relock_fast31_seed5_after.txt):
+ALIGN takes div from 100 cycles early to 7.1 cycles late in 28 steps (0.70 us); the helper then gives 8 up pulses
+(div into the dead zone, half-width 0.80 cycles at fast, 0.10 V more on C1, +2200 ppm) and 16 down pulses while
+the OTA takes the C1 charge off: 1.40 us. slow31 seed 8 (before 4.528 us, after 2.608 us;
+docs/notes/traces/relock_slow31_seed8_before.txt and _after.txt): the restart lies 2.2 cycles past ref4's edge
+with the pfd reading it as 121.8 cycles early; ALIGN goes round the whole period (33 steps, 0.77 us), vctrl stays
+within 0.49-0.58 V, 8 helper pulses.
+Robustness (model what-ifs on the same records, 2026-12-19; not the bench): with the logic's ref4 sample
+skewed against the pfd by -3, -1.5, +1.5 or +3 VCO cycles (-0.39 to +0.39 ns), and with the restart read the
+other way by the pfd (div late by up to a whole period instead of early; a guess about the real pfd: in standby
+ref4 keeps setting its up flip-flop, so the first div edge after the restart resets it and ref4 leads from then on,
+not seen in a transistor run), the worst of eight seeds over the six points is 3.71 us (fast31, skew -3 cycles,
+div late); without skew 3.14 us (the bench's reading) and 2.70 us (div late). The scheme holds while the skew
+stays under one step (0.5 ns): a limit for the logic's flow (the sampling flop's clock against its ref4 input,
+against the pfd's inputs), which has not run yet.
+The logic bench (make logic: rtl/ebsc_ctrl.sv around model/plant.py with Params.typical(), the bench's clk now
+following the plant's divider phase and sel31 reaching the plant two ref4 periods late, as the tspcdiv counts it):
+standby_1ms_wake 1.637 us (was 3.637), standby_wake_phases worst of eight 1.988 us (was 4.228, a listed miss,
+now off tb/listed_misses.txt); every case passes; make reset: unknown_bits = 0.
+Not done: ALIGN runs only after a wake; the handover after a loss of reference (CHECK to TRACK, ref_return_relock
+5.49 us on the logic bench, 4.62 us before with the clk at an arbitrary phase, no row) still leaves the divider's
+phase to the helper. The model's start wait (START_REF4, 0.512 us) is kept: the logic's own wake is the bias's
+turn-on (78-144 ns, benches/bias.sp) plus 2 + 8 clk (0.18 us), so the model's figure keeps about 0.2 us of margin.
