@@ -170,3 +170,11 @@ beside the filter's zero, decaying by about 0.69 every 48 ns (time constant abou
 over the 16 reference cycles that end at 186 / 218 / 250 ns: 22.2 / 14.4 / 9.8 ppm. The model's settling
 figure for slow, ratio 32 (216 ns to 10 ppm, docs/notes/model.md section 8) is shorter than the transistor
 loop's; the row lock_corners is met at slow with 0.2 ppm to spare.
+
+## Lock at tt and slow with the refbuf's own clock inverter (250 ns, 2026-12-19, schematic)
+Runs: `signoff sim signoff/ebsampleclock.toml loop --corner tt` and `--corner slow` (both ratios each),
+after the refbuf's /4 moved to its own clock inverter (docs/notes/refbuf.md):
+- tt, 32: start error 25.6 ps, freq_error 3.13 ppm, power 32.9 mW, op stage 1; tt, 31: 26.9 ps, 6.11 ppm;
+- slow, 32: 27.3 ps, 1.62 ppm, spur -74.7 dBc (50 steps per cycle), op stage 1 (the guided stage served this
+  time); slow, 31: 27.1 ps, 7.64 ppm, spur -80.3 dBc, op stage 4 (the forced start).
+bench_minutes 21.5-28.6 with 7 to 9 other simulations on the machine.
