@@ -92,6 +92,74 @@ def hold_share(t_samp_fall, t_rst_rise, period):
     return float(d)
 
 
+# ---- OTA
+
+def switch_on(t, i_pos, i_neg, t_edge, settle_share=0.1, settle_tol=0.02):
+    """The OTA's switch-on from its output current in two runs whose input is held at +v and -v, en rising
+    (its middle) at t_edge; their difference d = i_pos - i_neg drops what the enable itself puts out (the
+    same in both). Returns (t_store, t_close), both after t_edge:
+      t_close: d first reaches half its settled value (the output switch passes the current, and with it
+               the charge that the OTA's output node took while it was open);
+      t_store: (t_end - t_edge) - integral(d, t_edge..t_end) / d_settled, the delay of an ideal switch that
+               would deliver the same charge: where the OTA's current starts to count.
+    d_settled is the mean of d over the last settle_share of the run, which must hold within settle_tol.
+    t_store may come out slightly negative (down to -t_close / 10): the output node's voltage before the edge
+    differs between the runs (the OTA's current flows through the dummy side's switch), a charge that also
+    passes at the close."""
+    t = _finite_array(t, "time", 10)
+    a = _finite_array(i_pos, "i_pos", 10)
+    b = _finite_array(i_neg, "i_neg", 10)
+    if not len(t) == len(a) == len(b):
+        raise FitError("switch-on: time and currents differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise FitError("switch-on: time does not rise")
+    if not t[0] < t_edge < t[-1]:
+        raise FitError(f"switch-on: the edge at {t_edge:g} s lies outside the run")
+    d = a - b
+    tail = t >= t[-1] - settle_share * (t[-1] - t_edge)
+    final = float(np.mean(d[tail]))
+    if not final > 0:
+        raise FitError(f"switch-on: the settled current difference {final:g} A does not follow the input's sign")
+    if np.max(np.abs(d[tail] - final)) > settle_tol * final:
+        raise FitError("switch-on: the output current has not settled by the end of the run")
+    after = t >= t_edge
+    tt, dd = np.concatenate([[t_edge], t[after]]), np.concatenate([[np.interp(t_edge, t, d)], d[after]])
+    up = np.nonzero((dd[:-1] < final / 2) & (dd[1:] >= final / 2))[0]
+    if not len(up):
+        raise FitError("switch-on: the current never reaches half its settled value after the edge")
+    k = up[0]
+    t_close = tt[k] + (final / 2 - dd[k]) * (tt[k + 1] - tt[k]) / (dd[k + 1] - dd[k]) - t_edge
+    q = float(np.sum((dd[1:] + dd[:-1]) * np.diff(tt)) / 2)
+    t_store = (t[-1] - t_edge) - q / final
+    if not -t_close / 10 <= t_store <= t_close + 1e-12:
+        raise FitError(f"switch-on: charge delay {t_store:g} s outside -{t_close / 10:g} .. the close at {t_close:g} s")
+    return float(t_store), float(t_close)
+
+
+# ---- oscillator
+
+def tuning_curve(v, f, f_target):
+    """The band's tuning curve from its frequencies f at control voltages v: (v, f) in ascending v, the
+    voltage where it meets f_target (linear between points; the end segment's slope carries on beyond the
+    curve) and the slope of the segment there. The frequency must rise from point to point."""
+    v = _finite_array(v, "tuning voltages", 2)
+    f = _finite_array(f, "tuning frequencies", 2)
+    if len(v) != len(f):
+        raise FitError("tuning curve: voltages and frequencies differ in length")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0):
+        raise FitError("tuning curve: two points share one voltage")
+    if np.any(np.diff(f) <= 0):
+        k = int(np.nonzero(np.diff(f) <= 0)[0][0])
+        raise FitError(f"tuning curve: the frequency does not rise from {v[k]:.3f} to {v[k + 1]:.3f} V "
+                       f"({f[k]:.6g} -> {f[k + 1]:.6g} Hz)")
+    i = int(np.clip(np.searchsorted(f, f_target) - 1, 0, len(f) - 2))
+    slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+    v_lock = v[i] + (f_target - f[i]) / slope
+    return v, f, float(v_lock), float(slope)
+
+
 # ---- loop filter
 
 def admittance_rc(f, r, c1, c2):

@@ -311,3 +311,151 @@ def test_unstable_loop_has_negative_margin_and_no_bandwidth():
     with pytest.raises(ValueError):
         loop.bandwidth(p)
     assert np.max(np.abs(loop.closed_loop_poles(typical()))) < 1
+
+
+# ---- the tuning curve and the OTA's output switch
+
+def curved(**changes):
+    """Typical bands with a measured-like tuning curve in band 15: 100 MHz/V up to 0.6 V, 300 MHz/V above."""
+    p = typical()
+    v = [0.2, 0.4, 0.6, 0.8, 1.0]
+    f = [-40e6, -20e6, 0.0, 60e6, 120e6]                      # the band's frequency less its band_freq_hz
+    return dataclasses.replace(dataclasses.replace(p, tune_band=15, tune_v=v, tune_hz=f), **changes)
+
+
+def test_tuning_curve_frequency_slope_and_inverse():
+    p = curved().validate()
+    f15 = p.band_freq_hz[15]
+    assert p.band_frequency(15, 0.6) == pytest.approx(f15)
+    assert p.band_frequency(15, 0.5) == pytest.approx(f15 - 10e6)
+    assert p.band_frequency(15, 0.7) == pytest.approx(f15 + 30e6)
+    assert p.kvco(15, 0.5) == pytest.approx(100e6) and p.kvco(15, 0.7) == pytest.approx(300e6)
+    assert p.kvco(15) == p.kvco_hz_per_v                     # no vctrl: the record's one figure
+    # another band: the same varactor step, scaled by (f_band / f_tune)^3
+    s = (p.band_freq_hz[3] / f15) ** 3
+    assert p.band_frequency(3, 0.7) - p.band_freq_hz[3] == pytest.approx(s * 30e6)
+    assert p.kvco(3, 0.7) == pytest.approx(s * 300e6)
+    for v in (0.3, 0.55, 0.6, 0.75, 0.95):
+        assert p.vctrl_for(15, p.band_frequency(15, v)) == pytest.approx(v)
+        assert p.vctrl_for(3, p.band_frequency(3, v)) == pytest.approx(v)
+    assert p.vctrl_for(15, f15 + 150e6) == pytest.approx(1.1)  # beyond the curve: its end slope carries on
+
+
+def test_tuning_curve_refuses_garbled():
+    for bad in ({"tune_hz": [1e9, 2e9, 3e9, 2.5e9, 4e9]},       # falls
+                {"tune_v": [0.2, 0.4, 0.4, 0.8, 1.0]},
+                {"tune_hz": [1e9, 2e9]},                        # lengths differ
+                {"tune_band": 40},
+                {"tune_hz": [1e9, 2e9, float("nan"), 4e9, 5e9]},
+                {"ota_on_s": -1e-9}):
+        with pytest.raises(ParamsError):
+            curved(**bad).validate()
+    with pytest.raises(ParamsError):
+        typical(tune_band=3).validate()                          # a band with no curve
+    lin = curved(ota_store_s=1e-9, ota_on_s=2e-9).linear()      # the rows' model: the line, the OTA at once
+    assert not lin.has_tuning_curve and lin.ota_on_s == 0 and lin.kvco(15, 0.7) == lin.kvco_hz_per_v
+    assert lin.band_frequency(15, 0.7) == pytest.approx(lin.band_freq_hz[15] + 0.1 * lin.kvco_hz_per_v)
+
+
+def test_small_signal_kvco_at_the_lock_point_is_the_curve_slope_there():
+    p = curved()
+    band = int(np.argmin([abs(f - p.f_target) for f in p.band_freq_hz]))
+    assert band == 15
+    v_lock = p.vctrl_for(15, p.f_target)
+    assert loop.at_lock(p).kvco(15) == pytest.approx(p.kvco(15, v_lock))
+    assert loop.at_lock(p).kvco(3) == pytest.approx(p.kvco(3, p.vctrl_for(3, p.f_target)))
+    assert loop.at_lock(typical()) == typical()                  # no curve: the record as it is
+    assert loop.bandwidth(p) == pytest.approx(loop.bandwidth(typical()))   # the rows: kvco_hz_per_v
+    # a first-order loop's bandwidth goes with the Kvco at the lock point: 100 or 300 MHz/V by where it locks
+    lo = dataclasses.replace(first_order(gm_s=10e-6), **{k: getattr(p, k) for k in ("tune_band", "tune_v", "tune_hz")})
+    table = list(lo.band_freq_hz)
+    table[15] = lo.f_target + 10e6                                   # locks at 0.5 V, on the 100 MHz/V segment
+    at_100 = dataclasses.replace(lo, band_freq_hz=table)
+    table = list(lo.band_freq_hz)
+    table[15] = lo.f_target - 30e6                                   # locks at 0.7 V, on the 300 MHz/V segment
+    at_300 = dataclasses.replace(lo, band_freq_hz=table)
+    assert at_100.vctrl_for(15, lo.f_target) == pytest.approx(0.5)
+    assert at_300.vctrl_for(15, lo.f_target) == pytest.approx(0.7)
+    assert loop.bandwidth(loop.at_lock(at_300)) / loop.bandwidth(loop.at_lock(at_100)) == pytest.approx(3.0, rel=0.03)
+
+
+def test_plant_follows_the_tuning_curve():
+    """The VCO's frequency read by the plant at vctrl against the curve, and its phase over a step with vctrl held."""
+    p = curved(leak_a=0.0)
+    for v in (0.5, 0.7):
+        plant = Plant(p, band=15, vctrl=v)
+        out = plant.step(4e-9, {"band": 15, "ota_en": 0, "cp_en": 0})
+        assert out["f_vco"] == pytest.approx(p.band_frequency(15, v), rel=1e-12)
+        e0 = plant.e
+        plant.step(1e-9, {"band": 15, "ota_en": 0, "cp_en": 0, "ref_hz": 0.0})
+        got = (plant.e - e0 + 0.5) % 1.0 - 0.5
+        want = (p.band_frequency(15, v) * 1e-9 + 0.5) % 1.0 - 0.5
+        assert got == pytest.approx(want, abs=1e-9)
+
+
+def test_ota_output_switch_closes_after_its_delay():
+    """ota_en rises at t = 0 with ota_on_s = 3 ns: vctrl stays where it was for 3 ns, then moves; with the
+    delay 0 it moves from the first step. The OTA's current runs on behind the open switch (cells/ota.sch), so
+    at the close it is the settled Gm v at once, not a rise through its pole."""
+    p = typical(ota_on_s=3e-9, leak_a=0.0, hold_share=1.0, ota_pole_hz=1e9)
+    v0 = p.v_ref_band + (p.f_target - p.band_freq_hz[15]) / p.kvco(15)
+    plant = Plant(p, band=15, vctrl=v0, phase_s=p.offset_s + 20e-12)
+    ctl = {"band": 15, "cp_en": 0}
+    plant.step(2.9e-9, ctl)
+    assert plant.x[lpf.VCTRL] == pytest.approx(v0, abs=1e-12)
+    assert plant.x[lpf.IOTA] == pytest.approx(p.gm_s * plant.v_held, rel=1e-3)   # settled behind the open switch
+    plant.step(0.5e-9, ctl)
+    assert plant.x[lpf.VCTRL] > v0 + 1e-4
+    now = Plant(dataclasses.replace(p, ota_on_s=0.0), band=15, vctrl=v0, phase_s=p.offset_s + 20e-12)
+    now.step(1e-9, ctl)
+    assert now.x[lpf.VCTRL] > v0 + 1e-4
+    before = Plant(p, band=15, vctrl=v0, phase_s=p.offset_s + 20e-12, ota_since=-3e-9)   # enabled 3 ns before
+    before.step(0.5e-9, ctl)
+    assert before.x[lpf.VCTRL] > v0 + 1e-5
+
+
+def test_ota_current_held_while_the_switch_is_open_reaches_vctrl_at_the_close():
+    """ota_store_s = 0, ota_on_s = 3 ns: vctrl holds for 3 ns, then takes the held charge at once; the charge
+    on the filter after the hold is the same as with the switch closed from the start (none is lost), and
+    with ota_store_s = ota_on_s the first 3 ns of current are lost."""
+    base = typical(leak_a=0.0, hold_share=1.0, ota_pole_hz=1e9)
+    v0 = base.v_ref_band + (base.f_target - base.band_freq_hz[15]) / base.kvco(15)
+    ctl = {"band": 15, "cp_en": 0}
+
+    def charge_after(p, t):
+        plant = Plant(p, band=15, vctrl=v0, phase_s=p.offset_s + 20e-12)
+        plant.step(t, ctl)
+        return plant, p.c1_f * (plant.x[lpf.VC1] - v0) + p.c2_f * (plant.x[lpf.VCTRL] - v0)
+
+    held = dataclasses.replace(base, ota_store_s=0.0, ota_on_s=3e-9)
+    plant, _ = charge_after(held, 2.99e-9)
+    assert plant.x[lpf.VCTRL] == pytest.approx(v0, abs=1e-12) and plant.q_ota > 0
+    q_held = plant.q_ota
+    plant.step(0.02e-9, ctl)
+    assert plant.x[lpf.VCTRL] - v0 == pytest.approx(q_held / held.c2_f, rel=0.05)
+    _, q_now = charge_after(base, 3.9e-9)
+    _, q_late = charge_after(held, 3.9e-9)
+    _, q_lost = charge_after(dataclasses.replace(base, ota_store_s=3e-9, ota_on_s=3e-9), 3.9e-9)
+    assert q_late == pytest.approx(q_now, rel=1e-3)
+    assert q_lost == pytest.approx(q_now * 0.9 / 3.9, rel=0.05)
+
+
+def test_plant_phase_over_a_large_vctrl_move_follows_the_curve(monkeypatch):
+    """vctrl set 0.36 V above the filter's C1 plate relaxes through R C2 in one 4 ns step, across the curve's
+    100 / 300 MHz/V break at 0.6 V: the VCO's phase over the step against the same step cut into ps pieces."""
+    from model import plant as plant_mod
+    p = curved(leak_a=0.0)
+
+    def phase_after(dv_step, tau_min):
+        monkeypatch.setattr(plant_mod, "DV_STEP", dv_step)
+        monkeypatch.setattr(plant_mod, "TAU_MIN", tau_min)
+        plant = Plant(p, band=15, vctrl=0.3)
+        plant.x[lpf.VCTRL] = plant.x[lpf.VVAR] = 0.66
+        e0 = plant.e
+        plant.step(4e-9, {"band": 15, "ota_en": 0, "cp_en": 0, "ref_hz": 0.0})
+        return plant.e - e0
+
+    fine = phase_after(1e-6, 1e-12)
+    err = abs(phase_after(plant_mod.DV_STEP, plant_mod.TAU_MIN) - fine)
+    assert err < 2.5e-4                                                 # cycles: 0.03 ps at 8 GHz
+    assert abs(phase_after(5e-3, 1.0) - fine) > 10 * err                # one step at the start's slope: far off

@@ -351,3 +351,115 @@ def test_thevenin_of_the_preset():
         fit.thevenin(0.9, -75e-6, 0.3, 75e-6)
     with pytest.raises(fit.FitError):
         fit.thevenin(0.3, float("nan"), 0.9, 75e-6)
+
+
+# ---- tuning curve and the OTA's switch-on delay
+
+def test_tuning_curve_known_lock_point_and_slope():
+    v = [0.2, 0.4, 0.6, 0.8, 1.0]
+    f = [7.90e9, 7.94e9, 7.96e9, 8.02e9, 8.04e9]             # 200, 100, 300, 100 MHz/V
+    got_v, got_f, v_lock, slope = fit.tuning_curve(v[::-1], f[::-1], 8.0e9)  # given in either order
+    assert list(got_v) == v and list(got_f) == f
+    assert v_lock == pytest.approx(0.6 + 0.04e9 / 300e6) and slope == pytest.approx(300e6)
+    _, _, v_lock, slope = fit.tuning_curve(v, f, 7.95e9)
+    assert v_lock == pytest.approx(0.5) and slope == pytest.approx(100e6)
+    _, _, v_lock, slope = fit.tuning_curve(v, f, 8.06e9)      # beyond the top: the end segment carries on
+    assert v_lock == pytest.approx(1.2) and slope == pytest.approx(100e6)
+
+
+def test_tuning_curve_refuses_garbled():
+    with pytest.raises(fit.FitError):
+        fit.tuning_curve([0.2, 0.4, 0.6], [7.9e9, 7.95e9, 7.94e9], 8e9)      # falls on one segment
+    with pytest.raises(fit.FitError):
+        fit.tuning_curve([0.2, 0.4], [7.9e9], 8e9)
+    with pytest.raises(fit.FitError):
+        fit.tuning_curve([0.2, 0.4, 0.4], [7.9e9, 7.95e9, 7.96e9], 8e9)
+    with pytest.raises(fit.FitError):
+        fit.tuning_curve([0.2, float("nan")], [7.9e9, 7.95e9], 8e9)
+
+
+def ota_switch_waveforms(t_edge=2.05e-9, t_store=0.2e-9, t_close=2.6e-9, i=4.8e-6, t_end=42e-9):
+    """Output currents of an OTA whose current counts from t_store and is held until the switch closes at
+    t_close (then the held charge passes in 0.2 ns), plus an enable glitch of the same sign in both runs."""
+    t = np.linspace(0, t_end, 8401)
+    glitch = -3e-6 * np.exp(-np.clip(t - t_edge, 0, None) / 0.3e-9) * (t >= t_edge)
+    dump = (t >= t_edge + t_close) & (t < t_edge + t_close + 0.2e-9)
+    one = np.where(t >= t_edge + t_close, 1.0, 0.0) + dump * (t_close - t_store) / 0.2e-9
+    return t, i * one + glitch, -i * one + glitch
+
+
+def test_switch_on_known_answer_and_glitch_cancels():
+    t, a, b = ota_switch_waveforms()
+    t_store, t_close = fit.switch_on(t, a, b, 2.05e-9)
+    assert t_store == pytest.approx(0.2e-9, abs=0.02e-9) and t_close == pytest.approx(2.6e-9, abs=0.02e-9)
+    t, a, b = ota_switch_waveforms(t_store=1.0e-9, t_close=5.0e-9)
+    t_store, t_close = fit.switch_on(t, a, b, 2.05e-9)
+    assert t_store == pytest.approx(1.0e-9, abs=0.02e-9) and t_close == pytest.approx(5.0e-9, abs=0.02e-9)
+
+
+def test_switch_on_refuses_garbled():
+    t, a, b = ota_switch_waveforms()
+    with pytest.raises(fit.FitError):
+        fit.switch_on(t, b, a, 2.05e-9)                       # the output against the input's sign
+    bad = a.copy()
+    bad[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.switch_on(t, bad, b, 2.05e-9)
+    with pytest.raises(fit.FitError):
+        fit.switch_on(t, a, b, 50e-9)                         # the edge after the run
+    with pytest.raises(fit.FitError):
+        fit.switch_on(t, a[:-5], b, 2.05e-9)
+    ramp = a + 4.8e-6 * t / t[-1]                              # still rising at the end
+    with pytest.raises(fit.FitError):
+        fit.switch_on(t, ramp, b, 2.05e-9)
+    with pytest.raises(fit.FitError):                          # far more charge than a switch closed at the edge gives
+        fit.switch_on(t, a + 4.8e-6 * (t < 2.5e-9) * (t > 2.05e-9) * 20, b, 2.05e-9)
+    t_store, _ = fit.switch_on(t, a + 4.8e-6 * (t < 2.15e-9) * (t > 2.05e-9), b, 2.05e-9)   # a little more: allowed
+    assert t_store == pytest.approx(0.2e-9 - 0.05e-9, abs=0.02e-9)
+
+
+def test_model_start_at_the_deck_preset_with_its_band_moved_and_a_late_ota():
+    import dataclasses
+    from model.params import Params
+    p = dataclasses.replace(Params.typical(), ota_on_s=2e-9)      # no held charge (ota_store_s = ota_on_s)
+    p.ota_store_s = p.ota_on_s
+    band, phase0 = 15, p.offset_s - 25e-12
+    v_deck = 0.45                                            # the deck's preset, where the model's band is not at f_start
+    f_start = p.f_target * (1 - 30e-6)
+    ph, v0 = bench.model_phases(p, band, f_start, phase0, 40, vctrl_start=v_deck)
+    assert v0 == v_deck
+    # the same start as the band table would give: the phases match the start from the table's own vctrl
+    ph_table, v_table = bench.model_phases(p, band, f_start, phase0, 40)
+    assert v_table != pytest.approx(v_deck, abs=0.01)
+    assert np.max(np.abs(ph - ph_table)) < 1e-15               # a linear VCO: moving the band is the same start
+    # the OTA enabled 2 ns after the first sampling instant passes current only 2 ns after that: the phase at the
+    # second edge moves less than with the OTA on from the start
+    late, _ = bench.model_phases(p, band, f_start, phase0, 40, ota_start_s=2e-9)
+    early, _ = bench.model_phases(p, band, f_start, phase0, 40, ota_start_s=-2e-9)
+    assert abs(late[2] - phase0) < abs(ph_table[2] - phase0) < abs(early[2] - phase0)
+    r = bench.compare(p, band, f_start, ph, vinit=v_deck)
+    assert r["step_error_pct"] < 1e-6 and r["band_shift_ppm"] == pytest.approx(
+        (f_start / p.band_frequency(band, v_deck) - 1) * 1e6)
+
+
+def test_model_figures_rows_on_the_linear_vco_and_the_lock_figures_on_the_curve(monkeypatch):
+    """The rows' figures come from the record's linear VCO whatever its curve; the lock figures from the curve's
+    band with its slope where that band meets the target (here 300 MHz/V against the chord's 200 MHz/V)."""
+    import dataclasses
+    from model import loop as zloop
+    from model.params import Params
+    monkeypatch.setattr(bench, "SEEDS", 1)
+    p = Params.typical()
+    band = int(np.argmin([abs(f - p.f_target) for f in p.band_freq_hz]))
+    table = list(p.band_freq_hz)
+    table[band] = p.f_target - 30e6                          # the curve meets the target at 0.7 V, on 300 MHz/V
+    curved = dataclasses.replace(p, band_freq_hz=table, tune_band=band, tune_v=[0.2, 0.4, 0.6, 0.8, 1.0],
+                                 tune_hz=[-40e6, -20e6, 0.0, 60e6, 120e6])
+    figs, failures = bench.model_figures(curved)
+    lin, _ = bench.model_figures(dataclasses.replace(curved, tune_band=-1, tune_v=[], tune_hz=[]))
+    assert not failures
+    for name in ("bandwidth_mhz", "phase_margin_deg", "crossover_mhz", "cold_start_us", "relock_us"):
+        assert figs[name] == pytest.approx(lin[name])
+    want = zloop.bandwidth(dataclasses.replace(curved.linear(), kvco_hz_per_v=300e6)) / 1e6
+    assert figs["bandwidth_lock_mhz"] == pytest.approx(want, rel=0.01)
+    assert figs["bandwidth_lock_mhz"] > 1.2 * figs["bandwidth_mhz"]

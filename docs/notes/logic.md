@@ -34,3 +34,7 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
   synchronisers); enabling the OTA only after the first dz was tried on the plant alone and did not
   shorten the relock (15 seeds, 1.2 to 3.9 us either way).
 - Not fixed in the logic: the pull-in is set by the helper's charge and dead zone and by the loop filter.
+- Since the loop model's OTA keeps its mirrors running while it is disabled and passes its current from the
+  enable on (cells/ota.sch; docs/notes/model.md section 12), the case passes: worst relock 3.956 us of the eight
+  (`python3 tb/run_logic.py`, 2026-12-19; 4.228 us in the same run with the model before that change), 1 % under
+  the limit. It is off tb/listed_misses.txt; the margin is that thin.
