@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
+.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -27,6 +27,21 @@ $(VENV)/.done: requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)
+
+# The drawn blocks: each layout/CELL.tcl is a Magic script that writes build/gds/CELL.gds (the kit's PCells
+# that it places come from layout/pcells.py, run by the script). Magic carries on after a Tcl error, so
+# the script's last line ("CELL: wrote ...") is the proof that it ran to its end.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS        := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/pcells.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null
+	@grep -q '^$*: wrote $@$$' $(@D)/$*.log && test -s $@ || { echo "magic did not finish $@"; tail -n 20 $(@D)/$*.log; rm -f $@; exit 1; }
 
 # xschem writes the cell as a commented .subckt; signoff restores it. Runs started together
 # need their own undo store (traps.md), and HOME needs a .xschem folder.
@@ -43,7 +58,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists lock
+signoff: setup netlists layout lock
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \

@@ -1,0 +1,287 @@
+# pulsegen layout (Magic, IHP SG13G2): draws cells/pulsegen.sch device for device and writes
+# build/gds/pulsegen.gds (make layout). Run from the project's root:
+#   LAYOUT_GDS=build/gds/pulsegen.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pulsegen.tcl
+#
+# What it draws, bottom to top, signal from left to right:
+# - one row of the kit's standard cells (read from the kit's GDS, unchanged), with VSS at y = 0 and VDD at
+#   3.78 um: x1, the delay chain xc1..xc7, the reset NOR xr, xc8, xx (inv_8, node x), then the two matched
+#   gate pairs xe1/xe2 (x -> xe) and xt1/xt2 (xd -> xdd). Neighbours on the same net are joined in Metal1.
+# - right of it the transistors, each in a column of its own, NMOS on the VSS rail (y = 0) and PMOS under
+#   a VDD rail at the top of the transistor region, in signal order: Rf (rppd), the ib diode Mbd, the
+#   current source Mcs (8 fingers), the switch Msw, the pull-up Mpu, the NAND (Mnp1/2, Mnn1/2), then the
+#   three output inverters (Map/Man, Mbp/Mbn, Mop/Mon). The MOS, cap_cmim and rppd are the kit's KLayout
+#   PCells (layout/pcells.py), read after `gds readonly true`; this script adds their gate contacts.
+# - a routing channel between the two device rows: each net is one Metal3 track, reached by Metal2 drops
+#   from its pins. Every pin has an x of its own (the devices do not share columns), so no two drops meet.
+# - above everything the row of cmim capacitors (delay loads Cc1..Cc7, the ramp cap Cd, the filter cap Cb,
+#   and the estimated wire loads Cw_*, which stay in the schematic for now), their bottom plates joined in
+#   Metal5 to VSS, each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
+#   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject
+#   (and the rail taps of the rows do the same inside).
+# Ports (labelled on metal in this top cell): VDD (Metal1 rail), VSS (Metal1 rail), ref_ck, ib, samp and
+# rst (Metal3 tracks).
+# Not drawn: fill, and anything outside this block. Coordinates are in um.
+
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/pulsegen.gds"}]
+set pcgds [file rootname $out]_pcells.gds
+file mkdir [file dirname $out]
+
+# ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*)
+set pcells {
+    pg_n2l5=nmos:w=2u,l=0.5u,ng=1
+    pg_n16l5g8=nmos:w=16u,l=0.5u,ng=8
+    pg_n4=nmos:w=4u,l=0.13u,ng=1
+    pg_n8=nmos:w=8u,l=0.13u,ng=1
+    pg_n6g2=nmos:w=6u,l=0.13u,ng=2
+    pg_n12g2=nmos:w=12u,l=0.13u,ng=2
+    pg_p2=pmos:w=2u,l=0.13u,ng=1
+    pg_p8=pmos:w=8u,l=0.13u,ng=1
+    pg_p8g2=pmos:w=8u,l=0.13u,ng=2
+    pg_p12g2=pmos:w=12u,l=0.13u,ng=2
+    pg_p24g4=pmos:w=24u,l=0.13u,ng=4
+    pg_c260=cmim:w=2.6u,l=2.6u
+    pg_c1200=cmim:w=12u,l=12u
+    pg_c350=cmim:w=3.5u,l=3.5u
+    pg_c141=cmim:w=1.41u,l=1.41u
+    pg_c115=cmim:w=1.15u,l=1.15u
+    pg_r20=rppd:w=1u,l=20u,b=0
+}
+exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]
+
+drc off
+gds readonly true
+gds read $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+gds read $pcgds
+load pulsegen -silent
+units microns
+snap internal
+
+# ---- drawing helpers
+proc f {v} { return [format %.3f $v] }
+proc rect {layer x1 y1 x2 y2} {
+    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+proc sq {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+proc place {cell name x y} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    getcell $cell child 0 0 parent [f $x]um [f $y]um
+    identify $name
+}
+# vias with their landing pads (Via1..Via4: one 0.19 um cut; TopVia1: one 0.42 um cut)
+proc via1 {x y} { sq metal1 $x $y 0.155; sq metal2 $x $y 0.145; sq via1 $x $y 0.13 }
+proc via2 {x y} { sq metal2 $x $y 0.145; sq metal3 $x $y 0.145; sq via2 $x $y 0.13 }
+proc via3 {x y} { sq metal3 $x $y 0.145; sq metal4 $x $y 0.145; sq via3 $x $y 0.13 }
+proc via4 {x y} { sq metal4 $x $y 0.2; sq metal5 $x $y 0.5; sq via4 $x $y 0.13 }
+proc topvia {x y} { sq metal5 $x $y 0.5; sq metal6 $x $y 0.9; sq via5 $x $y 0.31 }
+# a tap: diffusion, with a row of contacts 0.12 um inside it (Activ and implant round each contact)
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+# wires: Metal2 drops (vertical), Metal3 tracks (horizontal), Metal4 drops to the capacitors
+proc m2v {x y1 y2} { rect metal2 [expr {$x-0.12}] [expr {min($y1,$y2)}] [expr {$x+0.12}] [expr {max($y1,$y2)}] }
+proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
+
+# ---- the routing channel: one Metal3 track per net (y of its own)
+set nets {ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xd xdd ib vbn ns nm pn pa pb samp}
+set i 0
+foreach net $nets { set track($net) [expr {10.4 + 0.6*$i}]; incr i }
+# a pin: (x, y) on Metal1, joined to its net's track by a Metal2 drop
+proc pin {net x y} {
+    global track pins
+    via1 $x $y
+    m2v $x $y $track($net)
+    via2 $x $track($net)
+    lappend pins($net) $x
+}
+
+# ---- the standard-cell row (cell origin at its lower left, VSS rail centred on y = 0)
+set row {
+    x1 sg13g2_inv_2 1.92   xc1 sg13g2_inv_1 1.44  xc2 sg13g2_inv_1 1.44  xc3 sg13g2_inv_1 1.44
+    xc4 sg13g2_inv_1 1.44  xc5 sg13g2_inv_1 1.44  xc6 sg13g2_inv_1 1.44  xc7 sg13g2_inv_1 1.44
+    xr sg13g2_nor2_2 2.88  xc8 sg13g2_inv_2 1.92  xx sg13g2_inv_8 4.80   xe1 sg13g2_inv_2 1.92
+    xe2 sg13g2_inv_4 2.88  xt1 sg13g2_inv_2 1.92  xt2 sg13g2_inv_4 2.88
+}
+set x 0.0
+foreach {name cell width} $row {
+    place $cell $name $x 0
+    set X($name) $x
+    set x [expr {$x + $width}]
+}
+set rowend $x
+# Metal1 joins between neighbours (Y of one to A of the next, at the pins' height 1.52-1.85)
+proc join1 {x1 x2} { rect metal1 $x1 1.52 $x2 1.85 }
+join1 [expr {$X(x1)+0.87}] [expr {$X(xc1)+0.625}]
+foreach {a b} {xc1 xc2 xc2 xc3 xc3 xc4 xc4 xc5 xc5 xc6 xc6 xc7} {
+    join1 [expr {$X($a)+0.855}] [expr {$X($b)+0.625}]
+}
+join1 [expr {$X(xc8)+0.87}] [expr {$X(xx)+0.805}]
+join1 [expr {$X(xx)+3.775}] [expr {$X(xe1)+0.635}]
+join1 [expr {$X(xe1)+0.87}] [expr {$X(xe2)+0.48}]
+join1 [expr {$X(xt1)+0.87}] [expr {$X(xt2)+0.48}]
+# pins of the row (inv_1 Y taken high on its strip, clear of the A pin)
+pin ref_ck [expr {$X(x1)+0.445}] 1.685
+pin r1     [expr {$X(x1)+1.2}]   1.685
+foreach k {1 2 3 4 5 6 7} { pin d$k [expr {$X(xc$k)+0.97}] 2.7 }
+pin r1     [expr {$X(xr)+0.94}]  1.685
+pin d7     [expr {$X(xr)+1.96}]  1.685
+pin rst    [expr {$X(xr)+2.52}]  1.70
+pin d7     [expr {$X(xc8)+0.445}] 1.685
+pin x      [expr {$X(xx)+3.9}]   1.70
+pin xe     [expr {$X(xe2)+2.39}] 1.70
+pin xd     [expr {$X(xt1)+0.445}] 1.685
+pin xdd    [expr {$X(xt2)+2.39}] 1.70
+
+# ---- the transistor columns
+set yN 0.9     ;# NMOS active bottom
+set yPtop 32.5 ;# PMOS active top
+set yVDD 33.5  ;# VDD rail of the transistor region
+# mos TYPE CELL NAME W_FINGER L NG GATE STRIPS: strips left to right; VSS (n) or VDD (p) go to the rail
+proc mos {type cell name wf l ng gate strips} {
+    global xcur yN yPtop yVDD
+    set x0 [expr {$xcur + 1.6}]
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "n"} { set y0 $yN } else { set y0 [expr {$yPtop - $wf}] }
+    place $cell $name $x0 $y0
+    set gx2 [expr {$x0 + 0.34 + ($ng-1)*$pitch + $l}]
+    if {$type eq "n"} {
+        set b1 [expr {$y0 + $wf + 0.18}]; set b2 [expr {$b1 + 0.36}]
+    } else {
+        set b2 [expr {$y0 - 0.18}]; set b1 [expr {$b2 - 0.36}]
+    }
+    set yc [expr {($b1 + $b2)/2}]
+    # gate: a poly bar over the finger ends, a contact on a tab left of the active, Via1 further left
+    rect poly [expr {$x0 - 0.75}] $b1 $gx2 $b2
+    sq pc [expr {$x0 - 0.55}] $yc 0.08
+    rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
+    pin $gate [expr {$x0 - 0.88}] $yc
+    set k 0
+    foreach net $strips {
+        set sx [expr {$x0 + 0.15 + $k*$pitch}]
+        if {$net eq "VSS"} {
+            rect metal1 [expr {$sx - 0.08}] 0 [expr {$sx + 0.08}] $y0
+        } elseif {$net eq "VDD"} {
+            rect metal1 [expr {$sx - 0.08}] $yPtop [expr {$sx + 0.08}] $yVDD
+        } elseif {$type eq "n"} {
+            pin $net $sx [expr {$y0 + $wf - 0.2}]
+        } else {
+            pin $net $sx [expr {$y0 + 0.2}]
+        }
+        incr k
+    }
+    set xcur [expr {$x0 + $ng*$pitch + 0.30}]
+}
+set mos0 [expr {$rowend + 1.0}]
+set xcur $mos0
+# Rf: the rppd body upright, ib at its foot, vbn at its head (contacts 0.13-0.43 um beyond the body)
+set xr0 [expr {$xcur + 0.6}]
+place pg_r20 Rf $xr0 1.4
+pin ib  [expr {$xr0 + 0.2}] [expr {1.4 - 0.28}]
+pin vbn [expr {$xr0 + 0.8}] [expr {1.4 + 20 + 0.28}]
+set xcur [expr {$xr0 + 1.2}]
+mos n pg_n2l5    Mbd  2 0.5  1 ib  {VSS ib}
+mos n pg_n16l5g8 Mcs  2 0.5  8 vbn {VSS ns VSS ns VSS ns VSS ns VSS}
+mos n pg_n4      Msw  4 0.13 1 x   {ns xd}
+mos p pg_p2      Mpu  2 0.13 1 x   {VDD xd}
+mos p pg_p8      Mnp1 8 0.13 1 xe  {VDD pn}
+mos p pg_p8      Mnp2 8 0.13 1 xdd {VDD pn}
+mos n pg_n8      Mnn1 8 0.13 1 xe  {nm pn}
+mos n pg_n8      Mnn2 8 0.13 1 xdd {VSS nm}
+mos p pg_p8g2    Map  4 0.13 2 pn  {VDD pa VDD}
+mos n pg_n4      Man  4 0.13 1 pn  {VSS pa}
+mos p pg_p12g2   Mbp  6 0.13 2 pa  {VDD pb VDD}
+mos n pg_n6g2    Mbn  3 0.13 2 pa  {VSS pb VSS}
+mos p pg_p24g4   Mop  6 0.13 4 pb  {VDD samp VDD samp VDD}
+mos n pg_n12g2   Mon  6 0.13 2 pb  {VSS samp VSS}
+set mos1 [expr {$xcur + 1.0}]
+
+# ---- rails and well ties
+set xl -3.5
+rect metal1 $xl -0.22 $mos1 0.22                           ;# VSS rail (the row's own rail continues it)
+tap psd psc $mos0 -0.22 [expr {$mos1 - 0.3}] 0.22        ;# substrate taps under it, transistor region
+rect metal1 -0.9 3.56 0 4.0                                ;# the row's VDD rail, out to the VDD riser
+rect metal1 -0.9 [expr {$yVDD - 0.22}] $mos1 [expr {$yVDD + 0.22}]
+via1 -0.6 3.78
+m2v -0.6 3.78 $yVDD
+via1 -0.6 $yVDD
+rect nwell [expr {$mos0 + 1.5}] [expr {$yPtop - 8.0 - 1.0}] [expr {$mos1 - 0.3}] [expr {$yVDD + 0.8}]
+tap nsd nsc [expr {$mos0 + 2.0}] [expr {$yVDD - 0.22}] [expr {$mos1 - 0.8}] [expr {$yVDD + 0.22}]
+
+# ---- the capacitor row: slots left to right, MIM bottom at yC, top plates via TopMetal1 pads at yPad
+set yC 37.6
+set yPad 35.8
+set caps {
+    Cw_r1 pg_c141 1.41 r1   Cc1 pg_c260 2.6 d1   Cc2 pg_c260 2.6 d2   Cc3 pg_c260 2.6 d3
+    Cc4 pg_c260 2.6 d4      Cc5 pg_c260 2.6 d5   Cc6 pg_c260 2.6 d6   Cc7 pg_c260 2.6 d7
+    Cw_x pg_c141 1.41 x     Cw_xe pg_c115 1.15 xe  Cd pg_c350 3.5 xd  Cw_xdd pg_c115 1.15 xdd
+    Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb  Cb pg_c1200 12 vbn
+}
+set x 0.0
+foreach {name cell w net} $caps {
+    set slot [expr {max($w + 1.8, 3.6)}]   ;# TopMetal1 space 1.64 between plates and straps
+    set xc [expr {$x + $slot/2}]
+    place $cell $name [expr {$xc - $w/2}] $yC
+    # top plate: TopMetal1 strap down to a pad, TopVia1, a Metal5 island, Via4, a Metal4 drop to the track
+    # (over a cap under 1.64 um the strap covers the PCell's TopMetal1 whole: TM1.a)
+    set top [expr {$w < 1.64 ? $yC + $w + 0.055 : $yC + min($w/2, 1.5)}]
+    rect metal6 [expr {$xc - 0.9}] [expr {$yPad - 0.9}] [expr {$xc + 0.9}] $top
+    topvia $xc $yPad
+    via4 $xc $yPad
+    m4v $xc $yPad $track($net)
+    via3 $xc $track($net)
+    lappend pins($net) $xc
+    set x [expr {$x + $slot}]
+}
+set capend $x
+# bottom plates: the PCells' Metal5 plates (0.6 um round each MIM), joined along their lower margin
+rect metal5 -3.5 [expr {$yC - 0.6}] [expr {$capend + 0.4}] [expr {$yC - 0.1}]
+# tied to the ring's Metal1 at the left: Via1..Via4 on one spot
+set xt -3.2
+set yt [expr {$yC - 0.35}]
+via1 $xt $yt; via2 $xt $yt; via3 $xt $yt; via4 $xt $yt
+foreach layer {metal2 metal3} { sq $layer $xt $yt 0.2 }     ;# M2.d, M3.d (area)
+
+# ---- the tracks, each from its first pin to its last
+foreach net $nets {
+    if {![info exists pins($net)]} { error "net $net has no pin" }
+    set xs [lsort -real $pins($net)]
+    set x1 [expr {[lindex $xs 0] - 0.2}]
+    set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 1.0)}]   ;# at least 1 um long (M3.d, area)
+    rect metal3 $x1 [expr {$track($net) - 0.15}] $x2 [expr {$track($net) + 0.15}]
+}
+
+# ---- the substrate ring (p+ taps under Metal1), joined to the VSS rail on both sides
+set xr1 [expr {max($mos1, $capend) + 2.5}]
+set yb -3.0
+set yt2 [expr {$yC + 12.0 + 0.6 + 2.5}]
+tap psd psc $xl $yb [expr {$xl + 0.6}] $yt2
+tap psd psc [expr {$xr1 - 0.6}] $yb $xr1 $yt2
+tap psd psc $xl $yb $xr1 [expr {$yb + 0.6}]
+tap psd psc $xl [expr {$yt2 - 0.6}] $xr1 $yt2
+rect metal1 $xl $yb [expr {$xl + 0.6}] $yt2
+rect metal1 [expr {$xr1 - 0.6}] $yb $xr1 $yt2
+rect metal1 $xl $yb $xr1 [expr {$yb + 0.6}]
+rect metal1 $xl [expr {$yt2 - 0.6}] $xr1 $yt2
+rect metal1 $mos1 -0.22 $xr1 0.22
+
+# ---- ports, labelled on metal in this cell
+proc port_label {name layer x1 y1 x2 y2} {
+    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    label $name c $layer
+    port make
+}
+port_label VDD metal1 -0.9 [expr {$yVDD - 0.22}] 0 [expr {$yVDD + 0.22}]
+port_label VSS metal1 $xl -0.22 [expr {$xl + 0.6}] 0.22
+foreach net {ref_ck ib samp rst} {
+    set xs [lsort -real $pins($net)]
+    set xm [lindex $xs end]
+    port_label $net metal3 [expr {$xm - 0.1}] [expr {$track($net) - 0.1}] [expr {$xm + 0.1}] [expr {$track($net) + 0.1}]
+}
+
+select top cell
+puts "pulsegen: [box values] (internal units)"
+gds write $out
+puts "pulsegen: wrote $out"
