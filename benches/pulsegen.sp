@@ -25,6 +25,11 @@ pulsegen bench: sampling window and reset timing of the pulse generator at the d
 *   ib_pg_ua        current into the ib pin (from the bias cell)
 * Run time: about 1.5 min at tt on one core (three transients of 6.6 ns, 2 ps maximum step).
 
+* The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
+* cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
+.include build/netlists/bias.sub.spice
+.include build/netlists/refbuf.sub.spice
+
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}
 vddp VDDP 0 {vdd}

@@ -82,13 +82,15 @@ proc tap {diff cont x1 y1 x2 y2} {
     rect $cont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
 # wires: Metal2 drops (vertical), Metal3 tracks (horizontal), Metal4 drops to the capacitors
-proc m2v {x y1 y2} { rect metal2 [expr {$x-0.12}] [expr {min($y1,$y2)}] [expr {$x+0.12}] [expr {max($y1,$y2)}] }
+proc m2v {x y1 y2} { rect metal2 [expr {$x-0.145}] [expr {min($y1,$y2)}] [expr {$x+0.145}] [expr {max($y1,$y2)}] }
 proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
 
-# ---- the routing channel: one Metal3 track per net (y of its own)
-set nets {ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xd xdd ib vbn ns nm pn pa pb samp}
+# ---- the routing channel: one Metal3 track per net (y of its own, 0.9 um apart). The ramp node xd and
+# the current source's drain ns take the lowest tracks, next to the switch Msw that joins them, so that
+# their drops are short; xd's other neighbour is the quiet mirror gate vbn.
+set nets {ns xd vbn ib nm ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xdd pn pa pb samp}
 set i 0
-foreach net $nets { set track($net) [expr {10.4 + 0.6*$i}]; incr i }
+foreach net $nets { set track($net) [expr {10.4 + 0.9*$i}]; incr i }
 # a pin: (x, y) on Metal1, joined to its net's track by a Metal2 drop
 proc pin {net x y} {
     global track pins
@@ -98,30 +100,33 @@ proc pin {net x y} {
     lappend pins($net) $x
 }
 
-# ---- the standard-cell row (cell origin at its lower left, VSS rail centred on y = 0)
-set row {
-    x1 sg13g2_inv_2 1.92   xc1 sg13g2_inv_1 1.44  xc2 sg13g2_inv_1 1.44  xc3 sg13g2_inv_1 1.44
-    xc4 sg13g2_inv_1 1.44  xc5 sg13g2_inv_1 1.44  xc6 sg13g2_inv_1 1.44  xc7 sg13g2_inv_1 1.44
-    xr sg13g2_nor2_2 2.88  xc8 sg13g2_inv_2 1.92  xx sg13g2_inv_8 4.80   xe1 sg13g2_inv_2 1.92
-    xe2 sg13g2_inv_4 2.88  xt1 sg13g2_inv_2 1.92  xt2 sg13g2_inv_4 2.88
+set yN 0.9     ;# NMOS active bottom
+set yPtop 40.0 ;# PMOS active top
+set yVDD 41.0  ;# VDD rail of the transistor region
+
+# ---- standard cells on the VSS rail (cell origin at its lower left, VSS centred on y = 0, VDD on 3.78)
+proc std {name cell width} {
+    global xcur X
+    place $cell $name $xcur 0
+    set X($name) $xcur
+    set xcur [expr {$xcur + $width}]
 }
-set x 0.0
-foreach {name cell width} $row {
-    place $cell $name $x 0
-    set X($name) $x
-    set x [expr {$x + $width}]
-}
-set rowend $x
 # Metal1 joins between neighbours (Y of one to A of the next, at the pins' height 1.52-1.85)
 proc join1 {x1 x2} { rect metal1 $x1 1.52 $x2 1.85 }
+
+# the delay chain and the reset NOR, then xx (x)
+set xcur 0.0
+foreach {name cell width} {
+    x1 sg13g2_inv_2 1.92   xc1 sg13g2_inv_1 1.44  xc2 sg13g2_inv_1 1.44  xc3 sg13g2_inv_1 1.44
+    xc4 sg13g2_inv_1 1.44  xc5 sg13g2_inv_1 1.44  xc6 sg13g2_inv_1 1.44  xc7 sg13g2_inv_1 1.44
+    xr sg13g2_nor2_2 2.88  xc8 sg13g2_inv_2 1.92  xx sg13g2_inv_8 4.80
+} { std $name $cell $width }
+set row1end $xcur
 join1 [expr {$X(x1)+0.87}] [expr {$X(xc1)+0.625}]
 foreach {a b} {xc1 xc2 xc2 xc3 xc3 xc4 xc4 xc5 xc5 xc6 xc6 xc7} {
     join1 [expr {$X($a)+0.855}] [expr {$X($b)+0.625}]
 }
 join1 [expr {$X(xc8)+0.87}] [expr {$X(xx)+0.805}]
-join1 [expr {$X(xx)+3.775}] [expr {$X(xe1)+0.635}]
-join1 [expr {$X(xe1)+0.87}] [expr {$X(xe2)+0.48}]
-join1 [expr {$X(xt1)+0.87}] [expr {$X(xt2)+0.48}]
 # pins of the row (inv_1 Y taken high on its strip, clear of the A pin)
 pin ref_ck [expr {$X(x1)+0.445}] 1.685
 pin r1     [expr {$X(x1)+1.2}]   1.685
@@ -131,24 +136,20 @@ pin d7     [expr {$X(xr)+1.96}]  1.685
 pin rst    [expr {$X(xr)+2.52}]  1.70
 pin d7     [expr {$X(xc8)+0.445}] 1.685
 pin x      [expr {$X(xx)+3.9}]   1.70
-pin xe     [expr {$X(xe2)+2.39}] 1.70
-pin xd     [expr {$X(xt1)+0.445}] 1.685
-pin xdd    [expr {$X(xt2)+2.39}] 1.70
 
 # ---- the transistor columns
-set yN 0.9     ;# NMOS active bottom
-set yPtop 32.5 ;# PMOS active top
-set yVDD 33.5  ;# VDD rail of the transistor region
 # mos TYPE CELL NAME W_FINGER L NG GATE STRIPS: strips left to right; VSS (n) or VDD (p) go to the rail
 proc mos {type cell name wf l ng gate strips} {
     global xcur yN yPtop yVDD
     set x0 [expr {$xcur + 1.6}]
     set pitch [expr {$l + 0.38}]
+    set x1 [expr {$x0 + $ng*$pitch + 0.30}]
     if {$type eq "n"} { set y0 $yN } else { set y0 [expr {$yPtop - $wf}] }
     place $cell $name $x0 $y0
     set gx2 [expr {$x0 + 0.34 + ($ng-1)*$pitch + $l}]
     if {$type eq "n"} {
         set b1 [expr {$y0 + $wf + 0.18}]; set b2 [expr {$b1 + 0.36}]
+        tap psd psc [expr {$x0 - 1.2}] -0.22 [expr {$x1 + 0.4}] 0.22   ;# substrate taps under the rail (abutting)
     } else {
         set b2 [expr {$y0 - 0.18}]; set b1 [expr {$b2 - 0.36}]
     }
@@ -172,9 +173,9 @@ proc mos {type cell name wf l ng gate strips} {
         }
         incr k
     }
-    set xcur [expr {$x0 + $ng*$pitch + 0.30}]
+    set xcur $x1
 }
-set mos0 [expr {$rowend + 1.0}]
+set mos0 [expr {$row1end + 1.0}]
 set xcur $mos0
 # Rf: the rppd body upright, ib at its foot, vbn at its head (contacts 0.13-0.43 um beyond the body)
 set xr0 [expr {$xcur + 0.6}]
@@ -186,22 +187,41 @@ mos n pg_n2l5    Mbd  2 0.5  1 ib  {VSS ib}
 mos n pg_n16l5g8 Mcs  2 0.5  8 vbn {VSS ns VSS ns VSS ns VSS ns VSS}
 mos n pg_n4      Msw  4 0.13 1 x   {ns xd}
 mos p pg_p2      Mpu  2 0.13 1 x   {VDD xd}
+# the two matched gate pairs, next to the ramp node: xd -> xt1/xt2 -> xdd and x -> xe1/xe2 -> xe,
+# with their own VDD riser on their right (the rail at 3.78 um up to the transistors' VDD rail)
+set xcur [expr {$xcur + 0.6}]
+foreach {name cell width} {
+    xt1 sg13g2_inv_2 1.92  xt2 sg13g2_inv_4 2.88  xe1 sg13g2_inv_2 1.92  xe2 sg13g2_inv_4 2.88
+} { std $name $cell $width }
+set xvr [expr {$xcur + 0.6}]
+rect metal1 $xcur 3.56 [expr {$xvr + 0.3}] 4.0
+via1 $xvr 3.78
+m2v $xvr 3.78 $yVDD
+via1 $xvr $yVDD
+set xcur [expr {$xvr + 0.6}]
+join1 [expr {$X(xt1)+0.87}] [expr {$X(xt2)+0.48}]
+join1 [expr {$X(xe1)+0.87}] [expr {$X(xe2)+0.48}]
+pin xd     [expr {$X(xt1)+0.445}] 1.685
+pin xdd    [expr {$X(xt2)+2.39}] 1.70
+pin x      [expr {$X(xe1)+0.445}] 1.685
+pin xe     [expr {$X(xe2)+2.39}] 1.70
+# the NAND (samp = AND(xe, xdd)) and the three output inverters
+mos n pg_n8      Mnn1 8 0.13 1 xe  {nm pn}
 mos p pg_p8      Mnp1 8 0.13 1 xe  {VDD pn}
 mos p pg_p8      Mnp2 8 0.13 1 xdd {VDD pn}
-mos n pg_n8      Mnn1 8 0.13 1 xe  {nm pn}
 mos n pg_n8      Mnn2 8 0.13 1 xdd {VSS nm}
-mos p pg_p8g2    Map  4 0.13 2 pn  {VDD pa VDD}
 mos n pg_n4      Man  4 0.13 1 pn  {VSS pa}
-mos p pg_p12g2   Mbp  6 0.13 2 pa  {VDD pb VDD}
+mos p pg_p8g2    Map  4 0.13 2 pn  {VDD pa VDD}
 mos n pg_n6g2    Mbn  3 0.13 2 pa  {VSS pb VSS}
-mos p pg_p24g4   Mop  6 0.13 4 pb  {VDD samp VDD samp VDD}
+mos p pg_p12g2   Mbp  6 0.13 2 pa  {VDD pb VDD}
 mos n pg_n12g2   Mon  6 0.13 2 pb  {VSS samp VSS}
+mos p pg_p24g4   Mop  6 0.13 4 pb  {VDD samp VDD samp VDD}
 set mos1 [expr {$xcur + 1.0}]
 
 # ---- rails and well ties
 set xl -3.5
-rect metal1 $xl -0.22 $mos1 0.22                           ;# VSS rail (the row's own rail continues it)
-tap psd psc $mos0 -0.22 [expr {$mos1 - 0.3}] 0.22        ;# substrate taps under it, transistor region
+rect metal1 $xl -0.22 $mos1 0.22                           ;# VSS rail (the rows' own rails continue it)
+tap psd psc [expr {$xr0 - 0.4}] -0.22 [expr {$xr0 + 1.6}] 0.22   ;# substrate taps under Rf
 rect metal1 -0.9 3.56 0 4.0                                ;# the row's VDD rail, out to the VDD riser
 rect metal1 -0.9 [expr {$yVDD - 0.22}] $mos1 [expr {$yVDD + 0.22}]
 via1 -0.6 3.78
@@ -211,13 +231,13 @@ rect nwell [expr {$mos0 + 1.5}] [expr {$yPtop - 8.0 - 1.0}] [expr {$mos1 - 0.3}]
 tap nsd nsc [expr {$mos0 + 2.0}] [expr {$yVDD - 0.22}] [expr {$mos1 - 0.8}] [expr {$yVDD + 0.22}]
 
 # ---- the capacitor row: slots left to right, MIM bottom at yC, top plates via TopMetal1 pads at yPad
-set yC 37.6
-set yPad 35.8
+set yC [expr {$yVDD + 4.1}]
+set yPad [expr {$yVDD + 2.3}]
 set caps {
     Cw_r1 pg_c141 1.41 r1   Cc1 pg_c260 2.6 d1   Cc2 pg_c260 2.6 d2   Cc3 pg_c260 2.6 d3
     Cc4 pg_c260 2.6 d4      Cc5 pg_c260 2.6 d5   Cc6 pg_c260 2.6 d6   Cc7 pg_c260 2.6 d7
-    Cw_x pg_c141 1.41 x     Cw_xe pg_c115 1.15 xe  Cd pg_c350 3.5 xd  Cw_xdd pg_c115 1.15 xdd
-    Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb  Cb pg_c1200 12 vbn
+    Cw_x pg_c141 1.41 x     Cd pg_c350 3.5 xd    Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
+    Cw_xe pg_c115 1.15 xe   Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb
 }
 set x 0.0
 foreach {name cell w net} $caps {
