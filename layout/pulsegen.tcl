@@ -88,15 +88,23 @@ proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$
 # ---- the routing channel: one Metal3 track per net (y of its own, 0.9 um apart). The ramp node xd and
 # the current source's drain ns take the lowest tracks, next to the switch Msw that joins them, so that
 # their drops are short; xd's other neighbour is the quiet mirror gate vbn.
-set nets {ns xd vbn ib nm ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xdd pn pa pb samp}
+set nets {xd vbn ib ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xdd pn pa pb samp}
 set i 0
 foreach net $nets { set track($net) [expr {10.4 + 0.9*$i}]; incr i }
-# a pin: (x, y) on Metal1, joined to its net's track by a Metal2 drop
+# two nets stay down at the NMOS row, on a Metal2 bar across their strips at this height: the current
+# source's drain ns (Mcs to Msw) and the NAND's inner node nm (Mnn1 to Mnn2)
+array set local {ns 2.0 nm 4.0}
+# a pin: (x, y) on Metal1, joined to its net's track by a Metal2 drop (or, for a local net, a Via1 on
+# the strip at the bar's height)
 proc pin {net x y} {
-    global track pins
-    via1 $x $y
-    m2v $x $y $track($net)
-    via2 $x $track($net)
+    global track pins local
+    if {[info exists local($net)]} {
+        via1 $x $local($net)
+    } else {
+        via1 $x $y
+        m2v $x $y $track($net)
+        via2 $x $track($net)
+    }
     lappend pins($net) $x
 }
 
@@ -186,13 +194,38 @@ set xcur [expr {$xr0 + 1.2}]
 mos n pg_n2l5    Mbd  2 0.5  1 ib  {VSS ib}
 mos n pg_n16l5g8 Mcs  2 0.5  8 vbn {VSS ns VSS ns VSS ns VSS ns VSS}
 mos n pg_n4      Msw  4 0.13 1 x   {ns xd}
-mos p pg_p2      Mpu  2 0.13 1 x   {VDD xd}
+# Mpu low beside the switch, in an n-well joined to the next standard cell's (whose rail taps bias it),
+# its source on that cell's VDD rail: the ramp node xd stays a few um long (its load sets the window)
+set x0 [expr {$xcur + 1.6}]
+set yMpu 4.6
+place pg_p2 Mpu $x0 $yMpu
+set b1 [expr {$yMpu + 2 + 0.18}]; set b2 [expr {$b1 + 0.36}]; set yc [expr {($b1 + $b2)/2}]
+rect poly [expr {$x0 - 0.75}] $b1 [expr {$x0 + 0.47}] $b2
+sq pc [expr {$x0 - 0.55}] $yc 0.08
+rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
+pin x [expr {$x0 - 0.88}] $yc
+pin xd [expr {$x0 + 0.66}] [expr {$yMpu + 2 - 0.2}]
+set xcur [expr {$x0 + 0.81 + 0.8}]
+rect metal1 [expr {$x0 + 0.07}] 3.56 $xcur 4.0               ;# VDD: the cell row's rail, out to Mpu
+rect metal1 [expr {$x0 + 0.07}] 3.56 [expr {$x0 + 0.23}] $yMpu ;# Mpu's source
+rect nwell [expr {$x0 - 0.5}] 3.6 [expr {$xcur + 0.3}] [expr {$yMpu + 2 + 0.31}]
 # the two matched gate pairs, next to the ramp node: xd -> xt1/xt2 -> xdd and x -> xe1/xe2 -> xe,
 # with their own VDD riser on their right (the rail at 3.78 um up to the transistors' VDD rail)
-set xcur [expr {$xcur + 0.6}]
 foreach {name cell width} {
     xt1 sg13g2_inv_2 1.92  xt2 sg13g2_inv_4 2.88  xe1 sg13g2_inv_2 1.92  xe2 sg13g2_inv_4 2.88
 } { std $name $cell $width }
+# Cd over xt1/xt2, low: its plate (Metal5) down to the VSS rail there, its top plate on xd's own track
+set xcd [expr {$X(xt1) + 2.6}]
+place pg_c350 Cd [expr {$xcd - 1.75}] 5.0
+rect metal5 [expr {$xcd - 2.35}] -0.5 [expr {$xcd + 2.35}] 5.0
+set xs [expr {$X(xt1) + 1.2}]
+via1 $xs 0; via2 $xs 0; via3 $xs 0; via4 $xs 0
+foreach layer {metal2 metal3} { sq $layer $xs 0 0.2 }
+rect metal6 [expr {$xcd - 0.9}] 6.75 [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
+topvia $xcd $track(xd)
+via4 $xcd $track(xd)
+via3 $xcd $track(xd)
+lappend pins(xd) $xcd
 set xvr [expr {$xcur + 0.6}]
 rect metal1 $xcur 3.56 [expr {$xvr + 0.3}] 4.0
 via1 $xvr 3.78
@@ -207,9 +240,9 @@ pin x      [expr {$X(xe1)+0.445}] 1.685
 pin xe     [expr {$X(xe2)+2.39}] 1.70
 # the NAND (samp = AND(xe, xdd)) and the three output inverters
 mos n pg_n8      Mnn1 8 0.13 1 xe  {nm pn}
+mos n pg_n8      Mnn2 8 0.13 1 xdd {nm VSS}
 mos p pg_p8      Mnp1 8 0.13 1 xe  {VDD pn}
 mos p pg_p8      Mnp2 8 0.13 1 xdd {VDD pn}
-mos n pg_n8      Mnn2 8 0.13 1 xdd {VSS nm}
 mos n pg_n4      Man  4 0.13 1 pn  {VSS pa}
 mos p pg_p8g2    Map  4 0.13 2 pn  {VDD pa VDD}
 mos n pg_n6g2    Mbn  3 0.13 2 pa  {VSS pb VSS}
@@ -236,7 +269,7 @@ set yPad [expr {$yVDD + 2.3}]
 set caps {
     Cw_r1 pg_c141 1.41 r1   Cc1 pg_c260 2.6 d1   Cc2 pg_c260 2.6 d2   Cc3 pg_c260 2.6 d3
     Cc4 pg_c260 2.6 d4      Cc5 pg_c260 2.6 d5   Cc6 pg_c260 2.6 d6   Cc7 pg_c260 2.6 d7
-    Cw_x pg_c141 1.41 x     Cd pg_c350 3.5 xd    Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
+    Cw_x pg_c141 1.41 x     Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
     Cw_xe pg_c115 1.15 xe   Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb
 }
 set x 0.0
@@ -264,7 +297,11 @@ set yt [expr {$yC - 0.35}]
 via1 $xt $yt; via2 $xt $yt; via3 $xt $yt; via4 $xt $yt
 foreach layer {metal2 metal3} { sq $layer $xt $yt 0.2 }     ;# M2.d, M3.d (area)
 
-# ---- the tracks, each from its first pin to its last
+# ---- the local bars and the tracks, each from its first pin to its last
+foreach net [array names local] {
+    set xs [lsort -real $pins($net)]
+    rect metal2 [expr {[lindex $xs 0] - 0.145}] [expr {$local($net) - 0.145}] [expr {[lindex $xs end] + 0.145}] [expr {$local($net) + 0.145}]
+}
 foreach net $nets {
     if {![info exists pins($net)]} { error "net $net has no pin" }
     set xs [lsort -real $pins($net)]
