@@ -6,7 +6,9 @@ Draws the top cell flattened, one colour per layer, at about 10 pixels per um (a
 active, poly, Metal1-5, the MIM and TopMetal1, the wells and the port labels. Nothing else is drawn.
 """
 
+import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -33,10 +35,21 @@ def main(gds, top, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "1.2")
-    index = view.load_layout(gds, True)
-    layout = view.cellview(index).layout()
-    if not layout.has_cell(top):
+    source = db.Layout()
+    source.read(gds)
+    if not source.has_cell(top):
         raise SystemExit(f"{gds} has no cell {top}")
+    for cell in source.each_cell():  # only the top cell's labels (the ports) are drawn
+        if cell.name != top:
+            for layer in source.layer_indexes():
+                for shape in list(cell.shapes(layer).each(db.Shapes.STexts)):
+                    cell.shapes(layer).erase(shape)
+    handle, plain = tempfile.mkstemp(suffix=".gds")
+    os.close(handle)
+    source.write(plain)
+    index = view.load_layout(plain, True)
+    os.remove(plain)
+    layout = view.cellview(index).layout()
     view.select_cell(layout.cell(top).cell_index(), index)
     view.clear_layers()
     for number, datatype, fill, frame, dither, name in LAYERS:

@@ -160,6 +160,8 @@ proc mos {type cell name wf l ng gate strips} {
         tap psd psc [expr {$x0 - 1.2}] -0.22 [expr {$x1 + 0.4}] 0.22   ;# substrate taps under the rail (abutting)
     } else {
         set b2 [expr {$y0 - 0.18}]; set b1 [expr {$b2 - 0.36}]
+        global pspan
+        lappend pspan [expr {$x0 - 1.1}] [expr {$x1 + 0.4}]
     }
     set yc [expr {($b1 + $b2)/2}]
     # gate: a poly bar over the finger ends, a contact on a tab left of the active, Via1 further left
@@ -260,8 +262,10 @@ rect metal1 -0.9 [expr {$yVDD - 0.22}] $mos1 [expr {$yVDD + 0.22}]
 via1 -0.6 3.78
 m2v -0.6 3.78 $yVDD
 via1 -0.6 $yVDD
-rect nwell [expr {$mos0 + 1.5}] [expr {$yPtop - 8.0 - 1.0}] [expr {$mos1 - 0.3}] [expr {$yVDD + 0.8}]
-tap nsd nsc [expr {$mos0 + 2.0}] [expr {$yVDD - 0.22}] [expr {$mos1 - 0.8}] [expr {$yVDD + 0.22}]
+# the PMOS row's n-well over its columns, tied by n+ taps under its VDD rail
+set pspan [lsort -real $pspan]
+rect nwell [lindex $pspan 0] [expr {$yPtop - 8.0 - 1.0}] [lindex $pspan end] [expr {$yVDD + 0.8}]
+tap nsd nsc [expr {[lindex $pspan 0] + 0.5}] [expr {$yVDD - 0.22}] [expr {[lindex $pspan end] - 0.5}] [expr {$yVDD + 0.22}]
 
 # ---- the capacitor row: slots left to right, MIM bottom at yC, top plates via TopMetal1 pads at yPad
 set yC [expr {$yVDD + 4.1}]
