@@ -2,26 +2,31 @@
 # build/gds/pulsegen.gds (make layout). Run from the project's root:
 #   LAYOUT_GDS=build/gds/pulsegen.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pulsegen.tcl
 #
-# What it draws, bottom to top, signal from left to right:
-# - one row of the kit's standard cells (read from the kit's GDS, unchanged), with VSS at y = 0 and VDD at
-#   3.78 um: x1, the delay chain xc1..xc7, the reset NOR xr, xc8, xx (inv_8, node x), then the two matched
-#   gate pairs xe1/xe2 (x -> xe) and xt1/xt2 (xd -> xdd). Neighbours on the same net are joined in Metal1.
-# - right of it the transistors, each in a column of its own, NMOS on the VSS rail (y = 0) and PMOS under
-#   a VDD rail at the top of the transistor region, in signal order: Rf (rppd), the ib diode Mbd, the
-#   current source Mcs (8 fingers), the switch Msw, the pull-up Mpu, the NAND (Mnp1/2, Mnn1/2), then the
-#   three output inverters (Map/Man, Mbp/Mbn, Mop/Mon). The MOS, cap_cmim and rppd are the kit's KLayout
-#   PCells (layout/pcells.py), read after `gds readonly true`; this script adds their gate contacts.
-# - a routing channel between the two device rows: each net is one Metal3 track, reached by Metal2 drops
-#   from its pins. Every pin has an x of its own (the devices do not share columns), so no two drops meet.
-# - above everything the row of cmim capacitors (delay loads Cc1..Cc7, the ramp cap Cd, the filter cap Cb,
-#   and the estimated wire loads Cw_*, which stay in the schematic for now), their bottom plates joined in
-#   Metal5 to VSS, each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# What it draws, signal from left to right, and why:
+# - the kit's standard cells (read from the kit's GDS, unchanged) on one VSS rail at y = 0 (VDD at 3.78 um):
+#   x1, the delay chain xc1..xc7, the reset NOR xr, xc8 and xx (inv_8, node x) on the left; further right,
+#   beside the ramp switch, the two matched gate pairs xt1/xt2 (xd -> xdd) and xe1/xe2 (x -> xe), so that
+#   the two NAND inputs see alike wiring. Neighbours on one net are joined in Metal1.
+# - the transistors, each in an x column of its own: NMOS on the VSS rail, PMOS under a VDD rail at the
+#   top of the transistor region, in signal order: Rf (rppd, upright), the ib diode Mbd, the current source
+#   Mcs (8 fingers), the switch Msw, the pull-up Mpu, then the NAND (Mnn1/Mnn2, Mnp1/Mnp2) and the three
+#   output inverters (Man/Map, Mbn/Mbp, Mon/Mop). The MOS, cap_cmim and rppd are the kit's KLayout PCells
+#   (layout/pcells.py), read after `gds readonly true`; this script adds their gate contacts.
+# - the ramp node xd kept short, since its load sets the sampling window: Mpu sits low beside Msw, in an
+#   n-well joined to the next cell's (whose rail taps bias it); Cd lies over xt1/xt2 with its top plate on
+#   xd's own track; the current source's drain ns and the NAND's inner node nm are short Metal2 bars at the
+#   NMOS row.
+# - a routing channel between the two transistor rows: every other net is one Metal3 track (0.9 um apart),
+#   reached by Metal2 drops from its pins. Every pin has an x of its own (no two columns share an x), so no
+#   two drops meet; xd and the quiet bias nets take the lowest tracks.
+# - above everything the row of the other cmim capacitors (delay loads Cc1..Cc7, the filter cap Cb and the
+#   estimated wire loads Cw_*, which stay in the schematic for now), bottom plates joined in Metal5 to VSS,
+#   each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
 # - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
 #   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject
-#   (and the rail taps of the rows do the same inside).
+#   (the rail taps of the rows do the same inside).
 # Ports (labelled on metal in this top cell): VDD (Metal1 rail), VSS (Metal1 rail), ref_ck, ib, samp and
-# rst (Metal3 tracks).
-# Not drawn: fill, and anything outside this block. Coordinates are in um.
+# rst (Metal3 tracks). Not drawn: fill, and anything outside this block. Coordinates are in um.
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/pulsegen.gds"}]

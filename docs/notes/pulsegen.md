@@ -60,3 +60,65 @@ schematic, 2026-12-19): window 61.6 / 74.6 / 47.3 ps at tt / slow / fast, samp a
   window. The chosen Cd (18.4 fF) gives 63 / 76 / 38 / 80 ps at tt / slow / fast at 105 C / slow at
   -40 C in the hand runs (before the reset tap moved from d5 to d7; the window path is unchanged); a window set by the ramp alone (a comparator with matched input paths, or a
   delay locked to the reference) would remove the cliff.
+
+# pulsegen: layout
+
+**What is drawn.** `layout/pulsegen.tcl` (Magic, `make layout` -> build/gds/pulsegen.gds, 85 x 56 um with
+the ring; picture: docs/layout_pulsegen.png, written by docs/plot_layout.py from the built GDS). The kit's
+standard cells from its GDS, and the MOS, cap_cmim and rppd as the kit's KLayout PCells (layout/pcells.py),
+both read into Magic after `gds readonly true`; the script adds the gate contacts, the wiring, the rail taps
+and a p+ substrate ring in Metal1 round the block, tied to VSS (the detector's HBT pair sits next to it).
+Standard cells and NMOS share one VSS rail; the PMOS of the NAND and the output inverters sit under a VDD
+rail at the top; every net is one Metal3 track reached by Metal2 drops, and every pin has an x column of its
+own, so no two drops can meet. The ramp node is drawn short on purpose: Mpu sits low beside the switch Msw
+in an n-well joined to the next cell's, Cd lies over the matched pair xt1/xt2 with its top plate on xd's
+own track, and ns (Mcs to Msw) and nm (Mnn1 to Mnn2) are short Metal2 bars at the NMOS row. The other
+capacitors (Cc1..Cc7, Cb, the Cw_* estimates, which stay in the schematic for now) are in a row above.
+
+**Result** (signoff 1.4, 2026-12-19): `signoff run signoff/ebsc_sampler.toml --only drc,lvs`: drc passes
+(no violation in the kit's KLayout deck; antennas and density not run), lvs passes ("62 devices and 6 ports
+match", port order as configured). `signoff extract signoff/ebsc_sampler.toml pulsegen` writes
+build/extracted/pulsegen.spice (wiring on xd 5.0 fF, on x 14.9, pn 14.3, xdd 12.1, xe 10.2 fF).
+The pulsegen bench on that extracted netlist (benches/pulsegen.sp; the refbuf, the bias cell and the cspd
+load from their schematics; `signoff sim signoff/ebsc_sampler.toml pulsegen --corner C`, 2026-12-19):
+
+| corner | width_ps | samp_top_ps | ref_to_samp_ps | rst_gap_ps | hold_share | schematic width_ps |
+|---|---|---|---|---|---|---|
+| tt   | 64.6 | 29.7 | 1329 | 117 | 0.756 | 61.6 |
+| slow | 76.3 | 20.0 | 1939 | 170 | 0.640 | 74.6 |
+| fast | 50.0 | 25.4 |  921 |  84 | 0.834 | 47.3 |
+
+The row sampling_window (31-94 ps) is met at all three corners on the extracted layout. At tt the width is
+the same within 0.2 ps at 30 and 70 % duty (64.7, 64.5 ps). The delay chain is slower than in the
+schematic (reference to sample 1.33 ns at tt against 1.04 ns; hold share 0.76 against 0.83): its loads
+Cc1..Cc7 hang in the capacitor row, so each of d1..d7 carries 5.6 to 15.5 fF of extracted wiring besides
+its 10 fF cap (from the extracted netlist; not yet shown as a waveform).
+
+**What failed while drawing, cause and fix.**
+- Magic's `getcell` put each PCell's bounding box, not its origin, on the given point (the GDS showed the
+  nmos 0.18 um and the cmim 0.6 um off). Fix: `getcell CELL child 0 0 parent X Y`.
+- DRC, first run: M2.d and M3.d (area) on the Via1-Via4 stack that ties the capacitors' bottom plates to the
+  ring and on the one-pin tracks of ref_ck and rst (0.4 x 0.3 um); Cnt.c and Cnt.g2 (1324 and 822) on every
+  tap: Magic's psc/nsc draws its contact row out to the edge of the painted diffusion, leaving no Activ or
+  pSD round the contacts; TM1.a (18) on the 1.15 and 1.41 um cmim PCells, whose TopMetal1 (1.26 um) is
+  under the 1.64 um minimum. Fixes: tracks at least 1 um long and 0.4 um pads on the stack; each tap's
+  diffusion painted 0.12 um wider than its contact row; the TopMetal1 strap (1.8 um) covers a small cap's
+  TopMetal1 whole.
+- Act.b: the substrate taps under two neighbouring NMOS columns ended 0.2 um apart; they now abut. M2.b: a
+  notch between the two via pads of a short Metal2 drop (drop 0.24, pads 0.29 um); the drops are now as
+  wide as the pads. M5.b: Cd's bottom plate 0.2 um from the Metal5 island of its own top-plate via; Cd moved
+  0.6 um lower.
+- LVS matched from the first run.
+
+**What failed in simulation, cause and fix.** The first layout (all transistors in one row of columns, the
+capacitors in the top row, tracks 0.6 um apart) gave width_ps = 102.9 at tt on the extracted netlist,
+outside 31-94 (schematic 61.6). Cause (seen in the extracted netlist, not in a waveform): 17.3 fF of wiring
+on the ramp node xd, 5.5 fF of it coupling to xe and 3.7 fF to xdd (adjacent tracks 0.3 um apart over
+about 17 um) and 2.9 fF to ns (Msw's two drops side by side), against about 24 fF of Cd and gates that
+the schematic counts. Second layout (the matched pairs beside the switch, xd and ns on the lowest tracks,
+tracks 0.9 um apart, the VDD riser moved off Mpu's drop): xd 9.5 fF, width 83.6 ps at tt but 110.4 ps at
+slow. Third layout (as drawn now, above): xd 5.0 fF, 64.6 / 76.3 / 50.0 ps.
+
+**Still open.** The schematic carries no wire load on xd, the node the window is most sensitive to, and
+none on d1..d7: the extracted netlist is the one to use for this block. Moving Cc1..Cc7 next to their
+inverters would bring the reset and sample timing back towards the schematic's.
