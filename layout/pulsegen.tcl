@@ -93,7 +93,7 @@ proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$
 # ---- the routing channel: one Metal3 track per net (y of its own, 0.9 um apart). The ramp node xd and
 # the current source's drain ns take the lowest tracks, next to the switch Msw that joins them, so that
 # their drops are short; xd's other neighbour is the quiet mirror gate vbn.
-set nets {xd vbn ib ref_ck r1 d1 d2 d3 d4 d5 d6 d7 rst x xe xdd pn pa pb samp}
+set nets {xd vbn ib ref_ck r1 d7 rst x xe xdd pn pa pb samp}
 set i 0
 foreach net $nets { set track($net) [expr {10.4 + 0.9*$i}]; incr i }
 # two nets stay down at the NMOS row, on a Metal2 bar across their strips at this height: the current
@@ -105,6 +105,10 @@ proc pin {net x y} {
     global track pins local
     if {[info exists local($net)]} {
         via1 $x $local($net)
+    } elseif {![info exists track($net)]} {
+        global yLP
+        via1 $x $y
+        m2v $x $y $yLP
     } else {
         via1 $x $y
         m2v $x $y $track($net)
@@ -114,6 +118,8 @@ proc pin {net x y} {
 }
 
 set yN 0.9     ;# NMOS active bottom
+set yLM 5.3    ;# MIM bottom of the loads over the cell row
+set yLP 9.3    ;# their top-plate pads
 set yPtop 40.0 ;# PMOS active top
 set yVDD 41.0  ;# VDD rail of the transistor region
 
@@ -127,14 +133,18 @@ proc std {name cell width} {
 # Metal1 joins between neighbours (Y of one to A of the next, at the pins' height 1.52-1.85)
 proc join1 {x1 x2} { rect metal1 $x1 1.52 $x2 1.85 }
 
-# the delay chain and the reset NOR, then xx (x)
+# the delay chain: x1, then xc1..xc7 one to a 4.4 um slot, each with its load right above its output
+# (Cw_r1 over x1, Cc1..Cc7 over xc1..xc7; those loads set the reset and sample timing, so their wiring
+# stays a few um), then the reset NOR xr, xc8 and xx (x)
 set xcur 0.0
-foreach {name cell width} {
-    x1 sg13g2_inv_2 1.92   xc1 sg13g2_inv_1 1.44  xc2 sg13g2_inv_1 1.44  xc3 sg13g2_inv_1 1.44
-    xc4 sg13g2_inv_1 1.44  xc5 sg13g2_inv_1 1.44  xc6 sg13g2_inv_1 1.44  xc7 sg13g2_inv_1 1.44
-    xr sg13g2_nor2_2 2.88  xc8 sg13g2_inv_2 1.92  xx sg13g2_inv_8 4.80
-} { std $name $cell $width }
+std x1 sg13g2_inv_2 1.92
+foreach k {1 2 3 4 5 6 7} {
+    set xcur [expr {4.4 * $k}]
+    std xc$k sg13g2_inv_1 1.44
+}
+foreach {name cell width} {xr sg13g2_nor2_2 2.88  xc8 sg13g2_inv_2 1.92  xx sg13g2_inv_8 4.80} { std $name $cell $width }
 set row1end $xcur
+rect metal1 -0.9 3.56 $row1end 4.0            ;# the row's VDD rail, across the gaps, out to the VDD riser
 join1 [expr {$X(x1)+0.87}] [expr {$X(xc1)+0.625}]
 foreach {a b} {xc1 xc2 xc2 xc3 xc3 xc4 xc4 xc5 xc5 xc6 xc6 xc7} {
     join1 [expr {$X($a)+0.855}] [expr {$X($b)+0.625}]
@@ -144,6 +154,22 @@ join1 [expr {$X(xc8)+0.87}] [expr {$X(xx)+0.805}]
 pin ref_ck [expr {$X(x1)+0.445}] 1.685
 pin r1     [expr {$X(x1)+1.2}]   1.685
 foreach k {1 2 3 4 5 6 7} { pin d$k [expr {$X(xc$k)+0.97}] 2.7 }
+# the loads over the row: MIM from 5.3 um, top plate by a TopMetal1 strap to a pad at 9.3 um on the
+# pin's own drop; bottom plates joined in Metal5 along their lower edge and tied to the VSS rail at x = 3
+proc lowcap {name cell w x} {
+    global yLM yLP
+    place $cell $name [expr {$x - $w/2}] $yLM
+    set bottom [expr {$w < 1.64 ? $yLM - 0.055 : $yLM + $w/2}]   ;# (a small cap's TopMetal1 covered whole: TM1.a)
+    rect metal6 [expr {$x - 0.9}] $bottom [expr {$x + 0.9}] [expr {$yLP + 0.9}]
+    via2 $x $yLP; via3 $x $yLP; via4 $x $yLP; topvia $x $yLP
+    sq metal3 $x $yLP 0.2                                        ;# M3.d (area)
+}
+lowcap Cw_r1 pg_c141 1.41 [expr {$X(x1)+1.2}]
+foreach k {1 2 3 4 5 6 7} { lowcap Cc$k pg_c260 2.6 [expr {$X(xc$k)+0.97}] }
+rect metal5 [expr {$X(x1)+1.2-1.305}] [expr {$yLM - 0.6}] [expr {$X(xc7)+0.97+1.9}] [expr {$yLM - 0.2}]
+rect metal5 2.4 -0.3 3.6 [expr {$yLM - 0.4}]
+via1 3.0 0; via2 3.0 0; via3 3.0 0; via4 3.0 0
+foreach layer {metal2 metal3} { sq $layer 3.0 0 0.2 }
 pin r1     [expr {$X(xr)+0.94}]  1.685
 pin d7     [expr {$X(xr)+1.96}]  1.685
 pin rst    [expr {$X(xr)+2.52}]  1.70
@@ -262,7 +288,6 @@ set mos1 [expr {$xcur + 1.0}]
 set xl -3.5
 rect metal1 $xl -0.22 $mos1 0.22                           ;# VSS rail (the rows' own rails continue it)
 tap psd psc [expr {$xr0 - 0.4}] -0.22 [expr {$xr0 + 1.6}] 0.22   ;# substrate taps under Rf
-rect metal1 -0.9 3.56 0 4.0                                ;# the row's VDD rail, out to the VDD riser
 rect metal1 -0.9 [expr {$yVDD - 0.22}] $mos1 [expr {$yVDD + 0.22}]
 via1 -0.6 3.78
 m2v -0.6 3.78 $yVDD
@@ -276,12 +301,10 @@ tap nsd nsc [expr {[lindex $pspan 0] + 0.5}] [expr {$yVDD - 0.22}] [expr {[linde
 set yC [expr {$yVDD + 4.1}]
 set yPad [expr {$yVDD + 2.3}]
 set caps {
-    Cw_r1 pg_c141 1.41 r1   Cc1 pg_c260 2.6 d1   Cc2 pg_c260 2.6 d2   Cc3 pg_c260 2.6 d3
-    Cc4 pg_c260 2.6 d4      Cc5 pg_c260 2.6 d5   Cc6 pg_c260 2.6 d6   Cc7 pg_c260 2.6 d7
     Cw_x pg_c141 1.41 x     Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
     Cw_xe pg_c115 1.15 xe   Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb
 }
-set x 0.0
+set x [expr {$row1end - 4.0}]
 foreach {name cell w net} $caps {
     set slot [expr {max($w + 1.8, 3.6)}]   ;# TopMetal1 space 1.64 between plates and straps
     set xc [expr {$x + $slot/2}]
