@@ -120,8 +120,8 @@ proc pin {net x y} {
 set yN 0.9     ;# NMOS active bottom
 set yLM 5.3    ;# MIM bottom of the loads over the cell row
 set yLP 9.3    ;# their top-plate pads
-set yPtop 40.0 ;# PMOS active top
-set yVDD 41.0  ;# VDD rail of the transistor region
+set yPtop 33.0 ;# PMOS active top
+set yVDD 34.0  ;# VDD rail of the transistor region
 
 # ---- standard cells on the VSS rail (cell origin at its lower left, VSS centred on y = 0, VDD on 3.78)
 proc std {name cell width} {
