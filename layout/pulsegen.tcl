@@ -4,7 +4,9 @@
 #
 # What it draws, signal from left to right, and why:
 # - the kit's standard cells (read from the kit's GDS, unchanged) on one VSS rail at y = 0 (VDD at 3.78 um):
-#   x1, the delay chain xc1..xc7, the reset NOR xr, xc8 and xx (inv_8, node x) on the left; further right,
+#   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7, or Cw_r1 for x1, right
+#   above its output, since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
+#   (inv_8, node x) on the left; further right,
 #   beside the ramp switch, the two matched gate pairs xt1/xt2 (xd -> xdd) and xe1/xe2 (x -> xe), so that
 #   the two NAND inputs see alike wiring. Neighbours on one net are joined in Metal1.
 # - the transistors, each in an x column of its own: NMOS on the VSS rail, PMOS under a VDD rail at the
@@ -19,8 +21,8 @@
 # - a routing channel between the two transistor rows: every other net is one Metal3 track (0.9 um apart),
 #   reached by Metal2 drops from its pins. Every pin has an x of its own (no two columns share an x), so no
 #   two drops meet; xd and the quiet bias nets take the lowest tracks.
-# - above everything the row of the other cmim capacitors (delay loads Cc1..Cc7, the filter cap Cb and the
-#   estimated wire loads Cw_*, which stay in the schematic for now), bottom plates joined in Metal5 to VSS,
+# - above everything the row of the other cmim capacitors (the filter cap Cb and the estimated wire loads
+#   Cw_x, Cw_xdd, Cw_xe, Cw_pn, Cw_pb, which stay in the schematic for now), bottom plates joined in Metal5 to VSS,
 #   each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
 # - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
 #   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject

@@ -192,7 +192,10 @@ On a fresh machine with the kit (`$PDK_ROOT`), ngspice, xschem, Icarus, Yosys an
 Both install the Python packages that the project imports into `build/venv` first (`make setup`).
 `.ci/run` does the same from a clean tree, with the apt packages it needs, and prints `signoff/pending`.
 Other targets: `make bench-NAME` (one bench at tt), `make logic`, `make reset`, `make synth-logic`,
-`make loop-long` (the closed loop 400 ns at tt), `make loop-spur-check` (the spur at slow at two step sizes).
+`make loop-long` (the closed loop 400 ns at tt), `make loop-spur-check` (the spur at slow at two step sizes),
+`make layout` (the drawn blocks: build/gds/CELL.gds from each Magic script layout/CELL.tcl, which Magic,
+KLayout and the kit's PCells build; `make signoff` runs it too). The drawn blocks are signed off on their
+extracted layouts by `signoff/ebsc_sampler.toml`; a picture of each is in docs/ (docs/plot_layout.py).
 
 `signoff` is a tool that the project needs: it judges every row of the specification. Only its last line
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed stands in

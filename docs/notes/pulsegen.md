@@ -63,36 +63,36 @@ schematic, 2026-12-19): window 61.6 / 74.6 / 47.3 ps at tt / slow / fast, samp a
 
 # pulsegen: layout
 
-**What is drawn.** `layout/pulsegen.tcl` (Magic, `make layout` -> build/gds/pulsegen.gds, 85 x 56 um with
-the ring; picture: docs/layout_pulsegen.png, written by docs/plot_layout.py from the built GDS). The kit's
-standard cells from its GDS, and the MOS, cap_cmim and rppd as the kit's KLayout PCells (layout/pcells.py),
-both read into Magic after `gds readonly true`; the script adds the gate contacts, the wiring, the rail taps
-and a p+ substrate ring in Metal1 round the block, tied to VSS (the detector's HBT pair sits next to it).
-Standard cells and NMOS share one VSS rail; the PMOS of the NAND and the output inverters sit under a VDD
-rail at the top; every net is one Metal3 track reached by Metal2 drops, and every pin has an x column of its
-own, so no two drops can meet. The ramp node is drawn short on purpose: Mpu sits low beside the switch Msw
-in an n-well joined to the next cell's, Cd lies over the matched pair xt1/xt2 with its top plate on xd's
-own track, and ns (Mcs to Msw) and nm (Mnn1 to Mnn2) are short Metal2 bars at the NMOS row. The other
-capacitors (Cc1..Cc7, Cb, the Cw_* estimates, which stay in the schematic for now) are in a row above.
+**What is drawn.** `layout/pulsegen.tcl` (Magic, `make layout` -> build/gds/pulsegen.gds, 101 x 60 um with
+the ring, 6058 um2 by signoff's count; picture: docs/layout_pulsegen.png, written by docs/plot_layout.py from
+the built GDS). The kit's standard cells from its GDS, and the MOS, cap_cmim and rppd as the kit's KLayout
+PCells (layout/pcells.py), both read into Magic after `gds readonly true`; the script adds the gate contacts,
+the wiring, the rail taps and a p+ substrate ring in Metal1 round the block, tied to VSS (the detector's HBT
+pair sits next to it). Standard cells and NMOS share one VSS rail; the PMOS of the NAND and the output
+inverters sit under a VDD rail at the top; every other net is one Metal3 track reached by Metal2 drops, and
+every pin has an x column of its own, so no two drops can meet. The timing nodes are drawn short on purpose:
+each delay-chain inverter has a 4.4 um slot with its load (Cc1..Cc7, Cw_r1) right above its output; Mpu sits
+low beside the switch Msw in an n-well joined to the next cell's; Cd lies over the matched pair xt1/xt2 with
+its top plate on xd's own track; ns (Mcs to Msw) and nm (Mnn1 to Mnn2) are short Metal2 bars at the NMOS
+row. Cb and the other Cw_* estimates (kept in the schematic for now) are in a row above.
 
 **Result** (signoff 1.4, 2026-12-19): `signoff run signoff/ebsc_sampler.toml --only drc,lvs`: drc passes
 (no violation in the kit's KLayout deck; antennas and density not run), lvs passes ("62 devices and 6 ports
 match", port order as configured). `signoff extract signoff/ebsc_sampler.toml pulsegen` writes
-build/extracted/pulsegen.spice (wiring on xd 5.0 fF, on x 14.9, pn 14.3, xdd 12.1, xe 10.2 fF).
+build/extracted/pulsegen.spice: 140 fF of wiring in all; on xd 4.7 fF, d1..d6 3.3 fF each, d7 9.6, r1 8.8,
+x 13.1, xe 10.3, xdd 11.9, pn 13.8, pb 11.8 fF.
 The pulsegen bench on that extracted netlist (benches/pulsegen.sp; the refbuf, the bias cell and the cspd
 load from their schematics; `signoff sim signoff/ebsc_sampler.toml pulsegen --corner C`, 2026-12-19):
 
-| corner | width_ps | samp_top_ps | ref_to_samp_ps | rst_gap_ps | hold_share | schematic width_ps |
+| corner | width_ps | samp_top_ps | ref_to_samp_ps | rst_gap_ps | hold_share | schematic: width_ps, ref_to_samp_ps, hold_share |
 |---|---|---|---|---|---|---|
-| tt   | 64.6 | 29.7 | 1329 | 117 | 0.756 | 61.6 |
-| slow | 76.3 | 20.0 | 1939 | 170 | 0.640 | 74.6 |
-| fast | 50.0 | 25.4 |  921 |  84 | 0.834 | 47.3 |
+| tt   | 68.7 | 34.5 | 1145 | 121 | 0.799 | 61.6, 1040, 0.83 |
+| slow | 85.1 | 34.6 | 1673 | 175 | 0.703 | 74.6, 1500, 0.74 |
+| fast | 52.2 | 28.1 |  793 |  87 | 0.864 | 47.3, 720, 0.88 |
 
-The row sampling_window (31-94 ps) is met at all three corners on the extracted layout. At tt the width is
-the same within 0.2 ps at 30 and 70 % duty (64.7, 64.5 ps). The delay chain is slower than in the
-schematic (reference to sample 1.33 ns at tt against 1.04 ns; hold share 0.76 against 0.83): its loads
-Cc1..Cc7 hang in the capacitor row, so each of d1..d7 carries 5.6 to 15.5 fF of extracted wiring besides
-its 10 fF cap (from the extracted netlist; not yet shown as a waveform).
+The row sampling_window (31-94 ps) is met at all three corners on the extracted layout (9 ps of margin at
+slow). It stays in signoff/pending all the same: its bench's load, the cspd, has no layout yet, and
+signoff counts such a run as one on the schematic.
 
 **What failed while drawing, cause and fix.**
 - Magic's `getcell` put each PCell's bounding box, not its origin, on the given point (the GDS showed the
@@ -101,24 +101,31 @@ its 10 fF cap (from the extracted netlist; not yet shown as a waveform).
   ring and on the one-pin tracks of ref_ck and rst (0.4 x 0.3 um); Cnt.c and Cnt.g2 (1324 and 822) on every
   tap: Magic's psc/nsc draws its contact row out to the edge of the painted diffusion, leaving no Activ or
   pSD round the contacts; TM1.a (18) on the 1.15 and 1.41 um cmim PCells, whose TopMetal1 (1.26 um) is
-  under the 1.64 um minimum. Fixes: tracks at least 1 um long and 0.4 um pads on the stack; each tap's
+  under the 1.64 um minimum. Fixes: tracks at least 1 um long and 0.4 um pads on the stacks; each tap's
   diffusion painted 0.12 um wider than its contact row; the TopMetal1 strap (1.8 um) covers a small cap's
   TopMetal1 whole.
 - Act.b: the substrate taps under two neighbouring NMOS columns ended 0.2 um apart; they now abut. M2.b: a
   notch between the two via pads of a short Metal2 drop (drop 0.24, pads 0.29 um); the drops are now as
   wide as the pads. M5.b: Cd's bottom plate 0.2 um from the Metal5 island of its own top-plate via; Cd moved
-  0.6 um lower.
+  0.6 um lower. M3.d again on the Metal3 pads of the low loads' stacks; pads of 0.4 um.
 - LVS matched from the first run.
 
-**What failed in simulation, cause and fix.** The first layout (all transistors in one row of columns, the
-capacitors in the top row, tracks 0.6 um apart) gave width_ps = 102.9 at tt on the extracted netlist,
-outside 31-94 (schematic 61.6). Cause (seen in the extracted netlist, not in a waveform): 17.3 fF of wiring
-on the ramp node xd, 5.5 fF of it coupling to xe and 3.7 fF to xdd (adjacent tracks 0.3 um apart over
-about 17 um) and 2.9 fF to ns (Msw's two drops side by side), against about 24 fF of Cd and gates that
-the schematic counts. Second layout (the matched pairs beside the switch, xd and ns on the lowest tracks,
-tracks 0.9 um apart, the VDD riser moved off Mpu's drop): xd 9.5 fF, width 83.6 ps at tt but 110.4 ps at
-slow. Third layout (as drawn now, above): xd 5.0 fF, 64.6 / 76.3 / 50.0 ps.
+**What failed in simulation, cause and fix** (tt unless named; extracted netlist, bench as above).
+- First layout (all transistors in one row of columns, every capacitor in the top row, tracks 0.6 um apart):
+  width 102.9 ps, outside 31-94 (schematic 61.6). Cause, seen in the extracted netlist (not in a waveform):
+  17.3 fF of wiring on the ramp node xd, 5.5 fF of it coupling to xe and 3.7 fF to xdd (adjacent tracks
+  0.3 um apart over about 17 um) and 2.9 fF to ns (Msw's two drops side by side), against about 24 fF of
+  Cd and gates that the schematic counts. Fix in two steps: the matched pairs beside the switch, xd and ns
+  on the lowest tracks, tracks 0.9 um apart, the VDD riser off Mpu's drop (xd 9.5 fF: 83.6 ps, but 110.4 ps
+  at slow); then Mpu low, Cd on xd's track, ns and nm as local bars (xd 5.0 fF: 64.6 / 76.3 / 50.0 ps at
+  tt / slow / fast).
+- With the chain's loads in the top row, the reference-to-sample delay was 1.33 ns and the hold share 0.76
+  (schematic 1.04 ns, 0.83): d1..d7 carried 5.6 to 15.5 fF of wiring besides their 10 fF loads. Fix: each
+  load right above its inverter (d1..d6 3.3 fF): 1.15 ns, 0.80, width 61.3 ps.
+- Moving the PMOS row 7 um lower (as drawn now) took 1 to 2 fF off xe, xdd, pn and pb and widened the window
+  from 61.3 to 68.7 ps: the window is this sensitive to the wiring of its inputs and of the pulse's own
+  stages (a cause inferred from the two extracted netlists; not traced in waveforms).
 
-**Still open.** The schematic carries no wire load on xd, the node the window is most sensitive to, and
-none on d1..d7: the extracted netlist is the one to use for this block. Moving Cc1..Cc7 next to their
-inverters would bring the reset and sample timing back towards the schematic's.
+**Still open.** The schematic carries no wire load on xd and d1..d7, and Cw_* estimates of 2-3 fF where the
+layout has 10-14 fF: the extracted netlist is the one to use for this block. The window's sensitivity to a
+few fF (above, and in Cd, earlier in these notes) remains a property of the circuit.
