@@ -63,7 +63,7 @@ schematic, 2026-12-19): window 61.6 / 74.6 / 47.3 ps at tt / slow / fast, samp a
 
 # pulsegen: layout
 
-**What is drawn.** `layout/pulsegen.tcl` (Magic, `make layout` -> build/gds/pulsegen.gds, 101 x 60 um with
+**What is drawn.** `layout/pulsegen.tcl` (Magic, `make layout` -> build/gds/pulsegen.gds, 108 x 56 um with
 the ring, 6058 um2 by signoff's count; picture: docs/layout_pulsegen.png, written by docs/plot_layout.py from
 the built GDS). The kit's standard cells from its GDS, and the MOS, cap_cmim and rppd as the kit's KLayout
 PCells (layout/pcells.py), both read into Magic after `gds readonly true`; the script adds the gate contacts,
