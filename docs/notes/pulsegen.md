@@ -108,7 +108,9 @@ signoff counts such a run as one on the schematic.
   notch between the two via pads of a short Metal2 drop (drop 0.24, pads 0.29 um); the drops are now as
   wide as the pads. M5.b: Cd's bottom plate 0.2 um from the Metal5 island of its own top-plate via; Cd moved
   0.6 um lower. M3.d again on the Metal3 pads of the low loads' stacks; pads of 0.4 um.
-- LVS matched from the first run.
+- LVS matched from the first run. As a check of that check, a copy of the script with the NOR's two
+  inputs swapped (r1 and d7) was built and lvs failed on it ("nets wired differently ... r1, d7"; run by
+  hand, 2026-12-19).
 
 **What failed in simulation, cause and fix** (tt unless named; extracted netlist, bench as above).
 - First layout (all transistors in one row of columns, every capacitor in the top row, tracks 0.6 um apart):
