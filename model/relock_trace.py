@@ -43,7 +43,7 @@ class TracePlant(Plant):
             self._slept = True
         return super().step(dt, ctl)
 
-    def _edge(self, pump):
+    def _edge(self, ota, pump):
         if self._slept and self.running and self.edge_count % 4 == 0:
             f = self.frequency()
             delta = helper.helper_error(self.h, f / (4 * self.ratio))
@@ -51,8 +51,8 @@ class TracePlant(Plant):
             self.edges.append({"t": self.next_edge, "delta_s": delta, "dz": int(helper.in_dead_zone(delta, self.p.dz_half_s)),
                                "q_c": q, "vctrl": float(self.x[lpf.VCTRL]), "v_c1": float(self.x[lpf.VC1]),
                                "f_vco": f, "dt_s": detector.wrap_offset(-self.e / f, 1.0 / f),
-                               "ota": int(self.ota_asked), "pump": int(pump)})
-        super()._edge(pump)
+                               "ota": int(ota), "pump": int(pump)})
+        super()._edge(ota, pump)
 
 
 def relock_traced(p, seed=1, standby_s=1e-3, settle_s=3e-6, align_divider=True):
