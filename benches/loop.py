@@ -61,7 +61,6 @@ START_PS = -10.0
 # (180 ns at ratio 31), 176 ns at fast and 216 ns at slow: the run is 250 ns at every corner, about 17
 # minutes at 10 ms per step (cells of 2026-12-19 at tt); `make loop-long` runs 400 ns for the record.
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "250")) * 1e-9
-OTA_AFTER_REF = 1e-9     # ota_en's edge (benches/loop.sp tota) after the reference's first edge in the closed-loop run
 TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
 HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)
@@ -539,13 +538,12 @@ class Bench:
 
     # ---- the closed-loop run
 
-    def closed_loop(self, band, vinit, delay, first_ref4, tstop=None, fine=True, more=()):
+    def closed_loop(self, band, vinit, delay, first_ref4, tstop=None, fine=True):
         """The closed-loop run; returns (t, {vector: v}). first_ref4 is the first ref4 edge's time after
-        the reference's first edge (from the timing run): the pump is enabled 2 ns after it. `more`: further
-        vectors to save beside the bench's own."""
+        the reference's first edge (from the timing run): the pump is enabled 2 ns after it."""
         tstop = TSTOP if tstop is None else tstop
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
-                   "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)", *more]
+                   "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)"]
         window = SPUR_CYCLES / F_REF
         step = 1.0 / (self.f_target * SPUR_STEPS)
         if fine and SPUR_HALVING:
@@ -555,7 +553,7 @@ class Bench:
         else:
             extra = []
         return self.run("loop", tstop, vectors, extra=extra, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
-                        otaon=1, cpon=1, tota=delay + OTA_AFTER_REF, tcp=first_ref4 + delay + 2e-9)
+                        otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
 
     def figures(self, t, v, delay):
         period_ref = 1.0 / F_REF

@@ -12,11 +12,9 @@ cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agree
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
-  per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies;
-  seventeen more in the band nearest the target (vctrl 0.2 to 1.0 V in 50 mV steps, TUNE_V) give its tuning
-  curve (the model's VCO: frequency linear between the points, other bands scaled by (f / f_band)^3, the same
-  varactor), the lock voltage and Kvco there, the chord Kvco over 0.45-0.75 V (the record's one figure per
-  band) and, at 0.45 and 0.75 V, the tank's amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
+  per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
+  (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
+  amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
@@ -26,11 +24,7 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   the hold share D from the samp fall to the rst rise, the held common mode;
 - OTA (model_ota.sp, ota with the bias cell): .ac 1 kHz..1 GHz gives Gm (1 kHz) and the pole that gives the
   same phase lag at 4 MHz; a dc sweep of vid +-0.4 V the current limit (smaller side); .noise the output
-  noise current at the hold bias; two transients with en rising (100 ps edge through 1 kohm, as the loop
-  deck drives ota_en) and the input held at +-40 mV give the switch-on: the delay to the output switch's
-  close (the current difference at half its settled value) and the delay from which the OTA's current counts
-  (the ideal switch that delivers the same charge over the 40 ns after the edge's middle: the current of the
-  open interval is held on the OTA's output node and passes when the switch closes);
+  noise current at the hold bias;
 - filter (model_lpf.sp): .ac of the lpf cell, fitted to Y = s C2 + s C1 / (1 + s R C1);
 - helper (model_helper.sp, pfd and cp): short transients at div offsets from 0 to 1 ns on both sides; dead
   zone (|Q| through half the charge at +-1 ns: the smaller side), charge (the smaller of +-1 ns);
@@ -47,24 +41,14 @@ Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (be
 transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
-The plant starts from the closed-loop run's own start: its preset vctrl, the band's frequency moved to the loop
-deck's holdover frequency there (band_shift_ppm: the loop deck against the model's band), the phase at the
-first sampling instant, and ota_en rising when the deck's does (ota_start_ns after the first sampling instant;
-the output switch closes ota_on_ns later); the helper is on from the first edge (the deck's sits in its dead
-zone). Both phases at every reference edge go to agreement_phases.txt.
-Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz (Kvco: the chord over 0.45-0.75 V in the
-target band), the same with Kvco at the lock voltage (bandwidth_lock_mhz, phase_margin_lock_deg,
-crossover_lock_mhz; for the record); cold_start_us and relock_us (worst of
+Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
 jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps, offset_ps,
-hold_share, gm_us, ota_pole_mhz, ota_store_ns, ota_on_ns, r_kohm, c1_pf, c2_pf, kvco_mhz_per_v (chord),
-kvco_lock_mhz_per_v (the curve's slope at the lock voltage vlock_v), kvco_curve_min/max_mhz_per_v, dz_half_ps,
-q_helper_fc, leak_pa, ...).
+hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf, kvco_mhz_per_v, dz_half_ps, q_helper_fc, leak_pa, ...).
 The helper pump is not a noise source here: in lock it sits in its dead zone and gives no charge.
 Printed (bench agreement): step_error_pct, step_error_own_end_pct (each run against its own end phase),
-start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps, worst_edge,
-band_shift_ppm, kvco_start_mhz_per_v, ota_start_ns.
+start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps.
 """
 
 import concurrent.futures
@@ -92,13 +76,6 @@ F_REF = 250e6
 PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
 AGREE_TSTOP = 200e-9  # the agreement's closed-loop run: the phase step's response (settled by 164-228 ns)
-# Saved beside the lock bench's vectors in the agreement's closed-loop run (loop.txt), for the record: the
-# detector's held outputs, the OTA's enable and its output switch's gate, the filter's C1 plate, the reset.
-AGREE_SAVED = ("v(xana.pd_p)", "v(xana.pd_n)", "v(ota_en)", "v(xana.xota.enh)", "v(xana.xlpf.vz)", "v(xana.rst)")
-TUNE_V = [round(0.20 + 0.05 * k, 2) for k in range(17)]   # the tuning curve's control voltages, 0.2..1.0 V
-OTA_EDGE_S = 2e-9      # the OTA's switch-on runs: the enable's edge
-OTA_ON_RUN_S = 40e-9   # and the run after it (the output switch is fully on by then at every corner)
-OTA_ON_VID = 0.04      # V, the held input (about 5 uA out, inside the current limit)
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
@@ -416,27 +393,6 @@ class Blocks:
         i_n2 = (n[:, 1] / 100e3) ** 2
         return {"gm": float(abs(gm0)), "pole": pole, "lag4": lag, "imax": imax, "noise_f": n[:, 0], "noise_i2": i_n2}
 
-    def ota_switch_on(self, vcm):
-        """The OTA's switch-on: en rises at OTA_EDGE_S (100 ps edge through 1 kohm, as the loop deck drives
-        ota_en) with the input held at +-OTA_ON_VID and vctrl held at 0.6 V, OTA_ON_RUN_S after it; from the
-        two output currents (model_fit.switch_on) the delay after the edge's middle from which the OTA's
-        current counts (held on its output node until the switch closes) and the delay to the close. The plant
-        counts from the edge where the first comes out negative (model_fit.switch_on)."""
-        mid, end = OTA_EDGE_S + 50e-12, OTA_EDGE_S + OTA_ON_RUN_S
-        runs = {}
-        for sign, tag in ((1, "pos"), (-1, "neg")):
-            data = self.r.folder / f"ota_on_{tag}.txt"
-            ctl = [f"tran 10p {end:.6g} 0 20p", f"wrdata {data} i(vout)"]
-            self.r.run(f"ota_on_{tag}", "ota", ctl, {"vcm": vcm, "otaon": 0, "vid": f"{sign * OTA_ON_VID:.4g}",
-                                                    "ten": f"{OTA_EDGE_S:.6g}"})
-            runs[tag] = fit.read_columns(data, 2)
-        t = runs["pos"][:, 0]
-        i_neg = np.interp(t, runs["neg"][:, 0], runs["neg"][:, 1])
-        try:
-            return fit.switch_on(t, runs["pos"][:, 1], i_neg, mid)
-        except fit.FitError as error:
-            raise BenchError(f"ota: {error}") from None
-
     def ota_leak_off(self, vcm):
         """Output current of the disabled ota at 0.6 V (bias on): its tristate leakage."""
         log = self.r.run("ota_off", "ota", ["op", *_echo("ioff", "i(vout)")], {"vcm": vcm, "otaon": 0})
@@ -586,22 +542,19 @@ def measure(runner):
         except fit.FitError as error:
             raise BenchError(f"band table: {error}") from None
         band = int(np.argmin([abs(f - f_t) for f in freqs]))
-        # the tuning curve of the band nearest the target, over the whole control range
-        tune_jobs = {v: pool.submit(b.tank_tran, band, v, f"tank_tune_{v:.2f}") for v in TUNE_V}
-        tune = {v: job.result() for v, job in tune_jobs.items()}
-        try:
-            tune_v, tune_f, v_lock_curve, kvco_lock = fit.tuning_curve(list(tune), [f for f, _ in tune.values()], f_t)
-        except fit.FitError as error:
-            raise BenchError(f"band {band}: {error}") from None
-        (f_lo, amp_lo), (f_hi, amp_hi) = tune[0.45], tune[0.75]
-        kvco = (f_hi - f_lo) / 0.30          # the chord over 0.45-0.75 V (the record's one figure per band)
-        v_lock = 0.45 + (f_t - f_lo) / kvco  # where the chord meets the target (the noise and leakage runs' vctrl)
+        lo = pool.submit(b.tank_tran, band, 0.45, "tank_kvco_lo")
+        hi = pool.submit(b.tank_tran, band, 0.75, "tank_kvco_hi")
+        f_lo, amp_lo = lo.result()
+        f_hi, amp_hi = hi.result()
+        kvco = (f_hi - f_lo) / 0.30
+        if kvco <= 0:
+            raise BenchError(f"the VCO's frequency does not rise with vctrl in band {band} ({f_lo:.6g} -> {f_hi:.6g} Hz)")
+        v_lock = 0.45 + (f_t - f_lo) / kvco
         amp = (amp_lo + amp_hi) / 2
         tn_job = pool.submit(b.tank_noise, band, min(max(v_lock, 0.2), 1.0))
         isf_job = pool.submit(b.tank_isf, band, min(max(v_lock, 0.2), 1.0), amp / ((2 * math.pi * f_t) ** 2 * ind))
         leak_job = pool.submit(b.leak, min(max(v_lock, 0.2), 1.0))
         det = b.detector(amp, pool)
-        ota_on_job = pool.submit(b.ota_switch_on, det["vcm"])
         ota = b.ota(det["vcm"])
         leak_off = b.ota_leak_off(det["vcm"])
         r, c1, c2_lpf = lpf_job.result()
@@ -612,19 +565,15 @@ def measure(runner):
         gamma_rms, isf_phases, isf_gammas = isf_job.result()
         leak = leak_job.result()
         preset = preset_job.result()
-        ota_on = ota_on_job.result()
-    # band frequencies at v_ref_band = 0.6 V: the table, shifted so the target band meets the chord of its own
-    # transients at 0.45 and 0.75 V there (the linear VCO's line); the curve is kept against that frequency
+    # band frequencies at v_ref_band = 0.6 V: the table, shifted so the target band meets its own transients
     f_mid = f_lo + kvco * 0.15
     scale = f_mid / freqs[band]
     table = [f * scale for f in freqs]
     kvcos = [kvco * (f / table[band]) ** 3 for f in table]
     p = Params(f_ref=F_REF, ratio=runner.ratio, kpd_v_per_s=det["kpd"], offset_s=det["offset"], hold_share=det["hold"],
-               gm_s=ota["gm"], ota_pole_hz=ota["pole"], ota_imax_a=ota["imax"], ota_store_s=max(ota_on[0], 0.0),
-               ota_on_s=ota_on[1], r_ohm=r, c1_f=c1,
+               gm_s=ota["gm"], ota_pole_hz=ota["pole"], ota_imax_a=ota["imax"], r_ohm=r, c1_f=c1,
                c2_f=c2_lpf + c_var + c_direct, varactor_pole_hz=1 / (2 * math.pi * r_feed * c_var),
-               band_freq_hz=table, v_ref_band=0.6, kvco_hz_per_v=kvcos, tune_band=band,
-               tune_v=[float(v) for v in tune_v], tune_hz=[float(f - f_mid) for f in tune_f], vctrl_min=0.2, vctrl_max=1.0,
+               band_freq_hz=table, v_ref_band=0.6, kvco_hz_per_v=kvcos, vctrl_min=0.2, vctrl_max=1.0,
                dz_half_s=min(helper["dz_neg"], helper["dz_pos"]), q_helper_c=min(helper["q_pos"], helper["q_neg"]),
                helper_delay_s=0.0, leak_a=leak,
                source=f"benches/model.py at {runner.corner}, ratio {runner.ratio} (schematic)")
@@ -644,11 +593,7 @@ def measure(runner):
         "tank_l_nh": ind * 1e9, "tank_c_pf": c_eff * 1e12,
         "f_band0_ghz": table[0] / 1e9, "f_band31_ghz": table[31] / 1e9, "band_target": band,
         "f_band_target_ghz": table[band] / 1e9, "band_table_anchor_error_mhz": (freqs[band] - f_mid) / 1e6,
-        "kvco_mhz_per_v": kvco / 1e6, "vlock_v": v_lock, "vlock_curve_v": v_lock_curve,
-        "kvco_lock_mhz_per_v": kvco_lock / 1e6, "f_curve_0v6_ghz": float(np.interp(0.6, tune_v, tune_f)) / 1e9,
-        "kvco_curve_min_mhz_per_v": float(np.min(np.diff(tune_f) / np.diff(tune_v))) / 1e6,
-        "kvco_curve_max_mhz_per_v": float(np.max(np.diff(tune_f) / np.diff(tune_v))) / 1e6,
-        "ota_store_ns": ota_on[0] * 1e9, "ota_on_ns": ota_on[1] * 1e9,
+        "kvco_mhz_per_v": kvco / 1e6, "vlock_v": v_lock,
         "dz_neg_ps": helper["dz_neg"] * 1e12, "dz_pos_ps": helper["dz_pos"] * 1e12, "dz_half_ps": p.dz_half_s * 1e12,
         "q_helper_pos_fc": helper["q_pos"] * 1e15, "q_helper_neg_fc": helper["q_neg"] * 1e15,
         "q_helper_fc": p.q_helper_c * 1e15, "q_inside_dz_fc": helper["q_inside"] * 1e15,
@@ -683,13 +628,9 @@ def jitter(p, n, temp_c):
     return out
 
 
-def model_figures(record):
-    """The loop's figures from the record; the sequence figures are the worst of SEEDS fixed seeds. The rows'
-    figures are computed on the record's linear VCO (Params.linear: the chord over 0.45-0.75 V, the OTA
-    switched at once) as they were before the tuning curve was measured; the small-signal figures at the
-    lock voltage's Kvco are printed beside them for the record. Returns (figures, failures): a figure that
-    cannot be computed is left out and its reason listed."""
-    p = record.linear()
+def model_figures(p):
+    """The loop's figures from the record; the sequence figures are the worst of SEEDS fixed seeds. Returns
+    (figures, failures): a figure that cannot be computed is left out and its reason listed."""
     out, failures = {}, []
     try:
         fc, pm = zloop.crossover_and_margin(p)
@@ -700,17 +641,6 @@ def model_figures(record):
         out["bandwidth_mhz"] = zloop.bandwidth(p) / 1e6
     except ValueError as error:
         failures.append(f"bandwidth: {error}")
-    # The same small-signal figures in the band of the tuning curve with Kvco taken where it meets the target
-    # (the curve's slope there), for the record: the rows above keep the chord over 0.45-0.75 V in the band
-    # nearest the target at v_ref_band (docs/notes/model.md section 13).
-    at_lock = zloop.at_lock(record)
-    band = record.tune_band if record.has_tuning_curve else None
-    try:
-        fc, pm = zloop.crossover_and_margin(at_lock, band)
-        out.update(crossover_lock_mhz=fc / 1e6, phase_margin_lock_deg=pm,
-                   bandwidth_lock_mhz=zloop.bandwidth(at_lock, band) / 1e6)
-    except ValueError as error:
-        failures.append(f"loop at the lock voltage's Kvco: {error}")
     colds, relocks, droops, bands = [], [], [], []
     try:
         for seed in range(1, SEEDS + 1):
@@ -747,7 +677,7 @@ def main():
             out = agreement(runner, p)
         else:
             figs, failures = model_figures(p)
-            jit = jitter(p.linear(), n, runner.temp)
+            jit = jitter(p, n, runner.temp)
             out = {"ratio": runner.ratio, **figs, "jitter_rms_ps": jit["total"] * 1e12,
                    **{f"jitter_{k}_ps": v * 1e12 for k, v in jit.items() if k not in ("total", "vco_free_1mhz_dbc")},
                    "vco_free_1mhz_dbc": jit["vco_free_1mhz_dbc"], **rec}
@@ -780,8 +710,7 @@ def agreement(runner, p):
         delay = b.reference_delay(edges)
         # The phase-step response is compared over AGREE_TSTOP: the step's main transient, without the
         # lock bench's settling tail and spectrum window.
-        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], tstop=AGREE_TSTOP, fine=False,
-                             more=AGREE_SAVED)
+        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], tstop=AGREE_TSTOP, fine=False)
         period = 1.0 / b.f_target
         middles = b.middles(t, v["v(xana.samp)"])
         vco_edges = tm.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
@@ -789,70 +718,42 @@ def agreement(runner, p):
         phases = tm.edge_offsets(vco_edges, middles, period)
     except tm.MeasureError as error:
         raise BenchError(f"transistor loop: {error}") from None
-    # ota_en's source (benches/loop.sp: 100 ps edge from tota) is halfway up 50 ps after tota; the model bench
-    # measures the OTA's switch-on delay from there (Blocks.ota_switch_on)
-    ota_start = delay + loop.OTA_AFTER_REF + 50e-12 - middles[0]
-    return compare(p, band, edges["f_hold"], phases, vinit, record=runner.folder / "agreement_phases.txt",
-                   ota_start_s=ota_start)
+    return compare(p, band, edges["f_hold"], phases, vinit)
 
 
-def model_phases(p, band, f_start, phase0, count, vctrl_start=None, ota_start_s=0.0):
-    """The plant from a start: the band, the frequency f_start, the VCO edge phase0 after the first sampling
-    instant (the plant's t = 0); helper on from the first edge. vctrl_start: the control voltage of the
-    start (the transistor deck's preset), the band's frequency moved so that it gives f_start there (the
-    deck's own holdover frequency); None: vctrl where the model's band meets f_start. ota_start_s: when
-    ota_en rises, after the first sampling instant (the OTA's output switch then closes ota_on_s later;
-    negative: before it). Returns the phase at each of `count` reference edges and the start vctrl."""
-    import dataclasses
+def model_phases(p, band, f_start, phase0, count):
+    """The plant from a start: the band, the frequency f_start (vctrl where the model's band meets it), the
+    VCO edge phase0 after the first sampling instant; OTA and helper on from the first edge. Returns the
+    phase at each of `count` reference edges and the start vctrl."""
     from model.plant import Plant
-    if vctrl_start is None:
-        v_model = p.vctrl_for(band, f_start)
-    else:
-        v_model = float(vctrl_start)
-        table = list(p.band_freq_hz)
-        table[band] += f_start - p.band_frequency(band, v_model)
-        p = dataclasses.replace(p, band_freq_hz=table)
+    v_model = p.v_ref_band + (f_start - p.band_freq_hz[band]) / p.kvco(band)
+    plant = Plant(p, band=band, vctrl=v_model, phase_s=float(phase0))
     ctl = {"band": band, "vco_en": 1, "bias_en": 1, "ota_en": 1, "cp_en": 1, "pre_en": 0,
            "sel31": int(p.ratio == 31), "ref_hz": p.f_ref}
-    plant = Plant(p, band=band, vctrl=v_model, phase_s=float(phase0),
-                  ota_since=ota_start_s if ota_start_s <= 0 else None)
-    period = 1.0 / p.f_ref
     out = []
-    for k in range(count):
-        t_end = (k + 1) * period
-        if ota_start_s > plant.t and ota_start_s < t_end:
-            plant.step(ota_start_s - plant.t, dict(ctl, ota_en=0))
-        plant.step(t_end - plant.t, dict(ctl, ota_en=int(ota_start_s < t_end)))
+    for _ in range(count):
+        plant.step(1.0 / p.f_ref, ctl)
         out.append(plant.last_dt)
     return np.array(out), v_model
 
 
-def compare(p, band, f_start, phases, vinit=float("nan"), record=None, ota_start_s=0.0):
+def compare(p, band, f_start, phases, vinit=float("nan")):
     """step_error_pct: the largest |transistor phase - model phase| over the reference edges, as a share of
     the transistor run's start error |phase[0] - phase[-1]|; step_error_own_end_pct compares each run's
-    phase against its own last. The model starts at the transistor run's preset vinit (model_phases; NaN:
-    where its band table meets f_start) with ota_en rising ota_start_s after the first sampling instant.
-    record: a file that receives both phases at every reference edge."""
+    phase against its own last."""
     phases = np.asarray(phases, dtype=float)
     if phases.ndim != 1 or len(phases) < 8 or not np.all(np.isfinite(phases)):
         raise BenchError(f"the transistor loop gave {phases.size} usable reference edges, too few to compare")
-    start_v = float(vinit) if math.isfinite(vinit) else None
-    model_phase, v_model = model_phases(p, band, f_start, phases[0], len(phases), start_v, ota_start_s)
+    model_phase, v_model = model_phases(p, band, f_start, phases[0], len(phases))
     start = abs(phases[0] - phases[-1])
     if start < 1e-12:
         raise BenchError(f"the transistor run starts {start * 1e12:.3g} ps from its end: no step to compare")
     diff = np.abs(phases - model_phase)
-    if record is not None:
-        rows = "\n".join(f"{k} {a * 1e12:.4f} {m * 1e12:.4f}" for k, (a, m) in enumerate(zip(phases, model_phase)))
-        Path(record).write_text("# written by benches/model.py agreement: reference edge, transistor phase ps, "
-                                "model phase ps\n" + rows + "\n")
     own = np.abs((phases - phases[-1]) - (model_phase - model_phase[-1]))
     return {"step_error_pct": float(diff.max() / start * 100), "step_error_own_end_pct": float(own.max() / start * 100),
             "start_error_ps": start * 1e12, "edges": float(len(phases)), "band": float(band),
             "vinit_v": vinit, "model_vctrl_start_v": v_model, "tran_end_phase_ps": phases[-1] * 1e12,
-            "model_end_phase_ps": model_phase[-1] * 1e12, "worst_edge": float(np.argmax(diff)),
-            "band_shift_ppm": (f_start / p.band_frequency(band, v_model) - 1) * 1e6,
-            "kvco_start_mhz_per_v": p.kvco(band, v_model) / 1e6, "ota_start_ns": ota_start_s * 1e9}
+            "model_end_phase_ps": model_phase[-1] * 1e12, "worst_edge": float(np.argmax(diff))}
 
 
 if __name__ == "__main__":

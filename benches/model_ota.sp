@@ -7,23 +7,21 @@ ebsampleclock model bench: OTA transconductance, pole, current limit, output noi
 * output current (positive: into vctrl). rload = 1 mohm for .op, .dc and .ac; 100 kohm with noisy=0 for
 * .noise, which turns the output noise current into a voltage (the ota's rout, 10 Mohm or more, takes
 * about 1 % of it).
-* en = otaon x VDD through 1 kohm; with ten set, en rises at ten (100 ps edge, VDD, through 1 kohm: the drive of
-* ota_en in benches/loop.sp), for the switch-on transient (otaon = 0, input held at vid, vctrl held at 0.6 V).
-* Parameters: vcm, otaon, biason, rload, vid (the dc of vip; the dc sweep moves vip itself), ten.
+* en = otaon x VDD through 1 kohm. Parameters: vcm, otaon, biason, rload.
 * Instances are written with named ports (*@ lines); the script puts them in each cell's port order.
 
-.param vcm=1.75 otaon=1 biason=1 rload=1m vid=0 ten=1
+.param vcm=1.75 otaon=1 biason=1 rload=1m
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}
 vbe bens 0 {biason*vdd}
 rbe bens ben 1k
 *@ xbias bias VCC=VCC VDD=VDD VSS=0 en=ben ib_vco=ib_x1 ib_cspd=ib_x2 ib_ota=ib_ota ib_div1=ib_x3 ib_div2=ib_x4 ib_outbuf=ib_x5 ib_tspc=ib_x6 ib_cp=ib_x7 ib_pg=ib_x8
 vc cm 0 {vcm}
-vip ps cm dc {vid} ac 0.5
+vip ps cm dc 0 ac 0.5
 vin ns cm dc 0 ac -0.5
 rp ps in_p 1k
 rn ns in_n 1k
-ven ens 0 PWL(0 {otaon*vdd} {ten} {otaon*vdd} {ten+100p} {vdd})
+ven ens 0 {otaon*vdd}
 ren ens en 1k
 *@ xota ota VCC=VCC VDD=VDD VSS=0 in_p=in_p in_n=in_n en=en ib=ib_ota vctrl=vctrl
 rout vctrl vo r={rload} noisy=0

@@ -27,10 +27,8 @@ def impedance(s, r_ohm, c1_f, c2_f):
     return (1 + s * r_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * r_ohm * c1_f * c2_f / (c1_f + c2_f)))
 
 
-def state_matrices(p, g_pre=0.0, ota_out=True):
-    """A (4 x 4) and B (4 x 2) of the equations in this file's docstring; ota_out = False: the OTA's output
-    switch is open (cells/ota.sch: its current then goes to the dummy node, not into vctrl), so i_ota runs
-    on and only its term in vctrl' is gone.
+def state_matrices(p, g_pre=0.0):
+    """A (4 x 4) and B (4 x 2) of the equations in this file's docstring.
 
     Source: same thesis, section 3.1.1, equation 3.3: K_VI F_LPF(s) with the OTA and feed poles added
     as first-order lags (every pole counted).
@@ -42,7 +40,7 @@ def state_matrices(p, g_pre=0.0, ota_out=True):
     b = np.zeros((4, 2))
     a[IOTA, IOTA] = -w_ota
     b[IOTA, 0] = w_ota
-    a[VCTRL, IOTA] = 1 / p.c2_f if ota_out else 0.0
+    a[VCTRL, IOTA] = 1 / p.c2_f
     a[VCTRL, VCTRL] = -(g + g_pre) / p.c2_f
     a[VCTRL, VC1] = g / p.c2_f
     b[VCTRL, 1] = 1 / p.c2_f

@@ -8,7 +8,6 @@ the held sample u_k = Gm Kpd dt_k drives for D T and nothing for (1 - D) T, so o
 and dt[k] = dt_ref[k] - p[k]: the open-loop gain L(z) = Kpd Gm C (z I - Phi)^-1 Gamma, C picks p.
 """
 
-import dataclasses
 import math
 
 import numpy as np
@@ -39,21 +38,6 @@ def continuous_matrices(p, band=None):
     c = np.zeros((1, N_STATE))
     c[0, P] = 1.0
     return a, b, c
-
-
-def at_lock(p):
-    """The record with every band's Kvco taken where that band meets the target (the lock point): the slope of
-    the measured tuning curve's segment there; the record itself where it holds no curve. The loop's figures
-    from it are the small-signal figures at the lock point; without it they take kvco_hz_per_v (the chord
-    over 0.45-0.75 V where the bench measured it).
-
-    Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
-    University, 2014, section 5.2.1 (equation 5.11, K_vco a function of the control voltage).
-    """
-    if not p.has_tuning_curve:
-        return p
-    kvcos = [p.kvco(band, p.vctrl_for(band, p.f_target)) for band in range(32)]
-    return dataclasses.replace(p, kvco_hz_per_v=kvcos, tune_band=-1, tune_v=[], tune_hz=[])
 
 
 def _kvco_at_target(p):

@@ -11,8 +11,6 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 
 class ParamsError(ValueError):
     """A parameter record that is missing, garbled or out of its physical range."""
@@ -31,8 +29,6 @@ class Params:
     gm_s: float = 100e-6             # transconductance
     ota_pole_hz: float = 60e6        # first internal pole
     ota_imax_a: float = 12e-6        # output current limit (saturation)
-    ota_store_s: float = 0.0         # from the enable's edge: the OTA's current held on its output node from here
-    ota_on_s: float = 0.0            # and passed into vctrl, with that held charge, once its output switch closes
     # loop filter on vctrl: R in series with C1, C2 in parallel (C2 includes the vco's control input)
     r_ohm: float = 5e3
     c1_f: float = 30e-12
@@ -41,13 +37,7 @@ class Params:
     varactor_pole_hz: float = 300e6  # vctrl to the varactor nodes (feed resistors and varactor capacitance)
     band_freq_hz: list = field(default_factory=list)  # 32 frequencies at v_ref_band, code 0 the highest
     v_ref_band: float = 0.6
-    kvco_hz_per_v: object = 200e6    # one figure, or a list of 32 (per band): the VCO where no tuning curve is
-                                     # recorded (the chord over 0.45-0.75 V where the bench measured it)
-    # the tuning curve: the frequency of band tune_band measured at each control voltage tune_v (ascending),
-    # less that band's band_freq_hz; empty: the linear VCO of kvco_hz_per_v
-    tune_band: int = -1
-    tune_v: list = field(default_factory=list)
-    tune_hz: list = field(default_factory=list)
+    kvco_hz_per_v: object = 200e6    # one figure, or a list of 32 (per band)
     vctrl_min: float = 0.2
     vctrl_max: float = 1.0
     # helper (pfd + cp)
@@ -68,61 +58,14 @@ class Params:
     def f_target(self):
         return self.ratio * self.f_ref
 
-    @property
-    def has_tuning_curve(self):
-        return len(self.tune_v) > 0
-
-    def _tune_scale(self, band):
-        """(f_band / f_tune)^3: one varactor's capacitance step moves the frequency of a band of bank
-        capacitance C by df = -f dC / (2 C), which with f^2 = 1 / (4 pi^2 L C) goes as f^3."""
-        return (self.band_freq_hz[band] / self.band_freq_hz[self.tune_band]) ** 3
-
-    def kvco(self, band, vctrl=None):
-        """Kvco (Hz/V) of one band: with a tuning curve and a control voltage, the slope of the measured
-        curve's segment that holds vctrl, scaled to the band (_tune_scale); else kvco_hz_per_v.
-
-        Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
-        University, 2014, section 5.2.1 (equation 5.11, K_vco itself a function of the control voltage).
-        """
-        if self.has_tuning_curve and vctrl is not None:
-            v, f = self.tune_v, self.tune_hz
-            i = int(np.clip(np.searchsorted(v, vctrl, side="right") - 1, 0, len(v) - 2))
-            return (f[i + 1] - f[i]) / (v[i + 1] - v[i]) * self._tune_scale(band)
+    def kvco(self, band):
+        """Kvco (Hz/V) of one band."""
         k = self.kvco_hz_per_v
         return float(k[band]) if isinstance(k, (list, tuple)) else float(k)
 
     def band_frequency(self, band, vctrl):
-        """f = f_band + s_band dF(vctrl), dF the measured tuning curve less f_band of its band (linear between
-        its points, flat beyond its ends), s_band = _tune_scale(band); with no curve f = f_band + Kvco_band
-        (vctrl - v_ref_band): the band table read at one control voltage.
-
-        Source: "All-digital phase-locked loop for radio frequency synthesis", doctoral dissertation, Aalto
-        University, 2014, section 5.2.1 (equation 5.11, f_out = f_0 + K_vco V_ctrl with K_vco a function of
-        V_ctrl).
-        """
-        if self.has_tuning_curve:
-            rise = float(np.interp(vctrl, self.tune_v, self.tune_hz))
-            return self.band_freq_hz[band] + self._tune_scale(band) * rise
+        """f = f_band + Kvco_band (vctrl - v_ref_band): the band table read at one control voltage."""
         return self.band_freq_hz[band] + self.kvco(band) * (vctrl - self.v_ref_band)
-
-    def vctrl_for(self, band, f_hz):
-        """The control voltage at which band_frequency(band, vctrl) = f_hz (the curve rises everywhere);
-        outside the measured curve, its end segment's slope carries on (with no curve: Kvco's line)."""
-        if not self.has_tuning_curve:
-            return self.v_ref_band + (f_hz - self.band_freq_hz[band]) / self.kvco(band)
-        target = (f_hz - self.band_freq_hz[band]) / self._tune_scale(band)    # the same point on the curve
-        v, f = np.asarray(self.tune_v), np.asarray(self.tune_hz)
-        if target < f[0]:
-            return float(v[0] + (target - f[0]) * (v[1] - v[0]) / (f[1] - f[0]))
-        if target > f[-1]:
-            return float(v[-1] + (target - f[-1]) * (v[-1] - v[-2]) / (f[-1] - f[-2]))
-        return float(np.interp(target, f, v))
-
-    def linear(self):
-        """The record with the linear VCO of kvco_hz_per_v (no tuning curve) and the OTA's output switched at
-        once: the model on which the rows bandwidth, phase_margin, cold_start, relock and jitter are
-        computed (docs/notes/model.md section 13)."""
-        return dataclasses.replace(self, tune_band=-1, tune_v=[], tune_hz=[], ota_store_s=0.0, ota_on_s=0.0)
 
     # ---- the record
 
@@ -137,7 +80,7 @@ class Params:
     def validate(self):
         """Raise ParamsError unless every field is a finite number in its physical range."""
         numbers = {f.name: getattr(self, f.name) for f in dataclasses.fields(self)
-                   if f.name not in ("band_freq_hz", "kvco_hz_per_v", "source", "ratio", "tune_v", "tune_hz")}
+                   if f.name not in ("band_freq_hz", "kvco_hz_per_v", "source", "ratio")}
         for name, value in numbers.items():
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise ParamsError(f"{name} = {value!r} is not a finite number")
@@ -159,31 +102,7 @@ class Params:
         ks = list(k) if isinstance(k, (list, tuple)) else [k]
         if len(ks) not in (1, 32) or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in ks):
             raise ParamsError(f"kvco_hz_per_v must be one positive figure or 32 ({k!r})")
-        if not 0 <= self.ota_store_s <= self.ota_on_s:
-            raise ParamsError(f"ota_store_s = {self.ota_store_s!r} and ota_on_s = {self.ota_on_s!r}: need "
-                              "0 <= ota_store_s <= ota_on_s")
-        self._validate_curve()
         return self
-
-    def _validate_curve(self):
-        v, f = self.tune_v, self.tune_hz
-        if not (isinstance(v, list) and isinstance(f, list)):
-            raise ParamsError("tune_v and tune_hz must be lists")
-        if not v and not f:
-            if self.tune_band != -1:
-                raise ParamsError(f"tune_band = {self.tune_band!r} with no tuning curve")
-            return
-        if len(v) != len(f) or len(v) < 2:
-            raise ParamsError(f"the tuning curve needs two or more points with a frequency each ({len(v)}, {len(f)})")
-        for name, xs in (("tune_v", v), ("tune_hz", f)):
-            if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in xs):
-                raise ParamsError(f"{name} holds a value that is not a finite number")
-        if any(b <= a for a, b in zip(v, v[1:])):
-            raise ParamsError("tune_v must rise from point to point")
-        if any(b <= a for a, b in zip(f, f[1:])):
-            raise ParamsError("tune_hz must rise with tune_v (the VCO's frequency rises with vctrl)")
-        if not (isinstance(self.tune_band, int) and 0 <= self.tune_band <= 31):
-            raise ParamsError(f"tune_band = {self.tune_band!r} is not a band code 0..31")
 
     def to_json(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -198,8 +117,7 @@ class Params:
             raise ParamsError(f"{path}: not a parameter record")
         names = {f.name for f in dataclasses.fields(cls)}
         unknown = set(data) - names
-        # records written before the tuning curve and the OTA's switch-on delay were measured hold neither
-        missing = names - set(data) - {"source", "tune_band", "tune_v", "tune_hz", "ota_store_s", "ota_on_s"}
+        missing = names - set(data) - {"source"}
         if unknown or missing:
             raise ParamsError(f"{path}: unknown fields {sorted(unknown)}, missing fields {sorted(missing)}")
         return cls(**data).validate()

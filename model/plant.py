@@ -4,11 +4,8 @@ Plant(params, band, vctrl, phase_s, seed).step(dt, ctl) advances the analog stat
 reference edge by reference edge:
 - at each reference edge (when the reference is there and the VCO runs) the detector samples the VCO
   edge offset dt = -wrap(e) / f (e: VCO phase against ratio x reference phase, in VCO cycles) and holds
-  v = held_output(dt) for the hold share D of the period; the OTA (biased) drives clip(Gm v, +-Imax)
-  through its pole for that share, and nothing for the rest; its output switch passes that current into
-  the loop filter from ota_on_s after ota_en rises until ota_en falls (cells/ota.sch: only the output is
-  switched, the mirrors run in both states); from ota_store_s after the rise to the close its current is
-  held on its output node (the dummy side's switch has opened) and goes onto vctrl when the switch closes;
+  v = held_output(dt) for the hold share D of the period; the OTA (when enabled) drives
+  clip(Gm v, +-Imax) through its pole into the loop filter for that share, and nothing for the rest;
 - at every fourth edge (ref4) the helper compares div with ref4: outside the dead zone, and with the
   pump enabled, it puts its fixed charge on vctrl (at the edge: its pulse, at most 12 ns, is short
   against the loop's time constants); dz tells whether that cycle was inside the dead zone;
@@ -28,17 +25,12 @@ import numpy as np
 from . import detector, filter as lpf, helper, oscillator
 from .params import Params
 
-DV_STEP = 5e-3        # V: the largest move of v_var over one step of the phase's integration (tuning curve)
-TAU_MIN = 50e-12      # s: steps are not halved below this (the feed pole's 0.56 ns moves v_var by at most
-                      # about 0.1 V in it after a helper pulse; the curve's slope changes by 2x over 50 mV)
 DEFAULT_CTL = {"band": 16, "vco_en": 1, "bias_en": 1, "ota_en": 1, "cp_en": 1, "pre_en": 0, "sel31": 0,
                "ref_hz": 250e6}
 
 
 class Plant:
-    def __init__(self, params, band=16, vctrl=0.6, phase_s=0.0, seed=1, ota_since=None):
-        """ota_since: the time (seconds, at most 0) at which ota_en rose before the plant's start; None: it
-        has not risen (its first step with ota_en = 1 raises it)."""
+    def __init__(self, params, band=16, vctrl=0.6, phase_s=0.0, seed=1):
         self.p = params.validate() if isinstance(params, Params) else Params(**params).validate()
         self.rng = np.random.default_rng(seed)
         self.t = 0.0
@@ -57,11 +49,6 @@ class Plant:
         self.dz = 0
         self.last_dt = phase_s
         self.ref_hz = None                          # None: not started, the first edge comes at t = 0
-        self.ota_asked = ota_since is not None      # ota_en (and bias_en) at the last step
-        # when the OTA's current starts to be held on its output node, and when its output switch closes
-        since = math.inf if ota_since is None else min(float(ota_since), 0.0)
-        self.ota_stores, self.ota_closes = since + self.p.ota_store_s, since + self.p.ota_on_s
-        self.q_ota = 0.0                            # the charge held on the OTA's output node
         self._cache = {}
 
     # ---- the logic's view
@@ -90,36 +77,21 @@ class Plant:
         elif self.ref_hz <= 0 or not math.isfinite(self.next_edge):
             self.next_edge = self.t + 1.0 / ref_hz
         self.ref_hz = max(ref_hz, 0.0)
-        biased = bool(c["bias_en"])
-        ota = bool(c["ota_en"]) and biased
-        if ota and not self.ota_asked:
-            self.ota_stores, self.ota_closes = self.t + self.p.ota_store_s, self.t + self.p.ota_on_s
-            self.q_ota = 0.0
-        if not ota:
-            self.q_ota = 0.0
-        self.ota_asked = ota
-        pump = bool(c["cp_en"]) and biased
+        ota = bool(c["ota_en"]) and bool(c["bias_en"])
+        pump = bool(c["cp_en"]) and bool(c["bias_en"])
         g_pre = 1.0 / self.p.r_preset_ohm if c["pre_en"] else 0.0
         t_end = self.t + dt
         idle = not self.running
         while self.t < t_end - 1e-18:
             if self.next_edge <= self.t + 1e-18:
-                self._edge(pump)
+                self._edge(ota, pump)
                 continue
             stop = min(t_end, self.next_edge)
-            for t_switch in (self.ota_stores, self.ota_closes):
-                if ota and self.t + 1e-18 < t_switch < stop:
-                    stop = t_switch
-            if ota and self.q_ota and self.t >= self.ota_closes - 1e-18:
-                self.x[lpf.VCTRL] += self.q_ota / self.p.c2_f       # the held charge, as the switch closes
-                self.q_ota = 0.0
-            out = ota and self.t >= self.ota_closes - 1e-18
-            store = ota and not out and self.t >= self.ota_stores - 1e-18
             if idle:                                # no VCO, nothing to sample: one segment to the end (standby)
                 n = 0
                 if math.isfinite(self.next_edge) and t_end >= self.next_edge:
                     n = int((t_end - self.next_edge) * self.ref_hz) + 1
-                self._run(t_end - self.t, 0.0, g_pre, out, store)
+                self._run(t_end - self.t, 0.0, g_pre)
                 self.edge_count += n
                 self.next_edge += n / self.ref_hz if n else 0.0
                 self.dz = 0 if n else self.dz
@@ -127,8 +99,8 @@ class Plant:
             if self.hold_end > self.t:
                 stop = min(stop, self.hold_end)
             u = detector.ota_command(self.v_held, self.p.gm_s, self.p.ota_imax_a) \
-                if (biased and self.hold_end > self.t) else 0.0
-            self._run(stop - self.t, u, g_pre, out, store)
+                if (ota and self.hold_end > self.t) else 0.0
+            self._run(stop - self.t, u, g_pre)
         f = self.frequency() if self.running else 0.0
         target = self.ratio * self.ref_hz
         locked = bool(self.running and self.ref_hz > 0 and abs(self.last_dt - self.p.offset_s) < 1e-12
@@ -156,7 +128,7 @@ class Plant:
 
     # ---- internals
 
-    def _edge(self, pump):
+    def _edge(self, ota, pump):
         """One reference edge: the sample, its hold, and (every fourth edge) the helper."""
         self.t = self.next_edge
         period = 1.0 / self.ref_hz
@@ -184,42 +156,28 @@ class Plant:
         n4 = 4 * self.ratio
         self.h = helper.pfd_phase((self.e + round(self.h * n4 - self.e)) / n4)
 
-    def _steps(self, tau, g_pre, ota_out):
-        key = (round(tau * 1e16), g_pre, ota_out)
+    def _steps(self, tau, g_pre):
+        key = (round(tau * 1e16), g_pre)
         if key not in self._cache:
-            a, b = lpf.state_matrices(self.p, g_pre, ota_out)
+            a, b = lpf.state_matrices(self.p, g_pre)
             if len(self._cache) > 256:
                 self._cache.clear()
             self._cache[key] = lpf.discretise(a, b, tau)
         return self._cache[key]
 
-    def _run(self, tau, u, g_pre, ota_out=True, ota_store=False):
-        """Advance the filter and the VCO phase by tau with the OTA command u held (its output switch
-        closed when ota_out; with ota_store its current is added to the charge held on its output node).
-        With a tuning curve the step is halved until v_var moves by at most DV_STEP over it (endpoints and
-        mean) or the step is TAU_MIN short: the phase takes the curve's slope at the step's start
-        (oscillator.phase_cycles)."""
+    def _run(self, tau, u, g_pre):
+        """Advance the filter and the VCO phase by tau with the OTA command u held."""
         if tau <= 0:
             return
-        phi, gamma, q, r = self._steps(tau, g_pre, bool(ota_out))
-        v_var = self.x[lpf.VVAR]
+        phi, gamma, q, r = self._steps(tau, g_pre)
         w = np.array([u, g_pre * self.p.v_preset - self.p.leak_a])
         integral = q @ self.x + r @ w
-        if self.running and self.p.has_tuning_curve and tau > 2 * TAU_MIN:
-            v_end = phi[lpf.VVAR] @ self.x + gamma[lpf.VVAR] @ w
-            v_mean = integral[lpf.VVAR] / tau
-            if max(abs(v_end - v_var), 2 * abs(v_mean - (v_var + v_end) / 2)) > DV_STEP:
-                for _ in range(2):
-                    self._run(tau / 2, u, g_pre, ota_out, ota_store)
-                return
-        if ota_store:
-            self.q_ota += integral[lpf.IOTA]
         self.x = phi @ self.x + gamma @ w
         lo, hi = self.p.vctrl_min, self.p.vctrl_max
         if not lo <= self.x[lpf.VCTRL] <= hi:
             self.x[lpf.VCTRL] = min(hi, max(lo, self.x[lpf.VCTRL]))
         if self.running:
-            cycles = oscillator.phase_cycles(self.p, self.band, tau, integral[lpf.VVAR], v_var)
+            cycles = oscillator.phase_cycles(self.p, self.band, tau, integral[lpf.VVAR])
             self.e = (self.e + cycles - self.ratio * self.ref_hz * tau + 0.5) % 1.0 - 0.5
             self.h = helper.pfd_phase(self.h + cycles / (4 * self.ratio) - self.ref_hz / 4 * tau)
         self.t += tau

@@ -47,7 +47,7 @@ def freq_error_windows(p, error_s, ppm, t_end, band=None):
         raise SettleError(f"a run of {t_end * 1e9:.3g} ns holds no whole window of {WINDOW_REF} reference cycles")
     band = target_band(p) if band is None else band
     f_start = p.f_target * (1 + ppm * 1e-6)
-    vctrl = p.vctrl_for(band, f_start)
+    vctrl = p.v_ref_band + (f_start - p.band_freq_hz[band]) / p.kvco(band)
     if not p.vctrl_min <= vctrl <= p.vctrl_max:
         raise SettleError(f"the start ({ppm:g} ppm in band {band}) needs vctrl {vctrl:.3f} V, outside the control range")
     plant = Plant(p, band=band, vctrl=vctrl, phase_s=p.offset_s + error_s)

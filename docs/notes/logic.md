@@ -43,7 +43,3 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
   counts a new mode (transistor runs, benches/divider_step.sp). standby_1ms_wake 1.637 us (was 3.637 us),
   standby_wake_phases 1.41-1.99 us over its eight restarts (was 2.56-4.23 us): off tb/listed_misses.txt; every
   case passes (make logic, 2026-12-19).
-- Without ALIGN (a run before it): since the loop model's OTA keeps its mirrors running while it is disabled and passes its current from the
-  enable on (cells/ota.sch; docs/notes/model.md section 13), the case passes: worst relock 3.956 us of the eight
-  (`python3 tb/run_logic.py`, 2026-12-19; 4.228 us in the same run with the model before that change), 1 % under
-  the limit. It is off tb/listed_misses.txt; the margin is that thin.
