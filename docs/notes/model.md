@@ -383,3 +383,117 @@ Not done: ALIGN runs only after a wake; the handover after a loss of reference (
 5.49 us on the logic bench, 4.62 us before with the clk at an arbitrary phase, no row) still leaves the divider's
 phase to the helper. The model's start wait (START_REF4, 0.512 us) is kept: the logic's own wake is the bias's
 turn-on (78-144 ns, benches/bias.sp) plus 2 + 8 clk (0.18 us), so the model's figure keeps about 0.2 us of margin.
+
+## 13. Agreement at fast: the model's Kvco was the chord, the loop runs in the tuning curve's trough
+What failed: agreement.step_error_pct 22.4 % at fast (section 11). Rerun on this tree with the detector's outputs,
+ota_en, the OTA's switch gate enh, the filter's C1 plate vz and rst saved in the closed-loop run (`PATH=$PWD/build/venv/bin:$PATH
+MODEL_BENCH_PARALLEL=1 signoff sim signoff/ebsampleclock.toml agreement --corner fast --out build/signoff/agree-fast1`,
+2026-12-19, schematic): 22.38 %, worst at reference edge 11, start error 25.41 ps, band 20, vinit 0.54495 V.
+Cause (seen in that run's loop.txt and agreement_phases.txt):
+- vctrl followed the model: at the sampling instants it fell 13.6 / 19.4 / 23.4 / 25.2 mV by edges 1-4 against the
+  model's 13.9 / 22.1 / 24.8 / 25.1 mV, and the charge on C1 (vz) 0.05 / 0.22 / 0.45 / 0.70 mV against 0.07 / 0.27 /
+  0.52 / 0.78 mV. The VCO moved less for it: its frequency over each 32 VCO cycles against the mean vctrl over the same
+  time (20-190 ns, vctrl 0.520-0.547 V) has a slope of 108 MHz/V, where the model takes 162.6 MHz/V, the chord of
+  the tank deck's transients at 0.45 and 0.75 V in band 20. 108 / 162.6 = 0.66 is the ratio of the two phase
+  records' climb in the first ten edges (1.3 against 2 ps per edge).
+- The tuning curve in band 20 at fast (the model bench's tank deck, 50 mV steps, record of build/signoff/agree-fast2;
+  the same in a hand run of ten transients of that deck, build/work): 170 / 140 / 113 / 103 / 147 / 222 / 251 MHz/V over 0.40-0.45 ... 0.70-0.75 V: a trough of
+  103-113 MHz/V at 0.50-0.60 V between the steps of the two varactor pairs (docs/notes/vco.md, gates on vgl and
+  vgh), where the loop deck runs. The loop deck's frequency lies 1075 ppm above the model's band at the same vctrl
+  (band_shift_ppm below), so the model's band table put the start at 0.577 V; the trough holds both.
+- The guesses of section 11, checked:
+  (a) the detector and the OTA at large errors: the charge that the OTA puts into vctrl held at 0.6 V over one
+  reference period, against the VCO edge's offset from the detector's zero (hand runs of the model bench's
+  detector deck, benches/model_cspd.sp as the bench expands it, with the bench's tank amplitude, at fast; at tt
+  the same deck with the tt corner's header and 0.62 V; the charge over the third reference period), as a share of
+  the model's Gm D T_ref Kpd T/(2 pi) sin(2 pi (dt - offset)/T) with the bench's record at that corner:
+  | error ps | -29 | -24 | -19 | -14 | -9 | -4 | +6 | +11 | +16 | +21 | +26 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|
+  | fast | 1.03 | 1.07 | 1.07 | 1.09 | 1.14 | 1.23 | 0.91 | 0.76 | 0.76 | 0.80 | 0.88 |
+  | tt | 0.93 | 0.93 | 0.95 | 0.99 | 1.07 | 1.21 | 0.95 | 0.97 | 0.93 | 0.92 | 0.94 |
+  (tt errors -30 / -25 / -20 / -15 / -10 / -5 / +5 / +10 / +15 / +20 / +25 ps; near the zero the ratio grows with
+  the OTA's offset, -0.6 fC per period at tt.) The held output alone (1.5 ns into the hold) against the model's
+  gives 1.04-1.07 at fast and 0.89-0.92 at tt from -30 to -15 ps. On the side where the step runs (VCO early,
+  -25 ps to the zero) the cells give 3-14 % more charge than the model at fast, not less; the characteristic is
+  asymmetric (at fast 2.0-3.0 mV/ps over the 20 ps below the zero, 1.4-2.2 mV/ps over the 20 ps above it).
+  (b) the OTA's start: in the loop ota_en crossed VDD/2 at 22.10 ns, 0.28 ns after the first sampling instant
+  (21.82 ns); enh crossed 1.2 V at 24.60 ns and vctrl began to fall at about 24.4 ns, by 15.7 mV in 0.5 ns. The OTA's
+  current of those 2.5 ns is not lost: the dummy side's switch opens at the edge and the current is held on the
+  output node o until the output switch closes. In the model bench's OTA deck at fast (en through 1 kohm as the loop
+  deck drives it, input held at +40 mV) o rose from 0.58 to 0.86 V before the close, and the output current peaked
+  at 25.7 uA at the close (hand rerun of ota_on_pos with o, enh and dm written, build/signoff/model-fast32). In
+  charge the OTA starts at its enable (ota_store_ns -0.03 at fast, +0.06 at tt); the switch closes after ota_on_ns
+  2.14 ns at fast and 3.61 ns at tt.
+  (c) "one reference edge later": the transistor phase's steps alternate, +2.1, 0.0, +2.6, +0.3, +2.7, +0.2, +2.7,
+  +0.1 ps over edges 1-9: 1.3 ps per edge with the +-0.65 ps alternation of the sampling instants at half the reference rate
+  (docs/notes/loop_lock.md); edge 1's -0.6 ps is that alternation.
+Fix (model/, benches/model.py):
+- The model bench measures the tuning curve of the target band: seventeen tank transients at vctrl 0.20-1.00 V in
+  50 mV steps (they replace the two at 0.45 and 0.75 V, which stay points of it; the chord, the band table's anchor
+  and the lock voltage of the noise and leakage runs are as before). The record holds the curve (tune_band, tune_v,
+  tune_hz against the band's table frequency); the plant's VCO reads it (Params.band_frequency, Params.kvco with a
+  control voltage: the slope of the curve's segment, other bands scaled by (f / f_band)^3), its phase over a step
+  takes the slope at the step's start, and the step is halved until v_var moves by at most 5 mV over it (at most
+  down to 50 ps).
+- The OTA's switch-on: two transients of the OTA deck with en rising and the input held at +-40 mV give where its
+  current starts to count (ota_store_s) and when the output switch closes (ota_on_s); in the plant the OTA's
+  mirrors run whether it is enabled or not (cells/ota.sch switches only its output), its current is held on o from
+  ota_store_s after the enable and goes onto vctrl, with the current from then on, at ota_on_s.
+- The agreement's model start is the loop deck's own: the plant starts at the deck's preset vctrl (vinit), its band
+  moved to the deck's holdover frequency there (band_shift_ppm), and its ota_en rises when the deck's does
+  (ota_start_ns after the first sampling instant). Both phases at every edge go to agreement_phases.txt.
+After the fix (`PATH=$PWD/build/venv/bin:$PATH signoff sim -j 1 signoff/ebsampleclock.toml agreement --corner fast
+--out build/signoff/agree-fast2` and `... --corner tt --out build/signoff/agree-tt`, 2026-12-19, schematic):
+| corner | step_error_pct | own end | worst edge | start error ps | band | kvco at vinit MHz/V (chord) | band_shift_ppm | ota_start_ns |
+|---|---|---|---|---|---|---|---|---|
+| fast | 8.79 | 4.76 | 43 | 25.41 | 20 | 112.8 (162.6) | +1075 | 0.28 |
+| tt | 10.00 | 7.88 | 7 | 26.71 | 11 | 198.8 (200.8) | +1374 | -0.02 |
+These two runs' plant integrated the phase over each step with the slope at its start, without the halving; the
+committed plant, run by benches/model.py's compare() on the same two runs' records (params.json, the phases and the
+timing run's holdover frequency), gives 8.46 % at fast (worst at edge 43) and 9.76 % at tt (worst at edge 7).
+Remaining differences, seen in agreement_phases.txt: the +-0.65 ps (fast) and +-0.8 ps (tt) alternation of the
+transistor's sampling instants, which the model does not hold (2.5-3 % of the step; signoff/pending
+refbuf_alternation); at fast the model ends 1.0 ps above the transistor's even edges and 2.1 ps above its odd ones
+(16.5-16.6 ps against 15.6 / 14.4 ps at edges 43-44): the transistor loop's mean phase at the end, 15.0 ps, lies
+1.6 ps under the model's; cause not seen (a guess: the tank's waveform against the model bench's sine source, whose
+zero crossing sets the detector's offset); at tt the model climbs about one edge ahead over
+edges 3-13 (2.6 ps at edge 7, an odd edge), which the cells' 0.93-0.95 of the model's charge at -30 to -20 ps would
+explain (not run in the model).
+What moved, and what did not: the rows bandwidth, phase_margin, cold_start, relock and jitter are computed as before,
+on the record's linear VCO (Params.linear: the chord, the OTA switched at once; the band table, the chord and the
+noise and leakage runs' lock voltage as before); on the bench's tt, ratio 32 record the committed model gives
+bandwidth, phase margin and crossover as the model of commit 28296b9 does, cold start 22.400 against 22.368 us and
+relock 3.712 against 3.760 us (worst of eight seeds; the OTA's mirrors now run while it is disabled). The bench
+prints beside them, for the record, the small-signal figures in the curve's band with Kvco where that band meets
+the target. Model bench on this tree (`PATH=$PWD/build/venv/bin:$PATH signoff sim -j 1 signoff/ebsampleclock.toml
+model --corner C`, tt and fast both ratios, slow ratio 32; 2026-12-19, schematic; slow, ratio 31 from the record of
+the bench's run before its last change, build/signoff/model-slow, put in the committed record's form by hand), and
+cold start and relock with the curve in the plant (a what-if, model.sequence on the same records, eight seeds):
+| corner, ratio | curve's band | lock V (curve) | Kvco MHz/V chord / at lock | bandwidth MHz chord / at lock | phase margin deg chord / at lock | rows: cold start / relock us | with the curve in the plant: cold start / relock us |
+|---|---|---|---|---|---|---|---|
+| tt, 32 | 11 | 0.640 | 200.8 / 240.4 | 7.35 / 9.31 | 71.1 / 68.9 | 22.40 / 3.71 | 29.0 / 8.9, seed 1 no relock flag |
+| tt, 31 | 16 | 0.520 | 184.3 / 132.2 | 6.42 / 4.39 | 72.1 / 74.1 | 22.88 / 3.94 | no cold-start flag for seeds 1, 2, 5-8, no relock flag for 3, 4 |
+| fast, 32 | 20 | 0.621 | 162.6 / 146.8 | 6.69 / 5.92 | 71.9 / 72.5 | 23.07 / 3.97 | 30.4, seed 3 no flag / 10.6 |
+| fast, 31 | 27 | 0.539 | 146.3 / 99.6 | 5.10 / 3.38 | 73.1 / 73.3 | 23.44 / 4.27 | 28.5 / 8.5 |
+| slow, 32 | 3 | 0.548 | 218.2 / 222.2 | 4.88 / 4.99 | 73.8 / 73.6 | 22.88 / 4.14 | 25.5 / 7.0 |
+| slow, 31 | 8 | 0.522 | 201.4 / 195.8 | 4.37 / 4.23 | 74.3 / 74.5 | 22.58 / 4.02 | 24.5 / 5.6 |
+With Kvco at the lock voltage the bandwidth leaves 4-8 MHz at tt, ratio 32 and at fast, ratio 31. The cause is in
+the circuit: the oscillator's tuning curve in the target band ripples 1.7x (tt, slow) to 2.4x (fast) over
+0.3-0.8 V (143-245, 148-248 and 103-251 MHz/V at tt, slow and fast, ratio 32; humps near 0.3 and 0.65-0.75 V, the
+trough at 0.4-0.6 V), and the loop's bandwidth follows where in it the lock falls; the loop deck's frequency at its
+preset lies 1075 (fast) and 1374 ppm (tt) above the model's band at the same vctrl, 55-75 mV of vctrl, so the lock
+voltage itself is known only to that. The cells are unchanged. Cold start and relock with the curve are not the rows
+either: each helper pulse steps vctrl by Q / C2 (about 1.1 V, clipped at 1.0 V, model/plant.py), so the curve's
+flat top (23-83 MHz/V at 0.95-1.0 V) sets each pulse's kick; against the cp's 10 ns current pulse (section 9) that
+step is too coarse a helper for this reading: the what-if shows how much the pulses' kick hangs on the curve's top,
+not what the loop would do.
+
+Not kept (2026-12-19): the agreement bench with this model at slow, on the tree with the refbuf's own clock
+inverter and the wake alignment (`signoff sim signoff/ebsampleclock.toml agreement --corner slow`, schematic)
+gave 61.6 % (start error 27.6 ps), while the sign-off run of the same tree with the chord model (commit
+d01a9cd, 2026-12-19) gave 6.4 % at tt, 10.6 % at slow and 19.0 % at fast, all met. The tuning curve's plant was
+not run at slow before, and why it departs there is not seen (a guess: the lock voltage that the plant
+reads from the band table differs from the loop deck's by 55-75 mV of vctrl, so it sits on another part of
+the ripple). The model, its bench and the logic bench are back on the chord and the OTA switched at once;
+the figures above stay as the record, and the ripple stands in signoff/pending (kvco_ripple).
+
