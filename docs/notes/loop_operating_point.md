@@ -132,3 +132,16 @@ sources through 100 ohm in that run only) and forces the run's initial solution 
 voltages (forced_lines; sparse solver: ngspice 45 with KLU aborts on an .ic of an OSDI-only node); the
 deck's later runs start at that stage. The kick that starts the tank and every setting of the run proper
 are unchanged.
+
+## The forced start moves the agreement at slow (sign-off runs of 2026-12-19, schematic)
+What failed: row agreement at slow, 55.5 % in the sign-off run of commit 889dea7, where every loop-deck run at
+slow started from the forced power-up state (op stage powerup), against 10.6 % in the run of commit d01a9cd,
+where the loop deck's plain operating point converged at slow (no stage message), with the same model and
+the same loop deck; a hand run with the forced start (`signoff sim ... agreement --corner slow`) gave 61.6 %.
+Between the two commits only the drawings of cells/pulsegen.sch and cells/cspd.sch changed (their netlists
+are the same device for device, in another order), which is enough to move ngspice's op search between
+converging and not. lock_corners at slow stayed met in both (9.45 ppm with the forced start).
+Cause: not found; the phase records of the two runs are not compared yet. A guess: a node that the forced
+initial solution leaves away from its DC value (the OTA's or the detector's held nodes, or the filter's
+plate) relaxes during the first reference cycles and adds to the step that the model does not see.
+Next: compare the two runs' phase records and the first 20 ns of vctrl, pd_p/pd_n and the OTA's output node.
