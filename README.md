@@ -211,7 +211,10 @@ extracted layouts by `signoff/ebsc_sampler.toml`; a picture of each is in docs/ 
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the list of what is not met yet.
 
-How long CI takes (measured: `.ci/run` on clean clones, 8 cores, 2026-12-19): commit 889dea7, 45 minutes
+How long CI takes (measured: `.ci/run` on clean clones, 8 cores, 2026-12-19): commit 079a89e, 41 minutes in
+all (23:54 to 00:35 UTC), exit 0, both configurations SIGNOFF OPEN (spec stage 36.0 minutes, fault stage 4.0,
+then signoff/ebsc_sampler.toml: DRC, LVS and the pulsegen bench); its figures equal those of commit 889dea7
+in the table (the two differ only in signoff/pending, this README and notes). Commit 889dea7, 45 minutes
 to the end of the first configuration (spec stage 37.6 minutes, fault stage 3.4), on a machine shared with
 one other simulation; it ended SIGNOFF FAIL because agreement at slow (55.5 %) had no pending row then, so the
 second configuration (signoff/ebsc_sampler.toml, about 3 minutes alone: DRC 78 s, spec 29-104 s) did not
