@@ -30,18 +30,25 @@ Resize from the measured gains with:
   C1: cap_cmim, C = 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l) per unit, m units  (80 pF: 10 x 73.0 x 73.0 um, 8.0 pF each; measured 80.07 pF at tt)
   C2: cap_cmim, same formula  (0.1 pF: 1 x 8.1 x 8.1 um)
 Cw: 10 fF cmim (2.5 x 2.5 um), estimated wire load of the internal node vz between R and C1. The vctrl wire load is in the top level.
-The kit's corners move rppd by about +-10 % and cmim by its cap corner: the zero and the bandwidth move with them.} -400 -258 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vctrl}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R w=2e-6 l=43.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 250 0 0 {name=p3 lab=vctrl}
-C {lab_pin.sym} 0 310 0 0 {name=p4 lab=vz}
-C {sg13g2_pr/cap_cmim.sym} 320 280 0 0 {name=C1 model=cap_cmim w=73.0e-6 l=73.0e-6 m=10 spiceprefix=X}
-C {lab_pin.sym} 320 250 0 0 {name=p5 lab=vz}
-C {lab_pin.sym} 320 310 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 280 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 250 0 0 {name=p7 lab=vctrl}
-C {lab_pin.sym} 640 310 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 280 0 0 {name=Cw model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 250 0 0 {name=p9 lab=vz}
-C {lab_pin.sym} 960 310 0 0 {name=p10 lab=VSS}
+The kit's corners move rppd by about +-10 % and cmim by its cap corner: the zero and the bandwidth move with them.} -400 -760 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -200 0 1 {name=p1 lab=vctrl}
+C {iopin.sym} -200 100 0 1 {name=p2 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 -130 0 0 {name=R w=2e-6 l=43.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=C1 model=cap_cmim w=73.0e-6 l=73.0e-6 m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 20 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 20 0 0 {name=Cw model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 60 -60 0 0 {name=l1 sig_type=std_logic lab=vz}
+N -200 -200 0 -200 {lab=vctrl}
+N 0 -200 240 -200 {lab=vctrl}
+N 0 -200 0 -160 {lab=vctrl}
+N 240 -200 240 -10 {lab=vctrl}
+N 0 -100 0 -60 {lab=vz}
+N 0 -60 0 -10 {lab=vz}
+N 0 -60 120 -60 {lab=vz}
+N 120 -60 120 -10 {lab=vz}
+N 0 50 0 100 {lab=VSS}
+N 120 50 120 100 {lab=VSS}
+N 240 50 240 100 {lab=VSS}
+N -200 100 0 100 {lab=VSS}
+N 0 100 120 100 {lab=VSS}
+N 120 100 240 100 {lab=VSS}
