@@ -12,32 +12,38 @@ L1/L2 0.35 nH from lp and ln to the centre tap (0.70 nH differential; the halves
 R1/R2 1.608 ohm: winding loss in series with each half (3.2 ohm differential).
 C1/C2 20 fF with R3/R4 500 ohm: each end's oxide capacitance to the substrate and the substrate loss, to VSS.
 Q = Im(Z)/Re(Z) of the differential impedance, centre tap at AC ground: 10.0 at 8 GHz (9.5 at 7.5 GHz, 10.3 at 8.4 GHz); differential inductance seen at 8 GHz 0.709 nH (hand AC run, 27 C).
-No temperature or corner dependence is modelled.} -400 -800 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=VCC}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=lp}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=ln}
-C {ind.sym} 0 400 0 0 {name=L1 value=3.5e-10 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l1 sig_type=std_logic lab=lp}
-C {lab_pin.sym} 0 430 0 0 {name=l2 sig_type=std_logic lab=mp}
-C {res.sym} 200 400 0 0 {name=R1 value=1.608 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=l3 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 200 430 0 0 {name=l4 sig_type=std_logic lab=VCC}
-C {ind.sym} 400 400 0 0 {name=L2 value=3.5e-10 m=1}
-C {lab_pin.sym} 400 370 0 0 {name=l5 sig_type=std_logic lab=ln}
-C {lab_pin.sym} 400 430 0 0 {name=l6 sig_type=std_logic lab=mn}
-C {res.sym} 600 400 0 0 {name=R2 value=1.608 m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l7 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 600 430 0 0 {name=l8 sig_type=std_logic lab=VCC}
-C {capa.sym} 800 400 0 0 {name=C1 value=2e-14 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l9 sig_type=std_logic lab=lp}
-C {lab_pin.sym} 800 430 0 0 {name=l10 sig_type=std_logic lab=sp}
-C {res.sym} 1000 400 0 0 {name=R3 value=500 m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=l11 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1000 430 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=C2 value=2e-14 m=1}
-C {lab_pin.sym} 1200 370 0 0 {name=l13 sig_type=std_logic lab=ln}
-C {lab_pin.sym} 1200 430 0 0 {name=l14 sig_type=std_logic lab=sn}
-C {res.sym} 1400 400 0 0 {name=R4 value=500 m=1}
-C {lab_pin.sym} 1400 370 0 0 {name=l15 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1400 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
+No temperature or corner dependence is modelled.} -400 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -200 0 1 {name=p0 lab=VCC}
+C {iopin.sym} -200 300 0 1 {name=p1 lab=VSS}
+C {iopin.sym} -200 40 0 1 {name=p2 lab=lp}
+C {iopin.sym} 500 40 0 0 {name=p3 lab=ln}
+C {ind.sym} 0 -40 2 0 {name=L1 value=3.5e-10 m=1}
+C {res.sym} 0 -130 2 0 {name=R1 value=1.608 m=1}
+C {ind.sym} 300 -40 2 0 {name=L2 value=3.5e-10 m=1}
+C {res.sym} 300 -130 2 0 {name=R2 value=1.608 m=1}
+C {capa.sym} 0 120 0 0 {name=C1 value=2e-14 m=1}
+C {res.sym} 0 230 0 0 {name=R3 value=500 m=1}
+C {capa.sym} 300 120 0 0 {name=C2 value=2e-14 m=1}
+C {res.sym} 300 230 0 0 {name=R4 value=500 m=1}
+C {lab_wire.sym} 0 -85 0 0 {name=l1 sig_type=std_logic lab=mp}
+C {lab_wire.sym} 300 -85 0 0 {name=l2 sig_type=std_logic lab=mn}
+C {lab_wire.sym} 0 175 0 0 {name=l3 sig_type=std_logic lab=sp}
+C {lab_wire.sym} 300 175 0 0 {name=l4 sig_type=std_logic lab=sn}
+N -200 -200 0 -200 {lab=VCC}
+N 0 -200 300 -200 {lab=VCC}
+N 0 -200 0 -160 {lab=VCC}
+N 300 -200 300 -160 {lab=VCC}
+N 0 -100 0 -70 {lab=mp}
+N 300 -100 300 -70 {lab=mn}
+N 0 -10 0 40 {lab=lp}
+N 0 40 0 90 {lab=lp}
+N -200 40 0 40 {lab=lp}
+N 300 -10 300 40 {lab=ln}
+N 300 40 300 90 {lab=ln}
+N 300 40 500 40 {lab=ln}
+N 0 150 0 200 {lab=sp}
+N 300 150 300 200 {lab=sn}
+N 0 260 0 300 {lab=VSS}
+N 300 260 300 300 {lab=VSS}
+N -200 300 0 300 {lab=VSS}
+N 0 300 300 300 {lab=VSS}
