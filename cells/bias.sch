@@ -30,192 +30,281 @@ closed loop and of the oscillator bench ('trouble with xbias.xq2' at slow and tt
 so they heat by 0.01 to 0.5 K: leaving self-heating out moves nothing that the bench can see.
 DC operating point (docs/notes/bias.md, hand runs, schematic, 2026-12-19): the cell alone and with the outbuf finds a plain operating point at tt, slow
 and fast x -40/27/105 C; the tank deck at 8 of those 9 (band 7; tt -40 C fails); the whole loop deck not yet (open, in the note).
-Pr and RL are the last elements of the netlist (element order changes ngspice's path through the larger decks, see the note).}} -400 -368 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=en}
-C {opin.sym} -400 160 0 0 {name=p5 lab=ib_vco}
-C {opin.sym} -400 200 0 0 {name=p6 lab=ib_cspd}
-C {opin.sym} -400 240 0 0 {name=p7 lab=ib_ota}
-C {opin.sym} -400 280 0 0 {name=p8 lab=ib_div1}
-C {opin.sym} -400 320 0 0 {name=p9 lab=ib_div2}
-C {opin.sym} -400 360 0 0 {name=p10 lab=ib_outbuf}
-C {opin.sym} -400 400 0 0 {name=p11 lab=ib_tspc}
-C {opin.sym} -400 440 0 0 {name=p12 lab=ib_cp}
-C {opin.sym} -400 480 0 0 {name=p12b lab=ib_pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=P1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 710 0 0 {name=p13 lab=b}
-C {lab_pin.sym} -20 680 0 0 {name=p14 lab=g}
-C {lab_pin.sym} 20 650 0 0 {name=p15 lab=VCC}
-C {lab_pin.sym} 20 680 0 0 {name=p16 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 680 0 0 {name=P0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 710 0 0 {name=p17 lab=b}
-C {lab_pin.sym} 300 680 0 0 {name=p18 lab=g}
-C {lab_pin.sym} 340 650 0 0 {name=p19 lab=VCC}
-C {lab_pin.sym} 340 680 0 0 {name=p20 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 680 0 0 {name=P3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 710 0 0 {name=p25 lab=g}
-C {lab_pin.sym} 940 680 0 0 {name=p26 lab=g}
-C {lab_pin.sym} 980 650 0 0 {name=p27 lab=VCC}
-C {lab_pin.sym} 980 680 0 0 {name=p28 lab=VCC}
-C {sg13g2_pr/npn13G2.sym} 1280 680 0 0 {name=Q2 model="npn13G2 selft=0" spiceprefix=X Nx=8}
-C {lab_pin.sym} 1300 650 0 0 {name=p29 lab=b}
-C {lab_pin.sym} 1260 680 0 0 {name=p30 lab=b}
-C {lab_pin.sym} 1300 710 0 0 {name=p31 lab=e2}
-C {lab_pin.sym} 1300 680 0 0 {name=p32 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1600 680 0 0 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 650 0 0 {name=p33 lab=c}
-C {lab_pin.sym} 1580 680 0 0 {name=p34 lab=b}
-C {lab_pin.sym} 1620 710 0 0 {name=p35 lab=VSS}
-C {lab_pin.sym} 1620 680 0 0 {name=p36 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1920 680 0 0 {name=R1 w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 650 0 0 {name=p37 lab=e2}
-C {lab_pin.sym} 1920 710 0 0 {name=p38 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2240 680 0 0 {name=Rc w=1e-6 l=226e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 650 0 0 {name=p39 lab=b}
-C {lab_pin.sym} 2240 710 0 0 {name=p40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 940 0 0 {name=Mf l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 910 0 0 {name=p41 lab=g}
-C {lab_pin.sym} -20 940 0 0 {name=p42 lab=c}
-C {lab_pin.sym} 20 970 0 0 {name=p43 lab=VSS}
-C {lab_pin.sym} 20 940 0 0 {name=p44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 940 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 910 0 0 {name=p45 lab=c}
-C {lab_pin.sym} 320 970 0 0 {name=p46 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 940 0 0 {name=Moff l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 910 0 0 {name=p47 lab=c}
-C {lab_pin.sym} 620 940 0 0 {name=p48 lab=enb}
-C {lab_pin.sym} 660 970 0 0 {name=p49 lab=VSS}
-C {lab_pin.sym} 660 940 0 0 {name=p50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 940 0 0 {name=In l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 910 0 0 {name=p67 lab=enb}
-C {lab_pin.sym} 2220 940 0 0 {name=p68 lab=en}
-C {lab_pin.sym} 2260 970 0 0 {name=p69 lab=VSS}
-C {lab_pin.sym} 2260 940 0 0 {name=p70 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Ip l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p71 lab=enb}
-C {lab_pin.sym} -20 1200 0 0 {name=p72 lab=en}
-C {lab_pin.sym} 20 1170 0 0 {name=p73 lab=VDD}
-C {lab_pin.sym} 20 1200 0 0 {name=p74 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1200 0 0 {name=LN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1170 0 0 {name=p75 lab=x1}
-C {lab_pin.sym} 300 1200 0 0 {name=p76 lab=en}
-C {lab_pin.sym} 340 1230 0 0 {name=p77 lab=VSS}
-C {lab_pin.sym} 340 1200 0 0 {name=p78 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1200 0 0 {name=LN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1170 0 0 {name=p79 lab=enh}
-C {lab_pin.sym} 620 1200 0 0 {name=p80 lab=enb}
-C {lab_pin.sym} 660 1230 0 0 {name=p81 lab=VSS}
-C {lab_pin.sym} 660 1200 0 0 {name=p82 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=LP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1230 0 0 {name=p83 lab=x1}
-C {lab_pin.sym} 940 1200 0 0 {name=p84 lab=enh}
-C {lab_pin.sym} 980 1170 0 0 {name=p85 lab=VCC}
-C {lab_pin.sym} 980 1200 0 0 {name=p86 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1200 0 0 {name=LP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1230 0 0 {name=p87 lab=enh}
-C {lab_pin.sym} 1260 1200 0 0 {name=p88 lab=x1}
-C {lab_pin.sym} 1300 1170 0 0 {name=p89 lab=VCC}
-C {lab_pin.sym} 1300 1200 0 0 {name=p90 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=Psw l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1230 0 0 {name=p91 lab=g}
-C {lab_pin.sym} 1580 1200 0 0 {name=p92 lab=enh}
-C {lab_pin.sym} 1620 1170 0 0 {name=p93 lab=VCC}
-C {lab_pin.sym} 1620 1200 0 0 {name=p94 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1200 0 0 {name=O1 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1230 0 0 {name=p95 lab=ib_vco}
-C {lab_pin.sym} 1900 1200 0 0 {name=p96 lab=g}
-C {lab_pin.sym} 1940 1170 0 0 {name=p97 lab=VCC}
-C {lab_pin.sym} 1940 1200 0 0 {name=p98 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1200 0 0 {name=O2 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1230 0 0 {name=p99 lab=ib_cspd}
-C {lab_pin.sym} 2220 1200 0 0 {name=p100 lab=g}
-C {lab_pin.sym} 2260 1170 0 0 {name=p101 lab=VCC}
-C {lab_pin.sym} 2260 1200 0 0 {name=p102 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1460 0 0 {name=O3 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1490 0 0 {name=p103 lab=ib_ota}
-C {lab_pin.sym} -20 1460 0 0 {name=p104 lab=g}
-C {lab_pin.sym} 20 1430 0 0 {name=p105 lab=VCC}
-C {lab_pin.sym} 20 1460 0 0 {name=p106 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1460 0 0 {name=O4 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1490 0 0 {name=p107 lab=ib_div1}
-C {lab_pin.sym} 300 1460 0 0 {name=p108 lab=g}
-C {lab_pin.sym} 340 1430 0 0 {name=p109 lab=VCC}
-C {lab_pin.sym} 340 1460 0 0 {name=p110 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1460 0 0 {name=O5 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1490 0 0 {name=p111 lab=ib_div2}
-C {lab_pin.sym} 620 1460 0 0 {name=p112 lab=g}
-C {lab_pin.sym} 660 1430 0 0 {name=p113 lab=VCC}
-C {lab_pin.sym} 660 1460 0 0 {name=p114 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1460 0 0 {name=O6 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1490 0 0 {name=p115 lab=ib_outbuf}
-C {lab_pin.sym} 940 1460 0 0 {name=p116 lab=g}
-C {lab_pin.sym} 980 1430 0 0 {name=p117 lab=VCC}
-C {lab_pin.sym} 980 1460 0 0 {name=p118 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1460 0 0 {name=Pt l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1490 0 0 {name=p119 lab=nd}
-C {lab_pin.sym} 1260 1460 0 0 {name=p120 lab=g}
-C {lab_pin.sym} 1300 1430 0 0 {name=p121 lab=VCC}
-C {lab_pin.sym} 1300 1460 0 0 {name=p122 lab=VCC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1460 0 0 {name=Nd l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1430 0 0 {name=p123 lab=nd}
-C {lab_pin.sym} 1580 1460 0 0 {name=p124 lab=nd}
-C {lab_pin.sym} 1620 1490 0 0 {name=p125 lab=VSS}
-C {lab_pin.sym} 1620 1460 0 0 {name=p126 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1460 0 0 {name=Nm l=4u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1430 0 0 {name=p127 lab=pl}
-C {lab_pin.sym} 1900 1460 0 0 {name=p128 lab=nd}
-C {lab_pin.sym} 1940 1490 0 0 {name=p129 lab=VSS}
-C {lab_pin.sym} 1940 1460 0 0 {name=p130 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1460 0 0 {name=Pl l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1490 0 0 {name=p131 lab=pl}
-C {lab_pin.sym} 2220 1460 0 0 {name=p132 lab=pl}
-C {lab_pin.sym} 2260 1430 0 0 {name=p133 lab=VDD}
-C {lab_pin.sym} 2260 1460 0 0 {name=p134 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1720 0 0 {name=Plo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1750 0 0 {name=p135 lab=pl}
-C {lab_pin.sym} -20 1720 0 0 {name=p136 lab=en}
-C {lab_pin.sym} 20 1690 0 0 {name=p137 lab=VDD}
-C {lab_pin.sym} 20 1720 0 0 {name=p138 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1720 0 0 {name=O7 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1750 0 0 {name=p139 lab=ib_tspc}
-C {lab_pin.sym} 300 1720 0 0 {name=p140 lab=pl}
-C {lab_pin.sym} 340 1690 0 0 {name=p141 lab=VDD}
-C {lab_pin.sym} 340 1720 0 0 {name=p142 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1720 0 0 {name=O8 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1750 0 0 {name=p143 lab=ib_cp}
-C {lab_pin.sym} 620 1720 0 0 {name=p144 lab=pl}
-C {lab_pin.sym} 660 1690 0 0 {name=p145 lab=VDD}
-C {lab_pin.sym} 660 1720 0 0 {name=p146 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2020 0 0 {name=O9 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 2050 0 0 {name=p143b lab=ib_pg}
-C {lab_pin.sym} 620 2020 0 0 {name=p144b lab=pl}
-C {lab_pin.sym} 660 1990 0 0 {name=p145b lab=VDD}
-C {lab_pin.sym} 660 2020 0 0 {name=p146b lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 960 1720 0 0 {name=Cw1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1690 0 0 {name=p147 lab=g}
-C {lab_pin.sym} 960 1750 0 0 {name=p148 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 1720 0 0 {name=Cw2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1690 0 0 {name=p149 lab=b}
-C {lab_pin.sym} 1280 1750 0 0 {name=p150 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1920 1720 0 0 {name=Cw4 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1690 0 0 {name=p153 lab=nd}
-C {lab_pin.sym} 1920 1750 0 0 {name=p154 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2240 1720 0 0 {name=Cw5 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 1690 0 0 {name=p155 lab=pl}
-C {lab_pin.sym} 2240 1750 0 0 {name=p156 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1980 0 0 {name=Cw6 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1950 0 0 {name=p157 lab=enh}
-C {lab_pin.sym} 0 2010 0 0 {name=p158 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 1980 0 0 {name=Cw7 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1950 0 0 {name=p159 lab=enb}
-C {lab_pin.sym} 320 2010 0 0 {name=p160 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 680 0 0 {name=Pr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 710 0 0 {name=p21 lab=vr}
-C {lab_pin.sym} 620 680 0 0 {name=p22 lab=x1}
-C {lab_pin.sym} 660 650 0 0 {name=p23 lab=VCC}
-C {lab_pin.sym} 660 680 0 0 {name=p24 lab=VCC}
-C {sg13g2_pr/rppd.sym} 960 940 0 0 {name=RL w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 910 0 0 {name=p51 lab=vr}
-C {lab_pin.sym} 960 970 0 0 {name=p52 lab=c}
+Pr and RL are the last elements of the netlist (element order changes ngspice's path through the larger decks, see the note).}} -1000 -1200 0 0 0.3 0.3 {}
+C {iopin.sym} -1000 -560 0 1 {name=p1 lab=VCC}
+C {iopin.sym} -1000 -500 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -1000 160 0 1 {name=p3 lab=VSS}
+C {ipin.sym} -1000 -240 0 0 {name=p4 lab=en}
+C {opin.sym} 1540 -260 1 0 {name=p5 lab=ib_vco}
+C {opin.sym} 1680 -260 1 0 {name=p6 lab=ib_cspd}
+C {opin.sym} 1820 -260 1 0 {name=p7 lab=ib_ota}
+C {opin.sym} 1960 -260 1 0 {name=p8 lab=ib_div1}
+C {opin.sym} 2100 -260 1 0 {name=p9 lab=ib_div2}
+C {opin.sym} 2240 -260 1 0 {name=p10 lab=ib_outbuf}
+C {opin.sym} 2840 -260 1 0 {name=p11 lab=ib_tspc}
+C {opin.sym} 2980 -260 1 0 {name=p12 lab=ib_cp}
+C {opin.sym} 3120 -260 1 0 {name=p12b lab=ib_pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 0 0 {name=P1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -420 2 1 {name=p16 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -420 0 0 {name=P0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 -420 2 1 {name=p20 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -420 0 0 {name=P3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -420 2 1 {name=p28 lab=VCC}
+C {sg13g2_pr/npn13G2.sym} 280 -60 0 0 {name=Q2 model="npn13G2 selft=0" spiceprefix=X Nx=8}
+C {lab_pin.sym} 300 -60 2 1 {name=p32 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 660 -60 0 0 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 680 -60 2 1 {name=p36 lab=VSS}
+C {sg13g2_pr/rppd.sym} 300 30 0 0 {name=R1 w=1e-6 l=33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -60 0 0 {name=Rc w=1e-6 l=226e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=Mf l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -60 2 1 {name=p44 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -60 0 0 {name=Moff l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -60 0 0 {name=p48 lab=enb}
+C {lab_pin.sym} 960 -60 2 1 {name=p50 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -60 0 0 {name=In l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -840 -60 2 1 {name=p70 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -420 0 0 {name=Ip l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -840 -420 2 1 {name=p74 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -60 0 0 {name=LN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -60 2 1 {name=p78 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -60 0 0 {name=LN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -60 2 1 {name=p82 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -420 0 0 {name=LP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -420 2 1 {name=p86 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -420 0 0 {name=LP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -420 2 1 {name=p90 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -420 0 0 {name=Psw l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -420 0 0 {name=p92 lab=enh}
+C {lab_pin.sym} 1260 -420 2 1 {name=p94 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -420 0 0 {name=O1 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -420 2 1 {name=p98 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -420 0 0 {name=O2 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -420 2 1 {name=p102 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -420 0 0 {name=O3 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -420 2 1 {name=p106 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -420 0 0 {name=O4 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -420 2 1 {name=p110 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -420 0 0 {name=O5 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -420 2 1 {name=p114 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 0 {name=O6 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 -420 2 1 {name=p118 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -420 0 0 {name=Pt l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -420 2 1 {name=p122 lab=VCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -60 0 0 {name=Nd l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -60 2 1 {name=p126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -60 0 0 {name=Nm l=4u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2560 -60 2 1 {name=p130 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -420 0 0 {name=Pl l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2560 -420 2 1 {name=p134 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -420 0 0 {name=Plo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -420 0 0 {name=p136 lab=en}
+C {lab_pin.sym} 2700 -420 2 1 {name=p138 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 -420 0 0 {name=O7 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 -420 2 1 {name=p142 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -420 0 0 {name=O8 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -420 2 1 {name=p146 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -420 0 0 {name=O9 l=1u w=16u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -420 2 1 {name=p146b lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1380 -60 0 0 {name=Cw1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -60 0 0 {name=Cw2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -60 0 0 {name=Cw4 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 -60 0 0 {name=Cw5 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -60 0 0 {name=Cw6 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -740 -60 0 0 {name=Cw7 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -420 0 0 {name=Pr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -420 0 0 {name=p22 lab=x1}
+C {lab_pin.sym} 680 -420 2 1 {name=p24 lab=VCC}
+C {sg13g2_pr/rppd.sym} 680 -260 0 0 {name=RL w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 -500 0 0 {name=p200 lab=VDD}
+C {lab_wire.sym} 560 -340 0 0 {name=l1 lab=g}
+C {lab_wire.sym} 580 -180 0 0 {name=l2 lab=b}
+C {lab_wire.sym} 300 -15 0 0 {name=l3 lab=e2}
+C {lab_wire.sym} 740 -140 0 0 {name=l4 lab=c}
+C {lab_wire.sym} 680 -310 0 0 {name=l5 lab=vr}
+C {lab_wire.sym} -800 -240 0 0 {name=l6 lab=enb}
+C {lab_wire.sym} -580 -200 0 0 {name=l7 lab=x1}
+C {lab_wire.sym} -340 -300 0 0 {name=l8 lab=enh}
+C {lab_wire.sym} 2480 -140 0 0 {name=l9 lab=nd}
+C {lab_wire.sym} 2760 -360 0 0 {name=l10 lab=pl}
+N -1000 -560 -580 -560 {lab=VCC}
+N -580 -560 -380 -560 {lab=VCC}
+N -380 -560 20 -560 {lab=VCC}
+N 20 -560 160 -560 {lab=VCC}
+N 160 -560 680 -560 {lab=VCC}
+N 680 -560 1120 -560 {lab=VCC}
+N 1120 -560 1260 -560 {lab=VCC}
+N 1260 -560 1540 -560 {lab=VCC}
+N 1540 -560 1680 -560 {lab=VCC}
+N 1680 -560 1820 -560 {lab=VCC}
+N 1820 -560 1960 -560 {lab=VCC}
+N 1960 -560 2100 -560 {lab=VCC}
+N 2100 -560 2240 -560 {lab=VCC}
+N 2240 -560 2420 -560 {lab=VCC}
+N -580 -560 -580 -450 {lab=VCC}
+N -380 -560 -380 -450 {lab=VCC}
+N 20 -560 20 -450 {lab=VCC}
+N 160 -560 160 -450 {lab=VCC}
+N 680 -560 680 -450 {lab=VCC}
+N 1120 -560 1120 -450 {lab=VCC}
+N 1260 -560 1260 -450 {lab=VCC}
+N 1540 -560 1540 -450 {lab=VCC}
+N 1680 -560 1680 -450 {lab=VCC}
+N 1820 -560 1820 -450 {lab=VCC}
+N 1960 -560 1960 -450 {lab=VCC}
+N 2100 -560 2100 -450 {lab=VCC}
+N 2240 -560 2240 -450 {lab=VCC}
+N 2420 -560 2420 -450 {lab=VCC}
+N -1000 -500 -840 -500 {lab=VDD}
+N -840 -500 -840 -450 {lab=VDD}
+N 2560 -500 2700 -500 {lab=VDD}
+N 2700 -500 2840 -500 {lab=VDD}
+N 2840 -500 2980 -500 {lab=VDD}
+N 2980 -500 3120 -500 {lab=VDD}
+N 2560 -500 2560 -450 {lab=VDD}
+N 2700 -500 2700 -450 {lab=VDD}
+N 2840 -500 2840 -450 {lab=VDD}
+N 2980 -500 2980 -450 {lab=VDD}
+N 3120 -500 3120 -450 {lab=VDD}
+N -1000 160 -840 160 {lab=VSS}
+N -840 160 -740 160 {lab=VSS}
+N -740 160 -580 160 {lab=VSS}
+N -580 160 -380 160 {lab=VSS}
+N -380 160 -300 160 {lab=VSS}
+N -300 160 300 160 {lab=VSS}
+N 300 160 420 160 {lab=VSS}
+N 420 160 520 160 {lab=VSS}
+N 520 160 680 160 {lab=VSS}
+N 680 160 800 160 {lab=VSS}
+N 800 160 960 160 {lab=VSS}
+N 960 160 1120 160 {lab=VSS}
+N 1120 160 1380 160 {lab=VSS}
+N 1380 160 2300 160 {lab=VSS}
+N 2300 160 2420 160 {lab=VSS}
+N 2420 160 2560 160 {lab=VSS}
+N 2560 160 2620 160 {lab=VSS}
+N -840 -30 -840 160 {lab=VSS}
+N -740 -30 -740 160 {lab=VSS}
+N -580 -30 -580 160 {lab=VSS}
+N -380 -30 -380 160 {lab=VSS}
+N -300 -30 -300 160 {lab=VSS}
+N 300 60 300 160 {lab=VSS}
+N 420 -30 420 160 {lab=VSS}
+N 520 -30 520 160 {lab=VSS}
+N 680 -30 680 160 {lab=VSS}
+N 800 -30 800 160 {lab=VSS}
+N 960 -30 960 160 {lab=VSS}
+N 1120 -30 1120 160 {lab=VSS}
+N 1380 -30 1380 160 {lab=VSS}
+N 2300 -30 2300 160 {lab=VSS}
+N 2420 -30 2420 160 {lab=VSS}
+N 2560 -30 2560 160 {lab=VSS}
+N 2620 -30 2620 160 {lab=VSS}
+N -1000 -240 -880 -240 {lab=en}
+N -880 -420 -880 -240 {lab=en}
+N -880 -240 -880 -60 {lab=en}
+N -880 -60 -880 60 {lab=en}
+N -880 60 -640 60 {lab=en}
+N -640 60 -640 -60 {lab=en}
+N -640 -60 -620 -60 {lab=en}
+N -840 -390 -840 -240 {lab=enb}
+N -840 -240 -840 -90 {lab=enb}
+N -840 -240 -740 -240 {lab=enb}
+N -740 -240 -440 -240 {lab=enb}
+N -740 -240 -740 -90 {lab=enb}
+N -440 -240 -440 -60 {lab=enb}
+N -440 -60 -420 -60 {lab=enb}
+N -580 -390 -580 -340 {lab=x1}
+N -580 -340 -580 -90 {lab=x1}
+N -580 -340 -460 -340 {lab=x1}
+N -460 -340 -460 -420 {lab=x1}
+N -460 -420 -420 -420 {lab=x1}
+N -380 -390 -380 -300 {lab=enh}
+N -380 -300 -380 -90 {lab=enh}
+N -380 -300 -640 -300 {lab=enh}
+N -640 -300 -640 -420 {lab=enh}
+N -640 -420 -620 -420 {lab=enh}
+N -380 -300 -300 -300 {lab=enh}
+N -300 -300 -300 -90 {lab=enh}
+N -20 -420 -20 -340 {lab=g}
+N 120 -420 120 -340 {lab=g}
+N -20 -340 120 -340 {lab=g}
+N 120 -340 1080 -340 {lab=g}
+N 1080 -340 1120 -340 {lab=g}
+N 1080 -420 1080 -340 {lab=g}
+N 1120 -390 1120 -340 {lab=g}
+N 1120 -340 1120 -90 {lab=g}
+N 1120 -340 1260 -340 {lab=g}
+N 1260 -390 1260 -340 {lab=g}
+N 1260 -340 1380 -340 {lab=g}
+N 1380 -340 1380 -90 {lab=g}
+N 1380 -340 1500 -340 {lab=g}
+N 1500 -340 1640 -340 {lab=g}
+N 1640 -340 1780 -340 {lab=g}
+N 1780 -340 1920 -340 {lab=g}
+N 1920 -340 2060 -340 {lab=g}
+N 2060 -340 2200 -340 {lab=g}
+N 2200 -340 2380 -340 {lab=g}
+N 1500 -420 1500 -340 {lab=g}
+N 1640 -420 1640 -340 {lab=g}
+N 1780 -420 1780 -340 {lab=g}
+N 1920 -420 1920 -340 {lab=g}
+N 2060 -420 2060 -340 {lab=g}
+N 2200 -420 2200 -340 {lab=g}
+N 2380 -420 2380 -340 {lab=g}
+N 1540 -390 1540 -260 {lab=ib_vco}
+N 1680 -390 1680 -260 {lab=ib_cspd}
+N 1820 -390 1820 -260 {lab=ib_ota}
+N 1960 -390 1960 -260 {lab=ib_div1}
+N 2100 -390 2100 -260 {lab=ib_div2}
+N 2240 -390 2240 -260 {lab=ib_outbuf}
+N 20 -390 20 -180 {lab=b}
+N 160 -390 160 -180 {lab=b}
+N 20 -180 160 -180 {lab=b}
+N 160 -180 300 -180 {lab=b}
+N 300 -180 420 -180 {lab=b}
+N 420 -180 520 -180 {lab=b}
+N 520 -180 640 -180 {lab=b}
+N 300 -180 300 -120 {lab=b}
+N 300 -120 300 -90 {lab=b}
+N 260 -60 260 -120 {lab=b}
+N 260 -120 300 -120 {lab=b}
+N 420 -180 420 -90 {lab=b}
+N 520 -180 520 -90 {lab=b}
+N 640 -180 640 -60 {lab=b}
+N 300 -30 300 0 {lab=e2}
+N 680 -390 680 -290 {lab=vr}
+N 680 -230 680 -140 {lab=c}
+N 680 -140 680 -90 {lab=c}
+N 680 -140 800 -140 {lab=c}
+N 800 -140 800 -90 {lab=c}
+N 800 -140 960 -140 {lab=c}
+N 960 -140 960 -90 {lab=c}
+N 960 -140 1060 -140 {lab=c}
+N 1060 -140 1060 -60 {lab=c}
+N 1060 -60 1080 -60 {lab=c}
+N 2420 -390 2420 -140 {lab=nd}
+N 2420 -140 2420 -90 {lab=nd}
+N 2300 -140 2380 -140 {lab=nd}
+N 2380 -140 2420 -140 {lab=nd}
+N 2420 -140 2520 -140 {lab=nd}
+N 2300 -140 2300 -90 {lab=nd}
+N 2380 -140 2380 -60 {lab=nd}
+N 2520 -140 2520 -60 {lab=nd}
+N 2560 -390 2560 -360 {lab=pl}
+N 2560 -360 2560 -90 {lab=pl}
+N 2520 -420 2520 -360 {lab=pl}
+N 2520 -360 2560 -360 {lab=pl}
+N 2560 -360 2620 -360 {lab=pl}
+N 2620 -360 2700 -360 {lab=pl}
+N 2620 -360 2620 -90 {lab=pl}
+N 2700 -390 2700 -360 {lab=pl}
+N 2700 -360 2800 -360 {lab=pl}
+N 2800 -360 2940 -360 {lab=pl}
+N 2940 -360 3080 -360 {lab=pl}
+N 2800 -420 2800 -360 {lab=pl}
+N 2940 -420 2940 -360 {lab=pl}
+N 3080 -420 3080 -360 {lab=pl}
+N 2840 -390 2840 -260 {lab=ib_tspc}
+N 2980 -390 2980 -260 {lab=ib_cp}
+N 3120 -390 3120 -260 {lab=ib_pg}
