@@ -20,188 +20,271 @@ Reasons (figures from benches/ota.sp, schematic, signoff sim ... ota --corner tt
 - Output resistance: the PMOS side is about 0.3 Gohm; the NMOS cascode sets rout_mohm 18.5 / 15.9 / 20.3 at 0.6 V and 23 / 20 / 25 at 1.0 V, 10 Mohm or more from 0.35 / 0.42 / 0.31 V up (vout_10mohm_v); 0.45 / 0.22 / 0.79 Mohm at 0.2 V, where the hv cascode leaves saturation (open, docs/notes/ota.md): there the offset current at vid = 0 is iout0_02_na 101 / 212 / 62 nA (1-2.4 mV of input offset). Gm at vctrl = 0.15 V is 3-8 % below mid range (gm_o015_us), within 1 % at 1.1 V.
 Figures, tt / slow / fast: gm_us 101.0 / 89.2 / 119.7 (gm_cm14_us 99.7 / 88.0 / 118.3, gm_cm21_us 101.8 / 89.8 / 120.7: -12.8 to +19.5 % of tt's 101.0); lin60_err_pct 4.2 / 3.1 / 5.5 (gm60_pct 88 / 91 / 84); ilim_p_ua 13.0 / 13.8 / 13.0; phase_4mhz_deg 2.4 / 2.7 / 2.1; fp_mhz 97 / 84 / 111; fp45_mhz 84 / 74 / 96; rout_mohm 18.5 / 15.9 / 20.3; vctrl at 0.6 V: step_on_mv 0.24 / 0.24 / 0.25 (peak 0.37 / 0.31 / 0.74), step_off_mv -0.19 / -0.16 / -0.24 (peak 1.6 / 1.1 / 2.2); at 0.2 V and 1.0 V (hand runs of the bench transient, slow / fast): step_on 2.67 / 1.09 and -0.08 / -0.03 mV (at 0.2 V about 2.0 / 0.6 mV of it is the drift of the offset current iout0_02_na over 300 ns), peaks 2.7 / 1.1 and 0.35 / 0.63 mV, step_off -0.76 / -0.45 and -0.04 / -0.13 mV (peaks 1.4 / 2.9 and 0.74 / 1.6 mV); leak_na 1.5e-6 / 7.3e-5 / 2.4e-7; icc_ua 110 / 108 / 118 from VCC (below the 0.3-0.5 mA allowed), icc_off_ua 108 / 107 / 116; cin_ff 117 / 115 / 123. At tt, -40 C and 105 C (signoff sim ... --corner tt --at temp=...): gm_us 96.6 and 105.6, ilim_p_ua 10.3 and 16.4 (above the 15 uA aimed at, hot), phase_4mhz_deg 2.4 and 2.4, rout_mohm 20.8 and 16.0, vout_10mohm_v 0.28 and 0.44 V, step_on_mv 0.24 and 0.24 (peaks 0.41 and 0.34), step_off_mv -0.19 and -0.19 (peaks 1.8 and 1.4), leak_na 1.9e-7 and 2.9e-4, icc_ua 96 and 128. Saturation recovery: after vid returns to 0 from +-0.3 V (one mirror starved), iout is within 0.5 uA of its final value 10 ns later and within 10 nA by 50 ns (hand run, tt, ideal ib, vctrl held at 0.6 V).
 DC: the cell alone (ideal 50 uA into ib, inputs at 1.75 V, vctrl held at 0.6 V) finds its operating point with the default op at tt, slow and fast, en = 0 and en = 1 (ngspice went through its dynamic gmin stepping); every node is driven in both states.
-Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on x1, x2, tl, nd, vcn, o, enh, enbh (estimate; dm, bt, d1 sit beside their devices, none). Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -400 -1300 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=in_p}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=in_n}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=en}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=ib}
-C {opin.sym} -400 280 0 0 {name=p8 lab=vctrl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=Mb l=1u w=4u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=p9 lab=ib}
-C {lab_pin.sym} -20 520 0 0 {name=p10 lab=ib}
-C {lab_pin.sym} 20 550 0 0 {name=p11 lab=VSS}
-C {lab_pin.sym} 20 520 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 520 0 0 {name=Mt l=1u w=4u ng=1 m=320 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 0 {name=p13 lab=tl}
-C {lab_pin.sym} 300 520 0 0 {name=p14 lab=ib}
-C {lab_pin.sym} 340 550 0 0 {name=p15 lab=ts}
-C {lab_pin.sym} 340 520 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 640 520 0 0 {name=Rt w=1e-6 l=0.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 490 0 0 {name=p17 lab=ts}
-C {lab_pin.sym} 640 550 0 0 {name=p18 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=Mcb l=1u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 0 {name=p19 lab=vcp}
-C {lab_pin.sym} 940 520 0 0 {name=p20 lab=ib}
-C {lab_pin.sym} 980 550 0 0 {name=p21 lab=VSS}
-C {lab_pin.sym} 980 520 0 0 {name=p22 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=Pcb l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 0 {name=p23 lab=vcp}
-C {lab_pin.sym} 1260 520 0 0 {name=p24 lab=vcp}
-C {lab_pin.sym} 1300 490 0 0 {name=p25 lab=VCC}
-C {lab_pin.sym} 1300 520 0 0 {name=p26 lab=VCC}
-C {sg13g2_pr/rhigh.sym} 1600 520 0 0 {name=Rcn w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 490 0 0 {name=p27 lab=VCC}
-C {lab_pin.sym} 1600 550 0 0 {name=p28 lab=vcn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 520 0 0 {name=Mcn l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 490 0 0 {name=p29 lab=vcn}
-C {lab_pin.sym} 1900 520 0 0 {name=p30 lab=vcn}
-C {lab_pin.sym} 1940 550 0 0 {name=p31 lab=VSS}
-C {lab_pin.sym} 1940 520 0 0 {name=p32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M1 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=p33 lab=x1}
-C {lab_pin.sym} -20 780 0 0 {name=p34 lab=in_p}
-C {lab_pin.sym} 20 810 0 0 {name=p35 lab=s1}
-C {lab_pin.sym} 20 780 0 0 {name=p36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 780 0 0 {name=M2 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 0 {name=p37 lab=x2}
-C {lab_pin.sym} 300 780 0 0 {name=p38 lab=in_n}
-C {lab_pin.sym} 340 810 0 0 {name=p39 lab=s2}
-C {lab_pin.sym} 340 780 0 0 {name=p40 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 640 780 0 0 {name=Rs1 w=2e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 750 0 0 {name=p41 lab=s1}
-C {lab_pin.sym} 640 810 0 0 {name=p42 lab=tl}
-C {sg13g2_pr/rhigh.sym} 960 780 0 0 {name=Rs2 w=2e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 750 0 0 {name=p43 lab=s2}
-C {lab_pin.sym} 960 810 0 0 {name=p44 lab=tl}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 780 0 0 {name=Px1 l=0.5u w=2u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 810 0 0 {name=p45 lab=x1}
-C {lab_pin.sym} 1260 780 0 0 {name=p46 lab=x1}
-C {lab_pin.sym} 1300 750 0 0 {name=p47 lab=VCC}
-C {lab_pin.sym} 1300 780 0 0 {name=p48 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 780 0 0 {name=Px2 l=0.5u w=2u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 810 0 0 {name=p49 lab=x2}
-C {lab_pin.sym} 1580 780 0 0 {name=p50 lab=x2}
-C {lab_pin.sym} 1620 750 0 0 {name=p51 lab=VCC}
-C {lab_pin.sym} 1620 780 0 0 {name=p52 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=Po l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=p53 lab=po}
-C {lab_pin.sym} -20 1040 0 0 {name=p54 lab=x1}
-C {lab_pin.sym} 20 1010 0 0 {name=p55 lab=VCC}
-C {lab_pin.sym} 20 1040 0 0 {name=p56 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1040 0 0 {name=Pc l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1070 0 0 {name=p57 lab=o}
-C {lab_pin.sym} 300 1040 0 0 {name=p58 lab=vcp}
-C {lab_pin.sym} 340 1010 0 0 {name=p59 lab=po}
-C {lab_pin.sym} 340 1040 0 0 {name=p60 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1040 0 0 {name=Pt l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 0 {name=p61 lab=pt}
-C {lab_pin.sym} 620 1040 0 0 {name=p62 lab=x2}
-C {lab_pin.sym} 660 1010 0 0 {name=p63 lab=VCC}
-C {lab_pin.sym} 660 1040 0 0 {name=p64 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1040 0 0 {name=Pc2 l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=p65 lab=nd}
-C {lab_pin.sym} 940 1040 0 0 {name=p66 lab=vcp}
-C {lab_pin.sym} 980 1010 0 0 {name=p67 lab=pt}
-C {lab_pin.sym} 980 1040 0 0 {name=p68 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=Mndc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=p69 lab=nd}
-C {lab_pin.sym} -20 1300 0 0 {name=p70 lab=vcn}
-C {lab_pin.sym} 20 1330 0 0 {name=p71 lab=nds}
-C {lab_pin.sym} 20 1300 0 0 {name=p72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1300 0 0 {name=Mnd l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 0 {name=p73 lab=nds}
-C {lab_pin.sym} 300 1300 0 0 {name=p74 lab=nd}
-C {lab_pin.sym} 340 1330 0 0 {name=p75 lab=VSS}
-C {lab_pin.sym} 340 1300 0 0 {name=p76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1300 0 0 {name=Mnoc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 0 {name=p77 lab=o}
-C {lab_pin.sym} 620 1300 0 0 {name=p78 lab=vcn}
-C {lab_pin.sym} 660 1330 0 0 {name=p79 lab=nos}
-C {lab_pin.sym} 660 1300 0 0 {name=p80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1300 0 0 {name=Mno l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 0 {name=p81 lab=nos}
-C {lab_pin.sym} 940 1300 0 0 {name=p82 lab=nd}
-C {lab_pin.sym} 980 1330 0 0 {name=p83 lab=VSS}
-C {lab_pin.sym} 980 1300 0 0 {name=p84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=Son l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=p85 lab=o}
-C {lab_pin.sym} -20 1560 0 0 {name=p86 lab=enh}
-C {lab_pin.sym} 20 1590 0 0 {name=p87 lab=vctrl}
-C {lab_pin.sym} 20 1560 0 0 {name=p88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=Soff l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 0 {name=p89 lab=o}
-C {lab_pin.sym} 300 1560 0 0 {name=p90 lab=enbh}
-C {lab_pin.sym} 340 1590 0 0 {name=p91 lab=dm}
-C {lab_pin.sym} 340 1560 0 0 {name=p92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1560 0 0 {name=Ls l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 0 {name=p97 lab=enbh}
-C {lab_pin.sym} 1260 1560 0 0 {name=p98 lab=en}
-C {lab_pin.sym} 1300 1590 0 0 {name=p99 lab=VSS}
-C {lab_pin.sym} 1300 1560 0 0 {name=p100 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=Lp l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1590 0 0 {name=p101 lab=enbh}
-C {lab_pin.sym} 1580 1560 0 0 {name=p102 lab=VSS}
-C {lab_pin.sym} 1620 1530 0 0 {name=p103 lab=VCC}
-C {lab_pin.sym} 1620 1560 0 0 {name=p104 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1560 0 0 {name=In l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1530 0 0 {name=p105 lab=enh}
-C {lab_pin.sym} 1900 1560 0 0 {name=p106 lab=enbh}
-C {lab_pin.sym} 1940 1590 0 0 {name=p107 lab=VSS}
-C {lab_pin.sym} 1940 1560 0 0 {name=p108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=Ip l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1590 0 0 {name=p109 lab=enh}
-C {lab_pin.sym} 2220 1560 0 0 {name=p110 lab=enbh}
-C {lab_pin.sym} 2260 1530 0 0 {name=p111 lab=VCC}
-C {lab_pin.sym} 2260 1560 0 0 {name=p112 lab=VCC}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=Cw_x1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 0 {name=p113 lab=x1}
-C {lab_pin.sym} 0 1850 0 0 {name=p114 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=Cw_x2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1790 0 0 {name=p115 lab=x2}
-C {lab_pin.sym} 320 1850 0 0 {name=p116 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=Cw_tl model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1790 0 0 {name=p117 lab=tl}
-C {lab_pin.sym} 640 1850 0 0 {name=p118 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 1820 0 0 {name=Cw_nd model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1790 0 0 {name=p119 lab=nd}
-C {lab_pin.sym} 960 1850 0 0 {name=p120 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 1820 0 0 {name=Cw_vcn model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 0 {name=p121 lab=vcn}
-C {lab_pin.sym} 1280 1850 0 0 {name=p122 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 1820 0 0 {name=Cw_o model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1790 0 0 {name=p123 lab=o}
-C {lab_pin.sym} 1600 1850 0 0 {name=p124 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1920 1820 0 0 {name=Cw_enh model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1790 0 0 {name=p125 lab=enh}
-C {lab_pin.sym} 1920 1850 0 0 {name=p126 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2240 1820 0 0 {name=Cw_enbh model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 1790 0 0 {name=p127 lab=enbh}
-C {lab_pin.sym} 2240 1850 0 0 {name=p128 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=Pbt l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 0 {name=p129 lab=bt}
-C {lab_pin.sym} -20 2080 0 0 {name=p130 lab=vcp}
-C {lab_pin.sym} 20 2050 0 0 {name=p131 lab=VCC}
-C {lab_pin.sym} 20 2080 0 0 {name=p132 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=Pb1 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2110 0 0 {name=p133 lab=d1}
-C {lab_pin.sym} 300 2080 0 0 {name=p134 lab=vctrl}
-C {lab_pin.sym} 340 2050 0 0 {name=p135 lab=bt}
-C {lab_pin.sym} 340 2080 0 0 {name=p136 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=Pb2 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 2110 0 0 {name=p137 lab=dm}
-C {lab_pin.sym} 620 2080 0 0 {name=p138 lab=dm}
-C {lab_pin.sym} 660 2050 0 0 {name=p139 lab=bt}
-C {lab_pin.sym} 660 2080 0 0 {name=p140 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 2080 0 0 {name=Nb1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 2050 0 0 {name=p141 lab=d1}
-C {lab_pin.sym} 940 2080 0 0 {name=p142 lab=d1}
-C {lab_pin.sym} 980 2110 0 0 {name=p143 lab=VSS}
-C {lab_pin.sym} 980 2080 0 0 {name=p144 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2080 0 0 {name=Nb2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 2050 0 0 {name=p145 lab=dm}
-C {lab_pin.sym} 1260 2080 0 0 {name=p146 lab=d1}
-C {lab_pin.sym} 1300 2110 0 0 {name=p147 lab=VSS}
-C {lab_pin.sym} 1300 2080 0 0 {name=p148 lab=VSS}
+Wire loads: cap_cmim 2.5x2.5 um (about 10 fF) on x1, x2, tl, nd, vcn, o, enh, enbh (estimate; dm, bt, d1 sit beside their devices, none). Junction areas: no as/ad given, so the kit MOS subcircuit computes them from w and ng (pre-layout).} -700 -1300 0 0 0.3 0.3 {}
+C {iopin.sym} -700 -820 0 1 {name=p1 lab=VCC}
+C {iopin.sym} -700 -900 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -700 -40 0 1 {name=p3 lab=VSS}
+C {ipin.sym} 540 -520 0 0 {name=p4 lab=in_p}
+C {ipin.sym} 840 -520 0 0 {name=p5 lab=in_n}
+C {ipin.sym} -700 -240 0 0 {name=p6 lab=en}
+C {iopin.sym} -100 -300 0 1 {name=p7 lab=ib}
+C {opin.sym} 2160 -280 0 0 {name=p8 lab=vctrl}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -240 0 0 {name=Mb l=1u w=4u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -240 2 1 {name=p12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -240 0 0 {name=Mt l=1u w=4u ng=1 m=320 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 -240 2 1 {name=p16 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 760 -140 0 0 {name=Rt w=1e-6 l=0.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -240 0 0 {name=Mcb l=1u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -240 2 1 {name=p22 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -740 0 0 {name=Pcb l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -740 2 1 {name=p26 lab=VCC}
+C {sg13g2_pr/rhigh.sym} 400 -720 0 0 {name=Rcn w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -240 0 0 {name=Mcn l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -240 2 1 {name=p32 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -520 0 0 {name=M1 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -520 2 1 {name=p36 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -520 0 0 {name=M2 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -520 2 1 {name=p40 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 620 -400 0 0 {name=Rs1 w=2e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 920 -400 0 0 {name=Rs2 w=2e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -740 0 0 {name=Px1 l=0.5u w=2u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -740 2 1 {name=p48 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -740 0 0 {name=Px2 l=0.5u w=2u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -740 2 1 {name=p52 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -740 0 0 {name=Po l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -740 2 1 {name=p56 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -560 0 0 {name=Pc l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -560 2 1 {name=p60 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -740 0 0 {name=Pt l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -740 2 1 {name=p64 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -560 0 0 {name=Pc2 l=0.5u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -560 2 1 {name=p68 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -400 0 0 {name=Mndc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -400 2 1 {name=p72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -240 0 0 {name=Mnd l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -240 2 1 {name=p76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -400 0 0 {name=Mnoc l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -400 2 1 {name=p80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -240 0 0 {name=Mno l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -240 2 1 {name=p84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -400 0 0 {name=Son l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -400 0 0 {name=p86 lab=enh}
+C {lab_pin.sym} 1520 -400 2 1 {name=p88 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -400 0 0 {name=Soff l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -400 0 0 {name=p90 lab=enbh}
+C {lab_pin.sym} 1660 -400 2 1 {name=p92 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -520 -240 0 0 {name=Ls l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -500 -240 2 1 {name=p96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -520 -740 0 0 {name=Lp l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 -740 0 0 {name=p98 lab=VSS}
+C {lab_pin.sym} -500 -740 2 1 {name=p100 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 -240 0 0 {name=In l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 -240 2 1 {name=p104 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 -740 0 0 {name=Ip l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 -740 2 1 {name=p108 lab=VCC}
+C {sg13g2_pr/cap_cmim.sym} 680 -570 0 0 {name=Cw_x1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -540 3 0 {name=p110 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 980 -570 0 0 {name=Cw_x2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 -540 3 0 {name=p112 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 840 -280 0 0 {name=Cw_tl model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -270 0 0 {name=Cw_nd model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 -400 0 0 {name=Cw_vcn model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -370 3 0 {name=p118 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 -430 0 0 {name=Cw_o model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -220 -400 0 0 {name=Cw_enh model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -420 -400 0 0 {name=Cw_enbh model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -740 0 0 {name=Pbt l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -740 2 1 {name=p130 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -560 0 1 {name=Pb1 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -560 0 0 {name=p134 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -560 0 0 {name=Pb2 l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -560 2 1 {name=p138 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 -400 0 0 {name=Nb1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -400 2 1 {name=p142 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -400 0 1 {name=Nb2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -400 0 0 {name=p146 lab=VSS}
+C {lab_wire.sym} 750 -660 0 0 {name=l1 lab=x1}
+C {lab_wire.sym} 990 -690 0 0 {name=l2 lab=x2}
+C {lab_wire.sym} 700 -620 0 0 {name=l3 lab=vcp}
+C {lab_wire.sym} 700 -450 0 0 {name=l4 lab=vcn}
+C {lab_wire.sym} 700 -340 0 0 {name=l5 lab=tl}
+C {lab_wire.sym} 620 -460 0 0 {name=l6 lab=s1}
+C {lab_wire.sym} 920 -460 0 0 {name=l7 lab=s2}
+C {lab_wire.sym} 760 -190 0 0 {name=l8 lab=ts}
+C {lab_wire.sym} 1100 -600 0 0 {name=l9 lab=pt}
+C {lab_wire.sym} 1300 -600 0 0 {name=l10 lab=po}
+C {lab_wire.sym} 1100 -510 0 0 {name=l11 lab=nd}
+C {lab_wire.sym} 1100 -320 0 0 {name=l12 lab=nds}
+C {lab_wire.sym} 1300 -320 0 0 {name=l13 lab=nos}
+C {lab_wire.sym} 1460 -490 0 0 {name=l14 lab=o}
+C {lab_wire.sym} 1720 -420 0 0 {name=l15 lab=dm}
+C {lab_wire.sym} 1860 -640 0 0 {name=l16 lab=bt}
+C {lab_wire.sym} 1980 -510 0 0 {name=l17 lab=d1}
+C {lab_wire.sym} -460 -490 0 0 {name=l18 lab=enbh}
+C {lab_wire.sym} -260 -460 0 0 {name=l19 lab=enh}
+N -700 -820 -500 -820 {lab=VCC}
+N -500 -820 -300 -820 {lab=VCC}
+N -300 -820 260 -820 {lab=VCC}
+N 260 -820 400 -820 {lab=VCC}
+N 400 -820 620 -820 {lab=VCC}
+N 620 -820 920 -820 {lab=VCC}
+N 920 -820 1100 -820 {lab=VCC}
+N 1100 -820 1300 -820 {lab=VCC}
+N 1300 -820 1900 -820 {lab=VCC}
+N -500 -820 -500 -770 {lab=VCC}
+N -300 -820 -300 -770 {lab=VCC}
+N 260 -820 260 -770 {lab=VCC}
+N 400 -820 400 -750 {lab=VCC}
+N 620 -820 620 -770 {lab=VCC}
+N 920 -820 920 -770 {lab=VCC}
+N 1100 -820 1100 -770 {lab=VCC}
+N 1300 -820 1300 -770 {lab=VCC}
+N 1900 -820 1900 -770 {lab=VCC}
+N -700 -40 -500 -40 {lab=VSS}
+N -500 -40 -420 -40 {lab=VSS}
+N -420 -40 -300 -40 {lab=VSS}
+N -300 -40 -220 -40 {lab=VSS}
+N -220 -40 120 -40 {lab=VSS}
+N 120 -40 260 -40 {lab=VSS}
+N 260 -40 400 -40 {lab=VSS}
+N 400 -40 760 -40 {lab=VSS}
+N 760 -40 840 -40 {lab=VSS}
+N 840 -40 1000 -40 {lab=VSS}
+N 1000 -40 1100 -40 {lab=VSS}
+N 1100 -40 1300 -40 {lab=VSS}
+N 1300 -40 1400 -40 {lab=VSS}
+N 1400 -40 1820 -40 {lab=VSS}
+N 1820 -40 1980 -40 {lab=VSS}
+N -500 -210 -500 -40 {lab=VSS}
+N -420 -370 -420 -40 {lab=VSS}
+N -300 -210 -300 -40 {lab=VSS}
+N -220 -370 -220 -40 {lab=VSS}
+N 120 -210 120 -40 {lab=VSS}
+N 260 -210 260 -40 {lab=VSS}
+N 400 -210 400 -40 {lab=VSS}
+N 760 -110 760 -40 {lab=VSS}
+N 840 -250 840 -40 {lab=VSS}
+N 1000 -240 1000 -40 {lab=VSS}
+N 1100 -210 1100 -40 {lab=VSS}
+N 1300 -210 1300 -40 {lab=VSS}
+N 1400 -400 1400 -40 {lab=VSS}
+N 1820 -370 1820 -40 {lab=VSS}
+N 1980 -370 1980 -40 {lab=VSS}
+N -700 -240 -540 -240 {lab=en}
+N -500 -710 -500 -490 {lab=enbh}
+N -500 -490 -500 -270 {lab=enbh}
+N -500 -490 -420 -490 {lab=enbh}
+N -420 -490 -340 -490 {lab=enbh}
+N -420 -490 -420 -430 {lab=enbh}
+N -340 -740 -340 -490 {lab=enbh}
+N -340 -490 -340 -240 {lab=enbh}
+N -300 -710 -300 -460 {lab=enh}
+N -300 -460 -300 -270 {lab=enh}
+N -300 -460 -220 -460 {lab=enh}
+N -220 -460 -220 -430 {lab=enh}
+N -100 -300 80 -300 {lab=ib}
+N 80 -300 120 -300 {lab=ib}
+N 120 -300 120 -270 {lab=ib}
+N 80 -300 80 -240 {lab=ib}
+N 120 -300 200 -300 {lab=ib}
+N 200 -300 200 -240 {lab=ib}
+N 200 -240 220 -240 {lab=ib}
+N 200 -300 720 -300 {lab=ib}
+N 720 -300 720 -240 {lab=ib}
+N 260 -270 260 -620 {lab=vcp}
+N 260 -620 260 -690 {lab=vcp}
+N 260 -690 260 -710 {lab=vcp}
+N 220 -740 220 -690 {lab=vcp}
+N 220 -690 260 -690 {lab=vcp}
+N 260 -620 1060 -620 {lab=vcp}
+N 1060 -620 1060 -560 {lab=vcp}
+N 1060 -620 1260 -620 {lab=vcp}
+N 1260 -620 1260 -560 {lab=vcp}
+N 1260 -620 1760 -620 {lab=vcp}
+N 1760 -620 1760 -740 {lab=vcp}
+N 1760 -740 1860 -740 {lab=vcp}
+N 400 -690 400 -450 {lab=vcn}
+N 400 -450 400 -280 {lab=vcn}
+N 400 -280 400 -270 {lab=vcn}
+N 360 -240 360 -280 {lab=vcn}
+N 360 -280 400 -280 {lab=vcn}
+N 400 -450 460 -450 {lab=vcn}
+N 460 -450 460 -430 {lab=vcn}
+N 460 -450 1060 -450 {lab=vcn}
+N 1060 -450 1060 -400 {lab=vcn}
+N 1060 -450 1260 -450 {lab=vcn}
+N 1260 -450 1260 -400 {lab=vcn}
+N 580 -740 580 -690 {lab=x1}
+N 580 -690 620 -690 {lab=x1}
+N 620 -710 620 -690 {lab=x1}
+N 620 -690 620 -660 {lab=x1}
+N 620 -660 620 -600 {lab=x1}
+N 620 -600 620 -550 {lab=x1}
+N 620 -600 680 -600 {lab=x1}
+N 620 -660 1260 -660 {lab=x1}
+N 1260 -660 1260 -740 {lab=x1}
+N 880 -740 880 -690 {lab=x2}
+N 880 -690 920 -690 {lab=x2}
+N 920 -710 920 -690 {lab=x2}
+N 920 -690 920 -600 {lab=x2}
+N 920 -600 920 -550 {lab=x2}
+N 920 -600 980 -600 {lab=x2}
+N 920 -690 1060 -690 {lab=x2}
+N 1060 -690 1060 -740 {lab=x2}
+N 540 -520 580 -520 {lab=in_p}
+N 840 -520 880 -520 {lab=in_n}
+N 620 -490 620 -430 {lab=s1}
+N 920 -490 920 -430 {lab=s2}
+N 620 -370 620 -340 {lab=tl}
+N 920 -370 920 -340 {lab=tl}
+N 620 -340 760 -340 {lab=tl}
+N 760 -340 840 -340 {lab=tl}
+N 840 -340 920 -340 {lab=tl}
+N 760 -340 760 -270 {lab=tl}
+N 840 -340 840 -310 {lab=tl}
+N 760 -210 760 -170 {lab=ts}
+N 1100 -710 1100 -590 {lab=pt}
+N 1300 -710 1300 -590 {lab=po}
+N 1100 -530 1100 -490 {lab=nd}
+N 1100 -490 1100 -430 {lab=nd}
+N 1100 -490 1040 -490 {lab=nd}
+N 1040 -490 1040 -300 {lab=nd}
+N 1040 -300 1040 -180 {lab=nd}
+N 1040 -300 1000 -300 {lab=nd}
+N 1040 -180 1060 -180 {lab=nd}
+N 1060 -180 1060 -240 {lab=nd}
+N 1060 -180 1260 -180 {lab=nd}
+N 1260 -180 1260 -240 {lab=nd}
+N 1100 -370 1100 -270 {lab=nds}
+N 1300 -370 1300 -270 {lab=nos}
+N 1300 -530 1300 -490 {lab=o}
+N 1300 -490 1300 -430 {lab=o}
+N 1300 -490 1400 -490 {lab=o}
+N 1400 -490 1400 -460 {lab=o}
+N 1400 -490 1520 -490 {lab=o}
+N 1520 -490 1520 -430 {lab=o}
+N 1520 -490 1660 -490 {lab=o}
+N 1660 -490 1660 -430 {lab=o}
+N 1660 -370 1720 -370 {lab=dm}
+N 1720 -370 1720 -480 {lab=dm}
+N 1720 -480 1780 -480 {lab=dm}
+N 1780 -480 1820 -480 {lab=dm}
+N 1780 -560 1780 -480 {lab=dm}
+N 1820 -530 1820 -480 {lab=dm}
+N 1820 -480 1820 -430 {lab=dm}
+N 1900 -710 1900 -640 {lab=bt}
+N 1820 -640 1900 -640 {lab=bt}
+N 1900 -640 1980 -640 {lab=bt}
+N 1820 -640 1820 -590 {lab=bt}
+N 1980 -640 1980 -590 {lab=bt}
+N 1860 -400 1900 -400 {lab=d1}
+N 1900 -400 1940 -400 {lab=d1}
+N 1900 -400 1900 -480 {lab=d1}
+N 1900 -480 1980 -480 {lab=d1}
+N 1980 -530 1980 -480 {lab=d1}
+N 1980 -480 1980 -430 {lab=d1}
+N 1520 -370 1520 -280 {lab=vctrl}
+N 1520 -280 2060 -280 {lab=vctrl}
+N 2060 -280 2060 -560 {lab=vctrl}
+N 2060 -560 2020 -560 {lab=vctrl}
+N 2060 -280 2160 -280 {lab=vctrl}
