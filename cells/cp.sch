@@ -111,189 +111,273 @@ leakage figures above). The cp alone (plain op, default options; en, up, dn, pre
 with pre = 1, open) lands with the one-shots idle (qu = qd = 0, timer nodes at VDD) at tt, slow and fast (scratch decks of
 this schematic, 2026-12-19).
 Cost: 24 MOS, as before (the pfd's header gives the two cells' cost together); widths do not change the cost per Newton
-iteration.} -400 -2940 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=up}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=dn}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=pre}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=ib}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vctrl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=2e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p9 lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=p10 lab=ib}
-C {lab_pin.sym} 20 30 0 0 {name=p11 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MN1 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=p13 lab=pb}
-C {lab_pin.sym} 300 0 0 0 {name=p14 lab=ib}
-C {lab_pin.sym} 340 30 0 0 {name=p15 lab=VSS}
-C {lab_pin.sym} 340 0 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MP1 l=1e-6 w=64e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=p17 lab=pb}
-C {lab_pin.sym} 620 0 0 0 {name=p18 lab=pb}
-C {lab_pin.sym} 660 -30 0 0 {name=p19 lab=VDD}
-C {lab_pin.sym} 660 0 0 0 {name=p20 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=Cpb model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=p21 lab=pb}
-C {lab_pin.sym} 960 30 0 0 {name=p22 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=Cnb model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=p23 lab=ib}
-C {lab_pin.sym} 1280 30 0 0 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1e-6 w=272e-6 ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=p25 lab=dpu}
-C {lab_pin.sym} 1580 0 0 0 {name=p26 lab=pb}
-C {lab_pin.sym} 1620 -30 0 0 {name=p27 lab=VDD}
-C {lab_pin.sym} 1620 0 0 0 {name=p28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSU l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p29 lab=dpu}
-C {lab_pin.sym} -20 200 0 0 {name=p30 lab=qnu}
-C {lab_pin.sym} 20 170 0 0 {name=p31 lab=vctrl}
-C {lab_pin.sym} 20 200 0 0 {name=p32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MSUD l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 0 {name=p33 lab=dpu}
-C {lab_pin.sym} 300 200 0 0 {name=p34 lab=qu}
-C {lab_pin.sym} 340 170 0 0 {name=p35 lab=du}
-C {lab_pin.sym} 340 200 0 0 {name=p36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MDU l=0.5e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 170 0 0 {name=p37 lab=du}
-C {lab_pin.sym} 620 200 0 0 {name=p38 lab=du}
-C {lab_pin.sym} 660 230 0 0 {name=p39 lab=VSS}
-C {lab_pin.sym} 660 200 0 0 {name=p40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN2 l=2e-6 w=15.3e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 170 0 0 {name=p41 lab=dnd}
-C {lab_pin.sym} 940 200 0 0 {name=p42 lab=ib}
-C {lab_pin.sym} 980 230 0 0 {name=p43 lab=VSS}
-C {lab_pin.sym} 980 200 0 0 {name=p44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MSD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=p45 lab=vctrl}
-C {lab_pin.sym} 1260 200 0 0 {name=p46 lab=qd}
-C {lab_pin.sym} 1300 230 0 0 {name=p47 lab=dnd}
-C {lab_pin.sym} 1300 200 0 0 {name=p48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MSDD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=p49 lab=dd}
-C {lab_pin.sym} 1580 200 0 0 {name=p50 lab=vcd}
-C {lab_pin.sym} 1620 230 0 0 {name=p51 lab=dnd}
-C {lab_pin.sym} 1620 200 0 0 {name=p52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MDD l=0.5e-6 w=24e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=p53 lab=dd}
-C {lab_pin.sym} -20 400 0 0 {name=p54 lab=dd}
-C {lab_pin.sym} 20 370 0 0 {name=p55 lab=VDD}
-C {lab_pin.sym} 20 400 0 0 {name=p56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MNE l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 370 0 0 {name=p57 lab=ne}
-C {lab_pin.sym} 300 400 0 0 {name=p58 lab=en}
-C {lab_pin.sym} 340 430 0 0 {name=p59 lab=VSS}
-C {lab_pin.sym} 340 400 0 0 {name=p60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 400 0 0 {name=Ccu model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 370 0 0 {name=p61 lab=up}
-C {lab_pin.sym} 640 430 0 0 {name=p62 lab=gu}
-C {sg13g2_pr/rppd.sym} 960 400 0 0 {name=Rgu w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 370 0 0 {name=p63 lab=gu}
-C {lab_pin.sym} 960 430 0 0 {name=p64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=MNKu l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=p65 lab=vcu}
-C {lab_pin.sym} 1260 400 0 0 {name=p66 lab=gu}
-C {lab_pin.sym} 1300 430 0 0 {name=p67 lab=ne}
-C {lab_pin.sym} 1300 400 0 0 {name=p68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPTu l=1e-6 w=12.8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 430 0 0 {name=p69 lab=vcu}
-C {lab_pin.sym} 1580 400 0 0 {name=p70 lab=pb}
-C {lab_pin.sym} 1620 370 0 0 {name=p71 lab=VDD}
-C {lab_pin.sym} 1620 400 0 0 {name=p72 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ctu model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=p73 lab=vcu}
-C {lab_pin.sym} 0 630 0 0 {name=p74 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=MPAu l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 630 0 0 {name=p75 lab=qu}
-C {lab_pin.sym} 300 600 0 0 {name=p76 lab=vcu}
-C {lab_pin.sym} 340 570 0 0 {name=p77 lab=VDD}
-C {lab_pin.sym} 340 600 0 0 {name=p78 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MNAu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 570 0 0 {name=p79 lab=qu}
-C {lab_pin.sym} 620 600 0 0 {name=p80 lab=vcu}
-C {lab_pin.sym} 660 630 0 0 {name=p81 lab=VSS}
-C {lab_pin.sym} 660 600 0 0 {name=p82 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=Ccd model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 570 0 0 {name=p83 lab=dn}
-C {lab_pin.sym} 960 630 0 0 {name=p84 lab=gd}
-C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=Rgd w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 570 0 0 {name=p85 lab=gd}
-C {lab_pin.sym} 1280 630 0 0 {name=p86 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNKd l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=p87 lab=vcd}
-C {lab_pin.sym} 1580 600 0 0 {name=p88 lab=gd}
-C {lab_pin.sym} 1620 630 0 0 {name=p89 lab=ne}
-C {lab_pin.sym} 1620 600 0 0 {name=p90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPTd l=1e-6 w=12.8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=p91 lab=vcd}
-C {lab_pin.sym} -20 800 0 0 {name=p92 lab=pb}
-C {lab_pin.sym} 20 770 0 0 {name=p93 lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=p94 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=Ctd model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=p95 lab=vcd}
-C {lab_pin.sym} 320 830 0 0 {name=p96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MPAd l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 830 0 0 {name=p97 lab=qd}
-C {lab_pin.sym} 620 800 0 0 {name=p98 lab=vcd}
-C {lab_pin.sym} 660 770 0 0 {name=p99 lab=VDD}
-C {lab_pin.sym} 660 800 0 0 {name=p100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MNAd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 770 0 0 {name=p101 lab=qd}
-C {lab_pin.sym} 940 800 0 0 {name=p102 lab=vcd}
-C {lab_pin.sym} 980 830 0 0 {name=p103 lab=VSS}
-C {lab_pin.sym} 980 800 0 0 {name=p104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MPBu l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 830 0 0 {name=p105 lab=qnu}
-C {lab_pin.sym} 1260 800 0 0 {name=p106 lab=qu}
-C {lab_pin.sym} 1300 770 0 0 {name=p107 lab=VDD}
-C {lab_pin.sym} 1300 800 0 0 {name=p108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MNBu l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=p109 lab=qnu}
-C {lab_pin.sym} 1580 800 0 0 {name=p110 lab=qu}
-C {lab_pin.sym} 1620 830 0 0 {name=p111 lab=VSS}
-C {lab_pin.sym} 1620 800 0 0 {name=p112 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RP1 w=1e-6 l=27.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 0 {name=p113 lab=VDD}
-C {lab_pin.sym} 0 1030 0 0 {name=p114 lab=pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MNPA l=0.13e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 970 0 0 {name=p115 lab=pa}
-C {lab_pin.sym} 300 1000 0 0 {name=p116 lab=pre}
-C {lab_pin.sym} 340 1030 0 0 {name=p117 lab=vctrl}
-C {lab_pin.sym} 340 1000 0 0 {name=p118 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MNP l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 970 0 0 {name=p119 lab=pn}
-C {lab_pin.sym} 620 1000 0 0 {name=p120 lab=pre}
-C {lab_pin.sym} 660 1030 0 0 {name=p121 lab=VSS}
-C {lab_pin.sym} 660 1000 0 0 {name=p122 lab=VSS}
-C {sg13g2_pr/rppd.sym} 960 1000 0 0 {name=RP2 w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 970 0 0 {name=p123 lab=vctrl}
-C {lab_pin.sym} 960 1030 0 0 {name=p124 lab=pn}
-C {sg13g2_pr/cap_cmim.sym} 1280 1000 0 0 {name=Cw_qu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 0 {name=p125 lab=qu}
-C {lab_pin.sym} 1280 1030 0 0 {name=p126 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=Cw_qd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=p127 lab=qd}
-C {lab_pin.sym} 1600 1030 0 0 {name=p128 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cw_qnu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=p129 lab=qnu}
-C {lab_pin.sym} 0 1230 0 0 {name=p130 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 1200 0 0 {name=Cw_vcd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=p131 lab=vcd}
-C {lab_pin.sym} 320 1230 0 0 {name=p132 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1200 0 0 {name=Cw_dpu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 0 {name=p133 lab=dpu}
-C {lab_pin.sym} 640 1230 0 0 {name=p134 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=Cw_dnd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 0 {name=p135 lab=dnd}
-C {lab_pin.sym} 960 1230 0 0 {name=p136 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 1200 0 0 {name=Cw_vctrl model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 0 {name=p137 lab=vctrl}
-C {lab_pin.sym} 1280 1230 0 0 {name=p138 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=Cw_gu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=p139 lab=gu}
-C {lab_pin.sym} 1600 1230 0 0 {name=p140 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cw_gd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=p141 lab=gd}
-C {lab_pin.sym} 0 1430 0 0 {name=p142 lab=VSS}
+iteration.} -500 -2800 0 0 0.3 0.3 {}
+C {iopin.sym} -500 -800 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -500 -60 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -40 -360 0 0 {name=p3 lab=up}
+C {ipin.sym} 480 -360 0 0 {name=p4 lab=dn}
+C {ipin.sym} 240 -200 0 0 {name=p5 lab=en}
+C {ipin.sym} 1760 -120 0 0 {name=p6 lab=pre}
+C {iopin.sym} -500 -300 0 1 {name=p7 lab=ib}
+C {iopin.sym} 2000 -460 0 0 {name=p8 lab=vctrl}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -200 0 0 {name=MN0 l=2e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -200 2 1 {name=p12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -200 0 0 {name=MN1 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -200 2 1 {name=p16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -720 0 0 {name=MP1 l=1e-6 w=64e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -720 2 1 {name=p20 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} -120 -700 2 0 {name=Cpb model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -460 -200 0 0 {name=Cnb model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -720 0 0 {name=MP2 l=1e-6 w=272e-6 ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -720 0 0 {name=p26 lab=pb}
+C {lab_pin.sym} 1700 -720 2 1 {name=p28 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -560 2 1 {name=MSU l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -560 0 1 {name=p32 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -560 2 1 {name=MSUD l=0.13e-6 w=12e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -560 0 1 {name=p36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -200 0 0 {name=MDU l=0.5e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -200 2 1 {name=p40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -200 0 0 {name=MN2 l=2e-6 w=15.3e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -200 0 0 {name=p42 lab=ib}
+C {lab_pin.sym} 1700 -200 2 1 {name=p44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -360 0 0 {name=MSD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 -360 2 1 {name=p48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -360 0 0 {name=MSDD l=0.13e-6 w=6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -360 2 1 {name=p52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -720 0 0 {name=MDD l=0.5e-6 w=24e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -720 2 1 {name=p56 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MNE l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -200 2 1 {name=p60 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 40 -360 3 0 {name=Ccu model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 160 -220 0 0 {name=Rgu w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -360 0 0 {name=MNKu l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -360 2 1 {name=p66 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -720 0 0 {name=MPTu l=1e-6 w=12.8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -720 2 1 {name=p70 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 380 -500 0 0 {name=Ctu model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -720 0 0 {name=MPAu l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -720 2 1 {name=p76 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=MNAu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -200 2 1 {name=p80 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 540 -360 3 0 {name=Ccd model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 660 -220 0 0 {name=Rgd w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=MNKd l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -360 2 1 {name=p86 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -720 0 0 {name=MPTd l=1e-6 w=12.8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -720 2 1 {name=p90 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 880 -500 0 0 {name=Ctd model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -720 0 0 {name=MPAd l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 -720 2 1 {name=p96 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -200 0 0 {name=MNAd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -200 2 1 {name=p100 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -720 0 0 {name=MPBu l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -720 2 1 {name=p104 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MNBu l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -200 2 1 {name=p108 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1860 -720 0 0 {name=RP1 w=1e-6 l=27.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -560 0 0 {name=MNPA l=0.13e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -560 2 1 {name=p114 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -200 0 0 {name=MNP l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -200 2 1 {name=p118 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1860 -380 0 0 {name=RP2 w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 -230 0 0 {name=Cw_qu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -230 0 0 {name=Cw_qd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -230 0 0 {name=Cw_qnu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -380 0 0 {name=Cw_vcd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 -630 0 0 {name=Cw_dpu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1740 -600 3 0 {name=p124 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1740 -260 0 0 {name=Cw_dnd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 -400 0 0 {name=Cw_vctrl model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -370 3 0 {name=p126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 100 -220 0 0 {name=Cw_gu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -220 0 0 {name=Cw_gd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 0 -660 0 0 {name=l1 lab=pb}
+C {lab_wire.sym} 220 -360 0 0 {name=l2 lab=gu}
+C {lab_wire.sym} 720 -360 0 0 {name=l3 lab=gd}
+C {lab_wire.sym} 600 -600 0 0 {name=l4 lab=vcu}
+C {lab_wire.sym} 1100 -440 0 0 {name=l5 lab=vcd}
+C {lab_wire.sym} 560 -290 0 0 {name=l6 lab=ne}
+C {lab_wire.sym} 1000 -400 0 0 {name=l7 lab=qu}
+C {lab_wire.sym} 1120 -400 0 0 {name=l8 lab=qnu}
+C {lab_wire.sym} 1240 -420 0 0 {name=l9 lab=qd}
+C {lab_wire.sym} 1640 -630 0 0 {name=l10 lab=dpu}
+C {lab_wire.sym} 1460 -400 0 0 {name=l11 lab=du}
+C {lab_wire.sym} 1580 -500 0 0 {name=l12 lab=dd}
+C {lab_wire.sym} 1640 -290 0 0 {name=l13 lab=dnd}
+C {lab_wire.sym} 1860 -640 0 0 {name=l14 lab=pa}
+C {lab_wire.sym} 1860 -290 0 0 {name=l15 lab=pn}
+N -500 -800 -220 -800 {lab=VDD}
+N -220 -800 -120 -800 {lab=VDD}
+N -120 -800 320 -800 {lab=VDD}
+N 320 -800 820 -800 {lab=VDD}
+N 820 -800 1000 -800 {lab=VDD}
+N 1000 -800 1120 -800 {lab=VDD}
+N 1120 -800 1240 -800 {lab=VDD}
+N 1240 -800 1580 -800 {lab=VDD}
+N 1580 -800 1700 -800 {lab=VDD}
+N 1700 -800 1860 -800 {lab=VDD}
+N -220 -800 -220 -750 {lab=VDD}
+N -120 -800 -120 -730 {lab=VDD}
+N 320 -800 320 -750 {lab=VDD}
+N 820 -800 820 -750 {lab=VDD}
+N 1000 -800 1000 -750 {lab=VDD}
+N 1120 -800 1120 -750 {lab=VDD}
+N 1240 -800 1240 -750 {lab=VDD}
+N 1580 -800 1580 -750 {lab=VDD}
+N 1700 -800 1700 -750 {lab=VDD}
+N 1860 -800 1860 -750 {lab=VDD}
+N -500 -60 -460 -60 {lab=VSS}
+N -460 -60 -360 -60 {lab=VSS}
+N -360 -60 -220 -60 {lab=VSS}
+N -220 -60 100 -60 {lab=VSS}
+N 100 -60 160 -60 {lab=VSS}
+N 160 -60 320 -60 {lab=VSS}
+N 320 -60 380 -60 {lab=VSS}
+N 380 -60 600 -60 {lab=VSS}
+N 600 -60 660 -60 {lab=VSS}
+N 660 -60 880 -60 {lab=VSS}
+N 880 -60 920 -60 {lab=VSS}
+N 920 -60 1000 -60 {lab=VSS}
+N 1000 -60 1040 -60 {lab=VSS}
+N 1040 -60 1120 -60 {lab=VSS}
+N 1120 -60 1160 -60 {lab=VSS}
+N 1160 -60 1240 -60 {lab=VSS}
+N 1240 -60 1300 -60 {lab=VSS}
+N 1300 -60 1460 -60 {lab=VSS}
+N 1460 -60 1700 -60 {lab=VSS}
+N 1700 -60 1740 -60 {lab=VSS}
+N 1740 -60 1860 -60 {lab=VSS}
+N -460 -170 -460 -60 {lab=VSS}
+N -360 -170 -360 -60 {lab=VSS}
+N -220 -170 -220 -60 {lab=VSS}
+N 100 -190 100 -60 {lab=VSS}
+N 160 -190 160 -60 {lab=VSS}
+N 320 -170 320 -60 {lab=VSS}
+N 380 -470 380 -60 {lab=VSS}
+N 600 -190 600 -60 {lab=VSS}
+N 660 -190 660 -60 {lab=VSS}
+N 880 -470 880 -60 {lab=VSS}
+N 920 -350 920 -60 {lab=VSS}
+N 1000 -170 1000 -60 {lab=VSS}
+N 1040 -200 1040 -60 {lab=VSS}
+N 1120 -170 1120 -60 {lab=VSS}
+N 1160 -200 1160 -60 {lab=VSS}
+N 1240 -170 1240 -60 {lab=VSS}
+N 1300 -200 1300 -60 {lab=VSS}
+N 1460 -170 1460 -60 {lab=VSS}
+N 1700 -170 1700 -60 {lab=VSS}
+N 1740 -230 1740 -60 {lab=VSS}
+N 1860 -170 1860 -60 {lab=VSS}
+N -500 -300 -460 -300 {lab=ib}
+N -460 -300 -400 -300 {lab=ib}
+N -400 -300 -360 -300 {lab=ib}
+N -360 -300 -360 -230 {lab=ib}
+N -400 -300 -400 -200 {lab=ib}
+N -460 -300 -460 -230 {lab=ib}
+N -360 -300 -280 -300 {lab=ib}
+N -280 -300 -280 -200 {lab=ib}
+N -280 -200 -260 -200 {lab=ib}
+N -220 -690 -220 -660 {lab=pb}
+N -220 -660 -220 -230 {lab=pb}
+N -260 -720 -260 -660 {lab=pb}
+N -260 -660 -220 -660 {lab=pb}
+N -220 -660 -120 -660 {lab=pb}
+N -120 -660 -120 -670 {lab=pb}
+N -120 -660 280 -660 {lab=pb}
+N 280 -660 280 -720 {lab=pb}
+N 280 -660 780 -660 {lab=pb}
+N 780 -660 780 -720 {lab=pb}
+N -40 -360 10 -360 {lab=up}
+N 70 -360 100 -360 {lab=gu}
+N 100 -360 160 -360 {lab=gu}
+N 160 -360 280 -360 {lab=gu}
+N 100 -360 100 -250 {lab=gu}
+N 160 -360 160 -250 {lab=gu}
+N 240 -200 280 -200 {lab=en}
+N 320 -690 320 -600 {lab=vcu}
+N 320 -600 320 -390 {lab=vcu}
+N 320 -600 380 -600 {lab=vcu}
+N 380 -600 380 -530 {lab=vcu}
+N 380 -600 960 -600 {lab=vcu}
+N 960 -720 960 -600 {lab=vcu}
+N 960 -600 960 -200 {lab=vcu}
+N 320 -330 320 -290 {lab=ne}
+N 320 -290 320 -230 {lab=ne}
+N 320 -290 820 -290 {lab=ne}
+N 820 -290 820 -330 {lab=ne}
+N 480 -360 510 -360 {lab=dn}
+N 570 -360 600 -360 {lab=gd}
+N 600 -360 660 -360 {lab=gd}
+N 660 -360 780 -360 {lab=gd}
+N 600 -360 600 -250 {lab=gd}
+N 660 -360 660 -250 {lab=gd}
+N 820 -690 820 -560 {lab=vcd}
+N 820 -560 820 -440 {lab=vcd}
+N 820 -440 820 -390 {lab=vcd}
+N 820 -560 880 -560 {lab=vcd}
+N 880 -560 880 -530 {lab=vcd}
+N 820 -440 920 -440 {lab=vcd}
+N 920 -440 920 -410 {lab=vcd}
+N 920 -440 1200 -440 {lab=vcd}
+N 1200 -720 1200 -440 {lab=vcd}
+N 1200 -440 1200 -200 {lab=vcd}
+N 1200 -440 1520 -440 {lab=vcd}
+N 1520 -440 1520 -360 {lab=vcd}
+N 1520 -360 1540 -360 {lab=vcd}
+N 1000 -690 1000 -520 {lab=qu}
+N 1000 -520 1000 -260 {lab=qu}
+N 1000 -260 1000 -230 {lab=qu}
+N 1000 -260 1040 -260 {lab=qu}
+N 1000 -520 1080 -520 {lab=qu}
+N 1080 -720 1080 -560 {lab=qu}
+N 1080 -560 1080 -520 {lab=qu}
+N 1080 -520 1080 -200 {lab=qu}
+N 1080 -560 1420 -560 {lab=qu}
+N 1120 -690 1120 -620 {lab=qnu}
+N 1120 -620 1120 -260 {lab=qnu}
+N 1120 -260 1120 -230 {lab=qnu}
+N 1120 -260 1160 -260 {lab=qnu}
+N 1120 -620 1640 -620 {lab=qnu}
+N 1640 -620 1640 -560 {lab=qnu}
+N 1640 -560 1660 -560 {lab=qnu}
+N 1240 -690 1240 -300 {lab=qd}
+N 1240 -300 1240 -230 {lab=qd}
+N 1240 -300 1300 -300 {lab=qd}
+N 1300 -300 1300 -260 {lab=qd}
+N 1300 -300 1640 -300 {lab=qd}
+N 1640 -300 1640 -360 {lab=qd}
+N 1640 -360 1660 -360 {lab=qd}
+N 1700 -690 1700 -660 {lab=dpu}
+N 1700 -660 1700 -630 {lab=dpu}
+N 1700 -630 1700 -590 {lab=dpu}
+N 1700 -660 1740 -660 {lab=dpu}
+N 1460 -630 1700 -630 {lab=dpu}
+N 1460 -630 1460 -590 {lab=dpu}
+N 1460 -530 1460 -260 {lab=du}
+N 1460 -260 1460 -230 {lab=du}
+N 1420 -200 1420 -260 {lab=du}
+N 1420 -260 1460 -260 {lab=du}
+N 1580 -690 1580 -660 {lab=dd}
+N 1580 -660 1580 -390 {lab=dd}
+N 1540 -720 1540 -660 {lab=dd}
+N 1540 -660 1580 -660 {lab=dd}
+N 1580 -330 1580 -290 {lab=dnd}
+N 1580 -290 1700 -290 {lab=dnd}
+N 1700 -330 1700 -290 {lab=dnd}
+N 1700 -290 1700 -230 {lab=dnd}
+N 1700 -290 1740 -290 {lab=dnd}
+N 1700 -530 1700 -460 {lab=vctrl}
+N 1700 -460 1700 -390 {lab=vctrl}
+N 1700 -460 1760 -460 {lab=vctrl}
+N 1760 -460 1760 -430 {lab=vctrl}
+N 1760 -460 1860 -460 {lab=vctrl}
+N 1860 -460 2000 -460 {lab=vctrl}
+N 1860 -530 1860 -460 {lab=vctrl}
+N 1860 -460 1860 -410 {lab=vctrl}
+N 1860 -690 1860 -590 {lab=pa}
+N 1860 -350 1860 -230 {lab=pn}
+N 1820 -560 1800 -560 {lab=pre}
+N 1800 -560 1800 -200 {lab=pre}
+N 1800 -200 1820 -200 {lab=pre}
+N 1800 -200 1800 -120 {lab=pre}
+N 1760 -120 1800 -120 {lab=pre}
