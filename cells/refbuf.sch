@@ -31,180 +31,265 @@ VDD current of refbuf + pulsegen 202/188/218 uA (the 29-MOS cell: 199/185/214 uA
 Hand runs of the bench deck at ss 1.14 V -40 C and ff 1.26 V 105 C (R, C and HBT wcs / bcs): ref_ck 138/100 ps, ref4 511/347 ps, ref4 rise 73/50 ps, rst_n to ref4 low 194/136 ps, period 16.0 ns, sampling middles +-0.051/0.050 ps (the 29-MOS cell: 127/92, 471/323 ps, +-0.83/0.67 ps).
 Cost (ngspice rusage, tt, this cell alone with its capacitive loads, tran 1p 40n 0 10p with a release at 5.3 ns and a reset at 30.3 ns): 4143 time points, 9544 iterations, transient time 1.25-1.48 s; the 29-MOS cell 4143 time points, 9514 iterations, 1.13-1.17 s (three runs each, 2026-12-19).
 All L = 0.13u unless given; junction areas from the kit model (as, ad, ps, pd not set, so the kit's subcircuit computes them from w and ng), as for every device here.
-Wire loads (estimates): cap_cmim Cw_b, Cw_q1, Cw_ckd, Cw_rst (on rst_n), 2 fF each (1.15u x 1.15u). Ch_b1 (1.6u x 1.6u, about 4 fF) is a hold capacitor, not wire: it keeps b1 above 0.86 V after q1 falls (gate-drain coupling of M1g and the current of M1k), without it b1 sagged to 0.64-0.75 V and q1 sat at 0.23-0.30 V in its low phase at fast and at ff 1.26 V 105 C (29-MOS cell).} -400 -1100 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=ref_in}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=rst_n}
-C {opin.sym} -400 160 0 0 {name=p5 lab=ref_ck}
-C {opin.sym} -400 200 0 0 {name=p6 lab=ref4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mi1p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l7 lab=b}
-C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=ref_in}
-C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mi1n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l11 lab=b}
-C {lab_pin.sym} 220 30 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 180 0 0 0 {name=l13 lab=ref_in}
-C {lab_pin.sym} 220 0 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mi2p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l15 lab=ref_ck}
-C {lab_pin.sym} 420 -30 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l17 lab=b}
-C {lab_pin.sym} 420 0 0 0 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mi2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l19 lab=ref_ck}
-C {lab_pin.sym} 620 30 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l21 lab=b}
-C {lab_pin.sym} 620 0 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l23 lab=x1}
-C {lab_pin.sym} 820 -30 0 0 {name=l24 lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l25 lab=q1}
-C {lab_pin.sym} 820 0 0 0 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l27 lab=a1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l28 lab=x1}
-C {lab_pin.sym} 980 0 0 0 {name=l29 lab=ckd}
-C {lab_pin.sym} 1020 0 0 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1c l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l31 lab=a1}
-C {lab_pin.sym} 1220 30 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l33 lab=q1}
-C {lab_pin.sym} 1220 0 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l35 lab=b1}
-C {lab_pin.sym} 1420 -30 0 0 {name=l36 lab=VDD}
-C {lab_pin.sym} 1380 0 0 0 {name=l37 lab=ckd}
-C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l39 lab=b1}
-C {lab_pin.sym} 20 330 0 0 {name=l40 lab=y1}
-C {lab_pin.sym} -20 300 0 0 {name=l41 lab=a1}
-C {lab_pin.sym} 20 300 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M1f l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l43 lab=y1}
-C {lab_pin.sym} 220 330 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 180 300 0 0 {name=l45 lab=ckd}
-C {lab_pin.sym} 220 300 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M1g l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=l47 lab=q1}
-C {lab_pin.sym} 420 270 0 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 380 300 0 0 {name=l49 lab=b1}
-C {lab_pin.sym} 420 300 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M1h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l51 lab=q1}
-C {lab_pin.sym} 620 330 0 0 {name=l52 lab=z1}
-C {lab_pin.sym} 580 300 0 0 {name=l53 lab=ckd}
-C {lab_pin.sym} 620 300 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l55 lab=z1}
-C {lab_pin.sym} 820 330 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} 780 300 0 0 {name=l57 lab=b1}
-C {lab_pin.sym} 820 300 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M1r l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 330 0 0 {name=l59 lab=q1}
-C {lab_pin.sym} 1020 270 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} 980 300 0 0 {name=l61 lab=rst_n}
-C {lab_pin.sym} 1020 300 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M1s l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l63 lab=a1}
-C {lab_pin.sym} 1220 270 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l65 lab=rst_n}
-C {lab_pin.sym} 1220 300 0 0 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M1k l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l67 lab=b1}
-C {lab_pin.sym} 1420 330 0 0 {name=l68 lab=VSS}
-C {lab_pin.sym} 1380 300 0 0 {name=l69 lab=q1}
-C {lab_pin.sym} 1420 300 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M1p l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l71 lab=q1}
-C {lab_pin.sym} 20 570 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 0 {name=l75 lab=x2}
-C {lab_pin.sym} 220 570 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 180 600 0 0 {name=l77 lab=ref4}
-C {lab_pin.sym} 220 600 0 0 {name=l78 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l79 lab=a2}
-C {lab_pin.sym} 420 570 0 0 {name=l80 lab=x2}
-C {lab_pin.sym} 380 600 0 0 {name=l81 lab=q1}
-C {lab_pin.sym} 420 600 0 0 {name=l82 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M2c l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l83 lab=a2}
-C {lab_pin.sym} 620 630 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 580 600 0 0 {name=l85 lab=ref4}
-C {lab_pin.sym} 620 600 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=l87 lab=b2}
-C {lab_pin.sym} 820 570 0 0 {name=l88 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l89 lab=q1}
-C {lab_pin.sym} 820 600 0 0 {name=l90 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M2e l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l91 lab=y2}
-C {lab_pin.sym} 1020 630 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l93 lab=a2}
-C {lab_pin.sym} 1020 600 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M2f l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l95 lab=b2}
-C {lab_pin.sym} 1220 630 0 0 {name=l96 lab=y2}
-C {lab_pin.sym} 1180 600 0 0 {name=l97 lab=q1}
-C {lab_pin.sym} 1220 600 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=M2g l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 630 0 0 {name=l99 lab=ref4}
-C {lab_pin.sym} 1420 570 0 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 1380 600 0 0 {name=l101 lab=b2}
-C {lab_pin.sym} 1420 600 0 0 {name=l102 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M2h l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l103 lab=ref4}
-C {lab_pin.sym} 20 930 0 0 {name=l104 lab=z2}
-C {lab_pin.sym} -20 900 0 0 {name=l105 lab=q1}
-C {lab_pin.sym} 20 900 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M2i l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 870 0 0 {name=l107 lab=z2}
-C {lab_pin.sym} 220 930 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 180 900 0 0 {name=l109 lab=b2}
-C {lab_pin.sym} 220 900 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M2r l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l111 lab=b2}
-C {lab_pin.sym} 420 870 0 0 {name=l112 lab=VDD}
-C {lab_pin.sym} 380 900 0 0 {name=l113 lab=rst_n}
-C {lab_pin.sym} 420 900 0 0 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M2k l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l115 lab=b2}
-C {lab_pin.sym} 620 870 0 0 {name=l116 lab=VDD}
-C {lab_pin.sym} 580 900 0 0 {name=l117 lab=VSS}
-C {lab_pin.sym} 620 900 0 0 {name=l118 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M2n l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l119 lab=a2}
-C {lab_pin.sym} 820 930 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 780 900 0 0 {name=l121 lab=b2}
-C {lab_pin.sym} 820 900 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=Cw_b model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l123 lab=b}
-C {lab_pin.sym} 0 1330 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=Cw_q1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1270 0 0 {name=l125 lab=q1}
-C {lab_pin.sym} 200 1330 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=Cw_rst model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1270 0 0 {name=l127 lab=rst_n}
-C {lab_pin.sym} 400 1330 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=Ch_b1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 0 {name=l129 lab=b1}
-C {lab_pin.sym} 600 1330 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=Mi3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 930 0 0 {name=l131 lab=ckd}
-C {lab_pin.sym} 1020 870 0 0 {name=l132 lab=VDD}
-C {lab_pin.sym} 980 900 0 0 {name=l133 lab=b}
-C {lab_pin.sym} 1020 900 0 0 {name=l134 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=Mi3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l135 lab=ckd}
-C {lab_pin.sym} 1220 930 0 0 {name=l136 lab=VSS}
-C {lab_pin.sym} 1180 900 0 0 {name=l137 lab=b}
-C {lab_pin.sym} 1220 900 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1300 0 0 {name=Cw_ckd model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1270 0 0 {name=l139 lab=ckd}
-C {lab_pin.sym} 800 1330 0 0 {name=l140 lab=VSS}
+Wire loads (estimates): cap_cmim Cw_b, Cw_q1, Cw_ckd, Cw_rst (on rst_n), 2 fF each (1.15u x 1.15u). Ch_b1 (1.6u x 1.6u, about 4 fF) is a hold capacitor, not wire: it keeps b1 above 0.86 V after q1 falls (gate-drain coupling of M1g and the current of M1k), without it b1 sagged to 0.64-0.75 V and q1 sat at 0.23-0.30 V in its low phase at fast and at ff 1.26 V 105 C (29-MOS cell).} -100 -1400 0 0 0.3 0.3 {}
+C {iopin.sym} -100 -680 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -100 -20 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -100 -360 0 0 {name=p3 lab=ref_in}
+C {ipin.sym} -100 80 0 0 {name=p4 lab=rst_n}
+C {opin.sym} 260 -300 0 0 {name=p5 lab=ref_ck}
+C {opin.sym} 2640 -360 0 0 {name=p6 lab=ref4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mi1p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -600 2 1 {name=p10 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=Mi1n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -120 2 1 {name=p14 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=Mi2p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -600 2 1 {name=p18 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=Mi2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -120 2 1 {name=p22 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -600 2 1 {name=p26 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=M1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -460 2 1 {name=p30 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -120 0 0 {name=M1c l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -120 2 1 {name=p34 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -600 2 1 {name=p38 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -260 0 0 {name=M1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -260 2 1 {name=p42 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -120 0 0 {name=M1f l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -120 2 1 {name=p46 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -600 0 0 {name=M1g l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -600 2 1 {name=p50 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -260 0 0 {name=M1h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -260 2 1 {name=p54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -120 0 0 {name=M1i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -120 2 1 {name=p58 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -600 0 0 {name=M1r l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -600 0 0 {name=p60 lab=rst_n}
+C {lab_pin.sym} 1460 -600 2 1 {name=p62 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -600 0 0 {name=M1s l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -600 0 0 {name=p64 lab=rst_n}
+C {lab_pin.sym} 840 -600 2 1 {name=p66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=M1k l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -120 2 1 {name=p70 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -600 0 0 {name=M1p l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -600 0 0 {name=p72 lab=VSS}
+C {lab_pin.sym} 1580 -600 2 1 {name=p74 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -600 2 1 {name=p78 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=M2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -460 2 1 {name=p82 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -120 0 0 {name=M2c l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -120 2 1 {name=p86 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -600 0 0 {name=M2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -600 2 1 {name=p90 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -120 0 0 {name=M2e l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -120 2 1 {name=p94 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -260 0 0 {name=M2f l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -260 2 1 {name=p98 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=M2g l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -600 2 1 {name=p102 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -260 0 0 {name=M2h l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -260 2 1 {name=p106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -120 0 0 {name=M2i l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -120 2 1 {name=p110 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -600 0 0 {name=M2r l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 -600 0 0 {name=p112 lab=rst_n}
+C {lab_pin.sym} 2240 -600 2 1 {name=p114 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -600 0 0 {name=M2k l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -600 0 0 {name=p116 lab=VSS}
+C {lab_pin.sym} 2360 -600 2 1 {name=p118 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -260 0 1 {name=M2n l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -260 0 0 {name=p122 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 80 -330 0 0 {name=Cw_b model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1640 -330 0 0 {name=Cw_q1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 110 0 0 {name=Cw_rst model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {lab_pin.sym} 40 140 3 0 {name=p126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 -330 0 0 {name=Ch_b1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -300 3 0 {name=p128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 0 {name=Mi3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -600 2 1 {name=p132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -120 0 0 {name=Mi3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -120 2 1 {name=p136 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 560 -170 0 0 {name=Cw_ckd model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {lab_wire.sym} 50 -360 0 0 {name=l1 lab=b}
+C {lab_wire.sym} 600 -460 0 0 {name=l2 lab=ckd}
+C {lab_wire.sym} 720 -530 0 0 {name=l3 lab=x1}
+C {lab_wire.sym} 780 -360 0 0 {name=l4 lab=a1}
+C {lab_wire.sym} 1080 -360 0 0 {name=l5 lab=b1}
+C {lab_wire.sym} 1020 -190 0 0 {name=l6 lab=y1}
+C {lab_wire.sym} 1400 -360 0 0 {name=l7 lab=q1}
+C {lab_wire.sym} 1340 -190 0 0 {name=l8 lab=z1}
+C {lab_wire.sym} 1820 -530 0 0 {name=l9 lab=x2}
+C {lab_wire.sym} 1860 -320 0 0 {name=l10 lab=a2}
+C {lab_wire.sym} 2180 -360 0 0 {name=l11 lab=b2}
+C {lab_wire.sym} 2120 -190 0 0 {name=l12 lab=y2}
+C {lab_wire.sym} 2520 -190 0 0 {name=l13 lab=z2}
+N -100 -680 20 -680 {lab=VDD}
+N 20 -680 220 -680 {lab=VDD}
+N 220 -680 480 -680 {lab=VDD}
+N 480 -680 720 -680 {lab=VDD}
+N 720 -680 840 -680 {lab=VDD}
+N 840 -680 1020 -680 {lab=VDD}
+N 1020 -680 1340 -680 {lab=VDD}
+N 1340 -680 1460 -680 {lab=VDD}
+N 1460 -680 1580 -680 {lab=VDD}
+N 1580 -680 1820 -680 {lab=VDD}
+N 1820 -680 2120 -680 {lab=VDD}
+N 2120 -680 2240 -680 {lab=VDD}
+N 2240 -680 2360 -680 {lab=VDD}
+N 2360 -680 2520 -680 {lab=VDD}
+N 20 -680 20 -630 {lab=VDD}
+N 220 -680 220 -630 {lab=VDD}
+N 480 -680 480 -630 {lab=VDD}
+N 720 -680 720 -630 {lab=VDD}
+N 840 -680 840 -630 {lab=VDD}
+N 1020 -680 1020 -630 {lab=VDD}
+N 1340 -680 1340 -630 {lab=VDD}
+N 1460 -680 1460 -630 {lab=VDD}
+N 1580 -680 1580 -630 {lab=VDD}
+N 1820 -680 1820 -630 {lab=VDD}
+N 2120 -680 2120 -630 {lab=VDD}
+N 2240 -680 2240 -630 {lab=VDD}
+N 2360 -680 2360 -630 {lab=VDD}
+N 2520 -680 2520 -630 {lab=VDD}
+N -100 -20 20 -20 {lab=VSS}
+N 20 -20 80 -20 {lab=VSS}
+N 80 -20 220 -20 {lab=VSS}
+N 220 -20 480 -20 {lab=VSS}
+N 480 -20 560 -20 {lab=VSS}
+N 560 -20 720 -20 {lab=VSS}
+N 720 -20 1020 -20 {lab=VSS}
+N 1020 -20 1140 -20 {lab=VSS}
+N 1140 -20 1340 -20 {lab=VSS}
+N 1340 -20 1640 -20 {lab=VSS}
+N 1640 -20 1820 -20 {lab=VSS}
+N 1820 -20 1900 -20 {lab=VSS}
+N 1900 -20 2120 -20 {lab=VSS}
+N 2120 -20 2520 -20 {lab=VSS}
+N 20 -90 20 -20 {lab=VSS}
+N 80 -300 80 -20 {lab=VSS}
+N 220 -90 220 -20 {lab=VSS}
+N 480 -90 480 -20 {lab=VSS}
+N 560 -140 560 -20 {lab=VSS}
+N 720 -90 720 -20 {lab=VSS}
+N 1020 -90 1020 -20 {lab=VSS}
+N 1140 -90 1140 -20 {lab=VSS}
+N 1340 -90 1340 -20 {lab=VSS}
+N 1640 -300 1640 -20 {lab=VSS}
+N 1820 -90 1820 -20 {lab=VSS}
+N 1900 -230 1900 -20 {lab=VSS}
+N 2120 -90 2120 -20 {lab=VSS}
+N 2520 -90 2520 -20 {lab=VSS}
+N -100 80 40 80 {lab=rst_n}
+N -100 -360 -20 -360 {lab=ref_in}
+N -20 -600 -20 -360 {lab=ref_in}
+N -20 -360 -20 -120 {lab=ref_in}
+N 20 -570 20 -360 {lab=b}
+N 20 -360 20 -150 {lab=b}
+N 20 -360 80 -360 {lab=b}
+N 80 -360 180 -360 {lab=b}
+N 180 -600 180 -400 {lab=b}
+N 180 -400 180 -360 {lab=b}
+N 180 -360 180 -120 {lab=b}
+N 180 -400 440 -400 {lab=b}
+N 440 -600 440 -400 {lab=b}
+N 440 -400 440 -120 {lab=b}
+N 220 -570 220 -300 {lab=ref_ck}
+N 220 -300 220 -150 {lab=ref_ck}
+N 220 -300 260 -300 {lab=ref_ck}
+N 480 -570 480 -460 {lab=ckd}
+N 480 -460 480 -200 {lab=ckd}
+N 480 -200 480 -150 {lab=ckd}
+N 480 -460 680 -460 {lab=ckd}
+N 480 -200 560 -200 {lab=ckd}
+N 560 -200 960 -200 {lab=ckd}
+N 960 -600 960 -200 {lab=ckd}
+N 960 -200 960 -120 {lab=ckd}
+N 960 -600 980 -600 {lab=ckd}
+N 960 -120 980 -120 {lab=ckd}
+N 960 -200 1240 -200 {lab=ckd}
+N 1240 -200 1240 -260 {lab=ckd}
+N 1240 -260 1300 -260 {lab=ckd}
+N 720 -570 720 -490 {lab=x1}
+N 720 -430 720 -360 {lab=a1}
+N 720 -360 720 -150 {lab=a1}
+N 720 -360 840 -360 {lab=a1}
+N 840 -570 840 -360 {lab=a1}
+N 840 -360 940 -360 {lab=a1}
+N 940 -360 940 -260 {lab=a1}
+N 940 -260 980 -260 {lab=a1}
+N 1020 -570 1020 -360 {lab=b1}
+N 1020 -360 1020 -290 {lab=b1}
+N 1020 -360 1140 -360 {lab=b1}
+N 1140 -360 1140 -150 {lab=b1}
+N 1140 -360 1200 -360 {lab=b1}
+N 1200 -360 1280 -360 {lab=b1}
+N 1280 -600 1280 -360 {lab=b1}
+N 1280 -360 1280 -120 {lab=b1}
+N 1280 -600 1300 -600 {lab=b1}
+N 1280 -120 1300 -120 {lab=b1}
+N 1020 -230 1020 -150 {lab=y1}
+N 1340 -570 1340 -400 {lab=q1}
+N 1340 -400 1340 -360 {lab=q1}
+N 1340 -360 1340 -290 {lab=q1}
+N 1340 -400 1100 -400 {lab=q1}
+N 1100 -400 660 -400 {lab=q1}
+N 1100 -400 1100 -120 {lab=q1}
+N 660 -600 660 -400 {lab=q1}
+N 660 -400 660 -120 {lab=q1}
+N 660 -600 680 -600 {lab=q1}
+N 660 -120 680 -120 {lab=q1}
+N 1340 -360 1460 -360 {lab=q1}
+N 1460 -570 1460 -360 {lab=q1}
+N 1460 -360 1580 -360 {lab=q1}
+N 1580 -570 1580 -360 {lab=q1}
+N 1580 -360 1640 -360 {lab=q1}
+N 1640 -360 1700 -360 {lab=q1}
+N 1700 -360 1700 -460 {lab=q1}
+N 1700 -460 1780 -460 {lab=q1}
+N 1700 -360 1700 -200 {lab=q1}
+N 1700 -200 2060 -200 {lab=q1}
+N 2060 -600 2060 -260 {lab=q1}
+N 2060 -260 2060 -200 {lab=q1}
+N 2060 -600 2080 -600 {lab=q1}
+N 2060 -260 2080 -260 {lab=q1}
+N 2060 -200 2440 -200 {lab=q1}
+N 2440 -200 2440 -260 {lab=q1}
+N 2440 -260 2480 -260 {lab=q1}
+N 1340 -230 1340 -150 {lab=z1}
+N 1820 -570 1820 -490 {lab=x2}
+N 1820 -430 1820 -320 {lab=a2}
+N 1820 -320 1820 -180 {lab=a2}
+N 1820 -180 1820 -150 {lab=a2}
+N 1820 -320 1900 -320 {lab=a2}
+N 1900 -320 1900 -290 {lab=a2}
+N 1820 -180 2040 -180 {lab=a2}
+N 2040 -180 2040 -120 {lab=a2}
+N 2040 -120 2080 -120 {lab=a2}
+N 2120 -570 2120 -360 {lab=b2}
+N 2120 -360 2120 -330 {lab=b2}
+N 2120 -330 2120 -290 {lab=b2}
+N 2120 -330 1960 -330 {lab=b2}
+N 1960 -330 1960 -260 {lab=b2}
+N 1960 -260 1940 -260 {lab=b2}
+N 2120 -360 2240 -360 {lab=b2}
+N 2240 -570 2240 -360 {lab=b2}
+N 2240 -360 2360 -360 {lab=b2}
+N 2360 -570 2360 -360 {lab=b2}
+N 2360 -360 2460 -360 {lab=b2}
+N 2460 -600 2460 -360 {lab=b2}
+N 2460 -360 2460 -120 {lab=b2}
+N 2460 -600 2480 -600 {lab=b2}
+N 2460 -120 2480 -120 {lab=b2}
+N 2120 -230 2120 -150 {lab=y2}
+N 2520 -570 2520 -400 {lab=ref4}
+N 2520 -400 2520 -360 {lab=ref4}
+N 2520 -360 2520 -290 {lab=ref4}
+N 2520 -360 2640 -360 {lab=ref4}
+N 2520 -400 1760 -400 {lab=ref4}
+N 1760 -600 1760 -400 {lab=ref4}
+N 1760 -400 1760 -120 {lab=ref4}
+N 1760 -600 1780 -600 {lab=ref4}
+N 1760 -120 1780 -120 {lab=ref4}
+N 2520 -230 2520 -150 {lab=z2}
