@@ -111,7 +111,7 @@ leakage figures above). The cp alone (plain op, default options; en, up, dn, pre
 with pre = 1, open) lands with the one-shots idle (qu = qd = 0, timer nodes at VDD) at tt, slow and fast (scratch decks of
 this schematic, 2026-12-19).
 Cost: 24 MOS, as before (the pfd's header gives the two cells' cost together); widths do not change the cost per Newton
-iteration.} -500 -2800 0 0 0.3 0.3 {}
+iteration.} -500 -2900 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -800 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -500 -60 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -40 -360 0 0 {name=p3 lab=up}
