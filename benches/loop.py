@@ -29,12 +29,14 @@ the run's initial solution; it prints op_stage_worst, the last stage that served
 docs/notes/loop_operating_point.md).
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
-record, among them bench_minutes, the bench's own run time. Every figure is computed from what ngspice
+record, among them bench_minutes, the bench's own run time, and bench_cpu_minutes, its processor time with its
+ngspice runs (the run time on one idle core). Every figure is computed from what ngspice
 wrote in this run; a failed simulation or a missing or garbled waveform exits non-zero.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -269,12 +271,21 @@ class Bench:
             control = ["set filetype=ascii", "save all", f"tran {tmax:.4g} {tmax:.4g} 0 {tmax:.4g}", f"write {op_raw}",
                        "destroy all", "delete all", *control]
         failures, guesses = [], None
-        for stage in STAGES:
+        reused = self.reusable(deck, params)
+        for attempt in ("plain", "reused", *STAGES[1:]):
+            # "reused" is the guided stage with the last operating point of this deck at the same band as its
+            # guesses (no op of its own): a holdover, timing or closed-loop run differs from the run before
+            # it in little but vctrl. Where it fails, the guided stage runs with the deck's own op's guesses.
+            stage = "guided" if attempt == "reused" else attempt
+            if attempt == "reused" and not reused:
+                continue
             if stage == "plain" and deck in self.plain_fails:
                 continue               # the plain operating point of this deck failed once already
             if STAGES.index(stage) < self.first_stage.get(deck, 0):
                 continue               # an earlier run of this deck needed a later stage
-            if stage in ("guided", "sparse", "aided") and guesses is None:
+            if attempt == "reused":
+                guesses = reused
+            elif stage in ("guided", "sparse", "aided") and (guesses is None or guesses is reused):
                 guesses = self.guesses(name, deck, params, extra)
             if stage in ("guided", "sparse", "aided") and not guesses:
                 continue               # the aided op failed: no guesses, the same as the plain stage
@@ -295,7 +306,7 @@ class Bench:
                     # ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch: sparse
                     self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
-                failures.append(f"{stage}: {failure}")
+                failures.append(f"{attempt}: {failure}")
                 if not failure.op:
                     break
                 if stage == "plain":
@@ -311,7 +322,7 @@ class Bench:
             elif stage == "plain" and deck == "tank":
                 self.last_op.pop(deck, None)
             if stage != "plain":
-                print(f"loop.py: run {name}: operating point by stage {stage} ({len(failures)} earlier failed)",
+                print(f"loop.py: run {name}: operating point by stage {attempt} ({len(failures)} earlier failed)",
                       file=sys.stderr)
             break
         else:
@@ -346,6 +357,18 @@ class Bench:
         if done.returncode != 0 or bad:
             op = bool(OP_FAILED.search(text) or "out of memory" in text) and "Initial Transient Solution" not in text
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
+
+    def reusable(self, deck, params):
+        """Guesses for the guided stage that need no op of their own: for the loop deck at the band code of
+        its last run, every node of that run's operating point; for the tank deck, the last tank run's
+        guesses (another band code or control voltage moves the oscillator's and bank's nodes a little,
+        which the guided stage's Newton iterations absorb, or the stage fails and the deck's own op is
+        sought); None otherwise."""
+        if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
+            return dict(self.loop_op[1])
+        if deck == "tank" and self.last_op.get("tank"):
+            return dict(self.last_op["tank"])
+        return None
 
     def guesses(self, name, deck, params, extra):
         """Node voltages of an operating point of the deck: ngspice's op of the deck alone or, where that fails, an
@@ -630,6 +653,10 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")
+    # The processor time of the bench and of every ngspice run it waited for (user and system): the run
+    # time on one idle core, where bench_minutes also holds the waits of a loaded machine.
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
