@@ -51,17 +51,17 @@ N -460 -80 -400 -80 {lab=vb}
 N -400 -80 -320 -80 {lab=vb}
 C {lab_wire.sym} -430 -80 0 0 {name=l3 sig_type=std_logic lab=vb}
 C {sg13g2_pr/rppd.sym} -400 -120 0 0 {name=R1 w=0.5u l=34.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -150 3 0 {name=l4 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -400 -150 1 0 {name=l4 sig_type=std_logic lab=VCC}
 N -400 -90 -400 -80 {lab=vb}
 N -400 -80 -400 -70 {lab=vb}
 C {sg13g2_pr/rppd.sym} -400 -40 0 0 {name=R2 w=0.5u l=61.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -10 1 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -400 -10 3 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -320 -50 0 0 {name=Cvb model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} -320 -20 1 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -320 -20 3 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -260 -170 0 0 {name=Cw5 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
-C {lab_pin.sym} -260 -140 1 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -260 -140 3 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -260 50 0 0 {name=Cw6 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
-C {lab_pin.sym} -260 80 1 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -260 80 3 0 {name=l8 sig_type=std_logic lab=VSS}
 N -400 110 -200 110 {lab=ib}
 N -200 110 -160 110 {lab=ib}
 N -200 110 -200 140 {lab=ib}
@@ -107,9 +107,9 @@ N 680 -260 680 -200 {lab=m_p}
 C {lab_wire.sym} 220 -260 0 0 {name=l12 sig_type=std_logic lab=m_p}
 C {sg13g2_pr/cap_cmim.sym} 580 -200 0 0 {name=Cw1 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 N 580 -260 580 -230 {lab=m_p}
-C {lab_pin.sym} 580 -170 1 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 -170 3 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 620 -90 0 0 {name=Cw2 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 -60 1 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -60 3 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Qd1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -20 -200 0 0 {name=l15 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
@@ -173,10 +173,10 @@ N 1160 -260 1300 -260 {lab=out_p}
 N 1300 -260 1400 -260 {lab=out_p}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=Cw3 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 N 1300 -260 1300 -230 {lab=out_p}
-C {lab_pin.sym} 1300 -170 1 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 -170 3 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1340 -360 2 0 {name=Cw4 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 N 1340 -330 1340 -300 {lab=out_n}
-C {lab_pin.sym} 1340 -390 3 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 -390 1 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 -200 0 0 {name=Qd3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 -200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 860 -200 0 1 {name=Qd4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
