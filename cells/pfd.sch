@@ -72,9 +72,13 @@ tt, one thread, 2026-12-19): best of three runs on the shared machine (load aver
 driver MOS: this version (62 + 24 MOS) 4.22 s of transient, 8695 iterations, 3277 time points (0.49 ms per iteration); the
 100 + 55 MOS version before it 8.43 s, 8431 iterations, 3253 time points (1.00 ms per iteration). Other runs on the loaded
 machine gave 6.2-6.4 s against 9.1-9.8 s.} -400 -3100 0 0 0.3 0.3 {}
-C {ipin.sym} -160 -1400 0 0 {name=p2 lab=ref4}
-C {opin.sym} 1440 -1360 0 0 {name=p4 lab=up}
 C {iopin.sym} -160 -1660 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -160 300 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -160 -1400 0 0 {name=p2 lab=ref4}
+C {ipin.sym} -160 -40 0 0 {name=p3 lab=div}
+C {opin.sym} 1440 -1360 0 0 {name=p4 lab=up}
+C {opin.sym} 1440 0 0 0 {name=p5 lab=dn}
+C {opin.sym} 1500 -880 0 0 {name=p6 lab=dz}
 C {lab_pin.sym} -160 -1060 0 0 {name=l102 sig_type=std_logic lab=VSS}
 N -160 -1660 0 -1660 {lab=VDD}
 N 0 -1660 360 -1660 {lab=VDD}
@@ -241,7 +245,6 @@ N 1300 -1360 1360 -1360 {lab=up}
 N 1360 -1360 1440 -1360 {lab=up}
 C {sg13g2_pr/cap_cmim.sym} 1360 -1330 0 0 {name=Cw_up model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -1300 3 0 {name=l148 sig_type=std_logic lab=VSS}
-C {opin.sym} 1500 -880 0 0 {name=p6 lab=dz}
 C {lab_pin.sym} -160 -980 0 0 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -160 -380 0 0 {name=l202 sig_type=std_logic lab=VSS}
 N -160 -980 0 -980 {lab=VDD}
@@ -391,10 +394,7 @@ N 1380 -550 1380 -380 {lab=VSS}
 N 1380 -750 1380 -680 {lab=m}
 N 1380 -680 1380 -610 {lab=m}
 C {lab_pin.sym} 1380 -680 0 1 {name=l249 sig_type=std_logic lab=m}
-C {ipin.sym} -160 -40 0 0 {name=p3 lab=div}
-C {opin.sym} 1440 0 0 0 {name=p5 lab=dn}
 C {lab_pin.sym} -160 -300 0 0 {name=l401 sig_type=std_logic lab=VDD}
-C {iopin.sym} -160 300 0 0 {name=p1 lab=VSS}
 N -160 -300 0 -300 {lab=VDD}
 N 0 -300 360 -300 {lab=VDD}
 N 360 -300 560 -300 {lab=VDD}
