@@ -32,46 +32,46 @@ C {ipin.sym} -400 110 0 0 {name=p4 lab=ib}
 C {opin.sym} 1400 -260 0 0 {name=p5 lab=out_p}
 C {opin.sym} 1400 -300 0 0 {name=p6 lab=out_n}
 N -800 -200 -730 -200 {lab=in_p}
-C {sg13g2_pr/cap_cmim.sym} -700 -200 3 0 {name=Ci1 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -180 140 0 0 {name=Qref model="npn13G2 selft=0" spiceprefix=X Nx=1}
 N -670 -200 -460 -200 {lab=ck_p}
 N -460 -200 -260 -200 {lab=ck_p}
 C {lab_wire.sym} -360 -200 0 0 {name=l1 sig_type=std_logic lab=ck_p}
 N -800 20 -730 20 {lab=in_n}
-C {sg13g2_pr/cap_cmim.sym} -700 20 3 0 {name=Ci2 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -160 220 0 0 {name=Rref w=1u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -670 20 -460 20 {lab=ck_n}
 N -460 20 -260 20 {lab=ck_n}
 C {lab_wire.sym} -360 20 0 0 {name=l2 sig_type=std_logic lab=ck_n}
 N -460 -200 -460 -180 {lab=ck_p}
-C {sg13g2_pr/rppd.sym} -460 -150 2 0 {name=Rb1 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 220 40 0 0 {name=Qt1 model="npn13G2 selft=0" spiceprefix=X Nx=4}
 N -460 -120 -460 -80 {lab=vb}
 N -460 -80 -460 -60 {lab=vb}
-C {sg13g2_pr/rppd.sym} -460 -30 0 0 {name=Rb2 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 170 0 0 {name=Rt1 w=4u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -460 0 -460 20 {lab=ck_n}
 N -460 -80 -400 -80 {lab=vb}
 N -400 -80 -320 -80 {lab=vb}
 C {lab_wire.sym} -430 -80 0 0 {name=l3 sig_type=std_logic lab=vb}
-C {sg13g2_pr/rppd.sym} -400 -120 0 0 {name=R1 w=0.5u l=34.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 920 40 0 0 {name=Qt2 model="npn13G2 selft=0" spiceprefix=X Nx=4}
 C {lab_pin.sym} -400 -150 1 0 {name=l4 sig_type=std_logic lab=VCC}
 N -400 -90 -400 -80 {lab=vb}
 N -400 -80 -400 -70 {lab=vb}
-C {sg13g2_pr/rppd.sym} -400 -40 0 0 {name=R2 w=0.5u l=61.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 170 0 0 {name=Rt2 w=4u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -10 3 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -320 -50 0 0 {name=Cvb model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 60 -80 0 0 {name=Qc1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -320 -20 3 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -260 -170 0 0 {name=Cw5 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 420 -80 0 1 {name=Qc2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -260 -140 3 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -260 50 0 0 {name=Cw6 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Qd1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -260 80 3 0 {name=l8 sig_type=std_logic lab=VSS}
 N -400 110 -200 110 {lab=ib}
 N -200 110 -160 110 {lab=ib}
 N -200 110 -200 140 {lab=ib}
 N -160 110 200 110 {lab=ib}
 N 200 110 900 110 {lab=ib}
-C {sg13g2_pr/npn13G2.sym} -180 140 0 0 {name=Qref model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 160 -200 0 1 {name=Qd2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -160 140 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N -160 170 -160 190 {lab=e_ref}
 C {lab_wire.sym} -160 180 0 1 {name=l10 sig_type=std_logic lab=e_ref}
-C {sg13g2_pr/rppd.sym} -160 220 0 0 {name=Rref w=1u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 320 -200 0 0 {name=Qx1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 N -160 250 -160 280 {lab=VSS}
 N -300 280 -160 280 {lab=VSS}
 N -160 280 240 280 {lab=VSS}
@@ -80,7 +80,7 @@ N -100 -500 20 -500 {lab=VCC}
 N 20 -500 140 -500 {lab=VCC}
 N 140 -500 720 -500 {lab=VCC}
 N 720 -500 840 -500 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 20 -430 0 0 {name=Rl2 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 480 -200 0 1 {name=Qx2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 140 -430 0 0 {name=Rl1 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 20 -500 20 -460 {lab=VCC}
 N 140 -500 140 -460 {lab=VCC}
@@ -105,20 +105,20 @@ N 460 -260 580 -260 {lab=m_p}
 N 580 -260 680 -260 {lab=m_p}
 N 680 -260 680 -200 {lab=m_p}
 C {lab_wire.sym} 220 -260 0 0 {name=l12 sig_type=std_logic lab=m_p}
-C {sg13g2_pr/cap_cmim.sym} 580 -200 0 0 {name=Cw1 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 20 -430 0 0 {name=Rl2 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 580 -260 580 -230 {lab=m_p}
 C {lab_pin.sym} 580 -170 3 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 620 -90 0 0 {name=Cw2 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 760 -80 0 0 {name=Qc3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -60 3 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Qd1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 -80 0 1 {name=Qc4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} -20 -200 0 0 {name=l15 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 160 -200 0 1 {name=Qd2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 -200 0 0 {name=Qd3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 180 -200 0 1 {name=l17 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 140 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 320 -200 0 0 {name=Qx1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 860 -200 0 1 {name=Qd4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 -200 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 480 -200 0 1 {name=Qx2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1020 -200 0 0 {name=Qx3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 460 -200 0 0 {name=l20 sig_type=std_logic lab=VSS}
 N 20 -170 20 -140 {lab=mdp}
 N 140 -170 140 -140 {lab=mdp}
@@ -132,10 +132,10 @@ N 340 -140 400 -140 {lab=mxp}
 N 400 -140 460 -140 {lab=mxp}
 N 400 -140 400 -110 {lab=mxp}
 C {lab_wire.sym} 370 -140 0 0 {name=l22 sig_type=std_logic lab=mxp}
-C {sg13g2_pr/npn13G2.sym} 60 -80 0 0 {name=Qc1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1180 -200 0 1 {name=Qx4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 40 -80 0 0 {name=l23 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 80 -80 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 420 -80 0 1 {name=Qc2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 840 -430 0 0 {name=Rl3 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -80 0 1 {name=l25 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 400 -80 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 80 -50 80 -20 {lab=tm}
@@ -144,17 +144,17 @@ N 80 -20 240 -20 {lab=tm}
 N 240 -20 400 -20 {lab=tm}
 N 240 -20 240 10 {lab=tm}
 C {lab_wire.sym} 160 -20 0 0 {name=l27 sig_type=std_logic lab=tm}
-C {sg13g2_pr/npn13G2.sym} 220 40 0 0 {name=Qt1 model="npn13G2 selft=0" spiceprefix=X Nx=4}
+C {sg13g2_pr/rppd.sym} 720 -430 0 0 {name=Rl4 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 40 0 1 {name=l28 sig_type=std_logic lab=VSS}
 N 200 40 200 110 {lab=ib}
 N 240 70 240 140 {lab=e_t1}
 C {lab_wire.sym} 240 90 0 1 {name=l29 sig_type=std_logic lab=e_t1}
-C {sg13g2_pr/rppd.sym} 240 170 0 0 {name=Rt1 w=4u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -700 -200 3 0 {name=Ci1 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 N 240 200 240 280 {lab=VSS}
 N 720 -500 720 -460 {lab=VCC}
 N 840 -500 840 -460 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 720 -430 0 0 {name=Rl4 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 840 -430 0 0 {name=Rl3 w=2u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -700 20 3 0 {name=Ci2 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -460 -150 2 0 {name=Rb1 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 -400 720 -300 {lab=out_n}
 N 720 -300 720 -230 {lab=out_n}
 N 720 -300 1040 -300 {lab=out_n}
@@ -171,19 +171,19 @@ N 1000 -260 1000 -200 {lab=out_p}
 N 1160 -260 1160 -230 {lab=out_p}
 N 1160 -260 1300 -260 {lab=out_p}
 N 1300 -260 1400 -260 {lab=out_p}
-C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=Cw3 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -460 -30 0 0 {name=Rb2 w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1300 -260 1300 -230 {lab=out_p}
 C {lab_pin.sym} 1300 -170 3 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1340 -360 2 0 {name=Cw4 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -400 -120 0 0 {name=R1 w=0.5u l=34.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1340 -330 1340 -300 {lab=out_n}
 C {lab_pin.sym} 1340 -390 1 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 -200 0 0 {name=Qd3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -400 -40 0 0 {name=R2 w=0.5u l=61.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 -200 0 1 {name=Qd4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} -320 -50 0 0 {name=Cvb model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1020 -200 0 0 {name=Qx3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 580 -200 0 0 {name=Cw1 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -200 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1180 -200 0 1 {name=Qx4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 620 -90 0 0 {name=Cw2 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 -200 0 0 {name=l35 sig_type=std_logic lab=VSS}
 N 720 -170 720 -140 {lab=sdp}
 N 840 -170 840 -140 {lab=sdp}
@@ -197,10 +197,10 @@ N 1040 -140 1100 -140 {lab=sxp}
 N 1100 -140 1160 -140 {lab=sxp}
 N 1100 -140 1100 -110 {lab=sxp}
 C {lab_wire.sym} 1070 -140 0 0 {name=l37 sig_type=std_logic lab=sxp}
-C {sg13g2_pr/npn13G2.sym} 760 -80 0 0 {name=Qc3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=Cw3 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -80 0 0 {name=l38 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 780 -80 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 -80 0 1 {name=Qc4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 1340 -360 2 0 {name=Cw4 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -80 0 1 {name=l40 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 1100 -80 0 0 {name=l41 sig_type=std_logic lab=VSS}
 N 780 -50 780 -20 {lab=ts}
@@ -209,10 +209,10 @@ N 780 -20 940 -20 {lab=ts}
 N 940 -20 1100 -20 {lab=ts}
 N 940 -20 940 10 {lab=ts}
 C {lab_wire.sym} 860 -20 0 0 {name=l42 sig_type=std_logic lab=ts}
-C {sg13g2_pr/npn13G2.sym} 920 40 0 0 {name=Qt2 model="npn13G2 selft=0" spiceprefix=X Nx=4}
+C {sg13g2_pr/cap_cmim.sym} -260 -170 0 0 {name=Cw5 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 40 0 1 {name=l43 sig_type=std_logic lab=VSS}
 N 900 40 900 110 {lab=ib}
 N 940 70 940 140 {lab=e_t2}
 C {lab_wire.sym} 940 90 0 1 {name=l44 sig_type=std_logic lab=e_t2}
-C {sg13g2_pr/rppd.sym} 940 170 0 0 {name=Rt2 w=4u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -260 50 0 0 {name=Cw6 model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
 N 940 200 940 280 {lab=VSS}

@@ -123,29 +123,29 @@ N 120 -1400 190 -1400 {lab=xu}
 N 190 -1400 240 -1400 {lab=xu}
 N 240 -1400 320 -1400 {lab=xu}
 C {lab_wire.sym} 280 -1400 0 0 {name=l109 sig_type=std_logic lab=xu}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -1340 0 0 {name=MNX2u l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1340 0 0 {name=MNX1u l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -1340 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -1250 0 0 {name=MNX3u l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -1340 0 0 {name=MNX2u l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -1250 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -1250 0 0 {name=l112 sig_type=std_logic lab=qbu}
 N 0 -1310 0 -1280 {lab=nwu}
 C {lab_wire.sym} 0 -1295 0 1 {name=l113 sig_type=std_logic lab=nwu}
 N 0 -1220 0 -1060 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1340 0 0 {name=MNX1u l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -1250 0 0 {name=MNX3u l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -1340 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 -1340 0 0 {name=l115 sig_type=std_logic lab=rst}
 N 120 -1310 120 -1060 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 190 -1370 0 0 {name=Cw_xu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -1460 0 0 {name=MPQu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 190 -1340 3 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 240 -1370 0 0 {name=Cb_xu model=cap_cmim w=1.0e-6 l=1.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1340 0 0 {name=MNQ1u l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -1340 3 0 {name=l124 sig_type=std_logic lab=VSS}
 N 320 -1460 320 -1400 {lab=xu}
 N 320 -1400 320 -1340 {lab=xu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -1460 0 0 {name=MPQu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 -1460 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1340 0 0 {name=MNQ1u l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 -1340 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1250 0 0 {name=MNQ2u l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -1460 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -1460 0 0 {name=MPKu l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -1340 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -1260 0 0 {name=MNKu l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -1250 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -1250 0 0 {name=l120 sig_type=std_logic lab=ref4}
 N 360 -1660 360 -1490 {lab=VDD}
@@ -157,13 +157,13 @@ N 360 -1220 360 -1060 {lab=VSS}
 N 360 -1400 420 -1400 {lab=qbu}
 N 420 -1400 520 -1400 {lab=qbu}
 C {lab_wire.sym} 390 -1400 0 0 {name=l122 sig_type=std_logic lab=qbu}
-C {sg13g2_pr/cap_cmim.sym} 420 -1370 0 0 {name=Cw_qbu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -1460 0 0 {name=MPIu l=0.6e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -1340 3 0 {name=l123 sig_type=std_logic lab=VSS}
 N 520 -1460 520 -1400 {lab=qbu}
 N 520 -1400 520 -1260 {lab=qbu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -1460 0 0 {name=MPIu l=0.6e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 -1460 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -1260 0 0 {name=MNIu l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -1460 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -220 0 0 {name=MPX1d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -1260 0 1 {name=l126 sig_type=std_logic lab=VSS}
 N 560 -1660 560 -1490 {lab=VDD}
 N 560 -1230 560 -1060 {lab=VSS}
@@ -172,55 +172,55 @@ N 560 -1400 560 -1290 {lab=qu}
 N 560 -1400 620 -1400 {lab=qu}
 N 620 -1400 660 -1400 {lab=qu}
 C {lab_wire.sym} 590 -1400 0 0 {name=l127 sig_type=std_logic lab=qu}
-C {sg13g2_pr/cap_cmim.sym} 620 -1370 0 0 {name=Cw_qu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=MPX2d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -1340 3 0 {name=l128 sig_type=std_logic lab=VSS}
 N 660 -1460 660 -1400 {lab=qu}
 N 660 -1400 660 -1260 {lab=qu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -1460 0 0 {name=MPKu l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPX3d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -1460 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -1260 0 0 {name=MNKu l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 20 0 0 {name=MNX1d l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -1260 0 1 {name=l130 sig_type=std_logic lab=VSS}
 N 700 -1660 700 -1490 {lab=VDD}
 N 700 -1230 700 -1060 {lab=VSS}
 N 700 -1430 700 -1360 {lab=qbu}
 N 700 -1360 700 -1290 {lab=qbu}
 C {lab_pin.sym} 700 -1360 0 1 {name=l131 sig_type=std_logic lab=qbu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1600 0 0 {name=MPA1u l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 20 0 0 {name=MNX2d l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -1600 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -1600 0 0 {name=l133 sig_type=std_logic lab=qbu}
 N 900 -1660 900 -1630 {lab=VDD}
 N 900 -1570 900 -1550 {lab=na1u}
 C {lab_wire.sym} 900 -1560 0 1 {name=l134 sig_type=std_logic lab=na1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1520 0 0 {name=MPA2u l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 110 0 0 {name=MNX3d l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -1520 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -1520 0 0 {name=l136 sig_type=std_logic lab=qd}
 N 900 -1490 900 -1450 {lab=na2u}
 C {lab_wire.sym} 900 -1470 0 1 {name=l137 sig_type=std_logic lab=na2u}
-C {sg13g2_pr/rppd.sym} 900 -1420 0 0 {name=Ru w=0.5e-6 l=66.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -100 0 0 {name=MPQd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 -1390 900 -1360 {lab=au}
 N 900 -1360 900 -1330 {lab=au}
 N 900 -1360 1000 -1360 {lab=au}
 N 1000 -1360 1080 -1360 {lab=au}
 N 1080 -1360 1120 -1360 {lab=au}
 C {lab_wire.sym} 950 -1360 0 0 {name=l138 sig_type=std_logic lab=au}
-C {sg13g2_pr/cap_cmim.sym} 900 -1300 0 0 {name=Cu model=cap_cmim w=3.33e-6 l=3.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MNQ1d l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 -1270 900 -1060 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -1460 0 1 {name=MPHu l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 110 0 0 {name=MNQ2d l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -1460 0 0 {name=l139 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -1260 0 1 {name=MNCu l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -100 0 0 {name=MPKd l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -1260 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 -1260 0 1 {name=l141 sig_type=std_logic lab=qbu}
 N 1000 -1660 1000 -1490 {lab=VDD}
 N 1000 -1430 1000 -1360 {lab=au}
 N 1000 -1360 1000 -1290 {lab=au}
 N 1000 -1230 1000 -1060 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1080 -1330 0 0 {name=Cw_au model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 100 0 0 {name=MNKd l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -1300 3 0 {name=l142 sig_type=std_logic lab=VSS}
 N 1120 -1460 1120 -1360 {lab=au}
 N 1120 -1360 1120 -1260 {lab=au}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -1460 0 0 {name=MPBu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -100 0 0 {name=MPId l=0.6e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -1460 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -1260 0 0 {name=MNBu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MNId l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -1260 0 1 {name=l144 sig_type=std_logic lab=VSS}
 N 1160 -1660 1160 -1490 {lab=VDD}
 N 1160 -1230 1160 -1060 {lab=VSS}
@@ -233,9 +233,9 @@ N 1260 -1460 1260 -1360 {lab=abu}
 N 1260 -1360 1260 -1260 {lab=abu}
 N 1040 -1580 1260 -1580 {lab=abu}
 N 1040 -1580 1040 -1460 {lab=abu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1460 0 0 {name=MPOu l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -900 0 0 {name=MPR1 l=0.8e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -1460 0 1 {name=l146 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1260 0 0 {name=MNOu l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -780 0 0 {name=MPR2 l=0.8e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -1260 0 1 {name=l147 sig_type=std_logic lab=VSS}
 N 1300 -1660 1300 -1490 {lab=VDD}
 N 1300 -1230 1300 -1060 {lab=VSS}
@@ -243,7 +243,7 @@ N 1300 -1430 1300 -1360 {lab=up}
 N 1300 -1360 1300 -1290 {lab=up}
 N 1300 -1360 1360 -1360 {lab=up}
 N 1360 -1360 1440 -1360 {lab=up}
-C {sg13g2_pr/cap_cmim.sym} 1360 -1330 0 0 {name=Cw_up model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -580 0 0 {name=MNR1 l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -1300 3 0 {name=l148 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -980 0 0 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -160 -380 0 0 {name=l202 sig_type=std_logic lab=VSS}
@@ -259,16 +259,16 @@ N 520 -380 640 -380 {lab=VSS}
 N 640 -380 780 -380 {lab=VSS}
 N 780 -380 1240 -380 {lab=VSS}
 N 1240 -380 1380 -380 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -900 0 0 {name=MPR1 l=0.8e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -580 0 0 {name=MNR2 l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -900 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 -900 0 0 {name=l204 sig_type=std_logic lab=qbu}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -780 0 0 {name=MPR2 l=0.8e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1600 0 0 {name=MPA1u l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -780 0 1 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 -780 0 0 {name=l206 sig_type=std_logic lab=qbd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -580 0 0 {name=MNR1 l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1520 0 0 {name=MPA2u l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -580 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -580 0 0 {name=l208 sig_type=std_logic lab=qbu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -580 0 0 {name=MNR2 l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 -1420 0 0 {name=Ru w=0.5e-6 l=66.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -580 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 -580 0 0 {name=l210 sig_type=std_logic lab=qbd}
 N 0 -980 0 -930 {lab=VDD}
@@ -285,12 +285,12 @@ N 300 -660 360 -660 {lab=rst}
 C {lab_wire.sym} 250 -720 0 0 {name=l212 sig_type=std_logic lab=rst}
 N 0 -550 0 -380 {lab=VSS}
 N 120 -550 120 -380 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -690 0 0 {name=Cw_rst model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -1300 0 0 {name=Cu model=cap_cmim w=3.33e-6 l=3.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -660 3 0 {name=l213 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -900 0 0 {name=MPC1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -1260 0 1 {name=MNCu l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -900 0 1 {name=l214 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -900 0 0 {name=l215 sig_type=std_logic lab=qbu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -810 0 0 {name=MPC2 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -1460 0 1 {name=MPHu l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -810 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -810 0 0 {name=l217 sig_type=std_logic lab=qbd}
 N 400 -980 400 -930 {lab=VDD}
@@ -301,28 +301,28 @@ N 400 -720 400 -690 {lab=hb}
 N 400 -720 560 -720 {lab=hb}
 N 560 -720 600 -720 {lab=hb}
 C {lab_wire.sym} 480 -720 0 0 {name=l219 sig_type=std_logic lab=hb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -660 0 0 {name=MNS1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -1460 0 0 {name=MPBu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -660 0 1 {name=l220 sig_type=std_logic lab=VSS}
 N 400 -630 400 -615 {lab=ns}
 N 400 -615 400 -600 {lab=ns}
 N 400 -615 520 -615 {lab=ns}
 N 520 -615 520 -600 {lab=ns}
 C {lab_wire.sym} 460 -615 0 0 {name=l221 sig_type=std_logic lab=ns}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -570 0 0 {name=MNS2 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -1260 0 0 {name=MNBu l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -570 0 1 {name=l222 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 -570 0 0 {name=l223 sig_type=std_logic lab=up}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -570 0 0 {name=MNS3 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1460 0 0 {name=MPOu l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -570 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -570 0 0 {name=l225 sig_type=std_logic lab=dn}
 N 400 -540 400 -380 {lab=VSS}
 N 520 -540 520 -380 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 560 -690 0 0 {name=Cw_hb model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1260 0 0 {name=MNOu l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -660 3 0 {name=l226 sig_type=std_logic lab=VSS}
 N 600 -780 600 -720 {lab=hb}
 N 600 -720 600 -580 {lab=hb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -780 0 0 {name=MPH1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=MPA1d l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -780 0 1 {name=l227 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -580 0 0 {name=MNH1 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -160 0 0 {name=MPA2d l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -580 0 1 {name=l228 sig_type=std_logic lab=VSS}
 N 640 -980 640 -810 {lab=VDD}
 N 640 -550 640 -380 {lab=VSS}
@@ -331,15 +331,15 @@ N 640 -720 640 -610 {lab=h}
 N 640 -720 700 -720 {lab=h}
 N 700 -720 740 -720 {lab=h}
 C {lab_wire.sym} 670 -720 0 0 {name=l229 sig_type=std_logic lab=h}
-C {sg13g2_pr/cap_cmim.sym} 700 -690 0 0 {name=Cw_h model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 -60 0 0 {name=Rd w=0.5e-6 l=66.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -660 3 0 {name=l230 sig_type=std_logic lab=VSS}
 N 740 -880 740 -780 {lab=h}
 N 740 -780 740 -720 {lab=h}
 N 740 -720 740 -580 {lab=h}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -780 0 0 {name=MPH2 l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 60 0 0 {name=Cd model=cap_cmim w=3.33e-6 l=3.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -780 0 1 {name=l231 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -810 1 0 {name=l232 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -580 0 0 {name=MNH2 l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 100 0 1 {name=MNCd l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -580 0 1 {name=l233 sig_type=std_logic lab=VSS}
 N 780 -550 780 -380 {lab=VSS}
 N 780 -750 780 -680 {lab=hb}
@@ -350,15 +350,15 @@ N 880 -880 880 -760 {lab=h}
 N 880 -760 880 -600 {lab=h}
 N 880 -760 910 -760 {lab=h}
 N 880 -600 910 -600 {lab=h}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -740 3 0 {name=MPT l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -100 0 1 {name=MPHd l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -760 1 0 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 -720 3 0 {name=l236 sig_type=std_logic lab=div}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -620 1 0 {name=MNT2 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -100 0 0 {name=MPBd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -600 3 0 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 -640 1 0 {name=l238 sig_type=std_logic lab=qbd}
 N 970 -600 1010 -600 {lab=nt}
 C {lab_wire.sym} 990 -600 0 0 {name=l239 sig_type=std_logic lab=nt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -620 1 0 {name=MNT1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MNBd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -600 3 0 {name=l240 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 -640 1 0 {name=l241 sig_type=std_logic lab=xd}
 N 970 -760 1100 -760 {lab=m}
@@ -369,9 +369,9 @@ N 1100 -680 1200 -680 {lab=m}
 C {lab_wire.sym} 1150 -680 0 0 {name=l242 sig_type=std_logic lab=m}
 N 1200 -780 1200 -680 {lab=m}
 N 1200 -680 1200 -580 {lab=m}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -780 0 0 {name=MPZ1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -100 0 0 {name=MPOd l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 -780 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -580 0 0 {name=MNZ1 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 100 0 0 {name=MNOd l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -580 0 1 {name=l244 sig_type=std_logic lab=VSS}
 N 1240 -980 1240 -810 {lab=VDD}
 N 1240 -550 1240 -380 {lab=VSS}
@@ -379,16 +379,16 @@ N 1240 -750 1240 -680 {lab=dz}
 N 1240 -680 1240 -610 {lab=dz}
 N 1240 -680 1300 -680 {lab=dz}
 N 1300 -680 1340 -680 {lab=dz}
-C {sg13g2_pr/cap_cmim.sym} 1300 -650 0 0 {name=Cw_dz model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -660 0 0 {name=MNS1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -620 3 0 {name=l245 sig_type=std_logic lab=VSS}
 N 1340 -880 1340 -780 {lab=dz}
 N 1340 -780 1340 -680 {lab=dz}
 N 1340 -680 1340 -580 {lab=dz}
 N 1340 -880 1500 -880 {lab=dz}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -780 0 0 {name=MPZ2 l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -570 0 0 {name=MNS2 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -780 0 1 {name=l246 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 -810 1 0 {name=l247 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -580 0 0 {name=MNZ2 l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -570 0 0 {name=MNS3 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -580 0 1 {name=l248 sig_type=std_logic lab=VSS}
 N 1380 -550 1380 -380 {lab=VSS}
 N 1380 -750 1380 -680 {lab=m}
@@ -415,7 +415,7 @@ N 1160 300 1300 300 {lab=VSS}
 N -160 -40 -40 -40 {lab=div}
 N -40 -100 -40 -40 {lab=div}
 N -40 -40 -40 20 {lab=div}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -220 0 0 {name=MPX1d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -900 0 0 {name=MPC1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -220 0 1 {name=l403 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 -220 0 0 {name=l404 sig_type=std_logic lab=rst}
 N 0 -300 0 -250 {lab=VDD}
@@ -424,9 +424,9 @@ N 0 -160 0 -130 {lab=nxd}
 N 0 -160 120 -160 {lab=nxd}
 N 120 -160 120 -130 {lab=nxd}
 C {lab_wire.sym} 60 -160 0 0 {name=l405 sig_type=std_logic lab=nxd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=MPX2d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -810 0 0 {name=MPC2 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -100 0 1 {name=l406 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPX3d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -780 0 0 {name=MPH1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -100 0 1 {name=l407 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -100 0 0 {name=l408 sig_type=std_logic lab=qbd}
 N 0 -70 0 -40 {lab=xd}
@@ -438,27 +438,27 @@ N 120 -40 190 -40 {lab=xd}
 N 190 -40 240 -40 {lab=xd}
 N 240 -40 320 -40 {lab=xd}
 C {lab_wire.sym} 280 -40 0 0 {name=l409 sig_type=std_logic lab=xd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 20 0 0 {name=MNX2d l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -580 0 0 {name=MNH1 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 20 0 1 {name=l410 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 110 0 0 {name=MNX3d l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -780 0 0 {name=MPH2 l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 110 0 1 {name=l411 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 110 0 0 {name=l412 sig_type=std_logic lab=qbd}
 N 0 50 0 80 {lab=nwd}
 C {lab_wire.sym} 0 65 0 1 {name=l413 sig_type=std_logic lab=nwd}
 N 0 140 0 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 20 0 0 {name=MNX1d l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -580 0 0 {name=MNH2 l=1e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 20 0 1 {name=l414 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 20 0 0 {name=l415 sig_type=std_logic lab=rst}
 N 120 50 120 300 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 190 -10 0 0 {name=Cw_xd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -740 3 0 {name=MPT l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 190 20 3 0 {name=l416 sig_type=std_logic lab=VSS}
 N 320 -100 320 -40 {lab=xd}
 N 320 -40 320 20 {lab=xd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -100 0 0 {name=MPQd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -620 1 0 {name=MNT1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -100 0 1 {name=l417 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MNQ1d l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -620 1 0 {name=MNT2 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 20 0 1 {name=l418 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 110 0 0 {name=MNQ2d l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -780 0 0 {name=MPZ1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 110 0 1 {name=l419 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 110 0 0 {name=l420 sig_type=std_logic lab=div}
 N 360 -300 360 -130 {lab=VDD}
@@ -471,15 +471,15 @@ N 360 -40 420 -40 {lab=qbd}
 N 420 -40 470 -40 {lab=qbd}
 N 470 -40 520 -40 {lab=qbd}
 C {lab_wire.sym} 390 -40 0 0 {name=l422 sig_type=std_logic lab=qbd}
-C {sg13g2_pr/cap_cmim.sym} 420 -10 0 0 {name=Cw_qbd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -580 0 0 {name=MNZ1 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 3 0 {name=l423 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 470 -10 0 0 {name=Cb_qbd model=cap_cmim w=0.5e-6 l=0.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -780 0 0 {name=MPZ2 l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 20 3 0 {name=l424 sig_type=std_logic lab=VSS}
 N 520 -100 520 -40 {lab=qbd}
 N 520 -40 520 100 {lab=qbd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -100 0 0 {name=MPId l=0.6e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -580 0 0 {name=MNZ2 l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -100 0 1 {name=l425 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MNId l=0.6e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 -1370 0 0 {name=Cw_qbu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 100 0 1 {name=l426 sig_type=std_logic lab=VSS}
 N 560 -300 560 -130 {lab=VDD}
 N 560 130 560 300 {lab=VSS}
@@ -488,55 +488,55 @@ N 560 -40 560 70 {lab=qd}
 N 560 -40 620 -40 {lab=qd}
 N 620 -40 660 -40 {lab=qd}
 C {lab_wire.sym} 590 -40 0 0 {name=l427 sig_type=std_logic lab=qd}
-C {sg13g2_pr/cap_cmim.sym} 620 -10 0 0 {name=Cw_qd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 -10 0 0 {name=Cw_qbd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 20 3 0 {name=l428 sig_type=std_logic lab=VSS}
 N 660 -100 660 -40 {lab=qd}
 N 660 -40 660 100 {lab=qd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -100 0 0 {name=MPKd l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 -1370 0 0 {name=Cw_qu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -100 0 1 {name=l429 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 100 0 0 {name=MNKd l=0.5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 -10 0 0 {name=Cw_qd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 100 0 1 {name=l430 sig_type=std_logic lab=VSS}
 N 700 -300 700 -130 {lab=VDD}
 N 700 130 700 300 {lab=VSS}
 N 700 -70 700 0 {lab=qbd}
 N 700 0 700 70 {lab=qbd}
 C {lab_pin.sym} 700 0 0 1 {name=l431 sig_type=std_logic lab=qbd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -240 0 0 {name=MPA1d l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -690 0 0 {name=Cw_rst model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -240 0 1 {name=l432 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -240 0 0 {name=l433 sig_type=std_logic lab=qbd}
 N 900 -300 900 -270 {lab=VDD}
 N 900 -210 900 -190 {lab=na1d}
 C {lab_wire.sym} 900 -200 0 1 {name=l434 sig_type=std_logic lab=na1d}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -160 0 0 {name=MPA2d l=0.13e-6 w=4.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -1330 0 0 {name=Cw_au model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -160 0 1 {name=l435 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -160 0 0 {name=l436 sig_type=std_logic lab=qu}
 N 900 -130 900 -90 {lab=na2d}
 C {lab_wire.sym} 900 -110 0 1 {name=l437 sig_type=std_logic lab=na2d}
-C {sg13g2_pr/rppd.sym} 900 -60 0 0 {name=Rd w=0.5e-6 l=66.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1080 30 0 0 {name=Cw_ad model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 N 900 -30 900 0 {lab=ad}
 N 900 0 900 30 {lab=ad}
 N 900 0 1000 0 {lab=ad}
 N 1000 0 1080 0 {lab=ad}
 N 1080 0 1120 0 {lab=ad}
 C {lab_wire.sym} 950 0 0 0 {name=l438 sig_type=std_logic lab=ad}
-C {sg13g2_pr/cap_cmim.sym} 900 60 0 0 {name=Cd model=cap_cmim w=3.33e-6 l=3.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -1330 0 0 {name=Cw_up model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 N 900 90 900 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -100 0 1 {name=MPHd l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 30 0 0 {name=Cw_dn model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -100 0 0 {name=l439 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 100 0 1 {name=MNCd l=0.13e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -690 0 0 {name=Cw_hb model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 100 0 0 {name=l440 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 100 0 1 {name=l441 sig_type=std_logic lab=qbd}
 N 1000 -300 1000 -130 {lab=VDD}
 N 1000 -70 1000 0 {lab=ad}
 N 1000 0 1000 70 {lab=ad}
 N 1000 130 1000 300 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1080 30 0 0 {name=Cw_ad model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -690 0 0 {name=Cw_h model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 60 3 0 {name=l442 sig_type=std_logic lab=VSS}
 N 1120 -100 1120 0 {lab=ad}
 N 1120 0 1120 100 {lab=ad}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -100 0 0 {name=MPBd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -650 0 0 {name=Cw_dz model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 -100 0 1 {name=l443 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MNBd l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 190 -1370 0 0 {name=Cw_xu model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 100 0 1 {name=l444 sig_type=std_logic lab=VSS}
 N 1160 -300 1160 -130 {lab=VDD}
 N 1160 130 1160 300 {lab=VSS}
@@ -549,9 +549,9 @@ N 1260 -100 1260 0 {lab=abd}
 N 1260 0 1260 100 {lab=abd}
 N 1040 -220 1260 -220 {lab=abd}
 N 1040 -220 1040 -100 {lab=abd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -100 0 0 {name=MPOd l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 190 -10 0 0 {name=Cw_xd model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -100 0 1 {name=l446 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 100 0 0 {name=MNOd l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -1370 0 0 {name=Cb_xu model=cap_cmim w=1.0e-6 l=1.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 100 0 1 {name=l447 sig_type=std_logic lab=VSS}
 N 1300 -300 1300 -130 {lab=VDD}
 N 1300 130 1300 300 {lab=VSS}
@@ -559,5 +559,5 @@ N 1300 -70 1300 0 {lab=dn}
 N 1300 0 1300 70 {lab=dn}
 N 1300 0 1360 0 {lab=dn}
 N 1360 0 1440 0 {lab=dn}
-C {sg13g2_pr/cap_cmim.sym} 1360 30 0 0 {name=Cw_dn model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 470 -10 0 0 {name=Cb_qbd model=cap_cmim w=0.5e-6 l=0.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 60 3 0 {name=l448 sig_type=std_logic lab=VSS}

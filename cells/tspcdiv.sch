@@ -82,7 +82,7 @@ N 2410 340 2600 340 {lab=VSS}
 N 2600 340 2750 340 {lab=VSS}
 N 2750 340 2900 340 {lab=VSS}
 N -850 100 -680 100 {lab=in_n}
-C {sg13g2_pr/cap_cmim.sym} -650 100 3 0 {name=Can model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 210 0 0 {name=Mib l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -620 100 -600 100 {lab=a_n}
 N -600 100 -440 100 {lab=a_n}
 C {lab_wire.sym} -520 100 0 0 {name=l2 sig_type=std_logic lab=a_n}
@@ -93,7 +93,7 @@ N -600 280 -290 280 {lab=a_p}
 N -290 280 -290 100 {lab=a_p}
 C {lab_wire.sym} -340 280 0 0 {name=l3 sig_type=std_logic lab=a_p}
 N -600 100 -600 110 {lab=a_n}
-C {sg13g2_pr/rppd.sym} -600 140 2 0 {name=Rbn w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -650 100 3 0 {name=Can model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 N -600 170 -600 180 {lab=ib}
 N -850 180 -600 180 {lab=ib}
 N -600 180 -600 190 {lab=ib}
@@ -102,12 +102,12 @@ N -600 250 -600 280 {lab=a_p}
 N -600 180 -540 180 {lab=ib}
 N -540 180 -500 180 {lab=ib}
 N -540 180 -540 210 {lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 210 0 0 {name=Mib l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -600 140 2 0 {name=Rbn w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 210 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -500 240 3 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -100 0 0 {name=Mpd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -400 -100 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 100 0 0 {name=Mdn l=0.13u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -270 -100 0 0 {name=Mpo l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -400 100 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N -400 -300 -400 -130 {lab=VDD}
 N -400 130 -400 340 {lab=VSS}
@@ -119,7 +119,7 @@ N -400 -40 -320 -40 {lab=pm}
 N -320 -40 -320 -100 {lab=pm}
 N -320 -100 -290 -100 {lab=pm}
 C {lab_wire.sym} -360 -40 0 0 {name=l8 sig_type=std_logic lab=pm}
-C {sg13g2_pr/sg13_lv_pmos.sym} -270 -100 0 0 {name=Mpo l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 100 0 0 {name=Mdn l=0.13u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -250 -100 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -270 100 0 0 {name=Mop l=0.13u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -250 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
@@ -130,13 +130,13 @@ N -250 0 -250 70 {lab=pa}
 N -250 0 -200 0 {lab=pa}
 N -200 0 -140 0 {lab=pa}
 C {lab_wire.sym} -170 0 0 0 {name=l11 sig_type=std_logic lab=pa}
-C {sg13g2_pr/cap_cmim.sym} -200 30 0 0 {name=Cw_pa model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -100 0 0 {name=Mckp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 60 3 0 {name=l12 sig_type=std_logic lab=VSS}
 N -140 -100 -140 0 {lab=pa}
 N -140 0 -140 100 {lab=pa}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -100 0 0 {name=Mckp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -100 -100 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 100 0 0 {name=Mckn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 -100 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} -200 30 0 0 {name=Cw_pa model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N -100 -300 -100 -130 {lab=VDD}
 N -100 130 -100 340 {lab=VSS}
@@ -205,18 +205,18 @@ N 400 -80 480 -80 {lab=q1}
 N 480 -80 520 -80 {lab=q1}
 N 520 -80 560 -80 {lab=q1}
 C {lab_wire.sym} 440 -80 0 0 {name=l120 sig_type=std_logic lab=q1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 1 {name=Mk1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=Mi1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -160 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -160 0 1 {name=l122 sig_type=std_logic lab=VSS}
 N 480 -300 480 -190 {lab=VDD}
 N 480 -130 480 -80 {lab=q1}
-C {sg13g2_pr/cap_cmim.sym} 520 -50 0 0 {name=Cw_q1 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=Mi1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -20 3 0 {name=l123 sig_type=std_logic lab=VSS}
 N 560 -100 560 -80 {lab=q1}
 N 560 -80 560 100 {lab=q1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=Mi1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -260 0 0 {name=Mf2a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -100 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=Mi1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -180 0 0 {name=Mf2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 100 0 1 {name=l125 sig_type=std_logic lab=VSS}
 N 600 -300 600 -130 {lab=VDD}
 N 600 130 600 340 {lab=VSS}
@@ -225,21 +225,21 @@ N 600 0 600 70 {lab=ckc}
 N 600 0 660 0 {lab=ckc}
 N 660 0 700 0 {lab=ckc}
 C {lab_wire.sym} 630 0 0 0 {name=l126 sig_type=std_logic lab=ckc}
-C {sg13g2_pr/cap_cmim.sym} 660 30 0 0 {name=Cw_ckc model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 0 {name=Mf2b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 60 3 0 {name=l127 sig_type=std_logic lab=VSS}
 N 700 -260 700 0 {lab=ckc}
 N 700 0 700 100 {lab=ckc}
 N 700 -260 760 -260 {lab=ckc}
 N 700 100 760 100 {lab=ckc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -260 0 0 {name=Mf2a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 0 {name=Mf2c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -260 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -180 0 0 {name=Mf2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=Mf2m1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 1 {name=l202 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -180 0 0 {name=l203 sig_type=std_logic lab=q2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 0 {name=Mf2b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mf2m2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -100 0 1 {name=l204 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -100 0 0 {name=l205 sig_type=std_logic lab=ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 0 {name=Mf2c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=Mf2m3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 100 0 1 {name=l206 sig_type=std_logic lab=VSS}
 N 800 -300 800 -290 {lab=VDD}
 N 800 -230 800 -210 {lab=f2_a}
@@ -255,16 +255,16 @@ N 920 -40 920 -10 {lab=f2_x}
 N 1000 -40 1000 0 {lab=f2_x}
 N 1000 0 1060 0 {lab=f2_x}
 C {lab_wire.sym} 960 -40 0 0 {name=l209 sig_type=std_logic lab=f2_x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=Mf2m1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=Mf2m4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 20 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 20 0 0 {name=l211 sig_type=std_logic lab=sel31}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mf2m2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -160 0 0 {name=Mf2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 100 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 100 0 0 {name=l213 sig_type=std_logic lab=x4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=Mf2m3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mf2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 180 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 180 0 0 {name=l215 sig_type=std_logic lab=x5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=Mf2m4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=Mf2f l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 260 0 1 {name=l216 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 260 0 0 {name=l217 sig_type=std_logic lab=q2}
 N 920 50 920 70 {lab=f2_m1}
@@ -274,12 +274,12 @@ C {lab_wire.sym} 920 140 0 1 {name=l219 sig_type=std_logic lab=f2_m2}
 N 920 210 920 230 {lab=f2_m3}
 C {lab_wire.sym} 920 220 0 1 {name=l220 sig_type=std_logic lab=f2_m3}
 N 920 290 920 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -160 0 0 {name=Mf2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -160 0 0 {name=Mf2g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -160 0 1 {name=l221 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 -160 0 0 {name=l222 sig_type=std_logic lab=ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mf2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 0 0 0 {name=Mf2h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 0 0 1 {name=l223 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=Mf2f l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 160 0 0 {name=Mf2i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 160 0 0 {name=l225 sig_type=std_logic lab=ck}
 N 1100 -300 1100 -190 {lab=VDD}
@@ -295,12 +295,12 @@ N 1170 -160 1210 -160 {lab=f2_y}
 N 1170 -80 1170 160 {lab=f2_y}
 N 1170 160 1210 160 {lab=f2_y}
 C {lab_wire.sym} 1135 -80 0 0 {name=l227 sig_type=std_logic lab=f2_y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -160 0 0 {name=Mf2g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -160 0 0 {name=Mt3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1250 -160 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1230 0 0 0 {name=Mf2h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=Mt3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1250 0 0 1 {name=l229 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 0 0 0 {name=l230 sig_type=std_logic lab=ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1230 160 0 0 {name=Mf2i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=Mt3c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1250 160 0 1 {name=l231 sig_type=std_logic lab=VSS}
 N 1250 -300 1250 -190 {lab=VDD}
 N 1250 -130 1250 -80 {lab=q2}
@@ -312,20 +312,20 @@ N 1250 190 1250 340 {lab=VSS}
 N 1250 -80 1310 -80 {lab=q2}
 N 1310 -80 1350 -80 {lab=q2}
 C {lab_wire.sym} 1280 -80 0 0 {name=l233 sig_type=std_logic lab=q2}
-C {sg13g2_pr/cap_cmim.sym} 1350 -50 0 0 {name=Cw_q2 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1630 -160 0 0 {name=Mt3d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1350 -20 3 0 {name=l234 sig_type=std_logic lab=VSS}
 N 1310 -80 1310 10 {lab=q2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 40 0 1 {name=Mk2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1630 0 0 0 {name=Mt3e l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1310 40 0 0 {name=l235 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1350 40 0 1 {name=l236 sig_type=std_logic lab=ib}
 N 1310 70 1310 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -160 0 0 {name=Mt3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1630 160 0 0 {name=Mt3f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -160 0 1 {name=l301 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 -160 0 0 {name=l302 sig_type=std_logic lab=o3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=Mt3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -160 0 0 {name=Mt3g l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 0 0 1 {name=l303 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 0 0 0 {name=l304 sig_type=std_logic lab=ckc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=Mt3c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 0 0 0 {name=Mt3h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 160 0 1 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 160 0 0 {name=l306 sig_type=std_logic lab=o3}
 N 1500 -300 1500 -190 {lab=VDD}
@@ -339,12 +339,12 @@ N 1500 80 1560 80 {lab=x3}
 N 1560 80 1560 0 {lab=x3}
 N 1560 0 1610 0 {lab=x3}
 C {lab_wire.sym} 1530 80 0 0 {name=l308 sig_type=std_logic lab=x3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1630 -160 0 0 {name=Mt3d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 160 0 0 {name=Mt3i l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1650 -160 0 1 {name=l309 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1610 -160 0 0 {name=l310 sig_type=std_logic lab=ckc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1630 0 0 0 {name=Mt3e l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2030 -160 0 0 {name=Mt4a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1650 0 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1630 160 0 0 {name=Mt3f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2030 0 0 0 {name=Mt4b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1650 160 0 1 {name=l312 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1610 160 0 0 {name=l313 sig_type=std_logic lab=ckc}
 N 1650 -300 1650 -190 {lab=VDD}
@@ -360,12 +360,12 @@ N 1720 -160 1760 -160 {lab=y3}
 N 1720 -80 1720 160 {lab=y3}
 N 1720 160 1760 160 {lab=y3}
 C {lab_wire.sym} 1685 -80 0 0 {name=l315 sig_type=std_logic lab=y3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -160 0 0 {name=Mt3g l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2030 160 0 0 {name=Mt4c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 -160 0 1 {name=l316 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 0 0 0 {name=Mt3h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -160 0 0 {name=Mt4d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 0 0 1 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 0 0 0 {name=l318 sig_type=std_logic lab=ckc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 160 0 0 {name=Mt3i l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 0 0 0 {name=Mt4e l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 160 0 1 {name=l319 sig_type=std_logic lab=VSS}
 N 1800 -300 1800 -190 {lab=VDD}
 N 1800 -130 1800 -80 {lab=o3}
@@ -380,19 +380,19 @@ N 1900 -80 1950 -80 {lab=o3}
 N 1950 -80 1950 0 {lab=o3}
 N 1950 0 2010 0 {lab=o3}
 C {lab_wire.sym} 1830 -80 0 0 {name=l321 sig_type=std_logic lab=o3}
-C {sg13g2_pr/cap_cmim.sym} 1900 -50 0 0 {name=Cw_o3 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 160 0 0 {name=Mt4f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -20 3 0 {name=l322 sig_type=std_logic lab=VSS}
 N 1860 -80 1860 10 {lab=o3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 40 0 1 {name=Mk3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -160 0 0 {name=Mt4g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 40 0 0 {name=l323 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 40 0 1 {name=l324 sig_type=std_logic lab=ib}
 N 1860 70 1860 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2030 -160 0 0 {name=Mt4a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 0 0 0 {name=Mt4h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2050 -160 0 1 {name=l401 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2010 -160 0 0 {name=l402 sig_type=std_logic lab=o4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2030 0 0 0 {name=Mt4b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 160 0 0 {name=Mt4i l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2050 0 0 1 {name=l403 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2030 160 0 0 {name=Mt4c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -160 0 0 {name=Mt5a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2050 160 0 1 {name=l405 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2010 160 0 0 {name=l406 sig_type=std_logic lab=o4}
 N 2050 -300 2050 -190 {lab=VDD}
@@ -406,12 +406,12 @@ N 2050 80 2110 80 {lab=x4}
 N 2110 80 2110 0 {lab=x4}
 N 2110 0 2160 0 {lab=x4}
 C {lab_wire.sym} 2080 80 0 0 {name=l408 sig_type=std_logic lab=x4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -160 0 0 {name=Mt4d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=Mt5b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2200 -160 0 1 {name=l409 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2160 -160 0 0 {name=l410 sig_type=std_logic lab=o3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 0 0 0 {name=Mt4e l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 160 0 0 {name=Mt5c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 0 0 1 {name=l411 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 160 0 0 {name=Mt4f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2730 -160 0 0 {name=Mt5d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2200 160 0 1 {name=l412 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2160 160 0 0 {name=l413 sig_type=std_logic lab=o3}
 N 2200 -300 2200 -190 {lab=VDD}
@@ -427,12 +427,12 @@ N 2270 -160 2310 -160 {lab=y4}
 N 2270 -80 2270 160 {lab=y4}
 N 2270 160 2310 160 {lab=y4}
 C {lab_wire.sym} 2235 -80 0 0 {name=l415 sig_type=std_logic lab=y4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2330 -160 0 0 {name=Mt4g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2730 0 0 0 {name=Mt5e l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2350 -160 0 1 {name=l416 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2330 0 0 0 {name=Mt4h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2730 160 0 0 {name=Mt5f l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2350 0 0 1 {name=l417 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2310 0 0 0 {name=l418 sig_type=std_logic lab=o3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2330 160 0 0 {name=Mt4i l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -160 0 0 {name=Mt5g l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2350 160 0 1 {name=l419 sig_type=std_logic lab=VSS}
 N 2350 -300 2350 -190 {lab=VDD}
 N 2350 -130 2350 -80 {lab=o4}
@@ -447,19 +447,19 @@ N 2450 -80 2500 -80 {lab=o4}
 N 2500 -80 2500 0 {lab=o4}
 N 2500 0 2560 0 {lab=o4}
 C {lab_wire.sym} 2380 -80 0 0 {name=l421 sig_type=std_logic lab=o4}
-C {sg13g2_pr/cap_cmim.sym} 2450 -50 0 0 {name=Cw_o4 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=Mt5h l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2450 -20 3 0 {name=l422 sig_type=std_logic lab=VSS}
 N 2410 -80 2410 10 {lab=o4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 40 0 1 {name=Mk4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 160 0 0 {name=Mt5i l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2410 40 0 0 {name=l423 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2450 40 0 1 {name=l424 sig_type=std_logic lab=ib}
 N 2410 70 2410 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -160 0 0 {name=Mt5a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 1 {name=Mk1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2600 -160 0 1 {name=l501 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2560 -160 0 0 {name=l502 sig_type=std_logic lab=div}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=Mt5b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1330 40 0 1 {name=Mk2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2600 0 0 1 {name=l503 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 160 0 0 {name=Mt5c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 40 0 1 {name=Mk3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2600 160 0 1 {name=l505 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 160 0 0 {name=l506 sig_type=std_logic lab=div}
 N 2600 -300 2600 -190 {lab=VDD}
@@ -473,12 +473,12 @@ N 2600 80 2660 80 {lab=x5}
 N 2660 80 2660 0 {lab=x5}
 N 2660 0 2710 0 {lab=x5}
 C {lab_wire.sym} 2630 80 0 0 {name=l508 sig_type=std_logic lab=x5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2730 -160 0 0 {name=Mt5d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 40 0 1 {name=Mk4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2750 -160 0 1 {name=l509 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2710 -160 0 0 {name=l510 sig_type=std_logic lab=o4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2730 0 0 0 {name=Mt5e l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -160 0 1 {name=Mk5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2750 0 0 1 {name=l511 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2730 160 0 0 {name=Mt5f l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -50 0 0 {name=Cw_q1 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2750 160 0 1 {name=l512 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2710 160 0 0 {name=l513 sig_type=std_logic lab=o4}
 N 2750 -300 2750 -190 {lab=VDD}
@@ -494,12 +494,12 @@ N 2820 -160 2860 -160 {lab=y5}
 N 2820 -80 2820 160 {lab=y5}
 N 2820 160 2860 160 {lab=y5}
 C {lab_wire.sym} 2785 -80 0 0 {name=l515 sig_type=std_logic lab=y5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -160 0 0 {name=Mt5g l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 -50 0 0 {name=Cw_q2 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -160 0 1 {name=l516 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=Mt5h l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 30 0 0 {name=Cw_ckc model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 0 0 1 {name=l517 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2860 0 0 0 {name=l518 sig_type=std_logic lab=o4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 160 0 0 {name=Mt5i l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -50 0 0 {name=Cw_o3 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 160 0 1 {name=l519 sig_type=std_logic lab=VSS}
 N 2900 -300 2900 -190 {lab=VDD}
 N 2900 -130 2900 -80 {lab=div}
@@ -510,7 +510,7 @@ C {lab_wire.sym} 2900 100 0 1 {name=l520 sig_type=std_logic lab=t5_c}
 N 2900 190 2900 340 {lab=VSS}
 N 2900 -80 2960 -80 {lab=div}
 N 2960 -80 3060 -80 {lab=div}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -160 0 1 {name=Mk5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2450 -50 0 0 {name=Cw_o4 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2960 -160 0 0 {name=l521 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3000 -160 0 1 {name=l522 sig_type=std_logic lab=VSS}
 N 2960 -300 2960 -190 {lab=VDD}
