@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
+.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset flow loop-long loop-spur-check \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -87,6 +87,11 @@ logic: setup
 
 reset: setup
 	$(PYTHON) tb/run_reset.py
+
+# The logic through the kit's stock OpenROAD flow on IHP SG13G2 (flow/run.sh, two threads): every output under
+# build/flow, then the figures of the flow's own reports (the bench flow of $(CONFIG) runs the same script).
+flow:
+	bash flow/run.sh
 
 # The closed loop at tt run 400 ns (the sign-off's run is 250 ns), to show that the lock holds; for the record.
 loop-long: netlists setup

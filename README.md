@@ -178,7 +178,11 @@ control logic `rtl/ebsc_ctrl.sv` has a cocotb bench around the model (`tb/run_lo
 test (`tb/run_reset.py`). Three faults are planted (`tests/faults/`: the logic's band-search sign, the
 outbuf's second latch on the wrong clock phase, the loop filter's zero resistor at half its length).
 
-Not built yet: the logic's flow, the drawn detector and pulse generator, their configuration of kind
+The logic also goes through the kit's stock OpenROAD flow on IHP SG13G2 (`flow/run.sh`, bench `flow`,
+`make flow`): routed with no violation, 1,479 cells, 21,856 um2 of cells in a 277.6 um square
+(docs/notes/flow.md).
+
+Not built yet: the drawn detector and pulse generator, their configuration of kind
 analog, the layout fault and the wire-capacitance report. `signoff/pending` lists each of these and every
 row not met, with its reason.
 
@@ -201,7 +205,7 @@ On a fresh machine with the kit (`$PDK_ROOT`), ngspice, xschem, Icarus, Yosys an
 
 Both install the Python packages that the project imports into `build/venv` first (`make setup`).
 `.ci/run` does the same from a clean tree, with the apt packages it needs, and prints `signoff/pending`.
-Other targets: `make bench-NAME` (one bench at tt), `make logic`, `make reset`, `make synth-logic`,
+Other targets: `make bench-NAME` (one bench at tt), `make logic`, `make reset`, `make synth-logic`, `make flow`,
 `make loop-long` (the closed loop 400 ns at tt), `make loop-spur-check` (the spur at two step sizes, SPUR_CORNER),
 `make layout` (the drawn blocks: build/gds/CELL.gds from each Magic script layout/CELL.tcl, which Magic,
 KLayout and the kit's PCells build; `make signoff` runs it too). The drawn blocks are signed off on their
