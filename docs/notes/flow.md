@@ -2,10 +2,10 @@
 
 ## The run
 - Command: `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ebsampleclock.toml flow -j 1 --out build/signoff/flow`
-  (bench `flow`: `bash flow/run.sh`), 2026-12-20, 01:29-01:33 UTC, on the tree of commit d94a77c with flow/
+  (bench `flow`: `bash flow/run.sh`), 2026-12-20, 01:29:54-01:34:02 UTC, on the tree of commit d94a77c with flow/
   added (the commit that adds flow/ holds the same files). `make flow` runs the same script. An earlier
   `make -f $FLOW_HOME/Makefile` by hand with the same configuration gave the same figures to the last digit,
-  and so did `make flow` in a fresh clone of commit 00af758 (2026-12-20, 01:41-01:46 UTC, 4 min 23 s).
+  and so did `make flow` in a fresh clone of commit 00af758 (2026-12-20, 01:37-01:41 UTC, 4 min 23 s).
 - What runs: OpenROAD-flow-scripts in `$FLOW_HOME` (OpenROAD 26Q2, Yosys 0.69 with read_slang), platform
   ihp-sg13g2, `rtl/ebsc_ctrl.sv` from synthesis to the final report (synth, floorplan, place, cts, route,
   finish), NUM_CORES = 2, all outputs in build/flow (WORK_HOME and the working folder, so that nothing lands
