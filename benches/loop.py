@@ -307,8 +307,8 @@ class Bench:
                     self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
                 failures.append(f"{attempt}: {failure}")
-                if not failure.op:
-                    break
+                if not failure.op and attempt != "reused":
+                    break              # the reused guesses are a shortcut: any failure of theirs falls through
                 if stage == "plain":
                     self.plain_fails.add(deck)
                 continue
