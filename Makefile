@@ -102,5 +102,15 @@ loop-spur-check: netlists setup
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md
 
+# The datasheet's generated tables (both configurations' values) and its two plots, from the last
+# `make signoff` (build/signoff/NAME/spec/); the plots name the run by the commit and the values' time.
+.PHONY: datasheet
+SHEET_RUN = signoff run ebsampleclock, commit $(shell git rev-parse --short=10 HEAD), \
+    $(shell date -u -r build/signoff/ebsampleclock/spec/values.csv '+%Y-%m-%d %H:%M' 2>/dev/null) UTC
+datasheet: setup
+	$(PYTHON) docs/make_datasheet.py docs/datasheet.md
+	$(PYTHON) docs/plot_tuning.py build/signoff/ebsampleclock/spec/vco docs/tuning_curves.png --run "$(SHEET_RUN)"
+	$(PYTHON) docs/plot_phase_noise.py build/signoff/ebsampleclock/spec/model docs/phase_noise.png --run "$(SHEET_RUN)"
+
 clean:
 	rm -rf build

@@ -10,6 +10,22 @@ and a tristate PFD with a small charge pump form a frequency helper whose dead z
 the sampling detector. A gated CML buffer, its enable retimed at 8 GHz, drives the converter through
 100 ohm differential. HBT blocks run from VCC = 2.5 V, CMOS from VDD = 1.2 V.
 
+The datasheet for integrating it is [docs/datasheet.md](docs/datasheet.md): pins, modes, the start-up and
+register sequence, power by block, how to connect supplies, reference and output, the limits of the design,
+and every signed-off figure. Its top figures, worst over the tt, slow and fast corners (clean-clone CI run of
+commit 079a89e, 2026-12-20 00:34 UTC, SIGNOFF OPEN on both configurations): the 32 bands reach 7.576 GHz or
+lower and 8.199 GHz or higher at every corner (7.70-8.05 GHz needed), 37 MHz smallest band overlap, locked frequency error 9.5 ppm or less in
+the closed transistor loop (schematic); integrated jitter 0.11-0.16 ps rms, 10 kHz-100 MHz (model, an
+estimate from .noise and simulated sensitivities; limit 1.5 ps); bandwidth 4.45-7.37 MHz with at least 71
+degrees of phase margin, cold start 23.4 us and relock after standby 3.15 us at most (model); reference spur
+-74 dBc at slow (schematic, read at 50 steps per cycle); power 32.9 mW at tt (schematic; limit 45 mW). Not
+met yet: the model's agreement with the transistor loop at slow (55.5 %, limit 20 %), and the logic's flow
+has not run (`signoff/pending`).
+
+![tuning curves](docs/tuning_curves.png)
+
+![phase noise by source (estimate)](docs/phase_noise.png)
+
 ```
  ref_in 250 MHz
    |
