@@ -14,7 +14,10 @@ cycles (64 ns), as loop.power_mw is.
 Prints, for each block instance of the top (xbias, xrefbuf, ...) that has the pin: icc_<inst>_ma (from
 VCC), idd_<inst>_ma (from VDD), p_<inst>_mw (both, at the corner's supplies); icc_total_ma, idd_total_ma,
 power_mw (the sum over the blocks) and rail_power_mw (the same from the two rail sources, i(vcc) and
-i(vdd): it must equal power_mw, else the bench fails); band, vinit_v, freq_error_ppm (over the same 16
+i(vdd): it must equal power_mw, else the bench fails); for each rail (vcc, vdd) over the same window
+<rail>_ipp_ma, the peak-to-peak of its current at the run's step, and <rail>_qdev_pc, the largest excursion
+of the charge that it draws beyond its mean current (what a decoupling capacitor must give: it ripples by
+that charge over its capacitance; the benches' rails are ideal sources); band, vinit_v, freq_error_ppm (over the same 16
 cycles), dz_end_v and bench_minutes. Run it with
     signoff sim signoff/ebsampleclock.toml power --corner tt -j 1 --out build/signoff/power
 A failed simulation, a missing waveform or a mismatch between the blocks' sum and the rails exits non-zero.
@@ -98,6 +101,18 @@ def block_currents(t, v, meters, supplies, t0, t1):
     return out
 
 
+def rail_ripple(t, current, t0, t1):
+    """(peak-to-peak in A, largest charge excursion in C) of a rail's current over [t0, t1]: the excursion is
+    max - min of the integral of (i - mean i), the charge that a decoupling capacitor on that rail gives
+    and takes back when the rail's source supplies only the mean (a capacitor C then ripples by q / C)."""
+    t, i = measure.window(t, current, t0, t1)
+    if len(t) < 3:
+        raise measure.MeasureError(f"the window {t0:g}..{t1:g} s holds {len(t)} points")
+    mean = np.trapezoid(i, t) / (t[-1] - t[0])
+    q = np.concatenate([[0.0], np.cumsum((i[1:] + i[:-1] - 2 * mean) / 2 * np.diff(t))])
+    return float(np.max(i) - np.min(i)), float(np.max(q) - np.min(q))
+
+
 def main():
     bench = PowerBench()
     try:
@@ -128,6 +143,10 @@ def main():
         print(f"p_{block}_mw = {sum(currents.get((name, r), 0.0) * supplies[r] for r in RAILS) * 1e3:.6g}")
     for rail, tag in (("vcc", "icc"), ("vdd", "idd")):
         print(f"{tag}_total_ma = {sum(i for (_, r), i in currents.items() if r == rail) * 1e3:.6g}")
+    for rail in RAILS:
+        pp, q = rail_ripple(t, -v[f"i({rail})"], t0, t1)
+        print(f"{rail}_ipp_ma = {pp * 1e3:.6g}")
+        print(f"{rail}_qdev_pc = {q * 1e12:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"rail_power_mw = {rail_power:.6g}")
     print(f"freq_error_ppm = {measure.freq_error_ppm(f_out, bench.f_target):.6g}")

@@ -69,3 +69,17 @@ def test_block_currents_known_answer():
     assert got[("xa", "vcc")] == pytest.approx(-1e-3) and got[("xb", "vdd")] == pytest.approx(5e-4)
     with pytest.raises(KeyError):
         power.block_currents(t, {"i(v.xana.vmvcc_xa)": a}, meters, {"vcc": 2.5, "vdd": 1.2}, 0.0, 16e-9)
+
+
+def test_rail_ripple_known_answer():
+    """A rail current of 2 mA +- 1 mA in a 2 ns square wave: 2 mA peak to peak, and a charge excursion of
+    1 mA x 1 ns = 1 pC; a constant current: none. The same with the halves in the other order."""
+    t = np.linspace(0, 16e-9, 16001)
+    for sign in (1, -1):
+        square = 2e-3 + sign * np.where((t // 1e-9) % 2 == 0, 1e-3, -1e-3)
+        pp, q = power.rail_ripple(t, square, 0.0, 16e-9)
+        assert pp == pytest.approx(2e-3)
+        assert q == pytest.approx(1e-12, rel=2e-3)
+    assert power.rail_ripple(t, np.full_like(t, 3e-3), 0.0, 16e-9) == pytest.approx((0.0, 0.0), abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        power.rail_ripple(t, np.full_like(t, 3e-3), 20e-9, 30e-9)
