@@ -12,8 +12,8 @@ lock and loss-of-lock flags, holdover on loss of reference, and standby with fas
 Status: **not released**. Both sign-off configurations end SIGNOFF OPEN: every figure below that has a
 limit meets it except where the table says pending; what is not done is in "Limits of the design". Every
 analog figure is from transistor schematics except where the table says extracted (so far only the drawn
-pulse generator, and the row that uses it still counts as schematic); the loop-dynamics, noise and timing
-figures are from the sampled loop model, whose parameters are measured from schematic block runs at the
+pulse generator, and the row that uses it still counts as schematic); the loop-dynamics, noise, cold-start and
+relock figures are from the sampled loop model, whose parameters are measured from schematic block runs at the
 same corner. Jitter and phase noise are estimates from .noise and simulated sensitivities (ngspice's
 devices are silent in transient).
 
@@ -33,13 +33,13 @@ configurations, SIGNOFF OPEN on both); the worst over the corners, copied from t
 | smallest overlap of adjacent bands | 37 MHz (slow, -40 C) | at least 1 MHz | schematic |
 | frequency error locked, closed transistor loop | 9.5 ppm (slow), 3.1 ppm (tt), 6.3 ppm (tt, ratio 31) | at most 10 ppm | schematic |
 | integrated jitter 10 kHz-100 MHz | 0.162 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 4.45-7.37 MHz; at least 71.1 deg | 4-8 MHz, 50 deg | model |
+| closed-loop bandwidth, phase margin | 4.45-7.37 MHz; at least 71.0 deg | 4-8 MHz, 50 deg | model |
 | cold start to the lock flag | 23.4 us (fast, ratio 31) | at most 30 us | model |
 | relock after a standby of up to 1 ms | 3.15 us (fast, ratio 31) | at most 4 us | model |
 | reference spur | -74.1 dBc (slow; read at 50 steps per VCO cycle, see limits) | at most -42 dBc | schematic |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
 | power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic |
-| model against transistors, phase-step response | 6.4 % (tt), 19.1 % (fast), **55.5 % (slow)** | at most 20 % | pending |
+| model against transistors, phase-step response | 6.4 % (tt), 19.1 % (fast), **55.5 % (slow): pending** | at most 20 % | model and schematic |
 
 Plots: the tuning curves (`docs/tuning_curves.png`), the phase noise by source (`docs/phase_noise.png`), the
 lock transient (`docs/lock_transient.png`) and the two drawn blocks (`docs/layout_pulsegen.png`,
@@ -159,7 +159,39 @@ After reset: CTRL = 0 (ratio 32, output off), MBAND = 16, band code 16.
 
 ## Power by block
 
-<!-- power: filled from the power bench below -->
+Measured by the power bench, `benches/power.py` (a design bench of signoff/ebsampleclock.toml): the
+closed-loop bench's run (band and preset from its tank runs, holdover correction, timing run, then the
+closed loop with the OTA and the helper on, output into 100 ohm differential and 150 fF per side) with a
+0 V source in each block's supply pins of a copy of `spice/ebsc_analog.spice`; each current is the mean
+over the run's last 16 reference cycles. Run: `signoff sim signoff/ebsampleclock.toml power --corner tt -j 1
+--out build/signoff/power`, commit 97720ae, 2026-12-20, schematic, tt (VCC 2.5 V, VDD 1.2 V, 27 C), ratio 32,
+band 11, 100 ns run (the window 36-100 ns, while the loop still pulls in its 25 ps start phase: 312 ppm over
+the window, dz high 79 % of it). The blocks' sum equals the rails' power, and it equals the locked
+closed-loop bench's loop.power_mw (32.92 mW in the CI run at 079a89e) within 0.2 %.
+
+| block | VCC (mA) | VDD (mA) | power (mW) | budget (docs/design.md) |
+|---|---|---|---|---|
+| vco core, through the coil's centre tap | 3.282 | | 8.21 | 3.0 mA, 7.5 mW (vco) |
+| vco cell's own pins (VCC: the vbb divider, the beta helper Qf; VDD: the bank's switch drivers and the varactor gate dividers) | 0.218 | 0.050 | 0.61 | |
+| cmldiv2, 8 -> 4 GHz | 1.429 | | 3.57 | 2.2 mA, 5.5 mW |
+| cmldiv2, 4 -> 2 GHz | 1.423 | | 3.56 | 2.2 mA, 5.5 mW |
+| outbuf (retiming, gate, output stage into 100 ohm) | 5.037 | 0 | 12.59 | 6.0 mA, 15.0 mW |
+| cspd | 0.718 | 0.032 | 1.83 | 1.0 mA, 2.5 mW |
+| ota | 0.119 | 0 | 0.30 | 0.3 mA, 0.8 mW |
+| bias (core and its nine 50 uA outputs) | 0.349 | 0.158 | 1.06 | 0.6 mA, 1.4 mW |
+| tspcdiv | | 0.564 | 0.68 | 1.0 mA, 1.2 mW |
+| refbuf | | 0.035 | 0.04 | 1.0 mA, 1.2 mW (refbuf, pulsegen, pfd, cp) |
+| pulsegen | | 0.180 | 0.22 | |
+| pfd | | 0.014 | 0.02 | |
+| cp | | 0.243 | 0.29 | |
+| **total** | **12.575** | **1.276** | **32.97** | 40.6 mW (limit 45 mW) |
+
+The bias cell's currents include the 50 uA reference currents that it sources into each consumer's pin
+(six from VCC, three from VDD); a consumer's own figure leaves them out. The controller is not in the
+figure (its power needs the flow's netlist). In standby the output buffer alone still draws 3.6 mA from VCC
+(outbuf bench); the whole IP's standby current has not been simulated.
+
+Supply current ripple over the same window, at the run's step (2.5 ps): <!-- ripple -->
 
 ## Integration
 
@@ -186,7 +218,7 @@ peak). Disabled, the output rests at -84 mV differential at tt. The buffer draws
 whether enabled or not (4.94 mA disabled, 5.05 mA enabled at tt) and 3.6 mA in standby.
 
 **The controller's clock.** ctrl_clk is div: the oscillator divided by 128 at ratio 32 and by 124 at ratio
-31, so 62.5 MHz at lock in either mode. During the band search it runs at the trial band's frequency / 128
+31, so 62.5 MHz at lock in either mode. During the band search it runs at the trial band's frequency / (4 x ratio)
 (about 54 to 72 MHz over the bands, corners and ratios), in the wake alignment single periods are 4 oscillator
 cycles shorter or longer, and in standby it stops. It is the clock of the register interface. The
 controller's timing at that clock (setup and hold of the register inputs, the output delays) is not yet
@@ -239,7 +271,8 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
   capacitance.
 - **Reference spur**: it is read at the loop run's own 50 steps per VCO cycle; the 200 steps that a spectrum
   needs, applied in a window, move the trap-integrated tank's frequency by about 1200 ppm, which the loop has
-  not absorbed by the run's end. The -74 dBc is therefore not a converged figure, and the halving check is
+  not absorbed by the run's end (a run with the finer step at tt read -28.5 dBc while its frequency was
+  still 302 ppm off). The -74 dBc is therefore not a converged figure, and the halving check (under 1 dB) is
   not shown.
 - **Oscillator gain**: Kvco ripples 1.7x (tt, slow) to 2.4x (fast) over 0.3-0.8 V of vctrl and falls to
   29-136 MHz/V above 0.8 V. The model takes the chord over 0.45-0.75 V; with Kvco at the lock voltage the
@@ -251,9 +284,10 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
   130-230 ps aimed at.
 - **Standby current**: the output buffer draws 3.6 mA from VCC with its bias off (its input, follower and
   output stages run on resistors). The standby current of the whole IP has not been simulated.
-- **Simulation only**: the whole loop deck's operating point fails at slow in every stage (the bench starts it
-  from a power-up state); a plain operating point of the pfd alone at fast lands on its flip-flops'
-  metastable point. Neither is a failure of the circuit seen in a transient, but neither is explained.
+- **DC operating points**: ngspice finds no operating point for the whole loop deck at slow in any stage (the
+  loop bench starts it from a power-up state forced as its initial solution), and a plain operating point of
+  the pfd alone with both inputs high at fast lands on its flip-flops' metastable point. Both concern the DC
+  solution that the simulator finds, not a failure seen in a transient run.
 - Not in any bench: supply impedance and decoupling, supply rejection, ESD and pads, the package beyond
   150 fF per output, the routed controller.
 
