@@ -26,6 +26,9 @@ has not run (`signoff/pending`).
 
 ![phase noise by source (estimate)](docs/phase_noise.png)
 
+The lock transient of the transistor loop is further below (`docs/lock_transient.png`); the drawn pulse
+generator and detector are `docs/layout_pulsegen.png` and `docs/layout_cspd.png`.
+
 ```
  ref_in 250 MHz
    |

@@ -191,15 +191,21 @@ The bias cell's currents include the 50 uA reference currents that it sources in
 figure (its power needs the flow's netlist). In standby the output buffer alone still draws 3.6 mA from VCC
 (outbuf bench); the whole IP's standby current has not been simulated.
 
-Supply current ripple over the same window, at the run's step (2.5 ps): <!-- ripple -->
+Supply current ripple over the same window and run, at the run's step (2.5 ps): VCC 4.13 mA peak to peak,
+VDD 3.74 mA; the largest excursion of the charge drawn beyond the mean current (vcc_qdev_pc, vdd_qdev_pc)
+is 0.95 pC on VCC and 0.73 pC on VDD. A decoupling capacitor C on a rail whose source delivers only the mean
+current ripples by about q / C: 95 pF on VCC and 73 pF on VDD would hold each rail within 10 mV. That is an
+estimate from ideal rails (no series resistance or inductance, the capacitor not in the run), in a window
+where the helper still fires while the loop pulls in; it is not a simulation of decoupled supplies.
 
 ## Integration
 
 **Supplies.** VCC 2.5 V and VDD 1.2 V, each within 5 %, one VSS. Every bench drives both from ideal
 sources: no supply impedance, bond wire, package or decoupling was simulated, and the supply rejection of
-no block has been measured. The integrator provides the decoupling. The currents to size it for are in
-"Power by block"; the largest are the outbuf's and the oscillator's on VCC, both steady CML currents, and the
-tspcdiv's switching current on VDD.
+no block has been measured. The integrator provides the decoupling. The currents and the charge to size it
+for are in "Power by block" (about 95 pF on VCC and 73 pF on VDD for 10 mV of ripple, an estimate); the
+largest mean currents are the outbuf's (5.0 mA) and the oscillator core's (3.3 mA) on VCC, and the tspcdiv's
+(0.56 mA) on VDD.
 
 **Reference input.** ref_in is a CMOS input, DC-coupled into an inverter that squares it (refbuf); it
 switches at about VDD/2 (0.62 V at tt, model bench). Drive it 0..VDD. The benches drive a 250 MHz square
