@@ -227,14 +227,18 @@ whether enabled or not (4.94 mA disabled, 5.05 mA enabled at tt) and 3.6 mA in s
 31, so 62.5 MHz at lock in either mode. During the band search it runs at the trial band's frequency / (4 x ratio)
 (about 54 to 72 MHz over the bands, corners and ratios), in the wake alignment single periods are 4 oscillator
 cycles shorter or longer, and in standby it stops. It is the clock of the register interface. The
-controller's timing at that clock (setup and hold of the register inputs, the output delays) is not yet
-analysed: the flow has not run.
+controller's timing at that clock is analysed by the stock OpenROAD flow (flow/, bench flow) at slow and fast
+with a 5 % derate: worst setup slack 3.69 ns (slow), worst hold slack 0.114 ns (fast), with a quarter of the
+16 ns period (4 ns) budgeted for the register inputs and the outputs (flow/ebsc_ctrl.sdc; docs/notes/flow.md).
 
 **Register interface.** Synchronous to ctrl_clk: the host presents reg_addr, reg_wdata and reg_we for a
 rising edge of ctrl_clk; reg_rdata follows reg_addr combinationally. In standby ctrl_clk stops and writes are
 ignored: the only way out of standby is wake (or rst_n).
 
-**The routed logic.** Area and cell count of ebsc_ctrl after the stock OpenROAD flow: **not yet run**.
+**The routed logic.** ebsc_ctrl after the stock OpenROAD flow (`make flow`, run 2026-12-20 on the tree of
+commit d94a77c with flow/ added; the flow's own reports, routed layout): 1,479 standard cells (179
+flip-flops), 21,856 um2 of cells, 38 % of a 57,611 um2 core, on a die 277.6 um square (77,084 um2); no route,
+antenna, slew, capacitance or fanout violation. The flow's own `make lvs` fails as installed and is left out.
 
 ## Plots
 
