@@ -24,8 +24,9 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 
 Every run starts from the circuit's own operating point (vctrl preset by .ic; the tank, balanced at the
 operating point, is started by a 40 ps current kick). Where ngspice finds no operating point, the bench
-tries guesses in stages and last a power-up run at the run's own settings, whose last node voltages force
-the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
+tries guesses in stages and last a power-up run at the run's own settings (with the preset and the
+detector's reset level held by bench resistors in that run alone, POWERUP_HOLDS), whose last node voltages
+force the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
 docs/notes/loop_operating_point.md).
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
@@ -197,6 +198,30 @@ def forced_lines(voltages):
     puts them at the forced state's own heating)."""
     free = re.compile(r"(^|\.)vctrl$|\.1$|\.d?t$|(^|\.)xcoil\.")
     return [f".ic v({n})={v:.12g}" for n, v in sorted(voltages.items()) if not free.search(n)]
+
+
+# The power-up run's bench holds (power_up(), that run only): the node, and what holds it through 100 ohm.
+# vctrl and the filter's inner plate: the preset (the deck's .ic on vctrl needs a DC state with vctrl there).
+# The detector's held outputs: its own reset level vrst, as its reset switches would hold them. Without a
+# reference no reset comes, and their only DC path, the keepers Mkp/Mkn (cells/cspd.sch), charges them
+# with a time constant of about 2 us at slow: a 400 ns power-up left them at 0.79 V against vrst 1.54 V,
+# and the loop's resets, which share the charge with vrst's 1 pF, took them back by about 50 mV per
+# reference cycle, so the OTA saw a held difference near twice the phase error's over the first ten edges
+# (docs/notes/loop_operating_point.md).
+POWERUP_HOLDS = {"loop": (("xana.vctrl", "{vinit}"), ("xana.xlpf.vz", "{vinit}"),
+                          ("xana.pd_p", "xana.xcspd.vrst"), ("xana.pd_n", "xana.xcspd.vrst"))}
+
+
+def powerup_hold_lines(deck):
+    """Netlist lines of the power-up run's holds of a deck (POWERUP_HOLDS): a bench source at the value
+    and 100 ohm to the node, or 100 ohm straight to the holding node where the value is a node name."""
+    lines = []
+    for k, (node, value) in enumerate(POWERUP_HOLDS.get(deck, ())):
+        if value.startswith("{"):
+            lines += [f"vpuhold{k} puhold{k} 0 {value}", f"rpuhold{k} puhold{k} {node} 100"]
+        else:
+            lines.append(f"rpuhold{k} {value} {node} 100")
+    return lines
 
 
 def env(name):
@@ -422,17 +447,15 @@ class Bench:
         supplies ramping up in 2 ns (pu = 1) at the run's own band, ratio and enables: no reference edge
         (tref past the run), no tank kick (kick = 0: the tank stays balanced), the OTA and the helper off as at
         every run's start, and in the loop deck the control voltage and the filter's inner plate held at the
-        preset by bench sources through 100 ohm (this run only: the preset's .ic needs a DC state with vctrl
-        already there, and uic would start the capacitors' inner nodes at zero). Integrated with gear until
+        preset by bench sources through 100 ohm and the detector's held outputs at its reset level (this run
+        only, POWERUP_HOLDS: the preset's .ic needs a DC state with vctrl already there, uic would start the
+        capacitors' inner nodes at zero, and the held outputs' DC path is too slow for the run). Integrated with gear until
         the bias has started (POWERUP_S). Its last node voltages are the guesses; the run proper takes them as
         initial conditions (forced_lines)."""
         raw = self.folder / f"{name}.powerup.raw"
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
-        held = []
-        if deck == "loop":
-            for k, node in enumerate(("xana.vctrl", "xana.xlpf.vz")):
-                held += [f"vpuhold{k} puhold{k} 0 {{vinit}}", f"rpuhold{k} puhold{k} {node} 100"]
+        held = powerup_hold_lines(deck)
         powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0}
         try:
             self.ngspice(f"{name}.powerup", deck, powerup, control, [*extra, *held], method="gear", klu=False)

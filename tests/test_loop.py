@@ -181,3 +181,33 @@ def test_forced_lines_leave_the_inner_and_thermal_nodes_free():
     lines = loop.forced_lines(voltages)
     assert lines == [".ic v(xana.b1)=0.7", ".ic v(xana.lp)=2.372", ".ic v(xana.xlpf.vz)=0.48",
                      ".ic v(xana.xota.dt1)=0.2", ".ic v(xana.xt)=0.5"]
+
+
+def test_powerup_holds_the_preset_and_the_detector_reset_level():
+    lines = loop.powerup_hold_lines("loop")
+    assert lines[:4] == ["vpuhold0 puhold0 0 {vinit}", "rpuhold0 puhold0 xana.vctrl 100",
+                         "vpuhold1 puhold1 0 {vinit}", "rpuhold1 puhold1 xana.xlpf.vz 100"]
+    # both held outputs of the detector tied to its own reset level, not to a bench value or to each other
+    assert "rpuhold2 xana.xcspd.vrst xana.pd_p 100" in lines
+    assert "rpuhold3 xana.xcspd.vrst xana.pd_n 100" in lines
+    assert len(lines) == 6
+    assert loop.powerup_hold_lines("tank") == []
+
+
+def test_powerup_holds_name_nodes_of_the_loop_deck():
+    # every held and holding node is a net of the whole-loop netlist: a top net, or a cell's labelled net
+    root = Path(__file__).resolve().parent.parent
+    top = {line.split()[0]: line.split()[-1] for line in (root / "spice" / "ebsc_analog.spice").read_text().lower().split("\n")
+           if line.startswith("x")}
+    nets = (root / "spice" / "ebsc_analog.spice").read_text().lower().split()
+    for node, value in loop.POWERUP_HOLDS["loop"]:
+        for name in (node, value):
+            if name.startswith("{"):
+                continue
+            parts = name.split(".")
+            assert parts[0] == "xana" and len(parts) in (2, 3), name
+            if len(parts) == 2:
+                assert parts[1] in nets, name
+            else:
+                cell = top[parts[1]]
+                assert f"lab={parts[2]}}}" in (root / "cells" / f"{cell}.sch").read_text().lower(), name

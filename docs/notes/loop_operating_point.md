@@ -145,3 +145,52 @@ Cause: not found; the phase records of the two runs are not compared yet. A gues
 initial solution leaves away from its DC value (the OTA's or the detector's held nodes, or the filter's
 plate) relaxes during the first reference cycles and adds to the step that the model does not see.
 Next: compare the two runs' phase records and the first 20 ns of vctrl, pd_p/pd_n and the OTA's output node.
+
+## The forced start left the detector's held outputs 0.75 V low (cause of the agreement at slow)
+What failed: row agreement at slow, 55.5 % in the sign-off run of commit 889dea7 (forced power-up start, above).
+Compared (hand reads of saved runs, 2026-12-20, schematic, slow, ratio 32, band 3):
+- the loop bench's own run at slow of 2026-12-19 (`signoff sim signoff/ebsampleclock.toml loop --corner slow`,
+  vinit 0.48679 V), in which the loop deck's plain operating point served: its phase record against the model
+  of the sign-off run's record (benches/model.py compare(), by hand) gives 10.6 % over its 57 edges, worst at
+  edge 12, the same as the run of commit d01a9cd; vctrl fell 13.8 mV by edge 2 and stayed within 0.473-0.475 V
+  over edges 2-12.
+- the sign-off run's forced start (vinit 0.48576 V): vctrl fell 20.8 / 31.5 / 43.2 / 51.4 / 52.8 mV by edges 1-5
+  (the model 11.0 / 13.3 / 14.2 / 14.4 / 14.2 mV) and the phase climbed 4.3-4.8 ps per edge over edges 4-8
+  (the model 1.6), overshooting to 22.6 ps against its end at 18.7 ps.
+- the two operating points node for node (loop.op.raw of each run; 789 nodes): 36 differ by more than 20 mV.
+  The detector's held outputs pd_p/pd_n: 0.793 V forced against 1.536 V (the reset level vrst is 1.539 V), and
+  with them the OTA's input pair sources s1/s2 and tail tl (0.14 / 0.12 V against 0.73 / 0.71 V); div and
+  the tspcdiv's inner nodes (div 0.69 V, the divider at its balanced point with the tank at rest, against
+  1.14 V); the core pair's thermal nodes by 0.2 K. The filter's plate vz, vctrl, the bias cell's outputs
+  (ib_*, within 20 mV) and the OTA's mirror gates (x1, x2, nd, vcn, vcp) agree; the pfd's dn is set in both.
+- a hand rerun of the sign-off run's loop deck (its loop.sp and cells, 64 ns, build/work, 2026-12-20) with
+  vctrl, vz, pd_p, pd_n, rst, samp, the OTA's o, dm, enh, s1, tl, nd, x1, x2, vcn, vcp, the bias outputs
+  ib_ota, ib_cspd, ib_cp, ib_vco, cspd's vrst, vlo, na, vb1, em, ref4, div, up, dn, dz and the cp's gu, gd,
+  qu, qd saved. Before the first reference edge pd_p/pd_n rise by only 0.33 mV/ns (their one DC path, the
+  keepers Mkp/Mkn of cells/cspd.sch, has a time constant of about 2 us at slow). From the first reset on,
+  each reset shares charge with vrst (which dips from 1.539 to 1.46-1.49 V) and lifts the common mode by
+  50-65 mV per reference cycle: 0.89 / 0.96 / 1.02 / 1.07 / 1.13 / 1.18 / 1.22 / 1.27 / 1.31 / 1.35 V just
+  before the samples of edges 0-9. At that common mode the reset does not clear the held difference:
+  pd_n - pd_p just before each sample was -0.7 / 30.0 / 58.3 / 80.4 / 86.6 / 72.1 / 45.4 / 21.2 / 7.1 / 1.2 mV
+  (edges 0-9), and 1.5 ns after each sample 31 / 61 / 90 / 111 / 115 / 96 / 62 / 30 / 8 / -5 mV: the detector
+  added each sample to the last one's, so the OTA drove vctrl with up to 3.7 times the held difference of the
+  phase error (31 mV at edge 0). A guess at why the reset fails there: the equaliser Mre and the switches
+  Mrp/Mrn are hv PMOS with their gates at 0 V, and with both sides near 0.9-1.2 V the equaliser's
+  source-gate voltage is near the hv PMOS threshold at slow, 105 C. The cp fired no pulse (its switch gates qu and qd
+  stayed at 0: dn was high from the start and fell at 28.8 ns, which took gd to -0.86 V, and the one-shot fires
+  on a rising edge only); the bias outputs ib_ota, ib_cspd, ib_cp and ib_vco stayed within 18 mV (their ripple).
+- the same hand run started from a power-up with pd_p and pd_n tied to vrst through 100 ohm (the fix below;
+  power-up 20 s, 400 ns): pd_p/pd_n start at 1.540 V, the difference left before each sample is 0.8-1.0 mV,
+  the held difference 31.0 / 32.1 / 31.9 / 31.0 / 30.1 mV over edges 0-4, vctrl falls 12.7 mV by edge 2 and
+  stays at 0.473-0.474 V (as the plain-op run), and the phase against the model differs by 0.2 / -0.6 / -0.7 /
+  -1.1 / -1.4 / -1.8 / -2.0 / -2.3 / -2.3 / -2.4 ps over edges 1-10 (the plain-op run: -0.7 ... -2.8 ps).
+Cause (seen): the forced start's power-up, with no reference and so no reset, left the detector's held outputs
+at 0.79 V instead of their DC level (the reset level, 1.54 V at slow); the model and the plain operating point
+both start the detector at its reset level. The tt and fast runs started from the guided stage, whose op puts
+pd_p/pd_n at vrst (1.621 / 1.702 V), which is why only slow moved. In the chip the reference runs from the
+start, so the resets bring the common mode up within about 15 reference cycles (60 ns), inside the logic's
+start wait; this is a defect of the bench's start, not of the loop.
+Fix, in benches/loop.py (POWERUP_HOLDS, powerup_hold_lines): the power-up run also ties pd_p and pd_n to the
+detector's own vrst through 100 ohm, as its reset switches would hold them; the run proper still starts from
+that state by forced_lines, with nothing held. The divider's balanced start (div 0.69 V) is left as it is: the
+timing run starts the same way, and the phase records with the fix agree without it.

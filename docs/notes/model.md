@@ -497,3 +497,28 @@ reads from the band table differs from the loop deck's by 55-75 mV of vctrl, so 
 the ripple). The model, its bench and the logic bench are back on the chord and the OTA switched at once;
 the figures above stay as the record, and the ripple stands in signoff/pending (kvco_ripple).
 
+
+## 14. Agreement at slow: the transistor run's forced start, not the model
+What failed: agreement.step_error_pct 55.5 % at slow in the sign-off run of commit 889dea7 (limit 20 %; 6.4 % at tt,
+19.1 % at fast), where the loop deck's runs at slow started from the forced power-up state; 10.6 % in the run of
+commit d01a9cd, where its plain operating point served.
+Cause (seen; the waveforms in docs/notes/loop_operating_point.md, "The forced start left the detector's held
+outputs 0.75 V low"): the power-up that gives the forced start runs without a reference, so the detector's held
+outputs were never reset and stood at 0.79 V against their reset level of 1.54 V. From the first reference edge
+on, the resets lifted them by about 55 mV per cycle, and at that common mode a reset left almost all of the last
+held difference in place (30 / 58 / 80 / 87 mV just before the samples of edges 1-4, against 1 mV from a proper
+start), so the detector summed its samples and the OTA pulled vctrl 52.8 mV down by edge 5 where the model
+(and the plain-op run, 13.8 mV) move 14 mV. The model's assumptions at t = 0 were checked against the saved
+start: vctrl and the filter's plate vz equal (0.4858 / 0.4858 V), the OTA's mirror gates and the bias outputs
+at their DC values (within 20 mV of the plain operating point), the helper idle (no cp pulse); the thermal
+nodes of the core pair differ from the plain op's by 0.2 K. The model is unchanged.
+Fix (benches/loop.py, POWERUP_HOLDS): the power-up run holds the detector's held outputs at its reset level vrst
+through 100 ohm, beside the preset on vctrl and vz; the run proper is as before. The plant's start is the same
+as before (the band, the holdover frequency and the phase at the first reference edge, vctrl and C1 settled).
+Runs (this tree, schematic, 2026-12-20):
+| corner | command | step_error_pct | start error ps | worst edge | vinit V | op stage of the loop run |
+|---|---|---|---|---|---|---|
+| slow | `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ebsampleclock.toml agreement --corner slow -j 1 --out build/signoff/ag-slow-1` | 9.65 | 27.20 | 10 | 0.48589 | powerup (with the held detector) |
+The loop bench's own slow run of 2026-12-19 with the plain operating point (band 3, vinit 0.48679 V), read
+against the sign-off run's slow model record by hand, gives 10.6 % over its 57 edges: the fixed start and the
+plain one differ from the model by the same amounts, within 0.6 ps at each of the first 15 edges (their presets 0.9 mV apart).
