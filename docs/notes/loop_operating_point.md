@@ -145,6 +145,7 @@ Cause: not found; the phase records of the two runs are not compared yet. A gues
 initial solution leaves away from its DC value (the OTA's or the detector's held nodes, or the filter's
 plate) relaxes during the first reference cycles and adds to the step that the model does not see.
 Next: compare the two runs' phase records and the first 20 ns of vctrl, pd_p/pd_n and the OTA's output node.
+Compared on 2026-12-20, the cause seen and fixed: the next section.
 
 ## The forced start left the detector's held outputs 0.75 V low (cause of the agreement at slow)
 What failed: row agreement at slow, 55.5 % in the sign-off run of commit 889dea7 (forced power-up start, above).

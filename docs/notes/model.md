@@ -519,6 +519,9 @@ Runs (this tree, schematic, 2026-12-20):
 | corner | command | step_error_pct | start error ps | worst edge | vinit V | op stage of the loop run |
 |---|---|---|---|---|---|---|
 | slow | `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ebsampleclock.toml agreement --corner slow -j 1 --out build/signoff/ag-slow-1` | 9.65 | 27.20 | 10 | 0.48589 | powerup (with the held detector) |
+| tt | `... agreement --corner tt -j 1 --out build/signoff/ag-tt-1` | 6.35 | 25.78 | 8 | 0.59313 | guided (unchanged by the fix) |
+tt gives the sign-off run's figure to the digit (6.352 %): its runs start from the guided stage, which the fix
+does not touch; fast (19.1 % in the sign-off run, also the guided stage) was not rerun.
 The loop bench's own slow run of 2026-12-19 with the plain operating point (band 3, vinit 0.48679 V), read
 against the sign-off run's slow model record by hand, gives 10.6 % over its 57 edges: the fixed start and the
 plain one differ from the model by the same amounts, within 0.6 ps at each of the first 15 edges (their presets 0.9 mV apart).
