@@ -178,3 +178,28 @@ after the refbuf's /4 moved to its own clock inverter (docs/notes/refbuf.md):
 - slow, 32: 27.3 ps, 1.62 ppm, spur -74.7 dBc (50 steps per cycle), op stage 1 (the guided stage served this
   time); slow, 31: 27.1 ps, 7.64 ppm, spur -80.3 dBc, op stage 4 (the forced start).
 bench_minutes 21.5-28.6 with 7 to 9 other simulations on the machine.
+
+## The bench's cost on one core: 31.2 minutes at fast in CI, 24.0 minutes of processor time now (2026-12-20, schematic)
+- What failed: the closed-loop bench's cost per whole run (pre-runs included) must be 25 minutes or less on
+  one idle core. In the clean-clone CI run of commit 079a89e (8 benches at once) it printed bench_minutes
+  31.2 at fast, ratio 32, the slowest of its runs (tt 18.3, slow 22.2, tt ratio 31 22.6).
+- Cause, from that run's log times: the closed-loop run itself took 15.7 minutes; the pre-runs 15.5. Of
+  those, the tank runs took 5.0 minutes (7 runs, each about 30 s for the tank deck's own op, which gave the
+  guided stage its guesses, and 7 s for the run), the three holdover runs 6.5 minutes (each about 70 s for
+  the loop deck's aided op and 40 s for the run), the timing run 3 minutes and the closed loop's own op 1.2.
+- Fix: a run of the loop deck at the band of its last run first takes that run's operating point as its
+  guided stage's guesses, with no op of its own; the tank deck takes the last tank run's guesses (stage
+  "reused" in the log). Where that fails, the guided stage seeks the deck's own op as before (seen once:
+  the timing run at fast, whose second transient's op failed on the bias core; the fallback served).
+  The bench now prints bench_cpu_minutes, its processor time with its ngspice runs: the run time on an idle
+  core, where bench_minutes also counts the waits of a loaded machine.
+- Run: `signoff sim signoff/ebsampleclock.toml loop --corner fast --at ratio=32 -j 1` (2026-12-20,
+  01:53-02:18 UTC, commit 0150e11 with the fallback fix, machine load 5.6-7.6 of 8 cores from other
+  simulations): bench_minutes 24.13, bench_cpu_minutes 24.02; tank runs 1.0 minute (6 of 7 reused), holdovers
+  2.5 minutes (2 of 3 reused), the timing run 5.1 minutes (its reused start failed, then its own op),
+  closed loop 15 minutes. Figures unchanged against the CI run: freq_error 0.96 ppm, start_error 24.8 ps,
+  vinit 0.54484 V, band 20. The same bench at fast, ratio 31 (the code before this change, 01:16-01:38 UTC,
+  load 1 rising to 8.8): bench_minutes 21.11, freq_error 4.49 ppm.
+- The processor time on a loaded machine is itself an upper bound of an idle core's: the 24.0 minutes meet
+  the 25-minute budget with little margin, and the closed-loop run (15 minutes of it, 250 ns at 50 steps per
+  VCO cycle) is the part left.
