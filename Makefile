@@ -83,3 +83,23 @@ readme:
 
 clean:
 	rm -rf build
+
+# ---- Drawn layouts: Magic runs layout/CELL.tcl, which writes build/gds/CELL.gds.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/gds/cspd.gds build/netlists/cspd.lvs.spice build/netlists/ebsc_sampler_fixture.spice
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.magic.log 2>&1 </dev/null
+	@grep -q "wrote $@" $(@D)/$*.magic.log || { echo "magic wrote no $@"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# The schematic that a drawn cell's layout is matched against: its netlist less the estimated wire
+# loads (Cw_*), which the extraction replaces.
+build/netlists/%.lvs.spice: build/netlists/%.spice
+	grep -v '^XCw_' $< > $@
+
+# The cells that the drawn blocks' benches drive them with but that are not drawn (bias, refbuf), as a
+# plain include for signoff/ebsc_sampler.toml: xschem's commented .subckt/.ends restored, .end dropped.
+build/netlists/ebsc_sampler_fixture.spice: build/netlists/bias.spice build/netlists/refbuf.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
