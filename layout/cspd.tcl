@@ -8,8 +8,10 @@
 # - Left to right: the sample/reset logic (Mip/Min, Mrip/Mrin), the reset and keeper switches and the
 #   bias mirror in one hv NWell on VCC, the NMOS bias and the tail (9 units), the rppd resistors, the
 #   bias diodes Qd2/Qd1 and the HBT core. The sampling pair Qp/Qn sits at the right end, as far as the
-#   row goes from samp, rst, sampb and rstn, which enter at the left edge where the pulse generator
-#   sits; a closed ptap ring on VSS round the pair, and a ptap strip along the row, guard it.
+#   row goes from rst and rstn, which enter at the left edge where the pulse generator sits; the sample
+#   inverter (samp, sampb) sits two resistor widths left of the core, right over its coupling
+#   capacitors, so that sampb stays short; a closed ptap ring on VSS round the pair, and a ptap strip
+#   along the row, guard it.
 # - Matching: Qp and Qn side by side in one orientation, their cascodes mirrored about them
 #   (Qdp Qcp | Qp Qn | Qcn Qdn); the sampling capacitors Csp/Csn each split into two halves of equal
 #   area and placed A B B A (common centroid), the other capacitors whole.
@@ -47,38 +49,77 @@ proc V {via lo hi x y {pad 0.2} {cut 0.1}} {
     R $via [expr {$x-$cut}] [expr {$y-$cut}] [expr {$x+$cut}] [expr {$y+$cut}]
 }
 
-# ---- the channel: one Metal3 track per net, top to bottom
-set nets {VSS VDD VCC samp sampb rst rstn vrst out_p out_n so sd vlo na np nb nb1 vr vb1 em xp xn bp bn vdump vco_p vco_n ib}
+# ---- the channel. Stubs are collected while the devices are placed; then each net gets a Metal3
+# track in the highest row where its span (first to last stub, plus a margin) meets no other net's,
+# nets taken in the order of `order`: the sampling core's nets first, so that their stubs are the
+# shortest and their tracks only as long as their own terminals are apart.
+set order {so sd sampb xp xn em bp bn samp out_p out_n vco_p vco_n rstn rst vrst VSS VCC VDD nb na vlo vb1 vdump np nb1 vr ib}
 set ytop -3.0
-set pitch 0.9
-set i 0
-foreach n $nets {
-    set ty($n) [expr {$ytop - $i*$pitch}]
-    set tw($n) [expr {[lsearch {VSS VDD VCC} $n] >= 0 ? 0.6 : 0.4}]
-    set xlo($n) 1e9
-    set xhi($n) -1e9
-    incr i
-}
-set ybot [expr {$ytop - ($i-1)*$pitch}]
+set pitch 1.2
+set margin 1.5
+set reqs {}
+foreach n $order { set xlo($n) 1e9; set xhi($n) -1e9; set tw($n) [expr {[lsearch {VSS VDD VCC} $n] >= 0 ? 0.6 : 0.4}] }
 proc use {n x} {
     global xlo xhi
+    if {![info exists xlo($n)]} { error "net $n has no place in the channel order" }
     if {$x < $xlo($n)} {set xlo($n) $x}
     if {$x > $xhi($n)} {set xhi($n) $x}
 }
-# Metal2 from (x, y) down to the track of net n
+# Metal2 from (x, y) down to the track of net n (drawn once the tracks are placed)
 proc down {n x y {w 0.2}} {
-    global ty
-    R metal2 [expr {$x-$w/2}] $y [expr {$x+$w/2}] [expr {$ty($n)-0.15}]
-    R via2 [expr {$x-0.1}] [expr {$ty($n)-0.1}] [expr {$x+0.1}] [expr {$ty($n)+0.1}]
+    global reqs
+    lappend reqs [list down $n $x $y $w]
     use $n $x
 }
 # Metal5 from (x, y) up to the track of net n, then Via4 and Via3
 proc up {n x y} {
-    global ty
-    R metal5 [expr {$x-0.25}] $y [expr {$x+0.25}] [expr {$ty($n)+0.25}]
-    V via4 metal4 metal5 $x $ty($n) 0.25
-    R via3 [expr {$x-0.1}] [expr {$ty($n)-0.1}] [expr {$x+0.1}] [expr {$ty($n)+0.1}]
+    global reqs
+    lappend reqs [list up $n $x $y 0.5]
     use $n $x
+}
+# the steering nets in fixed rows, in-phase neighbours side by side (samp|so, sd|sampb) and a VSS
+# shield between so and sd, which move against each other
+array set fixedrow {samp 0 so 1 shield 2 sd 3 sampb 4}
+proc place_tracks {} {
+    global order xlo xhi ty ytop pitch margin rows fixedrow
+    set rows {{} {} {} {} {}}
+    set xlo(shield) [expr {min($xlo(so), $xlo(sd))}]
+    set xhi(shield) [expr {max($xhi(so), $xhi(sd))}]
+    foreach n [array names fixedrow] {
+        set r $fixedrow($n)
+        lset rows $r [concat [lindex $rows $r] [list $n $xlo($n) $xhi($n)]]
+        set ty($n) [expr {$ytop - $r*$pitch}]
+    }
+    foreach n $order {
+        if {$xlo($n) > $xhi($n) || [info exists fixedrow($n)]} continue
+        set r 0
+        while 1 {
+            set free 1
+            foreach {m lo hi} [expr {$r < [llength $rows] ? [lindex $rows $r] : {}}] {
+                if {$xlo($n) - $margin < $hi && $xhi($n) + $margin > $lo} { set free 0; break }
+            }
+            if {$free} break
+            incr r
+        }
+        while {[llength $rows] <= $r} { lappend rows {} }
+        lset rows $r [concat [lindex $rows $r] [list $n $xlo($n) $xhi($n)]]
+        set ty($n) [expr {$ytop - $r*$pitch}]
+    }
+    return [expr {$ytop - ([llength $rows]-1)*$pitch}]
+}
+proc draw_stubs {} {
+    global reqs ty
+    foreach q $reqs {
+        lassign $q kind n x y w
+        if {$kind eq "down"} {
+            R metal2 [expr {$x-$w/2}] $y [expr {$x+$w/2}] [expr {$ty($n)-0.15}]
+            R via2 [expr {$x-0.1}] [expr {$ty($n)-0.1}] [expr {$x+0.1}] [expr {$ty($n)+0.1}]
+        } else {
+            R metal5 [expr {$x-0.25}] $y [expr {$x+0.25}] [expr {$ty($n)+0.25}]
+            V via4 metal4 metal5 $x $ty($n) 0.25
+            R via3 [expr {$x-0.1}] [expr {$ty($n)-0.1}] [expr {$x+0.1}] [expr {$ty($n)+0.1}]
+        }
+    }
 }
 
 # ---- devices from Magic's generators: the cell is made once per parameter set, then placed by origin
@@ -135,7 +176,14 @@ proc mos {type inst x y w l nf g sd} {
             set ys [expr {$y + 0.1}]
             R metal1 [expr {$xs-0.15}] [expr {$y-0.01}] [expr {$xs+0.15}] [expr {$y+0.35}]
         }
-        down $n $xs $ys
+        global tienet ytie
+        if {$n eq $tienet} {
+            # the body's own supply: straight down onto the tie strip under the row, not into the channel
+            R metal2 [expr {$xs-0.1}] $ys [expr {$xs+0.1}] [expr {$ytie-0.15}]
+            R via1 [expr {$xs-0.1}] [expr {$ytie-0.1}] [expr {$xs+0.1}] [expr {$ytie+0.1}]
+        } else {
+            down $n $xs $ys
+        }
         incr k
     }
     return [list [expr {$xg - 0.2}] [expr {$x0 + $nf*$p + 0.15}]]
@@ -194,7 +242,7 @@ proc cap {inst x y s t bo} {
 proc tie {kind x1 x2 y} {
     if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
     R $d $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
-    R $c [expr {$x1+0.05}] [expr {$y-0.15}] [expr {$x2-0.05}] [expr {$y+0.15}]
+    R $c [expr {$x1+0.15}] [expr {$y-0.15}] [expr {$x2-0.15}] [expr {$y+0.15}]
     R metal1 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
 }
 proc tiedown {n x y} {
@@ -205,12 +253,14 @@ proc tiedown {n x y} {
 # =====================================================================================================
 set yrow 0.0
 set ytie -1.2
+# the net of the tie strip under the devices being placed (sources on it drop onto the strip)
+set tienet ""
 set x 2.0
 
-# ---- 1. sample and reset inverters: lv PMOS in an NWell on VDD, lv NMOS on the substrate
+# ---- 1. the reset inverter (rst -> rstn): lv PMOS in an NWell on VDD, lv NMOS on the substrate;
+#      rst enters here, at the left edge
+set tienet VDD
 set xw0 [expr {$x - 1.0}]
-mos sg13_lv_pmos Mip [expr {$x+0.6}] [expr {$yrow+1.3}] 2 0.13 2 samp {sampb VDD sampb}
-set x [expr {$x + 3.2}]
 mos sg13_lv_pmos Mrip [expr {$x+0.3}] [expr {$yrow+4.4}] 8 0.13 1 rst {rstn VDD}
 set x [expr {$x + 2.0}]
 set xw1 $x
@@ -218,37 +268,18 @@ R nwell $xw0 [expr {$ytie-0.6}] $xw1 [expr {$yrow+9.2}]
 tie n [expr {$xw0+0.4}] [expr {$xw1-0.4}] $ytie
 tiedown VDD [expr {$xw1-0.7}] $ytie
 set x [expr {$x + 3.5}]
+set tienet VSS
 set xp0 [expr {$x - 2.0}]
-mos sg13_lv_nmos Min [expr {$x+0.3}] [expr {$yrow+1.3}] 2 0.13 1 samp {sampb VSS}
-set x [expr {$x + 2.2}]
 mos sg13_lv_nmos Mrin [expr {$x+0.3}] [expr {$yrow+2.4}] 4 0.13 1 rst {rstn VSS}
-set x [expr {$x + 2.0}]
-
-# ---- 2. NMOS bias: Mbc (hv cascode), Mb1, Mb0, Mr and the tail Mt (9 units)
-mos sg13_hv_nmos Mbc [expr {$x+0.6}] [expr {$yrow+1.3}] 2 0.45 1 VDD {np nb1}
-set x [expr {$x + 2.6}]
-foreach {inst g sd} {Mb1 nb {nb1 VSS nb1} Mb0 nb {nb VSS nb} Mr vr {vr VSS vr}} {
-    mos sg13_lv_nmos $inst [expr {$x+0.9}] [expr {$yrow+2.8}] 5 0.5 2 $g $sd
-    set x [expr {$x + 3.2}]
-}
-for {set k 1} {$k <= 9} {incr k} {
-    mos sg13_lv_nmos Mt_$k [expr {$x+0.9}] [expr {$yrow+2.8}] 5 0.5 2 nb {em VSS em}
-    set x [expr {$x + 3.2}]
-}
-set xp1 [expr {$x - 0.3}]
+set x [expr {$x + 1.7}]
+set xp1 $x
 tie p $xp0 $xp1 $ytie
 tiedown VSS [expr {$xp0+0.3}] $ytie
-tiedown VSS [expr {$xp1-0.3}] $ytie
-set x [expr {$x + 2.0}]
+set x [expr {$x + 3.0}]
 
-# ---- 3. the hv PMOS (body VCC) in one NWell: mirror Mp0/Mp1, reset switches, equaliser, keepers
+# ---- 2. reset switches, equaliser and keepers: hv PMOS in one NWell on VCC
+set tienet VCC
 set xh0 [expr {$x - 1.2}]
-mos sg13_hv_pmos Mp0 [expr {$x+1.5}] [expr {$yrow+1.6}] 2 1 2 np {np VCC np}
-set x [expr {$x + 4.4}]
-foreach k {a b} {
-    mos sg13_hv_pmos Mp1$k [expr {$x+1.5}] [expr {$yrow+1.6}] 2 1 2 np {na VCC na}
-    set x [expr {$x + 4.4}]
-}
 mos sg13_hv_pmos Mrp [expr {$x+0.5}] [expr {$yrow+4.6}] 8 0.45 1 rstn {out_p vrst}
 set x [expr {$x + 2.6}]
 mos sg13_hv_pmos Mre [expr {$x+1.7}] [expr {$yrow+4.6}] 8 0.45 4 rstn {out_p out_n out_p out_n out_p}
@@ -264,8 +295,75 @@ tie n [expr {$xh0+0.4}] [expr {$xh1-0.4}] $ytie
 tiedown VCC [expr {$xh1-0.7}] $ytie
 set x [expr {$x + 3.0}]
 
-# ---- 4. rppd resistors (w, l as in cells/cspd.sch)
+# ---- 2b. the sample inverter (samp -> sampb) next to the core, over its coupling capacitors Cko/Ckd
+set tienet VDD
+set xw0 [expr {$x - 1.0}]
+mos sg13_lv_pmos Mip [expr {$x+0.6}] [expr {$yrow+1.3}] 2 0.13 2 samp {VDD sampb VDD}
+set x [expr {$x + 2.6}]
+set xw1 $x
+R nwell $xw0 [expr {$ytie-0.6}] $xw1 [expr {$yrow+3.2}]
+tie n [expr {$xw0+0.4}] [expr {$xw1-0.4}] $ytie
+tiedown VDD [expr {$xw1-0.7}] $ytie
+set x [expr {$x + 3.5}]
+set tienet VSS
+set xp0 [expr {$x - 2.0}]
+mos sg13_lv_nmos Min [expr {$x+0.3}] [expr {$yrow+1.3}] 2 0.13 1 samp {sampb VSS}
+set x [expr {$x + 3.0}]
+set xp1 [expr {$x - 1.0}]
+tie p $xp0 $xp1 $ytie
+tiedown VSS [expr {$xp0+0.3}] $ytie
+set xsi $xw0
+
+# ---- 3. the cascode bias resistors, bias ends on top
 set xr0 [expr {$x - 1.0}]
+foreach {inst w l a b} {Rbo 0.5 19.19 so vlo  Rbd 0.5 19.19 sd na} {
+    res $inst $x $yrow $w $l $a $b
+    set x [expr {$x + 3.0}]
+}
+
+# ---- 4. the HBT core: the output cascodes, the dump cascodes, then the pair in its guard ring;
+#      each pair side by side in one orientation (p, n), so that the steering nets so and sd stay
+#      one device pitch long and the pair sits at the far end from the pulse path
+set x [expr {$x + 1.5}]
+set xq $x
+npn Qcp $x [expr {$yrow+3.4}] out_p so xp;         set x [expr {$x + 7.6}]
+npn Qcn $x [expr {$yrow+3.4}] out_n so xn;         set x [expr {$x + 7.6}]
+npn Qdp $x [expr {$yrow+3.4}] vdump sd xp;         set x [expr {$x + 7.6}]
+npn Qdn $x [expr {$yrow+3.4}] vdump sd xn;         set x [expr {$x + 9.0}]
+set xq0 [expr {$x - 4.4}]
+set xqp $x
+npn Qp $x [expr {$yrow+3.4}] xp bp em;             set x [expr {$x + 7.6}]
+npn Qn $x [expr {$yrow+3.4}] xn bn em;             set x [expr {$x + 9.0}]
+set xq1 [expr {$x - 4.6}]
+# the pair's guard: a closed ptap ring on VSS (its bottom side is the row's strip)
+R psd $xq0 [expr {$ytie-0.25}] [expr {$xq0+0.5}] [expr {$yrow+8.4}]
+R psc [expr {$xq0+0.1}] [expr {$ytie}] [expr {$xq0+0.4}] [expr {$yrow+8.3}]
+R metal1 $xq0 [expr {$ytie}] [expr {$xq0+0.5}] [expr {$yrow+8.4}]
+R psd $xq1 [expr {$ytie-0.25}] [expr {$xq1+0.5}] [expr {$yrow+8.4}]
+R psc [expr {$xq1+0.1}] [expr {$ytie}] [expr {$xq1+0.4}] [expr {$yrow+8.3}]
+R metal1 $xq1 [expr {$ytie}] [expr {$xq1+0.5}] [expr {$yrow+8.4}]
+tie p $xq0 [expr {$xq1+0.5}] [expr {$yrow+8.15}]
+set x [expr {$x + 0.5}]
+# the pair's base resistors
+foreach {inst w l a b} {Rbp 0.5 19.19 bp vb1  Rbn 0.5 19.19 bn vb1} {
+    res $inst $x $yrow $w $l $a $b
+    set x [expr {$x + 3.0}]
+}
+
+# ---- 5. the tail (9 units, next to the pair) and the NMOS bias
+set tienet VSS
+for {set k 1} {$k <= 9} {incr k} {
+    mos sg13_lv_nmos Mt_$k [expr {$x+0.9}] [expr {$yrow+2.8}] 5 0.5 2 nb {em VSS em}
+    set x [expr {$x + 3.2}]
+}
+foreach {inst g sd} {Mr vr {vr VSS vr} Mb0 nb {nb VSS nb} Mb1 nb {nb1 VSS nb1}} {
+    mos sg13_lv_nmos $inst [expr {$x+0.9}] [expr {$yrow+2.8}] 5 0.5 2 $g $sd
+    set x [expr {$x + 3.2}]
+}
+mos sg13_hv_nmos Mbc [expr {$x+0.6}] [expr {$yrow+1.3}] 2 0.45 1 VDD {np nb1}
+set x [expr {$x + 2.6}]
+
+# ---- 6. the bias resistors (long ones as straight segments in series)
 res Rpin $x $yrow 1 11.34 nb ib;                    set x [expr {$x + 3.0}]
 res Rb   $x $yrow 1 34.6 vlo na;                    set x [expr {$x + 3.0}]
 # Rc: 3 x 36 um in series, vlo at the first bottom, VSS at the last top
@@ -277,7 +375,7 @@ set xa $x;  set x [expr {$x + 2.0}]
 set r3 [res Rc_3 $x $yrow 1 36 "" VSS]
 R metal2 [expr {$xa-0.3}] [expr {[lindex $r2 0]-0.15}] [expr {$x+0.3}] [expr {[lindex $r2 0]+0.15}]
 set x [expr {$x + 3.0}]
-foreach {inst w l a b} {Rbp 0.5 19.19 bp vb1  Rbn 0.5 19.19 bn vb1  Rbo 0.5 19.19 so vlo  Rbd 0.5 19.19 sd na  Rd 2 3.59 vdump VCC  R1 1.5 40 vrst VCC} {
+foreach {inst w l a b} {Rd 2 3.59 vdump VCC  R1 1.5 40 vrst VCC} {
     res $inst $x $yrow $w $l $a $b
     set x [expr {$x + 2.5 + $w}]
 }
@@ -286,72 +384,87 @@ set r1 [res R2_1 $x $yrow 1.5 37 vrst ""]
 set xa $x;  set x [expr {$x + 2.5}]
 set r2 [res R2_2 $x $yrow 1.5 37 VSS ""]
 R metal2 [expr {$xa-0.3}] [expr {[lindex $r1 1]-0.15}] [expr {$x+0.3}] [expr {[lindex $r1 1]+0.15}]
+set x [expr {$x + 2.5}]
+set xp2 $x
+tie p $xr0 $xp2 $ytie
+tiedown VSS [expr {$xr0+0.3}] $ytie
+set xshield [expr {$xr0+0.3}]
+tiedown VSS [expr {$xp2-0.3}] $ytie
 set x [expr {$x + 3.0}]
 
-# ---- 5. HBTs: bias diodes, then the core mirrored about the pair
-set x [expr {$x + 2.5}]
+# ---- 7. the bias mirror Mp0/Mp1 (hv PMOS, NWell on VCC) and the bias diodes Qd2/Qd1
+set tienet VCC
+set xh0 [expr {$x - 1.2}]
+mos sg13_hv_pmos Mp0 [expr {$x+1.5}] [expr {$yrow+1.6}] 2 1 2 np {np VCC np}
+set x [expr {$x + 4.4}]
+foreach k {a b} {
+    mos sg13_hv_pmos Mp1$k [expr {$x+1.5}] [expr {$yrow+1.6}] 2 1 2 np {na VCC na}
+    set x [expr {$x + 4.4}]
+}
+set xh1 $x
+R nwell $xh0 [expr {$ytie-0.6}] $xh1 [expr {$yrow+4.0}]
+tie n [expr {$xh0+0.4}] [expr {$xh1-0.4}] $ytie
+tiedown VCC [expr {$xh1-0.7}] $ytie
+set x [expr {$x + 5.5}]
+set xp3 [expr {$x - 4.0}]
 npn Qd2 $x [expr {$yrow+3.4}] na na vb1;           set x [expr {$x + 7.6}]
-npn Qd1 $x [expr {$yrow+3.4}] vb1 vb1 vr;          set x [expr {$x + 7.6}]
-npn Qdp $x [expr {$yrow+3.4}] vdump sd xp;         set x [expr {$x + 7.6}]
-npn Qcp $x [expr {$yrow+3.4}] out_p so xp;         set x [expr {$x + 9.0}]
-set xq0 [expr {$x - 4.4}]
-npn Qp $x [expr {$yrow+3.4}] xp bp em;             set x [expr {$x + 7.6}]
-npn Qn $x [expr {$yrow+3.4}] xn bn em;             set x [expr {$x + 9.0}]
-set xq1 [expr {$x - 4.6}]
-npn Qcn $x [expr {$yrow+3.4}] out_n so xn;         set x [expr {$x + 7.6}]
-npn Qdn $x [expr {$yrow+3.4}] vdump sd xn;         set x [expr {$x + 4.0}]
+npn Qd1 $x [expr {$yrow+3.4}] vb1 vb1 vr;          set x [expr {$x + 4.5}]
+tie p $xp3 $x $ytie
+tiedown VSS [expr {$x-0.3}] $ytie
 set xend $x
-tie p $xr0 $xend $ytie
-tiedown VSS [expr {$xr0+0.3}] $ytie
-tiedown VSS [expr {$xend-0.3}] $ytie
-# the pair's guard: a closed ptap ring on VSS (its bottom side is the row's strip)
-tie p $xq0 [expr {$xq0+0.5}] $ytie
-R psd $xq0 [expr {$ytie-0.25}] [expr {$xq0+0.5}] [expr {$yrow+8.4}]
-R psc [expr {$xq0+0.1}] [expr {$ytie}] [expr {$xq0+0.4}] [expr {$yrow+8.3}]
-R metal1 $xq0 [expr {$ytie}] [expr {$xq0+0.5}] [expr {$yrow+8.4}]
-R psd $xq1 [expr {$ytie-0.25}] [expr {$xq1+0.5}] [expr {$yrow+8.4}]
-R psc [expr {$xq1+0.1}] [expr {$ytie}] [expr {$xq1+0.4}] [expr {$yrow+8.3}]
-R metal1 $xq1 [expr {$ytie}] [expr {$xq1+0.5}] [expr {$yrow+8.4}]
-tie p $xq0 [expr {$xq1+0.5}] [expr {$yrow+8.15}]
 
-# ---- capacitors below the channel, top edge of their plates at ycap
-set ycap [expr {$ybot - 3.0}]
+# ---- capacitors below the channel: the core's under the core (Ccp/Ccn under the pair), the
+#      decoupling ones under the bias; only their x is fixed here, their y once the channel is known
+set caps {}
+proc capat {inst x s t bo} {
+    global caps
+    lappend caps [list $inst $x $s $t $bo]
+    use $bo [expr {$x+0.25}]
+    use $t [expr {$x + $s - 0.42}]
+    return [expr {$x + $s + 1.2 + 1.5}]
+}
 set x 2.0
-set x [cap Cko $x $ycap 4.08 samp so]
-set x [expr {$x + 1.5}]
-set x [cap Ckd $x $ycap 4.08 sampb sd]
-set x [expr {$x + 1.5}]
-set x [cap Cfo $x $ycap 5.2 so VSS]
-set x [expr {$x + 1.5}]
-set x [cap Cfd $x $ycap 5.2 sd VSS]
-set x [expr {$x + 1.5}]
-set x [cap Cvrst $x $ycap 25.82 vrst VSS]
-set x [expr {$x + 1.5}]
 foreach {inst n} {Csp_a out_p Csn_a out_n Csn_b out_n Csp_b out_p} {
-    set x [cap $inst $x $ycap 10.325 $n VSS]
-    set x [expr {$x + 1.5}]
+    set x [capat $inst $x 10.325 $n VSS]
 }
-foreach {inst n} {Cna na Cvlo vlo Cvb1 vb1 Cdump vdump} {
-    set x [cap $inst $x $ycap 18.26 $n VSS]
-    set x [expr {$x + 1.5}]
+set x [expr {max($x, $xsi - 3.0)}]
+set x [capat Ckd $x 4.08 sampb sd]
+set x [capat Cko $x 4.08 samp so]
+set x [capat Cfo $x 5.2 so VSS]
+set x [capat Cfd $x 5.2 sd VSS]
+set x [expr {max($x, $xqp - 3.0)}]
+set x [capat Ccp $x 4.08 vco_p bp]
+set x [capat Ccn $x 4.08 vco_n bn]
+set x [capat Cvrst $x 25.82 vrst VSS]
+set x [expr {max($x, $xend - 4*(18.26+2.7))}]
+foreach {inst n} {Cdump vdump Cvb1 vb1 Cna na Cvlo vlo} {
+    set x [capat $inst $x 18.26 $n VSS]
 }
-set x [cap Ccp $x $ycap 4.08 vco_p bp]
-set x [expr {$x + 1.5}]
-set x [cap Ccn $x $ycap 4.08 vco_n bn]
 
-# ---- the tracks, and the ports labelled on them
-set xl 0.5
-foreach n $nets {
-    set a [expr {min($xlo($n), $xl + 1.0)}]
-    if {[lsearch {VCC VDD VSS vco_p vco_n samp rst ib out_p out_n} $n] >= 0} { set a $xl }
-    R metal3 [expr {$a-0.3}] [expr {$ty($n)-$tw($n)/2}] [expr {$xhi($n)+0.3}] [expr {$ty($n)+$tw($n)/2}]
+set ybot [place_tracks]
+set ycap [expr {$ybot - 3.0}]
+foreach c $caps {
+    lassign $c inst cx s t bo
+    cap $inst $cx $ycap $s $t $bo
+}
+draw_stubs
+
+# ---- the tracks, and the ports labelled on them (at each track's left end)
+set tw(shield) 0.4
+# the shield joins the VSS tie drop at the left end of the core's resistors
+set xlo(shield) [expr {min($xlo(shield), $xshield)}]
+R via2 [expr {$xshield-0.1}] [expr {$ty(shield)-0.1}] [expr {$xshield+0.1}] [expr {$ty(shield)+0.1}]
+foreach n [concat $order shield] {
+    if {$xlo($n) > $xhi($n)} continue
+    R metal3 [expr {$xlo($n)-0.3}] [expr {$ty($n)-$tw($n)/2}] [expr {$xhi($n)+0.3}] [expr {$ty($n)+$tw($n)/2}]
 }
 set pn 0
 foreach n {VCC VDD VSS vco_p vco_n samp rst ib out_p out_n} {
-    box [f [expr {$xl-0.3}]] [f [expr {$ty($n)-0.15}]] [f [expr {$xl+0.3}]] [f [expr {$ty($n)+0.15}]]
+    box [f [expr {$xlo($n)-0.3}]] [f [expr {$ty($n)-0.15}]] [f [expr {$xlo($n)+0.3}]] [f [expr {$ty($n)+0.15}]]
     label $n c metal3
     port make [incr pn]
 }
+puts "cspd: [llength [lsort -unique [lmap q $reqs {lindex $q 1}]]] nets in [expr {round(($ytop-$ybot)/$pitch)+1}] channel rows"
 
 select top cell
 expand
