@@ -77,8 +77,8 @@ proc up {n x y} {
     lappend reqs [list up $n $x $y 0.5]
     use $n $x
 }
-# the steering nets in fixed rows, in-phase neighbours side by side (samp|so, sd|sampb) and a VSS
-# shield between so and sd, which move against each other
+# the steering nets in fixed rows, in-phase neighbours side by side (samp|so, sd|sampb) and an
+# empty row between so and sd, which move against each other
 array set fixedrow {samp 0 so 1 shield 2 sd 3 sampb 4}
 proc place_tracks {} {
     global order xlo xhi ty ytop pitch margin rows fixedrow
@@ -388,7 +388,6 @@ set x [expr {$x + 2.5}]
 set xp2 $x
 tie p $xr0 $xp2 $ytie
 tiedown VSS [expr {$xr0+0.3}] $ytie
-set xshield [expr {$xr0+0.3}]
 tiedown VSS [expr {$xp2-0.3}] $ytie
 set x [expr {$x + 3.0}]
 
@@ -450,11 +449,7 @@ foreach c $caps {
 draw_stubs
 
 # ---- the tracks, and the ports labelled on them (at each track's left end)
-set tw(shield) 0.4
-# the shield joins the VSS tie drop at the left end of the core's resistors
-set xlo(shield) [expr {min($xlo(shield), $xshield)}]
-R via2 [expr {$xshield-0.1}] [expr {$ty(shield)-0.1}] [expr {$xshield+0.1}] [expr {$ty(shield)+0.1}]
-foreach n [concat $order shield] {
+foreach n $order {
     if {$xlo($n) > $xhi($n)} continue
     R metal3 [expr {$xlo($n)-0.3}] [expr {$ty($n)-$tw($n)/2}] [expr {$xhi($n)+0.3}] [expr {$ty($n)+$tw($n)/2}]
 }
