@@ -43,7 +43,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists lock
+signoff: setup netlists layout lock
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \

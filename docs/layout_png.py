@@ -1,7 +1,8 @@
 """Draw a built GDS as a small PNG (KLayout's Python module, run with $PYTHON_EXE).
 
 Usage: $PYTHON_EXE docs/layout_png.py build/gds/cspd.gds docs/layout_cspd.png [width_px]
-Shows the layers that tell the layout apart: wells, active, poly, metals 1-5, MIM and TopMetal1.
+Shows the layers that tell the layout apart: wells, active, poly, rppd bodies, metals 1-5, MIM and
+TopMetal1. The figure is generated: its source is the GDS that `make layout` builds.
 """
 import sys
 
@@ -13,6 +14,7 @@ LAYERS = [
     (31, 0, 0x80ff80, 0x40a040, 1),    # NWell
     (1, 0, 0x00c000, 0x008000, 0),     # Activ
     (5, 0, 0xff0000, 0xc00000, 0),     # GatPoly
+    (128, 0, 0xc06060, 0x803030, 0),   # PolyRes (rppd bodies)
     (8, 0, 0x4040ff, 0x2020c0, 5),     # Metal1
     (10, 0, 0xff8000, 0xc06000, 9),    # Metal2
     (30, 0, 0x00c0c0, 0x008080, 13),   # Metal3

@@ -4,24 +4,31 @@
 # - One row of devices above one routing channel, one row of MIM capacitors below it. Every device
 #   terminal drops on Metal2 into the channel and lands on its net's horizontal Metal3 track; every
 #   capacitor plate rises on Metal5 and lands on the same tracks through Via4/Via3. The two layers of
-#   stubs never cross each other, so the wiring is the netlist read track by track.
-# - Left to right: the sample/reset logic (Mip/Min, Mrip/Mrin), the reset and keeper switches and the
-#   bias mirror in one hv NWell on VCC, the NMOS bias and the tail (9 units), the rppd resistors, the
-#   bias diodes Qd2/Qd1 and the HBT core. The sampling pair Qp/Qn sits at the right end, as far as the
-#   row goes from rst and rstn, which enter at the left edge where the pulse generator sits; the sample
-#   inverter (samp, sampb) sits two resistor widths left of the core, right over its coupling
-#   capacitors, so that sampb stays short; a closed ptap ring on VSS round the pair, and a ptap strip
-#   along the row, guard it.
-# - Matching: Qp and Qn side by side in one orientation, their cascodes mirrored about them
-#   (Qdp Qcp | Qp Qn | Qcn Qdn); the sampling capacitors Csp/Csn each split into two halves of equal
-#   area and placed A B B A (common centroid), the other capacitors whole.
+#   stubs never cross each other, so the wiring is the netlist read track by track. A net's track runs
+#   only from its first terminal to its last; tracks share a row where their spans are apart.
+# - The steering nets decide the gain: with the schematic's 2-5 fF estimates per node replaced by the
+#   first cut's extracted 45 fF (so, sd) and 14 fF (sampb), the held output barely moved (kpd 0.8 mV/ps
+#   at tt, docs/notes/cspd.md). So they get the top rows in a fixed order that puts in-phase nets side
+#   by side (samp|so, sd|sampb) and an empty row between so and sd, which move against each other;
+#   the sample inverter and the steering capacitors Cko/Ckd/Cfo/Cfd sit right at the core; sources on
+#   a body supply drop onto the tie strip under the row instead of running into the channel.
+# - Left to right: the reset inverter (Mrip/Mrin; rst enters at the left edge, on the side where the
+#   pulse generator sits), the reset switches, equaliser and keepers (hv PMOS, one NWell on VCC), the
+#   sample inverter (Mip/Min), the cascode bias resistors Rbo/Rbd, the HBT core, the base resistors
+#   Rbp/Rbn, the tail Mt (9 units) and the NMOS bias, the bias resistors, the mirror Mp0/Mp1 (NWell on
+#   VCC) and the bias diodes Qd2/Qd1. The core is Qcp Qcn Qdp Qdn, then the pair Qp Qn at its far end
+#   from the pulse path, inside a closed ptap ring on VSS; a ptap strip runs under the whole row.
+# - Matching: each pair (Qp/Qn, Qcp/Qcn, Qdp/Qdn) side by side in one orientation, so that the p and
+#   n sides have the same wiring shifted by one device pitch; Csp/Csn each split into two halves of
+#   equal area, placed A B B A (common centroid); the other capacitors whole.
 # - The kit's npn13G2 is read from sg13g2_pr.gds after `gds readonly true` (Magic's own npn generator
 #   writes GDS the deck refuses); MOS, rppd and cap_cmim come from Magic's sg13g2 generators, rppd with
 #   'bar 0'. Magic writes rppd without EXTBlock (111/0): a mask hint in each rppd cell adds it.
 # - Long resistors are drawn as straight segments in series (Rc 3 x 36 um, R2 2 x 37 um), which the
 #   match merges; no resistor is bent.
-# - The estimated wire loads Cw_* of the schematic are not drawn: the extraction gives the wiring.
-# - Every port is labelled on its Metal3 track in this top cell.
+# - The estimated wire loads Cw_* of the schematic are not drawn: the extraction gives the wiring
+#   (the layout is matched against build/netlists/cspd.lvs.spice, the netlist less Cw_*).
+# - Every port is labelled on its Metal3 track (at the track's left end) in this top cell.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cspd.tcl
 # (env LAYOUT_GDS names the output, default build/gds/cspd.gds).
 

@@ -111,3 +111,76 @@ did.
   bases are low for about 10 ps and the conducting side's x node dips to about 0.67 V while its base
   peaks at 1.35 V (waveforms of xn, bn, so, sd). A faster sd edge (a stronger sampb inverter or a
   smaller Cfd) would shorten it.
+
+# cspd: layout (layout/cspd.tcl)
+
+**What is drawn.** layout/cspd.tcl, a Magic Tcl script of this block alone (`make layout` writes
+build/gds/cspd.gds; docs/layout_png.py draws docs/layout_cspd.png from it). One row of devices above
+one routing channel and one row of MIM capacitors below it: every device terminal drops on Metal2 to
+its net's Metal3 track, every capacitor plate rises on Metal5 to the same track. MOS, rppd ('bar 0')
+and cap_cmim come from Magic's sg13g2 generators; npn13G2 is the kit's cell from sg13g2_pr.gds read
+after `gds readonly true`. Left to right: reset inverter, hv PMOS reset switches/equaliser/keepers
+(one NWell on VCC), sample inverter, Rbo/Rbd, the core Qcp Qcn Qdp Qdn and the pair Qp Qn in a
+closed ptap ring on VSS at the core's far end from the pulse path (rst and samp enter from the left,
+the pulse generator's side), Rbp/Rbn, the tail (9 units), the NMOS bias, the bias resistors (Rc as
+3 x 36 um and R2 as 2 x 37 um straight segments in series), the mirror Mp0/Mp1 and Qd2/Qd1. Each
+HBT pair side by side in one orientation; Csp/Csn split in two halves each and placed A B B A. The
+estimated wire loads Cw_* are not drawn: the layout is matched against build/netlists/cspd.lvs.spice,
+the schematic's netlist less Cw_* (Makefile). 18849 um2 (signoff figure cspd.area_um2).
+
+**Results** (2026-12-19, local signoff/ebsc_sampler.toml: cells pulsegen with layout "" and cspd;
+bias and refbuf from their schematics through build/netlists/ebsc_sampler_fixture.spice):
+`signoff run signoff/ebsc_sampler.toml --only drc,lvs`: drc pass (no violation in the kit's deck),
+lvs pass (47 devices and 10 ports match); `--only lock,pex,lef`: lock and pex pass, lef not
+applicable. `signoff extract signoff/ebsc_sampler.toml cspd`, then benches/cspd.sp on the extracted
+cspd (pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.toml cspd --corner C`:
+
+| corner | kpd mV/ps (extracted) | kpd (schematic, same config) | offset ps (extracted) | c_eff fF | i_eff / I_tail |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.49 | 2.65 | 10.9 | 541 | 0.90 |
+| slow | 1.19 | see below | 8.3 | 589 | 0.90 |
+| fast | 2.03 | - | 6.3 | 492 | 0.98 |
+
+The limit (kpd >= 1.5 mV/ps at every corner, extracted) is missed at tt (by 0.5 %) and at slow.
+Other figures at tt, extracted against schematic: cin 9.9 against 5.0 fF (vco_p at 8 GHz), worst
+HBT VCE 1.63 V (1.69), hold share 0.82 (0.83), output common mode 1.62 V (1.61). The printed
+reset_residual (0.26 tt, 0.29 slow, 1.51 fast) is not comparable with the schematic's 0.05: it divides
+by the held value at the phase just past the zero crossing, which is small on the extracted cell
+(1.4-8.5 mV); the residual itself is 1.7-2.1 mV against 0.8 mV on the schematic.
+
+**Failures met, causes and fixes.**
+- DRC M1.d (Metal1 area) at the 0.3/10 um keepers' contacts (Magic draws a pad under the minimum
+  for a 0.3 um finger): the script enlarges those pads. Fixed.
+- LVS: VSS shorted to out_p. Cause (seen in the layout): Mkn, stacked above Mkp and shifted 0.6 um,
+  dropped its gate (VSS) onto Mkp's drain column. Fix: shift 1.2 um.
+- DRC ContBar errors along Mkn's gate and two Mkn instances in the GDS. Cause (seen): the script saved
+  cspd.mag in the working folder, and the next run loaded it and drew over it. Fix: no save; the script
+  stops if a cspd.mag is there.
+- DRC Cnt.c/Cnt.g2 at the end of a short tie strip (contact row too close to the strip's end): the
+  contact row now stops 0.15 um short of each end.
+- EXTBlock: a MASKHINTS_EXTBLOCK list on the top cell came out as the first rectangle only (1 of 13
+  written, seen in the GDS); one mask hint in each rppd cell writes all of them.
+- **Gain on the extracted cell.** The first cut (all tracks running the whole channel) gave a flat
+  held output (4.1-4.3 mV at every phase: no kpd). Seen in a hand run at tt: during samp, so rose to
+  1.67 V while sd stayed at 1.84 V (sampb still 0.92 V at 1.26 ns), so the outputs never took the
+  tail. Extracted wiring per node: so 46, sd 45, sampb 12.5, bp/bn 43, em 106 fF, against the
+  schematic's 2-5 fF estimates. Fix: each track only as long as its net's terminals are apart, the
+  core's nets in the top rows: kpd 0.79 mV/ps at tt (so/sd 16, bp/bn 12, em 42 fF). Moving the sample
+  inverter beside the core gave 0.75. Which wiring matters was then measured on the extracted
+  netlist with the extracted capacitors of one group of nets removed (two phases 15.6 ps apart, tt,
+  hand runs): kpd rose by about 60 % without sampb's, 70 % without so's and sd's, and 5-25 % without
+  bp/bn's, xp/xn/em's, out_p/out_n's or samp's; doubling the sample inverter's NMOS in that netlist
+  did not help (1.05 -> 1.02 in that two-phase estimate), so its strength is not the limit. Fix: the
+  core ordered Qcp Qcn Qdp Qdn (so and sd one device pitch long), the steering nets in fixed top rows
+  with in-phase neighbours side by side (samp|so, sd|sampb) and an empty row between so and sd, Mip
+  drawn source-drain-source so that sampb is its middle strip away from the gate's drop, and sources on
+  a body supply dropped onto the tie strip instead of the channel: so 11, sd 12, sampb 9, bp/bn 6.5 fF,
+  kpd 1.49 mV/ps at tt. A VSS shield row between so and sd instead of the empty row gave 1.48; a
+  channel pitch of 1.6 um gave 1.43 (longer drops), 0.9 um 1.50.
+
+**Open.** kpd on the extracted cell is 1.49 (tt) and 1.19 (slow) mV/ps against the 1.5 floor: the
+steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against the so, sd and
+sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 9-12 fF in this layout.
+A redesign of that ratio (for instance larger Cko/Ckd, or a sampb drive that reaches its low level
+within the 60 ps window) is a guess not tried here; the schematic's Cw_* estimates should be raised to
+the extracted values first.
