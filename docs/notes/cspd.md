@@ -137,8 +137,8 @@ cspd (pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.tom
 
 | corner | kpd mV/ps (extracted) | kpd (schematic, same config) | offset ps (extracted) | c_eff fF | i_eff / I_tail |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.49 | 2.65 | 10.9 | 541 | 0.90 |
-| slow | 1.19 | see below | 8.3 | 589 | 0.90 |
+| tt | 1.49 | 2.65 (offset 17.2 ps, c_eff 502 fF, ratio 1.48) | 10.9 | 541 | 0.90 |
+| slow | 1.19 | 1.91 | 8.3 | 589 | 0.90 |
 | fast | 2.03 | - | 6.3 | 492 | 0.98 |
 
 The limit (kpd >= 1.5 mV/ps at every corner, extracted) is missed at tt (by 0.5 %) and at slow.
@@ -181,6 +181,9 @@ by the held value at the phase just past the zero crossing, which is small on th
 **Open.** kpd on the extracted cell is 1.49 (tt) and 1.19 (slow) mV/ps against the 1.5 floor: the
 steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against the so, sd and
 sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 9-12 fF in this layout.
-A redesign of that ratio (for instance larger Cko/Ckd, or a sampb drive that reaches its low level
-within the 60 ps window) is a guess not tried here; the schematic's Cw_* estimates should be raised to
-the extracted values first.
+A redesign of that ratio is not tried here. One hand run points the way (tt, the extracted netlist
+with Cko and Ckd scaled in area, the two-phase estimate above): 1.51 as drawn, 1.86 with 1.25 x and
+2.07 with 1.5 x the area; at slow the same scaling raised the held output by 16 % and 22 % at two
+phases off the lock point (the slope there was not measured). Whether that holds over the corners
+and what it does to the offset and the reset is a guess until the bench runs on such a design; the
+schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 9-12 fF.
