@@ -449,9 +449,16 @@ foreach {inst n} {Cdump vdump Cvb1 vb1 Cna na Cvlo vlo} {
 
 set ybot [place_tracks]
 set ycap [expr {$ybot - 3.0}]
+# the steering capacitors hang right under their own rows, over the lower tracks (Metal5 and above
+# over Metal3), so that their plates' drops are 1-3 um instead of the channel's height
+set ysteer [expr {$ty(sampb) - 2.5}]
 foreach c $caps {
     lassign $c inst cx s t bo
-    cap $inst $cx $ycap $s $t $bo
+    if {[lsearch {Ckd Cko Cfo Cfd} $inst] >= 0} {
+        cap $inst $cx $ysteer $s $t $bo
+    } else {
+        cap $inst $cx $ycap $s $t $bo
+    }
 }
 draw_stubs
 
