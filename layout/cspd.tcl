@@ -61,7 +61,7 @@ proc V {via lo hi x y {pad 0.2} {cut 0.1}} {
 # nets taken in the order of `order`: the sampling core's nets first, so that their stubs are the
 # shortest and their tracks only as long as their own terminals are apart.
 set order {so sd sampb xp xn em bp bn samp out_p out_n vco_p vco_n rstn rst vrst VSS VCC VDD nb na vlo vb1 vdump np nb1 vr ib}
-set ytop -3.0
+set ytop -2.0
 set pitch 1.2
 set margin 1.5
 set reqs {}
@@ -434,10 +434,11 @@ foreach {inst n} {Csp_a out_p Csn_a out_n Csn_b out_n Csp_b out_p} {
     set x [capat $inst $x 10.325 $n VSS]
 }
 set x [expr {max($x, $xsi - 3.0)}]
+# sd's two capacitors (Ckd nearest the sample inverter), then so's, their VSS plates between them
 set x [capat Ckd $x 4.08 sampb sd]
-set x [capat Cko $x 4.08 samp so]
-set x [capat Cfo $x 5.2 so VSS]
 set x [capat Cfd $x 5.2 sd VSS]
+set x [capat Cfo $x 5.2 so VSS]
+set x [capat Cko $x 4.08 samp so]
 set x [expr {max($x, $xqp - 3.0)}]
 set x [capat Ccp $x 4.08 vco_p bp]
 set x [capat Ccn $x 4.08 vco_n bn]
