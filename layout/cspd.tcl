@@ -65,7 +65,11 @@ set ytop -2.0
 set pitch 1.2
 set margin 1.5
 set reqs {}
-foreach n $order { set xlo($n) 1e9; set xhi($n) -1e9; set tw($n) [expr {[lsearch {VSS VDD VCC} $n] >= 0 ? 0.6 : 0.4}] }
+set steer {samp so sd sampb}
+foreach n $order {
+    set xlo($n) 1e9; set xhi($n) -1e9
+    set tw($n) [expr {[lsearch {VSS VDD VCC} $n] >= 0 ? 0.6 : ([lsearch $steer $n] >= 0 ? 0.26 : 0.4)}]
+}
 proc use {n x} {
     global xlo xhi
     if {![info exists xlo($n)]} { error "net $n has no place in the channel order" }
@@ -74,7 +78,9 @@ proc use {n x} {
 }
 # Metal2 from (x, y) down to the track of net n (drawn once the tracks are placed)
 proc down {n x y {w 0.2}} {
-    global reqs
+    global reqs steer
+    # the steering nets' drops at the minimum width
+    if {[lsearch $steer $n] >= 0} { set w 0.2 }
     lappend reqs [list down $n $x $y $w]
     use $n $x
 }
