@@ -91,11 +91,12 @@ proc up {n x y} {
     use $n $x
 }
 # the steering nets in fixed rows, in-phase neighbours side by side (samp|so, sd|sampb) and an
-# empty row between so and sd, which move against each other
-array set fixedrow {samp 0 so 1 shield 2 sd 3 sampb 4}
+# empty row between so and sd, which move against each other; below them the cascode emitters xp and
+# xn, one row apart
+array set fixedrow {samp 0 so 1 shield 2 sd 3 sampb 4 xp 5 xn 7}
 proc place_tracks {} {
     global order xlo xhi ty ytop pitch margin rows fixedrow
-    set rows {{} {} {} {} {}}
+    set rows {{} {} {} {} {} {} {} {}}
     set xlo(shield) [expr {min($xlo(so), $xlo(sd))}]
     set xhi(shield) [expr {max($xhi(so), $xhi(sd))}]
     foreach n [array names fixedrow] {
