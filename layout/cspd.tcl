@@ -65,7 +65,7 @@ set ytop -2.0
 set pitch 1.2
 set margin 1.5
 set reqs {}
-set steer {samp so sd sampb}
+set steer {samp so sd sampb xp xn bp bn}
 foreach n $order {
     set xlo($n) 1e9; set xhi($n) -1e9
     set tw($n) [expr {[lsearch {VSS VDD VCC} $n] >= 0 ? 0.6 : ([lsearch $steer $n] >= 0 ? 0.26 : 0.4)}]
