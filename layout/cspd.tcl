@@ -10,8 +10,11 @@
 #   first cut's extracted 45 fF (so, sd) and 14 fF (sampb), the held output barely moved (kpd 0.8 mV/ps
 #   at tt, docs/notes/cspd.md). So they get the top rows in a fixed order that puts in-phase nets side
 #   by side (samp|so, sd|sampb) and an empty row between so and sd, which move against each other;
-#   the sample inverter and the steering capacitors Cko/Ckd/Cfo/Cfd sit right at the core; sources on
-#   a body supply drop onto the tie strip under the row instead of running into the channel.
+#   the sample inverter sits right at the core, and the steering capacitors (Ckd Cfd Cfo Cko, so's and
+#   sd's plates apart) hang right under those rows, over the lower tracks; the core's drops and tracks
+#   are at the minimum width, xp and xn in fixed rows one apart; sources on a body supply drop onto
+#   the tie strip under the row instead of running into the channel. Extracted: kpd 1.90 / 1.39 /
+#   1.24 mV/ps at tt / slow / fast (docs/notes/cspd.md).
 # - Left to right: the reset inverter (Mrip/Mrin; rst enters at the left edge, on the side where the
 #   pulse generator sits), the reset switches, equaliser and keepers (hv PMOS, one NWell on VCC), the
 #   sample inverter (Mip/Min), the cascode bias resistors Rbo/Rbd, the HBT core, the base resistors

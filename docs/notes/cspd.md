@@ -130,23 +130,32 @@ the schematic's netlist less Cw_* (Makefile). 18849 um2 (signoff figure cspd.are
 
 **Results** (2026-12-19, local signoff/ebsc_sampler.toml: cells pulsegen with layout "" and cspd;
 bias and refbuf from their schematics through build/netlists/ebsc_sampler_fixture.spice):
-`signoff run signoff/ebsc_sampler.toml --only drc,lvs`: drc pass (no violation in the kit's deck),
-lvs pass (47 devices and 10 ports match); `--only lock,pex,lef`: lock and pex pass, lef not
-applicable. `signoff extract signoff/ebsc_sampler.toml cspd`, then benches/cspd.sp on the extracted
-cspd (pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.toml cspd --corner C`:
+`signoff run signoff/ebsc_sampler.toml --only lock,drc,lvs,pex`: lock pass, drc pass (no violation in
+the kit's deck), lvs pass (47 devices and 10 ports match), pex pass; lef not applicable.
+`signoff extract signoff/ebsc_sampler.toml cspd`, then benches/cspd.sp on the extracted cspd
+(pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.toml cspd --corner C`, and
+the same with `--schematic` for the schematic column:
 
-| corner | kpd mV/ps (extracted) | kpd (schematic, same config) | offset ps (extracted) | c_eff fF | i_eff / I_tail |
+| corner | kpd mV/ps extracted | kpd schematic | offset ps extracted (schematic) | c_eff fF extracted (schematic) | i_eff / I_tail extracted (schematic) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.49 | 2.65 (offset 17.2 ps, c_eff 502 fF, ratio 1.48) | 10.9 | 541 | 0.90 |
-| slow | 1.19 | 1.91 | 8.3 | 589 | 0.90 |
-| fast | 2.03 | - | 6.3 | 492 | 0.98 |
+| tt | 1.90 | 2.65 | 12.5 (17.2) | 538 (502) | 1.14 (1.48) |
+| slow | 1.39 | 1.91 | 10.3 (17.4) | 586 | 1.04 |
+| fast | 1.24 | 2.85 | 8.6 | 489 | 0.60 |
 
-The limit (kpd >= 1.5 mV/ps at every corner, extracted) is missed at tt (by 0.5 %) and at slow.
-Other figures at tt, extracted against schematic: cin 9.9 against 5.0 fF (vco_p at 8 GHz), worst
-HBT VCE 1.63 V (1.69), hold share 0.82 (0.83), output common mode 1.62 V (1.61). The printed
-reset_residual (0.26 tt, 0.29 slow, 1.51 fast) is not comparable with the schematic's 0.05: it divides
-by the held value at the phase just past the zero crossing, which is small on the extracted cell
-(1.4-8.5 mV); the residual itself is 1.7-2.1 mV against 0.8 mV on the schematic.
+The limit (kpd >= 1.5 mV/ps at every corner, extracted) is met at tt and missed at slow and fast.
+Extracted wiring on the nets that set the gain (fF, Magic, capacitance only): so 9.5, sd 9.2,
+sampb 7.6, samp 7.7, xp 8.1, xn 8.3, bp 6.2, bn 5.8, em 32.6, out_p 30.2, out_n 29.0.
+At fast the held output against the edge time is not the schematic's near-sine: per phase step of
+7.8 ps it rises by 18.4 mV into the zero crossing and by 9.7, 6.9 and 10.2 mV after it (schematic:
+22, 16.6, 11.4, 12.7), so the slope the bench reads at its crossing is the flat part; the peak
+(44.8 mV) is close to the schematic's (55 mV). The cause of that kink is not known. In the cut of
+commit 8adee3c (tt 1.49, slow 1.19) the fast crossing fell on a steep part (2.03 mV/ps), and in the
+cut of 739aa65 on a flat one (1.07): the fast figure moves with the offset, not only with the gain.
+Other figures at tt, extracted (schematic): cin 9.7 (5.0) fF at vco_p, worst HBT VCE 1.64 (1.69) V,
+hold share 0.82 (0.83), output common mode 1.62 (1.61) V. The printed reset_residual (0.24 tt, 0.33
+slow, 0.23 fast) is not comparable with the schematic's 0.05: it divides by the held value at the
+phase just past the zero crossing, which is small on the extracted cell (3.8-7.5 mV); the residual
+itself is 1.2-1.7 mV against 0.8 mV on the schematic at tt.
 
 **Failures met, causes and fixes.**
 - DRC M1.d (Metal1 area) at the 0.3/10 um keepers' contacts (Magic draws a pad under the minimum
@@ -175,15 +184,24 @@ by the held value at the phase just past the zero crossing, which is small on th
   with in-phase neighbours side by side (samp|so, sd|sampb) and an empty row between so and sd, Mip
   drawn source-drain-source so that sampb is its middle strip away from the gate's drop, and sources on
   a body supply dropped onto the tie strip instead of the channel: so 11, sd 12, sampb 9, bp/bn 6.5 fF,
-  kpd 1.49 mV/ps at tt. A VSS shield row between so and sd instead of the empty row gave 1.48; a
-  channel pitch of 1.6 um gave 1.43 (longer drops), 0.9 um 1.50.
+  kpd 1.49 mV/ps at tt (1.19 slow, 2.03 fast). A VSS shield row between so and sd instead of the
+  empty row gave 1.48; a channel pitch of 1.6 um gave 1.43 (longer drops), 0.9 um 1.50 (kept 1.2).
+  Then: the four steering capacitors hung right under their own rows, over the lower tracks (1.60);
+  the channel 1 um closer to the row and the steering capacitors ordered Ckd Cfd Cfo Cko, so that
+  so's and sd's plates are apart and Ckd is nearest the inverter (1.80 tt, 1.33 slow); the steering
+  drops and tracks at the minimum width (1.83); xp and xn in fixed rows one apart (slow 1.37); the
+  core's drops (xp, xn, bp, bn) at the minimum width: 1.90 tt, 1.39 slow, 1.24 fast. Separating
+  out_p and out_n by one row gave 1.78 at tt against 1.80 (not kept): their coupling (9-11 fF) is
+  mostly inside the equaliser Mre, whose strips alternate out_p/out_n.
 
-**Open.** kpd on the extracted cell is 1.49 (tt) and 1.19 (slow) mV/ps against the 1.5 floor: the
-steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against the so, sd and
-sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 9-12 fF in this layout.
+**Open.** kpd on the extracted cell is 1.90 (tt), 1.39 (slow) and 1.24 (fast) mV/ps against the
+1.5 floor: the steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against
+the so, sd and sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 7.6-9.5
+fF in this layout; at fast the crossing also falls on a flat part of the held-output curve (above).
 A redesign of that ratio is not tried here. One hand run points the way (tt, the extracted netlist
 with Cko and Ckd scaled in area, the two-phase estimate above): 1.51 as drawn, 1.86 with 1.25 x and
 2.07 with 1.5 x the area; at slow the same scaling raised the held output by 16 % and 22 % at two
 phases off the lock point (the slope there was not measured). Whether that holds over the corners
 and what it does to the offset and the reset is a guess until the bench runs on such a design; the
-schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 9-12 fF.
+schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 8-10 fF. (That
+hand run was made on the cut with 1.49 mV/ps at tt.)
