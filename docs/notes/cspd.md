@@ -148,7 +148,12 @@ sampb 7.6, samp 7.7, xp 8.1, xn 8.3, bp 6.2, bn 5.8, em 32.6, out_p 30.2, out_n 
 At fast the held output against the edge time is not the schematic's near-sine: per phase step of
 7.8 ps it rises by 18.4 mV into the zero crossing and by 9.7, 6.9 and 10.2 mV after it (schematic:
 22, 16.6, 11.4, 12.7), so the slope the bench reads at its crossing is the flat part; the peak
-(44.8 mV) is close to the schematic's (55 mV). The cause of that kink is not known. In the cut of
+(44.8 mV) is close to the schematic's (55 mV). Seen in a hand run at fast, phase 67.5 degrees (on
+the flat part): samp is 46 ps wide at VDD/2 on both; so stands more than 50 mV above sd for 22 ps
+(955.5-977.5 ps) on the extracted cell against 30 ps (949.5-979.5 ps) on the schematic, with a peak
+of 0.17 against 0.28 V, and sampb crosses VDD/2 5 ps later (958.5 against 953.5 ps) and bottoms at
+0.06 against -0.05 V. So the steering window is a quarter shorter and starts 6 ps late; that it alone
+makes the kink is a guess. In the cut of
 commit 8adee3c (tt 1.49, slow 1.19) the fast crossing fell on a steep part (2.03 mV/ps), and in the
 cut of 739aa65 on a flat one (1.07): the fast figure moves with the offset, not only with the gain.
 Other figures at tt, extracted (schematic): cin 9.7 (5.0) fF at vco_p, worst HBT VCE 1.64 (1.69) V,
