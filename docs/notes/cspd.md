@@ -197,7 +197,10 @@ itself is 1.2-1.7 mV against 0.8 mV on the schematic at tt.
   drops and tracks at the minimum width (1.83); xp and xn in fixed rows one apart (slow 1.37); the
   core's drops (xp, xn, bp, bn) at the minimum width: 1.90 tt, 1.39 slow, 1.24 fast. Separating
   out_p and out_n by one row gave 1.78 at tt against 1.80 (not kept): their coupling (9-11 fF) is
-  mostly inside the equaliser Mre, whose strips alternate out_p/out_n.
+  mostly inside the equaliser Mre, whose strips alternate out_p/out_n. Moving the sampling
+  capacitors left so that the steering ones sit under the sample inverter (sampb 6.6, so 8.0, sd 10.8
+  fF) gave 1.40 at slow and 1.01 at fast, where the crossing fell on the start of the flat part (not
+  kept).
 
 **Open.** kpd on the extracted cell is 1.90 (tt), 1.39 (slow) and 1.24 (fast) mV/ps against the
 1.5 floor: the steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against
