@@ -43,6 +43,11 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 * Run time: about 4.5 min at tt on one core, measured on a loaded machine (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
 *   per VCO period).
 
+* The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
+* cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
+.include build/netlists/bias.sub.spice
+.include build/netlists/refbuf.sub.spice
+
 .param ph=0
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}

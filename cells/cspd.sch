@@ -14,7 +14,7 @@ Gain (benches/cspd.sp, schematic, OTA load as a 150 fF cmim estimate, 2026-12-19
 Reset without a level shifter: vrst = 0.65 VCC (R1 6.9 kohm / R2 12.8 kohm, Cvrst 1 pF): 1.62 V at tt, 1.54 V at slow, 1.70 V at fast, so the hv PMOS switches Mrp/Mrn (8 um) and the equaliser Mre (32 um) are off with their gates at VDD (VSG 0.40-0.45 V, below the hv PMOS threshold) and on with their gates at 0 (VSG about 1.6 V): rstn is the lv inverter Mrip/Mrin (8/4 um) of rst. The former VDD-to-VCC latch was slow (0.3-0.6 ns per edge with hv gates) and had no DC state of its own. Output common mode at the read time 1.62 / 1.53 / 1.70 V (tt / slow / fast), inside the OTA's 1.4-2.1 V. Reset residual (share of a held difference left after the next reset) 0.08 / 0.05 / 0.06: the loop sees the sample with that memory. Mkp/Mkn (hv PMOS 0.3/10 um, gate at VSS, about 0.6 Mohm) keep a DC path from the outputs to vrst (operating point defined; about 1 % of the held difference lost over the hold).
 No hold stage: the held difference stands from the end of samp to the reset at the next reference edge (hold share D = 0.83 / 0.74 / 0.88 at tt / slow / fast, benches/cspd.sp); during the reset and until the sample the difference is zero.
 HBT voltages (benches/cspd.sp, worst over the sweep): collector-emitter 1.67 / 1.63 / 1.71 V at tt / slow / fast, collector-base 0.83 V, forward base-collector 0.69 V. The collector-emitter figure exceeds the 1.4-1.6 V BVCEO (open base) at fast (which device is not printed; guess: a dump cascode, vdump 2.45 V at fast, while its emitter node dips at the window's end, docs/notes/cspd.md); open, not fixed in this cut. Every device across VCC is hv; lv devices see at most VDD.
-Wire loads: Cw_* cmim estimates of 2-5 fF on the internal nets. MOS junction areas: as = ad = 0, computed by the kit model from w and ng.} -800 -1600 0 0 0.3 0.3 {}
+No wire loads: the estimated Cw_* (2-5 fF cmim on em, xp, xn, so, sd, sampb, rstn) are removed now that the cell is drawn (layout/cspd.tcl); its extraction gives the wiring (7.6-9.5 fF on so, sd and sampb, docs/notes/cspd.md). MOS junction areas: as = ad = 0, computed by the kit model from w and ng.} -800 -1600 0 0 0.3 0.3 {}
 N -200 -700 -120 -700 {}
 N -200 -600 270 -600 {}
 N -200 -300 0 -300 {}
@@ -116,22 +116,15 @@ N 1170 -100 2300 -100 {}
 N 1170 150 1200 150 {}
 N 1170 180 1170 220 {}
 N 1170 220 1170 270 {}
-N 1170 220 1250 220 {}
 N 1170 300 1200 300 {}
 N 1170 330 1170 380 {}
 N 1170 380 1320 380 {}
-N 1250 280 1250 290 {}
 N 1250 460 1280 460 {}
 N 1320 380 1320 430 {}
 N 1320 380 1380 380 {}
 N 1320 460 1350 460 {}
 N 1320 490 1320 600 {}
-N 1320 600 1380 600 {}
-N 1350 220 1430 220 {}
-N 1350 280 1350 290 {}
-N 1380 380 1380 440 {}
 N 1380 380 1430 380 {}
-N 1380 500 1380 600 {}
 N 1400 150 1430 150 {}
 N 1400 300 1430 300 {}
 N 1430 -50 1430 120 {}
@@ -143,7 +136,6 @@ N 1430 330 1430 380 {}
 N 1470 150 1500 150 {}
 N 1470 300 1500 300 {}
 N 1500 -240 1560 -240 {}
-N 1500 -180 1500 -170 {}
 N 1500 300 1500 420 {}
 N 1500 420 1560 420 {}
 N 1550 150 1580 150 {}
@@ -176,17 +168,12 @@ N 1780 -400 1900 -400 {}
 N 1780 -340 1810 -340 {}
 N 1780 -310 1780 -290 {}
 N 1900 -400 1900 -370 {}
-N 1900 -400 1960 -400 {}
 N 1900 -310 1900 -240 {}
 N 1900 -240 2020 -240 {}
-N 1960 -400 1960 -370 {}
-N 1960 -310 1960 -290 {}
 N 2020 -350 2020 -330 {}
 N 2020 -270 2020 -240 {}
 N 2020 -240 2080 -240 {}
-N 2080 -240 2140 -240 {}
 N 2080 -180 2080 -170 {}
-N 2140 -180 2140 -170 {}
 N 2180 -420 2260 -420 {}
 N 2250 -50 2250 150 {}
 N 2250 150 2300 150 {}
@@ -207,9 +194,7 @@ N 2320 -420 2320 -390 {}
 N 2320 -420 2395 -420 {}
 N 2320 -360 2350 -360 {}
 N 2320 -330 2320 -300 {}
-N 2395 -420 2395 -390 {}
 N 2395 -420 2420 -420 {}
-N 2395 -330 2395 -310 {}
 N 2410 90 2430 90 {}
 N 2420 -420 2420 -200 {}
 N 2420 -200 2430 -200 {}
@@ -276,8 +261,6 @@ C {lab_pin.sym} 1650 150 0 1 {name=l26 lab=sd}
 C {lab_pin.sym} 1400 150 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1550 150 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 1580 90 0 1 {name=l29 lab=vdump}
-C {lab_pin.sym} 1250 290 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1350 290 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 930 -100 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1780 -510 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1810 -460 0 1 {name=l34 lab=VDD}
@@ -285,18 +268,14 @@ C {lab_pin.sym} 1780 -290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1810 -340 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1560 -350 0 0 {name=l37 lab=vlo}
 C {lab_pin.sym} 1620 -170 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1500 -170 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1500 -240 0 0 {name=l40 lab=so}
-C {lab_pin.sym} 1960 -290 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 2020 -350 0 0 {name=l42 lab=na}
 C {lab_pin.sym} 2080 -170 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 2140 -170 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1900 -240 0 0 {name=l45 lab=sd}
 C {lab_pin.sym} 2320 -530 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 2350 -480 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2320 -300 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 2350 -360 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 2395 -310 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 2500 -200 0 1 {name=l51 lab=VCC}
 C {lab_pin.sym} 2670 -200 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 2750 -200 0 1 {name=l53 lab=VCC}
@@ -356,13 +335,10 @@ C {sg13g2_pr/npn13G2.sym} 1450 300 0 1 {name=Qn model=npn13G2 spiceprefix=X Nx=1
 C {sg13g2_pr/cap_cmim.sym} 1640 360 0 0 {name=Ccn model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 370 0 0 {name=Rbn w=0.5e-6 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 460 0 0 {name=Mt l=0.5u w=10u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1380 470 0 0 {name=Cw_em model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1150 150 0 0 {name=Qcp model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1000 150 0 0 {name=Qdp model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1450 150 0 1 {name=Qcn model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1600 150 0 1 {name=Qdn model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=Cw_xp model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1350 250 0 0 {name=Cw_xn model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 -300 0 0 {name=Rd w=2e-6 l=3.59u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 930 -150 0 0 {name=Cdump model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -460 0 0 {name=Mip l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -370,16 +346,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -340 0 0 {name=Min l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/rppd.sym} 1560 -300 0 0 {name=Rbo w=0.5e-6 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1680 -290 0 0 {name=Cko model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1620 -210 0 0 {name=Cfo model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 -210 0 0 {name=Cw_so model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 -340 0 0 {name=Ckd model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1960 -340 0 0 {name=Cw_sampb model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2020 -300 0 0 {name=Rbd w=0.5e-6 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2080 -210 0 0 {name=Cfd model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2140 -210 0 0 {name=Cw_sd model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -480 0 0 {name=Mrip l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -360 0 0 {name=Mrin l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2450 -200 0 0 {name=Mrp l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2395 -360 0 0 {name=Cw_rstn model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -200 0 0 {name=Mkp l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2850 -400 0 0 {name=R1 w=1.5e-6 l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2950 -200 0 0 {name=R2 w=1.5e-6 l=74u model=rppd body=VSS spiceprefix=X b=0 m=1}

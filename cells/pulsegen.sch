@@ -10,7 +10,7 @@ Delay chain: inv_2 (r1, the inverted reference), seven inv_1 each loaded with cm
 Window: x rises; the starved stage (Mpu 2 um pull-up, switch Msw 4 um, current source Mcs 8 x 2/0.5 um mirrored from the ib diode Mbd 2/0.5 um, filtered by Rf 5 kohm and Cb 216 fF) discharges xd (Cd cmim 18 fF plus the gates) with 8 x ib; xd passes inv_2 + inv_4 to xdd, and x passes an equal inv_2 + inv_4 to xe, so that the window is the ramp time plus only the difference of two matched gate pairs. samp = AND(xe, xdd) via the NAND Mnp1/Mnp2, Mnn1/Mnn2 (8 um each) and three inverters (8/4, 12/6, 24/12 um): 61.6 ps at tt, 74.6 ps at slow, 47.3 ps at fast at the cspd input (VDD/2 crossings, benches/pulsegen.sp, 2026-12-19), near half the 8 GHz period (62.5 ps) and inside 31-94 ps; hand runs at the other temperature extremes gave 80 ps at slow and -40 C and 38 ps at fast and 105 C. The window is steep in Cd below about 16 fF (docs/notes/pulsegen.md). The ramp current follows the bias cell (about 43 / 50 / 57 uA at slow / tt / fast) and the cap the cmim corner, so the window tracks an RC product instead of a gate delay (the former single-gate window ran 47-123 ps).
 Flat top: the last inverter (24/12 um) drives the cspd's two 25 fF coupling caps and its local inverter (about 20 fF with the wire); samp stays above 0.95 VDD for 29 / 25 / 24 ps (tt / slow / fast) with 26 / 23 ps 10-90 % rise / fall at tt (39 / 33 ps at slow).
 Why half a VCO period: the window holds exactly one VCO zero crossing at lock with the tail fully steered, and the gain factor sin(0.5 w_vco T_P) is first-order flat at T_P = T_vco/2 (charge-sampling-fractional-n-pll-thesis, section 4.2.1, eq. 4.7).
-Supply: 0.22 mA from VDD at tt (idd_pg_ua). Wire loads: Cw_* cmim estimates of 2-3 fF on r1, x, xe, xdd, pn, pb. MOS junction areas from the kit model (as = ad = 0).} 0 -1500 0 0 0.3 0.3 {}
+Supply: 0.22 mA from VDD at tt (idd_pg_ua). No wire loads: the estimated Cw_* (2-3 fF cmim on r1, x, xe, xdd, pn, pb) are removed now that the cell is drawn (layout/pulsegen.tcl); its extraction gives the wiring, 126 fF in all (docs/notes/pulsegen.md), and the schematic alone reads a few ps narrow. MOS junction areas from the kit model (as = ad = 0).} 0 -1500 0 0 0.3 0.3 {}
 C {iopin.sym} 1880 -250 0 0 {name=p0 lab=VDD}
 C {iopin.sym} 1600 450 0 0 {name=p1 lab=VSS}
 C {ipin.sym} 0 0 0 0 {name=p2 lab=ref_ck}
@@ -22,9 +22,6 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 100 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=s
 N 140 0 180 0 {lab=r1}
 N 180 0 240 0 {lab=r1}
 N 240 0 300 0 {lab=r1}
-C {sg13g2_pr/cap_cmim.sym} 180 80 0 0 {name=Cw_r1 model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
-N 180 0 180 50 {lab=r1}
-N 180 110 180 160 {lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 340 0 0 0 {name=xc1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {sg13g2_pr/cap_cmim.sym} 420 80 0 0 {name=Cc1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 N 420 0 420 50 {lab=d1}
@@ -80,9 +77,6 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 1620 0 0 0 {name=xx VDD=VDD VSS=VSS prefix=
 N 1660 0 1700 0 {lab=x}
 N 1700 0 1760 0 {lab=x}
 N 1760 0 1840 0 {lab=x}
-C {sg13g2_pr/cap_cmim.sym} 1700 80 0 0 {name=Cw_x model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
-N 1700 0 1700 50 {lab=x}
-N 1700 110 1700 160 {lab=VSS}
 N 160 160 180 160 {lab=VSS}
 N 180 160 420 160 {lab=VSS}
 N 420 160 580 160 {lab=VSS}
@@ -91,7 +85,6 @@ N 740 160 900 160 {lab=VSS}
 N 900 160 1060 160 {lab=VSS}
 N 1060 160 1220 160 {lab=VSS}
 N 1220 160 1380 160 {lab=VSS}
-N 1380 160 1700 160 {lab=VSS}
 C {lab_pin.sym} 160 160 0 0 {name=l1 sig_type=std_logic lab=VSS}
 N 1760 0 1760 -500 {lab=x}
 N 1760 -500 2020 -500 {lab=x}
@@ -100,9 +93,6 @@ N 2100 -500 2160 -500 {lab=xe1}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 -500 0 0 {name=xe2 VDD=VDD VSS=VSS prefix=sg13g2_}
 N 2240 -500 2280 -500 {lab=xe}
 N 2280 -500 2340 -500 {lab=xe}
-C {sg13g2_pr/cap_cmim.sym} 2280 -430 0 0 {name=Cw_xe model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-N 2280 -500 2280 -460 {lab=xe}
-C {lab_pin.sym} 2280 -400 1 0 {name=l2 sig_type=std_logic lab=VSS}
 N 1840 -100 1840 0 {lab=x}
 N 1840 0 1840 100 {lab=x}
 N 1840 -100 1880 -100 {lab=x}
@@ -140,8 +130,6 @@ N 2100 0 2160 0 {lab=xd1}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 0 0 0 {name=xt2 VDD=VDD VSS=VSS prefix=sg13g2_}
 N 2240 0 2280 0 {lab=xdd}
 N 2280 0 2480 0 {lab=xdd}
-C {sg13g2_pr/cap_cmim.sym} 2280 80 0 0 {name=Cw_xdd model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-N 2280 0 2280 50 {lab=xdd}
 N 2340 -500 2340 -100 {lab=xe}
 N 2340 -100 2380 -100 {lab=xe}
 N 2340 -100 2340 60 {lab=xe}
@@ -165,8 +153,6 @@ N 2560 -30 2560 30 {lab=pn}
 N 2560 -30 2620 -30 {lab=pn}
 N 2620 -30 2680 -30 {lab=pn}
 N 2560 90 2560 190 {lab=nm}
-C {sg13g2_pr/cap_cmim.sym} 2620 80 0 0 {name=Cw_pn model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-N 2620 -30 2620 50 {lab=pn}
 N 2680 -100 2680 -30 {lab=pn}
 N 2680 -30 2680 100 {lab=pn}
 N 2680 -100 2700 -100 {lab=pn}
@@ -190,8 +176,6 @@ N 2920 -70 2920 0 {lab=pb}
 N 2920 0 2920 70 {lab=pb}
 N 2920 0 2980 0 {lab=pb}
 N 2980 0 3040 0 {lab=pb}
-C {sg13g2_pr/cap_cmim.sym} 2980 80 0 0 {name=Cw_pb model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
-N 2980 0 2980 50 {lab=pb}
 N 3040 -100 3040 0 {lab=pb}
 N 3040 0 3040 100 {lab=pb}
 N 3040 -100 3060 -100 {lab=pb}
@@ -213,12 +197,9 @@ N 1640 330 1640 450 {lab=VSS}
 N 1800 410 1800 450 {lab=VSS}
 N 1920 330 1920 450 {lab=VSS}
 N 1980 110 1980 450 {lab=VSS}
-N 2280 110 2280 450 {lab=VSS}
 N 2560 250 2560 450 {lab=VSS}
-N 2620 110 2620 450 {lab=VSS}
 N 2740 130 2740 450 {lab=VSS}
 N 2920 130 2920 450 {lab=VSS}
-N 2980 110 2980 450 {lab=VSS}
 N 3100 130 3100 450 {lab=VSS}
 N 1880 -250 1920 -250 {lab=VDD}
 N 1920 -250 2420 -250 {lab=VDD}

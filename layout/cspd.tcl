@@ -29,8 +29,8 @@
 #   'bar 0'. Magic writes rppd without EXTBlock (111/0): a mask hint in each rppd cell adds it.
 # - Long resistors are drawn as straight segments in series (Rc 3 x 36 um, R2 2 x 37 um), which the
 #   match merges; no resistor is bent.
-# - The estimated wire loads Cw_* of the schematic are not drawn: the extraction gives the wiring
-#   (the layout is matched against build/netlists/cspd.lvs.spice, the netlist less Cw_*).
+# - No estimated wire loads: the schematic carries none (Cw_* removed), the extraction gives the
+#   wiring, and the layout is matched against the schematic's own netlist.
 # - Every port is labelled on its Metal3 track (at the track's left end) in this top cell.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cspd.tcl
 # (env LAYOUT_GDS names the output, default build/gds/cspd.gds).

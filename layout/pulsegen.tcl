@@ -4,8 +4,8 @@
 #
 # What it draws, signal from left to right, and why:
 # - the kit's standard cells (read from the kit's GDS, unchanged) on one VSS rail at y = 0 (VDD at 3.78 um):
-#   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7, or Cw_r1 for x1, right
-#   above its output, since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
+#   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7 right above its output,
+#   since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
 #   (inv_8, node x) on the left; further right,
 #   beside the ramp switch, the two matched gate pairs xt1/xt2 (xd -> xdd) and xe1/xe2 (x -> xe), so that
 #   the two NAND inputs see alike wiring. Neighbours on one net are joined in Metal1.
@@ -21,9 +21,9 @@
 # - a routing channel between the two transistor rows: every other net is one Metal3 track (0.9 um apart),
 #   reached by Metal2 drops from its pins. Every pin has an x of its own (no two columns share an x), so no
 #   two drops meet; xd and the quiet bias nets take the lowest tracks.
-# - above everything the row of the other cmim capacitors (the filter cap Cb and the estimated wire loads
-#   Cw_x, Cw_xdd, Cw_xe, Cw_pn, Cw_pb, which stay in the schematic for now), bottom plates joined in Metal5 to VSS,
-#   each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# - above everything the bias filter capacitor Cb (cmim), its bottom plate joined in Metal5 to VSS, its top
+#   plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# - no estimated wire loads: the schematic no longer carries any (Cw_*); the extraction gives the wiring.
 # - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
 #   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject
 #   (the rail taps of the rows do the same inside).
@@ -51,8 +51,6 @@ set pcells {
     pg_c260=cmim:w=2.6u,l=2.6u
     pg_c1200=cmim:w=12u,l=12u
     pg_c350=cmim:w=3.5u,l=3.5u
-    pg_c141=cmim:w=1.41u,l=1.41u
-    pg_c115=cmim:w=1.15u,l=1.15u
     pg_r20=rppd:w=1u,l=20u,b=0
 }
 exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]
@@ -136,7 +134,7 @@ proc std {name cell width} {
 proc join1 {x1 x2} { rect metal1 $x1 1.52 $x2 1.85 }
 
 # the delay chain: x1, then xc1..xc7 one to a 4.4 um slot, each with its load right above its output
-# (Cw_r1 over x1, Cc1..Cc7 over xc1..xc7; those loads set the reset and sample timing, so their wiring
+# (Cc1..Cc7 over xc1..xc7; those loads set the reset and sample timing, so their wiring
 # stays a few um), then the reset NOR xr, xc8 and xx (x)
 set xcur 0.0
 std x1 sg13g2_inv_2 1.92
@@ -166,7 +164,6 @@ proc lowcap {name cell w x} {
     via2 $x $yLP; via3 $x $yLP; via4 $x $yLP; topvia $x $yLP
     sq metal3 $x $yLP 0.2                                        ;# M3.d (area)
 }
-lowcap Cw_r1 pg_c141 1.41 [expr {$X(x1)+1.2}]
 foreach k {1 2 3 4 5 6 7} { lowcap Cc$k pg_c260 2.6 [expr {$X(xc$k)+0.97}] }
 rect metal5 [expr {$X(x1)+1.2-1.305}] [expr {$yLM - 0.6}] [expr {$X(xc7)+0.97+1.9}] [expr {$yLM - 0.2}]
 rect metal5 2.4 -0.3 3.6 [expr {$yLM - 0.4}]
@@ -299,14 +296,11 @@ set pspan [lsort -real $pspan]
 rect nwell [lindex $pspan 0] [expr {$yPtop - 8.0 - 1.0}] [lindex $pspan end] [expr {$yVDD + 0.8}]
 tap nsd nsc [expr {[lindex $pspan 0] + 0.5}] [expr {$yVDD - 0.22}] [expr {[lindex $pspan end] - 0.5}] [expr {$yVDD + 0.22}]
 
-# ---- the capacitor row: slots left to right, MIM bottom at yC, top plates via TopMetal1 pads at yPad
+# ---- the capacitor row (the bias filter Cb alone): MIM bottom at yC, top plate via a TopMetal1 pad at yPad
 set yC [expr {$yVDD + 4.1}]
 set yPad [expr {$yVDD + 2.3}]
-set caps {
-    Cw_x pg_c141 1.41 x     Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
-    Cw_xe pg_c115 1.15 xe   Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb
-}
-set x [expr {$row1end - 4.0}]
+set caps {Cb pg_c1200 12 vbn}
+set x [expr {$row1end - 4.0 + 3.6}]
 foreach {name cell w net} $caps {
     set slot [expr {max($w + 1.8, 3.6)}]   ;# TopMetal1 space 1.64 between plates and straps
     set xc [expr {$x + $slot/2}]
