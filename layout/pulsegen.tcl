@@ -35,8 +35,10 @@ set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/pul
 set pcgds [file rootname $out]_pcells.gds
 file mkdir [file dirname $out]
 
-# ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*)
-set pcells {
+# ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*); Cd, the ramp
+# capacitor that sets the sampling window, is a side of wcd um (cells/pulsegen.sch)
+set wcd 3.5
+set pcells [subst -nocommands {
     pg_n2l5=nmos:w=2u,l=0.5u,ng=1
     pg_n16l5g8=nmos:w=16u,l=0.5u,ng=8
     pg_n4=nmos:w=4u,l=0.13u,ng=1
@@ -50,9 +52,9 @@ set pcells {
     pg_p24g4=pmos:w=24u,l=0.13u,ng=4
     pg_c260=cmim:w=2.6u,l=2.6u
     pg_c1200=cmim:w=12u,l=12u
-    pg_c350=cmim:w=3.5u,l=3.5u
+    pg_cd=cmim:w=${wcd}u,l=${wcd}u
     pg_r20=rppd:w=1u,l=20u,b=0
-}
+}]
 exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]
 
 drc off
@@ -248,12 +250,12 @@ foreach {name cell width} {
 } { std $name $cell $width }
 # Cd over xt1/xt2, low: its plate (Metal5) down to the VSS rail there, its top plate on xd's own track
 set xcd [expr {$X(xt1) + 2.6}]
-place pg_c350 Cd [expr {$xcd - 1.75}] 5.0
+place pg_cd Cd [expr {$xcd - $wcd/2}] 5.0
 rect metal5 [expr {$xcd - 2.35}] -0.5 [expr {$xcd + 2.35}] 5.0
 set xs [expr {$X(xt1) + 1.2}]
 via1 $xs 0; via2 $xs 0; via3 $xs 0; via4 $xs 0
 foreach layer {metal2 metal3} { sq $layer $xs 0 0.2 }
-rect metal6 [expr {$xcd - 0.9}] 6.75 [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
+rect metal6 [expr {$xcd - 0.9}] [expr {5.0 + $wcd/2}] [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
 topvia $xcd $track(xd)
 via4 $xcd $track(xd)
 via3 $xcd $track(xd)
