@@ -37,7 +37,7 @@ file mkdir [file dirname $out]
 
 # ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*); Cd, the ramp
 # capacitor that sets the sampling window, is a side of wcd um (cells/pulsegen.sch)
-set wcd 3.5
+set wcd 3.2
 set pcells [subst -nocommands {
     pg_n2l5=nmos:w=2u,l=0.5u,ng=1
     pg_n16l5g8=nmos:w=16u,l=0.5u,ng=8
