@@ -131,3 +131,42 @@ signoff counts such a run as one on the schematic.
 **Still open.** The schematic carries no wire load on xd and d1..d7, and Cw_* estimates of 2-3 fF where the
 layout has 10-14 fF: the extracted netlist is the one to use for this block. The window's sensitivity to a
 few fF (above, and in Cd, earlier in these notes) remains a property of the circuit.
+
+# pulsegen: the layout without the estimated wire loads (2026-12-20)
+
+**What changed.** The schematic's estimated wire loads Cw_r1, Cw_x, Cw_xe, Cw_xdd, Cw_pn and Cw_pb (cmim,
+1.15-1.41 um) are gone from cells/pulsegen.sch, and layout/pulsegen.tcl no longer draws them as MIM
+capacitors: the extraction gives the wiring, and the layout is matched against the schematic itself.
+`signoff run signoff/ebsc_sampler.toml --only lock,drc,lvs,pex`: drc no violation, lvs "56 devices and 6
+ports match", 126.5 fF of wiring in all (140 fF with the drawn Cw_* before). The sampler configuration now
+also lists the detector's layout, so the pulsegen bench's load (the cspd) is extracted too.
+
+**What failed.** The window at slow came out 104.4 ps, over the 94 ps of row sampling_window (77.7 ps at
+tt, 57.1 at fast; `signoff sim signoff/ebsc_sampler.toml pulsegen --corner C -j 1`, extracted pulsegen and
+cspd, 2026-12-20). With the former layout (Cw_* drawn) and the same extracted cspd as load the window at
+slow was 84.8 ps, so the Cw_* removal, not the cspd's extracted load, moved it.
+
+**Cause (seen).** One transient at slow of each extracted netlist (the bench's deck, duty 50 %, crossings
+of VDD/2 in the second period, nodes x, xe, xd, xdd, pn, samp saved): the NAND's output pn is low for 104.4 ps
+(Cw_* drawn) and 107.8 ps (without), since xe and xdd each came 6.5-7.6 ps earlier and cancel but for
+3 ps; the output inverters then took 19.6 ps off the pulse with the Cw_* drawn and only 3.4 ps without.
+With Cw_pn and Cw_pb the leading edge through the chain (pn falling to samp rising) took 129.8 ps and the
+trailing one 110.2 ps; without them 117.2 and 113.7 ps. So the drawn 2-3 fF on pn and pb slowed the
+chain's leading edges (the NAND's stacked pull-down on pn) and made the pulse narrower; that pa and pb then
+did not settle before the trailing edge (which would explain the faster trailing edge) is a guess: pa and
+pb were not saved.
+
+**Fix.** Cd from 3.5 x 3.5 um (about 19 fF by the kit's 1.5 fF/um2 and 0.04 fF/um) to 3.2 x 3.2 um
+(about 16 fF). Window on the extracted cells (same command, 2026-12-20), Cd side against width at slow:
+3.5 um 104.4 ps, 3.4 um 97.7, 3.35 um 94.0, 3.2 um 80.2, 3.1 um 66.6 ps with a pulse that peaked at
+1.065 V, under 0.95 VDD (the window's cliff at the low end of Cd, as before). With 3.2 um:
+
+| corner | width_ps | samp_peak_v | samp_top_ps | rise / fall ps | ref_to_samp_ps | rst_gap_ps | hold_share |
+|---|---|---|---|---|---|---|---|
+| tt   | 63.7 | 1.236 | 29.3 | 27.1 / 24.3 | 1114 | 118 | 0.801 |
+| slow | 80.2 | 1.151 | 29.4 | 40.4 / 35.1 | 1627 | 167 | 0.706 |
+| fast | 48.0 | 1.302 | 23.6 | 19.1 / 17.8 |  772 |  87 | 0.865 |
+
+At tt the width at 30 % and 70 % duty is 63.6 and 63.8 ps (hold_share_dev 1e-4). Row sampling_window
+(31-94 ps) is met at every corner with 14 ps of margin at slow and 17 ps at fast. The pulsegen schematic
+alone was not rerun with the new Cd (its header keeps the earlier schematic figures, marked so).
