@@ -7,7 +7,7 @@ E {}
 T {cspd: charge-sampling phase detector. A transconductor on the tank whose collector current is steered onto two sampling capacitors only while samp is high, and into a dump otherwise; rst clears the capacitors before each sample. Port order: VCC VDD VSS vco_p vco_n samp rst ib out_p out_n.
 Input: vco_p/vco_n AC-coupled by Ccp/Ccn (cmim 25 fF) onto the bases bp/bn, biased from vb1 through Rbp/Rbn (rppd 10 kohm, high-pass corner far below 8 GHz). With the tank's 0.3 V peak per side the bases swing about 0.24 V peak each: the pair is hard-limited near the zero crossing.
 Sampling pair Qp/Qn (npn13G2 Nx=1) on the tail Mt (9 units of 10/0.5 um lv NMOS, mirror of Mb0: 9 x ib = 0.45 mA) conducts at all times, so em, xp and xn are always set by a conducting device (no node left to leakage, and no slewing of em at the window's start as in the first cut, where the pair was switched at its emitters).
-Steering at the collectors: output cascodes Qcp/Qcn (base so) carry the collector currents to out_p/out_n, dump cascodes Qdp/Qdn (base sd) to vdump (Rd 500 ohm from VCC, Cdump 0.5 pF). so sits at vlo and sd at na, 0.45 V higher, between samples (Rbo/Rbd 10 kohm to the bias); samp couples +0.36 V onto so (Cko 25 fF against Cfo 40 fF and the bases) and its local inverse sampb (Mip/Min, 4/2 um) couples -0.36 V onto sd (Ckd, Cfd): during samp so is 0.27 V above sd and the outputs take the whole tail, outside it the outputs see e^(-0.45/VT), under 5e-6 of the tail at 105 C (a 0.3 V offset left 1e-4, which at 105 C drained the held outputs by about 0.3 V in a hand run). Qp (base on vco_p) discharges out_p: a late VCO edge leaves vco_n high for more of the window, so out_n falls more and out_p - out_n > 0 (design.md sign). The tank sees one conducting pair at all times (constant load).
+Steering at the collectors: output cascodes Qcp/Qcn (base so) carry the collector currents to out_p/out_n, dump cascodes Qdp/Qdn (base sd) to vdump (Rd 500 ohm from VCC, Cdump 0.5 pF). so sits at vlo and sd at na, 0.45 V higher, between samples (Rbo/Rbd 10 kohm to the bias); samp couples about +0.36 V onto so (Cko against Cfo 40 fF, the bases and the wiring) and its local inverse sampb (Mip/Min, 4/2 um) couples about -0.36 V onto sd (Ckd, Cfd): Cko and Ckd are 4.56 um cmim (about 32 fF), 1.25 x the area of the 4.08 um (about 25 fF) that this swing was set with when the schematic counted 2-3 fF of wire per node; the drawn cell has 9.5-9.7 fF on so and sd and 7.7 fF on sampb, and with 25 fF the extracted gain was 1.50 / 1.47 mV/ps at slow / fast, with 32 fF 1.70 / 2.24 (docs/notes/cspd.md); during samp so is 0.27 V above sd and the outputs take the whole tail, outside it the outputs see e^(-0.45/VT), under 5e-6 of the tail at 105 C (a 0.3 V offset left 1e-4, which at 105 C drained the held outputs by about 0.3 V in a hand run). Qp (base on vco_p) discharges out_p: a late VCO edge leaves vco_n high for more of the window, so out_n falls more and out_p - out_n > 0 (design.md sign). The tank sees one conducting pair at all times (constant load).
 Bias string: Mb1 (ib) through the hv NMOS cascode Mbc (gate VDD) into the hv PMOS mirror Mp0/Mp1 (Mp1 m=2, 2 x ib) feeding na -> Qd2 -> vb1 -> Qd1 -> vr -> Mr (a tail unit, diode): em sits at about 0.3 V (tail VDS) and na = vb1 + VBE = 1.87 V at tt; Rb 9 kohm / Rc 28 kohm from na give vlo = na - 0.45 V. Cna, Cvlo, Cvb1: 0.5 pF cmim decoupling. Levels at tt (op, samp = rst = 0): vb1 1.11 V, em 0.30 V, xp 1.06 V, vlo 1.41 V, na 1.87 V.
 Sampling capacitors Csp/Csn: cmim 320 fF each; with the OTA input (estimated 150 fF) and the wiring each output holds c_eff = 502 fF at tt for a differential charge (benches/cspd.sp, .ac in the hold state). The tail and the capacitors were sized for Kpd of about 2.5 mV/ps at tt.
 Gain (benches/cspd.sp, schematic, OTA load as a 150 fF cmim estimate, 2026-12-19), tt / slow / fast: Kpd 2.43 / 1.73 / 2.63 mV/ps, offset 16.1 / 15.5 / 13.2 ps (untrimmed; 0.41 ps one sigma of mismatch at tt, 8 samples), c_eff 502 / 550 / 454 fF, tail 9 x ib = 0.45 / 0.40 / 0.50 mA. Formula: Kpd = 2 k I_tail / c_eff with k = 1.25, which gives 2.23 / 1.80 / 2.77 mV/ps, within 9 % of the bench at each corner; k is measured (i_eff / I_tail = 1.36 / 1.19 / 1.18), not derived: the slope at the lock point exceeds 2 I_tail / c_eff while the common-mode charge per sample is below I_tail W / 2, and the cause is open (docs/notes/cspd.md). The loop model takes kq_fc_per_ps (1.22 / 0.95 / 1.19 fC/ps) and c_eff from the bench. The slow corner's gain is 0.71 x tt (bias current 0.89 x, c_eff 1.10 x, window 1.2 x): outside the +-20 % aim, above the 1.5 mV/ps floor.
@@ -344,9 +344,9 @@ C {sg13g2_pr/cap_cmim.sym} 930 -150 0 0 {name=Cdump model=cap_cmim w=18.26u l=18
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -460 0 0 {name=Mip l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -340 0 0 {name=Min l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 -300 0 0 {name=Rbo w=0.5e-6 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1680 -290 0 0 {name=Cko model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 -290 0 0 {name=Cko model=cap_cmim w=4.56u l=4.56u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1620 -210 0 0 {name=Cfo model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1900 -340 0 0 {name=Ckd model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -340 0 0 {name=Ckd model=cap_cmim w=4.56u l=4.56u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2020 -300 0 0 {name=Rbd w=0.5e-6 l=19.19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2080 -210 0 0 {name=Cfd model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -480 0 0 {name=Mrip l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -445,10 +445,10 @@ foreach {inst n} {Csp_a out_p Csn_a out_n Csn_b out_n Csp_b out_p} {
 }
 set x [expr {max($x, $xsi - 3.0)}]
 # sd's two capacitors (Ckd nearest the sample inverter), then so's, their VSS plates between them
-set x [capat Ckd $x 4.08 sampb sd]
+set x [capat Ckd $x 4.56 sampb sd]
 set x [capat Cfd $x 5.2 sd VSS]
 set x [capat Cfo $x 5.2 so VSS]
-set x [capat Cko $x 4.08 samp so]
+set x [capat Cko $x 4.56 samp so]
 set x [expr {max($x, $xqp - 3.0)}]
 set x [capat Ccp $x 4.08 vco_p bp]
 set x [capat Ccn $x 4.08 vco_n bn]
