@@ -160,14 +160,18 @@ while k < npts
   echo "point $&k ph $&phv dt $&dtk vh $&vhk"
   let k = k + 1
 end
-* zero crossing of positive slope (dt rises with k except at one wrap)
+* zero crossing of positive slope (dt rises with k except at one wrap); the sweep closes on itself, so
+* the last point and the first are neighbours too (pair npts-1, 0)
 let kpd = 0
 let off = 0
 let nz = 0
 let kz = 0
 let k = 0
-while k < npts - 1
+while k < npts
   let k1 = k + 1
+  if k1 = npts
+    let k1 = 0
+  end
   if dts[k1] > dts[k]
     if vhs[k] < 0
       if vhs[k1] >= 0
