@@ -125,8 +125,10 @@ closed ptap ring on VSS at the core's far end from the pulse path (rst and samp 
 the pulse generator's side), Rbp/Rbn, the tail (9 units), the NMOS bias, the bias resistors (Rc as
 3 x 36 um and R2 as 2 x 37 um straight segments in series), the mirror Mp0/Mp1 and Qd2/Qd1. Each
 HBT pair side by side in one orientation; Csp/Csn split in two halves each and placed A B B A. The
-estimated wire loads Cw_* are not drawn: the layout is matched against build/netlists/cspd.lvs.spice,
-the schematic's netlist less Cw_* (Makefile). 18849 um2 (signoff figure cspd.area_um2).
+estimated wire loads Cw_* are not drawn: in this cut the layout was matched against
+build/netlists/cspd.lvs.spice, the schematic's netlist less Cw_*; since 2026-12-20 the schematic has no
+Cw_* and the layout is matched against it directly (next section). 18849 um2 (signoff figure
+cspd.area_um2; 18891 um2 with the larger Cko/Ckd of the next section).
 
 **Results** (2026-12-19, local signoff/ebsc_sampler.toml: cells pulsegen with layout "" and cspd;
 bias and refbuf from their schematics through build/netlists/ebsc_sampler_fixture.spice):
@@ -202,7 +204,7 @@ itself is 1.2-1.7 mV against 0.8 mV on the schematic at tt.
   fF) gave 1.40 at slow and 1.01 at fast, where the crossing fell on the start of the flat part (not
   kept).
 
-**Open.** kpd on the extracted cell is 1.90 (tt), 1.39 (slow) and 1.24 (fast) mV/ps against the
+**Open at that cut (2026-12-19).** kpd on the extracted cell was 1.90 (tt), 1.39 (slow) and 1.24 (fast) mV/ps against the
 1.5 floor: the steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against
 the so, sd and sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 7.6-9.5
 fF in this layout; at fast the crossing also falls on a flat part of the held-output curve (above).
@@ -213,3 +215,64 @@ phases off the lock point (the slope there was not measured). Whether that holds
 and what it does to the offset and the reset is a guess until the bench runs on such a design; the
 schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 8-10 fF. (That
 hand run was made on the cut with 1.49 mV/ps at tt.)
+
+# cspd: the extracted gain met (2026-12-20)
+
+**Configuration.** cells/cspd.sch and cells/pulsegen.sch no longer carry the estimated wire loads
+Cw_*; both layouts are matched against their own schematics (no netlist less Cw_*). The sampler
+configuration signoff/ebsc_sampler.toml lists both layouts and both benches, so in the cspd bench
+(benches/cspd.sp: VCO-like sine through 175 ohm per side, outputs loaded by the 150 fF OTA estimate and
+their wire estimate) the pulse generator that drives samp and rst is extracted too, and bias and refbuf
+come from their schematics (.include of build/netlists/*.sub.spice, which signoff drops where those are
+cells). Runs: `signoff sim signoff/ebsc_sampler.toml cspd --corner C -j 1 --out build/signoff/X`
+(extracted), 2026-12-20. Each run reads kpd as the chord between the two sweep points (7.8 ps apart)
+that bracket the held output's zero crossing of positive slope.
+
+**Baseline: what failed.** The layout of the previous section (Cko/Ckd 4.08 um), driven by the
+extracted pulse generator with Cd 3.5 um: kpd 1.30 mV/ps at slow and 2.90 at fast (tt not run). At
+slow the window at the detector was 104 ps (samp_width_ps), against the 62.5 ps half period, and the
+held output against the edge time a near-sine of 28 mV peak. Cause of the window, seen:
+docs/notes/pulsegen.md (the Cw_* loads on pn and pb, now gone, had narrowed the pulse by 16 ps).
+
+**Attempts** (kpd in mV/ps, extracted; the sweep's held-output peak in brackets):
+
+| attempt | slow | fast | tt |
+|---|---|---|---|
+| 0: as above (Cko/Ckd 4.08 um, Cd 3.5 um) | 1.30 (28 mV) | 2.90 (54 mV) | - |
+| 1: Cko/Ckd 5.0 um (1.5 x area), Cd 3.5 um | 1.04 (25 mV), offset 7.6 ps | - | - |
+| 2: Cko/Ckd 4.08 um, Cd 3.2 um (window 80 / 48 ps at slow / fast) | 1.50 (27 mV) | 1.47 (46 mV) | - |
+| 3: Cko/Ckd 4.56 um (1.25 x area), Cd 3.2 um (kept) | 1.70 (30 mV) | 2.24 (50 mV) | 2.09 (39 mV) |
+
+- Attempt 1 lowered the gain at slow: the held output's peak fell by 10 % and the zero crossing moved
+  from 15.2 to 7.6 ps of offset. With the 104 ps window the larger coupling did not give more steered
+  charge; why it gave less was not traced (no waveform saved: a guess is that the larger swing on so
+  and sd during a window longer than the half period steers part of the opposite half-cycle too).
+- Attempt 2 (the window only): slow rose to 1.50 (the floor, by 0.2 %), fast fell to 1.47. At fast
+  the held output's slope per sweep step was 2.0, 2.4, then 1.46 mV/ps right past the crossing (at
+  +10 ps of offset) and 1.17 after it: the crossing falls where the curve flattens, as in the cut of
+  739aa65 (previous section). The chord there, not the peak (46 mV), set the figure.
+- Attempt 3: Cko and Ckd 1.25 x in area (4.56 um, about 32 fF against 25), so that samp and sampb
+  couple about the swing onto so and sd that the design set with 2-3 fF of wiring per node, now that
+  the drawn nodes carry 9.7 (so), 9.5 (sd) and 7.7 fF (sampb) (Magic, capacitance only). Met at every
+  corner. The layout keeps the order Ckd Cfd Cfo Cko under the steering rows; the pair, the cascodes
+  and the A B B A sampling capacitors are as before; DRC no violation, LVS 47 devices and 10 ports.
+
+Figures of attempt 3, extracted (tt / slow / fast): kpd 2.09 / 1.70 / 2.24 mV/ps, offset 11.8 / 10.3 /
+11.0 ps, samp width at the detector 63.2 / 79.3 / 47.7 ps, c_eff 538 / 586 / 489 fF, i_eff / I_tail
+1.25 / 1.27 / 1.08, cin at vco_p 9.7 / 10.5 / 9.0 fF, worst HBT VCE 1.67 / 1.63 / 1.71 V, output common
+mode 1.62 / 1.53 / 1.70 V, hold share 0.80 / 0.71 / 0.86. The printed reset_residual (717 at tt, 0.18
+slow, 0.11 fast) divides by the held value at the sweep point just past the crossing, which at tt is
+the crossing itself (0.00 mV): it says nothing there.
+
+**A bench fault found on the way.** At tt the first run of attempt 3 printed no gain ("no single zero
+crossing of positive slope found: nz = 0"): the crossing fell between the sweep's last point (+4.0 ps,
+-16.3 mV) and its first (+11.8 ps, 0.00 mV), and the search looked only at points k, k+1 inside the
+array. The sweep closes on itself (360 degrees in 16 steps), so benches/cspd.sp now also takes the
+pair (last, first); the rerun gave 2.09 mV/ps. tests/test_cspd_search.py runs the deck's own search
+lines in ngspice on known sine sweeps (a crossing inside the sweep, one between the last and the first
+point, doubled and sign-swapped values, no crossing); the former search fails its wrap case.
+
+**Open.** The fast figure rests on where the crossing falls on a held-output curve that flattens
+just past it (attempt 2): an offset moved by a few ps could bring the chord back near 1.5. The offset
+(about 11 ps at every corner, untrimmed) is quoted, not limited. The window's corner spread (48-80 ps)
+is the pulse generator's (docs/notes/pulsegen.md).
