@@ -272,6 +272,16 @@ pair (last, first); the rerun gave 2.09 mV/ps. tests/test_cspd_search.py runs th
 lines in ngspice on known sine sweeps (a crossing inside the sweep, one between the last and the first
 point, doubled and sign-swapped values, no crossing); the former search fails its wrap case.
 
+**The schematic alone (main configuration).** `signoff sim signoff/ebsampleclock.toml cspd --corner C
+--samples 0 -j 1` (every block as its schematic, the same devices, 2026-12-20): kpd 0.87 mV/ps at tt
+(offset 9.7 ps, held-output peak 21.8 mV) and 0.09 at slow (offset 3.2 ps, peak 2.4 mV); rows
+detector_gain and detector_offset there are quoted (stretch) and were printed. Cause, seen in the
+same runs: the schematic pulse generator's pulse at the detector is 41.0 ps (tt) and 36.6 ps (slow)
+wide against 63.2 and 79.3 ps extracted, since its window is sized on its extracted wiring
+(docs/notes/pulsegen.md). A first run of that bench (with the eight mismatch samples of row
+detector_offset_sigma) started before the search fix above and printed no gain at tt for the nominal
+run and six of the samples; it was stopped, and the slow one with it.
+
 **Open.** The fast figure rests on where the crossing falls on a held-output curve that flattens
 just past it (attempt 2): an offset moved by a few ps could bring the chord back near 1.5. The offset
 (about 11 ps at every corner, untrimmed) is quoted, not limited. The window's corner spread (48-80 ps)

@@ -168,5 +168,15 @@ pb were not saved.
 | fast | 48.0 | 1.302 | 23.6 | 19.1 / 17.8 |  772 |  87 | 0.865 |
 
 At tt the width at 30 % and 70 % duty is 63.6 and 63.8 ps (hold_share_dev 1e-4). Row sampling_window
-(31-94 ps) is met at every corner with 14 ps of margin at slow and 17 ps at fast. The pulsegen schematic
-alone was not rerun with the new Cd (its header keeps the earlier schematic figures, marked so).
+(31-94 ps) is met at every corner with 14 ps of margin at slow and 17 ps at fast. The pulsegen bench
+was not rerun on the schematic alone; the header keeps the earlier schematic figures, marked so.
+
+**What the schematic alone now gives (open).** In signoff/ebsampleclock.toml, which simulates every
+block as its schematic, the cspd bench (`signoff sim signoff/ebsampleclock.toml cspd --corner C
+--samples 0 -j 1`, 2026-12-20) measured the pulse at the detector as 41.0 ps at tt and 36.6 ps at slow,
+against 63.2 and 79.3 ps with both cells extracted: with no wire on any node, the schematic lacks the
+4.7 fF on xd (Cd is now about 16 fF) and the 10-14 fF on x, xe, xdd, pn and pb that the layout has,
+and at slow it sits at the window's cliff (the detector's held output peaked at 2.4 mV there, 22 mV
+at tt). So this block's figures are the extracted ones; a simulation of the loop on the schematics
+alone sees a detector of 0.87 mV/ps at tt and 0.09 at slow (docs/notes/cspd.md), until the extracted
+netlists replace them there.
