@@ -286,3 +286,12 @@ run and six of the samples; it was stopped, and the slow one with it.
 just past it (attempt 2): an offset moved by a few ps could bring the chord back near 1.5. The offset
 (about 11 ps at every corner, untrimmed) is quoted, not limited. The window's corner spread (48-80 ps)
 is the pulse generator's (docs/notes/pulsegen.md).
+
+**Sign-off run of the sampler configuration** (`PATH=$PWD/build/venv/bin:$PATH signoff run
+signoff/ebsc_sampler.toml -j 2`, tree of commit 675ebb2 plus header text, 2026-12-20, 3 min 40 s):
+SIGNOFF PASS. lock, drc (no violation on either cell), lvs (cspd 47 devices and 10 ports, pulsegen 56
+and 6), pex (cspd 409.8 fF, pulsegen 126.4 fF of wiring), spec: sampling_window 47.9-79.8 ps (worst
+slow), detector_gain_drawn 1.70-2.24 mV/ps (worst slow), detector_offset_drawn 10.3-11.8 ps (quoted);
+faults: the layout fault tests/faults/cspd_tail_unit_short.patch (the tail drawn with eight units for
+nine) was "caught by lvs:cspd: XMt is sg13_lv_nmos W=90 L=0.5 in the schematic and W=80 L=0.5 in the
+layout". Areas: cspd 18891 um2, pulsegen 6058 um2.

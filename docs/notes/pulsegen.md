@@ -180,3 +180,7 @@ and at slow it sits at the window's cliff (the detector's held output peaked at 
 at tt). So this block's figures are the extracted ones; a simulation of the loop on the schematics
 alone sees a detector of 0.87 mV/ps at tt and 0.09 at slow (docs/notes/cspd.md), until the extracted
 netlists replace them there.
+
+**Sign-off run of the sampler configuration** (`signoff run signoff/ebsc_sampler.toml -j 2`, 2026-12-20,
+with Cko/Ckd 4.56 um in the detector that loads this block): SIGNOFF PASS; sampling_window 47.9 ps at
+fast to 79.8 ps at slow (31-94), drc no violation, lvs 56 devices and 6 ports (docs/notes/cspd.md).
