@@ -302,7 +302,7 @@ tap nsd nsc [expr {[lindex $pspan 0] + 0.5}] [expr {$yVDD - 0.22}] [expr {[linde
 set yC [expr {$yVDD + 4.1}]
 set yPad [expr {$yVDD + 2.3}]
 set caps {Cb pg_c1200 12 vbn}
-set x [expr {$row1end - 4.0 + 3.6}]
+set x [expr {$row1end - 4.0 + 3.6}]      ;# where Cb stood beside the former wire-load slots
 foreach {name cell w net} $caps {
     set slot [expr {max($w + 1.8, 3.6)}]   ;# TopMetal1 space 1.64 between plates and straps
     set xc [expr {$x + $slot/2}]

@@ -274,10 +274,10 @@ point, doubled and sign-swapped values, no crossing); the former search fails it
 
 **The schematic alone (main configuration).** `signoff sim signoff/ebsampleclock.toml cspd --corner C
 --samples 0 -j 1` (every block as its schematic, the same devices, 2026-12-20): kpd 0.87 mV/ps at tt
-(offset 9.7 ps, held-output peak 21.8 mV) and 0.09 at slow (offset 3.2 ps, peak 2.4 mV); rows
+(offset 9.7 ps, held-output peak 21.8 mV) and 0.09 at slow (offset 3.2 ps, peak 2.4 mV), 1.96 at fast (offset 10.0 ps, peak 40.2 mV); rows
 detector_gain and detector_offset there are quoted (stretch) and were printed. Cause, seen in the
 same runs: the schematic pulse generator's pulse at the detector is 41.0 ps (tt) and 36.6 ps (slow)
-wide against 63.2 and 79.3 ps extracted, since its window is sized on its extracted wiring
+wide (33.3 ps at fast) against 63.2, 79.3 and 47.7 ps extracted, since its window is sized on its extracted wiring
 (docs/notes/pulsegen.md). A first run of that bench (with the eight mismatch samples of row
 detector_offset_sigma) started before the search fix above and printed no gain at tt for the nominal
 run and six of the samples; it was stopped, and the slow one with it.

@@ -173,12 +173,12 @@ was not rerun on the schematic alone; the header keeps the earlier schematic fig
 
 **What the schematic alone now gives (open).** In signoff/ebsampleclock.toml, which simulates every
 block as its schematic, the cspd bench (`signoff sim signoff/ebsampleclock.toml cspd --corner C
---samples 0 -j 1`, 2026-12-20) measured the pulse at the detector as 41.0 ps at tt and 36.6 ps at slow,
-against 63.2 and 79.3 ps with both cells extracted: with no wire on any node, the schematic lacks the
+--samples 0 -j 1`, 2026-12-20) measured the pulse at the detector as 41.0 ps at tt, 36.6 ps at slow and 33.3 ps at
+fast, against 63.2, 79.3 and 47.7 ps with both cells extracted: with no wire on any node, the schematic lacks the
 4.7 fF on xd (Cd is now about 16 fF) and the 10-14 fF on x, xe, xdd, pn and pb that the layout has,
 and at slow it sits at the window's cliff (the detector's held output peaked at 2.4 mV there, 22 mV
 at tt). So this block's figures are the extracted ones; a simulation of the loop on the schematics
-alone sees a detector of 0.87 mV/ps at tt and 0.09 at slow (docs/notes/cspd.md), until the extracted
+alone sees a detector of 0.87 mV/ps at tt, 0.09 at slow and 1.96 at fast (docs/notes/cspd.md), until the extracted
 netlists replace them there.
 
 **Sign-off run of the sampler configuration** (`signoff run signoff/ebsc_sampler.toml -j 2`, 2026-12-20,
