@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pulsegen: from each rising edge of ref_ck, the reset phase rst of the detector's sampling capacitors, then the sampling pulse samp. Port order: VDD VSS ref_ck ib samp rst (ib: 50 uA from the bias cell's ib_pg). CMOS on VDD; every timing is taken from the rising reference edge, so nothing follows the reference's duty cycle.
-Reset first, then the sample: rst = NOR(r1, d7) is high from the rising edge until the edge has passed seven stages of the delay chain (0.51 ns at tt, benches/pulsegen.sp); samp follows once the edge has passed all eight stages and the window's buffers, 131 / 183 / 97 ps (tt / slow / fast) after the cspd's reset switches have opened. The held sample then stands at the OTA from the end of samp until the next edge's reset: hold share D = 0.83 at tt, 0.74 at slow, 0.88 at fast, the same within 3e-4 at 30, 50 and 70 % duty (benches/pulsegen.sp). The reference-to-sample delay is 1.04 / 1.50 / 0.72 ns. A reset timed late in the period would need a delay of about 2.7 ns held to +-10 %, which a delay line of gates or of RC does not give over the corners (0.8 to 1.2 x for RC, 0.7 to 1.5 x for gates).
+Reset first, then the sample: rst = NOR(r1, d7) is high from the rising edge until the edge has passed seven stages of the delay chain (0.51 ns at tt, benches/pulsegen.sp); samp follows once the edge has passed all eight stages and the window's buffers, 131 / 183 / 97 ps (tt / slow / fast; schematic with the Cw_*, 2026-12-19; extracted with Cd 3.2 um 118 / 167 / 87 ps, 2026-12-20) after the cspd's reset switches have opened. The held sample then stands at the OTA from the end of samp until the next edge's reset: hold share D = 0.83 at tt, 0.74 at slow, 0.88 at fast, the same within 3e-4 at 30, 50 and 70 % duty (benches/pulsegen.sp, schematic with the Cw_*; extracted 0.80 / 0.71 / 0.86). The reference-to-sample delay is 1.04 / 1.50 / 0.72 ns (extracted 1.11 / 1.63 / 0.77 ns). A reset timed late in the period would need a delay of about 2.7 ns held to +-10 %, which a delay line of gates or of RC does not give over the corners (0.8 to 1.2 x for RC, 0.7 to 1.5 x for gates).
 Delay chain: inv_2 (r1, the inverted reference), seven inv_1 each loaded with cmim 10 fF (Cc1-Cc7, about 70 ps per stage at tt), inv_2 (d8), inv_8 (x). Gates only, with sharp edges, because the delay before samp is in series with the sampling instant (a slow RC edge would add its threshold noise as jitter).
 Window: x rises; the starved stage (Mpu 2 um pull-up, switch Msw 4 um, current source Mcs 8 x 2/0.5 um mirrored from the ib diode Mbd 2/0.5 um, filtered by Rf 5 kohm and Cb 216 fF) discharges xd (Cd cmim 3.2 x 3.2 um, about 16 fF, plus the gates and the wiring) with 8 x ib; xd passes inv_2 + inv_4 to xdd, and x passes an equal inv_2 + inv_4 to xe, so that the window is the ramp time plus only the difference of two matched gate pairs. samp = AND(xe, xdd) via the NAND Mnp1/Mnp2, Mnn1/Mnn2 (8 um each) and three inverters (8/4, 12/6, 24/12 um). Cd is sized on the extracted layout, whose wiring the window depends on (the schematic alone, with no wiring, gives 41 / 37 / 33 ps at tt / slow / fast at the detector, benches/cspd.sp in signoff/ebsampleclock.toml, 2026-12-20; simulate this block extracted): 63.7 ps at tt, 80.2 ps at slow, 48.0 ps at fast at the cspd input (VDD/2 crossings, benches/pulsegen.sp on the extracted pulsegen and cspd, 2026-12-20), near half the 8 GHz period (62.5 ps) and inside 31-94 ps; with Cd 3.5 um (about 19 fF) it was 77.7 / 104.4 / 57.1 ps once the Cw_* loads were gone, and at 3.1 um the pulse at slow no longer reached 0.95 VDD (the cliff below, docs/notes/pulsegen.md). Earlier schematic figures (Cd 18.4 fF with the Cw_* loads): 61.6 / 74.6 / 47.3 ps; hand runs at the other temperature extremes gave 80 ps at slow and -40 C and 38 ps at fast and 105 C. The window is steep in Cd near its lower end. The ramp current follows the bias cell (about 43 / 50 / 57 uA at slow / tt / fast) and the cap the cmim corner, so the window tracks an RC product instead of a gate delay (the former single-gate window ran 47-123 ps).
 Flat top: the last inverter (24/12 um) drives the cspd's two 25 fF coupling caps and its local inverter (about 20 fF with the wire); samp stays above 0.95 VDD for 29 / 29 / 24 ps (tt / slow / fast) with 27 / 24 ps 10-90 % rise / fall at tt (40 / 35 ps at slow; extracted, Cd 3.2 um, 2026-12-20).
