@@ -294,4 +294,5 @@ and 6), pex (cspd 409.8 fF, pulsegen 126.4 fF of wiring), spec: sampling_window 
 slow), detector_gain_drawn 1.70-2.24 mV/ps (worst slow), detector_offset_drawn 10.3-11.8 ps (quoted);
 faults: the layout fault tests/faults/cspd_tail_unit_short.patch (the tail drawn with eight units for
 nine) was "caught by lvs:cspd: XMt is sg13_lv_nmos W=90 L=0.5 in the schematic and W=80 L=0.5 in the
-layout". Areas: cspd 18891 um2, pulsegen 6058 um2.
+layout". Areas: cspd 18891 um2, pulsegen 6058 um2. Rerun on commit 26316da (headers and notes only
+since): SIGNOFF PASS with the same figures.
