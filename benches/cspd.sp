@@ -43,6 +43,11 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 * Run time: about 4.5 min at tt on one core, measured on a loaded machine (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
 *   per VCO period).
 
+* The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
+* cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
+.include build/netlists/bias.sub.spice
+.include build/netlists/refbuf.sub.spice
+
 .param ph=0
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}
@@ -155,14 +160,18 @@ while k < npts
   echo "point $&k ph $&phv dt $&dtk vh $&vhk"
   let k = k + 1
 end
-* zero crossing of positive slope (dt rises with k except at one wrap)
+* zero crossing of positive slope (dt rises with k except at one wrap); the sweep closes on itself, so
+* the last point and the first are neighbours too (pair npts-1, 0)
 let kpd = 0
 let off = 0
 let nz = 0
 let kz = 0
 let k = 0
-while k < npts - 1
+while k < npts
   let k1 = k + 1
+  if k1 = npts
+    let k1 = 0
+  end
   if dts[k1] > dts[k]
     if vhs[k] < 0
       if vhs[k1] >= 0

@@ -10,8 +10,11 @@
 #   first cut's extracted 45 fF (so, sd) and 14 fF (sampb), the held output barely moved (kpd 0.8 mV/ps
 #   at tt, docs/notes/cspd.md). So they get the top rows in a fixed order that puts in-phase nets side
 #   by side (samp|so, sd|sampb) and an empty row between so and sd, which move against each other;
-#   the sample inverter and the steering capacitors Cko/Ckd/Cfo/Cfd sit right at the core; sources on
-#   a body supply drop onto the tie strip under the row instead of running into the channel.
+#   the sample inverter sits right at the core, and the steering capacitors (Ckd Cfd Cfo Cko, so's and
+#   sd's plates apart) hang right under those rows, over the lower tracks; the core's drops and tracks
+#   are at the minimum width, xp and xn in fixed rows one apart; sources on a body supply drop onto
+#   the tie strip under the row instead of running into the channel. Extracted: kpd 1.90 / 1.39 /
+#   1.24 mV/ps at tt / slow / fast (docs/notes/cspd.md).
 # - Left to right: the reset inverter (Mrip/Mrin; rst enters at the left edge, on the side where the
 #   pulse generator sits), the reset switches, equaliser and keepers (hv PMOS, one NWell on VCC), the
 #   sample inverter (Mip/Min), the cascode bias resistors Rbo/Rbd, the HBT core, the base resistors
@@ -26,8 +29,8 @@
 #   'bar 0'. Magic writes rppd without EXTBlock (111/0): a mask hint in each rppd cell adds it.
 # - Long resistors are drawn as straight segments in series (Rc 3 x 36 um, R2 2 x 37 um), which the
 #   match merges; no resistor is bent.
-# - The estimated wire loads Cw_* of the schematic are not drawn: the extraction gives the wiring
-#   (the layout is matched against build/netlists/cspd.lvs.spice, the netlist less Cw_*).
+# - No estimated wire loads: the schematic carries none (Cw_* removed), the extraction gives the
+#   wiring, and the layout is matched against the schematic's own netlist.
 # - Every port is labelled on its Metal3 track (at the track's left end) in this top cell.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cspd.tcl
 # (env LAYOUT_GDS names the output, default build/gds/cspd.gds).
@@ -442,10 +445,10 @@ foreach {inst n} {Csp_a out_p Csn_a out_n Csn_b out_n Csp_b out_p} {
 }
 set x [expr {max($x, $xsi - 3.0)}]
 # sd's two capacitors (Ckd nearest the sample inverter), then so's, their VSS plates between them
-set x [capat Ckd $x 4.08 sampb sd]
+set x [capat Ckd $x 4.56 sampb sd]
 set x [capat Cfd $x 5.2 sd VSS]
 set x [capat Cfo $x 5.2 so VSS]
-set x [capat Cko $x 4.08 samp so]
+set x [capat Cko $x 4.56 samp so]
 set x [expr {max($x, $xqp - 3.0)}]
 set x [capat Ccp $x 4.08 vco_p bp]
 set x [capat Ccn $x 4.08 vco_n bn]

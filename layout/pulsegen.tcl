@@ -4,8 +4,8 @@
 #
 # What it draws, signal from left to right, and why:
 # - the kit's standard cells (read from the kit's GDS, unchanged) on one VSS rail at y = 0 (VDD at 3.78 um):
-#   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7, or Cw_r1 for x1, right
-#   above its output, since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
+#   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7 right above its output,
+#   since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
 #   (inv_8, node x) on the left; further right,
 #   beside the ramp switch, the two matched gate pairs xt1/xt2 (xd -> xdd) and xe1/xe2 (x -> xe), so that
 #   the two NAND inputs see alike wiring. Neighbours on one net are joined in Metal1.
@@ -21,9 +21,9 @@
 # - a routing channel between the two transistor rows: every other net is one Metal3 track (0.9 um apart),
 #   reached by Metal2 drops from its pins. Every pin has an x of its own (no two columns share an x), so no
 #   two drops meet; xd and the quiet bias nets take the lowest tracks.
-# - above everything the row of the other cmim capacitors (the filter cap Cb and the estimated wire loads
-#   Cw_x, Cw_xdd, Cw_xe, Cw_pn, Cw_pb, which stay in the schematic for now), bottom plates joined in Metal5 to VSS,
-#   each top plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# - above everything the bias filter capacitor Cb (cmim), its bottom plate joined in Metal5 to VSS, its top
+#   plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
+# - no estimated wire loads: the schematic no longer carries any (Cw_*); the extraction gives the wiring.
 # - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
 #   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject
 #   (the rail taps of the rows do the same inside).
@@ -35,8 +35,10 @@ set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/pul
 set pcgds [file rootname $out]_pcells.gds
 file mkdir [file dirname $out]
 
-# ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*)
-set pcells {
+# ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*); Cd, the ramp
+# capacitor that sets the sampling window, is a side of wcd um (cells/pulsegen.sch)
+set wcd 3.2
+set pcells [subst -nocommands {
     pg_n2l5=nmos:w=2u,l=0.5u,ng=1
     pg_n16l5g8=nmos:w=16u,l=0.5u,ng=8
     pg_n4=nmos:w=4u,l=0.13u,ng=1
@@ -50,11 +52,9 @@ set pcells {
     pg_p24g4=pmos:w=24u,l=0.13u,ng=4
     pg_c260=cmim:w=2.6u,l=2.6u
     pg_c1200=cmim:w=12u,l=12u
-    pg_c350=cmim:w=3.5u,l=3.5u
-    pg_c141=cmim:w=1.41u,l=1.41u
-    pg_c115=cmim:w=1.15u,l=1.15u
+    pg_cd=cmim:w=${wcd}u,l=${wcd}u
     pg_r20=rppd:w=1u,l=20u,b=0
-}
+}]
 exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]
 
 drc off
@@ -136,7 +136,7 @@ proc std {name cell width} {
 proc join1 {x1 x2} { rect metal1 $x1 1.52 $x2 1.85 }
 
 # the delay chain: x1, then xc1..xc7 one to a 4.4 um slot, each with its load right above its output
-# (Cw_r1 over x1, Cc1..Cc7 over xc1..xc7; those loads set the reset and sample timing, so their wiring
+# (Cc1..Cc7 over xc1..xc7; those loads set the reset and sample timing, so their wiring
 # stays a few um), then the reset NOR xr, xc8 and xx (x)
 set xcur 0.0
 std x1 sg13g2_inv_2 1.92
@@ -166,7 +166,6 @@ proc lowcap {name cell w x} {
     via2 $x $yLP; via3 $x $yLP; via4 $x $yLP; topvia $x $yLP
     sq metal3 $x $yLP 0.2                                        ;# M3.d (area)
 }
-lowcap Cw_r1 pg_c141 1.41 [expr {$X(x1)+1.2}]
 foreach k {1 2 3 4 5 6 7} { lowcap Cc$k pg_c260 2.6 [expr {$X(xc$k)+0.97}] }
 rect metal5 [expr {$X(x1)+1.2-1.305}] [expr {$yLM - 0.6}] [expr {$X(xc7)+0.97+1.9}] [expr {$yLM - 0.2}]
 rect metal5 2.4 -0.3 3.6 [expr {$yLM - 0.4}]
@@ -251,12 +250,12 @@ foreach {name cell width} {
 } { std $name $cell $width }
 # Cd over xt1/xt2, low: its plate (Metal5) down to the VSS rail there, its top plate on xd's own track
 set xcd [expr {$X(xt1) + 2.6}]
-place pg_c350 Cd [expr {$xcd - 1.75}] 5.0
+place pg_cd Cd [expr {$xcd - $wcd/2}] 5.0
 rect metal5 [expr {$xcd - 2.35}] -0.5 [expr {$xcd + 2.35}] 5.0
 set xs [expr {$X(xt1) + 1.2}]
 via1 $xs 0; via2 $xs 0; via3 $xs 0; via4 $xs 0
 foreach layer {metal2 metal3} { sq $layer $xs 0 0.2 }
-rect metal6 [expr {$xcd - 0.9}] 6.75 [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
+rect metal6 [expr {$xcd - 0.9}] [expr {5.0 + $wcd/2}] [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
 topvia $xcd $track(xd)
 via4 $xcd $track(xd)
 via3 $xcd $track(xd)
@@ -299,14 +298,11 @@ set pspan [lsort -real $pspan]
 rect nwell [lindex $pspan 0] [expr {$yPtop - 8.0 - 1.0}] [lindex $pspan end] [expr {$yVDD + 0.8}]
 tap nsd nsc [expr {[lindex $pspan 0] + 0.5}] [expr {$yVDD - 0.22}] [expr {[lindex $pspan end] - 0.5}] [expr {$yVDD + 0.22}]
 
-# ---- the capacitor row: slots left to right, MIM bottom at yC, top plates via TopMetal1 pads at yPad
+# ---- the capacitor row (the bias filter Cb alone): MIM bottom at yC, top plate via a TopMetal1 pad at yPad
 set yC [expr {$yVDD + 4.1}]
 set yPad [expr {$yVDD + 2.3}]
-set caps {
-    Cw_x pg_c141 1.41 x     Cb pg_c1200 12 vbn   Cw_xdd pg_c115 1.15 xdd
-    Cw_xe pg_c115 1.15 xe   Cw_pn pg_c115 1.15 pn   Cw_pb pg_c141 1.41 pb
-}
-set x [expr {$row1end - 4.0}]
+set caps {Cb pg_c1200 12 vbn}
+set x [expr {$row1end - 4.0 + 3.6}]      ;# where Cb stood beside the former wire-load slots
 foreach {name cell w net} $caps {
     set slot [expr {max($w + 1.8, 3.6)}]   ;# TopMetal1 space 1.64 between plates and straps
     set xc [expr {$x + $slot/2}]

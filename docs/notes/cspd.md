@@ -125,28 +125,44 @@ closed ptap ring on VSS at the core's far end from the pulse path (rst and samp 
 the pulse generator's side), Rbp/Rbn, the tail (9 units), the NMOS bias, the bias resistors (Rc as
 3 x 36 um and R2 as 2 x 37 um straight segments in series), the mirror Mp0/Mp1 and Qd2/Qd1. Each
 HBT pair side by side in one orientation; Csp/Csn split in two halves each and placed A B B A. The
-estimated wire loads Cw_* are not drawn: the layout is matched against build/netlists/cspd.lvs.spice,
-the schematic's netlist less Cw_* (Makefile). 18849 um2 (signoff figure cspd.area_um2).
+estimated wire loads Cw_* are not drawn: in this cut the layout was matched against
+build/netlists/cspd.lvs.spice, the schematic's netlist less Cw_*; since 2026-12-20 the schematic has no
+Cw_* and the layout is matched against it directly (next section). 18849 um2 (signoff figure
+cspd.area_um2; 18891 um2 with the larger Cko/Ckd of the next section).
 
 **Results** (2026-12-19, local signoff/ebsc_sampler.toml: cells pulsegen with layout "" and cspd;
 bias and refbuf from their schematics through build/netlists/ebsc_sampler_fixture.spice):
-`signoff run signoff/ebsc_sampler.toml --only drc,lvs`: drc pass (no violation in the kit's deck),
-lvs pass (47 devices and 10 ports match); `--only lock,pex,lef`: lock and pex pass, lef not
-applicable. `signoff extract signoff/ebsc_sampler.toml cspd`, then benches/cspd.sp on the extracted
-cspd (pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.toml cspd --corner C`:
+`signoff run signoff/ebsc_sampler.toml --only lock,drc,lvs,pex`: lock pass, drc pass (no violation in
+the kit's deck), lvs pass (47 devices and 10 ports match), pex pass; lef not applicable.
+`signoff extract signoff/ebsc_sampler.toml cspd`, then benches/cspd.sp on the extracted cspd
+(pulsegen, bias, refbuf: schematics), `signoff sim signoff/ebsc_sampler.toml cspd --corner C`, and
+the same with `--schematic` for the schematic column:
 
-| corner | kpd mV/ps (extracted) | kpd (schematic, same config) | offset ps (extracted) | c_eff fF | i_eff / I_tail |
+| corner | kpd mV/ps extracted | kpd schematic | offset ps extracted (schematic) | c_eff fF extracted (schematic) | i_eff / I_tail extracted (schematic) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.49 | 2.65 (offset 17.2 ps, c_eff 502 fF, ratio 1.48) | 10.9 | 541 | 0.90 |
-| slow | 1.19 | 1.91 | 8.3 | 589 | 0.90 |
-| fast | 2.03 | - | 6.3 | 492 | 0.98 |
+| tt | 1.90 | 2.65 | 12.5 (17.2) | 538 (502) | 1.14 (1.48) |
+| slow | 1.39 | 1.91 | 10.3 (17.4) | 586 | 1.04 |
+| fast | 1.24 | 2.85 | 8.6 | 489 | 0.60 |
 
-The limit (kpd >= 1.5 mV/ps at every corner, extracted) is missed at tt (by 0.5 %) and at slow.
-Other figures at tt, extracted against schematic: cin 9.9 against 5.0 fF (vco_p at 8 GHz), worst
-HBT VCE 1.63 V (1.69), hold share 0.82 (0.83), output common mode 1.62 V (1.61). The printed
-reset_residual (0.26 tt, 0.29 slow, 1.51 fast) is not comparable with the schematic's 0.05: it divides
-by the held value at the phase just past the zero crossing, which is small on the extracted cell
-(1.4-8.5 mV); the residual itself is 1.7-2.1 mV against 0.8 mV on the schematic.
+The limit (kpd >= 1.5 mV/ps at every corner, extracted) is met at tt and missed at slow and fast.
+Extracted wiring on the nets that set the gain (fF, Magic, capacitance only): so 9.5, sd 9.2,
+sampb 7.6, samp 7.7, xp 8.1, xn 8.3, bp 6.2, bn 5.8, em 32.6, out_p 30.2, out_n 29.0.
+At fast the held output against the edge time is not the schematic's near-sine: per phase step of
+7.8 ps it rises by 18.4 mV into the zero crossing and by 9.7, 6.9 and 10.2 mV after it (schematic:
+22, 16.6, 11.4, 12.7), so the slope the bench reads at its crossing is the flat part; the peak
+(44.8 mV) is close to the schematic's (55 mV). Seen in a hand run at fast, phase 67.5 degrees (on
+the flat part): samp is 46 ps wide at VDD/2 on both; so stands more than 50 mV above sd for 22 ps
+(955.5-977.5 ps) on the extracted cell against 30 ps (949.5-979.5 ps) on the schematic, with a peak
+of 0.17 against 0.28 V, and sampb crosses VDD/2 5 ps later (958.5 against 953.5 ps) and bottoms at
+0.06 against -0.05 V. So the steering window is a quarter shorter and starts 6 ps late; that it alone
+makes the kink is a guess. In the cut of
+commit 8adee3c (tt 1.49, slow 1.19) the fast crossing fell on a steep part (2.03 mV/ps), and in the
+cut of 739aa65 on a flat one (1.07): the fast figure moves with the offset, not only with the gain.
+Other figures at tt, extracted (schematic): cin 9.7 (5.0) fF at vco_p, worst HBT VCE 1.64 (1.69) V,
+hold share 0.82 (0.83), output common mode 1.62 (1.61) V. The printed reset_residual (0.24 tt, 0.33
+slow, 0.23 fast) is not comparable with the schematic's 0.05: it divides by the held value at the
+phase just past the zero crossing, which is small on the extracted cell (3.8-7.5 mV); the residual
+itself is 1.2-1.7 mV against 0.8 mV on the schematic at tt.
 
 **Failures met, causes and fixes.**
 - DRC M1.d (Metal1 area) at the 0.3/10 um keepers' contacts (Magic draws a pad under the minimum
@@ -175,21 +191,108 @@ by the held value at the phase just past the zero crossing, which is small on th
   with in-phase neighbours side by side (samp|so, sd|sampb) and an empty row between so and sd, Mip
   drawn source-drain-source so that sampb is its middle strip away from the gate's drop, and sources on
   a body supply dropped onto the tie strip instead of the channel: so 11, sd 12, sampb 9, bp/bn 6.5 fF,
-  kpd 1.49 mV/ps at tt. A VSS shield row between so and sd instead of the empty row gave 1.48; a
-  channel pitch of 1.6 um gave 1.43 (longer drops), 0.9 um 1.50.
+  kpd 1.49 mV/ps at tt (1.19 slow, 2.03 fast). A VSS shield row between so and sd instead of the
+  empty row gave 1.48; a channel pitch of 1.6 um gave 1.43 (longer drops), 0.9 um 1.50 (kept 1.2).
+  Then: the four steering capacitors hung right under their own rows, over the lower tracks (1.60);
+  the channel 1 um closer to the row and the steering capacitors ordered Ckd Cfd Cfo Cko, so that
+  so's and sd's plates are apart and Ckd is nearest the inverter (1.80 tt, 1.33 slow); the steering
+  drops and tracks at the minimum width (1.83); xp and xn in fixed rows one apart (slow 1.37); the
+  core's drops (xp, xn, bp, bn) at the minimum width: 1.90 tt, 1.39 slow, 1.24 fast. Separating
+  out_p and out_n by one row gave 1.78 at tt against 1.80 (not kept): their coupling (9-11 fF) is
+  mostly inside the equaliser Mre, whose strips alternate out_p/out_n. Moving the sampling
+  capacitors left so that the steering ones sit under the sample inverter (sampb 6.6, so 8.0, sd 10.8
+  fF) gave 1.40 at slow and 1.01 at fast, where the crossing fell on the start of the flat part (not
+  kept).
 
-**Open.** kpd on the extracted cell is 1.49 (tt) and 1.19 (slow) mV/ps against the 1.5 floor: the
-steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against the so, sd and
-sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 9-12 fF in this layout.
+**Open at that cut (2026-12-19).** kpd on the extracted cell was 1.90 (tt), 1.39 (slow) and 1.24 (fast) mV/ps against the
+1.5 floor: the steering (so above sd during samp) is fixed by the coupling ratios of Cko/Ckd against
+the so, sd and sampb nodes, which the design sized with 2-3 fF of wiring each and which carry 7.6-9.5
+fF in this layout; at fast the crossing also falls on a flat part of the held-output curve (above).
 A redesign of that ratio is not tried here. One hand run points the way (tt, the extracted netlist
 with Cko and Ckd scaled in area, the two-phase estimate above): 1.51 as drawn, 1.86 with 1.25 x and
 2.07 with 1.5 x the area; at slow the same scaling raised the held output by 16 % and 22 % at two
 phases off the lock point (the slope there was not measured). Whether that holds over the corners
 and what it does to the offset and the reset is a guess until the bench runs on such a design; the
-schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 9-12 fF.
+schematic's Cw_* estimates for so, sd and sampb would first be raised to the extracted 8-10 fF. (That
+hand run was made on the cut with 1.49 mV/ps at tt.)
 
-In the tree, `make layout` builds build/gds/cspd.gds from layout/cspd.tcl, but signoff/ebsc_sampler.toml still
-lists the detector with layout = "" (only noted): its DRC, LVS and the extracted cspd bench above come from a
-local copy of that configuration, which also matched the layout against the schematic less its Cw_* wire
-loads (build/netlists/cspd.lvs.spice) and took bias and refbuf from a plain include of their netlists. Those
-two pieces and the detector's bench join the tree's configuration with the pulse generator's.
+# cspd: the extracted gain met (2026-12-20)
+
+**Configuration.** cells/cspd.sch and cells/pulsegen.sch no longer carry the estimated wire loads
+Cw_*; both layouts are matched against their own schematics (no netlist less Cw_*). The sampler
+configuration signoff/ebsc_sampler.toml lists both layouts and both benches, so in the cspd bench
+(benches/cspd.sp: VCO-like sine through 175 ohm per side, outputs loaded by the 150 fF OTA estimate and
+their wire estimate) the pulse generator that drives samp and rst is extracted too, and bias and refbuf
+come from their schematics (.include of build/netlists/*.sub.spice, which signoff drops where those are
+cells). Runs: `signoff sim signoff/ebsc_sampler.toml cspd --corner C -j 1 --out build/signoff/X`
+(extracted), 2026-12-20. Each run reads kpd as the chord between the two sweep points (7.8 ps apart)
+that bracket the held output's zero crossing of positive slope.
+
+**Baseline: what failed.** The layout of the previous section (Cko/Ckd 4.08 um), driven by the
+extracted pulse generator with Cd 3.5 um: kpd 1.30 mV/ps at slow and 2.90 at fast (tt not run). At
+slow the window at the detector was 104 ps (samp_width_ps), against the 62.5 ps half period, and the
+held output against the edge time a near-sine of 28 mV peak. Cause of the window, seen:
+docs/notes/pulsegen.md (the Cw_* loads on pn and pb, now gone, had narrowed the pulse by 16 ps).
+
+**Attempts** (kpd in mV/ps, extracted; the sweep's held-output peak in brackets):
+
+| attempt | slow | fast | tt |
+|---|---|---|---|
+| 0: as above (Cko/Ckd 4.08 um, Cd 3.5 um) | 1.30 (28 mV) | 2.90 (54 mV) | - |
+| 1: Cko/Ckd 5.0 um (1.5 x area), Cd 3.5 um | 1.04 (25 mV), offset 7.6 ps | - | - |
+| 2: Cko/Ckd 4.08 um, Cd 3.2 um (window 80 / 48 ps at slow / fast) | 1.50 (27 mV) | 1.47 (46 mV) | - |
+| 3: Cko/Ckd 4.56 um (1.25 x area), Cd 3.2 um (kept) | 1.70 (30 mV) | 2.24 (50 mV) | 2.09 (39 mV) |
+
+- Attempt 1 lowered the gain at slow: the held output's peak fell by 10 % and the zero crossing moved
+  from 15.2 to 7.6 ps of offset. With the 104 ps window the larger coupling did not give more steered
+  charge; why it gave less was not traced (no waveform saved: a guess is that the larger swing on so
+  and sd during a window longer than the half period steers part of the opposite half-cycle too).
+- Attempt 2 (the window only): slow rose to 1.50 (the floor, by 0.2 %), fast fell to 1.47. At fast
+  the held output's slope per sweep step was 2.0, 2.4, then 1.46 mV/ps right past the crossing (at
+  +10 ps of offset) and 1.17 after it: the crossing falls where the curve flattens, as in the cut of
+  739aa65 (previous section). The chord there, not the peak (46 mV), set the figure.
+- Attempt 3: Cko and Ckd 1.25 x in area (4.56 um, about 32 fF against 25), so that samp and sampb
+  couple about the swing onto so and sd that the design set with 2-3 fF of wiring per node, now that
+  the drawn nodes carry 9.7 (so), 9.5 (sd) and 7.7 fF (sampb) (Magic, capacitance only). Met at every
+  corner. The layout keeps the order Ckd Cfd Cfo Cko under the steering rows; the pair, the cascodes
+  and the A B B A sampling capacitors are as before; DRC no violation, LVS 47 devices and 10 ports.
+
+Figures of attempt 3, extracted (tt / slow / fast): kpd 2.09 / 1.70 / 2.24 mV/ps, offset 11.8 / 10.3 /
+11.0 ps, samp width at the detector 63.2 / 79.3 / 47.7 ps, c_eff 538 / 586 / 489 fF, i_eff / I_tail
+1.25 / 1.27 / 1.08, cin at vco_p 9.7 / 10.5 / 9.0 fF, worst HBT VCE 1.67 / 1.63 / 1.71 V, output common
+mode 1.62 / 1.53 / 1.70 V, hold share 0.80 / 0.71 / 0.86. The printed reset_residual (717 at tt, 0.18
+slow, 0.11 fast) divides by the held value at the sweep point just past the crossing, which at tt is
+the crossing itself (0.00 mV): it says nothing there.
+
+**A bench fault found on the way.** At tt the first run of attempt 3 printed no gain ("no single zero
+crossing of positive slope found: nz = 0"): the crossing fell between the sweep's last point (+4.0 ps,
+-16.3 mV) and its first (+11.8 ps, 0.00 mV), and the search looked only at points k, k+1 inside the
+array. The sweep closes on itself (360 degrees in 16 steps), so benches/cspd.sp now also takes the
+pair (last, first); the rerun gave 2.09 mV/ps. tests/test_cspd_search.py runs the deck's own search
+lines in ngspice on known sine sweeps (a crossing inside the sweep, one between the last and the first
+point, doubled and sign-swapped values, no crossing); the former search fails its wrap case.
+
+**The schematic alone (main configuration).** `signoff sim signoff/ebsampleclock.toml cspd --corner C
+--samples 0 -j 1` (every block as its schematic, the same devices, 2026-12-20): kpd 0.87 mV/ps at tt
+(offset 9.7 ps, held-output peak 21.8 mV) and 0.09 at slow (offset 3.2 ps, peak 2.4 mV), 1.96 at fast (offset 10.0 ps, peak 40.2 mV); rows
+detector_gain and detector_offset there are quoted (stretch) and were printed. Cause, seen in the
+same runs: the schematic pulse generator's pulse at the detector is 41.0 ps (tt) and 36.6 ps (slow)
+wide (33.3 ps at fast) against 63.2, 79.3 and 47.7 ps extracted, since its window is sized on its extracted wiring
+(docs/notes/pulsegen.md). A first run of that bench (with the eight mismatch samples of row
+detector_offset_sigma) started before the search fix above and printed no gain at tt for the nominal
+run and six of the samples; it was stopped, and the slow one with it.
+
+**Open.** The fast figure rests on where the crossing falls on a held-output curve that flattens
+just past it (attempt 2): an offset moved by a few ps could bring the chord back near 1.5. The offset
+(about 11 ps at every corner, untrimmed) is quoted, not limited. The window's corner spread (48-80 ps)
+is the pulse generator's (docs/notes/pulsegen.md).
+
+**Sign-off run of the sampler configuration** (`PATH=$PWD/build/venv/bin:$PATH signoff run
+signoff/ebsc_sampler.toml -j 2`, tree of commit 675ebb2 plus header text, 2026-12-20, 3 min 40 s):
+SIGNOFF PASS. lock, drc (no violation on either cell), lvs (cspd 47 devices and 10 ports, pulsegen 56
+and 6), pex (cspd 409.8 fF, pulsegen 126.4 fF of wiring), spec: sampling_window 47.9-79.8 ps (worst
+slow), detector_gain_drawn 1.70-2.24 mV/ps (worst slow), detector_offset_drawn 10.3-11.8 ps (quoted);
+faults: the layout fault tests/faults/cspd_tail_unit_short.patch (the tail drawn with eight units for
+nine) was "caught by lvs:cspd: XMt is sg13_lv_nmos W=90 L=0.5 in the schematic and W=80 L=0.5 in the
+layout". Areas: cspd 18891 um2, pulsegen 6058 um2. Rerun on commit 26316da (headers and notes only
+since): SIGNOFF PASS with the same figures.
