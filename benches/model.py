@@ -140,6 +140,26 @@ def expand(deck, ports):
     return "\n".join(out) + "\n"
 
 
+FAILED = re.compile(r"(?i)^\s*error|timestep too small|aborted|no such vector|meas\w* .*fail|fail\w* .*meas|"
+                    r"simulation\(s\) aborted")
+SINGULAR = re.compile(r"(?i)singular matrix")
+STEPPED = re.compile(r"(?i)(gmin|source) stepping completed")
+
+
+def failed_lines(text):
+    """The lines of an ngspice log that void its run. A "singular matrix" warning counts unless ngspice's gmin or
+    source stepping completed after it: the stepping warns so on its way (seen on the extracted detector's
+    series-resistor nodes at slow) and then finds the solution that the analyses use."""
+    lines = text.split("\n")
+    bad = []
+    for index, line in enumerate(lines):
+        if FAILED.search(line):
+            bad.append(line)
+        elif SINGULAR.search(line) and not any(STEPPED.search(later) for later in lines[index + 1:]):
+            bad.append(line)
+    return bad
+
+
 class Runner:
     """ngspice runs in $SIGNOFF_DIR with signoff's header and cells."""
 
@@ -185,9 +205,7 @@ class Runner:
             done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                   cwd=self.folder, env=self.env)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n")
-               if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix|no such vector|"
-                            r"meas\w* .*fail|fail\w* .*meas|simulation\(s\) aborted", line)]
+        bad = failed_lines(text)
         if done.returncode != 0 or bad:
             raise BenchError(f"ngspice run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
         return text

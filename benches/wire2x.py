@@ -177,7 +177,8 @@ def detector(folder, header, netlist, tag):
     try:
         return printed(text, "kpd_mv_per_ps")
     except measure.MeasureError as error:
-        sys.exit(f"wire2x.py: the detector run {tag}: {error}; see {log}")
+        said = re.findall(r"(?m)^no single zero crossing.*$", text)      # the deck's own words, where it gave them
+        sys.exit(f"wire2x.py: the detector run {tag}: {said[0] if said else error}; see {log}")
 
 
 def pulse_run(folder, header, netlist, tag, vdd):

@@ -351,3 +351,15 @@ def test_thevenin_of_the_preset():
         fit.thevenin(0.9, -75e-6, 0.3, 75e-6)
     with pytest.raises(fit.FitError):
         fit.thevenin(0.3, float("nan"), 0.9, 75e-6)
+
+
+def test_failed_lines_singular_matrix_only_without_a_completed_stepping():
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xd.n1\n\n"
+               "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n")
+    assert bench.failed_lines(stepped) == []
+    stuck = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node xd.n1\nNo. of Data Rows : 1\n"
+    assert bench.failed_lines(stuck) == ["Warning: singular matrix:  check node xd.n1"]
+    assert bench.failed_lines("Error: measure  vh  find(AT) : out of interval\nNote: Dynamic gmin stepping completed\n") \
+        == ["Error: measure  vh  find(AT) : out of interval"]
+    assert bench.failed_lines("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]
+    assert bench.failed_lines("No. of Data Rows : 12\nngspice-45 done\n") == []

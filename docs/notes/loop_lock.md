@@ -178,3 +178,34 @@ after the refbuf's /4 moved to its own clock inverter (docs/notes/refbuf.md):
 - slow, 32: 27.3 ps, 1.62 ppm, spur -74.7 dBc (50 steps per cycle), op stage 1 (the guided stage served this
   time); slow, 31: 27.1 ps, 7.64 ppm, spur -80.3 dBc, op stage 4 (the forced start).
 bench_minutes 21.5-28.6 with 7 to 9 other simulations on the machine.
+
+## The loop on the extracted drawn blocks at slow (250 ns, 2026-12-20, extracted pulsegen and cspd)
+signoff/ebsampleclock.toml gives pulsegen and cspd their layouts (build/gds/CELL.gds, `make layout`), so
+bench loop simulates the netlists that signoff extracts with Magic (capacitance only; pulsegen 139.9 fF of
+wiring in 115 capacitors, cspd 409.1 fF in 294), the other eleven cells as schematics. The drawn pulse
+generator still carries the schematic's six Cw_* estimates as drawn MIMs (signoff/pending,
+pulsegen_wireloads). Run: `signoff sim signoff/ebsampleclock.toml loop --corner slow -j 1 --out
+build/signoff/x-loop-slow` (both ratios, one after the other), 01:32-02:29 UTC, 4 to 14 other
+simulations on the machine:
+- ratio 32: band 3, vinit 0.57888 V (0.486 V on the schematic in the run above: the extracted detector
+  inputs and wiring load the tank), Kvco 218 MHz/V, preset error -53.2 ppm, op stage 4 (the forced
+  start); start error 24.6 ps; freq_error 9.37 ppm (row lock_corners: met, 0.63 ppm to spare); power
+  26.74 mW; ref_spur -72.2 dBc at 50 steps per cycle (row ref_spur, at most -42: met; stretch -45: met;
+  -74.7 to -75.3 dBc on the schematic); no helper pulse and dz high over the last 16 cycles; phase drift
+  over the last 16 cycles -0.65 ps; bench_minutes 24.43.
+- ratio 31 (a design point at slow: row lock_ratio31 is held at tt): band 8, vinit 0.55991 V, two preset
+  corrections, op stage 4; start error 24.9 ps;
+  freq_error 8.30 ppm; ref_spur -75.7 dBc; bench_minutes 32.33.
+
+**Cost per step.** The closed-loop runs took the same number of steps as on the schematic (100742 and 97504
+rows against 100743 and 97503) in 919 s and 980 s: 9.1 and 10.1 ms per step, against 9.6 to 10.2 ms in
+the schematic runs of 2026-12-19 at another machine load. At equal load the extracted netlists cost more:
+the closed-loop deck of the ratio-31 run cut to its first 30 ns (build/stepcost/ext.sp and sch.sp, the
+forced start without the two blocks' inner nodes, `rusage`), run by hand one after the other twice with
+the extracted and with the schematic pulsegen and cspd: 11704 accepted steps in each, 3478 against 3183
+equations, transient time 111.3 / 95.8 s extracted against 87.4 / 76.9 s schematic (load 10 to 14): 25
+to 27 % more per step, 8.2-9.5 against 6.6-7.5 ms. The bench's other runs (tank, holdover with the
+failed operating-point stages, timing) took 9 minutes at ratio 32 and 16 minutes at ratio 31 (two preset
+corrections, aided and power-up stages). bench_minutes 24.4 at ratio 32 is within the 25 minutes only
+just, on a loaded machine; the ratio-31 run at 32.3 is over it, mostly in its preset runs. An idle core
+was not available to measure.

@@ -22,7 +22,7 @@ schematic's six estimated wire loads Cw_* (on r1, x, xe, xdd, pn, pb) as drawn M
    - original netlists: sampling pulse at the detector 1.15 V peak, 84.2 ps wide at VDD/2;
      kpd_1x_mv_per_ps 1.552 (offset 12.9 ps, c_eff 586 fF);
    - wiring doubled: the sampling pulse peaks at 0.243 V, under VDD/2 (0.57 V): the detector takes no
-     sample. The bench exits with that message: neither wire2x.kpd_mv_per_ps nor wire2x.ref_spur_dbc is
+     sample. The bench exits with that message (bench run 2 min): neither wire2x.kpd_mv_per_ps nor wire2x.ref_spur_dbc is
      printed. (A first version of the bench ran the detector deck directly and failed on its measures
      `ts1`/`ts2` "out of interval", the sign that samp never crossed VDD/2; the pulse run was added so the
      bench says so.)
@@ -57,10 +57,18 @@ schematic's six estimated wire loads Cw_* (on r1, x, xe, xdd, pn, pb) as drawn M
    past the deck's 2.8 ns end (samp comes about 0.3 ns later): the bench's detector runs are 3.6 ns
    long since.
 
+4. The closed loop on the doubled netlist (hand run of benches/loop.py at slow, ratio 32, with
+   $SIGNOFF_NETLIST the bench's cells_wire2x.spice: build/wire2x-loop/run.sh, 2026-12-20): the tank runs
+   chose band 3 as extracted, and the holdover runs needed vctrl 0.661 then 0.653 V (0.579 V as
+   extracted: the doubled wiring on the detector's inputs loads the tank). The timing run then stopped
+   with "the sampling pulse never rises": no sampling instant, so no reference alignment and no
+   closed-loop run. No spur figure exists for doubled wiring.
+
 **For the datasheet (slow, extracted, 2026-12-20).** With the drawn blocks' wire capacitance doubled the
-detector gain does not move by a percentage: it is lost. The gain falls by 46 % at 1.25x (1.55 -> 0.84
-mV/ps), is flat at 1.5x and the sampling pulse no longer reaches VDD/2 from about 1.6x on. The reference
-spur with doubled wiring is given below from a hand run of the closed loop on the doubled netlist.
+detector gain does not move by a percentage: it is lost, and with it the sampling loop, so the reference
+spur has no figure. The gain falls by 46 % at 1.25x (1.55 -> 0.84 mV/ps), is flat at 1.5x, and the
+sampling pulse no longer reaches VDD/2 from about 1.6x on. The spur as extracted (1x) is -72.2 dBc at
+ratio 32 and -75.7 dBc at ratio 31 (docs/notes/loop_lock.md, last section).
 
 **Fix (open).** The margin lies in the pulse generator's output chain (pa -> pb -> samp) and the wiring of
 pa, pb and samp, which belong to the pulse generator's layout and schematic; nothing was changed in this

@@ -1,0 +1,52 @@
+# The main configuration on the extracted drawn blocks
+
+**What changed.** signoff/ebsampleclock.toml (kind models) gives the two drawn cells their layouts:
+`[[cell]] pulsegen` with layout build/gds/pulsegen.gds and `[[cell]] cspd` with layout build/gds/cspd.gds
+(both from `make layout`, which `make signoff` and .ci/run run before signoff). In kind models a cell's
+layout key makes every bench that holds the cell simulate the netlist that signoff extracts from the GDS
+with Magic (capacitance only: flat, the schematic's port order, the schematic's net names where the
+match found them, x1/n as x1_n); `$SIGNOFF_NETLIST` of a command bench (loop, model, agreement, wire2x)
+then holds the two extracted .subckt first and the other cells' schematics after them.
+`signoff sim ... --schematic` runs the schematics instead. Extraction takes about a second per cell.
+
+Extracted wiring (this branch's layouts): pulsegen 139.9 fF in 115 capacitors, cspd 409.1 fF in 294.
+
+## Failures met and fixes
+
+- **cspd bench: `no such vector as 'v(xd.rstn)'`** (`signoff sim signoff/ebsampleclock.toml cspd --corner tt
+  -j 1 --out build/signoff/x-cspd`, 2026-12-20, first try). Seen in the extracted netlist
+  (build/signoff/x-cspd/netlists/cspd.spice): no net had a schematic name but the ports (net_109_71_0_025
+  and the like). Cause, seen in `signoff extract signoff/ebsampleclock.toml cspd`: the layout did not match
+  build/netlists/cspd.spice, which holds the schematic's estimated wire loads Cw_* (13 cap_cmim in the
+  layout, 18 in the schematic), so the match named no inner net. Fix: cspd's `schematic` is
+  build/netlists/cspd.lvs.spice, the netlist less XCw_* (a Makefile rule, built by `make layout`), as the
+  detector's own configuration did. The extracted circuit is the same either way (80 devices, 294 wire
+  capacitors, 409.076 fF in both extractions); only the names differ. The pulse generator's layout still
+  draws its Cw_* (signoff/pending, pulsegen_wireloads), so it matches its plain schematic.
+- **model bench at slow: `singular matrix: check node xd.net_158_0_17`** (`signoff sim
+  signoff/ebsampleclock.toml model --corner slow -j 1 --out build/signoff/x-model-slow`, both ratios, in
+  run cspd_noise). Seen in its log: the warning comes twice during ngspice's dynamic gmin stepping of the
+  operating point, each time followed by "Dynamic gmin stepping completed", and every analysis then wrote
+  its data rows. The node is the middle of two series rppd segments of the drawn bias resistor (X31, X69 in
+  the extracted cspd), which the schematic draws as one device. benches/model.py counted any "singular
+  matrix" line as a failed run. Fix: such a warning voids a run only where no completed gmin or source
+  stepping follows it (failed_lines(), tested), as benches/loop.py already reads it.
+
+## Runs on the extracted blocks (2026-12-20; other cells schematic; machine shared with 4-14 other simulations)
+
+| bench, corner | command (all `signoff sim signoff/ebsampleclock.toml ... -j 1`) | figures |
+| --- | --- | --- |
+| cspd, tt | `cspd --corner tt --samples 0 --out build/signoff/x-cspd` | kpd 2.350 mV/ps, offset 14.16 ps, samp width 68.0 ps, c_eff 538 fF, hold share 0.794 (README, schematic: kpd 2.368) |
+| cspd deck, slow | inside bench wire2x (`wire2x --corner slow --out build/signoff/x-wire2x-slow`) | kpd 1.552 mV/ps, offset 12.9 ps, samp width 84.1 ps, c_eff 586 fF (README, schematic: 1.817) |
+| model, tt | `model --corner tt --out build/signoff/x-model-tt` | bandwidth 5.49 / 6.28 MHz (ratio 31 / 32; schematic 6.43 / 7.37), phase margin 72.3-73.2 deg, jitter 0.125-0.136 ps (estimate), cold start 22.6-23.1 us, relock 2.45-2.50 us, model's kpd 2.42 / 2.52 mV/ps; 2.9 min |
+| model, slow | `model --corner slow --out build/signoff/x-model-slow` (after the fix above) | bandwidth 3.51 / 3.66 MHz: **missed** (at least 4; schematic 4.45 / 4.81), phase margin 75.1-75.2 deg, jitter 0.165-0.171 ps (estimate), cold start 23.1-23.3 us, relock 2.59-2.70 us, model's kpd 1.77 / 1.75 mV/ps |
+| model, fast | `model --corner fast --out build/signoff/x-model-fast` | bandwidth 3.92 / 5.41 MHz: **missed** at ratio 31 (schematic 5.09 / 6.53), relock 4.144 / 2.48 us: **missed** at ratio 31 (at most 4; schematic 3.15), phase margin 73.0-73.6 deg, jitter 0.122-0.142 ps (estimate), cold start 23.0-23.2 us, model's kpd 1.93 / 2.40 mV/ps |
+| loop, slow | `loop --corner slow --out build/signoff/x-loop-slow` | ref_spur -72.2 dBc, lock 9.37 ppm (ratio 32); docs/notes/loop_lock.md, last section |
+| wire2x, slow | `wire2x --corner slow --out build/signoff/x-wire2x-slow` | no figure: the sampling pulse is lost with the wiring doubled (docs/notes/wire2x.md) |
+
+**Cause of the misses** (bandwidth at slow and fast ratio 31, relock at fast ratio 31): the extracted
+detector's gain. The model's bandwidth goes with Kpd; its measured Kpd on the extracted cells is 0.7-0.9x
+of the schematic's at the same corner, and the rows that had 0.45-1.1 MHz of margin on the schematic
+(slow, fast ratio 31) lose it. Raising the extracted detector gain is the drawn detector's open work
+(signoff/pending, ebsc_sampler:spec:detector_gain_drawn); no limit and no loop parameter was changed here.
+The rows stand in signoff/pending with these figures.
