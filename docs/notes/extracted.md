@@ -38,15 +38,21 @@ Extracted wiring (this branch's layouts): pulsegen 139.9 fF in 115 capacitors, c
 | --- | --- | --- |
 | cspd, tt | `cspd --corner tt --samples 0 --out build/signoff/x-cspd` | kpd 2.350 mV/ps, offset 14.16 ps, samp width 68.0 ps, c_eff 538 fF, hold share 0.794 (README, schematic: kpd 2.368) |
 | cspd deck, slow | inside bench wire2x (`wire2x --corner slow --out build/signoff/x-wire2x-slow`) | kpd 1.552 mV/ps, offset 12.9 ps, samp width 84.1 ps, c_eff 586 fF (README, schematic: 1.817) |
-| model, tt | `model --corner tt --out build/signoff/x-model-tt` | bandwidth 5.49 / 6.28 MHz (ratio 31 / 32; schematic 6.43 / 7.37), phase margin 72.3-73.2 deg, jitter 0.125-0.136 ps (estimate), cold start 22.6-23.1 us, relock 2.45-2.50 us, model's kpd 2.42 / 2.52 mV/ps; 2.9 min |
-| model, slow | `model --corner slow --out build/signoff/x-model-slow` (after the fix above) | bandwidth 3.51 / 3.66 MHz: **missed** (at least 4; schematic 4.45 / 4.81), phase margin 75.1-75.2 deg, jitter 0.165-0.171 ps (estimate), cold start 23.1-23.3 us, relock 2.59-2.70 us, model's kpd 1.77 / 1.75 mV/ps |
-| model, fast | `model --corner fast --out build/signoff/x-model-fast` | bandwidth 3.92 / 5.41 MHz: **missed** at ratio 31 (schematic 5.09 / 6.53), relock 4.144 / 2.48 us: **missed** at ratio 31 (at most 4; schematic 3.15), phase margin 73.0-73.6 deg, jitter 0.122-0.142 ps (estimate), cold start 23.0-23.2 us, model's kpd 1.93 / 2.40 mV/ps |
+| model, tt | `model --corner tt --out build/signoff/x-model-tt` | bandwidth 5.49 / 6.28 MHz (ratio 31 / 32), phase margin 72.3-73.2 deg, jitter 0.125-0.136 ps (estimate), cold start 22.6-23.1 us, relock 2.45-2.50 us, the model's kpd 2.42 / 2.52 mV/ps; 2.9 min |
+| model, slow | `model --corner slow --out build/signoff/x-model-slow` (after the fix above) | bandwidth 3.51 / 3.66 MHz: **missed** (at least 4), phase margin 75.1-75.2 deg, jitter 0.165-0.171 ps (estimate), cold start 23.1-23.3 us, relock 2.59-2.70 us, the model's kpd 1.77 / 1.75 mV/ps |
+| model, slow, schematic | `model --corner slow --schematic --out build/signoff/x-model-slow-sch` | bandwidth 4.77 / 5.07 MHz, phase margin 73.5-73.9 deg, jitter 0.150-0.159 ps, cold start 22.5-22.9 us, relock 2.51-2.70 us, the model's kpd 2.14 / 2.15 mV/ps |
+| model, fast | `model --corner fast --out build/signoff/x-model-fast` | bandwidth 3.92 / 5.41 MHz: **missed** at ratio 31, relock 4.144 / 2.48 us: **missed** at ratio 31 (at most 4), phase margin 73.0-73.6 deg, jitter 0.122-0.142 ps (estimate), cold start 23.0-23.2 us, the model's kpd 1.93 / 2.40 mV/ps |
+| model, fast, schematic | `model --corner fast --schematic --out build/signoff/x-model-fast-sch` | bandwidth 6.11 / 7.80 MHz, relock 2.99 / 2.34 us, phase margin 70.8-72.4 deg, jitter 0.110-0.123 ps, cold start 22.8-23.3 us, the model's kpd 2.79 / 3.16 mV/ps |
+| agreement, tt | `agreement --corner tt --out build/signoff/x-agree-tt` (MODEL_BENCH_PARALLEL=1) | step_error 12.2 % (at most 20; 6.4 % on the schematic at commit 889dea7), start error 24.6 ps, band 10 |
+| agreement, fast | `agreement --corner fast --out build/signoff/x-agree-fast` (MODEL_BENCH_PARALLEL=1) | step_error 17.8 % (19.1 % on the schematic at 889dea7), start error 23.9 ps, band 20 |
 | loop, slow | `loop --corner slow --out build/signoff/x-loop-slow` | ref_spur -72.2 dBc, lock 9.37 ppm (ratio 32); docs/notes/loop_lock.md, last section |
 | wire2x, slow | `wire2x --corner slow --out build/signoff/x-wire2x-slow` | no figure: the sampling pulse is lost with the wiring doubled (docs/notes/wire2x.md) |
 
-**Cause of the misses** (bandwidth at slow and fast ratio 31, relock at fast ratio 31): the extracted
-detector's gain. The model's bandwidth goes with Kpd; its measured Kpd on the extracted cells is 0.7-0.9x
-of the schematic's at the same corner, and the rows that had 0.45-1.1 MHz of margin on the schematic
-(slow, fast ratio 31) lose it. Raising the extracted detector gain is the drawn detector's open work
-(signoff/pending, ebsc_sampler:spec:detector_gain_drawn); no limit and no loop parameter was changed here.
-The rows stand in signoff/pending with these figures.
+**Cause of the misses** (bandwidth at slow and at fast ratio 31, relock at fast ratio 31), seen in the model
+bench's own figures: the extracted detector's gain. The model's measured Kpd on the extracted cells is 0.82x
+of the schematic's at slow (1.77 / 1.75 against 2.14 / 2.15 mV/ps) and 0.69 / 0.76x at fast (1.93 / 2.40
+against 2.79 / 3.16), and its bandwidth follows (0.72-0.74x at slow, 0.64 / 0.69x at fast); relock at fast
+ratio 31 is the slowest loop of the six points. Raising the extracted detector gain is the drawn
+detector's open work (signoff/pending, ebsc_sampler:spec:detector_gain_drawn); no limit and no loop
+parameter was changed here. The rows stand in signoff/pending with these figures, and the fault
+lpf_half_r, aimed at row bandwidth, with them. The agreement at slow was not run on the extracted blocks.

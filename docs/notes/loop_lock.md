@@ -200,9 +200,10 @@ simulations on the machine:
 **Cost per step.** The closed-loop runs took the same number of steps as on the schematic (100742 and 97504
 rows against 100743 and 97503) in 919 s and 980 s: 9.1 and 10.1 ms per step, against 9.6 to 10.2 ms in
 the schematic runs of 2026-12-19 at another machine load. At equal load the extracted netlists cost more:
-the closed-loop deck of the ratio-31 run cut to its first 30 ns (build/stepcost/ext.sp and sch.sp, the
-forced start without the two blocks' inner nodes, `rusage`), run by hand one after the other twice with
-the extracted and with the schematic pulsegen and cspd: 11704 accepted steps in each, 3478 against 3183
+the closed-loop deck of the ratio-31 run (its loop.sp) cut to its first 30 ns with `rusage everything`,
+its forced start without the two blocks' inner nodes, once on its own cells.spice and once with the two
+extracted .subckt replaced by build/netlists/pulsegen.sub.spice and cspd.sub.spice and the five kit gates
+they use (hand runs, build/stepcost/), run one after the other twice: 11704 accepted steps in each, 3478 against 3183
 equations, transient time 111.3 / 95.8 s extracted against 87.4 / 76.9 s schematic (load 10 to 14): 25
 to 27 % more per step, 8.2-9.5 against 6.6-7.5 ms. The bench's other runs (tank, holdover with the
 failed operating-point stages, timing) took 9 minutes at ratio 32 and 16 minutes at ratio 31 (two preset

@@ -23,22 +23,24 @@ schematic's six estimated wire loads Cw_* (on r1, x, xe, xdd, pn, pb) as drawn M
      kpd_1x_mv_per_ps 1.552 (offset 12.9 ps, c_eff 586 fF);
    - wiring doubled: the sampling pulse peaks at 0.243 V, under VDD/2 (0.57 V): the detector takes no
      sample. The bench exits with that message (bench run 2 min): neither wire2x.kpd_mv_per_ps nor wire2x.ref_spur_dbc is
-     printed. (A first version of the bench ran the detector deck directly and failed on its measures
+     printed. Rerun with the final bench at 03:22 UTC: the same figures. (A first version of the bench ran the detector deck directly and failed on its measures
      `ts1`/`ts2` "out of interval", the sign that samp never crossed VDD/2; the pulse run was added so the
      bench says so.)
 
 2. Cause, seen (hand run of the detector deck's circuit at phase 0, 1 ps step, v(samp) and the pulse
-   generator's inner nets saved: build/signoff/x-wire2x-slow/spec/wire2x/slow/diag/pg_1x.txt, pg_2x.txt),
+   generator's inner nets saved: build/wire2x-diag/pg_1x.txt and pg_2x.txt, from the bench run's cells.spice
+   and cells_wire2x.spice; rerun at 03:24 UTC with the same figures),
    VDD/2 crossings after the reference edge at 0.2 ns, original -> doubled:
    - the delay chain is slower: x rises at 1600 -> 1878 ps, the detector's reset rst ends at 1576 -> 1867 ps;
    - the window itself survives: the NAND output pn is low for 104 ps -> 112 ps;
    - the output buffer chain loses it: pa peaks at 1.03 -> 0.92 V, pb dips only to 0.16 -> 0.46 V, and
-     samp peaks at 1.15 -> 0.24 V. The last two inverters (12/6 and 24/12 um) with their doubled wiring
-     and the detector's input load do not pass a 100 ps pulse at slow.
+     samp peaks at 1.15 -> 0.24 V: each of the three inverters after the NAND (8/4, 12/6, 24/12 um) swings
+     less than the one before, so that chain, with its doubled wiring and the detector's input load, does
+     not pass a 100 ps pulse at slow.
 
 3. How fast it goes (hand runs with benches/wire2x.py's doubler at other factors, its pulse and detector
-   runs; build/wire2x-sweep/sweep.py and
-   build/signoff/x-wire2x-slow/spec/wire2x/slow/diag/sweep.py, slow):
+   runs; build/wire2x-sweep/sweep.py for the detector gain at 1.25 and 1.5x; the pulse alone at every
+   factor from a like hand script whose folder the bench's rerun emptied, figures from its printout; slow):
 
    | wire factor | samp peak V | samp width ps (VDD/2) | kpd mV/ps |
    | --- | --- | --- | --- |
