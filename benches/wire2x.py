@@ -27,6 +27,7 @@ ref_spur_dbc at the same corner (docs/notes/loop_lock.md).
 
 Run time: the closed loop dominates, 30 to 45 minutes at slow on one core (as bench loop), plus two
 detector runs of 2 to 5 minutes and two pulse runs of seconds. CI runs it once, at slow, beside bench loop.
+While the doubled copy's sampling pulse is lost (2026-12-20, docs/notes/wire2x.md) it stops after 2 minutes.
 
 A missing netlist, a drawn cell that is absent or has no wire capacitor, a capacitor whose value is not a
 plain number, or a failed simulation exits non-zero.
