@@ -13,7 +13,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
+.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset flow loop-long loop-spur-check \
         bench-vco bench-cspd bench-outbuf bench-loop
 
 all: netlists
@@ -93,6 +93,11 @@ logic: setup
 reset: setup
 	$(PYTHON) tb/run_reset.py
 
+# The logic through the kit's stock OpenROAD flow on IHP SG13G2 (flow/run.sh, two threads): every output under
+# build/flow, then the figures of the flow's own reports (the bench flow of $(CONFIG) runs the same script).
+flow:
+	bash flow/run.sh
+
 # The closed loop at tt run 400 ns (the sign-off's run is 250 ns), to show that the lock holds; for the record.
 loop-long: netlists setup
 	LOOP_TSTOP_NS=400 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
@@ -106,6 +111,16 @@ loop-spur-check: netlists setup
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md
+
+# The datasheet's generated tables (both configurations' values) and its two plots, from the last
+# `make signoff` (build/signoff/NAME/spec/); the plots name the run by the commit and the values' time.
+.PHONY: datasheet
+SHEET_RUN = signoff run ebsampleclock, commit $(shell git rev-parse --short=10 HEAD), \
+    $(shell date -u -r build/signoff/ebsampleclock/spec/values.csv '+%Y-%m-%d %H:%M' 2>/dev/null) UTC
+datasheet: setup
+	$(PYTHON) docs/make_datasheet.py docs/datasheet.md
+	$(PYTHON) docs/plot_tuning.py build/signoff/ebsampleclock/spec/vco docs/tuning_curves.png --run "$(SHEET_RUN)"
+	$(PYTHON) docs/plot_phase_noise.py build/signoff/ebsampleclock/spec/model docs/phase_noise.png --run "$(SHEET_RUN)"
 
 clean:
 	rm -rf build

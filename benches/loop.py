@@ -24,17 +24,20 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 
 Every run starts from the circuit's own operating point (vctrl preset by .ic; the tank, balanced at the
 operating point, is started by a 40 ps current kick). Where ngspice finds no operating point, the bench
-tries guesses in stages and last a power-up run at the run's own settings, whose last node voltages force
-the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
+tries guesses in stages and last a power-up run at the run's own settings (with the preset and the
+detector's reset level held by bench resistors in that run alone, POWERUP_HOLDS), whose last node voltages
+force the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
 docs/notes/loop_operating_point.md).
 
 It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
-record, among them bench_minutes, the bench's own run time. Every figure is computed from what ngspice
+record, among them bench_minutes, the bench's own run time, and bench_cpu_minutes, its processor time with its
+ngspice runs (the run time on one idle core). Every figure is computed from what ngspice
 wrote in this run; a failed simulation or a missing or garbled waveform exits non-zero.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -199,6 +202,30 @@ def forced_lines(voltages):
     return [f".ic v({n})={v:.12g}" for n, v in sorted(voltages.items()) if not free.search(n)]
 
 
+# The power-up run's bench holds (power_up(), that run only): the node, and what holds it through 100 ohm.
+# vctrl and the filter's inner plate: the preset (the deck's .ic on vctrl needs a DC state with vctrl there).
+# The detector's held outputs: its own reset level vrst, as its reset switches would hold them. Without a
+# reference no reset comes, and their only DC path, the keepers Mkp/Mkn (cells/cspd.sch), charges them
+# with a time constant of about 2 us at slow: a 400 ns power-up left them at 0.79 V against vrst 1.54 V,
+# and the loop's resets, which share the charge with vrst's 1 pF, took them back by about 50 mV per
+# reference cycle, so the OTA saw a held difference near twice the phase error's over the first ten edges
+# (docs/notes/loop_operating_point.md).
+POWERUP_HOLDS = {"loop": (("xana.vctrl", "{vinit}"), ("xana.xlpf.vz", "{vinit}"),
+                          ("xana.pd_p", "xana.xcspd.vrst"), ("xana.pd_n", "xana.xcspd.vrst"))}
+
+
+def powerup_hold_lines(deck):
+    """Netlist lines of the power-up run's holds of a deck (POWERUP_HOLDS): a bench source at the value
+    and 100 ohm to the node, or 100 ohm straight to the holding node where the value is a node name."""
+    lines = []
+    for k, (node, value) in enumerate(POWERUP_HOLDS.get(deck, ())):
+        if value.startswith("{"):
+            lines += [f"vpuhold{k} puhold{k} 0 {value}", f"rpuhold{k} puhold{k} {node} 100"]
+        else:
+            lines.append(f"rpuhold{k} {value} {node} 100")
+    return lines
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -269,12 +296,21 @@ class Bench:
             control = ["set filetype=ascii", "save all", f"tran {tmax:.4g} {tmax:.4g} 0 {tmax:.4g}", f"write {op_raw}",
                        "destroy all", "delete all", *control]
         failures, guesses = [], None
-        for stage in STAGES:
+        reused = self.reusable(deck, params)
+        for attempt in ("plain", "reused", *STAGES[1:]):
+            # "reused" is the guided stage with the last operating point of this deck at the same band as its
+            # guesses (no op of its own): a holdover, timing or closed-loop run differs from the run before
+            # it in little but vctrl. Where it fails, the guided stage runs with the deck's own op's guesses.
+            stage = "guided" if attempt == "reused" else attempt
+            if attempt == "reused" and not reused:
+                continue
             if stage == "plain" and deck in self.plain_fails:
                 continue               # the plain operating point of this deck failed once already
             if STAGES.index(stage) < self.first_stage.get(deck, 0):
                 continue               # an earlier run of this deck needed a later stage
-            if stage in ("guided", "sparse", "aided") and guesses is None:
+            if attempt == "reused":
+                guesses = reused
+            elif stage in ("guided", "sparse", "aided") and (guesses is None or guesses is reused):
                 guesses = self.guesses(name, deck, params, extra)
             if stage in ("guided", "sparse", "aided") and not guesses:
                 continue               # the aided op failed: no guesses, the same as the plain stage
@@ -295,9 +331,9 @@ class Bench:
                     # ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch: sparse
                     self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
-                failures.append(f"{stage}: {failure}")
-                if not failure.op:
-                    break
+                failures.append(f"{attempt}: {failure}")
+                if not failure.op and attempt != "reused":
+                    break              # the reused guesses are a shortcut: any failure of theirs falls through
                 if stage == "plain":
                     self.plain_fails.add(deck)
                 continue
@@ -311,7 +347,7 @@ class Bench:
             elif stage == "plain" and deck == "tank":
                 self.last_op.pop(deck, None)
             if stage != "plain":
-                print(f"loop.py: run {name}: operating point by stage {stage} ({len(failures)} earlier failed)",
+                print(f"loop.py: run {name}: operating point by stage {attempt} ({len(failures)} earlier failed)",
                       file=sys.stderr)
             break
         else:
@@ -346,6 +382,18 @@ class Bench:
         if done.returncode != 0 or bad:
             op = bool(OP_FAILED.search(text) or "out of memory" in text) and "Initial Transient Solution" not in text
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
+
+    def reusable(self, deck, params):
+        """Guesses for the guided stage that need no op of their own: for the loop deck at the band code of
+        its last run, every node of that run's operating point; for the tank deck, the last tank run's
+        guesses (another band code or control voltage moves the oscillator's and bank's nodes a little,
+        which the guided stage's Newton iterations absorb, or the stage fails and the deck's own op is
+        sought); None otherwise."""
+        if deck == "loop" and self.loop_op and self.loop_op[0] == params.get("band"):
+            return dict(self.loop_op[1])
+        if deck == "tank" and self.last_op.get("tank"):
+            return dict(self.last_op["tank"])
+        return None
 
     def guesses(self, name, deck, params, extra):
         """Node voltages of an operating point of the deck: ngspice's op of the deck alone or, where that fails, an
@@ -422,17 +470,15 @@ class Bench:
         supplies ramping up in 2 ns (pu = 1) at the run's own band, ratio and enables: no reference edge
         (tref past the run), no tank kick (kick = 0: the tank stays balanced), the OTA and the helper off as at
         every run's start, and in the loop deck the control voltage and the filter's inner plate held at the
-        preset by bench sources through 100 ohm (this run only: the preset's .ic needs a DC state with vctrl
-        already there, and uic would start the capacitors' inner nodes at zero). Integrated with gear until
+        preset by bench sources through 100 ohm and the detector's held outputs at its reset level (this run
+        only, POWERUP_HOLDS: the preset's .ic needs a DC state with vctrl already there, uic would start the
+        capacitors' inner nodes at zero, and the held outputs' DC path is too slow for the run). Integrated with gear until
         the bias has started (POWERUP_S). Its last node voltages are the guesses; the run proper takes them as
         initial conditions (forced_lines)."""
         raw = self.folder / f"{name}.powerup.raw"
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
-        held = []
-        if deck == "loop":
-            for k, node in enumerate(("xana.vctrl", "xana.xlpf.vz")):
-                held += [f"vpuhold{k} puhold{k} 0 {{vinit}}", f"rpuhold{k} puhold{k} {node} 100"]
+        held = powerup_hold_lines(deck)
         powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0}
         try:
             self.ngspice(f"{name}.powerup", deck, powerup, control, [*extra, *held], method="gear", klu=False)
@@ -630,6 +676,10 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")
+    # The processor time of the bench and of every ngspice run it waited for (user and system): the run
+    # time on one idle core, where bench_minutes also holds the waits of a loaded machine.
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
