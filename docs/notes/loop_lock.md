@@ -225,12 +225,17 @@ simulations on the machine:
 **Cost per step.** The closed-loop runs took the same number of steps as on the schematic (100742 and 97504
 rows against 100743 and 97503) in 919 s and 980 s: 9.1 and 10.1 ms per step, against 9.6 to 10.2 ms in
 the schematic runs of 2026-12-19 at another machine load. At equal load the extracted netlists cost more:
-the closed-loop deck of the ratio-31 run cut to its first 30 ns (build/stepcost/ext.sp and sch.sp, the
-forced start without the two blocks' inner nodes, `rusage`), run by hand one after the other twice with
-the extracted and with the schematic pulsegen and cspd: 11704 accepted steps in each, 3478 against 3183
+the closed-loop deck of the ratio-31 run (its loop.sp) cut to its first 30 ns with `rusage everything`,
+its forced start without the two blocks' inner nodes, once on its own cells.spice and once with the two
+extracted .subckt replaced by build/netlists/pulsegen.sub.spice and cspd.sub.spice and the five kit gates
+they use (hand runs, build/stepcost/), run one after the other twice: 11704 accepted steps in each, 3478 against 3183
 equations, transient time 111.3 / 95.8 s extracted against 87.4 / 76.9 s schematic (load 10 to 14): 25
 to 27 % more per step, 8.2-9.5 against 6.6-7.5 ms. The bench's other runs (tank, holdover with the
 failed operating-point stages, timing) took 9 minutes at ratio 32 and 16 minutes at ratio 31 (two preset
 corrections, aided and power-up stages). bench_minutes 24.4 at ratio 32 is within the 25 minutes only
 just, on a loaded machine; the ratio-31 run at 32.3 is over it, mostly in its preset runs. An idle core
-was not available to measure.
+was not available to measure. These runs used benches/loop.py as it was before the operating-point reuse of
+the section above (their pre-runs are the older, longer ones). With that reuse the pre-runs fall to about 9
+minutes of processor time at fast; the closed-loop run, 15 minutes on the schematic, would take 25-27 % more
+on the extracted blocks, about 19 minutes, so the whole bench comes to about 28 minutes on the extracted
+blocks: over the 25-minute budget (an estimate from the two measurements, not a run).
