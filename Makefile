@@ -14,7 +14,7 @@ PYTHON     := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset loop-long loop-spur-check \
-        bench-vco bench-cspd bench-outbuf bench-loop
+        bench-vco bench-cspd bench-outbuf bench-loop loop-relock
 
 all: netlists
 
@@ -98,6 +98,11 @@ loop-long: netlists setup
 SPUR_CORNER ?= slow
 loop-spur-check: netlists setup
 	LOOP_SPUR_HALVING=1 signoff sim $(CONFIG) loop --corner $(SPUR_CORNER) --at ratio=32 --out build/sim-loop-spur
+
+# The closed loop at tt from the state that a 1 ms standby and the logic's ALIGN leave (LOOP_START=relock:
+# band held, vctrl drooped by the standby leakage measured in the run, div on ref4), for the record; not in CI.
+loop-relock: netlists setup
+	LOOP_START=relock signoff sim $(CONFIG) loop --corner tt --at ratio=32 -j 1 --out build/sim-loop-relock
 
 readme:
 	$(PYTHON) docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md

@@ -22,6 +22,14 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
    ref_spur_dbc is not printed. The halving check (LOOP_SPUR_HALVING) runs those cycles at 200 and 400
    steps per cycle instead (breakpoints of a dummy PWL source force the finer step there alone).
 
+LOOP_START=relock (make loop-relock, not in CI) starts the closed-loop run from the state that a standby of
+STANDBY_MS and the logic's ALIGN leave instead (relock()): the band held, vctrl drooped from the preset by the
+standby leakage measured in this run (benches/standby.py's leak run: the whole top in standby, vctrl held at
+the preset; droop = leak x 1 ms / the capacitance on vctrl, as the model's plant integrates it), div on
+ref4's edge (ALIGN ended by dz: div inside the helper's dead zone), and the VCO at RELOCK_START_PS from the
+first sampling instant (the oscillator restarts at an arbitrary phase against the reference); the OTA and
+the pump on from the start (TRACK after ALIGN). It prints the relock figures (relock_*) besides the usual.
+
 Every run starts from the circuit's own operating point (vctrl preset by .ic; the tank, balanced at the
 operating point, is started by a 40 ps current kick). Where ngspice finds no operating point, the bench
 tries guesses in stages and last a power-up run at the run's own settings, whose last node voltages force
@@ -73,6 +81,16 @@ SPUR_CYCLES = 2          # reference cycles at the end of the run where the spec
 # SPUR_STEPS too and the window itself at twice SPUR_STEPS, so that the spur read at the two step sizes
 # (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
 SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
+# LOOP_START=relock (make loop-relock): the closed-loop run starts from the state that a 1 ms standby and the
+# logic's ALIGN leave (see the module's docstring and relock()). RELOCK_START_PS: the VCO edge that far from the
+# first sampling instant, about 50 ps from the detector's lock point (13-16 ps late), 40 % of the VCO period:
+# the restart phase is arbitrary, and a start nearer half a period (62.5 ps) may slip to the next VCO cycle.
+RELOCK = os.environ.get("LOOP_START", "preset") == "relock"
+if os.environ.get("LOOP_START", "preset") not in ("preset", "relock"):
+    sys.exit(f"loop.py: LOOP_START={os.environ['LOOP_START']!r} is neither preset nor relock")
+RELOCK_START_PS = -35.0
+LOCK_REF4 = 32           # the logic's lock flag: 32 consecutive ref4 cycles with dz (rtl/ebsc_ctrl.sv)
+SETTLED_PS = 1.0         # relock_phase_settled_ns: the phase within this of its end value from then on
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
@@ -519,7 +537,7 @@ class Bench:
         n = min(len(rise), len(fall))
         return (rise[:n] + fall[:n]) / 2
 
-    def reference_delay(self, edges):
+    def reference_delay(self, edges, start_ps=START_PS):
         """The reference's first edge in the closed-loop run: shifted from the timing run's so that a ref4
         edge falls on a div edge (the middle of the helper's dead zone), the first reference edge comes after
         8 ns (the tank and the dividers have started), and the first sampling instant is placed so that the
@@ -534,7 +552,7 @@ class Bench:
         if instant > edges["vco"][-1] - period:
             raise measure.MeasureError("the first sampling instant falls after the timing run")
         offset = measure.edge_offsets(edges["vco"], np.array([instant]), period)[0]
-        return edges["tref"] + shift + offset - START_PS * 1e-12
+        return edges["tref"] + shift + offset - start_ps * 1e-12
 
     # ---- the closed-loop run
 
@@ -544,6 +562,8 @@ class Bench:
         tstop = TSTOP if tstop is None else tstop
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
                    "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)"]
+        if RELOCK:
+            vectors.append("v(ref4)")
         window = SPUR_CYCLES / F_REF
         step = 1.0 / (self.f_target * SPUR_STEPS)
         if fine and SPUR_HALVING:
@@ -594,6 +614,66 @@ class Bench:
         return values
 
 
+def relock_droop(band, vinit):
+    """vctrl's droop over a standby of STANDBY_MS from the preset (band, vinit), measured in this run as the
+    standby bench measures it (benches/standby.py: the whole top in standby, vctrl held at vinit): returns
+    (droop V, positive: vctrl falls; leak A; capacitance F)."""
+    import standby
+    sb = standby.Standby()
+    leak, _, _, c_vctrl = sb.leak(band, vinit)
+    return standby.droop_v(leak, c_vctrl, standby.STANDBY_MS * 1e-3), leak, c_vctrl
+
+
+def dz_samples(t, ref4, dz, vdd, t_from):
+    """dz as the logic's lock counter samples it: at each rising edge of ref4 (VDD/2) after t_from, dz high
+    (above VDD/2) or not. Returns (edge times, booleans)."""
+    edges = measure.crossings(t, ref4, vdd / 2, "rise")
+    edges = edges[edges > t_from]
+    if len(edges) < 2:
+        raise measure.MeasureError(f"{len(edges)} ref4 edges after {t_from * 1e9:g} ns: too few for the lock count")
+    return edges, np.interp(edges, t, dz) > vdd / 2
+
+
+def final_dz_run(edges, high):
+    """The time of the first ref4 edge of the run of dz-high samples that lasts to the end, and its length;
+    a run that ends with dz low fails."""
+    high = np.asarray(high, dtype=bool)
+    if len(high) == 0 or len(high) != len(edges):
+        raise measure.MeasureError(f"{len(edges)} ref4 edges and {len(high)} dz samples")
+    if not high[-1]:
+        raise measure.MeasureError("dz is low at the run's last ref4 edge: the helper still acts, no lock yet")
+    low = np.flatnonzero(~high)
+    first = int(low[-1]) + 1 if len(low) else 0
+    return float(edges[first]), len(high) - first
+
+
+def settled_index(phases, tol):
+    """The first index from which every phase stays within tol of the last one."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise measure.MeasureError(f"{len(phases)} phases: too few or not finite")
+    outside = np.flatnonzero(np.abs(phases - phases[-1]) > tol)
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
+def relock_figures(bench, t, v, t_handover):
+    """From the relock run: time from the handover (cp_en rises) to the first ref4 edge of the final dz run, the
+    lock flag time that follows (LOCK_REF4 ref4 cycles later, counted from that run's first edge, as the logic
+    counts it: computed where the run ends before the count does), and the phase's settling."""
+    edges, high = dz_samples(t, v["v(ref4)"], v["v(dz)"], bench.vdd, t_handover)
+    t_dz, n_dz = final_dz_run(edges, high)
+    period_ref4 = 4.0 / F_REF
+    t_flag = t_dz + (LOCK_REF4 - 1) * period_ref4
+    middles = bench.middles(t, v["v(xana.samp)"])
+    vco_edges = measure.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
+    middles = middles[middles < vco_edges[-1] - 1.0 / bench.f_target]
+    phases = measure.edge_offsets(vco_edges, middles, 1.0 / bench.f_target)
+    k = settled_index(phases, SETTLED_PS * 1e-12)
+    return {"relock_dz_from_ns": (t_dz - t_handover) * 1e9, "relock_dz_cycles_seen": float(n_dz),
+            "relock_flag_us": (t_flag - t_handover) * 1e6, "relock_flag_simulated": float(t_flag <= t[-1]),
+            "relock_phase_settled_ns": (middles[k] - t_handover) * 1e9, "relock_dz_low_cycles": float(np.sum(~high))}
+
+
 def main():
     bench = Bench()
     try:
@@ -601,15 +681,25 @@ def main():
         f_first = bench.holdover(band, vinit)
         vinit, f_hold, corrections = bench.correct_preset(band, vinit, kvco, f_first)
         edges = bench.timing(band, vinit)
-        delay = bench.reference_delay(edges)
+        delay = bench.reference_delay(edges, RELOCK_START_PS if RELOCK else START_PS)
+        vstart = vinit
+        if RELOCK:
+            droop, leak, c_vctrl = relock_droop(band, vinit)
+            vstart = vinit - droop
         # A finer step in a window at the run's end moves the trap-integrated tank's frequency by about
         # 1200 ppm (the error goes as the step squared, traps.md), a frequency step that the loop has not
         # absorbed by the run's end (docs/notes/loop_lock.md): the spectrum window runs only in the
         # halving check (make loop-spur-check). The spur is printed where the row ref_spur is held, the
         # slow corner, read at the run's own step, and its steps per cycle with it.
         fine = SPUR_HALVING
-        t, v = bench.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=fine)
+        t, v = bench.closed_loop(band, vstart, delay, edges["ref4"][0] - edges["tref"], fine=fine)
         values = bench.figures(t, v, delay)
+        if RELOCK:
+            # the handover: cp_en rises (closed_loop: tcp = first ref4 edge + delay + 2 ns)
+            t_handover = edges["ref4"][0] - edges["tref"] + delay + 2e-9
+            values.update(relock_figures(bench, t, v, t_handover))
+            values.update(relock_leak_pa=leak * 1e12, relock_c_vctrl_pf=c_vctrl * 1e12, relock_droop_mv=droop * 1e3,
+                          relock_vstart_v=vstart, relock_start_ps=RELOCK_START_PS)
         if os.environ.get("SIGNOFF_CORNER") == "slow" or fine:
             values["ref_spur_steps_per_cycle"] = 2 * SPUR_STEPS if fine else STEPS_PER_CYCLE
         else:

@@ -42,7 +42,11 @@ transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300
 at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
-the seeds; _min_us the best), relock_droop_mv, search_band; jitter_rms_ps and its shares jitter_vco_ps,
+the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
+record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
+droop discharges), relock_start_us (the wait after the wake before ALIGN, the oscillator back at once),
+relock_wake_tran_us (the transistors' wake to the first good div edge, stated in model/sequence.py from
+benches/standby.py) and relock_wake_logic_us (that plus the logic's wake count: when ALIGN could start); jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
 jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps, offset_ps,
 hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf, kvco_mhz_per_v, dz_half_ps, q_helper_fc, leak_pa, ...).
@@ -654,6 +658,15 @@ def model_figures(p):
                    relock_us=fit.worst_of(relocks, "max") * 1e6, relock_min_us=fit.worst_of(relocks, "min") * 1e6,
                    relock_droop_mv=float(np.mean(droops)) * 1e3, search_band=float(np.median(bands)),
                    search_band_spread=float(max(bands) - min(bands)))
+        # For the record, what the relock used: the leakage (leak_a, this bench's model_leak.sp), the standby,
+        # the capacitance that the droop discharges, the worst droop of the seeds, and the restart it assumes:
+        # the oscillator back at once at the wake (the plant), START_REF4 ref4 cycles of wait before ALIGN,
+        # against the transistors' wake to the first good div edge plus the logic's WAKE count (stated in
+        # model/sequence.py from benches/standby.py; not read from that bench, which shares no results).
+        out.update(relock_leak_pa=p.leak_a * 1e12, relock_standby_ms=sequence.STANDBY_S * 1e3,
+                   relock_c_pf=(p.c1_f + p.c2_f) * 1e12, relock_droop_max_mv=float(max(droops, key=abs)) * 1e3,
+                   relock_start_us=sequence.start_cycles(p) * sequence.ref4_period(p) * 1e6,
+                   relock_wake_tran_us=sequence.WAKE_TRAN_US, relock_wake_logic_us=sequence.wake_logic_s(p) * 1e6)
     except sequence.SequenceError as error:
         # A sequence that raises no lock flag is the design's result, not a failed measurement: the rows
         # cold_start and relock then have no value (signoff fails them as not measured) and the bench says why.

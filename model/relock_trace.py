@@ -111,8 +111,35 @@ def summary(p, seed, r, ph):
             f"{ph['ceiling_cycles']} cycles")
 
 
+def handover(p, band, f_start, droop_v, phase_s):
+    """The plant from the handover after ALIGN as the closed-loop bench's relock run starts it (benches/loop.py,
+    LOOP_START=relock): the band held, vctrl where the model's band meets the transistors' holdover frequency
+    f_start, less the standby droop droop_v, the VCO edge phase_s after the first sampling instant (div then
+    lies on ref4, inside the dead zone, as ALIGN ended by dz leaves it), the OTA and the pump on from the first
+    edge. Returns (time of the lock flag, time of the last dz-low ref4 cycle, the start vctrl), times from the
+    first edge; the flag is sequence.lock's (LOCK_REF4 consecutive dz)."""
+    v0 = p.v_ref_band + (f_start - p.band_freq_hz[band]) / p.kvco(band) - droop_v
+    plant = TracePlant(p, band=band, vctrl=v0, phase_s=phase_s)
+    plant._slept = True                 # record every ref4 edge from the start (no standby in this run)
+    ctl = {"band": band, "vco_en": 1, "bias_en": 1, "ota_en": 1, "cp_en": 1, "pre_en": 0,
+           "sel31": int(p.ratio == 31), "ref_hz": p.f_ref}
+    t_flag, _ = sequence.lock(plant, ctl, sequence.TIMEOUT_S)
+    low = [e["t"] for e in plant.edges if not e["dz"]]
+    return t_flag, (max(low) if low else 0.0), v0
+
+
 def main(argv):
     args = list(argv[1:])
+    if args and args[0] == "--handover":
+        # python3 -m model.relock_trace --handover PARAMS.json BAND F_START_HZ DROOP_MV PHASE_PS
+        if len(args) != 6:
+            sys.exit("usage: python3 -m model.relock_trace --handover PARAMS.json BAND F_START_HZ DROOP_MV PHASE_PS")
+        p = Params.from_json(args[1])
+        t_flag, t_low, v0 = handover(p, int(args[2]), float(args[3]), float(args[4]) * 1e-3, float(args[5]) * 1e-12)
+        print(f"handover_flag_us = {t_flag * 1e6:.4f}")
+        print(f"handover_last_dz_low_ns = {t_low * 1e9:.2f}")
+        print(f"handover_vctrl_v = {v0:.5f}")
+        return
     cycles_file = None
     align_divider = "--no-align" not in args
     args = [a for a in args if a != "--no-align"]

@@ -23,6 +23,14 @@ import numpy as np
 from .plant import Plant
 
 START_REF4 = 32      # bias and VCO start-up, vctrl at the preset (0.5 us)
+STANDBY_S = 1e-3     # the relock's standby (the specification: relock from a standby of up to 1 ms)
+# The transistors' wake, stated here (not read: benches share no results): the time from the wake to the first
+# good div edge on benches/standby.py (the whole analog top; `signoff sim signoff/ebsampleclock.toml standby
+# --corner C`, schematic, 2026-12-20), the worst of tt, slow and fast. The plant has the oscillator back at once;
+# relock() waits START_REF4 cycles before ALIGN, or longer where this wake and the logic's own count need it.
+WAKE_TRAN_US = 0.0
+WAKE_SYNC_CLK = 2    # the logic: en_q through two flops on clk (en_s1, en_s2), then STBY -> WAKE
+WAKE_COUNT_CLK = 8   # WAKE's 8 clk cycles before ALIGN (gen_cnt to 7)
 SETTLE_REF4 = 4      # after each trial code, before its window
 WINDOW_REF4 = 128    # count window of the band search
 FINAL_WINDOWS = 2    # windows on each of the two final candidate codes
@@ -38,6 +46,17 @@ class SequenceError(RuntimeError):
 
 def ref4_period(p):
     return 4.0 / p.f_ref
+
+
+def wake_logic_s(p):
+    """When the logic's ALIGN can start after the wake: the transistors' wake to the first good div edge
+    (WAKE_TRAN_US), then WAKE_SYNC_CLK + WAKE_COUNT_CLK clk cycles (one div period each, a ref4 period)."""
+    return WAKE_TRAN_US * 1e-6 + (WAKE_SYNC_CLK + WAKE_COUNT_CLK) * ref4_period(p)
+
+
+def start_cycles(p):
+    """The relock's wait before ALIGN in ref4 cycles: START_REF4, or the logic's wake where that is longer."""
+    return max(START_REF4, math.ceil(wake_logic_s(p) / ref4_period(p) - 1e-9))
 
 
 def count_window(plant, ctl, cycles, rng):
@@ -223,7 +242,7 @@ def align(plant, ctl, aligner):
             return aligner
 
 
-def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6, plant_class=Plant, align_divider=True):
+def relock(p, seed=1, standby_s=STANDBY_S, settle_s=3e-6, plant_class=Plant, align_divider=True):
     """Lock (cold start), settle, standby for standby_s with the band held (vctrl droops by the leakage),
     then wake: the start, ALIGN, the handover; returns the time from the wake to the lock flag, the
     droop of vctrl and the times of the phases (t_enable: ALIGN starts, t_aligned: the handover).
@@ -241,7 +260,7 @@ def relock(p, seed=1, standby_s=1e-3, settle_s=3e-6, plant_class=Plant, align_di
     dt = ref4_period(p)
     aligner = Aligner(p.ratio)
     out = None
-    for _ in range(START_REF4):
+    for _ in range(start_cycles(p)):
         aligner.sample(ref4_at_div(plant), out["dz"] if out else 0)
         out = plant.step(dt, wake)
     t_enable = plant.t

@@ -183,3 +183,30 @@ def test_relock_without_align_keeps_the_old_wake():
     r1 = sequence.relock(p, seed=1)
     assert r0["align_reason"] == "none" and r0["t_aligned"] == r0["t_enable"]
     assert r1["t_relock"] < r0["t_relock"]
+
+
+def test_start_wait_follows_the_transistor_wake(monkeypatch):
+    """The relock's wait before ALIGN: START_REF4 cycles unless the transistors' wake plus the logic's
+    2 + 8 clk cycles is longer (then that, rounded up to whole ref4 cycles)."""
+    p = Params.typical()
+    period = sequence.ref4_period(p)
+    monkeypatch.setattr(sequence, "WAKE_TRAN_US", 0.1)
+    assert sequence.wake_logic_s(p) == pytest.approx(0.1e-6 + 10 * period)
+    assert sequence.start_cycles(p) == sequence.START_REF4
+    monkeypatch.setattr(sequence, "WAKE_TRAN_US", 0.4)          # 0.4 + 0.16 us = 35 cycles of 16 ns
+    assert sequence.start_cycles(p) == 35
+    r = sequence.relock(p, seed=1)
+    assert r["t_enable"] - r["t_wake"] == pytest.approx(35 * period, rel=1e-9)
+
+
+def test_handover_from_an_aligned_divider_locks_after_the_count():
+    """From the handover with div on ref4 (ALIGN ended by dz) and the VCO near its sampling zero, dz stays high
+    and the flag rises after exactly LOCK_REF4 ref4 cycles; the droop moves the start vctrl down by itself."""
+    p = Params.typical()
+    period = sequence.ref4_period(p)
+    for phase in (-35e-12, 0.0, 20e-12):
+        t_flag, t_low, v0 = relock_trace.handover(p, 16, p.f_target, 0.0, phase)
+        assert t_flag == pytest.approx(sequence.LOCK_REF4 * period, rel=1e-9)
+        assert t_low == 0.0
+    _, _, v1 = relock_trace.handover(p, 16, p.f_target, 5e-3, 0.0)
+    assert v1 == pytest.approx(v0 - 5e-3)

@@ -178,3 +178,36 @@ after the refbuf's /4 moved to its own clock inverter (docs/notes/refbuf.md):
 - slow, 32: 27.3 ps, 1.62 ppm, spur -74.7 dBc (50 steps per cycle), op stage 1 (the guided stage served this
   time); slow, 31: 27.1 ps, 7.64 ppm, spur -80.3 dBc, op stage 4 (the forced start).
 bench_minutes 21.5-28.6 with 7 to 9 other simulations on the machine.
+
+## Relock from standby on transistors (tt, ratio 32, 250 ns, 2026-12-20, schematic)
+Run: `make loop-relock` (LOOP_START=relock signoff sim signoff/ebsampleclock.toml loop --corner tt --at ratio=32
+-j 1 --out build/sim-loop-relock; not in CI), 23.0 minutes. The closed-loop bench's run from the state that a 1 ms
+standby and the logic's ALIGN leave (benches/loop.py, relock()):
+- band held: 11, the preset of the bench's own tank and holdover runs (vinit 0.59303 V, holdover frequency
+  -30.4 ppm from the target);
+- vctrl drooped: the standby leakage measured in the same run as benches/standby.py measures it (the whole top in
+  standby, vctrl held at 0.59303 V: -48.2 pA, the blocks charge vctrl; 80.95 pF on vctrl), droop over 1 ms =
+  leak x 1 ms / C = -0.60 mV, so the run starts at vctrl = 0.59362 V (+120 ppm of frequency at 201 MHz/V);
+- div on ref4's edge, in the middle of the helper's dead zone (ALIGN ended by dz, the end at 3 of the 8 seeds
+  of the model's tt, ratio 32 record in docs/notes/model.md section 12; the other seeds end at a crossing with
+  div 3-8 VCO cycles past ref4, which the helper then pulls in: not this run);
+- the VCO edge 35 ps before the first sampling instant (start_phase_ps -35.3, 52.2 ps from the end phase): the
+  oscillator restarts at an arbitrary phase against the reference;
+- the OTA on from the first reference edge and the pump 2 ns after the first ref4 edge (TRACK after ALIGN).
+
+Figures (build/sim-loop-relock/spec/loop/tt_ratio_32.0/command.log): no helper pulse in the whole run (up and dn
+never rise, loop.txt); dz is low at the first ref4 sample after the handover and high from the next on to the
+run's end (13 samples): the low one is the run's start, not the loop (dz leaves the operating point low and
+first rises at 49.5 ns, after the pfd's first comparison; after a real ALIGN ended by dz it is already high).
+The phase settles within 1 ps of its end value 86.6 ns after the handover (relock_phase_settled_ns); the
+frequency error over the last 16 reference cycles is 6.0 ppm, end phase 16.9 ps (the detector's lock point),
+power 32.92 mW (the row power at tt, at most 45: met, with the output buffer's standby switches). The lock flag:
+LOCK_REF4 = 32 consecutive dz samples from the first dz-high one, 0.526 us after the handover (0.510 us without
+the start's low sample); computed from the run's dz, since the count ends after the 250 ns run
+(relock_flag_simulated = 0): the run shows dz high for 13 of the 32 cycles with the phase settled.
+Against the model (python3 -m model.relock_trace --handover on the tt record, the same start; see
+docs/notes/model.md section 14): the model's flag from this start comes after the count alone, 0.512 us; the
+transistors' 0.526 us (0.510 us) agree. The row's model.relock_us adds the wait before ALIGN (0.512 us), ALIGN
+and any pull-in to this: the transistor run covers the handover to the flag only.
+Seen, not a failure of the run: the loop deck's operating point took the power-up stage in every run (op_stage_worst
+4), where the sign-off run of 2026-12-19 at tt served at the guided stage (see docs/notes/standby.md).

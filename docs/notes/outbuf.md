@@ -108,3 +108,22 @@ entries 5-10 (76 devices, no MOS).
   waveform of its thermal node was not saved.
 - Fix: selft = 0 on every npn13G2 of the cell (header). The self-heating left out is a few kelvin on the
   output pair. The glitch rows are to be rerun with it.
+
+## 12. 3.6 mA from VCC in standby
+- What failed: with the bias off (ib = 0, standby) the cell drew 3.6 mA from VCC (hand op run of benches/outbuf.sp with ib = 0,
+  tt, 2026-12-20: 3577.6 uA; in the whole analog top in standby, 3.58 mA of the top's 3.97 mA from VCC, hand op run with an ammeter
+  on each block's supply, tt, 2026-12-20).
+- Cause, seen in those op runs: the input pair's tail RTI, the followers' RF1/RF2 and the output tail RTO are resistors from
+  nodes one Vbe under bases biased from VCC (the input bases by RBP/RDP from their own collectors, the output bases by the gate's
+  loads RG to VCC), so their stages conduct with or without ib: 2.43 mA in RTO, 0.41 mA in RTI, 0.25 mA in each RF, and the
+  dividers RDP/RDN, RV1-RV4 and RKA about 75 uA.
+- Fix: an sg13_hv_nmos switch (gate bias_en, the logic's standby enable, a new port) at the VSS end of each of those resistors:
+  MSO 200 um under RTO, MSI 100 um under RTI, MSF1/MSF2 40 um under RF1/RF2, MSD 10 um under RDP, RDN, RV4 and RKA; RTO, RTI and RF1/RF2
+  shortened by the switch's resistance at tt (cells/outbuf.sch). hv devices: an open switch's drain rises to its stage's emitter
+  node, up to about 2 V. Standby current from VCC (bench icc_sby_ua, new): 0.18 nA tt, 1.4 nA slow, 0.12 nA fast.
+  Rows (`signoff sim signoff/ebsampleclock.toml outbuf --corner C -j 1 --out build/signoff/outbuf-C`, tt, slow, fast, 2026-12-20,
+  schematic): glitch 49.60 / 49.16 / 49.67 %, glitch_mismatch 48.30 / 47.15 / 48.80 % at the least (limit 45). What the switches
+  cost: the enabled current is 5.05 mA tt (5.049 before, hand run), 4.41 slow (4.47 in the header's runs before), 5.74 fast
+  (5.70); swing 168.5 / 144.4 / 194.7 mVpp (169 / 148 / 193 before): at slow the output tail's switch has 42 ohm against 25 at tt
+  (ss, 105 C, 1.14 V of gate drive), so its tail carries 2.5 % less. No added current: the switches' gates draw none at DC, and
+  bias_en carries about 0.5-0.8 pF more (estimate).
