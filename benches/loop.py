@@ -26,7 +26,8 @@ LOOP_START=relock (make loop-relock, not in CI) starts the closed-loop run from 
 STANDBY_MS and the logic's ALIGN leave instead (relock()): the band held, vctrl drooped from the preset by the
 standby leakage measured in this run (benches/standby.py's leak run: the whole top in standby, vctrl held at
 the preset; droop = leak x 1 ms / the capacitance on vctrl, as the model's plant integrates it), div on
-ref4's edge (ALIGN ended by dz: div inside the helper's dead zone), and the VCO at RELOCK_START_PS from the
+ref4's edge (a perfect ALIGN: div inside the helper's dead zone; the model's ALIGN leaves it a few VCO cycles
+off, which its helper then pulls in, not run here), and the VCO at RELOCK_START_PS from the
 first sampling instant (the oscillator restarts at an arbitrary phase against the reference); the OTA and
 the pump on from the start (TRACK after ALIGN). It prints the relock figures (relock_*) besides the usual.
 

@@ -12,8 +12,10 @@ Relock after standby: the band code is held; bias and VCO restart for START_REF4
 OTA and pump off; then the divider's phase is stepped to ref4 (align: the logic's ALIGN in WAKE, OTA on,
 pump off), then step 3 and 4.
 The counts are the logic's (docs/design.md and the specification: 128-cycle windows, 32 cycles of dz).
-START_REF4 (0.51 us) is longer than the logic's wake (the bias's turn-on, 78-144 ns on benches/bias.sp,
-then 2 + 8 clk of WAKE): the relock figure keeps that margin.
+START_REF4 (0.51 us) is longer than the logic's wake (the whole top's wake to the first good div edge on
+benches/standby.py, WAKE_TRAN_US, then 2 + 8 clk of WAKE: 0.39 us at the worst corner): the relock figure
+keeps that margin, and relock() would wait the logic's wake instead where it were the longer (start_cycles).
+The plant has the oscillator back at once at the wake; the transistors' start is in that wait.
 """
 
 import math
@@ -28,7 +30,7 @@ STANDBY_S = 1e-3     # the relock's standby (the specification: relock from a st
 # good div edge on benches/standby.py (the whole analog top; `signoff sim signoff/ebsampleclock.toml standby
 # --corner C`, schematic, 2026-12-20), the worst of tt, slow and fast. The plant has the oscillator back at once;
 # relock() waits START_REF4 cycles before ALIGN, or longer where this wake and the logic's own count need it.
-WAKE_TRAN_US = 0.0
+WAKE_TRAN_US = 0.234   # slow (tt 0.184, fast 0.157)
 WAKE_SYNC_CLK = 2    # the logic: en_q through two flops on clk (en_s1, en_s2), then STBY -> WAKE
 WAKE_COUNT_CLK = 8   # WAKE's 8 clk cycles before ALIGN (gen_cnt to 7)
 SETTLE_REF4 = 4      # after each trial code, before its window

@@ -190,7 +190,7 @@ Known limits (schematic benches; details in the notes and in `signoff/pending`):
 - the reference spur is read at the closed-loop run's own 50 steps per cycle: a finer step in a window moves
   the trap-integrated tank by about 1200 ppm, which the loop has not absorbed by the run's end (spur_window);
 - the detector's gain at slow is 0.71x of tt; Kvco falls under 150 MHz/V above 0.8 V of vctrl; the OTA's
-  output resistance falls below 10 Mohm under 0.35 V; the outbuf draws 3.6 mA in standby.
+  output resistance falls below 10 Mohm under 0.35 V.
 
 ## Set-up and use
 

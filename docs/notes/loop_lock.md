@@ -188,9 +188,9 @@ standby and the logic's ALIGN leave (benches/loop.py, relock()):
 - vctrl drooped: the standby leakage measured in the same run as benches/standby.py measures it (the whole top in
   standby, vctrl held at 0.59303 V: -48.2 pA, the blocks charge vctrl; 80.95 pF on vctrl), droop over 1 ms =
   leak x 1 ms / C = -0.60 mV, so the run starts at vctrl = 0.59362 V (+120 ppm of frequency at 201 MHz/V);
-- div on ref4's edge, in the middle of the helper's dead zone (ALIGN ended by dz, the end at 3 of the 8 seeds
-  of the model's tt, ratio 32 record in docs/notes/model.md section 12; the other seeds end at a crossing with
-  div 3-8 VCO cycles past ref4, which the helper then pulls in: not this run);
+- div on ref4's edge, in the middle of the helper's dead zone: a perfect ALIGN. The model's ALIGN leaves div 4.9-7.9
+  VCO cycles off ref4 at the handover at tt, ratio 32 (all eight seeds, docs/notes/model.md section 14), which its
+  helper pulls in over 0.35-0.65 us; that pull-in is not in this run (it would need about 1 us more of closed loop);
 - the VCO edge 35 ps before the first sampling instant (start_phase_ps -35.3, 52.2 ps from the end phase): the
   oscillator restarts at an arbitrary phase against the reference;
 - the OTA on from the first reference edge and the pump 2 ns after the first ref4 edge (TRACK after ALIGN).
@@ -205,9 +205,12 @@ power 32.92 mW (the row power at tt, at most 45: met, with the output buffer's s
 LOCK_REF4 = 32 consecutive dz samples from the first dz-high one, 0.526 us after the handover (0.510 us without
 the start's low sample); computed from the run's dz, since the count ends after the 250 ns run
 (relock_flag_simulated = 0): the run shows dz high for 13 of the 32 cycles with the phase settled.
-Against the model (python3 -m model.relock_trace --handover on the tt record, the same start; see
-docs/notes/model.md section 14): the model's flag from this start comes after the count alone, 0.512 us; the
-transistors' 0.526 us (0.510 us) agree. The row's model.relock_us adds the wait before ALIGN (0.512 us), ALIGN
-and any pull-in to this: the transistor run covers the handover to the flag only.
+Against the model (python3 -m model.relock_trace --handover on the tt record of
+build/signoff/model-tt, the same start; docs/notes/model.md section 14): the model's flag from this start comes
+after the count alone, 0.512 us; the transistors' 0.526 us (0.510 us) agree. model.relock_us at tt, ratio 32 is
+2.240 us (same run): the wait before ALIGN (0.512 us), ALIGN (0.11-0.78 us) and the pull-in (0.35-0.65 us) come before
+this count. The transistor run covers the handover to the flag from a perfect ALIGN only; the wait is covered by the
+standby bench's wake (0.157-0.234 us to the first good div edge, docs/notes/standby.md).
 Seen, not a failure of the run: the loop deck's operating point took the power-up stage in every run (op_stage_worst
-4), where the sign-off run of 2026-12-19 at tt served at the guided stage (see docs/notes/standby.md).
+4), where the sign-off run of 2026-12-19 at tt served at the guided stage (docs/notes/outbuf.md section 12:
+the output buffer's standby switches move the deck's aided op off its solution).

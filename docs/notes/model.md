@@ -497,3 +497,36 @@ reads from the band table differs from the loop deck's by 55-75 mV of vctrl, so 
 the ripple). The model, its bench and the logic bench are back on the chord and the OTA switched at once;
 the figures above stay as the record, and the ripple stands in signoff/pending (kvco_ripple).
 
+
+## 14. The relock's transistor figures: leakage, droop and the wake (2026-12-20)
+The model bench now prints, for the record, what its relock used (`PATH=$PWD/build/venv/bin:$PATH
+MODEL_BENCH_PARALLEL=1 signoff sim signoff/ebsampleclock.toml model --corner tt --at ratio=32 -j 1 --out
+build/signoff/model-tt`, 2026-12-20, schematic): relock_leak_pa -22.71 (= leak_pa, benches/model_leak.sp, the bias
+cell left out for 10 Mohm stand-ins, vctrl held at vlock 0.621 V), relock_standby_ms 1, relock_c_pf 80.88 (C1 + C2,
+which the droop discharges), relock_droop_mv -0.276 (mean of the seeds; relock_droop_max_mv -0.290), relock_start_us
+0.512 (the wait after the wake before ALIGN), relock_wake_tran_us 0.234 and relock_wake_logic_us 0.394. relock_us
+2.240 us as before (worst of 8; start 0.512 + ALIGN 0.11-0.78 + pull-in 0.35-0.65 + count 0.516 us, div 4.9-7.9
+VCO cycles off ref4 at the handover: `python3 -m model.relock_trace PARAMS.json` on that run's params.json).
+The whole top in standby (benches/standby.py, docs/notes/standby.md; the bias cell itself off, the other blocks as
+they stand in standby) leaks more: -66.2 pA at tt (0.566 V, with rshunt), -104.3 at slow, -695.1 at fast, droop over
+1 ms -0.82 / -1.17 / -9.53 mV on 80.95 / 89.02 / 72.92 pF; the same sign (the blocks charge vctrl) and, at every
+corner, under the 10.3 mV (196 ppm) that section 12 found harmless. The model keeps its own leakage run (the
+model bench simulates its blocks and shares no results with the standby bench).
+
+The wake: the plant has the oscillator back at once at the wake (model/plant.py restarts the VCO at its
+frequency with a drawn phase), and relock() waits START_REF4 = 32 ref4 cycles (0.512 us) with the OTA and the pump
+off before ALIGN. On transistors the whole top's wake to the first good div edge (benches/standby.py wake_us) is
+0.184 us at tt, 0.234 at slow and 0.157 at fast; the logic's ALIGN can start 2 + 8 clk cycles (0.16 us) after that,
+at 0.394 us at the worst (slow): inside the model's 0.512 us, so no relock figure changes. The model now states the
+worst measured wake as a figure (model/sequence.py WAKE_TRAN_US = 0.234, from those runs; stated, not read: benches
+share no results) and waits the logic's wake instead of START_REF4 where that were the longer (start_cycles); the
+bench prints both (relock_wake_tran_us, relock_wake_logic_us).
+
+The transistors' relock from the handover (docs/notes/loop_lock.md, make loop-relock, tt): from div on ref4, vctrl
+drooped by -0.60 mV and the VCO 35 ps before the first sampling instant, the flag comes 0.526 us after the handover
+(0.510 us without the run's first dz sample, low from the operating point), with no helper pulse. The model from the
+same start (`python3 -m model.relock_trace --handover build/signoff/model-tt/spec/model/tt_ratio_32.0/params.json 11
+7.99975712e9 -0.595379 -35.293`: band 11, the transistor loop's holdover frequency, its droop and start phase): flag
+0.512 us, no dz-low cycle. What the transistor run does not cover: the model's ALIGN leaves div 4.9-7.9 VCO cycles
+off ref4 at tt, ratio 32, and the helper's pull-in of those (0.35-0.65 us in the model) was not run on transistors
+(about 1 us more of closed loop, over an hour of run).

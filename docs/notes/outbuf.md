@@ -127,3 +127,10 @@ entries 5-10 (76 devices, no MOS).
   (5.70); swing 168.5 / 144.4 / 194.7 mVpp (169 / 148 / 193 before): at slow the output tail's switch has 42 ohm against 25 at tt
   (ss, 105 C, 1.14 V of gate drive), so its tail carries 2.5 % less. No added current: the switches' gates draw none at DC, and
   bias_en carries about 0.5-0.8 pF more (estimate).
+- Seen, not fixed: with the switches, the closed-loop bench's loop deck at tt takes its power-up stage for its
+  operating point (op_stage_worst 4 in the relock run, `make loop-relock`, 2026-12-20), where the sign-off run of
+  2026-12-19 served at the guided stage. Hand runs of that run's aided op deck (holdover_v0.56581.guess.sp: rshunt
+  1 Gohm, the bench's guesses): with the cell before the switches it converges; with the switches it fails,
+  "trouble with xana.xbias.xq2" (the bias cell's core), and the same without MSD. Cause: not found (a guess: the
+  five MOS switches change the Newton path of the whole deck, whose op is marginal at the bias core; see
+  docs/notes/loop_operating_point.md). The power-up stage serves, and the rows of that run are met (power 32.92 mW).

@@ -28,9 +28,18 @@ it; the wake time is an estimate of a start from noise, not from a large kick.
 | corner | band | vhold V | i_vcc uA | i_vdd uA (DC) | leak pA | c_vctrl pF | droop over 1 ms mV | wake us | bias on us | tank on us | op |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 11 | 0.566 | 339.0 | 301.0 (57.1) | -66.2 | 80.95 | -0.82 | 0.184 | 0.102 | 0.238 | rshunt |
+| slow | 3 | 0.483 | 329.8 | 288.5 (57.0) | -104.3 | 89.02 | -1.17 | 0.234 | 0.137 | 0.295 | as drawn |
+| fast | 20 | 0.528 | 399.4 | 344.8 (84.8) | -695.1 | 72.92 | -9.53 | 0.157 | 0.074 | 0.257 | rshunt |
 
-(the droop is negative: the leakage charges vctrl, which rises by 0.82 mV at tt; op: the operating points needed
-rshunt = 1 Tohm, see below). Where the standby current goes at tt (hand op run of the same standby circuit with a
+(the droop is negative: the leakage charges vctrl, which rises by 0.82 mV at tt; op: whether the operating points
+needed rshunt = 1 Tohm, see below; the tt run's wake part was 260 ns, STANDBY_WAKE_NS's default then, the others
+400 ns: slow's first good edge came after the 260 ns of its first run). Standby power from both supplies (power_uw): 1209 uW tt,
+1112 slow, 1483 fast. The model bench's own leakage run (benches/model_leak.sp: the bias cell left out, vctrl at
+its lock voltage 0.621 V) gave -22.7 pA and a droop of -0.28 mV at tt (docs/notes/model.md section 14); the whole
+top leaks 2-3x that at tt, of the same sign, and both droops are under a millivolt (9.5 mV at fast here).
+The model's relock waits 0.512 us after the wake before ALIGN; the logic can start ALIGN 2 + 8 clk cycles (0.16 us)
+after the first good div edge, 0.39 us after the wake at the worst corner (slow): inside the model's wait.
+ Where the standby current goes at tt (hand op run of the same standby circuit with a
 0 V ammeter on each block's supply, rshunt = 1 Tohm, 2026-12-20, before the output buffer's fix): from VCC, the
 output buffer 3578 uA (now 0.2 nA, docs/notes/outbuf.md section 12), cspd 127, vco 99, each cmldiv2 51, ota 9.4,
 bias 0.0002; from VDD at DC, vco 50, refbuf 7.4, cp, pfd, tspcdiv, pulsegen and bias under 0.02 each. With the
@@ -60,7 +69,18 @@ not saved).
 - Fix (the bench, not the design): where the op fails, the bench repeats the run with rshunt = 1 Tohm from every
   node to ground (the model bench's LEAK_RSHUNT) and takes the shunt's own share of the vctrl current, vhold /
   1 Tohm = 0.57 pA, off; the shunts' share of a supply current is a few pA per node, nA in all. The bench prints
-  op_rshunt (0 or the shunt). At tt the leak run and the wake run both used it.
+  op_rshunt (0 or the shunt). At tt and fast the leak run and the wake run used it; at slow both ran as drawn.
+  The closed-loop bench's relock run (docs/notes/loop_lock.md) found the same leak run's op as drawn at tt with vctrl
+  held at 0.593 V (the loop deck's corrected preset): -48.2 pA there, against -66.2 pA with the shunt at 0.566 V; a
+  droop of -0.60 against -0.82 mV over 1 ms, both under 1 mV.
+
+### No good div edge within the first slow run
+- What failed: the bench at slow with a 260 ns wake run exited with "no 2 consecutive good div periods ... 2
+  rising edges" (2026-12-20).
+- Cause, seen in that run's wake.txt: div first rose 234 ns after the wake (the bias 110-120 ns, the tank from
+  130 ns, a dip of the tank's amplitude and the divider's stop at about 200 ns as at tt), so a 260 ns run held
+  only two rising edges, one period.
+- Fix: the wake run is 400 ns after the wake (STANDBY_WAKE_NS); the rerun at slow gives 0.234 us.
 
 ### The output buffer drew 3.6 mA from VCC in standby
 docs/notes/outbuf.md section 12 (fixed: standby switches under its resistor tails).
