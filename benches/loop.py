@@ -23,7 +23,7 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
    steps per cycle instead (breakpoints of a dummy PWL source force the finer step there alone).
 
 LOOP_START=relock (make loop-relock, not in CI) starts the closed-loop run from the state that a standby of
-STANDBY_MS and the logic's ALIGN leave instead (relock()): the band held, vctrl drooped from the preset by the
+1 ms (standby.STANDBY_MS) and the logic's ALIGN leave instead (relock_droop, relock_figures): the band held, vctrl drooped from the preset by the
 standby leakage measured in this run (benches/standby.py's leak run: the whole top in standby, vctrl held at
 the preset; droop = leak x 1 ms / the capacitance on vctrl, as the model's plant integrates it), div on
 ref4's edge (a perfect ALIGN: div inside the helper's dead zone; the model's ALIGN leaves it a few VCO cycles
@@ -83,7 +83,7 @@ SPUR_CYCLES = 2          # reference cycles at the end of the run where the spec
 # (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
 SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
 # LOOP_START=relock (make loop-relock): the closed-loop run starts from the state that a 1 ms standby and the
-# logic's ALIGN leave (see the module's docstring and relock()). RELOCK_START_PS: the VCO edge that far from the
+# logic's ALIGN leave (see the module's docstring). RELOCK_START_PS: the VCO edge that far from the
 # first sampling instant, about 50 ps from the detector's lock point (13-16 ps late), 40 % of the VCO period:
 # the restart phase is arbitrary, and a start nearer half a period (62.5 ps) may slip to the next VCO cycle.
 RELOCK = os.environ.get("LOOP_START", "preset") == "relock"

@@ -181,8 +181,10 @@ bench_minutes 21.5-28.6 with 7 to 9 other simulations on the machine.
 
 ## Relock from standby on transistors (tt, ratio 32, 250 ns, 2026-12-20, schematic)
 Run: `make loop-relock` (LOOP_START=relock signoff sim signoff/ebsampleclock.toml loop --corner tt --at ratio=32
--j 1 --out build/sim-loop-relock; not in CI), 23.0 minutes. The closed-loop bench's run from the state that a 1 ms
-standby and the logic's ALIGN leave (benches/loop.py, relock()):
+-j 1 --out build/sim-loop-relock; not in CI; the run itself went without -j 1, added to the target after it: the
+loop bench has no mismatch samples), 23.0 minutes; make reports an error because signoff counts the rows
+ref_spur and ref_spur_stretch, held at slow, as not measured at tt: the figures are in the run's command.log. The closed-loop bench's run from the state that a 1 ms
+standby and the logic's ALIGN leave (benches/loop.py, LOOP_START=relock):
 - band held: 11, the preset of the bench's own tank and holdover runs (vinit 0.59303 V, holdover frequency
   -30.4 ppm from the target);
 - vctrl drooped: the standby leakage measured in the same run as benches/standby.py measures it (the whole top in
