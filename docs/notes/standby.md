@@ -27,13 +27,13 @@ it; the wake time is an estimate of a start from noise, not from a large kick.
 
 | corner | band | vhold V | i_vcc uA | i_vdd uA (DC) | leak pA | c_vctrl pF | droop over 1 ms mV | wake us | bias on us | tank on us | op |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 0.566 | 339.0 | 301.0 (57.1) | -66.2 | 80.95 | -0.82 | 0.184 | 0.102 | 0.238 | rshunt |
+| tt | 11 | 0.566 | 339.0 | 301.0 (57.1) | -66.2 | 80.95 | -0.82 | 0.184 | 0.102 | 0.251 | rshunt |
 | slow | 3 | 0.483 | 329.8 | 288.5 (57.0) | -104.3 | 89.02 | -1.17 | 0.234 | 0.137 | 0.295 | as drawn |
 | fast | 20 | 0.528 | 399.4 | 344.8 (84.8) | -695.1 | 72.92 | -9.53 | 0.157 | 0.074 | 0.257 | rshunt |
 
 (the droop is negative: the leakage charges vctrl, which rises by 0.82 mV at tt; op: whether the operating points
-needed rshunt = 1 Tohm, see below; the tt run's wake part was 260 ns, STANDBY_WAKE_NS's default then, the others
-400 ns: slow's first good edge came after the 260 ns of its first run). Standby power from both supplies (power_uw): 1209 uW tt,
+needed rshunt = 1 Tohm, see below; every wake run 400 ns after the wake; a first tt run of 260 ns gave the same
+figures but tank on 0.238 us, read against that shorter run's end amplitude). Standby power from both supplies (power_uw): 1209 uW tt,
 1112 slow, 1483 fast. The model bench's own leakage run (benches/model_leak.sp: the bias cell left out, vctrl at
 its lock voltage 0.621 V) gave -22.7 pA and a droop of -0.28 mV at tt (docs/notes/model.md section 14); the whole
 top leaks 2-3x that at tt, of the same sign, and both droops are under a millivolt (9.5 mV at fast here).
