@@ -24,20 +24,16 @@ Sized on the sampled loop model (model/loop.py) with the block figures that the 
   +50 ppm is under 10 ppm over the last 16 reference cycles (64 ns) from 164 ns on at tt, ratio 32, 180 ns at tt, ratio 31, 176 ns at fast, ratio 32,
   212 ns at fast, ratio 31, 216 ns at slow, ratio 32 and 228 ns at slow, ratio 31 (worst of the twelve starts, +25 ps with -50 ppm everywhere):
   the closed-loop bench's run needs at least that length at each point.
-  Area: C1 10 x 73.0 x 73.0 um = 53.3e3 um2 of cmim (C2 and Cw 72 um2 more); R 2 x 49.1 um of rppd.
+  Area: C1 10 x 73.0 x 73.0 um = 53.3e3 um2 of cmim (C2 and Cw 72 um2 more); R 2 x 43.7 um of rppd.
 Resize from the measured gains with:
   R:  rppd w = 2 um, R = 70e-6/w + 260 ohm/sq x l/(w + 6 nm)  ->  l = (R - 35 ohm) x 2.006 um / 260   (5.7 kohm: l = 43.7 um; measured 5.68 kohm at tt)
   C1: cap_cmim, C = 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l) per unit, m units  (80 pF: 10 x 73.0 x 73.0 um, 8.0 pF each; measured 80.07 pF at tt)
   C2: cap_cmim, same formula  (0.1 pF: 1 x 8.1 x 8.1 um)
 Cw: 10 fF cmim (2.5 x 2.5 um), estimated wire load of the internal node vz between R and C1. The vctrl wire load is in the top level.
-The kit's corners move rppd by about +-10 % and cmim by its cap corner: the zero and the bandwidth move with them.
-Resized for the drawn detector (2026-12-20): on the extracted pulse generator and detector the model bench gave Kpd 1.85 / 1.92 mV/ps at slow
-  (ratio 31 / 32) and a bandwidth of 3.76 / 4.13 MHz there (5.88 / 5.80 MHz at fast), under the row's 4 MHz at slow, ratio 31. R goes from 5.7 to
-  6.4 kohm (l = 49.1 um), 1.127x, which raises the crossover about as much and keeps the spread in 4-8 MHz; the zero falls to 0.31 MHz at tt and
-  the shunt pole to about 31 MHz, still 6x over the crossover. The figures above are those of the 5.7 kohm cut on the schematic detector.} -400 -760 0 0 0.3 0.3 {}
+The kit's corners move rppd by about +-10 % and cmim by its cap corner: the zero and the bandwidth move with them.} -400 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 1 {name=p1 lab=vctrl}
 C {iopin.sym} -200 100 0 1 {name=p2 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -130 0 0 {name=R w=2e-6 l=49.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -130 0 0 {name=R w=2e-6 l=43.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=C1 model=cap_cmim w=73.0e-6 l=73.0e-6 m=10 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 20 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 20 0 0 {name=Cw model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
