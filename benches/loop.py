@@ -97,8 +97,18 @@ LOCK_REF4 = 32           # the logic's lock flag: 32 consecutive ref4 cycles wit
 SETTLED_PS = 1.0         # relock_phase_settled_ns: the phase within this of its end value from then on
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
+TRAN_OP_FAILED = re.compile(r"(?i)transient op failed|initial timepoint: trouble")
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
                        r"|source stepping failed|singular matrix|timestep too small)")
+
+
+def op_failure(text):
+    """Whether a failed ngspice run's log shows an operating-point failure, after which the next stage may
+    try. A loop-deck run holds two transients (the one-step op write, then the run), so the first's "Initial
+    Transient Solution" does not show that the second's op was found: a transient op failure or trouble at
+    its initial timepoint is one either way."""
+    return ("out of memory" in text or bool(TRAN_OP_FAILED.search(text))
+            or (bool(OP_FAILED.search(text)) and "Initial Transient Solution" not in text))
 
 
 def read_last_point(path):
@@ -399,7 +409,7 @@ class Bench:
         pattern = r"(?i)^\s*error|timestep too small|aborted|out of memory" + ("" if solved else "|singular matrix")
         bad = [line for line in text.split("\n") if re.search(pattern, line)]
         if done.returncode != 0 or bad:
-            op = bool(OP_FAILED.search(text) or "out of memory" in text) and "Initial Transient Solution" not in text
+            op = op_failure(text)
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
 
     def reusable(self, deck, params):

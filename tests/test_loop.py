@@ -211,3 +211,12 @@ def test_powerup_holds_name_nodes_of_the_loop_deck():
             else:
                 cell = top[parts[1]]
                 assert f"lab={parts[2]}}}" in (root / "cells" / f"{cell}.sch").read_text().lower(), name
+
+
+def test_op_failure_of_the_second_transient():
+    first_ok = "Initial Transient Solution\n node v\n"
+    second = "Error: Transient op failed, timestep too small\ndoAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xq2\n"
+    assert loop.op_failure(first_ok + second)
+    assert loop.op_failure("gmin stepping failed\nsingular matrix\n")
+    assert not loop.op_failure(first_ok + "Error: timestep too small at t = 3.1e-08\n")
+    assert not loop.op_failure(first_ok + "some other error\n")
