@@ -526,7 +526,7 @@ The loop bench's own slow run of 2026-12-19 with the plain operating point (band
 against the sign-off run's slow model record by hand, gives 10.6 % over its 57 edges: the fixed start and the
 plain one differ from the model by the same amounts, within 0.6 ps at each of the first 15 edges (their presets 0.9 mV apart).
 
-## 14. The relock's transistor figures: leakage, droop and the wake (2026-12-20)
+## 15. The relock's transistor figures: leakage, droop and the wake (2026-12-20)
 The model bench now prints, for the record, what its relock used (`PATH=$PWD/build/venv/bin:$PATH
 MODEL_BENCH_PARALLEL=1 signoff sim signoff/ebsampleclock.toml model --corner tt --at ratio=32 -j 1 --out
 build/signoff/model-tt`, 2026-12-20, schematic): relock_leak_pa -22.71 (= leak_pa, benches/model_leak.sp, the bias
@@ -558,3 +558,30 @@ same start (`python3 -m model.relock_trace --handover build/signoff/model-tt/spe
 0.512 us, no dz-low cycle. What the transistor run does not cover: the model's ALIGN leaves div 4.9-7.9 VCO cycles
 off ref4 at tt, ratio 32, and the helper's pull-in of those (0.35-0.65 us in the model) was not run on transistors
 (about 1 us more of closed loop, over an hour of run).
+
+## 16. Bandwidth on the drawn detector: under 4 MHz at slow, ratio 31 (2026-12-20, extracted)
+- What failed: with the main configuration simulating the drawn pulse generator and detector as
+  extracted, row bandwidth (4-8 MHz at every corner and ratio) missed at slow, ratio 31.
+- Cause: the extracted detector's gain is lower than the schematic's where its steering and sampling nodes
+  carry their drawn wiring, and it spreads more over the corners. Model bench figures (`signoff sim
+  signoff/ebsampleclock.toml model --corner C -j 1`, both ratios, on the final drawn blocks: coupling
+  capacitors 1.25x, pulse generator Cd 3.2 um):
+
+  | corner | Kpd mV/ps (31 / 32) | bandwidth MHz (31 / 32) | relock us (31 / 32) |
+  |---|---|---|---|
+  | slow | 1.85 / 1.92 | 3.76 / 4.13 | 2.66 / 2.35 |
+  | tt | 2.51 / 2.83 | 5.80 / 7.34 | 2.45 / 2.29 |
+  | fast | 2.77 / 2.54 | 5.88 / 5.80 | 3.46 / 2.46 |
+
+  The bandwidth spreads 1.95x (3.76 to 7.34 MHz) against the window's 2x: the filter alone cannot put
+  both ends inside it.
+- Attempt (not kept): the filter's R from 5.7 to 6.4 kohm (rppd l 43.7 to 49.1 um): slow gave 4.32 / 4.77
+  MHz (ratio 31 / 32), phase margin 73.8 deg, but tt gave 6.78 / 8.67 MHz, over 8 at ratio 32. The bandwidth
+  rose 1.15-1.18x for 1.127x of R. An R between them (about 6.05 kohm, by interpolation) would leave both
+  ends within 1 % of their limits; not tried.
+- Earlier attempts, on the detector itself: docs/notes/cspd.md (coupling capacitors 1.5x and 1.25x, the
+  pulse generator's Cd) and docs/notes/extracted.md (the detector as first drawn: 3.51 / 3.66 MHz at slow).
+- Left: bandwidth stays pending at 3.76 MHz (slow, ratio 31). The fix is in the detector's spread over the
+  corners (pending row cspd_spread), not in the filter.
+- The loop filter's fault lpf_half_r aims at this row, which then fails without it; the fault
+  lpf_c1_one_unit (C1 one unit of ten, row phase_margin) moves a model row meanwhile.
