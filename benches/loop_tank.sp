@@ -44,7 +44,7 @@ xvco  vcc vdd 0 vctrl b0 b1 b2 b3 b4 vco_en ib_vco lp ln vco
 xcspd vcc vdd 0 lp ln low high ib_cspd pd_p pd_n cspd
 xdiv1 vcc 0 lp ln ib_div1 d4_p d4_n cmldiv2
 xdiv2 vcc 0 d4_p d4_n ib_div2 d2_p d2_n cmldiv2
-xout  vcc vdd 0 lp ln en ib_outbuf clk_p clk_n en outbuf
+xout  vcc vdd 0 lp ln en ib_outbuf clk_p clk_n outbuf
 rload clk_p clk_n 100
 cpadp clk_p 0 150f
 cpadn clk_n 0 150f

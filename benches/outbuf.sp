@@ -11,8 +11,6 @@ outbuf bench: glitch-free gating of the 8 GHz output while the enable toggles at
 * Load: 100 ohm differential (the converter's termination, off chip) and 150 fF per side of pad and
 *   package (estimate, as in benches/loop.sp).
 * Bias: 50 uA sourced into ib from VCC, standing in for the bias cell's ib_outbuf output (estimate).
-* Standby enable pwr (the logic's bias_en) high through 1 kohm while the bench runs; low, with ib = 0, for the
-*   standby figure.
 *
 * Writes outbuf_tran.txt (wrdata: time, v(clk_p)-v(clk_n), time, v(in_p)-v(in_n)) into the run folder;
 * benches/outbuf_post.py reads it and prints min_pulse_pct, the pulse and burst counts and the swing.
@@ -21,7 +19,6 @@ outbuf bench: glitch-free gating of the 8 GHz output while the enable toggles at
 * vdis_mv (disabled differential output),
 * vce_max_v / vcb_max_v (worst collector-emitter and collector-base voltage of every HBT over the run),
 * cin_ff (input capacitance per side at 8 GHz, differential drive, disabled state, from .ac).
-* icc_sby_ua (VCC current of the cell in standby: ib = 0 and pwr, the standby enable, low; DC operating point).
 * The VCE/VCB block lists every npn13G2 of cells/outbuf.sch by its nets (29 devices); it must follow the cell.
 * Run time: about 25 s per run on this machine (16 ns of trap at 0.5 ps); one corner with its 8 mismatch
 * samples, 2 runs at a time, under 2 minutes.
@@ -42,11 +39,7 @@ ren ens en 1k
 * Bias current (estimate of the bias cell's output)
 iib vcc ib 50u
 
-* Standby enable (the logic's bias_en, high while running): a VDD-level source through 1 kohm
-vpwr pwrs 0 {vdd}
-rpwr pwrs pwr 1k
-
-xdut vcc vdd 0 in_p in_n en ib clk_p clk_n pwr outbuf
+xdut vcc vdd 0 in_p in_n en ib clk_p clk_n outbuf
 
 * Off-chip load and pad estimate
 rload clk_p clk_n 100
@@ -236,12 +229,6 @@ let yin = -i(vinp) / v(in_p)
 let cin = 1e15 * imag(yin) / (2 * pi * 8e9)
 let cin_ff = real(cin)
 echo "cin_ff = $&cin_ff"
-* standby: the bias off (ib = 0) and the standby enable low, from the DC operating point
-alter iib dc=0
-alter vpwr dc=0
-op
-let icc_sby_ua = -1e6 * i(vcc)
-echo "icc_sby_ua = $&icc_sby_ua"
 .endc
 
 .end

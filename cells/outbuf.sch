@@ -4,22 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {outbuf: glitch-free gated CML output buffer of npn13G2 for the 8.0 / 7.75 GHz clock, enable retimed at the VCO rate. VCC 2.5 V (HBTs; hv NMOS only as standby switches).
-Ports: VCC VDD VSS in_p in_n en ib clk_p clk_n bias_en (VDD is not used inside: the enable enters an npn base directly; bias_en, the
-  logic's VDD-level standby enable, high while the chip runs, drives the gates of the standby switches).
+T {outbuf: glitch-free gated CML output buffer of npn13G2 for the 8.0 / 7.75 GHz clock, enable retimed at the VCO rate. VCC 2.5 V only (no MOS).
+Ports: VCC VDD VSS in_p in_n en ib clk_p clk_n (VDD is not used inside: the enable enters an npn base directly).
 Figures: benches/outbuf.sp, signoff sim signoff/ebsampleclock.toml outbuf --corner tt|slow|fast (with the 8 mismatch samples),
-  schematic, 2026-12-19, and 2026-12-20 with the standby switches (figures marked so); other temperatures and amplitudes from hand runs of those decks; DC states from hand op runs of the cell alone.
-Size: 84 devices (30 npn13G2, 22 rppd, 7 rhigh, 20 cap_cmim, 5 sg13_hv_nmos switches): about 200 us per Newton iteration at the
-  costs of docs traps (the first cut: 102 devices with 6 MOS, about 252 us; 79 devices and 160 us before the switches).
+  schematic, 2026-12-19; other temperatures and amplitudes from hand runs of those decks; DC states from hand op runs of the cell alone.
+Size: 79 devices (30 npn13G2, 22 rppd, 7 rhigh, 20 cap_cmim), no MOS: about 160 us per Newton iteration at the costs of
+  docs traps (the first cut: 102 devices with 6 MOS, about 252 us).
 
 Input. in_p/in_n come from the tank (common mode VCC) through CC1/CC2 (cap_cmim 100 fF) to the bases of QI1/QI2 (Nx=1): the tank sees
   about 14-14.5 fF per side (bench cin_ff at 8 GHz: 14.1 tt, 14.1 slow, 14.4 fast; 13.0-15.0 over -40..105 C) and no DC path. Bias: each base hangs from its own
   collector through RBP/RBN 10 kohm (rppd) with RDP/RDN 106 kohm (rhigh) to VSS, so bip/bin sit near VCC - 0.35 V. This DC feedback
   holds ckp - ckn at DC to the pair's own offset (sigma 4.5 mV over mismatch seeds, hand op runs) instead of 5 x that with a fixed
   base bias (16.8 mV): the latches below are then never held at DC (see DC state). rhigh keeps the base's parasitic small (rppd of
-  106 kohm added 5 fF to cin). Resistor tail RTI 3.25 kohm (0.45 mA; with its standby switch MSI, 47 ohm, the 3.3 kohm of the cell before the switches): its node is VCC - 0.35 V - Vbe, which VCC and Vbe move together
+  106 kohm added 5 fF to cin). Resistor tail RTI 3.3 kohm (0.45 mA): its node is VCC - 0.35 V - Vbe, which VCC and Vbe move together
   over the corners. Loads RLI 600 ohm: ckp/ckn swing 0.3 V.
-Followers QF1/QF2 (Nx=1) into RF1/RF2 5.88 kohm + MSF1/MSF2 (120 ohm), 6 kohm in all (0.23 mA; 7 kohm gave 43 % at slow) shift the clock down one Vbe (cklp/ckln) for the clock pairs of L1, L2 and the gate.
+Followers QF1/QF2 (Nx=1) into RF 6 kohm (0.23 mA; 7 kohm gave 43 % at slow) shift the clock down one Vbe (cklp/ckln) for the clock pairs of L1, L2 and the gate.
 Enable converter. en (VDD-level CMOS, from the logic) drives the base of QE1 (Nx=1, RE 2.1 kohm: 0.12-0.23 mA while en is high over
   corners and temperature) under two cascodes, QK1 (base vcas1 = 0.68 VCC) and QK2 (base vcas2 = 0.84 VCC), load RLE 2.5 kohm: ecn
   falls 0.3-0.55 V while enabled. RKA 65 kohm (rhigh) keeps both cascodes on while QE1 is off, so no node of the stack floats. Three
@@ -34,41 +33,24 @@ Gate (AND of clock and enable). QGA/QGB (Nx=2) on cklp/ckln, 0.7 mA (QTG Nx=8, R
   pair QGE1/QGE2 (on q2p/q2n); QGB feeds the dummy cascode QGD (base at VCC) into yp, so both branches have one device on top. While
   the clock is low all the current runs through QGB/QGD into yp (output low), so the enable pair switches with no current in it.
   Disabled: yp low, static.
-Output. QO1/QO2 (Nx=4) switch about 2.5 mA from the resistor tail RTO 626 ohm + MSO (25 ohm), 650 ohm in all (rppd 8 um wide; its node sits one Vbe under VCC,
+Output. QO1/QO2 (Nx=4) switch about 2.5 mA from the resistor tail RTO 650 ohm (rppd 8 um wide; its node sits one Vbe under VCC,
   which tracks) into RO1/RO2, 100 ohm to VCC (rppd 4 um): a 200 ohm differential back termination beside the 100 ohm load. Bench
-  swing_mvpp 169 tt, 148 slow, 193 fast before the switches; with them 168.5 tt, 144.4 slow, 194.7 fast (2026-12-20: the switch's
-  resistance rises from 25 to 42 ohm at slow, 105 C, 1.14 V of gate drive, so the slow tail carries 2.5 % less; peak-to-peak
-  differential); disabled, clk_p - clk_n = -84 mV tt, -72 slow, -97 fast, static.
+  swing_mvpp 169 tt, 148 slow, 193 fast (peak-to-peak differential); disabled, clk_p - clk_n = -84 mV tt, -74 slow, -96 fast, static.
 Bias. ib (50 uA from the bias cell) sinks in the diode QB0 (Nx=1, RB0 2 kohm): ib = 0.86-1.06 V over corners and -40..105 C (hand op
   runs; 55 mV over the 0.4-1.0 V pin range of docs/design.md at slow -40 C only). The latch and gate tails copy it (Nx 3/4/8 with emitter resistors for 0.3/0.4/0.7 mA; their base current,
-  1.4 mA / beta, is 2-7 % of ib); ib off (standby) turns every copy off: ib rests near 0.3 V on the diode alone. CIB 0.3 pF on ib.
-Standby switches. The input, follower and output stages run on resistors, which ib does not turn off: without switches the cell drew
-  3.6 mA from VCC in standby (ib = 0). Each resistor path to VSS ends in an sg13_hv_nmos switch (l = 0.45 um; gate bias_en, VDD level),
-  opened in standby: MSO under RTO (w 200 um, 20 fingers, 25 ohm at tt, 42 ohm at slow 105 C, 14 ohm at fast -40 C: 60 mV at 2.4 mA),
-  MSI under RTI (100 um, 10 fingers, 47 ohm), MSF1/MSF2 under RF1/RF2 (40 um, 4 fingers each, 120 ohm), MSD under the dividers RDP,
-  RDN, RV4 and the cascode keeper RKA (10 um, 490 ohm, 60 uA: 30 mV at the dividers' foot, 2-3 mV at vref and the input bases).
-  hv devices because an open switch's drain rises to its stage's emitter node (up to about 2 V), over the lv NMOS's 1.2 V rating;
-  at 1.14-1.26 V of gate drive the hv NMOS gives 2.9-8.4 kohm um (hand DC runs, VDS 50 mV, ss 105 C to ff -40 C). Each switch sits
-  at the VSS end of its resistor, so its drain capacitance is behind the resistor and the stage's AC nodes do not see it; RTI, RF1/RF2
-  and RTO were shortened by the switch's resistance at tt (so icc_on_ma, swing and vdis at tt are those of the cell before: 5.047
-  against 5.049 mA, 168.5 against 168.6 mVpp, -83.9 against -84.0 mV, hand runs of benches/outbuf.sp, 2026-12-20). Gate load on
-  bias_en: 390 um x 0.45 um of hv gate, about 0.5-0.8 pF (estimate; under 1 ns through the logic's 1 kohm). In standby (ib = 0, bias_en low) the cell
-  draws 0.18 nA tt, 1.4 nA slow, 0.12 nA fast from VCC (bench icc_sby_ua, DC operating point); with the switches open the nodes
-  of the converter's cascode stack (xk, xe) and the switched resistors' feet are set by leakage alone (standby only).
+  1.4 mA / beta, is 2-7 % of ib); input and output tails are resistors and stay on while ib is off (standby, ib = 0: 3.6 mA from VCC, output balanced,
+  hand op run; ib then rests near 0.3 V on the diode alone, every copy off). CIB 0.3 pF on ib.
   vref/vcas2/vcas1: rhigh divider RV1 10 k, RV2 10 k, RV3 20 k, RV4 85 k (20 uA), decoupled to VCC by CVR 0.3 pF, CVC2 and CVC1 0.1 pF.
 DC state. With lp/ln at VCC the clock is balanced at DC within the offsets, so each latch splits its tail between its data pair and
   its hold pair; with at least a third of the tail in the data pair (clock offset under about 17 mV, estimate) the fully driven data
   sets a unique state (q1 and q2 follow en). Hand op runs, cell alone, ideal 50 uA into ib: 18 of 18 points (tt/slow/fast x
   -40/27/105 C x en 0/1) converge with default options (direct Newton at 2, dynamic gmin stepping at 11, true gmin at 5); 40
   mismatch seeds (16 tt 27 C, 12 slow 105 C, 12 fast -40 C) x en 0/1: every latch in the state set by en (|q| at least 0.26 V),
-  clock offset at most 14.3 mV: a thin margin to the estimate. No node is set by leakage alone while bias_en is high. These op runs
-  were of the cell before the standby switches and were not repeated with them (each closed switch adds 25-490 ohm under 0.6-125 kohm).
-Current from VCC (ib excluded, bench icc_on_ma, enabled): 5.05 mA tt, 4.47 slow, 5.70 fast; at most 5.91 mA (fast, 105 C); with
-  the switches 5.05 tt, 4.41 slow, 5.74 fast (2026-12-20).
+  clock offset at most 14.3 mV: a thin margin to the estimate. No node is set by leakage alone.
+Current from VCC (ib excluded, bench icc_on_ma, enabled): 5.05 mA tt, 4.47 slow, 5.70 fast; at most 5.91 mA (fast, 105 C).
   Disabled 0.1 mA less (icc_off_ma). VDD: none. Glitch rows: min_pulse_pct 49.25 tt, 48.84 slow, 49.32 fast; over 8 mismatch
-  samples 47.94 / 46.43 / 48.44 at the least; with the switches 49.60 tt, 49.16 slow, 49.67 fast, over 8 samples 48.30 / 47.15 /
-  48.80 at the least (2026-12-20); 48.8-49.3 at -40 and 105 C and with 0.4 and 0.8 V tank amplitude (hand runs).
-Worst VCE over the bench: 1.18 V tt, 1.09 slow, 1.26 fast (QK2, VCC 2.625 V, -40 C; 1.18 / 1.08 / 1.26 with the switches); 1.17 V at fast 105 C (QE1). Worst VCB
+  samples 47.94 / 46.43 / 48.44 at the least; 48.8-49.3 at -40 and 105 C and with 0.4 and 0.8 V tank amplitude (hand runs).
+Worst VCE over the bench: 1.18 V tt, 1.09 slow, 1.26 fast (QK2, VCC 2.625 V, -40 C); 1.17 V at fast 105 C (QE1). Worst VCB
   0.97 V (tt, slow, fast), 1.13 V at fast 105 C (BVCBO 3.8 V).
 Wire loads, estimates from the expected floorplan, as cap_cmim (1.5 fF/um2): bip/bin 3 fF, ckp/ckn 4 fF, cklp/ckln 10 fF (they run to
   three cells), en/ecn 3 fF, q1/q2 3 fF, yp/yn 5 fF.
@@ -84,7 +66,6 @@ C {ipin.sym} -1300 200 0 0 {name=p5 lab=en}
 C {iopin.sym} -1300 240 0 0 {name=p6 lab=ib}
 C {opin.sym} -1300 280 0 0 {name=p7 lab=clk_p}
 C {opin.sym} -1300 320 0 0 {name=p8 lab=clk_n}
-C {ipin.sym} -1300 360 0 0 {name=p227 lab=bias_en}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QB0 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=p9 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p10 lab=ib}
@@ -107,7 +88,7 @@ C {lab_pin.sym} 1000 -30 0 0 {name=p21 lab=vcas2}
 C {lab_pin.sym} 1000 30 0 0 {name=p22 lab=vcas1}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RV4 w=0.5e-6 l=31.13e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p23 lab=vcas1}
-C {lab_pin.sym} 1200 30 0 0 {name=p24 lab=sd}
+C {lab_pin.sym} 1200 30 0 0 {name=p24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CVR model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p25 lab=vref}
 C {lab_pin.sym} 1400 30 0 0 {name=p26 lab=VCC}
@@ -131,10 +112,10 @@ C {lab_pin.sym} 600 170 0 0 {name=p37 lab=ckp}
 C {lab_pin.sym} 600 230 0 0 {name=p38 lab=bin}
 C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RDP w=0.5e-6 l=38.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=p39 lab=bip}
-C {lab_pin.sym} 800 230 0 0 {name=p40 lab=sd}
+C {lab_pin.sym} 800 230 0 0 {name=p40 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 200 0 0 {name=RDN w=0.5e-6 l=38.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 170 0 0 {name=p41 lab=bin}
-C {lab_pin.sym} 1000 230 0 0 {name=p42 lab=sd}
+C {lab_pin.sym} 1000 230 0 0 {name=p42 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CWBP model=cap_cmim w=1.41e-6 l=1.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=p43 lab=bip}
 C {lab_pin.sym} 1200 230 0 0 {name=p44 lab=VSS}
@@ -157,9 +138,9 @@ C {lab_pin.sym} 0 430 0 0 {name=p56 lab=ckn}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RLI2 w=1.0e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=p57 lab=VCC}
 C {lab_pin.sym} 200 430 0 0 {name=p58 lab=ckp}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RTI w=1.0e-6 l=12.24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RTI w=1.0e-6 l=12.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=p59 lab=ei}
-C {lab_pin.sym} 400 430 0 0 {name=p60 lab=sti}
+C {lab_pin.sym} 400 430 0 0 {name=p60 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CWCP model=cap_cmim w=1.63e-6 l=1.63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=p61 lab=ckp}
 C {lab_pin.sym} 600 430 0 0 {name=p62 lab=VSS}
@@ -176,12 +157,12 @@ C {lab_pin.sym} 1220 370 0 0 {name=p69 lab=VCC}
 C {lab_pin.sym} 1180 400 0 0 {name=p70 lab=ckn}
 C {lab_pin.sym} 1220 430 0 0 {name=p71 lab=ckln}
 C {lab_pin.sym} 1220 400 0 0 {name=p72 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF1 w=1.0e-6 l=22.36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF1 w=1.0e-6 l=22.81e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=p73 lab=cklp}
-C {lab_pin.sym} 1400 430 0 0 {name=p74 lab=sf1}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RF2 w=1.0e-6 l=22.36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 430 0 0 {name=p74 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RF2 w=1.0e-6 l=22.81e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=p75 lab=ckln}
-C {lab_pin.sym} 1600 430 0 0 {name=p76 lab=sf2}
+C {lab_pin.sym} 1600 430 0 0 {name=p76 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CWLP model=cap_cmim w=2.58e-6 l=2.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=p77 lab=cklp}
 C {lab_pin.sym} 1800 430 0 0 {name=p78 lab=VSS}
@@ -208,7 +189,7 @@ C {lab_pin.sym} 820 630 0 0 {name=p93 lab=xe}
 C {lab_pin.sym} 820 600 0 0 {name=p94 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=RKA w=0.5e-6 l=23.78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=p95 lab=xe}
-C {lab_pin.sym} 1000 630 0 0 {name=p96 lab=sd}
+C {lab_pin.sym} 1000 630 0 0 {name=p96 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RLE w=1.0e-6 l=9.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=p97 lab=VCC}
 C {lab_pin.sym} 1200 630 0 0 {name=p98 lab=ecn}
@@ -379,31 +360,6 @@ C {lab_pin.sym} 1200 1430 0 0 {name=p222 lab=clk_p}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RO2 w=4e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=p223 lab=VCC}
 C {lab_pin.sym} 1400 1430 0 0 {name=p224 lab=clk_n}
-C {sg13g2_pr/rppd.sym} 1600 1400 0 0 {name=RTO w=8e-6 l=18.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1400 0 0 {name=RTO w=8e-6 l=19.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1370 0 0 {name=p225 lab=eo}
-C {lab_pin.sym} 1600 1430 0 0 {name=p226 lab=sto}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MSO l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 0 {name=p228 lab=sto}
-C {lab_pin.sym} 2380 1800 0 0 {name=p229 lab=bias_en}
-C {lab_pin.sym} 2420 1830 0 0 {name=p230 lab=VSS}
-C {lab_pin.sym} 2420 1800 0 0 {name=p231 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1800 0 0 {name=MSI l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1770 0 0 {name=p232 lab=sti}
-C {lab_pin.sym} 2580 1800 0 0 {name=p233 lab=bias_en}
-C {lab_pin.sym} 2620 1830 0 0 {name=p234 lab=VSS}
-C {lab_pin.sym} 2620 1800 0 0 {name=p235 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1800 0 0 {name=MSF1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1770 0 0 {name=p236 lab=sf1}
-C {lab_pin.sym} 2780 1800 0 0 {name=p237 lab=bias_en}
-C {lab_pin.sym} 2820 1830 0 0 {name=p238 lab=VSS}
-C {lab_pin.sym} 2820 1800 0 0 {name=p239 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1800 0 0 {name=MSF2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 0 {name=p240 lab=sf2}
-C {lab_pin.sym} 2980 1800 0 0 {name=p241 lab=bias_en}
-C {lab_pin.sym} 3020 1830 0 0 {name=p242 lab=VSS}
-C {lab_pin.sym} 3020 1800 0 0 {name=p243 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1800 0 0 {name=MSD l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1770 0 0 {name=p244 lab=sd}
-C {lab_pin.sym} 3180 1800 0 0 {name=p245 lab=bias_en}
-C {lab_pin.sym} 3220 1830 0 0 {name=p246 lab=VSS}
-C {lab_pin.sym} 3220 1800 0 0 {name=p247 lab=VSS}
+C {lab_pin.sym} 1600 1430 0 0 {name=p226 lab=VSS}

@@ -37,8 +37,5 @@ T {clk_p} 75 134 0 1 0.2 0.2 {}
 B 5 97.5 157.5 102.5 162.5 {name=clk_n dir=out sim_pinnumber=9}
 L 7 80 160 100 160 {}
 T {clk_n} 75 154 0 1 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=bias_en dir=in sim_pinnumber=10}
-L 7 -100 140 -80 140 {}
-T {bias_en} -75 134 0 0 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -6,8 +6,6 @@
 *   lp/ln -> cmldiv2 (8 -> 4 GHz) -> cmldiv2 (4 -> 2 GHz) -> tspcdiv (/32, or /31 with sel31) -> div;
 *   pfd compares div with ref4 (ref/4) -> up/dn through its dead zone -> cp -> vctrl; dz to the logic;
 *   lp/ln -> outbuf (enable out_en retimed at 8 GHz inside it) -> clk_p/clk_n into 100 ohm differential.
-* bias_en (low in standby) turns the bias cell off and opens the outbuf's standby switches under its resistor
-* tails (cells/outbuf.sch).
 * The logic's signals are ports: rst_n (the chip's reset, which also resets refbuf's /4), b0..b4, vco_en,
 * bias_en, cp_en, ota_en, pre_en (the pump's vctrl preset for band search), sel31, out_en are VDD-level
 * inputs; ref4, div (the logic's clock, ctrl_clk) and dz go to the logic.
@@ -35,7 +33,7 @@ xdiv2   VCC VSS d4_p d4_n ib_div2 d2_p d2_n cmldiv2
 xtspc   VDD VSS d2_p d2_n sel31 ib_tspc div tspcdiv
 xpfd    VDD VSS ref4 div up dn dz pfd
 xcp     VDD VSS up dn cp_en pre_en ib_cp vctrl cp
-xout    VCC VDD VSS lp ln out_en ib_outbuf clk_p clk_n bias_en outbuf
+xout    VCC VDD VSS lp ln out_en ib_outbuf clk_p clk_n outbuf
 
 * Estimated wire loads (see above).
 xw_refck ref_ck VSS cap_cmim w=1.9u l=1.9u m=1

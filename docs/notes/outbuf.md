@@ -134,3 +134,18 @@ entries 5-10 (76 devices, no MOS).
   "trouble with xana.xbias.xq2" (the bias cell's core), and the same without MSD. Cause: not found (a guess: the
   five MOS switches change the Newton path of the whole deck, whose op is marginal at the bias core; see
   docs/notes/loop_operating_point.md). The power-up stage serves, and the rows of that run are met (power 32.92 mW).
+
+## 13. The standby switches taken out again (2026-12-20)
+- What failed: with the switches of section 12 in the buffer, the whole loop deck's operating point failed in
+  the plain, guided, sparse and aided stages at every corner (ngspice: "trouble with xana.xbias.xq2"), so
+  benches/loop.py started tt and fast from the forced power-up state too (command logs of the clean-clone CI
+  run of commit 8c58125, 2026-12-20: "operating point by stage powerup" in every loop and agreement run).
+  In that run, with the drawn blocks extracted, lock at fast was 12.1 ppm (limit 10) and agreement 29.3 % at
+  tt and 20.5 % at fast (limit 20); slow, which started from the power-up before as well, met both (3.6 ppm,
+  7.0 %). Each closed-loop bench also cost 25-27 minutes of processor time (about 3 minutes of failing
+  operating points and a 400 ns power-up before each of its runs).
+- Cause: not found. Which of the power-up start and the switches moves the tt and fast figures was not
+  separated by a run; the operating point's failure with the switches in is seen (section 12), its cause is
+  not.
+- Fix: the switches are taken out (cells/outbuf.sch, its symbol, benches/outbuf.sp, benches/loop_tank.sp and
+  spice/ebsc_analog.spice as before section 12), and outbuf_standby is pending again.
