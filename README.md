@@ -179,7 +179,7 @@ failure, its cause and fix in `docs/notes/`): an OTA whose mirrors stay biased w
 generator whose window is biased from the bias cell, with a flat top and the reset timed from the rising
 reference edge; a detector whose pair always conducts; a helper whose every surviving pulse is a fixed
 charge; a refbuf whose /4 is reset from rst_n; an oscillator with AC-coupled core bases and a
-process-compensated tail; an output buffer of HBTs whose resistor tails a switch opens in standby; and a loop
+process-compensated tail; an output buffer of HBTs; and a loop
 filter (R 5.7 kohm, C1 80 pF). The CMOS cells (tspcdiv, pfd, cp, refbuf) are the project's own TSPC and
 static flip-flops.
 

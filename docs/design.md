@@ -64,7 +64,7 @@ generator's window current) from VDD. en low (standby) turns every output off.
 | tspcdiv | VDD VSS in_p in_n sel31 ib div |
 | pfd | VDD VSS ref4 div up dn dz |
 | cp | VDD VSS up dn en pre ib vctrl |
-| outbuf | VCC VDD VSS in_p in_n en ib clk_p clk_n bias_en (added: the logic's bias_en opens its resistor tails in standby; not in blocks.md's list) |
+| outbuf | VCC VDD VSS in_p in_n en ib clk_p clk_n |
 | ebsc_ctrl (logic) | clk rst_n ref4 dz wake reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[4:0] vco_en bias_en cp_en ota_en pre_en sel31 out_en lock lol lor cal_fail |
 
 ## Wire loads
