@@ -75,3 +75,19 @@ ratio 32 and -75.7 dBc at ratio 31 (docs/notes/loop_lock.md, last section).
 **Fix (open).** The margin lies in the pulse generator's output chain (pa -> pb -> samp) and the wiring of
 pa, pb and samp, which belong to the pulse generator's layout and schematic; nothing was changed in this
 bench's cells. signoff/pending keeps wire2x_report.
+
+## On the final drawn blocks (clean-clone CI run of commit 8c58125, 2026-12-20, slow, extracted)
+With the pulse generator redrawn without its estimated wire loads and its Cd at 3.2 um, and the detector's
+coupling capacitors 1.25x (docs/notes/pulsegen.md, cspd.md), the doubled wiring no longer loses the pulse:
+the sampling pulse peaks at 0.95 V (1.15 V as extracted) and is 67 ps wide (79 ps), and the bench prints
+both figures.
+
+| figure | as extracted | wire capacitance doubled | move |
+|---|---|---|---|
+| detector gain (wire2x.kpd_mv_per_ps) | 1.70 mV/ps | 0.38 mV/ps | -77.5 % |
+| reference spur (wire2x.ref_spur_dbc; loop bench as extracted: loop.ref_spur_dbc) | -73.6 dBc | -57.9 dBc | +15.7 dB |
+| lock, frequency error at the run's end | 3.6 ppm | 37.7 ppm | the loop has not settled in 250 ns |
+
+Both rows are stretch rows (quoted); the spur with doubled wiring still meets the spec's -42 dBc. The
+figures of that run were taken with the output buffer's standby switches in (since taken out,
+docs/notes/outbuf.md section 13), which the doubled-wiring detector deck does not hold.
