@@ -277,3 +277,17 @@ standby bench's wake (0.157-0.234 us to the first good div edge, docs/notes/stan
 Seen, not a failure of the run: the loop deck's operating point took the power-up stage in every run (op_stage_worst
 4), where the sign-off run of 2026-12-19 at tt served at the guided stage (docs/notes/outbuf.md section 12:
 the output buffer's standby switches move the deck's aided op off its solution).
+
+## Lock at fast on the extracted blocks: the preset correction did not converge (2026-12-20)
+- What failed: row lock_corners at fast, 12.1 ppm over the last 16 reference cycles (limit 10), in both
+  clean-clone CI runs with the drawn blocks extracted (commit 8c58125: 12.13 ppm from the power-up start;
+  commit d424704: 12.12 ppm from the guided start). On the schematics it was 0.96 ppm (commit 079a89e).
+- Cause, seen in the bench's printed figures (loop/fast/command.log of the d424704 run): band 20, the tank
+  runs' preset 0.65552 V lies -885 ppm off the loop deck's holdover frequency (-246 ppm on the schematics);
+  the first correction by the tank runs' Kvco (160.7 MHz/V) went to 0.69957 V, +343 ppm, the second back to
+  0.68250 V, -171 ppm, and PRESET_TRIES (2) ended the corrections there (preset_error_ppm -170.7, against
+  PRESET_PPM 20). Between its own two holdover points the loop deck's Kvco is 223 MHz/V. The model's settling
+  (docs/notes/model.md section 8) covers starts of up to 50 ppm of preset error: from -171 ppm the loop has
+  not settled in 250 ns (phase drift -0.83 ps over the last 16 cycles, no helper pulse).
+- Fix (not yet run): correct the preset by the secant of the loop deck's own holdover points once there are
+  two, instead of the tank runs' Kvco. From the two points above it would have gone to about 0.6873 V.
