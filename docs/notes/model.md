@@ -585,3 +585,20 @@ off ref4 at tt, ratio 32, and the helper's pull-in of those (0.35-0.65 us in the
   corners (pending row cspd_spread), not in the filter.
 - The loop filter's fault lpf_half_r aims at this row, which then fails without it; the fault
   lpf_c1_one_unit (C1 one unit of ten, row phase_margin) moves a model row meanwhile.
+
+## 17. Agreement at tt and fast on the drawn detector (2026-12-20, extracted)
+- What failed: row agreement, 28.7 % at tt and 20.5 % at fast (limit 20; slow 7.0 %) in the clean-clone CI
+  run of commit d424704 with the drawn pulse generator and detector extracted (worst edge 12 of 45 at tt;
+  agreement.step_error_own_end_pct 23.3 %). On the schematics the same benches gave 6.4 / 9.7 / 19.1 % at
+  tt / slow / fast (CI run of 2026-12-20 02:22 on the tree of commit df804e1).
+- Records: 12.2 % at tt and 17.8 % at fast on the detector as first drawn (before its coupling capacitors
+  were raised and the pulse generator's estimated wire loads removed; docs/notes/extracted.md); 29.3 / 7.0 /
+  20.5 % in the CI run of commit 8c58125, where the output buffer's standby switches sent every corner to the
+  power-up start, and 28.7 / 7.0 / 20.5 % in the d424704 run from the guided start at tt and fast: the start
+  is not the cause.
+- Cause: not found. A guess, not yet checked: the model takes the detector's gain and hold share from its
+  measurement deck (benches/model_cspd.sp) with the extracted cells, and the closed loop's detector, whose
+  sampling pulse now rises through drawn wiring, gives a different gain at the lock point than the
+  measurement's sweep (the gain at fast already flattens just past the lock point, docs/notes/cspd.md).
+- Next: save the detector's held difference at each reference edge in the transistor run and compare it
+  with the model's Kpd x phase at the same edges.
