@@ -30,16 +30,19 @@ END = "<!-- results:end -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 
-# Where each bench's figures come from. The transistor benches stay "schematic" until their blocks are
-# drawn and the configuration simulates the extracted netlists; then their entry becomes "extracted".
+# Where each bench's figures come from. The main configuration simulates the drawn pulse generator and
+# detector extracted and every other block as its schematic; signoff's values.csv names such a run
+# "schematic" (its netlist column says what the rest of the cells were), so the benches that hold the two
+# drawn blocks say so here, and the check compares the first word.
+DRAWN = "schematic, pulsegen and cspd extracted"
 SOURCE = {
     "vco": "schematic",
-    "cspd": "schematic",
+    "cspd": DRAWN,
     "outbuf": "schematic",
-    "loop": "schematic",
-    "wire2x": "extracted",
+    "loop": DRAWN,
+    "wire2x": DRAWN + ", wire capacitance doubled",
     "model": "model",
-    "agreement": "model and schematic",
+    "agreement": "model and " + DRAWN,
     "logic": "RTL with model",
     "reset": "RTL",
     "flow": "digital layout",
@@ -119,7 +122,7 @@ def source(figure, netlist=None):
     said = SOURCE[bench]
     if netlist is not None and bench in TRANSISTOR_BENCHES:
         ran = "schematic" if netlist == "schematic" else "extracted"
-        if said != ran:
+        if said.split(",")[0] != ran:
             raise ResultsError(f"figure {figure}: SOURCE says {said}, but the run simulated the {ran} netlist")
     return said
 

@@ -70,12 +70,12 @@ def test_table(tmp_path):
     # a value above its max that stands in pending, and one that does not (never called met)
     assert "| jitter | model.jitter_rms_ps | tt ratio=31 | max 1.5 | 1.2 | ps | 0.3 | met | model |" in lines
     assert "| glitch_mismatch | outbuf.min_pulse_pct | tt sample 3 | min 45 | 47.25 | % | 2.25 | met | schematic |" in lines
-    assert "| detector_offset_sigma | cspd.offset_ps | tt, sigma of 8 samples | quoted | 0.8 | ps |  | stretch | schematic |" in lines
+    assert "| detector_offset_sigma | cspd.offset_ps | tt, sigma of 8 samples | quoted | 0.8 | ps |  | stretch | schematic, pulsegen and cspd extracted |" in lines
     assert "| logic_cases | logic.cases | tt | min 10 | 12 |  | 2 | met | RTL with model |" in lines
     # rows with no value: pending when listed, else not run; stretch rows say so
-    assert "| power | loop.power_mw | | max 45 | not measured | mW | | pending | schematic |" in lines
-    assert "| lock_typical | loop.freq_error_ppm | | max 10 | not measured | ppm | | not run | schematic |" in lines
-    assert "| ref_spur_stretch | loop.ref_spur_dbc | | max -45 | not measured | dBc | | stretch | schematic |" in lines
+    assert "| power | loop.power_mw | | max 45 | not measured | mW | | pending | schematic, pulsegen and cspd extracted |" in lines
+    assert "| lock_typical | loop.freq_error_ppm | | max 10 | not measured | ppm | | not run | schematic, pulsegen and cspd extracted |" in lines
+    assert "| ref_spur_stretch | loop.ref_spur_dbc | | max -45 | not measured | dBc | | stretch | schematic, pulsegen and cspd extracted |" in lines
     # 7 values, and each of the other rows of the configuration once
     rows = mr.spec_rows(CONFIG, ROOT)
     assert len(lines) == 4 + 7 + len(rows) - 6
@@ -216,5 +216,6 @@ def test_source_mapping():
     assert mr.source("model.bandwidth_mhz", "configured") == "model"
     with pytest.raises(mr.ResultsError, match="no entry in SOURCE"):
         mr.source("nokit.gain_db", "schematic")
-    with pytest.raises(mr.ResultsError, match="SOURCE says extracted"):
-        mr.source("wire2x.ref_spur_dbc", "schematic")
+    assert mr.source("wire2x.ref_spur_dbc", "schematic").startswith("schematic, pulsegen and cspd extracted")
+    with pytest.raises(mr.ResultsError, match="SOURCE says schematic, pulsegen"):
+        mr.source("wire2x.ref_spur_dbc", "layout")

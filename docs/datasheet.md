@@ -9,13 +9,15 @@ helper whose dead zone hands the loop to the detector; a glitch-free gated CML o
 differential. A SystemVerilog controller, clocked by the divided oscillator, runs the start-up, band search,
 lock and loss-of-lock flags, holdover on loss of reference, and standby with fast relock.
 
-Status: **not released**. Both sign-off configurations end SIGNOFF OPEN: every figure below that has a
-limit meets it except where the table says pending; what is not done is in "Limits of the design". Every
-analog figure is from transistor schematics except where the table says extracted (so far only the drawn
-pulse generator, and the row that uses it still counts as schematic); the loop-dynamics, noise, cold-start and
-relock figures are from the sampled loop model, whose parameters are measured from schematic block runs at the
-same corner. Jitter and phase noise are estimates from .noise and simulated sensitivities (ngspice's
-devices are silent in transient).
+Status: **not released**. The main configuration ends with rows open in `signoff/pending` (lock at fast,
+bandwidth at slow ratio 31, agreement at tt and fast, all on the extracted drawn blocks); the drawn blocks'
+own configuration ends SIGNOFF PASS. What is not done is in "Limits of the design". The closed loop, the
+detector bench, the model's block measurements, agreement and wire2x simulate the drawn pulse generator and
+detector as extracted from their layouts and every other block as its transistor schematic (signoff's
+values name such a run "schematic"); the loop-dynamics, noise, cold-start and relock figures are from the
+sampled loop model, whose parameters are measured from those block runs at the same corner. Jitter and
+phase noise are estimates from .noise and simulated sensitivities (ngspice's devices are silent in
+transient).
 
 Corners of every figure (signoff/ebsampleclock.limits.toml): **tt** (tt models, VDD 1.2 V, VCC 2.5 V,
 27 C), **slow** (ss, VDD 1.14 V, VCC 2.375 V, 105 C, worst-case resistors, capacitors and HBTs), **fast** (ff,
@@ -23,23 +25,28 @@ VDD 1.26 V, VCC 2.625 V, -40 C, best-case). The oscillator's rows run each corne
 
 ## Top figures
 
-From the clean-clone CI run of commit 079a89e (2026-12-20 00:34 UTC, `.ci/run`: `signoff run` on both
-configurations, SIGNOFF OPEN on both); the worst over the corners, copied from the generated tables below.
+From the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC, `.ci/run`; the drawn pulse generator and
+detector extracted, every other block its schematic; that run ended SIGNOFF FAIL on three rows that now stand
+in signoff/pending, marked below); the worst over the corners, copied from the generated tables below.
 
 | figure | value (worst corner) | limit | source |
 |---|---|---|---|
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
-| tuning range, 32 bands | lowest band edge at most 7.576 GHz (fast, -40 C), highest at least 8.199 GHz (slow, 105 C); 6.87-8.97 GHz over all corners | covers 7.70-8.05 GHz | schematic |
+| tuning range, 32 bands | lowest band edge at most 7.559 GHz (fast, -40 C), highest at least 8.176 GHz (slow, 105 C); 6.86-8.94 GHz over all corners | covers 7.70-8.05 GHz | schematic |
 | smallest overlap of adjacent bands | 37 MHz (slow, -40 C) | at least 1 MHz | schematic |
-| frequency error locked, closed transistor loop | 9.5 ppm (slow), 3.1 ppm (tt), 6.3 ppm (tt, ratio 31) | at most 10 ppm | schematic |
-| integrated jitter 10 kHz-100 MHz | 0.162 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 4.45-7.37 MHz; at least 71.0 deg | 4-8 MHz, 50 deg | model |
-| cold start to the lock flag | 23.4 us (fast, ratio 31) | at most 30 us | model |
-| relock after a standby of up to 1 ms | 3.15 us (fast, ratio 31) | at most 4 us | model |
-| reference spur | -74.1 dBc (slow; read at 50 steps per VCO cycle, see limits) | at most -42 dBc | schematic |
+| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), **12.1 ppm (fast): pending** | at most 10 ppm | schematic, drawn blocks extracted |
+| start error of that run | 20.6 ps (slow) to 22.2 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
+| integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.120 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
+| closed-loop bandwidth, phase margin | 3.76-7.34 MHz (**3.76 at slow, ratio 31: pending**); at least 71.2 deg | 4-8 MHz, 50 deg | model |
+| cold start to the lock flag | 23.3 us (slow) | at most 30 us | model |
+| relock after a standby of up to 1 ms | 3.46 us (fast, ratio 31) | at most 4 us | model |
+| reference spur | -73.6 dBc (slow; read at 50 steps per VCO cycle, see limits) | at most -42 dBc | schematic, drawn blocks extracted |
+| the same with the drawn blocks' wire capacitance doubled | -57.9 dBc, detector gain 0.38 mV/ps (1.70 as drawn) | quoted | schematic, drawn blocks extracted, wiring doubled |
+| sampling window, detector gain of the drawn blocks | 48.0-80.2 ps; 1.70-2.24 mV/ps | 31-94 ps; at least 1.5 mV/ps | extracted (signoff/ebsc_sampler.toml) |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
-| power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic |
-| model against transistors, phase-step response | 6.4 % (tt), 19.1 % (fast), **55.5 % (slow): pending** | at most 20 % | model and schematic |
+| power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
+| model against transistors, phase-step response | 7.0 % (slow), **28.7 % (tt), 20.5 % (fast): pending** | at most 20 % | model and transistors |
+| the logic through the stock flow | setup slack 3.69 ns, hold slack 0.114 ns, no route or antenna violation | at least 0 | digital layout |
 
 Plots: the tuning curves (`docs/tuning_curves.png`), the phase noise by source (`docs/phase_noise.png`), the
 lock transient (`docs/lock_transient.png`) and the two drawn blocks (`docs/layout_pulsegen.png`,
@@ -243,17 +250,20 @@ antenna, slew, capacitance or fanout violation. The flow's own `make lvs` fails 
 ## Plots
 
 VCO tuning curves of all 32 bands at tt, slow and fast (27 C), schematic, from the oscillator bench's runs in
-the clean-clone CI run at 079a89e (`docs/plot_tuning.py`):
+the clean-clone CI run at d424704 (`docs/plot_tuning.py`):
 
 ![tuning curves](tuning_curves.png)
 
 Phase noise at the output by source, tt, ratio 32: an estimate from simulated sensitivities and device
-noise (the model's jitter estimate, replayed from the model bench's runs in the same CI run by
-`docs/plot_phase_noise.py`; the totals of all six corners and ratios are written beneath it):
+noise (the model's jitter estimate, replayed from the model bench's runs of the clean-clone CI run at 079a89e,
+on the schematic detector, by `docs/plot_phase_noise.py`; the totals of all six corners and ratios are
+written beneath it). The replay of the d424704 run stopped on a singular-matrix warning of the extracted
+detector's noise run at slow, so this plot is the earlier one:
 
 ![phase noise](phase_noise.png)
 
-The lock transient of the whole transistor loop at tt, ratio 32 (schematic; `docs/plot_lock.py`):
+The lock transient of the whole transistor loop at tt, ratio 32 (schematic, from the CI run at 079a89e, before
+the drawn blocks were extracted in the loop; `docs/plot_lock.py`):
 
 ![lock transient](lock_transient.png)
 
@@ -265,20 +275,24 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **The model and the transistor loop disagree at slow.** After a phase step the model's response departs
-  from the transistor loop's by 55.5 % of the step at slow (limit 20 %; 6.4 % at tt, 19.1 % at fast). At
-  slow the loop deck finds no DC operating point of its own and starts from a forced power-up state; in an
-  earlier run where its own operating point served, slow agreed to 10.6 %. The cause is not found, so the
-  model's figures at slow (bandwidth, phase margin, jitter, cold start, relock) carry that doubt.
-- **The logic has not been through the OpenROAD flow**: no routing, antenna, setup or hold figure, no area.
-- **Only the pulse generator is signed off as drawn.** The detector is drawn (DRC-clean and LVS-matched in
-  a local configuration) but the sampler configuration does not list it yet. Its extracted gain in that
-  local run was 1.83 mV/ps at tt and 1.39 mV/ps at slow, under the 1.5 mV/ps floor that the loop's bandwidth
-  was budgeted with; the loop has not been run with it. The pulse generator's row counts as schematic because
-  its bench's load, the detector, has no layout in the configuration; the drawn pulse generator still carries
-  the schematic's estimated wire loads as drawn capacitors, so its extraction counts them twice.
-- **Not built**: the layout fault and the report of the spur and detector gain with doubled extracted wire
-  capacitance.
+- **Lock at fast on the drawn blocks: 12.1 ppm** (limit 10). The drawn detector loads the tank, so the
+  loop bench's preset (from its tank runs) lies 885 ppm off at fast; two corrections by the tank's Kvco left
+  it -171 ppm off, and from there the loop has not settled in the 250 ns run. The next step is a secant
+  correction on the loop deck's own holdover points (docs/notes/loop_lock.md).
+- **The model and the transistor loop disagree at tt and fast on the drawn blocks**: 28.7 % and 20.5 % of
+  the phase step (limit 20 %; 7.0 % at slow; 6.4 / 9.7 / 19.1 % on the schematics). The cause is not found
+  (docs/notes/model.md section 17), so the model's figures carry that doubt.
+- **Bandwidth at slow, ratio 31: 3.76 MHz** (4-8 MHz). The drawn detector's gain spreads 1.53x over the
+  corners and the bandwidth 1.95x, about the window's width; a larger filter resistor moves the miss to tt,
+  ratio 32 (docs/notes/model.md section 16).
+- **The drawn blocks' schematics alone** carry no estimated wire loads (the extraction gives them) and are
+  not a working detector on their own; every bench of the main configuration simulates them extracted.
+- **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.38 mV/ps at slow (1.70 as
+  drawn) and the spur to -57.9 dBc (-73.6 as drawn): quoted rows, no limit.
+- **The loop deck's own operating point** fails at slow and at tt, ratio 31: those runs start from a
+  power-up state forced as their initial solution.
+- **Standby current**: the output buffer draws 3.6 mA from VCC in standby (its stages run on resistors); a
+  version with switches under its resistor tails was taken out (docs/notes/outbuf.md section 13).
 - **Reference spur**: it is read at the loop run's own 50 steps per VCO cycle; the 200 steps that a spectrum
   needs, applied in a window, move the trap-integrated tank's frequency by about 1200 ppm, which the loop has
   not absorbed by the run's end (a run with the finer step at tt read -28.5 dBc while its frequency was
@@ -287,7 +301,7 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 - **Oscillator gain**: Kvco ripples 1.7x (tt, slow) to 2.4x (fast) over 0.3-0.8 V of vctrl and falls to
   29-136 MHz/V above 0.8 V. The model takes the chord over 0.45-0.75 V; with Kvco at the lock voltage the
   bandwidth would be 9.3 MHz (tt, ratio 32) or 3.4 MHz (fast, ratio 31), outside 4-8 MHz.
-- **Detector**: its gain at slow is 0.71x of tt (outside the +-20 % aimed at); one of its HBTs sees a
+- **Detector**: its gain at slow is 0.65-0.71x of tt (outside the +-20 % aimed at); one of its HBTs sees a
   collector-emitter voltage of 1.71 V at fast, above BVCEO (1.4-1.6 V).
 - **OTA**: its output resistance is 10 Mohm or more only above 0.31-0.42 V of vctrl.
 - **Helper**: its dead zone is 125 ps at fast and 235 ps on the negative side at slow, 5 ps outside the
@@ -305,12 +319,11 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 
 Every row of both configurations, generated from the sign-off's `spec/values.csv` by
 `docs/make_datasheet.py` (`make datasheet` after `make signoff` writes the tables and the two plots anew).
-The tables below are those of the clean-clone CI run of commit 079a89e (2026-12-20 00:34 UTC), copied from
-that run's tree; they are to be regenerated from the final sign-off run, and the "Top figures" above with
-them. Source: schematic or extracted (values.csv's netlist column), model, RTL.
+The tables below are those of the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC) and of the
+sampler configuration run alone on that clone after it, copied from that tree. Source: schematic or extracted (values.csv's netlist column), model, RTL.
 
 <!-- results:begin -->
-Generated by docs/make_datasheet.py from the sign-off's values of both configurations. Run: the clean-clone CI run (.ci/run, which runs signoff run on each configuration; SIGNOFF OPEN on both); commit 079a89e, 2026-12-20 00:34 UTC; values from build/signoff/ebsampleclock/spec/values.csv (copied from the run's tree) and build/signoff/ebsc_sampler/spec/values.csv (copied from the run's tree). Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, its parameters from schematic block runs at the same corner), RTL.
+Generated by docs/make_datasheet.py from the sign-off's values of both configurations. Run: .ci/run on a clean clone (signoff run on both configurations; the sampler configuration run alone on the same clone after the first ended); commit d424704, 2026-12-20 05:16 UTC; values from build/signoff/ebsampleclock/spec/values.csv and build/signoff/ebsc_sampler/spec/values.csv. Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, its parameters from schematic block runs at the same corner), RTL.
 
 ### Each row at its worst corner
 
@@ -318,93 +331,93 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 
 | row | what | limit | worst value (least margin) | where | unit | status | source |
 |---|---|---|---|---|---|---|---|
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | max 7.7 | 7.576 | fast temp=-40 | GHz | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | min 8.05 | 8.199 | slow temp=105 | GHz | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | min 1 | 37.42 | slow temp=-40 | MHz | met | schematic |
-| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | max 10 | 3.132 | tt | ppm | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | max 10 | 9.451 | slow | ppm | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | min 20 | 24.82 | fast | ps | met | schematic |
-| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | max 10 | 6.299 | tt ratio=31 | ppm | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | max 7.7 | 7.559 | fast temp=-40 | GHz | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | min 8.05 | 8.176 | slow temp=105 | GHz | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | min 1 | 37.29 | slow temp=-40 | MHz | met | schematic |
+| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | max 10 | 1.844 | tt | ppm | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | max 10 | 12.12 | fast | ppm | pending | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | min 20 | 20.65 | slow | ps | met | schematic |
+| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | max 10 | 3.462 | tt ratio=31 | ppm | met | schematic |
 | power | Power from both supplies, locked, output driving 100 ohm differential | max 45 | 32.92 | tt | mW | met | schematic |
-| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | max -42 | -74.1 | slow | dBc | met | schematic |
-| ref_spur_stretch | Reference spur, stretch target | max -45 | -74.1 | slow | dBc | stretch | schematic |
+| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | max -42 | -73.59 | slow | dBc | met | schematic |
+| ref_spur_stretch | Reference spur, stretch target | max -45 | -73.59 | slow | dBc | stretch | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | min 45 | 49.17 | slow | % | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | min 45 | 48.3 | tt sample 1 | % | met | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | quoted | 1.817 to 2.741 | slow to fast | mV/ps | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | quoted | 12.55 to 16.34 | fast to tt | ps | stretch | schematic |
-| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | quoted | 0.8239 | tt, sigma of 8 samples | ps | stretch | schematic |
-| ref_spur_wire2x | Reference spur with the drawn blocks' extracted wire capacitance doubled | quoted | not measured | - | dBc | stretch | not run |
-| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | quoted | not measured | - | mV/ps | stretch | not run |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | max 1.5 | 0.1616 | slow ratio=31 | ps | met | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | max 1.1 | 0.1616 | slow ratio=31 | ps | stretch | model |
-| bandwidth | Closed-loop bandwidth | 4 to 8 | 4.449 | slow ratio=31 | MHz | met | model |
-| phase_margin | Phase margin | min 50 | 71.05 | tt ratio=32 | deg | met | model |
-| cold_start | Cold start to the lock flag, band search included | max 30 | 23.41 | fast ratio=31 | us | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | max 4 | 3.152 | fast ratio=31 | us | met | model |
-| agreement | Model against the whole transistor loop: error of the phase-step response | max 20 | 55.53 | slow | % | pending | model and schematic |
+| detector_gain | Detector gain at the lock point (quoted) | quoted | 1.697 to 2.243 | slow to fast | mV/ps | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | quoted | 10.29 to 11.79 | slow to tt | ps | stretch | schematic |
+| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | quoted | 1.793 | tt, sigma of 8 samples | ps | stretch | schematic |
+| ref_spur_wire2x | Reference spur with the drawn blocks' extracted wire capacitance doubled | quoted | -57.85 | slow | dBc | stretch | schematic |
+| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | quoted | 0.3814 | slow | mV/ps | stretch | schematic |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | max 1.5 | 0.1678 | slow ratio=31 | ps | met | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | max 1.1 | 0.1678 | slow ratio=31 | ps | stretch | model |
+| bandwidth | Closed-loop bandwidth | 4 to 8 | 3.76 | slow ratio=31 | MHz | pending | model |
+| phase_margin | Phase margin | min 50 | 71.15 | tt ratio=32 | deg | met | model |
+| cold_start | Cold start to the lock flag, band search included | max 30 | 23.33 | slow ratio=31 | us | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | max 4 | 3.456 | fast ratio=31 | us | met | model |
+| agreement | Model against the whole transistor loop: error of the phase-step response | max 20 | 28.74 | tt | % | pending | model and schematic, pulsegen and cspd extracted |
 | logic_bench | Logic bench around the model: failed cases not on its listed misses | max 0 | 0 | tt |  | met | RTL with model |
 | logic_cases | Logic bench: cases run | min 10 | 15 | tt |  | met | RTL with model |
 | logic_listed_misses | Logic bench: listed misses (quoted) | quoted | 0 | tt |  | stretch | RTL with model |
 | reset_unknown | Reset test in Icarus: output bits unknown after reset | max 0 | 0 | tt |  | met | RTL |
 | reset_checked | Reset test in Icarus: output bits checked | min 16 | 24 | tt |  | met | RTL |
-| flow_route | Stock OpenROAD flow: violations left after detailed routing | max 0 | not measured | - |  | pending | digital layout |
-| flow_antenna | Stock OpenROAD flow: antenna violations | max 0 | not measured | - |  | pending | digital layout |
-| flow_setup | Stock OpenROAD flow: worst setup slack over the slow and fast corners | min 0 | not measured | - | ns | pending | digital layout |
-| flow_hold | Stock OpenROAD flow: worst hold slack over the slow and fast corners | min 0 | not measured | - | ns | pending | digital layout |
-| flow_derate | Stock OpenROAD flow: on-chip variation derate applied, early and late | min 5 | not measured | - | % | pending | digital layout |
+| flow_route | Stock OpenROAD flow: violations left after detailed routing | max 0 | 0 | tt |  | met | digital layout |
+| flow_antenna | Stock OpenROAD flow: antenna violations | max 0 | 0 | tt |  | met | digital layout |
+| flow_setup | Stock OpenROAD flow: worst setup slack over the slow and fast corners | min 0 | 3.687 | tt | ns | met | digital layout |
+| flow_hold | Stock OpenROAD flow: worst hold slack over the slow and fast corners | min 0 | 0.1142 | tt | ns | met | digital layout |
+| flow_derate | Stock OpenROAD flow: on-chip variation derate applied, early and late | min 5 | 5 | tt | % | met | digital layout |
 
 **ebsc_sampler** (signoff/ebsc_sampler.toml):
 
 | row | what | limit | worst value (least margin) | where | unit | status | source |
 |---|---|---|---|---|---|---|---|
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | 31 to 94 | 85.12 | slow | ps | met | schematic |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | min 1.5 | not measured | - | mV/ps | pending | not run |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | quoted | not measured | - | ps | stretch | not run |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | 31 to 94 | 79.8 | slow | ps | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | min 1.5 | 1.697 | slow | mV/ps | met | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | quoted | 10.29 to 11.79 | slow to tt | ps | stretch | extracted |
 
 ### Every value: each corner, temperature, ratio and sample
 
-**ebsampleclock** (signoff/ebsampleclock.toml): 84 met, 6 pending, 17 stretch.
+**ebsampleclock** (signoff/ebsampleclock.toml): 86 met, 4 pending, 17 stretch.
 
 | row | what | corner/conditions | limit | value | unit | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=-40 | max 7.7 | 7.20305 | GHz | 0.497 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=27 | max 7.7 | 7.1978 | GHz | 0.502 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=105 | max 7.7 | 7.19107 | GHz | 0.509 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=-40 | max 7.7 | 6.88744 | GHz | 0.813 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=27 | max 7.7 | 6.87939 | GHz | 0.821 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=105 | max 7.7 | 6.87002 | GHz | 0.83 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=-40 | max 7.7 | 7.5762 | GHz | 0.124 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=27 | max 7.7 | 7.57182 | GHz | 0.128 | met | schematic |
-| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=105 | max 7.7 | 7.56623 | GHz | 0.134 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=-40 | min 8.05 | 8.56892 | GHz | 0.519 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=27 | min 8.05 | 8.56206 | GHz | 0.512 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=105 | min 8.05 | 8.5502 | GHz | 0.5 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=-40 | min 8.05 | 8.21593 | GHz | 0.166 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=27 | min 8.05 | 8.20889 | GHz | 0.159 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=105 | min 8.05 | 8.19856 | GHz | 0.149 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=-40 | min 8.05 | 8.96996 | GHz | 0.92 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=27 | min 8.05 | 8.96017 | GHz | 0.91 | met | schematic |
-| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=105 | min 8.05 | 8.94457 | GHz | 0.895 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=-40 | min 1 | 57.6996 | MHz | 56.7 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=27 | min 1 | 59.0859 | MHz | 58.1 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=105 | min 1 | 58.9565 | MHz | 58 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=-40 | min 1 | 37.4171 | MHz | 36.4 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=27 | min 1 | 41.1136 | MHz | 40.1 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=105 | min 1 | 45.5037 | MHz | 44.5 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=-40 | min 1 | 71.1411 | MHz | 70.1 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=27 | min 1 | 68.1809 | MHz | 67.2 | met | schematic |
-| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=105 | min 1 | 63.1445 | MHz | 62.1 | met | schematic |
-| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | tt | max 10 | 3.13215 | ppm | 6.87 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | tt | max 10 | 3.13215 | ppm | 6.87 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | slow | max 10 | 9.45071 | ppm | 0.549 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | fast | max 10 | 0.9581 | ppm | 9.04 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | tt | min 20 | 25.6329 | ps | 5.63 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | slow | min 20 | 27.1788 | ps | 7.18 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | fast | min 20 | 24.8243 | ps | 4.82 | met | schematic |
-| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | tt ratio=31 | max 10 | 6.29867 | ppm | 3.7 | met | schematic |
-| power | Power from both supplies, locked, output driving 100 ohm differential | tt | max 45 | 32.9195 | mW | 12.1 | met | schematic |
-| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | slow | max -42 | -74.0983 | dBc | 32.1 | met | schematic |
-| ref_spur_stretch | Reference spur, stretch target | slow | max -45 | -74.0983 | dBc | 29.1 | stretch | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=-40 | max 7.7 | 7.18806 | GHz | 0.512 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=27 | max 7.7 | 7.18286 | GHz | 0.517 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | tt temp=105 | max 7.7 | 7.1763 | GHz | 0.524 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=-40 | max 7.7 | 6.87423 | GHz | 0.826 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=27 | max 7.7 | 6.86639 | GHz | 0.834 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | slow temp=105 | max 7.7 | 6.8571 | GHz | 0.843 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=-40 | max 7.7 | 7.55871 | GHz | 0.141 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=27 | max 7.7 | 7.55484 | GHz | 0.145 | met | schematic |
+| tuning_low | Lowest frequency reached (lowest band, control at its low end) | fast temp=105 | max 7.7 | 7.54913 | GHz | 0.151 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=-40 | min 8.05 | 8.54283 | GHz | 0.493 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=27 | min 8.05 | 8.53633 | GHz | 0.486 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | tt temp=105 | min 8.05 | 8.52463 | GHz | 0.475 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=-40 | min 8.05 | 8.19297 | GHz | 0.143 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=27 | min 8.05 | 8.18627 | GHz | 0.136 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | slow temp=105 | min 8.05 | 8.17592 | GHz | 0.126 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=-40 | min 8.05 | 8.94023 | GHz | 0.89 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=27 | min 8.05 | 8.93121 | GHz | 0.881 | met | schematic |
+| tuning_high | Highest frequency reached (highest band, control at its high end) | fast temp=105 | min 8.05 | 8.91586 | GHz | 0.866 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=-40 | min 1 | 57.3825 | MHz | 56.4 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=27 | min 1 | 58.5079 | MHz | 57.5 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | tt temp=105 | min 1 | 58.5322 | MHz | 57.5 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=-40 | min 1 | 37.2895 | MHz | 36.3 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=27 | min 1 | 40.9423 | MHz | 39.9 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | slow temp=105 | min 1 | 45.2712 | MHz | 44.3 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=-40 | min 1 | 70.5204 | MHz | 69.5 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=27 | min 1 | 67.8038 | MHz | 66.8 | met | schematic |
+| band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=105 | min 1 | 62.6577 | MHz | 61.7 | met | schematic |
+| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | tt | max 10 | 1.84415 | ppm | 8.16 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | tt | max 10 | 1.84415 | ppm | 8.16 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | slow | max 10 | 3.60278 | ppm | 6.4 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | fast | max 10 | 12.1185 | ppm | -2.12 | pending | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | tt | min 20 | 22.2142 | ps | 2.21 | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | slow | min 20 | 20.6471 | ps | 0.647 | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | fast | min 20 | 21.3166 | ps | 1.32 | met | schematic |
+| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | tt ratio=31 | max 10 | 3.46154 | ppm | 6.54 | met | schematic |
+| power | Power from both supplies, locked, output driving 100 ohm differential | tt | max 45 | 32.9198 | mW | 12.1 | met | schematic |
+| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | slow | max -42 | -73.595 | dBc | 31.6 | met | schematic |
+| ref_spur_stretch | Reference spur, stretch target | slow | max -45 | -73.595 | dBc | 28.6 | stretch | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | tt | min 45 | 49.5965 | % | 4.6 | met | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | slow | min 45 | 49.1702 | % | 4.17 | met | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | fast | min 45 | 49.6695 | % | 4.67 | met | schematic |
@@ -416,72 +429,76 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 6 | min 45 | 48.3037 | % | 3.3 | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 7 | min 45 | 49.367 | % | 4.37 | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 8 | min 45 | 49.6473 | % | 4.65 | met | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | tt | quoted | 2.36759 | mV/ps |  | stretch | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | slow | quoted | 1.81709 | mV/ps |  | stretch | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | fast | quoted | 2.74072 | mV/ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | tt | quoted | 16.3393 | ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | slow | quoted | 15.6995 | ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | fast | quoted | 12.5454 | ps |  | stretch | schematic |
-| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | tt, sigma of 8 samples | quoted | 0.823898 | ps |  | stretch | schematic |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=31 | max 1.5 | 0.130475 | ps | 1.37 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=32 | max 1.5 | 0.121739 | ps | 1.38 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=31 | max 1.5 | 0.161597 | ps | 1.34 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=32 | max 1.5 | 0.151943 | ps | 1.35 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=31 | max 1.5 | 0.129262 | ps | 1.37 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=32 | max 1.5 | 0.114492 | ps | 1.39 | met | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=31 | max 1.1 | 0.130475 | ps | 0.97 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=32 | max 1.1 | 0.121739 | ps | 0.978 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=31 | max 1.1 | 0.161597 | ps | 0.938 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=32 | max 1.1 | 0.151943 | ps | 0.948 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=31 | max 1.1 | 0.129262 | ps | 0.971 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=32 | max 1.1 | 0.114492 | ps | 0.986 | stretch | model |
-| bandwidth | Closed-loop bandwidth | tt ratio=31 | 4 to 8 | 6.42736 | MHz | 1.57 | met | model |
-| bandwidth | Closed-loop bandwidth | tt ratio=32 | 4 to 8 | 7.36755 | MHz | 0.632 | met | model |
-| bandwidth | Closed-loop bandwidth | slow ratio=31 | 4 to 8 | 4.44935 | MHz | 0.449 | met | model |
-| bandwidth | Closed-loop bandwidth | slow ratio=32 | 4 to 8 | 4.81115 | MHz | 0.811 | met | model |
-| bandwidth | Closed-loop bandwidth | fast ratio=31 | 4 to 8 | 5.09124 | MHz | 1.09 | met | model |
-| bandwidth | Closed-loop bandwidth | fast ratio=32 | 4 to 8 | 6.52542 | MHz | 1.47 | met | model |
-| phase_margin | Phase margin | tt ratio=31 | min 50 | 72.0858 | deg | 22.1 | met | model |
-| phase_margin | Phase margin | tt ratio=32 | min 50 | 71.0505 | deg | 21.1 | met | model |
-| phase_margin | Phase margin | slow ratio=31 | min 50 | 74.2511 | deg | 24.3 | met | model |
-| phase_margin | Phase margin | slow ratio=32 | min 50 | 73.8388 | deg | 23.8 | met | model |
-| phase_margin | Phase margin | fast ratio=31 | min 50 | 73.1307 | deg | 23.1 | met | model |
-| phase_margin | Phase margin | fast ratio=32 | min 50 | 72.0235 | deg | 22 | met | model |
-| cold_start | Cold start to the lock flag, band search included | tt ratio=31 | max 30 | 22.8 | us | 7.2 | met | model |
-| cold_start | Cold start to the lock flag, band search included | tt ratio=32 | max 30 | 22.416 | us | 7.58 | met | model |
-| cold_start | Cold start to the lock flag, band search included | slow ratio=31 | max 30 | 22.592 | us | 7.41 | met | model |
-| cold_start | Cold start to the lock flag, band search included | slow ratio=32 | max 30 | 22.88 | us | 7.12 | met | model |
-| cold_start | Cold start to the lock flag, band search included | fast ratio=31 | max 30 | 23.408 | us | 6.59 | met | model |
-| cold_start | Cold start to the lock flag, band search included | fast ratio=32 | max 30 | 22.816 | us | 7.18 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=31 | max 4 | 2.528 | us | 1.47 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=32 | max 4 | 2.24 | us | 1.76 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=31 | max 4 | 2.608 | us | 1.39 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=32 | max 4 | 2.496 | us | 1.5 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=31 | max 4 | 3.152 | us | 0.848 | met | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=32 | max 4 | 2.24 | us | 1.76 | met | model |
-| agreement | Model against the whole transistor loop: error of the phase-step response | tt | max 20 | 6.35202 | % | 13.6 | met | model and schematic |
-| agreement | Model against the whole transistor loop: error of the phase-step response | slow | max 20 | 55.5269 | % | -35.5 | pending | model and schematic |
-| agreement | Model against the whole transistor loop: error of the phase-step response | fast | max 20 | 19.0629 | % | 0.937 | met | model and schematic |
+| detector_gain | Detector gain at the lock point (quoted) | tt | quoted | 2.08951 | mV/ps |  | stretch | schematic |
+| detector_gain | Detector gain at the lock point (quoted) | slow | quoted | 1.69693 | mV/ps |  | stretch | schematic |
+| detector_gain | Detector gain at the lock point (quoted) | fast | quoted | 2.24296 | mV/ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | tt | quoted | 11.7906 | ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | slow | quoted | 10.2902 | ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | fast | quoted | 10.9638 | ps |  | stretch | schematic |
+| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | tt, sigma of 8 samples | quoted | 1.79278 | ps |  | stretch | schematic |
+| ref_spur_wire2x | Reference spur with the drawn blocks' extracted wire capacitance doubled | slow | quoted | -57.8526 | dBc |  | stretch | schematic |
+| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | slow | quoted | 0.381437 | mV/ps |  | stretch | schematic |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=31 | max 1.5 | 0.134114 | ps | 1.37 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=32 | max 1.5 | 0.121762 | ps | 1.38 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=31 | max 1.5 | 0.167767 | ps | 1.33 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=32 | max 1.5 | 0.159266 | ps | 1.34 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=31 | max 1.5 | 0.124475 | ps | 1.38 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=32 | max 1.5 | 0.119787 | ps | 1.38 | met | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=31 | max 1.1 | 0.134114 | ps | 0.966 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=32 | max 1.1 | 0.121762 | ps | 0.978 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=31 | max 1.1 | 0.167767 | ps | 0.932 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=32 | max 1.1 | 0.159266 | ps | 0.941 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=31 | max 1.1 | 0.124475 | ps | 0.976 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=32 | max 1.1 | 0.119787 | ps | 0.98 | stretch | model |
+| bandwidth | Closed-loop bandwidth | tt ratio=31 | 4 to 8 | 5.80238 | MHz | 1.8 | met | model |
+| bandwidth | Closed-loop bandwidth | tt ratio=32 | 4 to 8 | 7.33834 | MHz | 0.662 | met | model |
+| bandwidth | Closed-loop bandwidth | slow ratio=31 | 4 to 8 | 3.75975 | MHz | -0.24 | pending | model |
+| bandwidth | Closed-loop bandwidth | slow ratio=32 | 4 to 8 | 4.12771 | MHz | 0.128 | met | model |
+| bandwidth | Closed-loop bandwidth | fast ratio=31 | 4 to 8 | 5.87936 | MHz | 1.88 | met | model |
+| bandwidth | Closed-loop bandwidth | fast ratio=32 | 4 to 8 | 5.80478 | MHz | 1.8 | met | model |
+| phase_margin | Phase margin | tt ratio=31 | min 50 | 72.817 | deg | 22.8 | met | model |
+| phase_margin | Phase margin | tt ratio=32 | min 50 | 71.1524 | deg | 21.2 | met | model |
+| phase_margin | Phase margin | slow ratio=31 | min 50 | 75.0086 | deg | 25 | met | model |
+| phase_margin | Phase margin | slow ratio=32 | min 50 | 74.6678 | deg | 24.7 | met | model |
+| phase_margin | Phase margin | fast ratio=31 | min 50 | 72.6109 | deg | 22.6 | met | model |
+| phase_margin | Phase margin | fast ratio=32 | min 50 | 72.6697 | deg | 22.7 | met | model |
+| cold_start | Cold start to the lock flag, band search included | tt ratio=31 | max 30 | 23.168 | us | 6.83 | met | model |
+| cold_start | Cold start to the lock flag, band search included | tt ratio=32 | max 30 | 22.512 | us | 7.49 | met | model |
+| cold_start | Cold start to the lock flag, band search included | slow ratio=31 | max 30 | 23.328 | us | 6.67 | met | model |
+| cold_start | Cold start to the lock flag, band search included | slow ratio=32 | max 30 | 23.056 | us | 6.94 | met | model |
+| cold_start | Cold start to the lock flag, band search included | fast ratio=31 | max 30 | 23.168 | us | 6.83 | met | model |
+| cold_start | Cold start to the lock flag, band search included | fast ratio=32 | max 30 | 23.184 | us | 6.82 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=31 | max 4 | 2.448 | us | 1.55 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=32 | max 4 | 2.288 | us | 1.71 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=31 | max 4 | 2.656 | us | 1.34 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=32 | max 4 | 2.352 | us | 1.65 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=31 | max 4 | 3.456 | us | 0.544 | met | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=32 | max 4 | 2.464 | us | 1.54 | met | model |
+| agreement | Model against the whole transistor loop: error of the phase-step response | tt | max 20 | 28.7447 | % | -8.74 | pending | model and schematic, pulsegen and cspd extracted |
+| agreement | Model against the whole transistor loop: error of the phase-step response | slow | max 20 | 7.03249 | % | 13 | met | model and schematic, pulsegen and cspd extracted |
+| agreement | Model against the whole transistor loop: error of the phase-step response | fast | max 20 | 20.4926 | % | -0.493 | pending | model and schematic, pulsegen and cspd extracted |
 | logic_bench | Logic bench around the model: failed cases not on its listed misses | tt | max 0 | 0 |  | 0 | met | RTL with model |
 | logic_cases | Logic bench: cases run | tt | min 10 | 15 |  | 5 | met | RTL with model |
 | logic_listed_misses | Logic bench: listed misses (quoted) | tt | quoted | 0 |  |  | stretch | RTL with model |
 | reset_unknown | Reset test in Icarus: output bits unknown after reset | tt | max 0 | 0 |  | 0 | met | RTL |
 | reset_checked | Reset test in Icarus: output bits checked | tt | min 16 | 24 |  | 8 | met | RTL |
-| ref_spur_wire2x | Reference spur with the drawn blocks' extracted wire capacitance doubled | | quoted | not measured | dBc | | stretch | not run |
-| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | | quoted | not measured | mV/ps | | stretch | not run |
-| flow_route | Stock OpenROAD flow: violations left after detailed routing | | max 0 | not measured |  | | pending | digital layout |
-| flow_antenna | Stock OpenROAD flow: antenna violations | | max 0 | not measured |  | | pending | digital layout |
-| flow_setup | Stock OpenROAD flow: worst setup slack over the slow and fast corners | | min 0 | not measured | ns | | pending | digital layout |
-| flow_hold | Stock OpenROAD flow: worst hold slack over the slow and fast corners | | min 0 | not measured | ns | | pending | digital layout |
-| flow_derate | Stock OpenROAD flow: on-chip variation derate applied, early and late | | min 5 | not measured | % | | pending | digital layout |
+| flow_route | Stock OpenROAD flow: violations left after detailed routing | tt | max 0 | 0 |  | 0 | met | digital layout |
+| flow_antenna | Stock OpenROAD flow: antenna violations | tt | max 0 | 0 |  | 0 | met | digital layout |
+| flow_setup | Stock OpenROAD flow: worst setup slack over the slow and fast corners | tt | min 0 | 3.6868 | ns | 3.69 | met | digital layout |
+| flow_hold | Stock OpenROAD flow: worst hold slack over the slow and fast corners | tt | min 0 | 0.1142 | ns | 0.114 | met | digital layout |
+| flow_derate | Stock OpenROAD flow: on-chip variation derate applied, early and late | tt | min 5 | 5 | % | 0 | met | digital layout |
 
-**ebsc_sampler** (signoff/ebsc_sampler.toml): 3 met, 1 pending, 1 stretch.
+**ebsc_sampler** (signoff/ebsc_sampler.toml): 6 met, 3 stretch.
 
 | row | what | corner/conditions | limit | value | unit | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | tt | 31 to 94 | 68.692 | ps | 25.3 | met | schematic |
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | slow | 31 to 94 | 85.124 | ps | 8.88 | met | schematic |
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | fast | 31 to 94 | 52.207 | ps | 21.2 | met | schematic |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | | min 1.5 | not measured | mV/ps | | pending | not run |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | | quoted | not measured | ps | | stretch | not run |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | tt | 31 to 94 | 63.512 | ps | 30.5 | met | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | slow | 31 to 94 | 79.802 | ps | 14.2 | met | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | fast | 31 to 94 | 47.899 | ps | 16.9 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | tt | min 1.5 | 2.08951 | mV/ps | 0.59 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | slow | min 1.5 | 1.69693 | mV/ps | 0.197 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | fast | min 1.5 | 2.24296 | mV/ps | 0.743 | met | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | tt | quoted | 11.7906 | ps |  | stretch | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | slow | quoted | 10.2902 | ps |  | stretch | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | fast | quoted | 10.9638 | ps |  | stretch | extracted |
 <!-- results:end -->
