@@ -15,7 +15,7 @@ export VERILOG_FILES      = $(EBSC_ROOT)/rtl/ebsc_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(EBSC_ROOT)/flow/ebsc_ctrl.sdc
 
-# Both corners in one session: timing repair sees slow (setup) and fast (hold) together.
+# Both corners in one OpenROAD run: timing repair sees slow (setup) and fast (hold) together.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

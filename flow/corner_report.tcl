@@ -1,9 +1,9 @@
-# POST_FINAL_REPORT_TCL of flow/config.mk: in the flow's final session (routed, SPEF from OpenRCX read), the
+# POST_FINAL_REPORT_TCL of flow/config.mk: in the flow's final report step (routed, SPEF from OpenRCX read), the
 # worst setup and hold path at each corner of CORNERS, one scene at a time, into reports/.../6_corners.rpt.
 # flow/flow_report.py reads the "slack" line of each section; a section with no path has none and fails there.
 set rpt $::env(REPORTS_DIR)/6_corners.rpt
 set fh [open $rpt w]
-puts $fh "# ebsc_ctrl: worst paths per corner, written by flow/corner_report.tcl in the flow's final session"
+puts $fh "# ebsc_ctrl: worst paths per corner, written by flow/corner_report.tcl in the flow's final report step"
 close $fh
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {

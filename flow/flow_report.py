@@ -9,8 +9,8 @@ From WORK_HOME (the flow's WORK_HOME, build/flow) it reads, for platform ihp-sg1
                               (detailedroute__antenna__violating__nets and __pins; the last entry of each key)
   reports/.../5_route_drc.rpt the router's violation list, whose entries must number as the metric says
   reports/.../6_corners.rpt   the worst setup and hold paths at each corner (flow/corner_report.tcl, in the
-                              flow's final session on the extracted parasitics), one section per corner and check
-  results/.../6_1_fill.sdc    the constraints that the final session timed with: set_timing_derate
+                              flow's final report step on the extracted parasitics), one section per corner and check
+  results/.../6_1_fill.sdc    the constraints that the final report step timed with: set_timing_derate
   logs/.../6_report.json      the final cell count and area
 and prints "NAME = VALUE" lines: route_violations, antenna_violations, setup_slack_ns and hold_slack_ns (each the
 worst over the slow and fast corners), derate_pct (the smallest of the early and late derates on cell and net

@@ -47,7 +47,7 @@ slew, capacitance or fanout violation (fanout limit 8) and a clock skew of 0.25 
 - Port delays count from the clock ports (the host's ctrl_clk is div before the logic's tree), so the SDC is
   not sourced again after the tree (the `signoff help closing` recipe with POST_CTS_TCL is for budgets that
   count from the mean clock arrival).
-- The per-corner worst paths: flow/corner_report.tcl (POST_FINAL_REPORT_TCL), in the flow's final session, one
+- The per-corner worst paths: flow/corner_report.tcl (POST_FINAL_REPORT_TCL), in the flow's final report step, one
   scene at a time, into reports/.../6_corners.rpt; the flow's own report_worst_slack gives only the worst over
   both corners.
 
