@@ -37,5 +37,5 @@ export FASTROUTE_TCL = $(EBSC_ROOT)/flow/fastroute.tcl
 # Fill cells only (no sg13g2_decap_*).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Per-corner worst slacks written by the flow's own final session (reports/.../6_corners.rpt).
+# Per-corner worst slacks written by the flow's own final report step (reports/.../6_corners.rpt).
 export POST_FINAL_REPORT_TCL = $(EBSC_ROOT)/flow/corner_report.tcl
