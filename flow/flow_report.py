@@ -104,30 +104,25 @@ def load_metrics(text, what):
     return data
 
 
-def metric_count(metrics, key, what):
+def metric(metrics, key, what, count=True):
+    """One value of a metrics file: with count, a whole number of 0 or more; else a number above 0."""
     if key not in metrics:
         raise ReportError(f"{what}: no '{key}'")
     value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-        raise ReportError(f"{what}: '{key}' is {value!r}, not a count")
-    return value
-
-
-def metric_number(metrics, key, what):
-    if key not in metrics:
-        raise ReportError(f"{what}: no '{key}'")
-    value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise ReportError(f"{what}: '{key}' is {value!r}, not a positive number")
+    if count:
+        ok, kind = isinstance(value, int) and value >= 0, "a count"
+    else:
+        ok, kind = isinstance(value, (int, float)) and value > 0, "a positive number"
+    if isinstance(value, bool) or not ok:
+        raise ReportError(f"{what}: '{key}' is {value!r}, not {kind}")
     return value
 
 
 def parse_route_metrics(text):
     """(drc_errors, antenna_nets, antenna_pins) from 5_2_route.json."""
     m = load_metrics(text, "5_2_route.json")
-    return (metric_count(m, "detailedroute__route__drc_errors", "5_2_route.json"),
-            metric_count(m, "detailedroute__antenna__violating__nets", "5_2_route.json"),
-            metric_count(m, "detailedroute__antenna__violating__pins", "5_2_route.json"))
+    return tuple(metric(m, f"detailedroute__{key}", "5_2_route.json")
+                 for key in ("route__drc_errors", "antenna__violating__nets", "antenna__violating__pins"))
 
 
 def count_drc_entries(text):
@@ -196,20 +191,14 @@ def figures(work):
     derate = parse_derate(read_text(results / "6_1_fill.sdc"))
 
     final = load_metrics(read_text(logs / "6_report.json"), "6_report.json")
-    cells = metric_count(final, "finish__design__instance__count__stdcell", "6_report.json")
-    area = metric_number(final, "finish__design__instance__area__stdcell", "6_report.json")
-    die = metric_number(final, "finish__design__die__area", "6_report.json")
+    cells = metric(final, "finish__design__instance__count__stdcell", "6_report.json")
+    area = metric(final, "finish__design__instance__area__stdcell", "6_report.json", count=False)
+    die = metric(final, "finish__design__die__area", "6_report.json", count=False)
 
-    out = {
-        "route_violations": drc,
-        "antenna_violations": ant_nets,
-        "setup_slack_ns": worst_slack(sections, "setup"),
-        "hold_slack_ns": worst_slack(sections, "hold"),
-        "derate_pct": derate,
-    }
-    for check in CHECKS:
-        for corner in CORNERS:
-            out[f"{check}_slack_{corner}_ns"] = sections[(corner, check)]
+    out = {"route_violations": drc, "antenna_violations": ant_nets}
+    out.update({f"{check}_slack_ns": worst_slack(sections, check) for check in CHECKS})
+    out["derate_pct"] = derate
+    out.update({f"{check}_slack_{corner}_ns": sections[(corner, check)] for check in CHECKS for corner in CORNERS})
     out.update({"antenna_pins": ant_pins, "cells": cells, "area_um2": area, "die_area_um2": die})
     return out
 

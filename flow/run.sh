@@ -7,7 +7,8 @@
 # The flow's own `make lvs` fails as installed and is not run. Two threads (NUM_CORES=2, FLOW_CORES overrides).
 # Then flow/flow_report.py reads the flow's reports and prints route_violations, antenna_violations,
 # setup_slack_ns, hold_slack_ns (each the worst over the slow and fast corners) and derate_pct; it exits
-# non-zero if a report or a section is missing. A failed flow stops here with the flow's exit code.
+# non-zero if a report or a section is missing. A failed flow stops here with the flow's exit code, and so
+# does a report that can't be copied beside the bench's output ($SIGNOFF_DIR, under signoff).
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 WORK="$ROOT/build/flow"
@@ -32,11 +33,13 @@ if [ "$rc" -ne 0 ]; then
   tail -n 30 "$WORK/flow.log" >&2
   exit "$rc"
 fi
-# The reports that flow/flow_report.py reads, beside the bench's own output when run under signoff.
+# The reports that flow/flow_report.py reads, beside the bench's own output when run under signoff; a report
+# that can't be copied stops the run.
 if [ -n "${SIGNOFF_DIR:-}" ]; then
-  mkdir -p "$SIGNOFF_DIR"
   sub=ihp-sg13g2/ebsc_ctrl/base
+  mkdir -p "$SIGNOFF_DIR" && \
   cp "$WORK/logs/$sub/5_2_route.json" "$WORK/logs/$sub/6_report.json" "$WORK/reports/$sub/5_route_drc.rpt" \
-     "$WORK/reports/$sub/6_corners.rpt" "$WORK/results/$sub/6_1_fill.sdc" "$WORK/flow.log" "$SIGNOFF_DIR/" 2>/dev/null || true
+     "$WORK/reports/$sub/6_corners.rpt" "$WORK/results/$sub/6_1_fill.sdc" "$WORK/flow.log" "$SIGNOFF_DIR/" || {
+    echo "flow/run.sh: the flow's reports could not be copied into $SIGNOFF_DIR" >&2; exit 1; }
 fi
 exec "$PY" "$ROOT/flow/flow_report.py" "$WORK" --minutes "$(( (end - start + 30) / 60 ))"

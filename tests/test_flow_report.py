@@ -1,7 +1,6 @@
 """Tests of the stock flow's report reader (flow/flow_report.py): known answers from excerpts of one flow run
-(tests/cases/flow_corners.rpt, flow_fill.sdc; flow_route.json and flow_report.json are cut from that run's
-logs/.../5_2_route.json and 6_report.json), the worst of two corners in both orders, and missing or garbled
-reports, which must fail with a non-zero exit."""
+(tests/fixtures/flow_*, taken from the flow's own output; tests/fixtures/README.md names the run), the worst of
+two corners in both orders, and missing or garbled reports, which must fail with a non-zero exit."""
 import re
 import subprocess
 import sys
@@ -11,14 +10,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
-from flow_report import (ReportError, count_drc_entries, parse_corner_report,  # noqa: E402
+from flow_report import (ReportError, count_drc_entries, metric, parse_corner_report,  # noqa: E402
                          parse_derate, parse_route_metrics, worst_slack)
 
-CASES = ROOT / "tests" / "cases"
-CORNERS_RPT = (CASES / "flow_corners.rpt").read_text()
-SDC = (CASES / "flow_fill.sdc").read_text()
-ROUTE_JSON = (CASES / "flow_route.json").read_text()
-REPORT_JSON = (CASES / "flow_report.json").read_text()
+FIXTURES = ROOT / "tests" / "fixtures"
+CORNERS_RPT = (FIXTURES / "flow_corners.rpt").read_text()
+SDC = (FIXTURES / "flow_fill.sdc").read_text()
+ROUTE_JSON = (FIXTURES / "flow_route.json").read_text()
+REPORT_JSON = (FIXTURES / "flow_report.json").read_text()
 
 
 def section(corner, check, *slacks):
@@ -89,6 +88,20 @@ def test_route_metrics_missing_or_garbled_fails():
         parse_route_metrics(ROUTE_JSON[: len(ROUTE_JSON) // 2])
 
 
+def test_metric_count_and_positive_number():
+    m = {"n": 3, "zero": 0, "neg": -1, "half": 0.5, "flag": True, "text": "7", "area": 21856.3}
+    assert metric(m, "n", "x") == 3 and metric(m, "zero", "x") == 0
+    assert metric(m, "area", "x", count=False) == 21856.3 and metric(m, "n", "x", count=False) == 3
+    for key in ("neg", "half", "flag", "text"):
+        with pytest.raises(ReportError, match=f"'{key}' is .*, not a count"):
+            metric(m, key, "x")
+    for key in ("zero", "neg", "flag", "text"):
+        with pytest.raises(ReportError, match=f"'{key}' is .*, not a positive number"):
+            metric(m, key, "x", count=False)
+    with pytest.raises(ReportError, match="x: no 'gone'"):
+        metric(m, "gone", "x")
+
+
 def test_drc_list_count():
     entry = "violation type: Metal Spacing\n\tsrcs: net:VDD net:ref4\n\tbbox = (1.06, 203.8) - (1.36, 204.02)\n"
     assert count_drc_entries("") == 0
@@ -155,6 +168,21 @@ def test_whole_run_missing_report_fails(tmp_path, drop):
 def test_whole_run_drc_list_disagreeing_fails(tmp_path):
     r = run(make_work(tmp_path, drc_list="violation type: Short\n"))
     assert r.returncode != 0 and "lists 1" in r.stderr
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ('"finish__design__instance__area__stdcell": 21856.3', '"finish__design__instance__area__stdcell": 0',
+     "not a positive number"),
+    ('"finish__design__instance__count__stdcell": 1479,', '', "instance__count__stdcell"),
+    ('"finish__design__die__area": 77084', '"finish__design__die__area": "big"', "not a positive number"),
+])
+def test_whole_run_garbled_final_report_fails(tmp_path, old, new, why):
+    work = make_work(tmp_path)
+    path = work / "logs/ihp-sg13g2/ebsc_ctrl/base/6_report.json"
+    assert old in REPORT_JSON
+    path.write_text(REPORT_JSON.replace(old, new))
+    r = run(work)
+    assert r.returncode != 0 and why in r.stderr and r.stdout == ""
 
 
 def test_whole_run_empty_corner_report_fails(tmp_path):

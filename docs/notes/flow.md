@@ -11,6 +11,10 @@
   finish), NUM_CORES = 2, all outputs in build/flow (WORK_HOME and the working folder, so that nothing lands
   in `$FLOW_HOME`: the final step's extractor writes a scratch file in the working folder). The flow's
   `make lvs` fails as installed and is not run; no KLayout DRC of the GDS was run either.
+- Rerun: `SIGNOFF_DIR=$PWD/build/flow-copy bash flow/run.sh`, 2026-12-20, 10:26-10:38 UTC, on the tree of
+  commit fc16573 with flow/run.sh and flow/flow_report.py of the commit that adds this line (the flow's own
+  inputs the same): the same figures to the last digit (11 min 58 s, with about eight other simulations on
+  the machine), and the five reports and the flow's log copied beside its output.
 - Run time: 4 min 8 s for the bench (the flow's own table: 219 s, of which detailed routing 179 s and global
   routing 21 s), on two threads with other simulations sharing the machine.
 
