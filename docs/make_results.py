@@ -1,17 +1,20 @@
-"""Write the README's results table from a sign-off run's spec/values.csv.
+"""Write the README's results table from a sign-off run's spec/values.csv and report.json.
 
     python3 docs/make_results.py build/signoff/ebsampleclock/spec/values.csv README.md \
-        [--config signoff/ebsampleclock.toml] [--pending signoff/pending] [--commit HASH]
+        [--config signoff/ebsampleclock.toml] [--commit HASH]
 
-values.csv is what `signoff run` or `signoff sim` leaves in BUILD/spec/: a header `row,where,value,unit,netlist`,
-then one line for each value a row measured (`where` is the corner and its changed conditions, or a statistic
-over samples; `netlist` is schematic, configured or layout). The configuration's [[spec]] rows (with its
-includes) give each row's figure and limits; signoff/pending says which rows are open. Each line gives the
-row's limit, the value, its margin to the limit (positive inside it, in the row's unit), its status (met,
-missed, pending or stretch) and its source. One line above the table names the run: its command, the
-commit and the date, with the values' path relative to the project's root. The table replaces the lines
-between `<!-- results:begin -->` and `<!-- results:end -->`. A missing or garbled input fails with a
-non-zero exit, and the README is left as it was.
+values.csv is what `signoff run` leaves in BUILD/spec/: a header `row,where,value,unit,netlist`, then one line
+for each value a row measured (`where` is the corner and its changed conditions, or a statistic over samples;
+`netlist` is schematic, configured or layout). The configuration's [[spec]] rows (with its includes) give each
+row's figure and limits. Each row's status is the sign-off's own, read from BUILD/report.json beside spec/
+(its spec check holds one item a binding row, named as the row): met where the item passed, pending where it
+failed under a row of signoff/pending, missed where it failed, error where it could not run; a stretch row
+gates nothing and says stretch. Each line gives the row's limit, the value, its margin to the limit (positive
+inside it, in the row's unit), the row's status and the value's source. One line above the table names the
+run: its command and verdict, the commit and the date, with the values' path relative to the project's root.
+The table replaces the lines between `<!-- results:begin -->` and `<!-- results:end -->`. A missing or garbled
+input (values.csv, report.json, the configuration, the README) fails with a non-zero exit, and the README is
+left as it was.
 """
 
 import argparse
@@ -33,7 +36,8 @@ NETLISTS = ("schematic", "configured", "layout")
 # Where each bench's figures come from. The main configuration simulates the drawn pulse generator and
 # detector extracted and every other block as its schematic; signoff's values.csv names such a run
 # "schematic" (its netlist column says what the rest of the cells were), so the benches that hold the two
-# drawn blocks say so here, and the check compares the first word.
+# drawn blocks say so here, and the check compares the first word. standby_op, the bench of row standby_power
+# (not built yet), is a whole analog top of that configuration, as the loop's is.
 DRAWN = "schematic, pulsegen and cspd extracted"
 SOURCE = {
     "vco": "schematic",
@@ -41,13 +45,14 @@ SOURCE = {
     "outbuf": "schematic",
     "loop": DRAWN,
     "wire2x": DRAWN + ", wire capacitance doubled",
+    "standby_op": DRAWN,
     "model": "model",
     "agreement": "model and " + DRAWN,
     "logic": "RTL with model",
     "reset": "RTL",
     "flow": "digital layout",
 }
-TRANSISTOR_BENCHES = ("vco", "cspd", "outbuf", "loop", "wire2x")
+TRANSISTOR_BENCHES = ("vco", "cspd", "outbuf", "loop", "wire2x", "standby_op")
 
 
 class ResultsError(Exception):
@@ -127,6 +132,127 @@ def source(figure, netlist=None):
     return said
 
 
+VERDICTS = ("PASS", "OPEN", "FAIL")       # a whole run's verdicts; PARTIAL (--only) and ERROR are no table
+ITEM_STATUS = {"pass": "met", "fail": "missed", "error": "error"}
+
+
+def read_report(values_path, rows, config_name):
+    """(verdict, {row name: status}) from report.json in the run folder of values.csv (BUILD/spec/values.csv).
+
+    A binding row's status is that of the spec check's item of the row's name (pending where signoff marked
+    the item with a pending row's reason); a stretch row's is stretch. A missing report, one of another
+    configuration or of a partial run, or one without an item for a binding row, fails."""
+    report = Path(values_path).resolve().parent.parent / "report.json"
+    if not report.is_file():
+        raise ResultsError(f"{report}: no such file (the table comes from a whole `signoff run` only)")
+    try:
+        data = json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"{report}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ResultsError(f"{report}: not a JSON object")
+    if data.get("name") != config_name:
+        raise ResultsError(f"{report}: a report of {data.get('name')!r}, not of the configuration {config_name!r}")
+    verdict = data.get("verdict")
+    if verdict not in VERDICTS:
+        raise ResultsError(f"{report}: verdict {verdict!r} is none of {', '.join(VERDICTS)}: not a whole sign-off")
+    spec = data.get("checks", {}).get("spec") if isinstance(data.get("checks"), dict) else None
+    items = spec.get("items") if isinstance(spec, dict) else None
+    if not isinstance(items, list):
+        raise ResultsError(f"{report}: no spec check with a list of items")
+    found = {}
+    for item in items:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or item.get("status") not in ITEM_STATUS:
+            raise ResultsError(f"{report}: a spec item that is not a name and a status pass, fail or error: {item!r}")
+        if item["name"] in found:
+            raise ResultsError(f"{report}: two spec items named {item['name']!r}")
+        found[item["name"]] = "pending" if item["status"] != "pass" and "pending" in item else ITEM_STATUS[item["status"]]
+    states = {}
+    for name, entry in rows.items():
+        if entry.get("stretch"):
+            states[name] = "stretch"
+        elif name in found:
+            states[name] = found[name]
+        else:
+            raise ResultsError(f"{report}: the spec check has no item for row {name!r}")
+    return verdict, states
+
+
+def limit_text(entry):
+    """The row's limit as words: 'max 7.7', 'min 8.05', '4 to 8', or 'quoted' for a row with no bound."""
+    low, high = entry.get("min"), entry.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if high is not None:
+        return f"max {high:g}"
+    if low is not None:
+        return f"min {low:g}"
+    return "quoted"
+
+
+def margin(entry, value):
+    """Distance of value inside the row's bounds (negative outside), or None for a row with no bound."""
+    sides = []
+    if entry.get("max") is not None:
+        sides.append(entry["max"] - value)
+    if entry.get("min") is not None:
+        sides.append(value - entry["min"])
+    return min(sides) if sides else None
+
+
+def commit_of(root):
+    """The project's commit, from git; a tree that git can't read fails."""
+    try:
+        done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=10", "HEAD"], capture_output=True, text=True)
+    except OSError as error:
+        raise ResultsError(f"git: {error}") from None
+    if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", done.stdout.strip()):
+        raise ResultsError(f"{root}: no git commit ({done.stderr.strip() or done.stdout.strip()})")
+    return done.stdout.strip()
+
+
+def relative(path, root):
+    """path relative to the project's root; a path outside it is named by its part from build/ on."""
+    path, root = Path(path).resolve(), Path(root).resolve()
+    try:
+        return str(path.relative_to(root))
+    except ValueError:
+        parts = path.parts
+        if "build" in parts:
+            return str(Path(*parts[parts.index("build"):]))
+        raise ResultsError(f"{path}: neither under the project's root {root} nor under a build/ folder") from None
+
+
+def table(values_path, rows, commit, root=".", config_name="ebsampleclock"):
+    values = read_values(values_path, rows)
+    verdict, states = read_report(values_path, rows, config_name)
+    stamp = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
+    where = relative(values_path, root)
+    lines = [f"Generated by docs/make_results.py. Run: signoff run {config_name}, verdict SIGNOFF {verdict}, "
+             f"commit {commit}, {stamp:%Y-%m-%d %H:%M} UTC; values from {where}; each row's status from the "
+             "run's report.json. Margin: distance inside the limit, in the row's unit (negative: outside). Rows "
+             "with no value were not measured in that run.",
+             "",
+             "| row | figure | corner/conditions | limit | value | unit | margin | status | source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for line in values:
+        name = line["row"]
+        entry = rows[name]
+        room = margin(entry, line["value"])
+        lines.append(f"| {name} | {entry['figure']} | {line['where']} | {limit_text(entry)} | {line['value']:.6g} | "
+                     f"{line['unit']} | {'' if room is None else f'{room:.3g}'} | {states[name]} | "
+                     f"{source(line['figure'], line['netlist'])} |")
+    measured = {line["row"] for line in values}
+    for name, entry in rows.items():
+        if name not in measured:
+            lines.append(f"| {name} | {entry['figure']} | | {limit_text(entry)} | not measured | "
+                         f"{entry.get('unit', '')} | | {states[name]} | {source(entry['figure'])} |")
+    return lines
+
+
+# ---- Kept for docs/make_datasheet.py, which still judges each value and reads signoff/pending itself; this
+# table does neither (its statuses come from report.json, read_report above), and these three go once the
+# datasheet's generator reads report.json too.
 def run_of(values_path):
     """What made values.csv: the command, from its folder's name, and the verdict of report.json beside it."""
     folder = Path(values_path).resolve().parent.parent
@@ -159,28 +285,6 @@ def read_pending(path):
     return keys
 
 
-def limit_text(entry):
-    """The row's limit as words: 'max 7.7', 'min 8.05', '4 to 8', or 'quoted' for a row with no bound."""
-    low, high = entry.get("min"), entry.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if high is not None:
-        return f"max {high:g}"
-    if low is not None:
-        return f"min {low:g}"
-    return "quoted"
-
-
-def margin(entry, value):
-    """Distance of value inside the row's bounds (negative outside), or None for a row with no bound."""
-    sides = []
-    if entry.get("max") is not None:
-        sides.append(entry["max"] - value)
-    if entry.get("min") is not None:
-        sides.append(value - entry["min"])
-    return min(sides) if sides else None
-
-
 def status(name, entry, value, pending, config_name):
     """stretch (gates nothing), met, or pending/missed for a value outside its bounds."""
     if entry.get("stretch"):
@@ -189,57 +293,6 @@ def status(name, entry, value, pending, config_name):
     if room is not None and room >= 0:
         return "met"
     return "pending" if f"{config_name}:spec:{name}" in pending else "missed"
-
-
-def commit_of(root):
-    """The project's commit, from git; a tree that git can't read fails."""
-    try:
-        done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=10", "HEAD"], capture_output=True, text=True)
-    except OSError as error:
-        raise ResultsError(f"git: {error}") from None
-    if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", done.stdout.strip()):
-        raise ResultsError(f"{root}: no git commit ({done.stderr.strip() or done.stdout.strip()})")
-    return done.stdout.strip()
-
-
-def relative(path, root):
-    """path relative to the project's root; a path outside it is named by its part from build/ on."""
-    path, root = Path(path).resolve(), Path(root).resolve()
-    try:
-        return str(path.relative_to(root))
-    except ValueError:
-        parts = path.parts
-        if "build" in parts:
-            return str(Path(*parts[parts.index("build"):]))
-        raise ResultsError(f"{path}: neither under the project's root {root} nor under a build/ folder") from None
-
-
-def table(values_path, rows, pending, commit, root=".", config_name="ebsampleclock"):
-    values = read_values(values_path, rows)
-    stamp = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
-    where = relative(values_path, root)
-    lines = [f"Generated by docs/make_results.py. Run: {run_of(values_path)}, commit {commit}, "
-             f"{stamp:%Y-%m-%d %H:%M} UTC; values from {where}. Margin: distance inside the limit, in the row's "
-             "unit (negative: outside). Rows with no value were not measured in that run.",
-             "",
-             "| row | figure | corner/conditions | limit | value | unit | margin | status | source |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for line in values:
-        name = line["row"]
-        entry = rows[name]
-        room = margin(entry, line["value"])
-        lines.append(f"| {name} | {entry['figure']} | {line['where']} | {limit_text(entry)} | {line['value']:.6g} | "
-                     f"{line['unit']} | {'' if room is None else f'{room:.3g}'} | "
-                     f"{status(name, entry, line['value'], pending, config_name)} | "
-                     f"{source(line['figure'], line['netlist'])} |")
-    measured = {line["row"] for line in values}
-    for name, entry in rows.items():
-        if name not in measured:
-            state = "stretch" if entry.get("stretch") else (
-                "pending" if f"{config_name}:spec:{name}" in pending else "not run")
-            lines.append(f"| {name} | {entry['figure']} | | {limit_text(entry)} | not measured | "
-                         f"{entry.get('unit', '')} | | {state} | {source(entry['figure'])} |")
-    return lines
 
 
 def replace_block(text, block, readme):
@@ -257,18 +310,16 @@ def main(argv=None):
     parser.add_argument("readme", help="the README to update")
     parser.add_argument("--config", default="signoff/ebsampleclock.toml", help="configuration whose [[spec]] rows name the figures")
     parser.add_argument("--root", default=".", help="project root, for the configuration's include paths")
-    parser.add_argument("--pending", default="signoff/pending", help="the list of open rows (from the root)")
     parser.add_argument("--commit", help="the commit that the run was made from (default: the root's HEAD)")
     args = parser.parse_args(argv)
     try:
         root = Path(args.root)
         rows = spec_rows(args.config, root)
-        pending = read_pending(root / args.pending)
         commit = args.commit or commit_of(root)
         if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
             raise ResultsError(f"commit {commit!r} is not a hash")
         config_name = Path(args.config).name.removesuffix(".toml")
-        block = table(args.values, rows, pending, commit, root, config_name)
+        block = table(args.values, rows, commit, root, config_name)
         readme = Path(args.readme)
         if not readme.is_file():
             raise ResultsError(f"{readme}: no such file")
