@@ -2,8 +2,12 @@
 # Built files go under build/, which is never committed.
 
 SHELL      := bash
-PDK_ROOT   ?= /opt/pdk
-XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# The kit ($PDK_ROOT) and HOME come from the environment, as in .ci/run; a target that needs one stops with
+# an error where it is not set (an empty HOME folder serves: the netlist rule makes its .xschem).
+need        = $(or $($1),$(error $1 is not set: $2))
+PDK         = $(call need,PDK_ROOT,the folder that holds the kit ihp-sg13g2)
+HOMEDIR     = $(call need,HOME,xschem needs a HOME folder (an empty one serves))
+XSCHEMRC    = $(PDK)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(wildcard signoff/*.toml)
@@ -37,7 +41,7 @@ build/netlists/%.sub.spice: build/netlists/%.spice
 # The drawn blocks: each layout/CELL.tcl is a Magic script that writes build/gds/CELL.gds (the kit's PCells
 # that it places come from layout/pcells.py, run by the script). Magic carries on after a Tcl error, so
 # the script's last line ("CELL: wrote ...") is the proof that it ran to its end.
-MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC     = $(PDK)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS        := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))
 
@@ -49,10 +53,10 @@ build/gds/%.gds: layout/%.tcl layout/pcells.py
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null
 	@grep -q '^$*: wrote $@$$' $(@D)/$*.log && test -s $@ || { echo "magic did not finish $@"; tail -n 20 $(@D)/$*.log; rm -f $@; exit 1; }
 
-# xschem writes the cell as a commented .subckt; signoff restores it. Runs started together
-# need their own undo store (traps.md), and HOME needs a .xschem folder.
+# xschem writes the cell as a commented .subckt; signoff restores it. Runs started together need their
+# own undo store, and HOME needs a .xschem folder (the specification's known traps, section 'IHP SG13G2').
 build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
-	@mkdir -p $(@D) $${HOME:-/root}/.xschem
+	@mkdir -p $(@D) $(HOMEDIR)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o $(abspath $(@D)) -N $(notdir $@) $< >$(@D)/$*.xschem.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; cat $(@D)/$*.xschem.log; exit 1; }

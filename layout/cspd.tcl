@@ -35,7 +35,10 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cspd.tcl
 # (env LAYOUT_GDS names the output, default build/gds/cspd.gds).
 
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "cspd.tcl: PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)"; quit -noprompt
+}
+set pdk $env(PDK_ROOT)/ihp-sg13g2
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/cspd.gds"}]
 
 gds readonly true

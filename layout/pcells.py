@@ -11,7 +11,10 @@ import sys
 
 import pya
 
-PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+if not os.environ.get("PDK_ROOT"):  # (KLayout ends a SystemExit with a message silently, with status 0)
+    sys.stderr.write("layout/pcells.py: PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)\n")
+    sys.exit(1)
+PY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[0:0] = [PY, os.path.join(PY, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 

@@ -30,7 +30,10 @@
 # Ports (labelled on metal in this top cell): VDD (Metal1 rail), VSS (Metal1 rail), ref_ck, ib, samp and
 # rst (Metal3 tracks). Not drawn: fill, and anything outside this block. Coordinates are in um.
 
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "pulsegen.tcl: PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)"; quit -noprompt
+}
+set pdk $env(PDK_ROOT)
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/pulsegen.gds"}]
 set pcgds [file rootname $out]_pcells.gds
 file mkdir [file dirname $out]

@@ -20,7 +20,8 @@ sys.path.insert(0, HERE)
 
 import netlist_devices  # noqa: E402
 
-XSCHEMRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+XSCHEMRC = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
 CELLS = sorted(os.path.basename(p)[:-len(".devices")] for p in glob.glob(os.path.join(HERE, "cases", "*.devices")))
 
 NETLIST = """** sch_path: x.sch
@@ -39,6 +40,8 @@ def netlist_cell(cell, tmp_path):
     """cells/CELL.sch through xschem, as the Makefile runs it; fails if xschem writes nothing."""
     xschem = shutil.which("xschem")
     assert xschem, "xschem is not installed: the schematic cannot be checked"
+    assert PDK_ROOT, "PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2): the schematic cannot be checked"
+    assert os.path.isfile(XSCHEMRC), f"no xschemrc of the kit at {XSCHEMRC}: the schematic cannot be checked"
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     env = dict(os.environ, HOME=str(home))
