@@ -37,7 +37,8 @@ ebsampleclock pfd and cp: dead zone, fixed charge per surviving pulse, dz, prese
 *     dz = 1 in the slips (1 = a neighbouring-harmonic loop leaves the dead zone within one ref4 cycle)
 *   idd_pfd_ua, idd_cp_ua: supply currents over one cycle inside the dead zone, _pump_ in one pumping
 *     cycle (the cp figure includes the 50 uA of its ib source)
-* The deck quits with an error when the transient stops early or when no dead-zone edge is found.
+* The deck quits with an error when the transient stops early, when a window of the charge, dz or supply
+* readings lies outside the run, or when no dead-zone edge is found.
 
 * ---- supplies: 1 ohm of source resistance each (ideal sources alone stalled the trap integration at a
 * clock breakpoint, docs/notes/pfdcp.md)
@@ -195,6 +196,16 @@ linearize i(vam) i(vddp) i(vddc) v(dz)
 let qc = integ(i(vam))
 let qp = integ(i(vddp))
 let qcc = integ(i(vddc))
+* Every window below is read by its index on that grid (time = index x 10 ps). ngspice takes an index past
+* a vector's end as its last point, with only a warning, and a charge read there would be 0 with no error:
+* the grid is checked, and each window's first and last index are checked to lie inside the run.
+let nlast = length(qc) - 1
+let tg0 = time[0]
+let tgs = time[1] - time[0]
+if abs(tg0) gt 1f or abs(tgs - 10p) gt 1f
+  echo "ERROR: the linearized grid starts at $&tg0 s with a step of $&tgs s, not 0 and 10 ps"
+  quit 1
+end
 let vdz = v(dz)
 let qv = vector(nk)
 let dzv = vector(nk)
@@ -206,6 +217,10 @@ while k lt nk
 * up to about 2.5 ns after the edge at slow)
   let na = floor((t0v + k*tpv - 3n)/10p + 0.5)
   let nb = na + 1600
+  if na lt 0 or nb gt nlast
+    echo "ERROR: the charge window of cycle $&k (points $&na to $&nb) lies outside the run (0 to $&nlast)"
+    quit 1
+  end
   let qv[k] = qc[nb] - qc[na]
 * dz as the logic samples it: 1 ns before the next div rising edge (and 1 ns after it, to check)
   if k lt nk - 1
@@ -215,6 +230,10 @@ while k lt nk
   end
   let nsa = floor((tdn - 1n)/10p + 0.5)
   let nsb = floor((tdn + 1n)/10p + 0.5)
+  if nsa lt 0 or nsb gt nlast
+    echo "ERROR: the dz samples of cycle $&k (points $&nsa, $&nsb) lie outside the run (0 to $&nlast)"
+    quit 1
+  end
   let dzv[k] = vdz[nsa]
   let dzw[k] = vdz[nsb]
   if abs(dzv[k] - dzw[k]) gt $vhalf
@@ -374,9 +393,13 @@ echo "dz_flag_without_pump = $&nearly"
 echo "dz_edge_changes = $&nchg"
 * pump current in the middle of the one-shot (cycles +1 ns, -1 ns), and the one-shot's length
 let na = floor((t0v + 54*tpv + 3n)/10p + 0.5)
+let nb = floor((t0v + 55*tpv + 3n)/10p + 0.5)
+if nb + 400 gt nlast
+  echo "ERROR: the pump current windows (points $&na, $&nb, 400 long) lie outside the run (0 to $&nlast)"
+  quit 1
+end
 let iu = (qc[na + 400] - qc[na])/4n
-let na = floor((t0v + 55*tpv + 3n)/10p + 0.5)
-let id = -(qc[na + 400] - qc[na])/4n
+let id = -(qc[nb + 400] - qc[nb])/4n
 let iu_ua = iu*1e6
 let id_ua = id*1e6
 let tu_ns = qus/nus/iu*1e9
@@ -412,11 +435,15 @@ end
 echo "dz_run_slip = $&runmax"
 * supply currents, averaged over one cycle inside the dead zone (cycle 1) and one pumping cycle (+1 ns)
 let na = floor((t0v + 1*tpv - 5n)/10p + 0.5)
+let nb = floor((t0v + 54*tpv - 5n)/10p + 0.5)
+if na lt 0 or nb + 1600 gt nlast
+  echo "ERROR: the supply windows (points $&na, $&nb, 1600 long) lie outside the run (0 to $&nlast)"
+  quit 1
+end
 let ipin = -(qp[na + 1600] - qp[na])/16n*1e6
 let icin = -(qcc[na + 1600] - qcc[na])/16n*1e6
-let na = floor((t0v + 54*tpv - 5n)/10p + 0.5)
-let ipout = -(qp[na + 1600] - qp[na])/16n*1e6
-let icout = -(qcc[na + 1600] - qcc[na])/16n*1e6
+let ipout = -(qp[nb + 1600] - qp[nb])/16n*1e6
+let icout = -(qcc[nb + 1600] - qcc[nb])/16n*1e6
 echo "idd_pfd_ua = $&ipin"
 echo "idd_cp_ua = $&icin"
 echo "idd_pfd_pump_ua = $&ipout"

@@ -39,3 +39,17 @@
   delay to up grows with the RC), so its tail crossed into the next cycle's window (seen in the cycle list: the
   extra charge had the sign of the cycle before).
 - Fix: window 3 ns before to 13 ns after the edge; the earliest pulse (dn at -3 ns) starts after the window opens.
+
+## A window outside the run would have read as a charge of zero
+- Failed (found on reading the deck, not in a run): the charge, dz and supply windows are read by index on the
+  linearized 10 ps grid, and ngspice takes an index past a vector's end as its last point with only a warning
+  ("upper limit ... should be ..."; seen in a small deck, ngspice 45), so a window beyond the transient's end
+  would have read a charge of zero and no error, the same silence as `meas ... integ` over a window outside a run
+  (the specification's known traps, section 'ngspice').
+- Fix: the deck checks that the grid starts at 0 with a 10 ps step and that every window's first and last
+  index lie inside the run, and quits with an error otherwise. Checked both ways on the deck that
+  `signoff sim signoff/ebsampleclock.toml pfdcp --corner tt -j 1 --out build/sim-pfdcp-tt` wrote (2026-12-20,
+  schematic): as written it runs to its end (dead zone +165 / -175 ps, as in cells/pfd.sch's header; q_up
+  919.6 fC and q_dn 928.5 fC, inside the bench header's 831-990 fC; pump_gaps 0); with its transient cut to end 5 ns after the last ref4 edge, by hand,
+  it stops with "the charge window of cycle 75 (points 121700 to 123300) lies outside the run (0 to 122500)"
+  and exit status 1.
