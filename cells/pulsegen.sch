@@ -9,7 +9,7 @@ Reset first, then the sample: rst = NOR(r1, d7) is high from the rising edge unt
 Delay chain: inv_2 (r1, the inverted reference), seven inv_1 each loaded with cmim 10 fF (Cc1-Cc7, about 70 ps per stage at tt), inv_2 (d8), inv_8 (x). Gates only, with sharp edges, because the delay before samp is in series with the sampling instant (a slow RC edge would add its threshold noise as jitter).
 Window: x rises; the starved stage (Mpu 2 um pull-up, switch Msw 4 um, current source Mcs 8 x 2/0.5 um mirrored from the ib diode Mbd 2/0.5 um, filtered by Rf 5 kohm and Cb 216 fF) discharges xd (Cd cmim 3.2 x 3.2 um, about 16 fF, plus the gates and the wiring) with 8 x ib; xd passes inv_2 + inv_4 to xdd, and x passes an equal inv_2 + inv_4 to xe, so that the window is the ramp time plus only the difference of two matched gate pairs. samp = AND(xe, xdd) via the NAND Mnp1/Mnp2, Mnn1/Mnn2 (8 um each) and three inverters (8/4, 12/6, 24/12 um). Cd is sized on the extracted layout, whose wiring the window depends on (the schematic alone, with no wiring, gives 41 / 37 / 33 ps at tt / slow / fast at the detector, benches/cspd.sp in signoff/ebsampleclock.toml, 2026-12-20; simulate this block extracted): 63.7 ps at tt, 80.2 ps at slow, 48.0 ps at fast at the cspd input (VDD/2 crossings, benches/pulsegen.sp on the extracted pulsegen and cspd, 2026-12-20), near half the 8 GHz period (62.5 ps) and inside 31-94 ps; with Cd 3.5 um (about 19 fF) it was 77.7 / 104.4 / 57.1 ps once the Cw_* loads were gone, and at 3.1 um the pulse at slow no longer reached 0.95 VDD (the cliff below, docs/notes/pulsegen.md). Earlier schematic figures (Cd 18.4 fF with the Cw_* loads): 61.6 / 74.6 / 47.3 ps; hand runs at the other temperature extremes gave 80 ps at slow and -40 C and 38 ps at fast and 105 C. The window is steep in Cd near its lower end. The ramp current follows the bias cell (about 43 / 50 / 57 uA at slow / tt / fast) and the cap the cmim corner, so the window tracks an RC product instead of a gate delay (the former single-gate window ran 47-123 ps).
 Flat top: the last inverter (24/12 um) drives the cspd's two 25 fF coupling caps and its local inverter (about 20 fF with the wire); samp stays above 0.95 VDD for 29 / 29 / 24 ps (tt / slow / fast) with 27 / 24 ps 10-90 % rise / fall at tt (40 / 35 ps at slow; extracted, Cd 3.2 um, 2026-12-20).
-Why half a VCO period: the window holds exactly one VCO zero crossing at lock with the tail fully steered, and the gain factor sin(0.5 w_vco T_P) is first-order flat at T_P = T_vco/2 (charge-sampling-fractional-n-pll-thesis, section 4.2.1, eq. 4.7).
+Why half a VCO period: the window holds exactly one VCO zero crossing at lock with the tail fully steered, and the gain factor sin(0.5 w_vco T_P) is first-order flat at T_P = T_vco/2 ("Charge-sampling DTC based fractional-N phase-locked loop with background DTC gain calibration", MSc thesis, Delft University of Technology, 2022, section 4.2.1 'Phase Detector Gain', eq. 4.7).
 Supply: 0.22 mA from VDD at tt (idd_pg_ua). No wire loads: the estimated Cw_* (2-3 fF cmim on r1, x, xe, xdd, pn, pb) are removed now that the cell is drawn (layout/pulsegen.tcl); its extraction gives the wiring, 126 fF in all (docs/notes/pulsegen.md). MOS junction areas from the kit model (as = ad = 0).} 0 -1500 0 0 0.3 0.3 {}
 C {iopin.sym} 1880 -250 0 0 {name=p0 lab=VDD}
 C {iopin.sym} 1600 450 0 0 {name=p1 lab=VSS}

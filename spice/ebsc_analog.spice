@@ -1,4 +1,4 @@
-* ebsc_analog: every analog block of ebsampleclock wired as in the block diagram (shared blocks.md),
+* ebsc_analog: every analog block of ebsampleclock wired as in the block diagram (the specification's blocks and ports),
 * hand-written above the xschem leaf cells (cells/*.sch, netlisted by `make netlists`).
 *
 * Signal flow: ref_in -> refbuf -> ref_ck -> pulsegen -> samp/rst -> cspd (samples the tank lp/ln)

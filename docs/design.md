@@ -9,7 +9,7 @@ topology and the reason for each size; this page gives the contract between bloc
 - VSS = 0: one ground for both. Temperature -40 to 105 C.
 - Every logic control (band b0..b4, vco_en, bias_en, cp_en, ota_en, pre_en, sel31, out_en) is a VDD-level
   CMOS signal, static or slow. A block that needs it at another level converts it inside itself.
-- Ports added to blocks.md's lists: refbuf's rst_n (low resets its /4 asynchronously; the chip's rst_n),
+- Ports added to the lists of the specification's blocks and ports: refbuf's rst_n (low resets its /4 asynchronously; the chip's rst_n),
   cp's pre with the logic's output pre_en (1 holds vctrl at the pump's preset voltage, for band search),
   pulsegen's ib with bias's ib_pg (the window's bias current, so that the window tracks the process).
 - The logic's registers (rtl/ebsc_ctrl.sv header): 0 CTRL (standby, sel31, out_en, force search, manual
@@ -68,8 +68,12 @@ generator's window current) from VDD. en low (standby) turns every output off.
 | ebsc_ctrl (logic) | clk rst_n ref4 dz wake reg_addr[2:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[4:0] vco_en bias_en cp_en ota_en pre_en sel31 out_en lock lol lor cal_fail |
 
 ## Wire loads
-Each schematic carries its estimated wire loads as kit capacitors (cap_cmim sized to the estimate) on
-its internal nets; spice/ebsc_analog.spice carries the estimated loads of the wires between blocks.
+Each schematic of a block that is not drawn (all but the coil, a pi model) carries its estimated wire
+loads as kit capacitors (cap_cmim sized to the estimate) on its internal nets. The two drawn blocks,
+pulsegen and cspd, carry none: their estimated loads (Cw_*) were removed when they were drawn
+(layout/pulsegen.tcl, layout/cspd.tcl), and their extracted layouts give the wiring, so their schematics
+alone are not a working detector (pending row sampler_schematic_alone). spice/ebsc_analog.spice carries the
+estimated loads of the wires between blocks.
 Junction areas of the MOS devices come from the kit model's pre-layout calculation (as = ad = 0 in the
 schematic makes the kit's subcircuit compute them from w and ng). The kit's parasitic capacitor
 (cparasitic) is not used, because signoff's netlist reader does not know it as a kit device.

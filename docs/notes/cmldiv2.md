@@ -19,7 +19,7 @@
   nine corner/temperature points.
 - Cause: during ngspice's gmin and source stepping the kit's npn13G2 self-heating network (thermal node of the
   VBIC model) receives a NaN dissipation; it was traced to the clock-pair devices (with selft=0 on them alone the
-  deck converged). A known trap of the kit (traps.md).
+  deck converged). A known trap of the kit (the specification's known traps, section 'IHP SG13G2').
 - Fix: every npn13G2 of cmldiv2 runs with selft=0 (model attribute "npn13G2 selft=0"). The self-heating left out is
   at most about 4 K (P x rth: clock pair about 0.35 mW x 11 K/mW, tails 0.46 mW x 3.3 K/mW). The chain bench then
   finds its operating point at all nine points (hand runs, schematic).

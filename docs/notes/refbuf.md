@@ -39,7 +39,7 @@ q fell to not s as soon as rst_n rose. Seen in the same bench at tt: ref4 rose 0
 # refbuf: the 50-MOS /4 cost too much in the closed loop; TSPC toggles, and what failed on the way
 
 **What failed.** The static master-slave /4 put 50 PSP MOS into every Newton iteration of the closed loop (7.9 us
-each, the spec's traps.md). The cell now divides with two ripple TSPC toggles and holds its DC state with two weak
+each, the specification's known traps, section 'ngspice'). The cell now divides with two ripple TSPC toggles and holds its DC state with two weak
 keepers, two leakers and a hold capacitor: 29 MOS (cells/refbuf.sch header). Alone with its loads, a 40 ns
 transient at tt took 1.26-1.46 s instead of 2.80-2.83 s (ngspice rusage, same time points). The steps that failed,
 each seen in scratch runs of the bench deck with q1, a1, b1, a2, b2 and ref4 saved (2026-12-19, schematic):

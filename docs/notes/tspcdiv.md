@@ -87,7 +87,7 @@
 
 ## Dynamic TSPC counter, mode logic in the prescaler, one-inverter input stage (64 MOS, 113 before)
 - Why: the closed-loop bench costs 30-40 ms per time step on a loaded core (signoff/ebsampleclock.toml,
-  runs of its deck at tt, 2026-12-19), PSP MOS cost 7.9 us per device per Newton iteration (traps.md), and
+  runs of its deck at tt, 2026-12-19), PSP MOS cost 7.9 us per device per Newton iteration (the specification's known traps, section 'ngspice'), and
   the 113-MOS cell was the largest of the CMOS blocks that make most of that cost.
 - What changed (cells/tspcdiv.sch header): the /8 ripple counter is three 9-MOS TSPC toggles (d = q) in
   place of three 22-MOS static master-slave flip-flops; the mode gate (NAND3, NOR2, inverter) and the two
