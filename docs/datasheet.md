@@ -36,13 +36,13 @@ in signoff/pending, marked below); the worst over the corners, copied from the g
 | smallest overlap of adjacent bands | 37 MHz (slow, -40 C) | at least 1 MHz | schematic |
 | frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), **12.1 ppm (fast): pending** | at most 10 ppm | schematic, drawn blocks extracted |
 | start error of that run | 20.6 ps (slow) to 22.2 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
-| integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.120 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
+| integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
 | closed-loop bandwidth, phase margin | 3.76-7.34 MHz (**3.76 at slow, ratio 31: pending**); at least 71.2 deg | 4-8 MHz, 50 deg | model |
 | cold start to the lock flag | 23.3 us (slow) | at most 30 us | model |
 | relock after a standby of up to 1 ms | 3.46 us (fast, ratio 31) | at most 4 us | model |
 | reference spur | -73.6 dBc (slow; read at 50 steps per VCO cycle, see limits) | at most -42 dBc | schematic, drawn blocks extracted |
 | the same with the drawn blocks' wire capacitance doubled | -57.9 dBc, detector gain 0.38 mV/ps (1.70 as drawn) | quoted | schematic, drawn blocks extracted, wiring doubled |
-| sampling window, detector gain of the drawn blocks | 48.0-80.2 ps; 1.70-2.24 mV/ps | 31-94 ps; at least 1.5 mV/ps | extracted (signoff/ebsc_sampler.toml) |
+| sampling window, detector gain of the drawn blocks | 47.9-79.8 ps; 1.70-2.24 mV/ps | 31-94 ps; at least 1.5 mV/ps | extracted (signoff/ebsc_sampler.toml, run alone on the same clone after that CI run) |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
 | power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
 | model against transistors, phase-step response | 7.0 % (slow), **28.7 % (tt), 20.5 % (fast): pending** | at most 20 % | model and transistors |
@@ -84,7 +84,7 @@ Nets between the two views (all VDD-level CMOS):
 | vco_en, bias_en | ctrl -> vco, bias | oscillator and bias on (low in standby; high during reset) |
 | ota_en | ctrl -> ota | OTA on; low tristates its output (holdover, band search) |
 | cp_en | ctrl -> cp | helper charge pump on (tracking) |
-| pre_en | ctrl -> cp | holds vctrl at the pump's preset (0.554 / 0.568 / 0.582 V at slow / tt / fast, model bench) for the band search |
+| pre_en | ctrl -> cp | holds vctrl at the pump's preset (0.554 / 0.568 / 0.582 V at slow / tt / fast: model bench, schematic; which run made these is not recorded) for the band search |
 | sel31 | ctrl -> tspcdiv | 1 selects ratio 31; inverted for single clk cycles during the wake alignment |
 | out_en | ctrl -> outbuf | output enable request, retimed at 8 GHz inside the buffer |
 | div | tspcdiv -> ctrl clk, pfd, ctrl_clk | the VCO divided by 4 x ratio |
@@ -92,7 +92,8 @@ Nets between the two views (all VDD-level CMOS):
 | dz | pfd -> ctrl | 1 when the last ref4 cycle fell inside the helper's dead zone |
 
 The analog top carries an estimated 20 fF of wire on each of div, ref4 and dz for the controller's inputs;
-the controller's own input load and the routed wires are not in any bench (the flow has not run).
+the controller's own input load and its routed wires (the flow's run: docs/notes/flow.md) are not put into any
+analog bench.
 
 ## Modes
 
@@ -113,11 +114,15 @@ ratio 31; lor set 1.06 us after the reference stops, the oscillator drifting 66 
 holdover; relock 5.5 us after the reference returns from 10 us of absence (no band search); relock 1.64 us
 after 1 ms of standby, 1.41-1.99 us over eight restart phases; cal_fail 1.1 us after a start with no
 reference, 20-25 us with a reference 10 % off. The corner figures of cold start and relock are the model's
-rows (table below: 20.1-23.4 us and 1.2-3.15 us).
+rows (table below, the clean-clone CI run of commit d424704: 22.5-23.3 us and 2.29-3.46 us).
 
-Holdover drift: in standby the loop filter loses the current that the blocks on vctrl leak, -23 pA at tt
-and -55 to -749 pA over the corners and ratios (model bench, bias off), so 0.28 mV (tt, ratio 32) to 10.3 mV
-(fast, ratio 31) over 1 ms of standby, which the wake relock takes up. The leakage in holdover (bias on,
+Holdover drift: in standby vctrl moves by the current that the blocks on it leak (negative: the leakage
+charges vctrl). The model bench's leakage run (benches/model_leak.sp: vctrl held at its lock voltage, the bias
+cell left out), in the clean-clone CI run of commit d424704 (2026-12-20, the drawn blocks extracted), gave -96.8 pA
+at tt and -1533 pA at fast, 21 mV of droop over 1 ms of standby, which the wake relock takes up (the model's
+relock rows run with it). The standby bench (benches/standby.py: the whole analog top in standby, schematic,
+ratio 32, 2026-12-20, docs/notes/standby.md) gave -66.2 / -104.3 / -695.1 pA at tt / slow / fast, droops of
+0.82 / 1.17 / 9.53 mV over 1 ms. The leakage in holdover (bias on,
 OTA disabled: its own output leaks under the bench's 1 pA resolution) has not been measured on the whole
 vctrl node; the drift in holdover is the logic bench's model figure above.
 
@@ -126,7 +131,7 @@ vctrl node; the drift in holdover is the logic bench's model figure above.
 1. Apply VCC and VDD with rst_n low. (The benches ramp both together from zero in 2 ns; other supply
    orders were not simulated.) While rst_n is low the controller holds vco_en = bias_en = 1 (an
    asynchronous set), every other enable low and out_en low, and refbuf holds ref4 low. The bias starts in
-   78 to 144 ns (benches/bias.sp over the corners) and the oscillator and dividers start with it, so
+   78 to 144 ns (fast to slow: bias bench benches/bias.sp, schematic, 2026-12-19, cells/bias.sch) and the oscillator and dividers start with it, so
    ctrl_clk runs before the reset is released.
 2. Release rst_n. It is synchronised into each clock domain by two flip-flops; ref4 rises at the second
    reference edge after the release.
@@ -136,18 +141,19 @@ vctrl node; the drift in holdover is the logic bench's model figure above.
    and the next are each counted over two windows and the one nearer 256 is kept: nine windows, about
    22 us. The result is in BAND; COUNT holds the last window's count.
 5. TRACK (state 2): pre_en = 0, cp_en = 1, ota_en = 1: the helper pulls the divider into its dead zone
-   (+-125 to +-235 ps of ref4 against div), where it stops pumping and the sampling detector holds the phase.
-   lock rises after 32 consecutive ref4 cycles inside the dead zone. Cold start to lock: at most 23.4 us
-   (model, every corner and ratio). No lock within 1024 ctrl_clk cycles (16 us) starts a new search.
+   (+-125 to +-235 ps of ref4 against div: pfdcp bench, schematic, 2026-12-19, cells/pfd.sch), where it stops pumping and the sampling detector holds the phase.
+   lock rises after 32 consecutive ref4 cycles inside the dead zone. Cold start to lock: at most 23.3 us
+   (model rows, every corner and ratio, clean-clone CI run of commit d424704). No lock within 1024 ctrl_clk cycles (16 us) starts a new search.
 6. Enable the output: write CTRL = 0x04 (ratio 32) or 0x06 (ratio 31). The enable is retimed at 8 GHz in
    the buffer: no output pulse shorter than 48.3 % of the period at any corner or mismatch sample (glitch
-   rows). A write that changes only CTRL[2] leaves the loop alone; a write that changes CTRL[1] or CTRL[4],
+   rows, clean-clone CI run of commit d424704). A write that changes only CTRL[2] leaves the loop alone; a write that changes CTRL[1] or CTRL[4],
    or sets CTRL[3], restarts the band search (or the manual handover), so always write CTRL with the
    present ratio bit.
 7. Standby: write CTRL with bit 0 set (keep bit 1). Wake: drive wake high (an asynchronous set, no clock
    needed; a pulse of 20 ns serves in the logic bench, and a wake held high makes a standby request pass
    straight through to a relock). WAKE (state 6) waits 8 ctrl_clk cycles, aligns the divider to ref4 (at
-   most 127 cycles; at most about 55 unless the alignment goes round the whole period), then TRACK: relock at most 3.15 us after the wake (model).
+   most 127 cycles; at most about 55 unless the alignment goes round the whole period), then TRACK: relock at most 3.46 us after the wake (model rows,
+   fast, ratio 31, clean-clone CI run of commit d424704).
 8. Loss of lock: lol is sticky; clear it by writing STATUS with bit 1 set. Reading does not clear it.
 
 Registers (reg_addr; written on the rising edge of ctrl_clk while reg_we = 1, not in standby; read
@@ -195,8 +201,12 @@ closed-loop bench's loop.power_mw (32.92 mW in the CI run at 079a89e) within 0.2
 
 The bias cell's currents include the 50 uA reference currents that it sources into each consumer's pin
 (six from VCC, three from VDD); a consumer's own figure leaves them out. The controller is not in the
-figure (its power needs the flow's netlist). In standby the output buffer alone still draws 3.6 mA from VCC
-(outbuf bench); the whole IP's standby current has not been simulated.
+figure (no power analysis of the flow's routed netlist was run). In standby the output buffer draws 3.6 mA
+from VCC (hand op run of the outbuf bench with ib = 0, tt, 2026-12-20, docs/notes/outbuf.md section 12). The
+standby bench (the whole analog top in standby, schematic, ratio 32, 2026-12-20, docs/notes/standby.md) drew
+1209 / 1112 / 1483 uW from both supplies at tt / slow / fast on the tree that still had the buffer's standby
+switches, since taken out; with the buffer as it is, about 10 mW at tt (an estimate from those figures and
+the buffer's 3.6 mA, not a run). See "Limits of the design".
 
 Supply current ripple over the same window and run, at the run's step (2.5 ps): VCC 4.13 mA peak to peak,
 VDD 3.74 mA; the largest excursion of the charge drawn beyond the mean current (vcc_qdev_pc, vdd_qdev_pc)
@@ -215,7 +225,7 @@ largest mean currents are the outbuf's (5.0 mA) and the oscillator core's (3.3 m
 (0.56 mA) on VDD.
 
 **Reference input.** ref_in is a CMOS input, DC-coupled into an inverter that squares it (refbuf); it
-switches at about VDD/2 (0.62 V at tt, model bench). Drive it 0..VDD. The benches drive a 250 MHz square
+switches at about VDD/2 (0.62 V at tt: model bench, schematic; which run is not recorded). Drive it 0..VDD. The benches drive a 250 MHz square
 wave 0..VDD through 50 ohm with 100 ps edges (0-100 %, benches/refbuf.sp, cspd.sp) or 125 ps (benches/loop.sp);
 benches/refbuf.sp also squares a 0..VDD sine. A sine of smaller amplitude or another common mode is not
 supported (an AC-coupled input was tried and dropped: docs/notes/refbuf.md). The reference's own phase noise
@@ -226,16 +236,19 @@ loop's 4-8 MHz bandwidth a reference's phase noise reaches the output multiplied
 **Output.** clk_p, clk_n are the CML outputs of the gated buffer (outbuf), to be terminated in 100 ohm
 differential at the converter. The benches load them with 100 ohm between clk_p and clk_n and an estimated
 150 fF per side of pad and package (benches/outbuf.sp, benches/loop.sp). Differential swing into that load,
-peak to peak: 148 / 169 / 192 mV at slow / tt / fast (outbuf bench, 8.0 GHz input of 0.5 V differential
+peak to peak: 148 / 169 / 193 mV at slow / tt / fast (outbuf bench, `signoff sim` at each corner, schematic, 2026-12-19,
+cells/outbuf.sch; 8.0 GHz input of 0.5 V differential
 peak). Disabled, the output rests at -84 mV differential at tt. The buffer draws about 5 mA from VCC
-whether enabled or not (4.94 mA disabled, 5.05 mA enabled at tt) and 3.6 mA in standby.
+whether enabled or not (5.05 mA enabled at tt, about 0.1 mA less disabled: the same runs) and 3.6 mA in standby
+(hand op run of the outbuf bench with ib = 0, tt, 2026-12-20, docs/notes/outbuf.md section 12).
 
 **The controller's clock.** ctrl_clk is div: the oscillator divided by 128 at ratio 32 and by 124 at ratio
 31, so 62.5 MHz at lock in either mode. During the band search it runs at the trial band's frequency / (4 x ratio)
-(about 54 to 72 MHz over the bands, corners and ratios), in the wake alignment single periods are 4 oscillator
+(about 54 to 72 MHz: the tuning rows' 6.86-8.94 GHz in the clean-clone CI run of commit d424704, divided by 128 or 124), in the wake alignment single periods are 4 oscillator
 cycles shorter or longer, and in standby it stops. It is the clock of the register interface. The
 controller's timing at that clock is analysed by the stock OpenROAD flow (flow/, bench flow) at slow and fast
-with a 5 % derate: worst setup slack 3.69 ns (slow), worst hold slack 0.114 ns (fast), with a quarter of the
+with a 5 % derate: worst setup slack 3.69 ns (slow), worst hold slack 0.114 ns (fast; flow bench, clean-clone CI run of commit d424704,
+the same as the run of docs/notes/flow.md), with a quarter of the
 16 ns period (4 ns) budgeted for the register inputs and the outputs (flow/ebsc_ctrl.sdc; docs/notes/flow.md).
 
 **Register interface.** Synchronous to ctrl_clk: the host presents reg_addr, reg_wdata and reg_we for a
@@ -275,39 +288,47 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **Lock at fast on the drawn blocks: 12.1 ppm** (limit 10). The drawn detector loads the tank, so the
+- **Lock at fast on the drawn blocks: 12.1 ppm** (limit 10; clean-clone CI run of commit d424704). The drawn detector loads the tank, so the
   loop bench's preset (from its tank runs) lies 885 ppm off at fast; two corrections by the tank's Kvco left
   it -171 ppm off, and from there the loop has not settled in the 250 ns run. The next step is a secant
   correction on the loop deck's own holdover points (docs/notes/loop_lock.md).
 - **The model and the transistor loop disagree at tt and fast on the drawn blocks**: 28.7 % and 20.5 % of
-  the phase step (limit 20 %; 7.0 % at slow; 6.4 / 9.7 / 19.1 % on the schematics). The cause is not found
+  the phase step (limit 20 %; 7.0 % at slow; clean-clone CI run of commit d424704; 6.4 / 9.7 / 19.1 % on the schematics, in the CI
+  run of 2026-12-20 02:22 UTC on the tree of commit df804e1). The cause is not found
   (docs/notes/model.md section 17), so the model's figures carry that doubt.
-- **Bandwidth at slow, ratio 31: 3.76 MHz** (4-8 MHz). The drawn detector's gain spreads 1.53x over the
-  corners and the bandwidth 1.95x, about the window's width; a larger filter resistor moves the miss to tt,
+- **Bandwidth at slow, ratio 31: 3.76 MHz** (4-8 MHz; clean-clone CI run of commit d424704). The drawn detector's gain spreads 1.53x
+  over the corners and ratios and the bandwidth 1.95x (model bench, 2026-12-20), about the window's width; a larger filter resistor moves the miss to tt,
   ratio 32 (docs/notes/model.md section 16).
 - **The drawn blocks' schematics alone** carry no estimated wire loads (the extraction gives them) and are
   not a working detector on their own; every bench of the main configuration simulates them extracted.
 - **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.38 mV/ps at slow (1.70 as
-  drawn) and the spur to -57.9 dBc (-73.6 as drawn): quoted rows, no limit.
+  drawn; clean-clone CI run of commit d424704), under the 1.0 mV/ps of row detector_gain_wire2x_floor (pending), and the spur to
+  -57.9 dBc (-73.6 as drawn; a quoted row). docs/notes/wire2x.md.
 - **The loop deck's own operating point** fails at slow and at tt, ratio 31: those runs start from a
   power-up state forced as their initial solution.
-- **Standby current**: the output buffer draws 3.6 mA from VCC in standby (its stages run on resistors); a
-  version with switches under its resistor tails was taken out (docs/notes/outbuf.md section 13).
+- **Standby power**: the output buffer draws 3.6 mA from VCC in standby (its input, follower and output
+  stages run on resistors; hand op run, tt, 2026-12-20); a version with switches under its resistor tails was
+  taken out (docs/notes/outbuf.md sections 12 and 13). The standby bench (docs/notes/standby.md, schematic,
+  ratio 32, 2026-12-20) drew 1209 / 1112 / 1483 uW at tt / slow / fast from both supplies, on the tree that
+  still had those switches; with the buffer as it is, about 10 mW at tt (those figures plus the buffer's 3.6
+  mA: an estimate, not a run). Row standby_power (at most 200 uW) stands in signoff/pending.
 - **Reference spur**: it is read at the loop run's own 50 steps per VCO cycle; the 200 steps that a spectrum
   needs, applied in a window, move the trap-integrated tank's frequency by about 1200 ppm, which the loop has
-  not absorbed by the run's end (a run with the finer step at tt read -28.5 dBc while its frequency was
-  still 302 ppm off). The -74 dBc is therefore not a converged figure, and the halving check (under 1 dB) is
+  not absorbed by the run's end (`make loop-spur-check SPUR_CORNER=tt`, schematic, 2026-12-19: -28.5 dBc with the
+  finer step while its frequency was still 302 ppm off). The -74 dBc is therefore not a converged figure, and the halving check (under 1 dB) is
   not shown.
 - **Oscillator gain**: Kvco ripples 1.7x (tt, slow) to 2.4x (fast) over 0.3-0.8 V of vctrl and falls to
   29-136 MHz/V above 0.8 V. The model takes the chord over 0.45-0.75 V; with Kvco at the lock voltage the
-  bandwidth would be 9.3 MHz (tt, ratio 32) or 3.4 MHz (fast, ratio 31), outside 4-8 MHz.
-- **Detector**: its gain at slow is 0.65-0.71x of tt (outside the +-20 % aimed at); one of its HBTs sees a
-  collector-emitter voltage of 1.71 V at fast, above BVCEO (1.4-1.6 V).
-- **OTA**: its output resistance is 10 Mohm or more only above 0.31-0.42 V of vctrl.
+  bandwidth would be 9.3 MHz (tt, ratio 32) or 3.4 MHz (fast, ratio 31), outside 4-8 MHz (model bench's
+  17-point curve, schematic, 2026-12-19).
+- **Detector**: its gain at slow is 0.71x of tt on the schematic (1.73 against 2.43 mV/ps, cspd bench,
+  2026-12-19, docs/notes/cspd.md), outside the +-20 % aimed at, and 0.81x drawn (1.70 against 2.09 mV/ps,
+  clean-clone CI run of commit d424704); one of its HBTs sees a collector-emitter voltage of 1.71 V at fast,
+  above BVCEO (1.4-1.6 V; the schematic's cspd bench, docs/notes/cspd.md).
+- **OTA**: its output resistance is 10 Mohm or more only above 0.31-0.42 V of vctrl (benches/ota.sp,
+  schematic, 2026-12-19, docs/notes/ota.md).
 - **Helper**: its dead zone is 125 ps at fast and 235 ps on the negative side at slow, 5 ps outside the
-  130-230 ps aimed at.
-- **Standby current**: the output buffer draws 3.6 mA from VCC with its bias off (its input, follower and
-  output stages run on resistors). The standby current of the whole IP has not been simulated.
+  130-230 ps aimed at (pfdcp bench, schematic, 2026-12-19, cells/pfd.sch).
 - **DC operating points**: ngspice finds no operating point for the whole loop deck at slow in any stage (the
   loop bench starts it from a power-up state forced as its initial solution), and a plain operating point of
   the pfd alone with both inputs high at fast lands on its flip-flops' metastable point. Both concern the DC
