@@ -118,13 +118,13 @@ rows (table below, the clean-clone CI run of commit d424704: 22.5-23.3 us and 2.
 
 Holdover drift: in standby vctrl moves by the current that the blocks on it leak (negative: the leakage
 charges vctrl). The model bench's leakage run (benches/model_leak.sp: vctrl held at its lock voltage, the bias
-cell left out), in the clean-clone CI run of commit d424704 (2026-12-20, the drawn blocks extracted), gave -96.8 pA
-at tt and -1533 pA at fast, 21 mV of droop over 1 ms of standby, which the wake relock takes up (the model's
-relock rows run with it). The standby bench (benches/standby.py: the whole analog top in standby, schematic,
-ratio 32, 2026-12-20, docs/notes/standby.md) gave -66.2 / -104.3 / -695.1 pA at tt / slow / fast, droops of
-0.82 / 1.17 / 9.53 mV over 1 ms. The leakage in holdover (bias on,
-OTA disabled: its own output leaks under the bench's 1 pA resolution) has not been measured on the whole
-vctrl node; the drift in holdover is the logic bench's model figure above.
+cell left out; schematic), in the clean-clone CI run of commit d424704 (2026-12-20), gave -96.8 pA at tt and
+-1533 pA at fast: vctrl moves 21 mV over 1 ms of standby at fast, which the wake relock takes up (the model's
+relock rows run with that leakage). The standby bench (benches/standby.py: the whole analog top in standby,
+schematic, ratio 32, 2026-12-20, docs/notes/standby.md) gave -66.2 / -104.3 / -695.1 pA at tt / slow / fast,
+vctrl rising 0.82 / 1.17 / 9.53 mV over 1 ms. The leakage in holdover (bias on, OTA disabled: its own output
+leaks under the bench's 1 pA resolution) has not been measured on the whole vctrl node; the drift in
+holdover is the logic bench's model figure above.
 
 ## Start-up and register sequence
 
