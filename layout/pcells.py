@@ -18,8 +18,17 @@ PY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[0:0] = [PY, os.path.join(PY, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
+
+
+def fail(message):
+    """Stop with status 1 and the message on stderr (KLayout ends a SystemExit with a message silently, with
+    status 0, which the layout script would take for success)."""
+    sys.stderr.write(f"layout/pcells.py: {message}\n")
+    sys.exit(1)
+
+
 if pya.Library.library_by_name("SG13_dev") is None:
-    raise SystemExit("the kit's PCell library SG13_dev did not load")
+    fail("the kit's PCell library SG13_dev did not load")
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("pcells")
@@ -29,7 +38,7 @@ for entry in filter(None, (part.strip() for part in cells.split(";"))):  # noqa:
     params = dict(item.split("=", 1) for item in given.split(",") if item)
     proxy = layout.create_cell(pcell, "SG13_dev", params)
     if proxy is None:
-        raise SystemExit(f"no PCell {pcell} in SG13_dev")
+        fail(f"no PCell {pcell} in SG13_dev")
     static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     static.name = name
     top.insert(pya.CellInstArray(static.cell_index(), pya.Trans()))

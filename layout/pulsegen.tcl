@@ -58,7 +58,13 @@ set pcells [subst -nocommands {
     pg_cd=cmim:w=${wcd}u,l=${wcd}u
     pg_r20=rppd:w=1u,l=20u,b=0
 }]
-exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]
+# A PCell file left by an earlier build must not stand in for this one: delete it first, and stop where
+# KLayout fails (Magic carries on after a Tcl error, so the proof line at the end must not be reached).
+file delete -force $pcgds
+if {[catch {exec klayout -b -r layout/pcells.py -rd out=$pcgds -rd cells=[join $pcells ";"]} msg] || ![file exists $pcgds]} {
+    puts "pulsegen: the kit's PCells were not written: $msg"
+    quit -noprompt
+}
 
 drc off
 gds readonly true
