@@ -24,34 +24,51 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 * Amplitude (differential peak, (max - min)/2 of v(lp)-v(ln)) from 1.5 to 2.0 ns; amp_settle_pct is the
 *   largest change over all points between that and the window 1.0-1.5 ns (start-up not finished if large).
 * Sources: vctrl from Vct through 1 kohm (the OTA's output); b0..b4 and en at 0/VDD through 1 kohm (logic).
-* Bias current: the bias cell (cells/bias.sch), en at VDD through 1 kohm; its ib_vco output feeds the vco.
-*   Its other outputs sink into rppd of 16 kohm to VSS (about 0.8 V, inside the consumers' pin range):
-*   ESTIMATE of those consumers' diodes, flagged.
+* Bias current: the bias cell (cells/bias.sch), en at VDD through 1 kohm; its ib_vco output feeds the vco and
+*   ib_cspd, ib_div1, ib_outbuf the three loads. Its other outputs sink into rppd of 16 kohm to VSS (about
+*   0.8 V, inside the consumers' pin range): ESTIMATE of those consumers' diodes, flagged.
 * Loads: the real next stages on lp/ln, each fed by its own bias output:
 *   cspd (cells/cspd.sch) with samp low and rst high (static reset: its input always sees the dump pair),
 *     out_p/out_n on 10 fF cap_cmim (ESTIMATE of the OTA input, flagged);
 *   cmldiv2 (cells/cmldiv2.sch, the first divider) dividing the tank, out_p/out_n on 20 fF cap_cmim
 *     (ESTIMATE of the second divider's input, flagged);
-*   outbuf input: ESTIMATE, flagged: cap_cmim of 16 fF per side (3.2 x 3.2 um; the outbuf header gives
-*     about 15 fF per side). The outbuf cell is left out while it has no DC operating point at fast
-*     (docs/notes/vco.md); it goes back on lp/ln as Xob (line below, commented) once it converges.
-* Figures: fmin_ghz (lowest f over all codes at vctrl 0.2), fmax_ghz (highest f at vctrl 1.0),
-*   overlap_min_mhz = min over k of f(k+1, 1.0) - f(k, 0.2) (code 0 is the highest band), band_8g0,
-*   band_7g75 (code whose linear lock estimate is nearest vctrl 0.6), kvco_8g0_mhz_per_v
+*   outbuf (cells/outbuf.sch): en from a VDD-level source through 1 kohm (the logic's out_en, as in
+*     benches/loop.sp), low at the operating point and raised from 50 to 130 ps, so that the buffer is
+*     enabled 0.9 ns before the first measurement window; clk_p/clk_n into 100 ohm differential and 150 fF
+*     per side (the converter's termination and the pads, off chip, estimate as in benches/loop.sp).
+*     Why the enable starts low: with it high at the operating point the buffer's gate and output pair sit
+*     at their balance point (yp - yn 11 uV at tt), and the deck's operating point failed at one of the
+*     21 points at tt 27 C ("trouble with xbias.xq2", every node NaN); with it low (the output pair fully
+*     switched, yp - yn -0.28 V) all 21 points converge at all nine corner and temperature points (op
+*     sweeps of this deck, 2026-12-20; docs/notes/vco.md).
+* Control range: 0.2 to 1.0 V at every corner (the OTA's output range, docs/design.md): the low and high
+*   ends of every band below.
+* Output: the deck computes no figure. It writes vco_points.txt (ngspice `print col`, 10 digits: per point
+*   its code, vctrl, step, the crossing times, amplitudes, core current and each HBT's worst VCE and VCB and
+*   each low-voltage node's largest voltage) and vco_ac.txt (`wrdata`: the control input's admittance and
+*   the varactor feed). benches/vco_post.py (the bench's post script, tests/test_vco_post.py) reads them and
+*   prints every figure; it exits non-zero, with no figure, on a missing or garbled file, a failed point,
+*   or a band_8g0 other than the one this deck simulated (the deck picks it in the loop below to choose its
+*   next points; the post computes it again).
+* Figures (benches/vco_post.py): vctrl_low_v / vctrl_high_v (the control range's ends), fmin_ghz (lowest f
+*   over all codes at the low end), fmax_ghz (highest f at the high end),
+*   overlap_min_mhz = min over k of f(k+1, high) - f(k, low) (code 0 is the highest band), band_8g0,
+*   band_7g75 (code whose linear lock estimate is nearest mid range, 0.6 V), kvco_8g0_mhz_per_v
 *   ((f(0.8)-f(0.4))/0.4 V), kvco_8g0_min/max_mhz_per_v (smallest/largest slope of the four 0.2 V
-*   segments over 0.2-1.0 V), kvco_7g75_mhz_per_v (from that band's 0.2 and 1.0 V points, predicted unless simulated), vlock_8g0_v
+*   segments over 0.2-1.0 V), kvco_7g75_mhz_per_v (from that band's ends, predicted unless simulated), vlock_8g0_v
 *   (piecewise linear over the five control points), amp_min_v / amp_max_v (over all 25 transients; codes 0 and 31 hold the extremes),
 *   amp_8g0_v, icore_ma (vco + coil from VCC, band_8g0 at 0.6 V), worst_vce_v / worst_vcb_v (largest
 *   collector-emitter and reverse collector-base voltage of any npn13G2 of the vco cell over every transient),
 *   worst_vbc_fwd_v (largest forward base-collector voltage of the core pair Q1/Q2), min_vce_core_v
 *   (smallest VCE of Q1/Q2), worst_lv_v (largest voltage of a varactor node or a bank switch node to VSS,
-*   and of a varactor gate to its source/drain), cin_vctrl_ff (capacitance into vctrl at 1 MHz, band_8g0,
-*   0.6 V), feed_pole_mhz (-3 dB frequency of v(vp)/v(vctrl), band_8g0 at 0.6 V), npoint_fail (points whose
-*   measurement failed; after any failure fmin_ghz, fmax_ghz and overlap_min_mhz are not printed, so their
+*   and of a varactor gate to its source/drain), each worst value with its device and point on a line of its
+*   own, cin_vctrl_ff (capacitance into vctrl at 1 MHz, band_8g0,
+*   0.6 V), feed_pole_mhz (-3 dB frequency of v(vp)/v(vctrl), band_8g0 at 0.6 V), step_corr_ppm,
+*   residual_ppm, superpos_err_mhz, npoint_fail (0: with any failed point the post prints no figure, so the
 *   rows fail as not measured).
 * Run time: 25 transients of 800 steps (two of them 1600 and 3200) and one AC run: about 29 transients'
-*   worth, 1.6 to 2.4 minutes per corner and temperature on one core, two runs side by side on a loaded
-*   machine (signoff sim ... vco --corner tt, slow, fast, 2026-12-19: 99-140 s), up to 8 minutes by load.
+*   worth; about 3.5 minutes per corner and temperature on one core with the output buffer on the tank
+*   (signoff sim ... vco --corner tt, slow, fast, 2026-12-20, 8 runs on the 8 cores), up to 8 minutes by load.
 
 .param code=0 vc=0.6
 Vcc vcc 0 {vcc}
@@ -103,41 +120,102 @@ XCpd2 pd_n 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 Xdiv1 vcc 0 lp ln ib_div1 d4_p d4_n cmldiv2
 XCd1 d4_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 XCd2 d4_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
-* outbuf input ESTIMATE (see header); the real cell, once it converges:
-* Xob vcc vdd 0 lp ln obe ib_outbuf ck_p ck_n outbuf
-XCobp lp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
-XCobn ln 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
-XRu5 ib_outbuf 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0
+* the output buffer on the bias cell's ib_outbuf, driving the converter's 100 ohm and the pads; its enable
+* low at the operating point and raised at 50 ps (80 ps edge), so every figure is read with it enabled
+* (see header)
+Vobe obes 0 PWL(0 0 50p 0 130p {vdd})
+Robe obes obe 1k
+Xob vcc vdd 0 lp ln obe ib_outbuf ck_p ck_n outbuf
+Rld ck_p ck_n 100
+Cpdp ck_p 0 150f
+Cpdn ck_n 0 150f
 
 .control
+* Measurements only: every figure is computed from vco_points.txt and vco_ac.txt by benches/vco_post.py.
+set numdgt=10
+set width=4000
+set height=100000
+set nobreak
 setplot const
 let flo = vector(32)*0
 let fhi = vector(32)*0
-let fb8 = vector(5)*0
-let fst = vector(3)*0
 let fpt = 0
-let apt = 0
-let apt1 = 0
-let ipt = 0
-let vce = 0
-let vcb = 0
-let vfw = 0
-let vcm = 0
-let vlv = 0
-let cin = 0
-let fpl = -1
-let amin = 99
-let amax = 0
-let aset = 0
-let wvce = 0
-let wvcb = 0
-let wfwd = 0
-let mvce = 99
-let wlv = 0
-let nfail = 0
 let b8 = -1
-let ab8 = 0
-let ib8 = 0
+let nfail = 0
+* the point vectors written to vco_points.txt (columns named as benches/vco_post.py reads them; -1 until run)
+let pj = vector(25)*0 - 1
+let pcode = vector(25)*0 - 1
+let pvctrl = vector(25)*0 - 1
+let pstep = vector(25)*0 - 1
+let pta = vector(25)*0 - 1
+let ptb = vector(25)*0 - 1
+let pvmx = vector(25)*0 - 1
+let pvmn = vector(25)*0 - 1
+let pvmx1 = vector(25)*0 - 1
+let pvmn1 = vector(25)*0 - 1
+let picc = vector(25)*0 - 1
+let vce_q1 = vector(25)*0 - 1
+let vce_q2 = vector(25)*0 - 1
+let vce_qt1 = vector(25)*0 - 1
+let vce_qt2 = vector(25)*0 - 1
+let vce_qt3 = vector(25)*0 - 1
+let vce_qt4 = vector(25)*0 - 1
+let vce_qt5 = vector(25)*0 - 1
+let vce_qt6 = vector(25)*0 - 1
+let vce_qr = vector(25)*0 - 1
+let vce_qf = vector(25)*0 - 1
+let vcb_q1 = vector(25)*0 - 1
+let vcb_q2 = vector(25)*0 - 1
+let vcb_qt = vector(25)*0 - 1
+let vcb_qr = vector(25)*0 - 1
+let vcb_qf = vector(25)*0 - 1
+let fwd_q1 = vector(25)*0 - 1
+let fwd_q2 = vector(25)*0 - 1
+let vcm_q1 = vector(25)*0 - 1
+let vcm_q2 = vector(25)*0 - 1
+let lv_vp = vector(25)*0 - 1
+let lv_vn = vector(25)*0 - 1
+let lv_vghvp = vector(25)*0 - 1
+let lv_vghvn = vector(25)*0 - 1
+let lv_s0p = vector(25)*0 - 1
+let lv_s0n = vector(25)*0 - 1
+let lv_s4p = vector(25)*0 - 1
+let lv_s4n = vector(25)*0 - 1
+* per-point scalars, set from each transient's plot (let const.NAME needs NAME to exist in const)
+let s_ta = 0
+let s_tb = 0
+let s_vmx = 0
+let s_vmn = 0
+let s_vmx1 = 0
+let s_vmn1 = 0
+let s_icc = 0
+let s_vce_q1 = 0
+let s_vce_q2 = 0
+let s_vce_qt1 = 0
+let s_vce_qt2 = 0
+let s_vce_qt3 = 0
+let s_vce_qt4 = 0
+let s_vce_qt5 = 0
+let s_vce_qt6 = 0
+let s_vce_qr = 0
+let s_vce_qf = 0
+let s_vcb_q1 = 0
+let s_vcb_q2 = 0
+let s_vcb_qt = 0
+let s_vcb_qr = 0
+let s_vcb_qf = 0
+let s_fwd_q1 = 0
+let s_fwd_q2 = 0
+let s_vcm_q1 = 0
+let s_vcm_q2 = 0
+let s_lv_vp = 0
+let s_lv_vn = 0
+let s_lv_vghvp = 0
+let s_lv_vghvn = 0
+let s_lv_s0p = 0
+let s_lv_s0n = 0
+let s_lv_s4p = 0
+let s_lv_s4n = 0
 let hstep = vector(3)
 let hstep[0] = 2.5e-12
 let hstep[1] = 1.25e-12
@@ -156,7 +234,6 @@ let dcode[6] = 7
 let dcode[7] = 15
 let dcode[8] = 31
 let isdir = vector(32)*0
-let sperr = 0
 let j = 0
 while j lt 25
   setplot const
@@ -167,7 +244,8 @@ while j lt 25
     let isdir[cd] = 1
   else
     if j eq 18
-* --- the other codes from the bank's superposition in 1/f^2 (see header), then band_8g0
+* --- which band to simulate next: band_8g0 from the bank's superposition in 1/f^2 of the raw frequencies
+* (see header); benches/vco_post.py computes it again from the points and fails unless it is this band
       let k = 0
       while k lt 32
         if isdir[k] eq 0
@@ -186,26 +264,6 @@ while j lt 25
           let flo[k] = 1/sqrt(ulo)
           let fhi[k] = 1/sqrt(uhi)
         end
-        let k = k + 1
-      end
-* prediction error at the check codes 7, 15, 31 (simulated, not in the basis)
-      let k = 6
-      while k lt 9
-        let c = dcode[k]
-        let ulo = 1/(flo[0]*flo[0])
-        let uhi = 1/(fhi[0]*fhi[0])
-        let bit = 0
-        let wgt = 1
-        while bit lt 5
-          if floor(c/wgt) - 2*floor(c/(2*wgt)) eq 1
-            let ulo = ulo + 1/(flo[wgt]*flo[wgt]) - 1/(flo[0]*flo[0])
-            let uhi = uhi + 1/(fhi[wgt]*fhi[wgt]) - 1/(fhi[0]*fhi[0])
-          end
-          let bit = bit + 1
-          let wgt = wgt*2
-        end
-        let sperr = max(sperr, abs(1/sqrt(ulo) - flo[c])*1000)
-        let sperr = max(sperr, abs(1/sqrt(uhi) - fhi[c])*1000)
         let k = k + 1
       end
       let best = 99
@@ -239,6 +297,7 @@ while j lt 25
   set hsv = "$&hs"
   alterparam code=$cdv
   alterparam vc=$vvv
+  destroy all
   reset
   tran $hsv 2.0n 0 $hsv
   let ta = -1
@@ -256,204 +315,105 @@ while j lt 25
   meas tran vmx1 max vd from=1.0n to=1.5n
   meas tran vmn1 min vd from=1.0n to=1.5n
   meas tran icc avg i(vmcc) from=1.5n to=2.0n
-  let ok = (ta gt 0) & (tb gt ta) & (vmx gt 0.05)
-  let vce = vecmax(v(lp) - v(xvco.ce))
-  let vce = max(vce, vecmax(v(ln) - v(xvco.ce)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et1)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et2)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et3)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et4)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et5)))
-  let vce = max(vce, vecmax(v(xvco.tx) - v(xvco.et6)))
-  let vce = max(vce, vecmax(v(xvco.cr) - v(xvco.er)))
-  let vce = max(vce, vecmax(v(xvco.cf) - v(xvco.nf)))
-  let vcb = vecmax(v(lp) - v(xvco.bq1))
-  let vcb = max(vcb, vecmax(v(ln) - v(xvco.bq2)))
-  let vcb = max(vcb, vecmax(v(xvco.tx) - v(xvco.nb)))
-  let vcb = max(vcb, vecmax(v(xvco.cr) - v(xvco.nf)))
-  let vcb = max(vcb, vecmax(v(xvco.cf) - v(ib)))
-  let vfw = max(vecmax(v(xvco.bq1) - v(lp)), vecmax(v(xvco.bq2) - v(ln)))
-  let vcm = min(vecmin(v(lp) - v(xvco.ce)), vecmin(v(ln) - v(xvco.ce)))
-  let vlv = max(vecmax(v(xvco.vp)), vecmax(v(xvco.vn)))
-  let vlv = max(vlv, vecmax(v(xvco.vgh) - v(xvco.vp)))
-  let vlv = max(vlv, vecmax(v(xvco.vgh) - v(xvco.vn)))
-  let vlv = max(vlv, vecmax(v(xvco.s0p)))
-  let vlv = max(vlv, vecmax(v(xvco.s0n)))
-  let vlv = max(vlv, vecmax(v(xvco.s4p)))
-  let vlv = max(vlv, vecmax(v(xvco.s4n)))
-  let const.fpt = -1
-  if ok
-    let const.fpt = 4/(tb - ta)/1e9
-  else
-    let const.nfail = const.nfail + 1
-  end
-  let const.apt = (vmx - vmn)/2
-  let const.apt1 = (vmx1 - vmn1)/2
-  let const.ipt = icc*1000
-  let const.vce = vce
-  let const.vcb = vcb
-  let const.vfw = vfw
-  let const.vcm = vcm
-  let const.vlv = vlv
+  let const.s_ta = ta
+  let const.s_tb = tb
+  let const.s_vmx = vmx
+  let const.s_vmn = vmn
+  let const.s_vmx1 = vmx1
+  let const.s_vmn1 = vmn1
+  let const.s_icc = icc
+  let const.s_vce_q1 = vecmax(v(lp) - v(xvco.ce))
+  let const.s_vce_q2 = vecmax(v(ln) - v(xvco.ce))
+  let const.s_vce_qt1 = vecmax(v(xvco.tx) - v(xvco.et1))
+  let const.s_vce_qt2 = vecmax(v(xvco.tx) - v(xvco.et2))
+  let const.s_vce_qt3 = vecmax(v(xvco.tx) - v(xvco.et3))
+  let const.s_vce_qt4 = vecmax(v(xvco.tx) - v(xvco.et4))
+  let const.s_vce_qt5 = vecmax(v(xvco.tx) - v(xvco.et5))
+  let const.s_vce_qt6 = vecmax(v(xvco.tx) - v(xvco.et6))
+  let const.s_vce_qr = vecmax(v(xvco.cr) - v(xvco.er))
+  let const.s_vce_qf = vecmax(v(xvco.cf) - v(xvco.nf))
+  let const.s_vcb_q1 = vecmax(v(lp) - v(xvco.bq1))
+  let const.s_vcb_q2 = vecmax(v(ln) - v(xvco.bq2))
+  let const.s_vcb_qt = vecmax(v(xvco.tx) - v(xvco.nb))
+  let const.s_vcb_qr = vecmax(v(xvco.cr) - v(xvco.nf))
+  let const.s_vcb_qf = vecmax(v(xvco.cf) - v(ib))
+  let const.s_fwd_q1 = vecmax(v(xvco.bq1) - v(lp))
+  let const.s_fwd_q2 = vecmax(v(xvco.bq2) - v(ln))
+  let const.s_vcm_q1 = vecmin(v(lp) - v(xvco.ce))
+  let const.s_vcm_q2 = vecmin(v(ln) - v(xvco.ce))
+  let const.s_lv_vp = vecmax(v(xvco.vp))
+  let const.s_lv_vn = vecmax(v(xvco.vn))
+  let const.s_lv_vghvp = vecmax(v(xvco.vgh) - v(xvco.vp))
+  let const.s_lv_vghvn = vecmax(v(xvco.vgh) - v(xvco.vn))
+  let const.s_lv_s0p = vecmax(v(xvco.s0p))
+  let const.s_lv_s0n = vecmax(v(xvco.s0n))
+  let const.s_lv_s4p = vecmax(v(xvco.s4p))
+  let const.s_lv_s4n = vecmax(v(xvco.s4n))
   setplot const
-  let amin = min(amin, apt)
-  let amax = max(amax, apt)
-  let aset = max(aset, abs(apt - apt1)/apt*100)
-  let wvce = max(wvce, vce)
-  let wvcb = max(wvcb, vcb)
-  let wfwd = max(wfwd, vfw)
-  let mvce = min(mvce, vcm)
-  let wlv = max(wlv, vlv)
+  let pj[j] = j
+  let pcode[j] = cd
+  let pvctrl[j] = vv
+  let pstep[j] = hs
+  let pta[j] = s_ta
+  let ptb[j] = s_tb
+  let pvmx[j] = s_vmx
+  let pvmn[j] = s_vmn
+  let pvmx1[j] = s_vmx1
+  let pvmn1[j] = s_vmn1
+  let picc[j] = s_icc
+  let vce_q1[j] = s_vce_q1
+  let vce_q2[j] = s_vce_q2
+  let vce_qt1[j] = s_vce_qt1
+  let vce_qt2[j] = s_vce_qt2
+  let vce_qt3[j] = s_vce_qt3
+  let vce_qt4[j] = s_vce_qt4
+  let vce_qt5[j] = s_vce_qt5
+  let vce_qt6[j] = s_vce_qt6
+  let vce_qr[j] = s_vce_qr
+  let vce_qf[j] = s_vce_qf
+  let vcb_q1[j] = s_vcb_q1
+  let vcb_q2[j] = s_vcb_q2
+  let vcb_qt[j] = s_vcb_qt
+  let vcb_qr[j] = s_vcb_qr
+  let vcb_qf[j] = s_vcb_qf
+  let fwd_q1[j] = s_fwd_q1
+  let fwd_q2[j] = s_fwd_q2
+  let vcm_q1[j] = s_vcm_q1
+  let vcm_q2[j] = s_vcm_q2
+  let lv_vp[j] = s_lv_vp
+  let lv_vn[j] = s_lv_vn
+  let lv_vghvp[j] = s_lv_vghvp
+  let lv_vghvn[j] = s_lv_vghvn
+  let lv_s0p[j] = s_lv_s0p
+  let lv_s0n[j] = s_lv_s0n
+  let lv_s4p[j] = s_lv_s4p
+  let lv_s4n[j] = s_lv_s4n
+  let fpt = -1
+  if (s_ta gt 0) & (s_tb gt s_ta) & (s_vmx gt 0.05)
+    let fpt = 4/(s_tb - s_ta)/1e9
+  end
   if j lt 18
     if vv lt 0.5
       let flo[cd] = fpt
     else
       let fhi[cd] = fpt
     end
-  else
-    if j lt 23
-      let fb8[j - 18] = fpt
-      if j eq 20
-        let fst[0] = fpt
-        let ab8 = apt
-        let ib8 = ipt
-      end
-    else
-      let fst[j - 22] = fpt
-    end
   end
-  echo "point j=$&j code=$&cd vctrl=$&vv step=$&hs f_raw_ghz=$&fpt amp_v=$&apt icc_ma=$&ipt"
+  echo "point j=$&j code=$&cd vctrl=$&vv step=$&hs f_raw_ghz=$&fpt"
   let j = j + 1
 end
-
 setplot const
-* --- numerical error of the step (see header)
-let f0 = fst[2] + (fst[2] - fst[1])/3
-let f0b = fst[1] + (fst[1] - fst[0])/3
-let cst = (f0/fst[0] - 1)/(fst[0]*fst[0])
-let stepc = (f0/fst[0] - 1)*1e6
-let resid = abs(f0 - f0b)/f0*1e6
-if (fst[0] le 0) | (fst[1] le 0) | (fst[2] le 0)
-  let nfail = nfail + 1
-  let cst = 0
-  let resid = 1e6
-end
-let flo = flo*(1 + cst*flo*flo)
-let fhi = fhi*(1 + cst*fhi*fhi)
-let fb8 = fb8*(1 + cst*fb8*fb8)
-let flo[b8] = fb8[0]
-let fhi[b8] = fb8[4]
+print col pj pcode pvctrl pstep pta ptb pvmx pvmn pvmx1 pvmn1 picc vce_q1 vce_q2 vce_qt1 vce_qt2 vce_qt3 vce_qt4 vce_qt5 vce_qt6 vce_qr vce_qf vcb_q1 vcb_q2 vcb_qt vcb_qr vcb_qf fwd_q1 fwd_q2 vcm_q1 vcm_q2 lv_vp lv_vn lv_vghvp lv_vghvn lv_s0p lv_s0n lv_s4p lv_s4n > vco_points.txt
 
-* --- control input: capacitance at 1 MHz and the varactor feed pole, band_8g0 at 0.6 V
+* --- control input, band_8g0 at 0.6 V: admittance into vctrl and the varactor feed v(vp)/v(vctrl)
 set cdv = "$&b8"
 alterparam code=$cdv
 alterparam vc=0.6
+destroy all
 reset
 ac dec 40 1e6 1e10
-let yin = -i(vct)/v(vctrl)
-let cinv = imag(yin)/(2*pi*frequency)*1e15
+let yim = imag(-i(vct)/v(vctrl))
 let hfe = mag(v(xvco.vp)/v(vctrl))
-let hf0 = hfe[0]
-let fpole = -1
-let k = 1
-while k lt length(hfe)
-  if fpole lt 0
-    if hfe[k] lt 0.7071*hf0
-      let fpole = (real(frequency[k-1]) + (real(frequency[k]) - real(frequency[k-1]))*(hfe[k-1] - 0.7071*hf0)/(hfe[k-1] - hfe[k]))/1e6
-    end
-  end
-  let k = k + 1
-end
-let const.cin = real(cinv[0])
-let const.fpl = fpole
-setplot const
-if fpl lt 0
-  let nfail = nfail + 1
-end
-
-* --- figures over the band table
-let fmin = vecmin(flo)
-let fmax = vecmax(fhi)
-let ovl = 1e9
-let k = 0
-while k lt 31
-  let o = (fhi[k+1] - flo[k])*1000
-  if o lt ovl
-    let ovl = o
-  end
-  let k = k + 1
-end
-* band for 7.75 GHz: linear lock estimate nearest mid control
-let b775 = -1
-let best = 99
-let k = 0
-while k lt 32
-  if flo[k] le 7.75
-    if fhi[k] ge 7.75
-      let vl = 0.2 + 0.8*(7.75 - flo[k])/(fhi[k] - flo[k])
-      if abs(vl - 0.6) lt best
-        let best = abs(vl - 0.6)
-        let b775 = k
-      end
-    end
-  end
-  let k = k + 1
-end
-let kv775 = 0
-if b775 ge 0
-  let kv775 = (fhi[b775] - flo[b775])/0.8*1000
-else
-  let nfail = nfail + 1
-end
-* lock voltage and Kvco of band_8g0 over vctrl = 0.2 .. 1.0 in 0.2 V steps
-let vgrid = vector(5)*0.2 + 0.2
-let vl8 = -1
-let kvmin = 1e9
-let kvmax = -1e9
-let k = 0
-while k lt 4
-  let sl = (fb8[k+1] - fb8[k])/0.2*1000
-  let kvmin = min(kvmin, sl)
-  let kvmax = max(kvmax, sl)
-  if fb8[k] le 8.0
-    if fb8[k+1] ge 8.0
-      let vl8 = vgrid[k] + 0.2*(8.0 - fb8[k])/(fb8[k+1] - fb8[k])
-    end
-  end
-  let k = k + 1
-end
-let kv8 = (fb8[3] - fb8[1])/0.4*1000
-echo "vctrl_low_v = 0.2"
-echo "vctrl_high_v = 1.0"
-if nfail eq 0
-  echo "fmin_ghz = $&fmin"
-  echo "fmax_ghz = $&fmax"
-  echo "overlap_min_mhz = $&ovl"
-end
-echo "band_8g0 = $&b8"
-echo "band_7g75 = $&b775"
-echo "kvco_8g0_mhz_per_v = $&kv8"
-echo "kvco_8g0_min_mhz_per_v = $&kvmin"
-echo "kvco_8g0_max_mhz_per_v = $&kvmax"
-echo "kvco_7g75_mhz_per_v = $&kv775"
-echo "vlock_8g0_v = $&vl8"
-echo "amp_min_v = $&amin"
-echo "amp_max_v = $&amax"
-echo "amp_8g0_v = $&ab8"
-echo "amp_settle_pct = $&aset"
-echo "icore_ma = $&ib8"
-echo "worst_vce_v = $&wvce"
-echo "worst_vcb_v = $&wvcb"
-echo "worst_vbc_fwd_v = $&wfwd"
-echo "min_vce_core_v = $&mvce"
-echo "worst_lv_v = $&wlv"
-echo "cin_vctrl_ff = $&cin"
-echo "feed_pole_mhz = $&fpl"
-echo "step_corr_ppm = $&stepc"
-echo "residual_ppm = $&resid"
-echo "superpos_err_mhz = $&sperr"
-echo "npoint_fail = $&nfail"
-print flo fhi
-print fb8 fst
+wrdata vco_ac.txt yim hfe
 .endc
 .end

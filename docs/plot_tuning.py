@@ -4,109 +4,30 @@ oscillator bench's runs (benches/vco.sp, schematic).
     python3 docs/plot_tuning.py build/signoff/ebsampleclock/spec/vco docs/tuning_curves.png \
         --run "signoff run ebsampleclock, commit ..., date"
 
-The input folder holds the bench's run folders CORNER_temp_27/run.log (as `signoff run` or `signoff sim ...
-vco` leave them). Each run.log holds the bench's `point` lines: the codes 0, 1, 2, 4, 8, 16 and the checks 7,
-15, 31 at vctrl 0.2 and 1.0 V, the band nearest 8.0 GHz (band_8g0) at 0.2, 0.4, 0.6, 0.8 and 1.0 V, and
-that band at 0.6 V with the step halved and quartered. The band table is the bench's own: the codes not
-simulated from the bank's superposition in 1/f^2 at each control end, every frequency corrected for the
-trap step (Richardson from the three steps), band_8g0's ends replaced by its own points. The table's
-lowest and highest frequencies and the smallest overlap must equal the bench's printed fmin_ghz, fmax_ghz
-and overlap_min_mhz (within 0.5 MHz), else the plot fails. Between the ends each band follows band_8g0's
-five-point curve, as the share of its 1/f^2 swing (the same varactor in every band): drawn lines; the
-simulated points are marked. A missing or garbled input fails with a non-zero exit and writes nothing.
+The input folder holds the bench's run folders CORNER_temp_27 (as `signoff run` or `signoff sim ... vco`
+leave them), each with the deck's vco_points.txt and vco_ac.txt. The band table is the bench's own, computed
+by its post script benches/vco_post.py from those files (the codes not simulated from the bank's
+superposition in 1/f^2 at each control end, every frequency corrected for the trap step, band_8g0's ends
+its own points), so the plot shows the figures that the bench printed. Between the ends each band follows
+band_8g0's five-point curve, as the share of its 1/f^2 swing (the same varactor in every band): drawn lines;
+the simulated points are marked. A missing or garbled input fails with a non-zero exit and writes nothing.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import vco_post  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
-POINT = re.compile(r"^point j=(\d+) code=(\d+) vctrl=([-+0-9.eE]+) step=([-+0-9.eE]+) f_raw_ghz=([-+0-9.eE]+)")
-PRINTED = ("fmin_ghz", "fmax_ghz", "overlap_min_mhz", "band_8g0")
-BASIS = (0, 1, 2, 4, 8, 16)
-CHECKS = (7, 15, 31)
-CURVE_V = (0.2, 0.4, 0.6, 0.8, 1.0)
-TOLERANCE_MHZ = 0.5
-
-
-class TuningError(ValueError):
-    """An input that the tuning curves cannot be drawn from."""
-
-
-def read_log(path):
-    """The bench's point lines ({j: (code, vctrl, step, f_raw_ghz)}) and its printed figures."""
-    path = Path(path)
-    if not path.is_file():
-        raise TuningError(f"{path}: no such file")
-    points, printed = {}, {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = POINT.match(line.strip())
-        if match:
-            j = int(match[1])
-            points[j] = (int(match[2]), float(match[3]), float(match[4]), float(match[5]))
-            continue
-        for name in PRINTED:
-            found = re.match(rf"^{name} = ([-+0-9.eE]+)\s*$", line.strip())
-            if found:
-                printed[name] = float(found[1])
-    if sorted(points) != list(range(25)):
-        raise TuningError(f"{path}: point lines j = {sorted(points)}, expected 0 to 24")
-    missing = [name for name in PRINTED if name not in printed]
-    if missing:
-        raise TuningError(f"{path}: no line {', '.join(missing)} = number")
-    if any(p[3] <= 0 for p in points.values()):
-        raise TuningError(f"{path}: a point's frequency is not positive (a failed measurement)")
-    return points, printed
-
-
-def band_table(points, b8):
-    """(f_low[32], f_high[32], curve of band b8 over CURVE_V) in GHz, as the bench computes them."""
-    lo, hi = {}, {}
-    for j in range(18):
-        code, v, _, f = points[j]
-        if abs(v - 0.2) < 1e-9:
-            lo[code] = f
-        elif abs(v - 1.0) < 1e-9:
-            hi[code] = f
-        else:
-            raise TuningError(f"point {j}: vctrl {v} is neither 0.2 nor 1.0")
-    if sorted(lo) != sorted(BASIS + CHECKS) or sorted(hi) != sorted(BASIS + CHECKS):
-        raise TuningError(f"the simulated codes are {sorted(lo)} / {sorted(hi)}, expected {sorted(BASIS + CHECKS)}")
-    for code in range(32):
-        if code in lo:
-            continue
-        for ends in (lo, hi):
-            u = 1 / ends[0] ** 2 + sum(1 / ends[1 << bit] ** 2 - 1 / ends[0] ** 2 for bit in range(5) if code >> bit & 1)
-            ends[code] = 1 / np.sqrt(u)
-    curve = []
-    for j, v in zip(range(18, 23), CURVE_V):
-        code, vj, _, f = points[j]
-        if code != b8 or abs(vj - v) > 1e-9:
-            raise TuningError(f"point {j}: code {code} at {vj} V, expected band_8g0 {b8} at {v} V")
-        curve.append(f)
-    steps = [points[j] for j in (20, 23, 24)]
-    if any(code != b8 or abs(v - 0.6) > 1e-9 for code, v, _, _ in steps):
-        raise TuningError("points 20, 23 and 24 are not band_8g0 at 0.6 V")
-    h, h2, h4 = (s[3] for s in steps)
-    f0 = h4 + (h4 - h2) / 3
-    c = (f0 / h - 1) / h ** 2
-
-    def corrected(f):
-        return f * (1 + c * f * f)
-    f_low = np.array([corrected(lo[k]) for k in range(32)])
-    f_high = np.array([corrected(hi[k]) for k in range(32)])
-    curve = np.array([corrected(f) for f in curve])
-    f_low[b8], f_high[b8] = curve[0], curve[-1]
-    return f_low, f_high, curve
-
-
-def figures(f_low, f_high):
-    """fmin, fmax (GHz) and the smallest overlap of adjacent bands (MHz; code 0 is the highest band)."""
-    overlap = min(f_high[k + 1] - f_low[k] for k in range(31))
-    return float(f_low.min()), float(f_high.max()), float(overlap * 1e3)
+BASIS = vco_post.BASIS
+CHECKS = vco_post.CHECKS
+CURVE_V = vco_post.CURVE_V
+TuningError = vco_post.VcoPostError
 
 
 def curves(f_low, f_high, curve, volts=CURVE_V):
@@ -118,19 +39,13 @@ def curves(f_low, f_high, curve, volts=CURVE_V):
 
 
 def corner_data(folder, corner):
-    log = Path(folder) / f"{corner}_temp_27" / "run.log"
-    points, printed = read_log(log)
-    b8 = int(printed["band_8g0"])
-    f_low, f_high, curve = band_table(points, b8)
-    fmin, fmax, overlap = figures(f_low, f_high)
-    for name, mine, said in (("fmin_ghz", fmin * 1e3, printed["fmin_ghz"] * 1e3),
-                             ("fmax_ghz", fmax * 1e3, printed["fmax_ghz"] * 1e3),
-                             ("overlap_min_mhz", overlap, printed["overlap_min_mhz"])):
-        if abs(mine - said) > TOLERANCE_MHZ:
-            raise TuningError(f"{log}: the band table gives {name} {mine:.2f} MHz-units, the bench printed {said:.2f}")
+    """The band table, curves and figures of one corner's run folder (CORNER_temp_27)."""
+    figures, _, table = vco_post.analyse(*vco_post.read_folder(Path(folder) / f"{corner}_temp_27"))
+    figures = dict(figures)
+    f_low, f_high, curve = np.array(table["f_low"]), np.array(table["f_high"]), np.array(table["curve"])
     simulated = {code: (f_low[code], f_high[code]) for code in BASIS + CHECKS}
-    return {"curves": curves(f_low, f_high, curve), "b8": b8, "b8_curve": curve, "simulated": simulated,
-            "fmin": fmin, "fmax": fmax, "overlap": overlap}
+    return {"curves": curves(f_low, f_high, curve), "b8": table["b8"], "b8_curve": curve, "simulated": simulated,
+            "fmin": figures["fmin_ghz"], "fmax": figures["fmax_ghz"], "overlap": figures["overlap_min_mhz"]}
 
 
 def save_small(figure, path, description):
@@ -148,7 +63,7 @@ def save_small(figure, path, description):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("folder", help="the vco bench's folder of a sign-off run (CORNER_temp_27/run.log)")
+    parser.add_argument("folder", help="the vco bench's folder of a sign-off run (CORNER_temp_27/vco_points.txt)")
     parser.add_argument("png", help="the picture to write")
     parser.add_argument("--run", required=True, help="the run that made the data: command, commit, date")
     args = parser.parse_args(argv)

@@ -14,90 +14,52 @@ sys.path.insert(0, str(ROOT / "docs"))
 
 import plot_phase_noise as pn  # noqa: E402
 import plot_tuning as pt  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+import test_vco_post as tv  # noqa: E402
 from model.params import Params  # noqa: E402
 
-# ---- tuning curves: a tank whose capacitances add exactly (L 0.7 nH, C0 0.4 pF, bits 5 fF x 2^k, a
-# varactor of 30 fF per volt of vctrl in reverse: the frequency rises with vctrl)
-L_H, C0_F, BIT_F, VAR_F = 0.7e-9, 0.40e-12, 5e-15, 30e-15
+# ---- tuning curves: the oscillator bench's files of a made-up tank whose capacitances add exactly (the
+# tank, the file layouts and the band the deck picks are those of tests/test_vco_post.py)
 
 
-def f_ghz(code, v):
-    c = C0_F + BIT_F * code + VAR_F * (1.0 - v)
-    return 1 / (2 * math.pi * math.sqrt(L_H * c)) / 1e9
-
-
-def run_log(band=10, step_error=0.0, printed=None):
-    """A vco bench run.log of this tank: the 25 point lines in the bench's order, then its figures. With
-    step_error a, the frequency at step h reads f (1 - a (h / 2.5 ps)^2 f^2) (a trap-like error as h^2)."""
-    lines = []
-    codes = (0, 1, 2, 4, 8, 16, 7, 15, 31)
-
-    def raw(code, v, h=2.5e-12):
-        f = f_ghz(code, v)
-        return f * (1 - step_error * (h / 2.5e-12) ** 2 * f * f)
-    j = 0
-    for code in codes:
-        for v in (0.2, 1.0):
-            lines.append(f"point j={j} code={code} vctrl={v:g} step=2.5E-12 f_raw_ghz={raw(code, v):.9g} amp_v=0.6 icc_ma=3.4")
-            j += 1
-    for v in pt.CURVE_V:
-        lines.append(f"point j={j} code={band} vctrl={v:g} step=2.5E-12 f_raw_ghz={raw(band, v):.9g} amp_v=0.6 icc_ma=3.4")
-        j += 1
-    for h in (1.25e-12, 0.625e-12):
-        lines.append(f"point j={j} code={band} vctrl=0.6 step={h:g} f_raw_ghz={raw(band, 0.6, h):.9g} amp_v=0.6 icc_ma=3.4")
-        j += 1
-    lows = [f_ghz(k, 0.2) for k in range(32)]
-    highs = [f_ghz(k, 1.0) for k in range(32)]
-    figures = {"fmin_ghz": min(lows), "fmax_ghz": max(highs),
-               "overlap_min_mhz": min(highs[k + 1] - lows[k] for k in range(31)) * 1e3, "band_8g0": band}
-    figures.update(printed or {})
-    lines += [f"{name} = {value:.9g}" for name, value in figures.items()]
-    return "\n".join(lines) + "\n"
-
-
-def lay_out_vco(tmp_path, texts=None):
+def lay_out_vco(tmp_path, rows=None):
     for corner in pt.CORNERS:
         folder = tmp_path / "vco" / f"{corner}_temp_27"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text((texts or {}).get(corner, run_log()))
+        (folder / tv.vp.FILE_POINTS).write_text(tv.points_text((rows or {}).get(corner, tv.make_rows())))
+        (folder / tv.vp.FILE_AC).write_text(tv.ac_text())
     return tmp_path / "vco"
 
 
 @pytest.mark.parametrize("step_error", [0.0, 2e-5])
 def test_band_table_known_answer(tmp_path, step_error):
-    d = pt.corner_data(lay_out_vco(tmp_path, {"tt": run_log(step_error=step_error)}), "tt")
-    exact = np.array([[f_ghz(k, v) for v in pt.CURVE_V] for k in range(32)])
+    d = pt.corner_data(lay_out_vco(tmp_path, {"tt": tv.make_rows(step_error)}), "tt")
+    exact = np.array([[tv.f_ghz(k, v) for v in pt.CURVE_V] for k in range(32)])
     # the ends of every band: superposition and the step correction are exact for this tank (the curve
     # between the ends is linear in 1/f^2 like the tank's varactor)
     tol = 1e-9 if step_error == 0 else 2e-4
     assert np.allclose(d["curves"], exact, rtol=tol)
-    assert d["fmin"] == pytest.approx(f_ghz(31, 0.2), rel=tol)
-    assert d["fmax"] == pytest.approx(f_ghz(0, 1.0), rel=tol)
-    assert d["b8"] == 10
+    assert d["fmin"] == pytest.approx(tv.f_ghz(31, 0.2), rel=tol)
+    assert d["fmax"] == pytest.approx(tv.f_ghz(0, 1.0), rel=tol)
+    assert d["b8"] == tv.expected_b8(step_error)
 
 
-def test_tuning_checks_the_bench_figures(tmp_path, capsys):
-    folder = lay_out_vco(tmp_path, {"slow": run_log(printed={"fmax_ghz": f_ghz(0, 1.0) + 0.002})})
-    png = tmp_path / "t.png"
-    assert pt.main([str(folder), str(png), "--run", "test"]) == 1
-    assert "fmax_ghz" in capsys.readouterr().err
-    assert not png.exists()
-
-
-@pytest.mark.parametrize("text, why", [
-    (None, "no such file"),
-    ("\n".join(run_log().splitlines()[1:]) + "\n", "expected 0 to 24"),
-    (run_log().replace("band_8g0 = 10", ""), "no line band_8g0"),
-    (run_log().replace("f_raw_ghz=", "f_raw_ghz=-", 1), "not positive"),
-    (run_log(band=11).replace("band_8g0 = 11", "band_8g0 = 10"), "expected band_8g0 10"),
-])
-def test_tuning_garbled_input_fails(tmp_path, capsys, text, why):
+@pytest.mark.parametrize("what, why", [("points", "no such file"), ("ac", "no such file"),
+                                       ("garbled", "columns"), ("failed", "npoint_fail")])
+def test_tuning_garbled_input_fails(tmp_path, capsys, what, why):
     folder = lay_out_vco(tmp_path)
-    log = folder / "fast_temp_27" / "run.log"
-    if text is None:
-        log.unlink()
+    run = folder / "fast_temp_27"
+    if what == "points":
+        (run / tv.vp.FILE_POINTS).unlink()
+    elif what == "ac":
+        (run / tv.vp.FILE_AC).unlink()
+    elif what == "garbled":
+        (run / tv.vp.FILE_POINTS).write_text((run / tv.vp.FILE_POINTS).read_text().replace("pta", "pxx"))
     else:
-        log.write_text(text)
+        rows = tv.make_rows()
+        rows[3]["ptb"] = rows[3]["pta"]
+        (run / tv.vp.FILE_POINTS).write_text(tv.points_text(rows))
     png = tmp_path / "t.png"
     assert pt.main([str(folder), str(png), "--run", "test"]) == 1
     assert why in capsys.readouterr().err
