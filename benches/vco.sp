@@ -67,8 +67,9 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   residual_ppm, superpos_err_mhz, npoint_fail (0: with any failed point the post prints no figure, so the
 *   rows fail as not measured).
 * Run time: 25 transients of 800 steps (two of them 1600 and 3200) and one AC run: about 29 transients'
-*   worth; about 3.5 minutes per corner and temperature on one core with the output buffer on the tank
-*   (signoff sim ... vco --corner tt, slow, fast, 2026-12-20, 8 runs on the 8 cores), up to 8 minutes by load.
+*   worth; 4.5-5.5 minutes per corner and temperature with the output buffer on the tank (signoff sim ...
+*   vco --corner tt, slow, fast, 2026-12-20, two runs side by side on a machine running 8 ngspice runs on 8
+*   cores), against 3-5 minutes with the former 16 fF stand-in in the same conditions; up to 8 minutes by load.
 
 .param code=0 vc=0.6
 Vcc vcc 0 {vcc}

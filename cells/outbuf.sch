@@ -8,8 +8,8 @@ T {outbuf: glitch-free gated CML output buffer of npn13G2 for the 8.0 / 7.75 GHz
 Ports: VCC VDD VSS in_p in_n en ib clk_p clk_n (VDD is not used inside: the enable enters an npn base directly).
 Figures: benches/outbuf.sp, signoff sim signoff/ebsampleclock.toml outbuf --corner tt|slow|fast (with the 8 mismatch samples),
   schematic, 2026-12-19; other temperatures and amplitudes from hand runs of those decks; DC states from hand op runs of the cell alone.
-Size: 79 devices (30 npn13G2, 22 rppd, 7 rhigh, 20 cap_cmim), no MOS: about 160 us per Newton iteration at the costs of
-  docs traps (the first cut: 102 devices with 6 MOS, about 252 us).
+Size: 79 devices (30 npn13G2, 22 rppd, 7 rhigh, 20 cap_cmim), no MOS: about 160 us per Newton iteration at the device costs given in
+  the specification's known traps (the first cut: 102 devices with 6 MOS, about 252 us).
 
 Input. in_p/in_n come from the tank (common mode VCC) through CC1/CC2 (cap_cmim 100 fF) to the bases of QI1/QI2 (Nx=1): the tank sees
   about 14-14.5 fF per side (bench cin_ff at 8 GHz: 14.1 tt, 14.1 slow, 14.4 fast; 13.0-15.0 over -40..105 C) and no DC path. Bias: each base hangs from its own
@@ -48,8 +48,9 @@ DC state. With lp/ln at VCC the clock is balanced at DC within the offsets, so e
   mismatch seeds (16 tt 27 C, 12 slow 105 C, 12 fast -40 C) x en 0/1: every latch in the state set by en (|q| at least 0.26 V),
   clock offset at most 14.3 mV: a thin margin to the estimate. No node is set by leakage alone.
 Current from VCC (ib excluded, bench icc_on_ma, enabled): 5.05 mA tt, 4.47 slow, 5.70 fast; at most 5.91 mA (fast, 105 C).
-  Disabled 0.1 mA less (icc_off_ma). VDD: none. Glitch rows: min_pulse_pct 49.25 tt, 48.84 slow, 49.32 fast; over 8 mismatch
-  samples 47.94 / 46.43 / 48.44 at the least; 48.8-49.3 at -40 and 105 C and with 0.4 and 0.8 V tank amplitude (hand runs).
+  Disabled 0.1 mA less (icc_off_ma). VDD: none. Glitch rows (selft = 0, this drawing, 2026-12-20): min_pulse_pct 49.60 tt,
+  49.17 slow, 49.67 fast; over 8 mismatch samples 48.30 / 47.15 / 48.79 at the least. Before selft = 0 (2026-12-19): 48.8-49.3
+  at -40 and 105 C and with 0.4 and 0.8 V tank amplitude (hand runs).
 Worst VCE over the bench: 1.18 V tt, 1.09 slow, 1.26 fast (QK2, VCC 2.625 V, -40 C); 1.17 V at fast 105 C (QE1). Worst VCB
   0.97 V (tt, slow, fast), 1.13 V at fast 105 C (BVCBO 3.8 V).
 Wire loads, estimates from the expected floorplan, as cap_cmim (1.5 fF/um2): bip/bin 3 fF, ckp/ckn 4 fF, cklp/ckln 10 fF (they run to

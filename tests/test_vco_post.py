@@ -298,3 +298,14 @@ def test_main_prints_figures_and_fails_on_garbage(tmp_path):
     done = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 1 and " = " not in done.stdout
+
+
+def test_deck_writes_the_columns_the_post_reads():
+    deck = (ROOT / "benches" / "vco.sp").read_text()
+    printed = [line for line in deck.splitlines() if line.startswith("print col ")]
+    assert len(printed) == 1 and printed[0].endswith(f"> {vp.FILE_POINTS}")
+    assert tuple(printed[0].split()[2:-2]) == vp.COLUMNS
+    assert f"wrdata {vp.FILE_AC} yim hfe" in deck
+    for column in vp.COLUMNS:
+        assert f"let {column} = vector(25)" in deck, column
+        assert f"let {column}[j] = " in deck, column

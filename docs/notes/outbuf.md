@@ -149,3 +149,50 @@ entries 5-10 (76 devices, no MOS).
   not.
 - Fix: the switches are taken out (cells/outbuf.sch, its symbol, benches/outbuf.sp, benches/loop_tank.sp and
   spice/ebsc_analog.spice as before section 12), and outbuf_standby is pending again.
+
+## 14. No operating point as the oscillator's load (2026-12-20)
+- What failed: the oscillator bench (benches/vco.sp) had left this cell out since its first cut, with 16 fF per side
+  standing in ("no DC operating point at fast"), so the tuning rows were read on a lossless stand-in load. Op sweeps of
+  that bench's circuit with this cell on lp/ln in place of the stand-in (the 21 distinct operating points of the bench:
+  codes 0, 1, 2, 4, 8, 16, 7, 15, 31 at vctrl 0.2 and 1.0 V and one band at 0.4, 0.6, 0.8 V; hand decks in build/work,
+  the bench's cells and corner models, 2026-12-20):
+  - with en at VDD through 1 kohm from t = 0 (as benches/loop.sp drives out_en) and clk_p/clk_n into 100 ohm and the pads:
+    21 of 21 at fast -40, 27 and 105 C and at tt -40 C, 20 of 21 at tt 27 C: code 1 at 0.2 V ended "Transient op
+    failed, timestep too small ... trouble with xbias.xq2", after "The temperature limiting function received NaN",
+    dynamic and true gmin stepping and source stepping ("singular matrix: check node xcspd.net_158_0_17"); its "Last Node
+    Voltages" are NaN at every node;
+  - the same point with en low (at 0 V through 1 kohm) converges in 5 s (dynamic gmin stepping), with en left floating in
+    4.7 s (obe rests at 0.40 V on junction leakage, 0.48 V at fast -40 C: the bench's commented-out line for this cell left its enable undriven),
+    with the stand-in in 2.2 s; with en high and selft = 0 on the oscillator's core pair (test copy) in 4.2 s;
+  - with en low the 21 points converge at all nine corner and temperature points (189 of 189).
+- What the saved nodes showed (op of the same deck at tt 27 C, code 0, 0.2 V, where both converge): with en high the gate
+  and the output pair sit at their balance point, yp - yn = 11 uV and clk_p - clk_n = -11 uV (the clock is balanced at DC,
+  cklp - ckln = 1 uV, so the gate's clock pair splits its tail and the enabled gate passes that balance to the output);
+  with en low the gate is static and the output pair fully switched, yp - yn = -0.284 V, clk_p - clk_n = -84 mV.
+- Cause: seen, the enabled state at DC holds the clock path's last two stages at their high-gain balance point, and only
+  the enabled deck fails; why that derails ngspice's search in this deck (at one point of 21, where the cell alone
+  converges at every corner) is a guess: the balance point of two cascaded pairs is found only once the clock's input
+  pair, followers and the bias cell are already close to their solution.
+- Fix (in the oscillator bench's enable drive, not the cell): the bench holds en low at the operating point and raises it
+  from 50 to 130 ps (80 ps edge, through 1 kohm), so that every figure is read with the buffer enabled (its first
+  measurement window opens at 1.0 ns). The cell is unchanged (its netlist identical; its own rows, rerun on the drawn
+  cell, are in section 15). The oscillator's figures are in docs/notes/vco.md. The whole loop deck drives out_en high from t = 0 and reaches its operating point
+  by its guided stages (docs/notes/loop_operating_point.md); an enable low at the operating point may help there too
+  (not tried).
+
+## 15. Schematic drawn with wires (2026-12-20)
+- What was wrong: cells/outbuf.sch was devices on a grid joined by labels.
+- Fix: drawn with wires, signal left to right (input pair with its bias, followers, enable converter with the vref /
+  vcas divider, L1, L2, gate, output pair into clk_p/clk_n on the right), VCC along the top, VSS along the bottom, each
+  pair symmetric about its centre line with its tail under it, the clock buses cklp/ckln and the ib bus running across
+  under the pairs; labels only on the substrate pins (VSS) and one name label per inner net (the benches probe them).
+  The netlist that xschem builds from it is identical line for line to the one before (diff of build/netlists/outbuf.spice
+  before and after, no line changed), and tests/cases/outbuf.devices holds it to its device list
+  (tests/test_schematic_devices.py). The planted fault tests/faults/outbuf_latch_phase.patch now moves the two base wires
+  of L2's clock pair to the other clock bus; applied to a copy (`patch --dry-run -p1`, then applied), its netlist differs
+  from the product's in two lines only: XQC2A on cklp, XQC2B on ckln. Its outbuf bench at tt (a patched copy of the tree,
+  `signoff sim signoff/ebsampleclock.toml outbuf --corner tt -j 1`, 2026-12-20): min_pulse_pct 15.81 %, over the 8
+  mismatch samples 13.49 % at the least, so row glitch fails as it must. The product's rows on the drawn cell (the same
+  netlist; `signoff sim signoff/ebsampleclock.toml outbuf --corner tt|slow|fast -j 1 --out build/sim-outbuf-C`,
+  2026-12-20, schematic): glitch 49.60 / 49.17 / 49.67 %, glitch_mismatch 48.30 / 47.15 / 48.79 % at the least (limit
+  45); swing 168.6 / 148.0 / 192.3 mVpp, enabled current 5.05 / 4.46 / 5.70 mA.

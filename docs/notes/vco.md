@@ -70,7 +70,7 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
 - Cause: not the vco: the outbuf alone, on an ideal 50 uA with lp/ln tied to VCC, has no DC solution at
   fast -40 C either (hand run, same models); without the outbuf the deck converges at every point.
 - Fix (in the bench, for now): the outbuf input is an estimate, 16 fF of cap_cmim per side (its header gives
-  about 15 fF), flagged in benches/vco.sp. The real cell goes back in once its operating point converges.
+  about 15 fF), flagged in benches/vco.sp. The real cell went back in on 2026-12-20 (last section).
 
 ## Core saturated at fast with the bases on the collectors (repair of 2026-12-19)
 - What failed: with each base DC-coupled to the opposite collector, the core saturated at fast, -40 C
@@ -142,10 +142,10 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
 - Fix: none then (the nodesets were a bench aid, not a fix). The bench has since dropped the nodeset (last
   section): without it the 21 distinct points at fast -40 C converge (op sweep, 2026-12-19).
 
-## The real outbuf on the tank (h/outbuf at 9302a92)
-- What failed: with the outbuf cell in place of the 16 fF stand-in, every point at fast -40 C had no DC
+## The real outbuf on the tank (an earlier version of the output buffer)
+- What failed: with that version of the outbuf cell in place of the 16 fF stand-in, every point at fast -40 C had no DC
   point (trouble with xbias.xq2), also with the nodesets; bias + coil + outbuf without the vco fails the
-  same way (hand op runs in build/work). The stand-in stays in benches/vco.sp.
+  same way (hand op runs in build/work). The stand-in stayed in benches/vco.sp until the last section below.
 
 ## Bench: no operating point for four transients at tt, 105 C
 - What failed: in the whole sign-off run of 2026-12-19 (CI, schematic), the oscillator bench at tt,
@@ -198,3 +198,71 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   reaches its operating point only through dynamic gmin stepping after a failed direct Newton (the bias cell,
   docs/notes/bias.md), so the search stays sensitive to changes of the deck: a point that fails again shows
   as npoint_fail and no tuning figure.
+
+## The output buffer back on the tank (2026-12-20)
+- What failed: the tuning rows (tuning_low, tuning_high, band_overlap) were read with 16 fF of lossless cap_cmim per
+  side standing in for the output buffer's input, while the specification defines them on the real next stages
+  (cspd input, first cmldiv2, outbuf). The buffer had been left out for "no DC operating point at fast" (sections
+  above, with earlier versions of the buffer).
+- What was seen (op sweeps of this bench's circuit with the buffer in place of the stand-in, the 21 distinct
+  operating points of the bench at each corner and temperature, hand decks in build/work with the bench's cells and
+  corner models, ngspice 45, sparse solver, 2026-12-20; details in docs/notes/outbuf.md section 14):
+  - the bench's commented-out line for the buffer left its enable (obe) undriven (it rests at 0.40 V at tt 27 C and
+    0.48 V at fast -40 C, on junction leakage) and would have kept the 16 kohm stand-in diode on ib_outbuf beside the cell's own diode; with the enable
+    floating (that diode removed) the current buffer converged at fast -40 C (21 of 21) and at the failing point below;
+  - with the enable at VDD through 1 kohm from t = 0, as benches/loop.sp drives out_en, and clk_p/clk_n into 100 ohm:
+    21 of 21 points converge at fast -40, 27, 105 C and tt -40 C, but 20 of 21 at tt 27 C: code 1 at 0.2 V ends
+    "Transient op failed, timestep too small ... trouble with xbias.xq2" after "The temperature limiting function
+    received NaN", dynamic and true gmin stepping and source stepping, every node NaN in its last node voltages;
+  - the same point converges with the enable low (5 s), floating (4.7 s), with the stand-in (2.2 s), and with the
+    enable high and selft = 0 on Q1/Q2 (a test copy, 4.2 s);
+  - nodes of the converged op at tt 27 C, code 0, 0.2 V: enabled, the buffer's gate and output pair sit at their balance
+    point (yp - yn = 11 uV, clk_p - clk_n = -11 uV); disabled, the output pair is fully switched (yp - yn = -0.284 V,
+    clk_p - clk_n = -84 mV);
+  - with the enable low at the operating point, 189 of 189 points converge (21 points at each of the nine corner and
+    temperature points).
+- Cause: seen, the enabled buffer's DC state with the clock balanced at DC holds its gate and output pair at their
+  balance point, and only that state loses the deck's operating point (at one point of 21 here). Why it derails the
+  search is a guess (the balance point of two cascaded pairs is found only once the stages before them are already
+  near their solution). Not a missing DC path in the buffer: the cell alone converges at every corner.
+- Fix (the bench's enable drive; the buffer cell is unchanged): the buffer sits on lp/ln as Xob, fed by the bias
+  cell's ib_outbuf (the stand-in diode on that output removed), its enable from a VDD-level source through 1 kohm
+  that is low at the operating point and rises from 50 to 130 ps, so the buffer is enabled 0.9 ns before the first
+  measurement window; clk_p/clk_n drive 100 ohm differential and 150 fF per side as in benches/loop.sp.
+- Figures, real buffer against the stand-in (schematic; `signoff sim signoff/ebsampleclock.toml vco --corner C -j 1
+  --out build/sim-vco-C`, 2026-12-20, run folders build/sim-vco-tt, -slow, -fast; the stand-in runs are the bench of
+  the commit before, build/sim-vco-before-C). Limits: fmin at most 7.70 GHz, fmax at least 8.05 GHz, overlap at least
+  1 MHz; all met at every corner and temperature, npoint_fail = 0 everywhere:
+
+  | corner | temp C | fmin_ghz stand-in / real | fmax_ghz stand-in / real | overlap_min_mhz stand-in / real | amp_min_v stand-in / real |
+  |--------|--------|--------------------------|--------------------------|---------------------------------|---------------------------|
+  | tt     | -40    | 7.1881 / 7.2022          | 8.5428 / 8.5698          | 57.38 / 57.89                   | 0.503 / 0.494             |
+  | tt     | 27     | 7.1829 / 7.1970          | 8.5363 / 8.5629          | 58.51 / 59.08                   | 0.503 / 0.494             |
+  | tt     | 105    | 7.1763 / 7.1899          | 8.5246 / 8.5509          | 58.53 / 59.08                   | 0.493 / 0.483             |
+  | slow   | -40    | 6.8742 / 6.8881          | 8.1930 / 8.2191          | 37.29 / 37.54                   | 0.442 / 0.435             |
+  | slow   | 27     | 6.8664 / 6.8798          | 8.1863 / 8.2118          | 40.94 / 41.25                   | 0.436 / 0.428             |
+  | slow   | 105    | 6.8571 / 6.8702          | 8.1759 / 8.2013          | 45.27 / 45.64                   | 0.417 / 0.410             |
+  | fast   | -40    | 7.5587 / 7.5735          | 8.9402 / 8.9679          | 70.52 / 71.35                   | 0.559 / 0.547             |
+  | fast   | 27     | 7.5548 / 7.5694          | 8.9312 / 8.9586          | 67.80 / 68.18                   | 0.569 / 0.557             |
+  | fast   | 105    | 7.5491 / 7.5635          | 8.9159 / 8.9425          | 62.66 / 63.30                   | 0.569 / 0.557             |
+
+  The real buffer moves the bands up 13-28 MHz (its input, 14-14.5 fF per side, is less than the 16 fF stand-in) and
+  takes 1.6-2.2 % of the smallest amplitude (its input conductance, absent from the lossless stand-in). band_8g0 moves
+  by one code at tt -40 C (10 to 11), slow 27 and 105 C (2 to 3) and fast -40 and 27 C (19 to 20). The nearest limit stays fmin at fast -40 C, 126 MHz under 7.70 GHz.
+- Cost: 4.5-5.5 minutes per corner and temperature against 3-5 minutes with the stand-in (two runs side by side on a
+  machine running 8 ngspice runs); the bench's header gives it.
+
+## Bench: the figures computed in nutmeg had no tests (2026-12-20)
+- What failed: the band superposition, the step correction, the overlap, the band picks and the worst-device
+  maxima of this bench were nutmeg control code, with no test.
+- Fix: the deck writes its 25 points (ngspice `print col`, 10 digits: code, vctrl, step, crossing times, amplitude
+  windows, core current, each HBT's worst VCE and reverse VCB, the core pair's forward VBC and least VCE, each
+  low-voltage node's largest voltage) to vco_points.txt and its AC run to vco_ac.txt; benches/vco_post.py (the
+  bench's post script) computes and prints every figure and names the device and point of each worst value;
+  tests/test_vco_post.py checks it on a made-up tank with known answers (superposition, step correction, overlap sign,
+  band picks, Kvco, feed pole, input capacitance; both orders wherever it picks a worst) and fails it on a missing,
+  garbled or short file, a failed point, or a band_8g0 other than the one the deck simulated. The deck still picks
+  band_8g0 itself to choose its next points; the post computes it again and fails unless it agrees. Check against the
+  old nutmeg figures: the post's band table from the old deck's printed raw frequencies (6 digits) of the stand-in
+  runs at tt gives fmin, fmax and overlap within 0.01 MHz of what the deck printed, and the same band_8g0.
+  docs/plot_tuning.py draws from the same post.
