@@ -7,11 +7,14 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   operating point with the reference low (the loop's static state) and the reference rises at 0.2 ns:
 *   the reset phase at that edge clears the sampling capacitors, the sample follows about 1 ns later
 *   (1.5 ns at slow), and the held output is read 0.8 ns after the middle of the sample.
-* VCO: 8.0 GHz sine, common mode VCC (the tank's), 0.3 V peak each side (0.6 V differential peak),
-*   each side through 175 ohm (350 ohm differential, the tank's source impedance, estimate); the cspd
-*   couples it to its bases through its own capacitors (AC coupled). Its phase ph (degrees) is swept in
-*   16 steps of 22.5 degrees (7.8 ps); each step is a new transient from the operating point
-*   (alterparam, reset), so every point is one clean sample of one phase.
+* VCO: 8.0 GHz sine, common mode VCC (the tank's), vamp = 0.3 V peak each side (0.6 V differential
+*   peak), each side through 175 ohm (350 ohm differential, the tank's source impedance, estimate); the
+*   cspd couples it to its bases through its own capacitors (AC coupled). Its phase ph (degrees) is swept
+*   in two stages, each point a new transient from the operating point (alterparam, reset), so every
+*   point is one clean sample of one phase: 12 coarse points 30 degrees (10.4 ps) apart over the whole
+*   period find the zero crossing of positive slope (linear interpolation between the two that bracket
+*   it); 11 fine points are then placed at that coarse zero plus -10, -6, -4.5, -3, -1.5, 0, 1.5, 3, 4.5,
+*   6 and 10 ps (the lock point's neighbourhood).
 * Loads: the OTA's input capacitance as a cap_cmim estimate on each output (150 fF: the present ota
 *   cell measured 146-157 fF at 100 MHz over tt/slow/fast in a hand run, in-phase input; the OTA is
 *   being repaired, so this stays an estimate and is not the OTA's final load), plus the estimated
@@ -21,12 +24,20 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   tz = the first rising zero crossing of v(vco_p) - v(vco_n) at the cspd pins after tmid - 62.5 ps;
 *   dt = tz - tmid (VCO edge time against the sampling instant, positive = VCO late, in [-T/2, T/2));
 *   vh = v(out_p) - v(out_n) at tmid + 0.8 ns (hold phase).
-* Prints kpd_mv_per_ps (slope of vh against dt between the two points that bracket the zero crossing of
-*   positive slope), offset_ps (dt at that zero crossing, linear interpolation), samp_width_ps,
+* Prints, from the fine points (the lock point): offset_ps (dt at the zero crossing of positive slope
+*   between two neighbouring fine points, linear interpolation: the lock point), kpd_mv_per_ps (the
+*   least-squares slope of vh against dt over +-3 ps around that zero, of the fine points' linear
+*   interpolation read at 13 instants 0.5 ps apart: the window holds the same span wherever the zero
+*   falls between the points), kpd_min_mv_per_ps (the smallest slope between two neighbouring fine
+*   points: how far the gain holds within +-10 ps of the lock point). The former reading, the chord of the
+*   one 7.8 ps sweep segment that held the zero, read one side of the zero (at tt the zero lay 0.001 ps
+*   from a sweep point): tests/test_cspd_search.py runs it and this deck's reading on known two-sided
+*   curves (docs/notes/cspd.md, last section). From every point: samp_width_ps,
 *   vcm_hold_v (output common mode at the read time, mean over the points), vdmax_mv (largest |vh|),
 *   vce_max_v / vcb_max_v / vbc_fwd_max_v (worst HBT collector-emitter, collector-base and forward
-*   base-collector voltage over every point);
-*   from one more transient at the phase nearest the zero crossing, run over two periods: hold_share
+*   base-collector voltage over every point), with the device of each named on the line "worst devices";
+*   from one more transient at the fine point 10 ps past the coarse zero (a held sample of about 10 ps x
+*   kpd, which reset_residual divides by), run over two periods: hold_share
 *   (D = (fall of the cspd's internal reset gate rstn through VDD/2 at the next reference edge - samp
 *   falling VDD/2 crossing) / 4 ns), ref_to_samp_ps, rst_gap_ps (end of reset at the switches, rstn
 *   rising through VDD/2, to samp rising), reset_residual (|vh| just before the next sample over |vh| at
@@ -40,15 +51,14 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample
 *   at that phase: (output common mode 20 ps before samp - output common mode at the read time) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
-* Run time: about 4.5 min at tt on one core, measured on a loaded machine (17 transients of 2.8 to 6.6 ns, 2 ps maximum step, 62 steps
-*   per VCO period).
+* Run time: RUNTIME
 
 * The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
 * cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
 .include build/netlists/bias.sub.spice
 .include build/netlists/refbuf.sub.spice
 
-.param ph=0
+.param ph=0 vamp=0.3
 vcc VCC 0 {vcc}
 vdd VDD 0 {vdd}
 vddc VDDC 0 {vdd}
@@ -69,8 +79,8 @@ xw_samp  samp   0 cap_cmim w=1.9u l=1.9u m=1
 xw_rst   rst    0 cap_cmim w=1.9u l=1.9u m=1
 
 * VCO-like source through 175 ohm per side (ac term: input capacitance only)
-vvp vps 0 dc {vcc} ac 1 sin({vcc} 0.3 8e9 0 0 {ph})
-vvn vns 0 dc {vcc} sin({vcc} -0.3 8e9 0 0 {ph})
+vvp vps 0 dc {vcc} ac 1 sin({vcc} {vamp} 8e9 0 0 {ph})
+vvn vns 0 dc {vcc} sin({vcc} {-vamp} 8e9 0 0 {ph})
 rvp vps vco_p 175
 rvn vns vco_n 175
 
@@ -85,17 +95,73 @@ itp 0 out_p dc 0 ac 0
 itn 0 out_n dc 0 ac 0
 
 .control
-let npts = 16
-let dts = vector(npts)
-let vhs = vector(npts)
-let wds = vector(npts)
-let vcms = vector(npts)
-let vce_w = -10
-let vcb_w = -10
-let vbf_w = -10
+* ---- sweep: begin
+* NC coarse points over the whole VCO period (360 / NC degrees apart), then NF fine points placed at
+* the coarse zero plus FOFS; each point is a new transient from the operating point.
+let tvco = 125p
+let nc = 12
+let nf = 11
+let npts = nc + nf
+compose fofs values (-10e-12) (-6e-12) (-4.5e-12) (-3e-12) (-1.5e-12) 0 1.5e-12 3e-12 4.5e-12 6e-12 10e-12
+let phs = 0 * vector(npts)
+let dts = 0 * vector(npts)
+let vhs = 0 * vector(npts)
+let wds = 0 * vector(npts)
+let vcms = 0 * vector(npts)
+* worst HBT voltages so far, one entry per device (names in the lists below; Qdpn: the dump cascodes Qdp
+* and Qdn, which share their base sd and collector vdump)
+set vce_devs = ( Qcp Qcn Qdp Qdn Qp Qn Qd2 Qd1 )
+set vcb_devs = ( Qcp Qcn Qdpn Qp Qn )
+set vbf_devs = ( Qp Qn Qcp Qcn Qdpn )
+let vce_w = 0 * vector(8) - 10
+let vcb_w = 0 * vector(5) - 10
+let vbf_w = 0 * vector(5) - 10
+let k = 0
+while k < nc
+  let phs[k] = 360 - 360 / nc * k
+  let k = k + 1
+end
+let nz = 0
+let kz = 0
+let zc = 0
+let nrun = 0
 let k = 0
 while k < npts
-  let phv = 360 - 22.5 * k
+  if k = nc
+* ---- coarse zero: begin
+* the rising zero crossing among the coarse points (dt rises with k except at one wrap; the sweep closes
+* on itself, so the last point and the first are neighbours too), by linear interpolation
+    let nz = 0
+    let j = 0
+    while j < nc
+      let j1 = j + 1
+      if j1 = nc
+        let j1 = 0
+      end
+      if dts[j1] > dts[j]
+        if vhs[j] < 0
+          if vhs[j1] >= 0
+            let nz = nz + 1
+            let kz = j
+            let zc = dts[j] - vhs[j] * (dts[j1] - dts[j]) / (vhs[j1] - vhs[j])
+          end
+        end
+      end
+      let j = j + 1
+    end
+* the fine points' phases: dt = C - ph / 360 T, C from the point below the zero
+    let j = 0
+    while j < nf
+      let phs[nc + j] = phs[kz] + (dts[kz] - zc - fofs[j]) * 360 / tvco
+      let j = j + 1
+    end
+* ---- coarse zero: end
+    if nz <> 1
+      break
+    end
+  end
+  let phv = phs[k]
+* ---- one point: begin
   alterparam ph = $&phv
   reset
   tran 2p 2.8n
@@ -115,88 +181,163 @@ while k < npts
   let vhs[k] = vh
   let wds[k] = ts2 - ts1
   let vcms[k] = vc
-* worst HBT voltages over the run (nets of cells/cspd.sch); max(a, b) = (a + b + |a - b|) / 2
-* VCE: output and dump cascodes, sampling pair, bias diodes
-  let x = vecmax(v(out_p) - v(xd.xp))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(out_n) - v(xd.xn))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.vdump) - v(xd.xp))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.vdump) - v(xd.xn))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.xp) - v(xd.em))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.xn) - v(xd.em))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.na) - v(xd.vb1))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-  let x = vecmax(v(xd.vb1) - v(xd.vr))
-  let vce_w = (vce_w + x + abs(vce_w - x)) / 2
-* VCB (reverse)
-  let x = vecmax(v(out_p) - v(xd.so))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(out_n) - v(xd.so))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.vdump) - v(xd.sd))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.xp) - v(xd.bp))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-  let x = vecmax(v(xd.xn) - v(xd.bn))
-  let vcb_w = (vcb_w + x + abs(vcb_w - x)) / 2
-* forward base-collector voltage (saturation)
-  let x = vecmax(v(xd.bp) - v(xd.xp))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.bn) - v(xd.xn))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.so) - v(out_p))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.so) - v(out_n))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
-  let x = vecmax(v(xd.sd) - v(xd.vdump))
-  let vbf_w = (vbf_w + x + abs(vbf_w - x)) / 2
+* this point's largest HBT voltages (nets of cells/cspd.sch), in the order of the device lists
+  let vce_pt = 0 * vector(8)
+  let vce_pt[0] = vecmax(v(out_p) - v(xd.xp))
+  let vce_pt[1] = vecmax(v(out_n) - v(xd.xn))
+  let vce_pt[2] = vecmax(v(xd.vdump) - v(xd.xp))
+  let vce_pt[3] = vecmax(v(xd.vdump) - v(xd.xn))
+  let vce_pt[4] = vecmax(v(xd.xp) - v(xd.em))
+  let vce_pt[5] = vecmax(v(xd.xn) - v(xd.em))
+  let vce_pt[6] = vecmax(v(xd.na) - v(xd.vb1))
+  let vce_pt[7] = vecmax(v(xd.vb1) - v(xd.vr))
+  let vcb_pt = 0 * vector(5)
+  let vcb_pt[0] = vecmax(v(out_p) - v(xd.so))
+  let vcb_pt[1] = vecmax(v(out_n) - v(xd.so))
+  let vcb_pt[2] = vecmax(v(xd.vdump) - v(xd.sd))
+  let vcb_pt[3] = vecmax(v(xd.xp) - v(xd.bp))
+  let vcb_pt[4] = vecmax(v(xd.xn) - v(xd.bn))
+  let vbf_pt = 0 * vector(5)
+  let vbf_pt[0] = vecmax(v(xd.bp) - v(xd.xp))
+  let vbf_pt[1] = vecmax(v(xd.bn) - v(xd.xn))
+  let vbf_pt[2] = vecmax(v(xd.so) - v(out_p))
+  let vbf_pt[3] = vecmax(v(xd.so) - v(out_n))
+  let vbf_pt[4] = vecmax(v(xd.sd) - v(xd.vdump))
+* ---- one point: end
+* ---- worst HBT voltages: begin
+* per device, the larger of the worst so far and this point's: max(a, b) = (a + b + |a - b|) / 2
+  let vce_w = (vce_w + vce_pt + abs(vce_w - vce_pt)) / 2
+  let vcb_w = (vcb_w + vcb_pt + abs(vcb_w - vcb_pt)) / 2
+  let vbf_w = (vbf_w + vbf_pt + abs(vbf_w - vbf_pt)) / 2
+* ---- worst HBT voltages: end
   let dtk = dts[k]
   let vhk = vhs[k]
   echo "point $&k ph $&phv dt $&dtk vh $&vhk"
   let k = k + 1
+  let nrun = k
 end
-* zero crossing of positive slope (dt rises with k except at one wrap); the sweep closes on itself, so
-* the last point and the first are neighbours too (pair npts-1, 0)
+* ---- lock-point reading: begin
+* Over the fine points (dt unwrapped around the coarse zero zc, in the order placed): offset, the rising
+* zero crossing between two neighbouring fine points (linear interpolation: the lock point); kpd, the
+* least-squares slope over +-3 ps around it of the held output as the fine points give it (their linear
+* interpolation, read at 13 instants 0.5 ps apart, so that no point drops in or out of the window as the
+* zero moves); kpd_min, the smallest slope between neighbouring fine points (placed within +-10 ps).
 let kpd = 0
+let kpd_min = 1e30
 let off = 0
-let nz = 0
-let kz = 0
-let k = 0
-while k < npts
-  let k1 = k + 1
-  if k1 = npts
-    let k1 = 0
+let nzf = 0
+let nbad = 0
+let n = 0
+if nz = 1
+  let fd = 0 * vector(nf)
+  let fv = 0 * vector(nf)
+  let j = 0
+  while j < nf
+    let x = dts[nc + j]
+    let fd[j] = x - tvco * floor((x - zc) / tvco + 0.5)
+    let fv[j] = vhs[nc + j]
+    let j = j + 1
   end
-  if dts[k1] > dts[k]
-    if vhs[k] < 0
-      if vhs[k1] >= 0
-        let kpd = (vhs[k1] - vhs[k]) / (dts[k1] - dts[k])
-        let off = dts[k] - vhs[k] / kpd
-        let nz = nz + 1
-        let kz = k1
+  let j = 0
+  while j < nf - 1
+    let j1 = j + 1
+    if fd[j1] <= fd[j]
+      let nbad = nbad + 1
+    else
+      let s = (fv[j1] - fv[j]) / (fd[j1] - fd[j])
+      if s < kpd_min
+        let kpd_min = s
+      end
+      if fv[j] < 0
+        if fv[j1] >= 0
+          let nzf = nzf + 1
+          let off = fd[j] - fv[j] * (fd[j1] - fd[j]) / (fv[j1] - fv[j])
+        end
       end
     end
+    let j = j + 1
   end
-  let k = k + 1
+  if nbad = 0
+    let sxy = 0
+    let sxx = 0
+    let m = 0
+    while m < 13
+      let x = off - 3e-12 + 0.5e-12 * m
+      if x >= fd[0]
+        if x <= fd[nf - 1]
+          let j = 0
+          while fd[j + 1] < x
+            let j = j + 1
+          end
+          let y = fv[j] + (fv[j + 1] - fv[j]) * (x - fd[j]) / (fd[j + 1] - fd[j])
+          let sxy = sxy + (x - off) * y
+          let sxx = sxx + (x - off) * (x - off)
+          let n = n + 1
+        end
+      end
+      let m = m + 1
+    end
+    if n = 13
+      let kpd = sxy / sxx
+    end
+  end
 end
+* ---- lock-point reading: end
+* ---- sweep: end
 let kpd_mv_per_ps = kpd * 1e-9
+let kpd_min_mv_per_ps = kpd_min * 1e-9
 let offset_ps = off * 1e12
 let samp_width_ps = mean(wds) * 1e12
 let vcm_hold_v = mean(vcms)
 let vdmax_mv = 1000 * vecmax(abs(vhs))
-let vce_max_v = vce_w
-let vcb_max_v = vcb_w
-let vbc_fwd_max_v = vbf_w
+* ---- worst device: begin
+* the largest entry of each list of worst voltages, and its device (the first where two are equal)
+let vce_max_v = vecmax(vce_w)
+let vcb_max_v = vecmax(vcb_w)
+let vbc_fwd_max_v = vecmax(vbf_w)
+let iw = 0
+while vce_w[iw] < vce_max_v
+  let iw = iw + 1
+end
+let iw = iw + 1
+set vce_dev = $vce_devs[$&iw]
+let iw = 0
+while vcb_w[iw] < vcb_max_v
+  let iw = iw + 1
+end
+let iw = iw + 1
+set vcb_dev = $vcb_devs[$&iw]
+let iw = 0
+while vbf_w[iw] < vbc_fwd_max_v
+  let iw = iw + 1
+end
+let iw = iw + 1
+set vbf_dev = $vbf_devs[$&iw]
+* ---- worst device: end
+let gain_ok = 0
 if nz = 1
+  if nrun = npts
+    if nzf = 1
+      if nbad = 0
+        if n = 13
+          if kpd > 0
+            let gain_ok = 1
+          end
+        end
+      end
+    end
+  end
+end
+if gain_ok = 1
   echo "kpd_mv_per_ps = $&kpd_mv_per_ps"
+  echo "kpd_min_mv_per_ps = $&kpd_min_mv_per_ps"
   echo "offset_ps = $&offset_ps"
 else
-  echo "no single zero crossing of positive slope found: nz = $&nz"
+  if nz <> 1
+    echo "no single zero crossing of positive slope found: nz = $&nz"
+  else
+    echo "no lock-point reading: $&nzf rising zero crossings among the fine points, $&nbad out of order, $&n of 13 instants within the fine points, slope $&kpd_mv_per_ps mV/ps"
+  end
 end
 echo "samp_width_ps = $&samp_width_ps"
 echo "vcm_hold_v = $&vcm_hold_v"
@@ -204,11 +345,13 @@ echo "vdmax_mv = $&vdmax_mv"
 echo "vce_max_v = $&vce_max_v"
 echo "vcb_max_v = $&vcb_max_v"
 echo "vbc_fwd_max_v = $&vbc_fwd_max_v"
+echo "worst devices: VCE $vce_dev, VCB $vcb_dev, forward VBC $vbf_dev"
 set kpdv = "$&kpd_mv_per_ps"
 set vcmv = "$&vcm_hold_v"
-set nzv = "$&nz"
-* timing, hold share, reset residual and currents: the phase just past the zero crossing, two periods
-let phz = 360 - 22.5 * kz
+set okv = "$&gain_ok"
+* timing, hold share, reset residual and currents: the fine point 10 ps past the coarse zero (a held
+* sample of about 10 ps x kpd, which the reset residual divides by), two periods
+let phz = phs[npts - 1]
 alterparam ph = $&phz
 reset
 tran 2p 6.6n
@@ -232,6 +375,13 @@ meas tran vr2 find vdo at=$&tpre
 let reset_residual = abs(vr2) / abs(vr1)
 let tc0 = tm + 0.5n
 let tc1 = tm + 4.5n
+* a meas avg window past the run's end is cut short without an error (the specification's known traps)
+let cur_ok = 1
+if tc1 > 6.6n
+  let cur_ok = 0
+  let tc1 = 6.6n
+  echo "the current window ends after the 6.6 ns run: no currents printed"
+end
 meas tran icc avg i(vcc) from=$&tc0 to=$&tc1
 meas tran iddc avg i(vddc) from=$&tc0 to=$&tc1
 meas tran idd avg i(vdd) from=$&tc0 to=$&tc1
@@ -248,11 +398,14 @@ echo "hold_share = $&hold_share"
 echo "ref_to_samp_ps = $&ref_to_samp_ps"
 echo "rst_gap_ps = $&rst_gap_ps"
 echo "reset_residual = $&reset_residual"
-echo "icc_cspd_ma = $&icc_cspd_ma"
-echo "idd_cspd_ua = $&idd_cspd_ua"
-echo "idd_refpulse_ma = $&idd_refpulse_ma"
-echo "i_tail_ma = $&i_tail_ma"
+if cur_ok = 1
+  echo "icc_cspd_ma = $&icc_cspd_ma"
+  echo "idd_cspd_ua = $&idd_cspd_ua"
+  echo "idd_refpulse_ma = $&idd_refpulse_ma"
+  echo "i_tail_ma = $&i_tail_ma"
+end
 set itv = "$&i_tail_ma"
+set curv = "$&cur_ok"
 set dvcmv = "$&dvcm"
 * capacitance of the outputs for a differential charge (hold state: the operating point)
 alter itp acmag = 1
@@ -270,10 +423,12 @@ let i_eff_ma = kpdm * c_eff_ff / 2000
 let i_eff_ratio = i_eff_ma / itm
 let qcm_fc = dvcmm * c_eff_ff
 echo "c_eff_ff = $&c_eff_ff"
-if $nzv = 1
+if $okv = 1
   echo "kq_fc_per_ps = $&kq_fc_per_ps"
   echo "i_eff_ma = $&i_eff_ma"
-  echo "i_eff_ratio = $&i_eff_ratio"
+  if $curv = 1
+    echo "i_eff_ratio = $&i_eff_ratio"
+  end
 end
 echo "qcm_fc = $&qcm_fc"
 * input admittance of vco_p at 8 GHz (operating point: hold state, dump cascodes on)

@@ -1,98 +1,191 @@
-"""The zero-crossing search of benches/cspd.sp (the figures kpd_mv_per_ps and offset_ps), run in ngspice
-on known held-output sweeps: the search's lines are cut from the deck itself, so the test follows the
-deck. ngspice must be on PATH (the benches need it too); without it the test fails."""
+"""The detector bench's own readings (benches/cspd.sp), run in ngspice on known held-output curves: the
+sweep (coarse points, the coarse zero, the fine points placed around it), the lock-point reading
+(kpd_mv_per_ps, kpd_min_mv_per_ps, offset_ps) and the pick of the worst HBT voltage with its device. The
+lines are cut from the deck itself between its marker comments, so the test follows the deck; only the
+simulation of one point is replaced by a known curve of the VCO edge time. ngspice must be on PATH (the
+benches need it too); without it the test fails.
+
+The known curve: v(d) = T / (2 pi) sin(2 pi d / T) x (s_below for d < 0, s_above for d >= 0), d the edge
+time after the zero: a periodic characteristic whose slope is s_below just under its zero and s_above just
+over it. Its reading over +-3 ps is about their mean. The chord that the bench read before (the sweep
+segment that holds the zero, tests/cases/cspd_chord_former.sp) gives one side alone where the zero lies on
+a sweep point; test_former_chord_reads_one_side runs it on the same curves and shows the miss."""
 
 import math
 import pathlib
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
-DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "cspd.sp"
-START = "* zero crossing of positive slope"
-END = "let kpd_mv_per_ps"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "cspd.sp"
+FORMER = ROOT / "tests" / "cases" / "cspd_chord_former.sp"
+T_PS = 125.0
+FINE_PS = (-10.0, -6.0, -4.5, -3.0, -1.5, 0.0, 1.5, 3.0, 4.5, 6.0, 10.0)
 
 
-def search_lines():
+def section(name, text=None):
+    """The deck's lines between '* ---- NAME: begin' and '* ---- NAME: end' (markers included)."""
+    text = DECK.read_text() if text is None else text
+    a = text.index(f"* ---- {name}: begin")
+    b = text.index(f"* ---- {name}: end", a)
+    return text[a:text.index("\n", b) + 1]
+
+
+def curve_ps(d_ps, s_below, s_above):
+    """The known curve in mV at d_ps after its zero (wrapped into the period)."""
+    d = (d_ps + T_PS / 2) % T_PS - T_PS / 2
+    return T_PS / (2 * math.pi) * math.sin(2 * math.pi * d / T_PS) * (s_below if d < 0 else s_above)
+
+
+def point_lines(delay_ps, zero_ps, s_below, s_above, hbt=None):
+    """The stand-in for one simulated point: the VCO edge time of phase phv (dt = delay - ph / 360 T,
+    wrapped), the held output of the known curve there, and HBT voltages (hbt: {k: {list: {device: V}}},
+    1.0 V elsewhere)."""
+    lines = [
+        f"  let dtr = {delay_ps}e-12 - phv / 360 * tvco",
+        "  let dtw = dtr - tvco * floor((dtr + tvco / 2) / tvco)",
+        f"  let dd = dtw - {zero_ps}e-12",
+        "  let dd = dd - tvco * floor((dd + tvco / 2) / tvco)",
+        f"  let vh = tvco / (2 * pi) * sin(2 * pi * dd / tvco) * ({s_below}e9 * (dd lt 0) + {s_above}e9 * (dd ge 0))",
+        "  let dts[k] = dtw", "  let vhs[k] = vh", "  let wds[k] = 60p", "  let vcms[k] = 1.6",
+        "  let vce_pt = 0 * vector(8) + 1", "  let vcb_pt = 0 * vector(5) + 1", "  let vbf_pt = 0 * vector(5) + 0.5",
+    ]
+    for k, lists in (hbt or {}).items():
+        lines.append(f"  if k = {k}")
+        for name, devices in lists.items():
+            for index, volts in devices.items():
+                lines.append(f"    let {name}_pt[{index}] = {volts}")
+        lines.append("  end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(body, tmp_path, name="sweep"):
+    path = tmp_path / f"{name}.sp"
+    path.write_text(f"{name} test\n.control\n{body}.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+def run_sweep(tmp_path, zero_ps, s_below, s_above, delay_ps=-52.0, hbt=None):
+    """The deck's sweep, lock-point reading and worst-device pick on the known curve; its figures."""
     text = DECK.read_text()
-    a = text.index(START)
-    b = text.index(END, a)
-    return text[a:b]
+    sweep = section("sweep", text)
+    one = section("one point", sweep)
+    sweep = sweep.replace(one, point_lines(delay_ps, zero_ps, s_below, s_above, hbt))
+    body = (sweep + section("worst device", text)
+            + 'let kq = kpd * 1e-9\nlet kmq = kpd_min * 1e-9\nlet oq = off * 1e12\nlet zq = zc * 1e12\n'
+            'echo "result nz $&nz nzf $&nzf nbad $&nbad n $&n nrun $&nrun kpd $&kq kmin $&kmq off $&oq zc $&zq"\n'
+            'echo "worst $&vce_max_v $vce_dev $&vcb_max_v $vcb_dev $&vbc_fwd_max_v $vbf_dev"\n')
+    out = run_deck(body, tmp_path)
+    m = re.search(r"result nz (\S+) nzf (\S+) nbad (\S+) n (\S+) nrun (\S+) kpd (\S+) kmin (\S+) off (\S+) zc (\S+)", out)
+    w = re.search(r"worst (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", out)
+    assert m and w, out[-3000:]
+    got = dict(zip(("nz", "nzf", "nbad", "n", "nrun", "kpd", "kpd_min", "offset", "zc"), map(float, m.groups())))
+    got["worst"] = (float(w[1]), w[2], float(w[3]), w[4], float(w[5]), w[6])
+    return got
 
 
-def run_search(dts_ps, vhs_mv, tmp_path):
-    """kpd (mV/ps), offset (ps) and the number of crossings found, for a sweep of edge times dts_ps
-    and held outputs vhs_mv, as the deck's search computes them (in s and V)."""
-    n = len(dts_ps)
-    sets = "".join(
-        f"let dts[{k}] = {d * 1e-12:.6e}\nlet vhs[{k}] = {v * 1e-3:.6e}\n" for k, (d, v) in enumerate(zip(dts_ps, vhs_mv))
-    )
-    deck = (
-        "search test\n.control\n"
-        f"let npts = {n}\nlet dts = vector(npts)\nlet vhs = vector(npts)\n{sets}"
-        f"{search_lines()}"
-        "let kq = kpd * 1e-9\nlet oq = off * 1e12\n"
-        'echo "result nz $&nz kpd $&kq off $&oq"\n.endc\n.end\n'
-    )
-    path = tmp_path / "search.sp"
-    path.write_text(deck)
-    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60).stdout
-    m = re.search(r"result nz (\S+) kpd (\S+) off (\S+)", out)
-    assert m, out[-2000:]
-    return float(m[2]), float(m[3]), int(float(m[1]))
+def coarse_points(delay_ps, n):
+    """The coarse sweep's edge times: dt_k = delay + k T / n, wrapped."""
+    return [((delay_ps + k * T_PS / n) + T_PS / 2) % T_PS - T_PS / 2 for k in range(n)]
 
 
-def sweep(offset_ps, slope_mv_per_ps, first_ps, n=16, period_ps=125.0):
-    """A test curve: a sine of the VCO period through zero at offset_ps with the given
-    slope there, sampled at n edge times starting at first_ps and wrapped into [-T/2, T/2)."""
-    amp = slope_mv_per_ps * period_ps / (2 * math.pi)
-    dts, vhs = [], []
-    for k in range(n):
-        d = first_ps + k * period_ps / n
-        d = (d + period_ps / 2) % period_ps - period_ps / 2
-        dts.append(d)
-        vhs.append(amp * math.sin(2 * math.pi * (d - offset_ps) / period_ps))
-    return dts, vhs
+def expected(zero_ps, zc_ps, off_ps, s_below, s_above):
+    """What the reading must give for fine points placed at zc + FINE_PS: the least-squares slope of their
+    linear interpolation read at 13 instants 0.5 ps apart over +-3 ps around the interpolated zero off_ps,
+    and the smallest slope between neighbouring fine points."""
+    d = [zc_ps + f - zero_ps for f in FINE_PS]
+    v = [curve_ps(x, s_below, s_above) for x in d]
+    grid = [-3.0 + 0.5 * m for m in range(13)]
+    y = [float(np.interp(x + off_ps - zero_ps, d, v)) for x in grid]
+    lsq = sum(x * yy for x, yy in zip(grid, y)) / sum(x * x for x in grid)
+    chords = [(v[i + 1] - v[i]) / (d[i + 1] - d[i]) for i in range(len(d) - 1)]
+    return lsq, min(chords)
 
 
-def chord(offset_ps, slope, lo, hi, period_ps=125.0):
-    amp = slope * period_ps / (2 * math.pi)
-    f = lambda d: amp * math.sin(2 * math.pi * (d - offset_ps) / period_ps)  # noqa: E731
-    return (f(hi) - f(lo)) / (hi - lo)
+# the two sides 2x apart, in both orders; the zero on a coarse point (0.001 ps past it, as at tt on
+# 2026-12-20) and between two
+ON_POINT = -52.0 + 6 * T_PS / 12 + 0.001
+BETWEEN = -52.0 + 6.5 * T_PS / 12
+CASES = [(ON_POINT, 1.5, 3.0), (ON_POINT, 3.0, 1.5), (BETWEEN, 1.5, 3.0), (BETWEEN, 3.0, 1.5),
+         (BETWEEN + 2.0, 2.0, 4.0), (ON_POINT - 0.002, 3.0, 1.5)]
 
 
-def test_crossing_inside_the_sweep(tmp_path):
-    dts, vhs = sweep(offset_ps=12.0, slope_mv_per_ps=2.0, first_ps=-50.0)
-    kpd, off, nz = run_search(dts, vhs, tmp_path)
-    assert nz == 1
-    lo = max(d for d in dts if d < 12.0)
-    assert kpd == pytest.approx(chord(12.0, 2.0, lo, lo + 125.0 / 16), rel=1e-3)
-    assert off == pytest.approx(12.0, abs=0.3)
+@pytest.mark.parametrize("zero_ps, s_below, s_above", CASES)
+def test_two_sided_curve_reads_its_middle_slope(tmp_path, zero_ps, s_below, s_above):
+    got = run_sweep(tmp_path, zero_ps, s_below, s_above)
+    assert got["nz"] == 1 and got["nzf"] == 1 and got["nbad"] == 0 and got["nrun"] == 12 + len(FINE_PS)
+    assert got["n"] == 13
+    assert got["offset"] == pytest.approx(zero_ps, abs=0.3)     # a kink between two fine points: their chord
+    lsq, smallest = expected(zero_ps, got["zc"], got["offset"], s_below, s_above)
+    assert got["kpd"] == pytest.approx(lsq, rel=1e-4)
+    assert got["kpd_min"] == pytest.approx(smallest, rel=1e-4)
+    # the figure lies between the two sides, not on one of them: within 12 % of their mean
+    mean = (s_below + s_above) / 2
+    assert got["kpd"] == pytest.approx(mean, rel=0.12)
+    # the smallest local slope is the lower side (less the sine's own bend over 10 ps)
+    assert min(s_below, s_above) * 0.85 < got["kpd_min"] < min(s_below, s_above) * 1.001
 
 
-def test_crossing_between_last_and_first_point(tmp_path):
-    # the first point lies just past the crossing, the last one just before it (the tt run of 2026-12-20)
-    dts, vhs = sweep(offset_ps=11.0, slope_mv_per_ps=2.0, first_ps=11.8)
-    assert vhs[0] > 0 and vhs[-1] < 0
-    kpd, off, nz = run_search(dts, vhs, tmp_path)
-    assert nz == 1
-    assert kpd == pytest.approx(chord(11.0, 2.0, 11.8 - 125.0 / 16, 11.8), rel=1e-3)
-    assert off == pytest.approx(11.0, abs=0.3)
+def test_coarse_zero_between_the_last_and_the_first_point(tmp_path):
+    # the first coarse point just past the zero, the last one just before it
+    got = run_sweep(tmp_path, zero_ps=-52.5, s_below=2.0, s_above=2.0, delay_ps=-52.0)
+    assert got["nz"] == 1 and got["offset"] == pytest.approx(-52.5, abs=0.05)
+    assert got["kpd"] == pytest.approx(2.0, rel=0.01)
 
 
-def test_slope_scales_and_sign(tmp_path):
-    dts, vhs = sweep(offset_ps=-20.0, slope_mv_per_ps=1.0, first_ps=-60.0)
-    k1, o1, _ = run_search(dts, vhs, tmp_path)
-    k2, o2, _ = run_search(dts, [2 * v for v in vhs], tmp_path)
-    assert k2 == pytest.approx(2 * k1, rel=1e-6) and o2 == pytest.approx(o1, abs=1e-6)
-    # a swapped sign: the crossing of positive slope is now the other one, half a period away
-    k3, o3, nz = run_search(dts, [-v for v in vhs], tmp_path)
-    assert nz == 1 and k3 == pytest.approx(k1, rel=0.05)
-    assert abs(abs(o3 - o1) - 62.5) < 1.0
+def test_scale_and_swapped_sign(tmp_path):
+    one = run_sweep(tmp_path, 9.0, 1.0, 1.6)
+    two = run_sweep(tmp_path, 9.0, 2.0, 3.2)
+    assert two["kpd"] == pytest.approx(2 * one["kpd"], rel=1e-4)
+    assert two["kpd_min"] == pytest.approx(2 * one["kpd_min"], rel=1e-4)
+    # a swapped sign: the rising zero is the other crossing, half a period away
+    neg = run_sweep(tmp_path, 9.0, -1.6, -1.0)
+    assert neg["nz"] == 1 and abs(abs(neg["offset"] - one["offset"]) - T_PS / 2) < 0.1
+    assert neg["kpd"] > 0
 
 
-def test_no_crossing_is_reported(tmp_path):
-    dts, _ = sweep(offset_ps=0.0, slope_mv_per_ps=1.0, first_ps=-60.0)
-    _, _, nz = run_search(dts, [1.0 + 0.01 * k for k in range(16)], tmp_path)
-    assert nz == 0
+def test_no_zero_gives_no_reading(tmp_path):
+    got = run_sweep(tmp_path, 9.0, 0.0, 0.0)          # a flat curve: v = 0 everywhere, no rising crossing
+    assert got["nz"] != 1 and got["nrun"] == 12       # the fine points are not run
+
+
+def test_worst_hbt_voltage_and_its_device_either_order(tmp_path):
+    a = {3: {"vce": {2: 1.71}}, 15: {"vce": {6: 1.64}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
+    b = {3: {"vce": {6: 1.64}}, 15: {"vce": {2: 1.71}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
+    for hbt in (a, b):
+        got = run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=hbt)
+        assert got["worst"] == (1.71, "qdp", 1.3, "qn", 0.69, "qn")
+    c = {3: {"vce": {6: 1.71}}, 15: {"vce": {2: 1.64}}}
+    assert run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=c)["worst"][:2] == (1.71, "qd2")
+
+
+def former_chord(tmp_path, zero_ps, s_below, s_above, delay_ps=-52.0):
+    """The chord the bench read before, on the same curve sampled by its 16-point sweep: mV/ps."""
+    dts = coarse_points(delay_ps, 16)
+    sets = "".join(f"let dts[{k}] = {d * 1e-12:.9e}\nlet vhs[{k}] = {curve_ps(d - zero_ps, s_below, s_above) * 1e-3:.9e}\n"
+                   for k, d in enumerate(dts))
+    body = ("let npts = 16\nlet dts = vector(npts)\nlet vhs = vector(npts)\n" + sets + FORMER.read_text().split("\n", 1)[1]
+            + 'let kq = kpd * 1e-9\necho "result nz $&nz kpd $&kq"\n')
+    out = run_deck(body, tmp_path, "former")
+    m = re.search(r"result nz (\S+) kpd (\S+)", out)
+    assert m and float(m[1]) == 1, out[-2000:]
+    return float(m[2])
+
+
+@pytest.mark.parametrize("s_below, s_above", [(1.5, 3.0), (3.0, 1.5)])
+def test_former_chord_reads_one_side(tmp_path, s_below, s_above):
+    """The zero 0.001 ps past a sweep point of the former 16-point sweep: its chord is the segment above the
+    zero, one side of the curve, 33 % off the two sides' mean either way; the reading of the deck is not."""
+    zero = -52.0 + 6 * T_PS / 16 + 0.001
+    old = former_chord(tmp_path, zero, s_below, s_above)
+    mean = (s_below + s_above) / 2
+    assert abs(old / mean - 1) > 0.25
+    assert old == pytest.approx(s_above, rel=0.04)
+    new = run_sweep(tmp_path, zero, s_below, s_above)
+    assert new["kpd"] == pytest.approx(mean, rel=0.12)
+    # and 0.001 ps before the point, the former chord jumps to the other side
+    assert former_chord(tmp_path, zero - 0.002, s_below, s_above) == pytest.approx(s_below, rel=0.04)
