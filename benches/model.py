@@ -5,7 +5,10 @@ transistor loop and compares it with the model (agreement.*).
 
 Mode: the first argument (`model` or `agreement`), else the name of signoff's bench folder
 ($SIGNOFF_DIR is .../BENCH/CORNER...). Every run includes $SIGNOFF_HEADER (models, corner, .param vdd, vcc)
-and $SIGNOFF_NETLIST (the cells), works in $SIGNOFF_DIR, one ngspice thread each, at most two at once.
+and $SIGNOFF_NETLIST (the cells: in signoff/ebsampleclock.toml the drawn pulsegen and cspd extracted from
+their layouts, every other block its schematic), works in $SIGNOFF_DIR, one ngspice thread each, at most
+two at once. Ratio: $SIGNOFF_RATIO (31 or 32), which bench `model` needs (its rows are held at both; unset,
+it fails); the agreement row holds none, so bench `agreement` runs ratio 32, as benches/loop.py does.
 
 Block runs (decks benches/model_*.sp; their instances are written with named ports, put here in each
 cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agreed changes, refbuf rst_n,
@@ -19,15 +22,25 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
 - detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): a sine of the tank's measured amplitude at
-  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero) and 2 phases 4 ps either
-  side of that zero; Kpd and offset at the rising zero crossing (chord of the two bracketing points),
-  the hold share D from the samp fall to the rst rise, the held common mode;
+  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero), then 11 fine points placed
+  around that zero (+-10 ps, 1.5 ps apart within +-6 ps), read as the detector bench benches/cspd.sp reads
+  its own (model_fit.lock_point): the offset, the interpolated zero between two fine points; Kpd, the
+  least-squares slope over +-3 ps around it; kpd_min, the smallest slope between neighbouring fine points;
+  the hold share D (samp fall to the next rst rise) of the fine points interpolated at that zero, where
+  the loop locks; the held common mode. Why its Kpd differs from the detector bench's at the same corner
+  (source amplitude, source impedance, OTA load, read time): docs/notes/model.md, section 18;
 - OTA (model_ota.sp, ota with the bias cell): .ac 1 kHz..1 GHz gives Gm (1 kHz) and the pole that gives the
-  same phase lag at 4 MHz; a dc sweep of vid +-0.4 V the current limit (smaller side); .noise the output
-  noise current at the hold bias;
+  same phase lag at 4 MHz (a lag at or under 0.01 degree, or a lead, fails: no pole to read); a dc sweep of
+  vid +-0.4 V the current limit (smaller side); .noise the output noise current at the hold bias (a zero or
+  negative density fails);
 - filter (model_lpf.sp): .ac of the lpf cell, fitted to Y = s C2 + s C1 / (1 + s R C1);
 - helper (model_helper.sp, pfd and cp): short transients at div offsets from 0 to 1 ns on both sides; dead
-  zone (|Q| through half the charge at +-1 ns: the smaller side), charge (the smaller of +-1 ns);
+  zone (|Q| through a tenth of the charge at +-1 ns: the smaller side), charge (the smaller of +-1 ns), delay
+  (the charge's centre in time after the ref4 edge at +-1 ns, the mean of the two: helper_delay_s; the
+  plant puts each charge at its ref4 edge, model/plant.py); each charge's `meas ... integ` window is
+  checked to lie inside its run;
+- preset (model_preset.sp): the cp's pre input held at 0.3 and 0.9 V gives its Thevenin voltage and
+  resistance; a cp cell with no pre port fails;
 - leakage (model_leak.sp): vctrl held at the lock voltage with the ota, cp, vco input and lpf on it, all
   in standby;
 - noise: detector .noise at its reset bias (total: the kT/C left on the sampling capacitors) and at its
@@ -36,10 +49,13 @@ Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_
 logic's sequence on the plant, worst of SEEDS fixed seeds), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
-printed first): a cold start with no lock flag within 100 us is such a figure.
-Run time: about 5 minutes at tt on an idle machine, two ngspice runs at once (bench `model`); the tank's
-transients at 200 steps per VCO cycle (traps.md: trap at 50 runs an LC tank 1300 ppm slow), the detector's
-at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
+printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
+Run time: 16 minutes of processor time at tt, ratio 32 (2026-12-20: 960 s user, 16.5 minutes with one
+ngspice run at a time on a loaded machine; bench `model` runs two at once), of which the detector's 14
+transients of 8.5 ns take about 14 (3 coarse and 11 fine points; before the fine points, 5 transients and
+about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
+specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
+2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
@@ -48,8 +64,9 @@ droop discharges), relock_start_us (the wait after the wake before ALIGN, the os
 relock_wake_tran_us (the transistors' wake to the first good div edge, stated in model/sequence.py from
 benches/standby.py) and relock_wake_logic_us (that plus the logic's wake count: when ALIGN could start); jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
-jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps, offset_ps,
-hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf, kvco_mhz_per_v, dz_half_ps, q_helper_fc, leak_pa, ...).
+jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps,
+kpd_min_mv_per_ps, offset_ps, offset_coarse_ps, hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf,
+kvco_mhz_per_v, dz_half_ps, q_helper_fc, helper_delay_ns, leak_pa, ...).
 The helper pump is not a noise source here: in lock it sits in its dead zone and gives no charge.
 Printed (bench agreement): step_error_pct, step_error_own_end_pct (each run against its own end phase),
 start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps.
@@ -83,6 +100,8 @@ AGREE_TSTOP = 200e-9  # the agreement's closed-loop run: the phase step's respon
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
+OTA_NOISE_RLOAD = 100e3   # ohm: the ota deck's rload for .noise (noisy=0), which turns the output current into a voltage
+OTA_LAG_MIN_DEG = 0.01    # the OTA's phase lag at 4 MHz under which no pole can be read from its .ac
 
 
 class BenchError(RuntimeError):
@@ -167,7 +186,7 @@ def failed_lines(text):
 class Runner:
     """ngspice runs in $SIGNOFF_DIR with signoff's header and cells."""
 
-    def __init__(self):
+    def __init__(self, mode="model"):
         self.header = Path(env("SIGNOFF_HEADER"))
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
@@ -175,9 +194,7 @@ class Runner:
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
         self.temp = float(env("SIGNOFF_TEMP"))
-        self.ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "32"))))
-        if self.ratio not in (31, 32):
-            raise BenchError(f"ratio {self.ratio} is neither 31 nor 32")
+        self.ratio = bench_ratio(mode, os.environ.get("SIGNOFF_RATIO"))
         self.f_target = self.ratio * F_REF
         self.ports = subckt_ports(self.netlist.read_text(errors="replace"))
         self.slots = threading.Semaphore(PARALLEL)
@@ -200,7 +217,7 @@ class Runner:
         lines += [f".param {k}={v}" for k, v in (params or {}).items()]
         if options:
             lines.append(f".options {options}")
-        lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", *control, "quit", ".endc",
+        lines += [".control", "set num_threads=1", "set wr_vecnames", *control, "quit", ".endc",
                   ".end"]
         path = self.folder / f"{tag}.sp"
         path.write_text("\n".join(lines) + "\n")
@@ -214,11 +231,135 @@ class Runner:
             raise BenchError(f"ngspice run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
         return text
 
+    def cells_source(self):
+        """Where the cells come from, in the results' words: the schematic, with the cells that signoff
+        extracted from their layouts named (its netlist marks each "* CELL, extracted by Magic")."""
+        return cells_source(self.netlist.read_text(errors="replace"))
+
     def results(self, text, names, tag):
         try:
             return fit.read_results(text, names)
         except fit.FitError as error:
             raise BenchError(f"run {tag}: {error}") from None
+
+
+def bench_ratio(mode, value):
+    """The sampling ratio of the run: $SIGNOFF_RATIO, which the model bench's rows set (at = {ratio = [31,
+    32]}); unset, bench `model` fails. The agreement row holds no ratio: bench `agreement` then runs the
+    8.0 GHz mode, 32, as benches/loop.py does (agreement() checks that the two agree)."""
+    if value is None or not value.strip():
+        if mode == "agreement":
+            return 32
+        raise BenchError("$SIGNOFF_RATIO is not set: the model bench's rows are held at ratio 31 and 32, so it "
+                         "runs with one of them (signoff sim ... model --at ratio=32)")
+    try:
+        ratio = float(value)
+    except ValueError:
+        raise BenchError(f"$SIGNOFF_RATIO = {value!r} is not a number") from None
+    if ratio not in (31.0, 32.0):
+        raise BenchError(f"ratio {value} is neither 31 nor 32")
+    return int(ratio)
+
+
+def cells_source(netlist_text):
+    """'schematic', or 'schematic, A and B extracted' for the cells that the netlist marks as extracted."""
+    drawn = re.findall(r"(?im)^\*\s*(\w+), extracted by Magic\s*$", netlist_text)
+    if not drawn:
+        return "schematic"
+    names = " and ".join([", ".join(drawn[:-1]), drawn[-1]] if len(drawn) > 1 else drawn)
+    return f"schematic, {names} extracted"
+
+
+def ota_pole(f, gm, f_read=4e6):
+    """The OTA's equivalent internal pole from its transconductance's .ac (f rising, gm complex): the phase
+    lag at f_read against the lowest frequency, lag = atan(f_read / f_pole), so f_pole = f_read / tan(lag).
+    Returns (lag in degrees, f_pole). Fails on a lag at or under OTA_LAG_MIN_DEG (a lead, or none to
+    read: no pole can be told from it) or where f_read lies outside the sweep."""
+    f = np.asarray(f, dtype=float)
+    gm = np.asarray(gm, dtype=complex)
+    if f.ndim != 1 or gm.shape != f.shape or len(f) < 2 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(gm)):
+        raise BenchError("ota: one finite transconductance per frequency needed")
+    if np.any(np.diff(f) <= 0) or not f[0] < f_read <= f[-1]:
+        raise BenchError(f"ota: the .ac sweep {f[0]:g}..{f[-1]:g} Hz does not rise through {f_read:g} Hz")
+    at = np.interp(f_read, f, gm.real) + 1j * np.interp(f_read, f, gm.imag)
+    lag = -math.degrees(np.angle(at) - np.angle(gm[0]))
+    lag = (lag + 180.0) % 360.0 - 180.0
+    if lag <= OTA_LAG_MIN_DEG:
+        raise BenchError(f"ota: phase lag {lag:.4g} deg at {f_read / 1e6:g} MHz (at or under {OTA_LAG_MIN_DEG} deg, or a "
+                         "lead): no pole to read")
+    return lag, f_read / math.tan(math.radians(lag))
+
+
+def spectrum_at(f, density, f_at, what):
+    """A noise spectrum's value at f_at (linear interpolation), which must lie inside it; every value finite."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(density, dtype=float)
+    if f.ndim != 1 or s.shape != f.shape or len(f) < 2 or not np.all(np.isfinite(s)):
+        raise BenchError(f"{what}: one finite density per frequency needed")
+    if np.any(np.diff(f) <= 0) or not f[0] <= f_at <= f[-1]:
+        raise BenchError(f"{what}: {f_at:g} Hz outside the spectrum {f[0]:g}..{f[-1]:g} Hz")
+    return float(np.interp(f_at, f, s))
+
+
+def tank_noise_current2(f, si, f0):
+    """The tank's noise current density (A^2/Hz) at f0 from .noise's input-referred spectrum (A/sqrt(Hz))."""
+    return spectrum_at(f, si, f0, "tank noise") ** 2
+
+
+def hold_noise_density(f, sv, f_ref):
+    """The detector's held-output noise density (V^2/Hz) at f_ref / 2 from .noise's spectrum (V/sqrt(Hz))."""
+    return spectrum_at(f, sv, f_ref / 2, "detector hold noise") ** 2
+
+
+def ota_noise_current2(f, sv, rload=OTA_NOISE_RLOAD):
+    """The OTA's output noise current density (A^2/Hz) from .noise's voltage spectrum (V/sqrt(Hz)) across the
+    noiseless rload that carries it. Every value must be positive: a zero or negative one is no density."""
+    f = np.asarray(f, dtype=float)
+    sv = np.asarray(sv, dtype=float)
+    if f.ndim != 1 or sv.shape != f.shape or len(f) < 2 or not np.all(np.isfinite(sv)) or np.any(np.diff(f) <= 0):
+        raise BenchError("ota noise: one finite density per rising frequency needed")
+    if np.any(sv <= 0):
+        raise BenchError(f"ota noise: the spectrum is zero or negative at {f[np.argmax(sv <= 0)]:g} Hz")
+    return (sv / rload) ** 2
+
+
+def ota_noise_density(f, ota_f, ota_i2):
+    """The OTA's output noise current density on the frequencies f, interpolated in log-log from its .noise
+    points (ota_f, ota_i2). Fails where a density is zero or negative (its log has no value), or where f
+    leaves the points."""
+    ota_f = np.asarray(ota_f, dtype=float)
+    ota_i2 = np.asarray(ota_i2, dtype=float)
+    if ota_f.ndim != 1 or ota_i2.shape != ota_f.shape or len(ota_f) < 2 or not np.all(np.isfinite(ota_i2)):
+        raise BenchError("ota noise: one finite density per frequency needed")
+    if np.any(ota_i2 <= 0):
+        raise BenchError(f"ota noise: density {ota_i2[np.argmax(ota_i2 <= 0)]:g} A^2/Hz, zero or negative")
+    if np.any(np.diff(ota_f) <= 0) or ota_f[0] <= 0 or f[0] < ota_f[0] or f[-1] > ota_f[-1]:
+        raise BenchError(f"ota noise: the band {f[0]:g}..{f[-1]:g} Hz leaves the spectrum {ota_f[0]:g}..{ota_f[-1]:g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(ota_f), np.log(ota_i2)))
+
+
+def ref_timing_sigma(f, sv, slope, f_ref):
+    """The reference edge's timing jitter (s rms): ref_ck's noise voltage integrated from f_ref / 2 up (the
+    sampled band folds into f_ref / 2), over its slope at the switching point."""
+    f = np.asarray(f, dtype=float)
+    sv = np.asarray(sv, dtype=float)
+    if f.ndim != 1 or sv.shape != f.shape or not np.all(np.isfinite(sv)) or np.any(np.diff(f) <= 0):
+        raise BenchError("reference noise: one finite density per rising frequency needed")
+    keep = f >= f_ref / 2
+    if keep.sum() < 2:
+        raise BenchError(f"reference noise: the spectrum holds {keep.sum()} points at or above {f_ref / 2:g} Hz")
+    if not (math.isfinite(slope) and slope > 0):
+        raise BenchError(f"reference noise: slope {slope:g} V/s at the switching point")
+    from scipy.integrate import trapezoid
+    sigma_v = math.sqrt(trapezoid(sv[keep] ** 2, f[keep]))
+    return sigma_v / slope, sigma_v
+
+
+def integ_window(a, b, stop, what):
+    """A `meas ... integ` window [a, b] must lie inside the run [0, stop]: outside it ngspice prints 0 and no
+    error (the specification's known traps)."""
+    if not 0 <= a < b <= stop:
+        raise BenchError(f"{what}: integration window {a:g}..{b:g} s is not inside the run 0..{stop:g} s")
 
 
 # ---------------------------------------------------------------- block measurements
@@ -283,7 +424,7 @@ class Blocks:
                "let si = inoise_spectrum", f"wrdata {data} si"]
         self.r.run("tank_noise", "tank", ctl, {"band": band, "vtune": vtune, "aci": 1, "acv": 0})
         n = fit.read_columns(data, 2)
-        return float(np.interp(f0, n[:, 0], n[:, 1]) ** 2)
+        return tank_noise_current2(n[:, 0], n[:, 1], f0)
 
     def tank_isf(self, band, vtune, q_max, kicks=20, spacing=3):
         """The impulse sensitivity function from small charge kicks in one transient: `kicks` triangular
@@ -357,21 +498,25 @@ class Blocks:
         return points
 
     def detector(self, amp, pool):
-        """Three phases 120 degrees apart; a sine fit puts the rising zero; two more phases 4 ps either side
-        of it; Kpd is the chord of the two points that bracket the zero, the offset its interpolated zero."""
+        """Three phases 120 degrees apart; a sine fit puts the coarse zero; the fine points placed around it
+        (fit.FINE_OFFSETS: +-10 ps, 1.5 ps apart within +-6 ps), read as benches/cspd.sp reads its own
+        (fit.lock_point): the offset, Kpd (least squares over +-3 ps around the zero) and kpd_min (the
+        smallest slope between neighbouring fine points). The hold share is the fine points' hold
+        interpolated at the zero, where the loop locks."""
         period = 1 / self.r.f_target
-        pts = self.detector_points([0.0, 120.0, 240.0], amp, pool, "c")
+        coarse = self.detector_points([0.0, 120.0, 240.0], amp, pool, "c")
         try:
-            zero = fit.sine_zero([p["dt"] for p in pts], [p["vh"] for p in pts], period)
-            phs = [fit.phase_for_offset([p["ph"] for p in pts], [p["dt"] for p in pts], period, zero + d)
-                   for d in (-4e-12, 4e-12)]
-            pts += self.detector_points(phs, amp, pool, "f")
-            dts = [fit.wrap(p["dt"] - zero, period) + zero for p in pts]
-            offset, kpd = fit.zero_crossing(dts, [p["vh"] for p in pts])
-            d = fit.hold_share(0.0, [pts[0]["hold"]], 1 / F_REF)
+            zero = fit.sine_zero([p["dt"] for p in coarse], [p["vh"] for p in coarse], period)
+            phs = [fit.phase_for_offset([p["ph"] for p in coarse], [p["dt"] for p in coarse], period, zero + d)
+                   for d in fit.FINE_OFFSETS]
+            fine = self.detector_points(phs, amp, pool, "f")
+            dts = [fit.wrap(p["dt"] - zero, period) + zero for p in fine]
+            offset, kpd, kpd_min = fit.lock_point(dts, [p["vh"] for p in fine])
+            d = fit.hold_share_at(offset, dts, [p["hold"] for p in fine], 1 / F_REF)
         except fit.FitError as error:
             raise BenchError(f"detector: {error}") from None
-        return {"kpd": kpd, "offset": fit.wrap(offset, period), "hold": d,
+        pts = coarse + fine
+        return {"kpd": kpd, "kpd_min": kpd_min, "offset": fit.wrap(offset, period), "hold": d, "zero_coarse": zero,
                 "vcm": float(np.mean([p["vc"] for p in pts])), "width": float(np.mean([p["w"] for p in pts])),
                 "vdmax": float(max(abs(p["vh"]) for p in pts)), "points": pts}
 
@@ -387,7 +532,7 @@ class Blocks:
         log = self.r.run("cspd_noise", "cspd_noise", ctl, {"sampon": 0, "rston": 1})
         res = self.r.results(log, ["vr"], "cspd_noise")
         n = fit.read_columns(data, 2)
-        return res["vr"] ** 2, float(np.interp(F_REF / 2, n[:, 0], n[:, 1]) ** 2)
+        return res["vr"] ** 2, hold_noise_density(n[:, 0], n[:, 1], F_REF)
 
     # ---- OTA
 
@@ -396,7 +541,7 @@ class Blocks:
         nz = self.r.folder / "ota_noise.txt"
         ctl = ["op", "ac dec 10 1e3 1e9", "let gre = real(i(vout))", "let gim = imag(i(vout))", f"wrdata {ac} gre gim",
                "dc vip -0.4 0.4 0.01", *_echo("ineg", "i(vout)[0]"), *_echo("ipos", "i(vout)[length(i(vout))-1]"),
-               "alterparam rload=100k", "reset", "op", "noise v(vctrl) vip dec 10 1e3 1e9", "setplot previous",
+               f"alterparam rload={OTA_NOISE_RLOAD:g}", "reset", "op", "noise v(vctrl) vip dec 10 1e3 1e9", "setplot previous",
                "let sn = onoise_spectrum", f"wrdata {nz} sn"]
         log = self.r.run("ota", "ota", ctl, {"vcm": vcm})
         res = self.r.results(log, ["ineg", "ipos"], "ota")
@@ -406,13 +551,12 @@ class Blocks:
         gm0 = gm[0]
         if gm0.real <= 0:
             raise BenchError(f"ota: transconductance {gm0.real:g} S at {f[0]:g} Hz does not raise vctrl for in_p > in_n")
-        lag = -math.degrees(np.angle(np.interp(4e6, f, gm.real) + 1j * np.interp(4e6, f, gm.imag)) - np.angle(gm0))
-        pole = 4e6 / math.tan(math.radians(lag)) if lag > 0.01 else 4e6 / math.tan(math.radians(0.01))
+        lag, pole = ota_pole(f, gm)
         imax = min(abs(res["ineg"]), abs(res["ipos"]))
         if res["ipos"] <= 0 or res["ineg"] >= 0:
             raise BenchError(f"ota: output current {res['ineg']:g} .. {res['ipos']:g} A over vid -0.4..0.4 V has the wrong sign")
         n = fit.read_columns(nz, 2)
-        i_n2 = (n[:, 1] / 100e3) ** 2
+        i_n2 = ota_noise_current2(n[:, 0], n[:, 1])
         return {"gm": float(abs(gm0)), "pole": pole, "lag4": lag, "imax": imax, "noise_f": n[:, 0], "noise_i2": i_n2}
 
     def ota_leak_off(self, vcm):
@@ -448,16 +592,22 @@ class Blocks:
             # charge pump fires after the pfd's delay (0.6-1.0 ns) for at most 12 ns (cells/cp.sch), so a
             # pulse of cycle k, even at +-1 ns of offset, ends inside its window and the previous cycle's
             # has ended before it starts.
+            # the charge's centre in time, the integral of t i over that of i, against ref4's rising VDD/2
+            # crossing of the same cycle: the delay from the ref4 edge to the pump's charge
             stop = t0 + (len(offs) - 1) * per + 13.5e-9
-            ctl = [f"tran 20p {stop:.6g} 0 100p"]
+            ctl = [f"tran 20p {stop:.6g} 0 100p", "let ti = time * i(vam)"]
             for k in range(1, len(offs)):
                 a, b = t0 + k * per - 2.5e-9, t0 + k * per + 13.5e-9
-                ctl += ["let q = 0", f"meas tran q integ i(vam) from={a:.6g} to={b:.6g}", *_echo(f"q_{k}", "q")]
+                integ_window(a, b, stop, f"helper cycle {k}")
+                ctl += ["let q = 0", f"meas tran q integ i(vam) from={a:.6g} to={b:.6g}", *_echo(f"q_{k}", "q"),
+                        f"meas tran qt integ ti from={a:.6g} to={b:.6g}", *_echo(f"qt_{k}", "qt"),
+                        f"meas tran tr4 when v(ref4)={vdd / 2:.4g} rise={k + 1}", *_echo(f"tr4_{k}", "tr4")]
             name = f"helper_{tag}{len(results)}"
             results.append(name)
             log = self.r.run(name, "helper", ctl, extra=[f"vdiv divs 0 PWL({pwl})"])
-            res = self.r.results(log, [f"q_{k}" for k in range(1, len(offs))], name)
-            return [res[f"q_{k}"] for k in range(1, len(offs))]
+            names = [f"{n}_{k}" for k in range(1, len(offs)) for n in ("q", "qt", "tr4")]
+            res = self.r.results(log, names, name)
+            return [(res[f"q_{k}"], res[f"qt_{k}"], res[f"tr4_{k}"]) for k in range(1, len(offs))]
 
         results = []
         half = (len(offsets) + 1) // 2
@@ -471,21 +621,26 @@ class Blocks:
         """Dead zone: on each side, the offset where the charge first reaches a tenth of the charge at 1 ns
         on that side (a fixed-charge pump steps there; a proportional one starts there), coarse in 100 ps
         steps, then refined with two points 15 ps either side; the model's half-width is the smaller side.
-        Charge: the smaller magnitude of the charges at +-1 ns."""
+        Charge: the smaller magnitude of the charges at +-1 ns. Delay: the charge's centre in time after the
+        ref4 edge at +-1 ns (fit.charge_delay), the mean of the two sides."""
         coarse = [-1e-9, -300e-12, -200e-12, -100e-12, 100e-12, 200e-12, 300e-12, 1e-9]
-        q = self.helper_runs(coarse, pool, "c")
+        runs = self.helper_runs(coarse, pool, "c")
+        q = [r[0] for r in runs]
         q_pos, q_neg = q[-1], -q[0]
         if q_pos <= 0 or q_neg <= 0:
             raise BenchError(f"helper: the charge at +-1 ns has the wrong sign ({q[0]:g}, {q[-1]:g} C)")
         try:
             neg, pos = fit.dead_zone(coarse, q, (q_neg, q_pos), share=0.1)
             fine = [-neg - 15e-12, -neg + 15e-12, pos - 15e-12, pos + 15e-12]
-            qf = self.helper_runs(fine, pool, "f")
+            qf = [r[0] for r in self.helper_runs(fine, pool, "f")]
             neg, pos = fit.dead_zone(coarse + fine, q + qf, (q_neg, q_pos), share=0.1)
+            delay_neg = fit.charge_delay(*runs[0])
+            delay_pos = fit.charge_delay(*runs[-1])
         except fit.FitError as error:
             raise BenchError(f"helper: {error}") from None
         inside = max(abs(c) for o, c in zip(coarse, q) if abs(o) <= 100e-12)
-        return {"dz_neg": neg, "dz_pos": pos, "q_pos": q_pos, "q_neg": q_neg, "q_inside": inside}
+        return {"dz_neg": neg, "dz_pos": pos, "q_pos": q_pos, "q_neg": q_neg, "q_inside": inside,
+                "delay_neg": delay_neg, "delay_pos": delay_pos}
 
     # ---- leakage
 
@@ -518,17 +673,17 @@ class Blocks:
         log = self.r.run("ref_noise", "refnoise", ctl, {"vin": vdd / 2})
         res = self.r.results(log, ["vtrip", "slope"], "ref_noise")
         n = fit.read_columns(self.r.folder / "ref_noise.txt", 2)
-        keep = n[:, 0] >= F_REF / 2
-        from scipy.integrate import trapezoid
-        sigma_v = math.sqrt(trapezoid(n[keep, 1] ** 2, n[keep, 0]))
-        return sigma_v / res["slope"], sigma_v, res["slope"]
+        sigma_t, sigma_v = ref_timing_sigma(n[:, 0], n[:, 1], res["slope"], F_REF)
+        return sigma_t, sigma_v, res["slope"]
 
     # ---- preset
 
     def preset(self):
-        """(v_preset, r_preset) of the cp's pre input, or None when the cp cell has no pre port."""
+        """(v_preset, r_preset) of the cp's pre input. A cp cell with no pre port fails: the model's band
+        search and cold start hold vctrl through it, and no figure stands in for the measured one."""
         if "pre" not in [q.lower() for q in self.r.ports.get("cp", [])]:
-            return None
+            raise BenchError("preset: the cp cell has no pre port, so the preset that the band search holds vctrl "
+                             "at cannot be measured")
         ctl = ["op", *_echo("i1", "i(vam)"), "alterparam vh=0.9", "reset", "op", *_echo("i2", "i(vam)")]
         log = self.r.run("preset", "preset", ctl, {"vh": 0.3})
         res = self.r.results(log, ["i1", "i2"], "preset")
@@ -597,14 +752,14 @@ def measure(runner):
                c2_f=c2_lpf + c_var + c_direct, varactor_pole_hz=1 / (2 * math.pi * r_feed * c_var),
                band_freq_hz=table, v_ref_band=0.6, kvco_hz_per_v=kvcos, vctrl_min=0.2, vctrl_max=1.0,
                dz_half_s=min(helper["dz_neg"], helper["dz_pos"]), q_helper_c=min(helper["q_pos"], helper["q_neg"]),
-               helper_delay_s=0.0, leak_a=leak,
-               source=f"benches/model.py at {runner.corner}, ratio {runner.ratio} (schematic)")
-    if preset is not None:
-        p.v_preset, p.r_preset_ohm = preset
+               helper_delay_s=(helper["delay_neg"] + helper["delay_pos"]) / 2, leak_a=leak,
+               v_preset=preset[0], r_preset_ohm=preset[1],
+               source=f"benches/model.py at {runner.corner}, ratio {runner.ratio} ({runner.cells_source()})")
     p.validate()
     c_eff = 1 / ((2 * math.pi * f_t) ** 2 * ind)
     rec = {
-        "kpd_mv_per_ps": det["kpd"] * 1e-9, "offset_ps": det["offset"] * 1e12, "hold_share": det["hold"],
+        "kpd_mv_per_ps": det["kpd"] * 1e-9, "kpd_min_mv_per_ps": det["kpd_min"] * 1e-9, "offset_ps": det["offset"] * 1e12,
+        "offset_coarse_ps": det["zero_coarse"] * 1e12, "hold_share": det["hold"],
         "vcm_hold_v": det["vcm"], "samp_width_ps": det["width"] * 1e12, "vdmax_mv": det["vdmax"] * 1e3,
         "tank_amp_v": amp, "gm_us": ota["gm"] * 1e6, "ota_lag_4mhz_deg": ota["lag4"], "ota_pole_mhz": ota["pole"] / 1e6,
         "ota_imax_ua": ota["imax"] * 1e6, "ota_off_leak_pa": leak_off * 1e12,
@@ -619,8 +774,9 @@ def measure(runner):
         "dz_neg_ps": helper["dz_neg"] * 1e12, "dz_pos_ps": helper["dz_pos"] * 1e12, "dz_half_ps": p.dz_half_s * 1e12,
         "q_helper_pos_fc": helper["q_pos"] * 1e15, "q_helper_neg_fc": helper["q_neg"] * 1e15,
         "q_helper_fc": p.q_helper_c * 1e15, "q_inside_dz_fc": helper["q_inside"] * 1e15,
+        "helper_delay_neg_ns": helper["delay_neg"] * 1e9, "helper_delay_pos_ns": helper["delay_pos"] * 1e9,
+        "helper_delay_ns": p.helper_delay_s * 1e9,
         "leak_pa": leak * 1e12, "leak_rshunt_ohm": b.leak_shunt, "v_preset_v": p.v_preset, "r_preset_kohm": p.r_preset_ohm / 1e3,
-        "preset_measured": 0 if preset is None else 1,
     }
     rec["isf_gamma_rms"] = gamma_rms
     rec["isf_gamma_max"] = float(max(abs(g) for g in isf_gammas))
@@ -629,9 +785,10 @@ def measure(runner):
     return p, rec, noise_in
 
 
-def jitter(p, n, temp_c):
-    """Each source's share of the jitter 10 kHz..100 MHz (seconds rms), an estimate from .noise and the
-    simulated sensitivities."""
+def noise_spectra(p, n, temp_c):
+    """Each source's L(f) at the output (one-sided phase noise, rad^2/Hz / 2) over noise.band(), and the
+    free-running oscillator's: (f, {source: L}, L_free). An estimate from .noise and the simulated
+    sensitivities; docs/plot_phase_noise.py draws these same spectra."""
     f = noise.band()
     shares = {}
     l_vco = noise.vco_free_running(f, n["in2"], n["gamma_rms"], n["q_max"])
@@ -639,10 +796,17 @@ def jitter(p, n, temp_c):
     s_reset = noise.sampled_white_timing(math.sqrt(n["v_reset2"]) / p.kpd_v_per_s, p.f_ref)
     shares["detector_ktc"] = noise.input_timing_share(p, f, s_reset * np.ones_like(f))
     shares["detector_hold"] = noise.input_timing_share(p, f, n["s_hold"] / (p.hold_share * p.kpd_v_per_s ** 2) * np.ones_like(f))
-    i2 = np.exp(np.interp(np.log(f), np.log(n["ota_f"]), np.log(np.maximum(n["ota_i2"], 1e-40))))
+    i2 = ota_noise_density(f, n["ota_f"], n["ota_i2"])
     shares["ota"] = noise.input_timing_share(p, f, noise.ota_timing_density(p, i2))
     shares["ref"] = noise.input_timing_share(p, f, noise.sampled_white_timing(n["sigma_ref"], p.f_ref) * np.ones_like(f))
     shares["filter_r"] = noise.resistor_share(p, f, temp_c)
+    return f, shares, l_vco
+
+
+def jitter(p, n, temp_c):
+    """Each source's share of the jitter 10 kHz..100 MHz (seconds rms), an estimate from .noise and the
+    simulated sensitivities: noise_spectra() integrated, each share and their sum."""
+    f, shares, _ = noise_spectra(p, n, temp_c)
     out = {k: noise.rms_jitter(f, v, p.f_target) for k, v in shares.items()}
     out["total"] = noise.rms_jitter(f, sum(shares.values()), p.f_target)
     out["vco_free_1mhz_dbc"] = 10 * math.log10(float(noise.vco_free_running(np.array([1e6]), n["in2"], n["gamma_rms"],
@@ -686,9 +850,9 @@ def model_figures(p):
                    relock_start_us=sequence.start_cycles(p) * sequence.ref4_period(p) * 1e6,
                    relock_wake_tran_us=sequence.WAKE_TRAN_US, relock_wake_logic_us=sequence.wake_logic_s(p) * 1e6)
     except sequence.SequenceError as error:
-        # A sequence that raises no lock flag is the design's result, not a failed measurement: the rows
-        # cold_start and relock then have no value (signoff fails them as not measured) and the bench says why.
-        print(f"model.py: cold start and relock, seed {seed}: {error}", file=sys.stderr)
+        # A sequence that raises no lock flag leaves the rows cold_start and relock with no value: the bench
+        # fails (exit non-zero) and says which seed, after printing the figures it has.
+        failures.append(f"cold start and relock, seed {seed}: no lock flag ({error})")
         out["lock_flag_missing_seed"] = float(seed)
     return out, failures
 
@@ -697,11 +861,11 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else None
     failures = []
     try:
-        runner = Runner()
         if mode is None:
-            mode = runner.folder.parent.name
+            mode = Path(env("SIGNOFF_DIR")).parent.name
         if mode not in ("model", "agreement"):
             raise BenchError(f"mode {mode!r}: neither model nor agreement")
+        runner = Runner(mode)
         p, rec, n = measure(runner)
         p.to_json(runner.folder / "params.json")
         if mode == "agreement":
@@ -734,6 +898,8 @@ def agreement(runner, p):
     import loop
     import measure as tm
     b = loop.Bench()
+    if b.ratio != runner.ratio:
+        raise BenchError(f"the transistor loop runs at ratio {b.ratio}, the model at {runner.ratio}")
     try:
         band, vinit, kvco = b.preset()
         vinit, _, _ = b.correct_preset(band, vinit, kvco, b.holdover(band, vinit))

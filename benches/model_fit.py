@@ -7,9 +7,17 @@ none returns a silent zero. SI units throughout.
 
 import math
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+
+# benches/measure.py (the project's readers and crossings) beside this file; appended, not put first: the
+# folder also holds model.py, which must not hide the package ROOT/model
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.append(str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 
 class FitError(ValueError):
@@ -59,37 +67,56 @@ def read_results(text, names):
 
 # ---- detector
 
-def zero_crossing(x, y):
-    """x0 where y crosses zero rising (y < 0 then y >= 0 with rising x), and the slope of the chord
-    between the two bracketing points: (x0, slope). Exactly one rising crossing must exist, counted
-    around the period (x is a phase sweep: the points are taken in the order of x)."""
-    x = _finite_array(x, "x", 3)
-    y = _finite_array(y, "y", 3)
+# the fine points' offsets from the coarse zero: the same as benches/cspd.sp's FOFS
+FINE_OFFSETS = (-10e-12, -6e-12, -4.5e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12, 4.5e-12, 6e-12, 10e-12)
+WINDOW = 3e-12        # the least-squares slope's half window around the zero
+INSTANTS = 13         # instants 0.5 ps apart over the window
+
+
+def lock_point(dt, v):
+    """The detector's gain and offset at its lock point, read as benches/cspd.sp reads them, from fine
+    points placed around the zero (dt in the order placed, rising; v the held output there):
+    - offset: the rising zero crossing between two neighbouring points (linear interpolation; exactly one);
+    - kpd: the least-squares slope over +-3 ps around it of the points' linear interpolation, read at 13
+      instants 0.5 ps apart (so that no point drops in or out of the window as the zero moves);
+    - kpd_min: the smallest slope between neighbouring points (they span +-10 ps of the lock point).
+    Returns (offset, kpd, kpd_min). Fails unless the points rise, one rising crossing exists, the window
+    lies inside the points and the slope there is positive."""
+    x = _finite_array(dt, "dt", 4)
+    y = _finite_array(v, "v", 4)
     if len(x) != len(y):
-        raise FitError("x and y differ in length")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
+        raise FitError("dt and v differ in length")
     if np.any(np.diff(x) <= 0):
-        raise FitError("two points share one x")
+        raise FitError("the fine points' edge times do not rise in the order placed")
     idx = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
     if len(idx) != 1:
-        raise FitError(f"{len(idx)} rising zero crossings, need exactly 1")
+        raise FitError(f"{len(idx)} rising zero crossings among the fine points, need exactly 1")
     i = idx[0]
-    slope = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
-    return float(x[i] - y[i] / slope), float(slope)
+    offset = float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+    grid = offset - WINDOW + 2 * WINDOW * np.arange(INSTANTS) / (INSTANTS - 1)
+    if grid[0] < x[0] or grid[-1] > x[-1]:
+        raise FitError(f"the window +-{WINDOW * 1e12:g} ps around the zero at {offset * 1e12:.3g} ps leaves the "
+                       f"fine points ({x[0] * 1e12:.3g} .. {x[-1] * 1e12:.3g} ps)")
+    u = grid - offset
+    kpd = float(np.sum(u * np.interp(grid, x, y)) / np.sum(u * u))
+    if kpd <= 0:
+        raise FitError(f"the slope at the zero is {kpd:g} V/s, not positive")
+    return offset, kpd, float(np.min(np.diff(y) / np.diff(x)))
 
 
-def hold_share(t_samp_fall, t_rst_rise, period):
-    """D = (first rst rise after the sample - samp fall) / T: the share of the reference period with the
-    held sample at the OTA."""
-    t_rst = _finite_array(t_rst_rise, "rst rise times")
-    later = t_rst[t_rst > t_samp_fall]
-    if not len(later):
-        raise FitError("no rst rise after the sample")
-    d = (later[0] - t_samp_fall) / period
+def hold_share_at(offset, dt, holds, period):
+    """D at the lock point: the hold (samp fall to the next rst rise) of the fine points interpolated
+    linearly at the offset, over the reference period."""
+    x = _finite_array(dt, "dt", 2)
+    h = _finite_array(holds, "holds", 2)
+    if len(x) != len(h) or np.any(np.diff(x) <= 0):
+        raise FitError("one hold per point, the points' edge times rising")
+    if not x[0] <= offset <= x[-1]:
+        raise FitError(f"the lock point {offset:g} s lies outside the points")
+    d = float(np.interp(offset, x, h)) / period
     if not 0 < d <= 1:
         raise FitError(f"hold share {d:g} outside (0, 1]")
-    return float(d)
+    return d
 
 
 # ---- loop filter
@@ -139,33 +166,6 @@ def fit_filter(f, z, tolerance=0.02):
         if not lo <= v <= hi:
             raise FitError(f"fitted {name} = {v:g} outside {lo:g}..{hi:g}")
     return float(r), float(c1), float(c2)
-
-
-def fit_series_rc(f, y):
-    """Rs and Cs of a series R-C from its admittance Y(f) = s Cs / (1 + s Rs Cs) (the vco's control input:
-    the feed resistors and the varactor), by least squares relative to |Y|."""
-    f = _finite_array(f, "f", 4)
-    y = np.asarray(y, dtype=complex)
-    if y.shape != f.shape or not np.all(np.isfinite(y)):
-        raise FitError("admittance: one finite value per frequency needed")
-    w = 2 * np.pi * f
-    c0 = y[0].imag / w[0]
-    if c0 <= 0:
-        raise FitError(f"control input is not capacitive at {f[0]:g} Hz")
-    g = y.real / (w ** 2 * c0 ** 2)
-    r0 = float(np.median(g[g > 0])) if np.any(g > 0) else 1e3
-
-    def residual(logp):
-        r, c = np.exp(logp)
-        d = (1j * w * c / (1 + 1j * w * r * c) - y) / np.abs(y)
-        return np.concatenate([d.real, d.imag])
-
-    fit = least_squares(residual, np.log([r0, c0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
-    r, c = np.exp(fit.x)
-    worst = float(np.max(np.abs(residual(fit.x))))
-    if not fit.success or worst > 0.05:
-        raise FitError(f"series R-C fit left a residual of {worst:.3g}")
-    return float(r), float(c)
 
 
 # ---- oscillator bands
@@ -232,6 +232,18 @@ def dead_zone(offsets, charges, q_side, share=0.1):
     return edges[0], edges[1]
 
 
+def charge_delay(q, qt, t_edge):
+    """The centre in time of a charge pulse, integral(t i dt) / integral(i dt), after the edge t_edge: the
+    helper's delay from the ref4 edge to its charge. Fails on no charge or a centre before the edge."""
+    q, qt, t_edge = (float(_finite_array([x], "charge")[0]) for x in (q, qt, t_edge))
+    if q == 0:
+        raise FitError("no charge: its centre in time is undefined")
+    delay = qt / q - t_edge
+    if not delay > 0:
+        raise FitError(f"the charge's centre lies {-delay:g} s before its edge")
+    return delay
+
+
 def worst_of(values, pick):
     """The smallest (pick = "min") or the largest (pick = "max") of a list of figures."""
     v = _finite_array(values, "values")
@@ -242,57 +254,16 @@ def worst_of(values, pick):
     raise FitError(f"pick must be min or max, not {pick!r}")
 
 
-def crossing_time(t, v, level, edge="rise", after=None):
-    """The first time v crosses level on the given edge (after `after`), by linear interpolation."""
-    t = _finite_array(t, "t", 2)
-    v = _finite_array(v, "v", 2)
-    if len(t) != len(v) or np.any(np.diff(t) <= 0):
-        raise FitError("t must rise, one v per t")
-    s = v - level if edge == "rise" else level - v
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    if after is not None:
-        idx = idx[t[idx + 1] > after]
-    if not len(idx):
-        raise FitError(f"no {edge} crossing of {level:g}")
-    i = idx[0]
-    return float(t[i] + (0 - s[i]) * (t[i + 1] - t[i]) / (s[i + 1] - s[i]))
-
-
 def read_columns(path, ncols):
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames: one header line, then rows of
-    ncols numbers (the scale first). Fails on a missing file, a row of another width, a non-number, NaN,
-    or fewer than two rows."""
+    """An ngspice wrdata file of ncols - 1 vectors (written with wr_vecnames, without wr_singlescale) as
+    rows of ncols numbers, the scale first: benches/measure.py's read_table, whose checks it keeps (a
+    missing file, a row of another width, a non-number, NaN, fewer than two rows or a scale that does not
+    rise fail)."""
     try:
-        lines = open(path, encoding="ascii", errors="replace").read().splitlines()
-    except OSError as error:
-        raise FitError(f"{path}: {error}") from None
-    rows = []
-    for lineno, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if lineno == 1 and not _is_number(words[0]):
-            continue
-        if len(words) != ncols:
-            raise FitError(f"{path}:{lineno}: {len(words)} columns, expected {ncols}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise FitError(f"{path}:{lineno}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise FitError(f"{path}: {len(rows)} rows, need at least 2")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-    return data
-
-
-def _is_number(word):
-    try:
-        float(word)
-        return True
-    except ValueError:
-        return False
+        scale, vectors = measure.read_table(str(path), ncols - 1)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    return np.column_stack([scale, *vectors])
 
 
 def sine_zero(dt, v, period):
@@ -337,16 +308,14 @@ def wrap(x, period):
 
 
 def crossings(t, v, level=0.0):
-    """Every rising crossing of level, by linear interpolation (at least two)."""
-    t = _finite_array(t, "t", 3)
-    v = _finite_array(v, "v", 3)
-    if len(t) != len(v) or np.any(np.diff(t) <= 0):
-        raise FitError("t must rise, one v per t")
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    if len(idx) < 2:
-        raise FitError(f"{len(idx)} rising crossings of {level:g}, need at least 2")
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+    """Every rising crossing of level (benches/measure.py's crossings); at least two."""
+    try:
+        found = measure.crossings(t, v, level, "rise")
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if len(found) < 2:
+        raise FitError(f"{len(found)} rising crossings of {level:g}, need at least 2")
+    return found
 
 
 def isf_from_kicks(t_kick, v_kick, t_ref, v_ref, kick_times, f0, dq_over_qmax):

@@ -38,10 +38,13 @@ def test_read_results_known_and_garbled():
 
 
 def test_read_columns(tmp_path):
+    """wrdata with wr_vecnames, the scale before each vector (benches/measure.py read_table's layout)."""
     good = tmp_path / "a.txt"
-    good.write_text("frequency zre zim\n1e3 1 2\n1e4 3 4\n")
+    good.write_text(" frequency zre frequency zim\n1e3 1 1e3 2\n1e4 3 1e4 4\n")
     assert fit.read_columns(good, 3).tolist() == [[1e3, 1, 2], [1e4, 3, 4]]
-    for body in ("frequency zre zim\n1e3 1 2\n1e4 3\n", "h\n1e3 1 x\n1e4 3 4\n", "h\n1e3 1 2\n", "h\n1 nan 2\n2 1 1\n"):
+    for body in ("frequency zre frequency zim\n1e3 1 1e3 2\n1e4 3 1e4\n", "h z h z\n1e3 1 1e3 x\n1e4 3 1e4 4\n",
+                 "h z h z\n1e3 1 1e3 2\n", "h z h z\n1 nan 1 2\n2 1 2 1\n", "h z h z\n1e3 1 1e3 2\n1e4 3 2e4 4\n",
+                 "h z h z\n1e4 1 1e4 2\n1e3 3 1e3 4\n"):
         bad = tmp_path / "b.txt"
         bad.write_text(body)
         with pytest.raises(fit.FitError):
@@ -50,37 +53,80 @@ def test_read_columns(tmp_path):
         fit.read_columns(tmp_path / "none.txt", 3)
 
 
-# ---- detector: zero crossing, slope, sine zero, phase
+# ---- detector: the lock-point reading, sine zero, phase
 
 def sampled_sine(kpd, offset, period, dts):
     return [kpd * period / (2 * math.pi) * math.sin(2 * math.pi * (d - offset) / period) for d in dts]
 
 
-def test_zero_crossing_known_slope_and_offset():
+def two_sided(d, s_below, s_above, period=125e-12):
+    """A periodic held output with slope s_below just under its zero (at d = 0) and s_above just over it."""
+    d = (d + period / 2) % period - period / 2
+    return period / (2 * math.pi) * math.sin(2 * math.pi * d / period) * (s_below if d < 0 else s_above)
+
+
+def test_lock_point_of_a_sine():
     period = 125e-12
-    dts = np.arange(16) * period / 16 - period / 2
-    v = sampled_sine(2.5e9, 14e-12, period, dts)
-    x0, slope = fit.zero_crossing(dts, v)
-    assert x0 == pytest.approx(14e-12, abs=0.3e-12)
-    # the chord over 7.8 ps of a sine: sin(x)/x low by about 1 %
-    assert slope == pytest.approx(2.5e9, rel=0.015)
-    # the order of the points does not matter
-    rev = fit.zero_crossing(dts[::-1], v[::-1])
-    assert rev == pytest.approx((x0, slope))
-    # a swapped sign has its rising zero half a period away
-    x1, s1 = fit.zero_crossing(dts, [-y for y in v])
-    assert abs(abs(x1 - x0) - period / 2) < 0.5e-12 and s1 > 0
+    dts = 14e-12 + np.array(fit.FINE_OFFSETS)
+    offset, kpd, kpd_min = fit.lock_point(dts, sampled_sine(2.5e9, 14e-12, period, dts))
+    assert offset == pytest.approx(14e-12, abs=1e-15)
+    assert kpd == pytest.approx(2.5e9, rel=5e-3)                  # the sine's bend and the 1.5 ps chords: 0.3 %
+    # the smallest local slope: the chord from 6 to 10 ps past the zero, cos(2 pi 8 / 125) of the gain
+    assert kpd_min == pytest.approx(2.5e9 * (math.sin(2 * math.pi * 10 / 125) - math.sin(2 * math.pi * 6 / 125))
+                                    / (2 * math.pi * 4 / 125), rel=1e-9)
+    assert kpd_min < 0.95 * kpd
 
 
-def test_zero_crossing_refuses_garbled():
+@pytest.mark.parametrize("s_below, s_above", [(1.5e9, 3.0e9), (3.0e9, 1.5e9)])
+@pytest.mark.parametrize("shift", [0.0, 0.001e-12, -0.001e-12, 0.75e-12, 1.9e-12])
+def test_lock_point_two_sided_both_orders(s_below, s_above, shift):
+    """Fine points placed around a coarse zero that lies `shift` off the true one (on a point, 0.001 ps
+    either side of it, between two): the figure is the two sides' mean within 5 %, not one side; the
+    smallest local slope is the lower side. (A kink between two fine points moves the interpolated zero
+    by up to 0.25 ps, and the window with it: up to 4 % under the mean.)"""
+    dts = np.array(fit.FINE_OFFSETS) - shift
+    v = [two_sided(d, s_below, s_above) for d in dts]
+    offset, kpd, kpd_min = fit.lock_point(dts, v)
+    assert offset == pytest.approx(0.0, abs=0.3e-12)
+    assert kpd == pytest.approx((s_below + s_above) / 2, rel=0.05)
+    assert 0.85 * min(s_below, s_above) < kpd_min <= min(s_below, s_above)     # the sine bends 12 % by 10 ps
+    # the figure moves continuously with the zero: 0.002 ps of shift moves it by under 0.1 %
+    _, k2, _ = fit.lock_point(dts + 0.002e-12, v)
+    assert k2 == pytest.approx(kpd, rel=1e-3)
+
+
+def test_lock_point_scale_sign_and_garbled():
+    dts = np.array(fit.FINE_OFFSETS) + 9e-12
+    v = np.array(sampled_sine(2e9, 9e-12, 125e-12, dts))
+    _, k1, m1 = fit.lock_point(dts, v)
+    _, k2, m2 = fit.lock_point(dts, 2 * v)
+    assert k2 == pytest.approx(2 * k1) and m2 == pytest.approx(2 * m1)
     with pytest.raises(fit.FitError):
-        fit.zero_crossing([0, 1, 2, 3], [1, 2, 3, 4])            # no crossing
+        fit.lock_point(dts, -v)                                  # falling: no rising crossing here
     with pytest.raises(fit.FitError):
-        fit.zero_crossing([0, 1, 2, 3, 4], [-1, 1, -1, 1, 2])    # two rising crossings
+        fit.lock_point(dts[::-1], v[::-1])                       # not in the order placed
     with pytest.raises(fit.FitError):
-        fit.zero_crossing([0, 1, 2], [-1, float("nan"), 1])
+        fit.lock_point(dts, v + 1.0)                             # no crossing
+    bad = v.copy()
+    bad[4] = np.nan
     with pytest.raises(fit.FitError):
-        fit.zero_crossing([0, 1, 1], [-1, 0, 1])
+        fit.lock_point(dts, bad)
+    with pytest.raises(fit.FitError):                            # the zero too near the points' end: no window
+        fit.lock_point(dts, sampled_sine(2e9, dts[0] + 1e-12, 125e-12, dts))
+    with pytest.raises(fit.FitError):
+        fit.lock_point(dts[:3], v[:3])
+
+
+def test_hold_share_at_the_lock_point():
+    dts = [-3e-12, 0.0, 3e-12]
+    assert fit.hold_share_at(1.5e-12, dts, [2.4e-9, 2.5e-9, 2.7e-9], 4e-9) == pytest.approx(2.6e-9 / 4e-9)
+    assert fit.hold_share_at(0.0, dts, [2.7e-9, 2.5e-9, 2.4e-9], 4e-9) == pytest.approx(0.625)
+    with pytest.raises(fit.FitError):
+        fit.hold_share_at(5e-12, dts, [2.4e-9, 2.5e-9, 2.7e-9], 4e-9)        # outside the points
+    with pytest.raises(fit.FitError):
+        fit.hold_share_at(0.0, dts, [4.4e-9, 4.5e-9, 4.7e-9], 4e-9)          # longer than the period
+    with pytest.raises(fit.FitError):
+        fit.hold_share_at(0.0, dts, [2.4e-9, float("nan"), 2.7e-9], 4e-9)
 
 
 def test_sine_zero_and_phase_for_offset():
@@ -99,14 +145,6 @@ def test_sine_zero_and_phase_for_offset():
         fit.sine_zero(dts, [1.0, 1.1, 1.2, 1.05], period)          # never crosses zero
     with pytest.raises(fit.FitError):
         fit.phase_for_offset(phs, [0.0, 0.0, 0.0, 0.0], period, 0.0)   # points that disagree
-
-
-def test_hold_share():
-    assert fit.hold_share(0.0, [-1e-9, 2.5e-9, 6e-9], 4e-9) == pytest.approx(0.625)
-    with pytest.raises(fit.FitError):
-        fit.hold_share(0.0, [-1e-9], 4e-9)
-    with pytest.raises(fit.FitError):
-        fit.hold_share(0.0, [5e-9], 4e-9)                         # longer than the period
 
 
 # ---- loop filter
@@ -198,15 +236,6 @@ def test_dead_zone_refuses_garbled():
         fit.dead_zone(offs, [0, 0, 0], (3e-13, 3e-13))
     with pytest.raises(fit.FitError):
         fit.dead_zone(offs, [-3e-13, -3e-13, 0, 0, 3e-13, float("nan")], (3e-13, 3e-13))
-
-
-def test_crossing_time():
-    t = np.linspace(0, 1e-9, 101)
-    v = np.sin(2 * np.pi * 2e9 * t)
-    assert fit.crossing_time(t, v, 0.0, "fall") == pytest.approx(0.25e-9, abs=1e-13)
-    assert fit.crossing_time(t, v, 0.0, "rise", after=0.1e-9) == pytest.approx(0.5e-9, abs=1e-13)
-    with pytest.raises(fit.FitError):
-        fit.crossing_time(t, v, 2.0)
 
 
 # ---- deck expansion: named ports in the netlist's order
@@ -363,3 +392,158 @@ def test_failed_lines_singular_matrix_only_without_a_completed_stepping():
         == ["Error: measure  vh  find(AT) : out of interval"]
     assert bench.failed_lines("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]
     assert bench.failed_lines("No. of Data Rows : 12\nngspice-45 done\n") == []
+
+
+# ---- OTA pole and the noise conversions of the bench
+
+def one_pole(f, gm0, pole):
+    return gm0 / (1 + 1j * np.asarray(f) / pole)
+
+
+@pytest.mark.parametrize("pole", [97e6, 48.5e6, 400e6])
+def test_ota_pole_of_a_single_pole(pole):
+    f = np.logspace(3, 9, 61)
+    lag, got = bench.ota_pole(f, one_pole(f, 100e-6, pole))
+    assert lag == pytest.approx(math.degrees(math.atan(4e6 / pole)), rel=1e-3)
+    assert got == pytest.approx(pole, rel=2e-3)          # interpolated between the .ac points at 4 MHz
+    # the sign of the transconductance does not move the lag (its phase is taken against the lowest point)
+    assert bench.ota_pole(f, -one_pole(f, 100e-6, pole))[1] == pytest.approx(got, rel=1e-9)
+
+
+def test_ota_pole_refuses_no_lag_a_lead_and_garbled():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(bench.BenchError, match="no pole"):
+        bench.ota_pole(f, np.full(61, 100e-6 + 0j))                          # no lag at all
+    with pytest.raises(bench.BenchError, match="no pole"):
+        bench.ota_pole(f, 100e-6 * (1 + 1j * f / 97e6))                     # a lead (a zero)
+    with pytest.raises(bench.BenchError, match="no pole"):
+        bench.ota_pole(f, one_pole(f, 100e-6, 4e6 / math.tan(math.radians(0.009))))   # 0.009 degree of lag
+    with pytest.raises(bench.BenchError):
+        bench.ota_pole(f[:20], one_pole(f[:20], 100e-6, 97e6))              # the sweep ends under 4 MHz
+    bad = one_pole(f, 100e-6, 97e6)
+    bad[30] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.ota_pole(f, bad)
+
+
+def test_noise_conversions_known_answers():
+    f = np.array([1e3, 1e6, 125e6, 1e9])
+    # the tank's current density at f0 and the held output's at f_ref / 2: the spectrum's value, squared
+    assert bench.tank_noise_current2(np.array([7.8e9, 8.2e9]), np.array([2e-11, 4e-11]), 8e9) == pytest.approx(9e-22)
+    assert bench.hold_noise_density(f, np.array([1e-8, 2e-8, 3e-8, 4e-8]), 250e6) == pytest.approx(9e-16)
+    with pytest.raises(bench.BenchError):
+        bench.tank_noise_current2(np.array([7.8e9, 7.9e9]), np.array([2e-11, 4e-11]), 8e9)   # f0 outside
+    # the OTA's output current: its voltage across the 100 kohm load
+    i2 = bench.ota_noise_current2(f, np.array([1e-6, 2e-6, 2e-6, 1e-6]))
+    assert i2 == pytest.approx(np.array([1e-22, 4e-22, 4e-22, 1e-22]))
+    assert bench.ota_noise_current2(f, np.full(4, 1e-6), rload=50e3) == pytest.approx(np.full(4, 4e-22))
+    for bad in ([1e-6, 0.0, 1e-6, 1e-6], [1e-6, -1e-7, 1e-6, 1e-6], [1e-6, np.nan, 1e-6, 1e-6]):
+        with pytest.raises(bench.BenchError):
+            bench.ota_noise_current2(f, np.array(bad))
+
+
+def test_ota_noise_density_log_log_and_refusals():
+    ota_f = np.logspace(3, 9, 7)
+    flicker = 1e-18 / ota_f                                       # a 1/f density: exact in log-log
+    band = np.logspace(4, 8, 9)
+    assert bench.ota_noise_density(band, ota_f, flicker) == pytest.approx(1e-18 / band, rel=1e-9)
+    for bad in (0.0, -1e-24):
+        garbled = flicker.copy()
+        garbled[3] = bad
+        with pytest.raises(bench.BenchError, match="zero or negative"):
+            bench.ota_noise_density(band, ota_f, garbled)
+    with pytest.raises(bench.BenchError):
+        bench.ota_noise_density(np.logspace(2, 8, 9), ota_f, flicker)     # the band starts under the spectrum
+
+
+def test_ref_timing_sigma_flat_spectrum():
+    f = np.linspace(100e6, 1.125e9, 42)                           # 125 MHz .. 1.125 GHz holds 1 GHz of band
+    sv = np.full(len(f), 1e-9)
+    sigma_t, sigma_v = bench.ref_timing_sigma(f, sv, 1e10, 250e6)
+    inside = f[f >= 125e6]
+    assert sigma_v == pytest.approx(1e-9 * math.sqrt(inside[-1] - inside[0]), rel=1e-9)
+    assert sigma_t == pytest.approx(sigma_v / 1e10)
+    assert bench.ref_timing_sigma(f, sv, 2e10, 250e6)[0] == pytest.approx(sigma_t / 2)   # twice the slope
+    with pytest.raises(bench.BenchError):
+        bench.ref_timing_sigma(f, sv, -1e10, 250e6)
+    with pytest.raises(bench.BenchError):
+        bench.ref_timing_sigma(np.linspace(1e6, 100e6, 5), sv[:5], 1e10, 250e6)   # nothing at or above 125 MHz
+
+
+def test_noise_spectra_is_what_jitter_integrates():
+    from model.params import Params
+    p = Params.typical()
+    n = {"in2": 5e-22, "q_max": 2.8e-13, "gamma_rms": 0.7, "v_reset2": 3e-8, "s_hold": 4.5e-18,
+         "ota_f": np.logspace(3, 9, 61), "ota_i2": np.full(61, 7e-24), "sigma_ref": 12e-15}
+    f, shares, _ = bench.noise_spectra(p, n, 27.0)
+    j = bench.jitter(p, n, 27.0)
+    for k, v in shares.items():
+        assert noise_rms(f, v, p) == pytest.approx(j[k], rel=1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.jitter(p, dict(n, ota_i2=np.zeros(61)), 27.0)                # no clamp: a zero density fails
+
+
+def noise_rms(f, v, p):
+    from model import noise
+    return noise.rms_jitter(f, v, p.f_target)
+
+
+# ---- the run's ratio, the cells' source, integration windows, the helper's delay
+
+def test_bench_ratio():
+    assert bench.bench_ratio("model", "31") == 31 and bench.bench_ratio("model", "32.0") == 32
+    assert bench.bench_ratio("agreement", None) == 32 and bench.bench_ratio("agreement", "31") == 31
+    with pytest.raises(bench.BenchError, match="SIGNOFF_RATIO is not set"):
+        bench.bench_ratio("model", None)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_RATIO is not set"):
+        bench.bench_ratio("model", " ")
+    for bad in ("30", "31.5", "x"):
+        with pytest.raises(bench.BenchError):
+            bench.bench_ratio("model", bad)
+
+
+def test_cells_source():
+    text = "* The cells\n* pulsegen, extracted by Magic\n.subckt pulsegen a\n.ends\n* cspd, extracted by Magic\n* bias\n"
+    assert bench.cells_source(text) == "schematic, pulsegen and cspd extracted"
+    assert bench.cells_source("* The cells\n* bias\n.subckt bias a\n.ends\n") == "schematic"
+    assert bench.cells_source("* cspd, extracted by Magic\n") == "schematic, cspd extracted"
+
+
+def test_integ_window():
+    bench.integ_window(5.5e-9, 21.5e-9, 21.5e-9, "cycle 1")
+    for a, b in ((-1e-9, 5e-9), (5e-9, 22e-9), (6e-9, 5e-9)):
+        with pytest.raises(bench.BenchError, match="not inside the run"):
+            bench.integ_window(a, b, 21.5e-9, "cycle 1")
+
+
+def test_charge_delay():
+    # a 96 uA pulse for 10 ns from 1 ns after the edge at 8 ns: centre 6 ns after the edge
+    q = 96e-6 * 10e-9
+    qt = 96e-6 * ((19e-9) ** 2 - (9e-9) ** 2) / 2
+    assert fit.charge_delay(q, qt, 8e-9) == pytest.approx(6e-9, rel=1e-9)
+    assert fit.charge_delay(-q, -qt, 8e-9) == pytest.approx(6e-9, rel=1e-9)         # a negative charge alike
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(0.0, qt, 8e-9)
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(q, qt, 20e-9)                                              # centre before its edge
+
+
+# ---- silent defaults that fail now: the lock flag, the pump's pre port
+
+def test_missing_lock_flag_is_a_failure(monkeypatch):
+    from model.params import Params
+
+    def no_flag(p, seed=1):
+        raise bench.sequence.SequenceError("no lock flag within 100 us")
+    monkeypatch.setattr(bench.sequence, "cold_start", no_flag)
+    out, failures = bench.model_figures(Params.typical())
+    assert out["lock_flag_missing_seed"] == 1 and any("no lock flag" in f for f in failures)
+    assert "cold_start_us" not in out
+
+
+def test_preset_needs_the_pre_port():
+    class Stub:
+        ports = {"cp": ["VDD", "VSS", "up", "dn", "en", "ib", "vctrl"]}
+    blocks = bench.Blocks(Stub())
+    with pytest.raises(bench.BenchError, match="no pre port"):
+        blocks.preset()
