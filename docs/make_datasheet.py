@@ -146,7 +146,8 @@ def block(values, root, pending, commit, run=None, date=None):
              f"Run: {commands}; commit {commit}, {stamp_of(values.values(), date)} UTC; values from {where}. "
              "Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or "
              "extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, "
-             "its parameters from schematic block runs at the same corner), RTL.", ""]
+             "its parameters from block runs at the same corner on the main configuration's cells: the drawn "
+             "pulse generator and detector extracted, every other block its schematic), RTL.", ""]
     lines += ["### Each row at its worst corner", ""]
     for name in CONFIGS:
         lines += [f"**{name}** (signoff/{name}.toml):", "", *summary(name, values[name], root, pending), ""]

@@ -43,7 +43,7 @@ class Params:
     # helper (pfd + cp)
     dz_half_s: float = 180e-12       # dead-zone half-width
     q_helper_c: float = 300e-15      # charge of each helper pulse that survives the dead zone
-    helper_delay_s: float = 2e-9     # from the ref4 edge to the pump's charge (centre of the pulse)
+    helper_delay_s: float = 2e-9     # from the ref4 edge to the centre of the pump's charge (the plant puts it at the edge)
     # preset (cp pre input)
     v_preset: float = 0.6
     r_preset_ohm: float = 5e3

@@ -7,8 +7,11 @@ reference edge by reference edge:
   v = held_output(dt) for the hold share D of the period; the OTA (when enabled) drives
   clip(Gm v, +-Imax) through its pole into the loop filter for that share, and nothing for the rest;
 - at every fourth edge (ref4) the helper compares div with ref4: outside the dead zone, and with the
-  pump enabled, it puts its fixed charge on vctrl (at the edge: its pulse, at most 12 ns, is short
-  against the loop's time constants); dz tells whether that cycle was inside the dead zone;
+  pump enabled, it puts its fixed charge on vctrl at the edge; dz tells whether that cycle was inside the
+  dead zone. The record's helper_delay_s (benches/model.py measures it: the charge's centre in time after
+  the ref4 edge, 5.4 ns below and 6.7 ns above the dead zone at tt, ratio 32, 2026-12-20) is not applied:
+  the pump acts only outside the dead zone, during acquisition, where its charge arriving 6 ns later
+  shifts a pull-in of microseconds by 6 ns; in lock the pump gives no charge;
 - between edges the filter, OTA pole and varactor feed run exactly (filter.discretise) and the VCO
   integrates its frequency (oscillator.phase_cycles);
 - vctrl stays inside the control range vctrl_min..vctrl_max (the OTA's output range);

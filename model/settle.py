@@ -4,10 +4,10 @@ the run length after which it stays under a limit.
 The transistor bench (benches/loop.py) starts the loop in the band that holds the target, at a preset
 control voltage (a residual frequency error) with the VCO edge a few ps from the detector's zero, and reads
 loop.freq_error_ppm = |f_out / (ratio x 250 MHz) - 1| x 1e6 from the output crossings that span exactly the
-last 16 reference cycles (specification.md). Here the plant (model/plant.py: the sampled detector, OTA,
-filter, varactor feed, VCO and helper, every figure from the record) runs from the same start with the OTA
-and the helper enabled, and its VCO phase against ratio x the reference phase, read at each reference edge,
-gives the same window's frequency: f_out = f_target + (e(t) - e(t - 16 T)) / (16 T) with e in VCO cycles.
+last 16 reference cycles (the specification, section 'What each figure means'). Here the plant
+(model/plant.py: the sampled detector, OTA, filter, varactor feed, VCO and helper, every figure from the
+record) runs from the same start with the OTA and the helper enabled, and its VCO phase against ratio x
+the reference phase, read at each reference edge, gives the same window's frequency: f_out = f_target + (e(t) - e(t - 16 T)) / (16 T) with e in VCO cycles.
 
 Usage: python3 -m model.settle PARAMS.json [limit_ppm]  (a record that benches/model.py wrote).
 """

@@ -193,6 +193,54 @@ def test_vco_free_running_slope_and_value():
     assert l[0] == pytest.approx(0.5 * 1e-22 / (2 * 1e-26 * (2 * math.pi * 1e6) ** 2))
 
 
+def test_sampled_white_timing_and_ota_referral_known_answers():
+    assert noise.sampled_white_timing(100e-15, 250e6) == pytest.approx(2 * 1e-26 / 250e6, rel=1e-12)
+    assert noise.sampled_white_timing(200e-15, 250e6) == pytest.approx(4 * noise.sampled_white_timing(100e-15, 250e6))
+    p = typical(hold_share=0.8, gm_s=100e-6, kpd_v_per_s=2.5e9)
+    # the OTA's current i_n referred to the detector's input: i_n / (D Gm Kpd) seconds
+    assert noise.ota_timing_density(p, 4e-24) == pytest.approx(4e-24 / (0.8 * 100e-6 * 2.5e9) ** 2, rel=1e-12)
+    assert noise.ota_timing_density(typical(hold_share=0.4, gm_s=100e-6, kpd_v_per_s=2.5e9), 4e-24) == \
+        pytest.approx(4 * noise.ota_timing_density(p, 4e-24))
+
+
+def test_input_timing_share_passes_low_offsets_and_falls_above_the_bandwidth():
+    """Inside the loop's bandwidth H = L / (1 + L) is 1: L(f) = (2 pi f0)^2 S_t / 2; far above it H falls."""
+    p = typical()
+    f = np.array([10e3, 100e6])
+    s_t = np.full(2, 1e-26)
+    l = noise.input_timing_share(p, f, s_t)
+    assert l[0] == pytest.approx((2 * math.pi * p.f_target) ** 2 * 1e-26 / 2, rel=1e-3)
+    assert l[1] < 0.05 * l[0]
+    assert noise.input_timing_share(p, f, 2 * s_t)[0] == pytest.approx(2 * l[0], rel=1e-12)
+
+
+def test_vco_share_is_high_passed():
+    """The oscillator's own noise: passed far above the bandwidth (|E| = |1 / (1 + L)| near 1), suppressed
+    inside it by |L|^2 (40 dB a decade for a type-2 loop)."""
+    p = typical()
+    f = np.array([10e3, 100e3, 100e6])
+    l_free = np.full(3, 1e-10)
+    l = noise.vco_share(p, f, l_free)
+    assert l[2] == pytest.approx(1e-10, rel=0.05)
+    assert l[0] < 1e-4 * 1e-10
+    assert 10 * math.log10(l[1] / l[0]) == pytest.approx(40, abs=3)
+
+
+def test_resistor_share_far_above_the_bandwidth():
+    """At 100 MHz (|1 / (1 + L)| near 1, Z_C1 small against R): L = 4kTR |1 / (1 + j w R C2)|^2 |feed|^2
+    (Kvco / f)^2 / 2, within a few percent; the share rises as R does there (4 kT R against R C2)."""
+    p = typical()
+    f = 100e6
+    w = 2 * math.pi * f
+    kt4 = 4 * noise.K_BOLTZMANN * 300.15
+    kvco = loop._kvco_at_target(p)
+    feed2 = 1 / (1 + (f / p.varactor_pole_hz) ** 2)
+    expected = kt4 * p.r_ohm / (1 + (w * p.r_ohm * p.c2_f) ** 2) * feed2 * (kvco / f) ** 2 / 2
+    got = noise.resistor_share(p, np.array([f]), 27.0)[0]
+    assert got == pytest.approx(expected, rel=0.05)
+    assert noise.resistor_share(p, np.array([f]), 327.0)[0] == pytest.approx(2 * got * 600.15 / 600.3, rel=0.01)
+
+
 # ---- plant
 
 def test_plant_locks_and_late_vco_raises_vctrl():
