@@ -296,3 +296,71 @@ faults: the layout fault tests/faults/cspd_tail_unit_short.patch (the tail drawn
 nine) was "caught by lvs:cspd: XMt is sg13_lv_nmos W=90 L=0.5 in the schematic and W=80 L=0.5 in the
 layout". Areas: cspd 18891 um2, pulsegen 6058 um2. Rerun on commit 26316da (headers and notes only
 since): SIGNOFF PASS with the same figures.
+
+# cspd: the gain read on one side of the zero (2026-12-20)
+
+**What failed.** benches/cspd.sp read kpd_mv_per_ps as the chord of the one 7.8 ps segment of its
+16-point sweep that held the zero crossing. At tt the zero lay 0.001 ps from a sweep point, so the chord
+was the segment below it (2.09 mV/ps), the segment above gave 2.41 and the three-point slope 2.25;
+with the source amplitude 5.7 % higher the chord jumped to the other side (2.45 mV/ps, +17 %). At fast
+the segments either side of the zero were 2.59 and 1.42 mV/ps while the row printed 2.24. The model
+bench's detector deck read 2.83 mV/ps at tt (a chord 4 ps either side of a sine fit's zero) with no word
+on why it differs.
+
+**Cause.** A chord between two sweep points is not the slope at the lock point: it takes the one segment
+that holds the zero, and which segment that is flips as the zero moves past a sweep point. The held
+output is not a sine near its zero: its slope changes by 1.4x (tt) to 2.2x (fast) within 10 ps (below).
+
+**Fix.** The deck sweeps in two stages inside one loop: 12 coarse points 30 degrees (10.4 ps) apart over
+the whole period find the zero (linear interpolation between the two that bracket it), then 11 fine
+points are placed at that coarse zero plus -10, -6, -4.5, -3, -1.5, 0, 1.5, 3, 4.5, 6 and 10 ps. From the
+fine points: offset_ps is the zero between two neighbouring fine points (the lock point); kpd_mv_per_ps
+is the least-squares slope over +-3 ps around it of the fine points' linear interpolation read at 13
+instants 0.5 ps apart (a window of fixed span, so no point drops in or out of it as the zero moves: a
+selection of raw points by distance flipped on the 0.001 ps case in the test); kpd_min_mv_per_ps is the
+smallest slope between neighbouring fine points, the figure that says how far the gain holds within
++-10 ps of the lock point. The model bench reads its own fine points with the same function
+(benches/model_fit.py lock_point, the same offsets). The worst HBT voltages are kept per device and the
+bench names the device of each (VCE Qdp, VCB the dump pair Qdp/Qdn, forward VBC Qp at tt, slow and fast):
+the 1.71 V collector-emitter voltage at fast (pending row cspd_vce) is the dump cascode Qdp's. The
+timing run (hold share, reset residual, currents) is at the fine point 10 ps past the coarse zero, whose
+held sample (about 23 mV at tt) the reset residual divides by; the hold share does not depend on the VCO
+phase (the model bench's fine points at tt: 3.1231-3.1232 ns of hold at every phase). Its current
+window is checked to end inside the run.
+
+Tests (tests/test_cspd_search.py, the deck's own lines run in ngspice on known curves): a held output
+whose slope is s below its zero and 2 s above it, in both orders, the zero on a coarse point (0.001 ps
+past it and before it) and between two; kpd must lie within 12 % of the two sides' mean and equal the
+reading computed from the curve, kpd_min the lower side. The former chord, kept as
+tests/cases/cspd_chord_former.sp, reads the one side above the zero when it lies 0.001 ps past a sweep
+point and the one below when it lies 0.001 ps before it (33 % off the mean either way): the test shows
+it. The worst-device pick is tested with unequal values in both orders.
+
+**Figures** (`signoff sim signoff/ebsampleclock.toml cspd --corner C --samples 0 -j 1 --out
+build/sim-cspd-C`, the drawn pulse generator and detector extracted, bias and refbuf schematic,
+2026-12-20, uncommitted tree on commit fc16573; tt and fast ran without --samples 0 and were stopped after
+their nominal run):
+
+| corner | kpd now | kpd_min | offset ps | former chord (CI run of d424704) |
+|---|---|---|---|---|
+| tt | 2.378 | 1.724 | 11.79 | 2.090 |
+| slow | 1.704 | 1.344 | 10.40 | 1.697 |
+| fast | 2.798 | 1.324 | 10.77 | 2.243 |
+
+Local slopes between neighbouring fine points, from 10 ps below the zero to 10 ps above it (mV/ps):
+tt 1.72, 1.98, 2.11, 2.24, 2.35, 2.43, 2.48, 2.48, 2.42, 2.10; slow 1.34, 1.50, 1.57, 1.64, 1.69, 1.73,
+1.75, 1.76, 1.75, 1.65; fast 2.33, 2.57, 2.69, 2.80, 2.86, 2.83, 2.58, 2.07, 1.54, 1.32. At fast the gain
+peaks at the lock point and falls under 1.5 mV/ps from about 5 ps after it (the flattening noted in the
+previous section); at tt and slow it is least 6-10 ps before the lock point. Row detector_gain_drawn (at
+least 1.5 at the lock point) holds at every corner; kpd_min has no limit in the specification.
+
+**The amplitude check** (the same deck at tt with vamp changed, hand runs of the deck that signoff wrote,
+build/exp/tt-amp*, 2026-12-20): vamp 0.285 V (-5 %): kpd 2.327, kpd_min 1.697, offset 11.67 ps;
+0.300 V: 2.378, 1.724, 11.79; 0.317 V (+5.7 %): 2.432, 1.751, 11.90. The figure moves by -2.1 % and
++2.3 %, smoothly (about amplitude^0.4), where the former chord jumped by 17 %.
+
+**Run time.** 7.3 minutes of processor time for the deck at tt (ngspice alone, /usr/bin/time on the
++5.7 % run: 435.5 s user; 24 transients of 2.8 ns and one of 6.6 ns, 2 ps maximum step), against about
+4.5 minutes for the former 17 transients; the bench `signoff sim ... cspd --corner slow --samples 0`
+took 7.3 minutes in all (428 s of processor time, extraction included). The sampler configuration runs
+it at three corners, the main one at three corners and eight mismatch samples at tt.
