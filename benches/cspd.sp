@@ -32,7 +32,10 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   points: how far the gain holds within +-10 ps of the lock point). The former reading, the chord of the
 *   one 7.8 ps sweep segment that held the zero, read one side of the zero (at tt the zero lay 0.001 ps
 *   from a sweep point): tests/test_cspd_search.py runs it and this deck's reading on known two-sided
-*   curves (docs/notes/cspd.md, last section). From every point: samp_width_ps,
+*   curves (docs/notes/cspd.md, last section). The model bench reads its detector deck the same way and
+*   gets more at the same corner (tt, 2026-12-20: 2.75 against 2.38 mV/ps): that deck drives the tank's
+*   measured amplitude through 100 ohm into the real ota and reads the second sample 1.5 ns after it
+*   (benches/model.py, its docstring; docs/notes/model.md, section 18). From every point: samp_width_ps,
 *   vcm_hold_v (output common mode at the read time, mean over the points), vdmax_mv (largest |vh|),
 *   vce_max_v / vcb_max_v / vbc_fwd_max_v (worst HBT collector-emitter, collector-base and forward
 *   base-collector voltage over every point), with the device of each named on the line "worst devices";

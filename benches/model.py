@@ -27,8 +27,13 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   its own (model_fit.lock_point): the offset, the interpolated zero between two fine points; Kpd, the
   least-squares slope over +-3 ps around it; kpd_min, the smallest slope between neighbouring fine points;
   the hold share D (samp fall to the next rst rise) of the fine points interpolated at that zero, where
-  the loop locks; the held common mode. Why its Kpd differs from the detector bench's at the same corner
-  (source amplitude, source impedance, OTA load, read time): docs/notes/model.md, section 18;
+  the loop locks; the held common mode. Its Kpd lies above the detector bench's at the same corner (tt,
+  2026-12-20: 2.75 against 2.38 mV/ps) because the decks differ, not the reading: this deck drives the
+  tank's measured amplitude (0.634 V differential peak at tt against the detector bench's 0.6 V: +2.3 %),
+  through 100 ohm a side (175 ohm there: +0.2 %), into the real ota (the detector bench's 150 fF
+  estimates give 538 fF of differential output capacitance against 503 fF: +7.7 %), and reads the second
+  sample, 1.5 ns after it, where the detector bench reads the first, 0.8 ns after it (the remaining 5 %,
+  not split further): docs/notes/model.md, section 18;
 - OTA (model_ota.sp, ota with the bias cell): .ac 1 kHz..1 GHz gives Gm (1 kHz) and the pole that gives the
   same phase lag at 4 MHz (a lag at or under 0.01 degree, or a lead, fails: no pole to read); a dc sweep of
   vid +-0.4 V the current limit (smaller side); .noise the output noise current at the hold bias (a zero or

@@ -338,7 +338,8 @@ it. The worst-device pick is tested with unequal values in both orders.
 
 **Figures** (`signoff sim signoff/ebsampleclock.toml cspd --corner C --samples 0 -j 1 --out
 build/sim-cspd-C`, the drawn pulse generator and detector extracted, bias and refbuf schematic,
-2026-12-20, uncommitted tree on commit fc16573; tt and fast ran without --samples 0 and were stopped after
+2026-12-20 10:11-10:32 UTC, the sweep of commit 65e6796, whose current-window check and device labels
+came after these runs and move no figure; tt and fast ran without --samples 0 and were stopped after
 their nominal run):
 
 | corner | kpd now | kpd_min | offset ps | former chord (CI run of d424704) |

@@ -602,3 +602,72 @@ off ref4 at tt, ratio 32, and the helper's pull-in of those (0.35-0.65 us in the
   measurement's sweep (the gain at fast already flattens just past the lock point, docs/notes/cspd.md).
 - Next: save the detector's held difference at each reference edge in the transistor run and compare it
   with the model's Kpd x phase at the same edges.
+
+## 18. The detector's gain read at its lock point, and the bench's silent checks (2026-12-20, extracted)
+- What failed: the model bench read Kpd as the chord between two points 4 ps either side of a sine fit's
+  zero, and the detector bench (benches/cspd.sp) as the chord of the one 7.8 ps sweep segment holding
+  the zero, which read one side of it (docs/notes/cspd.md, last section): 2.83 against 2.09 mV/ps at tt,
+  with nothing to say why. The bench also let seven inputs default in silence: an unset SIGNOFF_RATIO
+  became 32; an OTA phase lag at or under 0.01 degree (or a lead) became a 22.9 GHz pole; the OTA's noise
+  density was clamped to 1e-40 (here and in docs/plot_phase_noise.py); a pump with no pre port left the
+  first-cut preset (0.6 V, 5 kohm) in the record; the hold share came from the first detector point,
+  wherever that lay; helper_delay_s was stated as 0; and a missing lock flag exited 0 though the
+  docstring said it fails.
+- Fix, the reading: the model bench places 11 fine points around the sine fit's zero (the offsets of the
+  detector bench: +-10 ps, 1.5 ps apart within +-6 ps) and reads them with model_fit.lock_point, the
+  detector bench's reading (offset: the zero between two fine points; Kpd: the least-squares slope over
+  +-3 ps around it of their linear interpolation, 13 instants; kpd_min: the smallest slope between
+  neighbours). The hold share is the fine points' hold interpolated at that zero (it does not move with
+  the VCO phase: 3.1231-3.1232 ns at every point at tt).
+- Fix, the checks: bench `model` fails on an unset ratio (bench `agreement` runs 32, the ratio of
+  benches/loop.py, and checks that the two agree, since the agreement row holds none); ota_pole() fails
+  at a lag of 0.01 degree or less; ota_noise_current2() and ota_noise_density() fail on a zero or
+  negative density; preset() fails with no pre port; helper_delay_s is measured (the charge's centre in
+  time after the ref4 edge at +-1 ns of div offset, the mean of both sides; the plant still puts each
+  charge at its ref4 edge, model/plant.py says why); each helper charge's `meas ... integ` window is
+  checked to lie inside its run; a seed with no lock flag is a failure (exit 1 after the figures).
+  The noise spectra are composed once (benches/model.py noise_spectra(), which the plot calls); the
+  wrdata files are read by benches/measure.py's read_table (the runs no longer set wr_singlescale).
+- Why the two benches' Kpd differ at tt (the same reading now; the detector deck of the detector bench,
+  changed one input at a time towards the model's deck, hand runs on signoff's header and cells of
+  `signoff sim ... cspd --corner tt`, build/exp/, 2026-12-20): the detector bench 2.378 mV/ps; with the
+  model's source amplitude (the tank's measured 0.634 V differential peak against 0.6 V) 2.432 (+2.3 %);
+  and 100 ohm a side for 175 ohm 2.435 (+0.2 %); and the real ota in place of the two 150 fF estimates
+  2.622 (+7.7 %: c_eff 503 against 538 fF, the ota's differential input capacitance being less than the
+  estimate's); the model deck 2.752 (+5.0 % more: it reads the second sample 1.5 ns after it, the
+  detector bench the first 0.8 ns after it; these two were not split). The model's deck is the loop's
+  (amplitude, drive and load as in the loop), so its figure is the one the model uses; the detector bench
+  keeps its own load estimate (its header).
+- Figures, before (clean-clone CI run of commit d424704; Kpd from section 16) and after (`signoff sim
+  signoff/ebsampleclock.toml model --corner C --at ratio=R -j 1 --out build/sim-model-CR` with
+  MODEL_BENCH_PARALLEL=1, the drawn pulse generator and detector extracted, the bench code of commit
+  2fa1eb0, 2026-12-20 10:24-11:32 UTC; model figures; jitter an estimate from .noise and simulated
+  sensitivities):
+
+| point | bandwidth MHz (before -> after) | phase margin deg | jitter ps | cold start us | relock us | Kpd mV/ps | kpd_min | offset ps | D | helper delay ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 32 | 7.338 -> 7.082 | 71.15 -> 71.43 | 0.1218 -> 0.1224 | 22.51 -> 22.5 | 2.288 -> 2.464 | 2.83 -> 2.752 | 2.028 | 11.88 | 0.7808 | 6.035 |
+| tt 31 | 5.802 -> 6.12 | 72.82 -> 72.48 | 0.1341 -> 0.1325 | 23.17 -> 23.18 | 2.448 -> 2.464 | 2.51 -> 2.618 | 1.972 | 11.98 | 0.7808 | 6.035 |
+| slow 32 | 4.128 -> 4.169 | 74.67 -> 74.63 | 0.1593 -> 0.1588 | 23.06 -> 23.06 | 2.352 -> 2.352 | 1.92 -> 1.937 | 1.508 | 10.19 | 0.6772 | 6.833 |
+| slow 31 | 3.76 -> 3.842 | 75.01 -> 74.94 | 0.1678 -> 0.1667 | 23.33 -> 23.33 | 2.656 -> 2.736 | 1.85 -> 1.89 | 1.447 | 10.41 | 0.6772 | 6.833 |
+| fast 32 | 5.805 -> 6.852 | 72.67 -> 71.78 | 0.1198 -> 0.1151 | 23.18 -> 23.07 | 2.464 -> 2.448 | 2.54 -> 2.916 | 1.383 | 9.967 | 0.8502 | 4.801 |
+| fast 31 | 5.879 -> 5.881 | 72.61 -> 72.61 | 0.1245 -> 0.1245 | 23.17 -> 23.17 | 3.456 -> 3.776 | 2.77 -> 2.77 | 1.275 | 9.907 | 0.8502 | 4.801 |
+
+  kpd_min is the smallest local slope within +-10 ps of the lock point; D the hold share; the helper
+  delay the mean of its two sides (4.2-6.9 ns). Run time of each point: 12.3-16.0 minutes of processor
+  time (739-960 s user), one ngspice run at a time on a loaded machine (before: about 5 minutes in all).
+- What moved: Kpd rose by 15 % at fast 32 (2.54 to 2.92) and 4 % at tt 31 (2.51 to 2.62), fell by 3 %
+  at tt 32 (2.83 to 2.75), and moved under 2.5 % elsewhere; the bandwidth follows (fast 32 5.80 to 6.85
+  MHz, tt 31 5.80 to 6.12, tt 32 7.34 to 7.08). Row bandwidth still misses at slow, ratio 31: 3.84 MHz
+  (was 3.76). The spread over the six points is now 1.54x in Kpd (1.89 to 2.92) and 1.84x in bandwidth
+  (3.84 to 7.08). Phase margin, jitter and cold start move by under 1.3 %, 4 % and 0.5 %.
+- Relock moved by more than its inputs: 2.29 to 2.46 us at tt 32 and 3.46 to 3.78 us at fast 31, where
+  Kpd did not move (2.77) and the offset and hold share moved by under a picosecond and a percent. The
+  figure jumps: on the fast 31 record (python3 with model.sequence.relock, worst of the 8 seeds),
+  offset -0.5 ps gives 3.78 us, +0.5 ps 3.44, Kpd -3 % 3.46, +3 % 3.52, the hold share -1 % 3.98. The
+  worst seed's lock count restarts on a cycle that falls just outside the dead zone (a guess from the
+  steps of whole ref4 cycles; not traced). Row relock (at most 4 us) holds at every point, by 0.22 us at
+  fast 31.
+- Left: row bandwidth at slow 31 (3.84 MHz); the relock figure's steps (above); the two benches' Kpd differ
+  by their decks (above), which the detector bench's header and this bench's docstring state; agreement
+  (section 17) was not rerun with the new Kpd.
