@@ -365,3 +365,10 @@ build/exp/tt-amp*, 2026-12-20): vamp 0.285 V (-5 %): kpd 2.327, kpd_min 1.697, o
 4.5 minutes for the former 17 transients; the bench `signoff sim ... cspd --corner slow --samples 0`
 took 7.3 minutes in all (428 s of processor time, extraction included). The sampler configuration runs
 it at three corners, the main one at three corners and eight mismatch samples at tt.
+
+**Sign-off run of the sampler configuration with this reading** (`make layout`, then `PATH=$PWD/build/venv/bin:$PATH
+signoff run signoff/ebsc_sampler.toml -j 2`, tree of commit 15751ac, 2026-12-20 11:35-11:48 UTC, 12 min 37 s,
+1223 s of processor time): SIGNOFF PASS. lock, drc, lvs, pex pass; spec: sampling_window 47.9-79.8 ps
+(worst slow), detector_gain_drawn 1.704 / 2.378 / 2.798 mV/ps at slow / tt / fast (worst slow; at least
+1.5), detector_offset_drawn 10.40-11.79 ps (quoted); the layout fault tests/faults/cspd_tail_unit_short.patch
+caught by lvs:cspd.
