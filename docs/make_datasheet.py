@@ -3,22 +3,25 @@
     python3 docs/make_datasheet.py docs/datasheet.md \
         [--values ebsampleclock=build/signoff/ebsampleclock/spec/values.csv] \
         [--values ebsc_sampler=build/signoff/ebsc_sampler/spec/values.csv] \
-        [--run TEXT] [--commit HASH] [--date "YYYY-MM-DD HH:MM"] [--pending signoff/pending] [--root .]
+        [--run TEXT] [--commit HASH] [--date "YYYY-MM-DD HH:MM"] [--root .]
 
 Each configuration NAME is signoff/NAME.toml; its values.csv is what `signoff run` leaves in
 build/signoff/NAME/spec/ (the default). The reading is docs/make_results.py's (imported, not copied): the
-configuration's [[spec]] rows with their includes, values.csv checked against them, signoff/pending.
+configuration's [[spec]] rows with their includes, values.csv checked against them, and each row's status
+and the run's verdict from report.json in the run folder (BUILD/report.json beside spec/), as the sign-off
+gave them: met, missed, pending, error or stretch. Nothing here judges a value against its limit.
 The first table gives each row once, at its worst: the value with the least margin and where it was taken
 (a row with no bound: the range of its values). The full table follows, one line for each line of
 values.csv (every corner, temperature, ratio and sample), with the row's limit, the value, its margin to the
-limit, its status (met, missed, pending or stretch) and its source, from values.csv's netlist column:
-schematic, or extracted for a simulated layout; the model's rows say model, the logic's RTL. Rows that the
-run did not measure follow, each once. One line above the tables names
-the run: its command (from report.json beside values.csv, or --run), the commit, the date (the values'
-time, or --date) and each values.csv's path from the project's root (a copy outside the tree is named by
-the run's own path, build/signoff/NAME/spec/values.csv). The tables replace the lines between
-`<!-- results:begin -->` and `<!-- results:end -->`. A missing or garbled input fails with a non-zero exit,
-and the datasheet is left as it was.
+limit, the row's status and its source, from values.csv's netlist column: schematic, or extracted for a
+simulated layout; the model's rows say model, the logic's RTL. Rows that the run did not measure follow,
+each once, with their status from the report too. A line above each configuration's full table counts its
+lines by status. One line above the tables names the run: each configuration's command and verdict (from
+its report.json; --run adds a few words on how the runs were made), the commit, the date (the values' time,
+or --date) and each values.csv's path from the project's root (a copy outside the tree is named by the
+run's own path, build/signoff/NAME/spec/values.csv). The tables replace the lines between
+`<!-- results:begin -->` and `<!-- results:end -->`. A missing or garbled input (values.csv, report.json,
+the configuration, the datasheet) fails with a non-zero exit, and the datasheet is left as it was.
 """
 
 import argparse
@@ -63,10 +66,20 @@ def values_path_text(path, root, name):
         raise DatasheetError(f"{path}: neither under the project's root nor a copy of {own}") from None
 
 
-def config_table(name, values_path, root, pending):
-    """The table of one configuration: its lines and a count of each status."""
+STATES = ("met", "missed", "pending", "error", "stretch")
+
+
+def config_run(name, values_path, root):
+    """One configuration's run: its [[spec]] rows, the lines of values.csv, and the verdict and each row's
+    status from the report.json of the same run folder (make_results.read_report)."""
     rows = mr.spec_rows(Path("signoff") / f"{name}.toml", root)
     values = mr.read_values(values_path, rows)
+    verdict, states = mr.read_report(values_path, rows, name)
+    return rows, values, verdict, states
+
+
+def config_table(rows, values, states):
+    """The table of one configuration: its lines and a count of the lines of each status."""
     lines = ["| row | what | corner/conditions | limit | value | unit | margin | status | source |",
              "|---|---|---|---|---|---|---|---|---|"]
     counts = {}
@@ -74,35 +87,30 @@ def config_table(name, values_path, root, pending):
         row = line["row"]
         entry = rows[row]
         room = mr.margin(entry, line["value"])
-        state = mr.status(row, entry, line["value"], pending, name)
-        counts[state] = counts.get(state, 0) + 1
+        counts[states[row]] = counts.get(states[row], 0) + 1
         lines.append(f"| {row} | {entry.get('about', entry['figure'])} | {line['where']} | {mr.limit_text(entry)} | "
-                     f"{line['value']:.6g} | {line['unit']} | {'' if room is None else f'{room:.3g}'} | {state} | "
+                     f"{line['value']:.6g} | {line['unit']} | {'' if room is None else f'{room:.3g}'} | {states[row]} | "
                      f"{source(line['figure'], line['netlist'])} |")
     measured = {line["row"] for line in values}
     for row, entry in rows.items():
         if row in measured:
             continue
-        state = "stretch" if entry.get("stretch") else ("pending" if f"{name}:spec:{row}" in pending else "not run")
-        counts[state] = counts.get(state, 0) + 1
+        counts[states[row]] = counts.get(states[row], 0) + 1
         lines.append(f"| {row} | {entry.get('about', entry['figure'])} | | {mr.limit_text(entry)} | not measured | "
-                     f"{entry.get('unit', '')} | | {state} | {source(entry['figure'], None)} |")
+                     f"{entry.get('unit', '')} | | {states[row]} | {source(entry['figure'], None)} |")
     return lines, counts
 
 
-def summary(name, values_path, root, pending):
+def summary(rows, values, states):
     """One line per row of the configuration: the value nearest its limit (the least margin) and where, or
-    the range of a row with no bound; rows with no value say so."""
-    rows = mr.spec_rows(Path("signoff") / f"{name}.toml", root)
-    values = mr.read_values(values_path, rows)
+    the range of a row with no bound; rows with no value say so. The status is the row's, from the report."""
     lines = ["| row | what | limit | worst value (least margin) | where | unit | status | source |",
              "|---|---|---|---|---|---|---|---|"]
     for row, entry in rows.items():
         mine = [line for line in values if line["row"] == row]
         if not mine:
-            state = "stretch" if entry.get("stretch") else ("pending" if f"{name}:spec:{row}" in pending else "not run")
             lines.append(f"| {row} | {entry.get('about', entry['figure'])} | {mr.limit_text(entry)} | not measured | - | "
-                         f"{entry.get('unit', '')} | {state} | {source(entry['figure'], None)} |")
+                         f"{entry.get('unit', '')} | {states[row]} | {source(entry['figure'], None)} |")
             continue
         if mr.margin(entry, mine[0]["value"]) is None:
             low, high = min(mine, key=lambda line: line["value"]), max(mine, key=lambda line: line["value"])
@@ -112,9 +120,8 @@ def summary(name, values_path, root, pending):
         else:
             worst = min(mine, key=lambda line: mr.margin(entry, line["value"]))
             shown, where = f"{worst['value']:.4g}", worst["where"]
-        state = mr.status(row, entry, worst["value"], pending, name)
         lines.append(f"| {row} | {entry.get('about', entry['figure'])} | {mr.limit_text(entry)} | {shown} | {where} | "
-                     f"{worst['unit']} | {state} | {source(worst['figure'], worst['netlist'])} |")
+                     f"{worst['unit']} | {states[row]} | {source(worst['figure'], worst['netlist'])} |")
     return lines
 
 
@@ -129,8 +136,8 @@ def stamp_of(paths, date):
     return f"{datetime.datetime.fromtimestamp(latest, datetime.timezone.utc):%Y-%m-%d %H:%M}"
 
 
-def block(values, root, pending, commit, run=None, date=None):
-    """The generated lines: the run's line, then each configuration's table."""
+def block(values, root, commit, run=None, date=None):
+    """The generated lines: the run's line, then each configuration's tables."""
     for name, path in values.items():
         if name not in CONFIGS:
             raise DatasheetError(f"configuration {name!r} is none of {', '.join(CONFIGS)}")
@@ -139,23 +146,27 @@ def block(values, root, pending, commit, run=None, date=None):
     missing = [name for name in CONFIGS if name not in values]
     if missing:
         raise DatasheetError(f"no values for {', '.join(missing)}")
-    tables = {name: config_table(name, path, root, pending) for name, path in values.items()}
-    commands = run or "; ".join(mr.run_of(path) for path in values.values())
-    where = " and ".join(values_path_text(path, root, name) for name, path in values.items())
+    runs = {name: config_run(name, values[name], root) for name in CONFIGS}
+    commands = "; ".join(f"signoff run {name}, verdict SIGNOFF {runs[name][2]}" for name in CONFIGS)
+    if run:
+        commands += f" ({run})"
+    where = " and ".join(values_path_text(values[name], root, name) for name in CONFIGS)
     lines = [f"Generated by docs/make_datasheet.py from the sign-off's values of both configurations. "
-             f"Run: {commands}; commit {commit}, {stamp_of(values.values(), date)} UTC; values from {where}. "
+             f"Run: {commands}; commit {commit}, {stamp_of(values.values(), date)} UTC; values from {where}; "
+             "each row's status from the report.json of the same run. "
              "Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or "
              "extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, "
              "its parameters from block runs at the same corner on the main configuration's cells: the drawn "
              "pulse generator and detector extracted, every other block its schematic), RTL.", ""]
     lines += ["### Each row at its worst corner", ""]
     for name in CONFIGS:
-        lines += [f"**{name}** (signoff/{name}.toml):", "", *summary(name, values[name], root, pending), ""]
+        rows, found, _, states = runs[name]
+        lines += [f"**{name}** (signoff/{name}.toml):", "", *summary(rows, found, states), ""]
     lines += ["### Every value: each corner, temperature, ratio and sample", ""]
     for name in CONFIGS:
-        table, counts = tables[name]
-        told = ", ".join(f"{counts[state]} {state}" for state in ("met", "missed", "pending", "stretch", "not run")
-                         if state in counts)
+        rows, found, _, states = runs[name]
+        table, counts = config_table(rows, found, states)
+        told = ", ".join(f"{counts[state]} {state}" for state in STATES if state in counts)
         lines += [f"**{name}** (signoff/{name}.toml): {told}.", "", *table, ""]
     return lines[:-1]
 
@@ -174,20 +185,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("datasheet", help="the datasheet to update (docs/datasheet.md)")
     parser.add_argument("--values", action="append", metavar="NAME=PATH", help="values.csv of configuration NAME")
-    parser.add_argument("--root", default=".", help="project root, for the configurations and pending")
-    parser.add_argument("--pending", default="signoff/pending", help="the list of open rows (from the root)")
+    parser.add_argument("--root", default=".", help="project root, for the configurations")
     parser.add_argument("--commit", help="the commit that the run was made from (default: the root's HEAD)")
     parser.add_argument("--date", help="the run's date, YYYY-MM-DD HH:MM UTC (default: the values' time)")
-    parser.add_argument("--run", help="the run's command, where no report.json lies beside values.csv")
+    parser.add_argument("--run", help="a few words on how the runs were made, added after their commands")
     args = parser.parse_args(argv)
     try:
         root = Path(args.root)
         values = parse_values(args.values, root)
-        pending = mr.read_pending(root / args.pending)
         commit = args.commit or mr.commit_of(root)
         if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
             raise DatasheetError(f"commit {commit!r} is not a hash")
-        lines = block(values, root, pending, commit, args.run, args.date)
+        lines = block(values, root, commit, args.run, args.date)
         sheet = Path(args.datasheet)
         if not sheet.is_file():
             raise DatasheetError(f"{sheet}: no such file")

@@ -339,7 +339,8 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 ## Figures
 
 Every row of both configurations, generated from the sign-off's `spec/values.csv` by
-`docs/make_datasheet.py` (`make datasheet` after `make signoff` writes the tables and the two plots anew).
+`docs/make_datasheet.py` (`make datasheet` after `make signoff` writes the tables and the two plots anew),
+each row's status as the sign-off gave it in the same run's `report.json`.
 The tables below are those of the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC) and of the
 sampler configuration run alone on that clone after it, copied from that tree. Source: schematic or extracted (values.csv's netlist column), model, RTL.
 
