@@ -250,51 +250,6 @@ def table(values_path, rows, commit, root=".", config_name="ebsampleclock"):
     return lines
 
 
-# ---- Kept for docs/make_datasheet.py, which still judges each value and reads signoff/pending itself; this
-# table does neither (its statuses come from report.json, read_report above), and these three go once the
-# datasheet's generator reads report.json too.
-def run_of(values_path):
-    """What made values.csv: the command, from its folder's name, and the verdict of report.json beside it."""
-    folder = Path(values_path).resolve().parent.parent
-    name, _, benches = folder.name.partition(".sim.")
-    command = f"signoff sim {name} {benches.replace('+', ' ')}" if benches else f"signoff run {name}"
-    report = folder / "report.json"
-    if not report.exists():
-        return command + " (no report.json: not a sign-off)"
-    try:
-        verdict = json.loads(report.read_text())["verdict"]
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise ResultsError(f"{report}: no verdict") from None
-    return f"{command}, verdict SIGNOFF {verdict}"
-
-
-def read_pending(path):
-    """The keys of signoff/pending: {key: reason}. Comment lines start with '#'; every other line is a key
-    and a reason of at least three words."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResultsError(f"{path}: no such file")
-    keys = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        if len(reason.split()) < 3:
-            raise ResultsError(f"{path}:{number}: key {key!r} without a reason of three words or more")
-        keys[key] = reason.strip()
-    return keys
-
-
-def status(name, entry, value, pending, config_name):
-    """stretch (gates nothing), met, or pending/missed for a value outside its bounds."""
-    if entry.get("stretch"):
-        return "stretch"
-    room = margin(entry, value)
-    if room is not None and room >= 0:
-        return "met"
-    return "pending" if f"{config_name}:spec:{name}" in pending else "missed"
-
-
 def replace_block(text, block, readme):
     lines = text.splitlines()
     begins = [k for k, line in enumerate(lines) if line.strip() == BEGIN]

@@ -299,23 +299,3 @@ def test_source_mapping():
     assert mr.source("wire2x.ref_spur_dbc", "schematic").startswith("schematic, pulsegen and cspd extracted")
     with pytest.raises(mr.ResultsError, match="SOURCE says schematic, pulsegen"):
         mr.source("wire2x.ref_spur_dbc", "layout")
-
-
-# ---- the helpers that docs/make_datasheet.py still uses (status, read_pending, run_of)
-def test_datasheet_helpers_status(tmp_path):
-    both = {"min": 4, "max": 8}
-    pending = {"ebsampleclock:spec:bandwidth": "open for a reason"}
-    assert mr.status("bandwidth", both, 9, pending, "ebsampleclock") == "pending"
-    assert mr.status("bandwidth", both, 9, {}, "ebsampleclock") == "missed"
-    assert mr.status("bandwidth", both, 6, pending, "ebsampleclock") == "met"
-    assert mr.status("x", {"stretch": True, "max": 1.1}, 2, {}, "ebsampleclock") == "stretch"
-    listed = tmp_path / "pending"
-    listed.write_text("# a comment\nebsampleclock:spec:power  not measured in this run\n")
-    assert mr.read_pending(listed) == {"ebsampleclock:spec:power": "not measured in this run"}
-    listed.write_text("logic two words\n")
-    with pytest.raises(mr.ResultsError, match="three words"):
-        mr.read_pending(listed)
-    with pytest.raises(mr.ResultsError, match="no such file"):
-        mr.read_pending(tmp_path / "nopending")
-    values, _ = lay_out(tmp_path / "run")
-    assert mr.run_of(values) == "signoff run ebsampleclock, verdict SIGNOFF OPEN"
