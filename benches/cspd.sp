@@ -11,10 +11,13 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   peak), each side through 175 ohm (350 ohm differential, the tank's source impedance, estimate); the
 *   cspd couples it to its bases through its own capacitors (AC coupled). Its phase ph (degrees) is swept
 *   in two stages, each point a new transient from the operating point (alterparam, reset), so every
-*   point is one clean sample of one phase: 12 coarse points 30 degrees (10.4 ps) apart over the whole
+*   point is one clean sample of one phase: 8 coarse points 45 degrees (15.6 ps) apart over the whole
 *   period find the zero crossing of positive slope (linear interpolation between the two that bracket
-*   it); 11 fine points are then placed at that coarse zero plus -10, -6, -4.5, -3, -1.5, 0, 1.5, 3, 4.5,
-*   6 and 10 ps (the lock point's neighbourhood).
+*   it, the last point and the first neighbours too); 7 fine points are then placed at that coarse zero
+*   plus -10, -6, -3, 0, 3, 6 and 10 ps (the lock point's neighbourhood: 3 ps apart over the +-3 ps of the
+*   gain's window, to +-10 ps for kpd_min; 12 coarse and 11 fine points, 1.5 ps apart, read the same
+*   gain within 1.1 % and the same offset within 0.01 ps at tt, slow and fast in the runs of 2026-12-20,
+*   docs/notes/cspd.md, at 1.5x the cost).
 * Loads: the OTA's input capacitance as a cap_cmim estimate on each output (150 fF: the present ota
 *   cell measured 146-157 fF at 100 MHz over tt/slow/fast in a hand run, in-phase input; the OTA is
 *   being repaired, so this stays an estimate and is not the OTA's final load), plus the estimated
@@ -54,9 +57,10 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample
 *   at that phase: (output common mode 20 ps before samp - output common mode at the read time) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
-* Run time: 7.3 min of processor time at tt (ngspice alone, 435 s user, 2026-12-20, a loaded machine):
-*   24 transients of 2.8 ns and one of 6.6 ns, 2 ps maximum step (62 steps per VCO period); the former
-*   16-point sweep with its chord took about 4.5 min.
+* Run time: 16 transients of 2.8 ns and one of 6.6 ns, 2 ps maximum step (62 steps per VCO period):
+*   6.6 min of run time at tt on a machine loaded to 11 runs on 8 cores (2026-12-20; its processor time
+*   was not read; with 12 coarse and 11 fine points it took 7.3 min of processor time at tt, 435 s user,
+*   2026-12-20, a loaded machine; the former 16-point sweep with its chord about 4.5 min).
 
 * The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
 * cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
@@ -104,10 +108,10 @@ itn 0 out_n dc 0 ac 0
 * NC coarse points over the whole VCO period (360 / NC degrees apart), then NF fine points placed at
 * the coarse zero plus FOFS; each point is a new transient from the operating point.
 let tvco = 125p
-let nc = 12
-let nf = 11
+let nc = 8
+let nf = 7
 let npts = nc + nf
-compose fofs values (-10e-12) (-6e-12) (-4.5e-12) (-3e-12) (-1.5e-12) 0 1.5e-12 3e-12 4.5e-12 6e-12 10e-12
+compose fofs values (-10e-12) (-6e-12) (-3e-12) 0 3e-12 6e-12 10e-12
 let phs = 0 * vector(npts)
 let dts = 0 * vector(npts)
 let vhs = 0 * vector(npts)
@@ -135,7 +139,8 @@ while k < npts
   if k = nc
 * ---- coarse zero: begin
 * the rising zero crossing among the coarse points (dt rises with k except at one wrap; the sweep closes
-* on itself, so the last point and the first are neighbours too), by linear interpolation
+* on itself, so the last point and the first are neighbours too: across the wrap the upper point's dt is
+* taken one period on, and zc may then lie past T/2), by linear interpolation
     let nz = 0
     let j = 0
     while j < nc
@@ -143,13 +148,15 @@ while k < npts
       if j1 = nc
         let j1 = 0
       end
-      if dts[j1] > dts[j]
-        if vhs[j] < 0
-          if vhs[j1] >= 0
-            let nz = nz + 1
-            let kz = j
-            let zc = dts[j] - vhs[j] * (dts[j1] - dts[j]) / (vhs[j1] - vhs[j])
-          end
+      let d1 = dts[j1]
+      if d1 <= dts[j]
+        let d1 = d1 + tvco
+      end
+      if vhs[j] < 0
+        if vhs[j1] >= 0
+          let nz = nz + 1
+          let kz = j
+          let zc = dts[j] - vhs[j] * (d1 - dts[j]) / (vhs[j1] - vhs[j])
         end
       end
       let j = j + 1
@@ -286,6 +293,8 @@ if nz = 1
       let kpd = sxy / sxx
     end
   end
+* the lock point wrapped into [-T/2, T/2) (zc, and so the fine points' dt, may lie past T/2)
+  let off = off - tvco * floor(off / tvco + 0.5)
 end
 * ---- lock-point reading: end
 * ---- sweep: end

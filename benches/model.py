@@ -22,8 +22,8 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
 - detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): a sine of the tank's measured amplitude at
-  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero), then 11 fine points placed
-  around that zero (+-10 ps, 1.5 ps apart within +-6 ps), read as the detector bench benches/cspd.sp reads
+  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero), then 7 fine points placed
+  around that zero (-10, -6, -3, 0, 3, 6, 10 ps: model_fit.FINE_OFFSETS, as the detector bench), read as the detector bench benches/cspd.sp reads
   its own (model_fit.lock_point): the offset, the interpolated zero between two fine points; Kpd, the
   least-squares slope over +-3 ps around it; kpd_min, the smallest slope between neighbouring fine points;
   the hold share D (samp fall to the next rst rise) of the fine points interpolated at that zero, where
@@ -55,10 +55,10 @@ logic's sequence on the plant, worst of SEEDS fixed seeds), jitter_rms_ps (estim
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
-Run time: 16 minutes of processor time at tt, ratio 32 (2026-12-20: 960 s user, 16.5 minutes with one
-ngspice run at a time on a loaded machine; bench `model` runs two at once), of which the detector's 14
-transients of 8.5 ns take about 14 (3 coarse and 11 fine points; before the fine points, 5 transients and
-about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
+Run time: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
+once beside other runs on 8 cores, two ngspice runs at a time each; processor time not read), of which the detector's 10 transients of 8.5 ns (3 coarse and 7 fine points)
+take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 960 s user, 2026-12-20, a
+loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
 specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
@@ -504,7 +504,7 @@ class Blocks:
 
     def detector(self, amp, pool):
         """Three phases 120 degrees apart; a sine fit puts the coarse zero; the fine points placed around it
-        (fit.FINE_OFFSETS: +-10 ps, 1.5 ps apart within +-6 ps), read as benches/cspd.sp reads its own
+        (fit.FINE_OFFSETS: -10 to +10 ps, 3 ps apart within +-6 ps), read as benches/cspd.sp reads its own
         (fit.lock_point): the offset, Kpd (least squares over +-3 ps around the zero) and kpd_min (the
         smallest slope between neighbouring fine points). The hold share is the fine points' hold
         interpolated at the zero, where the loop locks."""

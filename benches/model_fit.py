@@ -68,7 +68,7 @@ def read_results(text, names):
 # ---- detector
 
 # the fine points' offsets from the coarse zero: the same as benches/cspd.sp's FOFS
-FINE_OFFSETS = (-10e-12, -6e-12, -4.5e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12, 4.5e-12, 6e-12, 10e-12)
+FINE_OFFSETS = (-10e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 10e-12)
 WINDOW = 3e-12        # the least-squares slope's half window around the zero
 INSTANTS = 13         # instants 0.5 ps apart over the window
 

@@ -23,7 +23,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cspd.sp"
 FORMER = ROOT / "tests" / "cases" / "cspd_chord_former.sp"
 T_PS = 125.0
-FINE_PS = (-10.0, -6.0, -4.5, -3.0, -1.5, 0.0, 1.5, 3.0, 4.5, 6.0, 10.0)
+FINE_PS = (-10.0, -6.0, -3.0, 0.0, 3.0, 6.0, 10.0)
+NC = 8                # the deck's coarse points
 
 
 def section(name, text=None):
@@ -108,8 +109,8 @@ def expected(zero_ps, zc_ps, off_ps, s_below, s_above):
 
 # the two sides 2x apart, in both orders; the zero on a coarse point (0.001 ps past it, as at tt on
 # 2026-12-20) and between two
-ON_POINT = -52.0 + 6 * T_PS / 12 + 0.001
-BETWEEN = -52.0 + 6.5 * T_PS / 12
+ON_POINT = -52.0 + 4 * T_PS / NC + 0.001
+BETWEEN = -52.0 + 4.5 * T_PS / NC
 CASES = [(ON_POINT, 1.5, 3.0), (ON_POINT, 3.0, 1.5), (BETWEEN, 1.5, 3.0), (BETWEEN, 3.0, 1.5),
          (BETWEEN + 2.0, 2.0, 4.0), (ON_POINT - 0.002, 3.0, 1.5)]
 
@@ -117,9 +118,9 @@ CASES = [(ON_POINT, 1.5, 3.0), (ON_POINT, 3.0, 1.5), (BETWEEN, 1.5, 3.0), (BETWE
 @pytest.mark.parametrize("zero_ps, s_below, s_above", CASES)
 def test_two_sided_curve_reads_its_middle_slope(tmp_path, zero_ps, s_below, s_above):
     got = run_sweep(tmp_path, zero_ps, s_below, s_above)
-    assert got["nz"] == 1 and got["nzf"] == 1 and got["nbad"] == 0 and got["nrun"] == 12 + len(FINE_PS)
+    assert got["nz"] == 1 and got["nzf"] == 1 and got["nbad"] == 0 and got["nrun"] == NC + len(FINE_PS)
     assert got["n"] == 13
-    assert got["offset"] == pytest.approx(zero_ps, abs=0.3)     # a kink between two fine points: their chord
+    assert got["offset"] == pytest.approx(zero_ps, abs=0.5)     # a kink between two fine points 3 ps apart: their chord
     lsq, smallest = expected(zero_ps, got["zc"], got["offset"], s_below, s_above)
     assert got["kpd"] == pytest.approx(lsq, rel=1e-4)
     assert got["kpd_min"] == pytest.approx(smallest, rel=1e-4)
@@ -150,16 +151,16 @@ def test_scale_and_swapped_sign(tmp_path):
 
 def test_no_zero_gives_no_reading(tmp_path):
     got = run_sweep(tmp_path, 9.0, 0.0, 0.0)          # a flat curve: v = 0 everywhere, no rising crossing
-    assert got["nz"] != 1 and got["nrun"] == 12       # the fine points are not run
+    assert got["nz"] != 1 and got["nrun"] == NC       # the fine points are not run
 
 
 def test_worst_hbt_voltage_and_its_device_either_order(tmp_path):
-    a = {3: {"vce": {2: 1.71}}, 15: {"vce": {6: 1.64}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
-    b = {3: {"vce": {6: 1.64}}, 15: {"vce": {2: 1.71}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
+    a = {3: {"vce": {2: 1.71}}, 12: {"vce": {6: 1.64}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
+    b = {3: {"vce": {6: 1.64}}, 12: {"vce": {2: 1.71}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
     for hbt in (a, b):
         got = run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=hbt)
         assert got["worst"] == (1.71, "qdp", 1.3, "qn", 0.69, "qn")
-    c = {3: {"vce": {6: 1.71}}, 15: {"vce": {2: 1.64}}}
+    c = {3: {"vce": {6: 1.71}}, 12: {"vce": {2: 1.64}}}
     assert run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=c)["worst"][:2] == (1.71, "qd2")
 
 

@@ -81,14 +81,14 @@ def test_lock_point_of_a_sine():
 @pytest.mark.parametrize("shift", [0.0, 0.001e-12, -0.001e-12, 0.75e-12, 1.9e-12])
 def test_lock_point_two_sided_both_orders(s_below, s_above, shift):
     """Fine points placed around a coarse zero that lies `shift` off the true one (on a point, 0.001 ps
-    either side of it, between two): the figure is the two sides' mean within 5 %, not one side; the
-    smallest local slope is the lower side. (A kink between two fine points moves the interpolated zero
-    by up to 0.25 ps, and the window with it: up to 4 % under the mean.)"""
+    either side of it, between two): the figure is the two sides' mean within 10 %, not one side (33 % off); the
+    smallest local slope is the lower side. (A kink inside a segment between two fine points 3 ps apart moves
+    the interpolated zero by up to 0.6 ps and reads up to 8 % under the mean: the segment's chord.)"""
     dts = np.array(fit.FINE_OFFSETS) - shift
     v = [two_sided(d, s_below, s_above) for d in dts]
     offset, kpd, kpd_min = fit.lock_point(dts, v)
-    assert offset == pytest.approx(0.0, abs=0.3e-12)
-    assert kpd == pytest.approx((s_below + s_above) / 2, rel=0.05)
+    assert offset == pytest.approx(0.0, abs=0.6e-12)
+    assert kpd == pytest.approx((s_below + s_above) / 2, rel=0.10)
     assert 0.85 * min(s_below, s_above) < kpd_min <= min(s_below, s_above)     # the sine bends 12 % by 10 ps
     # the figure moves continuously with the zero: 0.002 ps of shift moves it by under 0.1 %
     _, k2, _ = fit.lock_point(dts + 0.002e-12, v)

@@ -372,3 +372,30 @@ signoff run signoff/ebsc_sampler.toml -j 2`, tree of commit 15751ac, 2026-12-20 
 (worst slow), detector_gain_drawn 1.704 / 2.378 / 2.798 mV/ps at slow / tt / fast (worst slow; at least
 1.5), detector_offset_drawn 10.40-11.79 ps (quoted); the layout fault tests/faults/cspd_tail_unit_short.patch
 caught by lvs:cspd.
+
+## The lock-point sweep made cheaper: 8 coarse and 7 fine points
+
+What: the sweep of 12 coarse and 11 fine points (above) cost about 1.6x the former one in the detector
+bench, and the model bench's detector deck, which reads the same fine points, went from 5 to 14 transients
+of 8.5 ns (16 minutes of processor time at tt, ratio 32, against about 5). The model bench runs at six
+points in the spec stage, three more in `agreement` and six more under the loop filter's C1 fault, so the
+CI as a whole would have grown by over 100 processor-minutes, outside its 30-minute aim on 8 cores.
+
+Fix: 8 coarse points 45 degrees apart in the detector bench (the model bench keeps its 3-phase sine fit),
+and 7 fine points at the coarse zero plus -10, -6, -3, 0, 3, 6 and 10 ps in both benches
+(model_fit.FINE_OFFSETS, `fofs` in benches/cspd.sp): 3 ps apart over the +-3 ps of the gain's window, to
++-10 ps for kpd_min. With 8 coarse points the coarse zero can fall between the last point and the first
+(the period's wrap), which the deck's pair test skipped (it took a pair only where dt rose): the wrap pair
+is now taken with the upper point one period on, and the lock point is wrapped back into [-T/2, T/2) after
+the reading. The tests follow the deck (its sweep is cut from it): a kink inside a 3 ps segment moves the
+interpolated zero by up to 0.6 ps (0.3 with 1.5 ps) and reads up to 8 % under the two sides' mean; the
+former chord reads 33 % off it, which the tests still catch.
+
+Figures (`signoff sim signoff/ebsampleclock.toml cspd --corner C --samples 0 -j 1 --out build/sim-cspd-C`,
+working tree of 2026-12-20 11:50 UTC, the drawn pulse generator and detector extracted), against the
+11-point reading above: kpd 2.373 / 1.699 / 2.769 mV/ps at tt / slow / fast (2.378 / 1.704 / 2.798:
+-0.2, -0.3, -1.0 %), kpd_min 1.726 / 1.314 / 1.324 (1.724 / 1.344 / 1.324), offset 11.79 / 10.40 /
+10.76 ps (11.79 / 10.40 / 10.77); worst VCE 1.665 / 1.632 / 1.713 V, each at the dump cascode Qdp. The
+bench took 6.6 minutes of run time at tt on a machine loaded to 11 runs on 8 cores. The model bench's
+detector deck (same day, `signoff sim ... model --corner C --at ratio=R`): kpd 2.747 mV/ps at tt ratio 32
+(2.752 with 11 points) and 1.885 at slow ratio 31 (1.890); bandwidth 7.07 and 3.83 MHz (7.08, 3.84).

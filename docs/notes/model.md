@@ -671,3 +671,24 @@ off ref4 at tt, ratio 32, and the helper's pull-in of those (0.35-0.65 us in the
 - Left: row bandwidth at slow 31 (3.84 MHz); the relock figure's steps (above); the two benches' Kpd differ
   by their decks (above), which the detector bench's header and this bench's docstring state; agreement
   (section 17) was not rerun with the new Kpd.
+
+### 18b. The same reading on 7 fine points
+
+The detector deck's 11 fine points made the model bench about three times as long (14 transients of 8.5
+ns), and it runs 15 times in a CI run (six points, three in `agreement`, six under the C1 fault). The fine
+points are now -10, -6, -3, 0, 3, 6 and 10 ps from the coarse zero, as in the detector bench
+(docs/notes/cspd.md, last section): 10 transients. The six points (`signoff sim signoff/ebsampleclock.toml
+model --corner C --at ratio=R -j 1 --out build/sim-model-CR`, working tree of 2026-12-20 11:50-12:16 UTC,
+about 8 minutes of run time each with other runs on the machine), against section 18's 11-point figures:
+
+| point | bandwidth MHz | phase margin deg | jitter ps | cold start us | relock us | Kpd mV/ps | kpd_min |
+|---|---|---|---|---|---|---|---|
+| tt 32 | 7.065 (7.082) | 71.45 | 0.1225 | 22.50 | 2.464 | 2.747 (2.752) | 2.03 |
+| tt 31 | 6.102 (6.120) | 72.50 | 0.1326 | 23.18 | 2.464 | 2.612 (2.618) | 1.97 |
+| slow 32 | 4.160 (4.169) | 74.63 | 0.1589 | 23.06 | 2.352 | 1.934 (1.937) | 1.51 |
+| slow 31 | 3.830 (3.842) | 74.95 | 0.1669 | 23.33 | 2.720 | 1.885 (1.890) | 1.45 |
+| fast 32 | 6.741 (6.852) | 71.88 | 0.1155 | 23.07 | 2.608 | 2.877 (2.916) | 1.46 |
+| fast 31 | 5.835 (5.881) | 72.65 | 0.1247 | 23.15 | 3.584 | 2.752 (2.770) | 1.28 |
+
+Kpd moves by 0.2-1.3 % and the bandwidth by 0.2-1.6 %. The relock figure at fast, ratio 31, moved from
+3.776 to 3.584 us with a 0.65 % change of Kpd: the step of section 18 (cause not traced; a guess there).
