@@ -97,12 +97,12 @@ flow:
 loop-long: netlists setup
 	LOOP_TSTOP_NS=400 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
 
-# The closed loop with the spectrum read at two step sizes (200 and 400 steps per VCO cycle in adjacent
-# settled windows): how far halving the step moves the reference spur, for the record (SPUR_CORNER, slow
-# by default, where the row is held).
-SPUR_CORNER ?= slow
-loop-spur-check: netlists setup
-	LOOP_SPUR_HALVING=1 signoff sim $(CONFIG) loop --corner $(SPUR_CORNER) --at ratio=32 --out build/sim-loop-spur
+# The reference spur's convergence run: the closed loop at slow, ratio 32 (where the row is held) at 100 steps per
+# VCO cycle from start to end, half the sign-off run's step, read as that run reads it; not in CI (about 50
+# minutes of one core). Its output is kept in build/loop-spur-check-TIME.log, a failed run's too.
+loop-spur-check: netlists layout setup
+	set -o pipefail; LOOP_STEPS_PER_CYCLE=100 signoff sim $(CONFIG) loop --corner slow --at ratio=32 -j 1 \
+	    --out build/sim-loop-slow-100 2>&1 | tee build/loop-spur-check-$$(date -u +%Y%m%dT%H%M).log
 
 # The closed loop at tt from the state that a 1 ms standby and the logic's ALIGN leave (LOOP_START=relock:
 # band held, vctrl drooped by the standby leakage measured in the run, div on ref4), for the record; not in CI.

@@ -1,26 +1,80 @@
 #!/usr/bin/env python3
 """The closed-loop bench: ebsampleclock's whole analog loop as transistors, locking from a preset.
 
+Run time and step: about 25 minutes of one core at 50 steps per VCO cycle (24.0 processor-minutes at fast,
+ratio 32, 2026-12-20; the closed-loop run about 15-19 of them, the tank, holdover and timing runs the rest).
+Every ngspice run of the bench takes at most 1/STEPS_PER_CYCLE of the VCO period as its step, from start to
+end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (make loop-spur-check, about twice
+the time; not in CI). No window of a run takes another step.
+
 It runs benches/loop.sp with signoff's header ($SIGNOFF_HEADER: models, corner, .param vdd and vcc) and
-the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
+the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR, at the ratio that $SIGNOFF_RATIO gives (else
+$EBSC_RATIO_DEFAULT, which the sign-off configuration sets on the bench's command line for the rows that
+name no ratio; neither set exits: bench_ratio()):
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
-   voltage of that frequency from the local slope (the code and voltage that the logic's band search and
-   the helper would leave);
-2. short holdover runs of the whole loop deck (HOLDOVER_S) that move that control voltage by the tank
-   runs' Kvco until the loop deck's own frequency lies within PRESET_PPM of the target (the tank deck
-   runs about 700 ppm off the loop deck at tt);
+   voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
+   band search and the helper would leave);
+2. short holdover runs of the whole loop deck (HOLDOVER_S) that move that control voltage until the loop
+   deck's own frequency lies within PRESET_PPM of the target, at most PRESET_TRIES of them: the first step by
+   the tank runs' Kvco, every later one by the secant of the loop deck's own last two holdover points
+   (correct_preset; the tank deck runs 700-900 ppm off the loop deck);
 3. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
    preset, TIMING_S long, that reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
-   the sampling pulse at the detector);
+   the sampling pulse at the detector). Where its holdover frequency (the preset's error) lies more than
+   PRESET_BOUND_PPM off the target, the bench prints the preset's figures and fails here;
 4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
-   Its step is 1/50 of the VCO period. At the slow corner, where the row ref_spur is held, the spectrum
-   is read over the last SPUR_CYCLES reference cycles at that step (ref_spur_steps_per_cycle); elsewhere
-   ref_spur_dbc is not printed. The halving check (LOOP_SPUR_HALVING) runs those cycles at 200 and 400
-   steps per cycle instead (breakpoints of a dummy PWL source force the finer step there alone).
+
+Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
+  ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
+  kvco_mhz_per_v             the tank runs' chord over 0.45-0.75 V (the preset's first step only);
+  tank_preset_error_ppm      the loop deck's holdover frequency at the tank runs' preset, against the target;
+  preset_corrections         holdover runs after the first;
+  preset_error_ppm           the timing run's holdover frequency (second half) at the final preset, signed;
+  preset_bound_ppm           PRESET_BOUND_PPM;
+  start_error_ps             abs(phase of the VCO edge against the sampling instant at the first reference
+                             cycle minus the same at the last), the phase record unwrapped;
+  freq_error_ppm             abs(f_out / (ratio x 250 MHz) - 1) x 1e6, f_out from interpolated crossings of the
+                             differential output spanning exactly the last 16 reference cycles;
+  freq_error_signed_mKns_ppm the same, signed, over the 16 reference cycles that end K ns before the run's
+                             end (K = 0, 16, 32, 48): whether the last window reads a settled loop;
+  power_mw                   average power from VCC and VDD over the last window;
+  REF_spur_timing_dbc        (REF = ref4, ref2, ref: 62.5, 125, 250 MHz offset) the sideband at carrier +- that
+                             offset from the timing of the output's rising crossings over the last
+                             SPUR_REF_CYCLES reference cycles (measure.timing_sidebands_dbc: deviation from a
+                             uniform clock at the measured carrier, a cubic trend and the three tones fitted
+                             together; 20 log10(pi f_carrier dt)); the phase modulation's sideband, equal on
+                             both sides; a carrier offset does not enter it;
+  REF_spur_dt_fs             that tone's peak timing deviation;
+  REF_vctrl_ripple_uv        the peak of vctrl's component at that offset over the same window (trend removed);
+  REF_spur_vctrl_dbc         the cross-check: that ripple times kvco_loop_mhz_per_v as frequency modulation,
+                             20 log10(kvco v / (2 f_offset));
+  kvco_loop_mhz_per_v        the oscillator's gain where the loop works: the slope of the output frequency
+                             against mean vctrl per reference cycle over the closed-loop run
+                             (measure.kvco_regression), kvco_loop_vctrl_span_mv the span of vctrl it covers;
+  ref_spur_dbc, ref4_spur_dbc  at slow, where the rows ref_spur and ref4_spur are held: the specification's
+                             loop.ref_spur_dbc and loop.ref4_spur_dbc (ref and ref4 timing readings) where the
+                             run's step is shown converged (SPUR_CONVERGED); at another step the same readings as
+                             ref_spur_reading_dbc, ref4_spur_reading_dbc, which no row judges; ref2_spur_dbc, and
+                             ref_spur_steps_per_cycle;
+  spur_window_ns, f_carrier_spur_window_ghz   the spur window and the carrier measured over it;
+  f_out_ghz                  f_out over the last window;
+  start_phase_ps, end_phase_ps   the unwrapped phase at the first and the last sampling instant;
+  end_phase_wrapped_ps       the last, wrapped to +-half a VCO period;
+  cycle_slips                whole VCO periods the unwrapped phase moved through (measure.cycle_slips); the
+                             bench prints every figure and then fails where it is not 0;
+  phase_drift_last16_ps      the phase's change over the last 16 sampling instants;
+  vctrl_end_v, dz_end_v      means over the last window; up_pulses_last16, dn_pulses_last16 the helper's pulses;
+  ref_delay_ns, tstop_ns     the reference's first edge and the run's length;
+  op_stage_worst             the last operating-point stage that served (below);
+  bench_minutes, bench_cpu_minutes   the bench's run time, and its processor time with its ngspice runs (the run
+                             time on one idle core).
+
+`python3 benches/loop.py --reread RUN_FOLDER` computes the closed-loop figures again from a saved run folder
+(reread()), with the reading of the bench that made it for the record (ref_spur_rect_nominal_dbc).
 
 LOOP_START=relock (make loop-relock, not in CI) starts the closed-loop run from the state that a standby of
 1 ms (standby.STANDBY_MS) and the logic's ALIGN leave instead (relock_droop, relock_figures): the band held, vctrl drooped from the preset by the
@@ -38,10 +92,8 @@ detector's reset level held by bench resistors in that run alone, POWERUP_HOLDS)
 force the run's initial solution; it prints op_stage_worst, the last stage that served (4: the power-up;
 docs/notes/loop_operating_point.md).
 
-It prints (figures loop.*): start_error_ps, freq_error_ppm, power_mw, ref_spur_dbc, and more for the
-record, among them bench_minutes, the bench's own run time, and bench_cpu_minutes, its processor time with its
-ngspice runs (the run time on one idle core). Every figure is computed from what ngspice
-wrote in this run; a failed simulation or a missing or garbled waveform exits non-zero.
+Every figure is computed from what ngspice wrote in this run; a failed simulation (run_failure()) or a
+missing or garbled waveform exits non-zero.
 """
 
 import os
@@ -77,14 +129,31 @@ TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling 
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
 HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)
 PRESET_PPM = 20.0        # the holdover frequency error the preset is corrected to
-PRESET_TRIES = 2         # at most this many more timing runs for the correction
-STEPS_PER_CYCLE = 50     # traps.md: 50 steps per cycle where a frequency is read
-SPUR_STEPS = 200         # and 200 where a spectrum is read
-SPUR_CYCLES = 2          # reference cycles at the end of the run where the spectrum is read
-# LOOP_SPUR_HALVING=1 (make loop-spur-check, not in CI; at any corner): the SPUR_CYCLES before that window run at
-# SPUR_STEPS too and the window itself at twice SPUR_STEPS, so that the spur read at the two step sizes
-# (ref_spur_200_dbc before, ref_spur_dbc in the last cycles) shows how far halving the step moves it.
-SPUR_HALVING = os.environ.get("LOOP_SPUR_HALVING") == "1"
+PRESET_TRIES = 3         # at most this many more holdover runs for the correction
+# The preset's error (the timing run's holdover frequency) that the closed-loop run may start from: the model's
+# settling figures (model/settle.py, START_PPM; docs/notes/model.md section 8) hold starts of up to 50 ppm, and
+# settle under 10 ppm within 216 ns at slow, the slowest corner, in a 250 ns run. Further off, the bench fails
+# before the closed-loop run.
+PRESET_BOUND_PPM = 50.0
+# The time step of every run, at most 1/STEPS_PER_CYCLE of the VCO period from start to end (LOOP_STEPS_PER_CYCLE,
+# default 50; the convergence run of the spectrum takes 100).
+STEPS_PER_CYCLE = int(os.environ.get("LOOP_STEPS_PER_CYCLE", "50"))   # the specification's known traps: 50 for a frequency
+if STEPS_PER_CYCLE < 20:
+    sys.exit(f"loop.py: LOOP_STEPS_PER_CYCLE={STEPS_PER_CYCLE} is under 20 steps per VCO cycle")
+# The sidebands: read from the timing of the output's rising crossings (measure.timing_sidebands_dbc) over the
+# last SPUR_REF_CYCLES reference cycles (128 ns: 8 whole cycles of 62.5 MHz, 16 of 125 MHz, 32 of 250 MHz),
+# with a cubic trend (the loop's settling tail) fitted beside the three tones.
+SPUR_REF_CYCLES = 32
+SPUR_OFFSETS = {"ref4": F_REF / 4, "ref2": F_REF / 2, "ref": F_REF}
+SPUR_TREND_DEGREE = 3
+# Steps per VCO cycle at which the spur reading is shown converged (a run at half the step moves it by less than
+# 1 dB: the specification's definition of loop.ref_spur_dbc), with the record that shows it. At any other step the
+# bench prints the same reading as ref_spur_reading_dbc and ref4_spur_reading_dbc, which no row judges.
+SPUR_CONVERGED = {}
+# The frequency error is printed, signed, over FREQ_WINDOWS windows of 16 reference cycles ending FREQ_WINDOW_STEP
+# apart, the last at the run's end (the row's figure, freq_error_ppm, is the last window's, unsigned).
+FREQ_WINDOWS = 4
+FREQ_WINDOW_STEP = 16e-9
 # LOOP_START=relock (make loop-relock): the closed-loop run starts from the state that a 1 ms standby and the
 # logic's ALIGN leave (see the module's docstring). RELOCK_START_PS: the VCO edge that far from the
 # first sampling instant, about 50 ps from the detector's lock point (13-16 ps late), 40 % of the VCO period:
@@ -102,13 +171,30 @@ OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no con
                        r"|source stepping failed|singular matrix|timestep too small)")
 
 
+def solved(text):
+    """Whether an ngspice log shows a solution: an initial transient solution, or data rows written."""
+    return "Initial Transient Solution" in text or bool(re.search(r"No\. of Data Rows : [1-9]", text))
+
+
 def op_failure(text):
     """Whether a failed ngspice run's log shows an operating-point failure, after which the next stage may
     try. A loop-deck run holds two transients (the one-step op write, then the run), so the first's "Initial
     Transient Solution" does not show that the second's op was found: a transient op failure or trouble at
     its initial timepoint is one either way."""
     return ("out of memory" in text or bool(TRAN_OP_FAILED.search(text))
-            or (bool(OP_FAILED.search(text)) and "Initial Transient Solution" not in text))
+            or (bool(OP_FAILED.search(text)) and not solved(text)))
+
+
+def run_failure(text, returncode):
+    """The failure rule of every ngspice run of the closed-loop benches (this one, benches/standby.py,
+    benches/power.py): None where the run succeeded, else (its first error lines, whether it failed at its
+    operating point). An error line, a step too small, an abort or running out of memory fail the run;
+    "singular matrix" (a warning of ngspice's gmin stepping) fails it only where no solution followed."""
+    pattern = r"(?i)^\s*error|timestep too small|aborted|out of memory" + ("" if solved(text) else "|singular matrix")
+    bad = [line for line in text.split("\n") if re.search(pattern, line)]
+    if returncode == 0 and not bad:
+        return None
+    return bad[:3], op_failure(text)
 
 
 def read_last_point(path):
@@ -136,15 +222,6 @@ def node_voltages(path):
     names, values = read_last_point(path)
     return {n[2:-1] if n.startswith("v(") else n: v for n, v in zip(names, values)
             if "#" not in n and not n.startswith("i(") and n != "time"}
-
-
-def fine_window(t0, t1, step, name="fine"):
-    """A dummy PWL source whose breakpoints, `step` apart over [t0, t1], hold ngspice's time step to
-    about `step` there (half the spacing: ngspice cuts the step after each breakpoint; measured on an
-    8 GHz tank, breakpoints 1.25 ps apart gave a largest step of 0.66 ps)."""
-    n = int(round((t1 - t0) / (2 * step)))
-    points = " ".join(f"{t0 + k * 2 * step:.7e} {1e-3 * (k % 2)}" for k in range(n + 1))
-    return [f"v{name} {name} 0 PWL(0 0 {points})", f"r{name} {name} 0 1k"]
 
 
 STAGES = ("plain", "guided", "sparse", "aided", "powerup")   # the operating point's stages (Bench.run)
@@ -262,6 +339,23 @@ def env(name):
     return value
 
 
+def bench_ratio(who):
+    """The sampling ratio of this run: $SIGNOFF_RATIO, which signoff sets for a row with an `at` on ratio, else
+    $EBSC_RATIO_DEFAULT, which the sign-off configuration's command line of the bench sets for the rows that name
+    no ratio (the 8.0 GHz mode, 32); neither set, or a ratio other than 31 or 32, exits."""
+    for name in ("SIGNOFF_RATIO", "EBSC_RATIO_DEFAULT"):
+        text = os.environ.get(name)
+        if text:
+            try:
+                ratio = float(text)
+            except ValueError:
+                sys.exit(f"{who}: ${name} = {text!r} is not a number")
+            if ratio not in (31.0, 32.0):
+                sys.exit(f"{who}: ${name} = {text} is neither 31 nor 32")
+            return int(ratio)
+    sys.exit(f"{who}: neither $SIGNOFF_RATIO nor $EBSC_RATIO_DEFAULT is set: no sampling ratio")
+
+
 class SimulationFailed(RuntimeError):
     """An ngspice run that failed; `op` tells whether it failed at its operating point."""
 
@@ -276,9 +370,7 @@ class Bench:
         self.header = Path(env("SIGNOFF_HEADER"))
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
-        self.ratio = int(float(os.environ.get("SIGNOFF_RATIO", "32")))
-        if self.ratio not in (31, 32):
-            sys.exit(f"loop.py: ratio {self.ratio} is neither 31 nor 32")
+        self.ratio = bench_ratio("loop.py")
         self.f_target = self.ratio * F_REF
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
@@ -393,7 +485,7 @@ class Bench:
                  f'.include "{self.header}"', f'.include "{self.netlist}"',
                  self.decks[deck].split("\n", 1)[1], *extra]
         lines += [f".param {key}={value}" for key, value in params.items()]
-        # KLU: about 14 % faster on this loop (traps.md). ngspice 45 with KLU aborts ("doAnalyses: out of
+        # KLU: about 14 % faster on this loop (the specification's known traps, ngspice). ngspice 45 with KLU aborts ("doAnalyses: out of
         # memory") on a .nodeset that sits on a node that only OSDI devices touch, so guided runs set
         # guesses only on nodes that a built-in device touches (safe_nodes).
         lines += [f".options method={method}{' klu' if klu else ''} {options}".rstrip(), ".control",
@@ -403,14 +495,10 @@ class Bench:
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
-        text = log.read_text(errors="replace")
-        solved = "Initial Transient Solution" in text or bool(re.search(r"No\. of Data Rows : [1-9]", text))
-        # "singular matrix" warnings of ngspice's gmin stepping are failures only where no solution followed
-        pattern = r"(?i)^\s*error|timestep too small|aborted|out of memory" + ("" if solved else "|singular matrix")
-        bad = [line for line in text.split("\n") if re.search(pattern, line)]
-        if done.returncode != 0 or bad:
-            op = op_failure(text)
-            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}", op)
+        failure = run_failure(log.read_text(errors="replace"), done.returncode)
+        if failure:
+            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {failure[0]}; see {log}",
+                                   failure[1])
 
     def reusable(self, deck, params):
         """Guesses for the guided stage that need no op of their own: for the loop deck at the band code of
@@ -570,29 +658,44 @@ class Bench:
         return measure.frequency(t, v["v(xana.lp)"] - v["v(xana.ln)"], HOLDOVER_S / 2, HOLDOVER_S)
 
     def correct_preset(self, band, vinit, kvco, f_hold):
-        """The tank deck holds the detector in reset and ends the dividers in estimated loads, so its
-        control voltage leaves the whole loop deck's holdover frequency off the target (-702 ppm at tt in
-        the sign-off run of 2026-12-19, docs/notes/loop_lock.md). The preset is moved by the tank runs'
-        Kvco until the loop deck's holdover frequency (holdover()) lies within PRESET_PPM of the target,
-        with at most PRESET_TRIES more holdover runs. Returns (vinit, f_hold, number of corrections)."""
-        tries = 0
-        while abs(f_hold / self.f_target - 1) > PRESET_PPM * 1e-6 and tries < PRESET_TRIES:
-            vinit -= (f_hold - self.f_target) / kvco
+        """The tank deck holds the detector in reset and ends the dividers in estimated loads, so its control
+        voltage leaves the whole loop deck's holdover frequency off the target (-702 ppm at tt in the sign-off
+        run of 2026-12-19, -885 ppm at fast on the extracted blocks, docs/notes/loop_lock.md). The preset is
+        moved until the loop deck's holdover frequency (holdover()) lies within PRESET_PPM of the target, with
+        at most PRESET_TRIES more holdover runs: the first step by the tank runs' Kvco (kvco), every later one
+        by the secant of the loop deck's own last two holdover points (preset_step). Returns (vinit, f_hold,
+        number of corrections)."""
+        points = [(vinit, f_hold)]
+        while abs(points[-1][1] / self.f_target - 1) > PRESET_PPM * 1e-6 and len(points) <= PRESET_TRIES:
+            vinit = preset_step(points, kvco, self.f_target)
             if not 0.2 <= vinit <= 1.0:
                 raise measure.MeasureError(f"the corrected preset vctrl = {vinit:.3f} V lies outside 0.2 to 1.0 V")
-            f_hold = self.holdover(band, vinit)
-            tries += 1
-        return vinit, f_hold, tries
+            points.append((vinit, self.holdover(band, vinit)))
+        return points[-1][0], points[-1][1], len(points) - 1
+
+    def preset_sequence(self, start_ps=START_PS):
+        """The closed-loop run's start as every closed-loop bench takes it (this one, benches/power.py): the
+        tank runs' band and preset (preset()), the holdover correction on the loop deck (correct_preset()), the
+        timing run at the corrected preset (timing()) and the reference's delay (reference_delay()). Fails
+        where the timing run's holdover frequency, the preset's error, lies more than PRESET_BOUND_PPM off the
+        target. Returns a dict: band, vinit, kvco (the tank runs'), f_first (the first holdover), corrections,
+        edges (the timing run's), delay, preset_error_ppm."""
+        band, vinit, kvco = self.preset()
+        f_first = self.holdover(band, vinit)
+        vinit, _, corrections = self.correct_preset(band, vinit, kvco, f_first)
+        edges = self.timing(band, vinit)
+        error = (edges["f_hold"] / self.f_target - 1) * 1e6
+        start = {"band": band, "vinit": vinit, "kvco": kvco, "f_first": f_first, "corrections": corrections,
+                 "edges": edges, "delay": self.reference_delay(edges, start_ps), "preset_error_ppm": error}
+        if abs(error) > PRESET_BOUND_PPM:
+            raise PresetError(f"the preset's holdover frequency lies {error:+.1f} ppm off the target after "
+                              f"{corrections} corrections, further than the {PRESET_BOUND_PPM:g} ppm that the loop "
+                              f"settles from in the run (model/settle.py)", start)
+        return start
 
     def middles(self, t, samp):
-        """Middles of the sampling pulses (midpoints of their VDD/2 crossings): the reference sampling instants."""
-        half = self.vdd / 2
-        rise, fall = measure.crossings(t, samp, half, "rise"), measure.crossings(t, samp, half, "fall")
-        if not len(rise):
-            raise measure.MeasureError("the sampling pulse never rises")
-        fall = fall[fall > rise[0]]
-        n = min(len(rise), len(fall))
-        return (rise[:n] + fall[:n]) / 2
+        """Middles of the sampling pulses: sampling_middles() at this corner's VDD."""
+        return sampling_middles(t, samp, self.vdd)
 
     def reference_delay(self, edges, start_ps=START_PS):
         """The reference's first edge in the closed-loop run: shifted from the timing run's so that a ref4
@@ -613,62 +716,134 @@ class Bench:
 
     # ---- the closed-loop run
 
-    def closed_loop(self, band, vinit, delay, first_ref4, tstop=None, fine=True):
-        """The closed-loop run; returns (t, {vector: v}). first_ref4 is the first ref4 edge's time after
-        the reference's first edge (from the timing run): the pump is enabled 2 ns after it."""
+    def closed_loop(self, band, vinit, delay, first_ref4, tstop=None, fine=False):
+        """The closed-loop run, at one constant step (1/STEPS_PER_CYCLE of the VCO period) from start to end;
+        returns (t, {vector: v}). first_ref4 is the first ref4 edge's time after the reference's first edge
+        (from the timing run): the pump is enabled 2 ns after it. fine must be False: a finer step inside the
+        run is a frequency step of the trap-integrated tank that the loop does not absorb in the run (the
+        specification's known traps, ngspice), so no window of the run takes another step."""
+        if fine:
+            raise ValueError("closed_loop: a finer step inside the run is not taken (fine must be False)")
         tstop = TSTOP if tstop is None else tstop
-        vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
-                   "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)"]
+        vectors = list(LOOP_VECTORS)
         if RELOCK:
             vectors.append("v(ref4)")
-        window = SPUR_CYCLES / F_REF
-        step = 1.0 / (self.f_target * SPUR_STEPS)
-        if fine and SPUR_HALVING:
-            extra = fine_window(tstop - 2 * window, tstop - window, step) + fine_window(tstop - window, tstop, step / 2, "finer")
-        elif fine:
-            extra = fine_window(tstop - window, tstop, step)
-        else:
-            extra = []
-        return self.run("loop", tstop, vectors, extra=extra, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
+        return self.run("loop", tstop, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
                         otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
 
     def figures(self, t, v, delay):
-        period_ref = 1.0 / F_REF
-        period = 1.0 / self.f_target
-        middles = self.middles(t, v["v(xana.samp)"])
-        vco_edges = measure.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
-        phases = measure.edge_offsets(vco_edges, middles[middles < vco_edges[-1] - period], period)
-        start_error = abs(phases[0] - phases[-1]) * 1e12
-        t_end = t[-1]
-        t0 = t_end - 16 * period_ref
-        out = v["v(clk_p)"] - v["v(clk_n)"]
-        f_out = measure.frequency(t, out, t0, t_end)
-        freq_error = measure.freq_error_ppm(f_out, self.f_target)
-        power = measure.average_power_mw(t, [v["i(vcc)"], v["i(vdd)"]], [self.vcc, self.vdd], t0, t_end)
-        spur = measure.sideband_dbc(t, out, self.f_target, F_REF, t_end - SPUR_CYCLES * period_ref, t_end)
-        spur_before = measure.sideband_dbc(t, out, self.f_target, F_REF, t_end - 2 * SPUR_CYCLES * period_ref,
-                                           t_end - SPUR_CYCLES * period_ref)
-        settled = t > t0
-        values = {
-            "start_error_ps": start_error,
-            "freq_error_ppm": freq_error,
-            "power_mw": power,
-            "ref_spur_dbc": spur,
-            "ref_spur_200_dbc": spur_before,
-            "ref_spur_step_delta_db": spur - spur_before,
-            "f_out_ghz": f_out / 1e9,
-            "start_phase_ps": phases[0] * 1e12,
-            "end_phase_ps": phases[-1] * 1e12,
-            "phase_drift_last16_ps": (phases[-1] - phases[-17]) * 1e12 if len(phases) > 17 else float("nan"),
-            "vctrl_end_v": float(np.mean(v["v(xana.vctrl)"][settled])),
-            "dz_end_v": float(np.mean(v["v(dz)"][settled])),
-            "ref_delay_ns": delay * 1e9,
-        }
-        for pump in ("up", "dn"):
-            name = f"v(xana.{pump})"
-            if name in v:      # helper pulses over the last 16 reference cycles (0 when the dead zone holds)
-                values[f"{pump}_pulses_last16"] = float(len(measure.crossings(t[settled], v[name][settled], self.vdd / 2, "rise")))
+        """loop_figures() at this bench's target and supplies, and the reference's delay."""
+        values = loop_figures(t, v, self.f_target, self.vdd, self.vcc)
+        values["ref_delay_ns"] = delay * 1e9
         return values
+
+
+class PresetError(measure.MeasureError):
+    """A preset further off than the loop settles from; start holds the figures of the preset sequence."""
+
+    def __init__(self, message, start):
+        super().__init__(message)
+        self.start = start
+
+
+def preset_step(points, kvco, f_target):
+    """The next preset control voltage from the holdover points [(vctrl, f), ...] so far: by the secant of the
+    last two points where there are two (the loop deck's own Kvco there), else by kvco (the tank runs'); a secant
+    that does not rise falls back to kvco."""
+    v1, f1 = points[-1]
+    slope = kvco
+    if len(points) >= 2:
+        v0, f0 = points[-2]
+        if v1 != v0 and (f1 - f0) / (v1 - v0) > 0:
+            slope = (f1 - f0) / (v1 - v0)
+    if not slope > 0:
+        raise measure.MeasureError(f"Kvco {slope:g} Hz/V: the preset cannot be corrected")
+    return v1 - (f1 - f_target) / slope
+
+
+LOOP_VECTORS = ("v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(clk_p)", "v(clk_n)", "v(xana.vctrl)",
+                "v(dz)", "v(xana.up)", "v(xana.dn)", "i(vcc)", "i(vdd)")
+
+
+def sampling_middles(t, samp, vdd):
+    """Middles of the sampling pulses (midpoints of their VDD/2 crossings): the reference sampling instants."""
+    half = vdd / 2
+    rise, fall = measure.crossings(t, samp, half, "rise"), measure.crossings(t, samp, half, "fall")
+    if not len(rise):
+        raise measure.MeasureError("the sampling pulse never rises")
+    fall = fall[fall > rise[0]]
+    n = min(len(rise), len(fall))
+    return (rise[:n] + fall[:n]) / 2
+
+
+def loop_figures(t, v, f_target, vdd, vcc):
+    """The closed-loop run's figures (see the module's docstring for each definition), from its waveforms."""
+    period_ref = 1.0 / F_REF
+    period = 1.0 / f_target
+    middles = sampling_middles(t, v["v(xana.samp)"], vdd)
+    vco_edges = measure.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")
+    middles = middles[middles < vco_edges[-1] - period]
+    wrapped = measure.edge_offsets(vco_edges, middles, period)
+    slips, phases = measure.cycle_slips(wrapped, period)
+    t_end = t[-1]
+    t0 = t_end - 16 * period_ref
+    out = v["v(clk_p)"] - v["v(clk_n)"]
+    f_out = measure.frequency(t, out, t0, t_end)
+    settled = t > t0
+    values = {
+        "start_error_ps": abs(phases[0] - phases[-1]) * 1e12,
+        "freq_error_ppm": measure.freq_error_ppm(f_out, f_target),
+    }
+    for k in range(FREQ_WINDOWS):
+        end = t_end - k * FREQ_WINDOW_STEP
+        f_k = measure.frequency(t, out, end - 16 * period_ref, end)
+        values[f"freq_error_signed_m{k * FREQ_WINDOW_STEP * 1e9:.0f}ns_ppm"] = (f_k / f_target - 1) * 1e6
+    values["power_mw"] = measure.average_power_mw(t, [v["i(vcc)"], v["i(vdd)"]], [vcc, vdd], t0, t_end)
+    # The sidebands from the output's crossing timing, and the control voltage's tones over the same window
+    # times the oscillator's gain read in this run (kvco_regression: frequency against vctrl per reference cycle).
+    s0 = t_end - SPUR_REF_CYCLES * period_ref
+    sides, dts, f_carrier = measure.timing_sidebands_dbc(t, out, f_target, SPUR_OFFSETS.values(), s0, t_end,
+                                                         SPUR_TREND_DEGREE)
+    kvco, span = measure.kvco_regression(t, v["v(xana.vctrl)"], measure.crossings(t, out, 0.0, "rise"), middles)
+    ripple = measure.uniform_tone_amplitudes(t, v["v(xana.vctrl)"], SPUR_OFFSETS.values(), s0, t_end,
+                                             period / 2, SPUR_TREND_DEGREE)
+    for name, f in SPUR_OFFSETS.items():
+        values[f"{name}_spur_timing_dbc"] = sides[f]
+        values[f"{name}_spur_dt_fs"] = dts[f] * 1e15
+        values[f"{name}_vctrl_ripple_uv"] = ripple[f] * 1e6
+        values[f"{name}_spur_vctrl_dbc"] = measure.fm_sideband_dbc(kvco, ripple[f], f) if ripple[f] > 0 else -np.inf
+    values.update({
+        "kvco_loop_mhz_per_v": kvco / 1e6,
+        "kvco_loop_vctrl_span_mv": span * 1e3,
+        "spur_window_ns": SPUR_REF_CYCLES * period_ref * 1e9,
+        "f_carrier_spur_window_ghz": f_carrier / 1e9,
+        "f_out_ghz": f_out / 1e9,
+        "start_phase_ps": phases[0] * 1e12,
+        "end_phase_ps": phases[-1] * 1e12,
+        "end_phase_wrapped_ps": wrapped[-1] * 1e12,
+        "cycle_slips": float(slips),
+        "phase_drift_last16_ps": (phases[-1] - phases[-17]) * 1e12 if len(phases) > 17 else float("nan"),
+        "vctrl_end_v": float(np.mean(v["v(xana.vctrl)"][settled])),
+        "dz_end_v": float(np.mean(v["v(dz)"][settled])),
+    })
+    for pump in ("up", "dn"):
+        name = f"v(xana.{pump})"
+        if name in v:      # helper pulses over the last 16 reference cycles (0 when the dead zone holds)
+            values[f"{pump}_pulses_last16"] = float(len(measure.crossings(t[settled], v[name][settled], vdd / 2, "rise")))
+    return values
+
+
+def spur_names(values, steps, corner):
+    """The spur figures under their printed names: at the slow corner, where the rows ref_spur and ref4_spur are
+    held, ref_spur_dbc and ref4_spur_dbc (the specification's loop.ref_spur_dbc and loop.ref4_spur_dbc) where the
+    run's steps per cycle are shown converged (SPUR_CONVERGED), else ref_spur_reading_dbc and
+    ref4_spur_reading_dbc; the ref/2 sideband as ref2_spur_dbc (no row). At other corners none of the three
+    (the timing readings, *_spur_timing_dbc, are printed at every corner)."""
+    if corner != "slow":
+        return {}
+    tag = "" if steps in SPUR_CONVERGED else "_reading"
+    return {f"ref_spur{tag}_dbc": values["ref_spur_timing_dbc"], f"ref4_spur{tag}_dbc": values["ref4_spur_timing_dbc"],
+            "ref2_spur_dbc": values["ref2_spur_timing_dbc"], "ref_spur_steps_per_cycle": float(steps)}
 
 
 def relock_droop(band, vinit):
@@ -731,25 +906,53 @@ def relock_figures(bench, t, v, t_handover):
             "relock_phase_settled_ns": (middles[k] - t_handover) * 1e9, "relock_dz_low_cycles": float(np.sum(~high))}
 
 
+def print_start(bench, start):
+    """The preset sequence's figures (preset_sequence())."""
+    print(f"ratio = {bench.ratio}")
+    print(f"steps_per_cycle = {STEPS_PER_CYCLE}")
+    print(f"band = {start['band']}")
+    print(f"vinit_v = {start['vinit']:.5f}")
+    print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.2f}")
+    print(f"tank_preset_error_ppm = {(start['f_first'] / bench.f_target - 1) * 1e6:.2f}")
+    print(f"preset_corrections = {start['corrections']}")
+    print(f"preset_error_ppm = {start['preset_error_ppm']:.2f}")
+    print(f"preset_bound_ppm = {PRESET_BOUND_PPM:g}")
+    sys.stdout.flush()
+
+
+def print_cost(bench):
+    print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")
+    # The processor time of the bench and of every ngspice run it waited for (user and system): the run
+    # time on one idle core, where bench_minutes also holds the waits of a loaded machine.
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
+
+
 def main():
+    if sys.argv[1:2] == ["--reread"]:
+        if len(sys.argv) != 3:
+            sys.exit("usage: python3 benches/loop.py --reread RUN_FOLDER")
+        try:
+            values = reread(Path(sys.argv[2]))
+        except measure.MeasureError as error:
+            sys.exit(f"loop.py: {error}")
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        return
     bench = Bench()
     try:
-        band, vinit, kvco = bench.preset()
-        f_first = bench.holdover(band, vinit)
-        vinit, f_hold, corrections = bench.correct_preset(band, vinit, kvco, f_first)
-        edges = bench.timing(band, vinit)
-        delay = bench.reference_delay(edges, RELOCK_START_PS if RELOCK else START_PS)
+        try:
+            start = bench.preset_sequence(RELOCK_START_PS if RELOCK else START_PS)
+        except PresetError as error:
+            print_start(bench, error.start)
+            print_cost(bench)
+            sys.exit(f"loop.py: {error}")
+        band, vinit, edges, delay = start["band"], start["vinit"], start["edges"], start["delay"]
         vstart = vinit
         if RELOCK:
             droop, leak, c_vctrl = relock_droop(band, vinit)
             vstart = vinit - droop
-        # A finer step in a window at the run's end moves the trap-integrated tank's frequency by about
-        # 1200 ppm (the error goes as the step squared, traps.md), a frequency step that the loop has not
-        # absorbed by the run's end (docs/notes/loop_lock.md): the spectrum window runs only in the
-        # halving check (make loop-spur-check). The spur is printed where the row ref_spur is held, the
-        # slow corner, read at the run's own step, and its steps per cycle with it.
-        fine = SPUR_HALVING
-        t, v = bench.closed_loop(band, vstart, delay, edges["ref4"][0] - edges["tref"], fine=fine)
+        t, v = bench.closed_loop(band, vstart, delay, edges["ref4"][0] - edges["tref"])
         values = bench.figures(t, v, delay)
         if RELOCK:
             # the handover: cp_en rises (closed_loop: tcp = first ref4 edge + delay + 2 ns)
@@ -757,30 +960,63 @@ def main():
             values.update(relock_figures(bench, t, v, t_handover))
             values.update(relock_leak_pa=leak * 1e12, relock_c_vctrl_pf=c_vctrl * 1e12, relock_droop_mv=droop * 1e3,
                           relock_vstart_v=vstart, relock_start_ps=RELOCK_START_PS)
-        if os.environ.get("SIGNOFF_CORNER") == "slow" or fine:
-            values["ref_spur_steps_per_cycle"] = 2 * SPUR_STEPS if fine else STEPS_PER_CYCLE
-        else:
-            del values["ref_spur_dbc"]
-        if not SPUR_HALVING:
-            del values["ref_spur_200_dbc"], values["ref_spur_step_delta_db"]
+        values.update(spur_names(values, STEPS_PER_CYCLE, os.environ.get("SIGNOFF_CORNER")))
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
-    print(f"ratio = {bench.ratio}")
-    print(f"band = {band}")
-    print(f"vinit_v = {vinit:.5f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"tank_preset_error_ppm = {(f_first / bench.f_target - 1) * 1e6:.2f}")
-    print(f"preset_corrections = {corrections}")
-    print(f"preset_error_ppm = {(edges['f_hold'] / bench.f_target - 1) * 1e6:.2f}")
+    print_start(bench, start)
     print(f"tstop_ns = {TSTOP * 1e9:.1f}")
     print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"bench_minutes = {(time.time() - bench.started) / 60:.2f}")
-    # The processor time of the bench and of every ngspice run it waited for (user and system): the run
-    # time on one idle core, where bench_minutes also holds the waits of a loaded machine.
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
+    print_cost(bench)
+    if values["cycle_slips"]:
+        sys.exit(f"loop.py: the phase slipped {values['cycle_slips']:.0f} times in the run (a whole VCO period "
+                 f"against the reference): no lock")
+
+
+def header_param(text, name):
+    """The value of `.param NAME=number` in signoff's header; MeasureError where it is missing."""
+    found = re.findall(rf"(?mi)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not found:
+        raise measure.MeasureError(f"the header holds no .param {name}")
+    return float(found[-1])
+
+
+def reread(folder):
+    """The closed-loop run's figures computed again from a saved run folder (signoff's folder of one loop run:
+    header.spice, command.log, loop.sp and the run's waveforms loop.txt), with this file's reading: the ratio
+    from the header's .param ratio or the run's printed `ratio = N`, the supplies from the header, the steps per
+    cycle from the run's deck (tran TMAX). Also the reading that the bench took before (ref_spur_rect_nominal_dbc:
+    a rectangular DFT over the last two reference cycles at the nominal carrier, which leaks a carrier offset e
+    into the sidebands at about 20 log10(32 e)), for the record."""
+    folder = Path(folder)
+    try:
+        header = (folder / "header.spice").read_text()
+        deck = (folder / "loop.sp").read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{folder}: {error.strerror}: {error.filename}") from None
+    try:
+        ratio = header_param(header, "ratio")
+    except measure.MeasureError:
+        log = folder / "command.log"
+        said = re.findall(r"(?m)^ratio = (\d+)\s*$", log.read_text(errors="replace")) if log.exists() else []
+        if not said:
+            raise measure.MeasureError(f"{folder}: neither the header nor command.log gives the ratio") from None
+        ratio = float(said[-1])
+    f_target = int(round(ratio)) * F_REF
+    tran = re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck)
+    if not tran:
+        raise measure.MeasureError(f"{folder}/loop.sp: no tran line")
+    steps = 1.0 / (float(tran[-1][0]) * f_target)
+    t, columns = measure.read_table(folder / "loop.txt", len(LOOP_VECTORS))
+    v = dict(zip(LOOP_VECTORS, columns))
+    values = {"ratio": float(round(ratio)), "steps_per_cycle": steps}
+    values.update(loop_figures(t, v, f_target, header_param(header, "vdd"), header_param(header, "vcc")))
+    corner = re.findall(r"(?m)^\* (\w+)", header)
+    values.update(spur_names(values, int(round(steps)), corner[0] if corner else ""))
+    out = v["v(clk_p)"] - v["v(clk_n)"]
+    values["ref_spur_rect_nominal_dbc"] = measure.sideband_dbc(t, out, f_target, F_REF, t[-1] - 2 / F_REF, t[-1])
+    return values
 
 
 if __name__ == "__main__":

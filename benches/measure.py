@@ -302,3 +302,154 @@ def _window_bounds(t, t0, t1):
 def _dft_amplitude(t, v, f):
     """Amplitude of the component at f of uniformly sampled v (times t from the window's start)."""
     return 2.0 * abs(np.dot(v, np.exp(-2j * np.pi * f * t))) / len(v)
+
+
+# ---- sidebands from the output's crossing times
+
+def tone_fit(x, y, freqs, degree=3):
+    """Least-squares fit of y(x) by a polynomial of the given degree (the trend) plus a sine and a cosine at
+    each frequency in freqs (x in seconds). Returns {f: complex amplitude a + jb, where the tone is
+    a cos(2 pi f x) + b sin(2 pi f x)}; its magnitude is the tone's peak amplitude."""
+    x, y = _signal(x, y, "x")
+    freqs = [_finite(f, "frequency") for f in freqs]
+    if any(f <= 0 for f in freqs) or len(set(freqs)) != len(freqs):
+        raise MeasureError(f"frequencies must be positive and distinct, got {freqs}")
+    if not isinstance(degree, int) or degree < 0:
+        raise MeasureError(f"degree must be a non-negative integer, got {degree!r}")
+    columns = 1 + degree + 2 * len(freqs)
+    if len(x) < 2 * columns:
+        raise MeasureError(f"{len(x)} points for {columns} fitted terms")
+    u = (x - 0.5 * (x[0] + x[-1])) / (0.5 * (x[-1] - x[0]))      # the trend in -1..1: well conditioned
+    basis = [np.polynomial.legendre.legval(u, np.eye(degree + 1)[k]) for k in range(degree + 1)]
+    for f in freqs:
+        basis += [np.cos(2 * np.pi * f * x), np.sin(2 * np.pi * f * x)]
+    coef, _, rank, _ = np.linalg.lstsq(np.array(basis).T, y, rcond=None)
+    if rank < columns:
+        raise MeasureError(f"the fit of {columns} terms on {len(x)} points is rank {rank}")
+    return {f: complex(coef[degree + 1 + 2 * k], coef[degree + 2 + 2 * k]) for k, f in enumerate(freqs)}
+
+
+def crossing_timing(t, v, t0, t1, f_nominal, level=0.0):
+    """The rising crossings of v inside [t0, t1] and their timing against a uniform clock: returns (times,
+    deviations, f_measured), where deviations = times - (straight-line fit of time against crossing count)
+    and f_measured is 1 / the fitted period. Every period must lie within 20 % of 1 / f_nominal (a missed or
+    extra crossing would shift every later count)."""
+    t, v = _signal(t, v)
+    t0, t1 = _window_bounds(t, t0, t1)
+    f_nominal = _finite(f_nominal, "f_nominal")
+    if f_nominal <= 0:
+        raise MeasureError(f"f_nominal must be positive, got {f_nominal}")
+    tc = crossings(t, v, level, "rise")
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if len(tc) < 8:
+        raise MeasureError(f"{len(tc)} rising crossings in [{t0:g}, {t1:g}] s, need 8")
+    periods = np.diff(tc) * f_nominal
+    if np.any(np.abs(periods - 1) > 0.2):
+        k = int(np.flatnonzero(np.abs(periods - 1) > 0.2)[0])
+        raise MeasureError(f"crossing period {periods[k] / f_nominal:g} s at {tc[k]:g} s is not within 20 % "
+                           f"of 1 / {f_nominal:g} Hz: a missed or extra crossing")
+    n = np.arange(len(tc), dtype=float)
+    slope, intercept = np.polyfit(n, tc, 1)
+    return tc, tc - (intercept + slope * n), 1.0 / slope
+
+
+def pm_sideband_dbc(dt_peak, f_carrier):
+    """Each sideband, in dB against the carrier, of a carrier at f_carrier whose timing moves sinusoidally by
+    dt_peak (peak): phase deviation beta = 2 pi f_carrier dt_peak, sideband / carrier = J1(beta) / J0(beta),
+    which is beta / 2 = pi f_carrier dt_peak for a small deviation."""
+    dt_peak, f_carrier = _finite(dt_peak, "dt_peak"), _finite(f_carrier, "f_carrier")
+    if dt_peak <= 0 or f_carrier <= 0:
+        raise MeasureError(f"dt_peak {dt_peak:g} s and f_carrier {f_carrier:g} Hz must be positive")
+    beta = 2 * np.pi * f_carrier * dt_peak
+    if beta > 0.5:
+        raise MeasureError(f"phase deviation {beta:.3g} rad: not a small sideband")
+    return 20.0 * math.log10(beta / 2)
+
+
+def timing_sidebands_dbc(t, v, f_nominal, offsets, t0, t1, degree=3, level=0.0):
+    """The sidebands at carrier +- each offset, in dB against the carrier, read from the timing of v's rising
+    crossings of `level` inside [t0, t1] (no spectrum of the waveform, so a carrier that is off its nominal
+    frequency, a finite window and the simulation's uneven step do not leak into the sidebands): the crossings'
+    deviation from a uniform clock is fitted by a polynomial trend of `degree` (the loop's settling) plus a
+    sinusoid at each offset (tone_fit), and each sinusoid's peak timing deviation dt gives the sideband
+    20 log10(pi f_carrier dt) (pm_sideband_dbc), f_carrier the measured carrier. This is the phase modulation's
+    sideband (the two sides equal); amplitude modulation is not read. The window must span a whole number of
+    cycles of every offset (to 1 %). Returns ({offset: dBc}, {offset: dt in s}, f_carrier)."""
+    offsets = [_finite(f, "offset") for f in offsets]
+    span = _finite(t1, "t1") - _finite(t0, "t0")
+    for f in offsets:
+        cycles = span * f
+        if not 0 < f < f_nominal / 2 or abs(cycles - round(cycles)) > 0.01 or round(cycles) < 2:
+            raise MeasureError(f"window of {span:g} s holds {cycles:.4f} cycles of {f:g} Hz: need a whole number, 2 or more")
+    tc, dev, f_carrier = crossing_timing(t, v, t0, t1, f_nominal, level)
+    tones = tone_fit(tc, dev, offsets, degree)
+    dts = {f: abs(a) for f, a in tones.items()}
+    return {f: pm_sideband_dbc(dts[f], f_carrier) if dts[f] > 0 else -math.inf for f in offsets}, dts, f_carrier
+
+
+def uniform_tone_amplitudes(t, v, freqs, t0, t1, step, degree=3):
+    """Peak amplitudes of the components of v at freqs over [t0, t1], with a polynomial trend of `degree`
+    removed: v is resampled linearly onto a uniform grid of `step` (so that the simulation's uneven step does
+    not weight the fit) and fitted by tone_fit. Returns {f: amplitude}."""
+    tw, vw = window(t, v, t0, t1)
+    step = _finite(step, "step")
+    if step <= 0 or step > (t1 - t0) / 16:
+        raise MeasureError(f"resampling step {step:g} s for a window of {t1 - t0:g} s")
+    grid = np.arange(tw[0], tw[-1], step)
+    return {f: abs(a) for f, a in tone_fit(grid, np.interp(grid, tw, vw), freqs, degree).items()}
+
+
+def fm_sideband_dbc(kvco, v_peak, f_offset):
+    """Each sideband, in dB against the carrier, of an oscillator of gain kvco (Hz/V) whose control voltage
+    carries a tone of v_peak at f_offset: frequency deviation kvco v_peak, index beta = kvco v_peak / f_offset,
+    sideband beta / 2."""
+    kvco, v_peak, f_offset = (_finite(x, n) for x, n in ((kvco, "kvco"), (v_peak, "v_peak"), (f_offset, "f_offset")))
+    if kvco <= 0 or v_peak <= 0 or f_offset <= 0:
+        raise MeasureError(f"kvco {kvco:g}, v_peak {v_peak:g} and f_offset {f_offset:g} must be positive")
+    return 20.0 * math.log10(kvco * v_peak / f_offset / 2)
+
+
+def cycle_slips(phases, period):
+    """Cycle slips in a record of phases wrapped to (-period/2, period/2] (edge_offsets at successive sampling
+    instants): the record unwrapped (each step taken as the one within half a period), then the number of times
+    that round((unwrapped - its last value) / period) changes from one instant to the next. A lock that
+    settles within half a period of its end phase counts 0; a slip of one whole period counts 1 (2 for a slip
+    and its return). Returns (slips, unwrapped phases)."""
+    period = _finite(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    phases = _vector(phases, "phases")
+    if len(phases) < 2:
+        raise MeasureError(f"{len(phases)} phases: need 2")
+    if np.any(np.abs(phases) > period / 2 * (1 + 1e-9)):
+        raise MeasureError("a phase lies outside half a period: not a wrapped record")
+    unwrapped = np.unwrap(phases * 2 * np.pi / period) * period / (2 * np.pi)
+    cycle = np.round((unwrapped - unwrapped[-1]) / period)
+    return int(np.count_nonzero(np.diff(cycle))), unwrapped
+
+
+KVCO_MIN_SPAN_V = 1e-3     # kvco_regression: the least span of the control voltage that gives a slope
+
+
+def kvco_regression(t, v_ctrl, t_cross, t_bounds):
+    """The oscillator's gain where the loop works: the least-squares slope of the frequency against the mean
+    control voltage over each interval between successive t_bounds (reference edges), the frequency from the
+    rising crossings t_cross inside it ((n-1) / (last - first)). Returns (Hz/V, the control voltage's span in V)."""
+    t, v_ctrl = _signal(t, v_ctrl)
+    t_cross, bounds = _vector(t_cross, "t_cross"), _vector(t_bounds, "t_bounds")
+    freqs, volts = [], []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        tc = t_cross[(t_cross >= a) & (t_cross < b)]
+        if len(tc) < 3 or a < t[0] or b > t[-1]:
+            continue
+        freqs.append((len(tc) - 1) / (tc[-1] - tc[0]))
+        tw, vw = window(t, v_ctrl, tc[0], tc[-1])
+        volts.append(float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])))
+    if len(freqs) < 4:
+        raise MeasureError(f"{len(freqs)} intervals with crossings: need 4")
+    volts, freqs = np.array(volts), np.array(freqs)
+    span = float(volts.max() - volts.min())
+    if span < KVCO_MIN_SPAN_V:
+        raise MeasureError(f"the control voltage moves {span * 1e3:.3g} mV over the intervals, under "
+                           f"{KVCO_MIN_SPAN_V * 1e3:g} mV: no slope")
+    return float(np.polyfit(volts, freqs, 1)[0]), span

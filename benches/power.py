@@ -116,12 +116,9 @@ def rail_ripple(t, current, t0, t1):
 def main():
     bench = PowerBench()
     try:
-        band, vinit, kvco = bench.preset()
-        f_first = bench.holdover(band, vinit)
-        vinit, _, _ = bench.correct_preset(band, vinit, kvco, f_first)
-        edges = bench.timing(band, vinit)
-        delay = bench.reference_delay(edges)
-        t, v = bench.locked_run(band, vinit, delay, edges["ref4"][0] - edges["tref"])
+        start = bench.preset_sequence()        # the closed-loop bench's start: band, preset, timing, delay
+        band, vinit, edges = start["band"], start["vinit"], start["edges"]
+        t, v = bench.locked_run(band, vinit, start["delay"], edges["ref4"][0] - edges["tref"])
         t1 = t[-1]
         t0 = t1 - 16 / loop.F_REF
         supplies = {"vcc": bench.vcc, "vdd": bench.vdd}
@@ -135,6 +132,7 @@ def main():
         sys.exit(f"power.py: the blocks draw {power:.4f} mW, the rails deliver {rail_power:.4f} mW")
     print(f"band = {band}")
     print(f"vinit_v = {vinit:.5f}")
+    print(f"preset_error_ppm = {start['preset_error_ppm']:.2f}")
     for name in dict.fromkeys(name for name, _ in bench.meters):
         block = re.sub(r"^x", "", name)
         for rail, tag in (("vcc", "icc"), ("vdd", "idd")):

@@ -15,7 +15,7 @@ the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
    1/(2 pi 1 kHz C1) = 2 Mohm);
 3. wake: a transient from the standby operating point (vctrl at the lock voltage by .ic) with the reference
    running: standby until T_WAKE, where vco_en and bias_en rise (the logic's en_q, set asynchronously by
-   wake), then WAKE_S more. Step 1/STEPS_PER_CYCLE of the VCO period (traps.md: 50 where a frequency is
+   wake), then WAKE_S more. Step 1/STEPS_PER_CYCLE of the VCO period (the specification's known traps, ngspice: 50 where a frequency is
    read).
 
 Figures (standby.*):
@@ -55,6 +55,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,8 +73,6 @@ GOOD_PERIODS = 2              # consecutive good periods from the first good edg
 SETTLED_TOL = 0.10            # bias_on, tank_on: within 10 % of the run's end value
 RSHUNT = 1e12
 AC_HZ = 1e3
-OP_FAILED = re.compile(r"(?i)(iteration limit reached|no convergence|gmin stepping failed|source stepping failed"
-                       r"|singular matrix|timestep too small|transient op failed)")
 
 
 # ---- measurements (pure functions, tests/test_standby.py)
@@ -181,7 +180,7 @@ class Standby:
         self.folder = Path(env("SIGNOFF_DIR"))
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
-        self.ratio = int(float(os.environ.get("SIGNOFF_RATIO", "32")))
+        self.ratio = loop.bench_ratio("standby.py")
         text = DECK.read_text()
         if not re.search(r"(?m)^\.include \.\./spice/ebsc_analog\.spice$", text):
             sys.exit("standby.py: benches/standby.sp no longer includes ../spice/ebsc_analog.spice")
@@ -201,13 +200,11 @@ class Standby:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
         text = log.read_text(errors="replace")
-        solved = "Initial Transient Solution" in text or bool(re.search(r"No\. of Data Rows : [1-9]", text))
-        pattern = r"(?i)^\s*error|timestep too small|aborted|out of memory" + ("" if solved else "|singular matrix")
-        bad = [line for line in text.split("\n") if re.search(pattern, line)]
-        if done.returncode != 0 or bad:
-            if OP_FAILED.search(text) and not solved:
-                raise OpFailed(f"ngspice run {name}: no operating point ({bad[:2]}); see {log.name}")
-            sys.exit(f"standby.py: ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+        failure = loop.run_failure(text, done.returncode)      # the closed-loop benches' one failure rule
+        if failure:
+            if failure[1]:
+                raise OpFailed(f"ngspice run {name}: no operating point ({failure[0][:2]}); see {log.name}")
+            sys.exit(f"standby.py: ngspice run {name} failed (exit {done.returncode}): {failure[0]}; see {log}")
         return text
 
     def staged(self, name, params, control, extra=()):
@@ -270,7 +267,6 @@ def echoed(text, names, run):
 
 
 def main():
-    import loop
     bench = Standby()
     try:
         preset = loop.Bench()

@@ -159,6 +159,19 @@ def env(name):
     return value
 
 
+def ngspice_run(deck, what):
+    """ngspice on a deck (its log beside it, DECK.log); its log text. A non-zero exit, an error line, a step too
+    small or an abort exits non-zero, naming the run (what) and its log."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"wire2x.py: {what} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    return text
+
+
 def detector(folder, header, netlist, tag):
     """benches/cspd.sp on the given cells with signoff's header; its kpd_mv_per_ps."""
     body = CSPD_DECK.read_text().split("\n", 1)[1]
@@ -168,13 +181,8 @@ def detector(folder, header, netlist, tag):
     deck = folder / f"cspd_{tag}.sp"
     deck.write_text("\n".join([f"wire2x bench: the detector deck on {netlist.name}", f'.include "{header}"',
                                f'.include "{netlist}"', body]))
-    log = folder / f"cspd_{tag}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"wire2x.py: the detector run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    text = ngspice_run(deck, f"the detector run {tag}")
+    log = deck.with_suffix(".log")
     try:
         return printed(text, "kpd_mv_per_ps")
     except measure.MeasureError as error:
@@ -191,13 +199,7 @@ def pulse_run(folder, header, netlist, tag, vdd):
     deck.write_text("\n".join([f"wire2x bench: the sampling pulse on {netlist.name}", f'.include "{header}"',
                                f'.include "{netlist}"', body, ".control", "set num_threads=1", "set wr_vecnames",
                                "tran 1p 3.6n", f"wrdata {data} v(samp)", "quit", ".endc", ".end", ""]))
-    log = folder / f"samp_{tag}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"wire2x.py: the pulse run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    ngspice_run(deck, f"the pulse run {tag}")
     try:
         t, (v,) = measure.read_table(data, 1)
         return sampling_pulse(t, v, vdd)
@@ -218,6 +220,17 @@ def closed_loop(folder, netlist):
         sys.exit(f"wire2x.py: the closed loop on the doubled cells failed (exit {done.returncode}); see {log}:\n"
                  + "\n".join(text.strip().split("\n")[-5:]))
     return dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+
+
+# The closed loop's spur figures that this bench prints under their own names (benches/loop.py, spur_names():
+# ref_spur_dbc where the loop bench's step is shown converged, else ref_spur_reading_dbc); the loop's other
+# figures are printed as loop_NAME.
+SPUR_NAMES = ("ref_spur_dbc", "ref_spur_reading_dbc", "ref_spur_steps_per_cycle")
+
+
+def wire2x_name(name):
+    """The name under which this bench prints a figure of the closed loop on the doubled cells."""
+    return name if name in SPUR_NAMES else f"loop_{name}"
 
 
 def main():
@@ -252,14 +265,8 @@ def main():
     print(f"kpd_mv_per_ps = {kpd_2x:.6g}")
     print(f"kpd_move_pct = {(kpd_2x / kpd_1x - 1) * 100:.4g}")
     if "--no-loop" not in sys.argv[1:]:
-        figures = closed_loop(folder, doubled)
-        for name, value in figures.items():
-            if name == "ref_spur_dbc":
-                print(f"ref_spur_dbc = {value}")
-            elif name not in ("ref_spur_steps_per_cycle",):
-                print(f"loop_{name} = {value}")
-        if "ref_spur_steps_per_cycle" in figures:
-            print(f"ref_spur_steps_per_cycle = {figures['ref_spur_steps_per_cycle']}")
+        for name, value in closed_loop(folder, doubled).items():
+            print(f"{wire2x_name(name)} = {value}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
 
 

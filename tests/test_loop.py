@@ -54,50 +54,167 @@ def test_garbled_raw_fails(tmp_path, damage):
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     for name, value in {"SIGNOFF_HEADER": tmp_path / "h.spice", "SIGNOFF_NETLIST": tmp_path / "c.spice",
-                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}.items():
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_RATIO": "32"}.items():
         monkeypatch.setenv(name, str(value))
-    monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    monkeypatch.delenv("EBSC_RATIO_DEFAULT", raising=False)
     return loop.Bench()
 
 
-def closed_loop_signals(f_out, phase_ps, n_ref=80, i_vcc=-10e-3, i_vdd=-1e-3):
-    """A tank whose edge comes phase_ps(t) after each sampling instant, an output at f_out, supplies."""
+@pytest.mark.parametrize("signoff, default, ratio", [("31", "32", 31), ("32", "31", 32), (None, "32", 32),
+                                                     (None, "31", 31)])
+def test_ratio_from_signoff_else_the_configured_default(monkeypatch, signoff, default, ratio):
+    if signoff is None:
+        monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RATIO", signoff)
+    monkeypatch.setenv("EBSC_RATIO_DEFAULT", default)
+    assert loop.bench_ratio("t") == ratio
+
+
+@pytest.mark.parametrize("signoff, default", [(None, None), ("30", None), (None, "33"), ("x", "32")])
+def test_ratio_unset_or_wrong_fails(monkeypatch, signoff, default):
+    for name, value in (("SIGNOFF_RATIO", signoff), ("EBSC_RATIO_DEFAULT", default)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit):
+        loop.bench_ratio("t")
+
+
+def closed_loop_signals(f_out, phase_ps, n_ref=80, i_vcc=-10e-3, i_vdd=-1e-3, kvco=200e6, tones=(), ripple=()):
+    """A tank whose edge comes phase_ps(t) after each sampling instant, an output that follows the tank's phase
+    at carrier f_out, with extra timing tones [(offset Hz, peak timing deviation s)], vctrl that follows the
+    frequency at kvco plus ripple tones [(offset Hz, peak V)], and supplies."""
     t = np.arange(0, n_ref / F_REF, 1 / (8e9 * 50))
     f_vco = 32 * F_REF
-    delay = phase_ps(t) * 1e-12
-    tank = 0.5 * np.sin(2 * np.pi * f_vco * (t - delay) - 2 * np.pi * f_vco * 0.5e-9)
+    delay = phase_ps(t) * 1e-12 + sum(dt * np.sin(2 * np.pi * f * t) for f, dt in tones)
+    theta = 2 * np.pi * f_out * t - 2 * np.pi * f_vco * delay
+    tank = 0.5 * np.sin(theta - 2 * np.pi * f_vco * 0.5e-9)
     # Sampling pulses: 70 ps wide at VDD/2 with 20 ps ramps, their middles at 0.5 ns + k x 4 ns.
     offset = (t - 0.5e-9 + 2e-9) % (1 / F_REF) - 2e-9
     samp = 1.2 * np.clip((35e-12 - np.abs(offset)) / 20e-12 + 0.5, 0, 1)
-    out = 0.1 * np.sin(2 * np.pi * f_out * t)
+    out = 0.1 * np.sin(theta)
+    f_inst = np.gradient(theta, t) / (2 * np.pi)
+    vctrl = 0.6 + (f_inst - f_out) / kvco + sum(a * np.sin(2 * np.pi * f * t) for f, a in ripple)
     return t, {"v(xana.lp)": 2.5 + tank / 2, "v(xana.ln)": 2.5 - tank / 2, "v(xana.samp)": samp,
-               "v(clk_p)": 2.3 + out / 2, "v(clk_n)": 2.3 - out / 2, "v(xana.vctrl)": np.full_like(t, 0.6),
+               "v(clk_p)": 2.3 + out / 2, "v(clk_n)": 2.3 - out / 2, "v(xana.vctrl)": vctrl,
                "v(dz)": np.full_like(t, 1.2), "i(vcc)": np.full_like(t, i_vcc), "i(vdd)": np.full_like(t, i_vdd)}
+
+
+def settling(t):
+    return 30 * np.exp(-t / 25e-9)
 
 
 def test_figures_known_answers(bench):
     f_out = 8e9 * (1 + 5e-6)                      # 5 ppm high
-    t, v = closed_loop_signals(f_out, lambda t: 30 * np.exp(-t / 60e-9))
+    t, v = closed_loop_signals(f_out, settling, kvco=180e6)
     values = bench.figures(t, v, 1e-9)
-    assert values["start_error_ps"] == pytest.approx(30 * np.exp(-0.5e-9 / 60e-9) - 30 * np.exp(-316.5e-9 / 60e-9), abs=0.6)
+    # the 5 ppm carrier moves the edge 5e-6 x t earlier over the run, besides the settling
+    assert values["start_error_ps"] == pytest.approx(30 * np.exp(-0.5e-9 / 25e-9) + 5e-6 * 316.5e-9 * 1e12, abs=0.6)
     assert values["start_phase_ps"] > 25          # the edge comes after the instant: positive
     assert values["freq_error_ppm"] == pytest.approx(5, abs=0.3)
     assert values["power_mw"] == pytest.approx(10e-3 * 2.5 * 1e3 + 1e-3 * 1.2 * 1e3, rel=1e-6)
+    assert values["kvco_loop_mhz_per_v"] == pytest.approx(180, rel=0.02)
+    assert values["cycle_slips"] == 0
 
 
 def test_figures_sign_of_an_early_edge(bench):
-    t, v = closed_loop_signals(8e9, lambda t: -20 + 0 * t)
+    t, v = closed_loop_signals(8e9, lambda t: -20 - 10 * np.exp(-t / 40e-9))
     values = bench.figures(t, v, 1e-9)
-    assert values["start_phase_ps"] == pytest.approx(-20, abs=0.5)
-    assert values["start_error_ps"] == pytest.approx(0, abs=0.5)
+    assert values["start_phase_ps"] == pytest.approx(-30, abs=0.6)
+    assert values["end_phase_ps"] == pytest.approx(-20, abs=0.5)
+    assert values["start_error_ps"] == pytest.approx(10, abs=0.6)
     assert values["freq_error_ppm"] == pytest.approx(0, abs=0.3)
 
 
 def test_figures_refuse_a_run_without_sampling_pulses(bench):
-    t, v = closed_loop_signals(8e9, lambda t: 0 * t)
+    t, v = closed_loop_signals(8e9, settling)
     v["v(xana.samp)"] = np.zeros_like(t)
     with pytest.raises(measure.MeasureError):
         bench.figures(t, v, 1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_windows_are_signed_and_end_where_they_say(bench, sign):
+    # The frequency ramps linearly: each window of 16 cycles reads the ramp at its middle, with its sign.
+    ramp = 4e-6 / 320e-9 * sign                   # 4 ppm over the run
+    t, v = closed_loop_signals(8e9, lambda t: -0.5 * ramp * t ** 2 * 1e12 + 10 * np.exp(-t / 20e-9))
+    values = bench.figures(t, v, 1e-9)
+    for k in range(4):
+        middle = t[-1] - k * 16e-9 - 32e-9
+        assert values[f"freq_error_signed_m{16 * k}ns_ppm"] == pytest.approx(ramp * middle * 1e6, abs=0.05)
+    assert values["freq_error_ppm"] == pytest.approx(abs(values["freq_error_signed_m0ns_ppm"]))
+
+
+def test_a_slip_is_counted(bench):
+    # the phase walks through a whole VCO period (125 ps) between 100 and 140 ns: wrapped, the end phase would
+    # look locked; unwrapped, one slip
+    t, v = closed_loop_signals(8e9, lambda t: 10 + 125 * np.clip((t - 100e-9) / 40e-9, 0, 1))
+    values = bench.figures(t, v, 1e-9)
+    assert values["cycle_slips"] == 1
+    assert values["start_error_ps"] == pytest.approx(125, abs=0.6)
+    assert values["end_phase_wrapped_ps"] == pytest.approx(10, abs=0.6)
+
+
+def test_slips_and_unwrapping_known_answers():
+    period = 125e-12
+    assert measure.cycle_slips(np.array([10, 20, 15, 12]) * 1e-12, period)[0] == 0
+    # 60 ps of movement across the wrap is no slip; 150 ps (over half a period from the end) is one
+    wrapped = (np.array([50, 60, 70, 80, 90, 100, 110]) + 62.5) % 125 - 62.5
+    slips, unwrapped = measure.cycle_slips(wrapped * 1e-12, period)
+    assert slips == 0 and unwrapped[-1] - unwrapped[0] == pytest.approx(60e-12)
+    wrapped = (np.array([0, 30, 60, 90, 120, 150]) + 62.5) % 125 - 62.5
+    slips, unwrapped = measure.cycle_slips(wrapped * 1e-12, period)
+    assert slips == 1 and unwrapped[-1] - unwrapped[0] == pytest.approx(150e-12)
+    # a slip and its return: 2
+    there = np.concatenate([np.linspace(0, 125, 20), np.linspace(125, 0, 20)])
+    assert measure.cycle_slips(((there + 62.5) % 125 - 62.5) * 1e-12, period)[0] == 2
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_slips(np.array([0.0, 70e-12]), period)       # not wrapped
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_slips(np.array([0.0]), period)
+
+
+@pytest.mark.parametrize("db_ref, db_ref4", [(-50.0, -70.0), (-70.0, -50.0)])
+def test_spur_offsets_read_apart(bench, db_ref, db_ref4):
+    # Unequal timing tones at 250 MHz and 62.5 MHz, in both orders, each read at its own offset: the sideband
+    # 20 log10(pi fc dt); the vctrl ripple at the same offsets read apart too.
+    fc = 8e9
+    dt = {F_REF: 10 ** (db_ref / 20) / (np.pi * fc), F_REF / 4: 10 ** (db_ref4 / 20) / (np.pi * fc)}
+    ripple = {F_REF: 400e-6, F_REF / 4: 100e-6}
+    t, v = closed_loop_signals(fc, settling, tones=dt.items(), ripple=ripple.items())
+    values = bench.figures(t, v, 1e-9)
+    assert values["ref_spur_timing_dbc"] == pytest.approx(db_ref, abs=0.3)
+    assert values["ref4_spur_timing_dbc"] == pytest.approx(db_ref4, abs=0.3)
+    assert values["ref2_spur_timing_dbc"] < min(db_ref, db_ref4) - 20
+    assert values["ref_spur_dt_fs"] == pytest.approx(dt[F_REF] * 1e15, rel=0.04)
+
+
+def test_vctrl_cross_check_is_the_fm_sideband(bench):
+    # A tank that follows its vctrl: ripple of 451 uV at 250 MHz on 200 MHz/V is a timing tone of
+    # kvco v / (2 pi f fc) ... read both ways, the two sidebands agree.
+    fc, kvco, a = 8e9, 200e6, 451e-6
+    dt = kvco * a / (2 * np.pi * F_REF * fc)        # FM of peak deviation kvco a: timing peak (kvco a / f) / (2 pi fc)
+    t, v = closed_loop_signals(fc, settling, kvco=kvco, tones=[(F_REF, dt)])
+    values = bench.figures(t, v, 1e-9)
+    expected = 20 * np.log10(kvco * a / F_REF / 2)   # beta / 2
+    assert values["ref_spur_timing_dbc"] == pytest.approx(expected, abs=0.3)
+    assert values["ref_vctrl_ripple_uv"] == pytest.approx(451, rel=0.03)
+    assert values["ref_spur_vctrl_dbc"] == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_names_follow_the_convergence_record(monkeypatch):
+    values = {"ref_spur_timing_dbc": -70.0, "ref4_spur_timing_dbc": -80.0, "ref2_spur_timing_dbc": -90.0}
+    monkeypatch.setattr(loop, "SPUR_CONVERGED", {})
+    named = loop.spur_names(values, 50, "slow")
+    assert named["ref_spur_reading_dbc"] == -70.0 and named["ref4_spur_reading_dbc"] == -80.0
+    assert "ref_spur_dbc" not in named and "ref4_spur_dbc" not in named
+    monkeypatch.setattr(loop, "SPUR_CONVERGED", {50: "a record"})
+    named = loop.spur_names(values, 50, "slow")
+    assert (named["ref_spur_dbc"], named["ref4_spur_dbc"], named["ref2_spur_dbc"]) == (-70.0, -80.0, -90.0)
+    assert loop.spur_names(values, 100, "slow").get("ref_spur_dbc") is None
+    assert loop.spur_names(values, 50, "tt") == {}
 
 
 def test_builtin_nodes_flatten_and_classify():
@@ -152,26 +269,53 @@ def test_preset_that_leaves_the_control_range_fails(bench):
         bench.correct_preset(11, 0.6, 200e6, bench.f_target * 1.02)
 
 
-def test_preset_stops_after_its_tries(bench):
-    # A deck whose frequency moves at half the tank's Kvco: the corrections close in but stop at two.
+def test_preset_secant_after_the_first_step(bench):
+    # The loop deck's Kvco is 223 MHz/V where the tank runs' is 161 (fast on the extracted blocks): the first step
+    # by 161 overshoots, the secant of the two holdover points then lands on the line.
     calls = []
-    f_at = lambda v: bench.f_target * (1 - 400e-6) + 100e6 * (v - 0.6)
+    f_at = lambda v: bench.f_target * (1 - 885e-6) + 223e6 * (v - 0.65552)
+    bench.holdover = lambda band, v: calls.append(v) or f_at(v)
+    vinit, f_hold, tries = bench.correct_preset(20, 0.65552, 161e6, f_at(0.65552))
+    assert tries == 2 and len(calls) == 2
+    assert calls[0] == pytest.approx(0.65552 + 885e-6 * bench.f_target / 161e6)
+    assert abs(f_hold / bench.f_target - 1) < 1e-9
+
+
+def test_preset_stops_after_its_tries(bench):
+    # A deck whose slope changes sign beyond the target: no step lands, and the corrections stop at their count.
+    calls = []
+    f_at = lambda v: bench.f_target * (1 - 400e-6) + 1e6 * np.sin((v - 0.6) * 40)
     bench.holdover = lambda band, v: calls.append(v) or f_at(v)
     vinit, f_hold, tries = bench.correct_preset(11, 0.6, 200e6, f_at(0.6))
     assert tries == loop.PRESET_TRIES == len(calls)
-    assert abs(f_hold / bench.f_target - 1) == pytest.approx(100e-6, rel=1e-6)
 
 
-def test_spur_in_both_windows(bench):
-    # An output with -40 dBc sidebands at +-250 MHz (phase modulation, index 0.02) in both windows.
-    t, v = closed_loop_signals(8e9, lambda t: 0 * t)
-    beta = 2 * 10 ** (-40 / 20)
-    out = 0.1 * np.sin(2 * np.pi * 8e9 * t + beta * np.sin(2 * np.pi * F_REF * t))
-    v["v(clk_p)"], v["v(clk_n)"] = 2.3 + out / 2, 2.3 - out / 2
-    values = bench.figures(t, v, 1e-9)
-    assert values["ref_spur_dbc"] == pytest.approx(-40, abs=0.3)
-    assert values["ref_spur_200_dbc"] == pytest.approx(-40, abs=0.3)
-    assert abs(values["ref_spur_step_delta_db"]) < 0.1
+@pytest.mark.parametrize("points, kvco, expected", [
+    ([(0.6, 8.0e9 - 2e6)], 200e6, 0.61),                       # the tank's Kvco for the first step
+    ([(0.6, 8.0e9 - 2e6), (0.61, 8.0e9 - 1e6)], 200e6, 0.62),  # then the secant (100 MHz/V)
+    ([(0.61, 8.0e9 - 1e6), (0.6, 8.0e9 - 2e6)], 200e6, 0.62),  # in either order of the points
+    ([(0.6, 8.0e9 - 2e6), (0.61, 8.0e9 - 3e6)], 200e6, 0.625)])  # a secant that falls: the tank's Kvco
+def test_preset_step(points, kvco, expected):
+    assert loop.preset_step(points, kvco, 8.0e9) == pytest.approx(expected)
+
+
+def test_preset_beyond_the_bound_fails_before_the_closed_loop(bench):
+    edges = {"f_hold": bench.f_target * (1 + 60e-6)}
+    bench.preset = lambda: (20, 0.6, 200e6)
+    bench.holdover = lambda band, v: bench.f_target * (1 + 60e-6)
+    bench.correct_preset = lambda band, v, k, f: (0.6, f, 3)
+    bench.timing = lambda band, v: edges
+    bench.reference_delay = lambda e, s: 1e-8
+    with pytest.raises(loop.PresetError) as caught:
+        bench.preset_sequence()
+    assert caught.value.start["preset_error_ppm"] == pytest.approx(60)
+    edges["f_hold"] = bench.f_target * (1 - 40e-6)
+    assert bench.preset_sequence()["preset_error_ppm"] == pytest.approx(-40)
+
+
+def test_closed_loop_refuses_a_finer_window(bench):
+    with pytest.raises(ValueError):
+        bench.closed_loop(11, 0.6, 1e-8, 2e-9, fine=True)
 
 
 def test_forced_lines_leave_the_inner_and_thermal_nodes_free():

@@ -306,6 +306,110 @@ def test_sideband_dbc_garbled():
         m.sideband_dbc(coarse, np.cos(2 * np.pi * FC * coarse), FC, FREF, 10 / FREF, 22 / FREF)
 
 
+# ---- sidebands from crossing timing
+
+def pm_tone(ppm, dbc, f_offset=FREF, t_end=160e-9, steps=200, seed=7):
+    """A carrier ppm off FC, phase-modulated at f_offset with index beta such that J1(beta) / J0(beta) is dbc
+    (the exact sideband of phase modulation), on an uneven grid of about `steps` points per carrier cycle."""
+    from scipy.special import jv
+    ratio = 10 ** (dbc / 20)
+    beta = 2 * ratio
+    for _ in range(50):                      # Newton on J1 / J0 = ratio
+        g = jv(1, beta) / jv(0, beta) - ratio
+        dg = (jv(1, beta * (1 + 1e-7)) / jv(0, beta * (1 + 1e-7)) - jv(1, beta) / jv(0, beta)) / (beta * 1e-7)
+        beta -= g / dg
+    t = uneven_grid(t_end, int(t_end * FC * steps), seed=seed)
+    fc = FC * (1 + ppm * 1e-6)
+    return t, np.sin(2 * np.pi * fc * t + beta * np.sin(2 * np.pi * f_offset * t + 0.7)), beta
+
+
+@pytest.mark.parametrize("ppm", [1.0, -40.0, 1200.0])
+def test_timing_sidebands_ignore_a_carrier_offset(ppm):
+    # A -100 dBc sideband on a carrier 1, 40 and 1200 ppm off the nominal: read within 0.5 dB from the crossings,
+    # while the rectangular two-cycle DFT at the nominal carrier reads the carrier's leakage instead.
+    t, v, _ = pm_tone(ppm, -100.0)
+    sides, dts, f_carrier = m.timing_sidebands_dbc(t, v, FC, [FREF / 4, FREF / 2, FREF], t[-1] - 128e-9, t[-1])
+    assert sides[FREF] == pytest.approx(-100.0, abs=0.5)
+    assert sides[FREF / 4] < -120 and sides[FREF / 2] < -120
+    assert f_carrier / FC - 1 == pytest.approx(ppm * 1e-6, abs=0.05e-6)
+    old = m.sideband_dbc(t, v, FC, FREF, t[-1] - 8e-9, t[-1])
+    assert abs(old - (-100.0)) > 0.5
+
+
+@pytest.mark.parametrize("dbc", [-40.0, -73.0])
+def test_timing_sideband_formula_on_a_modulated_carrier(dbc):
+    # pi fc dt: the timing deviation dt of phase modulation beta is beta / (2 pi fc); the exact sideband J1/J0
+    t, v, beta = pm_tone(40.0, dbc, steps=50)
+    sides, dts, _ = m.timing_sidebands_dbc(t, v, FC, [FREF], t[-1] - 128e-9, t[-1])
+    assert dts[FREF] == pytest.approx(beta / (2 * np.pi * FC * (1 + 40e-6)), rel=0.01)
+    assert sides[FREF] == pytest.approx(dbc, abs=0.1)
+    assert m.pm_sideband_dbc(1e-15, 8e9) == pytest.approx(20 * math.log10(math.pi * 8e9 * 1e-15), abs=1e-6)
+
+
+@pytest.mark.parametrize("big, small", [(FREF / 4, FREF), (FREF, FREF / 4)])
+def test_timing_sidebands_read_each_offset_apart(big, small):
+    t = uneven_grid(160e-9, int(160e-9 * FC * 100), seed=9)
+    dt = {big: 10 ** (-50 / 20) / (np.pi * FC), small: 10 ** (-70 / 20) / (np.pi * FC)}
+    trend = 20e-12 * np.exp(-t / 100e-9)                       # a settling tail, removed by the trend
+    shift = trend + sum(d * np.cos(2 * np.pi * f * t) for f, d in dt.items())
+    v = np.sin(2 * np.pi * FC * (t - shift))
+    sides, _, _ = m.timing_sidebands_dbc(t, v, FC, [FREF / 4, FREF / 2, FREF], t[-1] - 128e-9, t[-1])
+    assert sides[big] == pytest.approx(-50, abs=0.2)
+    assert sides[small] == pytest.approx(-70, abs=0.3)
+    assert sides[FREF / 2] < -90
+
+
+def test_timing_sidebands_garbled():
+    t, v, _ = pm_tone(1.0, -60.0, steps=50)
+    with pytest.raises(MeasureError, match="whole number"):
+        m.timing_sidebands_dbc(t, v, FC, [FREF / 4], t[-1] - 100e-9, t[-1])       # 6.25 cycles of 62.5 MHz
+    gap = v.copy()
+    gap[(t > 100e-9) & (t < 100.2e-9)] = 0.5                                        # a lost crossing
+    with pytest.raises(MeasureError, match="missed or extra"):
+        m.timing_sidebands_dbc(t, gap, FC, [FREF], t[-1] - 128e-9, t[-1])
+    with pytest.raises(MeasureError):
+        m.timing_sidebands_dbc(t, v, FC, [FREF], t[-1] - 128e-9, t[-1] + 1e-9)     # past the data
+    with pytest.raises(MeasureError):
+        m.timing_sidebands_dbc(t, np.full_like(t, 0.5), FC, [FREF], t[-1] - 128e-9, t[-1])   # no crossings
+    with pytest.raises(MeasureError):
+        m.pm_sideband_dbc(0.0, FC)
+    with pytest.raises(MeasureError):
+        m.pm_sideband_dbc(1e-11, FC)                                                # not a small deviation
+
+
+def test_fm_sideband_and_tone_amplitudes():
+    # 451 uV at 250 MHz on 222 MHz/V: beta = 222e6 x 451e-6 / 250e6, sideband beta / 2
+    assert m.fm_sideband_dbc(222e6, 451e-6, FREF) == pytest.approx(20 * math.log10(222e6 * 451e-6 / FREF / 2))
+    assert m.fm_sideband_dbc(222e6, 451e-6, FREF) == pytest.approx(-74.0, abs=0.1)
+    with pytest.raises(MeasureError):
+        m.fm_sideband_dbc(-1.0, 451e-6, FREF)
+    t = uneven_grid(160e-9, 60000, seed=11)
+    v = 0.6 + 0.01 * (t / 160e-9) ** 2 + 451e-6 * np.sin(2 * np.pi * FREF * t + 0.3) + 100e-6 * np.cos(2 * np.pi * FREF / 4 * t)
+    amps = m.uniform_tone_amplitudes(t, v, [FREF / 4, FREF / 2, FREF], 32e-9, 160e-9, 2e-12)
+    assert amps[FREF] == pytest.approx(451e-6, rel=1e-3)
+    assert amps[FREF / 4] == pytest.approx(100e-6, rel=1e-2)
+    assert amps[FREF / 2] < 1e-6
+    with pytest.raises(MeasureError):
+        m.uniform_tone_amplitudes(t, v, [FREF], 32e-9, 160e-9, 50e-9)
+
+
+@pytest.mark.parametrize("kvco", [150e6, 250e6])
+def test_kvco_regression_known_answer(kvco):
+    # vctrl steps between levels each 4 ns; the oscillator follows at kvco
+    bounds = np.arange(0, 41) * 4e-9
+    levels = 0.6 + 0.01 * np.sin(np.arange(40) * 0.7)
+    t = uneven_grid(160e-9, 400000, seed=12)
+    vctrl = levels[np.minimum((t // 4e-9).astype(int), 39)]
+    f = 8e9 + kvco * (vctrl - 0.6)
+    v = np.sin(2 * np.pi * np.concatenate(([0], np.cumsum(f[:-1] * np.diff(t)))))
+    tc = m.crossings(t, v, 0.0, "rise")
+    slope, span = m.kvco_regression(t, vctrl, tc, bounds)
+    assert slope == pytest.approx(kvco, rel=0.01)
+    assert span == pytest.approx(levels.max() - levels.min(), rel=0.01)
+    with pytest.raises(MeasureError):
+        m.kvco_regression(t, np.full_like(t, 0.6), tc, bounds)
+
+
 # ---- power
 
 def test_average_power_mw():

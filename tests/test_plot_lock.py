@@ -42,13 +42,22 @@ def test_phase_known_answer_and_sign():
     assert np.allclose(offsets * 1e12, -20, atol=0.3)
 
 
+def test_phase_is_unwrapped():
+    # the edge walks from -50 to +100 ps: past the half period (62.5 ps), read on, not wrapped back
+    t, v = signals(lambda t: -50 + 150 * t / t[-1])
+    _, offsets = plot_lock.phases(t, v, 1.2, 32)
+    assert offsets[0] * 1e12 == pytest.approx(-49, abs=1) and offsets[-1] * 1e12 > 80
+
+
 def test_picture_is_written(tmp_path):
     t, v = signals(lambda t: 25 * np.exp(-t / 20e-9))
     data = tmp_path / "loop.txt"
     write(data, t, v)
     png = tmp_path / "lock.png"
-    assert plot_lock.main([str(data), str(png), "--vdd", "1.2", "--ratio", "32", "--run", "a test run"]) == 0
+    assert plot_lock.main([str(data), str(png), "--vdd", "1.2", "--ratio", "32", "--run", "a test run",
+                           "--source", "schematic"]) == 0
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"(schematic)" in png.read_bytes()
 
 
 @pytest.mark.parametrize("damage", ["missing", "no_vctrl", "garbled"])
@@ -62,6 +71,6 @@ def test_bad_input_fails(tmp_path, capsys, damage):
     if damage == "garbled":
         data.write_text(data.read_text().replace("2.5", "x.5", 3))
     png = tmp_path / "lock.png"
-    assert plot_lock.main([str(data), str(png), "--vdd", "1.2", "--ratio", "32", "--run", "r"]) == 1
+    assert plot_lock.main([str(data), str(png), "--vdd", "1.2", "--ratio", "32", "--run", "r", "--source", "schematic"]) == 1
     assert not png.exists()
     assert "plot_lock:" in capsys.readouterr().err

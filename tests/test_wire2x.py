@@ -134,3 +134,11 @@ def test_sampling_pulse_garbled_fails():
     for args in ((t, bad, 1.2), (t[::-1], v, 1.2), (t, v[:-1], 1.2), (t, v, 0.0)):
         with pytest.raises(measure.MeasureError):
             wire2x.sampling_pulse(*args)
+
+
+def test_loop_figures_keep_the_spur_names():
+    # the spur under the loop bench's own names (converged or a reading), every other loop figure as loop_NAME
+    assert wire2x.wire2x_name("ref_spur_dbc") == "ref_spur_dbc"
+    assert wire2x.wire2x_name("ref_spur_reading_dbc") == "ref_spur_reading_dbc"
+    assert wire2x.wire2x_name("ref_spur_timing_dbc") == "loop_ref_spur_timing_dbc"
+    assert wire2x.wire2x_name("freq_error_ppm") == "loop_freq_error_ppm"

@@ -47,7 +47,7 @@ rusage) took 30 ms per time step on one core of a loaded machine: 420 ns at 50 s
 168,000 steps, over 80 minutes, beside the tank and timing runs.
 
 Cause: the cost of the deck, not the loop: its CMOS blocks hold 318 PSP MOS (tspcdiv 113, pfd 100, cp 55,
-refbuf 50), most of the device evaluation time (estimate from the per-device costs of traps.md).
+refbuf 50), most of the device evaluation time (estimate from the per-device costs in the specification's known traps, ngspice).
 
 Handling: the sign-off's run is 200 ns, which keeps CI inside its time limit with every corner run side by side, and the lock rows stay
 pending until the deck is cheaper; `make loop-long` runs 440 ns at tt for the record.
@@ -139,7 +139,7 @@ Run: `make loop-spur-check SPUR_CORNER=tt` (LOOP_SPUR_HALVING=1: the last four r
 ref_spur_dbc -28.5 (400 steps per cycle), ref_spur_200_dbc -27.6, ref_spur_step_delta_db -0.91,
 bench_minutes 35.7. The same deck at 50 steps per cycle throughout locks to 3.4 ppm.
 Reading (a guess, the waveforms not read yet): trap runs the tank about 1300 ppm slow at 50 steps per
-cycle and the error falls as the square of the step (traps.md), so where the step is cut to 1/200 and
+cycle and the error falls as the square of the step (the specification's known traps, ngspice), so where the step is cut to 1/200 and
 1/400 of the period the oscillator runs some 1200 ppm faster; the last 16 reference cycles, over which
 freq_error_ppm is read, hold those windows, and the phase ramp that the jump leaves inside the spectrum's
 window is likely what the -28 dBc "sidebands" are. The same holds for the sign-off's run at slow (its last
