@@ -2,9 +2,9 @@
 """The power bench (a design bench; no row uses it): each block's supply current in the whole analog loop,
 locked, as transistors, output into 100 ohm differential.
 
-It is the closed-loop bench (benches/loop.py, its class Bench, run as it runs: the preset from the tank runs,
-the holdover correction, the timing run, the reference's delay, then the closed loop with ota_en and cp_en
-on) with one change: the deck includes a copy of spice/ebsc_analog.spice, written into $SIGNOFF_DIR, in
+It is the closed-loop bench (benches/loop.py, its class Bench, run as it runs: Bench.preset_sequence(), the
+preset from the tank runs, the holdover correction, the timing run, the reference's delay, failing where the
+preset lies further off than the loop settles from; then the closed loop with ota_en and cp_en on) with one change: the deck includes a copy of spice/ebsc_analog.spice, written into $SIGNOFF_DIR, in
 which every block's VCC and VDD pins reach the rails through a 0 V source of its own (an ammeter, vcc_<inst>
 and vdd_<inst>); nothing else in the circuit changes. The copy is made from the top's own text, so it
 follows spice/ebsc_analog.spice. The closed-loop run is POWER_TSTOP long (default 100 ns at 50 steps per
@@ -17,8 +17,9 @@ power_mw (the sum over the blocks) and rail_power_mw (the same from the two rail
 i(vdd): it must equal power_mw, else the bench fails); for each rail (vcc, vdd) over the same window
 <rail>_ipp_ma, the peak-to-peak of its current at the run's step, and <rail>_qdev_pc, the largest excursion
 of the charge that it draws beyond its mean current (what a decoupling capacitor must give: it ripples by
-that charge over its capacitance; the benches' rails are ideal sources); band, vinit_v, freq_error_ppm (over the same 16
-cycles), dz_end_v and bench_minutes. Run it with
+that charge over its capacitance; the benches' rails are ideal sources); band, vinit_v, preset_error_ppm (as
+loop.py prints it), freq_error_ppm (over the same 16 cycles), dz_end_v and bench_minutes. Step: 1/50 of the VCO
+period from start to end (loop.STEPS_PER_CYCLE). Run it with
     signoff sim signoff/ebsampleclock.toml power --corner tt -j 1 --out build/signoff/power
 A failed simulation, a missing waveform or a mismatch between the blocks' sum and the rails exits non-zero.
 """

@@ -18,16 +18,19 @@ capacitors, MOS and HBT devices, rppd resistors). The bench:
    wire2x.kpd_mv_per_ps), kpd_move_pct. Where the doubled copy's sampling pulse does not reach VDD/2 the
    detector takes no sample: the bench prints what it measured and exits non-zero without steps 3 (2x) and 4;
 4. runs the closed-loop bench (benches/loop.py) with $SIGNOFF_NETLIST pointed at the doubled copy, in
-   $SIGNOFF_DIR/loop: ref_spur_dbc (figure wire2x.ref_spur_dbc, printed at the slow corner, where loop.py
-   reads its spur), and the loop's other figures as loop_*.
+   $SIGNOFF_DIR/loop, and prints its spur under the loop bench's own names (wire2x_name(), SPUR_NAMES): at the
+   slow corner ref_spur_dbc (figure wire2x.ref_spur_dbc) where the loop bench's step is shown converged, else
+   ref_spur_reading_dbc, no row's figure; read by the loop bench's one method, the timing of the output's
+   crossings (measure.timing_sidebands_dbc); the loop's other figures as loop_* (loop_ref_spur_timing_dbc,
+   loop_ref4_spur_timing_dbc, loop_freq_error_ppm, ...).
 
 Also printed: CELL_wire_ff (the extracted wire capacitance of each drawn cell before doubling), CELL_wires
 (its number of wire capacitors), bench_minutes. The spur's change is read against bench loop's
 ref_spur_dbc at the same corner (docs/notes/loop_lock.md).
 
-Run time: the closed loop dominates, 30 to 45 minutes at slow on one core (as bench loop), plus two
-detector runs of 2 to 5 minutes and two pulse runs of seconds. CI runs it once, at slow, beside bench loop.
-While the doubled copy's sampling pulse is lost (2026-12-20, docs/notes/wire2x.md) it stops after 2 minutes.
+Run time: the closed loop dominates, 30 to 45 minutes at slow on one core (as bench loop, at its 50 steps per
+VCO cycle), plus two detector runs of 2 to 5 minutes and two pulse runs of seconds. CI runs it once, at slow,
+beside bench loop. Where the doubled copy's sampling pulse is lost it stops after 2 minutes.
 
 A missing netlist, a drawn cell that is absent or has no wire capacitor, a capacitor whose value is not a
 plain number, or a failed simulation exits non-zero.

@@ -364,3 +364,46 @@ def test_op_failure_of_the_second_transient():
     assert loop.op_failure("gmin stepping failed\nsingular matrix\n")
     assert not loop.op_failure(first_ok + "Error: timestep too small at t = 3.1e-08\n")
     assert not loop.op_failure(first_ok + "some other error\n")
+
+
+def write_run_folder(folder, t, v, ratio_param=True, tmax=2.5e-12):
+    """A saved loop run folder as signoff leaves it: header.spice, loop.sp (its tran line), loop.txt (wrdata)."""
+    v = dict(v, **{"v(xana.up)": np.zeros_like(t), "v(xana.dn)": np.zeros_like(t)})
+    header = ["* slow ratio=32.0" if ratio_param else "* slow", ".param vdd=1.2", ".param vcc=2.5"]
+    if ratio_param:
+        header.append(".param ratio=32.0")
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "loop.sp").write_text(f"run loop\n.control\ntran {tmax:.4g} 2.5e-07 0 {tmax:.4g}\n.endc\n")
+    lines = [" ".join(f"time {name}" for name in loop.LOOP_VECTORS)]
+    for k in range(len(t)):
+        lines.append(" ".join(f"{t[k]:.15e} {v[name][k]:.15e}" for name in loop.LOOP_VECTORS))
+    (folder / "loop.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_reread_of_a_saved_run(tmp_path, monkeypatch):
+    # a -60 dBc timing tone at 250 MHz on a carrier 40 ppm off: the reread reads it, and the old reading (a
+    # rectangular DFT over two cycles at the nominal carrier) reads the carrier's leakage, about -58 dBc + ...
+    monkeypatch.setattr(loop, "SPUR_CONVERGED", {})
+    fc = 8e9 * (1 + 40e-6)
+    dt = 10 ** (-60 / 20) / (np.pi * fc)
+    t, v = closed_loop_signals(fc, settling, tones=[(F_REF, dt)])
+    write_run_folder(tmp_path, t, v)
+    values = loop.reread(tmp_path)
+    assert values["steps_per_cycle"] == pytest.approx(50, rel=1e-3)
+    assert values["ratio"] == 32
+    assert values["freq_error_ppm"] == pytest.approx(40, abs=0.3)
+    assert values["ref_spur_reading_dbc"] == pytest.approx(-60, abs=0.3)      # slow, step not shown converged
+    assert "ref_spur_dbc" not in values
+    assert abs(values["ref_spur_rect_nominal_dbc"] - (-60)) > 1.0
+
+
+def test_reread_takes_the_printed_ratio_and_fails_on_a_missing_file(tmp_path):
+    t, v = closed_loop_signals(8e9, settling)
+    write_run_folder(tmp_path, t, v, ratio_param=False)
+    with pytest.raises(measure.MeasureError, match="ratio"):
+        loop.reread(tmp_path)
+    (tmp_path / "command.log").write_text("ratio = 32\nband = 3\n")
+    assert loop.reread(tmp_path)["ratio"] == 32
+    (tmp_path / "loop.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        loop.reread(tmp_path)

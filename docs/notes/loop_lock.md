@@ -291,3 +291,54 @@ the output buffer's standby switches move the deck's aided op off its solution).
   not settled in 250 ns (phase drift -0.83 ps over the last 16 cycles, no helper pulse).
 - Fix (not yet run): correct the preset by the secant of the loop deck's own holdover points once there are
   two, instead of the tank runs' Kvco. From the two points above it would have gone to about 0.6873 V.
+
+## The reference spur read by a rectangular window leaked the carrier (2026-12-20, extracted pulsegen and cspd)
+- What failed: loop.ref_spur_dbc. It was read by a rectangular DFT over the run's last two reference cycles (8 ns)
+  at the nominal carrier, ratio x 250 MHz. Over 8 ns the bins lie 125 MHz apart, the +-250 MHz bins two bins from
+  the carrier, and a carrier offset e leaks into them at about 20 log10(32 e): a pure tone 3.6 / 37.7 / 1234 ppm
+  off reads -78.7 / -58.4 / -27.7 dBc. The spur check's -28.5 dBc above (its finer-step window 1230 ppm off) and
+  the wire2x figure of -57.9 dBc (that loop 37.7 ppm off, docs/notes/wire2x.md) are that leakage. At slow the
+  reading (-73.6 dBc) lay near the true spur by chance: that run ended 3.6 ppm off, whose leakage is -78.7 dBc.
+- Fix (benches/loop.py, measure.timing_sidebands_dbc): the sidebands at 62.5, 125 and 250 MHz from the timing of
+  the differential output's rising crossings over the last 32 reference cycles (128 ns: whole cycles of all
+  three): the crossings' deviation from a uniform clock at the carrier measured over that window, fitted by a
+  cubic trend (the settling tail) plus a sinusoid at each offset; each tone's peak timing deviation dt gives the
+  phase modulation's sideband 20 log10(pi f_carrier dt). No spectrum of the waveform is taken, so neither the
+  carrier's offset nor the run's uneven step leaks into it. Beside it the bench prints vctrl's tone at each
+  offset (trend removed, over the same window) times the oscillator's gain read in the same run (the slope of
+  the output frequency against mean vctrl per reference cycle, kvco_loop_mhz_per_v) as frequency modulation,
+  20 log10(Kvco v / (2 f_offset)): a cross-check from another node. Tests (tests/test_measure.py): a -100 dBc
+  sideband on a carrier 1, 40 and 1200 ppm off reads within 0.5 dB, and the old reading fails each of them
+  (-91 / -58 / -28 dBc).
+- The closed-loop run keeps one constant step from start to end at every corner (LOOP_STEPS_PER_CYCLE, 50 by
+  default); the finer windows (LOOP_SPUR_HALVING) are gone, and `make loop-spur-check` is now the convergence run:
+  the same bench at slow, ratio 32, at 100 steps per cycle.
+
+Run at 50 steps per cycle: `LOOP_STEPS_PER_CYCLE=50 signoff sim signoff/ebsampleclock.toml loop --corner slow
+--at ratio=32 -j 1 --out build/sim-loop-slow-50` (2026-12-20 10:08-11:25 UTC, the tree of commit fc16573 with
+the step made a setting; figures then reread from its loop.txt with `python3 benches/loop.py --reread
+build/sim-loop-slow-50/spec/loop/slow_ratio_32.0` at commit aa16d16; schematic, pulsegen and cspd extracted). Its
+printed figures are those of the CI run of commit d424704 to the digit (freq_error 3.60278 ppm, old spur
+-73.595 dBc, start error 20.6471 ps). Read again:
+| figure | value |
+|---|---|
+| sideband at 250 MHz, crossing timing (ref_spur_timing_dbc) | -71.9 dBc (dt 10.1 fs) |
+| the same, old reading (rectangular, 2 cycles, nominal carrier) | -73.6 dBc |
+| cross-check: vctrl's 250 MHz tone x Kvco | 456 uV x 253 MHz/V: -72.7 dBc |
+| sideband at 62.5 MHz (ref4_spur_timing_dbc) | -83.5 dBc (vctrl: 3.9 uV, -102.1 dBc) |
+| sideband at 125 MHz (ref2_spur_timing_dbc) | -90.7 dBc (vctrl: 9.6 uV, -100.2 dBc) |
+| Kvco in the loop (kvco_loop_mhz_per_v; tank runs' chord over 0.45-0.75 V: 218) | 253 MHz/V over 11.8 mV of vctrl |
+| signed frequency error, 16-cycle windows ending at 202 / 218 / 234 / 250 ns | -4.43 / +0.60 / +2.56 / +3.60 ppm |
+| cycle slips over the whole run (phase unwrapped) | 0 (start -8.85 ps, end +11.80 ps) |
+| bench_minutes, bench_cpu_minutes (machine load 7 to 11 of 8 cores) | 74.8, 70.8 |
+
+Reading: the 250 MHz sideband (-71.9 dBc) and the cross-check from vctrl (-72.7 dBc) agree within 0.8 dB, so the
+spur is the loop filter's ripple at the reference rate, as a sampling loop's is; the ref/4 and ref/2 sidebands at
+the output are 12 and 19 dB under it and 19 and 10 dB above what vctrl's own tones at those offsets give: they
+come in another way than through vctrl (a guess, not seen: the refbuf's /4 and the dividers on the supplies or
+the tank). The frequency windows show the settling's tail crossing zero between the windows ending at 202 and 218 ns: the row's last window (3.6
+ppm) is read on a loop still settling by about 1 ppm per 16 ns.
+The bench's cost in this run, 70.8 processor-minutes, is nearly three times the 24.0 of the run of 2026-12-20
+01:53 (the same deck and steps, 100742 closed-loop steps there and 100743 here): the closed-loop run alone took 40
+minutes (24 ms per step against 9.1), with three to four other workers' simulations on the machine. The
+processor time of one run on a loaded machine is not an idle core's; no idle core was available to measure.

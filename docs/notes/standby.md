@@ -84,3 +84,12 @@ not saved).
 
 ### The output buffer drew 3.6 mA from VCC in standby
 docs/notes/outbuf.md section 12 (fixed: standby switches under its resistor tails).
+
+### The ratio was taken as 32 where signoff set none (2026-12-20)
+- What failed: benches/standby.py (as benches/loop.py) read the sampling ratio from $SIGNOFF_RATIO and took 32
+  where it was unset, with no word. signoff sets it only for a row with an `at` on ratio.
+- Fix: both benches take the ratio from loop.bench_ratio(): $SIGNOFF_RATIO, else $EBSC_RATIO_DEFAULT, which the
+  sign-off configuration's command line of each closed-loop bench sets to 32 (the 8.0 GHz mode) for the rows that
+  name no ratio; neither set, or a ratio other than 31 or 32, exits. The standby bench's ngspice runs fail by the
+  closed-loop benches' one rule (loop.run_failure()); an operating-point failure by that rule (which also counts a
+  transient op failure and running out of memory as one) repeats the run with rshunt, as before.

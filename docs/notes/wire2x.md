@@ -85,9 +85,25 @@ both figures.
 | figure | as extracted | wire capacitance doubled | move |
 |---|---|---|---|
 | detector gain (wire2x.kpd_mv_per_ps) | 1.70 mV/ps | 0.38 mV/ps | -77.5 % |
-| reference spur (wire2x.ref_spur_dbc; loop bench as extracted: loop.ref_spur_dbc) | -73.6 dBc | -57.9 dBc | +15.7 dB |
+| reference spur (wire2x.ref_spur_dbc; loop bench as extracted: loop.ref_spur_dbc), as then read: not a spur, see below | -73.6 dBc | -57.9 dBc | (+15.7 dB: carrier leakage) |
 | lock, frequency error at the run's end | 3.6 ppm | 37.7 ppm | the loop has not settled in 250 ns |
 
 Both rows are stretch rows (quoted); the spur with doubled wiring still meets the spec's -42 dBc. The
 figures of that run were taken with the output buffer's standby switches in (since taken out,
 docs/notes/outbuf.md section 13), which the doubled-wiring detector deck does not hold.
+
+## The -57.9 dBc was the carrier's leakage, not a spur (2026-12-20)
+- What failed: the spur reading. The loop bench then read loop.ref_spur_dbc (and this bench, through it,
+  wire2x.ref_spur_dbc) by a rectangular DFT over the run's last two reference cycles (8 ns) at the nominal
+  carrier, ratio x 250 MHz. Over 8 ns the bins are 125 MHz apart and the +-250 MHz bins are two bins from
+  the carrier: a carrier offset e leaks into them at about 20 log10(32 e) (a pure tone 3.6 / 37.7 / 1234 ppm
+  off reads -78.7 / -58.4 / -27.7 dBc). The closed loop on the doubled wiring had not settled in 250 ns and
+  ended 37.7 ppm off (loop_freq_error_ppm of that run): its -57.9 dBc is that offset's leakage (-58.4 dBc for a
+  pure tone), and the "+15.7 dB with the wiring doubled" compares a leakage with a reading near the true spur
+  (at slow as extracted the carrier was 3.6 ppm off, whose leakage, -78.7 dBc, lay under the spur).
+- Fix: the loop bench reads the sidebands from the timing of the output's rising crossings over its last 32
+  reference cycles, at the measured carrier, with the settling trend fitted out (benches/loop.py,
+  measure.timing_sidebands_dbc; docs/notes/loop_lock.md); this bench prints the loop bench's reading under the
+  loop bench's names (wire2x_name(): ref_spur_dbc where the loop bench's step is shown converged, else
+  ref_spur_reading_dbc; the timing readings at 62.5, 125 and 250 MHz as loop_ref4_spur_timing_dbc,
+  loop_ref2_spur_timing_dbc, loop_ref_spur_timing_dbc).
