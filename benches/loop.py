@@ -452,7 +452,12 @@ class Bench:
                     # ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch: sparse
                     self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
-                failures.append(f"{attempt}: {failure}")
+                # the next stage writes the same log: the failed one is kept beside it, under its stage's name
+                kept = self.folder / f"{name}.{attempt}.failed.log"
+                if (self.folder / f"{name}.log").exists():
+                    (self.folder / f"{name}.log").replace(kept)
+                failures.append(f"{attempt}: {failure} (kept as {kept.name})")
+                print(f"loop.py: run {name}: stage {attempt} failed: {failure} (kept as {kept.name})", file=sys.stderr)
                 if not failure.op and attempt != "reused":
                     break              # the reused guesses are a shortcut: any failure of theirs falls through
                 if stage == "plain":

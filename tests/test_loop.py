@@ -407,3 +407,24 @@ def test_reread_takes_the_printed_ratio_and_fails_on_a_missing_file(tmp_path):
     (tmp_path / "loop.txt").unlink()
     with pytest.raises(measure.MeasureError):
         loop.reread(tmp_path)
+
+
+def test_a_failed_stage_keeps_its_log(bench, tmp_path):
+    # the plain stage fails at its operating point, the guided one serves: the plain stage's log stays beside
+    # the guided one's, under its stage's name
+    calls = []
+
+    def ngspice(name, deck, params, control, extra=(), **options):
+        calls.append(name)
+        (tmp_path / f"{name}.log").write_text(f"log of call {len(calls)}\n")
+        if len(calls) == 1:
+            raise loop.SimulationFailed("no op", True)
+        (tmp_path / f"{name}.txt").write_text("time v(a)\n0 0\n1e-12 1\n")
+    bench.ngspice = ngspice
+    bench.guesses = lambda *args: {"a": 0.5}
+    bench.safe_nodes = lambda deck: {"a"}
+    t, v = bench.run("r1", 1e-12, ["v(a)"], deck="tank")
+    assert list(v["v(a)"]) == [0.0, 1.0]
+    assert (tmp_path / "r1.plain.failed.log").read_text() == "log of call 1\n"
+    assert (tmp_path / "r1.log").read_text() == "log of call 2\n"
+    assert bench.op_paths["r1"] == "guided"

@@ -342,3 +342,35 @@ The bench's cost in this run, 70.8 processor-minutes, is nearly three times the 
 01:53 (the same deck and steps, 100742 closed-loop steps there and 100743 here): the closed-loop run alone took 40
 minutes (24 ms per step against 9.1), with three to four other workers' simulations on the machine. The
 processor time of one run on a loaded machine is not an idle core's; no idle core was available to measure.
+
+## The preset by the secant of the loop deck's own holdover points, at fast (2026-12-20, extracted)
+- Change (benches/loop.py, correct_preset, preset_step): the first step from the tank runs' preset by the tank's
+  Kvco, every later one by the secant of the loop deck's last two holdover points (the tank's Kvco where the
+  secant does not rise), at most PRESET_TRIES = 3 more holdover runs (four in all: one more than before). The
+  preset's error, the timing run's holdover frequency, is printed as preset_error_ppm, and the bench fails
+  before the closed-loop run where it lies more than PRESET_BOUND_PPM = 50 ppm off: the starts that the model's
+  settling figures hold (model/settle.py, START_PPM; docs/notes/model.md section 8: under 10 ppm within 216 ns
+  at the slowest corner, in the 250 ns run). The preset sequence is one method (Bench.preset_sequence) that
+  benches/power.py calls too.
+- Run: `signoff sim signoff/ebsampleclock.toml loop --corner fast --at ratio=32 -j 1 --out
+  build/sim-loop-fast-secant` (2026-12-20 10:14 UTC, the tree of commit aa16d16 less its comments; schematic,
+  pulsegen and cspd extracted). Holdover points: 0.65552 V -884.7 ppm (the tank runs' preset, as in the CI run
+  of commit d424704), 0.69957 V +342.9 ppm (the tank's Kvco, 161 MHz/V, as before), then by the secant 0.68727 V
+  -25.8 ppm and 0.68813 V -1.3 ppm (three corrections); the timing run at 0.68813 V: preset_error_ppm -13.6.
+- The closed-loop run from that preset ran its 250 ns (100743 steps) at the reused operating point, and the
+  bench then took the run as failed and started it again at the guided stage: the failure's log was overwritten
+  by the second attempt, so its cause was not seen (the bench keeps a failed stage's log since, as
+  NAME.STAGE.failed.log). The second attempt was stopped by signoff's 90-minute time-out of the bench at 11:44
+  (10:14 to 11:44: tank and holdover runs about 30 minutes, the first closed-loop run 45 minutes, on a machine
+  with a load of 7 to 11). Its loop.txt, the first attempt's whole waveforms, was kept
+  (build/fast-secant-first) and read with `python3 benches/loop.py --reread build/fast-secant-first`:
+  freq_error 3.10 ppm (signed windows ending 202 / 218 / 234 / 250 ns: +3.60 / +3.31 / +3.17 / +3.10 ppm;
+  12.1 ppm with the old correction), start error 19.2 ps (start -9.74 ps, end +9.49 ps), no cycle slip, phase
+  drift -0.21 ps over the last 16 cycles, no helper pulse, power 39.5 mW; sidebands from the crossing timing
+  -73.6 dBc at 250 MHz (vctrl's 593 uV x 226 MHz/V: -71.4 dBc), -104.5 at 62.5 MHz, -100.9 at 125 MHz; the old
+  rectangular reading -70.1 dBc. These figures come from a run that the bench's failure rule refused.
+- Seen: with the loop settled at fast its end phase is +9.5 ps (the drawn detector's lock point at fast; 10.96 ps
+  offset on the detector bench), so the start error from START_PS = -10 ps is 19.2 ps, under the 20 ps that row
+  lock_start_error asks (21.3 ps in the CI run of commit d424704, whose loop had not settled). START_PS was not
+  changed: a start 2 ps further out (-12 ps) would give about 21.5 ps at fast and 24 ps at tt, inside the
+  model's 25 ps starts, but it has not been run.
