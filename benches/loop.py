@@ -45,7 +45,7 @@ Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference c
   REF_spur_timing_dbc        (REF = ref4, ref2, ref: 62.5, 125, 250 MHz offset) the sideband at carrier +- that
                              offset from the timing of the output's rising crossings over the last
                              SPUR_REF_CYCLES reference cycles (measure.timing_sidebands_dbc: deviation from a
-                             uniform clock at the measured carrier, a cubic trend and the three tones fitted
+                             uniform clock at the measured carrier, a trend of degree 5 and the three tones fitted
                              together; 20 log10(pi f_carrier dt)); the phase modulation's sideband, equal on
                              both sides; a carrier offset does not enter it;
   REF_spur_dt_fs             that tone's peak timing deviation;
@@ -142,10 +142,14 @@ if STEPS_PER_CYCLE < 20:
     sys.exit(f"loop.py: LOOP_STEPS_PER_CYCLE={STEPS_PER_CYCLE} is under 20 steps per VCO cycle")
 # The sidebands: read from the timing of the output's rising crossings (measure.timing_sidebands_dbc) over the
 # last SPUR_REF_CYCLES reference cycles (128 ns: 8 whole cycles of 62.5 MHz, 16 of 125 MHz, 32 of 250 MHz),
-# with a cubic trend (the loop's settling tail) fitted beside the three tones.
+# with a polynomial trend (the loop's settling tail) fitted beside the three tones. Degree 5: over 8 cycles of the
+# lowest tone a polynomial of that degree takes up little of it, and it follows the tail of a loop still settling
+# by a few ppm over the window (slow, 2026-12-20: the 62.5 MHz sideband read -83.5 / -91.2 / -92.2 dBc at degree
+# 3 / 4 / 5 and -92.9 dBc at degree 5 over 48 cycles; the 250 MHz one -71.9 to -72.2 dBc from degree 3 on).
+
 SPUR_REF_CYCLES = 32
 SPUR_OFFSETS = {"ref4": F_REF / 4, "ref2": F_REF / 2, "ref": F_REF}
-SPUR_TREND_DEGREE = 3
+SPUR_TREND_DEGREE = 5
 # Steps per VCO cycle at which the spur reading is shown converged (a run at half the step moves it by less than
 # 1 dB: the specification's definition of loop.ref_spur_dbc), with the record that shows it. At any other step the
 # bench prints the same reading as ref_spur_reading_dbc and ref4_spur_reading_dbc, which no row judges.

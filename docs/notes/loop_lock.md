@@ -302,7 +302,7 @@ the output buffer's standby switches move the deck's aided op off its solution).
 - Fix (benches/loop.py, measure.timing_sidebands_dbc): the sidebands at 62.5, 125 and 250 MHz from the timing of
   the differential output's rising crossings over the last 32 reference cycles (128 ns: whole cycles of all
   three): the crossings' deviation from a uniform clock at the carrier measured over that window, fitted by a
-  cubic trend (the settling tail) plus a sinusoid at each offset; each tone's peak timing deviation dt gives the
+  polynomial trend of degree 5 (the settling tail) plus a sinusoid at each offset; each tone's peak timing deviation dt gives the
   phase modulation's sideband 20 log10(pi f_carrier dt). No spectrum of the waveform is taken, so neither the
   carrier's offset nor the run's uneven step leaks into it. Beside it the bench prints vctrl's tone at each
   offset (trend removed, over the same window) times the oscillator's gain read in the same run (the slope of
@@ -317,26 +317,29 @@ the output buffer's standby switches move the deck's aided op off its solution).
 Run at 50 steps per cycle: `LOOP_STEPS_PER_CYCLE=50 signoff sim signoff/ebsampleclock.toml loop --corner slow
 --at ratio=32 -j 1 --out build/sim-loop-slow-50` (2026-12-20 10:08-11:25 UTC, the tree of commit fc16573 with
 the step made a setting; figures then reread from its loop.txt with `python3 benches/loop.py --reread
-build/sim-loop-slow-50/spec/loop/slow_ratio_32.0` at commit aa16d16; schematic, pulsegen and cspd extracted). Its
+build/sim-loop-slow-50/spec/loop/slow_ratio_32.0` with the benches/loop.py of this note (trend of degree 5);
+schematic, pulsegen and cspd extracted). Its
 printed figures are those of the CI run of commit d424704 to the digit (freq_error 3.60278 ppm, old spur
 -73.595 dBc, start error 20.6471 ps). Read again:
 | figure | value |
 |---|---|
-| sideband at 250 MHz, crossing timing (ref_spur_timing_dbc) | -71.9 dBc (dt 10.1 fs) |
+| sideband at 250 MHz, crossing timing (ref_spur_timing_dbc) | -72.2 dBc (dt 9.8 fs) |
 | the same, old reading (rectangular, 2 cycles, nominal carrier) | -73.6 dBc |
 | cross-check: vctrl's 250 MHz tone x Kvco | 456 uV x 253 MHz/V: -72.7 dBc |
-| sideband at 62.5 MHz (ref4_spur_timing_dbc) | -83.5 dBc (vctrl: 3.9 uV, -102.1 dBc) |
-| sideband at 125 MHz (ref2_spur_timing_dbc) | -90.7 dBc (vctrl: 9.6 uV, -100.2 dBc) |
+| sideband at 62.5 MHz (ref4_spur_timing_dbc) | -92.2 dBc (dt 0.97 fs; vctrl: 3.2 uV, -103.7 dBc) |
+| sideband at 125 MHz (ref2_spur_timing_dbc) | -107.5 dBc (dt 0.17 fs; vctrl: 9.2 uV, -100.6 dBc) |
 | Kvco in the loop (kvco_loop_mhz_per_v; tank runs' chord over 0.45-0.75 V: 218) | 253 MHz/V over 11.8 mV of vctrl |
 | signed frequency error, 16-cycle windows ending at 202 / 218 / 234 / 250 ns | -4.43 / +0.60 / +2.56 / +3.60 ppm |
 | cycle slips over the whole run (phase unwrapped) | 0 (start -8.85 ps, end +11.80 ps) |
 | bench_minutes, bench_cpu_minutes (machine load 7 to 11 of 8 cores) | 74.8, 70.8 |
 
-Reading: the 250 MHz sideband (-71.9 dBc) and the cross-check from vctrl (-72.7 dBc) agree within 0.8 dB, so the
-spur is the loop filter's ripple at the reference rate, as a sampling loop's is; the ref/4 and ref/2 sidebands at
-the output are 12 and 19 dB under it and 19 and 10 dB above what vctrl's own tones at those offsets give: they
-come in another way than through vctrl (a guess, not seen: the refbuf's /4 and the dividers on the supplies or
-the tank). The frequency windows show the settling's tail crossing zero between the windows ending at 202 and 218 ns: the row's last window (3.6
+Reading: the 250 MHz sideband (-72.2 dBc) and the cross-check from vctrl (-72.7 dBc) agree within 0.6 dB, so the
+spur is the loop filter's ripple at the reference rate, as a sampling loop's is. The ref/4 and ref/2 sidebands are
+timing tones of 1 fs and less, 20 and 35 dB under it; they move with the trend's degree and the window (with the
+cubic trend first used, -83.5 and -90.7 dBc; at degree 5 over 16 / 32 / 48 cycles -104.6 / -92.2 / -92.9 dBc at
+62.5 MHz and -98.5 / -107.5 / -96.8 dBc at 125 MHz), while the 250 MHz one stays within -71.9 to -72.2 dBc: at
+these levels the settling tail and the run's step set the figure, and they are read as "under -90 dBc", far
+under the -60 dBc of row ref4_spur. The run at 100 steps per cycle is to show how far the step sets them. The frequency windows show the settling's tail crossing zero between the windows ending at 202 and 218 ns: the row's last window (3.6
 ppm) is read on a loop still settling by about 1 ppm per 16 ns.
 The bench's cost in this run, 70.8 processor-minutes, is nearly three times the 24.0 of the run of 2026-12-20
 01:53 (the same deck and steps, 100742 closed-loop steps there and 100743 here): the closed-loop run alone took 40
@@ -367,8 +370,8 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
   freq_error 3.10 ppm (signed windows ending 202 / 218 / 234 / 250 ns: +3.60 / +3.31 / +3.17 / +3.10 ppm;
   12.1 ppm with the old correction), start error 19.2 ps (start -9.74 ps, end +9.49 ps), no cycle slip, phase
   drift -0.21 ps over the last 16 cycles, no helper pulse, power 39.5 mW; sidebands from the crossing timing
-  -73.6 dBc at 250 MHz (vctrl's 593 uV x 226 MHz/V: -71.4 dBc), -104.5 at 62.5 MHz, -100.9 at 125 MHz; the old
-  rectangular reading -70.1 dBc. These figures come from a run that the bench's failure rule refused.
+  -73.6 dBc at 250 MHz (vctrl's 593 uV x 226 MHz/V: -71.4 dBc), -103.9 at 62.5 MHz, -100.5 at 125 MHz (trend of
+  degree 5); the old rectangular reading -70.1 dBc. These figures come from a run that the bench's failure rule refused.
 - Seen: with the loop settled at fast its end phase is +9.5 ps (the drawn detector's lock point at fast; 10.96 ps
   offset on the detector bench), so the start error from START_PS = -10 ps is 19.2 ps, under the 20 ps that row
   lock_start_error asks (21.3 ps in the CI run of commit d424704, whose loop had not settled). START_PS was not
