@@ -343,7 +343,7 @@ under the -60 dBc of row ref4_spur. The run at 100 steps per cycle is to show ho
 ppm) is read on a loop still settling by about 1 ppm per 16 ns.
 The bench's cost in this run, 70.8 processor-minutes, is nearly three times the 24.0 of the run of 2026-12-20
 01:53 (the same deck and steps, 100742 closed-loop steps there and 100743 here): the closed-loop run alone took 40
-minutes (24 ms per step against 9.1), with three to four other workers' simulations on the machine. The
+minutes (24 ms per step against 9.1), at a machine load of 7 to 11 on 8 cores (this bench's three runs among it). The
 processor time of one run on a loaded machine is not an idle core's; no idle core was available to measure.
 
 ## The preset by the secant of the loop deck's own holdover points, at fast (2026-12-20, extracted)
