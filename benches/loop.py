@@ -18,12 +18,12 @@ name no ratio; neither set exits: bench_ratio()):
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
    voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
    band search and the helper would leave);
-2. short holdover runs of the whole loop deck (HOLDOVER_S) that move that control voltage until the loop
+2. holdover runs of the whole loop deck (timing runs, below, TIMING_S long) that move that control voltage until the loop
    deck's own frequency lies within PRESET_PPM of the target, at most PRESET_TRIES of them: the first step by
    the tank runs' Kvco, every later one by the secant of the loop deck's own last two holdover points
    (correct_preset; the tank deck runs 700-900 ppm off the loop deck);
-3. one holdover run of the whole loop (ota_en = 0, cp_en = 0, vctrl held on the loop filter) at that
-   preset, TIMING_S long, that reads the timing of the VCO edges, the divided clock, ref4 and the
+3. the last of those holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter), at the final
+   preset, TIMING_S long, reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
    the sampling pulse at the detector). Where its holdover frequency (the preset's error) lies more than
@@ -129,7 +129,6 @@ START_PS = -10.0
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "250")) * 1e-9
 TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
-HOLDOVER_S = 10e-9       # the short holdover runs that correct the preset (frequency over their second half)
 PRESET_PPM = 20.0        # the holdover frequency error the preset is corrected to
 PRESET_TRIES = 3         # at most this many more holdover runs for the correction
 # The preset's error (the timing run's holdover frequency) that the closed-loop run may start from: the model's
@@ -384,6 +383,7 @@ class Bench:
         if not re.search(r"(?m)^\.include \.\./spice/ebsc_analog\.spice$", text):
             sys.exit("loop.py: benches/loop.sp no longer includes ../spice/ebsc_analog.spice")
         self.op_paths = {}
+        self.timings = {}        # timing(): the holdover timing runs, by (band, vinit)
         self.safe = {}
         self.plain_fails = set()
         self.first_stage = {}
@@ -647,8 +647,12 @@ class Bench:
     # ---- the timing run and the reference's delay
 
     def timing(self, band, vinit):
-        """Holdover from the preset with the reference's first edge at tref = 1 ns: edges of the tank, the
-        sampling pulse's middles, ref4 and div."""
+        """Holdover from the preset with the reference's first edge at tref = 1 ns, TIMING_S long: edges of the
+        tank, the sampling pulse's middles, ref4 and div, and f_hold, the tank's frequency over the run's second
+        half. One run for each (band, vinit): holdover() reads the same run."""
+        key = (band, round(vinit, 5))
+        if key in self.timings:
+            return self.timings[key]
         vectors = ["v(xana.lp)", "v(xana.ln)", "v(xana.samp)", "v(ref4)", "v(div)"]
         t, v = self.run(f"timing_v{vinit:.5f}", TIMING_S, vectors, ratio=self.ratio, band=band, vinit=vinit,
                         tref=1e-9, otaon=0, cpon=0)
@@ -659,14 +663,16 @@ class Bench:
                  "f_hold": measure.frequency(t, tank, TIMING_S / 2, TIMING_S), "tref": 1e-9}
         if len(edges["div"]) < 1 or len(edges["ref4"]) < 1 or len(edges["middles"]) < 3:
             raise measure.MeasureError("the timing run shows too few div, ref4 or sampling edges")
+        self.timings[key] = edges
         return edges
 
     def holdover(self, band, vinit):
-        """The whole loop deck's frequency in holdover at this preset (ota_en = 0, cp_en = 0), over the
-        second half of a HOLDOVER_S run."""
-        t, v = self.run(f"holdover_v{vinit:.5f}", HOLDOVER_S, ["v(xana.lp)", "v(xana.ln)"], ratio=self.ratio,
-                        band=band, vinit=vinit, tref=1e-9, otaon=0, cpon=0)
-        return measure.frequency(t, v["v(xana.lp)"] - v["v(xana.ln)"], HOLDOVER_S / 2, HOLDOVER_S)
+        """The whole loop deck's frequency in holdover at this preset (ota_en = 0, cp_en = 0): the timing run's
+        f_hold, over the second half of its TIMING_S. A 10 ns holdover read over 5-10 ns ran 35-38 ppm above the
+        timing run's 13-26 ns at slow (+3.5 against -31.2 ppm; -13.6 against -51.1 ppm with the wiring doubled,
+        2026-12-20): the tank's frequency still drifts after its start, so the preset is corrected on the
+        figure that preset_error_ppm reports, and the last holdover run is the timing run."""
+        return self.timing(band, vinit)["f_hold"]
 
     def correct_preset(self, band, vinit, kvco, f_hold):
         """The tank deck holds the detector in reset and ends the dividers in estimated loads, so its control

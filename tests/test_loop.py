@@ -428,3 +428,26 @@ def test_a_failed_stage_keeps_its_log(bench, tmp_path):
     assert (tmp_path / "r1.plain.failed.log").read_text() == "log of call 1\n"
     assert (tmp_path / "r1.log").read_text() == "log of call 2\n"
     assert bench.op_paths["r1"] == "guided"
+
+
+def test_holdover_is_the_timing_run_read_once(bench):
+    # the holdover frequency is the timing run's (second half of TIMING_S), and a preset's run is made once
+    runs = []
+    period = 1 / (bench.f_target * (1 - 30e-6))                   # 30 ppm slow
+
+    def run(name, tstop, vectors, **params):
+        runs.append(name)
+        t = np.linspace(0, tstop, int(tstop / period * 50) + 1)
+        tank = np.sin(2 * np.pi * t / period)
+        ref4 = 1.2 * ((t % 16e-9) < 8e-9)
+        offset = (t - 0.5e-9 + 2e-9) % 4e-9 - 2e-9
+        samp = 1.2 * np.clip((35e-12 - np.abs(offset)) / 20e-12 + 0.5, 0, 1)
+        return t, {"v(xana.lp)": 2.5 + tank / 2, "v(xana.ln)": 2.5 - tank / 2, "v(xana.samp)": samp,
+                   "v(ref4)": ref4, "v(div)": ref4}
+    bench.run = run
+    assert (bench.holdover(3, 0.58) / bench.f_target - 1) * 1e6 == pytest.approx(-30, abs=0.5)
+    edges = bench.timing(3, 0.58)
+    assert edges["f_hold"] == bench.holdover(3, 0.58)
+    assert runs == ["timing_v0.58000"]
+    bench.timing(3, 0.59)
+    assert runs == ["timing_v0.58000", "timing_v0.59000"]
