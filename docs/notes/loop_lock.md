@@ -377,3 +377,17 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
   lock_start_error asks (21.3 ps in the CI run of commit d424704, whose loop had not settled). START_PS was not
   changed: a start 2 ps further out (-12 ps) would give about 21.5 ps at fast and 24 ps at tt, inside the
   model's 25 ps starts, but it has not been run.
+
+## The preset was corrected on a frequency the timing run did not repeat (2026-12-20, slow, extracted)
+- What failed: the wire2x bench's closed loop at slow (`signoff sim signoff/ebsampleclock.toml wire2x --corner
+  slow -j 1 --out build/sim-wire2x-slow`, 11:26 UTC, commit 124f27e) stopped at the preset bound: its holdover
+  runs went 0.66010 V +236.0 ppm, then 0.65139 V -13.6 ppm (inside PRESET_PPM), but the timing run at 0.65139 V read
+  -51.1 ppm, over the 50 ppm bound.
+- Cause, seen in the runs' own waveforms (their holdover_*.txt and timing_*.txt, read again): the 10 ns holdover
+  runs read the frequency over 5-10 ns, the 26 ns timing run over 13-26 ns, and the tank's frequency still falls
+  between the two after its start: 35-38 ppm at slow (+3.5 against -31.2 ppm at the same 0.57913 V in the loop
+  bench's slow run; -13.6 against -51.1 ppm here), 12 ppm at fast (-1.3 against -13.6 ppm at 0.68813 V).
+- Fix (commit 2ca74fb): every holdover run is a timing run (TIMING_S long, read over its second half), so the
+  preset is corrected on the figure that preset_error_ppm reports, and the last holdover run serves as the timing
+  run. Runs with the fix: `signoff sim ... wire2x --corner slow -j 1 --out build/sim-wire2x-slow-2` and `signoff
+  sim ... loop --corner fast --at ratio=32 -j 1 --out build/sim-loop-fast-secant-2`, started 12:07 UTC.

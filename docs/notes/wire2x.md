@@ -107,3 +107,9 @@ docs/notes/outbuf.md section 13), which the doubled-wiring detector deck does no
   loop bench's names (wire2x_name(): ref_spur_dbc where the loop bench's step is shown converged, else
   ref_spur_reading_dbc; the timing readings at 62.5, 125 and 250 MHz as loop_ref4_spur_timing_dbc,
   loop_ref2_spur_timing_dbc, loop_ref_spur_timing_dbc).
+- Run with the new reading (`signoff sim signoff/ebsampleclock.toml wire2x --corner slow -j 1 --out
+  build/sim-wire2x-slow`, 2026-12-20 11:26 UTC, commit 124f27e): the detector gain as before (kpd_1x 1.697 mV/ps,
+  doubled 0.381 mV/ps); the closed loop on the doubled cells stopped before its closed-loop run on the preset
+  bound (-51.1 ppm against 50; docs/notes/loop_lock.md, last section), so no spur was read, and signoff took none
+  of the bench's figures (the bench exits non-zero). A rerun with the preset corrected on the timing run's
+  frequency was started (build/sim-wire2x-slow-2, 12:07 UTC).
