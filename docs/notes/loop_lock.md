@@ -391,3 +391,14 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
   preset is corrected on the figure that preset_error_ppm reports, and the last holdover run serves as the timing
   run. Runs with the fix: `signoff sim ... wire2x --corner slow -j 1 --out build/sim-wire2x-slow-2` and `signoff
   sim ... loop --corner fast --at ratio=32 -j 1 --out build/sim-loop-fast-secant-2`, started 12:07 UTC.
+- Seen at 12:37 UTC in the fast run with the fix (its timing_*.txt read): 0.65552 V -891.5 ppm, 0.69991 V
+  +336.1 ppm (the tank's Kvco), then by the secant 0.68776 V -23.4 ppm and 0.68855 V -2.3 ppm: the preset's
+  error is -2.3 ppm after three corrections, on the run that the closed loop starts from. Its closed-loop run and
+  the wire2x rerun had not ended when this note was written; their figures are not here.
+- The convergence run at 100 steps per cycle: its bench (`LOOP_STEPS_PER_CYCLE=100 signoff sim ... loop --corner
+  slow --at ratio=32 -j 1 --out build/sim-loop-slow-100`, 10:08 UTC) was stopped by signoff's 90-minute time-out
+  during its closed-loop run (the pre-runs took 41 minutes); that closed-loop deck is being run again by hand from
+  the deck the bench wrote (build/sim-loop-slow-100/rerun_closed_loop.sh, from 11:41 UTC); its figures are read
+  with `python3 benches/loop.py --reread build/sim-loop-slow-100/spec/loop/slow_ratio_32.0` once it ends. Until a
+  run at half the step shows the spur within 1 dB, SPUR_CONVERGED is empty and the bench prints the slow corner's
+  readings as ref_spur_reading_dbc and ref4_spur_reading_dbc, not as the rows' figures.
