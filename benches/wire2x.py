@@ -18,16 +18,19 @@ capacitors, MOS and HBT devices, rppd resistors). The bench:
    wire2x.kpd_mv_per_ps), kpd_move_pct. Where the doubled copy's sampling pulse does not reach VDD/2 the
    detector takes no sample: the bench prints what it measured and exits non-zero without steps 3 (2x) and 4;
 4. runs the closed-loop bench (benches/loop.py) with $SIGNOFF_NETLIST pointed at the doubled copy, in
-   $SIGNOFF_DIR/loop: ref_spur_dbc (figure wire2x.ref_spur_dbc, printed at the slow corner, where loop.py
-   reads its spur), and the loop's other figures as loop_*.
+   $SIGNOFF_DIR/loop, and prints its spur under the loop bench's own names (wire2x_name(), SPUR_NAMES): at the
+   slow corner ref_spur_dbc (figure wire2x.ref_spur_dbc) where the loop bench's step is shown converged, else
+   ref_spur_reading_dbc, no row's figure; read by the loop bench's one method, the timing of the output's
+   crossings (measure.timing_sidebands_dbc); the loop's other figures as loop_* (loop_ref_spur_timing_dbc,
+   loop_ref4_spur_timing_dbc, loop_freq_error_ppm, ...).
 
 Also printed: CELL_wire_ff (the extracted wire capacitance of each drawn cell before doubling), CELL_wires
 (its number of wire capacitors), bench_minutes. The spur's change is read against bench loop's
 ref_spur_dbc at the same corner (docs/notes/loop_lock.md).
 
-Run time: the closed loop dominates, 30 to 45 minutes at slow on one core (as bench loop), plus two
-detector runs of 2 to 5 minutes and two pulse runs of seconds. CI runs it once, at slow, beside bench loop.
-While the doubled copy's sampling pulse is lost (2026-12-20, docs/notes/wire2x.md) it stops after 2 minutes.
+Run time: the closed loop dominates, 30 to 45 minutes at slow on one core (as bench loop, at its 50 steps per
+VCO cycle), plus two detector runs of 2 to 5 minutes and two pulse runs of seconds. CI runs it once, at slow,
+beside bench loop. Where the doubled copy's sampling pulse is lost it stops after 2 minutes.
 
 A missing netlist, a drawn cell that is absent or has no wire capacitor, a capacitor whose value is not a
 plain number, or a failed simulation exits non-zero.
@@ -159,6 +162,19 @@ def env(name):
     return value
 
 
+def ngspice_run(deck, what):
+    """ngspice on a deck (its log beside it, DECK.log); its log text. A non-zero exit, an error line, a step too
+    small or an abort exits non-zero, naming the run (what) and its log."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"wire2x.py: {what} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    return text
+
+
 def detector(folder, header, netlist, tag):
     """benches/cspd.sp on the given cells with signoff's header; its kpd_mv_per_ps."""
     body = CSPD_DECK.read_text().split("\n", 1)[1]
@@ -168,13 +184,8 @@ def detector(folder, header, netlist, tag):
     deck = folder / f"cspd_{tag}.sp"
     deck.write_text("\n".join([f"wire2x bench: the detector deck on {netlist.name}", f'.include "{header}"',
                                f'.include "{netlist}"', body]))
-    log = folder / f"cspd_{tag}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"wire2x.py: the detector run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    text = ngspice_run(deck, f"the detector run {tag}")
+    log = deck.with_suffix(".log")
     try:
         return printed(text, "kpd_mv_per_ps")
     except measure.MeasureError as error:
@@ -191,13 +202,7 @@ def pulse_run(folder, header, netlist, tag, vdd):
     deck.write_text("\n".join([f"wire2x bench: the sampling pulse on {netlist.name}", f'.include "{header}"',
                                f'.include "{netlist}"', body, ".control", "set num_threads=1", "set wr_vecnames",
                                "tran 1p 3.6n", f"wrdata {data} v(samp)", "quit", ".endc", ".end", ""]))
-    log = folder / f"samp_{tag}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"wire2x.py: the pulse run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    ngspice_run(deck, f"the pulse run {tag}")
     try:
         t, (v,) = measure.read_table(data, 1)
         return sampling_pulse(t, v, vdd)
@@ -218,6 +223,17 @@ def closed_loop(folder, netlist):
         sys.exit(f"wire2x.py: the closed loop on the doubled cells failed (exit {done.returncode}); see {log}:\n"
                  + "\n".join(text.strip().split("\n")[-5:]))
     return dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+
+
+# The closed loop's spur figures that this bench prints under their own names (benches/loop.py, spur_names():
+# ref_spur_dbc where the loop bench's step is shown converged, else ref_spur_reading_dbc); the loop's other
+# figures are printed as loop_NAME.
+SPUR_NAMES = ("ref_spur_dbc", "ref_spur_reading_dbc", "ref_spur_steps_per_cycle")
+
+
+def wire2x_name(name):
+    """The name under which this bench prints a figure of the closed loop on the doubled cells."""
+    return name if name in SPUR_NAMES else f"loop_{name}"
 
 
 def main():
@@ -252,14 +268,8 @@ def main():
     print(f"kpd_mv_per_ps = {kpd_2x:.6g}")
     print(f"kpd_move_pct = {(kpd_2x / kpd_1x - 1) * 100:.4g}")
     if "--no-loop" not in sys.argv[1:]:
-        figures = closed_loop(folder, doubled)
-        for name, value in figures.items():
-            if name == "ref_spur_dbc":
-                print(f"ref_spur_dbc = {value}")
-            elif name not in ("ref_spur_steps_per_cycle",):
-                print(f"loop_{name} = {value}")
-        if "ref_spur_steps_per_cycle" in figures:
-            print(f"ref_spur_steps_per_cycle = {figures['ref_spur_steps_per_cycle']}")
+        for name, value in closed_loop(folder, doubled).items():
+            print(f"{wire2x_name(name)} = {value}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
 
 

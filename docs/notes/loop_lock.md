@@ -47,7 +47,7 @@ rusage) took 30 ms per time step on one core of a loaded machine: 420 ns at 50 s
 168,000 steps, over 80 minutes, beside the tank and timing runs.
 
 Cause: the cost of the deck, not the loop: its CMOS blocks hold 318 PSP MOS (tspcdiv 113, pfd 100, cp 55,
-refbuf 50), most of the device evaluation time (estimate from the per-device costs of traps.md).
+refbuf 50), most of the device evaluation time (estimate from the per-device costs in the specification's known traps, ngspice).
 
 Handling: the sign-off's run is 200 ns, which keeps CI inside its time limit with every corner run side by side, and the lock rows stay
 pending until the deck is cheaper; `make loop-long` runs 440 ns at tt for the record.
@@ -139,7 +139,7 @@ Run: `make loop-spur-check SPUR_CORNER=tt` (LOOP_SPUR_HALVING=1: the last four r
 ref_spur_dbc -28.5 (400 steps per cycle), ref_spur_200_dbc -27.6, ref_spur_step_delta_db -0.91,
 bench_minutes 35.7. The same deck at 50 steps per cycle throughout locks to 3.4 ppm.
 Reading (a guess, the waveforms not read yet): trap runs the tank about 1300 ppm slow at 50 steps per
-cycle and the error falls as the square of the step (traps.md), so where the step is cut to 1/200 and
+cycle and the error falls as the square of the step (the specification's known traps, ngspice), so where the step is cut to 1/200 and
 1/400 of the period the oscillator runs some 1200 ppm faster; the last 16 reference cycles, over which
 freq_error_ppm is read, hold those windows, and the phase ramp that the jump leaves inside the spectrum's
 window is likely what the -28 dBc "sidebands" are. The same holds for the sign-off's run at slow (its last
@@ -291,3 +291,114 @@ the output buffer's standby switches move the deck's aided op off its solution).
   not settled in 250 ns (phase drift -0.83 ps over the last 16 cycles, no helper pulse).
 - Fix (not yet run): correct the preset by the secant of the loop deck's own holdover points once there are
   two, instead of the tank runs' Kvco. From the two points above it would have gone to about 0.6873 V.
+
+## The reference spur read by a rectangular window leaked the carrier (2026-12-20, extracted pulsegen and cspd)
+- What failed: loop.ref_spur_dbc. It was read by a rectangular DFT over the run's last two reference cycles (8 ns)
+  at the nominal carrier, ratio x 250 MHz. Over 8 ns the bins lie 125 MHz apart, the +-250 MHz bins two bins from
+  the carrier, and a carrier offset e leaks into them at about 20 log10(32 e): a pure tone 3.6 / 37.7 / 1234 ppm
+  off reads -78.7 / -58.4 / -27.7 dBc. The spur check's -28.5 dBc above (its finer-step window 1230 ppm off) and
+  the wire2x figure of -57.9 dBc (that loop 37.7 ppm off, docs/notes/wire2x.md) are that leakage. At slow the
+  reading (-73.6 dBc) lay near the true spur by chance: that run ended 3.6 ppm off, whose leakage is -78.7 dBc.
+- Fix (benches/loop.py, measure.timing_sidebands_dbc): the sidebands at 62.5, 125 and 250 MHz from the timing of
+  the differential output's rising crossings over the last 32 reference cycles (128 ns: whole cycles of all
+  three): the crossings' deviation from a uniform clock at the carrier measured over that window, fitted by a
+  polynomial trend of degree 5 (the settling tail) plus a sinusoid at each offset; each tone's peak timing deviation dt gives the
+  phase modulation's sideband 20 log10(pi f_carrier dt). No spectrum of the waveform is taken, so neither the
+  carrier's offset nor the run's uneven step leaks into it. Beside it the bench prints vctrl's tone at each
+  offset (trend removed, over the same window) times the oscillator's gain read in the same run (the slope of
+  the output frequency against mean vctrl per reference cycle, kvco_loop_mhz_per_v) as frequency modulation,
+  20 log10(Kvco v / (2 f_offset)): a cross-check from another node. Tests (tests/test_measure.py): a -100 dBc
+  sideband on a carrier 1, 40 and 1200 ppm off reads within 0.5 dB, and the old reading fails each of them
+  (-91 / -58 / -28 dBc).
+- The closed-loop run keeps one constant step from start to end at every corner (LOOP_STEPS_PER_CYCLE, 50 by
+  default); the finer windows (LOOP_SPUR_HALVING) are gone, and `make loop-spur-check` is now the convergence run:
+  the same bench at slow, ratio 32, at 100 steps per cycle.
+
+Run at 50 steps per cycle: `LOOP_STEPS_PER_CYCLE=50 signoff sim signoff/ebsampleclock.toml loop --corner slow
+--at ratio=32 -j 1 --out build/sim-loop-slow-50` (2026-12-20 10:08-11:25 UTC, the tree of commit fc16573 with
+the step made a setting; figures then reread from its loop.txt with `python3 benches/loop.py --reread
+build/sim-loop-slow-50/spec/loop/slow_ratio_32.0` with the benches/loop.py of this note (trend of degree 5);
+schematic, pulsegen and cspd extracted). Its
+printed figures are those of the CI run of commit d424704 to the digit (freq_error 3.60278 ppm, old spur
+-73.595 dBc, start error 20.6471 ps). Read again:
+| figure | value |
+|---|---|
+| sideband at 250 MHz, crossing timing (ref_spur_timing_dbc) | -72.2 dBc (dt 9.8 fs) |
+| the same, old reading (rectangular, 2 cycles, nominal carrier) | -73.6 dBc |
+| cross-check: vctrl's 250 MHz tone x Kvco | 456 uV x 253 MHz/V: -72.7 dBc |
+| sideband at 62.5 MHz (ref4_spur_timing_dbc) | -92.2 dBc (dt 0.97 fs; vctrl: 3.2 uV, -103.7 dBc) |
+| sideband at 125 MHz (ref2_spur_timing_dbc) | -107.5 dBc (dt 0.17 fs; vctrl: 9.2 uV, -100.6 dBc) |
+| Kvco in the loop (kvco_loop_mhz_per_v; tank runs' chord over 0.45-0.75 V: 218) | 253 MHz/V over 11.8 mV of vctrl |
+| signed frequency error, 16-cycle windows ending at 202 / 218 / 234 / 250 ns | -4.43 / +0.60 / +2.56 / +3.60 ppm |
+| cycle slips over the whole run (phase unwrapped) | 0 (start -8.85 ps, end +11.80 ps) |
+| bench_minutes, bench_cpu_minutes (machine load 7 to 11 of 8 cores) | 74.8, 70.8 |
+
+Reading: the 250 MHz sideband (-72.2 dBc) and the cross-check from vctrl (-72.7 dBc) agree within 0.6 dB, so the
+spur is the loop filter's ripple at the reference rate, as a sampling loop's is. The ref/4 and ref/2 sidebands are
+timing tones of 1 fs and less, 20 and 35 dB under it; they move with the trend's degree and the window (with the
+cubic trend first used, -83.5 and -90.7 dBc; at degree 5 over 16 / 32 / 48 cycles -104.6 / -92.2 / -92.9 dBc at
+62.5 MHz and -98.5 / -107.5 / -96.8 dBc at 125 MHz), while the 250 MHz one stays within -71.9 to -72.2 dBc: at
+these levels the settling tail and the run's step set the figure, and they are read as "under -90 dBc", far
+under the -60 dBc of row ref4_spur. The run at 100 steps per cycle is to show how far the step sets them. The frequency windows show the settling's tail crossing zero between the windows ending at 202 and 218 ns: the row's last window (3.6
+ppm) is read on a loop still settling by about 1 ppm per 16 ns.
+The bench's cost in this run, 70.8 processor-minutes, is nearly three times the 24.0 of the run of 2026-12-20
+01:53 (the same deck and steps, 100742 closed-loop steps there and 100743 here): the closed-loop run alone took 40
+minutes (24 ms per step against 9.1), at a machine load of 7 to 11 on 8 cores (this bench's three runs among it). The
+processor time of one run on a loaded machine is not an idle core's; no idle core was available to measure.
+
+## The preset by the secant of the loop deck's own holdover points, at fast (2026-12-20, extracted)
+- Change (benches/loop.py, correct_preset, preset_step): the first step from the tank runs' preset by the tank's
+  Kvco, every later one by the secant of the loop deck's last two holdover points (the tank's Kvco where the
+  secant does not rise), at most PRESET_TRIES = 3 more holdover runs (four in all: one more than before). The
+  preset's error, the timing run's holdover frequency, is printed as preset_error_ppm, and the bench fails
+  before the closed-loop run where it lies more than PRESET_BOUND_PPM = 50 ppm off: the starts that the model's
+  settling figures hold (model/settle.py, START_PPM; docs/notes/model.md section 8: under 10 ppm within 216 ns
+  at the slowest corner, in the 250 ns run). The preset sequence is one method (Bench.preset_sequence) that
+  benches/power.py calls too.
+- Run: `signoff sim signoff/ebsampleclock.toml loop --corner fast --at ratio=32 -j 1 --out
+  build/sim-loop-fast-secant` (2026-12-20 10:14 UTC, the tree of commit aa16d16 less its comments; schematic,
+  pulsegen and cspd extracted). Holdover points: 0.65552 V -884.7 ppm (the tank runs' preset, as in the CI run
+  of commit d424704), 0.69957 V +342.9 ppm (the tank's Kvco, 161 MHz/V, as before), then by the secant 0.68727 V
+  -25.8 ppm and 0.68813 V -1.3 ppm (three corrections); the timing run at 0.68813 V: preset_error_ppm -13.6.
+- The closed-loop run from that preset ran its 250 ns (100743 steps) at the reused operating point, and the
+  bench then took the run as failed and started it again at the guided stage: the failure's log was overwritten
+  by the second attempt, so its cause was not seen (the bench keeps a failed stage's log since, as
+  NAME.STAGE.failed.log). The second attempt was stopped by signoff's 90-minute time-out of the bench at 11:44
+  (10:14 to 11:44: tank and holdover runs about 30 minutes, the first closed-loop run 45 minutes, on a machine
+  with a load of 7 to 11). Its loop.txt, the first attempt's whole waveforms, was kept
+  (build/fast-secant-first) and read with `python3 benches/loop.py --reread build/fast-secant-first`:
+  freq_error 3.10 ppm (signed windows ending 202 / 218 / 234 / 250 ns: +3.60 / +3.31 / +3.17 / +3.10 ppm;
+  12.1 ppm with the old correction), start error 19.2 ps (start -9.74 ps, end +9.49 ps), no cycle slip, phase
+  drift -0.21 ps over the last 16 cycles, no helper pulse, power 39.5 mW; sidebands from the crossing timing
+  -73.6 dBc at 250 MHz (vctrl's 593 uV x 226 MHz/V: -71.4 dBc), -103.9 at 62.5 MHz, -100.5 at 125 MHz (trend of
+  degree 5); the old rectangular reading -70.1 dBc. These figures come from a run that the bench's failure rule refused.
+- Seen: with the loop settled at fast its end phase is +9.5 ps (the drawn detector's lock point at fast; 10.96 ps
+  offset on the detector bench), so the start error from START_PS = -10 ps is 19.2 ps, under the 20 ps that row
+  lock_start_error asks (21.3 ps in the CI run of commit d424704, whose loop had not settled). START_PS was not
+  changed: a start 2 ps further out (-12 ps) would give about 21.5 ps at fast and 24 ps at tt, inside the
+  model's 25 ps starts, but it has not been run.
+
+## The preset was corrected on a frequency the timing run did not repeat (2026-12-20, slow, extracted)
+- What failed: the wire2x bench's closed loop at slow (`signoff sim signoff/ebsampleclock.toml wire2x --corner
+  slow -j 1 --out build/sim-wire2x-slow`, 11:26 UTC, commit 124f27e) stopped at the preset bound: its holdover
+  runs went 0.66010 V +236.0 ppm, then 0.65139 V -13.6 ppm (inside PRESET_PPM), but the timing run at 0.65139 V read
+  -51.1 ppm, over the 50 ppm bound.
+- Cause, seen in the runs' own waveforms (their holdover_*.txt and timing_*.txt, read again): the 10 ns holdover
+  runs read the frequency over 5-10 ns, the 26 ns timing run over 13-26 ns, and the tank's frequency still falls
+  between the two after its start: 35-38 ppm at slow (+3.5 against -31.2 ppm at the same 0.57913 V in the loop
+  bench's slow run; -13.6 against -51.1 ppm here), 12 ppm at fast (-1.3 against -13.6 ppm at 0.68813 V).
+- Fix (commit 2ca74fb): every holdover run is a timing run (TIMING_S long, read over its second half), so the
+  preset is corrected on the figure that preset_error_ppm reports, and the last holdover run serves as the timing
+  run. Runs with the fix: `signoff sim ... wire2x --corner slow -j 1 --out build/sim-wire2x-slow-2` and `signoff
+  sim ... loop --corner fast --at ratio=32 -j 1 --out build/sim-loop-fast-secant-2`, started 12:07 UTC.
+- Seen at 12:37 UTC in the fast run with the fix (its timing_*.txt read): 0.65552 V -891.5 ppm, 0.69991 V
+  +336.1 ppm (the tank's Kvco), then by the secant 0.68776 V -23.4 ppm and 0.68855 V -2.3 ppm: the preset's
+  error is -2.3 ppm after three corrections, on the run that the closed loop starts from. Its closed-loop run and
+  the wire2x rerun had not ended when this note was written; their figures are not here.
+- The convergence run at 100 steps per cycle: its bench (`LOOP_STEPS_PER_CYCLE=100 signoff sim ... loop --corner
+  slow --at ratio=32 -j 1 --out build/sim-loop-slow-100`, 10:08 UTC) was stopped by signoff's 90-minute time-out
+  during its closed-loop run (the pre-runs took 41 minutes); that closed-loop deck is being run again by hand from
+  the deck the bench wrote (build/sim-loop-slow-100/rerun_closed_loop.sh, from 11:41 UTC); its figures are read
+  with `python3 benches/loop.py --reread build/sim-loop-slow-100/spec/loop/slow_ratio_32.0` once it ends. Until a
+  run at half the step shows the spur within 1 dB, SPUR_CONVERGED is empty and the bench prints the slow corner's
+  readings as ref_spur_reading_dbc and ref4_spur_reading_dbc, not as the rows' figures.
