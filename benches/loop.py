@@ -117,10 +117,13 @@ TANK = ROOT / "benches" / "loop_tank.sp"
 TOP = ROOT / "spice" / "ebsc_analog.spice"
 F_REF = 250e6
 # Where the first sampling instant is put against the VCO edge: START_PS after it (negative: the edge
-# comes early). The detector's untrimmed zero, its lock point, lies 13 to 16 ps late (benches/cspd.sp:
-# 16.1 / 15.5 / 13.2 ps at tt / slow / fast), so the loop starts 23 to 26 ps from its lock point; the
-# row lock_start_error asks for 20 ps.
-START_PS = -10.0
+# comes early). The drawn detector's untrimmed zero, its lock point, lies 10.4 to 11.8 ps late on the
+# detector bench (benches/cspd.sp, extracted, 2026-12-20: 11.8 / 10.4 / 10.8 ps at tt / slow / fast), and
+# the settled loop's end phase at fast was +9.5 ps (docs/notes/loop_lock.md): from -10 ps the start error
+# there was 19.2 ps, under the 20 ps that row lock_start_error asks. From -12 ps the loop starts about 21.5
+# to 24 ps from its lock point (estimated from those figures), inside the 25 ps starts that the model's
+# settling holds (model/settle.py).
+START_PS = -12.0
 # The closed-loop run. The model's time response on the blocks' measured figures (model/settle.py, filter R
 # 5.7 kohm, C1 80 pF, docs/notes/model.md section 8) settles the bench's start (20-25 ps of phase, either
 # sign, up to 50 ppm of preset error) under 10 ppm over the last 16 reference cycles after 164 ns at tt

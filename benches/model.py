@@ -250,11 +250,15 @@ class Runner:
 
 def bench_ratio(mode, value):
     """The sampling ratio of the run: $SIGNOFF_RATIO, which the model bench's rows set (at = {ratio = [31,
-    32]}); unset, bench `model` fails. The agreement row holds no ratio: bench `agreement` then runs the
-    8.0 GHz mode, 32, as benches/loop.py does (agreement() checks that the two agree)."""
+    32]}); unset, bench `model` fails. The agreement row holds no ratio: bench `agreement` then takes
+    $EBSC_RATIO_DEFAULT, which its command line in the sign-off configuration sets (the 8.0 GHz mode, 32), as
+    benches/loop.py does (agreement() checks that the two agree); neither set, it fails too."""
     if value is None or not value.strip():
         if mode == "agreement":
-            return 32
+            value = os.environ.get("EBSC_RATIO_DEFAULT", "")
+            if not value.strip():
+                raise BenchError("neither $SIGNOFF_RATIO nor $EBSC_RATIO_DEFAULT is set: bench agreement has no ratio")
+            return bench_ratio("model", value)
         raise BenchError("$SIGNOFF_RATIO is not set: the model bench's rows are held at ratio 31 and 32, so it "
                          "runs with one of them (signoff sim ... model --at ratio=32)")
     try:

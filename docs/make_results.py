@@ -40,7 +40,7 @@ NETLISTS = ("schematic", "configured", "layout")
 # (not built yet), is a whole analog top of that configuration, as the loop's is.
 DRAWN = "schematic, pulsegen and cspd extracted"
 SOURCE = {
-    "vco": "schematic",
+    "vco": DRAWN,
     "cspd": DRAWN,
     "outbuf": "schematic",
     "loop": DRAWN,

@@ -89,8 +89,8 @@ def test_table(tmp_path):
     assert str(tmp_path) not in lines[0]
     assert lines[2] == "| row | figure | corner/conditions | limit | value | unit | margin | status | source |"
     # margins inside a max and inside a min bound: positive, in the row's unit
-    assert "| tuning_low | vco.fmin_ghz | tt temp=-40 | max 7.7 | 7.65 | GHz | 0.05 | met | schematic |" in lines
-    assert "| tuning_high | vco.fmax_ghz | tt temp=27 | min 8.05 | 8.11 | GHz | 0.06 | met | schematic |" in lines
+    assert "| tuning_low | vco.fmin_ghz | tt temp=-40 | max 7.7 | 7.65 | GHz | 0.05 | met | schematic, pulsegen and cspd extracted |" in lines
+    assert "| tuning_high | vco.fmax_ghz | tt temp=27 | min 8.05 | 8.11 | GHz | 0.06 | met | schematic, pulsegen and cspd extracted |" in lines
     # the status is the sign-off's: jitter's item failed under a pending row, though this value is inside
     assert "| jitter | model.jitter_rms_ps | tt ratio=31 | max 1.5 | 1.2 | ps | 0.3 | pending | model |" in lines
     assert "| glitch_mismatch | outbuf.min_pulse_pct | tt sample 3 | min 45 | 47.25 | % | 2.25 | met | schematic |" in lines
@@ -132,13 +132,13 @@ def test_status_is_the_reports_in_both_orders(tmp_path):
     values, readme = lay_out(tmp_path / "a", text, report=make_report({"tuning_low": None}))
     assert run(values, readme) == 0
     lines = block(readme)
-    assert "| tuning_high | vco.fmax_ghz | slow temp=105 | min 8.05 | 8.01 | GHz | -0.04 | met | schematic |" in lines
-    assert "| tuning_low | vco.fmin_ghz | tt temp=27 | max 7.7 | 7.6 | GHz | 0.1 | missed | schematic |" in lines
+    assert "| tuning_high | vco.fmax_ghz | slow temp=105 | min 8.05 | 8.01 | GHz | -0.04 | met | schematic, pulsegen and cspd extracted |" in lines
+    assert "| tuning_low | vco.fmin_ghz | tt temp=27 | max 7.7 | 7.6 | GHz | 0.1 | missed | schematic, pulsegen and cspd extracted |" in lines
     values, readme = lay_out(tmp_path / "b", text, report=make_report({"tuning_high": None}))
     assert run(values, readme) == 0
     lines = block(readme)
-    assert "| tuning_high | vco.fmax_ghz | slow temp=105 | min 8.05 | 8.01 | GHz | -0.04 | missed | schematic |" in lines
-    assert "| tuning_low | vco.fmin_ghz | tt temp=27 | max 7.7 | 7.6 | GHz | 0.1 | met | schematic |" in lines
+    assert "| tuning_high | vco.fmax_ghz | slow temp=105 | min 8.05 | 8.01 | GHz | -0.04 | missed | schematic, pulsegen and cspd extracted |" in lines
+    assert "| tuning_low | vco.fmin_ghz | tt temp=27 | max 7.7 | 7.6 | GHz | 0.1 | met | schematic, pulsegen and cspd extracted |" in lines
 
 
 def test_error_item_and_fail_verdict(tmp_path):
@@ -150,7 +150,7 @@ def test_error_item_and_fail_verdict(tmp_path):
     assert run(values, readme) == 0
     lines = block(readme)
     assert "Run: signoff run ebsampleclock, verdict SIGNOFF FAIL," in lines[0]
-    assert "| tuning_low | vco.fmin_ghz | tt temp=-40 | max 7.7 | 7.65 | GHz | 0.05 | error | schematic |" in lines
+    assert "| tuning_low | vco.fmin_ghz | tt temp=-40 | max 7.7 | 7.65 | GHz | 0.05 | error | schematic, pulsegen and cspd extracted |" in lines
 
 
 def test_real_report_known_answer():
@@ -292,7 +292,9 @@ def test_missing_readme_and_config_fail(tmp_path, capsys):
 
 
 def test_source_mapping():
-    assert mr.source("vco.fmin_ghz", "schematic") == "schematic"
+    # the oscillator bench holds the detector (the tank's real load), extracted; the buffer bench does not
+    assert mr.source("vco.fmin_ghz", "schematic") == "schematic, pulsegen and cspd extracted"
+    assert mr.source("outbuf.min_pulse_pct", "schematic") == "schematic"
     assert mr.source("model.bandwidth_mhz", "configured") == "model"
     with pytest.raises(mr.ResultsError, match="no entry in SOURCE"):
         mr.source("nokit.gain_db", "schematic")

@@ -492,7 +492,7 @@ def noise_rms(f, v, p):
 
 def test_bench_ratio():
     assert bench.bench_ratio("model", "31") == 31 and bench.bench_ratio("model", "32.0") == 32
-    assert bench.bench_ratio("agreement", None) == 32 and bench.bench_ratio("agreement", "31") == 31
+    assert bench.bench_ratio("agreement", "31") == 31
     with pytest.raises(bench.BenchError, match="SIGNOFF_RATIO is not set"):
         bench.bench_ratio("model", None)
     with pytest.raises(bench.BenchError, match="SIGNOFF_RATIO is not set"):
@@ -500,6 +500,20 @@ def test_bench_ratio():
     for bad in ("30", "31.5", "x"):
         with pytest.raises(bench.BenchError):
             bench.bench_ratio("model", bad)
+
+
+def test_bench_ratio_agreement_default(monkeypatch):
+    """Bench agreement's row names no ratio: the configuration's EBSC_RATIO_DEFAULT gives it; unset, it fails."""
+    monkeypatch.setenv("EBSC_RATIO_DEFAULT", "32")
+    assert bench.bench_ratio("agreement", None) == 32
+    monkeypatch.setenv("EBSC_RATIO_DEFAULT", "31")
+    assert bench.bench_ratio("agreement", "") == 31
+    monkeypatch.delenv("EBSC_RATIO_DEFAULT")
+    with pytest.raises(bench.BenchError):
+        bench.bench_ratio("agreement", None)
+    monkeypatch.setenv("EBSC_RATIO_DEFAULT", "33")
+    with pytest.raises(bench.BenchError):
+        bench.bench_ratio("agreement", None)
 
 
 def test_cells_source():
