@@ -17,7 +17,7 @@ PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset flow loop-long loop-spur-check \
+.PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset flow loop-long loop-spur-check wire2x-loop \
         bench-vco bench-cspd bench-outbuf bench-loop loop-relock
 
 all: netlists
@@ -107,6 +107,12 @@ loop-long: netlists setup
 loop-spur-check: netlists layout setup
 	set -o pipefail; LOOP_STEPS_PER_CYCLE=100 signoff sim $(CONFIG) loop --corner slow --at ratio=32 -j 1 \
 	    --out build/sim-loop-slow-100 2>&1 | tee build/loop-spur-check-$$(date -u +%Y%m%dT%H%M).log
+
+# The wire2x bench with its closed loop on the doubled wiring (the reference spur with the drawn blocks'
+# extracted wire capacitance doubled, row ref_spur_wire2x), for the record; the sign-off runs it without.
+wire2x-loop: netlists layout setup
+	set -o pipefail; WIRE2X_LOOP=1 signoff sim $(CONFIG) wire2x --corner slow -j 1 --out build/sim-wire2x-loop 2>&1 \
+	    | tee build/wire2x-loop-$$(date -u +%Y%m%dT%H%M).log
 
 # The closed loop at tt from the state that a 1 ms standby and the logic's ALIGN leave (LOOP_START=relock:
 # band held, vctrl drooped by the standby leakage measured in the run, div on ref4), for the record; not in CI.

@@ -35,8 +35,10 @@ beside bench loop. Where the doubled copy's sampling pulse is lost it stops afte
 A missing netlist, a drawn cell that is absent or has no wire capacitor, a capacitor whose value is not a
 plain number, or a failed simulation exits non-zero.
 
-Design use: `python3 benches/wire2x.py --no-loop` (under signoff's environment) skips step 4; the row
-ref_spur_wire2x then has no figure and fails.
+`--no-loop` skips step 4: the sign-off runs it so (signoff/ebsampleclock.toml), since the loop's spur is a
+reading that no row takes while its convergence in step is not shown; the stretch row ref_spur_wire2x then
+has no figure, which signoff notes. `make wire2x-loop` runs the bench whole, for the record (WIRE2X_LOOP=1
+runs step 4 in spite of --no-loop).
 """
 
 import os
@@ -267,7 +269,7 @@ def main():
     kpd_2x = detector(folder, header, doubled, "2x")
     print(f"kpd_mv_per_ps = {kpd_2x:.6g}")
     print(f"kpd_move_pct = {(kpd_2x / kpd_1x - 1) * 100:.4g}")
-    if "--no-loop" not in sys.argv[1:]:
+    if "--no-loop" not in sys.argv[1:] or os.environ.get("WIRE2X_LOOP") == "1":
         for name, value in closed_loop(folder, doubled).items():
             print(f"{wire2x_name(name)} = {value}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
