@@ -27,22 +27,25 @@ VDD 1.26 V, VCC 2.625 V, -40 C, best-case). The oscillator's rows run each corne
 
 From the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC, `.ci/run`; the drawn pulse generator and
 detector extracted, every other block its schematic; that run ended SIGNOFF FAIL on three rows that now stand
-in signoff/pending, marked below); the worst over the corners, copied from the generated tables below.
+in signoff/pending, marked below); the worst over the corners, copied from the generated tables below, except
+where a line names a later run: the lines whose reading changed after that run (tuning with the real output
+buffer on the tank, the detector gain at the lock point, the spur by the crossings' timing, the model on that
+gain) give the single bench runs of 2026-12-20 that read them anew.
 
 | figure | value (worst corner) | limit | source |
 |---|---|---|---|
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
-| tuning range, 32 bands | lowest band edge at most 7.559 GHz (fast, -40 C), highest at least 8.176 GHz (slow, 105 C); 6.86-8.94 GHz over all corners | covers 7.70-8.05 GHz | schematic |
-| smallest overlap of adjacent bands | 37 MHz (slow, -40 C) | at least 1 MHz | schematic |
-| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), **12.1 ppm (fast): pending** | at most 10 ppm | schematic, drawn blocks extracted |
+| tuning range, 32 bands | lowest band edge at most 7.574 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank (`signoff sim ... vco` at each corner, 2026-12-20, docs/notes/vco.md; 7.559 / 8.176 GHz on a 16 fF stand-in in the d424704 run) | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
+| smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C; same runs) | at least 1 MHz | schematic, drawn detector extracted |
+| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), **12.1 ppm (fast): pending** (d424704 run, a preset 171 ppm off; the preset by the secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20 that the bench's failure rule refused, docs/notes/loop_lock.md) | at most 10 ppm | schematic, drawn blocks extracted |
 | start error of that run | 20.6 ps (slow) to 22.2 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
 | integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 3.76-7.34 MHz (**3.76 at slow, ratio 31: pending**); at least 71.2 deg | 4-8 MHz, 50 deg | model |
+| closed-loop bandwidth, phase margin | 3.83-7.07 MHz (**3.83 at slow, ratio 31: pending**); at least 71.4 deg (model bench at the six points, 2026-12-20, Kpd read at the lock point, docs/notes/model.md section 18b) | 4-8 MHz, 50 deg | model |
 | cold start to the lock flag | 23.3 us (slow) | at most 30 us | model |
-| relock after a standby of up to 1 ms | 3.46 us (fast, ratio 31) | at most 4 us | model |
-| reference spur | -73.6 dBc (slow; read at 50 steps per VCO cycle, see limits) | at most -42 dBc | schematic, drawn blocks extracted |
-| the same with the drawn blocks' wire capacitance doubled | -57.9 dBc, detector gain 0.38 mV/ps (1.70 as drawn) | quoted | schematic, drawn blocks extracted, wiring doubled |
-| sampling window, detector gain of the drawn blocks | 47.9-79.8 ps; 1.70-2.24 mV/ps | 31-94 ps; at least 1.5 mV/ps | extracted (signoff/ebsc_sampler.toml, run alone on the same clone after that CI run) |
+| relock after a standby of up to 1 ms | 3.58 us (fast, ratio 31; same runs; a figure that steps by up to 0.5 us for small moves of its inputs: relock_steps) | at most 4 us | model |
+| reference spur | -72.2 dBc (slow; read by the timing of the output's crossings at one constant step of 50 per VCO cycle, the run of 2026-12-20 in docs/notes/loop_lock.md; convergence in step not shown yet: **pending**) | at most -42 dBc | schematic, drawn blocks extracted |
+| the same with the drawn blocks' wire capacitance doubled | detector gain 0.39 mV/ps at slow (1.70 as drawn; `signoff sim ... wire2x --corner slow`, 2026-12-20; **pending** under row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read yet (the -57.9 dBc once quoted was the former reading's leakage of a 37.7 ppm carrier offset, docs/notes/wire2x.md) | quoted | schematic, drawn blocks extracted, wiring doubled |
+| sampling window, detector gain of the drawn blocks | 47.9-79.8 ps; 1.70-2.80 mV/ps at the lock point (least squares over +-3 ps) | 31-94 ps; at least 1.5 mV/ps | extracted (`signoff run signoff/ebsc_sampler.toml`, SIGNOFF PASS, 2026-12-20 11:35 UTC) |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
 | power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
 | model against transistors, phase-step response | 7.0 % (slow), **28.7 % (tt), 20.5 % (fast): pending** | at most 20 % | model and transistors |
@@ -290,20 +293,24 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 
 - **Lock at fast on the drawn blocks: 12.1 ppm** (limit 10; clean-clone CI run of commit d424704). The drawn detector loads the tank, so the
   loop bench's preset (from its tank runs) lies 885 ppm off at fast; two corrections by the tank's Kvco left
-  it -171 ppm off, and from there the loop has not settled in the 250 ns run. The next step is a secant
-  correction on the loop deck's own holdover points (docs/notes/loop_lock.md).
+  it -171 ppm off, and from there the loop has not settled in the 250 ns run. The preset is now corrected
+  by the secant of the loop deck's own holdover points, on the timing run's frequency: -891 -> +336 -> -23
+  -> -2.3 ppm at fast, and a run of that correction read 3.10 ppm with no slip (2026-12-20, a run that the
+  bench's failure rule refused, its cause not seen; docs/notes/loop_lock.md). A whole sign-off has not read it yet.
 - **The model and the transistor loop disagree at tt and fast on the drawn blocks**: 28.7 % and 20.5 % of
   the phase step (limit 20 %; 7.0 % at slow; clean-clone CI run of commit d424704; 6.4 / 9.7 / 19.1 % on the schematics, in the CI
   run of 2026-12-20 02:22 UTC on the tree of commit df804e1). The cause is not found
   (docs/notes/model.md section 17), so the model's figures carry that doubt.
-- **Bandwidth at slow, ratio 31: 3.76 MHz** (4-8 MHz; clean-clone CI run of commit d424704). The drawn detector's gain spreads 1.53x
-  over the corners and ratios and the bandwidth 1.95x (model bench, 2026-12-20), about the window's width; a larger filter resistor moves the miss to tt,
-  ratio 32 (docs/notes/model.md section 16).
+- **Bandwidth at slow, ratio 31: 3.83 MHz** (4-8 MHz; model bench, 2026-12-20, Kpd read at the lock point). The drawn detector's gain spreads 1.53x
+  over the corners and ratios and the bandwidth 1.85x, about the window's spread; a larger filter resistor moves the miss to tt,
+  ratio 32 (docs/notes/model.md sections 16 and 18b).
 - **The drawn blocks' schematics alone** carry no estimated wire loads (the extraction gives them) and are
   not a working detector on their own; every bench of the main configuration simulates them extracted.
-- **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.38 mV/ps at slow (1.70 as
-  drawn; clean-clone CI run of commit d424704), under the 1.0 mV/ps of row detector_gain_wire2x_floor (pending), and the spur to
-  -57.9 dBc (-73.6 as drawn; a quoted row). docs/notes/wire2x.md.
+- **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.39 mV/ps at slow (1.70 as
+  drawn; read at the lock point, `signoff sim ... wire2x --corner slow`, 2026-12-20), under the 1.0 mV/ps of
+  row detector_gain_wire2x_floor (pending). The -57.9 dBc once quoted for the spur with the wiring doubled was
+  the former reading's leakage of that run's 37.7 ppm carrier offset, not a spur; the closed loop on the
+  doubled wiring runs in `make wire2x-loop`, not in the sign-off. docs/notes/wire2x.md.
 - **The loop deck's own operating point** fails at slow and at tt, ratio 31: those runs start from a
   power-up state forced as their initial solution.
 - **Standby power**: the output buffer draws 3.6 mA from VCC in standby (its input, follower and output
@@ -312,11 +319,12 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
   ratio 32, 2026-12-20) drew 1209 / 1112 / 1483 uW at tt / slow / fast from both supplies, on the tree that
   still had those switches; with the buffer as it is, about 10 mW at tt (those figures plus the buffer's 3.6
   mA: an estimate, not a run). Row standby_power (at most 200 uW) stands in signoff/pending.
-- **Reference spur**: it is read at the loop run's own 50 steps per VCO cycle; the 200 steps that a spectrum
-  needs, applied in a window, move the trap-integrated tank's frequency by about 1200 ppm, which the loop has
-  not absorbed by the run's end (`make loop-spur-check SPUR_CORNER=tt`, schematic, 2026-12-19: -28.5 dBc with the
-  finer step while its frequency was still 302 ppm off). The -74 dBc is therefore not a converged figure, and the halving check (under 1 dB) is
-  not shown.
+- **Reference spur**: read by the timing of the output's crossings at 250 MHz (carrier measured, trend
+  removed), at one constant step of 50 per VCO cycle: -72.2 dBc at slow, with the vctrl ripple times the
+  run's Kvco giving -72.7 dBc beside it (docs/notes/loop_lock.md). The former rectangular reading leaked any
+  carrier offset into the sideband's bin. A run at half the step, to show the figure converged, outran the
+  sign-off's bench time-out, so the row stands in signoff/pending and the bench prints its reading under
+  another name.
 - **Oscillator gain**: Kvco ripples 1.7x (tt, slow) to 2.4x (fast) over 0.3-0.8 V of vctrl and falls to
   29-136 MHz/V above 0.8 V. The model takes the chord over 0.45-0.75 V; with Kvco at the lock voltage the
   bandwidth would be 9.3 MHz (tt, ratio 32) or 3.4 MHz (fast, ratio 31), outside 4-8 MHz (model bench's
