@@ -97,8 +97,8 @@ The first budget and, beside it, what each block's bench measured at tt after th
 ## Loop parameters (repaired blocks, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt|slow|fast`, 2026-12-19)
 | parameter | tt / slow / fast | from |
 |---|---|---|
-| detector gain Kpd | 2.43 / 1.73 / 2.63 mV/ps (2.43 mV/ps = 48.3 mV/rad of VCO phase at tt) | benches/cspd.sp |
-| detector offset (untrimmed lock point, VCO edge late) | 16.1 / 15.5 / 13.2 ps | benches/cspd.sp |
+| detector gain Kpd | 2.43 / 1.73 / 2.63 mV/ps on the schematics (former chord reading); the drawn detector extracted, read at the lock point (least squares over +-3 ps, 2026-12-20): 2.37 / 1.70 / 2.77 mV/ps, its smallest local slope within +-10 ps 1.73 / 1.31 / 1.32 (docs/notes/cspd.md) | benches/cspd.sp |
+| detector offset (untrimmed lock point, VCO edge late) | 16.1 / 15.5 / 13.2 ps on the schematics; 11.8 / 10.4 / 10.8 ps drawn, extracted (2026-12-20) | benches/cspd.sp |
 | hold share D (reference period with the held sample at the OTA) | 0.83 / 0.74 / 0.88 | benches/cspd.sp |
 | reference to sampling instant | 1.04 / 1.50 / 0.72 ns | benches/cspd.sp |
 | sampling window (samp at VDD/2) | 61.6 / 74.6 / 47.3 ps | benches/pulsegen.sp |
@@ -107,7 +107,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | Kvco at mid range (0.4-0.8 V) | 197 / 203 / 170 MHz/V (27 C) | benches/vco.sp |
 | vco control input | 0.69-0.73 pF behind 1.65 kohm (pole 245-313 MHz) | benches/vco.sp |
 | loop filter | R = 5.7 kohm, C1 = 80 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
-| crossover, phase margin, closed-loop bandwidth | 4.97 MHz, 71.1 deg, 7.35 MHz at tt, ratio 32; 71.1-74.2 deg and 4.53-7.35 MHz over the corners and ratios | benches/model.py (docs/notes/model.md, section 8) |
+| crossover, phase margin, closed-loop bandwidth | 4.97 MHz, 71.1 deg, 7.35 MHz at tt, ratio 32; 71.1-74.2 deg and 4.53-7.35 MHz over the corners and ratios (schematics); on the drawn blocks extracted with Kpd at the lock point (2026-12-20): 71.4-75.0 deg, 3.83-7.07 MHz | benches/model.py (docs/notes/model.md, sections 8 and 18b) |
 | helper dead zone (charge / dz flag) | +165/-175 / +225/-235 / +-125 ps; the dz flag at the same edges | benches/pfdcp.sp |
 | helper charge per surviving pulse | 893-976 / 831-990 / 852-945 fC (92-100 uA for about 10 ns); 0.51-0.72 pC up from vctrl 0.9 V, 0.57-0.63 pC down from 0.3 V | benches/pfdcp.sp; cells/cp.sch (scratch copy) |
 | pump preset (pre = 1) | 0.605 / 0.560 / 0.648 V through 2.13 / 2.22 / 2.63 kohm | benches/pfdcp.sp |
