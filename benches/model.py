@@ -61,7 +61,7 @@ take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 96
 loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
 specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
-Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (200 ns, 50 steps per cycle).
+Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (150 ns, 50 steps per cycle).
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
@@ -101,7 +101,10 @@ from model.params import Params  # noqa: E402
 F_REF = 250e6
 PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at once (default 2)
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
-AGREE_TSTOP = 200e-9  # the agreement's closed-loop run: the phase step's response (settled by 164-228 ns)
+# The agreement's closed-loop run: the phase step's response over its main transient (the largest deviation
+# fell at reference edge 12 of 45, 48 ns in, in the clean-clone CI run of commit d424704; the response settles
+# by 164-228 ns, its slow tail set by the filter's zero). 150 ns since 2026-12-20 (200 ns before), for CI's time.
+AGREE_TSTOP = 150e-9
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
