@@ -277,9 +277,12 @@ was free to measure). Since then the model bench runs one ngspice run at a time,
 closed loop, the preset is corrected to 40 ppm and agreement's closed loop is 150 ns (loop_bench_cost); how
 long the whole CI takes on that tree is not measured. On 2 cores CI would take several hours (not run).
 
-The lock transient at tt, ratio 32 (`docs/lock_transient.png`, from the loop bench's run in the CI run at 079a89e, before the drawn blocks were extracted in the loop,
-schematic, drawn by `docs/plot_lock.py`): the phase of the VCO edge against each sampling instant and vctrl
-with the helper's dead-zone flag.
+The lock transient at tt, ratio 32 (`docs/lock_transient.png`, drawn by `docs/plot_lock.py` from the loop
+bench's run at tt in the clean-clone CI run of commit b4b650d, 2026-12-20 12:41 UTC; schematic, pulsegen and
+cspd extracted): the phase of the VCO edge against each sampling instant, from 12 ps early to the detector's
+lock point 11.9 ps late with no slip, and vctrl with the helper's dead-zone flag. That run read 0.96 ppm over
+its last 16 cycles (the windows before it -4.5, -10.6 and -21.5 ppm: still settling), a 23.7 ps start and
+32.9 mW.
 
 ![lock transient](docs/lock_transient.png)
 
