@@ -132,11 +132,11 @@ START_PS = -12.0
 TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "250")) * 1e-9
 TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
-# The holdover frequency error the preset is corrected to: within PRESET_BOUND_PPM, with room for the timing
-# run's own reading. Each correction is one more 26 ns timing run (with a power-up where the deck's own
-# operating point fails): 7 to 10 minutes each in the clean-clone CI run of 2026-12-20 12:41 UTC, three of them at
-# tt, ratio 31 to reach 20 ppm; at 40 ppm the secant's second step serves (-23 ppm at fast in that day's runs).
-PRESET_PPM = 40.0
+# The holdover frequency error the preset is corrected to. Each correction is one more 26 ns timing run (with a
+# power-up where the deck's own operating point fails): 7 to 10 minutes each in the clean-clone CI run of
+# 2026-12-20 12:41 UTC, three of them at tt, ratio 31. A looser target (40 ppm, inside PRESET_BOUND_PPM) would
+# save one where the secant's second step serves (-23 ppm at fast that day), but it is not run: 20 ppm stays.
+PRESET_PPM = 20.0
 PRESET_TRIES = 3         # at most this many more holdover runs for the correction
 # The preset's error (the timing run's holdover frequency) that the closed-loop run may start from: the model's
 # settling figures (model/settle.py, START_PPM; docs/notes/model.md section 8) hold starts of up to 50 ppm, and

@@ -16,7 +16,8 @@ and every signed-off figure. Its top figures, worst over the tt, slow and fast c
 generator and detector extracted, every other block its schematic). From the clean-clone CI run of commit
 d424704 (2026-12-20 05:14 UTC): locked frequency error in the closed transistor loop 1.8 ppm at tt, 3.5 ppm
 at ratio 31 and 3.6 ppm at slow (12.1 ppm at fast from a preset 171 ppm off; the preset is corrected by the
-secant of the loop deck's own holdover runs since, pending until a whole sign-off reads it), power 32.9 mW at
+secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20, docs/notes/loop_lock.md,
+and 0.96 ppm at tt in the clean-clone CI run of commit b4b650d; row lock_corners is held again), power 32.9 mW at
 tt (limit 45 mW). From single bench runs of 2026-12-20 on this tree (`signoff sim`, named in the notes): the
 32 bands, read with the real output buffer on the tank, reach 7.574 GHz or lower and 8.201 GHz or higher at
 every corner (7.70-8.05 GHz needed), 37.5 MHz smallest band overlap (docs/notes/vco.md); detector gain at the
@@ -274,7 +275,7 @@ took 24-40 ms each against 9-12 ms in the d424704 run (a 26 ns timing run 7 minu
 hour), with 12 ngspice runs on the 8 cores, and single-threaded Python ran 3-4 times slower than such a
 processor runs it, so the machine itself was slower that day (a guess from those two readings; no idle core
 was free to measure). Since then the model bench runs one ngspice run at a time, wire2x runs without its
-closed loop, the preset is corrected to 40 ppm and agreement's closed loop is 150 ns (loop_bench_cost); how
+closed loop and agreement's closed loop is 150 ns (loop_bench_cost); how
 long the whole CI takes on that tree is not measured. On 2 cores CI would take several hours (not run).
 
 The lock transient at tt, ratio 32 (`docs/lock_transient.png`, drawn by `docs/plot_lock.py` from the loop

@@ -37,7 +37,7 @@ gain) give the single bench runs of 2026-12-20 that read them anew.
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
 | tuning range, 32 bands | lowest band edge at most 7.574 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank (`signoff sim ... vco` at each corner, 2026-12-20, docs/notes/vco.md; 7.559 / 8.176 GHz on a 16 fF stand-in in the d424704 run) | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
 | smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C; same runs) | at least 1 MHz | schematic, drawn detector extracted |
-| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), **12.1 ppm (fast): pending** (d424704 run, a preset 171 ppm off; the preset by the secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20 that the bench's failure rule refused, docs/notes/loop_lock.md) | at most 10 ppm | schematic, drawn blocks extracted |
+| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), 12.1 ppm (fast) (d424704 run, a preset 171 ppm off; 0.96 ppm at tt in the clean-clone CI run of commit b4b650d; the preset by the secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20 that the bench's failure rule refused, docs/notes/loop_lock.md) | at most 10 ppm | schematic, drawn blocks extracted |
 | start error of that run | 20.6 ps (slow) to 22.2 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
 | integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
 | closed-loop bandwidth, phase margin | 3.83-7.07 MHz (**3.83 at slow, ratio 31: pending**); at least 71.4 deg (model bench at the six points, 2026-12-20, Kpd read at the lock point, docs/notes/model.md section 18b) | 4-8 MHz, 50 deg | model |
