@@ -291,7 +291,7 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **Lock at fast on the drawn blocks: 12.1 ppm** (limit 10; clean-clone CI run of commit d424704). The drawn detector loads the tank, so the
+- **Lock at fast on the drawn blocks was 12.1 ppm** (limit 10; clean-clone CI run of commit d424704; no longer in signoff/pending since the secant preset). The drawn detector loads the tank, so the
   loop bench's preset (from its tank runs) lies 885 ppm off at fast; two corrections by the tank's Kvco left
   it -171 ppm off, and from there the loop has not settled in the 250 ns run. The preset is now corrected
   by the secant of the loop deck's own holdover points, on the timing run's frequency: -891 -> +336 -> -23
