@@ -274,7 +274,9 @@ benches took 23.4-25.4 minutes of processor time each. The clean-clone run of co
 took 24-40 ms each against 9-12 ms in the d424704 run (a 26 ns timing run 7 minutes, the closed loop over an
 hour), with 12 ngspice runs on the 8 cores, and single-threaded Python ran 3-4 times slower than such a
 processor runs it, so the machine itself was slower that day (a guess from those two readings; no idle core
-was free to measure). Since then the model bench runs one ngspice run at a time, wire2x runs without its
+was free to measure). Its loop bench at tt ended in 76.6 minutes (60.1 of processor time); those at tt ratio
+31, slow and fast, whose deck's own operating point fails so that each preset run starts from a power-up,
+outran signoff's 90-minute bench time-out in their closed-loop runs, so that run would have ended SIGNOFF FAIL. Since then the model bench runs one ngspice run at a time, wire2x runs without its
 closed loop and agreement's closed loop is 150 ns (loop_bench_cost); how
 long the whole CI takes on that tree is not measured. On 2 cores CI would take several hours (not run).
 
