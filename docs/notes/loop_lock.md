@@ -402,3 +402,18 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
   with `python3 benches/loop.py --reread build/sim-loop-slow-100/spec/loop/slow_ratio_32.0` once it ends. Until a
   run at half the step shows the spur within 1 dB, SPUR_CONVERGED is empty and the bench prints the slow corner's
   readings as ref_spur_reading_dbc and ref4_spur_reading_dbc, not as the rows' figures.
+
+## The loop benches outran signoff's bench time-out in a clean-clone CI run (2026-12-20)
+- What failed: in the clean-clone `.ci/run` of commit b4b650d (started 12:41 UTC) the loop bench at tt ended
+  in 76.6 minutes (60.1 of processor time; 0.96 ppm, start 23.7 ps, 32.9 mW), but those at tt ratio 31, slow
+  and fast were stopped by signoff's 90-minute bench time-out during their closed-loop runs (the last files of
+  their folders: loop.sp written at 13:25-13:35, no figures in command.log at 14:20).
+- Seen in their folders' file times: at tt ratio 31 the tank runs took 3 minutes, the first timing run's aided
+  operating point 10 minutes (it failed), each of the three timing runs a power-up of 1.5-2.5 minutes and 7
+  minutes for its 26 ns (about 40 ms a step), the closed loop's power-up 2.5 minutes; the closed loop, 100743
+  steps, would have needed over an hour at that rate. The d424704 run took 9-12 ms a step.
+- Cause: a guess. 12 ngspice runs shared the 8 cores (the model bench ran two at once), and single-threaded
+  Python ran 3-4 times slower than usual on this machine that day, so the machine itself was slow.
+- Fix so far (not run as a whole CI): the model bench runs one ngspice run at a time, wire2x runs without its
+  closed loop, agreement's closed loop is 150 ns. The levers that would make the bench fit on a slow machine
+  (merged fingers, a stop once settled, a shorter settling tail) are not built (pending loop_bench_cost).
