@@ -101,7 +101,6 @@ missing or garbled waveform exits non-zero.
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -110,6 +109,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -511,11 +511,10 @@ class Bench:
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
-        failure = run_failure(log.read_text(errors="replace"), done.returncode)
+        code = ngrun.run(path, log, self.folder)
+        failure = run_failure(log.read_text(errors="replace"), code)
         if failure:
-            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): {failure[0]}; see {log}",
+            raise SimulationFailed(f"ngspice run {name} failed (exit {code}): {failure[0]}; see {log}",
                                    failure[1])
 
     def reusable(self, deck, params):
@@ -581,10 +580,9 @@ class Bench:
                      "set filetype=ascii", "op", f"write {raw} all", "quit", ".endc", ".end"]
             path = self.folder / "bias_alone.sp"
             path.write_text("\n".join(lines) + "\n")
-            with open(self.folder / "bias_alone.log", "w") as out:
-                done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
-            if done.returncode != 0 or not raw.exists():
-                sys.exit(f"loop.py: the bias cell alone has no operating point (exit {done.returncode}); see bias_alone.log")
+            code = ngrun.run(path, self.folder / "bias_alone.log", self.folder)
+            if code != 0 or not raw.exists():
+                sys.exit(f"loop.py: the bias cell alone has no operating point (exit {code}); see bias_alone.log")
             names, values = read_last_point(raw)
             self.bias_nodes = {n[len("v(xbias."):-1]: v for n, v in zip(names, values)
                                if n.startswith("v(xbias.") and "#" not in n and n[len("v(xbias."):-1].count(".") == 0}

@@ -61,7 +61,11 @@ take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 96
 loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
 specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
-Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (150 ns, 50 steps per cycle).
+Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and closed-loop run (the loop
+bench's own runs, 250 ns at 50 steps per cycle, of which the first AGREE_TSTOP, 150 ns, is compared). With
+$EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes
+that run's outputs (benches/ngrun.py): the agreement's block runs are the model bench's at ratio 32 and its
+transistor runs the loop bench's, so the sign-off simulates each once.
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
@@ -81,7 +85,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -95,6 +98,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != HERE]
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(HERE))
 import model_fit as fit  # noqa: E402
+import ngrun  # noqa: E402
 from model import loop as zloop, noise, sequence  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -103,7 +107,8 @@ PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at 
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
 # The agreement's closed-loop run: the phase step's response over its main transient (the largest deviation
 # fell at reference edge 12 of 45, 48 ns in, in the clean-clone CI run of commit d424704; the response settles
-# by 164-228 ns, its slow tail set by the filter's zero). 150 ns since 2026-12-20 (200 ns before), for CI's time.
+# by 164-228 ns, its slow tail set by the filter's zero). 150 ns since 2026-12-20 (200 ns before), read from the
+# loop bench's closed-loop run (agreement()).
 AGREE_TSTOP = 150e-9
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
@@ -230,13 +235,12 @@ class Runner:
         path = self.folder / f"{tag}.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{tag}.log"
-        with self.slots, open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
-                                  cwd=self.folder, env=self.env)
+        with self.slots:
+            code = ngrun.run(path, log, self.folder, self.env)
         text = log.read_text(errors="replace")
         bad = failed_lines(text)
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice run {tag} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+        if code != 0 or bad:
+            raise BenchError(f"ngspice run {tag} failed (exit {code}): {bad[:3]}; see {log}")
         return text
 
     def cells_source(self):
@@ -917,9 +921,13 @@ def agreement(runner, p):
         vinit, _, _ = b.correct_preset(band, vinit, kvco, b.holdover(band, vinit))
         edges = b.timing(band, vinit)
         delay = b.reference_delay(edges)
-        # The phase-step response is compared over AGREE_TSTOP: the step's main transient, without the
+        # The run is the loop bench's own closed-loop run (the same deck, length and vectors: with
+        # $EBSC_RUN_CACHE set, the sign-off's two benches share one simulation, benches/ngrun.py); the
+        # phase-step response is compared over its first AGREE_TSTOP, the step's main transient, without the
         # lock bench's settling tail and spectrum window.
-        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], tstop=AGREE_TSTOP, fine=False)
+        t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=False)
+        keep = t <= AGREE_TSTOP
+        t, v = t[keep], {name: wave[keep] for name, wave in v.items()}
         period = 1.0 / b.f_target
         middles = b.middles(t, v["v(xana.samp)"])
         vco_edges = tm.crossings(t, v["v(xana.lp)"] - v["v(xana.ln)"], 0.0, "rise")

@@ -47,7 +47,6 @@ ngspice wrote in this run; a failed simulation or a missing or garbled waveform 
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -57,6 +56,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "standby.sp"
@@ -197,14 +197,13 @@ class Standby:
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=self.folder)
+        code = ngrun.run(path, log, self.folder)
         text = log.read_text(errors="replace")
-        failure = loop.run_failure(text, done.returncode)      # the closed-loop benches' one failure rule
+        failure = loop.run_failure(text, code)      # the closed-loop benches' one failure rule
         if failure:
             if failure[1]:
                 raise OpFailed(f"ngspice run {name}: no operating point ({failure[0][:2]}); see {log.name}")
-            sys.exit(f"standby.py: ngspice run {name} failed (exit {done.returncode}): {failure[0]}; see {log}")
+            sys.exit(f"standby.py: ngspice run {name} failed (exit {code}): {failure[0]}; see {log}")
         return text
 
     def staged(self, name, params, control, extra=()):

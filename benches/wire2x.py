@@ -51,6 +51,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import ngrun  # noqa: E402
 import numpy as np  # noqa: E402
 
 DRAWN = ("pulsegen", "cspd")       # the drawn blocks, extracted by signoff (signoff/ebsampleclock.toml)
@@ -168,12 +169,11 @@ def ngspice_run(deck, what):
     """ngspice on a deck (its log beside it, DECK.log); its log text. A non-zero exit, an error line, a step too
     small or an abort exits non-zero, naming the run (what) and its log."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=deck.parent)
+    code = ngrun.run(deck, log, deck.parent)
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"wire2x.py: {what} failed (exit {done.returncode}): {bad[:3]}; see {log}")
+    if code != 0 or bad:
+        sys.exit(f"wire2x.py: {what} failed (exit {code}): {bad[:3]}; see {log}")
     return text
 
 
