@@ -72,11 +72,20 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once (the sampler's few benches beside the whole loop's), each into its log, which is
+# printed whole when both have ended; each must end in SIGNOFF PASS or SIGNOFF OPEN.
+RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: setup netlists layout lock
-	@set -e; for c in $(CONFIGS); do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)'; \
+	@set -e; for c in $(RUN_CONFIGS); do \
+	  signoff run $$c >build/signoff-$$(basename $$c .toml).log 2>&1 & \
+	done; wait; \
+	for c in $(RUN_CONFIGS); do \
+	  echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).log; \
+	done; \
+	for c in $(RUN_CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || \
+	    { echo "signoff run $$c did not end in SIGNOFF PASS or OPEN"; exit 1; }; \
 	done
 
 lock:

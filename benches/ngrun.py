@@ -11,7 +11,9 @@ The key (run_key()) is the SHA-256 of:
 - the deck with every .include inlined (recursively), the run folder's path replaced by a placeholder (the
   outputs are named by it), and of the .subckt definitions only those that the deck's instances reach,
   directly or through other subcircuits (a cell that the deck does not instantiate does not enter it: a
-  fault planted in the loop filter leaves the oscillator's decks unchanged);
+  fault planted in the loop filter leaves the oscillator's decks unchanged); comments, blank lines and a
+  .param that no other line uses are left out (drop_unused(): the sign-off's header names the run's ratio in
+  a comment and a .param that the model's block decks do not use);
 - each .lib file's folder as listed (names, sizes, modification times: the kit's model cards), with the
   section named;
 - the .spiceinit files that ngspice reads (the run folder's, $SPICE_USERINIT_DIR's, $HOME's) and the files
@@ -166,6 +168,23 @@ def prune(lines):
     return top + kept
 
 
+def drop_unused(lines):
+    """The lines without comments and blank lines, and without a top-level .param line none of whose names any
+    other line uses (whole words, any case): neither bears on the run. A name defined on two lines counts as
+    used by the other, so that such a line is kept."""
+    kept = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    text = [line.lower() for line in kept]
+    out = []
+    for k, line in enumerate(kept):
+        if text[k].lstrip().startswith(".param"):
+            names = re.findall(r"([a-z_][a-z0-9_]*)\s*=", text[k])
+            rest = "\n".join(text[:k] + text[k + 1:])
+            if names and not any(re.search(rf"(?<![a-z0-9_]){re.escape(n)}(?![a-z0-9_])", rest) for n in names):
+                continue
+        out.append(line)
+    return out
+
+
 def outputs(text, folder):
     """The files that the deck's control block writes (wrdata, write, print > file), as paths, and whether
     every one of them lies in the run folder (else the run is not cached)."""
@@ -203,7 +222,7 @@ def _init_prints(folder, env):
         init = Path(place) / ".spiceinit"
         if init.is_file():
             text = init.read_text(errors="replace")
-            rows.append(f"{init}\n{text}")
+            rows.append(text)          # its content, not where it lies (each sign-off run writes its own)
             for word in text.split():
                 candidate = Path(_unquote(word))
                 if candidate.is_absolute() and candidate.is_file():
@@ -216,8 +235,8 @@ def _init_prints(folder, env):
 def run_key(deck_text, folder, env):
     """The SHA-256 key of a run of deck_text in folder (see the module's header)."""
     folder = str(Path(folder).resolve())
-    lines = prune(expand(deck_text, folder))
-    body = "\n".join(lines).replace(folder, PLACEHOLDER)
+    lines = [line.replace(folder, PLACEHOLDER) for line in prune(expand(deck_text, folder))]
+    body = "\n".join(drop_unused(lines))      # after the placeholder: the folder's name holds words too
     digest = hashlib.sha256(body.encode())
     for row in _init_prints(folder, env):
         digest.update(b"\n" + row.replace(folder, PLACEHOLDER).encode())

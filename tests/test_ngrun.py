@@ -10,13 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ngrun  # noqa: E402
 
 CELLS = """* cells
-.param wire=1f
+.param wire=1p
 .subckt inv a y vdd vss
 r1 a y 1k
 .ends
 .subckt filt a b
 xi a b vdd 0 inv
-c1 b 0 1p
+c1 b 0 {wire}
 .ends
 .subckt unused a
 r1 a 0 5k
@@ -55,7 +55,7 @@ def test_key_follows_a_reached_subcircuit_and_not_an_unused_one(tmp_path):
 def test_key_follows_top_level_lines_and_the_deck(tmp_path):
     folder = write(tmp_path / "a")
     base = key(folder)
-    assert key(write(tmp_path / "p", CELLS.replace("wire=1f", "wire=2f"))) != base
+    assert key(write(tmp_path / "p", CELLS.replace("wire=1p", "wire=2p"))) != base
     assert key(folder, deck(folder, stop="2n")) != base
 
 
@@ -118,3 +118,19 @@ def test_without_a_cache_every_run_simulates(tmp_path, monkeypatch):
     for _ in range(2):
         assert ngrun.run(path, folder / "run.log", folder) == 0
         assert "taken from the kept run" not in (folder / "run.log").read_text()
+
+
+def test_comments_and_unused_parameters_do_not_enter_the_key(tmp_path):
+    folder = write(tmp_path / "a")
+    base = key(folder)
+    assert key(folder, deck(folder).replace("v1 in 0 1", "* tt ratio=32\n.param ratio=32.0\nv1 in 0 1")) == base
+    # a parameter that a line uses does enter it
+    used = deck(folder).replace("v1 in 0 1", ".param amp=1\nv1 in 0 {amp}")
+    assert key(folder, used) != key(folder, used.replace(".param amp=1", ".param amp=2"))
+
+
+def test_drop_unused_keeps_a_name_defined_twice():
+    lines = [".param a=1", ".param a=2", "r1 x 0 1k"]
+    assert ngrun.drop_unused(lines) == lines
+    assert ngrun.drop_unused([".param b=1 c=2", "r1 x 0 {c}"]) == [".param b=1 c=2", "r1 x 0 {c}"]
+    assert ngrun.drop_unused(["* note", "", ".param b=1", "r1 x 0 1k"]) == ["r1 x 0 1k"]
