@@ -17,10 +17,10 @@ name no ratio; neither set exits: bench_ratio()):
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
    voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
-   band search and the helper would leave);
+   band search and the helper would leave), and two more at that voltage +- LOCAL_DV for the local Kvco;
 2. holdover runs of the whole loop deck (timing runs, below, TIMING_S long) that move that control voltage until the loop
    deck's own frequency lies within PRESET_PPM of the target, at most PRESET_TRIES of them: the first step by
-   the tank runs' Kvco, every later one by the secant of the loop deck's own last two holdover points
+   the tank runs' local Kvco, every later one by the secant of the loop deck's own last two holdover points
    (correct_preset; the tank deck runs 700-900 ppm off the loop deck);
 3. the last of those holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter), at the final
    preset, TIMING_S long, reads the timing of the VCO edges, the divided clock, ref4 and the
@@ -32,7 +32,8 @@ name no ratio; neither set exits: bench_ratio()):
 
 Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
   ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
-  kvco_mhz_per_v             the tank runs' chord over 0.45-0.75 V (the preset's first step only);
+  kvco_mhz_per_v             the tank runs' local slope at their preset (vinit +- LOCAL_DV: the preset's first
+                             correction only); kvco_chord_mhz_per_v their chord over 0.45-0.75 V;
   tank_preset_error_ppm      the loop deck's holdover frequency at the tank runs' preset, against the target;
   preset_corrections         holdover runs after the first;
   preset_error_ppm           the timing run's holdover frequency (second half) at the final preset, signed;
@@ -177,6 +178,7 @@ RELOCK_START_PS = -35.0
 LOCK_REF4 = 32           # the logic's lock flag: 32 consecutive ref4 cycles with dz (rtl/ebsc_ctrl.sv)
 SETTLED_PS = 1.0         # relock_phase_settled_ns: the phase within this of its end value from then on
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
+LOCAL_DV = 0.02          # V: the tank runs' local slope at the preset, from vinit - LOCAL_DV to vinit + LOCAL_DV
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
 TRAN_OP_FAILED = re.compile(r"(?i)transient op failed|initial timepoint: trouble")
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
@@ -397,6 +399,7 @@ class Bench:
         self.last_op = {}
         self.loop_op = None      # (band, node voltages) of the last loop-deck run's operating point
         self.bias_nodes = None
+        self.kvco_chord = None   # preset(): the tank runs' chord over 0.45-0.75 V, printed beside the local slope
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
 
@@ -502,7 +505,7 @@ class Bench:
         lines = [f"ebsampleclock closed-loop bench, run {name}",
                  f'.include "{self.header}"', f'.include "{self.netlist}"',
                  self.decks[deck].split("\n", 1)[1], *extra]
-        lines += [f".param {key}={value}" for key, value in params.items()]
+        lines += [f".param {key}={value}" for key, value in sorted(params.items())]     # in one order
         # KLU: about 14 % faster on this loop (the specification's known traps, ngspice). ngspice 45 with KLU aborts ("doAnalyses: out of
         # memory") on a .nodeset that sits on a node that only OSDI devices touch, so guided runs set
         # guesses only on nodes that a built-in device touches (safe_nodes).
@@ -612,7 +615,9 @@ class Bench:
         control = ["set filetype=ascii", "save all", f"tran 100p {POWERUP_S:.4g} {POWERUP_S - 1e-9:.4g} 100p uic",
                    f"write {raw}"]
         held = powerup_hold_lines(deck)
-        powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0}
+        # The enables' times past the run too (with otaon = cpon = 0 they switch nothing): the power-up of a
+        # closed-loop run is then the same run as that of the timing run at its preset (benches/ngrun.py).
+        powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0, "tota": 1.0, "tcp": 1.0}
         try:
             self.ngspice(f"{name}.powerup", deck, powerup, control, [*extra, *held], method="gear", klu=False)
         except SimulationFailed as failure:
@@ -647,7 +652,14 @@ class Bench:
         vinit = 0.45 + (self.f_target - f_lo) / kvco
         if not 0.2 <= vinit <= 1.0:
             sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
-        return band, vinit, kvco
+        # The local slope there, which the first correction of the preset takes (the chord over 0.45-0.75 V
+        # is 0.71x to 1.38x of it, so that a first step by the chord overshot: docs/notes/loop_lock.md).
+        v_lo, v_hi = max(vinit - LOCAL_DV, 0.2), min(vinit + LOCAL_DV, 1.0)
+        local = (self.tank_frequency(band, v_hi) - self.tank_frequency(band, v_lo)) / (v_hi - v_lo)
+        if local <= 0:
+            sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} near {vinit:.3f} V")
+        self.kvco_chord = kvco
+        return band, vinit, local
 
     # ---- the timing run and the reference's delay
 
@@ -684,7 +696,8 @@ class Bench:
         voltage leaves the whole loop deck's holdover frequency off the target (-702 ppm at tt in the sign-off
         run of 2026-12-19, -885 ppm at fast on the extracted blocks, docs/notes/loop_lock.md). The preset is
         moved until the loop deck's holdover frequency (holdover()) lies within PRESET_PPM of the target, with
-        at most PRESET_TRIES more holdover runs: the first step by the tank runs' Kvco (kvco), every later one
+        at most PRESET_TRIES more holdover runs: the first step by the tank runs' local Kvco at their preset
+        (kvco, preset()), every later one
         by the secant of the loop deck's own last two holdover points (preset_step). Returns (vinit, f_hold,
         number of corrections)."""
         points = [(vinit, f_hold)]
@@ -935,6 +948,8 @@ def print_start(bench, start):
     print(f"band = {start['band']}")
     print(f"vinit_v = {start['vinit']:.5f}")
     print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.2f}")
+    if getattr(bench, "kvco_chord", None):
+        print(f"kvco_chord_mhz_per_v = {bench.kvco_chord / 1e6:.2f}")
     print(f"tank_preset_error_ppm = {(start['f_first'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"preset_corrections = {start['corrections']}")
     print(f"preset_error_ppm = {start['preset_error_ppm']:.2f}")

@@ -917,10 +917,12 @@ def agreement(runner, p):
     if b.ratio != runner.ratio:
         raise BenchError(f"the transistor loop runs at ratio {b.ratio}, the model at {runner.ratio}")
     try:
-        band, vinit, kvco = b.preset()
-        vinit, _, _ = b.correct_preset(band, vinit, kvco, b.holdover(band, vinit))
-        edges = b.timing(band, vinit)
-        delay = b.reference_delay(edges)
+        # the loop bench's own preset sequence (tank runs, holdover correction, timing run, reference delay)
+        try:
+            start = b.preset_sequence()
+        except loop.PresetError as error:
+            raise BenchError(f"transistor loop: {error}") from None
+        band, vinit, edges, delay = start["band"], start["vinit"], start["edges"], start["delay"]
         # The run is the loop bench's own closed-loop run (the same deck, length and vectors: with
         # $EBSC_RUN_CACHE set, the sign-off's two benches share one simulation, benches/ngrun.py); the
         # phase-step response is compared over its first AGREE_TSTOP, the step's main transient, without the

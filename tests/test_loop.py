@@ -451,3 +451,22 @@ def test_holdover_is_the_timing_run_read_once(bench):
     assert runs == ["timing_v0.58000"]
     bench.timing(3, 0.59)
     assert runs == ["timing_v0.58000", "timing_v0.59000"]
+
+
+def test_preset_takes_the_local_slope_not_the_chord():
+    # a curve whose slope rises with vctrl (2.0 GHz/V^2 of curvature): the chord over 0.45-0.75 V is 1.6x the
+    # slope at the preset, which preset() returns for the first correction
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.f_target = 8.0e9
+    bench.kvco_chord = None
+
+    def tank(band, v):
+        return 7.9e9 - 20e6 * (band - 10) + 0.1e9 * (v - 0.45) + 2.0e9 * (v - 0.45) ** 2
+
+    bench.tank_frequency = tank
+    band, vinit, kvco = loop.Bench.preset(bench)
+    assert band == 8                     # 8.0 GHz at 0.6 V
+    assert abs(vinit - (0.45 + 60e6 / 0.7e9)) < 1e-9       # by the chord, 0.7 GHz/V
+    slope = 0.1e9 + 4.0e9 * (vinit - 0.45)                 # 0.443 GHz/V there
+    assert abs(kvco - slope) < 1e-6 * slope
+    assert abs(bench.kvco_chord - 0.7e9) < 1.0
