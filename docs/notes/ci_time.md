@@ -1,0 +1,46 @@
+# CI's run time
+
+## The clean-clone CI outran its 120 minutes (2026-12-20)
+- What failed: the project's CI of the tree of commit e982104 did not finish within its 7200 s; the clean-clone
+  `.ci/run` of commit b4b650d on this machine (8 cores, started 12:41 UTC) had its loop benches at tt ratio 31,
+  slow and fast stopped by signoff's 90-minute bench time-out (docs/notes/loop_lock.md, last section).
+- Seen: what each bench costs, one corner each, from `signoff sim signoff/ebsampleclock.toml BENCH --corner C -j 1`
+  under `/usr/bin/time` on the tree of commit e982104 (schematic, pulsegen and cspd extracted), run side by
+  side on this machine 2026-12-20 16:43-17:35 UTC (seven benches at once, load 6 to 14 on 8 cores; the processor
+  time of a run under that load, not an idle core's: a single-threaded Python loop took 4.4 s of processor time
+  at load 7 against 3.35 s at load 1):
+
+  | bench, corner | runs | processor minutes | the sign-off runs it at |
+  |---|---|---|---|
+  | vco, tt (three temperatures) | 3 | 14.7 | 3 corners: about 44 |
+  | cspd, tt (the nominal and 7 mismatch samples) | 8 | 34.5 | tt and 2 corners of 1 run: about 43 |
+  | outbuf, tt | 1 and samples | 1.9 | 3 corners, and again in the latch fault: about 11 |
+  | loop, tt ratio 32 | 1 | 49.8 | 4 (tt, tt ratio 31, slow, fast): about 200 |
+  | model, tt ratio 32 | 1 | 10.6-12.2 | 6 points, and again in the filter's fault: about 130 |
+  | wire2x, slow (no closed loop) | 1 | 11.0 | 1 |
+  | agreement (model's block runs and the loop bench's runs) | | | 3 corners: about 45 and 150 more |
+
+  The loop bench at tt: tank runs 2.4 minutes, three 26 ns timing runs 12.5, the closed loop 37 (100743 steps,
+  22 ms each), bench_cpu_minutes 49.77 (build/cost-loop). In the sign-off, agreement repeated the model's block
+  runs and the loop bench's preset, timing and closed-loop runs at each corner (150 ns), and the fault of the loop
+  filter's C1 reran the model bench at its six points: over 500 processor-minutes in all.
+- Cause: the same simulations run several times, and the closed-loop bench's own runs.
+- Fix (this tree):
+  - a run cache for the command benches' ngspice runs (benches/ngrun.py, tests/test_ngrun.py): a run whose deck,
+    reached cells, models, .spiceinit and ngspice equal an earlier one's takes its outputs; `make signoff` sets
+    EBSC_RUN_CACHE, which signoff passes on to the planted faults' copies of the project (seen: a probe
+    bench in a fault's copy under /var/tmp saw the variable). Seen on the model bench at tt ratio 32: 745 s
+    the first time, 11.5 s the second, every figure the same to the last digit, 23 of its 23 runs taken from the
+    cache; the agreement bench at tt then took all 23 of the model's block runs from it (its header names no
+    ratio; comments and unused parameters are not in the key);
+  - the agreement compares the first 150 ns of the loop bench's own closed-loop run (the same deck, so one
+    simulation serves both) and takes the loop bench's own preset sequence;
+  - the loop bench's first preset correction by the tank runs' local slope at the preset instead of their chord
+    (one timing run fewer where the chord overshot), and the power-up of its closed-loop run equal to that of
+    its last timing run;
+  - the two sign-off configurations run at once (Makefile).
+- Not done: the cost levers that change the benches' runs themselves (a loop filter whose settling tail is
+  shorter, a closed loop that stops once settled: at tt the windows before the last read -4.5, -10.6 and -21.5 ppm,
+  still settling at 250 ns, so a stop once settled saves nothing on this filter), fewer coarse points in the
+  detector bench, and a bounded effort for the loop deck's aided operating point (at slow its two op attempts
+  took 4.0 and 4.4 minutes and failed, before the power-up served: build/sim-loop-slow-100).
