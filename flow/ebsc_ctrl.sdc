@@ -2,7 +2,7 @@
 #
 # Two clocks, asynchronous to each other (rtl/ebsc_ctrl.sv): div on port clk (62.5 MHz from tspcdiv at lock)
 # and ref4 on port ref4 (the reference / 4, 62.5 MHz). Every signal that crosses between them is a single
-# flop synchronised by two flops in the other domain (act_r, ack_r, alive_r[2], lk_r, miss_r into clk;
+# flop synchronised by two flops in the other domain (act_r, ack_r, alive_r[2], lk_r and the Gray count gr_r into clk;
 # win_req, lk_arm into ref4; ref4 itself into ph1/ph2), so no crossing path has a fixed relation to the capture
 # edge. Each crossing keeps a bound instead of a full false path: set_max_delay -ignore_clock_latency of half
 # a period (8 ns) keeps the synchroniser's first stage next to its source, so the second stage keeps most of a

@@ -12,9 +12,10 @@
 //     that the reference is present. A 62.5 MHz clock cannot see the edges of a 62.5 MHz signal
 //     itself (the two are aligned at lock), so the clk domain watches this slow toggle instead.
 //   - the lock counter: dz is synchronised with two flops on ref4 and so sampled once per ref4 cycle;
-//     while armed (lk_arm, from the clk domain), 32 consecutive dz samples set lk_r; a dz-low sample
-//     clears it and, if lk_r was set, flips miss_r (a toggle, so that a single-cycle miss crosses into
-//     clk without loss).
+//     while armed (lk_arm, from the clk domain), 32 consecutive dz samples set lk_r, which then stays set
+//     until the clk domain disarms the counter (dz no longer counts once lock is set, see TRACK).
+//   - a free-running 4-bit Gray counter of ref4 cycles (gr_r), read in clk through two flops a bit (one
+//     bit changes per ref4 edge, so the copy is the old or the new count): the slip monitor of TRACK.
 //
 // clk domain: a state machine (code in STATUS[6:4]):
 //   0 BOOT   16 clk cycles after reset for the oscillator and bias, vctrl already at the preset
@@ -29,13 +30,32 @@
 //            (30 and 31 at the end) are counted again over two windows each, and the one nearer 2 x 128
 //            is kept (on equal counts the one that monotonic bands put nearer). Its error above TOL2
 //            (an end code with the count still off, as with a reference 10 % off) sets cal_fail and
-//            parks in FAIL. A loss of the reference or a window that never completes (watchdog, 512
+//            parks in FAIL; at code 0 with the VCO slow, and at code 31 with it fast, the bound is the
+//            band's one-sided tuning headroom instead (HEAD_UP, HEAD_DN), as no neighbour lies beyond. A loss of the reference or a window that never completes (watchdog, 512
 //            clk) sets cal_fail and lor (HOLD). Nine windows in all: about 22 us at 250 MHz.
 //   2 TRACK  helper handover: pre_en = 0, cp_en = 1 (helper pump), ota_en = 1 (sampling loop); the
 //            helper's dead zone hands over to the detector. lock is lk_r synchronised (32 consecutive
-//            ref4 cycles with dz). lol is set by a dz-low sample after lock was set and stays set until
-//            STATUS is written with bit 1 set (there is no read strobe, so reads do not clear it). No lock
-//            within 1024 clk cycles (16 us) runs the band search again (manual mode: sets cal_fail).
+//            ref4 cycles with dz). Once lock is set the pump is off and dz no longer counts: the
+//            sampling loop holds the phase, and where it holds div against ref4 is not the helper's
+//            business. The hysteresis is this one and not a longer dz run for a miss because the lock
+//            point lands anywhere from 0 to 125 ps inside the dead zone's edge (the sampling loop takes
+//            the VCO edge nearest the handover) and the divider's delay, which the pfd sees and the
+//            sampling detector does not, drifts 50 ps (slow) to 63 ps (fast) over -40 to 105 C
+//            (docs/notes/logic.md): a lock point near the edge leaves the dead zone for good as the die
+//            warms, with the loop still locked. Any rule that reads a lasting dz-low as a miss would then
+//            flag a locked loop and switch the pump on against it (its 1 pC a ref4 cycle outpulls the
+//            OTA's 13 uA, so the loop slips a VCO cycle back inside: a phase hit at the output).
+//            Loss of lock is instead a frequency slip, counted without gaps: a clk counter against the
+//            ref4 Gray counter; their difference, taken when lock is set, moving by SLIP (3) div cycles
+//            or more is a slip (a frequency error e slips 62.5 MHz x e cycles a second: 1 % in 4.8 us,
+//            0.1 % in 48 us; a static phase offset of any size never). A slip sets lol (sticky until
+//            STATUS is written with bit 1 set; there is no read strobe, so reads do not clear it), clears
+//            lock, switches the pump back on and re-arms the lock counter (32 dz again). A loss of the
+//            reference stops the ref4 count and so also sets lol. No lock within 1024 clk cycles (16 us)
+//            runs the band search again (manual mode: sets cal_fail); a second such time-out in a row
+//            (search, TRACK, time-out, search, TRACK, time-out, with no lock and no register action
+//            between) parks in FAIL with cal_fail: a reference just outside the tuning range passes the
+//            end code's count within a count or two and would otherwise restart the search for ever.
 //   3 HOLD   loss of reference (no toggle of the ref4 presence bit for 64 clk cycles): lor = 1, OTA
 //            tristated (ota_en = 0), pump off, preset off: vctrl holds on the loop filter (holdover).
 //            After 16 presence toggles without a time-out the reference counts as back: CHECK.
@@ -77,7 +97,7 @@
 //            At most 127 clk (time-out), then TRACK in any case; without a round at most about 55 clk
 //            (0.9 us: 16 + 3 far-half steps, 17 near-half steps two clk apart); the helper then pulls
 //            in the last 0-8 VCO cycles.
-//   7 FAIL   band search failed: vctrl at the preset, OTA and pump off, cal_fail = 1, until a register
+//   7 FAIL   band search or the handover after it failed twice: vctrl at the preset, OTA and pump off, cal_fail = 1, until a register
 //            action (force search, ratio change, manual band) or a loss of reference.
 //
 // Registers (reg_addr; writes on clk when reg_we = 1, ignored in standby; reads are combinational):
@@ -125,6 +145,12 @@ module ebsc_ctrl (
   // The final comparison of the two candidate codes adds two windows each.
   localparam logic [8:0] TARGET2 = 9'd256;
   localparam logic [8:0] TOL2 = 9'd4;
+  // At the end codes one side has no neighbouring band: the reference must lie within the band's own
+  // tuning headroom from the preset, in counts of the two windows (256 at the target). The model bench's
+  // measured bands (slow, tt, fast, ratios 31 and 32, 2026-12-20) give 2.63-3.24 counts above code 0
+  // (vctrl from the preset to 1.0 V) and 1.78-1.94 below code 31 (down to 0.2 V): rounded down.
+  localparam logic [8:0] HEAD_UP = 9'd2;
+  localparam logic [8:0] HEAD_DN = 9'd1;
   localparam logic [2:0] F_PHASE = 3'd7;     // sbit in the final comparison
   localparam logic [5:0] SETTLE_END = 6'd63;  // settle counter end: 64 clk after a search starts,
                                              // 16 after a new trial code
@@ -133,6 +159,10 @@ module ebsc_ctrl (
   // ref4 sample against the pfd of up to 4 VCO cycles, 0.5 ns), and the time-out.
   localparam logic [1:0] ALIGN_EARLY = 2'd2;
   localparam logic [6:0] ALIGN_TO    = 7'd127;
+  // Slip monitor in lock: div cycles by which clk may run ahead of or behind ref4 (since lock was set)
+  // before it counts as a loss of lock. The difference reads +-1 from the synchronisers and from the
+  // sample of the Gray count at div's edge, which at lock lies next to ref4's.
+  localparam logic [3:0] SLIP = 4'd3;
 
   localparam logic [2:0] S_BOOT = 3'd0, S_SEARCH = 3'd1, S_TRACK = 3'd2, S_HOLD = 3'd3,
                          S_CHECK = 3'd4, S_STBY = 3'd5, S_WAKE = 3'd6, S_FAIL = 3'd7;
@@ -154,21 +184,24 @@ module ebsc_ctrl (
   logic       win_req;            // clk domain flop
   logic       lk_arm;             // clk domain flop
   logic       req_r1, req_r2, arm_r1, arm_r2, dz_r1, dz_r2;
-  logic       act_r, ack_r, lk_r, miss_r;
+  logic       act_r, ack_r, lk_r;
   logic [6:0] wcnt_r;
   logic [2:0] alive_r;
   logic [4:0] lcnt_r;
+  logic [3:0] rcb_r, gr_r;        // ref4 cycle count (binary) and its Gray code (a flop each)
 
   always_ff @(posedge ref4 or negedge rstr_n)
     if (!rstr_n) begin
       req_r1 <= 1'b0; req_r2 <= 1'b0; arm_r1 <= 1'b0; arm_r2 <= 1'b0; dz_r1 <= 1'b0; dz_r2 <= 1'b0;
       act_r <= 1'b0; ack_r <= 1'b0; wcnt_r <= 7'd0; alive_r <= 3'd0;
-      lcnt_r <= 5'd0; lk_r <= 1'b0; miss_r <= 1'b0;
+      lcnt_r <= 5'd0; lk_r <= 1'b0; rcb_r <= 4'd0; gr_r <= 4'd0;
     end else begin
       req_r1 <= win_req; req_r2 <= req_r1;
       arm_r1 <= lk_arm;  arm_r2 <= arm_r1;
       dz_r1  <= dz;      dz_r2  <= dz_r1;
       alive_r <= alive_r + 3'd1;
+      rcb_r   <= rcb_r + 4'd1;
+      gr_r    <= (rcb_r + 4'd1) ^ ((rcb_r + 4'd1) >> 1);
       // window: act_r high for exactly 128 ref4 periods
       if (act_r) begin
         wcnt_r <= wcnt_r + 7'd1;
@@ -182,38 +215,35 @@ module ebsc_ctrl (
         act_r  <= 1'b1;
         wcnt_r <= 7'd0;
       end
-      // lock: 32 consecutive dz samples
+      // lock: 32 consecutive dz samples; once set, held while armed
       if (!arm_r2) begin
         lcnt_r <= 5'd0;
         lk_r   <= 1'b0;
-      end else if (dz_r2) begin
-        if (lcnt_r == 5'd31) lk_r <= 1'b1;
-        else                 lcnt_r <= lcnt_r + 5'd1;
-      end else begin
-        lcnt_r <= 5'd0;
-        if (lk_r) begin
-          lk_r   <= 1'b0;
-          miss_r <= ~miss_r;
-        end
+      end else if (!lk_r) begin
+        if (!dz_r2)                lcnt_r <= 5'd0;
+        else if (lcnt_r == 5'd31)  lk_r   <= 1'b1;
+        else                       lcnt_r <= lcnt_r + 5'd1;
       end
     end
 
   // ------------------------------------------------------------------ synchronisers into clk
-  logic act_s1, act_s, ack_s1, ack_s, alv_s1, alv_s, alv_p, lk_s1, lk_s, mis_s1, mis_s, mis_p;
+  logic act_s1, act_s, ack_s1, ack_s, alv_s1, alv_s, alv_p, lk_s1, lk_s;
+  logic [3:0] gr_s1, gr_s;
   always_ff @(posedge clk or negedge rstc_n)
     if (!rstc_n) begin
       act_s1 <= 1'b0; act_s <= 1'b0; ack_s1 <= 1'b0; ack_s <= 1'b0;
       alv_s1 <= 1'b0; alv_s <= 1'b0; alv_p <= 1'b0;
-      lk_s1 <= 1'b0; lk_s <= 1'b0; mis_s1 <= 1'b0; mis_s <= 1'b0; mis_p <= 1'b0;
+      lk_s1 <= 1'b0; lk_s <= 1'b0; gr_s1 <= 4'd0; gr_s <= 4'd0;
     end else begin
       act_s1 <= act_r;      act_s <= act_s1;
       ack_s1 <= ack_r;      ack_s <= ack_s1;
       alv_s1 <= alive_r[2]; alv_s <= alv_s1; alv_p <= alv_s;
       lk_s1  <= lk_r;       lk_s  <= lk_s1;
-      mis_s1 <= miss_r;     mis_s <= mis_s1; mis_p <= mis_s;
+      gr_s1  <= gr_r;       gr_s  <= gr_s1;
     end
   wire tog  = alv_s ^ alv_p;   // the reference is alive
-  wire miss = mis_s ^ mis_p;   // a dz-low ref4 cycle after lock
+  // the ref4 count back from Gray code
+  wire [3:0] rcnt_s = {gr_s[3], gr_s[3] ^ gr_s[2], gr_s[3] ^ gr_s[2] ^ gr_s[1], gr_s[3] ^ gr_s[2] ^ gr_s[1] ^ gr_s[0]};
 
   // ------------------------------------------------------------------ standby enable (async set by wake)
   logic       en_q, en_s1, en_s2;
@@ -246,8 +276,10 @@ module ebsc_ctrl (
   logic [8:0] wdog;
   logic [9:0] lt;
   logic [6:0] lto;
+  logic [3:0] ckc, d0;            // clk cycle count, and its difference to the ref4 count when lock was set
   logic       seen, sel31_q, oen_q, man_q, cal_ok, lol_q, lor_q, cal_fail_q, lock_q;
   logic       pre_q, cp_q, ota_q, oute_q;
+  logic       hov_fail;          // a handover has timed out since the last lock or register action
 
   // window engine events
   wire win_end = (we_st == W_REQ) && seen && !act_s;
@@ -268,7 +300,11 @@ module ebsc_ctrl (
   wire       pick_hi = (e_hi < e_lo) || ((e_hi == e_lo) && (acc_hi_f > TARGET2));
   wire [4:0] fin_code = pick_hi ? (lo_code + 5'd1) : lo_code;
   wire [8:0] fin_err  = pick_hi ? e_hi : e_lo;
-  wire       fin_fail = fin_err > TOL2;
+  wire [8:0] fin_acc  = pick_hi ? acc_hi_f : acc_lo;
+  wire [8:0] fin_lim  = ((fin_code == 5'd0) && (fin_acc < TARGET2)) ? HEAD_UP :      // above the top band
+                        ((fin_code == 5'd31) && (fin_acc > TARGET2)) ? HEAD_DN :     // below the bottom band
+                        TOL2;
+  wire       fin_fail = fin_err > fin_lim;
   wire       srch_last = !sar && (fidx == 2'd3);
   wire       no_settle = !sar && ((fidx == 2'd0) || (fidx == 2'd2));   // same code again
 
@@ -288,6 +324,10 @@ module ebsc_ctrl (
   // a step this cycle: every cycle in the far half (the cycle that finds the near half included), at
   // each near-half decision that goes on
   wire        al_step  = al_on && !al_end && (!al_near || al_dec);
+  // slip monitor: the clk count against the ref4 count, against their difference when lock was set
+  wire [3:0] dnow  = ckc - rcnt_s;
+  wire [3:0] dslip = dnow - d0;                          // signed, -8..7
+  wire       slip  = lock_q && (dslip[3] ? ((4'd0 - dslip) >= SLIP) : (dslip >= SLIP));
   wire ref_lost = lto[6];
   wire ref_back = (state == S_HOLD) && tog && !ref_lost && (rcnt == 4'd15);
   wire lt_to    = (state == S_TRACK) && !lock_q && (lt == 10'd1023);
@@ -318,7 +358,10 @@ module ebsc_ctrl (
       S_SEARCH: if (ref_lost || win_to)       nstate = S_HOLD;
                 else if (win_end && srch_last) nstate = fin_fail ? S_FAIL : S_TRACK;
       S_TRACK:  if (ref_lost)                 nstate = S_HOLD;
-                else if (lt_to && !man_q)     go_search = 1'b1;
+                else if (lt_to && !man_q) begin
+                  if (hov_fail) nstate    = S_FAIL;     // the second handover in a row that timed out
+                  else          go_search = 1'b1;
+                end
       S_HOLD:   if (ref_back)                 nstate = S_CHECK;
       S_CHECK:  if (ref_lost || win_to)       nstate = S_HOLD;
                 else if (win_end) begin
@@ -349,7 +392,9 @@ module ebsc_ctrl (
   wire srch_step = (state == S_SEARCH) && (nstate == S_SEARCH) && win_end && !srch_last && !go_search;
   wire we_start  = go_search || srch_step || ((nstate == S_CHECK) && (state != S_CHECK));
   wire we_abort  = (nstate != S_SEARCH) && (nstate != S_CHECK);
-  wire rearm     = (state == S_TRACK) && go_manual;
+  wire rearm     = ((state == S_TRACK) && go_manual) || ((state == S_TRACK) && slip);
+  // lock from the next cycle on (the pump is off while it holds)
+  wire lock_d    = (nstate == S_TRACK) && (state == S_TRACK) && !rearm && (arm_hold == 4'd0) && lk_s;
 
   always_ff @(posedge clk or negedge rstc_n)
     if (!rstc_n) begin
@@ -357,7 +402,7 @@ module ebsc_ctrl (
       code_q <= 5'd16; lo_code <= 5'd16; mband_q <= 5'd16; acc_lo <= 9'd0; acc_hi <= 9'd0;
       ccnt <= 8'd0; last_cnt <= 8'd0; sbit <= 3'd4; fidx <= 2'd0;
       we_st <= W_IDLE; we_cnt <= 6'd0; gen_cnt <= 4'd0; rcnt <= 4'd0; arm_hold <= 4'd0; wdog <= 9'd0; lt <= 10'd0;
-      lto <= 7'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
+      hov_fail <= 1'b0; lto <= 7'd0; ckc <= 4'd0; d0 <= 4'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
       sel31_q <= 1'b0; oen_q <= 1'b0; man_q <= 1'b0; cal_ok <= 1'b0;
       lol_q <= 1'b0; lor_q <= 1'b0; cal_fail_q <= 1'b0; lock_q <= 1'b0;
       pre_q <= 1'b0; cp_q <= 1'b0; ota_q <= 1'b0; oute_q <= 1'b0;
@@ -374,13 +419,15 @@ module ebsc_ctrl (
 
       // outputs, registered from the next state
       pre_q  <= (nstate == S_BOOT) || (nstate == S_SEARCH) || (nstate == S_FAIL);
-      cp_q   <= (nstate == S_TRACK);
+      cp_q   <= (nstate == S_TRACK) && !lock_d;
       ota_q  <= (nstate == S_TRACK) || ((nstate == S_WAKE) && al_on);   // the detector holds the VCO in ALIGN
       lk_arm <= (nstate == S_TRACK) && !rearm && (arm_hold == 4'd0);
       lor_q  <= (nstate == S_HOLD);
-      lock_q <= (nstate == S_TRACK) && (state == S_TRACK) && !rearm && (arm_hold == 4'd0) && lk_s;
-      // a new handover inside TRACK (manual band written) disarms the lock counter for 15 clk cycles,
-      // long enough for the ref4 domain to see it and for a stale lk_r to clear
+      lock_q <= lock_d;
+      ckc    <= ckc + 4'd1;
+      if (lock_d && !lock_q) d0 <= dnow;   // both counts step once a cycle in lock: the difference holds
+      // a new handover inside TRACK (manual band written) or a slip disarms the lock counter for 15 clk
+      // cycles, long enough for the ref4 domain to see it and for a stale lk_r to clear
       if (rearm)                   arm_hold <= 4'd15;
       else if (arm_hold != 4'd0)   arm_hold <= arm_hold - 4'd1;
       oute_q <= oen_q && (nstate != S_STBY);
@@ -402,8 +449,12 @@ module ebsc_ctrl (
       if ((state != S_TRACK) || (nstate != S_TRACK) || lock_q) lt <= 10'd0;
       else                                                   lt <= lt + 10'd1;
 
+      // failed handovers in a row: a time-out in TRACK counts, a lock or a register action clears
+      if (lock_d || (wr_ctrl && (wd_sby || ctl_chg)) || (wr_mb && man_q)) hov_fail <= 1'b0;
+      else if (lt_to && !man_q)                                          hov_fail <= 1'b1;
+
       // loss of lock: sticky, cleared by writing STATUS bit 1
-      if ((state == S_TRACK) && miss)        lol_q <= 1'b1;
+      if ((state == S_TRACK) && slip)        lol_q <= 1'b1;
       else if (wr_st && reg_wdata[1])        lol_q <= 1'b0;
 
       // band code, search and calibration flags
@@ -453,8 +504,8 @@ module ebsc_ctrl (
         end
       end else if ((state == S_CHECK) && (nstate == S_TRACK)) begin
         cal_ok <= 1'b1;
-      end else if (lt_to && man_q) begin
-        cal_fail_q <= 1'b1;                // manual band: no lock within the time-out
+      end else if (lt_to && (man_q || hov_fail)) begin
+        cal_fail_q <= 1'b1;                // manual band, or the second automatic handover in a row: no lock
       end
 
       // window engine (a step of the state machine on win_end restarts or aborts it)

@@ -25,6 +25,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from model import helper
 from model.params import Params
 from model.plant import Plant
 
@@ -35,6 +36,10 @@ S_BOOT, S_SEARCH, S_TRACK, S_HOLD, S_CHECK, S_STBY, S_WAKE, S_FAIL = range(8)
 F_REF = 250e6
 COLD_LOCK_MAX_US = 30.0       # specification: cold start to the lock flag
 RELOCK_MAX_US = 4.0           # specification: relock after a standby of up to 1 ms, band held
+LOL_STEP_MAX_US = 3.0         # the bench's own bound: lol after the reference steps out of the tuning range
+# The divider's delay (the pfd sees it, the sampling detector does not) drifts by this much over -40 to
+# 105 C: 50 ps at slow, 63 ps at fast (docs/notes/logic.md); the bench sweeps the larger.
+DIV_DRIFT_S = 63e-12
 
 from test_ctrl_cases import CASES  # noqa: F401
 
@@ -63,6 +68,13 @@ class Loop:
         self.dz_script = []        # dz values that replace the plant's, one per ref4 cycle (directed cases)
         self.dz_log = []           # (dz driven, lock) per ref4 cycle while a script runs
         self.sel_hist = [0, 0]     # sel31 read one and two ref4 periods ago (the logic resets it to 0)
+        self.halt = False          # stop() asks the loop to end at its next step
+        # divider delay (the pfd sees it, the sampling detector does not): its change is applied to the
+        # plant's divider phase at each step, at most delay_rate_s a step, towards delay_target_s
+        self.delay_s = 0.0
+        self.delay_target_s = 0.0
+        self.delay_rate_s = 0.0
+        self.pump_pulses = 0       # ref4 steps with the pump enabled outside the dead zone (a charge given)
         ACTIVE.append(self)
 
     def ctl(self):
@@ -107,7 +119,7 @@ class Loop:
     async def run(self):
         d = self.dut
         t_last = now_ns()
-        while True:
+        while not self.halt:
             t_ref4 = None
             if self.ref_hz > 0:
                 # a ref4 edge, or (the reference just went away) a time-out one period on
@@ -137,6 +149,13 @@ class Loop:
                 t_last = t
                 continue
             self.out = o = self.plant.step(dt, ctl)
+            if ctl["cp_en"] and ctl["bias_en"] and self.plant.running and self.ref_hz > 0 and not o["dz"]:
+                self.pump_pulses += 1
+            if self.delay_s != self.delay_target_s and self.plant.running:
+                d_s = max(-self.delay_rate_s, min(self.delay_rate_s, self.delay_target_s - self.delay_s))
+                self.delay_s += d_s
+                pl = self.plant
+                pl.h = helper.pfd_phase(pl.h - d_s * pl.frequency() / (4 * pl.ratio))
             if self.dz_script:
                 v = self.dz_script.pop(0)
                 d.dz.value = v
@@ -191,10 +210,18 @@ class Loop:
     def states_since(self, t_ns):
         return {h[1] for h in self.hist if h[0] >= t_ns}
 
-    def stop(self):
+    def helper_delta_s(self):
+        """div against ref4 as the pfd sees it now, seconds (positive: div late)."""
+        pl = self.plant
+        return helper.helper_error(pl.h, pl.frequency() / (4 * pl.ratio))
+
+    async def stop(self):
+        """Ends the loop at its next step (it waits at most one ref4 period or its time-out) and waits
+        for it: cancelling it inside First() leaves cocotb with a task that goes on running."""
         if self.task is not None:
-            self.task.cancel()
-            self.task = None
+            self.halt = True
+            task, self.task = self.task, None
+            await task
         if os.environ.get("LOGIC_TRACE"):
             last = None
             for h in self.hist:
@@ -253,7 +280,7 @@ async def case(dut, name, body):
         chk.bad.append(f"exception {type(e).__name__}: {e}")
     finally:
         while ACTIVE:
-            ACTIVE.pop().stop()
+            await ACTIVE.pop().stop()
     record(name, not chk.bad, chk.reason(), **fig)
     assert not chk.bad, chk.reason()
 
@@ -289,15 +316,15 @@ async def cold_start(dut, chk, ratio):
     await Timer(3, unit="us")
     chk(int(dut.lock.value) == 1, "lock not held")
     chk(int(dut.cal_fail.value) == 0, "cal_fail set")
-    chk(int(dut.ota_en.value) == 1 and int(dut.cp_en.value) == 1 and int(dut.pre_en.value) == 0,
-        "handover enables wrong")
+    chk(int(dut.ota_en.value) == 1 and int(dut.cp_en.value) == 0 and int(dut.pre_en.value) == 0,
+        "enables in lock wrong (want the OTA on, the pump and the preset off)")
     ppm = f_err_ppm(lp, ratio)
     chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
     chk(lp.out["locked"], "plant not locked")
     chk(S_SEARCH in lp.states_since(t0), "no band search")
     fig = {"lock_us": t, "band": int(dut.band.value), "freq_error_ppm": ppm,
            "count": await lp.read(A_COUNT)}
-    lp.stop()
+    await lp.stop()
     return fig
 
 
@@ -322,7 +349,7 @@ async def ref_absent(dut):
         chk(int(dut.lor.value) == 1, "lor not set")
         chk(int(dut.lock.value) == 0, "lock set")
         chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
-        lp.stop()
+        await lp.stop()
         return {"cal_fail_us": t}
     await case(dut, "ref_absent", body)
 
@@ -338,8 +365,65 @@ async def ref_off(dut, chk, share, end_code):
     chk(int(dut.u.state.value) == S_FAIL, "not parked in FAIL")
     chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
     fig = {"cal_fail_us": t, "count": await lp.read(A_COUNT)}
-    lp.stop()
+    await lp.stop()
     return fig
+
+
+def tuning_range(p):
+    """(lowest, highest) frequency the bands reach: code 31 at the bottom and code 0 at the top of the
+    control range."""
+    return p.band_frequency(31, p.vctrl_min), p.band_frequency(0, p.vctrl_max)
+
+
+async def ref_outside(dut, chk, share_of_edge, end_code, max_us):
+    """The reference at share_of_edge times the edge of the tuning range (top for end code 0, bottom for
+    31), over the ratio: cal_fail within max_us, parked in FAIL on the end code."""
+    lp = Loop(dut)
+    lo, hi = tuning_range(lp.p)
+    lp.set_ref((hi if end_code == 0 else lo) * share_of_edge / lp.p.ratio)
+    await lp.start()
+    t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, max_us)
+    chk(t is not None, f"cal_fail not set within {max_us} us")
+    await Timer(2, unit="us")
+    chk(int(dut.lock.value) == 0, "lock set")
+    chk(int(dut.band.value) == end_code, f"band {int(dut.band.value)}, not the end code {end_code}")
+    chk(int(dut.u.state.value) == S_FAIL, "not parked in FAIL")
+    chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
+    searches = sum(1 for a, b in zip(lp.hist, lp.hist[1:]) if b[1] == S_SEARCH and a[1] != S_SEARCH)
+    fig = {"cal_fail_us": t, "count": await lp.read(A_COUNT), "searches": searches,
+           "vctrl": lp.out["vctrl"]}
+    await lp.stop()
+    return fig
+
+
+@cocotb.test()
+async def ref_above_range_near(dut):
+    await case(dut, "ref_above_range_near", lambda chk: ref_outside(dut, chk, 1.005, 0, 120))
+
+
+@cocotb.test()
+async def ref_below_range_near(dut):
+    await case(dut, "ref_below_range_near", lambda chk: ref_outside(dut, chk, 0.995, 31, 120))
+
+
+@cocotb.test()
+async def handover_fails_twice(dut):
+    async def body(chk):
+        # a reference in range, but dz held low (directed) so that no handover locks: search, TRACK,
+        # time-out, search, TRACK, time-out, then FAIL with cal_fail (not a third search)
+        lp = Loop(dut)
+        lp.dz_script = [0] * 9000            # 144 us of ref4 cycles
+        await lp.start()
+        t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, 130)
+        chk(t is not None, "cal_fail not set after two failed handovers")
+        searches = sum(1 for a, b in zip(lp.hist, lp.hist[1:]) if b[1] == S_SEARCH and a[1] != S_SEARCH)
+        tracks = sum(1 for a, b in zip(lp.hist, lp.hist[1:]) if b[1] == S_TRACK and a[1] != S_TRACK)
+        chk(searches == 2 and tracks == 2, f"{searches} searches and {tracks} handovers, want 2 and 2")
+        chk(int(dut.u.state.value) == S_FAIL, "not parked in FAIL")
+        chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
+        await lp.stop()
+        return {"cal_fail_us": t, "searches": searches, "handovers": tracks}
+    await case(dut, "handover_fails_twice", body)
 
 
 @cocotb.test()
@@ -373,7 +457,7 @@ async def lor_while_locked(dut):
     async def body(chk):
         lp, _ = await locked_loop(dut, chk)
         t_lor, drift = await lose_reference(dut, chk, lp, 20)
-        lp.stop()
+        await lp.stop()
         return {"lor_us": t_lor, "holdover_drift_mhz": drift / 1e6}
     await case(dut, "lor_while_locked", body)
 
@@ -394,7 +478,7 @@ async def ref_return_relock(dut):
         await Timer(2, unit="us")
         ppm = f_err_ppm(lp, 32)
         chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
-        lp.stop()
+        await lp.stop()
         return {"relock_us": t}
     await case(dut, "ref_return_relock", body)
 
@@ -432,7 +516,7 @@ async def standby_1ms_wake(dut):
         await Timer(2, unit="us")
         ppm = f_err_ppm(lp, 32)
         chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
-        lp.stop()
+        await lp.stop()
         return {"relock_us": t, "standby_droop_mv": droop * 1e3}
     await case(dut, "standby_1ms_wake", body)
 
@@ -463,7 +547,7 @@ async def standby_wake_phases(dut):
         chk(int(dut.band.value) == band0, "band changed")
         worst = max(times)
         chk(worst <= RELOCK_MAX_US, f"worst relock {worst} us > {RELOCK_MAX_US} us (all: {times})")
-        lp.stop()
+        await lp.stop()
         return {"relock_us": times, "worst_relock_us": worst}
     await case(dut, "standby_wake_phases", body)
 
@@ -486,7 +570,7 @@ async def neighbour_harmonic(dut):
         ppm = f_err_ppm(lp, 32)
         chk(ppm < 10, f"frequency {lp.out['f_vco'] / 1e9:.4f} GHz, not 8.0 GHz ({ppm:.0f} ppm)")
         chk(int(dut.lock.value) == 1, "lock not held")
-        lp.stop()
+        await lp.stop()
         return {"lock_us": t, "start_band": b}
     await case(dut, "neighbour_harmonic", body)
 
@@ -511,7 +595,7 @@ async def reset_during_search(dut):
         await Timer(2, unit="us")
         ppm = f_err_ppm(lp, 32)
         chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
-        lp.stop()
+        await lp.stop()
         return {"lock_us": t}
     await case(dut, "reset_during_search", body)
 
@@ -554,7 +638,7 @@ async def registers(dut):
         chk(t is not None, "no lock after a forced search")
         chk(S_SEARCH in lp.states_since(t0), "forced search did not run")
         chk(int(dut.out_en.value) == 1, "out_en lost")
-        lp.stop()
+        await lp.stop()
         return {"count": c}
     await case(dut, "registers", body)
 
@@ -576,9 +660,72 @@ async def lol_phase_hit(dut):
         await Timer(100, unit="ns")
         chk(int(dut.lol.value) == 0, "lol not cleared by the register")
         chk(int(dut.lock.value) == 1, "lock lost by the clear")
-        lp.stop()
+        await lp.stop()
         return {"lol_us": t, "relock_us": t2}
     await case(dut, "lol_phase_hit", body)
+
+
+async def dead_zone_drift(dut, chk, side):
+    """Locked, the lock point is moved (slowly) to 5 ps inside one edge of the dead zone, where the handover
+    may leave it, then the divider's delay sweeps DIV_DRIFT_S outward and back (the temperature range):
+    lock must hold, lol stay low and the pump give no charge, though dz goes low."""
+    lp, _ = await locked_loop(dut, chk)
+    half = lp.p.dz_half_s
+    lp.delay_rate_s = 0.5e-12
+    lp.delay_target_s = lp.delay_s + side * (half - 5e-12) - lp.helper_delta_s()
+    ok = await lp.wait_for(lambda: lp.delay_s == lp.delay_target_s, 40, step_ns=16)
+    chk(ok is not None, "the lock point did not reach the edge")
+    t0 = now_ns()
+    pulses0 = lp.pump_pulses
+    lp.delay_rate_s = 0.1e-12            # 63 ps in 630 ref4 cycles (10 us)
+    start = lp.delay_s
+    outside = 0.0
+    for target in (start + side * DIV_DRIFT_S, start):
+        lp.delay_target_s = target
+        ok = await lp.wait_for(lambda: lp.delay_s == lp.delay_target_s, 40, step_ns=16)
+        chk(ok is not None, "the drift did not finish")
+        outside = max(outside, side * lp.helper_delta_s() - half) if target != start else outside
+    await Timer(2, unit="us")
+    hist = [h for h in lp.hist if h[0] >= t0]
+    dz_low = sum(1 for h in hist if not h[5])
+    chk(dz_low > 0, "dz never went low: the drift did not leave the dead zone")
+    chk(all(h[2] == 1 for h in hist), "lock dropped during the drift")
+    chk(int(dut.lol.value) == 0, "lol set by the drift")
+    chk(lp.pump_pulses == pulses0, f"{lp.pump_pulses - pulses0} pump pulses during the drift")
+    chk(int(dut.cp_en.value) == 0, "pump enabled while locked")
+    await lp.stop()
+    return {"dz_low_ref4_cycles": dz_low, "outside_edge_ps": outside * 1e12,
+            "pump_pulses": lp.pump_pulses - pulses0}
+
+
+@cocotb.test()
+async def dz_drift_late(dut):
+    await case(dut, "dz_drift_late", lambda chk: dead_zone_drift(dut, chk, +1))
+
+
+@cocotb.test()
+async def dz_drift_early(dut):
+    await case(dut, "dz_drift_early", lambda chk: dead_zone_drift(dut, chk, -1))
+
+
+@cocotb.test()
+async def ref_step_out_of_range(dut):
+    async def body(chk):
+        # locked, then the reference moves 2 % above the top of the whole tuning range (band 0 at the top of
+        # the control range): lol within LOL_STEP_MAX_US, lock cleared
+        lp, _ = await locked_loop(dut, chk)
+        p = lp.p
+        top = p.band_frequency(0, p.vctrl_max)
+        t0 = now_ns()
+        lp.set_ref(top * 1.02 / p.ratio)
+        t = await lp.wait_for(lambda: int(dut.lol.value) == 1, 10, step_ns=16, since=t0)
+        chk(t is not None, "lol never set")
+        chk(t is None or t <= LOL_STEP_MAX_US, f"lol after {t} us > {LOL_STEP_MAX_US} us")
+        await Timer(1, unit="us")
+        chk(int(dut.lock.value) == 0, "lock still set")
+        await lp.stop()
+        return {"lol_us": t}
+    await case(dut, "ref_step_out_of_range", body)
 
 
 @cocotb.test()
@@ -607,7 +754,7 @@ async def lock_needs_32(dut):
             delay = first - (start32 + 31)
             chk(delay >= 1, f"lock set {-delay + 1} ref4 cycles before the 32nd dz")
             chk(delay <= 7, f"lock set {delay} ref4 cycles after the 32nd dz")
-        lp.stop()
+        await lp.stop()
         return {"lock_after_32nd_dz_ref4_cycles": None if first is None else first - (start32 + 31)}
     await case(dut, "lock_needs_32", body)
 
@@ -634,6 +781,6 @@ async def standby_during_search(dut):
         await Timer(2, unit="us")
         ppm = f_err_ppm(lp, 32)
         chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
-        lp.stop()
+        await lp.stop()
         return {"lock_us": t}
     await case(dut, "standby_during_search", body)
