@@ -5,11 +5,16 @@ that the bench defines, and tb/listed_misses.txt (lines "case_name  reason of th
 "#" starts a comment). Every expected case must report exactly once: a case that did not report, a
 duplicate, an unknown case or a garbled line is an error (the bench did not run), never a pass.
 
+Cocotb's own verdict (its results.xml, JUnit form) counts too: a case that cocotb failed, errored or skipped
+is a failure whatever its record says, and a case that cocotb did not run, or ran twice, is an error
+(merge_cocotb).
+
 Reset test: the simulation prints "unknown_bits = N", "checked_bits = N" and "reset_test done", each
 exactly once.
 """
 import json
 import re
+import xml.etree.ElementTree as ET
 
 
 class ResultError(Exception):
@@ -45,6 +50,48 @@ def read_records(text):
             raise ResultError(f"results line {n} lacks case/passed/reason: {raw!r}")
         recs.append(r)
     return recs
+
+
+def read_cocotb_results(text):
+    """{case: None if cocotb passed it, else its failure message} from cocotb's results.xml."""
+    try:
+        root = ET.fromstring(text)
+    except ET.ParseError as e:
+        raise ResultError(f"cocotb's results.xml is not XML: {e}") from None
+    out = {}
+    for tc in root.iter("testcase"):
+        name = tc.get("name")
+        if not name:
+            raise ResultError("cocotb's results.xml has a testcase with no name")
+        if name in out:
+            raise ResultError(f"cocotb's results.xml holds {name!r} twice")
+        bad = [c for c in tc if c.tag in ("failure", "error", "skipped")]
+        if bad:
+            msg = (bad[0].get("message") or bad[0].tag).strip().splitlines()
+            out[name] = f"{bad[0].tag}: {msg[0] if msg else bad[0].tag}"
+        else:
+            out[name] = None
+    if not out:
+        raise ResultError("cocotb's results.xml holds no testcase")
+    return out
+
+
+def merge_cocotb(records, verdicts):
+    """The records with cocotb's verdict folded in: a record passes only if cocotb passed its case too.
+    Every record's case must be in cocotb's results, and every case there must have a record."""
+    out = []
+    names = {r["case"] for r in records}
+    extra = sorted(set(verdicts) - names)
+    if extra:
+        raise ResultError("cases in cocotb's results with no record: " + ", ".join(extra))
+    for r in records:
+        if r["case"] not in verdicts:
+            raise ResultError(f"case {r['case']!r} has a record but no verdict in cocotb's results")
+        v = verdicts[r["case"]]
+        if v is not None and r["passed"]:
+            r = dict(r, passed=False, reason=f"cocotb {v}")
+        out.append(r)
+    return out
 
 
 def summarise(cases, records, listed):

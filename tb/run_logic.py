@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Logic bench: runs every case of tb/test_ctrl.py (cocotb on Icarus, rtl/ebsc_ctrl.sv closed around the
 loop model model/plant.py) and prints, on stdout and nothing else:
-    unlisted_failures = N   failed cases not in tb/listed_misses.txt
+    unlisted_failures = N   failed cases not in tb/listed_misses.txt (failed by their record or by
+                            cocotb's own verdict in results.xml)
     cases = N               cases run (each reported once)
     listed_misses = N       failed cases that tb/listed_misses.txt lists, with their reasons
 Per-case results go to stderr and to logic_results.jsonl in the run folder ($SIGNOFF_DIR, else
@@ -17,7 +18,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from logic_results import ResultError, read_listed_misses, read_records, summarise  # noqa: E402
+from logic_results import (ResultError, merge_cocotb, read_cocotb_results, read_listed_misses,  # noqa: E402
+                           read_records, summarise)
 
 
 def fail(msg):
@@ -54,8 +56,9 @@ def main():
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     results = out / "logic_results.jsonl"
-    if results.exists():
-        results.unlink()
+    for old in (results, out / "results.xml"):
+        if old.exists():
+            old.unlink()
     listed = read_listed_misses((ROOT / "tb" / "listed_misses.txt").read_text())
 
     runner = get_runner("icarus")
@@ -67,7 +70,8 @@ def main():
         fail(f"compile failed ({e}); see {out / 'build.log'}")
     # the runner hands sys.path to the simulator's Python as PYTHONPATH
     sys.path[:0] = [str(model_root)]
-    env = {"LOGIC_RESULTS": str(results)}
+    # one thread for numpy's linear algebra: the plant's matrices are 4 x 4 (the bench is a light run)
+    env = {"LOGIC_RESULTS": str(results), "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     try:
         runner.test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
                     test_dir=out, extra_env=env, testcase=cases if a.case else None,
@@ -75,8 +79,12 @@ def main():
     except (Exception, SystemExit) as e:
         print(f"run_logic: simulation ended with {e!r}", file=sys.stderr)
 
+    xml = out / "results.xml"
     try:
         recs = read_records(results.read_text() if results.exists() else "")
+        if not xml.is_file():
+            raise ResultError("cocotb wrote no results.xml")
+        recs = merge_cocotb(recs, read_cocotb_results(xml.read_text()))
         listed_run = {c: r for c, r in listed.items() if c in cases}
         unlisted, n, misses, failed, stale = summarise(cases, recs, listed_run)
     except ResultError as e:

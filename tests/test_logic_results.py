@@ -11,8 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from logic_results import (ResultError, parse_reset_output, read_listed_misses,  # noqa: E402
-                           read_records, summarise)
+from logic_results import (ResultError, merge_cocotb, parse_reset_output,  # noqa: E402
+                           read_cocotb_results, read_listed_misses, read_records, summarise)
 
 CASES = ["a_case", "b_case", "c_case", "d_case"]
 
@@ -67,6 +67,47 @@ def test_garbled_listed_misses_fail():
         read_listed_misses("a_case  too short\n")
     with pytest.raises(ResultError, match="twice"):
         read_listed_misses("a_case  one two three\na_case  four five six\n")
+
+
+def junit(*rows):
+    body = ""
+    for name, verdict in rows:
+        inner = "" if verdict == "pass" else f'<{verdict} message="Task was cancelled, but continued running" />'
+        body += f'<testcase classname="test_ctrl" name="{name}">{inner}</testcase>'
+    return f'<testsuites><testsuite name="test_ctrl">{body}</testsuite></testsuites>'
+
+
+def test_cocotb_verdict_known_answer():
+    """A case whose record passed but which cocotb failed is a failure; one cocotb passed keeps its record."""
+    v = read_cocotb_results(junit(("a_case", "pass"), ("b_case", "failure"), ("c_case", "pass"),
+                                  ("d_case", "error")))
+    assert v["a_case"] is None and v["c_case"] is None
+    assert v["b_case"].startswith("failure: Task was cancelled") and v["d_case"].startswith("error:")
+    r = merge_cocotb(read_records(recs(("a_case", True), ("b_case", True), ("c_case", False), ("d_case", True))), v)
+    unlisted, n, misses, failed, stale = summarise(CASES, r, {})
+    assert (unlisted, n, misses) == (3, 4, 0) and failed == ["b_case", "c_case", "d_case"]
+    assert "cocotb failure" in r[1]["reason"] and r[2]["reason"] == "lock never set"
+
+
+def test_cocotb_verdict_in_either_order_and_skipped():
+    v = read_cocotb_results(junit(("d_case", "skipped"), ("a_case", "pass"), ("c_case", "failure"),
+                                  ("b_case", "pass")))
+    r = merge_cocotb(read_records(recs(("b_case", True), ("a_case", True), ("d_case", True), ("c_case", True))), v)
+    assert summarise(CASES, r, {})[3] == ["c_case", "d_case"]
+
+
+def test_cocotb_results_missing_or_garbled_fail():
+    with pytest.raises(ResultError, match="not XML"):
+        read_cocotb_results("<testsuites><testcase name=")
+    with pytest.raises(ResultError, match="no testcase"):
+        read_cocotb_results("<testsuites></testsuites>")
+    with pytest.raises(ResultError, match="twice"):
+        read_cocotb_results(junit(("a_case", "pass"), ("a_case", "pass")))
+    v = read_cocotb_results(junit(("a_case", "pass")))
+    with pytest.raises(ResultError, match="no verdict"):
+        merge_cocotb(read_records(recs(("a_case", True), ("b_case", True))), v)
+    with pytest.raises(ResultError, match="no record"):
+        merge_cocotb(read_records(recs()), read_cocotb_results(junit(("a_case", "pass"), ("b_case", "pass"))))
 
 
 RESET_OK = "checks = 7\nunknown_bits = 3\nchecked_bits = 24\nreset_test done\n"
