@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Logic bench: runs every case of tb/test_ctrl.py (cocotb on Icarus, rtl/ebsc_ctrl.sv closed around the
-loop model model/plant.py) and prints, on stdout and nothing else:
+loop model model/plant.py) once at each corner of tb/test_ctrl_cases.py (slow, tt, fast: the plant on the
+model bench's measured parameters of that corner, tests/cases/logic_params.txt, ratio 32 or 31 as the case
+needs), and prints, on stdout and nothing else:
     unlisted_failures = N   failed cases not in tb/listed_misses.txt (failed by their record or by
                             cocotb's own verdict in results.xml)
-    cases = N               cases run (each reported once)
+    cases = N               cases run, each at each corner (named CASE_CORNER), each reported once
     listed_misses = N       failed cases that tb/listed_misses.txt lists, with their reasons
-Per-case results go to stderr and to logic_results.jsonl in the run folder ($SIGNOFF_DIR, else
-build/logic). Exits non-zero when the simulation cannot run: a missing tool or model, a failed
-compile, a crash, or a case that did not report. No process corner bears on it (RTL against the model).
-Run time: about 40 s on one core (the standby cases let Icarus run ref4 through 9 ms of standby).
+Per-case results go to stderr and, per corner, to CORNER/logic_results.jsonl and CORNER/results.xml in the
+run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
+model or parameter file, a failed compile, a crash, or a case that did not report (in its record or in
+cocotb's results). The logic bench takes no corner from signoff: it runs the three itself.
+Run time: about 3 minutes on one core (per corner about a minute; the standby cases let Icarus run ref4
+through 9 ms of standby).
 """
 import argparse
 import os
@@ -30,6 +34,7 @@ def fail(msg):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--case", action="append", help="run only this case (repeatable; while designing)")
+    ap.add_argument("--corner", action="append", help="run only this corner (repeatable; while designing)")
     ap.add_argument("--model-root", default=str(ROOT),
                     help="folder holding the model/ package (default: the project root)")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
@@ -47,18 +52,28 @@ def main():
         fail(f"cocotb is not installed: {e}")
     import test_ctrl_cases  # noqa: F401  (the case list, without importing cocotb's simulator side)
     cases = test_ctrl_cases.CASES
+    corners = test_ctrl_cases.CORNERS
     if a.case:
         bad = [c for c in a.case if c not in cases]
         if bad:
             fail("unknown case " + ", ".join(bad))
         cases = a.case
+    if a.corner:
+        bad = [c for c in a.corner if c not in corners]
+        if bad:
+            fail("unknown corner " + ", ".join(bad))
+        corners = a.corner
+    params_file = ROOT / "tests" / "cases" / "logic_params.txt"
+    sys.path[:0] = [str(model_root)]
+    try:
+        import logic_params
+        for c in corners:
+            logic_params.load(c, params_file)
+    except Exception as e:                      # a missing or garbled parameter file: the bench cannot run
+        fail(f"parameter records: {e}")
 
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    results = out / "logic_results.jsonl"
-    for old in (results, out / "results.xml"):
-        if old.exists():
-            old.unlink()
     listed = read_listed_misses((ROOT / "tb" / "listed_misses.txt").read_text())
 
     runner = get_runner("icarus")
@@ -68,30 +83,47 @@ def main():
                      always=True, log_file=out / "build.log")
     except (Exception, SystemExit) as e:
         fail(f"compile failed ({e}); see {out / 'build.log'}")
-    # the runner hands sys.path to the simulator's Python as PYTHONPATH
-    sys.path[:0] = [str(model_root)]
-    # one thread for numpy's linear algebra: the plant's matrices are 4 x 4 (the bench is a light run)
-    env = {"LOGIC_RESULTS": str(results), "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    try:
-        runner.test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
-                    test_dir=out, extra_env=env, testcase=cases if a.case else None,
-                    results_xml=str(out / "results.xml"), log_file=out / "sim.log", seed=1)
-    except (Exception, SystemExit) as e:
-        print(f"run_logic: simulation ended with {e!r}", file=sys.stderr)
+    # the runner hands sys.path (model_root first) to the simulator's Python as PYTHONPATH
+    recs = []
+    for corner in corners:
+        cdir = out / corner
+        cdir.mkdir(exist_ok=True)
+        results, xml = cdir / "logic_results.jsonl", cdir / "results.xml"
+        for old in (results, xml):
+            if old.exists():
+                old.unlink()
+        # one thread for numpy's linear algebra: the plant's matrices are 4 x 4 (the bench is a light run)
+        env = {"LOGIC_RESULTS": str(results), "LOGIC_CORNER": corner, "OMP_NUM_THREADS": "1",
+               "OPENBLAS_NUM_THREADS": "1"}
+        try:
+            runner.test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
+                        test_dir=cdir, extra_env=env, testcase=cases if a.case else None,
+                        results_xml=str(xml), log_file=cdir / "sim.log", seed=1)
+        except (Exception, SystemExit) as e:
+            print(f"run_logic: simulation at {corner} ended with {e!r}", file=sys.stderr)
+        try:
+            crecs = read_records(results.read_text() if results.exists() else "")
+            if not xml.is_file():
+                raise ResultError("cocotb wrote no results.xml")
+            crecs = merge_cocotb(crecs, read_cocotb_results(xml.read_text()))
+            summarise(cases, crecs, {})          # every case reported once at this corner
+        except ResultError as e:
+            fail(f"{corner}: {e} (see {cdir / 'sim.log'})")
+        recs += [dict(r, case=f"{r['case']}_{corner}") for r in crecs]
 
-    xml = out / "results.xml"
+    names = [f"{c}_{corner}" for corner in corners for c in cases]
     try:
-        recs = read_records(results.read_text() if results.exists() else "")
-        if not xml.is_file():
-            raise ResultError("cocotb wrote no results.xml")
-        recs = merge_cocotb(recs, read_cocotb_results(xml.read_text()))
-        listed_run = {c: r for c, r in listed.items() if c in cases}
-        unlisted, n, misses, failed, stale = summarise(cases, recs, listed_run)
+        listed_run = {c: r for c, r in listed.items() if c in names}
+        unknown = [c for c in listed if c not in [f"{k}_{corner}" for corner in test_ctrl_cases.CORNERS
+                                                  for k in test_ctrl_cases.CASES]]
+        if unknown:
+            raise ResultError("listed misses name no case of the bench: " + ", ".join(unknown))
+        unlisted, n, misses, failed, stale = summarise(names, recs, listed_run)
     except ResultError as e:
-        fail(f"{e} (see {out / 'sim.log'})")
+        fail(str(e))
     for r in recs:
         tag = "pass" if r["passed"] else ("LISTED MISS" if r["case"] in listed else "FAIL")
-        print(f"  {r['case']:24s} {tag:11s} {r['reason']}  {r.get('figures', {})}", file=sys.stderr)
+        print(f"  {r['case']:30s} {tag:11s} {r['reason']}  {r.get('figures', {})}", file=sys.stderr)
     for c in stale:
         print(f"run_logic: {c} is listed as a miss but passed: remove it from tb/listed_misses.txt",
               file=sys.stderr)

@@ -25,8 +25,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+import logic_params
 from model import helper
-from model.params import Params
 from model.plant import Plant
 
 # Register map of rtl/ebsc_ctrl.sv
@@ -54,15 +54,15 @@ class Loop:
         # cold start: the loop filter empty (vctrl at the bottom of its range), the VCO in band 16
         self.dut = dut
         if params is None:
-            params = Params.typical()
-            params.ratio = ratio
+            params = corner_params(ratio)
         self.p = params
         self.band0 = band
         self.plant = Plant(self.p, band=band, vctrl=vctrl, phase_s=phase_s, seed=seed)
         self.ref_hz = ref_hz
         self.jump_s = 0.0          # pending plant jump while div is stopped (standby)
         self.kick_s = 0.0          # pending phase hit
-        self.hist = []             # (t_ns, state, lock, f_vco, vctrl, dz, locked)
+        self.hist = []             # (t_ns, state, lock, f_vco, vctrl, dz, locked, band, sel31, ota_en, cp_en,
+                                   #  pre_en, phase_s) per step
         self.out = None
         self.task = None
         self.dz_script = []        # dz values that replace the plant's, one per ref4 cycle (directed cases)
@@ -165,7 +165,8 @@ class Loop:
             f_div, t_rise = self.next_div_rise(self.sel_hist[1], t_ref4) if t_ref4 is not None else (o["f_div"], None)
             self.set_div(f_div if o["f_div"] > 0 else 0.0, t_rise)
             self.hist.append((now_ns(), int(d.u.state.value), int(d.lock.value), o["f_vco"], o["vctrl"],
-                              int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"]))
+                              int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"], ctl["ota_en"],
+                              ctl["cp_en"], ctl["pre_en"], o["phase_s"]))
 
     async def start(self, reset_ns=100):
         d = self.dut
@@ -232,6 +233,15 @@ class Loop:
             if os.environ.get("LOGIC_TRACE") == "2":
                 for h in self.hist:
                     cocotb.log.info("step %s", h)
+
+
+def corner_params(ratio):
+    """A fresh copy of the measured record of $LOGIC_CORNER (slow, tt or fast) at this ratio, from the case
+    file tests/cases/logic_params.txt; the runner always sets the corner, so an unset one is an error."""
+    corner = os.environ.get("LOGIC_CORNER")
+    if not corner:
+        raise RuntimeError("LOGIC_CORNER is not set (slow, tt or fast)")
+    return logic_params.load(corner)[ratio]
 
 
 def now_ns():
@@ -354,21 +364,6 @@ async def ref_absent(dut):
     await case(dut, "ref_absent", body)
 
 
-async def ref_off(dut, chk, share, end_code):
-    lp = Loop(dut, ref_hz=F_REF * (1 + share))
-    await lp.start()
-    t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, 40)
-    chk(t is not None, "cal_fail never set")
-    await Timer(2, unit="us")
-    chk(int(dut.lock.value) == 0, "lock set")
-    chk(int(dut.band.value) == end_code, f"band {int(dut.band.value)}, not the end code {end_code}")
-    chk(int(dut.u.state.value) == S_FAIL, "not parked in FAIL")
-    chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0, "OTA or pump on")
-    fig = {"cal_fail_us": t, "count": await lp.read(A_COUNT)}
-    await lp.stop()
-    return fig
-
-
 def tuning_range(p):
     """(lowest, highest) frequency the bands reach: code 31 at the bottom and code 0 at the top of the
     control range."""
@@ -427,13 +422,13 @@ async def handover_fails_twice(dut):
 
 
 @cocotb.test()
-async def ref_high_10pct(dut):
-    await case(dut, "ref_high_10pct", lambda chk: ref_off(dut, chk, +0.10, 0))
+async def ref_above_range_far(dut):
+    await case(dut, "ref_above_range_far", lambda chk: ref_outside(dut, chk, 1.10, 0, 120))
 
 
 @cocotb.test()
-async def ref_low_10pct(dut):
-    await case(dut, "ref_low_10pct", lambda chk: ref_off(dut, chk, -0.10, 31))
+async def ref_below_range_far(dut):
+    await case(dut, "ref_below_range_far", lambda chk: ref_outside(dut, chk, 0.90, 31, 120))
 
 
 async def lose_reference(dut, chk, lp, absent_us):
@@ -556,7 +551,7 @@ async def standby_wake_phases(dut):
 async def neighbour_harmonic(dut):
     async def body(chk):
         # The plant starts sampled-locked on 31 x 250 MHz while the logic wants 32 x 250 MHz.
-        p = Params.typical()
+        p = corner_params(32)
         f_h = 31 * F_REF
         b = band_for(p, f_h)
         k = p.kvco_hz_per_v
