@@ -727,16 +727,24 @@ async def ref_step_out_of_range(dut):
 async def lock_needs_32(dut):
     async def body(chk):
         # directed dz (the plant still runs the clock): in TRACK on a manual band, runs of 31 dz cycles
-        # broken by one miss must never set lock; a run of 32 must, within the synchronisers' latency
-        lp = Loop(dut, band=15, vctrl=0.5)
+        # broken by one miss must never set lock; a run of exactly 32 followed at once by a miss must set
+        # it, within the synchronisers' latency (a counter of 33 or more would not), and lock then holds
+        # through the dz-low cycles that follow (dz no longer counts once lock is set)
+        # the band and vctrl where the VCO runs at 8.0 GHz, so that the sampling loop holds the frequency
+        # (the slip monitor reads a frequency error after lock as a loss of lock)
+        p = corner_params(32)
+        b = band_for(p, p.f_target)
+        v = p.v_ref_band + (p.f_target - p.band_freq_hz[b]) / p.kvco(b)
+        lp = Loop(dut, band=b, vctrl=v, params=p)
         await lp.start()
         await Timer(300, unit="ns")
-        await lp.write(A_MBAND, 15)
+        lp.dz_script = [0] * 200             # dz held low while the sampling loop settles
+        await lp.write(A_MBAND, b)
         await lp.write(A_CTRL, 0x10)
-        await Timer(300, unit="ns")
+        await Timer(2, unit="us")
         chk(int(dut.u.state.value) == S_TRACK, "manual band not in TRACK")
         lp.dz_log = []
-        lp.dz_script = [0] * 8 + ([1] * 31 + [0]) * 3 + [1] * 48
+        lp.dz_script = [0] * 8 + ([1] * 31 + [0]) * 3 + [1] * 32 + [0] * 48
         await Timer(int((len(lp.dz_script) + 4) * 16), unit="ns")
         log = lp.dz_log
         first = next((k for k, (_, lk) in enumerate(log) if lk), None)
@@ -749,6 +757,8 @@ async def lock_needs_32(dut):
             delay = first - (start32 + 31)
             chk(delay >= 1, f"lock set {-delay + 1} ref4 cycles before the 32nd dz")
             chk(delay <= 7, f"lock set {delay} ref4 cycles after the 32nd dz")
+            chk(all(lk for _, lk in log[first:]), "lock dropped in the dz-low cycles after it was set")
+        chk(int(dut.lol.value) == 0, "lol set by the dz-low cycles after lock")
         await lp.stop()
         return {"lock_after_32nd_dz_ref4_cycles": None if first is None else first - (start32 + 31)}
     await case(dut, "lock_needs_32", body)
