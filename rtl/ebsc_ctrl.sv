@@ -111,6 +111,9 @@
 //   4 COUNT  r   clk cycles counted in the last completed window.
 //   5..7     r   0.
 //
+// A standby write (bit 0 set) takes the other CTRL bits as well; if it changes sel31 or the manual bit, or
+// sets bit 3, the held band is not relocked on after the wake: the band search runs (in manual mode the
+// manual band is handed over), as the same change written outside standby would do.
 // out_en follows the CTRL request except in standby (the output buffer retimes it). A wake held high
 // keeps en_q set, so a standby request then only passes through STBY and relocks.
 module ebsc_ctrl (
@@ -280,6 +283,7 @@ module ebsc_ctrl (
   logic       seen, sel31_q, oen_q, man_q, cal_ok, lol_q, lor_q, cal_fail_q, lock_q;
   logic       pre_q, cp_q, ota_q, oute_q;
   logic       hov_fail;          // a handover has timed out since the last lock or register action
+  logic       wk_redo;           // the standby write changed sel31 or the manual bit, or forced a search
 
   // window engine events
   wire win_end = (we_st == W_REQ) && seen && !act_s;
@@ -370,8 +374,9 @@ module ebsc_ctrl (
                 end
       S_STBY:   if (en_s2)                    nstate = S_WAKE;
       S_WAKE:   if (gen_done) begin
-                  if (!(man_q || cal_ok)) go_search = 1'b1;
-                  else if (al_end)        nstate = S_TRACK;
+                  if (wk_redo && man_q)        go_manual = 1'b1;   // standby write changed the mode
+                  else if (!(man_q || cal_ok)) go_search = 1'b1;
+                  else if (al_end)             nstate = S_TRACK;
                 end
       S_FAIL:   if (ref_lost)                 nstate = S_HOLD;
       default:                                nstate = S_BOOT;
@@ -402,7 +407,7 @@ module ebsc_ctrl (
       code_q <= 5'd16; lo_code <= 5'd16; mband_q <= 5'd16; acc_lo <= 9'd0; acc_hi <= 9'd0;
       ccnt <= 8'd0; last_cnt <= 8'd0; sbit <= 3'd4; fidx <= 2'd0;
       we_st <= W_IDLE; we_cnt <= 6'd0; gen_cnt <= 4'd0; rcnt <= 4'd0; arm_hold <= 4'd0; wdog <= 9'd0; lt <= 10'd0;
-      hov_fail <= 1'b0; lto <= 7'd0; ckc <= 4'd0; d0 <= 4'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
+      hov_fail <= 1'b0; wk_redo <= 1'b0; lto <= 7'd0; ckc <= 4'd0; d0 <= 4'd0; seen <= 1'b0; win_req <= 1'b0; lk_arm <= 1'b0;
       sel31_q <= 1'b0; oen_q <= 1'b0; man_q <= 1'b0; cal_ok <= 1'b0;
       lol_q <= 1'b0; lor_q <= 1'b0; cal_fail_q <= 1'b0; lock_q <= 1'b0;
       pre_q <= 1'b0; cp_q <= 1'b0; ota_q <= 1'b0; oute_q <= 1'b0;
@@ -448,6 +453,12 @@ module ebsc_ctrl (
       // lock time-out in TRACK
       if ((state != S_TRACK) || (nstate != S_TRACK) || lock_q) lt <= 10'd0;
       else                                                   lt <= lt + 10'd1;
+
+      // a standby write that also changes the ratio or the mode, or forces a search: the held band is not
+      // the one to relock on (cal_ok cleared: the search runs after the wake; in manual mode the manual
+      // band is handed over)
+      if (wr_ctrl && wd_sby && ctl_chg) wk_redo <= 1'b1;
+      else if (state == S_WAKE)         wk_redo <= wk_redo && !gen_done;
 
       // failed handovers in a row: a time-out in TRACK counts, a lock or a register action clears
       if (lock_d || (wr_ctrl && (wd_sby || ctl_chg)) || (wr_mb && man_q)) hov_fail <= 1'b0;
@@ -507,6 +518,7 @@ module ebsc_ctrl (
       end else if (lt_to && (man_q || hov_fail)) begin
         cal_fail_q <= 1'b1;                // manual band, or the second automatic handover in a row: no lock
       end
+      if (wr_ctrl && wd_sby && ctl_chg) cal_ok <= 1'b0;
 
       // window engine (a step of the state machine on win_end restarts or aborts it)
       if (win_end) last_cnt <= ccnt;

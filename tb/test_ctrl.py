@@ -765,6 +765,39 @@ async def lock_needs_32(dut):
 
 
 @cocotb.test()
+async def standby_ratio_change(dut):
+    async def body(chk):
+        # locked at ratio 32, then one write of CTRL = 0x03: standby with sel31 set. After the wake the
+        # held band (calibrated for 8.0 GHz) must not be relocked on: a band search, then lock at 7.75 GHz
+        lp, _ = await locked_loop(dut, chk)
+        band32 = int(dut.band.value)
+        await lp.write(A_CTRL, 0x03)
+        await Timer(100, unit="ns")
+        chk(int(dut.vco_en.value) == 0, "no standby")
+        chk(await lp.read(A_CTRL) & 0x03 == 0x03, "sel31 not taken with the standby request")
+        lp.jump_s = 100e-6
+        await Timer(100, unit="us")
+        t0 = now_ns()
+        dut.wake.value = 1
+        await Timer(20, unit="ns")
+        dut.wake.value = 0
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16, since=t0)
+        chk(t is not None, "no lock after the wake")
+        chk(S_SEARCH in lp.states_since(t0), "no band search after a standby write that changed the ratio")
+        after = [h[1] for h in lp.hist if h[0] >= t0 and h[1] not in (S_STBY, S_WAKE)]
+        chk(bool(after) and after[0] == S_SEARCH,
+            f"state {after[0] if after else None} after the wake, not the band search (handover on the held band)")
+        chk(t is None or t <= COLD_LOCK_MAX_US, f"lock {t} us after the wake > {COLD_LOCK_MAX_US} us")
+        await Timer(2, unit="us")
+        ppm = f_err_ppm(lp, 31)
+        chk(ppm < 10, f"frequency {lp.out['f_vco'] / 1e9:.4f} GHz, {ppm:.0f} ppm off 7.75 GHz")
+        chk(int(dut.sel31.value) == 1, "sel31 not applied")
+        await lp.stop()
+        return {"lock_us": t, "band_32": band32, "band_31": int(dut.band.value), "freq_error_ppm": ppm}
+    await case(dut, "standby_ratio_change", body)
+
+
+@cocotb.test()
 async def standby_during_search(dut):
     async def body(chk):
         # standby requested before the band is calibrated: after wake the search runs again
