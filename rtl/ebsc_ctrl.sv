@@ -16,6 +16,12 @@
 //     until the clk domain disarms the counter (dz no longer counts once lock is set, see TRACK).
 //   - a free-running 4-bit Gray counter of ref4 cycles (gr_r), read in clk through two flops a bit (one
 //     bit changes per ref4 edge, so the copy is the old or the new count): the slip monitor of TRACK.
+//   - the div watchdog: bit 2 of the clk domain's free-running cycle count (a toggle every 4 clk cycles)
+//     and en_q (the oscillator enabled, not in standby) are synchronised on ref4; with en_q set and no
+//     change of the toggle for 128 ref4 cycles (2 us) nodiv_r is set, and it clears at the next change.
+//     The clk domain can raise no flag without its clock, so a missing div (an oscillator that never
+//     starts, a divider that stops) would otherwise show nothing: nodiv_r drives the cal_fail pin (ORed
+//     with the band search's cal_fail), which the host reads with no clock, as STATUS needs ctrl_clk.
 //
 // clk domain: a state machine (code in STATUS[6:4]):
 //   0 BOOT   16 clk cycles after reset for the oscillator and bias, vctrl already at the preset
@@ -106,7 +112,8 @@
 //                A change of sel31 or of the manual bit, or bit 3, restarts the band search (or, in
 //                manual mode, the handover with the manual band). Writing only out_en leaves the loop alone.
 //   1 MBAND  rw  [4:0] manual band code; a write in manual mode applies it and hands over again.
-//   2 STATUS r   [0] lock [1] lol [2] lor [3] cal_fail [6:4] state; write [1] = 1 clears lol.
+//   2 STATUS r   [0] lock [1] lol [2] lor [3] cal_fail (the search's; the pin also carries nodiv_r)
+//                [6:4] state; write [1] = 1 clears lol.
 //   3 BAND   r   [4:0] band code now on the oscillator.
 //   4 COUNT  r   clk cycles counted in the last completed window.
 //   5..7     r   0.
@@ -192,13 +199,29 @@ module ebsc_ctrl (
   logic [2:0] alive_r;
   logic [4:0] lcnt_r;
   logic [3:0] rcb_r, gr_r;        // ref4 cycle count (binary) and its Gray code (a flop each)
+  logic       en_r1, en_r2, dv_r1, dv_r2, dv_p, nodiv_r;
+  logic [6:0] nd_cnt;
+  logic       en_q;               // clk domain: the oscillator enabled (below)
+  logic [3:0] ckc;                // clk domain: free-running cycle count (below)
 
   always_ff @(posedge ref4 or negedge rstr_n)
     if (!rstr_n) begin
       req_r1 <= 1'b0; req_r2 <= 1'b0; arm_r1 <= 1'b0; arm_r2 <= 1'b0; dz_r1 <= 1'b0; dz_r2 <= 1'b0;
       act_r <= 1'b0; ack_r <= 1'b0; wcnt_r <= 7'd0; alive_r <= 3'd0;
       lcnt_r <= 5'd0; lk_r <= 1'b0; rcb_r <= 4'd0; gr_r <= 4'd0;
+      en_r1 <= 1'b0; en_r2 <= 1'b0; dv_r1 <= 1'b0; dv_r2 <= 1'b0; dv_p <= 1'b0; nodiv_r <= 1'b0; nd_cnt <= 7'd0;
     end else begin
+      // div watchdog
+      en_r1 <= en_q;    en_r2 <= en_r1;
+      dv_r1 <= ckc[2];  dv_r2 <= dv_r1;  dv_p <= dv_r2;
+      if (!en_r2 || (dv_r2 != dv_p)) begin
+        nd_cnt  <= 7'd0;
+        nodiv_r <= 1'b0;
+      end else if (nd_cnt != 7'd127) begin
+        nd_cnt  <= nd_cnt + 7'd1;
+      end else begin
+        nodiv_r <= 1'b1;
+      end
       req_r1 <= win_req; req_r2 <= req_r1;
       arm_r1 <= lk_arm;  arm_r2 <= arm_r1;
       dz_r1  <= dz;      dz_r2  <= dz_r1;
@@ -249,7 +272,7 @@ module ebsc_ctrl (
   wire [3:0] rcnt_s = {gr_s[3], gr_s[3] ^ gr_s[2], gr_s[3] ^ gr_s[2] ^ gr_s[1], gr_s[3] ^ gr_s[2] ^ gr_s[1] ^ gr_s[0]};
 
   // ------------------------------------------------------------------ standby enable (async set by wake)
-  logic       en_q, en_s1, en_s2;
+  logic       en_s1, en_s2;
   logic       go_sby;
   logic [2:0] state, nstate;
   wire        en_set_n = rst_n & ~wake;
@@ -279,7 +302,7 @@ module ebsc_ctrl (
   logic [8:0] wdog;
   logic [9:0] lt;
   logic [6:0] lto;
-  logic [3:0] ckc, d0;            // clk cycle count, and its difference to the ref4 count when lock was set
+  logic [3:0] d0;                 // the clk count's difference to the ref4 count when lock was set
   logic       seen, sel31_q, oen_q, man_q, cal_ok, lol_q, lor_q, cal_fail_q, lock_q;
   logic       pre_q, cp_q, ota_q, oute_q;
   logic       hov_fail;          // a handover has timed out since the last lock or register action
@@ -605,7 +628,7 @@ module ebsc_ctrl (
   assign lock     = lock_q;
   assign lol      = lol_q;
   assign lor      = lor_q;
-  assign cal_fail = cal_fail_q;
+  assign cal_fail = cal_fail_q | nodiv_r;   // nodiv_r: no div while the oscillator is enabled (ref4 domain)
 
   always_comb begin
     case (reg_addr)

@@ -75,6 +75,7 @@ class Loop:
         self.delay_target_s = 0.0
         self.delay_rate_s = 0.0
         self.pump_pulses = 0       # ref4 steps with the pump enabled outside the dead zone (a charge given)
+        self.vco_dead = False      # the oscillator does not run: div stays low whatever the enables say
         ACTIVE.append(self)
 
     def ctl(self):
@@ -163,6 +164,9 @@ class Loop:
             else:
                 d.dz.value = int(o["dz"])
             f_div, t_rise = self.next_div_rise(self.sel_hist[1], t_ref4) if t_ref4 is not None else (o["f_div"], None)
+            if self.vco_dead:
+                f_div = 0.0
+                d.dz.value = 0
             self.set_div(f_div if o["f_div"] > 0 else 0.0, t_rise)
             self.hist.append((now_ns(), int(d.u.state.value), int(d.lock.value), o["f_vco"], o["vctrl"],
                               int(o["dz"]), bool(o["locked"]), ctl["band"], ctl["sel31"], ctl["ota_en"],
@@ -177,7 +181,7 @@ class Loop:
         d.reg_wdata.value = 0
         d.dz.value = 0
         self.set_ref(self.ref_hz)
-        self.set_div(self.p.band_freq_hz[self.band0] / (4 * self.p.ratio))
+        self.set_div(0.0 if self.vco_dead else self.p.band_freq_hz[self.band0] / (4 * self.p.ratio))
         self.task = cocotb.start_soon(self.run())
         await Timer(reset_ns, unit="ns")
         d.rst_n.value = 1
@@ -795,6 +799,34 @@ async def standby_ratio_change(dut):
         await lp.stop()
         return {"lock_us": t, "band_32": band32, "band_31": int(dut.band.value), "freq_error_ppm": ppm}
     await case(dut, "standby_ratio_change", body)
+
+
+@cocotb.test()
+async def div_missing(dut):
+    async def body(chk):
+        # the oscillator does not start after the reset: the div-clocked logic has no clock, and the cal_fail
+        # pin (the ref4 domain's div watchdog) must tell the host, with no clock, within 3 us; once the
+        # oscillator runs the flag clears and the cold start locks
+        lp = Loop(dut)
+        lp.vco_dead = True
+        await lp.start()
+        t0 = now_ns()
+        chk(int(dut.cal_fail.value) == 0, "cal_fail set in reset")
+        t = await lp.wait_for(lambda: int(dut.cal_fail.value) == 1, 6, step_ns=16, since=t0)
+        chk(t is not None, "cal_fail not set with div missing")
+        chk(t is None or t <= 3.0, f"cal_fail {t} us after the reset's release > 3 us")
+        await Timer(5, unit="us")
+        chk(int(dut.cal_fail.value) == 1, "cal_fail not held while div is missing")
+        t1 = now_ns()
+        lp.vco_dead = False
+        t_clr = await lp.wait_for(lambda: int(dut.cal_fail.value) == 0, 5, step_ns=16, since=t1)
+        chk(t_clr is not None, "cal_fail not cleared once div runs")
+        t_lk = await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16, since=t1)
+        chk(t_lk is not None, "no lock once the oscillator runs")
+        chk(t_lk is None or t_lk <= COLD_LOCK_MAX_US, f"lock {t_lk} us after the oscillator started")
+        await lp.stop()
+        return {"cal_fail_us": t, "clear_us": t_clr, "lock_us": t_lk}
+    await case(dut, "div_missing", body)
 
 
 @cocotb.test()

@@ -8,4 +8,4 @@ CASES = ["cold_start_32", "cold_start_31", "ref_absent",
          "lor_while_locked", "ref_return_relock", "standby_1ms_wake", "standby_wake_phases",
          "neighbour_harmonic", "reset_during_search", "registers", "lol_phase_hit",
          "dz_drift_late", "dz_drift_early", "ref_step_out_of_range", "lock_needs_32",
-         "standby_ratio_change", "standby_during_search"]
+         "standby_ratio_change", "div_missing", "standby_during_search"]
