@@ -3,7 +3,7 @@
 # Two clocks, asynchronous to each other (rtl/ebsc_ctrl.sv): div on port clk (62.5 MHz from tspcdiv at lock)
 # and ref4 on port ref4 (the reference / 4, 62.5 MHz). Every signal that crosses between them is a single
 # flop synchronised by two flops in the other domain (act_r, ack_r, alive_r[2], lk_r and the Gray count gr_r into clk;
-# win_req, lk_arm into ref4; ref4 itself into ph1/ph2), so no crossing path has a fixed relation to the capture
+# win_req, lk_arm, en_q and bit 2 of the clk count ckc into ref4; ref4 itself into ph1/ph2), so no crossing path has a fixed relation to the capture
 # edge. Each crossing keeps a bound instead of a full false path: set_max_delay -ignore_clock_latency of half
 # a period (8 ns) keeps the synchroniser's first stage next to its source, so the second stage keeps most of a
 # period to resolve metastability, and keeps the skew between the crossing bits (act_r against ack_r) under
@@ -53,7 +53,9 @@ set_output_delay -clock div -min 0.0 $ctl_out
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref4]
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref4] -to [get_clocks div]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref4]
-set_false_path -hold -from [get_clocks ref4] -to [get_clocks div]
+# From the ref4 domain's flops only: the one path from the ref4 pin itself into the div domain (ALIGN's
+# sample ph1, below) keeps its hold side.
+set_false_path -hold -from [all_registers -clock ref4] -to [get_clocks div]
 # dz into its ref4 synchroniser (dz_r1) starts at the pfd up to 10 ns after div's edge (its input delay above),
 # which counts in this bound: 14 ns leaves the same 4 ns or so inside the block as a flop-to-flop crossing has.
 set_max_delay 14.0 -ignore_clock_latency -from [get_ports dz] -to [get_clocks ref4]
@@ -64,3 +66,18 @@ set_max_delay 14.0 -ignore_clock_latency -from [get_ports dz] -to [get_clocks re
 set async_in [get_ports {rst_n wake}]
 set_max_delay 8.0 -from $async_in
 set_false_path -hold -from $async_in
+
+# ALIGN's sample of ref4 (rtl/ebsc_ctrl.sv, WAKE): ph1 takes ref4 at div's rising edge to tell on which half of
+# the period div lies, for steps of 4 VCO cycles (0.5 ns); the pfd compares the same two edges at its own pins.
+# The reading holds while ph1 samples within one step of the pfd, so ref4's path from the pin to ph1's D must
+# match div's clock-tree latency to ph1's clock pin, not merely arrive within the crossings' 8 ns: a max and a
+# min delay with the clock latency counted (no -ignore_clock_latency) keep ref4's arrival at ph1/D minus div's
+# latency at ph1/CK within -0.35..+0.35 ns, setup and hold included; the other 0.15 ns of the step is left to
+# the wiring outside the block and the pfd's own inputs. The pin is found by the register's name (Yosys names
+# each flop after its register, ph1$_DFF_...), and anything but exactly one stops the flow.
+set ph1_d [get_pins {ph1$*/D}]
+if {[llength $ph1_d] != 1} {
+  error "ebsc_ctrl.sdc: want the D pin of the one flop ph1, found [llength $ph1_d]"
+}
+set_max_delay 0.35 -from [get_ports ref4] -to $ph1_d
+set_min_delay -0.35 -from [get_ports ref4] -to $ph1_d
