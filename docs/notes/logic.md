@@ -3,6 +3,8 @@
 Runs: `python3 tb/run_logic.py` (cocotb 2.1.0 on Icarus 13, rtl/ebsc_ctrl.sv around model/plant.py with
 Params.typical(), no process corner), `python3 tb/run_reset.py`, and
 `yosys -p "read_slang rtl/ebsc_ctrl.sv; synth -top ebsc_ctrl"`, 2026-12-19. Figures are from the model.
+From the section "The bench ran on made-up parameters" on, the bench runs each case at slow, tt and fast on the
+model bench's measured parameters (tests/cases/logic_params.txt), 2026-12-20.
 
 ## The COUNT register was never written
 - What failed: Yosys removed the 8 flops of last_cnt ("never-active EN ... removing D path"); COUNT
@@ -43,3 +45,104 @@ Params.typical(), no process corner), `python3 tb/run_reset.py`, and
   counts a new mode (transistor runs, benches/divider_step.sp). standby_1ms_wake 1.637 us (was 3.637 us),
   standby_wake_phases 1.41-1.99 us over its eight restarts (was 2.56-4.23 us): off tb/listed_misses.txt; every
   case passes (make logic, 2026-12-19).
+
+## The runner counted its own records and hid cocotb's verdict
+- What failed: the bench printed logic.unlisted_failures = 0 while cocotb's own summary read TESTS=15 PASS=3
+  FAIL=12, each failure "RuntimeError: Task was cancelled, but continued running" (build/logic-base/sim.log,
+  2026-12-20, before the fix).
+- Cause (seen in sim.log): Loop.stop() cancelled the plant's coroutine while it waited in
+  First(RisingEdge(ref4), Timer(...)); the cancellation did not end it, and cocotb failed every case whose loop
+  was stopped that way. tb/run_logic.py read only the JSON records that the cases wrote before the failure.
+- Fix: Loop.stop() sets a flag that the loop reads at its next step and awaits its end; the runner reads
+  cocotb's results.xml (tb/logic_results.py, read_cocotb_results and merge_cocotb): a case that cocotb failed,
+  errored or skipped is a failure whatever its record says, and a case without a verdict is an error.
+
+## The bench ran on made-up parameters
+- What failed: every case ran on Params.typical() (bands 40 MHz apart from 8.62 GHz, 200 MHz/V, 180 ps dead
+  zone, 0.3 pC a pump pulse), none on the figures the model bench measures, and the failure references sat
+  at +-10 % of 8 GHz, which lies inside the measured tuning range at the low end at tt and slow (7.180 and
+  6.855 GHz at code 31 and 0.2 V).
+- Fix: tb/make_logic_params.py writes tests/cases/logic_params.txt from the model bench's six parameter records
+  (slow, tt, fast; ratios 31 and 32; extracted drawn pulse generator and detector, 2026-12-20, commit b4b650d's
+  tree); tb/run_logic.py runs every case at each corner (CASE_CORNER). The failure references are now 0.5 %
+  and 10 % outside the measured range (code 0 at 1.0 V: 8.214 / 8.564 / 8.941 GHz at slow / tt / fast;
+  code 31 at 0.2 V: 6.855 / 7.180 / 7.559 GHz).
+
+## Loss of lock from a dead-zone edge that drifts past the lock point
+- What failed: dz_drift_late and dz_drift_early (the lock point moved to 5 ps inside one edge of the dead zone,
+  then the divider's delay swept 63 ps outward and back at 0.1 ps a ref4 cycle) with the former logic (pump on
+  through TRACK, any dz-low sample after lock a miss; commit 95a0192's RTL under this bench, tt): "lock dropped
+  during the drift; lol set by the drift; 1 pump pulses during the drift; pump enabled while locked".
+- Cause: the sampling loop takes the VCO edge nearest the handover, so the lock point lands anywhere from 0
+  to 125 ps inside the dead zone's edge; the divider's delay, which the pfd sees and the sampling detector does
+  not, drifts 50 ps (slow) to 63 ps (fast) over -40 to 105 C (figures taken as given: no run in this tree's
+  notes records the divider over temperature). A lock point near the edge leaves the dead zone for good with
+  the loop still locked; a rule that reads a lasting dz-low as a miss flags it and puts the pump (0.97 pC a
+  pulse at tt, against the OTA's 12.7 uA) against the sampling loop.
+- Fix (rtl/ebsc_ctrl.sv, TRACK): the pump is off once lock is set and dz no longer counts; loss of lock is a
+  frequency slip, clk counted against a ref4 Gray counter without gaps, 3 div cycles or more from their
+  difference when lock was set. Both drift cases pass at every corner, dz low for 1155-1166 ref4 cycles, up to
+  58 ps outside the edge, no pump pulse; ref_step_out_of_range (the reference 2 % above the top of the range
+  while locked) sets lol in 1.06 / 0.56 / 0.40 us at slow / tt / fast (bound 3 us).
+- Left (listed miss lol_phase_hit at each corner): the 1 ns hit of lol_phase_hit moves the VCO by 8 whole
+  cycles, which the sampling loop does not see, and div by 1 ns, which only dz shows; the slip monitor sees no
+  frequency error, so lol stays low. A static offset of div against ref4, 63 ps or 1 ns, looks the same in dz.
+
+## A reference just outside the range restarted the search for ever
+- What failed: at 8.75 GHz / 32 (typical parameters) four searches in 120 us, band 0, cal_fail 0; at 7.28 GHz /
+  32 band 31 with vctrl at its 0.2 V floor and no flag.
+- Cause: the end code's count passed the tolerance of 4 counts in 256 (1.6 %) while band 0 reaches only
+  2.6-3.2 counts above its preset and band 31 1.8-1.9 below (measured bands, six points), and a handover that
+  timed out always ran the search again.
+- Fix: at code 0 with the VCO slow and at code 31 with it fast the end code is held to the one-sided headroom
+  (2 and 1 counts in 256, rounded down from the measured figures); a second TRACK time-out in a row (no lock,
+  no register action between) parks in FAIL with cal_fail. ref_above_range_near and ref_below_range_near (0.5 %
+  outside) set cal_fail after the first search (20.0-25.9 us, every corner); handover_fails_twice (dz held low)
+  parks in FAIL after two searches and two handovers, 76.8-77.1 us.
+
+## A standby write with the ratio tracked on the old band
+- What failed: standby_ratio_change (locked at ratio 32, CTRL = 0x03, wake) with the logic before the fix, tt:
+  the wake handed over on the held band 10, the handover timed out and the search ran after it: lock 41.1 us
+  after the wake (state TRACK after WAKE).
+- Fix: a standby write that changes sel31 or the manual bit, or sets the force bit, clears cal_ok and marks the
+  wake to redo the mode: the search runs after the wake (lock 24.3 us at tt, band 16), or in manual mode the
+  manual band is handed over.
+
+## No flag for a missing div
+- What failed: with the oscillator never started, every flag is a div-clocked flop and STATUS needs ctrl_clk:
+  the host saw nothing.
+- Fix: a ref4-domain watchdog (en_q and bit 2 of the clk count synchronised on ref4) sets nodiv_r after 128
+  ref4 cycles with the oscillator enabled and no div; it drives the cal_fail pin. div_missing: cal_fail 2.11 us
+  after the reset's release, cleared 0.14 us after div starts, then lock in 24.1-25.3 us.
+
+## The handover can stall at the dead zone's edge (listed miss standby_wake_phases_tt)
+- What fails: standby_wake_phases at tt, the seventh of eight restarts: no relock within 20 us, then a band
+  search after the handover's time-out. The same with the former logic on the same parameters.
+- Cause (seen in the bench's per-step trace, LOGIC_TRACE=2: state, vctrl, dz, OTA and pump enables, the
+  detector's phase, lk_arm, lcnt_r): after ALIGN the sampling loop holds div just outside the dead zone; the
+  pump fires every eighth ref4 cycle, kicking vctrl to its 1.0 V rail (0.97 pC on C2 = 0.81 pF is 1.19 V), the
+  detector pulls it back (phase -36.9 to +10 ps over the eight cycles), and lcnt_r counts 0 to 7 and restarts:
+  dz never stays high for 32 cycles. A limit cycle of the helper's charge against the detector, not of the
+  logic; its cure is in the helper (a smaller charge per pulse, or a charge spread over the pulse) or a
+  lock point kept off the edge. Not fixed.
+
+## ALIGN's ref4 sample was unconstrained
+- What failed: ph1 (ref4 sampled at div's rising edge, ALIGN's early/late reading) needs to sample within one
+  divider step (0.5 ns) of the pfd, but the SDC bounded the crossing only at 8 ns.
+- Fix (flow/ebsc_ctrl.sdc): set_max_delay 0.35 and set_min_delay -0.35 from the ref4 pin to ph1's D, with the
+  clock latency counted, so that ref4's arrival at ph1 follows div's clock-tree latency at ph1 within
+  +-0.35 ns (setup and hold included); the hold false path between the clocks now starts at the ref4 domain's
+  flops only. The early/late bit from the pfd's own flip-flops would need a pfd output that the analog top does
+  not have; not done.
+- Run: `bash flow/run.sh` (stock flow, slow and fast in one run, 2 threads), 2026-12-20 17:12-17:21 UTC, 9.0 min:
+  route_violations 0, antenna_violations 0, setup slack 0.154 ns (slow) / 0.156 (fast), hold slack 0.130 / 0.112,
+  1744 cells, 25594 um2. The worst setup path of the block is now this one (reports/.../6_align.rpt, written by
+  flow/corner_report.tcl): at slow ref4 reaches ph1's D at 0.248-0.271 ns through the ref4 tree's two buffers,
+  div reaches ph1's clock pin at 0.464 (early) to 0.512 ns (late), so ph1 samples 0.19-0.26 ns after the pin
+  edges (max side slack 0.154, min side 0.082); at fast 0.11 ns (slacks 0.156 and 0.211). The 0.26 ns is the
+  lateness the routed block had before; it is now bounded, with 0.24 ns of the step left outside the block.
+
+## The reset test never toggled wake or the register write
+- Fix: tb/reset_test.sv holds wake and reg_we unknown and toggling through x, 0 and 1 while the reset is held,
+  checks every 10 ns through the reset and every 40 ns after it, through standby writes, wakes (a short and a
+  long pulse), the manual band, a lol clear and CTRL = 0x03: unknown_bits = 0 of 24, 281 checks.
