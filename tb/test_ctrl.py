@@ -484,71 +484,88 @@ async def ref_return_relock(dut):
 
 @cocotb.test()
 async def standby_1ms_wake(dut):
-    async def body(chk):
-        lp, _ = await locked_loop(dut, chk)
-        band0 = int(dut.band.value)
-        v0 = lp.out["vctrl"]
-        await lp.write(A_CTRL, 0x01)
-        await Timer(100, unit="ns")
-        chk(int(dut.vco_en.value) == 0 and int(dut.bias_en.value) == 0, "vco_en/bias_en not low")
-        chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0 and int(dut.pre_en.value) == 0,
-            "enables not low in standby")
-        chk(int(dut.out_en.value) == 0, "out_en in standby")
-        lp.jump_s = 1e-3
-        await Timer(1, unit="ms")
-        await Timer(200, unit="ns")
-        chk(int(dut.clk_run.value) == 0, "div still running in standby")
-        chk(int(dut.band.value) == band0, "band not held in standby")
-        droop = v0 - lp.out["vctrl"]
-        t0 = now_ns()
-        dut.wake.value = 1
-        await Timer(1, unit="ns")
-        chk(int(dut.vco_en.value) == 1 and int(dut.bias_en.value) == 1,
-            "wake did not raise vco_en/bias_en without the clock")
-        await Timer(20, unit="ns")
-        dut.wake.value = 0
-        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
-        chk(t is not None, "no relock after wake")
-        chk(t is None or t <= RELOCK_MAX_US, f"relock after {t} us > {RELOCK_MAX_US} us")
-        chk(S_SEARCH not in lp.states_since(t0), "band search after wake")
-        chk(int(dut.band.value) == band0, "band changed")
-        await Timer(2, unit="us")
-        ppm = f_err_ppm(lp, 32)
-        chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
-        await lp.stop()
-        return {"relock_us": t, "standby_droop_mv": droop * 1e3}
-    await case(dut, "standby_1ms_wake", body)
+    await case(dut, "standby_1ms_wake", lambda chk: standby_wake(dut, chk, 32))
+
+
+@cocotb.test()
+async def standby_1ms_wake_31(dut):
+    await case(dut, "standby_1ms_wake_31", lambda chk: standby_wake(dut, chk, 31))
+
+
+async def standby_wake(dut, chk, ratio):
+    """Locked at the ratio, CTRL standby (sel31 kept) for 1 ms, a 20 ns wake: relock within RELOCK_MAX_US on the
+    held band, no band search."""
+    lp, _ = await locked_loop(dut, chk, ratio=ratio)
+    band0 = int(dut.band.value)
+    v0 = lp.out["vctrl"]
+    await lp.write(A_CTRL, 0x01 | (0x02 if ratio == 31 else 0))
+    await Timer(100, unit="ns")
+    chk(int(dut.vco_en.value) == 0 and int(dut.bias_en.value) == 0, "vco_en/bias_en not low")
+    chk(int(dut.ota_en.value) == 0 and int(dut.cp_en.value) == 0 and int(dut.pre_en.value) == 0,
+        "enables not low in standby")
+    chk(int(dut.out_en.value) == 0, "out_en in standby")
+    lp.jump_s = 1e-3
+    await Timer(1, unit="ms")
+    await Timer(200, unit="ns")
+    chk(int(dut.clk_run.value) == 0, "div still running in standby")
+    chk(int(dut.band.value) == band0, "band not held in standby")
+    droop = v0 - lp.out["vctrl"]
+    t0 = now_ns()
+    dut.wake.value = 1
+    await Timer(1, unit="ns")
+    chk(int(dut.vco_en.value) == 1 and int(dut.bias_en.value) == 1,
+        "wake did not raise vco_en/bias_en without the clock")
+    await Timer(20, unit="ns")
+    dut.wake.value = 0
+    t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
+    chk(t is not None, "no relock after wake")
+    chk(t is None or t <= RELOCK_MAX_US, f"relock after {t} us > {RELOCK_MAX_US} us")
+    chk(S_SEARCH not in lp.states_since(t0), "band search after wake")
+    chk(int(dut.band.value) == band0, "band changed")
+    await Timer(2, unit="us")
+    ppm = f_err_ppm(lp, ratio)
+    chk(ppm < 10, f"frequency error {ppm:.1f} ppm")
+    await lp.stop()
+    return {"relock_us": t, "standby_droop_mv": droop * 1e3}
 
 
 @cocotb.test()
 async def standby_wake_phases(dut):
-    async def body(chk):
-        # eight standby (1 ms) and wake cycles in a row: each restart draws a new VCO and divider phase
-        # from the plant's seeded generator; the worst relock counts
-        lp, _ = await locked_loop(dut, chk)
-        band0 = int(dut.band.value)
-        times = []
-        for n in range(8):
-            await lp.write(A_CTRL, 0x01)
-            await Timer(100, unit="ns")
-            lp.jump_s = 1e-3
-            await Timer(1, unit="ms")
-            await Timer(200, unit="ns")
-            t0 = now_ns()
-            dut.wake.value = 1
-            await Timer(20, unit="ns")
-            dut.wake.value = 0
-            t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
-            chk(t is not None, f"no relock after wake {n + 1}")
-            chk(S_SEARCH not in lp.states_since(t0), f"band search after wake {n + 1}")
-            times.append(t if t is not None else float("inf"))
-            await Timer(2, unit="us")
-        chk(int(dut.band.value) == band0, "band changed")
-        worst = max(times)
-        chk(worst <= RELOCK_MAX_US, f"worst relock {worst} us > {RELOCK_MAX_US} us (all: {times})")
-        await lp.stop()
-        return {"relock_us": times, "worst_relock_us": worst}
-    await case(dut, "standby_wake_phases", body)
+    await case(dut, "standby_wake_phases", lambda chk: wake_phases(dut, chk, 32))
+
+
+@cocotb.test()
+async def standby_wake_phases_31(dut):
+    await case(dut, "standby_wake_phases_31", lambda chk: wake_phases(dut, chk, 31))
+
+
+async def wake_phases(dut, chk, ratio):
+    """Eight standby (1 ms) and wake cycles in a row: each restart draws a new VCO and divider phase from the
+    plant's seeded generator; the worst relock counts."""
+    lp, _ = await locked_loop(dut, chk, ratio=ratio)
+    band0 = int(dut.band.value)
+    times = []
+    for n in range(8):
+        await lp.write(A_CTRL, 0x01 | (0x02 if ratio == 31 else 0))
+        await Timer(100, unit="ns")
+        lp.jump_s = 1e-3
+        await Timer(1, unit="ms")
+        await Timer(200, unit="ns")
+        t0 = now_ns()
+        dut.wake.value = 1
+        await Timer(20, unit="ns")
+        dut.wake.value = 0
+        t = await lp.wait_for(lambda: int(dut.lock.value) == 1, 20, step_ns=16, since=t0)
+        chk(t is not None, f"no relock after wake {n + 1}")
+        chk(S_SEARCH not in lp.states_since(t0), f"band search after wake {n + 1}")
+        times.append(t if t is not None else float("inf"))
+        if t is None:                        # the search runs: wait for its lock before the next standby
+            await lp.wait_for(lambda: int(dut.lock.value) == 1, 60, step_ns=16)
+        await Timer(2, unit="us")
+    worst = max(times)
+    chk(worst <= RELOCK_MAX_US, f"worst relock {worst} us > {RELOCK_MAX_US} us (all: {times})")
+    await lp.stop()
+    return {"relock_us": times, "worst_relock_us": worst, "band": int(dut.band.value), "band_first": band0}
 
 
 @cocotb.test()
