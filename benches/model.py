@@ -50,8 +50,9 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   in standby;
 - noise: detector .noise at its reset bias (total: the kT/C left on the sampling capacitors) and at its
   hold bias (white level at f_ref / 2), the refbuf's ref_ck noise at its switching point over its slope.
-Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_us and relock_us (the
-logic's sequence on the plant, worst of SEEDS fixed seeds), jitter_rms_ps (estimate: each source shaped
+Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_us and relock_us (the logic
+itself, rtl/ebsc_ctrl.sv in Icarus closed around the plant on this record: tb/run_sequence.py, worst of SEEDS
+fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
@@ -69,9 +70,9 @@ transistor runs the loop bench's, so the sign-off simulates each once.
 Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
-droop discharges), relock_start_us (the wait after the wake before ALIGN, the oscillator back at once),
-relock_wake_tran_us (the transistors' wake to the first good div edge, stated in model/sequence.py from
-benches/standby.py) and relock_wake_logic_us (that plus the logic's wake count: when ALIGN could start); jitter_rms_ps and its shares jitter_vco_ps,
+droop discharges), relock_start_us and relock_wake_tran_us (the time after the wake with no div edge: the
+transistors' wake to the first good div edge, stated in tb/test_sequence.py from benches/standby.py) and
+relock_wake_logic_us (that plus the logic's wake count: when ALIGN could start); jitter_rms_ps and its shares jitter_vco_ps,
 jitter_detector_ktc_ps (the reset's variance, sampled), jitter_detector_hold_ps, jitter_ota_ps, jitter_ref_ps,
 jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter (kpd_mv_per_ps,
 kpd_min_mv_per_ps, offset_ps, offset_coarse_ps, hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf,
@@ -99,7 +100,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(HERE))
 import model_fit as fit  # noqa: E402
 import ngrun  # noqa: E402
-from model import loop as zloop, noise, sequence  # noqa: E402
+from model import loop as zloop, noise  # noqa: E402
+sys.path.insert(0, str(ROOT / "tb"))
+import run_sequence  # noqa: E402
 from model.params import Params  # noqa: E402
 
 F_REF = 250e6
@@ -830,9 +833,10 @@ def jitter(p, n, temp_c):
     return out
 
 
-def model_figures(p):
-    """The loop's figures from the record; the sequence figures are the worst of SEEDS fixed seeds. Returns
-    (figures, failures): a figure that cannot be computed is left out and its reason listed."""
+def model_figures(p, folder):
+    """The loop's figures from the record; the sequence figures are the worst of SEEDS fixed seeds of the logic
+    in Icarus (its run in folder/sequence). Returns (figures, failures): a figure that cannot be computed is
+    left out and its reason listed."""
     out, failures = {}, []
     try:
         fc, pm = zloop.crossover_and_margin(p)
@@ -843,33 +847,38 @@ def model_figures(p):
         out["bandwidth_mhz"] = zloop.bandwidth(p) / 1e6
     except ValueError as error:
         failures.append(f"bandwidth: {error}")
-    colds, relocks, droops, bands = [], [], [], []
+    # cold start and relock: the logic itself (rtl/ebsc_ctrl.sv in Icarus, tb/test_sequence.py) closed around
+    # the plant on this record, SEEDS seeds (tb/run_sequence.py), in the run folder's sequence/
+    seed = None
     try:
-        for seed in range(1, SEEDS + 1):
-            c = sequence.cold_start(p, seed=seed)
-            colds.append(c["t_flag"])
-            bands.append(c["band"])
-            rl = sequence.relock(p, seed=seed)
-            relocks.append(rl["t_relock"])
-            droops.append(rl["droop_v"])
+        recs = run_sequence.run(p, SEEDS, Path(folder) / "sequence")
+        missing = [r["seed"] for r in recs if r["cold_s"] is None or r["relock_s"] is None]
+        if missing:
+            seed = missing[0]
+            raise run_sequence.SequenceError(f"no lock flag within 100 us (seeds {missing})")
+        colds = [r["cold_s"] for r in recs]
+        relocks = [r["relock_s"] for r in recs]
+        droops = [r["droop_v"] for r in recs]
+        bands = [r["band"] for r in recs]
         out.update(cold_start_us=fit.worst_of(colds, "max") * 1e6, cold_start_min_us=fit.worst_of(colds, "min") * 1e6,
                    relock_us=fit.worst_of(relocks, "max") * 1e6, relock_min_us=fit.worst_of(relocks, "min") * 1e6,
                    relock_droop_mv=float(np.mean(droops)) * 1e3, search_band=float(np.median(bands)),
                    search_band_spread=float(max(bands) - min(bands)))
         # For the record, what the relock used: the leakage (leak_a, this bench's model_leak.sp), the standby,
-        # the capacitance that the droop discharges, the worst droop of the seeds, and the restart it assumes:
-        # the oscillator back at once at the wake (the plant), START_REF4 ref4 cycles of wait before ALIGN,
-        # against the transistors' wake to the first good div edge plus the logic's WAKE count (stated in
-        # model/sequence.py from benches/standby.py; not read from that bench, which shares no results).
-        out.update(relock_leak_pa=p.leak_a * 1e12, relock_standby_ms=sequence.STANDBY_S * 1e3,
+        # the capacitance that the droop discharges, the worst droop of the seeds, and the restart: no div edge
+        # for relock_start_us after the wake (the transistors' wake to the first good div edge, stated in
+        # tb/test_sequence.py from benches/standby.py; not read from that bench, which shares no results), then
+        # the logic's own wake count before ALIGN (relock_wake_logic_us).
+        out.update(relock_leak_pa=p.leak_a * 1e12, relock_standby_ms=run_sequence.STANDBY_S * 1e3,
                    relock_c_pf=(p.c1_f + p.c2_f) * 1e12, relock_droop_max_mv=float(max(droops, key=abs)) * 1e3,
-                   relock_start_us=sequence.start_cycles(p) * sequence.ref4_period(p) * 1e6,
-                   relock_wake_tran_us=sequence.WAKE_TRAN_US, relock_wake_logic_us=sequence.wake_logic_s(p) * 1e6)
-    except sequence.SequenceError as error:
-        # A sequence that raises no lock flag leaves the rows cold_start and relock with no value: the bench
-        # fails (exit non-zero) and says which seed, after printing the figures it has.
-        failures.append(f"cold start and relock, seed {seed}: no lock flag ({error})")
-        out["lock_flag_missing_seed"] = float(seed)
+                   relock_start_us=run_sequence.WAKE_TRAN_US, relock_wake_tran_us=run_sequence.WAKE_TRAN_US,
+                   relock_wake_logic_us=run_sequence.WAKE_TRAN_US + run_sequence.WAKE_LOGIC_CLK * 4.0 / p.f_ref * 1e6)
+    except run_sequence.SequenceError as error:
+        # A sequence that raises no lock flag, or that could not run, leaves the rows cold_start and relock with
+        # no value: the bench fails (exit non-zero) and says why, after printing the figures it has.
+        failures.append(f"cold start and relock{'' if seed is None else f', seed {seed}'}: {error}")
+        if seed is not None:
+            out["lock_flag_missing_seed"] = float(seed)
     return out, failures
 
 
@@ -887,12 +896,12 @@ def main():
         if mode == "agreement":
             out = agreement(runner, p)
         else:
-            figs, failures = model_figures(p)
+            figs, failures = model_figures(p, runner.folder)
             jit = jitter(p, n, runner.temp)
             out = {"ratio": runner.ratio, **figs, "jitter_rms_ps": jit["total"] * 1e12,
                    **{f"jitter_{k}_ps": v * 1e12 for k, v in jit.items() if k not in ("total", "vco_free_1mhz_dbc")},
                    "vco_free_1mhz_dbc": jit["vco_free_1mhz_dbc"], **rec}
-    except (BenchError, fit.FitError, ValueError, sequence.SequenceError) as error:
+    except (BenchError, fit.FitError, ValueError, run_sequence.SequenceError) as error:
         sys.exit(f"model.py: {error}")
     for name, value in out.items():
         if not math.isfinite(value):

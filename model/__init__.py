@@ -7,7 +7,7 @@ oscillator the VCO: its bands and the phase it integrates
 helper     the frequency helper (pfd and charge pump) with its dead zone
 loop       open-loop gain on the unit circle, closed-loop transfer functions, bandwidth, phase margin
 noise      the jitter estimate from device noise, shaped by the loop
-plant      the analog loop in time, as the logic sees it (one reference cycle at a time)
-sequence   the logic's sequence on top of the plant: start-up, band search, helper handover, lock
+plant      the analog loop in time, as the logic sees it (one reference cycle at a time); the logic
+           itself runs around it in Icarus (tb/test_ctrl.py, and tb/run_sequence.py for the model bench)
 settle     the closed-loop bench's start in time: its 16-cycle frequency error and the settling time
 """

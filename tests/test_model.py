@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import detector, filter as lpf, helper, loop, noise, sequence  # noqa: E402
+from model import detector, filter as lpf, helper, loop, noise  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
@@ -300,27 +300,6 @@ def test_no_reference_no_dz():
     plant = Plant(typical(), band=15, vctrl=0.5)
     out = plant.step(16e-9, {"band": 15, "ref_hz": 0.0})
     assert out["dz"] == 0 and not out["locked"]
-
-
-# ---- sequence
-
-def test_band_search_picks_the_band_by_its_count():
-    """Bands 40 MHz apart; the target sits between band 14 (8.06 GHz at 0.6 V) and band 15 (8.02 GHz) at the
-    preset: the search must keep every bit while the VCO counts fast."""
-    p = typical()
-    result = sequence.cold_start(p, seed=3)
-    trials = {code: count for _, code, count in result["trace"]}
-    assert trials[16] == 128 or trials[16] < 128        # 7.98 GHz: slow, bit 4 cleared
-    assert trials[8] > 128                              # 8.30 GHz: fast, bit 3 kept
-    assert result["band"] in (14, 15)
-    assert result["t_flag"] < 30e-6 and result["t_flag"] > result["t_search"]
-
-
-def test_relock_droop_and_time():
-    p = typical(leak_a=1e-9)
-    r = sequence.relock(p, seed=2)
-    assert r["droop_v"] == pytest.approx(1e-9 * 1e-3 / (p.c1_f + p.c2_f), rel=0.05)
-    assert 0 < r["t_relock"] < 20e-6
 
 
 # ---- params

@@ -547,12 +547,33 @@ def test_charge_delay():
 def test_missing_lock_flag_is_a_failure(monkeypatch):
     from model.params import Params
 
-    def no_flag(p, seed=1):
-        raise bench.sequence.SequenceError("no lock flag within 100 us")
-    monkeypatch.setattr(bench.sequence, "cold_start", no_flag)
-    out, failures = bench.model_figures(Params.typical())
-    assert out["lock_flag_missing_seed"] == 1 and any("no lock flag" in f for f in failures)
-    assert "cold_start_us" not in out
+    def no_flag(p, seeds, folder):
+        return [{"seed": s, "cold_s": 25e-6, "band": 15, "relock_s": None if s == 3 else 2e-6, "droop_v": 1e-3}
+                for s in range(1, seeds + 1)]
+    monkeypatch.setattr(bench.run_sequence, "run", no_flag)
+    out, failures = bench.model_figures(Params.typical(), "unused")
+    assert out["lock_flag_missing_seed"] == 3 and any("no lock flag" in f for f in failures)
+    assert "cold_start_us" not in out and "relock_us" not in out
+
+    def cannot_run(p, seeds, folder):
+        raise bench.run_sequence.SequenceError("iverilog is not on PATH")
+    monkeypatch.setattr(bench.run_sequence, "run", cannot_run)
+    out, failures = bench.model_figures(Params.typical(), "unused")
+    assert any("iverilog" in f for f in failures) and "cold_start_us" not in out
+
+
+def test_sequence_figures_are_the_worst_of_the_seeds(monkeypatch):
+    from model.params import Params
+
+    def seeds(p, n, folder):
+        return [{"seed": s, "cold_s": (20 + s) * 1e-6, "band": 14 + s % 2, "relock_s": (3 - s * 0.1) * 1e-6,
+                 "droop_v": -1e-3 * s} for s in range(1, n + 1)][::1]
+    monkeypatch.setattr(bench.run_sequence, "run", seeds)
+    out, failures = bench.model_figures(Params.typical(), "unused")
+    n = bench.SEEDS
+    assert out["cold_start_us"] == pytest.approx(20 + n) and out["cold_start_min_us"] == pytest.approx(21)
+    assert out["relock_us"] == pytest.approx(2.9) and out["relock_min_us"] == pytest.approx(3 - n * 0.1)
+    assert out["relock_droop_max_mv"] == pytest.approx(-n) and out["search_band_spread"] == 1
 
 
 def test_preset_needs_the_pre_port():

@@ -146,3 +146,31 @@ model bench's measured parameters (tests/cases/logic_params.txt), 2026-12-20.
 - Fix: tb/reset_test.sv holds wake and reg_we unknown and toggling through x, 0 and 1 while the reset is held,
   checks every 10 ns through the reset and every 40 ns after it, through standby writes, wakes (a short and a
   long pulse), the manual band, a lol clear and CTRL = 0x03: unknown_bits = 0 of 24, 281 checks.
+
+## Relock at ratio 31 stalls in the helper's pull-in (listed misses standby_wake_phases_31)
+- What fails: standby_wake_phases_31 (eight standby and wake cycles at ratio 31, as standby_wake_phases does at
+  32) at fast (wakes 7 and 8) and tt (wake 8), in the whole bench run as in the two cases alone: no relock within 20 us, then a
+  band search after the handover's time-out. The model bench's relock from the logic itself (below) gives the
+  same at fast ratio 31: 43.4-44.0 us at six of its eight seeds (1 and 6: 2.65 and 3.18 us).
+- Cause (seen at fast 31, seed 2, in the per-step trace of tb/run_sequence.py, LOGIC_TRACE=2: state, vctrl,
+  dz, the enables and sel31): ALIGN's steps at ratio 31 make div later, so it ends with div up to one step
+  (0.5 ns) late past ref4; the pump's first pulse then kicks vctrl to its 1.0 V rail (0.93 pC on 0.81 pF) and
+  the VCO runs 1.5 % fast, div slipping 0.26 ns a ref4 cycle, more than the 0.205 ns dead zone at fast, so the
+  helper swings vctrl rail to rail (7.64 to 7.88 GHz) without a run of 32 dz. At tt 31 the cause is a guess
+  (the same; not traced). The former Python mirror of the sequence (model/sequence.py) gave 3.58 us at fast 31;
+  where its ALIGN parted from the logic's was not traced. Not fixed: the cure lies in the helper's charge per
+  pulse (or ALIGN ending before ref4's edge at ratio 31, so that the pump pulls the short way); a logic change
+  was not tried.
+
+## The model bench's cold start and relock from the logic
+- Before: benches/model.py took cold_start_us and relock_us from model/sequence.py, a Python mirror of the
+  logic's sequence (band search, ALIGN, handover) on the plant.
+- Now: tb/run_sequence.py runs tb/test_sequence.py (the logic itself, rtl/ebsc_ctrl.sv in Icarus, around the
+  plant on the bench's own parameter record) for SEEDS seeds, about 3.5 s a seed; the oscillator gives no div
+  edge for 0.234 us after the enable and the wake (the transistors' wake on benches/standby.py, stated).
+  model/sequence.py and its relock splitter model/relock_trace.py (with tests/test_relock.py) are removed.
+  Runs on the six measured records (build/measured, `python3 tb/run_sequence.py PARAMS --seeds 8`,
+  2026-12-20): cold start 23.2-26.1 (slow 31), 24.4-26.1 (slow 32), 23.6-26.0 (tt 31), 23.0-27.6 (tt 32),
+  23.8-25.7 (fast 31), 24.7-27.0 us (fast 32), against 23.1-23.3 us worst from the mirror; relock 1.50-2.89,
+  1.69-2.47, 2.07-2.67, 1.67-2.70, 2.65-43.99 (fast 31, above), 1.35-2.62 us, against 2.35-3.58 us worst
+  from the mirror. The relock row at fast 31 would miss with these figures.
