@@ -11,7 +11,7 @@ Per-case results go to stderr and, per corner, to CORNER/logic_results.jsonl and
 run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
 model or parameter file, a failed compile, a crash, or a case that did not report (in its record or in
 cocotb's results). The logic bench takes no corner from signoff: it runs the three itself.
-Run time: about 3.5 minutes on one core (per corner about 70 s; the standby cases let Icarus run ref4
+Run time: about 4 minutes on one core (per corner about 80 s; the standby cases let Icarus run ref4
 through 9 ms of standby).
 """
 import argparse
