@@ -77,7 +77,7 @@ Pins of the IP (the chip sees these):
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | VDD | register writes, on the rising edge of ctrl_clk | ebsc_ctrl |
 | reg_rdata[7:0] | out | VDD | register read data, combinational from reg_addr | ebsc_ctrl |
 | ctrl_clk | out | VDD | the controller's clock, div (62.5 MHz at lock; stops in standby) | ebsc_analog div |
-| lock, lol, lor, cal_fail | out | VDD | lock; loss of lock (sticky); loss of reference; band search failed | ebsc_ctrl |
+| lock, lol, lor, cal_fail | out | VDD | lock; loss of lock (sticky: a frequency slip of 3 div cycles against ref4); loss of reference; band search or handover failed, or no div for 2 us (the ref4-clocked watchdog, readable with no ctrl_clk) | ebsc_ctrl |
 
 Nets between the two views (all VDD-level CMOS):
 
@@ -102,14 +102,14 @@ analog bench.
 
 | mode | how it is entered | what runs | output | flags |
 |---|---|---|---|---|
-| ratio 32 | CTRL[1] = 0 (after reset) | band search, then the sampling loop at 32 x f_ref = 8.0 GHz | as CTRL[2] | lock after 32 ref4 cycles in the dead zone |
+| ratio 32 | CTRL[1] = 0 (after reset) | band search, then the sampling loop at 32 x f_ref = 8.0 GHz; once locked the helper's pump is off and dz no longer counts | as CTRL[2] | lock after 32 ref4 cycles in the dead zone; lol on a slip of 3 div cycles against ref4 |
 | ratio 31 | write CTRL[1] = 1 | a new band search, then 31 x f_ref = 7.75 GHz (div = f_vco / 124) | as CTRL[2] | as above |
 | standby | write CTRL[0] = 1 | bias and oscillator off, every enable low, band code kept; ctrl_clk stops; register writes are ignored | off | lock low |
 | wake | wake high (asynchronous) | bias and oscillator restart with the held band and vctrl; the divider's phase is stepped onto ref4 (ALIGN); then tracking, no band search | returns to the CTRL[2] request when the state leaves standby, before lock | lock when locked |
 | holdover | the reference stops: the controller's ref4 presence bit (a toggle every 4 ref4 cycles) stands for 64 ctrl_clk cycles (lor 1.06 us after the stop in the logic bench); also a band-search window that never completes (512 clk), which sets cal_fail too | OTA tristated, pump off, preset off: vctrl holds on the loop filter and the oscillator free-runs | runs | lor = 1, lock = 0 |
 | return of the reference | 16 ref4 presence toggles without a time-out | one count window with vctrl still held; within 2 counts of 128: tracking with the held band, else a new band search | runs | lor = 0, lock when locked |
 | manual band | CTRL[4] = 1 and MBAND | no band search: the written band, then tracking | as CTRL[2] | cal_fail if no lock within 1024 clk |
-| fail | the search ends more than 4 counts off 256 over its final two windows (a reference 10 % off) | vctrl at the preset, OTA and pump off, until a register action (force search, ratio change, manual band) or a loss of reference | as CTRL[2] | cal_fail = 1 |
+| fail | the search ends more than 4 counts off 256 over its final two windows (at codes 0 and 31: more than the band's own tuning headroom, 2 and 1 counts), or two handovers in a row time out with no lock (a reference just outside the tuning range) | vctrl at the preset, OTA and pump off, until a register action (force search, ratio change, manual band) or a loss of reference | as CTRL[2] | cal_fail = 1 |
 
 Figures of these modes (logic bench `tb/run_logic.py`, the RTL around the loop model with its typical
 parameters, in the clean-clone CI run at 079a89e): cold start to lock 25.9 us at ratio 32 and 24.5 us at
@@ -145,19 +145,25 @@ holdover is the logic bench's model figure above.
    22 us. The result is in BAND; COUNT holds the last window's count.
 5. TRACK (state 2): pre_en = 0, cp_en = 1, ota_en = 1: the helper pulls the divider into its dead zone
    (+-125 to +-235 ps of ref4 against div: pfdcp bench, schematic, 2026-12-19, cells/pfd.sch), where it stops pumping and the sampling detector holds the phase.
-   lock rises after 32 consecutive ref4 cycles inside the dead zone. Cold start to lock: at most 23.3 us
+   lock rises after 32 consecutive ref4 cycles inside the dead zone; from then on the pump is off and dz no
+   longer counts (the lock point may sit near the dead zone's edge and the divider's delay drifts by 50-63 ps
+   over temperature), and loss of lock is a frequency slip: div counted against ref4, 3 cycles of drift. Cold start to lock: at most 23.3 us
    (model rows, every corner and ratio, clean-clone CI run of commit d424704). No lock within 1024 ctrl_clk cycles (16 us) starts a new search.
 6. Enable the output: write CTRL = 0x04 (ratio 32) or 0x06 (ratio 31). The enable is retimed at 8 GHz in
    the buffer: no output pulse shorter than 48.3 % of the period at any corner or mismatch sample (glitch
    rows, clean-clone CI run of commit d424704). A write that changes only CTRL[2] leaves the loop alone; a write that changes CTRL[1] or CTRL[4],
    or sets CTRL[3], restarts the band search (or the manual handover), so always write CTRL with the
-   present ratio bit.
+   present ratio bit. A standby write that also changes CTRL[1] or CTRL[4] (or sets CTRL[3]) clears the
+   calibration: the wake then runs the band search.
 7. Standby: write CTRL with bit 0 set (keep bit 1). Wake: drive wake high (an asynchronous set, no clock
    needed; a pulse of 20 ns serves in the logic bench, and a wake held high makes a standby request pass
    straight through to a relock). WAKE (state 6) waits 8 ctrl_clk cycles, aligns the divider to ref4 (at
    most 127 cycles; at most about 55 unless the alignment goes round the whole period), then TRACK: relock at most 3.46 us after the wake (model rows,
    fast, ratio 31, clean-clone CI run of commit d424704).
-8. Loss of lock: lol is sticky; clear it by writing STATUS with bit 1 set. Reading does not clear it.
+8. Loss of lock: lol is sticky; clear it by writing STATUS with bit 1 set. Reading does not clear it. A
+   phase hit that leaves the loop locked (no frequency slip) raises no lol (signoff/pending: logic_phase_hit).
+9. No oscillator: if div does not run for 2 us while the oscillator is enabled, the cal_fail pin rises (a
+   watchdog clocked by ref4; STATUS cannot be read without ctrl_clk), and it falls when div runs.
 
 Registers (reg_addr; written on the rising edge of ctrl_clk while reg_we = 1, not in standby; read
 combinationally):
