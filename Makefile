@@ -115,10 +115,11 @@ loop-long: netlists setup
 	LOOP_TSTOP_NS=400 signoff sim $(CONFIG) loop --corner tt --at ratio=32 --out build/sim-loop-long
 
 # The reference spur's convergence run: the closed loop at slow, ratio 32 (where the row is held) at 100 steps per
-# VCO cycle from start to end, half the sign-off run's step, read as that run reads it; not in CI (about 50
-# minutes of one core). Its output is kept in build/loop-spur-check-TIME.log, a failed run's too.
+# VCO cycle from start to end, half the sign-off run's step, read as that run reads it; not in CI (over 90
+# minutes on a loaded machine: benches/spur_check.toml triples the bench's time-out). Its output is kept in
+# build/loop-spur-check-TIME.log, a failed run's too.
 loop-spur-check: netlists layout setup
-	set -o pipefail; LOOP_STEPS_PER_CYCLE=100 signoff sim $(CONFIG) loop --corner slow --at ratio=32 -j 1 \
+	set -o pipefail; LOOP_STEPS_PER_CYCLE=100 signoff sim benches/spur_check.toml loop --corner slow --at ratio=32 -j 1 \
 	    --out build/sim-loop-slow-100 2>&1 | tee build/loop-spur-check-$$(date -u +%Y%m%dT%H%M).log
 
 # The wire2x bench with its closed loop on the doubled wiring (the reference spur with the drawn blocks'

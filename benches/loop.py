@@ -60,9 +60,10 @@ Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference c
                              (measure.kvco_regression), kvco_loop_vctrl_span_mv the span of vctrl it covers;
   ref_spur_dbc, ref4_spur_dbc  at slow, where the rows ref_spur and ref4_spur are held: the specification's
                              loop.ref_spur_dbc and loop.ref4_spur_dbc (ref and ref4 timing readings) where the
-                             run's step is shown converged (SPUR_CONVERGED); at another step the same readings as
-                             ref_spur_reading_dbc, ref4_spur_reading_dbc, which no row judges; ref2_spur_dbc, and
-                             ref_spur_steps_per_cycle;
+                             run's step is shown converged for that sideband (SPUR_CONVERGED: ref at 50 steps,
+                             ref4 at none), with REF_spur_half_step_dbc (the half-step run's reading) and
+                             REF_spur_step_delta_db beside it; at another step the same reading as
+                             REF_spur_reading_dbc, which no row judges; ref2_spur_dbc, and ref_spur_steps_per_cycle;
   spur_window_ns, f_carrier_spur_window_ghz   the spur window and the carrier measured over it;
   f_out_ghz                  f_out over the last window;
   start_phase_ps, end_phase_ps   the unwrapped phase at the first and the last sampling instant;
@@ -159,10 +160,17 @@ if STEPS_PER_CYCLE < 20:
 SPUR_REF_CYCLES = 32
 SPUR_OFFSETS = {"ref4": F_REF / 4, "ref2": F_REF / 2, "ref": F_REF}
 SPUR_TREND_DEGREE = 5
-# Steps per VCO cycle at which the spur reading is shown converged (a run at half the step moves it by less than
-# 1 dB: the specification's definition of loop.ref_spur_dbc), with the record that shows it. At any other step the
-# bench prints the same reading as ref_spur_reading_dbc and ref4_spur_reading_dbc, which no row judges.
-SPUR_CONVERGED = {}
+# Steps per VCO cycle at which each sideband's reading is shown converged (a run at half the step moves it by less
+# than 1 dB: the specification's definition of loop.ref_spur_dbc), with the half-step run's reading, which the
+# bench prints beside its own (REF_spur_half_step_dbc, REF_spur_step_delta_db). At a step not shown converged the
+# bench prints the same reading as REF_spur_reading_dbc, which no row judges.
+# - ref (250 MHz), at 50 steps: -72.2 dBc at 50 steps per cycle (the loop bench at slow, ratio 32, tree of commit
+#   e982104, 2026-12-20) against -72.44 dBc at 100 (`make loop-spur-check`, 16:42 UTC; its bench outran the
+#   90-minute time-out in the closed-loop run, whose deck build/sim-loop-slow-100/.../loop.sp was run again by
+#   hand to its end and read with --reread: build/spur100-hand, 18:24 UTC): 0.24 dB apart.
+# - ref4 (62.5 MHz): -92.2 against -89.3 dBc in the same two runs, 2.9 dB apart: not converged (a timing tone of
+#   1.4 fs, which the trend's degree and the window move by several dB).
+SPUR_CONVERGED = {"ref": {50: -72.44}, "ref4": {}}
 # The frequency error is printed, signed, over FREQ_WINDOWS windows of 16 reference cycles ending FREQ_WINDOW_STEP
 # apart, the last at the run's end (the row's figure, freq_error_ppm, is the last window's, unsigned).
 FREQ_WINDOWS = 4
@@ -871,14 +879,23 @@ def loop_figures(t, v, f_target, vdd, vcc):
 def spur_names(values, steps, corner):
     """The spur figures under their printed names: at the slow corner, where the rows ref_spur and ref4_spur are
     held, ref_spur_dbc and ref4_spur_dbc (the specification's loop.ref_spur_dbc and loop.ref4_spur_dbc) where the
-    run's steps per cycle are shown converged (SPUR_CONVERGED), else ref_spur_reading_dbc and
-    ref4_spur_reading_dbc; the ref/2 sideband as ref2_spur_dbc (no row). At other corners none of the three
+    run's steps per cycle are shown converged for that sideband (SPUR_CONVERGED), with the half-step run's reading
+    and the difference, else ref_spur_reading_dbc and ref4_spur_reading_dbc; the ref/2 sideband as ref2_spur_dbc
+    (no row). At other corners none of the three
     (the timing readings, *_spur_timing_dbc, are printed at every corner)."""
     if corner != "slow":
         return {}
-    tag = "" if steps in SPUR_CONVERGED else "_reading"
-    return {f"ref_spur{tag}_dbc": values["ref_spur_timing_dbc"], f"ref4_spur{tag}_dbc": values["ref4_spur_timing_dbc"],
-            "ref2_spur_dbc": values["ref2_spur_timing_dbc"], "ref_spur_steps_per_cycle": float(steps)}
+    out = {}
+    for ref in ("ref", "ref4"):
+        reading = values[f"{ref}_spur_timing_dbc"]
+        half = SPUR_CONVERGED.get(ref, {}).get(steps)
+        if half is None:
+            out[f"{ref}_spur_reading_dbc"] = reading
+        else:
+            out.update({f"{ref}_spur_dbc": reading, f"{ref}_spur_half_step_dbc": half,
+                        f"{ref}_spur_step_delta_db": reading - half})
+    out.update(ref2_spur_dbc=values["ref2_spur_timing_dbc"], ref_spur_steps_per_cycle=float(steps))
+    return out
 
 
 def relock_droop(band, vinit):

@@ -210,11 +210,16 @@ def test_spur_names_follow_the_convergence_record(monkeypatch):
     named = loop.spur_names(values, 50, "slow")
     assert named["ref_spur_reading_dbc"] == -70.0 and named["ref4_spur_reading_dbc"] == -80.0
     assert "ref_spur_dbc" not in named and "ref4_spur_dbc" not in named
-    monkeypatch.setattr(loop, "SPUR_CONVERGED", {50: "a record"})
+    monkeypatch.setattr(loop, "SPUR_CONVERGED", {"ref": {50: -70.5}, "ref4": {50: -78.0}})
     named = loop.spur_names(values, 50, "slow")
     assert (named["ref_spur_dbc"], named["ref4_spur_dbc"], named["ref2_spur_dbc"]) == (-70.0, -80.0, -90.0)
+    assert named["ref_spur_step_delta_db"] == pytest.approx(0.5) and named["ref4_spur_step_delta_db"] == pytest.approx(-2.0)
     assert loop.spur_names(values, 100, "slow").get("ref_spur_dbc") is None
     assert loop.spur_names(values, 50, "tt") == {}
+    # each sideband by its own record: ref converged, ref4 not
+    monkeypatch.setattr(loop, "SPUR_CONVERGED", {"ref": {50: -70.5}, "ref4": {}})
+    named = loop.spur_names(values, 50, "slow")
+    assert named["ref_spur_dbc"] == -70.0 and named["ref4_spur_reading_dbc"] == -80.0 and "ref4_spur_dbc" not in named
 
 
 def test_builtin_nodes_flatten_and_classify():

@@ -417,3 +417,21 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
 - Fix so far (not run as a whole CI): the model bench runs one ngspice run at a time, wire2x runs without its
   closed loop, agreement's closed loop is 150 ns. The levers that would make the bench fit on a slow machine
   (merged fingers, a stop once settled, a shorter settling tail) are not built (pending loop_bench_cost).
+
+## The spur's convergence in step (2026-12-20, slow, ratio 32, extracted drawn blocks)
+- Run: `make loop-spur-check` (LOOP_STEPS_PER_CYCLE=100, the loop bench at slow, tree of commit e982104, from
+  16:42 UTC): tank runs, two holdover timing runs (0.54169 V, then 0.54783 V), each from the power-up stage (the
+  plain op failed with a singular matrix at xana.xcspd.x69's hv PMOS; the guess's two op attempts took 4.0 and
+  4.4 minutes and failed), then the closed-loop run of 250 ns, 200740 steps. signoff stopped the bench at its
+  90-minute time-out during that run (build/loop-spur-check-20261220T1642.log). Its deck, copied with its
+  header, cells and power-up state to build/spur100-hand (paths rewritten, SPICE_USERINIT_DIR at signoff's
+  .spiceinit), ran to its end by hand from 17:14 to 18:24 UTC and was read with `python3 benches/loop.py
+  --reread build/spur100-hand`.
+- Figures at 100 steps: the 250 MHz sideband from the crossing timing -72.44 dBc (9.5 fs; vctrl ripple times
+  the run's Kvco -73.3 dBc), against -72.2 dBc at 50 steps: 0.24 dB apart, under the 1 dB that shows the
+  reading converged. The 62.5 MHz sideband -89.3 dBc against -92.2 at 50 steps (2.9 dB apart: not converged;
+  a 1.4 fs tone), 125 MHz -105.8 dBc. Lock 0.55 ppm over the last window (windows before it -2.9, -6.7, -14.6
+  ppm), start error 21.7 ps, no slip.
+- So the loop bench takes its 50-step reading at slow as loop.ref_spur_dbc (SPUR_CONVERGED in benches/loop.py)
+  and prints the 100-step reading and the difference beside it; the ref/4 sideband stays a reading. The make
+  target now runs benches/spur_check.toml, the main configuration with its time-outs tripled (patience = 3).
