@@ -10,9 +10,13 @@ end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (mak
 the time; not in CI). No window of a run takes another step.
 
 It runs benches/loop.sp with signoff's header ($SIGNOFF_HEADER: models, corner, .param vdd and vcc) and
-the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR, at the ratio that $SIGNOFF_RATIO gives (else
+the cells, in $SIGNOFF_DIR, at the ratio that $SIGNOFF_RATIO gives (else
 $EBSC_RATIO_DEFAULT, which the sign-off configuration sets on the bench's command line for the rows that
-name no ratio; neither set exits: bench_ratio()):
+name no ratio; neither set exits: bench_ratio()). The cells simulated, in every run of the bench (its
+bias_core run too), are cells_merged.spice in $SIGNOFF_DIR: $SIGNOFF_NETLIST with its parallel MOS fingers
+merged into one instance each (benches/netmerge.py, which says why that is exact; loop.merged_mos, the
+instances folded), since the extracted drawn blocks give each finger its own instance and the run time goes
+into evaluating copies of one device:
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
@@ -32,6 +36,7 @@ name no ratio; neither set exits: bench_ratio()):
 
 Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
   ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
+  merged_mos                 MOS instance lines of $SIGNOFF_NETLIST folded into a parallel one (netmerge);
   kvco_mhz_per_v             the tank runs' chord over 0.45-0.75 V (the preset's first step only);
   tank_preset_error_ppm      the loop deck's holdover frequency at the tank runs' preset, against the target;
   preset_corrections         holdover runs after the first;
@@ -110,6 +115,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import netmerge  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -368,6 +374,15 @@ def bench_ratio(who):
     sys.exit(f"{who}: neither $SIGNOFF_RATIO nor $EBSC_RATIO_DEFAULT is set: no sampling ratio")
 
 
+def merged_cells(source, folder, who):
+    """(path, count): the copy of the netlist `source` with its parallel MOS fingers merged, written in folder
+    (benches/netmerge.py); a missing netlist or a MOS line that cannot be read exits, naming the bench."""
+    try:
+        return netmerge.merged_copy(source, folder)
+    except (netmerge.MergeError, OSError) as error:
+        sys.exit(f"{who}: the cells' merged copy: {error}")
+
+
 class SimulationFailed(RuntimeError):
     """An ngspice run that failed; `op` tells whether it failed at its operating point."""
 
@@ -380,8 +395,9 @@ class Bench:
     def __init__(self):
         self.started = time.time()
         self.header = Path(env("SIGNOFF_HEADER"))
-        self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
+        # the cells simulated: $SIGNOFF_NETLIST's copy with its parallel MOS fingers merged (benches/netmerge.py)
+        self.netlist, self.merged_mos = merged_cells(Path(env("SIGNOFF_NETLIST")), self.folder, "loop.py")
         self.ratio = bench_ratio("loop.py")
         self.f_target = self.ratio * F_REF
         self.vdd = float(env("SIGNOFF_VDD"))
@@ -933,6 +949,7 @@ def relock_figures(bench, t, v, t_handover):
 def print_start(bench, start):
     """The preset sequence's figures (preset_sequence())."""
     print(f"ratio = {bench.ratio}")
+    print(f"merged_mos = {bench.merged_mos}")
     print(f"steps_per_cycle = {STEPS_PER_CYCLE}")
     print(f"band = {start['band']}")
     print(f"vinit_v = {start['vinit']:.5f}")

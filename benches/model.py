@@ -5,13 +5,16 @@ transistor loop and compares it with the model (agreement.*).
 
 Mode: the first argument (`model` or `agreement`), else the name of signoff's bench folder
 ($SIGNOFF_DIR is .../BENCH/CORNER...). Every run includes $SIGNOFF_HEADER (models, corner, .param vdd, vcc)
-and $SIGNOFF_NETLIST (the cells: in signoff/ebsampleclock.toml the drawn pulsegen and cspd extracted from
-their layouts, every other block its schematic), works in $SIGNOFF_DIR, one ngspice thread each, at most
-two at once. Ratio: $SIGNOFF_RATIO (31 or 32), which bench `model` needs (its rows are held at both; unset,
+and the cells: cells_merged.spice in $SIGNOFF_DIR, the copy of $SIGNOFF_NETLIST (in signoff/ebsampleclock.toml
+the drawn pulsegen and cspd extracted from their layouts, every other block its schematic) with its parallel
+MOS fingers merged into one instance each (benches/netmerge.py, which says why that is exact; printed as
+merged_mos, the instances folded), since the extraction gives each finger its own instance and the run
+time goes into evaluating copies of one device (bench agreement's transistor loop, benches/loop.py, merges
+the same way). Each bench works in $SIGNOFF_DIR, one ngspice thread each, at most two at once. Ratio: $SIGNOFF_RATIO (31 or 32), which bench `model` needs (its rows are held at both; unset,
 it fails); the agreement row holds none, so bench `agreement` runs ratio 32, as benches/loop.py does.
 
 Block runs (decks benches/model_*.sp; their instances are written with named ports, put here in each
-cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agreed changes, refbuf rst_n,
+cell's port order as the cells declare it; an optional port of the agreed changes, refbuf rst_n,
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
@@ -62,7 +65,7 @@ loaded machine; before the fine points, 5 transients and about 5 minutes in all 
 specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
 2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and a closed-loop run of AGREE_TSTOP (150 ns, 50 steps per cycle).
-Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
+Printed (bench model): merged_mos, bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
 droop discharges), relock_start_us (the wait after the wake before ALIGN, the oscillator back at once),
@@ -73,7 +76,7 @@ jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter
 kpd_min_mv_per_ps, offset_ps, offset_coarse_ps, hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf,
 kvco_mhz_per_v, dz_half_ps, q_helper_fc, helper_delay_ns, leak_pa, ...).
 The helper pump is not a noise source here: in lock it sits in its dead zone and gives no charge.
-Printed (bench agreement): step_error_pct, step_error_own_end_pct (each run against its own end phase),
+Printed (bench agreement): merged_mos, step_error_pct, step_error_own_end_pct (each run against its own end phase),
 start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps.
 """
 
@@ -95,6 +98,7 @@ sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != HERE]
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(HERE))
 import model_fit as fit  # noqa: E402
+import netmerge  # noqa: E402
 from model import loop as zloop, noise, sequence  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -196,8 +200,12 @@ class Runner:
 
     def __init__(self, mode="model"):
         self.header = Path(env("SIGNOFF_HEADER"))
-        self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
+        # the cells simulated: $SIGNOFF_NETLIST's copy with its parallel MOS fingers merged (benches/netmerge.py)
+        try:
+            self.netlist, self.merged_mos = netmerge.merged_copy(Path(env("SIGNOFF_NETLIST")), self.folder)
+        except (netmerge.MergeError, OSError) as error:
+            raise BenchError(f"the cells' merged copy: {error}") from None
         self.corner = env("SIGNOFF_CORNER")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
@@ -881,11 +889,11 @@ def main():
         p, rec, n = measure(runner)
         p.to_json(runner.folder / "params.json")
         if mode == "agreement":
-            out = agreement(runner, p)
+            out = {"merged_mos": runner.merged_mos, **agreement(runner, p)}
         else:
             figs, failures = model_figures(p)
             jit = jitter(p, n, runner.temp)
-            out = {"ratio": runner.ratio, **figs, "jitter_rms_ps": jit["total"] * 1e12,
+            out = {"ratio": runner.ratio, "merged_mos": runner.merged_mos, **figs, "jitter_rms_ps": jit["total"] * 1e12,
                    **{f"jitter_{k}_ps": v * 1e12 for k, v in jit.items() if k not in ("total", "vco_free_1mhz_dbc")},
                    "vco_free_1mhz_dbc": jit["vco_free_1mhz_dbc"], **rec}
     except (BenchError, fit.FitError, ValueError, sequence.SequenceError) as error:

@@ -9,7 +9,10 @@ which every block's VCC and VDD pins reach the rails through a 0 V source of its
 and vdd_<inst>); nothing else in the circuit changes. The copy is made from the top's own text, so it
 follows spice/ebsc_analog.spice. The closed-loop run is POWER_TSTOP long (default 100 ns at 50 steps per
 VCO cycle: about 7 minutes at tt on one core) and every current is averaged over its last 16 reference
-cycles (64 ns), as loop.power_mw is.
+cycles (64 ns), as loop.power_mw is. The cells simulated are loop.Bench's: cells_merged.spice in $SIGNOFF_DIR,
+$SIGNOFF_NETLIST with its parallel MOS fingers merged into one instance each (benches/netmerge.py, which says
+why that is exact; power.merged_mos, the instances folded), for the run time that the extracted drawn
+blocks' separate fingers cost.
 
 Prints, for each block instance of the top (xbias, xrefbuf, ...) that has the pin: icc_<inst>_ma (from
 VCC), idd_<inst>_ma (from VDD), p_<inst>_mw (both, at the corner's supplies); icc_total_ma, idd_total_ma,
@@ -18,7 +21,7 @@ i(vdd): it must equal power_mw, else the bench fails); for each rail (vcc, vdd) 
 <rail>_ipp_ma, the peak-to-peak of its current at the run's step, and <rail>_qdev_pc, the largest excursion
 of the charge that it draws beyond its mean current (what a decoupling capacitor must give: it ripples by
 that charge over its capacitance; the benches' rails are ideal sources); band, vinit_v, preset_error_ppm (as
-loop.py prints it), freq_error_ppm (over the same 16 cycles), dz_end_v and bench_minutes. Step: 1/50 of the VCO
+loop.py prints it), merged_mos (loop.py's), freq_error_ppm (over the same 16 cycles), dz_end_v and bench_minutes. Step: 1/50 of the VCO
 period from start to end (loop.STEPS_PER_CYCLE). Run it with
     signoff sim signoff/ebsampleclock.toml power --corner tt -j 1 --out build/signoff/power
 A failed simulation, a missing waveform or a mismatch between the blocks' sum and the rails exits non-zero.
@@ -131,6 +134,7 @@ def main():
     power = sum(i * supplies[rail] for (_, rail), i in currents.items()) * 1e3
     if abs(power - rail_power) > RAIL_TOLERANCE * abs(rail_power):
         sys.exit(f"power.py: the blocks draw {power:.4f} mW, the rails deliver {rail_power:.4f} mW")
+    print(f"merged_mos = {bench.merged_mos}")
     print(f"band = {band}")
     print(f"vinit_v = {vinit:.5f}")
     print(f"preset_error_ppm = {start['preset_error_ppm']:.2f}")

@@ -2,7 +2,10 @@
 """The standby bench: ebsampleclock's whole analog top as transistors in standby, then its wake.
 
 It runs benches/standby.sp with signoff's header ($SIGNOFF_HEADER: models, corner, .param vdd and vcc) and
-the cells ($SIGNOFF_NETLIST), in $SIGNOFF_DIR:
+the cells, in $SIGNOFF_DIR. The cells simulated (here and in the tank runs of step 1) are cells_merged.spice
+in $SIGNOFF_DIR: $SIGNOFF_NETLIST with its parallel MOS fingers merged into one instance each
+(benches/netmerge.py, which says why that is exact; standby.merged_mos, the instances folded), since the
+extracted drawn blocks give each finger its own instance and the run time goes into copies of one device.
 
 1. the band and the lock voltage that standby holds: the closed-loop bench's tank runs (benches/loop.py,
    Bench.preset: the band nearest ratio x 250 MHz at mid control and the control voltage of the target on
@@ -176,8 +179,9 @@ class Standby:
     def __init__(self):
         self.started = time.time()
         self.header = Path(env("SIGNOFF_HEADER"))
-        self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
+        # the cells simulated: $SIGNOFF_NETLIST's copy with its parallel MOS fingers merged (benches/netmerge.py)
+        self.netlist, self.merged_mos = loop.merged_cells(Path(env("SIGNOFF_NETLIST")), self.folder, "standby.py")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
         self.ratio = loop.bench_ratio("standby.py")
@@ -285,7 +289,7 @@ def main():
     except measure.MeasureError as error:
         sys.exit(f"standby.py: {error}")
     figures = {
-        "ratio": bench.ratio, "band": band, "vhold_v": vhold,
+        "ratio": bench.ratio, "merged_mos": bench.merged_mos, "band": band, "vhold_v": vhold,
         "i_vcc_ua": icc, "i_vdd_ua": idd, "i_vcc_dc_ua": icc_dc * 1e6, "i_vdd_dc_ua": idd_dc * 1e6,
         "power_uw": icc * bench.vcc + idd * bench.vdd,
         "leak_pa": leak * 1e12, "c_vctrl_pf": c_vctrl * 1e12, "standby_ms": STANDBY_MS, "droop_mv": droop * 1e3,

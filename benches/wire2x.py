@@ -8,7 +8,11 @@ plain capacitor elements (C...); the designed devices are kit cells, instances X
 capacitors, MOS and HBT devices, rppd resistors). The bench:
 
 1. writes a copy of $SIGNOFF_NETLIST (cells_wire2x.spice in $SIGNOFF_DIR) in which every plain capacitor of
-   the drawn cells' .subckt is twice its value, and nothing else changes (double_wires());
+   the drawn cells' .subckt is twice its value, and nothing else changes (double_wires()); then the original
+   and the doubled copy each with its parallel MOS fingers merged into one instance (benches/netmerge.py,
+   which says why that is exact: cells_merged.spice and cells_wire2x_merged.spice), the same instances on
+   both sides (merged_mos, the instances folded; a difference fails), which steps 2 and 3 simulate, since
+   the extraction gives each finger its own instance and the run time goes into copies of one device;
 2. runs one transient of the detector bench's circuit (benches/cspd.sp, reference and VCO phase 0) on the
    original and on the doubled copy, and reads the sampling pulse at the detector's input, v(samp): its
    peak (samp_peak_1x_v, samp_peak_v) and its width between VDD/2 crossings (samp_width_1x_ps,
@@ -18,13 +22,13 @@ capacitors, MOS and HBT devices, rppd resistors). The bench:
    wire2x.kpd_mv_per_ps), kpd_move_pct. Where the doubled copy's sampling pulse does not reach VDD/2 the
    detector takes no sample: the bench prints what it measured and exits non-zero without steps 3 (2x) and 4;
 4. runs the closed-loop bench (benches/loop.py) with $SIGNOFF_NETLIST pointed at the doubled copy, in
-   $SIGNOFF_DIR/loop, and prints its spur under the loop bench's own names (wire2x_name(), SPUR_NAMES): at the
+   $SIGNOFF_DIR/loop (which merges it as it merges its own cells), and prints its spur under the loop bench's own names (wire2x_name(), SPUR_NAMES): at the
    slow corner ref_spur_dbc (figure wire2x.ref_spur_dbc) where the loop bench's step is shown converged, else
    ref_spur_reading_dbc, no row's figure; read by the loop bench's one method, the timing of the output's
    crossings (measure.timing_sidebands_dbc); the loop's other figures as loop_* (loop_ref_spur_timing_dbc,
    loop_ref4_spur_timing_dbc, loop_freq_error_ppm, ...).
 
-Also printed: CELL_wire_ff (the extracted wire capacitance of each drawn cell before doubling), CELL_wires
+Also printed: merged_mos, CELL_wire_ff (the extracted wire capacitance of each drawn cell before doubling), CELL_wires
 (its number of wire capacitors), bench_minutes. The spur's change is read against bench loop's
 ref_spur_dbc at the same corner (docs/notes/loop_lock.md).
 
@@ -51,6 +55,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import netmerge  # noqa: E402
 import numpy as np  # noqa: E402
 
 DRAWN = ("pulsegen", "cspd")       # the drawn blocks, extracted by signoff (signoff/ebsampleclock.toml)
@@ -252,21 +257,30 @@ def main():
     for name, (count, farads) in wires.items():
         print(f"{name}_wires = {count}")
         print(f"{name}_wire_ff = {farads * 1e15:.6g}")
+    # the detector and pulse runs simulate both sides with their parallel MOS fingers merged alike
+    try:
+        merged, count = netmerge.merged_copy(netlist, folder)
+        merged_2x, count_2x = netmerge.merged_copy(doubled, folder, "cells_wire2x_merged.spice")
+    except (netmerge.MergeError, OSError) as error:
+        sys.exit(f"wire2x.py: the cells' merged copy: {error}")
+    if count != count_2x:
+        sys.exit(f"wire2x.py: {count} MOS instances merged in the original cells, {count_2x} in the doubled copy")
+    print(f"merged_mos = {count}")
     vdd = float(env("SIGNOFF_VDD"))
-    pulses = {tag: pulse_run(folder, header, cells, tag, vdd) for tag, cells in (("1x", netlist), ("2x", doubled))}
+    pulses = {tag: pulse_run(folder, header, cells, tag, vdd) for tag, cells in (("1x", merged), ("2x", merged_2x))}
     for tag, name in (("1x", "_1x"), ("2x", "")):
         peak, width = pulses[tag]
         print(f"samp_peak{name}_v = {peak:.4g}")
         if width is not None:
             print(f"samp_width{name}_ps = {width * 1e12:.4g}")
-    kpd_1x = detector(folder, header, netlist, "1x")
+    kpd_1x = detector(folder, header, merged, "1x")
     print(f"kpd_1x_mv_per_ps = {kpd_1x:.6g}")
     if pulses["2x"][1] is None:
         sys.stdout.flush()
         sys.exit(f"wire2x.py: with the wire capacitance doubled the sampling pulse at the detector peaks at "
                  f"{pulses['2x'][0]:.3g} V, under VDD/2 = {vdd / 2:.3g} V (original: {pulses['1x'][0]:.3g} V): the "
                  f"detector takes no sample, so neither its gain nor the closed loop's spur is measured")
-    kpd_2x = detector(folder, header, doubled, "2x")
+    kpd_2x = detector(folder, header, merged_2x, "2x")
     print(f"kpd_mv_per_ps = {kpd_2x:.6g}")
     print(f"kpd_move_pct = {(kpd_2x / kpd_1x - 1) * 100:.4g}")
     if "--no-loop" not in sys.argv[1:] or os.environ.get("WIRE2X_LOOP") == "1":

@@ -57,7 +57,26 @@ def bench(monkeypatch, tmp_path):
                         "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_RATIO": "32"}.items():
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv("EBSC_RATIO_DEFAULT", raising=False)
+    (tmp_path / "c.spice").write_text("* no cells\n")
     return loop.Bench()
+
+
+def test_the_bench_simulates_the_merged_cells(monkeypatch, tmp_path):
+    cells = tmp_path / "c.spice"
+    fingers = [f"X{k} d g s VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0" for k in (1, 2)]
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "h.spice", "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": tmp_path,
+                        "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_RATIO": "32"}.items():
+        monkeypatch.setenv(name, str(value))
+    cells.write_text("\n".join([".subckt c d g s VSS", *fingers, ".ends c", ""]))
+    bench = loop.Bench()
+    assert bench.netlist == tmp_path / "cells_merged.spice" and bench.merged_mos == 1
+    assert "m=2" in bench.netlist.read_text()
+    cells.write_text("\n".join([".subckt c d g s VSS", fingers[0].replace("ad=1p", "ad=1q"), ".ends c", ""]))
+    with pytest.raises(SystemExit):
+        loop.Bench()
+    cells.unlink()
+    with pytest.raises(SystemExit):
+        loop.Bench()
 
 
 @pytest.mark.parametrize("signoff, default, ratio", [("31", "32", 31), ("32", "31", 32), (None, "32", 32),
