@@ -4,7 +4,9 @@
 Run time and step: at 50 steps per VCO cycle, 24.0 processor-minutes at fast, ratio 32 (2026-12-20 01:53 UTC,
 schematic; the closed-loop run 15 of them, the tank, holdover and timing runs the rest), and 70.8 at slow on the
 extracted drawn blocks at a machine load of 7 to 11 on 8 cores (2026-12-20 10:08 UTC; the
-closed-loop run 40 minutes, 24 ms per step against 9.1; docs/notes/loop_lock.md).
+closed-loop run 40 minutes, 24 ms per step against 9.1; docs/notes/loop_lock.md). Those runs simulated the
+cells unmerged; on the merged cells (below) 45.9 processor-minutes at tt, ratio 32, against 52.1 with the
+merge switched off, side by side at a machine load of 6 to 9 (2026-12-20 17:08 UTC; docs/notes/extracted.md).
 Every ngspice run of the bench takes at most 1/STEPS_PER_CYCLE of the VCO period as its step, from start to
 end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (make loop-spur-check, about twice
 the time; not in CI). No window of a run takes another step.

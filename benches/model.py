@@ -58,7 +58,9 @@ logic's sequence on the plant, worst of SEEDS fixed seeds), jitter_rms_ps (estim
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
-Run time: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
+Run time: on the merged cells 7.1 processor-minutes at tt, ratio 32 (428.8 s user and system, against 618.6 s
+with every extracted finger, side by side at a machine load of 6 to 9, 2026-12-20 16:50 UTC; the detector's
+transients gain, docs/notes/extracted.md). Before the merge: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
 once beside other runs on 8 cores, two ngspice runs at a time each; processor time not read), of which the detector's 10 transients of 8.5 ns (3 coarse and 7 fine points)
 take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 960 s user, 2026-12-20, a
 loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the

@@ -56,3 +56,74 @@ ratio 31 is the slowest loop of the six points. Raising the extracted detector g
 detector's open work (signoff/pending, ebsc_sampler:spec:detector_gain_drawn); no limit and no loop
 parameter was changed here. The rows stand in signoff/pending with these figures, and the fault
 lpf_half_r, aimed at row bandwidth, with them. The agreement at slow was not run on the extracted blocks.
+
+## Parallel fingers merged in the benches' cells (benches/netmerge.py)
+
+**Why.** The extracted drawn blocks give every MOS finger its own instance: in `$SIGNOFF_NETLIST` the
+pulsegen holds 98 MOS in 46 groups of parallel fingers (same model, gate, bulk, {drain, source} and w, l,
+parameters) and the cspd 44 in 16; of the schematic cells only the bias cell has one such pair (XP0, XP1).
+ngspice evaluates the PSP model once per instance at every step. The benches that run the whole loop or
+the model's block decks (loop, power, standby, wire2x, model, agreement) now simulate cells_merged.spice in
+their run folder, the copy with each group written as one instance of m = N and the fingers' mean ad, as,
+pd, ps (the total junction area and perimeter kept; a finger turned round has its ad/as and pd/ps swapped
+first). The layouts, the extraction and LVS are unchanged; the other benches (cspd, pulsegen, ...) still
+simulate the extracted netlist as signoff writes it. benches/netmerge.py's header gives the argument for
+exactness (the kit subckts pass as/ad/ps/pd and mult = m to PSP; JUNCAP2 is linear in area and perimeter;
+the kit's cards set swjunasym = 0); tests/test_netmerge.py checks it on known answers. Each bench prints
+the instances folded as BENCH.merged_mos: 81 on this tree's cells (52 pulsegen, 28 cspd, 1 bias).
+
+**Shown on the model bench** (`/usr/bin/time -f "%e %U %S" signoff sim signoff/ebsampleclock.toml model
+--corner tt --at ratio=32 -j 1 --out build/sim-model-merged`, 2026-12-20 16:50 UTC, commit 7001aa7's
+benches; the comparison run `--out build/sim-model-base` started 16:45 from the tree before it, both on the
+extracted drawn blocks, side by side on a machine at a load of 6-9 on 8 cores):
+
+| figure | unmerged | merged | change |
+| --- | --- | --- | --- |
+| kpd_mv_per_ps | 2.74709 | 2.74753 | +0.016 % |
+| offset_ps | 11.8786 | 11.8786 | 0 |
+| hold_share | 0.780805 | 0.780805 | 0 |
+| tank_amp_v | 0.634327 | 0.634327 | 0 |
+| bandwidth_mhz | 7.06531 | 7.06674 | +0.020 % |
+| phase_margin_deg | 71.4537 | 71.4521 | -0.002 % |
+| jitter_rms_ps (estimate) | 0.122479 | 0.122477 | -0.002 % |
+| cold_start_us, relock_us | 22.496, 2.464 | 22.496, 2.464 | 0 |
+| processor time (user + system) | 618.6 s | 428.8 s | -31 % |
+| run time | 622 s | 430 s | |
+
+The unmerged figures are those of the tree before the change (the same to the digits printed). Of the 78
+figures the bench prints, the largest change is 0.023 % (isf_gamma_max); every one is under 0.1 %: the
+merged copy differs only in the simulator's rounding and its time steps. The gain is in the detector
+transients (cspd_c0, c1, f0, f1: 383 s of run time against 227 s, from the logs' times); the tank, OTA,
+filter and helper runs hold no drawn block and cost the same.
+
+**Shown on the closed-loop bench** (`/usr/bin/time -f "%e %U %S" signoff sim signoff/ebsampleclock.toml loop
+--corner tt --at ratio=32 -j 1 --out build/sim-loop-merged`, 2026-12-20 17:08 UTC, commit 7001aa7; beside
+it the same bench with the merge switched off by a temporary change to benches/loop.py, not committed, `--out
+build/sim-loop-base`; both on the extracted drawn blocks at a machine load of 6-9 on 8 cores). Both ended
+with ref_spur and ref4_spur not measured (the tt run prints those readings only under other names, as
+before), and signoff sim exited 1 in both, its last lines naming only those rows:
+
+| figure | unmerged | merged | change |
+| --- | --- | --- | --- |
+| band, vinit_v, preset_error_ppm | 10, 0.51133, -2.34 | 10, 0.51133, -2.34 | 0 |
+| freq_error_ppm | 0.958623 | 0.958654 | +0.003 % |
+| start_error_ps | 23.6947 | 23.6946 | -0.0004 % |
+| end_phase_ps | 11.8643 | 11.8643 | 0 |
+| power_mw | 32.9198 | 32.9198 | 0 |
+| ref_spur_timing_dbc | -73.6278 | -73.6278 | 0 |
+| ref4_spur_timing_dbc | -89.1989 | -89.2001 | -0.001 % |
+| ref2_spur_dt_fs (the largest change) | 0.39614 | 0.396063 | -0.019 % |
+| kvco_loop_mhz_per_v | 141.964 | 141.964 | 0 |
+| op_stage_worst | 0 | 1 | |
+| processor time (user + system) | 3127 s (52.1 min) | 2751 s (45.9 min) | -12 % |
+| the closed-loop run alone (run time, from its log's times) | 2319 s | 1975 s | -15 % |
+
+Every figure agrees within 0.02 %. The loop deck gains less than the model's detector deck because most of
+its devices are in the schematic cells (the TSPC divider 64 MOS, the PFD 62, the HBT oscillator and
+dividers), which have no parallel fingers to merge. One difference besides the rounding: in the merged run
+the plain operating point of the last timing run failed (ngspice's gmin and source stepping both failed;
+the first singular node xana.xpulse.x74's inner node, then xana.xcspd.x38's, neither instance merged), and
+the closed-loop run's reused guesses failed too; the bench's next stages (reused, then guided) served,
+for about 80 s of the run's time (the failed logs are kept in the run folder). The unmerged run's plain
+operating points all served. The cause is not seen further than that: the changed matrix takes ngspice's
+Newton iteration another way from the same start; a guess, not shown.
