@@ -127,3 +127,15 @@ the closed-loop run's reused guesses failed too; the bench's next stages (reused
 for about 80 s of the run's time (the failed logs are kept in the run folder). The unmerged run's plain
 operating points all served. The cause is not seen further than that: the changed matrix takes ngspice's
 Newton iteration another way from the same start; a guess, not shown.
+
+**Bench wire2x** (`signoff sim signoff/ebsampleclock.toml wire2x --corner tt -j 1 --out build/sim-wire2x-merged`,
+2026-12-20 18:01 UTC, commit 32f456f; against `--out build/sim-wire2x-base`, 18:10, the merge switched off by
+a temporary change to benches/netmerge.py, not committed): kpd_1x_mv_per_ps 2.37306 both ways, kpd_mv_per_ps
+(wiring doubled) 1.56537 unmerged against 1.56508 merged (-0.019 %), the sampling pulse's peak and width the
+same to the digits printed; processor time 707.9 s unmerged against 456.2 s merged (-36 %).
+
+**Bench standby, not shown**: `signoff sim signoff/ebsampleclock.toml standby --corner tt -j 1 --out
+build/sim-standby-merged` (2026-12-20 18:01 UTC) failed at its leak run: no operating point, with rshunt =
+1 Tohm too. The same two decks (leak.sp, leak_rshunt.sp of that folder) run by hand on the unmerged
+cells.spice failed the same way (gmin and source stepping failed, "Transient op failed"), so the failure is
+not the merge's; it stands on this tree either way, cause not looked into here. The power bench was not run.
