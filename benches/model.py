@@ -5,13 +5,16 @@ transistor loop and compares it with the model (agreement.*).
 
 Mode: the first argument (`model` or `agreement`), else the name of signoff's bench folder
 ($SIGNOFF_DIR is .../BENCH/CORNER...). Every run includes $SIGNOFF_HEADER (models, corner, .param vdd, vcc)
-and $SIGNOFF_NETLIST (the cells: in signoff/ebsampleclock.toml the drawn pulsegen and cspd extracted from
-their layouts, every other block its schematic), works in $SIGNOFF_DIR, one ngspice thread each, at most
-two at once. Ratio: $SIGNOFF_RATIO (31 or 32), which bench `model` needs (its rows are held at both; unset,
+and the cells: cells_merged.spice in $SIGNOFF_DIR, the copy of $SIGNOFF_NETLIST (in signoff/ebsampleclock.toml
+the drawn pulsegen and cspd extracted from their layouts, every other block its schematic) with its parallel
+MOS fingers merged into one instance each (benches/netmerge.py, which says why that is exact; printed as
+merged_mos, the instances folded), since the extraction gives each finger its own instance and the run
+time goes into evaluating copies of one device (bench agreement's transistor loop, benches/loop.py, merges
+the same way). Each bench works in $SIGNOFF_DIR, one ngspice thread each, at most two at once. Ratio: $SIGNOFF_RATIO (31 or 32), which bench `model` needs (its rows are held at both; unset,
 it fails); the agreement row holds none, so bench `agreement` runs ratio 32, as benches/loop.py does.
 
 Block runs (decks benches/model_*.sp; their instances are written with named ports, put here in each
-cell's port order as $SIGNOFF_NETLIST declares it; an optional port of the agreed changes, refbuf rst_n,
+cell's port order as the cells declare it; an optional port of the agreed changes, refbuf rst_n,
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
@@ -56,7 +59,9 @@ fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
-Run time: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
+Run time: on the merged cells 7.1 processor-minutes at tt, ratio 32 (428.8 s user and system, against 618.6 s
+with every extracted finger, side by side at a machine load of 6 to 9, 2026-12-20 16:50 UTC; the detector's
+transients gain, docs/notes/extracted.md). Before the merge: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
 once beside other runs on 8 cores, two ngspice runs at a time each; processor time not read), of which the detector's 10 transients of 8.5 ns (3 coarse and 7 fine points)
 take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 960 s user, 2026-12-20, a
 loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
@@ -67,7 +72,7 @@ bench's own runs, 250 ns at 50 steps per cycle, of which the first AGREE_TSTOP, 
 $EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes
 that run's outputs (benches/ngrun.py): the agreement's block runs are the model bench's at ratio 32 and its
 transistor runs the loop bench's, so the sign-off simulates each once.
-Printed (bench model): bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
+Printed (bench model): merged_mos, bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
 droop discharges), relock_start_us and relock_wake_tran_us (the time after the wake with no div edge: the
@@ -78,7 +83,7 @@ jitter_filter_r_ps (estimates), vco_free_1mhz_dbc; then every measured parameter
 kpd_min_mv_per_ps, offset_ps, offset_coarse_ps, hold_share, gm_us, ota_pole_mhz, r_kohm, c1_pf, c2_pf,
 kvco_mhz_per_v, dz_half_ps, q_helper_fc, helper_delay_ns, leak_pa, ...).
 The helper pump is not a noise source here: in lock it sits in its dead zone and gives no charge.
-Printed (bench agreement): step_error_pct, step_error_own_end_pct (each run against its own end phase),
+Printed (bench agreement): merged_mos, step_error_pct, step_error_own_end_pct (each run against its own end phase),
 start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, model_end_phase_ps.
 """
 
@@ -100,6 +105,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(HERE))
 import model_fit as fit  # noqa: E402
 import ngrun  # noqa: E402
+import netmerge  # noqa: E402
 from model import loop as zloop, noise  # noqa: E402
 sys.path.insert(0, str(ROOT / "tb"))
 import run_sequence  # noqa: E402
@@ -204,8 +210,12 @@ class Runner:
 
     def __init__(self, mode="model"):
         self.header = Path(env("SIGNOFF_HEADER"))
-        self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.folder = Path(env("SIGNOFF_DIR"))
+        # the cells simulated: $SIGNOFF_NETLIST's copy with its parallel MOS fingers merged (benches/netmerge.py)
+        try:
+            self.netlist, self.merged_mos = netmerge.merged_copy(Path(env("SIGNOFF_NETLIST")), self.folder)
+        except (netmerge.MergeError, OSError) as error:
+            raise BenchError(f"the cells' merged copy: {error}") from None
         self.corner = env("SIGNOFF_CORNER")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vcc = float(env("SIGNOFF_VCC"))
@@ -894,11 +904,11 @@ def main():
         p, rec, n = measure(runner)
         p.to_json(runner.folder / "params.json")
         if mode == "agreement":
-            out = agreement(runner, p)
+            out = {"merged_mos": runner.merged_mos, **agreement(runner, p)}
         else:
             figs, failures = model_figures(p, runner.folder)
             jit = jitter(p, n, runner.temp)
-            out = {"ratio": runner.ratio, **figs, "jitter_rms_ps": jit["total"] * 1e12,
+            out = {"ratio": runner.ratio, "merged_mos": runner.merged_mos, **figs, "jitter_rms_ps": jit["total"] * 1e12,
                    **{f"jitter_{k}_ps": v * 1e12 for k, v in jit.items() if k not in ("total", "vco_free_1mhz_dbc")},
                    "vco_free_1mhz_dbc": jit["vco_free_1mhz_dbc"], **rec}
     except (BenchError, fit.FitError, ValueError, run_sequence.SequenceError) as error:
