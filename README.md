@@ -211,26 +211,35 @@ Their schematics carry no estimated wire loads (the extraction gives the wiring)
 working detector (pending row sampler_schematic_alone).
 
 The closed loop is simulated whole, as transistors, by `benches/loop.py`, 250 ns at one constant step of 50
-per VCO cycle. In the clean-clone CI run of commit d424704 it locked from a 20.6-22.2 ps start at tt (both
-ratios; ratio 31 runs at tt only) and slow, and ended 12.1 ppm off at fast from a preset 171 ppm off (the
-preset is corrected by the secant of the loop deck's own holdover runs since; a run of that code at fast read
-3.10 ppm from a 19.2 ps start, so the start is now placed 12 ps early, docs/notes/loop_lock.md). The bench
-prints the signed error of its last four 16-cycle windows, unwraps the phase and fails on a cycle slip, and
-fails before the closed-loop run where the preset lies more than 50 ppm off. Where ngspice finds no DC operating point for the loop deck,
-the bench starts it from a power-up run at the run's own settings, with the preset and the detector's reset
-level held, whose last state is forced as the initial solution (docs/notes/loop_operating_point.md). It
-prints its processor time as loop.bench_cpu_minutes, the run time on one idle core. The sampled loop model
-is in `model/` with its bench `benches/model.py`, and `agreement` compares it with the transistor loop.
-After a standby the logic steps the divider onto ref4 before the helper pulls in (relock 2.3-3.5 us,
-model); the `standby` bench shows standby and wake on transistors (docs/notes/standby.md), and `make
-loop-relock` runs the closed loop from standby's state (docs/notes/loop_lock.md). The control logic
-`rtl/ebsc_ctrl.sv` has a cocotb bench around the model (`tb/run_logic.py`) and an Icarus reset test
-(`tb/run_reset.py`), and goes through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`, `make
-flow`): routed with no violation, 1,479 cells, 21,856 um2 of cells in a 277.6 um square (docs/notes/flow.md).
-Four faults are planted and listed (`tests/faults/`): the logic's band-search sign, the outbuf's second
-latch on the wrong clock phase, the loop filter's C1 drawn with one unit (phase margin), and the drawn
-detector's tail one unit short (LVS). A fifth, the loop filter's zero resistor at half its length, is aimed
-at bandwidth, which already misses at slow: it is not listed until that row is met (pending lpf_half_r).
+per VCO cycle. Its preset is corrected on the loop deck's own holdover runs (the first step by the tank runs'
+local slope at the preset, every later one by the secant of the holdover runs), the start is placed 12 ps
+early, and the bench prints the signed error of its last four 16-cycle windows, unwraps the phase and fails
+on a cycle slip, and fails before the closed-loop run where the preset lies more than 50 ppm off. Where
+ngspice finds no DC operating point for the loop deck, the bench starts it from a power-up run at the run's
+own settings, with the preset and the detector's reset level held, whose last state is forced as the initial
+solution (docs/notes/loop_operating_point.md). The closed-loop and model benches simulate the cells with
+the extracted blocks' parallel MOS fingers merged into one instance each (benches/netmerge.py: exact, the
+figures agree within 0.023 %, 12 % less processor time for the closed loop and 31 % for the model bench;
+docs/notes/extracted.md). The reference spur is read from the timing of the output's crossings and is shown
+converged at 50 steps per cycle (-72.2 dBc at slow against -72.44 at 100 steps; docs/notes/loop_lock.md).
+The sampled loop model is in `model/` with its bench `benches/model.py`, and `agreement` compares it with the
+first 150 ns of the loop bench's own closed-loop run. After a standby the logic steps the divider onto ref4
+before the helper pulls in; the `standby` bench shows standby and wake on transistors (docs/notes/standby.md),
+and `make loop-relock` runs the closed loop from standby's state (docs/notes/loop_lock.md).
+
+The control logic `rtl/ebsc_ctrl.sv` has a cocotb bench around the model (`tb/run_logic.py`, whose figures
+are cocotb's own results) on the model bench's measured parameters at slow, tt and fast
+(tests/cases/logic_params.txt, from its generator tb/make_logic_params.py), and an Icarus reset test
+(`tb/run_reset.py`). Once locked the helper's pump is off and dz no longer counts, loss of lock being a
+frequency slip of div against ref4; two failed handovers in a row end in FAIL with cal_fail; a watchdog
+clocked by ref4 raises cal_fail when div is missing (docs/notes/logic.md). The model's cold start and relock
+are the logic itself in Icarus closed around the model (tb/run_sequence.py). The logic goes through the kit's
+stock OpenROAD flow (`flow/run.sh`, bench `flow`, `make flow`), with the ALIGN sample of ref4 bounded in the
+SDC against div's clock-tree latency (docs/notes/flow.md). Four faults are planted and listed
+(`tests/faults/`): the logic's band-search sign, the outbuf's second latch on the wrong clock phase, the loop
+filter's C1 drawn with one unit (phase margin), and the drawn detector's tail one unit short (LVS). A fifth,
+the loop filter's zero resistor at half its length, is aimed at bandwidth, which already misses at slow: it
+is not listed until that row is met (pending lpf_half_r).
 
 Known limits (details in the notes and in `signoff/pending`):
 - the closed-loop bandwidth on the drawn detector is 3.83 MHz at slow, ratio 31, under 4 MHz: the drawn
@@ -238,9 +247,9 @@ Known limits (details in the notes and in `signoff/pending`):
   window's spread (docs/notes/model.md section 18b);
 - with the drawn blocks' wire capacitance doubled the detector's gain falls to 0.39 mV/ps at slow (row
   detector_gain_wire2x_floor, at least 1.0: pending);
-- the reference spur's convergence in step is not shown yet (a run at 100 steps per cycle, `make
-  loop-spur-check`, outran signoff's bench time-out): the bench prints its reading as ref_spur_reading_dbc
-  (ebsampleclock:spec:ref_spur, spur_convergence);
+- the relock from the logic itself takes 44 us at fast, ratio 31, at some restart phases (limit 4): after
+  ALIGN each helper pulse swings vctrl rail to rail and no run of 32 dz samples comes (ebsampleclock:spec:relock,
+  helper_edge_stall); the ref/4 sideband is not shown converged in step (spur_convergence);
 - the VCO's Kvco ripples 1.7-2.4x in the target band (kvco_ripple) and falls under 150 MHz/V above 0.8 V of
   vctrl; the OTA's output resistance falls below 10 Mohm under 0.31-0.42 V of vctrl, by corner (ota_rout_low);
 - the closed-loop bench's processor time grows two to three times on a loaded machine (loop_bench_cost).

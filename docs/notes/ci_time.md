@@ -38,7 +38,11 @@
   - the loop bench's first preset correction by the tank runs' local slope at the preset instead of their chord
     (one timing run fewer where the chord overshot), and the power-up of its closed-loop run equal to that of
     its last timing run;
-  - the two sign-off configurations run at once (Makefile).
+  - the two sign-off configurations run at once (Makefile);
+  - the extracted blocks' parallel MOS fingers merged in the netlist that the closed-loop and model benches
+    simulate (benches/netmerge.py, 81 instance lines folded): at tt, ratio 32, the loop bench 3127 s of processor
+    time against 2751 s (its closed-loop run 2319 s against 1975 s), the model bench 619 s against 429 s, wire2x
+    708 s against 456 s, every figure within 0.023 % (docs/notes/extracted.md).
 - Not done: the cost levers that change the benches' runs themselves (a loop filter whose settling tail is
   shorter, a closed loop that stops once settled: at tt the windows before the last read -4.5, -10.6 and -21.5 ppm,
   still settling at 250 ns, so a stop once settled saves nothing on this filter), fewer coarse points in the
