@@ -222,7 +222,11 @@ def _init_prints(folder, env):
         init = Path(place) / ".spiceinit"
         if init.is_file():
             text = init.read_text(errors="replace")
-            rows.append(text)          # its content, not where it lies (each sign-off run writes its own)
+            # its content, not where it lies (each sign-off run writes its own), and the project's root as a
+            # placeholder: signoff's .spiceinit puts the root on ngspice's sourcepath, which a planted fault's
+            # copy of the project has elsewhere; every include is inlined in the key, so where it was found
+            # does not enter it
+            rows.append(text.replace(str(ROOT), "@PROJECT_ROOT@"))
             for word in text.split():
                 candidate = Path(_unquote(word))
                 if candidate.is_absolute() and candidate.is_file():

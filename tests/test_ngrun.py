@@ -134,3 +134,20 @@ def test_drop_unused_keeps_a_name_defined_twice():
     assert ngrun.drop_unused(lines) == lines
     assert ngrun.drop_unused([".param b=1 c=2", "r1 x 0 {c}"]) == [".param b=1 c=2", "r1 x 0 {c}"]
     assert ngrun.drop_unused(["* note", "", ".param b=1", "r1 x 0 1k"]) == ["r1 x 0 1k"]
+
+
+def test_the_project_root_on_the_sourcepath_does_not_enter_the_key(tmp_path, monkeypatch):
+    # signoff's .spiceinit names the project's root; a planted fault's copy of the project lies elsewhere and
+    # runs its own benches/ngrun.py, whose ROOT is the copy's
+    folder = write(tmp_path / "a")
+    keys = []
+    for root in ("/work/project", "/var/tmp/signoff-copy/project"):
+        init = tmp_path / f"init{len(keys)}"
+        init.mkdir()
+        (init / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+        monkeypatch.setattr(ngrun, "ROOT", Path(root))
+        keys.append(ngrun.run_key(deck(folder), folder, {"PATH": "/nonexistent", "SPICE_USERINIT_DIR": str(init)}))
+    assert keys[0] == keys[1]
+    # any other change of the .spiceinit does enter it
+    (tmp_path / "init1" / ".spiceinit").write_text("set num_threads=2\n")
+    assert ngrun.run_key(deck(folder), folder, {"PATH": "/nonexistent", "SPICE_USERINIT_DIR": str(tmp_path / "init1")}) != keys[1]
