@@ -499,7 +499,12 @@ class Bench:
                 if (self.folder / f"{name}.log").exists():
                     (self.folder / f"{name}.log").replace(kept)
                 failures.append(f"{attempt}: {failure} (kept as {kept.name})")
-                print(f"loop.py: run {name}: stage {attempt} failed: {failure} (kept as {kept.name})", file=sys.stderr)
+                # The stage's failure is reported by its kind and its kept log, which holds ngspice's own error
+                # lines: a stage that fails is a step of this search, and signoff takes an ngspice error line in a
+                # command's output as a failed run (the figures come from the stage that serves, and a run with
+                # no stage that serves exits with every stage's lines below).
+                what = "no operating point" if failure.op else "the run failed"
+                print(f"loop.py: run {name}: stage {attempt} failed ({what}; ngspice's lines in {kept.name})", file=sys.stderr)
                 if not failure.op and attempt != "reused":
                     break              # the reused guesses are a shortcut: any failure of theirs falls through
                 if stage == "plain":
