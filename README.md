@@ -281,19 +281,18 @@ extracted layouts by `signoff/ebsc_sampler.toml`; a picture of each is in docs/ 
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the list of what is not met yet.
 
-How long CI takes (measured: `.ci/run` on clean clones, 8 cores): commit d424704 (2026-12-20 04:26 to 05:14
-UTC), 48 minutes for signoff/ebsampleclock.toml (set-up, unit tests, layouts 2 minutes, spec stage 39.3
-minutes, fault stage 5.2), then about 4 minutes for signoff/ebsc_sampler.toml run alone; its closed-loop
-benches took 23.4-25.4 minutes of processor time each. The clean-clone run of commit b4b650d, started
-2026-12-20 12:41 UTC on the same machine, had not ended its spec stage 75 minutes in: its closed-loop steps
-took 24-40 ms each against 9-12 ms in the d424704 run (a 26 ns timing run 7 minutes, the closed loop over an
-hour), with 12 ngspice runs on the 8 cores, and single-threaded Python ran 3-4 times slower than such a
-processor runs it, so the machine itself was slower that day (a guess from those two readings; no idle core
-was free to measure). Its loop bench at tt ended in 76.6 minutes (60.1 of processor time); those at tt ratio
-31, slow and fast, whose deck's own operating point fails so that each preset run starts from a power-up,
-outran signoff's 90-minute bench time-out in their closed-loop runs, so that run would have ended SIGNOFF FAIL. Since then the model bench runs one ngspice run at a time, wire2x runs without its
-closed loop and agreement's closed loop is 150 ns (loop_bench_cost); how
-long the whole CI takes on that tree is not measured. On 2 cores CI would take several hours (not run).
+How long CI takes (measured: `.ci/run` on clean clones, this machine's 8 cores): commit d424704 (2026-12-20 04:26
+to 05:14 UTC) 48 minutes, then about 4 for signoff/ebsc_sampler.toml; commit b4b650d (12:41 UTC) outran its
+time, its loop benches stopped by signoff's 90-minute bench time-out (docs/notes/loop_lock.md); commit 3d3a11c
+(18:45 to 20:14 UTC) 88.5 minutes and 463 processor-minutes: set-up and unit tests 5.5 minutes, then both
+configurations at once, the main one's spec stage 69.3 minutes (the four closed-loop benches 44.5-60.5
+processor-minutes each) and its fault stage 17.2. That run ended SIGNOFF FAIL on one cause: at fast the loop
+bench's operating-point search printed ngspice's error lines of a stage that failed before another served,
+and signoff takes such a line as a failed run, so rows lock_corners, lock_start_error and agreement had no
+value there. The bench now names the failed stage's log instead (docs/notes/ci_time.md); the sign-off run
+again on that clone with the fix, its command benches taken from that CI run's kept simulations, is the one
+the table above comes from. The CI's processor time is over the 200 minutes asked for, and a 2-core machine
+would not finish inside CI's 120 minutes (loop_bench_cost).
 
 The lock transient at tt, ratio 32 (`docs/lock_transient.png`, drawn by `docs/plot_lock.py` from the loop
 bench's run at tt in the clean-clone CI run of commit b4b650d, 2026-12-20 12:41 UTC; schematic, pulsegen and

@@ -48,3 +48,26 @@
   still settling at 250 ns, so a stop once settled saves nothing on this filter), fewer coarse points in the
   detector bench, and a bounded effort for the loop deck's aided operating point (at slow its two op attempts
   took 4.0 and 4.4 minutes and failed, before the power-up served: build/sim-loop-slow-100).
+
+## The clean-clone CI run of commit 3d3a11c (2026-12-20 18:45-20:14 UTC, 8 cores)
+- Time: 88.5 minutes, 463 processor-minutes (`/usr/bin/time` around `.ci/run`): set-up, netlists, layouts and
+  unit tests 5.5 minutes; the two configurations at once; the main one's spec stage 69.3 minutes, its fault stage
+  17.2; signoff/ebsc_sampler.toml SIGNOFF PASS beside it. The closed-loop benches: 44.5 / 56.0 / 54.7 / 60.5
+  processor-minutes at tt / tt ratio 31 / slow / fast (bench_cpu_minutes), each with one or two preset
+  corrections (tt: -300.6 ppm from the tank runs' preset, +5.8 ppm after one step by the local slope). The
+  agreement bench took 35 of its 36 runs at tt from the run cache.
+- What failed: SIGNOFF FAIL, with rows lock_corners, lock_start_error and agreement given no value at fast,
+  although both benches printed every figure (3.15 ppm, 21.3 ps, 9.98 %).
+- Cause, seen in build/signoff/ebsampleclock/spec/loop/fast/command.log: the loop deck's first timing run found
+  no operating point in its plain and guided stages (the sparse stage served), and the bench's progress line for
+  the failed guided stage quoted ngspice's "Error: Transient op failed, timestep too small"; signoff voids a
+  command bench's run whose output holds an ngspice error line. With the fingers merged the guided stage fails
+  at fast where it served before (the merge changes the matrix; a guess, docs/notes/extracted.md).
+- Fix: a failed stage is reported by its kind and the name of its kept log, which holds ngspice's own lines
+  (benches/loop.py; the model bench's and the standby bench's fallbacks the same way). Seen: `signoff sim
+  signoff/ebsampleclock.toml loop agreement --corner fast` on that clone with the fix, every run taken from the CI
+  run's cache: rows lock_corners 3.15 ppm, lock_start_error 21.26 ps and agreement 9.98 % met at fast.
+- Also seen: the loop filter's fault reran the model bench's six points whole (the fault stage's 17.2 minutes):
+  the fault's copy of the project lies under /var/tmp, and signoff's .spiceinit puts that root on ngspice's
+  sourcepath, which entered the cache key. Fixed since (the root is a placeholder in the key; tests/test_ngrun.py);
+  not yet run in a CI.
