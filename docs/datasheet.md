@@ -25,31 +25,32 @@ VDD 1.26 V, VCC 2.625 V, -40 C, best-case). The oscillator's rows run each corne
 
 ## Top figures
 
-From the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC, `.ci/run`; the drawn pulse generator and
-detector extracted, every other block its schematic; that run ended SIGNOFF FAIL on three rows that now stand
-in signoff/pending, marked below); the worst over the corners, copied from the generated tables below, except
-where a line names a later run: the lines whose reading changed after that run (tuning with the real output
-buffer on the tank, the detector gain at the lock point, the spur by the crossings' timing, the model on that
-gain) give the single bench runs of 2026-12-20 that read them anew.
+From the clean-clone CI run of commit 3d3a11c (2026-12-20 18:45-20:14 UTC, `.ci/run`, 8 cores; the drawn pulse
+generator and detector extracted, every other block its schematic, the closed-loop and model benches on the
+cells with their parallel MOS fingers merged), and at fast for the closed loop and agreement from the sign-off
+run on that clone with the bench fix of commit afe825d (the CI run gave those three items no value: its loop
+bench's progress line quoted an ngspice error of an operating-point stage that a later stage replaced;
+docs/notes/ci_time.md). The worst over the corners, as in the generated tables below.
 
 | figure | value (worst corner) | limit | source |
 |---|---|---|---|
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
-| tuning range, 32 bands | lowest band edge at most 7.574 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank (`signoff sim ... vco` at each corner, 2026-12-20, docs/notes/vco.md; 7.559 / 8.176 GHz on a 16 fF stand-in in the d424704 run) | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
-| smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C; same runs) | at least 1 MHz | schematic, drawn detector extracted |
-| frequency error locked, closed transistor loop | 1.8 ppm (tt), 3.5 ppm (tt, ratio 31), 3.6 ppm (slow), 12.1 ppm (fast) (d424704 run, a preset 171 ppm off; 0.96 ppm at tt in the clean-clone CI run of commit b4b650d; the preset by the secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20 that the bench's failure rule refused, docs/notes/loop_lock.md) | at most 10 ppm | schematic, drawn blocks extracted |
-| start error of that run | 20.6 ps (slow) to 22.2 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
-| integrated jitter 10 kHz-100 MHz | 0.168 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 3.83-7.07 MHz (**3.83 at slow, ratio 31: pending**); at least 71.4 deg (model bench at the six points, 2026-12-20, Kpd read at the lock point, docs/notes/model.md section 18b) | 4-8 MHz, 50 deg | model |
-| cold start to the lock flag | 23.3 us (slow) | at most 30 us | model |
-| relock after a standby of up to 1 ms | 3.58 us (fast, ratio 31; same runs; a figure that steps by up to 0.5 us for small moves of its inputs: relock_steps) | at most 4 us | model |
-| reference spur | -72.2 dBc (slow; read by the timing of the output's crossings at one constant step of 50 per VCO cycle, the run of 2026-12-20 in docs/notes/loop_lock.md; convergence in step not shown yet: **pending**) | at most -42 dBc | schematic, drawn blocks extracted |
-| the same with the drawn blocks' wire capacitance doubled | detector gain 0.39 mV/ps at slow (1.70 as drawn; `signoff sim ... wire2x --corner slow`, 2026-12-20; **pending** under row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read yet (the -57.9 dBc once quoted was the former reading's leakage of a 37.7 ppm carrier offset, docs/notes/wire2x.md) | quoted | schematic, drawn blocks extracted, wiring doubled |
-| sampling window, detector gain of the drawn blocks | 47.9-79.8 ps; 1.70-2.80 mV/ps at the lock point (least squares over +-3 ps) | 31-94 ps; at least 1.5 mV/ps | extracted (`signoff run signoff/ebsc_sampler.toml`, SIGNOFF PASS, 2026-12-20 11:35 UTC) |
+| tuning range, 32 bands | lowest band edge at most 7.573 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
+| smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C) | at least 1 MHz | schematic, drawn detector extracted |
+| frequency error locked, closed transistor loop | 1.36 ppm (tt), 2.06 ppm (tt, ratio 31), 1.60 ppm (slow), 3.15 ppm (fast) | at most 10 ppm | schematic, drawn blocks extracted |
+| start error of that run | 21.3 ps (fast) to 23.4 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
+| integrated jitter 10 kHz-100 MHz | 0.167 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
+| closed-loop bandwidth, phase margin | 3.83-7.07 MHz (**3.83 at slow, ratio 31: pending**); at least 71.5 deg | 4-8 MHz, 50 deg | model |
+| cold start to the lock flag | 27.6 us (tt, ratio 32), the logic itself in Icarus around the model | at most 30 us | model and RTL |
+| relock after a standby of up to 1 ms | 2.47-2.89 us at five points, **44.2 us at fast, ratio 31: pending** (the helper's pulses after ALIGN, docs/notes/logic.md) | at most 4 us | model and RTL |
+| reference spur | -72.1 dBc (slow; the timing of the output's crossings at one constant step of 50 per VCO cycle, shown converged: -72.44 dBc at 100 steps, docs/notes/loop_lock.md) | at most -42 dBc | schematic, drawn blocks extracted |
+| the same with the drawn blocks' wire capacitance doubled | detector gain 0.39 mV/ps at slow (1.70 as drawn; **pending** under row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read in CI (`make wire2x-loop`) | quoted | schematic, drawn blocks extracted, wiring doubled |
+| sampling window, detector gain of the drawn blocks | 1.70-2.77 mV/ps at the lock point (least squares over +-3 ps), offset 10.4-11.8 ps | at least 1.5 mV/ps | extracted |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
 | power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
-| model against transistors, phase-step response | 7.0 % (slow), **28.7 % (tt), 20.5 % (fast): pending** | at most 20 % | model and transistors |
-| the logic through the stock flow | setup slack 3.69 ns, hold slack 0.114 ns, no route or antenna violation | at least 0 | digital layout |
+| model against transistors, phase-step response | 6.97 % (slow), 9.98 % (fast), **31.2 % (tt): pending** | at most 20 % | model and transistors |
+| the logic through the stock flow | setup slack 0.154 ns, hold slack 0.112 ns over slow and fast, no route or antenna violation (the ALIGN sample bounded against div's clock-tree latency) | at least 0 | digital layout |
+| the logic bench | 75 cases at slow, tt and fast on the measured parameters, 6 listed misses, no other failure | no unlisted failure | RTL |
 
 Plots: the tuning curves (`docs/tuning_curves.png`), the phase noise by source (`docs/phase_noise.png`), the
 lock transient (`docs/lock_transient.png`) and the two drawn blocks (`docs/layout_pulsegen.png`,
@@ -111,13 +112,15 @@ analog bench.
 | manual band | CTRL[4] = 1 and MBAND | no band search: the written band, then tracking | as CTRL[2] | cal_fail if no lock within 1024 clk |
 | fail | the search ends more than 4 counts off 256 over its final two windows (at codes 0 and 31: more than the band's own tuning headroom, 2 and 1 counts), or two handovers in a row time out with no lock (a reference just outside the tuning range) | vctrl at the preset, OTA and pump off, until a register action (force search, ratio change, manual band) or a loss of reference | as CTRL[2] | cal_fail = 1 |
 
-Figures of these modes (logic bench `tb/run_logic.py`, the RTL around the loop model with its typical
-parameters, in the clean-clone CI run at 079a89e): cold start to lock 25.9 us at ratio 32 and 24.5 us at
-ratio 31; lor set 1.06 us after the reference stops, the oscillator drifting 66 kHz (8 ppm) in 20 us of
-holdover; relock 5.5 us after the reference returns from 10 us of absence (no band search); relock 1.64 us
-after 1 ms of standby, 1.41-1.99 us over eight restart phases; cal_fail 1.1 us after a start with no
-reference, 20-25 us with a reference 10 % off. The corner figures of cold start and relock are the model's
-rows (table below, the clean-clone CI run of commit d424704: 22.5-23.3 us and 2.29-3.46 us).
+Figures of these modes (logic bench `tb/run_logic.py`, the RTL around the loop model on the model bench's
+measured parameters at slow, tt and fast, `signoff sim signoff/ebsampleclock.toml logic`, 2026-12-20,
+docs/notes/logic.md): a reference 2 % above the range sets lol 1.06 / 0.56 / 0.40 us after the step at slow /
+tt / fast; a reference 0.5 % outside the measured tuning range sets cal_fail after the first search (20.0-25.9
+us); a missing div raises cal_fail 2.11 us after the reset and it falls 0.14 us after div starts; a standby
+write that changes the ratio runs a band search after the wake (lock 24.3 us after the wake at tt). The
+corner figures of cold start and relock are the model's rows, the logic itself in Icarus closed around the
+model with each point's measured parameters (table below, the clean-clone CI run of commit 3d3a11c: cold start
+25.8-27.6 us; relock 2.47-2.89 us at five points and 44.2 us at fast, ratio 31, pending).
 
 Holdover drift: in standby vctrl moves by the current that the blocks on it leak (negative: the leakage
 charges vctrl). The model bench's leakage run (benches/model_leak.sp: vctrl held at its lock voltage, the bias
@@ -147,8 +150,8 @@ holdover is the logic bench's model figure above.
    (+-125 to +-235 ps of ref4 against div: pfdcp bench, schematic, 2026-12-19, cells/pfd.sch), where it stops pumping and the sampling detector holds the phase.
    lock rises after 32 consecutive ref4 cycles inside the dead zone; from then on the pump is off and dz no
    longer counts (the lock point may sit near the dead zone's edge and the divider's delay drifts by 50-63 ps
-   over temperature), and loss of lock is a frequency slip: div counted against ref4, 3 cycles of drift. Cold start to lock: at most 23.3 us
-   (model rows, every corner and ratio, clean-clone CI run of commit d424704). No lock within 1024 ctrl_clk cycles (16 us) starts a new search.
+   over temperature), and loss of lock is a frequency slip: div counted against ref4, 3 cycles of drift. Cold start to lock: at most 27.6 us
+   (model rows, every corner and ratio, clean-clone CI run of commit 3d3a11c). No lock within 1024 ctrl_clk cycles (16 us) starts a new search.
 6. Enable the output: write CTRL = 0x04 (ratio 32) or 0x06 (ratio 31). The enable is retimed at 8 GHz in
    the buffer: no output pulse shorter than 48.3 % of the period at any corner or mismatch sample (glitch
    rows, clean-clone CI run of commit d424704). A write that changes only CTRL[2] leaves the loop alone; a write that changes CTRL[1] or CTRL[4],
@@ -158,8 +161,9 @@ holdover is the logic bench's model figure above.
 7. Standby: write CTRL with bit 0 set (keep bit 1). Wake: drive wake high (an asynchronous set, no clock
    needed; a pulse of 20 ns serves in the logic bench, and a wake held high makes a standby request pass
    straight through to a relock). WAKE (state 6) waits 8 ctrl_clk cycles, aligns the divider to ref4 (at
-   most 127 cycles; at most about 55 unless the alignment goes round the whole period), then TRACK: relock at most 3.46 us after the wake (model rows,
-   fast, ratio 31, clean-clone CI run of commit d424704).
+   most 127 cycles; at most about 55 unless the alignment goes round the whole period), then TRACK: relock within 2.47-2.89 us after the wake at
+   five of the six model points, 44.2 us at fast, ratio 31, where the helper's pulses stall the handover at
+   some restart phases (model rows, clean-clone CI run of commit 3d3a11c; pending).
 8. Loss of lock: lol is sticky; clear it by writing STATUS with bit 1 set. Reading does not clear it. A
    phase hit that leaves the loop locked (no frequency slip) raises no lol (signoff/pending: logic_phase_hit).
 9. No oscillator: if div does not run for 2 us while the oscillator is enabled, the cal_fail pin rises (a
@@ -256,8 +260,9 @@ whether enabled or not (5.05 mA enabled at tt, about 0.1 mA less disabled: the s
 (about 54 to 72 MHz: the tuning rows' 6.86-8.94 GHz in the clean-clone CI run of commit d424704, divided by 128 or 124), in the wake alignment single periods are 4 oscillator
 cycles shorter or longer, and in standby it stops. It is the clock of the register interface. The
 controller's timing at that clock is analysed by the stock OpenROAD flow (flow/, bench flow) at slow and fast
-with a 5 % derate: worst setup slack 3.69 ns (slow), worst hold slack 0.114 ns (fast; flow bench, clean-clone CI run of commit d424704,
-the same as the run of docs/notes/flow.md), with a quarter of the
+with a 5 % derate: worst setup slack 0.154 ns (slow: the ALIGN sample of ref4, bounded to +-0.35 ns against
+div's clock-tree latency), worst hold slack 0.112 ns (fast; flow bench, clean-clone CI run of commit 3d3a11c,
+docs/notes/logic.md and docs/notes/flow.md), with a quarter of the
 16 ns period (4 ns) budgeted for the register inputs and the outputs (flow/ebsc_ctrl.sdc; docs/notes/flow.md).
 
 **Register interface.** Synchronous to ctrl_clk: the host presents reg_addr, reg_wdata and reg_we for a
@@ -297,16 +302,15 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **Lock at fast on the drawn blocks was 12.1 ppm** (limit 10; clean-clone CI run of commit d424704; no longer in signoff/pending since the secant preset). The drawn detector loads the tank, so the
-  loop bench's preset (from its tank runs) lies 885 ppm off at fast; two corrections by the tank's Kvco left
-  it -171 ppm off, and from there the loop has not settled in the 250 ns run. The preset is now corrected
-  by the secant of the loop deck's own holdover points, on the timing run's frequency: -891 -> +336 -> -23
-  -> -2.3 ppm at fast, and a run of that correction read 3.10 ppm with no slip (2026-12-20, a run that the
-  bench's failure rule refused, its cause not seen; docs/notes/loop_lock.md). A whole sign-off has not read it yet.
-- **The model and the transistor loop disagree at tt and fast on the drawn blocks**: 28.7 % and 20.5 % of
-  the phase step (limit 20 %; 7.0 % at slow; clean-clone CI run of commit d424704; 6.4 / 9.7 / 19.1 % on the schematics, in the CI
-  run of 2026-12-20 02:22 UTC on the tree of commit df804e1). The cause is not found
-  (docs/notes/model.md section 17), so the model's figures carry that doubt.
+- **The model and the transistor loop disagree at tt on the drawn blocks**: 31.2 % of the phase step (limit
+  20 %; 6.97 % at slow and 9.98 % at fast; clean-clone CI run of commit 3d3a11c; 28.7 / 7.0 / 20.5 % in that of
+  commit d424704; 6.4 / 9.7 / 19.1 % on the schematics, in the CI run of 2026-12-20 02:22 UTC on the tree of
+  commit df804e1). The cause is not found (docs/notes/model.md section 17), so the model's figures carry that
+  doubt. (Lock at fast, 12.1 ppm in the d424704 run from a preset 171 ppm off, is met since the preset is
+  corrected on the loop deck's own holdover runs: 3.15 ppm.)
+- **Relock at fast, ratio 31: 44.2 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.47-2.89 us at
+  the other points): after ALIGN each helper pulse swings vctrl rail to rail, and no run of 32 dz samples comes
+  at some restart phases (docs/notes/logic.md).
 - **Bandwidth at slow, ratio 31: 3.83 MHz** (4-8 MHz; model bench, 2026-12-20, Kpd read at the lock point). The drawn detector's gain spreads 1.53x
   over the corners and ratios and the bandwidth 1.85x, about the window's spread; a larger filter resistor moves the miss to tt,
   ratio 32 (docs/notes/model.md sections 16 and 18b).
@@ -355,8 +359,9 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 Every row of both configurations, generated from the sign-off's `spec/values.csv` by
 `docs/make_datasheet.py` (`make datasheet` after `make signoff` writes the tables and the two plots anew),
 each row's status as the sign-off gave it in the same run's `report.json`.
-The tables below are those of the clean-clone CI run of commit d424704 (2026-12-20 05:14 UTC) and of the
-sampler configuration run alone on that clone after it, copied from that tree. Source: schematic or extracted (values.csv's netlist column), model, RTL.
+The tables below are those of the sign-off run of signoff/ebsampleclock.toml on the clean clone of commit
+3d3a11c after its CI run, with the bench fix of commit afe825d, its command benches' simulations taken from that
+CI run's cache (docs/notes/ci_time.md), and of the sampler configuration in that CI run. Source: schematic or extracted (values.csv's netlist column), model, RTL.
 
 <!-- results:begin -->
 Generated by docs/make_datasheet.py from the sign-off's values of both configurations. Run: .ci/run on a clean clone (signoff run on both configurations; the sampler configuration run alone on the same clone after the first ended); commit d424704, 2026-12-20 05:16 UTC; values from build/signoff/ebsampleclock/spec/values.csv and build/signoff/ebsc_sampler/spec/values.csv. Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, its parameters from schematic block runs at the same corner), RTL.
