@@ -129,3 +129,14 @@ def parse_reset_output(text):
     if out["checked_bits"] == 0:
         raise ResultError("reset test checked no bits")
     return out["unknown_bits"], out["checked_bits"]
+
+
+def build_bench(get_runner, root, out):
+    """The cocotb bench's Icarus build (rtl/ebsc_ctrl.sv under tb/tb_top.sv) in out/sim_build, its log in
+    out/build.log; the logic bench (tb/run_logic.py) and the model's sequence (tb/run_sequence.py) both run it.
+    Returns the runner; a failed build raises what the runner raised."""
+    runner = get_runner("icarus")
+    runner.build(sources=[root / "rtl" / "ebsc_ctrl.sv", root / "tb" / "tb_top.sv"], hdl_toplevel="tb_top",
+                 build_args=["-g2012"], timescale=("1ns", "1fs"), build_dir=out / "sim_build",
+                 always=True, log_file=out / "build.log")
+    return runner

@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from logic_results import (ResultError, merge_cocotb, read_cocotb_results, read_listed_misses,  # noqa: E402
+from logic_results import (ResultError, build_bench, merge_cocotb, read_cocotb_results, read_listed_misses,  # noqa: E402
                            read_records, summarise)
 
 
@@ -76,11 +76,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     listed = read_listed_misses((ROOT / "tb" / "listed_misses.txt").read_text())
 
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / "ebsc_ctrl.sv", ROOT / "tb" / "tb_top.sv"], hdl_toplevel="tb_top",
-                     build_args=["-g2012"], timescale=("1ns", "1fs"), build_dir=out / "sim_build",
-                     always=True, log_file=out / "build.log")
+        runner = build_bench(get_runner, ROOT, out)
     except (Exception, SystemExit) as e:
         fail(f"compile failed ({e}); see {out / 'build.log'}")
     # the runner hands sys.path (model_root first) to the simulator's Python as PYTHONPATH

@@ -29,7 +29,7 @@ class SequenceError(RuntimeError):
 
 
 def run(params, seeds, folder):
-    from logic_results import ResultError, read_cocotb_results
+    from logic_results import ResultError, build_bench, read_cocotb_results
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SequenceError(f"{tool} is not on PATH")
@@ -44,11 +44,8 @@ def run(params, seeds, folder):
         if old.exists():
             old.unlink()
     params.to_json(ppath)
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / "ebsc_ctrl.sv", ROOT / "tb" / "tb_top.sv"], hdl_toplevel="tb_top",
-                     build_args=["-g2012"], timescale=("1ns", "1fs"), build_dir=out / "sim_build",
-                     always=True, log_file=out / "build.log")
+        runner = build_bench(get_runner, ROOT, out)
     except (Exception, SystemExit) as e:
         raise SequenceError(f"compile failed ({e}); see {out / 'build.log'}") from None
     env = {"SEQ_PARAMS": str(ppath), "SEQ_SEEDS": str(int(seeds)), "SEQ_RESULTS": str(results),
