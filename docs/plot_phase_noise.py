@@ -80,9 +80,7 @@ class ReplayRunner:
         if not log.is_file():
             raise bench.BenchError(f"{log}: no such file (the run {tag} is not in this folder)")
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n")
-               if re.search(r"(?i)^\s*error|timestep too small|aborted|singular matrix|no such vector|"
-                            r"meas\w* .*fail|fail\w* .*meas|simulation\(s\) aborted", line)]
+        bad = bench.failed_lines(text)       # the bench's own rule for a log that voids its run
         if bad:
             raise bench.BenchError(f"run {tag} failed: {bad[:3]}; see {log}")
         return text

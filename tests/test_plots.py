@@ -93,6 +93,21 @@ def test_replay_runner_reads_the_header_and_logs(tmp_path):
         r.run("bad", "tank", [])
 
 
+def test_replay_runner_takes_the_bench_rule_for_singular_warnings(tmp_path):
+    # a "singular matrix" warning that gmin stepping then resolves does not void the run (the bench's own
+    # failed_lines); the same warning with no completed stepping after it does, in either order of the lines
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(".subckt vco VCC VDD VSS vctrl\n.ends\n")
+    (tmp_path / "stepped.log").write_text("Warning: singular matrix:  check node n1\nNote: gmin stepping completed\n"
+                                          "RESULT il 8.5e-12\n")
+    (tmp_path / "unresolved.log").write_text("Note: gmin stepping completed\nWarning: singular matrix:  check node n1\n"
+                                             "RESULT il 8.5e-12\n")
+    r = pn.ReplayRunner(tmp_path)
+    assert r.results(r.run("stepped", "leak", []), ["il"], "stepped") == {"il": 8.5e-12}
+    with pytest.raises(pn.bench.BenchError, match="failed"):
+        r.run("unresolved", "leak", [])
+
+
 def test_replay_runner_needs_its_header(tmp_path):
     with pytest.raises(pn.bench.BenchError, match="header.spice"):
         pn.ReplayRunner(tmp_path)
