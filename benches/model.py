@@ -19,8 +19,13 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
   per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
-  (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
-  amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
+  (0.45 and 0.75 V) give its chord (kvco_chord_mhz_per_v), which places the band table at 0.6 V and a first
+  lock voltage; two more at that voltage +- LOCAL_DV give Kvco where the loop works, the local slope
+  (kvco_mhz_per_v; other bands: Kvco x (f / f_band)^3, the same varactor), the lock voltage again from it
+  (vlock_v) and the tank's amplitude there. At 200 steps per cycle this is the circuit's lock voltage; the
+  closed-loop bench's tank, at 50 steps a cycle, runs about 1300 ppm slow and locks 38-50 mV higher, on
+  another slope of the rippled curve, so bench agreement takes Kvco at the transistor loop's own preset
+  (the closed-loop bench's tank runs' local slope there, benches/loop.py) in place of this one (agreement()); .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
@@ -88,6 +93,7 @@ start_error_ps, edges, band, vinit_v, model_vctrl_start_v, tran_end_phase_ps, mo
 """
 
 import concurrent.futures
+import dataclasses
 import math
 import os
 import re
@@ -119,6 +125,7 @@ SEEDS = 8             # fixed seeds of the cold start and relock runs (restart p
 # by 164-228 ns, its slow tail set by the filter's zero). 150 ns since 2026-12-20 (200 ns before), read from the
 # loop bench's closed-loop run (agreement()).
 AGREE_TSTOP = 150e-9
+LOCAL_DV = 0.02       # V: Kvco is the tank's local slope from v - LOCAL_DV to v + LOCAL_DV at the lock voltage v
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
 K_B = 1.380649e-23
@@ -755,11 +762,23 @@ def measure(runner):
         hi = pool.submit(b.tank_tran, band, 0.75, "tank_kvco_hi")
         f_lo, amp_lo = lo.result()
         f_hi, amp_hi = hi.result()
-        kvco = (f_hi - f_lo) / 0.30
-        if kvco <= 0:
+        kvco_chord = (f_hi - f_lo) / 0.30
+        if kvco_chord <= 0:
             raise BenchError(f"the VCO's frequency does not rise with vctrl in band {band} ({f_lo:.6g} -> {f_hi:.6g} Hz)")
-        v_lock = 0.45 + (f_t - f_lo) / kvco
-        amp = (amp_lo + amp_hi) / 2
+        # Kvco where the loop works: the local slope over +-LOCAL_DV around the lock voltage that the chord
+        # places (the curve ripples 1.7-2.4x over 0.3-0.8 V, so the chord is 0.71x to 1.38x of the local
+        # slope: docs/notes/model.md, section 19), and the lock voltage again from that slope.
+        v_chord = min(max(0.45 + (f_t - f_lo) / kvco_chord, 0.2 + LOCAL_DV), 1.0 - LOCAL_DV)
+        lo = pool.submit(b.tank_tran, band, v_chord - LOCAL_DV, "tank_kvco_lock_lo")
+        hi = pool.submit(b.tank_tran, band, v_chord + LOCAL_DV, "tank_kvco_lock_hi")
+        f_llo, amp_llo = lo.result()
+        f_lhi, amp_lhi = hi.result()
+        kvco = (f_lhi - f_llo) / (2 * LOCAL_DV)
+        if kvco <= 0:
+            raise BenchError(f"the VCO's frequency does not rise with vctrl in band {band} near {v_chord:.3f} V "
+                             f"({f_llo:.6g} -> {f_lhi:.6g} Hz)")
+        v_lock = v_chord + (f_t - (f_llo + f_lhi) / 2) / kvco
+        amp = (amp_llo + amp_lhi) / 2
         tn_job = pool.submit(b.tank_noise, band, min(max(v_lock, 0.2), 1.0))
         isf_job = pool.submit(b.tank_isf, band, min(max(v_lock, 0.2), 1.0), amp / ((2 * math.pi * f_t) ** 2 * ind))
         leak_job = pool.submit(b.leak, min(max(v_lock, 0.2), 1.0))
@@ -775,7 +794,7 @@ def measure(runner):
         leak = leak_job.result()
         preset = preset_job.result()
     # band frequencies at v_ref_band = 0.6 V: the table, shifted so the target band meets its own transients
-    f_mid = f_lo + kvco * 0.15
+    f_mid = f_lo + kvco_chord * 0.15
     scale = f_mid / freqs[band]
     table = [f * scale for f in freqs]
     kvcos = [kvco * (f / table[band]) ** 3 for f in table]
@@ -802,7 +821,7 @@ def measure(runner):
         "tank_l_nh": ind * 1e9, "tank_c_pf": c_eff * 1e12,
         "f_band0_ghz": table[0] / 1e9, "f_band31_ghz": table[31] / 1e9, "band_target": band,
         "f_band_target_ghz": table[band] / 1e9, "band_table_anchor_error_mhz": (freqs[band] - f_mid) / 1e6,
-        "kvco_mhz_per_v": kvco / 1e6, "vlock_v": v_lock,
+        "kvco_mhz_per_v": kvco / 1e6, "kvco_chord_mhz_per_v": kvco_chord / 1e6, "vlock_v": v_lock,
         "dz_neg_ps": helper["dz_neg"] * 1e12, "dz_pos_ps": helper["dz_pos"] * 1e12, "dz_half_ps": p.dz_half_s * 1e12,
         "q_helper_pos_fc": helper["q_pos"] * 1e15, "q_helper_neg_fc": helper["q_neg"] * 1e15,
         "q_helper_fc": p.q_helper_c * 1e15, "q_inside_dz_fc": helper["q_inside"] * 1e15,
@@ -945,6 +964,14 @@ def agreement(runner, p):
         except loop.PresetError as error:
             raise BenchError(f"transistor loop: {error}") from None
         band, vinit, edges, delay = start["band"], start["vinit"], start["edges"], start["delay"]
+        # The transistor loop locks where its own tank (50 steps a cycle) meets the target, 38-50 mV above the
+        # circuit's lock voltage that the model bench reads Kvco at: the plant here takes the transistor
+        # loop's local Kvco at its preset (every band's scaled alike), so that the two loops compared have one
+        # gain (docs/notes/model.md, section 19).
+        if not start["kvco"] > 0:
+            raise BenchError(f"transistor loop: its local Kvco at the preset is {start['kvco']!r}")
+        scale = start["kvco"] / p.kvco(band)
+        p = dataclasses.replace(p, kvco_hz_per_v=[k * scale for k in p.kvco_hz_per_v])
         # The run is the loop bench's own closed-loop run (the same deck, length and vectors: with
         # $EBSC_RUN_CACHE set, the sign-off's two benches share one simulation, benches/ngrun.py); the
         # phase-step response is compared over its first AGREE_TSTOP, the step's main transient, without the
@@ -959,7 +986,9 @@ def agreement(runner, p):
         phases = tm.edge_offsets(vco_edges, middles, period)
     except tm.MeasureError as error:
         raise BenchError(f"transistor loop: {error}") from None
-    return compare(p, band, edges["f_hold"], phases, vinit)
+    result = compare(p, band, edges["f_hold"], phases, vinit)
+    result["kvco_mhz_per_v"] = p.kvco(band) / 1e6
+    return result
 
 
 def model_phases(p, band, f_start, phase0, count):

@@ -692,3 +692,28 @@ about 8 minutes of run time each with other runs on the machine), against sectio
 
 Kpd moves by 0.2-1.3 % and the bandwidth by 0.2-1.6 %. The relock figure at fast, ratio 31, moved from
 3.776 to 3.584 us with a 0.65 % change of Kpd: the step of section 18 (cause not traced; a guess there).
+
+## 19. Agreement at tt: the model's Kvco was the chord, the loop works on its own slope (2026-12-20, extracted)
+- What failed: row agreement, 31.2 % at tt (limit 20; 6.97 % at slow, 9.98 % at fast) in the clean-clone CI run
+  of commit 3d3a11c (signoff/pending).
+- Seen: in that run the closed-loop bench's tank runs (50 steps a VCO cycle) gave, in band 10 at tt, a local
+  slope of 143.5 MHz/V at the preset 0.5118 V (vinit +- 0.02 V, loop.kvco_mhz_per_v) and the closed-loop run
+  itself 142.0 MHz/V (frequency per reference cycle against mean vctrl over 17 mV, loop.kvco_loop_mhz_per_v),
+  where the model took 202.0 MHz/V, the chord of its tank deck over 0.45-0.75 V: 1.41x the loop's gain. At slow
+  the loop's slope was 247.9 against the chord's 216.5 (0.87x), at fast 190.8 against 162.1 (0.85x).
+- Check (a replay, no simulation: benches/model.py compare() on that run's agreement params.json and the loop
+  bench's loop.txt, with every band's Kvco scaled so that the target band's equals the loop's local slope):
+  12.8 / 4.5 / 8.3 % at tt / slow / fast, against 31.2 / 6.97 / 9.98 % with the chord (with the closed-loop
+  run's own 142.0 / 252.8 / 225.2 MHz/V: 12.3 / 5.2 / 8.2 %).
+- Cause: the tuning curve ripples 1.7-2.4x over 0.3-0.8 V (signoff/pending: kvco_ripple) and the chord is not the
+  gain where the loop works. The two loops also work at different voltages: the model's tank deck runs at 200
+  steps a cycle and meets the target at the circuit's lock voltage, the closed-loop bench's at 50 steps a cycle
+  runs about 1300 ppm slow and locks 38-50 mV higher, on another slope of the curve (at tt 175.5 MHz/V at the
+  circuit's lock voltage against 143.5 at the loop's).
+- Fix (benches/model.py): the model bench's Kvco is the local slope over +-0.02 V (LOCAL_DV) at the lock voltage
+  that the chord places (two more tank transients; kvco_mhz_per_v, with kvco_chord_mhz_per_v beside it and the
+  lock voltage again from the local slope); bench agreement scales the plant's Kvco to the transistor loop's
+  own local slope at its preset (the closed-loop bench's preset sequence, which it already runs) and prints it
+  as agreement.kvco_mhz_per_v. Seen: `signoff sim signoff/ebsampleclock.toml agreement --corner tt` on the
+  clone of that CI run with this bench and the run's cache (the loop's runs taken from it, the model's block
+  runs simulated again, 2026-12-20 23:05 UTC): 12.68 % at tt (start 22.48 ps, worst edge 12).
