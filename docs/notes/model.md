@@ -717,3 +717,23 @@ Kpd moves by 0.2-1.3 % and the bandwidth by 0.2-1.6 %. The relock figure at fast
   as agreement.kvco_mhz_per_v. Seen: `signoff sim signoff/ebsampleclock.toml agreement --corner tt` on the
   clone of that CI run with this bench and the run's cache (the loop's runs taken from it, the model's block
   runs simulated again, 2026-12-20 23:05 UTC): 12.68 % at tt (start 22.48 ps, worst edge 12).
+- The model bench's rows with Kvco at the lock voltage (`signoff sim signoff/ebsampleclock.toml model --corner C`
+  for tt, slow and fast on the same clone and cache, 2026-12-20 23:30 UTC; Kvco local against chord at ratio 32:
+  tt 175.5 / 202.0, fast 171.3 / 164.9 MHz/V):
+  | point | bandwidth MHz | phase margin deg | cold start us | relock us | jitter ps |
+  |---|---|---|---|---|---|
+  | tt 31 / 32 | 6.97 / 5.91 | 71.6 / 72.7 | 27.33 / 27.37 | 2.46 / 3.13 | 0.129 / 0.128 |
+  | slow 31 / 32 | 4.58 / 4.66 | 74.2 / 74.1 | 25.41 / 26.55 | 2.73 / 2.55 | 0.163 / 0.156 |
+  | fast 31 / 32 | 6.51 / 7.05 | 72.1 / 71.6 | 26.64 / 64.67 | 43.71 / 2.70 | 0.121 / 0.115 |
+  Row bandwidth is met at all six points (1.54x spread, 4.58 MHz at slow ratio 31: 14 % over the floor; 7.05 MHz
+  at fast ratio 32: 12 % under the ceiling), where the chord gave 3.83-7.07 MHz.
+- New miss: cold_start 64.67 us at fast ratio 32, one seed of eight (seed 6; the others 24.6-26.3 us). Seen in the
+  sequence's per-cycle record of that seed (tb/test_sequence.py's Loop history: state, band, vctrl, dz, lock per ref4
+  cycle, from a scratch copy of the bench that wrote it out): the first band search ends in band 18 (8057 MHz at the
+  preset 0.582 V; lock voltage 0.25 V, 52 mV above the control range's bottom); in TRACK (from 5178.6 us of the
+  record) vctrl swings between the 0.200 V floor and 0.278 V with dz toggling, each helper pulse (Q / C2 about 1.2 V)
+  clipped at the floor, until the handover's time-out 16.4 us later; the second search ends in band 20 (lock voltage
+  0.70 V), which locks. Seed 5 also ends its search in band 18 and locks (26.3 us). The chord's record (CI of commit
+  3d3a11c) ended every seed's search in bands 19 and 20. Cause: the band search's +-31 MHz resolution against the
+  31-46 MHz band steps can leave the lock voltage near a rail, where the helper's clipped pulse does not hand over.
+  Not fixed here: the bank's trim and the helper's charge are their own items (signoff/pending: cold_start).
