@@ -733,7 +733,7 @@ Kpd moves by 0.2-1.3 % and the bandwidth by 0.2-1.6 %. The relock figure at fast
   preset 0.582 V; lock voltage 0.25 V, 52 mV above the control range's bottom); in TRACK (from 5178.6 us of the
   record) vctrl swings between the 0.200 V floor and 0.278 V with dz toggling, each helper pulse (Q / C2 about 1.2 V)
   clipped at the floor, until the handover's time-out 16.4 us later; the second search ends in band 20 (lock voltage
-  0.70 V), which locks. Seed 5 also ends its search in band 18 and locks (26.3 us). The chord's record (CI of commit
-  3d3a11c) ended every seed's search in bands 19 and 20. Cause: the band search's +-31 MHz resolution against the
+  0.70 V), which locks. Seed 5 also ends its search in band 18 and locks (26.3 us). In the chord's record (CI of commit
+  3d3a11c) every seed locked in band 19 within 27 us (the record keeps the band at the lock only). Cause: the band search's +-31 MHz resolution against the
   31-46 MHz band steps can leave the lock voltage near a rail, where the helper's clipped pulse does not hand over.
   Not fixed here: the bank's trim and the helper's charge are their own items (signoff/pending: cold_start).
