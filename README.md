@@ -236,16 +236,21 @@ frequency slip of div against ref4; two failed handovers in a row end in FAIL wi
 clocked by ref4 raises cal_fail when div is missing (docs/notes/logic.md). The model's cold start and relock
 are the logic itself in Icarus closed around the model (tb/run_sequence.py). The logic goes through the kit's
 stock OpenROAD flow (`flow/run.sh`, bench `flow`, `make flow`), with the ALIGN sample of ref4 bounded in the
-SDC against div's clock-tree latency (docs/notes/flow.md). Four faults are planted and listed
+SDC against div's clock-tree latency (docs/notes/flow.md). Five faults are planted and listed
 (`tests/faults/`): the logic's band-search sign, the outbuf's second latch on the wrong clock phase, the loop
-filter's C1 drawn with one unit (phase margin), and the drawn detector's tail one unit short (LVS). A fifth,
-the loop filter's zero resistor at half its length, is aimed at bandwidth, which already misses at slow: it
-is not listed until that row is met (pending lpf_half_r).
+filter's C1 drawn with one unit (phase margin), the loop filter's zero resistor at half its length
+(bandwidth), and the drawn detector's tail one unit short (LVS).
+
+The model reads the oscillator's gain where the loop works: Kvco is the tank's local slope at the lock
+voltage (not the chord over 0.45-0.75 V, which is 0.71x to 1.38x of it on the rippled curve), and the
+agreement's plant takes the transistor loop's own local slope at its preset, which locks 38-50 mV higher
+than the circuit at the closed-loop bench's 50 steps a cycle (docs/notes/model.md section 19).
 
 Known limits (details in the notes and in `signoff/pending`):
-- the closed-loop bandwidth on the drawn detector is 3.83 MHz at slow, ratio 31, under 4 MHz: the drawn
-  detector's gain spreads 1.53x over the six points (cspd_spread), and the bandwidth 1.85x, about the
-  window's spread (docs/notes/model.md section 18b);
+- the cold start takes 64.7 us at fast, ratio 32, for one restart phase of eight (limit 30): its first band
+  search ends in a band whose lock voltage lies 52 mV above the control range's bottom, where the helper's
+  clipped pulses do not hand over, and the second search locks (ebsampleclock:spec:cold_start,
+  docs/notes/model.md section 19);
 - with the drawn blocks' wire capacitance doubled the detector's gain falls to 0.39 mV/ps at slow (row
   detector_gain_wire2x_floor, at least 1.0: pending);
 - the relock from the logic itself takes 44 us at fast, ratio 31, at some restart phases (limit 4): after
