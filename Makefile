@@ -75,10 +75,15 @@ unit: setup
 # The configurations run at once (the sampler's few benches beside the whole loop's), each into its log, which is
 # printed whole when both have ended; each must end in SIGNOFF PASS or SIGNOFF OPEN.
 RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+# Jobs at once: twice the cores. The sign-off starts its jobs in the order of its rows, so that with one job a
+# core the four closed-loop benches (the critical path, 45-60 processor-minutes each) waited 9 minutes behind
+# the oscillator bench's nine; with twice as many they start at once, and their raised scheduling priority
+# (benches/ngrun.py, raise_priority) keeps them ahead of the short jobs (docs/notes/ci_time.md).
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff: setup netlists layout lock
 	@set -e; for c in $(RUN_CONFIGS); do \
-	  signoff run $$c >build/signoff-$$(basename $$c .toml).log 2>&1 & \
+	  signoff run $$c -j $(SIGNOFF_JOBS) >build/signoff-$$(basename $$c .toml).log 2>&1 & \
 	done; wait; \
 	for c in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).log; \

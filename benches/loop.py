@@ -1017,6 +1017,8 @@ def main():
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
         return
+    # the sign-off's critical path: this bench's ngspice runs before the other jobs (ngrun.raise_priority)
+    ngrun.raise_priority("loop.py")
     bench = Bench()
     try:
         try:

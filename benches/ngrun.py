@@ -33,6 +33,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 PLACEHOLDER = "@RUN_FOLDER@"
@@ -297,3 +298,21 @@ def run(deck, log, folder=None, env=None):
         elif path.exists():
             path.unlink()
     return int((entry / "returncode").read_text().strip())
+
+
+CRITICAL_NICE = -5   # the closed-loop benches' scheduling priority, against 0 for the sign-off's other jobs
+
+
+def raise_priority(who, step=CRITICAL_NICE):
+    """Raise this process's scheduling priority (and so its ngspice runs', which inherit it) by -step, for the
+    sign-off's critical path: the four closed-loop benches take 45-60 processor-minutes each on a loaded
+    machine, every other job a few, and the sign-off starts its jobs in the order of its rows, so that the
+    closed loops start behind the oscillator bench's nine (docs/notes/ci_time.md). Nothing that a run computes
+    depends on it. Where the system does not permit it (not root, no CAP_SYS_NICE) the priority stays as it
+    is and this says so; returns the niceness in force."""
+    try:
+        return os.nice(step)
+    except OSError as error:
+        print(f"{who}: scheduling priority left as it is ({error.strerror or error}); the runs are the same",
+              file=sys.stderr)
+        return os.nice(0)

@@ -151,3 +151,20 @@ def test_the_project_root_on_the_sourcepath_does_not_enter_the_key(tmp_path, mon
     # any other change of the .spiceinit does enter it
     (tmp_path / "init1" / ".spiceinit").write_text("set num_threads=2\n")
     assert ngrun.run_key(deck(folder), folder, {"PATH": "/nonexistent", "SPICE_USERINIT_DIR": str(tmp_path / "init1")}) != keys[1]
+
+
+def test_raise_priority_asks_for_a_higher_priority(monkeypatch):
+    asked = []
+    monkeypatch.setattr(ngrun.os, "nice", lambda step: asked.append(step) or 7)
+    assert ngrun.raise_priority("t") == 7 and asked == [ngrun.CRITICAL_NICE] and ngrun.CRITICAL_NICE < 0
+
+
+def test_raise_priority_not_permitted_leaves_it(monkeypatch, capsys):
+    def nice(step):
+        if step:
+            raise PermissionError(1, "Operation not permitted")
+        return 3
+    monkeypatch.setattr(ngrun.os, "nice", nice)
+    assert ngrun.raise_priority("t") == 3
+    err = capsys.readouterr().err
+    assert "priority left as it is" in err and "error" not in err.lower()

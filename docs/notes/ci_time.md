@@ -71,3 +71,18 @@
   the fault's copy of the project lies under /var/tmp, and signoff's .spiceinit puts that root on ngspice's
   sourcepath, which entered the cache key. Fixed since (the root is a placeholder in the key; tests/test_ngrun.py);
   not yet run in a CI.
+
+## The closed loops started 9 minutes late (2026-12-20, clean-clone CI of commit 54c2ba0)
+- What failed: the CI of commit 54c2ba0 took 75 minutes (the project's CI, 4512 s), over the 60 asked for.
+- Seen in the clean-clone `.ci/run` of the same commit on this machine (started 21:08 UTC, stopped while its
+  loop benches ran; the first file of each run folder under build/signoff/ebsampleclock/spec): the sign-off
+  started nine jobs of the oscillator bench at 21:10:36 (eight at once, one a core), the four closed-loop
+  benches only at 21:19:23-21:19:41 as the first of those ended, then the output buffer's and the detector's.
+  The jobs start in the order of the specification's rows (vco's rows come first). In the CI of commit
+  3d3a11c the spec stage lasted 69.3 minutes, about that delay plus the slowest closed loop's 60.5
+  processor-minutes: the closed loops are the critical path.
+- Fix: `make signoff` runs each configuration with twice as many jobs as cores (SIGNOFF_JOBS), so that the
+  closed loops start at once, and the closed-loop bench raises its own scheduling priority by 5
+  (ngrun.raise_priority; where that is not permitted it says so and runs as before), so that the short jobs
+  share the other cores. The model and wire2x benches' time-outs are raised to 45 and 60 minutes, as a point
+  may get a third of a core while the loops run. Not yet seen in a CI.
