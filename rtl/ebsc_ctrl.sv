@@ -46,7 +46,7 @@
 //            business. The hysteresis is this one and not a longer dz run for a miss because the lock
 //            point lands anywhere from 0 to 125 ps inside the dead zone's edge (the sampling loop takes
 //            the VCO edge nearest the handover) and the divider's delay, which the pfd sees and the
-//            sampling detector does not, drifts 50 ps (slow) to 63 ps (fast) over -40 to 105 C
+//            sampling detector does not, drifts 51-66 ps over -40 to 105 C (the divider bench at ss and ff)
 //            (docs/notes/logic.md): a lock point near the edge leaves the dead zone for good as the die
 //            warms, with the loop still locked. Any rule that reads a lasting dz-low as a miss would then
 //            flag a locked loop and switch the pump on against it (its 1 pC a ref4 cycle outpulls the

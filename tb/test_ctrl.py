@@ -38,8 +38,9 @@ COLD_LOCK_MAX_US = 30.0       # specification: cold start to the lock flag
 RELOCK_MAX_US = 4.0           # specification: relock after a standby of up to 1 ms, band held
 LOL_STEP_MAX_US = 3.0         # the bench's own bound: lol after the reference steps out of the tuning range
 # The divider's delay (the pfd sees it, the sampling detector does not) drifts by this much over -40 to
-# 105 C: 50 ps at slow, 63 ps at fast (docs/notes/logic.md); the bench sweeps the larger.
-DIV_DRIFT_S = 63e-12
+# 105 C: 50.7 / 65.5 ps at ss (ratio 32 / 31), 62.0 / 57.1 ps at ff (the divider bench at -40 and 105 C,
+# docs/notes/logic.md); the bench sweeps the largest.
+DIV_DRIFT_S = 65.5e-12
 
 from test_ctrl_cases import CASES  # noqa: F401
 
@@ -693,7 +694,7 @@ async def dead_zone_drift(dut, chk, side):
     chk(ok is not None, "the lock point did not reach the edge")
     t0 = now_ns()
     pulses0 = lp.pump_pulses
-    lp.delay_rate_s = 0.1e-12            # 63 ps in 630 ref4 cycles (10 us)
+    lp.delay_rate_s = 0.1e-12            # 65.5 ps in 655 ref4 cycles (10.5 us)
     start = lp.delay_s
     outside = 0.0
     for target in (start + side * DIV_DRIFT_S, start):

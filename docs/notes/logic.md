@@ -75,8 +75,11 @@ model bench's measured parameters (tests/cases/logic_params.txt), 2026-12-20.
   during the drift; lol set by the drift; 1 pump pulses during the drift; pump enabled while locked".
 - Cause: the sampling loop takes the VCO edge nearest the handover, so the lock point lands anywhere from 0
   to 125 ps inside the dead zone's edge; the divider's delay, which the pfd sees and the sampling detector does
-  not, drifts 50 ps (slow) to 63 ps (fast) over -40 to 105 C (figures taken as given: no run in this tree's
-  notes records the divider over temperature). A lock point near the edge leaves the dead zone for good with
+  not, drifts 51-66 ps over -40 to 105 C (the divider bench's delay_ns from the VCO input to div, `signoff sim
+  signoff/ebsampleclock.toml divider --corner slow|fast --at temp=-40|105`, 2026-12-20 23:58 UTC, schematic, bench
+  50 uA bias sources: ss 0.9798 -> 1.0305 ns at ratio 32 (+50.7 ps) and 0.9486 -> 1.0140 ns at ratio 31
+  (+65.5 ps); ff 0.5410 -> 0.6030 ns (+62.0 ps) and 0.5514 -> 0.6085 ns (+57.1 ps); the reference buffer's
+  and the pulse generator's drifts not measured). A lock point near the edge leaves the dead zone for good with
   the loop still locked; a rule that reads a lasting dz-low as a miss flags it and puts the pump (0.97 pC a
   pulse at tt, against the OTA's 12.7 uA) against the sampling loop.
 - Fix (rtl/ebsc_ctrl.sv, TRACK): the pump is off once lock is set and dz no longer counts; loss of lock is a
