@@ -25,7 +25,9 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
 - detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): a sine of the tank's measured amplitude at
-  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero), then 7 fine points placed
+  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero; each point's transient
+  DETECTOR_TSTOP, 8.5 ns), then 7 fine points (each transient 0.3 ns past the coarse points' latest read,
+  detector_stop(): 7.2 ns at tt, 7.7 ns at slow; every point's read checked to lie inside its run) placed
   around that zero (-10, -6, -3, 0, 3, 6, 10 ps: model_fit.FINE_OFFSETS, as the detector bench), read as the detector bench benches/cspd.sp reads
   its own (model_fit.lock_point): the offset, the interpolated zero between two fine points; Kpd, the
   least-squares slope over +-3 ps around it; kpd_min, the smallest slope between neighbouring fine points;
@@ -52,7 +54,8 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - leakage (model_leak.sp): vctrl held at the lock voltage with the ota, cp, vco input and lpf on it, all
   in standby;
 - noise: detector .noise at its reset bias (total: the kT/C left on the sampling capacitors) and at its
-  hold bias (white level at f_ref / 2), the refbuf's ref_ck noise at its switching point over its slope.
+  hold bias (white level at f_ref / 2), the refbuf's ref_ck noise at its switching point over its slope (from a
+  transient of REF_TRAN_STOP, 2 ns, whose crossing is checked to lie 0.1 ns or more before its end).
 Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_us and relock_us (the logic
 itself, rtl/ebsc_ctrl.sv in Icarus closed around the plant on this record: tb/run_sequence.py, worst of SEEDS
 fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
@@ -124,6 +127,18 @@ OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias
 K_B = 1.380649e-23
 OTA_NOISE_RLOAD = 100e3   # ohm: the ota deck's rload for .noise (noisy=0), which turns the output current into a voltage
 OTA_LAG_MIN_DEG = 0.01    # the OTA's phase lag at 4 MHz under which no pole can be read from its .ac
+# The detector's transients: each reads its held output at tread, 1.5 ns after the second sample's middle (at
+# 6.87 ns at tt and 7.38 ns at slow, 2026-12-20: the sample comes 1.13 to 1.64 ns after its reference edge at
+# 4.2 ns). The coarse points run to DETECTOR_TSTOP, which holds that read at every corner; the fine points stop
+# DETECTOR_TAIL after the coarse points' latest read, rounded up to DETECTOR_STOP_GRID (detector_stop()): the
+# steps up to the read are the same whatever the stop (seen at tt: every printed digit the same at 7.2 and
+# 8.5 ns), and the 1.1 to 1.6 ns after it bear on nothing.
+DETECTOR_TSTOP = 8.5e-9
+DETECTOR_TAIL = 0.3e-9
+DETECTOR_STOP_GRID = 0.1e-9
+# The reference path's transient reads ref_ck's first VDD/2 crossing (1.19 ns at tt: 0.12 ns after the
+# reference's own edge at 1.0-1.125 ns); the reference falls at 3.0 ns. 2 ns holds that read (4 ns before).
+REF_TRAN_STOP = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -384,6 +399,25 @@ def ref_timing_sigma(f, sv, slope, f_ref):
     return sigma_v / slope, sigma_v
 
 
+def detector_stop(treads, grid=DETECTOR_STOP_GRID, tail=DETECTOR_TAIL, longest=DETECTOR_TSTOP):
+    """The fine detector points' stop: the latest of the coarse points' read instants plus tail, rounded up to
+    the grid, and never past the coarse points' own stop. Fails on no read, a read that is not finite, not
+    positive or not inside the coarse run."""
+    treads = [float(t) for t in treads]
+    if not treads or not all(math.isfinite(t) and t > 0 for t in treads):
+        raise BenchError(f"detector: read instants {treads} (one finite positive time per coarse point needed)")
+    last = max(treads)
+    if last >= longest:
+        raise BenchError(f"detector: a coarse point read at {last:g} s, not inside its run of {longest:g} s")
+    return min(math.ceil((last + tail) / grid - 1e-9) * grid, longest)
+
+
+def read_inside(tread, stop, what):
+    """A transient's read instant must lie inside the run, before its stop: past it ngspice has no value."""
+    if not (math.isfinite(tread) and 0 < tread < stop):
+        raise BenchError(f"{what}: read at {tread:g} s, not inside the run 0..{stop:g} s")
+
+
 def integ_window(a, b, stop, what):
     """A `meas ... integ` window [a, b] must lie inside the run [0, stop]: outside it ngspice prints 0 and no
     error (the specification's known traps)."""
@@ -494,16 +528,17 @@ class Blocks:
 
     # ---- detector
 
-    def detector_points(self, phases, amp, pool, tag):
-        """One clean sample per source phase (degrees), each its own transient from the operating point,
-        split over two runs."""
+    def detector_points(self, phases, amp, pool, tag, stop=DETECTOR_TSTOP):
+        """One clean sample per source phase (degrees), each its own transient from the operating point to
+        stop, split over two runs; each point's read instant (tread) is returned with it and checked to lie
+        inside the run."""
         f0 = self.r.f_target
 
         def one(job):
             part, phs = job
             ctl = []
             for k, ph in enumerate(phs):
-                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 8.5n 0 2.5p",
+                ctl += [f"alterparam ph={ph:.6f}", "reset", f"tran 0.5p {stop * 1e9:.4g}n 0 2.5p",
                         "let vhalf = v(VDD)[0] / 2",
                         "meas tran ta1 when v(samp)=vhalf rise=1", "meas tran ta2 when v(samp)=vhalf fall=1",
                         "meas tran tr1 when v(rst)=vhalf rise=1 td=ta2",
@@ -513,11 +548,14 @@ class Blocks:
                         "let tread = tmid + 1.5n", "let vdo = v(out_p) - v(out_n)", "let vcm = (v(out_p) + v(out_n)) / 2",
                         "meas tran vh find vdo at=tread", "meas tran vc find vcm at=tread",
                         *_echo(f"dt_{k}", "tz - tmid"), *_echo(f"vh_{k}", "vh"), *_echo(f"vc_{k}", "vc"),
-                        *_echo(f"w_{k}", "ts2 - ts1"), *_echo(f"hold_{k}", "tr1 - ta2")]
+                        *_echo(f"w_{k}", "ts2 - ts1"), *_echo(f"hold_{k}", "tr1 - ta2"), *_echo(f"tread_{k}", "tread")]
             name = f"cspd_{tag}{part}"
             log = self.r.run(name, "cspd", ctl, {"amp": f"{amp:.5g}", "fvco": f"{f0:.6g}"})
-            res = self.r.results(log, [f"{n}_{k}" for k in range(len(phs)) for n in ("dt", "vh", "vc", "w", "hold")], name)
-            return [{n: res[f"{n}_{k}"] for n in ("dt", "vh", "vc", "w", "hold")} | {"ph": ph} for k, ph in enumerate(phs)]
+            keys = ("dt", "vh", "vc", "w", "hold", "tread")
+            res = self.r.results(log, [f"{n}_{k}" for k in range(len(phs)) for n in keys], name)
+            for k in range(len(phs)):
+                read_inside(res[f"tread_{k}"], stop, f"run {name}, point {k}")
+            return [{n: res[f"{n}_{k}"] for n in keys} | {"ph": ph} for k, ph in enumerate(phs)]
 
         half = (len(phases) + 1) // 2
         jobs = [(i, p) for i, p in enumerate((phases[:half], phases[half:])) if p]
@@ -538,7 +576,7 @@ class Blocks:
             zero = fit.sine_zero([p["dt"] for p in coarse], [p["vh"] for p in coarse], period)
             phs = [fit.phase_for_offset([p["ph"] for p in coarse], [p["dt"] for p in coarse], period, zero + d)
                    for d in fit.FINE_OFFSETS]
-            fine = self.detector_points(phs, amp, pool, "f")
+            fine = self.detector_points(phs, amp, pool, "f", detector_stop([p["tread"] for p in coarse]))
             dts = [fit.wrap(p["dt"] - zero, period) + zero for p in fine]
             offset, kpd, kpd_min = fit.lock_point(dts, [p["vh"] for p in fine])
             d = fit.hold_share_at(offset, dts, [p["hold"] for p in fine], 1 / F_REF)
@@ -700,10 +738,12 @@ class Blocks:
                "alterparam vin = $&vt", "reset", "op", "noise v(ref_ck) vref dec 20 1e3 1e11", "setplot previous",
                "let sv = onoise_spectrum", f"wrdata {self.r.folder / 'ref_noise.txt'} sv",
                "setplot dc1", "reset",
-               "tran 1p 4n 0 1p", f"meas tran tx when v(ref_ck)={vdd / 2:.4g} cross=1", "let dv = deriv(v(ref_ck))",
-               "meas tran sl find dv at=tx", *_echo("slope", "abs(sl)")]
+               f"tran 1p {REF_TRAN_STOP * 1e9:.4g}n 0 1p", f"meas tran tx when v(ref_ck)={vdd / 2:.4g} cross=1",
+               "let dv = deriv(v(ref_ck))", "meas tran sl find dv at=tx", *_echo("slope", "abs(sl)"), *_echo("tcross", "tx")]
         log = self.r.run("ref_noise", "refnoise", ctl, {"vin": vdd / 2})
-        res = self.r.results(log, ["vtrip", "slope"], "ref_noise")
+        res = self.r.results(log, ["vtrip", "slope", "tcross"], "ref_noise")
+        # deriv() at tx takes the points either side: the crossing at least 0.1 ns before the stop
+        read_inside(res["tcross"], REF_TRAN_STOP - 0.1e-9, "run ref_noise, ref_ck's crossing")
         n = fit.read_columns(self.r.folder / "ref_noise.txt", 2)
         sigma_t, sigma_v = ref_timing_sigma(n[:, 0], n[:, 1], res["slope"], F_REF)
         return sigma_t, sigma_v, res["slope"]

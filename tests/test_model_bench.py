@@ -530,6 +530,27 @@ def test_integ_window():
             bench.integ_window(a, b, 21.5e-9, "cycle 1")
 
 
+def test_detector_stop_after_the_latest_read():
+    # the latest read decides, in either order: 6.865 ns + 0.3 ns, rounded up to 0.1 ns
+    assert bench.detector_stop([6.865e-9, 6.80e-9]) == pytest.approx(7.2e-9, abs=1e-15)
+    assert bench.detector_stop([6.80e-9, 6.865e-9]) == pytest.approx(7.2e-9, abs=1e-15)
+    assert bench.detector_stop([7.378e-9]) == pytest.approx(7.7e-9, abs=1e-15)         # slow, 2026-12-20
+    assert bench.detector_stop([6.9e-9]) == pytest.approx(7.2e-9, abs=1e-15)           # on the grid: not one more
+    assert bench.detector_stop([8.4e-9]) == pytest.approx(bench.DETECTOR_TSTOP)        # never past the coarse run
+    # the fine runs' deck names the stop as the coarse runs' does (8.5n)
+    assert f"{bench.DETECTOR_TSTOP * 1e9:.4g}" == "8.5" and f"{bench.detector_stop([6.865e-9]) * 1e9:.4g}" == "7.2"
+    for bad in ([], [float("nan")], [0.0], [-1e-9], [8.5e-9], [9e-9]):
+        with pytest.raises(bench.BenchError):
+            bench.detector_stop(bad)
+
+
+def test_read_inside():
+    bench.read_inside(6.9e-9, 7.2e-9, "point 0")
+    for tread in (7.2e-9, 7.5e-9, 0.0, float("nan")):
+        with pytest.raises(bench.BenchError, match="not inside the run"):
+            bench.read_inside(tread, 7.2e-9, "point 0")
+
+
 def test_charge_delay():
     # a 96 uA pulse for 10 ns from 1 ns after the edge at 8 ns: centre 6 ns after the edge
     q = 96e-6 * 10e-9
