@@ -18,8 +18,9 @@ cell's port order as the cells declare it; an optional port of the agreed change
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
-  per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
-  (0.45 and 0.75 V) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
+  per cycle of 8.0 GHz at both ratios, ANCHOR_STEP, so that the two ratios share them; 2.2 ns: frequency from 5
+  periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
+  (0.45 and 0.75 V, 200 steps per cycle of the target) give Kvco there (other bands: Kvco x (f / f_band)^3, the same varactor) and the tank's
   amplitude; .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
@@ -136,6 +137,10 @@ OTA_LAG_MIN_DEG = 0.01    # the OTA's phase lag at 4 MHz under which no pole can
 DETECTOR_TSTOP = 8.5e-9
 DETECTOR_TAIL = 0.3e-9
 DETECTOR_STOP_GRID = 0.1e-9
+# The tank's two anchor runs (bands 0 and 31 at vctrl 0.6 V) do not depend on the ratio: their step is that of
+# 200 steps per cycle of the 8.0 GHz target at both ratios (the finer of the two), so that they are the same
+# deck at ratio 31 and 32 and the run cache simulates them once a corner.
+ANCHOR_STEP = 1.0 / (32 * F_REF * 200)
 # The reference path's transient reads ref_ck's first VDD/2 crossing (1.19 ns at tt: 0.12 ns after the
 # reference's own edge at 1.0-1.125 ns); the reference falls at 3.0 ns. 2 ns holds that read (4 ns before).
 REF_TRAN_STOP = 2e-9
@@ -469,8 +474,10 @@ class Blocks:
             raise BenchError(f"vco control input: {error}") from None
         return {c: res[f"c_{c}"] for c in (0, 1, 2, 4, 8, 16)}, r_feed, c_var, c_direct
 
-    def tank_tran(self, band, vtune, tag):
-        step = 1.0 / (self.r.f_target * 200)          # 200 steps per cycle (trap runs an LC tank slow at 50)
+    def tank_tran(self, band, vtune, tag, step=None):
+        """The band's frequency and amplitude at vtune; the step is 200 steps per cycle of the target (trap runs
+        an LC tank slow at 50) unless given (the anchors: ANCHOR_STEP)."""
+        step = step or 1.0 / (self.r.f_target * 200)
         log = self.r.run(tag, "tank", [f"tran {step:.4g} 2.2n 0 {step:.4g}", *period_lines()],
                          {"band": band, "vtune": vtune})
         res = self.r.results(log, ["f", "amp"], tag)
@@ -781,8 +788,8 @@ def measure(runner):
         preset_job = pool.submit(b.preset)
         # tank chain: .ac, two anchors, Kvco in the target band, then the detector at the tank's amplitude
         ac_job = pool.submit(b.tank_ac)
-        a0 = pool.submit(b.tank_tran, 0, 0.6, "tank_b0")
-        a31 = pool.submit(b.tank_tran, 31, 0.6, "tank_b31")
+        a0 = pool.submit(b.tank_tran, 0, 0.6, "tank_b0", ANCHOR_STEP)
+        a31 = pool.submit(b.tank_tran, 31, 0.6, "tank_b31", ANCHOR_STEP)
         c_code, r_feed, c_var, c_direct = ac_job.result()
         f0, _ = a0.result()
         f31, _ = a31.result()

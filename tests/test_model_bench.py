@@ -551,6 +551,12 @@ def test_read_inside():
             bench.read_inside(tread, 7.2e-9, "point 0")
 
 
+def test_anchor_step_is_that_of_ratio_32_at_both_ratios():
+    # 200 steps per cycle of 8.0 GHz, as the ratio-32 runs' own step, written alike in both decks
+    assert bench.ANCHOR_STEP == pytest.approx(1 / (8e9 * 200), rel=1e-12)
+    assert f"{bench.ANCHOR_STEP:.4g}" == f"{1.0 / (32 * bench.F_REF * 200):.4g}" == "6.25e-13"
+
+
 def test_charge_delay():
     # a 96 uA pulse for 10 ns from 1 ns after the edge at 8 ns: centre 6 ns after the edge
     q = 96e-6 * 10e-9
