@@ -63,14 +63,24 @@ fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
-Run time: on the merged cells 7.1 processor-minutes at tt, ratio 32 (428.8 s user and system, against 618.6 s
-with every extracted finger, side by side at a machine load of 6 to 9, 2026-12-20 16:50 UTC; the detector's
-transients gain, docs/notes/extracted.md). Before the merge: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
-once beside other runs on 8 cores, two ngspice runs at a time each; processor time not read), of which the detector's 10 transients of 8.5 ns (3 coarse and 7 fine points)
-take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 960 s user, 2026-12-20, a
-loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
-specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
-2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
+Run time (on the merged cells, 2026-12-20 22:48-23:52 UTC: `signoff sim signoff/ebsampleclock.toml model --corner
+tt -j 1` under /usr/bin/time, each ngspice run's processor time read from /proc while it ran, beside other
+benches at a machine load of 5 to 11 on 8 cores, which moves one run's time by up to 20 %; docs/notes/ci_time.md):
+one point's 23 ngspice runs take 530 s at tt, ratio 32, of which the detector's 10 transients 283 s, the ISF's
+two 89 s, the tank's four 89 s, tank_ac 11 s; 8 runs (helper 4, lpf, preset, ref_noise, cspd_noise: 51 s) and
+since 2026-12-20 the two anchors (44 s) are the same decks at both ratios, so that under the run cache a corner's
+two points simulate them once. A corner's two points with the cache: 1009 s of ngspice before the cuts below,
+about 895 s with them (about 15 processor-minutes, 45 over the six points; the bench's Python, the sequence
+in Icarus and signoff's extraction add about 40 s a point): the fine detector points stop 0.3 ns past the read (7.2 ns at tt,
+7.7 ns at slow, in place of 8.5: 14 to 16 % less a run, the same runs side by side), the reference path's
+transient 2 ns (4 ns before: 12.5 s in place of 17.8 s), the anchors shared. Every printed figure stayed the
+same at tt ratio 32 and slow ratio 32; at tt ratio 31 the anchors' step (0.625 ps in place of 0.645 ps) moved
+the band table by at most 18 ppm and cold_start_us by one ref4 cycle (26.206 -> 26.190 us). With the run cache
+warm, the loop filter's C1 fault (tests/faults/lpf_c1_one_unit.patch) simulates again only the runs that reach
+the lpf cell: lpf, the four helper runs (one set a corner) and leak at each ratio, 27 s at tt.
+Steps: the tank's transients at 200 steps per VCO cycle (the specification's known traps: trap at 50 runs an
+LC tank 1300 ppm slow), the detector's at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges
+agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and closed-loop run (the loop
 bench's own runs, 250 ns at 50 steps per cycle, of which the first AGREE_TSTOP, 150 ns, is compared). With
 $EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes

@@ -71,3 +71,58 @@
   the fault's copy of the project lies under /var/tmp, and signoff's .spiceinit puts that root on ngspice's
   sourcepath, which entered the cache key. Fixed since (the root is a placeholder in the key; tests/test_ngrun.py);
   not yet run in a CI.
+
+## The model bench's cost, and the loop filter's fault under a warm run cache (2026-12-20 22:48-23:52 UTC)
+- Run: `signoff sim signoff/ebsampleclock.toml model --corner tt -j 1` (both ratios, one after the other) under
+  `/usr/bin/time`, with EBSC_RUN_CACHE set to a fresh folder, on the tree of commit 54c2ba0 and again with the cuts
+  below (schematic, pulsegen and cspd extracted); each ngspice run's processor time (user and system) read from
+  /proc while it ran (the logs hold no timing lines of ngspice's own). Beside other benches at a load of 5 to 11 on
+  8 cores: the same deck took 10.8 s and 12.9 s (tank_ac), 19.4 s and 22.7 s (tank_kvco_hi) in two runs, so a run's
+  time holds to about 20 %; the cuts below are each measured as two runs of the deck side by side.
+- Seen, one point (tt, ratio 32; the 8 decks that ratio 32 took from the cache replayed alone from ratio 31's):
+
+  | runs | processor s | the same deck at both ratios |
+  |---|---|---|
+  | detector: cspd_c0, c1 (3 coarse points), cspd_f0, f1 (7 fine) | 47.8, 32.3, 105.9, 97.4 | no (fvco, amplitude) |
+  | tank: tank_b0, tank_b31 (anchors) | 20.8, 23.7 | no: only their step, 200 steps per cycle of the target |
+  | tank: tank_kvco_lo, tank_kvco_hi (the target's band) | 24.9, 19.4 | no (band, step) |
+  | tank: tank_isf_kick, tank_isf_ref | 41.5, 47.2 | no (band, lock voltage) |
+  | tank_ac, tank_noise, leak, ota, ota_off | 10.8, 2.7, 1.0, 2.3, 1.0 | no (target, lock voltage, held common mode) |
+  | helper_c0, c1, f0, f1, lpf, preset, ref_noise, cspd_noise | 7.7, 8.1, 5.1, 5.1, 0.4, 1.3, 19.3, 4.0 | yes: taken from the cache at the second ratio |
+
+  530 s a point, 1009 s of ngspice for a corner's two points under the cache (1088 s processor time for the
+  whole command, with the bench's Python, the sequence in Icarus and signoff's extraction). The ratio entered
+  one pair of keys needlessly: the two anchors (bands 0 and 31 at 0.6 V) do not depend on it, but their step did.
+- Cuts (benches/model.py; tests/test_model_bench.py):
+  - the detector's fine points stop 0.3 ns past the coarse points' latest read, rounded up to 0.1 ns
+    (detector_stop(): 7.2 ns at tt, 7.7 ns at slow, where the read falls at 6.865 and 7.378 ns; 8.5 ns before);
+    the coarse points keep 8.5 ns, and every point's read is checked to lie inside its run. Side by side at tt:
+    cspd_f0 111.5 -> 93.3 s, cspd_f1 92.5 -> 79.3 s, one coarse point 37.4 -> 29.1 s, every printed digit the same;
+  - the reference path's transient 2 ns (4 ns before; ref_ck crosses at 1.186 ns at tt and 1.228 ns at slow, and
+    is checked to cross 0.1 ns or more before the end): 17.8 -> 12.5 s, the same slope and spectrum;
+  - the anchors at 0.625 ps (200 steps per cycle of 8.0 GHz) at both ratios: ratio 31 takes ratio 32's (44.5 s
+    a corner).
+  Together about 113 s less a corner at tt (1009 -> about 895 s of ngspice; about 45 processor-minutes over
+  the six points against about 50). The whole command at tt took 1041 s after against 1088 s before, at a
+  higher load (20.4 against 18.3 minutes' wall time); the same command at slow, ratio 32 (one point, all 23
+  runs, fresh cache) 570 s after against 596 s before.
+- Figures: every one of the 79 printed figures the same to its last digit at tt ratio 32 and at slow ratio 32
+  (build/sim-base, sim-after, sim-slow-base, sim-slow-after). At tt ratio 31 the anchors' finer step moved 11:
+  tank_l_nh 0.710166 -> 0.710179 nH (+18 ppm), tank_c_pf 0.59385 -> 0.593839, f_band0_ghz 8.4691 -> 8.46912,
+  f_band31_ghz 7.23997 -> 7.23995, band_table_anchor_error_mhz -6.184 -> -6.149, isf_gamma_rms 0.71975 ->
+  0.719738, isf_gamma_max 1.18691 -> 1.18689, relock_droop_mv -0.49025 -> -0.490178, relock_droop_max_mv
+  -0.493158 -> -0.493139, cold_start_us 26.2057 -> 26.1897 (one ref4 cycle, 16 ns) and cold_start_min_us
+  23.2707 -> 23.4947 (the best of the 8 seeds: 14 ref4 cycles from a record 18 ppm apart; a seed's cold
+  start moves by whole helper cycles, a guess not looked into). Jitter, bandwidth, phase margin, relock and every
+  detector, OTA, filter and helper figure the same.
+- The loop filter's C1 fault under a warm cache: the same command on a copy of the tree under /var/tmp (the patch
+  applied, build/ made there by `make setup netlists`, build/gds copied), with EBSC_RUN_CACHE the folder of the
+  run above. 7 ngspice runs simulated again, the ones that reach the lpf cell: lpf and the four helper runs once
+  (at the ratio that ran first; the other took them from the cache) and leak at each ratio; 26.6 s of ngspice before
+  the cuts and 27.5 s after, 100 s and 99 s of processor time for the whole command (two points). Every other run
+  came from the cache, so the key held across the copy's root; phase_margin 40.4 and 41.5 deg (under 50: the fault
+  is caught). At three corners that is about 5 processor-minutes for the fault stage (an estimate from tt), where
+  the CI of commit 3d3a11c reran its six points whole (17.2 minutes).
+- Not done: a whole `signoff run` of the fault stage (the copy that signoff makes may differ from the one above in
+  ways not seen here); the detector's coarse points (3 transients of 8.5 ns, their stop not known before the
+  first read), the ISF's two runs and the tank's transients, which read up to their ends.
