@@ -18,19 +18,23 @@ cell's port order as the cells declare it; an optional port of the agreed change
 cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - tank (model_tank.sp, the vco and coil loaded as in the loop): .ac at the target frequency of codes 0, 1,
   2, 4, 8, 16 gives each bank bit's capacitance; two transients (codes 0 and 31 at vctrl 0.6 V, 200 steps
-  per cycle, 2.2 ns: frequency from 5 periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
-  (0.45 and 0.75 V) give its chord (kvco_chord_mhz_per_v), which places the band table at 0.6 V and a first
-  lock voltage; two more at that voltage +- LOCAL_DV give Kvco where the loop works, the local slope
-  (kvco_mhz_per_v; other bands: Kvco x (f / f_band)^3, the same varactor), the lock voltage again from it
-  (vlock_v) and the tank's amplitude there. At 200 steps per cycle this is the circuit's lock voltage; the
-  closed-loop bench's tank, at 50 steps a cycle, runs about 1300 ppm slow and locks 38-50 mV higher, on
-  another slope of the rippled curve, so bench agreement takes Kvco at the transistor loop's own preset
-  (the closed-loop bench's tank runs' local slope there, benches/loop.py) in place of this one (agreement()); .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
+  per cycle of 8.0 GHz at both ratios, ANCHOR_STEP, so that the two ratios share them; 2.2 ns: frequency from 5
+  periods after 1 ns) anchor L and C0, which give all 32 band frequencies; two more in the band nearest the target
+  (0.45 and 0.75 V, 200 steps per cycle of the target) give its chord (kvco_chord_mhz_per_v), which places the
+  band table at 0.6 V and a first lock voltage; two more at that voltage +- LOCAL_DV give Kvco where the loop
+  works, the local slope (kvco_mhz_per_v; other bands: Kvco x (f / f_band)^3, the same varactor), the lock
+  voltage again from it (vlock_v) and the tank's amplitude there. At 200 steps per cycle this is the circuit's
+  lock voltage; the closed-loop bench's tank, at 50 steps a cycle, runs about 1300 ppm slow and locks 38-50 mV
+  higher, on another slope of the rippled curve, so bench agreement takes Kvco at the transistor loop's own
+  preset (the closed-loop bench's tank runs' local slope there, benches/loop.py) in place of this one
+  (agreement()); .ac of vctrl (1 MHz..1 GHz, the band that bears on the loop) fits the control input's series R-C (its capacitance goes into
   C2, its pole is the varactor feed pole); .noise of the tank at the target (input-referred noise current
   across lp-ln, at the DC operating point) and the impulse sensitivity function from 20 small charge kicks
   in one transient (against the same run without them, 100 steps per cycle) for the oscillator's noise;
 - detector (model_cspd.sp, refbuf, pulsegen, cspd, ota load): a sine of the tank's measured amplitude at
-  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero), then 7 fine points placed
+  the target, at 3 phases 120 degrees apart (a sine fit places the rising zero; each point's transient
+  DETECTOR_TSTOP, 8.5 ns), then 7 fine points (each transient 0.3 ns past the coarse points' latest read,
+  detector_stop(): 7.2 ns at tt, 7.7 ns at slow; every point's read checked to lie inside its run) placed
   around that zero (-10, -6, -3, 0, 3, 6, 10 ps: model_fit.FINE_OFFSETS, as the detector bench), read as the detector bench benches/cspd.sp reads
   its own (model_fit.lock_point): the offset, the interpolated zero between two fine points; Kpd, the
   least-squares slope over +-3 ps around it; kpd_min, the smallest slope between neighbouring fine points;
@@ -57,21 +61,32 @@ cp pre, pulsegen ib and bias ib_pg, is dropped where the cell has none):
 - leakage (model_leak.sp): vctrl held at the lock voltage with the ota, cp, vco input and lpf on it, all
   in standby;
 - noise: detector .noise at its reset bias (total: the kT/C left on the sampling capacitors) and at its
-  hold bias (white level at f_ref / 2), the refbuf's ref_ck noise at its switching point over its slope.
+  hold bias (white level at f_ref / 2), the refbuf's ref_ck noise at its switching point over its slope (from a
+  transient of REF_TRAN_STOP, 2 ns, whose crossing is checked to lie 0.1 ns or more before its end).
 Model (model/): bandwidth_mhz, phase_margin_deg (sampled open loop), cold_start_us and relock_us (the logic
 itself, rtl/ebsc_ctrl.sv in Icarus closed around the plant on this record: tb/run_sequence.py, worst of SEEDS
 fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
 printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
-Run time: on the merged cells 7.1 processor-minutes at tt, ratio 32 (428.8 s user and system, against 618.6 s
-with every extracted finger, side by side at a machine load of 6 to 9, 2026-12-20 16:50 UTC; the detector's
-transients gain, docs/notes/extracted.md). Before the merge: 8 minutes of run time at each of the six points (2026-12-20 11:50-12:16 UTC, up to four points at
-once beside other runs on 8 cores, two ngspice runs at a time each; processor time not read), of which the detector's 10 transients of 8.5 ns (3 coarse and 7 fine points)
-take most (with 11 fine points: 16 minutes of processor time at tt, ratio 32, 960 s user, 2026-12-20, a
-loaded machine; before the fine points, 5 transients and about 5 minutes in all on an idle machine); the tank's transients at 200 steps per VCO cycle (the
-specification's known traps: trap at 50 runs an LC tank 1300 ppm slow), the detector's at 0.5 ps (at most
-2.5 ps), the helper's at most 100 ps (its charges agree within 2 % with 20 ps).
+Run time (on the merged cells, 2026-12-20 22:48-23:52 UTC: `signoff sim signoff/ebsampleclock.toml model --corner
+tt -j 1` under /usr/bin/time, each ngspice run's processor time read from /proc while it ran, beside other
+benches at a machine load of 5 to 11 on 8 cores, which moves one run's time by up to 20 %; docs/notes/ci_time.md):
+one point's 23 ngspice runs take 530 s at tt, ratio 32, of which the detector's 10 transients 283 s, the ISF's
+two 89 s, the tank's four 89 s, tank_ac 11 s; 8 runs (helper 4, lpf, preset, ref_noise, cspd_noise: 51 s) and
+since 2026-12-20 the two anchors (44 s) are the same decks at both ratios, so that under the run cache a corner's
+two points simulate them once. A corner's two points with the cache: 1009 s of ngspice before the cuts below,
+about 895 s with them (about 15 processor-minutes, 45 over the six points; the bench's Python, the sequence
+in Icarus and signoff's extraction add about 40 s a point): the fine detector points stop 0.3 ns past the read (7.2 ns at tt,
+7.7 ns at slow, in place of 8.5: 14 to 16 % less a run, the same runs side by side), the reference path's
+transient 2 ns (4 ns before: 12.5 s in place of 17.8 s), the anchors shared. Every printed figure stayed the
+same at tt ratio 32 and slow ratio 32; at tt ratio 31 the anchors' step (0.625 ps in place of 0.645 ps) moved
+the band table by at most 18 ppm and cold_start_us by one ref4 cycle (26.206 -> 26.190 us). With the run cache
+warm, the loop filter's C1 fault (tests/faults/lpf_c1_one_unit.patch) simulates again only the runs that reach
+the lpf cell: lpf, the four helper runs (one set a corner) and leak at each ratio, 27 s at tt.
+Steps: the tank's transients at 200 steps per VCO cycle (the specification's known traps: trap at 50 runs an
+LC tank 1300 ppm slow), the detector's at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges
+agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and closed-loop run (the loop
 bench's own runs, 250 ns at 50 steps per cycle, of which the first AGREE_TSTOP, 150 ns, is compared). With
 $EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes
@@ -131,6 +146,22 @@ OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias
 K_B = 1.380649e-23
 OTA_NOISE_RLOAD = 100e3   # ohm: the ota deck's rload for .noise (noisy=0), which turns the output current into a voltage
 OTA_LAG_MIN_DEG = 0.01    # the OTA's phase lag at 4 MHz under which no pole can be read from its .ac
+# The detector's transients: each reads its held output at tread, 1.5 ns after the second sample's middle (at
+# 6.87 ns at tt and 7.38 ns at slow, 2026-12-20: the sample comes 1.13 to 1.64 ns after its reference edge at
+# 4.2 ns). The coarse points run to DETECTOR_TSTOP, which holds that read at every corner; the fine points stop
+# DETECTOR_TAIL after the coarse points' latest read, rounded up to DETECTOR_STOP_GRID (detector_stop()): the
+# steps up to the read are the same whatever the stop (seen at tt: every printed digit the same at 7.2 and
+# 8.5 ns), and the 1.1 to 1.6 ns after it bear on nothing.
+DETECTOR_TSTOP = 8.5e-9
+DETECTOR_TAIL = 0.3e-9
+DETECTOR_STOP_GRID = 0.1e-9
+# The tank's two anchor runs (bands 0 and 31 at vctrl 0.6 V) do not depend on the ratio: their step is that of
+# 200 steps per cycle of the 8.0 GHz target at both ratios (the finer of the two), so that they are the same
+# deck at ratio 31 and 32 and the run cache simulates them once a corner.
+ANCHOR_STEP = 1.0 / (32 * F_REF * 200)
+# The reference path's transient reads ref_ck's first VDD/2 crossing (1.19 ns at tt: 0.12 ns after the
+# reference's own edge at 1.0-1.125 ns); the reference falls at 3.0 ns. 2 ns holds that read (4 ns before).
+REF_TRAN_STOP = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -391,6 +422,25 @@ def ref_timing_sigma(f, sv, slope, f_ref):
     return sigma_v / slope, sigma_v
 
 
+def detector_stop(treads, grid=DETECTOR_STOP_GRID, tail=DETECTOR_TAIL, longest=DETECTOR_TSTOP):
+    """The fine detector points' stop: the latest of the coarse points' read instants plus tail, rounded up to
+    the grid, and never past the coarse points' own stop. Fails on no read, a read that is not finite, not
+    positive or not inside the coarse run."""
+    treads = [float(t) for t in treads]
+    if not treads or not all(math.isfinite(t) and t > 0 for t in treads):
+        raise BenchError(f"detector: read instants {treads} (one finite positive time per coarse point needed)")
+    last = max(treads)
+    if last >= longest:
+        raise BenchError(f"detector: a coarse point read at {last:g} s, not inside its run of {longest:g} s")
+    return min(math.ceil((last + tail) / grid - 1e-9) * grid, longest)
+
+
+def read_inside(tread, stop, what):
+    """A transient's read instant must lie inside the run, before its stop: past it ngspice has no value."""
+    if not (math.isfinite(tread) and 0 < tread < stop):
+        raise BenchError(f"{what}: read at {tread:g} s, not inside the run 0..{stop:g} s")
+
+
 def integ_window(a, b, stop, what):
     """A `meas ... integ` window [a, b] must lie inside the run [0, stop]: outside it ngspice prints 0 and no
     error (the specification's known traps)."""
@@ -442,8 +492,10 @@ class Blocks:
             raise BenchError(f"vco control input: {error}") from None
         return {c: res[f"c_{c}"] for c in (0, 1, 2, 4, 8, 16)}, r_feed, c_var, c_direct
 
-    def tank_tran(self, band, vtune, tag):
-        step = 1.0 / (self.r.f_target * 200)          # 200 steps per cycle (trap runs an LC tank slow at 50)
+    def tank_tran(self, band, vtune, tag, step=None):
+        """The band's frequency and amplitude at vtune; the step is 200 steps per cycle of the target (trap runs
+        an LC tank slow at 50) unless given (the anchors: ANCHOR_STEP)."""
+        step = step or 1.0 / (self.r.f_target * 200)
         log = self.r.run(tag, "tank", [f"tran {step:.4g} 2.2n 0 {step:.4g}", *period_lines()],
                          {"band": band, "vtune": vtune})
         res = self.r.results(log, ["f", "amp"], tag)
@@ -501,16 +553,17 @@ class Blocks:
 
     # ---- detector
 
-    def detector_points(self, phases, amp, pool, tag):
-        """One clean sample per source phase (degrees), each its own transient from the operating point,
-        split over two runs."""
+    def detector_points(self, phases, amp, pool, tag, stop=DETECTOR_TSTOP):
+        """One clean sample per source phase (degrees), each its own transient from the operating point to
+        stop, split over two runs; each point's read instant (tread) is returned with it and checked to lie
+        inside the run."""
         f0 = self.r.f_target
 
         def one(job):
             part, phs = job
             ctl = []
             for k, ph in enumerate(phs):
-                ctl += [f"alterparam ph={ph:.6f}", "reset", "tran 0.5p 8.5n 0 2.5p",
+                ctl += [f"alterparam ph={ph:.6f}", "reset", f"tran 0.5p {stop * 1e9:.4g}n 0 2.5p",
                         "let vhalf = v(VDD)[0] / 2",
                         "meas tran ta1 when v(samp)=vhalf rise=1", "meas tran ta2 when v(samp)=vhalf fall=1",
                         "meas tran tr1 when v(rst)=vhalf rise=1 td=ta2",
@@ -520,11 +573,14 @@ class Blocks:
                         "let tread = tmid + 1.5n", "let vdo = v(out_p) - v(out_n)", "let vcm = (v(out_p) + v(out_n)) / 2",
                         "meas tran vh find vdo at=tread", "meas tran vc find vcm at=tread",
                         *_echo(f"dt_{k}", "tz - tmid"), *_echo(f"vh_{k}", "vh"), *_echo(f"vc_{k}", "vc"),
-                        *_echo(f"w_{k}", "ts2 - ts1"), *_echo(f"hold_{k}", "tr1 - ta2")]
+                        *_echo(f"w_{k}", "ts2 - ts1"), *_echo(f"hold_{k}", "tr1 - ta2"), *_echo(f"tread_{k}", "tread")]
             name = f"cspd_{tag}{part}"
             log = self.r.run(name, "cspd", ctl, {"amp": f"{amp:.5g}", "fvco": f"{f0:.6g}"})
-            res = self.r.results(log, [f"{n}_{k}" for k in range(len(phs)) for n in ("dt", "vh", "vc", "w", "hold")], name)
-            return [{n: res[f"{n}_{k}"] for n in ("dt", "vh", "vc", "w", "hold")} | {"ph": ph} for k, ph in enumerate(phs)]
+            keys = ("dt", "vh", "vc", "w", "hold", "tread")
+            res = self.r.results(log, [f"{n}_{k}" for k in range(len(phs)) for n in keys], name)
+            for k in range(len(phs)):
+                read_inside(res[f"tread_{k}"], stop, f"run {name}, point {k}")
+            return [{n: res[f"{n}_{k}"] for n in keys} | {"ph": ph} for k, ph in enumerate(phs)]
 
         half = (len(phases) + 1) // 2
         jobs = [(i, p) for i, p in enumerate((phases[:half], phases[half:])) if p]
@@ -545,7 +601,7 @@ class Blocks:
             zero = fit.sine_zero([p["dt"] for p in coarse], [p["vh"] for p in coarse], period)
             phs = [fit.phase_for_offset([p["ph"] for p in coarse], [p["dt"] for p in coarse], period, zero + d)
                    for d in fit.FINE_OFFSETS]
-            fine = self.detector_points(phs, amp, pool, "f")
+            fine = self.detector_points(phs, amp, pool, "f", detector_stop([p["tread"] for p in coarse]))
             dts = [fit.wrap(p["dt"] - zero, period) + zero for p in fine]
             offset, kpd, kpd_min = fit.lock_point(dts, [p["vh"] for p in fine])
             d = fit.hold_share_at(offset, dts, [p["hold"] for p in fine], 1 / F_REF)
@@ -707,10 +763,12 @@ class Blocks:
                "alterparam vin = $&vt", "reset", "op", "noise v(ref_ck) vref dec 20 1e3 1e11", "setplot previous",
                "let sv = onoise_spectrum", f"wrdata {self.r.folder / 'ref_noise.txt'} sv",
                "setplot dc1", "reset",
-               "tran 1p 4n 0 1p", f"meas tran tx when v(ref_ck)={vdd / 2:.4g} cross=1", "let dv = deriv(v(ref_ck))",
-               "meas tran sl find dv at=tx", *_echo("slope", "abs(sl)")]
+               f"tran 1p {REF_TRAN_STOP * 1e9:.4g}n 0 1p", f"meas tran tx when v(ref_ck)={vdd / 2:.4g} cross=1",
+               "let dv = deriv(v(ref_ck))", "meas tran sl find dv at=tx", *_echo("slope", "abs(sl)"), *_echo("tcross", "tx")]
         log = self.r.run("ref_noise", "refnoise", ctl, {"vin": vdd / 2})
-        res = self.r.results(log, ["vtrip", "slope"], "ref_noise")
+        res = self.r.results(log, ["vtrip", "slope", "tcross"], "ref_noise")
+        # deriv() at tx takes the points either side: the crossing at least 0.1 ns before the stop
+        read_inside(res["tcross"], REF_TRAN_STOP - 0.1e-9, "run ref_noise, ref_ck's crossing")
         n = fit.read_columns(self.r.folder / "ref_noise.txt", 2)
         sigma_t, sigma_v = ref_timing_sigma(n[:, 0], n[:, 1], res["slope"], F_REF)
         return sigma_t, sigma_v, res["slope"]
@@ -748,8 +806,8 @@ def measure(runner):
         preset_job = pool.submit(b.preset)
         # tank chain: .ac, two anchors, Kvco in the target band, then the detector at the tank's amplitude
         ac_job = pool.submit(b.tank_ac)
-        a0 = pool.submit(b.tank_tran, 0, 0.6, "tank_b0")
-        a31 = pool.submit(b.tank_tran, 31, 0.6, "tank_b31")
+        a0 = pool.submit(b.tank_tran, 0, 0.6, "tank_b0", ANCHOR_STEP)
+        a31 = pool.submit(b.tank_tran, 31, 0.6, "tank_b31", ANCHOR_STEP)
         c_code, r_feed, c_var, c_direct = ac_job.result()
         f0, _ = a0.result()
         f31, _ = a31.result()
