@@ -84,8 +84,9 @@ model bench's measured parameters (tests/cases/logic_params.txt), 2026-12-20.
   pulse at tt, against the OTA's 12.7 uA) against the sampling loop.
 - Fix (rtl/ebsc_ctrl.sv, TRACK): the pump is off once lock is set and dz no longer counts; loss of lock is a
   frequency slip, clk counted against a ref4 Gray counter without gaps, 3 div cycles or more from their
-  difference when lock was set. Both drift cases pass at every corner, dz low for 1155-1166 ref4 cycles, up to
-  58 ps outside the edge, no pump pulse; ref_step_out_of_range (the reference 2 % above the top of the range
+  difference when lock was set. Both drift cases pass at every corner, dz low for 1207-1214 ref4 cycles, up to
+  60.7 ps outside the edge, no pump pulse (the 65.5 ps sweep; `python3 tb/run_logic.py` on the parameters of
+  the model bench with Kvco at the lock voltage, 2026-12-21 00:08 UTC); ref_step_out_of_range (the reference 2 % above the top of the range
   while locked) sets lol in 1.06 / 0.56 / 0.40 us at slow / tt / fast (bound 3 us).
 - Left (listed miss lol_phase_hit at each corner): the 1 ns hit of lol_phase_hit moves the VCO by 8 whole
   cycles, which the sampling loop does not see, and div by 1 ns, which only dz shows; the slip monitor sees no
