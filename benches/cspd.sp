@@ -11,13 +11,26 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   peak), each side through 175 ohm (350 ohm differential, the tank's source impedance, estimate); the
 *   cspd couples it to its bases through its own capacitors (AC coupled). Its phase ph (degrees) is swept
 *   in two stages, each point a new transient from the operating point (alterparam, reset), so every
-*   point is one clean sample of one phase: 8 coarse points 45 degrees (15.6 ps) apart over the whole
-*   period find the zero crossing of positive slope (linear interpolation between the two that bracket
-*   it, the last point and the first neighbours too); 7 fine points are then placed at that coarse zero
-*   plus -10, -6, -3, 0, 3, 6 and 10 ps (the lock point's neighbourhood: 3 ps apart over the +-3 ps of the
-*   gain's window, to +-10 ps for kpd_min; 12 coarse and 11 fine points, 1.5 ps apart, read the same
-*   gain within 1.1 % and the same offset within 0.01 ps at tt, slow and fast in the runs of 2026-12-20,
-*   docs/notes/cspd.md, at 1.5x the cost).
+*   point is one clean sample of one phase: 3 coarse points 120 degrees (41.7 ps) apart over the whole
+*   period, to which a sine a + b cos + c sin of the edge time is fitted (as the model bench's detector
+*   deck does, benches/model_fit.py sine_zero), put the zero crossing of positive slope (the coarse zero);
+*   7 fine points are then placed at that coarse zero plus -10, -6, -3, 0, 3, 6 and 10 ps (the lock
+*   point's neighbourhood: 3 ps apart over the +-3 ps of the gain's window, to +-10 ps for kpd_min), and
+*   the lock point is read from the fine points alone. The coarse zero only places the fine points: on
+*   the sign-off run's 15-point curves of 2026-12-20 (tt, slow, fast and eight samples at tt) a 3-point sine
+*   misses the lock point by -3.3 to +4.0 ps over all placements of the coarse points (4 points: -3.1
+*   to +3.9), and a cubic spline through those curves reads the gain within 0.65 % and the offset within
+*   0.04 ps wherever the fine points fall by up to 3 ps (docs/notes/cspd.md, last section). The former
+*   8 coarse points 45 degrees apart (linear interpolation) cost 5 transients more; 12 coarse and 11
+*   fine points, 1.5 ps apart, read the same gain within 1.1 % and the same offset within 0.01 ps at tt,
+*   slow and fast in the runs of 2026-12-20 (docs/notes/cspd.md), at 1.5x the cost of 8 and 7.
+* Run lengths: only as long as the readings need. The first coarse point runs 2.8 ns (the read time is
+*   about 1.8 ns at fast, 2.2 ns at tt, 2.7 ns at slow); its sample sets the end of every other point, its read
+*   time + 25 ps (the sample instant moves by under 1 ps with the phase; a point read after its run's end
+*   voids the reading), and of the last fine point, which runs on to that sample + 4.5 ns + 25 ps (the
+*   current window and the next sample) and gives the timing, hold-share, residual and current figures
+*   after the sweep, in place of a run of its own. The worst HBT voltages of every point are read over
+*   the same window, from the start to the first point's read time + 25 ps.
 * Loads: the OTA's input capacitance as a cap_cmim estimate on each output (150 fF: the present ota
 *   cell measured 146-157 fF at 100 MHz over tt/slow/fast in a hand run, in-phase input; the OTA is
 *   being repaired, so this stays an estimate and is not the OTA's final load), plus the estimated
@@ -42,8 +55,8 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   vcm_hold_v (output common mode at the read time, mean over the points), vdmax_mv (largest |vh|),
 *   vce_max_v / vcb_max_v / vbc_fwd_max_v (worst HBT collector-emitter, collector-base and forward
 *   base-collector voltage over every point), with the device of each named on the line "worst devices";
-*   from one more transient at the fine point 10 ps past the coarse zero (a held sample of about 10 ps x
-*   kpd, which reset_residual divides by), run over two periods: hold_share
+*   from the run of the last fine point, 10 ps past the coarse zero (a held sample of about 10 ps x
+*   kpd, which reset_residual divides by), run on past the next sample (see Run lengths): hold_share
 *   (D = (fall of the cspd's internal reset gate rstn through VDD/2 at the next reference edge - samp
 *   falling VDD/2 crossing) / 4 ns), ref_to_samp_ps, rst_gap_ps (end of reset at the switches, rstn
 *   rising through VDD/2, to samp rising), reset_residual (|vh| just before the next sample over |vh| at
@@ -57,10 +70,13 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   cells/cspd.sch), i_eff_ratio (i_eff / i_tail), qcm_fc (charge drawn from each output by one sample
 *   at that phase: (output common mode 20 ps before samp - output common mode at the read time) * c_eff);
 *   cin_ff / rin_kohm (input capacitance and parallel resistance of vco_p at 8 GHz, from .ac, hold state).
-* Run time: 16 transients of 2.8 ns and one of 6.6 ns, 2 ps maximum step (62 steps per VCO period):
-*   6.6 min of run time at tt on a machine loaded to 11 runs on 8 cores (2026-12-20; its processor time
-*   was not read; with 12 coarse and 11 fine points it took 7.3 min of processor time at tt, 435 s user,
-*   2026-12-20, a loaded machine; the former 16-point sweep with its chord about 4.5 min).
+* Run time: 10 transients at 2 ps maximum step (62 steps per VCO period): the first of 2.8 ns, eight to
+*   the read time + 25 ps (2.19 ns at tt, 2.70 at slow), the last to the sample + 4.5 ns (5.9 ns at tt,
+*   6.4 at slow), about 26 ns in all at tt against 48.6 ns before (8 + 7 points of 2.8 ns and a hold run of
+*   6.6 ns). `signoff sim signoff/ebsampleclock.toml cspd --corner tt -j 1` (the nominal and 8 mismatch
+*   samples, 9 runs, extraction included) under /usr/bin/time, 2026-12-20, on a machine at load 7-11 on 8
+*   cores: 25.2 processor-minutes (1504 s user), against 44.6 (2663 s user) for the former sweep in the
+*   same conditions just before (build/sim-cspd-tt-before, build/sim-cspd-tt-after): 2.8 minutes a run.
 
 * The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
 * cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
@@ -108,7 +124,7 @@ itn 0 out_n dc 0 ac 0
 * NC coarse points over the whole VCO period (360 / NC degrees apart), then NF fine points placed at
 * the coarse zero plus FOFS; each point is a new transient from the operating point.
 let tvco = 125p
-let nc = 8
+let nc = 3
 let nf = 7
 let npts = nc + nf
 compose fofs values (-10e-12) (-6e-12) (-3e-12) 0 3e-12 6e-12 10e-12
@@ -130,41 +146,83 @@ while k < nc
   let phs[k] = 360 - 360 / nc * k
   let k = k + 1
 end
+* run lengths (see the header): the first point runs 2.8 ns, past the read time at every corner; its
+* sampling instant sets the others' end tend (its read time + 25 ps: the sample instant moves by under
+* 1 ps with the phase) and the last fine point's, thold (that instant + 4.5 ns + 25 ps: the current window
+* and the next sample, for the hold-share figures read from that run after the sweep); until then 2.8 ns
+* and 6.6 ns. The worst HBT voltages of every point are read over 0..tend. (benches/wire2x.py lengthens
+* tfirst for its doubled wiring, whose sample comes later.)
+let tfirst = 2.8n
+let tlen = tfirst
+let tend = tfirst
+let thold = 6.6n
+let nlate = 0
 let nz = 0
-let kz = 0
 let zc = 0
+let fa = 0
+let fr = 0
 let nrun = 0
 let k = 0
 while k < npts
   if k = nc
 * ---- coarse zero: begin
-* the rising zero crossing among the coarse points (dt rises with k except at one wrap; the sweep closes
-* on itself, so the last point and the first are neighbours too: across the wrap the upper point's dt is
-* taken one period on, and zc may then lie past T/2), by linear interpolation
-    let nz = 0
+* the coarse points' sine v = a + b cos(w dt) + c sin(w dt) (w = 2 pi / T): for nc points equally spaced
+* over the period the discrete Fourier sums below are its least-squares fit (for nc = 3, the sine through
+* all three; the points' dt lie within 0.2 ps of equal spacing), written a + r sin(w dt + p) with
+* r = sqrt(b^2 + c^2), p = atan2(b, c); its rising zero w zc = asin(-a / r) - p (the branch where
+* r cos(w dt + p) > 0), wrapped into [-T/2, T/2). No zero (nz = 0) where r <= |a| or the coarse points
+* hold one sign only.
+    let wv = 2 * pi / tvco
+    let fa = 0
+    let fb = 0
+    let fc = 0
+    let nneg = 0
     let j = 0
     while j < nc
-      let j1 = j + 1
-      if j1 = nc
-        let j1 = 0
-      end
-      let d1 = dts[j1]
-      if d1 <= dts[j]
-        let d1 = d1 + tvco
-      end
+      let fa = fa + vhs[j] / nc
+      let fb = fb + 2 * vhs[j] * cos(wv * dts[j]) / nc
+      let fc = fc + 2 * vhs[j] * sin(wv * dts[j]) / nc
       if vhs[j] < 0
-        if vhs[j1] >= 0
-          let nz = nz + 1
-          let kz = j
-          let zc = dts[j] - vhs[j] * (d1 - dts[j]) / (vhs[j1] - vhs[j])
-        end
+        let nneg = nneg + 1
       end
       let j = j + 1
     end
-* the fine points' phases: dt = C - ph / 360 T, C from the point below the zero
+    let fr = sqrt(fb * fb + fc * fc)
+    let nz = 0
+    if fr > abs(fa)
+      if nneg > 0
+        if nneg < nc
+          let nz = 1
+        end
+      end
+    end
+    if nz = 1
+* p = atan2(b, c) from atan, by quadrant
+      if fc > 0
+        let fp = atan(fb / fc)
+      else
+        if fc < 0
+          let fp = atan(fb / fc) + pi
+        else
+          let fp = pi / 2
+          if fb < 0
+            let fp = -pi / 2
+          end
+        end
+      end
+* asin(x) = atan(x / sqrt(1 - x^2)), |x| < 1
+      let fx = -fa / fr
+      let zc = (atan(fx / sqrt(1 - fx * fx)) - fp) / wv
+      let zc = zc - tvco * floor(zc / tvco + 0.5)
+    end
+    let fam = fa * 1e3
+    let frm = fr * 1e3
+    let zcp = zc * 1e12
+    echo "coarse sine: offset $&fam mV, amplitude $&frm mV, zero $&zcp ps, nz $&nz"
+* the fine points' phases: dt = C - ph / 360 T, C from the first coarse point
     let j = 0
     while j < nf
-      let phs[nc + j] = phs[kz] + (dts[kz] - zc - fofs[j]) * 360 / tvco
+      let phs[nc + j] = phs[0] + (dts[0] - zc - fofs[j]) * 360 / tvco
       let j = j + 1
     end
 * ---- coarse zero: end
@@ -172,19 +230,33 @@ while k < npts
       break
     end
   end
+  let tlen = tend
+  if k = npts - 1
+    let tlen = thold
+    if tend > thold
+      let tlen = tend
+    end
+  end
   let phv = phs[k]
 * ---- one point: begin
   alterparam ph = $&phv
   reset
-  tran 2p 2.8n
+  tran 2p $&tlen
   let vhalf = v(VDD)[0] / 2
   meas tran ts1 when v(samp)=$&vhalf rise=1
   meas tran ts2 when v(samp)=$&vhalf fall=1
   let tmid = (ts1 + ts2) / 2
+  if k = 0
+    let tend = tmid + 0.8n + 25p
+    let thold = tmid + 4.5n + 25p
+  end
   let tlo = tmid - 62.5p
   let vdf = v(vco_p) - v(vco_n)
   meas tran tz when vdf=0 rise=1 td=$&tlo
   let tread = tmid + 0.8n
+  if tread > tend
+    let nlate = nlate + 1
+  end
   let vdo = v(out_p) - v(out_n)
   let vco = (v(out_p) + v(out_n)) / 2
   meas tran vh find vdo at=$&tread
@@ -193,28 +265,31 @@ while k < npts
   let vhs[k] = vh
   let wds[k] = ts2 - ts1
   let vcms[k] = vc
-* this point's largest HBT voltages (nets of cells/cspd.sch), in the order of the device lists
+* this point's largest HBT voltages (nets of cells/cspd.sch) over 0..tend, in the order of the device
+* lists: inw is 1 inside that window, 0 after it (the last fine point runs longer)
+  let inw = time le tend
+  let outw = 10 * (1 - inw)
   let vce_pt = 0 * vector(8)
-  let vce_pt[0] = vecmax(v(out_p) - v(xd.xp))
-  let vce_pt[1] = vecmax(v(out_n) - v(xd.xn))
-  let vce_pt[2] = vecmax(v(xd.vdump) - v(xd.xp))
-  let vce_pt[3] = vecmax(v(xd.vdump) - v(xd.xn))
-  let vce_pt[4] = vecmax(v(xd.xp) - v(xd.em))
-  let vce_pt[5] = vecmax(v(xd.xn) - v(xd.em))
-  let vce_pt[6] = vecmax(v(xd.na) - v(xd.vb1))
-  let vce_pt[7] = vecmax(v(xd.vb1) - v(xd.vr))
+  let vce_pt[0] = vecmax((v(out_p) - v(xd.xp)) * inw - outw)
+  let vce_pt[1] = vecmax((v(out_n) - v(xd.xn)) * inw - outw)
+  let vce_pt[2] = vecmax((v(xd.vdump) - v(xd.xp)) * inw - outw)
+  let vce_pt[3] = vecmax((v(xd.vdump) - v(xd.xn)) * inw - outw)
+  let vce_pt[4] = vecmax((v(xd.xp) - v(xd.em)) * inw - outw)
+  let vce_pt[5] = vecmax((v(xd.xn) - v(xd.em)) * inw - outw)
+  let vce_pt[6] = vecmax((v(xd.na) - v(xd.vb1)) * inw - outw)
+  let vce_pt[7] = vecmax((v(xd.vb1) - v(xd.vr)) * inw - outw)
   let vcb_pt = 0 * vector(5)
-  let vcb_pt[0] = vecmax(v(out_p) - v(xd.so))
-  let vcb_pt[1] = vecmax(v(out_n) - v(xd.so))
-  let vcb_pt[2] = vecmax(v(xd.vdump) - v(xd.sd))
-  let vcb_pt[3] = vecmax(v(xd.xp) - v(xd.bp))
-  let vcb_pt[4] = vecmax(v(xd.xn) - v(xd.bn))
+  let vcb_pt[0] = vecmax((v(out_p) - v(xd.so)) * inw - outw)
+  let vcb_pt[1] = vecmax((v(out_n) - v(xd.so)) * inw - outw)
+  let vcb_pt[2] = vecmax((v(xd.vdump) - v(xd.sd)) * inw - outw)
+  let vcb_pt[3] = vecmax((v(xd.xp) - v(xd.bp)) * inw - outw)
+  let vcb_pt[4] = vecmax((v(xd.xn) - v(xd.bn)) * inw - outw)
   let vbf_pt = 0 * vector(5)
-  let vbf_pt[0] = vecmax(v(xd.bp) - v(xd.xp))
-  let vbf_pt[1] = vecmax(v(xd.bn) - v(xd.xn))
-  let vbf_pt[2] = vecmax(v(xd.so) - v(out_p))
-  let vbf_pt[3] = vecmax(v(xd.so) - v(out_n))
-  let vbf_pt[4] = vecmax(v(xd.sd) - v(xd.vdump))
+  let vbf_pt[0] = vecmax((v(xd.bp) - v(xd.xp)) * inw - outw)
+  let vbf_pt[1] = vecmax((v(xd.bn) - v(xd.xn)) * inw - outw)
+  let vbf_pt[2] = vecmax((v(xd.so) - v(out_p)) * inw - outw)
+  let vbf_pt[3] = vecmax((v(xd.so) - v(out_n)) * inw - outw)
+  let vbf_pt[4] = vecmax((v(xd.sd) - v(xd.vdump)) * inw - outw)
 * ---- one point: end
 * ---- worst HBT voltages: begin
 * per device, the larger of the worst so far and this point's: max(a, b) = (a + b + |a - b|) / 2
@@ -335,7 +410,9 @@ if nz = 1
       if nbad = 0
         if n = 13
           if kpd > 0
-            let gain_ok = 1
+            if nlate = 0
+              let gain_ok = 1
+            end
           end
         end
       end
@@ -350,7 +427,7 @@ else
   if nz <> 1
     echo "no single zero crossing of positive slope found: nz = $&nz"
   else
-    echo "no lock-point reading: $&nzf rising zero crossings among the fine points, $&nbad out of order, $&n of 13 instants within the fine points, slope $&kpd_mv_per_ps mV/ps"
+    echo "no lock-point reading: $&nzf rising zero crossings among the fine points, $&nbad out of order, $&n of 13 instants within the fine points, slope $&kpd_mv_per_ps mV/ps, $&nlate points read after their run's end"
   end
 end
 echo "samp_width_ps = $&samp_width_ps"
@@ -364,11 +441,19 @@ set kpdv = "$&kpd_mv_per_ps"
 set vcmv = "$&vcm_hold_v"
 set okv = "$&gain_ok"
 * timing, hold share, reset residual and currents: the fine point 10 ps past the coarse zero (a held
-* sample of about 10 ps x kpd, which the reset residual divides by), two periods
-let phz = phs[npts - 1]
-alterparam ph = $&phz
-reset
-tran 2p 6.6n
+* sample of about 10 ps x kpd, which the reset residual divides by), over thold (past the next sample
+* and the current window): the sweep's last run, the current plot, where the sweep ran every point;
+* else that phase is run here
+let trun = thold
+if tend > thold
+  let trun = tend
+end
+if nrun < npts
+  let phz = phs[npts - 1]
+  alterparam ph = $&phz
+  reset
+  tran 2p $&trun
+end
 let vhalf = v(VDD)[0] / 2
 meas tran tq1 when v(samp)=$&vhalf rise=1
 meas tran tq2 when v(samp)=$&vhalf fall=1
@@ -391,10 +476,10 @@ let tc0 = tm + 0.5n
 let tc1 = tm + 4.5n
 * a meas avg window past the run's end is cut short without an error (the specification's known traps)
 let cur_ok = 1
-if tc1 > 6.6n
+if tc1 > trun
   let cur_ok = 0
-  let tc1 = 6.6n
-  echo "the current window ends after the 6.6 ns run: no currents printed"
+  let tc1 = trun
+  echo "the current window ends after the run: no currents printed"
 end
 meas tran icc avg i(vcc) from=$&tc0 to=$&tc1
 meas tran iddc avg i(vddc) from=$&tc0 to=$&tc1

@@ -20,8 +20,13 @@ outbuf bench: glitch-free gating of the 8 GHz output while the enable toggles at
 * vce_max_v / vcb_max_v (worst collector-emitter and collector-base voltage of every HBT over the run),
 * cin_ff (input capacitance per side at 8 GHz, differential drive, disabled state, from .ac).
 * The VCE/VCB block lists every npn13G2 of cells/outbuf.sch by its nets (29 devices); it must follow the cell.
-* Run time: about 25 s per run on this machine (16 ns of trap at 0.5 ps); one corner with its 8 mismatch
-* samples, 2 runs at a time, under 2 minutes.
+* Windows: 0-0.7 ns the start from the operating point (the input's sine and the bias settle), 0.7-1.0 ns
+*   the disabled state (icc_off_ma, vdis_mv), 1.3-1.7 ns inside the first burst (icc_on_ma), 1 ns to the
+*   last output crossing (15.46-15.60 ns) the 20 edges' pulses (min_pulse_pct); the run ends 0.2 ns after it.
+* Run time: 15.8 ns of trap at 1.25 ps maximum step (12.6k steps; tstep 0.5 ps): `signoff sim
+*   signoff/ebsampleclock.toml outbuf --corner tt -j 1` (the nominal and 8 mismatch samples) under
+*   /usr/bin/time, 2026-12-20, machine at load 7-8 on 8 cores: 2.3 processor-minutes (135 s user; 130 s
+*   with the former 16 ns, within the load's scatter), about 15 s a run; one run at slow or fast 14-16 s.
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -32,7 +37,9 @@ vinn sinn 0 dc {vcc} ac 1 180 sin({vcc} -0.25 8e9 0 0 0)
 rinp sinp in_p 100
 rinn sinn in_n 100
 
-* Enable request: rises at 1 ns, an edge every 756.25 ps; the run stops 0.63 ns after the 20th edge
+* Enable request: rises at 1 ns, an edge every 756.25 ps; the run stops 0.43 ns after the 20th edge
+* (15.37 ns): its output falls silent within 0.24 ns of that edge at tt, slow and fast and in the
+* mismatch samples (last crossing 15.46-15.60 ns, sign-off run of 2026-12-20), and the run ends 0.2 ns later
 ven ens 0 pulse(0 {vdd} 1n 80p 80p 676.25p 1.5125n)
 ren ens en 1k
 
@@ -48,12 +55,12 @@ cpadn clk_n 0 150f
 
 .control
 set wr_vecnames
-tran 0.5p 16n 0 1.25p
+tran 0.5p 15.8n 0 1.25p
 let vod = v(clk_p) - v(clk_n)
 let vid = v(in_p) - v(in_n)
 wrdata outbuf_tran.txt vod vid
 * VCC current drawn by the cell: the supply's current less the 50 uA of ib
-meas tran ivcc avg i(vcc) from=1n to=16n
+meas tran ivcc avg i(vcc) from=1n to=15.8n
 let icc_ma = -1000 * ivcc - 0.05
 echo "icc_ma = $&icc_ma"
 * the same in each state: enabled (inside the first burst) and disabled (before the first enable edge)

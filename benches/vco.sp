@@ -9,7 +9,20 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 * vctrl = 0.2, 0.4, 0.6, 0.8, 1.0 V (Kvco, lock voltage; these replace its predicted ends), then that band
 * at 0.6 V again at half and a quarter of the step (numerical error), then an AC run (control input).
 * Each point is a new transient from its DC operating point (alterparam, reset): trap, 2.0 ns, maximum step
-* 2.5 ps (50 steps per 8 GHz cycle).
+* 2.5 ps (50 steps per 8 GHz cycle); the two step runs (j = 23, 24) stop half a period after their
+* frequency window (see Windows, below).
+* Windows, and which figures need them: the start-up kick at 10 ps and the growth to a steady swing take
+*   the first 1.0-1.2 ns; frequency: 4 periods from the first rising crossing after 1.2 ns (every point;
+*   it ends at 1.68-1.91 ns over the 25 points at tt, slow and fast, -40/27/105 C, sign-off run of
+*   2026-12-20); amplitude: 1.5-2.0 ns, and 1.0-1.5 ns for amp_settle_pct; core current 1.5-2.0 ns;
+*   device voltages over the whole run. The step runs need the frequency window only: the step error
+*   is the difference of the three runs' frequencies in the same window, and their amplitude and
+*   voltages repeat point 20's (the post reads those figures over j = 0..22; on the sign-off run's
+*   points no amplitude, settling or worst-voltage figure came from j = 23 or 24 at any of the nine
+*   corner and temperature points). An earlier window does not serve the step runs: on band 11 at
+*   0.6 V, tt -40 C (build/exp-vco, 2026-12-20), the same three runs read step_corr_ppm 1347.6, 1336.7
+*   and 1321.2 with the window from 0.8, 1.0 and 1.2 ns, against residual_ppm (the extrapolation's
+*   own error) 4.2-5.0: the step error moves with the swing while it still grows.
 * Start-up kick: the tank's DC point is balanced, so the bench starts it with Ikick, a current pulse of
 *   2 mA for 40 ps (10 ps edges, from 10 ps) into lp: 100 fC, about 90 mV on one side. No .ic, no uic:
 *   the coil starts at its DC current. Other benches that hold this vco (loop, loop_tank) should kick it
@@ -45,7 +58,8 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   ends of every band below.
 * Output: the deck computes no figure. It writes vco_points.txt (ngspice `print col`, 10 digits: per point
 *   its code, vctrl, step, the crossing times, amplitudes, core current and each HBT's worst VCE and VCB and
-*   each low-voltage node's largest voltage) and vco_ac.txt (`wrdata`: the control input's admittance and
+*   each low-voltage node's largest voltage; the step runs write their frequency window's swing and -1,
+*   not read, for the rest) and vco_ac.txt (`wrdata`: the control input's admittance and
 *   the varactor feed). benches/vco_post.py (the bench's post script, tests/test_vco_post.py) reads them and
 *   prints every figure; it exits non-zero, with no figure, on a missing or garbled file, a failed point,
 *   or a band_8g0 other than the one this deck simulated (the deck picks it in the loop below to choose its
@@ -56,9 +70,11 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   band_7g75 (code whose linear lock estimate is nearest mid range, 0.6 V), kvco_8g0_mhz_per_v
 *   ((f(0.8)-f(0.4))/0.4 V), kvco_8g0_min/max_mhz_per_v (smallest/largest slope of the four 0.2 V
 *   segments over 0.2-1.0 V), kvco_7g75_mhz_per_v (from that band's ends, predicted unless simulated), vlock_8g0_v
-*   (piecewise linear over the five control points), amp_min_v / amp_max_v (over all 25 transients; codes 0 and 31 hold the extremes),
+*   (piecewise linear over the five control points), amp_min_v / amp_max_v (over the 23 transients at the
+*   step h, j = 0..22; codes 0 and 31 hold the extremes),
 *   amp_8g0_v, icore_ma (vco + coil from VCC, band_8g0 at 0.6 V), worst_vce_v / worst_vcb_v (largest
-*   collector-emitter and reverse collector-base voltage of any npn13G2 of the vco cell over every transient),
+*   collector-emitter and reverse collector-base voltage of any npn13G2 of the vco cell over every transient
+*   at the step h),
 *   worst_vbc_fwd_v (largest forward base-collector voltage of the core pair Q1/Q2), min_vce_core_v
 *   (smallest VCE of Q1/Q2), worst_lv_v (largest voltage of a varactor node or a bank switch node to VSS,
 *   and of a varactor gate to its source/drain), each worst value with its device and point on a line of its
@@ -66,10 +82,12 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   0.6 V), feed_pole_mhz (-3 dB frequency of v(vp)/v(vctrl), band_8g0 at 0.6 V), step_corr_ppm,
 *   residual_ppm, superpos_err_mhz, npoint_fail (0: with any failed point the post prints no figure, so the
 *   rows fail as not measured).
-* Run time: 25 transients of 800 steps (two of them 1600 and 3200) and one AC run: about 29 transients'
-*   worth; 4.5-5.5 minutes per corner and temperature with the output buffer on the tank (signoff sim ...
-*   vco --corner tt, slow, fast, 2026-12-20, two runs side by side on a machine running 8 ngspice runs on 8
-*   cores), against 3-5 minutes with the former 16 fF stand-in in the same conditions; up to 8 minutes by load.
+* Run time: 23 transients of 800 steps, the step runs of about 1430 and 2860 (to about 1.79 ns) and one AC
+*   run: about 28.4 transients' worth; `signoff sim signoff/ebsampleclock.toml vco --corner tt -j 1` (three
+*   temperatures) under /usr/bin/time, 2026-12-20, on 8 cores shared at load 9-14: 18.05 processor-minutes
+*   (1077 s user), against 18.25 with 2.0 ns step runs at load 5-9 (the 2 % is inside the load's scatter);
+*   slow and fast at 27 C 6.0 and 6.6 minutes (load 14). Of each point's 14 s about 5 s is its operating
+*   point (dynamic gmin stepping at every point; docs/notes/vco.md, last section).
 
 .param code=0 vc=0.6
 Vcc vcc 0 {vcc}
@@ -298,9 +316,19 @@ while j lt 25
   set hsv = "$&hs"
   alterparam code=$cdv
   alterparam vc=$vvv
+* run length: 2.0 ns (the amplitude windows); the step runs (j 23, 24) read the frequency only, so they
+* stop half a period after point 20's frequency window (its 5th crossing after 1.2 ns, tb), about 1.83 ns
+  setplot const
+  let tsf = 2.0n
+  if j gt 22
+    if (pta[20] gt 0) & (ptb[20] gt pta[20])
+      let tsf = ptb[20] + 0.5*(ptb[20] - pta[20])/4
+    end
+  end
+  set tsv = "$&tsf"
   destroy all
   reset
-  tran $hsv 2.0n 0 $hsv
+  tran $hsv $tsv 0 $hsv
   let ta = -1
   let tb = -1
   let vmx = -1
@@ -311,45 +339,87 @@ while j lt 25
   let vd = v(lp) - v(ln)
   meas tran ta when vd=0 rise=1 from=1.2n
   meas tran tb when vd=0 rise=5 from=1.2n
-  meas tran vmx max vd from=1.5n to=2.0n
-  meas tran vmn min vd from=1.5n to=2.0n
-  meas tran vmx1 max vd from=1.0n to=1.5n
-  meas tran vmn1 min vd from=1.0n to=1.5n
-  meas tran icc avg i(vmcc) from=1.5n to=2.0n
-  let const.s_ta = ta
-  let const.s_tb = tb
-  let const.s_vmx = vmx
-  let const.s_vmn = vmn
-  let const.s_vmx1 = vmx1
-  let const.s_vmn1 = vmn1
-  let const.s_icc = icc
-  let const.s_vce_q1 = vecmax(v(lp) - v(xvco.ce))
-  let const.s_vce_q2 = vecmax(v(ln) - v(xvco.ce))
-  let const.s_vce_qt1 = vecmax(v(xvco.tx) - v(xvco.et1))
-  let const.s_vce_qt2 = vecmax(v(xvco.tx) - v(xvco.et2))
-  let const.s_vce_qt3 = vecmax(v(xvco.tx) - v(xvco.et3))
-  let const.s_vce_qt4 = vecmax(v(xvco.tx) - v(xvco.et4))
-  let const.s_vce_qt5 = vecmax(v(xvco.tx) - v(xvco.et5))
-  let const.s_vce_qt6 = vecmax(v(xvco.tx) - v(xvco.et6))
-  let const.s_vce_qr = vecmax(v(xvco.cr) - v(xvco.er))
-  let const.s_vce_qf = vecmax(v(xvco.cf) - v(xvco.nf))
-  let const.s_vcb_q1 = vecmax(v(lp) - v(xvco.bq1))
-  let const.s_vcb_q2 = vecmax(v(ln) - v(xvco.bq2))
-  let const.s_vcb_qt = vecmax(v(xvco.tx) - v(xvco.nb))
-  let const.s_vcb_qr = vecmax(v(xvco.cr) - v(xvco.nf))
-  let const.s_vcb_qf = vecmax(v(xvco.cf) - v(ib))
-  let const.s_fwd_q1 = vecmax(v(xvco.bq1) - v(lp))
-  let const.s_fwd_q2 = vecmax(v(xvco.bq2) - v(ln))
-  let const.s_vcm_q1 = vecmin(v(lp) - v(xvco.ce))
-  let const.s_vcm_q2 = vecmin(v(ln) - v(xvco.ce))
-  let const.s_lv_vp = vecmax(v(xvco.vp))
-  let const.s_lv_vn = vecmax(v(xvco.vn))
-  let const.s_lv_vghvp = vecmax(v(xvco.vgh) - v(xvco.vp))
-  let const.s_lv_vghvn = vecmax(v(xvco.vgh) - v(xvco.vn))
-  let const.s_lv_s0p = vecmax(v(xvco.s0p))
-  let const.s_lv_s0n = vecmax(v(xvco.s0n))
-  let const.s_lv_s4p = vecmax(v(xvco.s4p))
-  let const.s_lv_s4n = vecmax(v(xvco.s4n))
+  if j gt 22
+* the step runs: the swing over the frequency window (the post's check that the point oscillates); the
+* amplitude windows, the current and the device voltages are not read (-1): the post takes those from
+* the points at the bench's step (j 0..22), of which point 20 is this one's code and control
+    meas tran vmx max vd from=1.2n to=$&tsf
+    meas tran vmn min vd from=1.2n to=$&tsf
+    let const.s_ta = ta
+    let const.s_tb = tb
+    let const.s_vmx = vmx
+    let const.s_vmn = vmn
+    let const.s_vmx1 = -1
+    let const.s_vmn1 = -1
+    let const.s_icc = -1
+    let const.s_vce_q1 = -1
+    let const.s_vce_q2 = -1
+    let const.s_vce_qt1 = -1
+    let const.s_vce_qt2 = -1
+    let const.s_vce_qt3 = -1
+    let const.s_vce_qt4 = -1
+    let const.s_vce_qt5 = -1
+    let const.s_vce_qt6 = -1
+    let const.s_vce_qr = -1
+    let const.s_vce_qf = -1
+    let const.s_vcb_q1 = -1
+    let const.s_vcb_q2 = -1
+    let const.s_vcb_qt = -1
+    let const.s_vcb_qr = -1
+    let const.s_vcb_qf = -1
+    let const.s_fwd_q1 = -1
+    let const.s_fwd_q2 = -1
+    let const.s_vcm_q1 = -1
+    let const.s_vcm_q2 = -1
+    let const.s_lv_vp = -1
+    let const.s_lv_vn = -1
+    let const.s_lv_vghvp = -1
+    let const.s_lv_vghvn = -1
+    let const.s_lv_s0p = -1
+    let const.s_lv_s0n = -1
+    let const.s_lv_s4p = -1
+    let const.s_lv_s4n = -1
+  else
+    meas tran vmx max vd from=1.5n to=2.0n
+    meas tran vmn min vd from=1.5n to=2.0n
+    meas tran vmx1 max vd from=1.0n to=1.5n
+    meas tran vmn1 min vd from=1.0n to=1.5n
+    meas tran icc avg i(vmcc) from=1.5n to=2.0n
+    let const.s_ta = ta
+    let const.s_tb = tb
+    let const.s_vmx = vmx
+    let const.s_vmn = vmn
+    let const.s_vmx1 = vmx1
+    let const.s_vmn1 = vmn1
+    let const.s_icc = icc
+    let const.s_vce_q1 = vecmax(v(lp) - v(xvco.ce))
+    let const.s_vce_q2 = vecmax(v(ln) - v(xvco.ce))
+    let const.s_vce_qt1 = vecmax(v(xvco.tx) - v(xvco.et1))
+    let const.s_vce_qt2 = vecmax(v(xvco.tx) - v(xvco.et2))
+    let const.s_vce_qt3 = vecmax(v(xvco.tx) - v(xvco.et3))
+    let const.s_vce_qt4 = vecmax(v(xvco.tx) - v(xvco.et4))
+    let const.s_vce_qt5 = vecmax(v(xvco.tx) - v(xvco.et5))
+    let const.s_vce_qt6 = vecmax(v(xvco.tx) - v(xvco.et6))
+    let const.s_vce_qr = vecmax(v(xvco.cr) - v(xvco.er))
+    let const.s_vce_qf = vecmax(v(xvco.cf) - v(xvco.nf))
+    let const.s_vcb_q1 = vecmax(v(lp) - v(xvco.bq1))
+    let const.s_vcb_q2 = vecmax(v(ln) - v(xvco.bq2))
+    let const.s_vcb_qt = vecmax(v(xvco.tx) - v(xvco.nb))
+    let const.s_vcb_qr = vecmax(v(xvco.cr) - v(xvco.nf))
+    let const.s_vcb_qf = vecmax(v(xvco.cf) - v(ib))
+    let const.s_fwd_q1 = vecmax(v(xvco.bq1) - v(lp))
+    let const.s_fwd_q2 = vecmax(v(xvco.bq2) - v(ln))
+    let const.s_vcm_q1 = vecmin(v(lp) - v(xvco.ce))
+    let const.s_vcm_q2 = vecmin(v(ln) - v(xvco.ce))
+    let const.s_lv_vp = vecmax(v(xvco.vp))
+    let const.s_lv_vn = vecmax(v(xvco.vn))
+    let const.s_lv_vghvp = vecmax(v(xvco.vgh) - v(xvco.vp))
+    let const.s_lv_vghvn = vecmax(v(xvco.vgh) - v(xvco.vn))
+    let const.s_lv_s0p = vecmax(v(xvco.s0p))
+    let const.s_lv_s0n = vecmax(v(xvco.s0n))
+    let const.s_lv_s4p = vecmax(v(xvco.s4p))
+    let const.s_lv_s4n = vecmax(v(xvco.s4n))
+  end
   setplot const
   let pj[j] = j
   let pcode[j] = cd

@@ -8,10 +8,15 @@ folder given as the first argument):
                   differential maximum and minimum in 1.5-2.0 ns and 1.0-1.5 ns, the core current, and
                   for every HBT of the vco cell the largest VCE and reverse VCB over the run (forward VBC
                   and smallest VCE for the core pair), and the largest voltage of each low-voltage node.
+                  The step runs (j = 23, 24) stop after their frequency window: their maximum and minimum
+                  are those of the frequency window (1.2 ns to the run's end), every later column -1 (not
+                  read).
   vco_ac.txt      ngspice `wrdata` of imag(-i(vct)/v(vctrl)) and |v(vp)/v(vctrl)| against frequency
                   (band_8g0 at 0.6 V).
 Points (the deck's order): j = 0..17 the codes BASIS + CHECKS at the control's low and high end, two rows
 per code; 18..22 band_8g0 at CURVE_V; 23, 24 band_8g0 at 0.6 V with the step halved and quartered.
+The amplitude, current and worst-voltage figures are read over the points at the bench's step, j = 0..22
+(STEP_H_POINTS; point 20 is the step runs' own code and control); the step runs give frequencies only.
 
 The arithmetic, each step a function below:
   frequency      f = 4 / (tb - ta) (four periods), valid if ta > 0, tb > ta and the amplitude > 50 mV;
@@ -46,6 +51,7 @@ CHECKS = (7, 15, 31)
 DIRECT = BASIS + CHECKS          # the deck's order of the directly simulated codes
 CURVE_V = (0.2, 0.4, 0.6, 0.8, 1.0)
 NPOINTS = 25
+STEP_H_POINTS = 23               # j = 0..22 at the bench's step h; 23, 24 at h/2, h/4 (frequency only)
 NCODES = 32
 MIN_AMP_V = 0.05
 TARGETS_GHZ = {"8g0": 8.0, "7g75": 7.75}
@@ -285,14 +291,15 @@ def analyse(rows, freq, yim, hmag):
     if b775 < 0:
         raise VcoPostError("no band holds 7.75 GHz over the control range")
     kv8, kvmin, kvmax, vl8 = kvco(t["curve"], t["curve_v"])
-    amps = [(row["pvmx"] - row["pvmn"]) / 2 for row in rows]
-    amps1 = [(row["pvmx1"] - row["pvmn1"]) / 2 for row in rows]
+    at_h = rows[:STEP_H_POINTS]
+    amps = [(row["pvmx"] - row["pvmn"]) / 2 for row in at_h]
+    amps1 = [(row["pvmx1"] - row["pvmn1"]) / 2 for row in at_h]
     settle = max(abs(a - a1) / a * 100 for a, a1 in zip(amps, amps1))
-    vce = worst(rows, [f"vce_{d}" for d in VCE_DEVICES])
-    vcb = worst(rows, [f"vcb_{d}" for d in VCB_DEVICES])
-    fwd = worst(rows, [f"fwd_{d}" for d in CORE])
-    vcm = worst(rows, [f"vcm_{d}" for d in CORE], pick=min)
-    lv = worst(rows, [f"lv_{n}" for n in LV_NODES])
+    vce = worst(at_h, [f"vce_{d}" for d in VCE_DEVICES])
+    vcb = worst(at_h, [f"vcb_{d}" for d in VCB_DEVICES])
+    fwd = worst(at_h, [f"fwd_{d}" for d in CORE])
+    vcm = worst(at_h, [f"vcm_{d}" for d in CORE], pick=min)
+    lv = worst(at_h, [f"lv_{n}" for n in LV_NODES])
     figures = [
         ("vctrl_low_v", t["v_lo"]), ("vctrl_high_v", t["v_hi"]),
         ("fmin_ghz", min(f_low)), ("fmax_ghz", max(f_high)), ("overlap_min_mhz", overlap_min_mhz(f_low, f_high)),

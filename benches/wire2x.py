@@ -64,10 +64,11 @@ CSPD_DECK = HERE / "cspd.sp"
 LOOP = HERE / "loop.py"
 FACTOR = 2.0
 # The detector deck's phase-sweep transients read the held output 0.8 ns after the sample. With the wiring
-# doubled the sample comes later (the delay chain's x rises 0.28 ns later at slow), past the deck's 2.8 ns:
-# both of this bench's detector runs are 3.6 ns long (the same time steps up to 2.8 ns: the deck's 2 ps
-# maximum step holds).
-CSPD_TRAN = "\n  tran 2p 2.8n\n"
+# doubled the sample comes later (the delay chain's x rises 0.28 ns later at slow), past the 2.8 ns of the
+# deck's first point (tfirst), whose sample sets the end of the others (its read time + 25 ps): both of this
+# bench's detector runs start with a first point of 3.6 ns (the same time steps up to 2.8 ns: the deck's
+# 2 ps maximum step holds).
+CSPD_TRAN = "\nlet tfirst = 2.8n\n"
 TSWEEP = "3.6n"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
@@ -186,7 +187,7 @@ def detector(folder, header, netlist, tag):
     """benches/cspd.sp on the given cells with signoff's header; its kpd_mv_per_ps."""
     body = CSPD_DECK.read_text().split("\n", 1)[1]
     if body.count(CSPD_TRAN) != 1:
-        sys.exit(f"wire2x.py: benches/cspd.sp no longer holds its phase-sweep transient '{CSPD_TRAN.strip()}' once")
+        sys.exit(f"wire2x.py: benches/cspd.sp no longer holds its first point's length '{CSPD_TRAN.strip()}' once")
     body = body.replace(CSPD_TRAN, CSPD_TRAN.replace(CSPD_TRAN.split()[-1], TSWEEP))
     deck = folder / f"cspd_{tag}.sp"
     deck.write_text("\n".join([f"wire2x bench: the detector deck on {netlist.name}", f'.include "{header}"',

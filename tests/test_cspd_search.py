@@ -24,7 +24,7 @@ DECK = ROOT / "benches" / "cspd.sp"
 FORMER = ROOT / "tests" / "cases" / "cspd_chord_former.sp"
 T_PS = 125.0
 FINE_PS = (-10.0, -6.0, -3.0, 0.0, 3.0, 6.0, 10.0)
-NC = 8                # the deck's coarse points
+NC = 3                # the deck's coarse points
 
 
 def section(name, text=None):
@@ -41,7 +41,7 @@ def curve_ps(d_ps, s_below, s_above):
     return T_PS / (2 * math.pi) * math.sin(2 * math.pi * d / T_PS) * (s_below if d < 0 else s_above)
 
 
-def point_lines(delay_ps, zero_ps, s_below, s_above, hbt=None):
+def point_lines(delay_ps, zero_ps, s_below, s_above, hbt=None, extra=""):
     """The stand-in for one simulated point: the VCO edge time of phase phv (dt = delay - ph / 360 T,
     wrapped), the held output of the known curve there, and HBT voltages (hbt: {k: {list: {device: V}}},
     1.0 V elsewhere)."""
@@ -60,7 +60,7 @@ def point_lines(delay_ps, zero_ps, s_below, s_above, hbt=None):
             for index, volts in devices.items():
                 lines.append(f"    let {name}_pt[{index}] = {volts}")
         lines.append("  end")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + extra
 
 
 def run_deck(body, tmp_path, name="sweep"):
@@ -109,8 +109,8 @@ def expected(zero_ps, zc_ps, off_ps, s_below, s_above):
 
 # the two sides 2x apart, in both orders; the zero on a coarse point (0.001 ps past it, as at tt on
 # 2026-12-20) and between two
-ON_POINT = -52.0 + 4 * T_PS / NC + 0.001
-BETWEEN = -52.0 + 4.5 * T_PS / NC
+ON_POINT = -52.0 + 1 * T_PS / NC + 0.001
+BETWEEN = -52.0 + 1.5 * T_PS / NC
 CASES = [(ON_POINT, 1.5, 3.0), (ON_POINT, 3.0, 1.5), (BETWEEN, 1.5, 3.0), (BETWEEN, 3.0, 1.5),
          (BETWEEN + 2.0, 2.0, 4.0), (ON_POINT - 0.002, 3.0, 1.5)]
 
@@ -120,15 +120,21 @@ def test_two_sided_curve_reads_its_middle_slope(tmp_path, zero_ps, s_below, s_ab
     got = run_sweep(tmp_path, zero_ps, s_below, s_above)
     assert got["nz"] == 1 and got["nzf"] == 1 and got["nbad"] == 0 and got["nrun"] == NC + len(FINE_PS)
     assert got["n"] == 13
-    assert got["offset"] == pytest.approx(zero_ps, abs=0.5)     # a kink between two fine points 3 ps apart: their chord
+    # a kink inside a fine segment h = 3 ps: its chord's zero misses the kink by up to
+    # h (sqrt(s2) - sqrt(s1))^2 / (s2 - s1) (0.51 ps for sides 2:1), plus the sine's bend (0.1 ps)
+    lo, hi = sorted((s_below, s_above))
+    assert got["offset"] == pytest.approx(zero_ps, abs=3.0 * (math.sqrt(hi) - math.sqrt(lo)) ** 2 / (hi - lo) + 0.1)
     lsq, smallest = expected(zero_ps, got["zc"], got["offset"], s_below, s_above)
     assert got["kpd"] == pytest.approx(lsq, rel=1e-4)
     assert got["kpd_min"] == pytest.approx(smallest, rel=1e-4)
     # the figure lies between the two sides, not on one of them: within 12 % of their mean
     mean = (s_below + s_above) / 2
     assert got["kpd"] == pytest.approx(mean, rel=0.12)
-    # the smallest local slope is the lower side (less the sine's own bend over 10 ps)
-    assert min(s_below, s_above) * 0.85 < got["kpd_min"] < min(s_below, s_above) * 1.001
+    # the smallest local slope is the lower side, less the sine's own bend at the outermost fine point
+    # (10 ps from the coarse zero, which the coarse sine puts off a two-sided curve's zero)
+    reach = abs(got["zc"] - zero_ps) + max(abs(f) for f in FINE_PS)
+    bend = math.cos(2 * math.pi * reach / T_PS)
+    assert lo * bend < got["kpd_min"] < lo * 1.001
 
 
 def test_coarse_zero_between_the_last_and_the_first_point(tmp_path):
@@ -145,7 +151,9 @@ def test_scale_and_swapped_sign(tmp_path):
     assert two["kpd_min"] == pytest.approx(2 * one["kpd_min"], rel=1e-4)
     # a swapped sign: the rising zero is the other crossing, half a period away
     neg = run_sweep(tmp_path, 9.0, -1.6, -1.0)
-    assert neg["nz"] == 1 and abs(abs(neg["offset"] - one["offset"]) - T_PS / 2) < 0.1
+    kink = 3.0 * (math.sqrt(1.6) - 1.0) ** 2 / 0.6 + 0.1    # as in test_two_sided_curve_reads_its_middle_slope
+    assert one["offset"] == pytest.approx(9.0, abs=kink)
+    assert neg["nz"] == 1 and neg["offset"] == pytest.approx(9.0 - T_PS / 2, abs=kink)
     assert neg["kpd"] > 0
 
 
@@ -155,12 +163,12 @@ def test_no_zero_gives_no_reading(tmp_path):
 
 
 def test_worst_hbt_voltage_and_its_device_either_order(tmp_path):
-    a = {3: {"vce": {2: 1.71}}, 12: {"vce": {6: 1.64}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
-    b = {3: {"vce": {6: 1.64}}, 12: {"vce": {2: 1.71}, "vcb": {4: 1.3}}, 7: {"vbf": {1: 0.69}}}
+    a = {1: {"vce": {2: 1.71}}, 8: {"vce": {6: 1.64}, "vcb": {4: 1.3}}, 5: {"vbf": {1: 0.69}}}
+    b = {1: {"vce": {6: 1.64}}, 8: {"vce": {2: 1.71}, "vcb": {4: 1.3}}, 5: {"vbf": {1: 0.69}}}
     for hbt in (a, b):
         got = run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=hbt)
         assert got["worst"] == (1.71, "qdp", 1.3, "qn", 0.69, "qn")
-    c = {3: {"vce": {6: 1.71}}, 12: {"vce": {2: 1.64}}}
+    c = {1: {"vce": {6: 1.71}}, 8: {"vce": {2: 1.64}}}
     assert run_sweep(tmp_path, 9.0, 2.0, 2.0, hbt=c)["worst"][:2] == (1.71, "qd2")
 
 
@@ -190,3 +198,37 @@ def test_former_chord_reads_one_side(tmp_path, s_below, s_above):
     assert new["kpd"] == pytest.approx(mean, rel=0.12)
     # and 0.001 ps before the point, the former chord jumps to the other side
     assert former_chord(tmp_path, zero - 0.002, s_below, s_above) == pytest.approx(s_below, rel=0.04)
+
+
+@pytest.mark.parametrize("zero_ps, delay_ps", [(9.0, -52.0), (-60.0, -52.0), (30.0, 40.0), (-52.5, -52.0)])
+def test_coarse_sine_is_exact_on_a_sine(tmp_path, zero_ps, delay_ps):
+    """The coarse sine fit puts the zero of a sine on the zero itself (wherever the coarse points fall,
+    across the period's wrap too), so the fine points lie at the zero plus FINE_PS."""
+    got = run_sweep(tmp_path, zero_ps, 2.0, 2.0, delay_ps=delay_ps)
+    assert got["nz"] == 1 and got["nrun"] == NC + len(FINE_PS)
+    assert got["zc"] == pytest.approx(zero_ps, abs=0.01)
+    assert got["offset"] == pytest.approx(zero_ps, abs=0.05)
+
+
+def test_coarse_sine_off_a_bent_curve_still_brackets_the_zero(tmp_path):
+    """A curve with a second harmonic (sides 2:1 apart): the coarse sine misses its zero by some ps, and the
+    fine points, 10 ps either side of the coarse zero, still hold it and the +-3 ps window."""
+    got = run_sweep(tmp_path, 5.0, 1.0, 2.0)
+    assert 1.0 < abs(got["zc"] - 5.0) < 7.0
+    assert got["nzf"] == 1 and got["n"] == 13
+
+
+def test_run_lengths(tmp_path):
+    """The first point runs tlen = 2.8 ns; from the second on, tend (which the first point's sample sets:
+    here 2.0 ns), and the last fine point thold (here 5.7 ns), which the hold-share figures are read from."""
+    extra = ("  if k = 0\n    let tend = 2.0n\n    let thold = 5.7n\n  end\n"
+             "  let tls[k] = tlen\n")
+    tail = "".join(f"let q{i} = tls[{i}] * 1e9\n" for i in (0, 1, 2, 3, 8, 9, 10))
+    tail += 'echo "lengths $&q0 $&q1 $&q2 $&q3 $&q8 $&q9 $&q10"\n'
+    text = DECK.read_text()
+    sweep = section("sweep", text)
+    sweep = sweep.replace(section("one point", sweep), point_lines(-52.0, 9.0, 2.0, 2.0, extra=extra))
+    out = run_deck("let tls = 0 * vector(40)\n" + sweep + tail, tmp_path, "lengths")
+    m = re.search(r"lengths (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", out)
+    assert m, out[-2000:]
+    assert [float(x) for x in m.groups()] == pytest.approx([2.8, 2.0, 2.0, 2.0, 2.0, 5.7, 0.0])

@@ -58,6 +58,9 @@ def make_rows(step_error=0.0, band=None, shift_mhz=None, devices=None):
         row = {name: 0.5 for name in vp.COLUMNS}
         row.update(pj=j, pcode=code, pvctrl=v, pstep=h, pta=TA, ptb=TA + 4 / (f * 1e9),
                    pvmx=0.6, pvmn=-0.6, pvmx1=0.59, pvmn1=-0.59, picc=3.4e-3)
+        if j >= vp.STEP_H_POINTS:
+            # the step runs, as the deck writes them: the frequency window's swing, every later column -1
+            row.update({name: -1.0 for name in vp.COLUMNS[vp.COLUMNS.index("pvmx1"):]})
         rows.append(row)
     for (j, column), value in (devices or {}).items():
         rows[j][column] = value
@@ -199,6 +202,22 @@ def test_amplitude_and_current():
     assert fig["amp_min_v"] == pytest.approx(0.3)
     assert fig["amp_settle_pct"] == pytest.approx(100 / 3)
     assert fig["icore_ma"] == pytest.approx(3.4)
+
+
+def test_step_runs_give_frequencies_only():
+    """The step runs (j 23, 24) write -1 where they read nothing: no figure takes those, and a swing or a
+    device voltage written there moves no amplitude or worst figure; their frequencies still make the
+    step correction (a 0.1 MHz move of point 24 moves step_corr_ppm)."""
+    base, _, _ = figures_of(make_rows(2e-5))
+    assert base["min_vce_core_v"] == pytest.approx(0.5) and base["amp_settle_pct"] == pytest.approx(100 / 60)
+    rows = make_rows(2e-5)
+    rows[23]["pvmx"], rows[23]["pvmn"] = 0.95, -0.95
+    rows[24]["vce_q1"], rows[24]["vcm_q2"], rows[24]["lv_vp"] = 2.5, 0.01, 1.9
+    fig, notes, _ = figures_of(rows)
+    for name in ("amp_max_v", "amp_min_v", "amp_settle_pct", "worst_vce_v", "min_vce_core_v", "worst_lv_v"):
+        assert fig[name] == pytest.approx(base[name]), name
+    moved, _, _ = figures_of(make_rows(2e-5, shift_mhz={24: 0.1}))
+    assert abs(moved["step_corr_ppm"] - base["step_corr_ppm"]) > 1.0
 
 
 # ---- worst values: unequal values in both orders

@@ -71,3 +71,38 @@
   the fault's copy of the project lies under /var/tmp, and signoff's .spiceinit puts that root on ngspice's
   sourcepath, which entered the cache key. Fixed since (the root is a placeholder in the key; tests/test_ngrun.py);
   not yet run in a CI.
+
+## The deck benches that the sign-off runs whole: detector, oscillator, output buffer (2026-12-20)
+- What: the three deck benches that signoff runs itself (no run cache) cost about 44 (vco), 43 (cspd) and 11
+  (outbuf, with its planted fault) processor-minutes of the CI's 200, from the table above.
+- Measured, each before and after at the same corner, `/usr/bin/time -v signoff sim signoff/ebsampleclock.toml
+  BENCH --corner C -j 1 --out build/sim-NAME` on this machine shared with three other sign-off workers (load
+  from `uptime` at start and end), 2026-12-20:
+
+  | bench, corner (runs) | before: processor min | after | load | figures |
+  |---|---|---|---|---|
+  | cspd, tt (nominal + 8 samples) | 44.6 (22:49-23:38) | 25.2 (23:10-23:39) | 5-11 | rows' within 0.6 % / 0.025 ps |
+  | cspd, slow / fast (--samples 0, 1 run each) | not run (sign-off run's figures) | 3.14 / 2.77 | 7-8 | as above |
+  | vco, tt (-40, 27, 105 C) | 18.25 (22:49-23:08) | 18.05 (23:39-23:58) | 5-9 / 9-14 | all the same |
+  | vco, slow / fast at 27 C (--at temp=27) | not run (sign-off run's figures) | 5.96 / 6.57 | 14 | all the same |
+  | outbuf, tt (nominal + 8 samples) | 2.2 (23:47-23:49) | 2.3 (23:49-23:52) | 7-8 | all the same but icc_ma +0.015 % |
+
+- Changes and what they hold (the notes named): the detector's lock-point sweep on 3 coarse points (a sine
+  through them places the 7 fine points) in place of 8, each point ending 25 ps after its read time and the
+  hold-share figures read from the last fine point's run (docs/notes/cspd.md, last section): -43 % at tt;
+  the oscillator's two step runs stopped after their frequency window (docs/notes/vco.md, last section): 2 %
+  of its steps, inside the load's scatter; the output buffer's run cut to 0.2 ns after its last pulse
+  (docs/notes/outbuf.md, section 16): 1.25 % of its steps, likewise. Every locked row's figure: kpd within
+  0.6 % and offset within 0.01 ps at tt, slow and fast (0.32 % and 0.025 ps over the samples); every vco and
+  outbuf figure the same to the last digit (outbuf's icc_ma by its window).
+- Estimate for the sign-off (this load): the detector about 31 processor-minutes over its 11 runs against
+  about 55; the oscillator and the buffer unchanged within the load's scatter (about 55 over the vco's nine
+  corner and temperature points; the buffer's 11 runs about 3, and as many again in its planted fault).
+- Before-figures at slow and fast are the sign-off run's of 2026-12-20 (commit afe825d, the same decks): the
+  former decks rerun here at tt gave every figure of that run to the last digit (cspd, vco at three
+  temperatures, outbuf).
+- Not done, measured: the oscillator's operating point at every point takes about a third of the point
+  (dynamic gmin stepping each time, docs/notes/vco.md; the detector's points step gmin too, their share not
+  measured); an earlier frequency window for the
+  step runs moves step_corr_ppm by 26 ppm, beyond its 4-5 ppm resolution; fewer steady periods between the
+  buffer's enable edges would cut its runs by 31 % but change its stimulus.

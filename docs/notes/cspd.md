@@ -399,3 +399,88 @@ working tree of 2026-12-20 11:50 UTC, the drawn pulse generator and detector ext
 bench took 6.6 minutes of run time at tt on a machine loaded to 11 runs on 8 cores. The model bench's
 detector deck (same day, `signoff sim ... model --corner C --at ratio=R`): kpd 2.747 mV/ps at tt ratio 32
 (2.752 with 11 points) and 1.885 at slow ratio 31 (1.890); bandwidth 7.07 and 3.83 MHz (7.08, 3.84).
+
+## The lock-point sweep on 3 coarse points and runs cut to their readings (2026-12-20)
+
+What: the detector bench was the costliest deck bench that the sign-off runs whole (no run cache): at tt it
+runs the nominal and eight mismatch samples, each with 15 transients of 2.8 ns (8 coarse and 7 fine points)
+and one of 6.6 ns (the hold share), 44.6 processor-minutes at tt alone (below).
+
+Seen, on the 15-point curves of the sign-off run of 2026-12-20 (build/signoff/ebsampleclock/spec/cspd of
+the afe825d run; this tree's deck reproduces its tt figures to the last digit): the coarse zero serves only to
+place the fine points, and the reading moves little with that placement. A periodic cubic spline through each
+run's 15 points stands in for the curve: a sine fitted to 3 coarse points 120 degrees apart misses the lock
+point by -3.3 to +4.0 ps over all placements of the points (4 points 90 degrees apart: -3.1 to +3.9; the
+miss comes from the curve's own shape, not the number of points), and at the runs' own first phase by -1.4
+to +1.5 ps; the deck's reading on that spline, with the fine points shifted by up to 3 ps, moves the gain by
+at most 0.65 % (periodic in the shift, with the 3 ps spacing) and the offset by at most 0.04 ps. The runs'
+windows: the held output is read 0.8 ns after the sample (2.17 ns at tt, 2.68 at slow, 1.82 at fast), the
+sample instant moves by under 0.2 ps with the VCO phase, and the hold run needs the next sample and a 4 ns
+current window, to the sample + 4.5 ns; its phase is that of the last fine point.
+
+Fix (benches/cspd.sp, its header): 3 coarse points 120 degrees apart and the rising zero of the sine through
+them (the discrete Fourier sums, as benches/model_fit.py sine_zero does for the model bench's detector deck);
+the 7 fine points at that zero plus -10, -6, -3, 0, 3, 6, 10 ps and the lock-point reading unchanged. Each
+point after the first ends 25 ps after its read time (set by the first point's sample; a point read past its
+run's end voids the reading), the last fine point runs on to the sample + 4.5 ns + 25 ps and the timing,
+hold-share, residual and current figures are read from it, in place of a run of their own; the worst HBT
+voltages of every point over the same window, from the start to the first point's read time + 25 ps.
+benches/wire2x.py lengthens the first point (tfirst) for its doubled wiring as it lengthened every point
+before. tests/test_cspd_search.py follows the deck: the coarse sine exact on a sine at four placements (the
+period's wrap among them), a two-sided curve whose coarse zero lies some ps off and whose fine points still
+hold the zero and the window, the run lengths in order, and the bounds of the two-sided cases written from
+the chord's miss at a kink (h (sqrt(s2) - sqrt(s1))^2 / (s2 - s1)) and the sine's bend at the outermost
+fine point.
+
+Figures, `signoff sim signoff/ebsampleclock.toml cspd --corner C -j 1` (slow and fast with --samples 0),
+2026-12-20, the drawn pulse generator and detector extracted; before: tt this tree's former deck
+(build/sim-cspd-tt-before), slow and fast the sign-off run named above; after: build/sim-cspd-C-after.
+The coarse sine missed the lock point by -0.02 / -0.06 / +1.64 ps at tt / slow / fast and by -1.45 to
++1.44 ps over the eight samples (the spline's estimate: 0.00 / +0.02 / +1.53 ps at the corners).
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| kpd_mv_per_ps | 2.37306 | 2.37269 | 1.69905 | 1.70172 | 2.76854 | 2.75347 |
+| kpd_min_mv_per_ps | 1.7258 | 1.72097 | 1.31357 | 1.34487 | 1.32355 | 1.35908 |
+| offset_ps | 11.7887 | 11.7898 | 10.3969 | 10.4039 | 10.7635 | 10.7731 |
+| samp_width_ps | 63.1437 | 63.1161 | 79.3146 | 79.2986 | 47.6534 | 47.651 |
+| vcm_hold_v | 1.61767 | 1.61841 | 1.53046 | 1.53054 | 1.70335 | 1.70522 |
+| vdmax_mv | 39.026 | 35.7107 | 28.4785 | 29.6049 | 49.9301 | 48.6655 |
+| vce_max_v | 1.6652 | 1.66528 | 1.63164 | 1.6234 | 1.71288 | 1.71383 |
+| vcb_max_v | 0.807584 | 0.807583 | 0.830243 | 0.82961 | 0.817485 | 0.817485 |
+| vbc_fwd_max_v | 0.64446 | 0.6445 | 0.588766 | 0.589706 | 0.6628 | 0.661735 |
+| hold_share | 0.800841 | 0.800841 | 0.705445 | 0.705445 | 0.864719 | 0.86471 |
+| ref_to_samp_ps | 1114.92 | 1114.92 | 1627.98 | 1627.98 | 772.848 | 772.851 |
+| rst_gap_ps | 118.819 | 118.82 | 168.044 | 168.044 | 86.9127 | 86.9142 |
+| reset_residual | 0.0716819 | 0.0719209 | 0.0841415 | 0.0809029 | 0.0865977 | 0.0802512 |
+| icc_cspd_ma | 0.75834 | 0.758345 | 0.621887 | 0.621887 | 0.894884 | 0.894702 |
+| idd_cspd_ua | 31.0461 | 31.0463 | 27.0601 | 27.0602 | 34.1914 | 34.1789 |
+| idd_refpulse_ma | 0.294623 | 0.294623 | 0.269828 | 0.26983 | 0.322682 | 0.322685 |
+| i_tail_ma | 0.448744 | 0.448744 | 0.391539 | 0.391539 | 0.509235 | 0.509237 |
+| c_eff_ff | 537.568 | 537.568 | 586.043 | 586.043 | 489.269 | 489.269 |
+| kq_fc_per_ps | 1.27568 | 1.27548 | 0.995717 | 0.997282 | 1.35456 | 1.34719 |
+| i_eff_ma | 0.63784 | 0.637741 | 0.497858 | 0.498641 | 0.67728 | 0.673594 |
+| i_eff_ratio | 1.42139 | 1.42117 | 1.27154 | 1.27354 | 1.33 | 1.32275 |
+| qcm_fc | 7.04805 | 7.03622 | 9.33157 | 9.31809 | 4.74982 | 5.24398 |
+| cin_ff | 9.65775 | 9.65775 | 10.4902 | 10.4902 | 9.03785 | 9.03785 |
+| rin_kohm | 34.4998 | 34.4998 | 48.722 | 48.722 | 24.8551 | 24.8551 |
+
+The eight samples at tt (before / after): offset within 0.025 ps of each other's (largest: sample 2,
+12.935 / 12.911 ps), kpd within 0.32 % (sample 2, 2.596 / 2.588 mV/ps); the offset's sigma over the eight
+1.914 / 1.909 ps (row detector_offset_sigma). So the rows' figures hold: kpd within 0.6 % (fast -0.54 %)
+and offset within 0.01 ps at tt, slow and fast. What moves more, and why: kpd_min by up to 5.8 % in two
+samples (2.4 / 2.7 % at slow / fast), since the fine points reach 10 ps either side of the coarse zero, not
+of the lock point, and the coarse zero now misses it by up to 1.6 ps; reset_residual (-3.8 / -7.3 % at slow
+/ fast) and qcm_fc (+10 % at fast), which are read at the coarse zero + 10 ps, a phase that moved by the
+same amount (the residual divides by a held sample of about 10 ps x kpd); vdmax_mv, the largest |vh| over
+the points, which samples the held output's peak more coarsely with 3 coarse points (-8.5 % at tt; the
+bench's "coarse sine" line gives the fitted sine's offset and amplitude, 40.4 mV peak at tt); vce_max_v by
+-8 mV at slow (the worst over fewer phases and over the window to the read time; at tt and fast within
+1 mV).
+
+Run time: `/usr/bin/time -v signoff sim signoff/ebsampleclock.toml cspd --corner tt -j 1` (the nominal and
+eight samples, nine runs): 44.6 processor-minutes before (2663 s user, 12 s system, 22:49-23:38 UTC) and
+25.2 after (1504 s user, 7 s system, 23:10-23:39 UTC), on the shared 8-core machine at load 5-11 (uptime)
+throughout both, the two side by side; at slow 3.1 and at fast 2.8 processor-minutes for the one run
+(load 7-8). Over the sign-off's 11 runs (tt and its samples, slow, fast), about 31 processor-minutes
+against about 55 at this load.

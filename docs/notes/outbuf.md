@@ -196,3 +196,22 @@ entries 5-10 (76 devices, no MOS).
   netlist; `signoff sim signoff/ebsampleclock.toml outbuf --corner tt|slow|fast -j 1 --out build/sim-outbuf-C`,
   2026-12-20, schematic): glitch 49.60 / 49.17 / 49.67 %, glitch_mismatch 48.30 / 47.15 / 48.79 % at the least (limit
   45); swing 168.6 / 148.0 / 192.3 mVpp, enabled current 5.05 / 4.46 / 5.70 mA.
+
+## 16. The run's tail cut to its last pulse (2026-12-20)
+- What: the glitch bench ran 16 ns, 0.63 ns past its 20th enable edge (15.37 ns).
+- Seen, in the sign-off run of 2026-12-20 (tt, slow, fast and the eight samples at tt, outbuf_tran.txt): the
+  output's last crossing lies at 15.46-15.60 ns; the 0.4 ns after it hold no pulse that the post reads. After
+  an enable rise the output starts 145-286 ps later (1.2-2.3 periods), after a fall it stops within 60 ps.
+- Fix: the run ends at 15.8 ns, 0.2 ns after the latest last crossing; icc_ma is averaged over 1-15.8 ns.
+- Figures, `signoff sim signoff/ebsampleclock.toml outbuf --corner C -j 1` (slow and fast with --samples 0),
+  build/sim-outbuf-C-after, against the former deck (tt and its samples: build/sim-outbuf-tt-before; slow and
+  fast: the sign-off run): every printed figure the same to the last digit at tt, slow, fast and in all eight
+  samples (min_pulse_pct 49.5965 / 49.1702 / 49.6695 %, samples 48.2973-49.7331 %; pulses 113-119, bursts 10)
+  except icc_ma, +0.015 % (4.97026 -> 4.97099 mA at tt) by its window. The planted fault
+  tests/faults/outbuf_latch_phase.patch, applied to a copy of this tree (build/faultcopy, `make netlists`, the
+  same command at tt with --samples 0): min_pulse_pct 15.8 %, row glitch missed, as it must.
+- Cost: 2.3 processor-minutes at tt with its samples (nine runs) before and after (130 and 135 s user, load
+  7-8): the 1.25 % that the tail held is inside the load's scatter. A bench of about 15 s a run; the larger
+  lever, fewer steady periods between the enable edges (6.05 now; the output settles within 2.3 periods of
+  an edge, so 4.05 would do and cut the run to 11 ns, -31 %), changes the stimulus and the icc_on_ma window
+  and was not taken.

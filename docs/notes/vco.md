@@ -266,3 +266,37 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   old nutmeg figures: the post's band table from the old deck's printed raw frequencies (6 digits) of the stand-in
   runs at tt gives fmin, fmax and overlap within 0.01 MHz of what the deck printed, and the same band_8g0.
   docs/plot_tuning.py draws from the same post.
+
+## Bench: the step runs stop after their frequency window (2026-12-20)
+- What: the bench's processor time (about 44 minutes over the sign-off's three corners, three temperatures
+  each) was measured against the windows that its figures read.
+- Seen: every point's frequency window (four periods from the first rising crossing after 1.2 ns) ends at
+  1.68-1.91 ns over the 25 points of the nine corner and temperature points of the sign-off run of
+  2026-12-20; the amplitude windows (1.0-1.5, 1.5-2.0 ns), the core current (1.5-2.0 ns) and the device
+  voltages (the whole run) need the full 2.0 ns. The two step runs (band_8g0 at 0.6 V at h/2 and h/4, 2x and
+  4x the cost of a point) repeat point 20's circuit; on that run's points no amplitude, settling or
+  worst-voltage figure came from them anywhere. An earlier frequency window for the step runs does not
+  serve: on band 11 at 0.6 V, tt -40 C (build/exp-vco, the three steps run to 2.0 ns and read from several
+  window starts), step_corr_ppm is 1347.6 / 1336.7 / 1321.2 from 0.8 / 1.0 / 1.2 ns, against residual_ppm
+  4.2-5.0: the step error moves with the swing while the swing still grows, by more than the figure's own
+  resolution.
+- Fix: the step runs end half a period after point 20's frequency window (about 1.78-1.83 ns); they write
+  their frequency window's swing (the post's check that they oscillate) and -1 for every column they no
+  longer read, and benches/vco_post.py takes the amplitude, current and worst-voltage figures over the 23
+  points at the bench's step (tests/test_vco_post.py: values written in the step runs' rows move none of
+  those figures, their frequencies still move step_corr_ppm).
+- Figures: `signoff sim signoff/ebsampleclock.toml vco --corner tt -j 1` (three temperatures) and `--corner
+  slow|fast --at temp=27`, build/sim-vco-{tt,slow27,fast27}-after, against this tree's former deck at tt
+  (build/sim-vco-tt-before) and the sign-off run at slow and fast: the post's whole output, every figure and
+  the band table, the same to the last printed digit at tt -40, 27 and 105 C and at slow and fast 27 C (the
+  step runs' crossing times at tt -40 C are the same to the 7 digits written: the shorter runs take the
+  same steps).
+- Cost: 18.25 processor-minutes before and 18.05 after at tt (1095 and 1083 s, load 5-9 and 9-14): the 2 %
+  that the step runs' tails held (0.65 of about 29 transients' worth of steps) lies within the load's
+  scatter. Seen since, in copies of the deck (build/exp-op, tt 27 C, `rusage cputime`, machine at load 14):
+  each point's operating point takes about 5 s, against about 14 s for a whole point (`reset` itself 0.7 s),
+  with dynamic gmin stepping at every point (why the direct attempt fails was not traced; the log's only
+  message is the HBT model's temperature limiting function receiving NaN, once a run); `alter` of the sources
+  without `reset` reaches the same operating point to 12 digits, as does `option noopiter`, neither faster.
+  That third of the bench is the next lever (the detector bench's points step gmin too; their share there
+  was not measured); not done.
