@@ -484,3 +484,9 @@ eight samples, nine runs): 44.6 processor-minutes before (2663 s user, 12 s syst
 throughout both, the two side by side; at slow 3.1 and at fast 2.8 processor-minutes for the one run
 (load 7-8). Over the sign-off's 11 runs (tt and its samples, slow, fast), about 31 processor-minutes
 against about 55 at this load.
+
+The wire2x bench runs this deck on the original and the doubled wiring with its first point lengthened
+(`signoff sim signoff/ebsampleclock.toml wire2x --corner slow -j 1`, build/sim-wire2x-slow, 2026-12-20):
+kpd_1x_mv_per_ps 1.70172 (the detector bench's at slow), kpd_mv_per_ps 0.39408 with the wiring doubled
+against 0.394518 in the sign-off run (-0.11 %; row detector_gain_wire2x_floor still missed, as pending
+says), 4.8 minutes, 289 s user.
