@@ -74,7 +74,7 @@ cspd bench: detector gain, offset and hold share of the charge-sampling phase de
 *   the read time + 25 ps (2.19 ns at tt, 2.70 at slow), the last to the sample + 4.5 ns (5.9 ns at tt,
 *   6.4 at slow), about 26 ns in all at tt against 48.6 ns before (8 + 7 points of 2.8 ns and a hold run of
 *   6.6 ns). `signoff sim signoff/ebsampleclock.toml cspd --corner tt -j 1` (the nominal and 8 mismatch
-*   samples, 9 runs, extraction included) under /usr/bin/time, 2026-12-20, on a machine at load 7-11 on 8
+*   samples, 9 runs, extraction included) under /usr/bin/time, 2026-12-20, on a machine at load 3-11 on 8
 *   cores: 25.2 processor-minutes (1504 s user), against 44.6 (2663 s user) for the former sweep in the
 *   same conditions just before (build/sim-cspd-tt-before, build/sim-cspd-tt-after): 2.8 minutes a run.
 

@@ -84,8 +84,8 @@ ebsampleclock vco bench: tuning range, band overlap, Kvco, amplitude, feed pole 
 *   rows fail as not measured).
 * Run time: 23 transients of 800 steps, the step runs of about 1430 and 2860 (to about 1.79 ns) and one AC
 *   run: about 28.4 transients' worth; `signoff sim signoff/ebsampleclock.toml vco --corner tt -j 1` (three
-*   temperatures) under /usr/bin/time, 2026-12-20, on 8 cores shared at load 9-14: 18.05 processor-minutes
-*   (1077 s user), against 18.25 with 2.0 ns step runs at load 5-9 (the 2 % is inside the load's scatter);
+*   temperatures) under /usr/bin/time, 2026-12-20, on 8 cores shared at load 7-14: 18.05 processor-minutes
+*   (1077 s user), against 18.25 with 2.0 ns step runs at load 3-9 (the 2 % is inside the load's scatter);
 *   slow and fast at 27 C 6.0 and 6.6 minutes (load 14). Of each point's 14 s about 5 s is its operating
 *   point (dynamic gmin stepping at every point; docs/notes/vco.md, last section).
 

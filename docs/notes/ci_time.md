@@ -76,15 +76,15 @@
 - What: the three deck benches that signoff runs itself (no run cache) cost about 44 (vco), 43 (cspd) and 11
   (outbuf, with its planted fault) processor-minutes of the CI's 200, from the table above.
 - Measured, each before and after at the same corner, `/usr/bin/time -v signoff sim signoff/ebsampleclock.toml
-  BENCH --corner C -j 1 --out build/sim-NAME` on this machine shared with three other sign-off workers (load
+  BENCH --corner C -j 1 --out build/sim-NAME` on this machine, shared with other runs (load
   from `uptime` at start and end), 2026-12-20:
 
   | bench, corner (runs) | before: processor min | after | load | figures |
   |---|---|---|---|---|
-  | cspd, tt (nominal + 8 samples) | 44.6 (22:49-23:38) | 25.2 (23:10-23:39) | 5-11 | rows' within 0.6 % / 0.025 ps |
+  | cspd, tt (nominal + 8 samples) | 44.6 (22:49-23:38) | 25.2 (23:10-23:39) | 3-11 | rows' within 0.6 % / 0.025 ps |
   | cspd, slow / fast (--samples 0, 1 run each) | not run (sign-off run's figures) | 3.14 / 2.77 | 7-8 | as above |
-  | vco, tt (-40, 27, 105 C) | 18.25 (22:49-23:08) | 18.05 (23:39-23:58) | 5-9 / 9-14 | all the same |
-  | vco, slow / fast at 27 C (--at temp=27) | not run (sign-off run's figures) | 5.96 / 6.57 | 14 | all the same |
+  | vco, tt (-40, 27, 105 C) | 18.25 (22:49-23:08) | 18.05 (23:39-23:58) | 3-9 / 7-14 | all the same |
+  | vco, slow / fast at 27 C (--at temp=27) | not run (sign-off run's figures) | 5.96 / 6.57 | 11-14 | all the same |
   | outbuf, tt (nominal + 8 samples) | 2.2 (23:47-23:49) | 2.3 (23:49-23:52) | 7-8 | all the same but icc_ma +0.015 % |
 
 - Changes and what they hold (the notes named): the detector's lock-point sweep on 3 coarse points (a sine

@@ -480,7 +480,7 @@ bench's "coarse sine" line gives the fitted sine's offset and amplitude, 40.4 mV
 
 Run time: `/usr/bin/time -v signoff sim signoff/ebsampleclock.toml cspd --corner tt -j 1` (the nominal and
 eight samples, nine runs): 44.6 processor-minutes before (2663 s user, 12 s system, 22:49-23:38 UTC) and
-25.2 after (1504 s user, 7 s system, 23:10-23:39 UTC), on the shared 8-core machine at load 5-11 (uptime)
+25.2 after (1504 s user, 7 s system, 23:10-23:39 UTC), on the shared 8-core machine at load 3-11 (uptime)
 throughout both, the two side by side; at slow 3.1 and at fast 2.8 processor-minutes for the one run
 (load 7-8). Over the sign-off's 11 runs (tt and its samples, slow, fast), about 31 processor-minutes
 against about 55 at this load.

@@ -291,7 +291,7 @@ All runs below are schematic, ngspice; hand runs in build/work areas unless a si
   the band table, the same to the last printed digit at tt -40, 27 and 105 C and at slow and fast 27 C (the
   step runs' crossing times at tt -40 C are the same to the 7 digits written: the shorter runs take the
   same steps).
-- Cost: 18.25 processor-minutes before and 18.05 after at tt (1095 and 1083 s, load 5-9 and 9-14): the 2 %
+- Cost: 18.25 processor-minutes before and 18.05 after at tt (1095 and 1083 s, load 3-9 and 7-14): the 2 %
   that the step runs' tails held (0.65 of about 29 transients' worth of steps) lies within the load's
   scatter. Seen since, in copies of the deck (build/exp-op, tt 27 C, `rusage cputime`, machine at load 14):
   each point's operating point takes about 5 s, against about 14 s for a whole point (`reset` itself 0.7 s),
