@@ -23,11 +23,14 @@ into evaluating copies of one device:
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
    that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
    voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
-   band search and the helper would leave), and two more at that voltage +- LOCAL_DV for the local Kvco;
+   band search and the helper would leave), two more at that voltage +- LOCAL_DV and one at it; from there
+   tank runs step the control voltage to the tank deck's own zero (within TANK_PPM, at most TANK_STEPS runs)
+   by the parabola through the three tank runs nearest to it, whose slope there is the local Kvco;
 2. holdover runs of the whole loop deck (timing runs, below, TIMING_S long) that move that control voltage until the loop
    deck's own frequency lies within PRESET_PPM of the target, at most PRESET_TRIES of them: the first step by
    the tank runs' local Kvco, every later one by the secant of the loop deck's own last two holdover points
-   (correct_preset; the tank deck runs 700-900 ppm off the loop deck);
+   (correct_preset; at the tank deck's zero the loop deck's holdover runs within about 15 to 75 ppm of it,
+   estimated from the clean-clone CI run of commit 3d3a11c, so that one holdover run often serves);
 3. the last of those holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter), at the final
    preset, TIMING_S long, reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
@@ -39,8 +42,10 @@ into evaluating copies of one device:
 Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
   ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
   merged_mos                 MOS instance lines of $SIGNOFF_NETLIST folded into a parallel one (netmerge);
-  kvco_mhz_per_v             the tank runs' local slope at their preset (vinit +- LOCAL_DV: the preset's first
-                             correction only); kvco_chord_mhz_per_v their chord over 0.45-0.75 V;
+  kvco_mhz_per_v             the tank runs' local slope at their preset (the parabola's through the three tank
+                             runs nearest to it: the preset's first correction only); kvco_chord_mhz_per_v their
+                             chord over 0.45-0.75 V; tank_preset_steps the tank runs that stepped the chord's
+                             preset to the tank deck's zero;
   tank_preset_error_ppm      the loop deck's holdover frequency at the tank runs' preset, against the target;
   preset_corrections         holdover runs after the first;
   preset_error_ppm           the timing run's holdover frequency (second half) at the final preset, signed;
@@ -195,6 +200,8 @@ LOCK_REF4 = 32           # the logic's lock flag: 32 consecutive ref4 cycles wit
 SETTLED_PS = 1.0         # relock_phase_settled_ns: the phase within this of its end value from then on
 TANK_S = 5e-9            # each tank run: the frequency is read over its second half (20 cycles)
 LOCAL_DV = 0.02          # V: the tank runs' local slope at the preset, from vinit - LOCAL_DV to vinit + LOCAL_DV
+TANK_PPM = 5.0           # the tank deck's frequency at the preset: stepped to within this of the target (preset())
+TANK_STEPS = 3           # at most this many tank runs for it, after the one at the chord's preset
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
 TRAN_OP_FAILED = re.compile(r"(?i)transient op failed|initial timepoint: trouble")
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
@@ -256,6 +263,16 @@ def node_voltages(path):
 
 STAGES = ("plain", "guided", "sparse", "aided", "powerup")   # the operating point's stages (Bench.run)
 RSHUNT = 1e9             # ohm, the aided stage's shunt from every node to ground
+# The guesses' `op` (guesses()) without ngspice's last fallback, the transient op: after the direct Newton
+# iteration, gmin stepping and source stepping fail, ngspice 45's `op` runs a transient of 10 us from zero in
+# steps of up to 100 ns (its default `optran 1 1 1 100n 10u 0`); the command's step of 0 deselects that
+# rung alone, the first three flags keep the iteration and both steppings as they are (their defaults). That
+# rung never served here: in every kept log of a failed guess op (slow, tt ratio 31, 2026-12-19 to 12-20) it
+# ended in "Transient op failed, timestep too small", and it took 3.5 of the 3.8 minutes of the first op
+# (slow, 2026-12-20; the rest fails in 24 s, docs/notes/ci_time.md). An op that converges by its stepping
+# gives the same solution to the last digit with or without it (fast, the guess op of the clean-clone CI run
+# of commit 3d3a11c, run again with it deselected).
+GUESS_OPTRAN = "optran 1 1 1 0 10u 0"
 # Instances and nets of the tank deck that spice/ebsc_analog.spice holds under the same names.
 TANK_SHARED = {"xbias", "xcoil", "xvco", "xcspd", "xdiv1", "xdiv2", "xout", "lp", "ln", "vctrl", "d4_p", "d4_n",
                "d2_p", "d2_n", "ib_vco", "ib_cspd", "ib_div1", "ib_div2", "ib_outbuf"}
@@ -426,6 +443,7 @@ class Bench:
         self.loop_op = None      # (band, node voltages) of the last loop-deck run's operating point
         self.bias_nodes = None
         self.kvco_chord = None   # preset(): the tank runs' chord over 0.45-0.75 V, printed beside the local slope
+        self.tank_steps = None   # preset(): tank runs that stepped the preset to the tank deck's zero
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
 
@@ -451,11 +469,15 @@ class Bench:
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
+        forced_control = control
         op_raw = self.folder / f"{name}.op.raw"
         if deck == "loop":
             # The loop deck's operating point is written first (a one-step transient from it, every node
             # saved: a plain `op` would drop the .ic on vctrl), as the next runs' starting guess (a run at a
-            # corrected preset or of another kind differs from it in little but vctrl).
+            # corrected preset or of another kind differs from it in little but vctrl). Not in the powerup
+            # stage: after it this deck's later runs start at that stage, which takes no guesses, and the forced
+            # initial solution is found anew in the run (22 of its 55 s in a 1 ns cut of the first timing run at
+            # slow, 2026-12-20; the run's waveforms the same to the last digit without the write).
             control = ["set filetype=ascii", "save all", f"tran {tmax:.4g} {tmax:.4g} 0 {tmax:.4g}", f"write {op_raw}",
                        "destroy all", "delete all", *control]
         failures, guesses = [], None
@@ -492,7 +514,7 @@ class Bench:
                     self.ngspice(name, deck, params, control, [*extra, *nodeset_lines(guesses)], klu=False)
                 else:
                     # ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch: sparse
-                    self.ngspice(name, deck, params, control, [*extra, *forced_lines(guesses)], klu=False)
+                    self.ngspice(name, deck, params, forced_control, [*extra, *forced_lines(guesses)], klu=False)
             except SimulationFailed as failure:
                 # the next stage writes the same log: the failed one is kept beside it, under its stage's name
                 kept = self.folder / f"{name}.{attempt}.failed.log"
@@ -511,7 +533,7 @@ class Bench:
                     self.plain_fails.add(deck)
                 continue
             self.op_paths[name] = stage
-            if deck == "loop" and op_raw.exists():
+            if deck == "loop" and stage != "powerup" and op_raw.exists():
                 self.loop_op = (params.get("band"), node_voltages(op_raw))
             if stage in ("aided", "powerup"):
                 self.first_stage[deck] = STAGES.index(stage)
@@ -570,7 +592,7 @@ class Bench:
         circuit's bistable and self-biased parts). The solution of the circuit as drawn lies within
         about 1 nA x 1 Gohm of it on any node, so it serves as a starting guess."""
         raw = self.folder / f"{name}.guess.raw"
-        control = ["set filetype=ascii", "op", f"write {raw} all"]
+        control = ["set filetype=ascii", GUESS_OPTRAN, "op", f"write {raw} all"]
         prefix = {"tank": "xbias.", "loop": "xana.xbias."}[deck]
         known = {f"{prefix}{n}": v for n, v in self.bias_core().items()}
         # The last operating point of this deck, but for the oscillator's nodes (another band code or
@@ -665,8 +687,9 @@ class Bench:
         return measure.frequency(t, v["v(lp)"] - v["v(ln)"], TANK_S * 0.5, TANK_S)
 
     def preset(self):
-        """The band nearest the target at mid control (binary search, code 0 the highest band) and the control
-        voltage by the local slope; the preset's error is read from the timing run's holdover frequency."""
+        """The band nearest the target at mid control (binary search, code 0 the highest band), the control
+        voltage by the chord over 0.45-0.75 V, stepped to the tank deck's zero by the tank runs nearest to it, and
+        the local slope there; the preset's error is read from the timing run's holdover frequency."""
         lo, hi, seen = 0, 31, {}
         while lo <= hi:
             mid = (lo + hi) // 2
@@ -683,10 +706,29 @@ class Bench:
         vinit = 0.45 + (self.f_target - f_lo) / kvco
         if not 0.2 <= vinit <= 1.0:
             sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
-        # The local slope there, which the first correction of the preset takes (the chord over 0.45-0.75 V
-        # is 0.71x to 1.38x of it, so that a first step by the chord overshot: docs/notes/loop_lock.md).
+        # The local slope there (the chord over 0.45-0.75 V is 0.71x to 1.38x of it, so that a first step by the
+        # chord overshot: docs/notes/loop_lock.md).
         v_lo, v_hi = max(vinit - LOCAL_DV, 0.2), min(vinit + LOCAL_DV, 1.0)
-        local = (self.tank_frequency(band, v_hi) - self.tank_frequency(band, v_lo)) / (v_hi - v_lo)
+        points = [(v_lo, self.tank_frequency(band, v_lo)), (v_hi, self.tank_frequency(band, v_hi))]
+        if (points[1][1] - points[0][1]) / (v_hi - v_lo) <= 0:
+            sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} near {vinit:.3f} V")
+        # The tank deck's own zero near there: the chord's preset left the tank deck about 120 to 860 ppm off in
+        # the clean-clone CI run of commit 3d3a11c (its tank runs around the preset), and the loop deck's
+        # holdover 58 to 892 ppm, within about 60 ppm of the tank deck's at the same vctrl; each holdover run
+        # that the correction then takes is a TIMING_S run of the whole loop deck. Tank runs at the preset step it by the parabola through the
+        # three tank runs nearest to it (tank_step) until the tank deck lies within TANK_PPM of the target, at
+        # most TANK_STEPS steps; the preset's first correction takes that parabola's slope at the preset.
+        points.append((vinit, self.tank_frequency(band, vinit)))
+        self.tank_steps = 0
+        while abs(points[-1][1] / self.f_target - 1) > TANK_PPM * 1e-6 and self.tank_steps < TANK_STEPS:
+            vinit, slope = tank_step(nearest(points, vinit), vinit, self.f_target)
+            if slope <= 0:
+                sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} near {vinit:.3f} V")
+            if not 0.2 <= vinit <= 1.0:
+                sys.exit(f"loop.py: band {band} needs vctrl = {vinit:.3f} V, outside the control range 0.2 to 1.0 V")
+            points.append((vinit, self.tank_frequency(band, vinit)))
+            self.tank_steps += 1
+        _, local = tank_step(nearest(points, vinit), vinit, self.f_target)
         if local <= 0:
             sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} near {vinit:.3f} V")
         self.kvco_chord = kvco
@@ -810,6 +852,26 @@ class PresetError(measure.MeasureError):
     def __init__(self, message, start):
         super().__init__(message)
         self.start = start
+
+
+def nearest(points, v, count=3):
+    """The count points [(vctrl, f), ...] nearest to vctrl v."""
+    return sorted(points, key=lambda point: abs(point[0] - v))[:count]
+
+
+def tank_step(points, v, f_target):
+    """The parabola through three tank points [(vctrl, f)]: (its root nearest to vctrl v, where it crosses
+    f_target, and its slope at v). Where it has no root, or is straight, the step is Newton's by that slope."""
+    if len(points) != 3 or len({point[0] for point in points}) != 3:
+        raise measure.MeasureError(f"tank_step: {len(points)} points, not three at distinct voltages")
+    x = np.array([point[0] for point in points]) - v
+    a, b, c = np.polyfit(x, np.array([point[1] for point in points]) - f_target, 2)
+    if not b > 0:
+        return v, b              # no rise: the caller fails
+    disc = b * b - 4 * a * c
+    if abs(a) * abs(c) < 1e-12 * b * b or disc < 0:
+        return v - c / b, b
+    return v - 2 * c / (b + np.sqrt(disc)), b
 
 
 def preset_step(points, kvco, f_target):
@@ -991,6 +1053,8 @@ def print_start(bench, start):
     print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.2f}")
     if getattr(bench, "kvco_chord", None):
         print(f"kvco_chord_mhz_per_v = {bench.kvco_chord / 1e6:.2f}")
+    if getattr(bench, "tank_steps", None) is not None:
+        print(f"tank_preset_steps = {bench.tank_steps}")
     print(f"tank_preset_error_ppm = {(start['f_first'] / bench.f_target - 1) * 1e6:.2f}")
     print(f"preset_corrections = {start['corrections']}")
     print(f"preset_error_ppm = {start['preset_error_ppm']:.2f}")

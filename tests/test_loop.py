@@ -479,18 +479,104 @@ def test_holdover_is_the_timing_run_read_once(bench):
 
 def test_preset_takes_the_local_slope_not_the_chord():
     # a curve whose slope rises with vctrl (2.0 GHz/V^2 of curvature): the chord over 0.45-0.75 V is 1.6x the
-    # slope at the preset, which preset() returns for the first correction
+    # slope at the chord's preset; the tank runs step the preset to the tank's zero (a parabola: one step) and
+    # preset() returns the slope there for the first correction
     bench = loop.Bench.__new__(loop.Bench)
     bench.f_target = 8.0e9
     bench.kvco_chord = None
+    runs = []
 
     def tank(band, v):
+        runs.append(round(v, 6))
         return 7.9e9 - 20e6 * (band - 10) + 0.1e9 * (v - 0.45) + 2.0e9 * (v - 0.45) ** 2
 
     bench.tank_frequency = tank
     band, vinit, kvco = loop.Bench.preset(bench)
     assert band == 8                     # 8.0 GHz at 0.6 V
-    assert abs(vinit - (0.45 + 60e6 / 0.7e9)) < 1e-9       # by the chord, 0.7 GHz/V
-    slope = 0.1e9 + 4.0e9 * (vinit - 0.45)                 # 0.443 GHz/V there
+    chord = 0.45 + 60e6 / 0.7e9          # by the chord, 0.7 GHz/V: 0.5357 V, where the tank runs 7.2 MHz low
+    root = 0.45 + (-0.1e9 + np.sqrt(0.1e9 ** 2 + 4 * 2.0e9 * 60e6)) / (2 * 2.0e9)
+    assert abs(vinit - root) < 1e-9
+    assert round(chord, 6) in runs and runs[-1] == round(root, 6) and bench.tank_steps == 1
+    slope = 0.1e9 + 4.0e9 * (vinit - 0.45)                 # 0.445 GHz/V there
     assert abs(kvco - slope) < 1e-6 * slope
     assert abs(bench.kvco_chord - 0.7e9) < 1.0
+
+
+def test_tank_step_known_answers():
+    # a straight line: its root and slope; a parabola, from either side and in either order: its nearer root
+    line = [(0.5, 7.99e9), (0.52, 7.994e9), (0.54, 7.998e9)]
+    v, slope = loop.tank_step(line, 0.54, 8e9)
+    assert v == pytest.approx(0.55, abs=1e-9) and slope == pytest.approx(0.2e9, rel=1e-9)
+
+    def f(x):
+        return 8e9 + 0.3e9 * (x - 0.6) + 1.5e9 * (x - 0.6) ** 2
+    for near in ((0.55, 0.57, 0.59), (0.63, 0.61, 0.65)):
+        points = [(x, f(x)) for x in near]
+        v, slope = loop.tank_step(points, near[1], 8e9)
+        assert v == pytest.approx(0.6, abs=1e-9)
+        assert slope == pytest.approx(0.3e9 + 3.0e9 * (near[1] - 0.6), rel=1e-9)
+    # a falling curve gives no step (the caller fails), and two points at one voltage are refused
+    v, slope = loop.tank_step([(0.5, 8.1e9), (0.52, 8.0e9), (0.54, 7.9e9)], 0.52, 8e9)
+    assert slope < 0 and v == 0.52
+    with pytest.raises(measure.MeasureError):
+        loop.tank_step([(0.5, 8e9), (0.5, 8e9), (0.54, 8.1e9)], 0.5, 8e9)
+
+
+def test_preset_stops_stepping_after_its_tank_tries(monkeypatch):
+    # a tank that stays 1 MHz off whatever the steps do: TANK_STEPS tank steps, then the preset stands there
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.f_target = 8.0e9
+    bench.kvco_chord = None
+    runs = []
+
+    def tank(band, v):
+        runs.append(v)
+        return 7.9e9 - 20e6 * (band - 10) + 0.7e9 * (v - 0.45) + (0.0 if v in (0.45, 0.6, 0.75) else 1e6)
+
+    bench.tank_frequency = tank
+    monkeypatch.setattr(loop, "tank_step", lambda points, v, f_target: (v + 1e-3, 0.7e9))
+    band, vinit, kvco = loop.Bench.preset(bench)
+    assert bench.tank_steps == loop.TANK_STEPS
+    assert len(runs) == 5 + 2 + 2 + 1 + loop.TANK_STEPS
+    assert vinit == pytest.approx(runs[-1]) and kvco == 0.7e9
+
+
+def test_guess_op_has_no_transient_fallback(bench, tmp_path):
+    # the guesses' op deselects ngspice's transient op (a step of 0) before `op`, and keeps the direct iteration
+    # and both steppings on; the aided retry the same
+    controls = []
+
+    def ngspice(name, deck, params, control, extra=(), **options):
+        controls.append(list(control))
+        raise loop.SimulationFailed("no op", True)
+    bench.ngspice = ngspice
+    bench.bias_core = lambda: {"b": 0.6}
+    assert bench.guesses("r1", "tank", {"band": 3}, ()) == {}
+    assert len(controls) == 2
+    for control in controls:
+        assert control.index("optran 1 1 1 0 10u 0") < control.index("op")
+    assert loop.GUESS_OPTRAN.split()[1:4] == ["1", "1", "1"] and float(loop.GUESS_OPTRAN.split()[4]) == 0
+
+
+def test_powerup_stage_writes_no_operating_point(bench, tmp_path):
+    # a loop-deck run: the plain stage (with the one-step operating-point write before the run) fails, the guesses
+    # fail, the powerup stage serves with the run alone (no write of op.raw; later runs take no guesses)
+    controls = []
+
+    def ngspice(name, deck, params, control, extra=(), **options):
+        controls.append((name, list(control)))
+        (tmp_path / f"{name}.log").write_text("log\n")
+        if len(controls) == 1:
+            raise loop.SimulationFailed("no op", True)
+        (tmp_path / f"{name}.txt").write_text("time v(a)\n0 0\n1e-12 1\n")
+    bench.ngspice = ngspice
+    bench.guesses = lambda *args: {}
+    bench.power_up = lambda *args: {"a": 0.5}
+    bench.run("r1", 1e-12, ["v(a)"], deck="loop", band=3)
+    (_, plain), (_, forced) = controls
+    assert any(line.startswith("write ") and line.endswith("r1.op.raw") for line in plain)
+    assert sum(line.startswith("tran ") for line in plain) == 2
+    assert not any(line.startswith("write ") for line in forced)
+    assert sum(line.startswith("tran ") for line in forced) == 1 and forced[-1].startswith("wrdata ")
+    assert bench.op_paths["r1"] == "powerup" and bench.loop_op is None
+    assert bench.first_stage["loop"] == loop.STAGES.index("powerup")
