@@ -7,6 +7,11 @@ extracted drawn blocks at a machine load of 7 to 11 on 8 cores (2026-12-20 10:08
 closed-loop run 40 minutes, 24 ms per step against 9.1; docs/notes/loop_lock.md). Those runs simulated the
 cells unmerged; on the merged cells (below) 45.9 processor-minutes at tt, ratio 32, against 52.1 with the
 merge switched off, side by side at a machine load of 6 to 9 (2026-12-20 17:08 UTC; docs/notes/extracted.md).
+With the guesses' op bounded and the preset stepped to the tank deck's zero (commit ec76f5f, each point run
+alone with signoff's environment, no run cache; docs/notes/ci_time.md): 53.5 processor-minutes at slow and 52.4
+at fast at a machine load of 7 to 14 (2026-12-20 23:26 UTC; the closed loop 36.4 and 44.2 minutes), 36.5 at tt
+ratio 31 at a load of 1 to 4 (00:23 UTC; one timing run, the closed loop 29.4), against 54.7 / 60.5 / 56.0 in the
+clean-clone CI run of commit 3d3a11c at a load of 5 to 12.
 Every ngspice run of the bench takes at most 1/STEPS_PER_CYCLE of the VCO period as its step, from start to
 end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (make loop-spur-check, about twice
 the time; not in CI). No window of a run takes another step.
@@ -149,8 +154,9 @@ TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling 
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
 # The holdover frequency error the preset is corrected to. Each correction is one more 26 ns timing run (with a
 # power-up where the deck's own operating point fails): 7 to 10 minutes each in the clean-clone CI run of
-# 2026-12-20 12:41 UTC, three of them at tt, ratio 31. A looser target (40 ppm, inside PRESET_BOUND_PPM) would
-# save one where the secant's second step serves (-23 ppm at fast that day), but it is not run: 20 ppm stays.
+# 2026-12-20 12:41 UTC, three of them at tt, ratio 31; 4.8 minutes and a 1.3-minute power-up at slow on a machine
+# load of 7 to 11 (2026-12-20 23:33 UTC). From the tank deck's zero (preset()) one holdover run served at fast
+# (+11.1 ppm) and two at slow (+61.9 ppm, then +1.1). 20 ppm stays.
 PRESET_PPM = 20.0
 PRESET_TRIES = 3         # at most this many more holdover runs for the correction
 # The preset's error (the timing run's holdover frequency) that the closed-loop run may start from: the model's

@@ -212,8 +212,9 @@ Their schematics carry no estimated wire loads (the extraction gives the wiring)
 working detector (pending row sampler_schematic_alone).
 
 The closed loop is simulated whole, as transistors, by `benches/loop.py`, 250 ns at one constant step of 50
-per VCO cycle. Its preset is corrected on the loop deck's own holdover runs (the first step by the tank runs'
-local slope at the preset, every later one by the secant of the holdover runs), the start is placed 12 ps
+per VCO cycle. Its preset is stepped to the tank deck's own zero by tank runs, then corrected on the loop deck's
+own holdover runs (the first step by the tank runs' local slope at the preset, every later one by the secant of
+the holdover runs), the start is placed 12 ps
 early, and the bench prints the signed error of its last four 16-cycle windows, unwraps the phase and fails
 on a cycle slip, and fails before the closed-loop run where the preset lies more than 50 ppm off. Where
 ngspice finds no DC operating point for the loop deck, the bench starts it from a power-up run at the run's

@@ -195,3 +195,14 @@ Fix, in benches/loop.py (POWERUP_HOLDS, powerup_hold_lines): the power-up run al
 detector's own vrst through 100 ohm, as its reset switches would hold them; the run proper still starts from
 that state by forced_lines, with nothing held. The divider's balanced start (div 0.69 V) is left as it is: the
 timing run starts the same way, and the phase records with the fix agree without it.
+
+## A failing guess op took 3.8 minutes (2026-12-20, slow)
+What failed: at slow and at tt ratio 31 the two `op` runs of guesses() (the deck alone, then with rshunt) failed
+before the powerup stage served, 3.8 and 3.7 minutes each (`signoff sim ... loop --corner slow`, 22:48 UTC).
+Cause (seen, time-stamped log of the same deck): the iteration, gmin stepping and source stepping failed within
+24 s; ngspice 45's transient op (10 us from zero, steps up to 100 ns) ran the rest and ended "timestep too
+small". No kept log holds a transient op that served.
+Fix, in benches/loop.py (GUESS_OPTRAN): the guesses' op deselects that rung alone (`optran 1 1 1 0 10u 0`); an op
+that converges by its stepping gives the same raw file; the failing ones took 26 and 30 s in the run at slow,
+ratio 31 of 23:24 UTC. Also: the powerup stage's runs write no operating point first (the deck's later runs take
+no guesses; the waveforms are the same to the last digit). Details and times: docs/notes/ci_time.md.
