@@ -10,8 +10,8 @@ merge switched off, side by side at a machine load of 6 to 9 (2026-12-20 17:08 U
 With the guesses' op bounded and the preset stepped to the tank deck's zero (commit ec76f5f, each point run
 alone with signoff's environment, no run cache; docs/notes/ci_time.md): 53.5 processor-minutes at slow and 52.4
 at fast at a machine load of 7 to 14 (2026-12-20 23:26 UTC; the closed loop 36.4 and 44.2 minutes), 36.5 at tt
-ratio 31 at a load of 1 to 4 (00:23 UTC; one timing run, the closed loop 29.4), against 54.7 / 60.5 / 56.0 in the
-clean-clone CI run of commit 3d3a11c at a load of 5 to 12.
+ratio 31 and 41.4 at tt at a load of 1 to 4 (2026-12-21 00:23 UTC; the closed loop 29.4 and 32.2), against 54.7 /
+60.5 / 56.0 / 44.5 in the clean-clone CI run of commit 3d3a11c at a load of 5 to 12.
 Every ngspice run of the bench takes at most 1/STEPS_PER_CYCLE of the VCO period as its step, from start to
 end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (make loop-spur-check, about twice
 the time; not in CI). No window of a run takes another step.

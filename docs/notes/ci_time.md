@@ -118,6 +118,7 @@
   |---|---|---|---|---|---|---|
   | slow | 54.70 / 53.54 | 2 / 2 | 8.0 / 1.1 minutes (plain, two guess ops) | 1.60 / 1.52 | 21.87 / 21.83 | 4 / 4 |
   | fast | 60.47 / 52.43 | 3 / 1 | plain and guided failed, sparse served / plain failed, guided served | 3.15 / 2.25 | 21.26 / 20.98 | 2 / 1 |
+| tt | 44.46 / 41.43 | 2 / 2 | plain served / plain failed, guess op converged, guided served | 1.36 / 1.32 | 23.44 / 23.61 | 0 / 1 |
 | tt ratio 31 | 55.97 / 36.50 | 3 / 1 | plain, guess ops failed, power-up / plain and guided failed, sparse served | 2.06 / 1.06 | 23.38 / 23.08 | 4 / 2 |
 
   slow (23:26-00:22 UTC): tank runs 5.0 minutes (11 runs, 27 s each under that load), plain stage 20 s, the two
@@ -138,13 +139,16 @@
   power-up, against three with a power-up each; the guesses' aided op converged at that preset (it failed at the
   CI run's 0.55146 V), so the sparse stage served and no power-up ran; the closed loop 29.4 minutes; power 32.92 mW.
   Its processor time at that low load is not comparable with the CI run's at 5 to 12.
+  tt (00:27-01:09 UTC, load 1 to 4): the tank deck's zero 0.51276 V (one step), the loop deck +23.07 ppm there,
+  one correction by the tank's slope to +0.65 ppm: two timing runs (2.8 and 3.1 minutes), as in the CI run; the
+  closed loop 32.2 minutes; power 32.92 mW (32.92).
   The op stage that serves depends on the preset's vctrl (tt: plain at the CI run's 0.49502 V, guided at
   0.51276 V; fast and tt ratio 31 above): op_stage_worst moved with the preset, not with the bounded op.
-- Not done: the whole bench at tt ratio 32 was still running when this was written (build/run-tt); no CI has run
-  this tree. Not tried: the forced-start runs (powerup stage: slow, and wherever it serves) use the sparse solver,
+- Not done: no CI has run this tree; the points were run by the driver, not by `signoff sim` (which at --corner
+  slow or fast also runs the ratio-31 point there). Not tried: the forced-start runs (powerup stage: slow, and wherever it serves) use the sparse solver,
   as ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch (KLU is about 14 % faster on the
   closed loop); each forced run's initial solution still takes its direct iteration (about 8 s, failing) before
   gmin stepping serves; the closed loop's power-up, equal to the last timing run's, is simulated again where no
   run cache is set (1.3 minutes at slow); shorter holdover runs: the frequency read over the second half of a
-  shorter run lies 1 to 38 ppm above the 13-26 ns reading, by an amount that moves with the corner and the preset
+  shorter run lies -1 to +40 ppm off the 13-26 ns reading, by an amount that moves with the corner and the preset
   (the CI run's timing waveforms cut at 10 to 22 ns), so a first step from it would miss PRESET_PPM at slow.
