@@ -111,15 +111,15 @@
 - Runs with the fix (benches/loop.py of commit ec76f5f; each point run alone by a driver in build/probe
   (runpoint.sh) that gives the bench the environment of `signoff sim` with the header and cells of the CI run's
   folders, which equal this tree's; EBSC_RUN_CACHE unset, so every run simulated; `signoff sim ... --corner slow`
-  runs the slow ratio-31 point as well, which the CI does not). Machine load 7 to 14 on 8 cores during
-  them, against 5 to 12 in the CI run; build/run-slow, build/run-fast, build/run-tt31, build/run-tt:
+  runs the slow ratio-31 point as well, which the CI does not). Machine load 7 to 14 on 8 cores during the slow
+  and fast runs, 1 to 4 during the tt ones, against 5 to 12 in the CI run; build/run-slow, build/run-fast, build/run-tt31, build/run-tt:
 
   | point | bench_cpu_minutes, CI / now | holdover runs | op search of the first timing run | freq_error_ppm | start_error_ps | op_stage_worst |
   |---|---|---|---|---|---|---|
   | slow | 54.70 / 53.54 | 2 / 2 | 8.0 / 1.1 minutes (plain, two guess ops) | 1.60 / 1.52 | 21.87 / 21.83 | 4 / 4 |
   | fast | 60.47 / 52.43 | 3 / 1 | plain and guided failed, sparse served / plain failed, guided served | 3.15 / 2.25 | 21.26 / 20.98 | 2 / 1 |
-| tt | 44.46 / 41.43 | 2 / 2 | plain served / plain failed, guess op converged, guided served | 1.36 / 1.32 | 23.44 / 23.61 | 0 / 1 |
-| tt ratio 31 | 55.97 / 36.50 | 3 / 1 | plain, guess ops failed, power-up / plain and guided failed, sparse served | 2.06 / 1.06 | 23.38 / 23.08 | 4 / 2 |
+  | tt | 44.46 / 41.43 | 2 / 2 | plain served / plain failed, guess op converged, guided served | 1.36 / 1.32 | 23.44 / 23.61 | 0 / 1 |
+  | tt ratio 31 | 55.97 / 36.50 | 3 / 1 | plain, guess ops failed, power-up / plain and guided failed, sparse served | 2.06 / 1.06 | 23.38 / 23.08 | 4 / 2 |
 
   slow (23:26-00:22 UTC): tank runs 5.0 minutes (11 runs, 27 s each under that load), plain stage 20 s, the two
   guess ops 48 s (they failed, as before), power-up 1.4 minutes, timing runs 4.8 and 4.8 minutes (power-up 1.3
@@ -145,7 +145,8 @@
   The op stage that serves depends on the preset's vctrl (tt: plain at the CI run's 0.49502 V, guided at
   0.51276 V; fast and tt ratio 31 above): op_stage_worst moved with the preset, not with the bounded op.
 - Not done: no CI has run this tree; the points were run by the driver, not by `signoff sim` (which at --corner
-  slow or fast also runs the ratio-31 point there). Not tried: the forced-start runs (powerup stage: slow, and wherever it serves) use the sparse solver,
+  slow or fast also runs the ratio-31 point there). Not tried: the forced-start runs (powerup stage: slow, and
+  wherever it serves) use the sparse solver,
   as ngspice 45 with KLU aborts on an .ic of a node that only OSDI devices touch (KLU is about 14 % faster on the
   closed loop); each forced run's initial solution still takes its direct iteration (about 8 s, failing) before
   gmin stepping serves; the closed loop's power-up, equal to the last timing run's, is simulated again where no
