@@ -68,7 +68,11 @@ itself, rtl/ebsc_ctrl.sv in Icarus closed around the plant on this record: tb/ru
 fixed seeds, about 3 s a seed), jitter_rms_ps (estimate: each source shaped
 and integrated 10 kHz..100 MHz, each share printed), and every fitted parameter.
 Exits non-zero when a simulation fails or a figure cannot be computed (the figures that could be are
-printed first): a cold start or relock with no lock flag, at any seed, is such a figure.
+printed first). A seed whose logic raises no lock flag within the sequence's time-out (run_sequence.TIMEOUT_US,
+100 us, far over the rows' 30 and 4 us), at the cold start or after the wake, counts as that time-out: the
+figure is then a bound that fails its row, printed with the seeds' count (cold_start_timeouts,
+relock_timeouts) and the first such seed (lock_flag_missing_seed); a seed with no cold lock has no relock
+either, and counts in both.
 Run time (on the merged cells, 2026-12-20 22:48-23:52 UTC: `signoff sim signoff/ebsampleclock.toml model --corner
 tt -j 1` under /usr/bin/time, each ngspice run's processor time read from /proc while it ran, beside other
 benches at a machine load of 5 to 11 on 8 cores, which moves one run's time by up to 20 %; docs/notes/ci_time.md):
@@ -939,21 +943,25 @@ def model_figures(p, folder):
         failures.append(f"bandwidth: {error}")
     # cold start and relock: the logic itself (rtl/ebsc_ctrl.sv in Icarus, tb/test_sequence.py) closed around
     # the plant on this record, SEEDS seeds (tb/run_sequence.py), in the run folder's sequence/
-    seed = None
     try:
         recs = run_sequence.run(p, SEEDS, Path(folder) / "sequence")
+        # a seed with no lock flag within the time-out counts as the time-out (a bound, which fails the row)
+        timeout = run_sequence.TIMEOUT_US * 1e-6
+        colds = [timeout if r["cold_s"] is None else r["cold_s"] for r in recs]
+        relocks = [timeout if r["relock_s"] is None else r["relock_s"] for r in recs]
         missing = [r["seed"] for r in recs if r["cold_s"] is None or r["relock_s"] is None]
         if missing:
-            seed = missing[0]
-            raise run_sequence.SequenceError(f"no lock flag within 100 us (seeds {missing})")
-        colds = [r["cold_s"] for r in recs]
-        relocks = [r["relock_s"] for r in recs]
-        droops = [r["droop_v"] for r in recs]
+            out["lock_flag_missing_seed"] = float(missing[0])
+        droops = [r["droop_v"] for r in recs if r["droop_v"] is not None]
         bands = [r["band"] for r in recs]
         out.update(cold_start_us=fit.worst_of(colds, "max") * 1e6, cold_start_min_us=fit.worst_of(colds, "min") * 1e6,
                    relock_us=fit.worst_of(relocks, "max") * 1e6, relock_min_us=fit.worst_of(relocks, "min") * 1e6,
-                   relock_droop_mv=float(np.mean(droops)) * 1e3, search_band=float(np.median(bands)),
-                   search_band_spread=float(max(bands) - min(bands)))
+                   cold_start_timeouts=float(sum(r["cold_s"] is None for r in recs)),
+                   relock_timeouts=float(sum(r["relock_s"] is None for r in recs)),
+                   search_band=float(np.median(bands)), search_band_spread=float(max(bands) - min(bands)))
+        if not droops:
+            raise run_sequence.SequenceError("no seed locked, so none gave a droop")
+        out["relock_droop_mv"] = float(np.mean(droops)) * 1e3
         # For the record, what the relock used: the leakage (leak_a, this bench's model_leak.sp), the standby,
         # the capacitance that the droop discharges, the worst droop of the seeds, and the restart: no div edge
         # for relock_start_us after the wake (the transistors' wake to the first good div edge, stated in
@@ -964,11 +972,9 @@ def model_figures(p, folder):
                    relock_start_us=run_sequence.WAKE_TRAN_US, relock_wake_tran_us=run_sequence.WAKE_TRAN_US,
                    relock_wake_logic_us=run_sequence.WAKE_TRAN_US + run_sequence.WAKE_LOGIC_CLK * 4.0 / p.f_ref * 1e6)
     except run_sequence.SequenceError as error:
-        # A sequence that raises no lock flag, or that could not run, leaves the rows cold_start and relock with
-        # no value: the bench fails (exit non-zero) and says why, after printing the figures it has.
-        failures.append(f"cold start and relock{'' if seed is None else f', seed {seed}'}: {error}")
-        if seed is not None:
-            out["lock_flag_missing_seed"] = float(seed)
+        # A sequence that could not run or be read (or in which no seed locked) leaves what it could not give
+        # with no value: the bench fails (exit non-zero) and says why, after printing the figures it has.
+        failures.append(f"cold start and relock: {error}")
     return out, failures
 
 

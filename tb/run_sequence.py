@@ -20,6 +20,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 WAKE_TRAN_US = 0.234          # as tb/test_sequence.py states it (the oscillator's start, no div edge)
+TIMEOUT_US = 100.0            # as tb/test_sequence.py states it: no lock flag by then, that seed has none
 WAKE_LOGIC_CLK = 2 + 8        # the logic's wake count before ALIGN (en_q's two flops, WAKE's 8 cycles)
 STANDBY_S = 1e-3
 

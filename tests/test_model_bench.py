@@ -571,22 +571,47 @@ def test_charge_delay():
 
 # ---- silent defaults that fail now: the lock flag, the pump's pre port
 
-def test_missing_lock_flag_is_a_failure(monkeypatch):
+def test_missing_lock_flag_counts_as_the_time_out(monkeypatch):
     from model.params import Params
 
-    def no_flag(p, seeds, folder):
+    def no_relock(p, seeds, folder):
         return [{"seed": s, "cold_s": 25e-6, "band": 15, "relock_s": None if s == 3 else 2e-6, "droop_v": 1e-3}
                 for s in range(1, seeds + 1)]
-    monkeypatch.setattr(bench.run_sequence, "run", no_flag)
+    monkeypatch.setattr(bench.run_sequence, "run", no_relock)
     out, failures = bench.model_figures(Params.typical(), "unused")
-    assert out["lock_flag_missing_seed"] == 3 and any("no lock flag" in f for f in failures)
-    assert "cold_start_us" not in out and "relock_us" not in out
+    assert out["lock_flag_missing_seed"] == 3 and not failures
+    # the time-out is a bound that fails both rows (30 and 4 us)
+    assert out["relock_us"] == pytest.approx(bench.run_sequence.TIMEOUT_US) and out["relock_timeouts"] == 1
+    assert out["cold_start_us"] == pytest.approx(25) and out["cold_start_timeouts"] == 0
+    assert bench.run_sequence.TIMEOUT_US > 30
+
+    def no_cold_lock(p, seeds, folder):      # seed 2 never locks: no cold lock, so no relock either
+        return [{"seed": s, "cold_s": None if s == 2 else 24e-6, "band": 15,
+                 "relock_s": None if s == 2 else 2.5e-6, "droop_v": None if s == 2 else 1e-3}
+                for s in range(1, seeds + 1)]
+    monkeypatch.setattr(bench.run_sequence, "run", no_cold_lock)
+    out, failures = bench.model_figures(Params.typical(), "unused")
+    assert out["cold_start_us"] == pytest.approx(100) and out["cold_start_min_us"] == pytest.approx(24)
+    assert out["relock_us"] == pytest.approx(100) and out["lock_flag_missing_seed"] == 2 and not failures
+    assert out["cold_start_timeouts"] == 1 and out["relock_timeouts"] == 1 and out["relock_droop_mv"] == pytest.approx(1)
+
+    def none_locks(p, seeds, folder):
+        return [{"seed": s, "cold_s": None, "band": 0, "relock_s": None, "droop_v": None} for s in range(1, seeds + 1)]
+    monkeypatch.setattr(bench.run_sequence, "run", none_locks)
+    out, failures = bench.model_figures(Params.typical(), "unused")
+    assert any("no seed locked" in f for f in failures) and "relock_droop_mv" not in out
+
 
     def cannot_run(p, seeds, folder):
         raise bench.run_sequence.SequenceError("iverilog is not on PATH")
     monkeypatch.setattr(bench.run_sequence, "run", cannot_run)
     out, failures = bench.model_figures(Params.typical(), "unused")
     assert any("iverilog" in f for f in failures) and "cold_start_us" not in out
+
+
+def test_sequence_time_out_is_the_bench_s():
+    text = (Path(bench.__file__).resolve().parent.parent / "tb" / "test_sequence.py").read_text()
+    assert f"TIMEOUT_US = {bench.run_sequence.TIMEOUT_US!r}" in text
 
 
 def test_sequence_figures_are_the_worst_of_the_seeds(monkeypatch):
