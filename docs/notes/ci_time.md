@@ -258,3 +258,26 @@
   run cache is set (1.3 minutes at slow); shorter holdover runs: the frequency read over the second half of a
   shorter run lies -1 to +40 ppm off the 13-26 ns reading, by an amount that moves with the corner and the preset
   (the CI run's timing waveforms cut at 10 to 22 ns), so a first step from it would miss PRESET_PPM at slow.
+
+## The clean-clone CI run of commit 1beb849 (2026-12-21 00:45-01:50 UTC, 8 cores)
+- Time (`/usr/bin/time -v` around `.ci/run` on a clean clone, HOME empty): 65.0 minutes and 353 processor-minutes
+  (21055 s user, 125 s system), against 88.5 and 463 for commit 3d3a11c. Set-up, netlists, layouts and unit tests
+  1.5 minutes; the main configuration's spec stage 53.7 minutes (3225 s), its fault stage 9.7 (583 s);
+  signoff/ebsc_sampler.toml SIGNOFF PASS beside them.
+- Seen: with 16 jobs at once the closed loops started with the first jobs (00:46:33, the oscillator's nine at
+  00:46:32) and ran at niceness -5 (ps: 4 at -5, 15 others at 0), at 73-98 % of a core each; the other jobs
+  ended by about 01:29, after which the four loops ran alone. The closed-loop benches printed 45.9 / 45.9 / 40.8
+  / 37.4 processor-minutes (bench_cpu_minutes) at fast / slow / tt / tt ratio 31, 53.6 / 53.7 / 48.6 / 45.2
+  minutes of run time. The fault stage's tail was the logic bench's fault: one Icarus process of about 9 minutes
+  that began as the loops ended.
+- What failed: SIGNOFF FAIL, from the fault stage alone: the loop filter's half-resistor fault was not judged,
+  as the model bench at fast ratio 31 on the patched copy exited non-zero ("cold start and relock, seed 2: no
+  lock flag within 100 us"), which left row bandwidth with no value there. Cause: the bench voided every figure
+  of a point where a sequence seed raised no lock flag. Fix (benches/model.py): such a seed counts as the
+  sequence's 100 us time-out, a bound that fails its row, with the seeds counted (cold_start_timeouts,
+  relock_timeouts). Seen on that run's record with the fix (model_figures on its params.json, 2026-12-21 01:55
+  UTC): bandwidth 3.40 MHz, cold start and relock 100 us (2 and 7 of 8 seeds timed out), no failure.
+- Still over: 60 minutes on 8 cores by 5, and 200 processor-minutes by 153 (signoff/pending: loop_bench_cost).
+  Next levers: the oscillator bench's operating point at each of its points (dynamic gmin stepping, about a
+  third of the bench), the logic bench's three corners in three processes (the fault stage's tail), and the
+  closed loop's own cost per step.
