@@ -11,10 +11,13 @@ Per-case results go to stderr and, per corner, to CORNER/logic_results.jsonl and
 run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
 model or parameter file, a failed compile, a crash, or a case that did not report (in its record or in
 cocotb's results). The logic bench takes no corner from signoff: it runs the three itself.
-Run time: about 4 minutes on one core (per corner about 80 s; the standby cases let Icarus run ref4
-through 9 ms of standby).
+Run time: the three corners run at once, one Icarus process each, about 3 minutes on a loaded machine (one
+corner about 80 s alone; the standby cases let Icarus run ref4 through 9 ms of standby); one after another they
+took about 9 minutes, the tail of the sign-off's fault stage (docs/notes/ci_time.md).
 """
 import argparse
+import concurrent.futures
+import copy
 import os
 import shutil
 import sys
@@ -81,8 +84,9 @@ def main():
     except (Exception, SystemExit) as e:
         fail(f"compile failed ({e}); see {out / 'build.log'}")
     # the runner hands sys.path (model_root first) to the simulator's Python as PYTHONPATH
-    recs = []
-    for corner in corners:
+    def simulate(corner):
+        """One corner's run of every case, in its own folder and its own Icarus process (a copy of the built
+        runner of its own: a runner keeps the run's settings, so the corners, run at once, share only the build)."""
         cdir = out / corner
         cdir.mkdir(exist_ok=True)
         results, xml = cdir / "logic_results.jsonl", cdir / "results.xml"
@@ -93,11 +97,20 @@ def main():
         env = {"LOGIC_RESULTS": str(results), "LOGIC_CORNER": corner, "OMP_NUM_THREADS": "1",
                "OPENBLAS_NUM_THREADS": "1"}
         try:
-            runner.test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
-                        test_dir=cdir, extra_env=env, testcase=cases if a.case else None,
-                        results_xml=str(xml), log_file=cdir / "sim.log", seed=1)
+            copy.copy(runner).test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
+                                      test_dir=cdir, extra_env=env, testcase=cases if a.case else None,
+                                      results_xml=str(xml), log_file=cdir / "sim.log", seed=1)
         except (Exception, SystemExit) as e:
             print(f"run_logic: simulation at {corner} ended with {e!r}", file=sys.stderr)
+        return results, xml
+
+    # the three corners at once (the fault stage of the sign-off waits on this bench's copy alone)
+    with concurrent.futures.ThreadPoolExecutor(len(corners)) as pool:
+        runs = dict(zip(corners, pool.map(simulate, corners)))
+    recs = []
+    for corner in corners:
+        results, xml = runs[corner]
+        cdir = out / corner
         try:
             crecs = read_records(results.read_text() if results.exists() else "")
             if not xml.is_file():
