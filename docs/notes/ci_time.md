@@ -279,5 +279,7 @@
   UTC): bandwidth 3.40 MHz, cold start and relock 100 us (2 and 7 of 8 seeds timed out), no failure.
 - Still over: 60 minutes on 8 cores by 5, and 200 processor-minutes by 153 (signoff/pending: loop_bench_cost).
   Next levers: the oscillator bench's operating point at each of its points (dynamic gmin stepping, about a
-  third of the bench), the logic bench's three corners in three processes (the fault stage's tail), and the
-  closed loop's own cost per step.
+  third of the bench) and the closed loop's own cost per step. Built since, not yet seen in a CI: the logic
+  bench's three corners at once, one Icarus process each (tb/run_logic.py; the per-case results of a run at
+  2026-12-21 02:10 UTC the same line for line as those of a run one corner after another, 75 cases, 6 listed
+  misses, 0 unlisted), for the fault stage's tail.
