@@ -13,21 +13,19 @@ the sampling detector. A gated CML buffer, its enable retimed at 8 GHz, drives t
 The datasheet for integrating it is [docs/datasheet.md](docs/datasheet.md): pins, modes, the start-up and
 register sequence, power by block, how to connect supplies, reference and output, the limits of the design,
 and every signed-off figure. Its top figures, worst over the tt, slow and fast corners (the drawn pulse
-generator and detector extracted, every other block its schematic). From the clean-clone CI run of commit
-d424704 (2026-12-20 05:14 UTC): locked frequency error in the closed transistor loop 1.8 ppm at tt, 3.5 ppm
-at ratio 31 and 3.6 ppm at slow (12.1 ppm at fast from a preset 171 ppm off; the preset is corrected by the
-secant of the loop deck's own holdover runs since: 3.10 ppm at fast in a run of 2026-12-20, docs/notes/loop_lock.md,
-and 0.96 ppm at tt in the clean-clone CI run of commit b4b650d; row lock_corners is held again), power 32.9 mW at
-tt (limit 45 mW). From single bench runs of 2026-12-20 on this tree (`signoff sim`, named in the notes): the
-32 bands, read with the real output buffer on the tank, reach 7.574 GHz or lower and 8.201 GHz or higher at
-every corner (7.70-8.05 GHz needed), 37.5 MHz smallest band overlap (docs/notes/vco.md); detector gain at the
-lock point 1.70-2.77 mV/ps (docs/notes/cspd.md); integrated jitter 0.12-0.17 ps rms, 10 kHz-100 MHz (model,
-an estimate from .noise and simulated sensitivities; limit 1.5 ps); bandwidth 3.83-7.07 MHz (4-8 MHz: 3.83
-at slow, ratio 31, pending) with at least 71 degrees of phase margin, cold start 23.3 us and relock after
-standby 3.58 us at most (model, docs/notes/model.md section 18b); reference spur -72.2 dBc at slow, read by
-the timing of the output's crossings (the former reading leaked the carrier offset; pending until a run at
-half the step shows it converged, docs/notes/loop_lock.md). The model agreed with the transistor loop to
-7.0 % at slow but 28.7 % at tt and 20.5 % at fast in the d424704 run (limit 20 %: pending). `signoff/pending`
+generator and detector extracted, every other block its schematic), from the clean-clone CI run of commit
+CIRUN: locked frequency error in the closed transistor loop 1.32 ppm at tt, 1.06 ppm at ratio 31, 1.52 ppm at
+slow and 2.25 ppm at fast (limit 10), each from a start 21.0-23.6 ps off the detector's zero; power 32.9 mW
+at tt (limit 45 mW); reference spur -72.1 dBc at slow, read by the timing of the output's crossings and
+shown converged at 50 steps a cycle; the 32 bands reach 7.574 GHz or lower and 8.201 GHz or higher at every
+corner and temperature (7.70-8.05 GHz needed), 37.5 MHz smallest band overlap; detector gain at the lock
+point 1.70-2.75 mV/ps. From the model on the blocks' measured figures, with Kvco the tank's local slope at
+the lock voltage: bandwidth 4.58-7.05 MHz over the six points (4-8 MHz), phase margin 71.6 degrees or more,
+integrated jitter 0.115-0.163 ps rms, 10 kHz-100 MHz (an estimate from .noise and simulated sensitivities;
+limit 1.5 ps); the model agrees with the transistor loop's phase-step response to 13.4 / 4.7 / 10.4 % at
+tt / slow / fast (limit 20). Cold start 25.4-27.4 us and relock after standby 2.5-3.1 us at five of the six
+points, from the logic itself in Icarus around the model; at fast the cold start takes 64.7 us (ratio 32)
+and the relock 43.6 us (ratio 31) for some restart phases (limits 30 and 4 us: pending). `signoff/pending`
 lists every row not met, with its attempts.
 
 ![tuning curves](docs/tuning_curves.png)
@@ -63,14 +61,10 @@ names its run and whether it comes from the schematic, the model or an extracted
 of the whole sign-off run named in its first line; `make readme` writes it anew from the next one. Figures of
 single blocks, each with its bench, are in `docs/design.md` ("Loop parameters") and in the notes.
 
-The run named in the table's first line is `signoff run signoff/ebsampleclock.toml` on the clean clone of
-commit 3d3a11c after its CI run (docs/notes/ci_time.md), with the loop bench's reporting fix of commit afe825d
-(benches/ngrun.py of commit 3d3a11c, so that the key matched): the command benches' simulations (loop, model,
-agreement, wire2x) were taken from that CI run's cache, and the deck benches, the logic, the flow and the
-faults ran anew. It ended SIGNOFF OPEN: what failed stands in `signoff/pending` (bandwidth at slow ratio 31,
-relock at fast ratio 31, agreement at tt, the doubled-wiring detector gain, the standby bench not built). The
-CI run itself ended SIGNOFF FAIL, on the fast items of lock_corners, lock_start_error and agreement only,
-which it left with no value for the cause that afe825d repairs.
+The run named in the table's first line is the sign-off inside the clean-clone CI run of commit CIRUN
+(`.ci/run`, this machine's 8 cores; docs/notes/ci_time.md). It ended CIVERDICT: what failed stands in
+`signoff/pending` (cold start at fast ratio 32 and relock at fast ratio 31, the doubled-wiring detector
+gain, the standby bench not built).
 
 <!-- results:begin -->
 Generated by docs/make_results.py. Run: signoff run ebsampleclock, verdict SIGNOFF OPEN, commit afe825d, 2026-12-20 21:05 UTC; values from build/signoff/ebsampleclock/spec/values.csv; each row's status from the run's report.json. Margin: distance inside the limit, in the row's unit (negative: outside). Rows with no value were not measured in that run.
@@ -288,18 +282,15 @@ extracted layouts by `signoff/ebsc_sampler.toml`; a picture of each is in docs/ 
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the list of what is not met yet.
 
-How long CI takes (measured: `.ci/run` on clean clones, this machine's 8 cores): commit d424704 (2026-12-20 04:26
-to 05:14 UTC) 48 minutes, then about 4 for signoff/ebsc_sampler.toml; commit b4b650d (12:41 UTC) outran its
-time, its loop benches stopped by signoff's 90-minute bench time-out (docs/notes/loop_lock.md); commit 3d3a11c
-(18:45 to 20:14 UTC) 88.5 minutes and 463 processor-minutes: set-up and unit tests 5.5 minutes, then both
-configurations at once, the main one's spec stage 69.3 minutes (the four closed-loop benches 44.5-60.5
-processor-minutes each) and its fault stage 17.2. That run ended SIGNOFF FAIL on one cause: at fast the loop
-bench's operating-point search printed ngspice's error lines of a stage that failed before another served,
-and signoff takes such a line as a failed run, so rows lock_corners, lock_start_error and agreement had no
-value there. The bench now names the failed stage's log instead (docs/notes/ci_time.md); the sign-off run
-again on that clone with the fix, its command benches taken from that CI run's kept simulations, is the one
-the table above comes from. The CI's processor time is over the 200 minutes asked for, and a 2-core machine
-would not finish inside CI's 120 minutes (loop_bench_cost).
+How long CI takes (measured: `.ci/run` on clean clones under `/usr/bin/time`, this machine's 8 cores):
+commit 3d3a11c (2026-12-20 18:45 to 20:14 UTC) 88.5 minutes and 463 processor-minutes; commit 1beb849
+(2026-12-21 00:45 to 01:50 UTC) 65.0 minutes and 353 processor-minutes: set-up and unit tests 1.5 minutes,
+the main configuration's spec stage 53.7 (its four closed-loop benches 37.4-45.9 processor-minutes each, the
+critical path, started at once with the other jobs and run at a raised scheduling priority) and its fault
+stage 9.7. That run ended SIGNOFF FAIL on its fault stage alone (the half-resistor fault's model run at fast
+ratio 31 exited non-zero on a seed with no lock flag; fixed in the model bench since, docs/notes/ci_time.md).
+CIRECORD It is over the 60 minutes on 8 cores and the 200 processor-minutes asked for, and at that processor
+time a 2-core machine would need about 3 hours, over CI's 120 minutes (loop_bench_cost).
 
 The lock transient at tt, ratio 32 (`docs/lock_transient.png`, drawn by `docs/plot_lock.py` from the loop
 bench's run at tt in the clean-clone CI run of commit b4b650d, 2026-12-20 12:41 UTC; schematic, pulsegen and

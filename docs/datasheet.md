@@ -9,9 +9,9 @@ helper whose dead zone hands the loop to the detector; a glitch-free gated CML o
 differential. A SystemVerilog controller, clocked by the divided oscillator, runs the start-up, band search,
 lock and loss-of-lock flags, holdover on loss of reference, and standby with fast relock.
 
-Status: **not released**. The main configuration ends with rows open in `signoff/pending` (lock at fast,
-bandwidth at slow ratio 31, agreement at tt and fast, all on the extracted drawn blocks); the drawn blocks'
-own configuration ends SIGNOFF PASS. What is not done is in "Limits of the design". The closed loop, the
+Status: **not released**. The main configuration ends with rows open in `signoff/pending` (cold start at fast
+ratio 32, relock at fast ratio 31, the detector's gain with its wiring doubled, standby power; all on the
+extracted drawn blocks); the drawn blocks' own configuration ends SIGNOFF PASS. What is not done is in "Limits of the design". The closed loop, the
 detector bench, the model's block measurements, agreement and wire2x simulate the drawn pulse generator and
 detector as extracted from their layouts and every other block as its transistor schematic (signoff's
 values name such a run "schematic"); the loop-dynamics, noise, cold-start and relock figures are from the
@@ -25,30 +25,28 @@ VDD 1.26 V, VCC 2.625 V, -40 C, best-case). The oscillator's rows run each corne
 
 ## Top figures
 
-From the clean-clone CI run of commit 3d3a11c (2026-12-20 18:45-20:14 UTC, `.ci/run`, 8 cores; the drawn pulse
-generator and detector extracted, every other block its schematic, the closed-loop and model benches on the
-cells with their parallel MOS fingers merged), and at fast for the closed loop and agreement from the sign-off
-run on that clone with the bench fix of commit afe825d (the CI run gave those three items no value: its loop
-bench's progress line quoted an ngspice error of an operating-point stage that a later stage replaced;
-docs/notes/ci_time.md). The worst over the corners, as in the generated tables below.
+From the clean-clone CI run of commit CIRUN (`.ci/run`, 8 cores; the drawn pulse generator and detector
+extracted, every other block its schematic, the closed-loop and model benches on the cells with their parallel
+MOS fingers merged; the model's Kvco is the tank's local slope at the lock voltage). The worst over the
+corners, as in the generated tables below.
 
 | figure | value (worst corner) | limit | source |
 |---|---|---|---|
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
 | tuning range, 32 bands | lowest band edge at most 7.573 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
 | smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C) | at least 1 MHz | schematic, drawn detector extracted |
-| frequency error locked, closed transistor loop | 1.36 ppm (tt), 2.06 ppm (tt, ratio 31), 1.60 ppm (slow), 3.15 ppm (fast) | at most 10 ppm | schematic, drawn blocks extracted |
-| start error of that run | 21.3 ps (fast) to 23.4 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
-| integrated jitter 10 kHz-100 MHz | 0.167 ps rms (slow, ratio 31); 0.122 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 3.83-7.07 MHz (**3.83 at slow, ratio 31: pending**); at least 71.5 deg | 4-8 MHz, 50 deg | model |
-| cold start to the lock flag | 27.6 us (tt, ratio 32), the logic itself in Icarus around the model | at most 30 us | model and RTL |
-| relock after a standby of up to 1 ms | 2.47-2.89 us at five points, **44.2 us at fast, ratio 31: pending** (the helper's pulses after ALIGN, docs/notes/logic.md) | at most 4 us | model and RTL |
+| frequency error locked, closed transistor loop | 1.32 ppm (tt), 1.06 ppm (tt, ratio 31), 1.52 ppm (slow), 2.25 ppm (fast) | at most 10 ppm | schematic, drawn blocks extracted |
+| start error of that run | 21.0 ps (fast) to 23.6 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
+| integrated jitter 10 kHz-100 MHz | 0.163 ps rms (slow, ratio 31); 0.128 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
+| closed-loop bandwidth, phase margin | 4.58 (slow, ratio 31) to 7.05 MHz (fast, ratio 32); at least 71.6 deg | 4-8 MHz, 50 deg | model |
+| cold start to the lock flag | 25.4-27.4 us at five points, **64.7 us at fast, ratio 32: pending** (one restart phase of eight; its first band search ends one band off centre, docs/notes/model.md section 19), the logic itself in Icarus around the model | at most 30 us | model and RTL |
+| relock after a standby of up to 1 ms | 2.46-3.13 us at five points, **43.6 us at fast, ratio 31: pending** (the helper's pulses after ALIGN, docs/notes/logic.md) | at most 4 us | model and RTL |
 | reference spur | -72.1 dBc (slow; the timing of the output's crossings at one constant step of 50 per VCO cycle, shown converged: -72.44 dBc at 100 steps, docs/notes/loop_lock.md) | at most -42 dBc | schematic, drawn blocks extracted |
 | the same with the drawn blocks' wire capacitance doubled | detector gain 0.39 mV/ps at slow (1.70 as drawn; **pending** under row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read in CI (`make wire2x-loop`) | quoted | schematic, drawn blocks extracted, wiring doubled |
-| sampling window, detector gain of the drawn blocks | 1.70-2.77 mV/ps at the lock point (least squares over +-3 ps), offset 10.4-11.8 ps | at least 1.5 mV/ps | extracted |
+| sampling window, detector gain of the drawn blocks | 1.70-2.75 mV/ps at the lock point (least squares over +-3 ps), offset 10.4-11.8 ps | at least 1.5 mV/ps | extracted |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
 | power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
-| model against transistors, phase-step response | 6.97 % (slow), 9.98 % (fast), **31.2 % (tt): pending** | at most 20 % | model and transistors |
+| model against transistors, phase-step response | 13.4 % (tt), 4.7 % (slow), 10.4 % (fast), the plant at the transistor loop's own Kvco | at most 20 % | model and transistors |
 | the logic through the stock flow | setup slack 0.154 ns, hold slack 0.112 ns over slow and fast, no route or antenna violation (the ALIGN sample bounded against div's clock-tree latency) | at least 0 | digital layout |
 | the logic bench | 75 cases at slow, tt and fast on the measured parameters, 6 listed misses, no other failure | no unlisted failure | RTL |
 
@@ -302,18 +300,13 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **The model and the transistor loop disagree at tt on the drawn blocks**: 31.2 % of the phase step (limit
-  20 %; 6.97 % at slow and 9.98 % at fast; clean-clone CI run of commit 3d3a11c; 28.7 / 7.0 / 20.5 % in that of
-  commit d424704; 6.4 / 9.7 / 19.1 % on the schematics, in the CI run of 2026-12-20 02:22 UTC on the tree of
-  commit df804e1). The cause is not found (docs/notes/model.md section 17), so the model's figures carry that
-  doubt. (Lock at fast, 12.1 ppm in the d424704 run from a preset 171 ppm off, is met since the preset is
-  corrected on the loop deck's own holdover runs: 3.15 ppm.)
-- **Relock at fast, ratio 31: 44.2 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.47-2.89 us at
+- **Cold start at fast, ratio 32: 64.7 us** for one restart phase of eight (limit 30 us; 24.6-26.3 us for the
+  others, 25.4-27.4 us at the other five points): its first band search ends in a band whose lock voltage is
+  0.25 V, 52 mV above the control range's bottom, where the helper's clipped pulses do not hand over; the
+  second search locks (docs/notes/model.md section 19).
+- **Relock at fast, ratio 31: 43.6 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.46-3.13 us at
   the other points): after ALIGN each helper pulse swings vctrl rail to rail, and no run of 32 dz samples comes
   at some restart phases (docs/notes/logic.md).
-- **Bandwidth at slow, ratio 31: 3.83 MHz** (4-8 MHz; model bench, 2026-12-20, Kpd read at the lock point). The drawn detector's gain spreads 1.53x
-  over the corners and ratios and the bandwidth 1.85x, about the window's spread; a larger filter resistor moves the miss to tt,
-  ratio 32 (docs/notes/model.md sections 16 and 18b).
 - **The drawn blocks' schematics alone** carry no estimated wire loads (the extraction gives them) and are
   not a working detector on their own; every bench of the main configuration simulates them extracted.
 - **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.39 mV/ps at slow (1.70 as
@@ -336,9 +329,9 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
   sign-off's bench time-out, so the row stands in signoff/pending and the bench prints its reading under
   another name.
 - **Oscillator gain**: Kvco ripples 1.7x (tt, slow) to 2.4x (fast) over 0.3-0.8 V of vctrl and falls to
-  29-136 MHz/V above 0.8 V. The model takes the chord over 0.45-0.75 V; with Kvco at the lock voltage the
-  bandwidth would be 9.3 MHz (tt, ratio 32) or 3.4 MHz (fast, ratio 31), outside 4-8 MHz (model bench's
-  17-point curve, schematic, 2026-12-19).
+  29-136 MHz/V above 0.8 V. The model reads Kvco as the tank's local slope at the lock voltage (175.5 MHz/V at
+  tt, ratio 32, against the chord's 202.0), so the loop's gain follows where on the ripple the band search
+  leaves the lock voltage (docs/notes/model.md section 19).
 - **Detector**: its gain at slow is 0.71x of tt on the schematic (1.73 against 2.43 mV/ps, cspd bench,
   2026-12-19, docs/notes/cspd.md), outside the +-20 % aimed at, and 0.81x drawn (1.70 against 2.09 mV/ps,
   clean-clone CI run of commit d424704); one of its HBTs sees a collector-emitter voltage of 1.71 V at fast,

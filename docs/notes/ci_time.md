@@ -281,5 +281,5 @@
   Next levers: the oscillator bench's operating point at each of its points (dynamic gmin stepping, about a
   third of the bench) and the closed loop's own cost per step. Built since, not yet seen in a CI: the logic
   bench's three corners at once, one Icarus process each (tb/run_logic.py; the per-case results of a run at
-  2026-12-21 02:10 UTC the same line for line as those of a run one corner after another, 75 cases, 6 listed
+  2026-12-21 02:00-02:06 UTC the same line for line as those of a run one corner after another, 75 cases, 6 listed
   misses, 0 unlisted), for the fault stage's tail.
