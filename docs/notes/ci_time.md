@@ -283,3 +283,12 @@
   bench's three corners at once, one Icarus process each (tb/run_logic.py; the per-case results of a run at
   2026-12-21 02:00-02:06 UTC the same line for line as those of a run one corner after another, 75 cases, 6 listed
   misses, 0 unlisted), for the fault stage's tail.
+
+## The clean-clone CI run of commit b689319 (2026-12-21 01:57-03:05 UTC, 8 cores)
+- Time: 67.2 minutes and 406 processor-minutes (24197 s user, 162 s system), with a 6-minute run of the logic bench
+  beside it on the same machine; the main configuration's spec stage 56.4 minutes (3381 s), its fault stage 7.7
+  (463 s), four faults of four caught; SIGNOFF OPEN, signoff/ebsc_sampler.toml SIGNOFF PASS. The closed-loop
+  benches 51.9 / 52.8 / 47.8 / 44.7 processor-minutes (bench_cpu_minutes at fast, slow, tt, tt ratio 31, in the
+  order of their logs). The figures are those of the run of commit 1beb849 (the same benches but the model's
+  time-out rule), and the README's and the datasheet's tables come from this run.
+- The logic bench's corners at once (tb/run_logic.py, committed after this run's commit) are not in it.
