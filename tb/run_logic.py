@@ -11,9 +11,10 @@ Per-case results go to stderr and, per corner, to CORNER/logic_results.jsonl and
 run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
 model or parameter file, a failed compile, a crash, or a case that did not report (in its record or in
 cocotb's results). The logic bench takes no corner from signoff: it runs the three itself.
-Run time: the three corners run at once, one Icarus process each, about 3 minutes on a loaded machine (one
-corner about 80 s alone; the standby cases let Icarus run ref4 through 9 ms of standby); one after another they
-took about 9 minutes, the tail of the sign-off's fault stage (docs/notes/ci_time.md).
+Run time: the three corners run at once, one Icarus process each (one corner about 80 s alone; the standby
+cases let Icarus run ref4 through 9 ms of standby): 374 s of run time and 237 s of processor time beside a
+clean-clone CI run at a machine load of about 18 on 8 cores (2026-12-21 02:00 UTC); one after another they took
+about 9 minutes as the sign-off's fault stage's tail (docs/notes/ci_time.md). Not yet timed on an idle machine.
 """
 import argparse
 import concurrent.futures
