@@ -26,16 +26,20 @@ instances folded), since the extracted drawn blocks give each finger its own ins
 into evaluating copies of one device:
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
-   that find the band whose frequency at mid control is nearest ratio x 250 MHz, then the control
+   that find the band whose frequency at mid control is nearest ratio x 250 MHz (a binary search, its first
+   BAND_LEVELS levels at once, then the interval left at once: band_search), then the control
    voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
-   band search and the helper would leave), two more at that voltage +- LOCAL_DV and one at it; from there
+   band search and the helper would leave; the chord's two ends at once), three more at that voltage and at
+   it +- LOCAL_DV (at once); from there
    tank runs step the control voltage to the tank deck's own zero (within TANK_PPM, at most TANK_STEPS runs)
    by the parabola through the three tank runs nearest to it, whose slope there is the local Kvco;
 2. holdover runs of the whole loop deck (timing runs, below, TIMING_S long) that move that control voltage until the loop
    deck's own frequency lies within PRESET_PPM of the target, at most PRESET_TRIES of them: the first step by
    the tank runs' local Kvco, every later one by the secant of the loop deck's own last two holdover points
-   (correct_preset; at the tank deck's zero the loop deck's holdover runs within about 15 to 75 ppm of it,
-   estimated from the clean-clone CI run of commit 3d3a11c, so that one holdover run often serves);
+   (correct_preset; at the tank deck's zero the loop deck's holdover ran 11 to 62 ppm above the target in the
+   clean-clone CI run of commit b689319, so that one holdover run serves at three of its four points). These
+   runs go one at a time: each is a run of the whole loop deck, and at that stage of the sign-off the
+   machine's cores are all taken, so runs at once would each take longer (see BAND_LEVELS);
 3. the last of those holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter), at the final
    preset, TIMING_S long, reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
@@ -117,11 +121,14 @@ Every figure is computed from what ngspice wrote in this run; a failed simulatio
 missing or garbled waveform exits non-zero.
 """
 
+import copy
 import os
 import re
 import resource
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -208,7 +215,17 @@ TANK_S = 5e-9            # each tank run: the frequency is read over its second 
 LOCAL_DV = 0.02          # V: the tank runs' local slope at the preset, from vinit - LOCAL_DV to vinit + LOCAL_DV
 TANK_PPM = 5.0           # the tank deck's frequency at the preset: stepped to within this of the target (preset())
 TANK_STEPS = 3           # at most this many tank runs for it, after the one at the chord's preset
+# Tank runs that do not depend on each other's results go at once, one ngspice process each (Bench.batch): the
+# band search's first BAND_LEVELS levels (every code the search may visit there: 7 tank runs), then every code of
+# the interval left (at most 4); the chord's two ends; the local slope's three points. In the clean-clone CI run
+# of commit b689319 the 11 to 13 tank runs one after another took 6.0 to 7.4 minutes of each point's 49 to 57:
+# the closed loops are the sign-off's critical path, and these runs sit on it. A tank run is the oscillator and
+# its loads alone (about 2000 steps of a deck a third of the loop deck's size), so a few more of them at once
+# cost little. The holdover runs of the whole loop deck are not run ahead like this: three at once at each of
+# the four points would take 12 of the machine's 8 cores at that stage and slow every one of them.
+BAND_LEVELS = 3
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
+BIAS_LOCK = threading.Lock()
 TRAN_OP_FAILED = re.compile(r"(?i)transient op failed|initial timepoint: trouble")
 OP_FAILED = re.compile(r"(?i)(transient op failed|iteration limit reached|no convergence|gmin stepping failed"
                        r"|source stepping failed|singular matrix|timestep too small)")
@@ -448,10 +465,71 @@ class Bench:
         self.last_op = {}
         self.loop_op = None      # (band, node voltages) of the last loop-deck run's operating point
         self.bias_nodes = None
+        self.shared_bias = {}    # bias_core()'s nodes, shared by the copies of a batch (fork)
+        self.powerups = {}       # power_up(): node voltages by deck and settings
         self.kvco_chord = None   # preset(): the tank runs' chord over 0.45-0.75 V, printed beside the local slope
         self.tank_steps = None   # preset(): tank runs that stepped the preset to the tank deck's zero
         self.decks = {"loop": text.replace(".include ../spice/ebsc_analog.spice", f'.include "{TOP}"'),
                       "tank": TANK.read_text()}
+
+    # ---- runs at once
+
+    # the state that a run reads and writes (Bench.run, timing, bias_core), copied for each run of a batch
+    STATE = ("op_paths", "timings", "safe", "plain_fails", "first_stage", "last_op", "powerups")
+
+    def fork(self):
+        """A copy of the bench for one run of a batch: its own copy of the run state (STATE), the rest shared."""
+        worker = copy.copy(self)
+        for name in self.STATE:
+            if hasattr(self, name):
+                setattr(worker, name, copy.copy(getattr(self, name)))
+        return worker
+
+    def join(self, worker):
+        """Takes a batch run's state back: the operating-point stages and timing runs it added, the stages that
+        failed, and the latest operating points (the last run of the batch, in the batch's order, wins)."""
+        for name in ("op_paths", "timings", "safe", "powerups"):
+            if hasattr(worker, name):
+                self.__dict__.setdefault(name, {}).update(getattr(worker, name))
+        if hasattr(worker, "plain_fails"):
+            self.__dict__.setdefault("plain_fails", set()).update(worker.plain_fails)
+        if hasattr(worker, "first_stage"):
+            stages = self.__dict__.setdefault("first_stage", {})
+            for deck, stage in worker.first_stage.items():
+                stages[deck] = max(stage, stages.get(deck, 0))
+        if hasattr(worker, "last_op"):
+            self.last_op = copy.copy(worker.last_op)
+        for name in ("loop_op", "bias_nodes"):
+            if getattr(worker, name, None) is not None:
+                setattr(self, name, getattr(worker, name))
+
+    def batch(self, method, calls):
+        """Runs self.method(*args) for each args in calls at once, each on its own copy of the bench (fork),
+        one thread and so one ngspice process each, at most the machine's processor count at a time. Every copy
+        starts from the same state, so a run's operating-point guesses do not depend on which of the others
+        ended first, and the state is taken back in the calls' order (join): the runs and the state after them
+        are the same whatever the timing. Returns (results, copies) in the calls' order; the first failure, in
+        that order, is raised after every run has ended."""
+        if len(calls) == 1:
+            worker = self.fork()
+            result = getattr(worker, method)(*calls[0])
+            self.join(worker)
+            return [result], [worker]
+        workers = [self.fork() for _ in calls]
+        with ThreadPoolExecutor(max_workers=min(len(calls), max(2, os.cpu_count() or 2))) as pool:
+            futures = [pool.submit(getattr(worker, method), *args) for worker, args in zip(workers, calls)]
+            outcomes = []
+            for future in futures:
+                try:
+                    outcomes.append((True, future.result()))
+                except BaseException as error:       # SystemExit too: sys.exit in a run ends the bench
+                    outcomes.append((False, error))
+        for worker in workers:
+            self.join(worker)
+        for ok, value in outcomes:
+            if not ok:
+                raise value
+        return [value for _, value in outcomes], workers
 
     def run(self, name, tstop, vectors, deck="loop", extra=(), **params):
         """One ngspice run of a deck from its operating point; returns (t, {vector: v}) read back from its
@@ -633,24 +711,32 @@ class Bench:
     def bias_core(self):
         """Node voltages inside the bias cell alone at this corner (its outputs into the consumers' pin
         voltage through rppd loads), from ngspice's op: the starting guesses of the guided stage's bias core."""
-        if self.bias_nodes is None:
-            raw = self.folder / "bias_alone.raw"
-            loads = [f"xr{k} {pin} 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0" for k, pin in enumerate(BIAS_OUTPUTS)]
-            lines = ["ebsampleclock closed-loop bench, the bias cell alone", f'.include "{self.header}"',
-                     f'.include "{self.netlist}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-                     f"xbias vcc vdd 0 en {' '.join(BIAS_OUTPUTS)} bias", *loads, ".control", "set num_threads=1",
-                     "set filetype=ascii", "op", f"write {raw} all", "quit", ".endc", ".end"]
-            path = self.folder / "bias_alone.sp"
-            path.write_text("\n".join(lines) + "\n")
-            code = ngrun.run(path, self.folder / "bias_alone.log", self.folder)
-            if code != 0 or not raw.exists():
-                sys.exit(f"loop.py: the bias cell alone has no operating point (exit {code}); see bias_alone.log")
-            names, values = read_last_point(raw)
-            self.bias_nodes = {n[len("v(xbias."):-1]: v for n, v in zip(names, values)
-                               if n.startswith("v(xbias.") and "#" not in n and n[len("v(xbias."):-1].count(".") == 0}
-            if len(self.bias_nodes) < 3:
-                sys.exit(f"loop.py: bias_alone.raw holds only {len(self.bias_nodes)} nodes of the bias cell")
+        with BIAS_LOCK:          # the runs of a batch share this one op (bias_alone.*): the first runs it
+            if self.bias_nodes is None:
+                shared = self.__dict__.setdefault("shared_bias", {})
+                self.bias_nodes = shared.get("nodes") or self.bias_alone()
+                shared["nodes"] = self.bias_nodes
         return self.bias_nodes
+
+    def bias_alone(self):
+        """bias_core()'s op of the bias cell alone."""
+        raw = self.folder / "bias_alone.raw"
+        loads = [f"xr{k} {pin} 0 0 rppd w=1e-6 l=61.3e-6 m=1 b=0" for k, pin in enumerate(BIAS_OUTPUTS)]
+        lines = ["ebsampleclock closed-loop bench, the bias cell alone", f'.include "{self.header}"',
+                 f'.include "{self.netlist}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+                 f"xbias vcc vdd 0 en {' '.join(BIAS_OUTPUTS)} bias", *loads, ".control", "set num_threads=1",
+                 "set filetype=ascii", "op", f"write {raw} all", "quit", ".endc", ".end"]
+        path = self.folder / "bias_alone.sp"
+        path.write_text("\n".join(lines) + "\n")
+        code = ngrun.run(path, self.folder / "bias_alone.log", self.folder)
+        if code != 0 or not raw.exists():
+            sys.exit(f"loop.py: the bias cell alone has no operating point (exit {code}); see bias_alone.log")
+        names, values = read_last_point(raw)
+        nodes = {n[len("v(xbias."):-1]: v for n, v in zip(names, values)
+                 if n.startswith("v(xbias.") and "#" not in n and n[len("v(xbias."):-1].count(".") == 0}
+        if len(nodes) < 3:
+            sys.exit(f"loop.py: bias_alone.raw holds only {len(nodes)} nodes of the bias cell")
+        return nodes
 
     def safe_nodes(self, deck):
         """The deck's nodes that a built-in ngspice device touches (ideal sources and passives of the bench,
@@ -677,6 +763,16 @@ class Bench:
         # The enables' times past the run too (with otaon = cpon = 0 they switch nothing): the power-up of a
         # closed-loop run is then the same run as that of the timing run at its preset (benches/ngrun.py).
         powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0, "tota": 1.0, "tcp": 1.0}
+        # A power-up at the same deck and settings as an earlier one is that run again (the closed-loop run's
+        # and the last timing run's at one preset): its node voltages are taken, not simulated a second time
+        # (1.2 minutes at slow in the clean-clone CI run of commit b689319, where the run cache missed it on the
+        # run's name).
+        memo = self.__dict__.setdefault("powerups", {})
+        key = (deck, tuple(sorted(powerup.items())), tuple(extra))
+        if key in memo:
+            print(f"loop.py: run {name}: the power-up of an earlier run at the same settings ({memo[key][0]})",
+                  file=sys.stderr)
+            return dict(memo[key][1])
         try:
             self.ngspice(f"{name}.powerup", deck, powerup, control, [*extra, *held], method="gear", klu=False)
         except SimulationFailed as failure:
@@ -684,6 +780,7 @@ class Bench:
         nodes = node_voltages(raw)
         if len(nodes) < 10:
             raise measure.MeasureError(f"{raw.name}: only {len(nodes)} node voltages")
+        memo[key] = (f"{name}.powerup", dict(nodes))
         return nodes
 
     # ---- tank runs: band and control voltage
@@ -692,20 +789,38 @@ class Bench:
         t, v = self.run(f"tank_b{band}_v{vtune:.4f}", TANK_S, ["v(lp)", "v(ln)"], deck="tank", band=band, vtune=vtune)
         return measure.frequency(t, v["v(lp)"] - v["v(ln)"], TANK_S * 0.5, TANK_S)
 
-    def preset(self):
-        """The band nearest the target at mid control (binary search, code 0 the highest band), the control
-        voltage by the chord over 0.45-0.75 V, stepped to the tank deck's zero by the tank runs nearest to it, and
-        the local slope there; the preset's error is read from the timing run's holdover frequency."""
-        lo, hi, seen = 0, 31, {}
+    def tank_frequencies(self, points):
+        """tank_frequency() at each (band, vtune) of points, at once (batch)."""
+        return self.batch("tank_frequency", list(points))[0]
+
+    def band_search(self):
+        """The band nearest the target at mid control (0.6 V): a binary search over the codes (code 0 the highest
+        band), whose next BAND_LEVELS levels are run at once (search_codes: every code that the search may visit
+        there), then every code of the interval left. The band is the nearest of the codes the search visits, so
+        it is the one that a search one run at a time finds. Returns (band, {code: frequency} of the visited)."""
+        lo, hi, seen, known = 0, 31, {}, {}
+        levels = BAND_LEVELS
         while lo <= hi:
-            mid = (lo + hi) // 2
-            seen[mid] = self.tank_frequency(mid, 0.6)
-            if seen[mid] > self.f_target:
-                lo = mid + 1
-            else:
-                hi = mid - 1
-        band = min(seen, key=lambda code: abs(seen[code] - self.f_target))
-        f_lo, f_hi = self.tank_frequency(band, 0.45), self.tank_frequency(band, 0.75)
+            codes = [code for code in search_codes(lo, hi, levels) if code not in known]
+            known.update(zip(codes, self.tank_frequencies((code, 0.6) for code in codes)))
+            for _ in range(levels):
+                if lo > hi:
+                    break
+                mid = (lo + hi) // 2
+                seen[mid] = known[mid]
+                if seen[mid] > self.f_target:
+                    lo = mid + 1
+                else:
+                    hi = mid - 1
+            levels = 32              # then the whole interval left at once
+        return min(seen, key=lambda code: abs(seen[code] - self.f_target)), seen
+
+    def preset(self):
+        """The band nearest the target at mid control (band_search), the control voltage by the chord over
+        0.45-0.75 V, stepped to the tank deck's zero by the tank runs nearest to it, and the local slope there;
+        the preset's error is read from the timing run's holdover frequency."""
+        band, _ = self.band_search()
+        f_lo, f_hi = self.tank_frequencies([(band, 0.45), (band, 0.75)])
         kvco = (f_hi - f_lo) / 0.30
         if kvco <= 0:
             sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} ({f_lo:.6g} -> {f_hi:.6g} Hz)")
@@ -715,7 +830,9 @@ class Bench:
         # The local slope there (the chord over 0.45-0.75 V is 0.71x to 1.38x of it, so that a first step by the
         # chord overshot: docs/notes/loop_lock.md).
         v_lo, v_hi = max(vinit - LOCAL_DV, 0.2), min(vinit + LOCAL_DV, 1.0)
-        points = [(v_lo, self.tank_frequency(band, v_lo)), (v_hi, self.tank_frequency(band, v_hi))]
+        # the two ends and the chord's preset at once (the preset's run is the first of the steps below)
+        f_vlo, f_vhi, f_vinit = self.tank_frequencies([(band, v_lo), (band, v_hi), (band, vinit)])
+        points = [(v_lo, f_vlo), (v_hi, f_vhi)]
         if (points[1][1] - points[0][1]) / (v_hi - v_lo) <= 0:
             sys.exit(f"loop.py: the VCO's frequency does not rise with vctrl in band {band} near {vinit:.3f} V")
         # The tank deck's own zero near there: the chord's preset left the tank deck about 120 to 860 ppm off in
@@ -724,7 +841,7 @@ class Bench:
         # that the correction then takes is a TIMING_S run of the whole loop deck. Tank runs at the preset step it by the parabola through the
         # three tank runs nearest to it (tank_step) until the tank deck lies within TANK_PPM of the target, at
         # most TANK_STEPS steps; the preset's first correction takes that parabola's slope at the preset.
-        points.append((vinit, self.tank_frequency(band, vinit)))
+        points.append((vinit, f_vinit))
         self.tank_steps = 0
         while abs(points[-1][1] / self.f_target - 1) > TANK_PPM * 1e-6 and self.tank_steps < TANK_STEPS:
             vinit, slope = tank_step(nearest(points, vinit), vinit, self.f_target)
@@ -858,6 +975,21 @@ class PresetError(measure.MeasureError):
     def __init__(self, message, start):
         super().__init__(message)
         self.start = start
+
+
+def search_codes(lo, hi, levels):
+    """Every code that a binary search over lo..hi (mid = (lo + hi) // 2, then one side) may visit in its next
+    levels steps, in the order of a breadth-first walk."""
+    codes, spans = [], [(lo, hi)]
+    for _ in range(levels):
+        following = []
+        for a, b in spans:
+            if a <= b:
+                mid = (a + b) // 2
+                codes.append(mid)
+                following += [(a, mid - 1), (mid + 1, b)]
+        spans = following
+    return codes
 
 
 def nearest(points, v, count=3):

@@ -7,14 +7,18 @@ needs), and prints, on stdout and nothing else:
                             cocotb's own verdict in results.xml)
     cases = N               cases run, each at each corner (named CASE_CORNER), each reported once
     listed_misses = N       failed cases that tb/listed_misses.txt lists, with their reasons
-Per-case results go to stderr and, per corner, to CORNER/logic_results.jsonl and CORNER/results.xml in the
-run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
+Per-case results go to stderr and, per corner and part, to CORNER/partK/logic_results.jsonl and
+CORNER/partK/results.xml in the run folder ($SIGNOFF_DIR, else build/logic). Exits non-zero when the simulation cannot run: a missing tool,
 model or parameter file, a failed compile, a crash, or a case that did not report (in its record or in
 cocotb's results). The logic bench takes no corner from signoff: it runs the three itself.
-Run time: the three corners run at once, one Icarus process each (one corner about 80 s alone; the standby
-cases let Icarus run ref4 through 9 ms of standby): 374 s of run time and 237 s of processor time beside a
-clean-clone CI run at a machine load of about 18 on 8 cores (2026-12-21 02:00 UTC); one after another they took
-about 9 minutes as the sign-off's fault stage's tail (docs/notes/ci_time.md). Not yet timed on an idle machine.
+Run time: the three corners run at once, each in PARTS parts (the cases dealt out in turn, each part its own
+Icarus process: 6 at once). One corner's 25 cases took
+336 s in one process in the clean-clone CI run of commit b689319 (its spec stage, loaded), of which
+standby_wake_phases 80 s and standby_wake_phases_31 53 s (the standby cases let Icarus run ref4 through 9 ms of
+standby); dealt into two parts, 181 and 155 s of those cases. The corners at once, one process each, took 374 s
+of run time and 237 s of processor time beside a clean-clone CI run at a machine load of about 18 on 8 cores
+(2026-12-21 02:00 UTC); one after another they took about 9 minutes as the sign-off's fault stage's tail
+(docs/notes/ci_time.md). Not yet timed on an idle machine.
 """
 import argparse
 import concurrent.futures
@@ -28,6 +32,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 from logic_results import (ResultError, build_bench, merge_cocotb, read_cocotb_results, read_listed_misses,  # noqa: E402
                            read_records, summarise)
+
+
+# Each corner's cases are dealt into PARTS parts, each its own Icarus process, on every machine: a case's
+# figures follow the simulated time at which it starts in its process (the cases of one process share one
+# time line), so a part count that followed the machine would make the figures follow it too.
+PARTS = 2
+
+
+def deal(cases, parts):
+    """The cases dealt out in turn into parts lists (case k into part k mod parts), none empty."""
+    return [chunk for chunk in (list(cases[k::parts]) for k in range(parts)) if chunk]
 
 
 def fail(msg):
@@ -85,11 +100,12 @@ def main():
     except (Exception, SystemExit) as e:
         fail(f"compile failed ({e}); see {out / 'build.log'}")
     # the runner hands sys.path (model_root first) to the simulator's Python as PYTHONPATH
-    def simulate(corner):
-        """One corner's run of every case, in its own folder and its own Icarus process (a copy of the built
-        runner of its own: a runner keeps the run's settings, so the corners, run at once, share only the build)."""
-        cdir = out / corner
-        cdir.mkdir(exist_ok=True)
+    def simulate(job):
+        """One part of one corner's cases, in its own folder and its own Icarus process (a copy of the built
+        runner of its own: a runner keeps the run's settings, so the parts, run at once, share only the build)."""
+        corner, k, part = job
+        cdir = out / corner / f"part{k}"
+        cdir.mkdir(parents=True, exist_ok=True)
         results, xml = cdir / "logic_results.jsonl", cdir / "results.xml"
         for old in (results, xml):
             if old.exists():
@@ -99,27 +115,33 @@ def main():
                "OPENBLAS_NUM_THREADS": "1"}
         try:
             copy.copy(runner).test(test_module="test_ctrl", hdl_toplevel="tb_top", build_dir=out / "sim_build",
-                                      test_dir=cdir, extra_env=env, testcase=cases if a.case else None,
+                                      test_dir=cdir, extra_env=env, testcase=part,
                                       results_xml=str(xml), log_file=cdir / "sim.log", seed=1)
         except (Exception, SystemExit) as e:
             print(f"run_logic: simulation at {corner} ended with {e!r}", file=sys.stderr)
         return results, xml
 
-    # the three corners at once (the fault stage of the sign-off waits on this bench's copy alone)
-    with concurrent.futures.ThreadPoolExecutor(len(corners)) as pool:
-        runs = dict(zip(corners, pool.map(simulate, corners)))
+    # the corners and their parts at once (the fault stage of the sign-off waits on this bench's copy alone)
+    parts = deal(cases, PARTS)
+    jobs = [(corner, k, part) for corner in corners for k, part in enumerate(parts)]
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        runs = dict(zip([(corner, k) for corner, k, _ in jobs], pool.map(simulate, jobs)))
     recs = []
     for corner in corners:
-        results, xml = runs[corner]
         cdir = out / corner
         try:
-            crecs = read_records(results.read_text() if results.exists() else "")
-            if not xml.is_file():
-                raise ResultError("cocotb wrote no results.xml")
-            crecs = merge_cocotb(crecs, read_cocotb_results(xml.read_text()))
+            crecs = []
+            for k, part in enumerate(parts):
+                results, xml = runs[(corner, k)]
+                precs = read_records(results.read_text() if results.exists() else "")
+                if not xml.is_file():
+                    raise ResultError(f"cocotb wrote no results.xml in part{k}")
+                precs = merge_cocotb(precs, read_cocotb_results(xml.read_text()))
+                summarise(part, precs, {})       # every case of the part reported once
+                crecs += precs
             summarise(cases, crecs, {})          # every case reported once at this corner
         except ResultError as e:
-            fail(f"{corner}: {e} (see {cdir / 'sim.log'})")
+            fail(f"{corner}: {e} (see {cdir}/part*/sim.log)")
         recs += [dict(r, case=f"{r['case']}_{corner}") for r in crecs]
 
     names = [f"{c}_{corner}" for corner in corners for c in cases]

@@ -177,3 +177,14 @@ def test_logic_bench_fails_without_the_model(tmp_path):
 def _path():
     import os
     return os.environ.get("PATH", "")
+
+
+def test_cases_dealt_into_parts():
+    sys.path.insert(0, str(ROOT / "tb"))
+    import run_logic
+    cases = [f"c{k}" for k in range(5)]
+    assert run_logic.deal(cases, 2) == [["c0", "c2", "c4"], ["c1", "c3"]]
+    assert run_logic.deal(cases, 1) == [cases]
+    assert run_logic.deal(["a"], 2) == [["a"]]                      # no empty part
+    assert sorted(sum(run_logic.deal(cases, 3), [])) == cases       # every case once
+    assert run_logic.PARTS == 2                                    # the same on every machine

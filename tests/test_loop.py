@@ -337,6 +337,93 @@ def test_preset_beyond_the_bound_fails_before_the_closed_loop(bench):
     assert bench.preset_sequence()["preset_error_ppm"] == pytest.approx(-40)
 
 
+def sequential_band(f_at, target):
+    """The band search one run at a time (the bench's search before its runs went at once)."""
+    lo, hi, seen = 0, 31, {}
+    while lo <= hi:
+        mid = (lo + hi) // 2
+        seen[mid] = f_at(mid)
+        lo, hi = (mid + 1, hi) if seen[mid] > target else (lo, mid - 1)
+    return min(seen, key=lambda code: abs(seen[code] - target)), seen
+
+
+def test_search_codes_known_answers():
+    assert loop.search_codes(0, 31, 1) == [15]
+    assert loop.search_codes(0, 31, 3) == [15, 7, 23, 3, 11, 19, 27]
+    assert loop.search_codes(8, 11, 32) == [9, 8, 10, 11]         # the whole interval left
+    assert loop.search_codes(5, 4, 3) == []
+    assert sorted(loop.search_codes(0, 31, 32)) == list(range(32))
+
+
+@pytest.mark.parametrize("target_ghz", [8.62, 8.0, 7.75, 7.531, 7.3, 7.0])
+def test_band_search_at_once_finds_the_sequential_band(bench, target_ghz):
+    # bands 31 MHz apart, code 0 the highest; a target off the end (7.0 GHz) and one between two bands
+    f_at = lambda code: 8.6e9 - 31e6 * code + 0.4e6 * code ** 1.5
+    rounds = []
+    bench.f_target = target_ghz * 1e9
+    bench.tank_frequencies = lambda points: (lambda pts: rounds.append(pts) or [f_at(c) for c, _ in pts])(list(points))
+    band, seen = bench.band_search()
+    expected, expected_seen = sequential_band(f_at, bench.f_target)
+    assert band == expected and seen == expected_seen
+    assert len(rounds) == 2 and len(rounds[0]) == 7 and len(rounds[1]) <= 4
+    assert all(v == 0.6 for r in rounds for _, v in r)
+
+
+def test_batch_takes_the_state_back_in_the_calls_order(bench):
+    # the second call ends first (it waits for nothing, the first waits for it): the results and the state
+    # after the batch follow the calls' order, not the order in which they ended
+    import threading
+    second_done = threading.Event()
+
+    def work(self, tag):
+        if tag == "a":
+            assert second_done.wait(10)
+        self.op_paths[f"run_{tag}"] = "plain"
+        self.last_op = {"tank": {"n": tag}}
+        if tag == "b":
+            second_done.set()
+        return tag.upper()
+    loop.Bench.work = work
+    try:
+        results, workers = bench.batch("work", [("a",), ("b",)])
+    finally:
+        del loop.Bench.work
+    assert results == ["A", "B"] and len(workers) == 2
+    assert bench.op_paths == {"run_a": "plain", "run_b": "plain"}
+    assert bench.last_op == {"tank": {"n": "b"}}                      # the last call's, in the calls' order
+    assert workers[0].op_paths is not bench.op_paths
+
+
+def test_batch_raises_the_first_failure_after_every_run(bench):
+    ended = []
+
+    def work(self, tag):
+        ended.append(tag)
+        if tag != "ok":
+            raise measure.MeasureError(tag)
+        return tag
+    loop.Bench.work = work
+    try:
+        with pytest.raises(measure.MeasureError, match="first"):
+            bench.batch("work", [("ok",), ("first",), ("second",)])
+    finally:
+        del loop.Bench.work
+    assert sorted(ended) == ["first", "ok", "second"]
+
+
+def test_power_up_at_the_same_settings_is_not_run_again(bench, monkeypatch):
+    # the closed-loop run's power-up at the last timing run's preset: the same run, taken from the first
+    runs = []
+    bench.ngspice = lambda name, deck, params, control, extra=(), **kw: runs.append((name, params["vinit"]))
+    monkeypatch.setattr(loop, "node_voltages", lambda raw: {f"n{k}": 0.1 * k for k in range(12)})
+    first = bench.power_up("timing_v0.58016", "loop", {"band": 3, "vinit": 0.58016, "ratio": 32}, ())
+    again = bench.power_up("loop", "loop", {"band": 3, "vinit": 0.58016, "ratio": 32, "otaon": 1, "cpon": 1,
+                                            "tota": 1.2e-8, "tcp": 1.5e-8, "tref": 1.1e-8}, ())
+    assert again == first and runs == [("timing_v0.58016.powerup", 0.58016)]
+    other = bench.power_up("timing_v0.58215", "loop", {"band": 3, "vinit": 0.58215, "ratio": 32}, ())
+    assert len(runs) == 2 and other == first           # another preset is run (the mock returns the same nodes)
+
+
 def test_closed_loop_refuses_a_finer_window(bench):
     with pytest.raises(ValueError):
         bench.closed_loop(11, 0.6, 1e-8, 2e-9, fine=True)
@@ -537,7 +624,11 @@ def test_preset_stops_stepping_after_its_tank_tries(monkeypatch):
     monkeypatch.setattr(loop, "tank_step", lambda points, v, f_target: (v + 1e-3, 0.7e9))
     band, vinit, kvco = loop.Bench.preset(bench)
     assert bench.tank_steps == loop.TANK_STEPS
-    assert len(runs) == 5 + 2 + 2 + 1 + loop.TANK_STEPS
+    # the band search's runs at 0.6 V (its first three levels at once, then the interval left: at most 11),
+    # then the chord's two ends, the local slope's two ends and the chord's preset, and the steps
+    band_runs = [v for v in runs if v == 0.6]
+    assert 5 <= len(band_runs) <= 11
+    assert len(runs) - len(band_runs) == 2 + 2 + 1 + loop.TANK_STEPS
     assert vinit == pytest.approx(runs[-1]) and kvco == 0.7e9
 
 
