@@ -46,7 +46,8 @@ into evaluating copies of one device:
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
    the sampling pulse at the detector). Where its holdover frequency (the preset's error) lies more than
    PRESET_BOUND_PPM off the target, the bench prints the preset's figures and fails here;
-4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, TSTOP long, from which the figures come.
+4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, to TSETTLE after the reference's first edge,
+   from which the figures come.
 
 Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
   ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
@@ -154,9 +155,20 @@ START_PS = -12.0
 # The closed-loop run. The model's time response on the blocks' measured figures (model/settle.py, filter R
 # 5.7 kohm, C1 80 pF, docs/notes/model.md section 8) settles the bench's start (20-25 ps of phase, either
 # sign, up to 50 ppm of preset error) under 10 ppm over the last 16 reference cycles after 164 ns at tt
-# (180 ns at ratio 31), 176 ns at fast and 216 ns at slow: the run is 250 ns at every corner, about 17
-# minutes at 10 ms per step (cells of 2026-12-19 at tt); `make loop-long` runs 400 ns for the record.
-TSTOP = float(os.environ.get("LOOP_TSTOP_NS", "250")) * 1e-9
+# (180 ns at ratio 31), 176 ns at fast and 216 ns at slow. The run ends TSETTLE after the reference's first
+# edge (loop_tstop): the time the loop has to settle is the same whichever of the divider's 16 ns phases the
+# reference starts on. Until commit 9053958 the run was 250 ns from t = 0 with the reference's first edge at
+# 20.8 to 21.5 ns at the four points of the clean-clone CI run of commit b689319, that is 229 ns of loop;
+# TSETTLE keeps about that. `make loop-long` runs 400 ns from t = 0 (LOOP_TSTOP_NS) for the record.
+TSETTLE = 230e-9
+TSTOP_FIXED = os.environ.get("LOOP_TSTOP_NS")
+# The reference's first edge in the closed-loop run comes at REF_FLOOR or later: the tank has started (its swing
+# grows in the first 1.0-1.2 ns, benches/vco.sp) and the dividers give their first div edge at 9.3 to 10.0 ns,
+# 16.0 ns before the next (the timing runs of that CI run). With the floor at 8 ns, as until commit 9053958,
+# the first edge came one ref4 period later than with 4 ns at every point, 16 ns of each closed-loop run (6 %
+# of it) with the loop open. From 4 ns the reference's first ref4 edge falls on the divider's first edge (about
+# 4.5 ns after the reference's first edge).
+REF_FLOOR = 4e-9
 TIMING_S = 26e-9         # the holdover timing run: it holds the first sampling instant of the closed-loop run
                          # (the reference shifted by 7 to 23 ns, see reference_delay)
 # The holdover frequency error the preset is corrected to. Each correction is one more 26 ns timing run (with a
@@ -931,13 +943,13 @@ class Bench:
     def reference_delay(self, edges, start_ps=START_PS):
         """The reference's first edge in the closed-loop run: shifted from the timing run's so that a ref4
         edge falls on a div edge (the middle of the helper's dead zone), the first reference edge comes after
-        8 ns (the tank and the dividers have started), and the first sampling instant is placed so that the
+        REF_FLOOR (the tank and the dividers have started), and the first sampling instant is placed so that the
         VCO edge comes START_PS after it. The shift is a whole number of VCO periods plus the start
         offset, and the div edge used is the timing run's last, so the alignment is read where the
         divider has settled."""
         period = 1.0 / self.f_target
         shift = (edges["div"][-1] - edges["ref4"][0]) % 16e-9
-        while edges["tref"] + shift < 8e-9:
+        while edges["tref"] + shift < REF_FLOOR:
             shift += 16e-9
         instant = edges["middles"][0] + shift
         if instant > edges["vco"][-1] - period:
@@ -955,7 +967,7 @@ class Bench:
         specification's known traps, ngspice), so no window of the run takes another step."""
         if fine:
             raise ValueError("closed_loop: a finer step inside the run is not taken (fine must be False)")
-        tstop = TSTOP if tstop is None else tstop
+        tstop = loop_tstop(delay) if tstop is None else tstop
         vectors = list(LOOP_VECTORS)
         if RELOCK:
             vectors.append("v(ref4)")
@@ -975,6 +987,11 @@ class PresetError(measure.MeasureError):
     def __init__(self, message, start):
         super().__init__(message)
         self.start = start
+
+
+def loop_tstop(delay):
+    """The closed-loop run's length: TSETTLE after the reference's first edge (delay), or LOOP_TSTOP_NS where set."""
+    return float(TSTOP_FIXED) * 1e-9 if TSTOP_FIXED else delay + TSETTLE
 
 
 def search_codes(lo, hi, levels):
@@ -1246,7 +1263,7 @@ def main():
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
     print_start(bench, start)
-    print(f"tstop_ns = {TSTOP * 1e9:.1f}")
+    print(f"tstop_ns = {loop_tstop(delay) * 1e9:.1f}")
     print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

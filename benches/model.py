@@ -92,7 +92,8 @@ Steps: the tank's transients at 200 steps per VCO cycle (the specification's kno
 LC tank 1300 ppm slow), the detector's at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges
 agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and closed-loop run (the loop
-bench's own runs, 250 ns at 50 steps per cycle, of which the first AGREE_TSTOP, 150 ns, is compared). With
+bench's own runs, to 230 ns after the reference's first edge at 50 steps per cycle, of which the first AGREE_SPAN
+after that edge, 130 ns, is compared). With
 $EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes
 that run's outputs (benches/ngrun.py): the agreement's block runs are the model bench's at ratio 32 and its
 transistor runs the loop bench's, so the sign-off simulates each once.
@@ -141,9 +142,11 @@ PARALLEL = int(os.environ.get("MODEL_BENCH_PARALLEL", "2"))   # ngspice runs at 
 SEEDS = 8             # fixed seeds of the cold start and relock runs (restart phases)
 # The agreement's closed-loop run: the phase step's response over its main transient (the largest deviation
 # fell at reference edge 12 of 45, 48 ns in, in the clean-clone CI run of commit d424704; the response settles
-# by 164-228 ns, its slow tail set by the filter's zero). 150 ns since 2026-12-20 (200 ns before), read from the
-# loop bench's closed-loop run (agreement()).
-AGREE_TSTOP = 150e-9
+# by 164-228 ns, its slow tail set by the filter's zero). 150 ns from t = 0 since 2026-12-20 (200 ns before), read
+# from the loop bench's closed-loop run (agreement()), whose reference started at 20.8 to 21.5 ns in the clean-clone
+# CI run of commit b689319: about 129 ns of the loop's response. Since the loop bench starts the reference from
+# 4 ns on (loop.REF_FLOOR), the window is AGREE_SPAN after the reference's first edge.
+AGREE_SPAN = 130e-9
 LOCAL_DV = 0.02       # V: Kvco is the tank's local slope from v - LOCAL_DV to v + LOCAL_DV at the lock voltage v
 LEAK_RSHUNT = 1e12    # ohm: the standby leakage op's fallback conditioning (0.6 pA at 0.6 V, taken off)
 OPTIONAL_PORTS = {("refbuf", "rst_n"), ("cp", "pre"), ("pulsegen", "ib"), ("bias", "ib_pg")}
@@ -1038,10 +1041,10 @@ def agreement(runner, p):
         p = dataclasses.replace(p, kvco_hz_per_v=[k * scale for k in p.kvco_hz_per_v])
         # The run is the loop bench's own closed-loop run (the same deck, length and vectors: with
         # $EBSC_RUN_CACHE set, the sign-off's two benches share one simulation, benches/ngrun.py); the
-        # phase-step response is compared over its first AGREE_TSTOP, the step's main transient, without the
+        # phase-step response is compared over its first AGREE_SPAN, the step's main transient, without the
         # lock bench's settling tail and spectrum window.
         t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=False)
-        keep = t <= AGREE_TSTOP
+        keep = t <= delay + AGREE_SPAN
         t, v = t[keep], {name: wave[keep] for name, wave in v.items()}
         period = 1.0 / b.f_target
         middles = b.middles(t, v["v(xana.samp)"])

@@ -424,6 +424,22 @@ def test_power_up_at_the_same_settings_is_not_run_again(bench, monkeypatch):
     assert len(runs) == 2 and other == first           # another preset is run (the mock returns the same nodes)
 
 
+@pytest.mark.parametrize("div_last, expected_shift", [
+    (25.2776e-9, 3.7936e-9),           # the first ref4 edge on the divider's first edge: from 4.79 ns
+    (23.984e-9, 18.5e-9)])             # 1 + 2.5 ns would come before REF_FLOOR: one ref4 period later
+def test_reference_delay_known_answers(bench, div_last, expected_shift):
+    period = 1.0 / bench.f_target
+    vco = np.arange(0.0, 26e-9, period) + 17e-12
+    edges = {"div": np.array([div_last - 16e-9, div_last]), "ref4": np.array([5.484e-9, 21.484e-9]),
+             "tref": 1e-9, "middles": np.array([1.5e-9, 5.5e-9, 9.5e-9]), "vco": vco}
+    delay = bench.reference_delay(edges, -12.0)
+    offset = measure.edge_offsets(vco, np.array([1.5e-9 + expected_shift]), period)[0]
+    assert delay == pytest.approx(1e-9 + expected_shift + offset + 12e-12, abs=1e-15)
+    assert 1e-9 + expected_shift >= loop.REF_FLOOR
+    # the closed-loop run ends TSETTLE after that edge
+    assert loop.loop_tstop(delay) == pytest.approx(delay + loop.TSETTLE)
+
+
 def test_closed_loop_refuses_a_finer_window(bench):
     with pytest.raises(ValueError):
         bench.closed_loop(11, 0.6, 1e-8, 2e-9, fine=True)
