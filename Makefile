@@ -67,7 +67,10 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The README's test command: unit tests, then the whole sign-off on every configuration.
-test: unit signoff
+# The unit tests beside the sign-off (a minute of one core, where the sign-off's critical path is its closed
+# loops): both must pass.
+test:
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
