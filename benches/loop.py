@@ -26,8 +26,7 @@ instances folded), since the extracted drawn blocks give each finger its own ins
 into evaluating copies of one device:
 
 1. tank runs (benches/loop_tank.sp: the vco and coil with the blocks that load the tank, vctrl held)
-   that find the band whose frequency at mid control is nearest ratio x 250 MHz (a binary search, its first
-   BAND_LEVELS levels at once, then the interval left at once: band_search), then the control
+   that find the band whose frequency at mid control is nearest ratio x 250 MHz (a binary search), then the control
    voltage of that frequency from the tank's chord over 0.45-0.75 V (the code and voltage that the logic's
    band search and the helper would leave; the chord's two ends at once), three more at that voltage and at
    it +- LOCAL_DV (at once); from there
@@ -39,7 +38,8 @@ into evaluating copies of one device:
    (correct_preset; at the tank deck's zero the loop deck's holdover ran 11 to 62 ppm above the target in the
    clean-clone CI run of commit b689319, so that one holdover run serves at three of its four points). These
    runs go one at a time: each is a run of the whole loop deck, and at that stage of the sign-off the
-   machine's cores are all taken, so runs at once would each take longer (see BAND_LEVELS);
+   machine's cores are all taken, so runs at once would each take longer (the comment on tank runs at once,
+   above BIAS_LOCK);
 3. the last of those holdover runs (ota_en = 0, cp_en = 0, vctrl held on the loop filter), at the final
    preset, TIMING_S long, reads the timing of the VCO edges, the divided clock, ref4 and the
    sampling pulse; from it the reference's delay is chosen so that ref4 meets div in the middle of the
@@ -228,14 +228,13 @@ LOCAL_DV = 0.02          # V: the tank runs' local slope at the preset, from vin
 TANK_PPM = 5.0           # the tank deck's frequency at the preset: stepped to within this of the target (preset())
 TANK_STEPS = 3           # at most this many tank runs for it, after the one at the chord's preset
 # Tank runs that do not depend on each other's results go at once, one ngspice process each (Bench.batch): the
-# band search's first BAND_LEVELS levels (every code the search may visit there: 7 tank runs), then every code of
-# the interval left (at most 4); the chord's two ends; the local slope's three points. In the clean-clone CI run
-# of commit b689319 the 11 to 13 tank runs one after another took 6.0 to 7.4 minutes of each point's 49 to 57:
-# the closed loops are the sign-off's critical path, and these runs sit on it. A tank run is the oscillator and
-# its loads alone (about 2000 steps of a deck a third of the loop deck's size), so a few more of them at once
-# cost little. The holdover runs of the whole loop deck are not run ahead like this: three at once at each of
-# the four points would take 12 of the machine's 8 cores at that stage and slow every one of them.
-BAND_LEVELS = 3
+# chord's two ends, and the local slope's three points. The band search's runs each depend on the last. Runs at
+# once are on the critical path's side only while the machine has cores to spare: at the sign-off's start every
+# core is taken (16 jobs on 8 cores, the closed loops' at raised priority), so that runs at once share the cores
+# that the loop bench's one run would have had. A binary search run ahead three levels at once (7 tank runs, then
+# the 4 codes left) took 91 s for its first round with three closed-loop benches on 8 cores beside other runs
+# (2026-12-21 05:44 UTC), where the three levels one after another take about 75 s; the band search stays one run
+# at a time.
 POWERUP_S = 400e-9       # fallback power-up run: the bias cell starts in 78 to 144 ns (docs/notes/bias.md)
 BIAS_LOCK = threading.Lock()
 TRAN_OP_FAILED = re.compile(r"(?i)transient op failed|initial timepoint: trouble")
@@ -805,33 +804,20 @@ class Bench:
         """tank_frequency() at each (band, vtune) of points, at once (batch)."""
         return self.batch("tank_frequency", list(points))[0]
 
-    def band_search(self):
-        """The band nearest the target at mid control (0.6 V): a binary search over the codes (code 0 the highest
-        band), whose next BAND_LEVELS levels are run at once (search_codes: every code that the search may visit
-        there), then every code of the interval left. The band is the nearest of the codes the search visits, so
-        it is the one that a search one run at a time finds. Returns (band, {code: frequency} of the visited)."""
-        lo, hi, seen, known = 0, 31, {}, {}
-        levels = BAND_LEVELS
-        while lo <= hi:
-            codes = [code for code in search_codes(lo, hi, levels) if code not in known]
-            known.update(zip(codes, self.tank_frequencies((code, 0.6) for code in codes)))
-            for _ in range(levels):
-                if lo > hi:
-                    break
-                mid = (lo + hi) // 2
-                seen[mid] = known[mid]
-                if seen[mid] > self.f_target:
-                    lo = mid + 1
-                else:
-                    hi = mid - 1
-            levels = 32              # then the whole interval left at once
-        return min(seen, key=lambda code: abs(seen[code] - self.f_target)), seen
-
     def preset(self):
-        """The band nearest the target at mid control (band_search), the control voltage by the chord over
-        0.45-0.75 V, stepped to the tank deck's zero by the tank runs nearest to it, and the local slope there;
-        the preset's error is read from the timing run's holdover frequency."""
-        band, _ = self.band_search()
+        """The band nearest the target at mid control (binary search, code 0 the highest band), the control
+        voltage by the chord over 0.45-0.75 V (its two ends at once), stepped to the tank deck's zero by the tank
+        runs nearest to it, and the local slope there; the preset's error is read from the timing run's holdover
+        frequency."""
+        lo, hi, seen = 0, 31, {}
+        while lo <= hi:
+            mid = (lo + hi) // 2
+            seen[mid] = self.tank_frequency(mid, 0.6)
+            if seen[mid] > self.f_target:
+                lo = mid + 1
+            else:
+                hi = mid - 1
+        band = min(seen, key=lambda code: abs(seen[code] - self.f_target))
         f_lo, f_hi = self.tank_frequencies([(band, 0.45), (band, 0.75)])
         kvco = (f_hi - f_lo) / 0.30
         if kvco <= 0:
@@ -992,21 +978,6 @@ class PresetError(measure.MeasureError):
 def loop_tstop(delay):
     """The closed-loop run's length: TSETTLE after the reference's first edge (delay), or LOOP_TSTOP_NS where set."""
     return float(TSTOP_FIXED) * 1e-9 if TSTOP_FIXED else delay + TSETTLE
-
-
-def search_codes(lo, hi, levels):
-    """Every code that a binary search over lo..hi (mid = (lo + hi) // 2, then one side) may visit in its next
-    levels steps, in the order of a breadth-first walk."""
-    codes, spans = [], [(lo, hi)]
-    for _ in range(levels):
-        following = []
-        for a, b in spans:
-            if a <= b:
-                mid = (a + b) // 2
-                codes.append(mid)
-                following += [(a, mid - 1), (mid + 1, b)]
-        spans = following
-    return codes
 
 
 def nearest(points, v, count=3):

@@ -337,38 +337,6 @@ def test_preset_beyond_the_bound_fails_before_the_closed_loop(bench):
     assert bench.preset_sequence()["preset_error_ppm"] == pytest.approx(-40)
 
 
-def sequential_band(f_at, target):
-    """The band search one run at a time (the bench's search before its runs went at once)."""
-    lo, hi, seen = 0, 31, {}
-    while lo <= hi:
-        mid = (lo + hi) // 2
-        seen[mid] = f_at(mid)
-        lo, hi = (mid + 1, hi) if seen[mid] > target else (lo, mid - 1)
-    return min(seen, key=lambda code: abs(seen[code] - target)), seen
-
-
-def test_search_codes_known_answers():
-    assert loop.search_codes(0, 31, 1) == [15]
-    assert loop.search_codes(0, 31, 3) == [15, 7, 23, 3, 11, 19, 27]
-    assert loop.search_codes(8, 11, 32) == [9, 8, 10, 11]         # the whole interval left
-    assert loop.search_codes(5, 4, 3) == []
-    assert sorted(loop.search_codes(0, 31, 32)) == list(range(32))
-
-
-@pytest.mark.parametrize("target_ghz", [8.62, 8.0, 7.75, 7.531, 7.3, 7.0])
-def test_band_search_at_once_finds_the_sequential_band(bench, target_ghz):
-    # bands 31 MHz apart, code 0 the highest; a target off the end (7.0 GHz) and one between two bands
-    f_at = lambda code: 8.6e9 - 31e6 * code + 0.4e6 * code ** 1.5
-    rounds = []
-    bench.f_target = target_ghz * 1e9
-    bench.tank_frequencies = lambda points: (lambda pts: rounds.append(pts) or [f_at(c) for c, _ in pts])(list(points))
-    band, seen = bench.band_search()
-    expected, expected_seen = sequential_band(f_at, bench.f_target)
-    assert band == expected and seen == expected_seen
-    assert len(rounds) == 2 and len(rounds[0]) == 7 and len(rounds[1]) <= 4
-    assert all(v == 0.6 for r in rounds for _, v in r)
-
-
 def test_batch_takes_the_state_back_in_the_calls_order(bench):
     # the second call ends first (it waits for nothing, the first waits for it): the results and the state
     # after the batch follow the calls' order, not the order in which they ended
@@ -640,11 +608,7 @@ def test_preset_stops_stepping_after_its_tank_tries(monkeypatch):
     monkeypatch.setattr(loop, "tank_step", lambda points, v, f_target: (v + 1e-3, 0.7e9))
     band, vinit, kvco = loop.Bench.preset(bench)
     assert bench.tank_steps == loop.TANK_STEPS
-    # the band search's runs at 0.6 V (its first three levels at once, then the interval left: at most 11),
-    # then the chord's two ends, the local slope's two ends and the chord's preset, and the steps
-    band_runs = [v for v in runs if v == 0.6]
-    assert 5 <= len(band_runs) <= 11
-    assert len(runs) - len(band_runs) == 2 + 2 + 1 + loop.TANK_STEPS
+    assert len(runs) == 5 + 2 + 2 + 1 + loop.TANK_STEPS
     assert vinit == pytest.approx(runs[-1]) and kvco == 0.7e9
 
 
