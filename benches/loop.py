@@ -11,7 +11,14 @@ With the guesses' op bounded and the preset stepped to the tank deck's zero (com
 alone with signoff's environment, no run cache; docs/notes/ci_time.md): 53.5 processor-minutes at slow and 52.4
 at fast at a machine load of 7 to 14 (2026-12-20 23:26 UTC; the closed loop 36.4 and 44.2 minutes), 36.5 at tt
 ratio 31 and 41.4 at tt at a load of 1 to 4 (2026-12-21 00:23 UTC; the closed loop 29.4 and 32.2), against 54.7 /
-60.5 / 56.0 / 44.5 in the clean-clone CI run of commit 3d3a11c at a load of 5 to 12.
+60.5 / 56.0 / 44.5 in the clean-clone CI run of commit 3d3a11c at a load of 5 to 12. The closed-loop run
+to 230 ns after the reference's first edge (234.8 to 235.5 ns since the reference starts from 4 ns, against 250
+ns before; commit 88ad681) with the chord's and the local slope's tank runs at once: 52.3 / 47.7 / 60.0 minutes of
+run time and 52.5 / 47.8 / 61.6 processor-minutes at tt / tt ratio 31 / fast, ratio 32, run side by side with
+two other workers' runs at a machine load of about 7 on 8 cores (`signoff sim ... loop agreement --corner tt` and
+`loop --corner fast --at ratio=32`, 2026-12-21 05:44-06:48 UTC, build/val; the closed loop about 39.5 minutes at
+tt, 25 ms a step, and 50 at fast, 32 ms a step: the fast corner's -40 C takes 4.7 Newton iterations a step
+against 3.6 at tt, docs/notes/ci_time.md).
 Every ngspice run of the bench takes at most 1/STEPS_PER_CYCLE of the VCO period as its step, from start to
 end: 50 by default, LOOP_STEPS_PER_CYCLE=100 for the spur's convergence run (make loop-spur-check, about twice
 the time; not in CI). No window of a run takes another step.

@@ -292,3 +292,47 @@
   order of their logs). The figures are those of the run of commit 1beb849 (the same benches but the model's
   time-out rule), and the README's and the datasheet's tables come from this run.
 - The logic bench's corners at once (tb/run_logic.py, committed after this run's commit) are not in it.
+
+## The closed loops' run and the loop bench's start (2026-12-21)
+- What failed: the project's CI of commit 0f32d1d took 3882 s (64.7 minutes) on 8 cores, over the 60 asked for
+  (signoff/pending: loop_bench_cost). In the clean-clone run of commit b689319 the four closed-loop benches
+  were the critical path: 49.3 / 52.4 / 56.4 / 57.3 minutes at tt ratio 31 / tt / fast / slow, of which the tank
+  runs 6.0-7.4 (11 to 13 runs, one after another), the holdover and timing runs 5.5-14.2 (two at tt and slow,
+  each with a power-up at slow, and the closed loop's power-up again at slow, 1.2 minutes, which the run cache
+  missed on the run's name) and the closed loop 35.5-42.9.
+- Seen (runs of the loop decks of that CI run, cut to 4 and 12 ns, `rusage all`, on this machine): the loop
+  deck holds 3197 equations; device evaluation is 84 % of the time; the closed loop at fast takes 4.71 Newton
+  iterations a step against 3.64 at tt. The same fast deck at 27 C takes 6019 iterations in 4 ns against 7635 at
+  -40 C (5921 at tt), and with only the npn13G2 at 27 C (instance dtemp = 67 K, MOS at -40 C) 6027: the HBTs at
+  -40 C cost the extra iterations; with dtemp on one block's HBTs alone, outbuf 7036, cmldiv2 7379, vco 7526,
+  cspd 7664 (a what-if of the simulator's cost, not a design change). In every closed-loop run the reference's
+  first edge came at 20.8 to 21.5 ns (the floor of 8 ns, then the next ref4 edge on a div edge): 16 ns of each run
+  with the loop open. The divider's first div edge comes at 9.3-10.0 ns, 16.0 ns before the next (timing runs of
+  that CI run).
+- Fix (benches/loop.py, commits 9053958, 88ad681, 0408eb2; tests/test_loop.py): the reference's first edge from
+  4 ns on (its first ref4 edge on the divider's first edge), and the closed-loop run ends 230 ns after that edge
+  (the 229 ns of loop that the runs before had), so about 235 ns against 250; the agreement compares the first
+  130 ns after that edge (benches/model.py, AGREE_SPAN; 129 ns before); the chord's two tank runs and the local
+  slope's three at once, each on its own copy of the bench's state taken back in the calls' order; a power-up
+  at the settings of an earlier one taken from it. The logic bench deals each corner's cases into two Icarus
+  processes (tb/run_logic.py, PARTS = 2 on every machine: a case's figures follow the simulated time at which it
+  starts in its process, so a part count that followed the machine would move them); `make test` runs the unit
+  tests beside the sign-off.
+- Tried and taken back: the band search run ahead three levels at once (7 tank runs, then the 4 codes left) took
+  91 s for its first round with three loop benches and two other workers' runs on 8 cores, where three levels
+  one after another take about 75 s: at the sign-off's start every core is taken, so runs at once share the
+  cores that one run would have had. Three holdover runs at once (at the tank deck's zero and 25 and 50 ppm below
+  it) were run once (2026-12-21 05:00-05:36 UTC, six loop points on 8 cores, stopped before their closed loops
+  ended) and taken out unmeasured for the same reason: 12 whole-loop-deck runs at once at that stage.
+- Runs with the fix (`signoff sim signoff/ebsampleclock.toml loop agreement --corner tt -j 6` and `loop --corner
+  fast --at ratio=32 -j 1`, EBSC_RUN_CACHE=build/val/runcache, 2026-12-21 05:44-06:48 UTC, beside two other
+  workers' runs at a load of about 7; tank and timing decks at tt and tt ratio 31 equal to the CI run's but for
+  their paths): tt freq_error_ppm 1.43 (1.32 before), start_error_ps 23.76 (23.61), tstop 234.8 ns, reference at
+  4.76 ns, ref_spur_timing_dbc -73.7 (no row at tt); tt ratio 31 0.67 ppm (1.06), 23.22 ps (23.08); fast 2.22 ppm
+  (2.25), 21.09 ps (20.98), 235.0 ns; agreement at tt 13.53 % (13.42), the loop's runs taken from the cache;
+  no cycle slips. bench_minutes 52.3 / 47.7 / 60.0 at tt / tt ratio 31 / fast (the closed loop about 39.5 minutes
+  at tt and 50 at fast under that load, 25 and 32 ms a step, against 21.4 and 25.8 in the CI run): the machine's
+  load moves the cost of a step by 1.5x, so these times are not the CI's. slow was not run with the fix.
+- Not done: a closed-loop run started while its timing run still runs (the start's edges are known after about
+  12 ns of it, the holdover frequency after 26 ns), which would take about 3 minutes off fast's path and one
+  whole timing run off slow's and tt's; not timed in a clean-clone CI yet.
