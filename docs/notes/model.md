@@ -737,3 +737,27 @@ Kpd moves by 0.2-1.3 % and the bandwidth by 0.2-1.6 %. The relock figure at fast
   3d3a11c) every seed locked in band 19 within 27 us (the record keeps the band at the lock only). Cause: the band search's +-31 MHz resolution against the
   31-46 MHz band steps can leave the lock voltage near a rail, where the helper's clipped pulse does not hand over.
   Not fixed here: the bank's trim and the helper's charge are their own items (signoff/pending: cold_start).
+
+## 20. The loop filter's zero at a quarter of the crossover: attempt 1, in the model (2026-12-21)
+- What was tried: the zero moved from 1/12-1/14 of the crossover (R C1 = 455 ns, 0.35 MHz at tt) towards a
+  quarter of it, with R and C2 as built, by C1 alone (80, 60, 40, 30, 20, 15 pF), in the model's own time
+  response (model/settle.py: freq_error_windows and settle_time over its starts of +-20 and +-25 ps, at -100, 0
+  and +100 ppm of preset error, a 600 ns run) and its loop gain (model/loop.py), on the parameters that the model
+  bench measured in the clean-clone CI run of commit b689319 (params.json of tt ratio 32, slow ratio 31 and fast
+  ratio 32, build/signoff/ebsampleclock/spec/model in that run's tree; a script in /tmp, not kept). Model, not
+  transistors.
+- Seen (C1 80 / 40 / 30 / 20 pF; zero, phase margin, the worst start's settling under 10 ppm over 16 reference
+  cycles):
+  - tt ratio 32: 0.35 / 0.70 / 0.93 / 1.40 MHz, 72.7 / 68.1 / 65.1 / 59.3 deg, 204 / 296 / 404 / 368 ns
+    (crossover 4.20-4.28 MHz, bandwidth 5.91 / 6.22 / 6.41 / 6.77 MHz);
+  - slow ratio 31: 0.31 / 0.63 / 0.84 / 1.25 MHz, 73.7 / 68.6 / 65.2 / 59.0 deg, 244 / 236 / 448 / 420 ns
+    (bandwidth 4.61 / 4.89 / 5.07 / 5.39);
+  - fast ratio 32: 0.39 / 0.78 / 1.05 / 1.57 MHz, 72.1 / 67.6 / 64.7 / 59.1 deg, 180 / 372 / 364 / 328 ns
+    (bandwidth 7.01 / 7.35 / 7.57 / 7.97).
+- Cause (from those figures): with R and C2 kept, a zero at a quarter of the crossover (C1 about 27-30 pF) leaves
+  about 65 deg of margin but settles the model's starts to 10 ppm in 364-448 ns, where the built 80 pF takes
+  180-244 ns: the smaller C1 raises the closed loop's peaking, and the frequency error overshoots the 10 ppm band
+  on the ppm starts. The 455 ns time constant's slow tail is not what sets the settling at these starts.
+- Not done: the zero at a quarter of the crossover with R raised and C2 re-set together (the crossover and the
+  bandwidth move with R); the filter stays 5.7 kohm, 80 pF, 0.81 pF, and item "the zero near a quarter of the
+  crossover" stays open (signoff/pending: lpf_zero_placement).
