@@ -53,8 +53,10 @@ into evaluating copies of one device:
    helper's dead zone and the VCO edge comes START_PS after the first sampling instant (the middle of
    the sampling pulse at the detector). Where its holdover frequency (the preset's error) lies more than
    PRESET_BOUND_PPM off the target, the bench prints the preset's figures and fails here;
-4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, to TSETTLE after the reference's first edge,
-   from which the figures come.
+4. the closed-loop run (ota_en = 1, cp_en = 1) from that preset, to TSETTLE after the reference's first edge
+   at most, from which the figures come: it stops once settled (stop_control: checked from STOP_FIRST after
+   that edge every STOP_STEP by benches/loop_settled.py, two windows of 16 reference cycles within
+   STOP_LIMIT_PPM).
 
 Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference cycles):
   ratio, steps_per_cycle, band, vinit_v   the run's ratio, step, band code and preset control voltage;
@@ -101,7 +103,9 @@ Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference c
                              bench prints every figure and then fails where it is not 0;
   phase_drift_last16_ps      the phase's change over the last 16 sampling instants;
   vctrl_end_v, dz_end_v      means over the last window; up_pulses_last16, dn_pulses_last16 the helper's pulses;
-  ref_delay_ns, tstop_ns     the reference's first edge and the run's length;
+  ref_delay_ns, tstop_ns     the reference's first edge and the run's length (run_end_ns the same);
+  tstop_bound_ns             the run's bound, TSETTLE after the reference's first edge;
+  settle_checks, stopped_settled   the settling checks the run made, and 1 where the last of them ended it;
   op_stage_worst             the last operating-point stage that served (below);
   bench_minutes, bench_cpu_minutes   the bench's run time, and its processor time with its ngspice runs (the run
                              time on one idle core).
@@ -130,6 +134,7 @@ missing or garbled waveform exits non-zero.
 """
 
 import copy
+import hashlib
 import os
 import re
 import resource
@@ -169,6 +174,16 @@ START_PS = -12.0
 # TSETTLE keeps about that. `make loop-long` runs 400 ns from t = 0 (LOOP_TSTOP_NS) for the record.
 TSETTLE = 230e-9
 TSTOP_FIXED = os.environ.get("LOOP_TSTOP_NS")
+# The run stops before its TSETTLE once the loop has settled (stop_control): checked from STOP_FIRST after the
+# reference's first edge every STOP_STEP, it ends where the output's frequency lies within STOP_LIMIT_PPM of the
+# target over the two windows of 16 reference cycles that end at the check and 16 ns before it: half the 10 ppm
+# of the lock rows, on two windows, so that a run does not stop on a tail that crosses the band. The model's
+# starts settle under 10 ppm after 164-216 ns (above); in the runs of the clean-clone CI run of commit b689319 the
+# windows ending 48 and 32 ns before the end read 2.8 / 2.5 ppm at fast, -9.2 / -2.8 at slow, -9.0 / -3.4 at tt
+# ratio 31 and -22.1 / -11.0 at tt. With TSTOP_FIXED or LOOP_START=relock the run goes to its end.
+STOP_FIRST = 152e-9
+STOP_STEP = 16e-9
+STOP_LIMIT_PPM = 5.0
 # The reference's first edge in the closed-loop run comes at REF_FLOOR or later: the tank has started (its swing
 # grows in the first 1.0-1.2 ns, benches/vco.sp) and the dividers give their first div edge at 9.3 to 10.0 ns,
 # 16.0 ns before the next (the timing runs of that CI run). With the floor at 8 ns, as until commit 9053958,
@@ -549,7 +564,7 @@ class Bench:
                 raise value
         return [value for _, value in outcomes], workers
 
-    def run(self, name, tstop, vectors, deck="loop", extra=(), **params):
+    def run(self, name, tstop, vectors, deck="loop", extra=(), stops=None, **params):
         """One ngspice run of a deck from its operating point; returns (t, {vector: v}) read back from its
         wrdata file. The operating point is sought in stages, each logged in self.op_paths:
           plain   the circuit alone (KLU);
@@ -571,6 +586,8 @@ class Bench:
         data = self.folder / f"{name}.txt"
         control = [f"save {' '.join(vectors)}", f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                    f"wrdata {data} {' '.join(vectors)}"]
+        if stops:
+            control = stop_control(self.folder / name, tmax, tstop, vectors, data, stops, self.f_target)
         forced_control = control
         op_raw = self.folder / f"{name}.op.raw"
         if deck == "loop":
@@ -964,13 +981,17 @@ class Bench:
         vectors = list(LOOP_VECTORS)
         if RELOCK:
             vectors.append("v(ref4)")
-        return self.run("loop", tstop, vectors, ratio=self.ratio, band=band, vinit=vinit, tref=delay,
-                        otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
+        times = [] if (RELOCK or TSTOP_FIXED) else stop_times(delay, tstop)
+        t, v = self.run("loop", tstop, vectors, stops=times or None, ratio=self.ratio, band=band, vinit=vinit,
+                        tref=delay, otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
+        self.settle_checks = settle_checks((self.folder / "loop.log").read_text(errors="replace"), times) if times else []
+        return t, v
 
     def figures(self, t, v, delay):
         """loop_figures() at this bench's target and supplies, and the reference's delay."""
         values = loop_figures(t, v, self.f_target, self.vdd, self.vcc)
         values["ref_delay_ns"] = delay * 1e9
+        values["run_end_ns"] = float(t[-1]) * 1e9
         return values
 
 
@@ -980,6 +1001,79 @@ class PresetError(measure.MeasureError):
     def __init__(self, message, start):
         super().__init__(message)
         self.start = start
+
+
+def stop_times(delay, tstop):
+    """The settling checks' times (stop_control): from STOP_FIRST after the reference's first edge (delay) every
+    STOP_STEP, each on one of the reference source's own corners (delay + a whole number of its 4 ns periods),
+    so that a stop adds no time point to the run (see STOP_FIRST); before tstop."""
+    period = 1.0 / F_REF
+    first = int(np.ceil(STOP_FIRST / period - 1e-9))
+    step = int(round(STOP_STEP / period))
+    times = []
+    n = first
+    while delay + n * period < tstop - 1e-12:
+        times.append(delay + n * period)
+        n += step
+    return times
+
+
+def stop_control(stem, tmax, tstop, vectors, data, times, f_target):
+    """ngspice control lines of a run that stops at each of times, writes the output's waveform so far and calls
+    benches/loop_settled.py on it (`shell`; its sha256 stands in the line, so that a run kept by benches/ngrun.py
+    is one checked by the same script), reads its verdict back (`load` of the rawfile it writes), echoes it to
+    the log (`settled_check T flag err_now err_prev`, read by settle_checks) and ends the run where the output's
+    frequency lay within STOP_LIMIT_PPM over the two windows of 16 reference cycles that end at the stop and 16
+    ns before it; else it resumes, to tstop at most. A stop on one of the reference's corners leaves the run's
+    time points as an uninterrupted run's (2026-12-21: a 10 ns cut of the loop deck at tt, stopped and resumed at
+    the reference's edge at 8.76 ns, had every time point of the uninterrupted run, and its node voltages within
+    1.5e-7 V of them)."""
+    checker = ROOT / "benches" / "loop_settled.py"
+    digest = hashlib.sha256(checker.read_bytes()).hexdigest()[:16]
+    seg, raw = f"{stem}.seg.txt", f"{stem}.settled.raw"
+    # Every time stands in the lines as a literal of full precision: a stop at a vector's value ($&name) takes
+    # it at ngspice's printed digits, off the reference's corner, and adds time points (seen 2026-12-21).
+    lines = [f"save {' '.join(vectors)}", f"stop when time > {times[0]!r}",
+             f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}", "set tranplot = $curplot", "set done = 0"]
+    for k, t_check in enumerate(times):
+        lines += ["if $done = 0",
+                  f"  wrdata {seg} v(clk_p) v(clk_n)",
+                  f"  shell {sys.executable} {checker} {seg} {t_check!r} {f_target!r} {STOP_LIMIT_PPM!r} {raw} # {digest}",
+                  f"  load {raw}", "  set sflag = $&settled", "  set enow = $&err_now_ppm",
+                  "  set eprev = $&err_prev_ppm", "  destroy $curplot", "  setplot $tranplot",
+                  f"  echo settled_check {t_check!r} $sflag $enow $eprev",
+                  "  if $sflag = 1", "    set done = 1", "  else", "    delete all"]
+        if k + 1 < len(times):
+            lines.append(f"    stop when time > {times[k + 1]!r}")
+        lines += ["    resume", "  end", "end"]
+    lines.append(f"wrdata {data} {' '.join(vectors)}")
+    return lines
+
+
+def settle_checks(log_text, times):
+    """The settling checks that a run's log echoes (stop_control): a list of (time, flag, err_now, err_prev),
+    in order. MeasureError where a check could not read its segment (flag -1), where the checks are not the
+    first of times in order, or where a check other than the last settled."""
+    found = []
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:1] == ["settled_check"]:
+            if len(words) != 5:
+                raise measure.MeasureError(f"garbled settling check line: {line.strip()!r}")
+            try:
+                found.append((float(words[1]), int(float(words[2])), float(words[3]), float(words[4])))
+            except ValueError:
+                raise measure.MeasureError(f"garbled settling check line: {line.strip()!r}") from None
+    if not found:
+        raise measure.MeasureError("the run's log holds no settling check")
+    for k, (t, flag, _, _) in enumerate(found):
+        if k >= len(times) or abs(t - times[k]) > 1e-9 * times[k]:
+            raise measure.MeasureError(f"settling check {k} at {t:.6g} s, where the run's stops are {times}")
+        if flag < 0:
+            raise measure.MeasureError(f"the settling check at {t:.6g} s could not read the run's output")
+        if flag == 1 and k != len(found) - 1:
+            raise measure.MeasureError(f"the run went on after the settling check at {t:.6g} s had settled")
+    return found
 
 
 def loop_tstop(delay):
@@ -1241,7 +1335,11 @@ def main():
     except measure.MeasureError as error:
         sys.exit(f"loop.py: {error}")
     print_start(bench, start)
-    print(f"tstop_ns = {loop_tstop(delay) * 1e9:.1f}")
+    print(f"tstop_ns = {values['run_end_ns']:.1f}")
+    print(f"tstop_bound_ns = {loop_tstop(delay) * 1e9:.1f}")
+    checks = getattr(bench, "settle_checks", [])
+    print(f"settle_checks = {len(checks)}")
+    print(f"stopped_settled = {int(bool(checks) and checks[-1][1] == 1)}")
     print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
