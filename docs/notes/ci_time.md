@@ -333,6 +333,16 @@
   no cycle slips. bench_minutes 52.3 / 47.7 / 60.0 at tt / tt ratio 31 / fast (the closed loop about 39.5 minutes
   at tt and 50 at fast under that load, 25 and 32 ms a step, against 21.4 and 25.8 in the CI run): the machine's
   load moves the cost of a step by 1.5x, so these times are not the CI's. slow was not run with the fix.
+- Then (commit a8fab05, benches/loop_settled.py, tests/test_loop_settled.py): the closed-loop run stops once
+  settled, two windows of 16 reference cycles (ending at the check and 16 ns before it) within 5 ppm, half the
+  lock rows' 10, checked every 16 ns from 152 ns after the reference's first edge, to 230 ns at most. ngspice
+  stops (`stop when time > T`), writes clk_p and clk_n so far, runs the check (`shell`), loads its verdict (an
+  ASCII rawfile) and ends or resumes. Seen on a 10 ns and a 14 ns cut of the loop deck at tt (2026-12-21): a stop
+  at a vector's printed value (8.76016 ns, ngspice's digits) added 19 time points after it (a breakpoint and
+  the short steps that follow one), the step sequence changing, which the specification's known traps call a
+  frequency step of the tank; a stop at a literal of full precision on one of the reference source's corners
+  (tref + 4 ns) left every time point of the uninterrupted run (5684 of 5684), the node voltages within 3e-7 V.
+  From the windows of the CI run of commit b689319 (freq_error_signed_m48/m32/m16/m0ns_ppm) the runs would end
+  about 200 ns after the reference's first edge at fast, 216 at slow and tt ratio 31, 230 at tt.
 - Not done: a closed-loop run started while its timing run still runs (the start's edges are known after about
-  12 ns of it, the holdover frequency after 26 ns), which would take about 3 minutes off fast's path and one
-  whole timing run off slow's and tt's; not timed in a clean-clone CI yet.
+  12 ns of it, the holdover frequency after 26 ns); not timed in a clean-clone CI yet.
