@@ -1013,7 +1013,7 @@ def stop_times(delay, tstop):
     times = []
     n = first
     while delay + n * period < tstop - 1e-12:
-        times.append(delay + n * period)
+        times.append(float(delay + n * period))      # a Python float: its repr is the literal the deck needs
         n += step
     return times
 
@@ -1030,6 +1030,8 @@ def stop_control(stem, tmax, tstop, vectors, data, times, f_target):
     1.5e-7 V of them)."""
     checker = ROOT / "benches" / "loop_settled.py"
     digest = hashlib.sha256(checker.read_bytes()).hexdigest()[:16]
+    # plain floats: numpy's own repr (np.float64(...)) is no SPICE number
+    times, tmax, tstop, f_target = [float(t) for t in times], float(tmax), float(tstop), float(f_target)
     seg, raw = f"{stem}.seg.txt", f"{stem}.settled.raw"
     # Every time stands in the lines as a literal of full precision: a stop at a vector's value ($&name) takes
     # it at ngspice's printed digits, off the reference's corner, and adds time points (seen 2026-12-21).

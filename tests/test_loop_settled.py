@@ -104,3 +104,15 @@ def test_settle_checks_read_and_refused():
         loop.settle_checks("settled_check 1.6E-07 0 9 9\n", times)
     with pytest.raises(measure.MeasureError):            # garbled
         loop.settle_checks("settled_check 1.5676E-07 zero\n", times)
+
+
+def test_stop_lines_hold_plain_numbers_from_numpy_inputs(tmp_path):
+    # the bench's delay and target come from numpy: every number in the lines must be a SPICE literal
+    delay = np.float64(4.760159764667957e-09)
+    times = loop.stop_times(delay, delay + 230e-9)
+    assert all(type(t) is float for t in times)
+    lines = loop.stop_control(tmp_path / "loop", np.float64(2.5e-12), delay + np.float64(230e-9), ["v(clk_p)"],
+                              tmp_path / "loop.txt", [np.float64(t) for t in times], np.float64(8e9))
+    assert not any("np." in line or "float64" in line for line in lines)
+    stop = [line for line in lines if line.strip().startswith("stop when")][0]
+    assert float(stop.split(">")[1]) == times[0]
