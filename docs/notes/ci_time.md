@@ -346,3 +346,15 @@
   about 200 ns after the reference's first edge at fast, 216 at slow and tt ratio 31, 230 at tt.
 - Not done: a closed-loop run started while its timing run still runs (the start's edges are known after about
   12 ns of it, the holdover frequency after 26 ns); not timed in a clean-clone CI yet.
+
+## The settling stop in the clean-clone CI run of commit 9dd9a9b (2026-12-21 07:31-08:32 UTC)
+- What failed: at tt ratio 31 the closed-loop run ended at its first stop (157 ns, 08:29 UTC) with "Error:
+  np.float64(1.5746532676566755e-07): no such node" on every line that named a time, and the bench went on to its
+  next operating-point stages (reused failed, guided failed: loop.reused.failed.log, loop.guided.failed.log in
+  that run's folder). The run was stopped by hand at 08:32 UTC; it had also run beside two validation loop runs
+  and a worker's unit tests for its first 18 minutes (its closed loops started 4.6-5.3 minutes later than in the
+  run of commit b689319), so its time is not a CI's.
+- Cause: the reference's delay comes from numpy (measure), so that delay + n x 4 ns is a numpy float, whose repr
+  under numpy 2 is np.float64(...), not a number; the 14 ns test of the stops had taken Python floats.
+- Fix (commit 8e58b89): stop_times returns Python floats and stop_control turns every number it writes into one;
+  tests/test_loop_settled.py feeds numpy inputs and refuses any line with np. or float64 in it.
