@@ -67,10 +67,9 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The README's test command: unit tests, then the whole sign-off on every configuration.
-# The unit tests beside the sign-off (a minute of one core, where the sign-off's critical path is its closed
-# loops): both must pass.
-test:
-	@$(MAKE) --no-print-directory -j2 unit signoff
+# The unit tests, then the sign-off. Not both at once under `make -j2`: the sign-off's flow bench runs the stock
+# flow's own make, which then inherits make's job server and exited with 2 (clean-clone CI run of commit 8e58b89).
+test: unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

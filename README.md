@@ -260,7 +260,7 @@ Known limits (details in the notes and in `signoff/pending`):
 On a fresh machine with the kit (`$PDK_ROOT`), ngspice, xschem, Icarus, Yosys and `signoff`:
 
     make signoff     # the main job: builds the netlists from the schematics and runs the sign-off
-    make test        # the tests: the unit tests beside `signoff run` on every configuration in signoff/
+    make test        # the tests: unit tests, then `signoff run` on every configuration in signoff/
 
 Both install the Python packages that the project imports into `build/venv` first (`make setup`).
 `.ci/run` does the same from a clean tree, with the apt packages it needs, and prints `signoff/pending`.

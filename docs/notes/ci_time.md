@@ -358,3 +358,14 @@
   under numpy 2 is np.float64(...), not a number; the 14 ns test of the stops had taken Python floats.
 - Fix (commit 8e58b89): stop_times returns Python floats and stop_control turns every number it writes into one;
   tests/test_loop_settled.py feeds numpy inputs and refuses any line with np. or float64 in it.
+
+## The clean-clone CI run of commit 8e58b89 (2026-12-21 08:32-09:32 UTC, alone on the machine)
+- Time: 59.3 minutes, 388 processor-minutes (23154 s user, 142 s system). SIGNOFF FAIL: the flow bench exited
+  with 2 after 7 s ("make[2]: *** No rule to make target .../2_1_floorplan.sdc ... Waiting for unfinished jobs").
+  Cause: `make test` ran the unit tests and the sign-off under `make -j2`, and the stock flow's own make inherited
+  the job server and ran its steps at once. Fix: `make test` runs the unit tests, then the sign-off, as before
+  (Makefile); not rerun in a CI since.
+- The closed loops with the stop once settled: fast stopped at its first check (157.0 ns, 2.76 / -0.49 ppm),
+  freq_error_ppm 2.76, start_error_ps 21.29, bench_minutes 44.6; tt ratio 31 at 221.5 ns, 0.63 ppm, 23.25 ps, 46.5;
+  slow at 221.4 ns, 0.92 ppm, 54.7; tt to its bound 234.8 ns, 1.43 ppm, 52.0. Faults 4 of 4 caught;
+  signoff/ebsc_sampler.toml SIGNOFF PASS. The README's and the datasheet's tables stay those of commit b689319.
