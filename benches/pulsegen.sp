@@ -11,7 +11,8 @@ pulsegen bench: sampling window and reset timing of the pulse generator at the d
 * Figures (second reference period unless named, edges at the cspd pins, VDD/2 crossings):
 *   width_ps        samp width (rising to falling VDD/2 crossing): the row sampling_window
 *   samp_peak_v     largest v(samp) inside the pulse; samp_top_ps: time v(samp) stays above 0.95 VDD
-*   samp_rise_ps, samp_fall_ps   10-90 % edge times of samp
+*                   (0 for a pulse that peaks below 0.95 VDD)
+*   samp_rise_ps, samp_fall_ps   10-90 % edge times of samp (0 for a pulse that peaks below 0.9 VDD)
 *   ref_to_samp_ps  ref_in rising VDD/2 crossing to the middle of samp (tmid)
 *   rst_start_ns, rst_end_ns     rst rising and falling VDD/2 crossings of the same period, from tmid
 *                   (negative: the reset precedes the sample)
@@ -23,7 +24,10 @@ pulsegen bench: sampling window and reset timing of the pulse generator at the d
 *   hold_share_dev  largest |D(30 %) - D(50 %)|, |D(70 %) - D(50 %)|
 *   idd_pg_ua       VDD current of the pulse generator, average over the second period
 *   ib_pg_ua        current into the ib pin (from the bias cell)
-* Run time: about 1.5 min at tt on one core (three transients of 6.6 ns, 2 ps maximum step).
+* Run time: about 35 s a run on one core (three transients of 6.6 ns, 2 ps maximum step): the sign-off's 21
+*   runs (3 corners, and 18 crossings of VDD 1.14 / 1.26 V and -40 / 27 / 105 C for row sampling_window_supply)
+*   take about 12 processor-minutes; `signoff sim ... pulsegen --corner tt -j 1` (the corner and its 6
+*   crossings) took 242 s on an idle machine (2026-12-21).
 
 * The bias cell and the refbuf from their schematics (make netlists); where a configuration lists them as
 * cells (signoff/ebsampleclock.toml), signoff drops these copies and simulates its own.
@@ -69,21 +73,31 @@ meas tran r1 when v(rst)=$&vh rise=2
 meas tran r2 when v(rst)=$&vh fall=2
 meas tran n2 when v(xd.rstn)=$&vh rise=2
 meas tran spk max v(samp) from=$&s1 to=$&s2
+* the time above 0.95 VDD and the 10-90 % edges only where the pulse reaches those levels: a pulse that
+* peaks below 0.95 VDD has samp_top_ps = 0, one below 0.9 VDD prints samp_rise_ps = samp_fall_ps = 0
+* (no measure is run that cannot find its level, and none is reused)
 let vtop = 0.95 * v(VDD)[0]
-meas tran u1 when v(samp)=$&vtop rise=2
-meas tran u2 when v(samp)=$&vtop fall=2
 let v10 = 0.1 * v(VDD)[0]
 let v90 = 0.9 * v(VDD)[0]
-meas tran e1 when v(samp)=$&v10 rise=2
-meas tran e2 when v(samp)=$&v90 rise=2
-meas tran f1 when v(samp)=$&v90 fall=2
-meas tran f2 when v(samp)=$&v10 fall=2
+let samp_top_ps = 0
+if spk > vtop
+  meas tran u1 when v(samp)=$&vtop rise=2
+  meas tran u2 when v(samp)=$&vtop fall=2
+  let samp_top_ps = (u2 - u1) * 1e12
+end
+let samp_rise_ps = 0
+let samp_fall_ps = 0
+if spk > v90
+  meas tran e1 when v(samp)=$&v10 rise=2
+  meas tran e2 when v(samp)=$&v90 rise=2
+  meas tran f1 when v(samp)=$&v90 fall=2
+  meas tran f2 when v(samp)=$&v10 fall=2
+  let samp_rise_ps = (e2 - e1) * 1e12
+  let samp_fall_ps = (f2 - f1) * 1e12
+end
 meas tran idp avg i(vddp) from=4.2n to=6.6n
 meas tran ibm avg i(vib) from=4.2n to=6.6n
 let samp_peak_v = spk
-let samp_top_ps = (u2 - u1) * 1e12
-let samp_rise_ps = (e2 - e1) * 1e12
-let samp_fall_ps = (f2 - f1) * 1e12
 let ref_to_samp_ps = (tmid - tr0) * 1e12
 let rst_start_ns = (r1 - tmid) * 1e9
 let rst_end_ns = (r2 - tmid) * 1e9

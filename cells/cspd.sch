@@ -9,11 +9,11 @@ Input: vco_p/vco_n AC-coupled by Ccp/Ccn (cmim 25 fF) onto the bases bp/bn, bias
 Sampling pair Qp/Qn (npn13G2 Nx=1) on the tail Mt (9 units of 10/0.5 um lv NMOS, mirror of Mb0: 9 x ib = 0.45 mA) conducts at all times, so em, xp and xn are always set by a conducting device (no node left to leakage, and no slewing of em at the window's start as in the first cut, where the pair was switched at its emitters).
 Steering at the collectors: output cascodes Qcp/Qcn (base so) carry the collector currents to out_p/out_n, dump cascodes Qdp/Qdn (base sd) to vdump (Rd 500 ohm from VCC, Cdump 0.5 pF). so sits at vlo and sd at na, 0.45 V higher, between samples (Rbo/Rbd 10 kohm to the bias); samp couples about +0.36 V onto so (Cko against Cfo 40 fF, the bases and the wiring) and its local inverse sampb (Mip/Min, 4/2 um) couples about -0.36 V onto sd (Ckd, Cfd): Cko and Ckd are 4.56 um cmim (about 32 fF), 1.25 x the area of the 4.08 um (about 25 fF) that this swing was set with when the schematic counted 2-3 fF of wire per node; the drawn cell has 9.5-9.7 fF on so and sd and 7.7 fF on sampb, and with 25 fF the extracted gain was 1.50 / 1.47 mV/ps at slow / fast, with 32 fF 1.70 / 2.24 (docs/notes/cspd.md); during samp so is 0.27 V above sd and the outputs take the whole tail, outside it the outputs see e^(-0.45/VT), under 5e-6 of the tail at 105 C (a 0.3 V offset left 1e-4, which at 105 C drained the held outputs by about 0.3 V in a hand run). Qp (base on vco_p) discharges out_p: a late VCO edge leaves vco_n high for more of the window, so out_n falls more and out_p - out_n > 0 (design.md sign). The tank sees one conducting pair at all times (constant load).
 Bias string: Mb1 (ib) through the hv NMOS cascode Mbc (gate VDD) into the hv PMOS mirror Mp0/Mp1 (Mp1 m=2, 2 x ib) feeding na -> Qd2 -> vb1 -> Qd1 -> vr -> Mr (a tail unit, diode): em sits at about 0.3 V (tail VDS) and na = vb1 + VBE = 1.87 V at tt; Rb 9 kohm / Rc 28 kohm from na give vlo = na - 0.45 V. Cna, Cvlo, Cvb1: 0.5 pF cmim decoupling. Levels at tt (op, samp = rst = 0): vb1 1.11 V, em 0.30 V, xp 1.06 V, vlo 1.41 V, na 1.87 V.
-Sampling capacitors Csp/Csn: cmim 320 fF each; with the OTA input (estimated 150 fF) and the wiring each output holds c_eff = 502 fF at tt for a differential charge (benches/cspd.sp, .ac in the hold state). The tail and the capacitors were sized for Kpd of about 2.5 mV/ps at tt.
-Gain on the extracted cell and pulse generator (benches/cspd.sp, signoff/ebsc_sampler.toml, 2026-12-20), tt / slow / fast: Kpd 2.09 / 1.70 / 2.24 mV/ps, offset 11.8 / 10.3 / 11.0 ps. The schematics alone, with no wiring since the Cw_* went, give a pulse of 41 / 37 / 33 ps (tt / slow / fast) and Kpd 0.87 / 0.09 / 1.96 mV/ps (signoff/ebsampleclock.toml, 2026-12-20): the pulse generator is sized on its extracted wiring (cells/pulsegen.sch), so these blocks are simulated extracted. Earlier cut, schematic with the Cw_* and Cko/Ckd 25 fF (2026-12-19), tt / slow / fast: Kpd 2.43 / 1.73 / 2.63 mV/ps, offset 16.1 / 15.5 / 13.2 ps (untrimmed; 0.41 ps one sigma of mismatch at tt, 8 samples), c_eff 502 / 550 / 454 fF, tail 9 x ib = 0.45 / 0.40 / 0.50 mA. Formula: Kpd = 2 k I_tail / c_eff with k = 1.25, which gives 2.23 / 1.80 / 2.77 mV/ps, within 9 % of the bench at each corner; k is measured (i_eff / I_tail = 1.36 / 1.19 / 1.18), not derived: the slope at the lock point exceeds 2 I_tail / c_eff while the common-mode charge per sample is below I_tail W / 2, and the cause is open (docs/notes/cspd.md). The loop model takes kq_fc_per_ps (1.22 / 0.95 / 1.19 fC/ps) and c_eff from the bench. The slow corner's gain is 0.71 x tt (bias current 0.89 x, c_eff 1.10 x, window 1.2 x): outside the +-20 % aim, above the 1.5 mV/ps floor.
+Sampling capacitors Csp/Csn: cmim 320 fF each; with the OTA input (estimated 150 fF) and the wiring each output holds c_eff = 538 fF at tt for a differential charge (benches/cspd.sp, .ac in the hold state). The tail and the capacitors were sized for Kpd of about 2.5 mV/ps at tt.
+Gain on the extracted cell and pulse generator (benches/cspd.sp, signoff/ebsc_sampler.toml, 2026-12-21), tt / slow / fast: Kpd 2.51 / 1.62 / 3.23 mV/ps, offset 13.6 / 12.0 / 13.2 ps (untrimmed), with a window of 70.5 / 88.9 / 55.8 ps at this cell's samp (the bench's samp_width_ps); at VDD 1.14 V 2.25 / 1.62 / 1.95 and at 1.26 V 2.70 / 1.63 / 3.23 mV/ps (row detector_gain_supply). The schematics alone give 2.74 / 1.61 / 3.55 mV/ps (signoff/ebsampleclock.toml with --schematic, 2026-12-21). c_eff 538 / 586 / 489 fF, tail 9 x ib = 0.45 / 0.39 / 0.51 mA. Formula: Kpd = 2 k I_tail / c_eff with k measured, not derived (i_eff / I_tail = 1.51 / 1.21 / 1.55): the slope at the lock point exceeds 2 I_tail / c_eff while the common-mode charge per sample is below I_tail W / 2, and the cause is open (docs/notes/cspd.md). The loop model takes kq_fc_per_ps (1.35 / 0.95 / 1.58 fC/ps) and c_eff from the bench. The slow corner's gain is 0.64 x tt and fast's 1.28 x (bias current 0.87 x / 1.13 x, c_eff 1.09 x / 0.91 x, window 1.26 x / 0.79 x): outside the +-20 % aim, above the 1.5 mV/ps floor. At VDD 1.14 V the tail steers fully only with the window's length: at fast, 1.14 V, -40 C so - sd peaks at +0.04 V against +0.21 V at 1.26 V, since sampb (Mip/Min into Ckd) falls only to 0.45 V within the pulse (docs/notes/pulsegen.md; signoff/pending cspd_low_vdd_steering).
 Reset without a level shifter: vrst = 0.65 VCC (R1 6.9 kohm / R2 12.8 kohm, Cvrst 1 pF): 1.62 V at tt, 1.54 V at slow, 1.70 V at fast, so the hv PMOS switches Mrp/Mrn (8 um) and the equaliser Mre (32 um) are off with their gates at VDD (VSG 0.40-0.45 V, below the hv PMOS threshold) and on with their gates at 0 (VSG about 1.6 V): rstn is the lv inverter Mrip/Mrin (8/4 um) of rst. The former VDD-to-VCC latch was slow (0.3-0.6 ns per edge with hv gates) and had no DC state of its own. Output common mode at the read time 1.62 / 1.53 / 1.70 V (tt / slow / fast), inside the OTA's 1.4-2.1 V. Reset residual (share of a held difference left after the next reset) 0.08 / 0.05 / 0.06: the loop sees the sample with that memory. Mkp/Mkn (hv PMOS 0.3/10 um, gate at VSS, about 0.6 Mohm) keep a DC path from the outputs to vrst (operating point defined; about 1 % of the held difference lost over the hold).
 No hold stage: the held difference stands from the end of samp to the reset at the next reference edge (hold share D = 0.83 / 0.74 / 0.88 at tt / slow / fast, benches/cspd.sp); during the reset and until the sample the difference is zero.
-HBT voltages (benches/cspd.sp, worst over the sweep): collector-emitter 1.67 / 1.63 / 1.71 V at tt / slow / fast, collector-base 0.83 V, forward base-collector 0.69 V. The collector-emitter figure exceeds the 1.4-1.6 V BVCEO (open base) at fast (which device is not printed; guess: a dump cascode, vdump 2.45 V at fast, while its emitter node dips at the window's end, docs/notes/cspd.md); open, not fixed in this cut. Every device across VCC is hv; lv devices see at most VDD.
+HBT voltages (benches/cspd.sp, worst over the sweep, extracted, 2026-12-21): collector-emitter 1.69 / 1.65 / 1.74 V at tt / slow / fast, collector-base 0.83-0.86 V, forward base-collector 0.60-0.68 V. The collector-emitter figure exceeds the 1.4-1.6 V BVCEO (open base) at every corner; the bench names the device, a dump cascode (Qdp at tt and fast, Qdn at slow; docs/notes/cspd.md); open, not fixed in this cut (signoff/pending cspd_vce). Every device across VCC is hv; lv devices see at most VDD.
 No wire loads: the estimated Cw_* (2-5 fF cmim on em, xp, xn, so, sd, sampb, rstn) are removed now that the cell is drawn (layout/cspd.tcl); its extraction gives the wiring (7.6-9.5 fF on so, sd and sampb, docs/notes/cspd.md). MOS junction areas: as = ad = 0, computed by the kit model from w and ng.} -800 -1600 0 0 0.3 0.3 {}
 N -200 -700 -120 -700 {}
 N -200 -600 270 -600 {}

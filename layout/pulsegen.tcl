@@ -5,25 +5,29 @@
 # What it draws, signal from left to right, and why:
 # - the kit's standard cells (read from the kit's GDS, unchanged) on one VSS rail at y = 0 (VDD at 3.78 um):
 #   x1, the delay chain xc1..xc7 (one to a 4.4 um slot, with its load Cc1..Cc7 right above its output,
-#   since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx
-#   (inv_8, node x) on the left; further right,
-#   beside the ramp switch, the two matched gate pairs xt1/xt2 (xd -> xdd) and xe1/xe2 (x -> xe), so that
-#   the two NAND inputs see alike wiring. Neighbours on one net are joined in Metal1.
+#   since those loads set the reset and sample timing), the reset NOR xr, xc8 and xx (inv_8, node x).
 # - the transistors, each in an x column of its own: NMOS on the VSS rail, PMOS under a VDD rail at the
 #   top of the transistor region, in signal order: Rf (rppd, upright), the ib diode Mbd, the current source
-#   Mcs (8 fingers), the switch Msw, the pull-up Mpu, then the NAND (Mnn1/Mnn2, Mnp1/Mnp2) and the three
-#   output inverters (Man/Map, Mbn/Mbp, Mon/Mop). The MOS, cap_cmim and rppd are the kit's KLayout PCells
-#   (layout/pcells.py), read after `gds readonly true`; this script adds their gate contacts.
-# - the ramp node xd kept short, since its load sets the sampling window: Mpu sits low beside Msw, in an
-#   n-well joined to the next cell's (whose rail taps bias it); Cd lies over xt1/xt2 with its top plate on
-#   xd's own track; the current source's drain ns and the NAND's inner node nm are short Metal2 bars at the
-#   NMOS row.
+#   Mcs (16 fingers), the dump Mdump (its drain rises in Metal2 to the VDD rail), the switch Msw, then the
+#   first gate of each edge path and the pull-up Mpu, the second and third gates of the two paths side by
+#   side (B, from the ramp, then A, from x), and the NOR that forms samp (Mnb, Mna, Mpb, Mpa). The MOS,
+#   cap_cmim and rppd are the kit's KLayout PCells (layout/pcells.py), read after `gds readonly true`; this
+#   script adds their gate contacts.
+# - the ramp node xd kept short, since its load sets the sampling window: Msw and the first NMOS of each path
+#   (Mb1n on xd, Ma1n on x) stand together on the VSS rail, and their PMOS (Mb1p, Ma1p) and Mpu low beside
+#   them in an n-well of their own, on a VDD rail at the cell row's height with its n+ taps and a Metal2
+#   riser to the transistors' VDD rail; Cd lies over that NMOS group with its top plate on xd's own track.
+#   The current source's drain ns (Mcs, Mdump, Msw) is a short Metal2 bar at the NMOS row.
+# - a device of several fingers has its strips of one net joined by a Metal2 bar across the device, with one
+#   drop to the net's track: the PMOS stack's inner node np is such a bar across Mpb and Mpa alone (no track),
+#   and samp leaves Mpa and Mnb by one drop each (with a drop per strip, np and samp carried 36 and 35 fF of
+#   wiring, which slowed the pulse's rising edge; with the bars, 15 and 18 fF).
 # - a routing channel between the two transistor rows: every other net is one Metal3 track (0.9 um apart),
 #   reached by Metal2 drops from its pins. Every pin has an x of its own (no two columns share an x), so no
 #   two drops meet; xd and the quiet bias nets take the lowest tracks.
 # - above everything the bias filter capacitor Cb (cmim), its bottom plate joined in Metal5 to VSS, its top
 #   plate reached by a Metal4 drop, a Metal5 island and a TopMetal1 strap.
-# - no estimated wire loads: the schematic no longer carries any (Cw_*); the extraction gives the wiring.
+# - no estimated wire loads: the schematic carries none (Cw_*); the extraction gives the wiring.
 # - a p+ substrate ring in Metal1 around the whole block, tied to VSS: the detector's HBT pair sits next
 #   to this block, and the ring takes up the substrate current that the pulse path's sharp edges inject
 #   (the rail taps of the rows do the same inside).
@@ -40,19 +44,20 @@ file mkdir [file dirname $out]
 
 # ---- the kit's PCells, one cell per device variant (w total, ng fingers; names pg_*); Cd, the ramp
 # capacitor that sets the sampling window, is a side of wcd um (cells/pulsegen.sch)
-set wcd 3.2
+set wcd 4.0
 set pcells [subst -nocommands {
     pg_n2l5=nmos:w=2u,l=0.5u,ng=1
-    pg_n16l5g8=nmos:w=16u,l=0.5u,ng=8
+    pg_n32l5g16=nmos:w=32u,l=0.5u,ng=16
     pg_n4=nmos:w=4u,l=0.13u,ng=1
-    pg_n8=nmos:w=8u,l=0.13u,ng=1
-    pg_n6g2=nmos:w=6u,l=0.13u,ng=2
-    pg_n12g2=nmos:w=12u,l=0.13u,ng=2
+    pg_n1p5=nmos:w=1.5u,l=0.13u,ng=1
+    pg_n5g2=nmos:w=5u,l=0.13u,ng=2
+    pg_n16g4=nmos:w=16u,l=0.13u,ng=4
+    pg_n24g6=nmos:w=24u,l=0.13u,ng=6
     pg_p2=pmos:w=2u,l=0.13u,ng=1
-    pg_p8=pmos:w=8u,l=0.13u,ng=1
-    pg_p8g2=pmos:w=8u,l=0.13u,ng=2
-    pg_p12g2=pmos:w=12u,l=0.13u,ng=2
-    pg_p24g4=pmos:w=24u,l=0.13u,ng=4
+    pg_p3=pmos:w=3u,l=0.13u,ng=1
+    pg_p10g4=pmos:w=10u,l=0.13u,ng=4
+    pg_p32g8=pmos:w=32u,l=0.13u,ng=8
+    pg_p56g14=pmos:w=56u,l=0.13u,ng=14
     pg_c260=cmim:w=2.6u,l=2.6u
     pg_c1200=cmim:w=12u,l=12u
     pg_cd=cmim:w=${wcd}u,l=${wcd}u
@@ -104,12 +109,12 @@ proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$
 # ---- the routing channel: one Metal3 track per net (y of its own, 0.9 um apart). The ramp node xd and
 # the current source's drain ns take the lowest tracks, next to the switch Msw that joins them, so that
 # their drops are short; xd's other neighbour is the quiet mirror gate vbn.
-set nets {xd vbn ib ref_ck r1 d7 rst x xe xdd pn pa pb samp}
+set nets {xd vbn ib ref_ck r1 d7 rst x xb1 xa1 xb2 xa2 b a samp}
 set i 0
 foreach net $nets { set track($net) [expr {10.4 + 0.9*$i}]; incr i }
-# two nets stay down at the NMOS row, on a Metal2 bar across their strips at this height: the current
-# source's drain ns (Mcs to Msw) and the NAND's inner node nm (Mnn1 to Mnn2)
-array set local {ns 2.0 nm 4.0}
+# one net stays down at the NMOS row, on a Metal2 bar across its strips at this height: the current
+# source's drain ns (Mcs to Msw)
+array set local {ns 2.0}
 # a pin: (x, y) on Metal1, joined to its net's track by a Metal2 drop (or, for a local net, a Via1 on
 # the strip at the bar's height)
 proc pin {net x y} {
@@ -189,7 +194,7 @@ pin x      [expr {$X(xx)+3.9}]   1.70
 # ---- the transistor columns
 # mos TYPE CELL NAME W_FINGER L NG GATE STRIPS: strips left to right; VSS (n) or VDD (p) go to the rail
 proc mos {type cell name wf l ng gate strips} {
-    global xcur yN yPtop yVDD
+    global xcur yN yPtop yVDD local bars
     set x0 [expr {$xcur + 1.6}]
     set pitch [expr {$l + 0.38}]
     set x1 [expr {$x0 + $ng*$pitch + 0.30}]
@@ -215,8 +220,19 @@ proc mos {type cell name wf l ng gate strips} {
         set sx [expr {$x0 + 0.15 + $k*$pitch}]
         if {$net eq "VSS"} {
             rect metal1 [expr {$sx - 0.08}] 0 [expr {$sx + 0.08}] $y0
+        } elseif {$net eq "VDDn"} {
+            # an NMOS strip on VDD: a Metal2 riser from the top of the strip to the transistors' VDD rail
+            via1 $sx [expr {$y0 + $wf - 0.2}]
+            m2v $sx [expr {$y0 + $wf - 0.2}] $yVDD
+            via1 $sx $yVDD
         } elseif {$net eq "VDD"} {
             rect metal1 [expr {$sx - 0.08}] $yPtop [expr {$sx + 0.08}] $yVDD
+        } elseif {$ng >= 2 && ![info exists local($net)]} {
+            # a device of several fingers: its strips of one net joined by a Metal2 bar across the device at
+            # the height barY gives (one drop from the bar to the net's track, drawn with the bars below)
+            set yb [barY $type $net $y0 $wf]
+            via1 $sx $yb
+            lappend bars($net,$type,$yb) $sx
         } elseif {$type eq "n"} {
             pin $net $sx [expr {$y0 + $wf - 0.2}]
         } else {
@@ -225,6 +241,13 @@ proc mos {type cell name wf l ng gate strips} {
         incr k
     }
     set xcur $x1
+}
+# the bar height in a device: NMOS bars low in the active, PMOS bars high in it; the PMOS stack's inner node np
+# lower, since Mpa carries both np and samp strips
+proc barY {type net y0 wf} {
+    if {$type eq "n"} { return [expr {$y0 + 0.6}] }
+    if {$net eq "np"} { return [expr {$y0 + 1.0}] }
+    return [expr {$y0 + $wf - 0.6}]
 }
 set mos0 [expr {$row1end + 1.0}]
 set xcur $mos0
@@ -235,33 +258,55 @@ pin ib  [expr {$xr0 + 0.2}] [expr {1.4 - 0.28}]
 pin vbn [expr {$xr0 + 0.8}] [expr {1.4 + 20 + 0.28}]
 set xcur [expr {$xr0 + 1.2}]
 mos n pg_n2l5    Mbd  2 0.5  1 ib  {VSS ib}
-mos n pg_n16l5g8 Mcs  2 0.5  8 vbn {VSS ns VSS ns VSS ns VSS ns VSS}
+mos n pg_n32l5g16 Mcs 2 0.5 16 vbn {VSS ns VSS ns VSS ns VSS ns VSS ns VSS ns VSS ns VSS ns VSS}
+# the dump Mdump (gate xa1, the inverse of x one gate later) carries the current source's current to VDD while
+# Msw is off, so that ns stays where Msw holds it and the current stays on: its drain rises to the VDD rail
+mos n pg_n4      Mdump 4 0.13 1 xa1 {VDDn ns}
+# the ramp and the first gate of each edge path, drawn alike and close to the ramp node xd: the switch Msw and
+# the first NMOS of each path (B1 on xd, A1 on x) on the VSS rail, then their PMOS and the pull-up Mpu low
+# beside them in one n-well of their own, on a VDD rail at the cell row's height with its n+ taps and a riser
+# to the transistors' VDD rail; xd's pins (Msw, Mpu, B1's gates, Cd) lie within a few um
 mos n pg_n4      Msw  4 0.13 1 x   {ns xd}
-# Mpu low beside the switch, in an n-well joined to the next standard cell's (whose rail taps bias it),
-# its source on that cell's VDD rail: the ramp node xd stays a few um long (its load sets the window)
-set x0 [expr {$xcur + 1.6}]
-set yMpu 4.6
-place pg_p2 Mpu $x0 $yMpu
-set b1 [expr {$yMpu + 2 + 0.18}]; set b2 [expr {$b1 + 0.36}]; set yc [expr {($b1 + $b2)/2}]
-rect poly [expr {$x0 - 0.75}] $b1 [expr {$x0 + 0.47}] $b2
-sq pc [expr {$x0 - 0.55}] $yc 0.08
-rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
-pin x [expr {$x0 - 0.88}] $yc
-pin xd [expr {$x0 + 0.66}] [expr {$yMpu + 2 - 0.2}]
-set xcur [expr {$x0 + 0.81 + 0.8}]
-rect metal1 [expr {$x0 + 0.07}] 3.56 $xcur 4.0               ;# VDD: the cell row's rail, out to Mpu
-rect metal1 [expr {$x0 + 0.07}] 3.56 [expr {$x0 + 0.23}] $yMpu ;# Mpu's source
-rect nwell [expr {$x0 - 0.5}] 3.6 [expr {$xcur + 0.3}] [expr {$yMpu + 2 + 0.31}]
-# the two matched gate pairs, next to the ramp node: xd -> xt1/xt2 -> xdd and x -> xe1/xe2 -> xe,
-# with their own VDD riser on their right (the rail at 3.78 um up to the transistors' VDD rail)
-foreach {name cell width} {
-    xt1 sg13g2_inv_2 1.92  xt2 sg13g2_inv_4 2.88  xe1 sg13g2_inv_2 1.92  xe2 sg13g2_inv_4 2.88
-} { std $name $cell $width }
-# Cd over xt1/xt2, low: its plate (Metal5) down to the VSS rail there, its top plate on xd's own track
-set xcd [expr {$X(xt1) + 2.6}]
+set xlow0 $xcur
+mos n pg_n1p5    Mb1n 1.5 0.13 1 xd {VSS xb1}
+mos n pg_n1p5    Ma1n 1.5 0.13 1 x  {VSS xa1}
+# lowp CELL NAME W_FINGER GATE NET: a one-finger PMOS at yLow (source to the low VDD rail, drain NET)
+set yLow 4.6
+proc lowp {cell name wf gate net} {
+    global xcur yLow lowspan
+    set x0 [expr {$xcur + 1.6}]
+    place $cell $name $x0 $yLow
+    set b1 [expr {$yLow + $wf + 0.18}]; set b2 [expr {$b1 + 0.36}]; set yc [expr {($b1 + $b2)/2}]
+    rect poly [expr {$x0 - 0.75}] $b1 [expr {$x0 + 0.47}] $b2
+    sq pc [expr {$x0 - 0.55}] $yc 0.08
+    rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
+    pin $gate [expr {$x0 - 0.88}] $yc
+    pin $net [expr {$x0 + 0.66}] [expr {$yLow + $wf - 0.2}]
+    rect metal1 [expr {$x0 + 0.07}] 3.56 [expr {$x0 + 0.23}] $yLow   ;# source down to the low VDD rail
+    lappend lowspan [expr {$x0 - 0.5}] [expr {$x0 + 1.11}]
+    set xcur [expr {$x0 + 0.81 + 0.8}]
+}
+set lowspan {}
+set xlow1 [expr {$xcur + 0.6}]
+lowp pg_p2 Mpu  2 x  xd
+lowp pg_p3 Mb1p 3 xd xb1
+lowp pg_p3 Ma1p 3 x  xa1
+set xlow2 $xcur
+set xw1 [lindex $lowspan 0]
+set xw2 [expr {[lindex $lowspan end] + 0.2}]
+rect nwell $xw1 3.2 $xw2 [expr {$yLow + 3 + 0.31}]
+rect metal1 [expr {$xlow1 + 0.4}] 3.56 $xlow2 4.0                            ;# the low VDD rail
+tap nsd nsc [expr {$xw1 + 0.3}] 3.56 [expr {$xw2 - 0.3}] 4.0                 ;# its n+ taps (well ties), 0.3 um inside
+set xvr [expr {$xlow2 - 0.3}]
+via1 $xvr 3.78
+m2v $xvr 3.78 $yVDD
+via1 $xvr $yVDD
+set xcur [expr {$xlow2 + 0.3}]
+# Cd over the NMOS group, low: its plate (Metal5) down to the VSS rail there, its top plate on xd's own track
+set xcd [expr {$xlow0 + 2.6}]
 place pg_cd Cd [expr {$xcd - $wcd/2}] 5.0
 rect metal5 [expr {$xcd - 2.35}] -0.5 [expr {$xcd + 2.35}] 5.0
-set xs [expr {$X(xt1) + 1.2}]
+set xs [expr {$xlow0 + 0.6}]
 via1 $xs 0; via2 $xs 0; via3 $xs 0; via4 $xs 0
 foreach layer {metal2 metal3} { sq $layer $xs 0 0.2 }
 rect metal6 [expr {$xcd - 0.9}] [expr {5.0 + $wcd/2}] [expr {$xcd + 0.9}] [expr {$track(xd) + 0.9}]
@@ -269,29 +314,21 @@ topvia $xcd $track(xd)
 via4 $xcd $track(xd)
 via3 $xcd $track(xd)
 lappend pins(xd) $xcd
-set xvr [expr {$xcur + 0.6}]
-rect metal1 $xcur 3.56 [expr {$xvr + 0.3}] 4.0
-via1 $xvr 3.78
-m2v $xvr 3.78 $yVDD
-via1 $xvr $yVDD
-set xcur [expr {$xvr + 0.6}]
-join1 [expr {$X(xt1)+0.87}] [expr {$X(xt2)+0.48}]
-join1 [expr {$X(xe1)+0.87}] [expr {$X(xe2)+0.48}]
-pin xd     [expr {$X(xt1)+0.445}] 1.685
-pin xdd    [expr {$X(xt2)+2.39}] 1.70
-pin x      [expr {$X(xe1)+0.445}] 1.685
-pin xe     [expr {$X(xe2)+2.39}] 1.70
-# the NAND (samp = AND(xe, xdd)) and the three output inverters
-mos n pg_n8      Mnn1 8 0.13 1 xe  {nm pn}
-mos n pg_n8      Mnn2 8 0.13 1 xdd {nm VSS}
-mos p pg_p8      Mnp1 8 0.13 1 xe  {VDD pn}
-mos p pg_p8      Mnp2 8 0.13 1 xdd {VDD pn}
-mos n pg_n4      Man  4 0.13 1 pn  {VSS pa}
-mos p pg_p8g2    Map  4 0.13 2 pn  {VDD pa VDD}
-mos n pg_n6g2    Mbn  3 0.13 2 pa  {VSS pb VSS}
-mos p pg_p12g2   Mbp  6 0.13 2 pa  {VDD pb VDD}
-mos n pg_n12g2   Mon  6 0.13 2 pb  {VSS samp VSS}
-mos p pg_p24g4   Mop  6 0.13 4 pb  {VDD samp VDD samp VDD}
+# the second and third gates of each path (B: xb1 -> xb2 -> b, A: xa1 -> xa2 -> a), side by side so that the two
+# paths see alike wiring, then the NOR that forms samp (pull-up Mpb (b) and Mpa (a) in series, pull-downs Mnb
+# and Mna)
+mos n pg_n5g2    Mb2n 2.5 0.13 2 xb1 {VSS xb2 VSS}
+mos p pg_p10g4   Mb2p 2.5 0.13 4 xb1 {VDD xb2 VDD xb2 VDD}
+mos n pg_n5g2    Ma2n 2.5 0.13 2 xa1 {VSS xa2 VSS}
+mos p pg_p10g4   Ma2p 2.5 0.13 4 xa1 {VDD xa2 VDD xa2 VDD}
+mos n pg_n16g4   Mb3n 4 0.13 4 xb2 {VSS b VSS b VSS}
+mos p pg_p32g8   Mb3p 4 0.13 8 xb2 {VDD b VDD b VDD b VDD b VDD}
+mos n pg_n16g4   Ma3n 4 0.13 4 xa2 {VSS a VSS a VSS}
+mos p pg_p32g8   Ma3p 4 0.13 8 xa2 {VDD a VDD a VDD a VDD a VDD}
+mos n pg_n24g6   Mnb  4 0.13 6 b   {VSS samp VSS samp VSS samp VSS}
+mos n pg_n4      Mna  4 0.13 1 a   {VSS samp}
+mos p pg_p56g14  Mpb  4 0.13 14 b  {VDD np VDD np VDD np VDD np VDD np VDD np VDD np VDD}
+mos p pg_p56g14  Mpa  4 0.13 14 a  {samp np samp np samp np samp np samp np samp np samp np samp}
 set mos1 [expr {$xcur + 1.0}]
 
 # ---- rails and well ties
@@ -335,6 +372,20 @@ set xt -3.2
 set yt [expr {$yC - 0.35}]
 via1 $xt $yt; via2 $xt $yt; via3 $xt $yt; via4 $xt $yt
 foreach layer {metal2 metal3} { sq $layer $xt $yt 0.2 }     ;# M2.d, M3.d (area)
+
+# ---- the devices' strip bars (Metal2 across each device's strips of one net), each with one drop from its
+# last strip to the net's track
+foreach key [array names bars] {
+    lassign [split $key ,] net type yb
+    set xs [lsort -real $bars($key)]
+    rect metal2 [expr {[lindex $xs 0] - 0.145}] [expr {$yb - 0.145}] [expr {[lindex $xs end] + 0.145}] [expr {$yb + 0.145}]
+    if {[info exists track($net)]} {
+        set xe [lindex $xs end]
+        m2v $xe $yb $track($net)
+        via2 $xe $track($net)
+        lappend pins($net) $xe
+    }
+}
 
 # ---- the local bars and the tracks, each from its first pin to its last
 foreach net [array names local] {

@@ -177,11 +177,11 @@ def test_tables(tmp_path):
     assert sum(line.startswith("| ") and not line.startswith("| row") for line in main) == 9 + len(rows) - 6
     # the sampler configuration: the real run's values and statuses, the layout's values extracted
     sampler = config_part(full, "ebsc_sampler")
-    assert "**ebsc_sampler** (signoff/ebsc_sampler.toml): 6 met, 3 stretch." in sampler
+    assert "**ebsc_sampler** (signoff/ebsc_sampler.toml): 30 met, 3 stretch." in sampler
     assert [line.split(" | ")[2:] for line in sampler if line.startswith("| sampling_window |")] == [
-        ["tt", "31 to 94", "63.512", "ps", "30.5", "met", "extracted |"],
-        ["slow", "31 to 94", "79.802", "ps", "14.2", "met", "extracted |"],
-        ["fast", "31 to 94", "47.899", "ps", "16.9", "met", "extracted |"]]
+        ["tt", "31 to 94", "67.017", "ps", "27", "met", "extracted |"],
+        ["slow", "31 to 94", "86.045", "ps", "7.95", "met", "extracted |"],
+        ["fast", "31 to 94", "52.087", "ps", "21.1", "met", "extracted |"]]
     assert sum(line.startswith("| detector_offset_drawn |") and "| stretch | extracted |" in line
                for line in sampler) == 3
     # every row of both configurations once at least, and once in the worst-corner table
@@ -262,14 +262,14 @@ def test_worst_corner_and_status_in_both_orders(tmp_path, order, swap):
                                                   "schematic |"]
     assert worst_line(first, "cold_start") == ["max 30", "not measured", "-", "us", "met", "model |"]
     second = config_part(worst, "ebsc_sampler")
-    assert worst_line(second, "sampling_window") == ["31 to 94", "79.8", "slow", "ps",
+    assert worst_line(second, "sampling_window") == ["31 to 94", "86.05", "slow", "ps",
                                                      "met" if swap else "missed", "extracted |"]
-    assert worst_line(second, "detector_gain_drawn") == ["min 1.5", "1.697", "slow", "mV/ps",
+    assert worst_line(second, "detector_gain_drawn") == ["min 1.5", "1.616", "slow", "mV/ps",
                                                          "pending" if swap else "met", "extracted |"]
-    assert worst_line(second, "detector_offset_drawn") == ["quoted", "10.29 to 11.79", "slow to tt", "ps",
+    assert worst_line(second, "detector_offset_drawn") == ["quoted", "12.02 to 13.65", "slow to tt", "ps",
                                                            "stretch", "extracted |"]
-    told = "**ebsc_sampler** (signoff/ebsc_sampler.toml): " + ("3 met, 3 pending, 3 stretch." if swap
-                                                             else "3 met, 3 missed, 3 stretch.")
+    told = "**ebsc_sampler** (signoff/ebsc_sampler.toml): " + ("27 met, 3 pending, 3 stretch." if swap
+                                                             else "27 met, 3 missed, 3 stretch.")
     assert told in full
     # the full table: every line of a row carries the row's status
     tuning = [line.split(" | ")[-2] for line in config_part(full, "ebsampleclock") if line.startswith("| tuning_low |")]

@@ -158,10 +158,12 @@ def test_real_report_known_answer():
     rows = mr.spec_rows("signoff/ebsc_sampler.toml", ROOT)
     verdict, states = mr.read_report(FIXTURE_RUN / "spec" / "values.csv", rows, "ebsc_sampler")
     assert verdict == "PASS"
-    assert states == {"sampling_window": "met", "detector_gain_drawn": "met", "detector_offset_drawn": "stretch"}
+    assert states == {"sampling_window": "met", "sampling_window_supply": "met", "detector_gain_drawn": "met",
+                      "detector_offset_drawn": "stretch", "detector_gain_supply": "met"}
     values = mr.read_values(FIXTURE_RUN / "spec" / "values.csv", rows)
-    assert [(v["row"], v["where"], v["value"]) for v in values][:3] == [
-        ("sampling_window", "tt", 63.512), ("sampling_window", "slow", 79.802), ("sampling_window", "fast", 47.899)]
+    assert [(v["row"], v["where"], v["value"]) for v in values][:4] == [
+        ("sampling_window", "tt", 67.017), ("sampling_window", "slow", 86.045), ("sampling_window", "fast", 52.087),
+        ("sampling_window_supply", "tt temp=-40 vdd=1.14", 63.942)]
 
 
 @pytest.mark.parametrize("pending, want", [("tool: a made-up reason", "pending"), (None, "missed")])

@@ -202,8 +202,8 @@ The pulse generator and the detector are drawn in Magic (`layout/pulsegen.tcl`, 
 extracted layouts by `signoff/ebsc_sampler.toml` (DRC clean, LVS matched, window and detector gain met, a
 layout fault caught by LVS), and the main configuration simulates them extracted in every bench that holds
 them: the closed loop, the model, agreement and `wire2x`, which doubles their extracted wire capacitance.
-Their schematics carry no estimated wire loads (the extraction gives the wiring), so alone they are not a
-working detector (pending row sampler_schematic_alone).
+Their schematics carry no estimated wire loads (the extraction gives the wiring); alone they give a window
+within 5 % and a detector gain within 10 % of the extracted cells (docs/design.md, "Wire loads").
 
 The closed loop is simulated whole, as transistors, by `benches/loop.py`, 250 ns at one constant step of 50
 per VCO cycle. Its preset is stepped to the tank deck's own zero by tank runs, then corrected on the loop deck's
@@ -246,8 +246,9 @@ Known limits (details in the notes and in `signoff/pending`):
   search ends in a band whose lock voltage lies 52 mV above the control range's bottom, where the helper's
   clipped pulses do not hand over, and the second search locks (ebsampleclock:spec:cold_start,
   docs/notes/model.md section 19);
-- with the drawn blocks' wire capacitance doubled the detector's gain falls to 0.39 mV/ps at slow (row
-  detector_gain_wire2x_floor, at least 1.0: pending);
+- at VDD 1.14 V the drawn detector steers its tail fully only with the window's length: with fast transistors
+  at -40 C its gain is 1.95 mV/ps, and 1.37 mV/ps with the pulse generator's bias current 10 % high
+  (cspd_low_vdd_steering, docs/notes/pulsegen.md);
 - the relock from the logic itself takes 44 us at fast, ratio 31, at some restart phases (limit 4): after
   ALIGN each helper pulse swings vctrl rail to rail and no run of 32 dz samples comes (ebsampleclock:spec:relock,
   helper_edge_stall); the ref/4 sideband is not shown converged in step (spur_convergence);

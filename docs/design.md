@@ -71,9 +71,11 @@ generator's window current) from VDD. en low (standby) turns every output off.
 Each schematic of a block that is not drawn (all but the coil, a pi model) carries its estimated wire
 loads as kit capacitors (cap_cmim sized to the estimate) on its internal nets. The two drawn blocks,
 pulsegen and cspd, carry none: their estimated loads (Cw_*) were removed when they were drawn
-(layout/pulsegen.tcl, layout/cspd.tcl), and their extracted layouts give the wiring, so their schematics
-alone are not a working detector (pending row sampler_schematic_alone). spice/ebsc_analog.spice carries the
-estimated loads of the wires between blocks.
+(layout/pulsegen.tcl, layout/cspd.tcl), and their extracted layouts give the wiring; the sign-off simulates
+those. Their schematics alone give a window of 69.1 / 90.0 / 54.0 ps and a detector gain of
+2.74 / 1.61 / 3.55 mV/ps at tt / slow / fast against 67.0 / 86.0 / 52.1 ps and 2.51 / 1.62 / 3.23 mV/ps
+extracted (`signoff sim ... --schematic`, 2026-12-21). spice/ebsc_analog.spice carries the estimated loads of
+the wires between blocks.
 Junction areas of the MOS devices come from the kit model's pre-layout calculation (as = ad = 0 in the
 schematic makes the kit's subcircuit compute them from w and ng). The kit's parasitic capacitor
 (cparasitic) is not used, because signoff's netlist reader does not know it as a kit device.
@@ -91,17 +93,17 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | ota | VCC | 0.3 mA, 0.8 mW | 0.11 mA (benches/ota.sp) |
 | bias (core and nine 50 uA outputs) | VCC, VDD | 0.6 mA, 1.4 mW | not rerun |
 | tspcdiv | VDD | 1.0 mA, 1.2 mW | 0.57 mA (benches/divider.sp) |
-| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.20 mA refbuf + pulsegen, 0.02 mA pfd, 0.29 mA cp incl. its 50 uA ib (benches/refbuf.sp, pfdcp.sp) |
+| refbuf, pulsegen, pfd, cp | VDD | 1.0 mA, 1.2 mW | 0.78 mA refbuf + pulsegen (0.62 mA of it the pulse generator, whose ramp current runs all the time; benches/cspd.sp and benches/pulsegen.sp, extracted, 2026-12-21), 0.02 mA pfd, 0.29 mA cp incl. its 50 uA ib (benches/pfdcp.sp) |
 | **total** | | **40.6 mW** (limit 45 mW) | loop.power_mw |
 
 ## Loop parameters (repaired blocks, typical corner; schematic benches run with `signoff sim signoff/ebsampleclock.toml BENCH --corner tt|slow|fast`, 2026-12-19)
 | parameter | tt / slow / fast | from |
 |---|---|---|
-| detector gain Kpd | 2.43 / 1.73 / 2.63 mV/ps on the schematics (former chord reading); the drawn detector extracted, read at the lock point (least squares over +-3 ps, 2026-12-20): 2.37 / 1.70 / 2.77 mV/ps, its smallest local slope within +-10 ps 1.73 / 1.31 / 1.32 (docs/notes/cspd.md) | benches/cspd.sp |
-| detector offset (untrimmed lock point, VCO edge late) | 16.1 / 15.5 / 13.2 ps on the schematics; 11.8 / 10.4 / 10.8 ps drawn, extracted (2026-12-20) | benches/cspd.sp |
-| hold share D (reference period with the held sample at the OTA) | 0.83 / 0.74 / 0.88 | benches/cspd.sp |
-| reference to sampling instant | 1.04 / 1.50 / 0.72 ns | benches/cspd.sp |
-| sampling window (samp at VDD/2) | 61.6 / 74.6 / 47.3 ps | benches/pulsegen.sp |
+| detector gain Kpd | the drawn detector and pulse generator extracted, read at the lock point (least squares over +-3 ps; signoff/ebsc_sampler.toml, 2026-12-21): 2.51 / 1.62 / 3.23 mV/ps, its smallest local slope within +-10 ps 1.77 / 1.29 / 2.28; 2.25 / 1.62 / 1.95 mV/ps at VDD 1.14 V and 2.70 / 1.63 / 3.23 at 1.26 V (docs/notes/pulsegen.md) | benches/cspd.sp |
+| detector offset (untrimmed lock point, VCO edge late) | 13.6 / 12.0 / 13.2 ps drawn, extracted (2026-12-21) | benches/cspd.sp |
+| hold share D (reference period with the held sample at the OTA) | 0.80 / 0.71 / 0.86 (extracted, 2026-12-21) | benches/pulsegen.sp |
+| reference to sampling instant | 1.11 / 1.62 / 0.77 ns (extracted, 2026-12-21) | benches/pulsegen.sp |
+| sampling window (samp at VDD/2) | 67.0 / 86.0 / 52.1 ps; 50.8-86.0 ps over VDD 1.14-1.26 V and -40 to 105 C at each corner (extracted, 2026-12-21) | benches/pulsegen.sp |
 | OTA transconductance, current limit | 101 / 89 / 120 uS; 13.0 / 13.8 / 13.0 uA | benches/ota.sp |
 | OTA equivalent internal pole | 97 / 84 / 111 MHz | benches/ota.sp |
 | Kvco at mid range (0.4-0.8 V) | 197 / 203 / 170 MHz/V (27 C) | benches/vco.sp |

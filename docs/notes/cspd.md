@@ -490,3 +490,20 @@ The wire2x bench runs this deck on the original and the doubled wiring with its 
 kpd_1x_mv_per_ps 1.70172 (the detector bench's at slow), kpd_mv_per_ps 0.39408 with the wiring doubled
 against 0.394518 in the sign-off run (-0.11 %; row detector_gain_wire2x_floor still missed, as pending
 says), 4.8 minutes, 289 s user.
+
+# cspd: the gain with the pulse generator's two edge paths (2026-12-21)
+
+- Figures (`signoff run signoff/ebsc_sampler.toml`, both blocks extracted, ended 2026-12-21 22:42 UTC):
+  Kpd 2.51 / 1.62 / 3.23 mV/ps at tt / slow / fast, offset 13.6 / 12.0 / 13.2 ps, the window at this cell
+  70.5 / 88.9 / 55.8 ps; at VDD 1.14 V 2.25 / 1.62 / 1.95 mV/ps and at 1.26 V 2.70 / 1.63 / 3.23 mV/ps (row
+  detector_gain_supply, at least 1.5, met); i_eff / I_tail 1.51 / 1.21 / 1.55. The schematics alone:
+  2.74 / 1.61 / 3.55 mV/ps (`signoff sim signoff/ebsampleclock.toml cspd --corner C --schematic --samples 0`).
+- What failed on the way: with a shorter window the gain fell (1.47 mV/ps at fast with 39 ps, 1.08 mV/ps at
+  fast and VDD 1.14 V with 45-48 ps; docs/notes/pulsegen.md, last section). Seen on the saved nodes: the
+  steering so - sd reached +0.12 V at tt with a 55 ps pulse (+0.23 V with the former 63.5 ps one) and +0.04 V
+  at fast, 1.14 V, -40 C with a 45 ps one (+0.21 V at 1.26 V): sampb, the local inverse of samp that pulls sd
+  down through Ckd, fell only to 0.45 V before samp ended. The detector's steering offset (sd 0.45-0.5 V
+  above so between samples) then takes most of the coupled swing at low VDD.
+- Open: the gain at fast, 1.14 V, -40 C falls to 1.37 mV/ps with the pulse generator's ib_pg 10 % high
+  (window 46.7 ps) and rises to 2.55 with it 10 % low (signoff/pending cspd_low_vdd_steering); a stronger sampb
+  driver or a smaller steering offset would take the dependence on the window's length away (not tried).

@@ -184,3 +184,65 @@ netlists replace them there.
 **Sign-off run of the sampler configuration** (`signoff run signoff/ebsc_sampler.toml -j 2`, 2026-12-20,
 with Cko/Ckd 4.56 um in the detector that loads this block): SIGNOFF PASS; sampling_window 47.9 ps at
 fast to 79.8 ps at slow (31-94), drc no violation, lvs 56 devices and 6 ports (docs/notes/cspd.md).
+
+# pulsegen: the pulse vanished with fast transistors at VDD 1.14 V (2026-12-21)
+
+**What failed.** The row sampling_window_supply (31-94 ps at VDD 1.14 and 1.26 V and -40, 27 and 105 C at
+each corner) at fast with VDD 1.14 V: `signoff sim signoff/ebsc_sampler.toml pulsegen --corner fast --at
+vdd=1.14 --at temp=27` found no samp crossing of VDD/2 (the measures s1, s2 ... found nothing). Hand runs
+of the bench's circuit at every crossing (benches/pulsegen.sp's 50 % duty run with the extracted pulsegen
+and cspd, the inner nodes written by wrdata; decks under build/work, not kept): at ff and 1.14 V samp
+peaked at 0.50 / 0.48 / 0.36 VDD at -40 / 27 / 105 C; at ff and 1.26 V the window was 47.9 / 45.2 / 39.1 ps;
+tt ran 45.3-68.6 ps and ss 79.8-91.4 ps.
+
+**Cause (seen).** The nodes of the window path at ff, 1.14 V, -40 C (second period, times after the
+reference edge): the NAND's output pn was low from 895 to 948 ps (52.5 ps) and reached 0.11 VDD, so the
+window itself was there; the first inverter's output pa then rose only to 0.85 VDD, the second's pb fell
+only to 0.31 VDD, and samp peaked at 0.50 VDD: the three inverters, 25 and 31 ps a stage at that supply,
+swallowed a 52 ps pulse. At 1.26 V the same 51.5 ps at pn passed (pa 0.93 VDD, pb 0.10 VDD, samp 47.9 ps).
+The window at the NAND was short at ff because the ramp was: x to xd's VDD/2 crossing took 39 ps at ff
+against 50 ps at tt (1.14 V).
+A second cause, seen while mending the first (the extracted cell, the same hand runs, ramp current read
+through a 0 V source in series with Msw): the switched current source held its drain ns at 0 V between
+samples, so when Msw closed xd shared its charge with ns (about 16 fF against xd's 30 fF: an instant step
+of a third of VDD), and during the ramp ns sat at 0.1-0.2 V, where the mirror Mcs runs in triode. The
+ramp, x to xd's VDD/2 crossing, then spread 2:1 over the corners (31.6 ps at fast, 62.8 ps at slow, the
+extracted cell with the output stage below) against 1.37:1 for the bias current itself.
+
+**Fix.** (1) The pulse is formed at the detector's input: two edge paths of equal structure (A from x,
+B from xd, three gates each at fan-out 3) end in a NOR that drives samp, so only edges pass through gates;
+the two paths differ by under 3 ps at every corner. (2) The current source runs all the time: a dump Mdump
+of Msw's size, gated by the inverse of x, carries its current to VDD between samples and holds ns where
+Msw will, so the window is the steady current's ramp C dV / I. (3) Cd 4 x 4 um. On the extracted cells
+(`signoff run signoff/ebsc_sampler.toml`, SIGNOFF PASS, ended 2026-12-21 22:42 UTC): window 67.0 / 86.0 / 52.1 ps at
+tt / slow / fast and 50.8-86.0 ps over the 18 crossings; the ramp (x to xd's VDD/2) 67.7 / 90.8 / 51.8 ps of
+it (hand runs); detector gain 2.51 / 1.62 / 3.23 mV/ps, and 2.25 / 1.62 / 1.95 mV/ps at VDD 1.14 V,
+2.70 / 1.63 / 3.23 at 1.26 V; hold share 0.800 / 0.705 / 0.864, the same within 4e-4 at 30, 50 and 70 %
+duty; rst_gap 114 / 160 / 83 ps; VDD current 0.62 mA at tt (0.22 mA before: the steady ramp current).
+The schematic alone gives 69.1 / 90.0 / 54.0 ps (`... pulsegen --corner C --schematic`): the window now
+follows the designed elements.
+
+**Attempts on the way, each recorded.**
+1. The NOR output with the switched current source unchanged, Cd 3.2 um: 32.6-62.2 ps over the crossings
+   (hand runs, extracted), samp peaking at 0.83-0.97 VDD. np and samp had a drop per strip (36 and 35 fF
+   of wiring); with one Metal2 bar across each device's strips of a net (15 and 18 fF) 33.5-64.0 ps. With
+   Cd 3.6 um 39.3-75.7 ps and both window rows met, but the sampler sign-off (2026-12-21, ended 22:09 UTC) gave a
+   detector gain of 1.51 / 1.57 / 1.47 mV/ps (limit 1.5), and 7 of the 18 supply runs gave no value: the
+   bench's time above 0.95 VDD had no crossing where the pulse peaked below it. Seen at tt (samp, the
+   detector's so, sd and its local inverse sampb saved): the steering so - sd peaked at +0.12 V against
+   +0.23 V with the former cell's 63.5 ps pulse, since sampb fell only to 0.45 V before samp ended.
+   The bench now prints samp_top_ps = 0 for a pulse that stays under 0.95 VDD (and 10-90 % edges of 0 for
+   one under 0.9 VDD) instead of voiding the run.
+2. The dump added (the current source always on), Cd 3.6 um: 44.7-75.4 ps (ramp spread 1.5:1 instead of
+   2:1); gain 2.20 / 1.63 / 2.80 mV/ps, but 1.58 at tt and 1.08 at fast with VDD 1.14 V (sampler run of
+   2026-12-21, ended 22:23 UTC). Seen at fast, 1.14 V, -40 C: so - sd peaked at +0.04 V (+0.21 V at 1.26 V) and
+   sampb fell only to 0.45 V: the detector's local inverter needs the window's length at low VDD.
+3. Cd 4 um (kept, figures above).
+
+**Margins (hand runs, extracted; ib_pg forced at the crossing's operating point times the factor).**
+With ib_pg 10 % low the window reaches 92.4 ps at slow, VDD 1.14 V, 105 C (15 % low: 97.0 ps, outside
+94); 10 % high, 46.7 ps at fast, 1.14 V, -40 C. The detector gain at fast, 1.14 V, -40 C (cspd bench with
+ib_pg forced, a work copy of benches/cspd.sp) is 2.55 mV/ps with ib_pg 10 % low and 1.37 mV/ps with it
+10 % high: there the window's length is set by the detector's low-VDD steering, not by the 31 ps limit
+(signoff/pending: cspd_low_vdd_steering). On the falling reference edge a rises 73 ps or more before b
+falls, and samp stays under 0.024 VDD there, at every crossing.

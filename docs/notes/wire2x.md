@@ -113,3 +113,14 @@ docs/notes/outbuf.md section 13), which the doubled-wiring detector deck does no
   bound (-51.1 ppm against 50; docs/notes/loop_lock.md, last section), so no spur was read, and signoff took none
   of the bench's figures (the bench exits non-zero). A rerun with the preset corrected on the timing run's
   frequency was started (build/sim-wire2x-slow-2, 12:07 UTC).
+
+# wire2x: the floor met with the pulse generator's steady ramp (2026-12-21)
+
+- Figure: `signoff sim signoff/ebsampleclock.toml wire2x --corner slow -j 1` on the pulse generator with its two
+  edge paths, NOR output and steady ramp current (docs/notes/pulsegen.md, last section), 2026-12-21: detector
+  gain 1.616 mV/ps as drawn and 1.294 mV/ps with the drawn blocks' extracted wire capacitance doubled (-19.9 %;
+  row detector_gain_wire2x_floor, at least 1.0: met, against 0.39 mV/ps before); the window at the detector
+  88.9 ps as drawn and 93.9 ps doubled (the bench's samp_width_1x_ps and samp_width_ps).
+- Cause: the window is now the steady current's ramp on Cd (about 25 fF of the ramp node's 32), so doubling the
+  wiring lengthens it by 6 %, where the former window hung on the wiring of its NAND chain (the schematic alone
+  gave 37 ps at slow against 80 ps extracted). Not traced on waveforms with the wiring doubled.
