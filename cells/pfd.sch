@@ -12,7 +12,9 @@ turns it into a fixed charge. dz = 1 when the last ref4 cycle had no surviving p
 Dead zone (contract): half-width 130-230 ps at tt, slow and fast about ref4 and div aligned at the pins. It holds at least one
 detector lock point (125 ps apart: the zone is more than 250 ps wide), and a neighbouring-harmonic loop, which slips about
 0.5 ns per ref4 cycle, leaves it within one cycle (zone narrower than 0.5 ns). Here an RC of kit devices sets it, less a gate
-delay (item 3).
+delay (item 3). The contract holds at the three sign-off corners, tt, slow (ss, 105 C) and fast (ff, -40 C); the zone narrows
+as the die warms, and with fast transistors at 105 C it is under one VCO period wide, so there it is not sure to hold a
+detector lock point.
 
 Topology (62 MOS; the 100-MOS version before it had 14-MOS flip-flops, a nor2 and two slow inverters a side for the window,
 and a 31-MOS dz part). Cost: 62 PSP MOS at 7.9 us per Newton iteration (see the cost figures below).

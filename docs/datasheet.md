@@ -145,7 +145,10 @@ holdover is the logic bench's model figure above.
    and the next are each counted over two windows and the one nearer 256 is kept: nine windows, about
    22 us. The result is in BAND; COUNT holds the last window's count.
 5. TRACK (state 2): pre_en = 0, cp_en = 1, ota_en = 1: the helper pulls the divider into its dead zone
-   (+-125 to +-235 ps of ref4 against div: pfdcp bench, schematic, 2026-12-19, cells/pfd.sch), where it stops pumping and the sampling detector holds the phase.
+   (+-125 to +-235 ps of ref4 against div at the three sign-off corners, tt, slow (ss, 105 C) and fast (ff, -40 C):
+   pfdcp bench, schematic, 2026-12-19, cells/pfd.sch), where it stops pumping and the sampling detector holds the phase.
+   With fast transistors at 105 C the dead zone is narrower than one VCO period, so the contract's detector lock
+   point inside the zone is not assured there, and the handover at that crossing has not been shown.
    lock rises after 32 consecutive ref4 cycles inside the dead zone; from then on the pump is off and dz no
    longer counts (the lock point may sit near the dead zone's edge and the divider's delay drifts by 50-63 ps
    over temperature), and loss of lock is a frequency slip: div counted against ref4, 3 cycles of drift. Cold start to lock: at most 27.6 us
@@ -339,7 +342,10 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 - **OTA**: its output resistance is 10 Mohm or more only above 0.31-0.42 V of vctrl (benches/ota.sp,
   schematic, 2026-12-19, docs/notes/ota.md).
 - **Helper**: its dead zone is 125 ps at fast and 235 ps on the negative side at slow, 5 ps outside the
-  130-230 ps aimed at (pfdcp bench, schematic, 2026-12-19, cells/pfd.sch).
+  130-230 ps aimed at (pfdcp bench, schematic, 2026-12-19, cells/pfd.sch). These are the figures of the three
+  sign-off corners (tt; slow: ss, 105 C; fast: ff, -40 C). With fast transistors at 105 C (at VDD 1.26 V and
+  1.14 V alike) the dead zone is narrower than one VCO period, so the contract's detector lock point inside the
+  zone is not assured there, and the handover at that crossing has not been shown.
 - **DC operating points**: ngspice finds no operating point for the whole loop deck at slow in any stage (the
   loop bench starts it from a power-up state forced as its initial solution), and a plain operating point of
   the pfd alone with both inputs high at fast lands on its flip-flops' metastable point. Both concern the DC
