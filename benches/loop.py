@@ -106,6 +106,8 @@ Printed figures (loop.*; T_ref = 4 ns, the last window = the last 16 reference c
   ref_delay_ns, tstop_ns     the reference's first edge and the run's length (run_end_ns the same);
   tstop_bound_ns             the run's bound, TSETTLE after the reference's first edge;
   settle_checks, stopped_settled   the settling checks the run made, and 1 where the last of them ended it;
+  settle_retry               1 where the run with settling stops failed in ngspice and was run again to its
+                             bound without stops (closed_loop), else 0;
   op_stage_worst             the last operating-point stage that served (below);
   bench_minutes, bench_cpu_minutes   the bench's run time, and its processor time with its ngspice runs (the run
                              time on one idle core).
@@ -982,8 +984,24 @@ class Bench:
         if RELOCK:
             vectors.append("v(ref4)")
         times = [] if (RELOCK or TSTOP_FIXED) else stop_times(delay, tstop)
-        t, v = self.run("loop", tstop, vectors, stops=times or None, ratio=self.ratio, band=band, vinit=vinit,
-                        tref=delay, otaon=1, cpon=1, tota=delay + 1e-9, tcp=first_ref4 + delay + 2e-9)
+        params = dict(ratio=self.ratio, band=band, vinit=vinit, tref=delay, otaon=1, cpon=1, tota=delay + 1e-9,
+                      tcp=first_ref4 + delay + 2e-9)
+        self.settle_retry = 0
+        try:
+            t, v = self.run("loop", tstop, vectors, stops=times or None, **params)
+        except SystemExit as failed:
+            # A run that ngspice ends at a settling stop's resume ("Timestep too small" at the stop's own time,
+            # seen at tt ratio 31 in the clean-clone CI run of commit 6899023, docs/notes/loop_lock.md) is run
+            # again to tstop without stops: the same circuit and step, no settling stop, so the run's time
+            # points are those of an uninterrupted run. A run without stops that fails fails the bench.
+            if not times:
+                raise
+            print(f"loop.py: the closed-loop run with settling stops failed ({failed}); run again to "
+                  f"{tstop * 1e9:.1f} ns without stops", file=sys.stderr)
+            for kept in self.folder.glob("loop.*.failed.log"):
+                kept.replace(kept.with_name(kept.name.replace(".failed.log", ".stops.failed.log")))
+            times, self.settle_retry = [], 1
+            t, v = self.run("loop", tstop, vectors, stops=None, **params)
         self.settle_checks = settle_checks((self.folder / "loop.log").read_text(errors="replace"), times) if times else []
         return t, v
 
@@ -1342,6 +1360,7 @@ def main():
     checks = getattr(bench, "settle_checks", [])
     print(f"settle_checks = {len(checks)}")
     print(f"stopped_settled = {int(bool(checks) and checks[-1][1] == 1)}")
+    print(f"settle_retry = {getattr(bench, 'settle_retry', 0)}")
     print(f"op_stage_worst = {max(STAGES.index(stage) for stage in bench.op_paths.values())}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

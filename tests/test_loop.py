@@ -413,6 +413,45 @@ def test_closed_loop_refuses_a_finer_window(bench):
         bench.closed_loop(11, 0.6, 1e-8, 2e-9, fine=True)
 
 
+def fake_runs(bench, monkeypatch, fail_with_stops, fail_without=False):
+    """bench.run replaced: records each call's stops; a run with stops fails (SystemExit, as run() ends a failed
+    run) where fail_with_stops, one without where fail_without; a run that serves writes a log with the checks."""
+    calls = []
+
+    def run(name, tstop, vectors, deck="loop", extra=(), stops=None, **params):
+        calls.append(stops)
+        if (stops and fail_with_stops) or (not stops and fail_without):
+            (bench.folder / "loop.guided.failed.log").write_text("Timestep too small\n")
+            raise SystemExit("loop.py: guided: ngspice run loop failed")
+        lines = [f"settled_check {t!r} {1 if k == len(stops) - 1 else 0} 1 2" for k, t in enumerate(stops or [])]
+        (bench.folder / "loop.log").write_text("\n".join(lines) + "\n")
+        return np.array([0.0, 1.0]), {}
+    monkeypatch.setattr(bench, "run", run)
+    return calls
+
+
+def test_closed_loop_runs_again_without_stops_where_a_stopped_run_fails(bench, monkeypatch):
+    calls = fake_runs(bench, monkeypatch, fail_with_stops=True)
+    bench.closed_loop(11, 0.6, 1e-9, 2e-9)
+    assert len(calls) == 2 and calls[0] and calls[1] is None
+    assert bench.settle_retry == 1 and bench.settle_checks == []
+    assert (bench.folder / "loop.guided.stops.failed.log").exists()
+
+
+def test_closed_loop_with_stops_that_serve_runs_once(bench, monkeypatch):
+    calls = fake_runs(bench, monkeypatch, fail_with_stops=False)
+    bench.closed_loop(11, 0.6, 1e-9, 2e-9)
+    assert len(calls) == 1 and calls[0] == loop.stop_times(1e-9, loop.loop_tstop(1e-9))
+    assert bench.settle_retry == 0 and len(bench.settle_checks) == len(calls[0])
+
+
+def test_closed_loop_fails_where_the_run_without_stops_fails_too(bench, monkeypatch):
+    calls = fake_runs(bench, monkeypatch, fail_with_stops=True, fail_without=True)
+    with pytest.raises(SystemExit):
+        bench.closed_loop(11, 0.6, 1e-9, 2e-9)
+    assert len(calls) == 2
+
+
 def test_forced_lines_leave_the_inner_and_thermal_nodes_free():
     voltages = {"xana.vctrl": 0.48, "xana.xlpf.vz": 0.48, "xana.xlpf.xc1.1": 0.48, "xana.xvco.xq1.t": 11.0,
                 "xana.xbias.xr1.dt": 0.0, "xana.xcoil.mp": 2.37, "xcoil.mn": 2.37, "xana.lp": 2.372, "xana.xt": 0.5,

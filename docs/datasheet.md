@@ -208,11 +208,15 @@ closed-loop bench's loop.power_mw (32.92 mW in the CI run at 079a89e) within 0.2
 | bias (core and its nine 50 uA outputs) | 0.349 | 0.158 | 1.06 | 0.6 mA, 1.4 mW |
 | tspcdiv | | 0.564 | 0.68 | 1.0 mA, 1.2 mW |
 | refbuf | | 0.035 | 0.04 | 1.0 mA, 1.2 mW (refbuf, pulsegen, pfd, cp) |
-| pulsegen | | 0.180 | 0.22 | |
+| pulsegen | | 0.180 | 0.22 | (the former cell; see below) |
 | pfd | | 0.014 | 0.02 | |
 | cp | | 0.243 | 0.29 | |
 | **total** | **12.575** | **1.276** | **32.97** | 40.6 mW (limit 45 mW) |
 
+That run predates the pulse generator's steady ramp current: the cell as it is draws 0.62 / 0.63 / 0.60 mA
+from VDD at tt / slow / fast (idd_pg_ua of the pulsegen bench, extracted, signoff/ebsc_sampler.toml,
+2026-12-21), about 0.5 mW more at tt than the line above; the power bench was not rerun, and the locked total
+of the tree as it is, loop.power_mw, is in the top figures.
 The bias cell's currents include the 50 uA reference currents that it sources into each consumer's pin
 (six from VCC, three from VDD); a consumer's own figure leaves them out. The controller is not in the
 figure (no power analysis of the flow's routed netlist was run). In standby the output buffer draws 3.6 mA
@@ -310,13 +314,14 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
 - **Relock at fast, ratio 31: 43.6 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.46-3.13 us at
   the other points): after ALIGN each helper pulse swings vctrl rail to rail, and no run of 32 dz samples comes
   at some restart phases (docs/notes/logic.md).
-- **The drawn blocks' schematics alone** carry no estimated wire loads (the extraction gives them) and are
-  not a working detector on their own; every bench of the main configuration simulates them extracted.
-- **Doubled wire capacitance** on the drawn blocks drops the detector gain to 0.39 mV/ps at slow (1.70 as
-  drawn; read at the lock point, `signoff sim ... wire2x --corner slow`, 2026-12-20), under the 1.0 mV/ps of
-  row detector_gain_wire2x_floor (pending). The -57.9 dBc once quoted for the spur with the wiring doubled was
-  the former reading's leakage of that run's 37.7 ppm carrier offset, not a spur; the closed loop on the
-  doubled wiring runs in `make wire2x-loop`, not in the sign-off. docs/notes/wire2x.md.
+- **Detector at VDD 1.14 V**: the drawn detector steers its tail fully there only with the sampling window's
+  length. With fast transistors at -40 C (window 50.8 ps) its gain is 1.95 mV/ps, and 1.37 mV/ps (under the
+  1.5 of the own row detector_gain_supply) with the pulse generator's bias current 10 % above its operating
+  point; the window itself stays inside 31-94 ps with that current 10 % off either way (hand runs of the
+  pulsegen and cspd benches' circuits, extracted, 2026-12-21; docs/notes/pulsegen.md; cspd_low_vdd_steering).
+- **Doubled wire capacitance**: the spur with the drawn blocks' wiring doubled is not read in the sign-off (its
+  closed loop runs in `make wire2x-loop`); the -57.9 dBc once quoted for it was the former reading's leakage of
+  a 37.7 ppm carrier offset, not a spur (docs/notes/wire2x.md).
 - **The loop deck's own operating point** fails at slow and at tt, ratio 31: those runs start from a
   power-up state forced as their initial solution.
 - **Standby power**: the output buffer draws 3.6 mA from VCC in standby (its input, follower and output
@@ -335,10 +340,10 @@ What `signoff/pending` lists, in plain words (each with its note in docs/notes/)
   29-136 MHz/V above 0.8 V. The model reads Kvco as the tank's local slope at the lock voltage (175.5 MHz/V at
   tt, ratio 32, against the chord's 202.0), so the loop's gain follows where on the ripple the band search
   leaves the lock voltage (docs/notes/model.md section 19).
-- **Detector**: its gain at slow is 0.71x of tt on the schematic (1.73 against 2.43 mV/ps, cspd bench,
-  2026-12-19, docs/notes/cspd.md), outside the +-20 % aimed at, and 0.81x drawn (1.70 against 2.09 mV/ps,
-  clean-clone CI run of commit d424704); one of its HBTs sees a collector-emitter voltage of 1.71 V at fast,
-  above BVCEO (1.4-1.6 V; the schematic's cspd bench, docs/notes/cspd.md).
+- **Detector**: its gain at slow is 0.64x of tt and at fast 1.28x (1.62 / 2.51 / 3.23 mV/ps at slow / tt / fast,
+  drawn blocks extracted, signoff/ebsc_sampler.toml, 2026-12-21, docs/notes/cspd.md), outside the +-20 % aimed
+  at; a dump cascode of it sees a collector-emitter voltage of 1.65-1.74 V, above BVCEO (1.4-1.6 V), at every
+  corner (the same run's cspd bench, docs/notes/cspd.md).
 - **OTA**: its output resistance is 10 Mohm or more only above 0.31-0.42 V of vctrl (benches/ota.sp,
   schematic, 2026-12-19, docs/notes/ota.md).
 - **Helper**: its dead zone is 125 ps at fast and 235 ps on the negative side at slow, 5 ps outside the

@@ -435,3 +435,21 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
 - So the loop bench takes its 50-step reading at slow as loop.ref_spur_dbc (SPUR_CONVERGED in benches/loop.py)
   and prints the 100-step reading and the difference beside it; the ref/4 sideband stays a reading. The make
   target now runs benches/spur_check.toml, the main configuration with its time-outs tripled (patience = 3).
+
+## A settling stop's resume failed at tt ratio 31 (2026-12-21, extracted drawn blocks)
+
+- What failed: in the clean-clone CI run of commit 6899023 (2026-12-21 23:13 UTC) the loop bench at tt ratio 31
+  gave no value (row lock_ratio31): its closed-loop run ended at the first settling stop, 157.467 ns, with
+  "Timestep too small; time = 1.57467e-07, timestep = 3.22625e-24: trouble with xana.xdiv1.xqd2" (its log
+  loop.guided.failed.log); the settling check at that stop had read -29.8 / -55.5 ppm, so the run resumed, and
+  every later check found no output. tt, slow and fast resumed at their stops and ended as before.
+- Seen: that run's deck (loop.sp of the run folder) rerun by hand to 165 ns, 2026-12-21: with its stops it failed
+  the same way at the first resume; with the stops moved to the end of the reference's rising edge (+0.1 ns)
+  or of its falling edge (+2.1 ns) it failed at the first resume as well (trouble with xana.xout.xqk1); with no
+  stop it ran through 157.5 ns to 165 ns. So the resume fails, not the circuit at that instant; why ngspice's
+  resume fails there is not traced (a guess: the state it resumes from). The runs that failed are those of the
+  pulse generator with its steady ramp current (commit f17a233); the same stops resumed in the runs before it.
+- Fix (benches/loop.py, closed_loop): a closed-loop run with settling stops that fails is run again to its bound
+  without stops (the same circuit and step, the run's time points those of an uninterrupted run); the bench
+  prints settle_retry = 1 where it did, and a run without stops that fails still fails the bench
+  (tests/test_loop.py). The failed run's logs are kept as loop.STAGE.stops.failed.log.
