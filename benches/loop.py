@@ -996,10 +996,14 @@ class Bench:
             # points are those of an uninterrupted run. A run without stops that fails fails the bench.
             if not times:
                 raise
-            print(f"loop.py: the closed-loop run with settling stops failed ({failed}); run again to "
-                  f"{tstop * 1e9:.1f} ns without stops", file=sys.stderr)
-            for kept in self.folder.glob("loop.*.failed.log"):
-                kept.replace(kept.with_name(kept.name.replace(".failed.log", ".stops.failed.log")))
+            kept = []
+            for log in sorted(self.folder.glob("loop.*.failed.log")):
+                if not log.name.endswith(".stops.failed.log"):
+                    kept.append(log.replace(log.with_name(log.name.replace(".failed.log", ".stops.failed.log"))).name)
+            # ngspice's own lines stay in the kept logs: signoff takes an ngspice error line in a command's output
+            # as a failed run, and this run's figures come from the run again
+            print(f"loop.py: the closed-loop run with settling stops failed (ngspice's lines in {', '.join(kept)}); "
+                  f"run again to {tstop * 1e9:.1f} ns without stops", file=sys.stderr)
             times, self.settle_retry = [], 1
             t, v = self.run("loop", tstop, vectors, stops=None, **params)
         self.settle_checks = settle_checks((self.folder / "loop.log").read_text(errors="replace"), times) if times else []

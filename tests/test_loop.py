@@ -430,12 +430,15 @@ def fake_runs(bench, monkeypatch, fail_with_stops, fail_without=False):
     return calls
 
 
-def test_closed_loop_runs_again_without_stops_where_a_stopped_run_fails(bench, monkeypatch):
+def test_closed_loop_runs_again_without_stops_where_a_stopped_run_fails(bench, monkeypatch, capsys):
     calls = fake_runs(bench, monkeypatch, fail_with_stops=True)
     bench.closed_loop(11, 0.6, 1e-9, 2e-9)
     assert len(calls) == 2 and calls[0] and calls[1] is None
     assert bench.settle_retry == 1 and bench.settle_checks == []
     assert (bench.folder / "loop.guided.stops.failed.log").exists()
+    # the note names the kept log and holds none of ngspice's lines (signoff takes those for a failed run)
+    err = capsys.readouterr().err
+    assert "loop.guided.stops.failed.log" in err and "Timestep" not in err and "ngspice run loop failed" not in err
 
 
 def test_closed_loop_with_stops_that_serve_runs_once(bench, monkeypatch):

@@ -453,3 +453,8 @@ processor time of one run on a loaded machine is not an idle core's; no idle cor
   without stops (the same circuit and step, the run's time points those of an uninterrupted run); the bench
   prints settle_retry = 1 where it did, and a run without stops that fails still fails the bench
   (tests/test_loop.py). The failed run's logs are kept as loop.STAGE.stops.failed.log.
+- What failed next: in the clean-clone CI run of commit d74fa47 (2026-12-22 00:10 UTC) the run again served (tt
+  ratio 31: 0.97 ppm, start 23.9 ps, 235.5 ns, settle_retry 1, bench_minutes 25.8), but signoff voided the bench's
+  figures: the note that the bench printed quoted the failure, ngspice's "Timestep too small" line with it, and
+  signoff takes an ngspice error line in a command's output as a failed run. Fix: the note names the kept logs
+  and quotes none of ngspice's lines (tests/test_loop.py checks it).
