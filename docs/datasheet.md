@@ -10,8 +10,7 @@ differential. A SystemVerilog controller, clocked by the divided oscillator, run
 lock and loss-of-lock flags, holdover on loss of reference, and standby with fast relock.
 
 Status: **not released**. The main configuration ends with rows open in `signoff/pending` (cold start at fast
-ratio 32, relock at fast ratio 31, the detector's gain with its wiring doubled, standby power; all on the
-extracted drawn blocks); the drawn blocks' own configuration ends SIGNOFF PASS. What is not done is in "Limits of the design". The closed loop, the
+ratio 32, relock at fast ratio 31, standby power; all on the extracted drawn blocks); the drawn blocks' own configuration ends SIGNOFF PASS. What is not done is in "Limits of the design". The closed loop, the
 detector bench, the model's block measurements, agreement and wire2x simulate the drawn pulse generator and
 detector as extracted from their layouts and every other block as its transistor schematic (signoff's
 values name such a run "schematic"); the loop-dynamics, noise, cold-start and relock figures are from the
@@ -25,7 +24,7 @@ VDD 1.26 V, VCC 2.625 V, -40 C, best-case). The oscillator's rows run each corne
 
 ## Top figures
 
-From the clean-clone CI run of commit b689319 (2026-12-21 01:57-03:05 UTC, `.ci/run`, 8 cores; the drawn pulse generator and detector
+From the clean-clone CI run of commit 9181707 (2026-12-22 00:41-01:12 UTC, `.ci/run`, 8 cores; the drawn pulse generator and detector
 extracted, every other block its schematic, the closed-loop and model benches on the cells with their parallel
 MOS fingers merged; the model's Kvco is the tank's local slope at the lock voltage). The worst over the
 corners, as in the generated tables below.
@@ -35,18 +34,18 @@ corners, as in the generated tables below.
 | output frequency | 8.0 GHz (ratio 32), 7.75 GHz (ratio 31) from 250 MHz | | |
 | tuning range, 32 bands | lowest band edge at most 7.573 GHz (fast, -40 C), highest at least 8.201 GHz (slow, 105 C), with the real output buffer on the tank | covers 7.70-8.05 GHz | schematic, drawn detector extracted |
 | smallest overlap of adjacent bands | 37.5 MHz (slow, -40 C) | at least 1 MHz | schematic, drawn detector extracted |
-| frequency error locked, closed transistor loop | 1.32 ppm (tt), 1.06 ppm (tt, ratio 31), 1.52 ppm (slow), 2.25 ppm (fast) | at most 10 ppm | schematic, drawn blocks extracted |
-| start error of that run | 21.0 ps (fast) to 23.6 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
-| integrated jitter 10 kHz-100 MHz | 0.163 ps rms (slow, ratio 31); 0.128 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
-| closed-loop bandwidth, phase margin | 4.58 (slow, ratio 31) to 7.05 MHz (fast, ratio 32); at least 71.6 deg | 4-8 MHz, 50 deg | model |
-| cold start to the lock flag | 25.4-27.4 us at five points, **64.7 us at fast, ratio 32: pending** (one restart phase of eight; its first band search ends one band off centre, docs/notes/model.md section 19), the logic itself in Icarus around the model | at most 30 us | model and RTL |
-| relock after a standby of up to 1 ms | 2.46-3.13 us at five points, **43.6 us at fast, ratio 31: pending** (the helper's pulses after ALIGN, docs/notes/logic.md) | at most 4 us | model and RTL |
-| reference spur | -72.1 dBc (slow; the timing of the output's crossings at one constant step of 50 per VCO cycle, shown converged: -72.44 dBc at 100 steps, docs/notes/loop_lock.md) | at most -42 dBc | schematic, drawn blocks extracted |
-| the same with the drawn blocks' wire capacitance doubled | detector gain 0.39 mV/ps at slow (1.70 as drawn; **pending** under row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read in CI (`make wire2x-loop`) | quoted | schematic, drawn blocks extracted, wiring doubled |
-| sampling window, detector gain of the drawn blocks | 1.70-2.75 mV/ps at the lock point (least squares over +-3 ps), offset 10.4-11.8 ps | at least 1.5 mV/ps | extracted |
+| frequency error locked, closed transistor loop | 1.29 ppm (tt), 0.97 ppm (tt, ratio 31), 0.83 ppm (slow), 3.00 ppm (fast) | at most 10 ppm | schematic, drawn blocks extracted |
+| start error of that run | 22.4 ps (fast) to 24.3 ps (tt) | at least 20 ps | schematic, drawn blocks extracted |
+| integrated jitter 10 kHz-100 MHz | 0.164 ps rms (slow, ratio 31); 0.127 ps at tt, ratio 32 | at most 1.5 ps | model, estimate |
+| closed-loop bandwidth, phase margin | 4.56 (slow, ratio 32) to 7.66 MHz (fast, ratio 32); at least 71.0 deg | 4-8 MHz, 50 deg | model |
+| cold start to the lock flag | 25.4-27.4 us at five points, **64.6 us at fast, ratio 32: pending** (one restart phase of eight; its first band search ends one band off centre, docs/notes/model.md section 19), the logic itself in Icarus around the model | at most 30 us | model and RTL |
+| relock after a standby of up to 1 ms | 2.54-3.03 us at five points, **43.5 us at fast, ratio 31: pending** (the helper's pulses after ALIGN, docs/notes/logic.md) | at most 4 us | model and RTL |
+| reference spur | -71.7 dBc (slow; the timing of the output's crossings at one constant step of 50 per VCO cycle; its convergence in step was shown on an earlier tree, -72.2 against -72.44 dBc at 100 steps, docs/notes/loop_lock.md) | at most -42 dBc | schematic, drawn blocks extracted |
+| the same with the drawn blocks' wire capacitance doubled | detector gain 1.29 mV/ps at slow (1.62 as drawn; row detector_gain_wire2x_floor, at least 1.0); the spur with the wiring doubled is not read in CI (`make wire2x-loop`) | quoted | schematic, drawn blocks extracted, wiring doubled |
+| sampling window, detector gain of the drawn blocks | window 52.1-86.0 ps at the detector's input, 50.8-86.0 ps over VDD 1.14-1.26 V and -40 to 105 C (31-94 ps); gain 1.62-3.23 mV/ps at the lock point (least squares over +-3 ps), 1.62 mV/ps or more at both supply ends; offset 12.0-13.6 ps | 31-94 ps; at least 1.5 mV/ps | extracted |
 | shortest output pulse while the enable toggles | 48.3 % of the period (tt, mismatch sample) | at least 45 % | schematic |
-| power, locked, into 100 ohm differential | 32.9 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
-| model against transistors, phase-step response | 13.4 % (tt), 4.7 % (slow), 10.4 % (fast), the plant at the transistor loop's own Kvco | at most 20 % | model and transistors |
+| power, locked, into 100 ohm differential | 33.5 mW (tt) | at most 45 mW | schematic, drawn blocks extracted |
+| model against transistors, phase-step response | 10.6 % (tt), 6.5 % (slow), 10.5 % (fast), the plant at the transistor loop's own Kvco | at most 20 % | model and transistors |
 | the logic through the stock flow | setup slack 0.154 ns, hold slack 0.112 ns over slow and fast, no route or antenna violation (the ALIGN sample bounded against div's clock-tree latency) | at least 0 | digital layout |
 | the logic bench | 75 cases at slow, tt and fast on the measured parameters, 6 listed misses, no other failure | no unlisted failure | RTL |
 
@@ -281,21 +280,20 @@ antenna, slew, capacitance or fanout violation. The flow's own `make lvs` fails 
 
 ## Plots
 
-VCO tuning curves of all 32 bands at tt, slow and fast (27 C), schematic, from the oscillator bench's runs in
-the clean-clone CI run at d424704 (`docs/plot_tuning.py`):
+VCO tuning curves of all 32 bands at tt, slow and fast (27 C), schematic with the drawn detector extracted,
+from the oscillator bench's runs in the clean-clone CI run of commit 9181707 (`docs/plot_tuning.py`):
 
 ![tuning curves](tuning_curves.png)
 
 Phase noise at the output by source, tt, ratio 32: an estimate from simulated sensitivities and device
-noise (the model's jitter estimate, replayed from the model bench's runs of the clean-clone CI run at 079a89e,
-on the schematic detector, by `docs/plot_phase_noise.py`; the totals of all six corners and ratios are
-written beneath it). The replay of the d424704 run stopped on a singular-matrix warning of the extracted
-detector's noise run at slow, so this plot is the earlier one:
+noise (the model's jitter estimate, replayed from the model bench's runs of the clean-clone CI run of commit
+9181707, the drawn blocks extracted, by `docs/plot_phase_noise.py`; the totals of all six corners and ratios
+are written beneath it):
 
 ![phase noise](phase_noise.png)
 
-The lock transient of the whole transistor loop at tt, ratio 32 (schematic, from the CI run at 079a89e, before
-the drawn blocks were extracted in the loop; `docs/plot_lock.py`):
+The lock transient of the whole transistor loop at tt, ratio 32 (schematic, pulsegen and cspd extracted, from
+the loop bench's run in the clean-clone CI run of commit 9181707, 2026-12-22; `docs/plot_lock.py`):
 
 ![lock transient](lock_transient.png)
 
@@ -307,13 +305,13 @@ The drawn pulse generator and charge-sampling detector (Magic scripts `layout/*.
 
 What `signoff/pending` lists, in plain words (each with its note in docs/notes/):
 
-- **Cold start at fast, ratio 32: 64.7 us** for one restart phase of eight (limit 30 us; 24.6-26.3 us for the
-  others, 25.4-27.4 us at the other five points): its first band search ends in a band whose lock voltage is
-  0.25 V, 52 mV above the control range's bottom, where the helper's clipped pulses do not hand over; the
-  second search locks (docs/notes/model.md section 19).
-- **Relock at fast, ratio 31: 43.6 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.46-3.13 us at
-  the other points): after ALIGN each helper pulse swings vctrl rail to rail, and no run of 32 dz samples comes
-  at some restart phases (docs/notes/logic.md).
+- **Cold start at fast, ratio 32: 64.6 us** for one restart phase of eight (limit 30 us; 25.4-27.4 us at the
+  other five points; the clean-clone CI run of commit 9181707): its first band search ends in a band whose lock
+  voltage lies 52 mV above the control range's bottom, where the helper's clipped pulses do not hand over; the
+  second search locks (traced on the former pulse generator's run, docs/notes/model.md section 19).
+- **Relock at fast, ratio 31: 43.5 us** (limit 4 us; the logic itself around the model, 8 seeds; 2.54-3.03 us at
+  the other points; the same run): after ALIGN each helper pulse swings vctrl rail to rail, and no run of 32 dz
+  samples comes at some restart phases (traced on the former pulse generator's run, docs/notes/logic.md).
 - **Detector at VDD 1.14 V**: the drawn detector steers its tail fully there only with the sampling window's
   length. With fast transistors at -40 C (window 50.8 ps) its gain is 1.95 mV/ps, and 1.37 mV/ps (under the
   1.5 of the own row detector_gain_supply) with the pulse generator's bias current 10 % above its operating
@@ -368,7 +366,7 @@ The tables below are those of the sign-off run of signoff/ebsampleclock.toml on 
 CI run's cache (docs/notes/ci_time.md), and of the sampler configuration in that CI run. Source: schematic or extracted (values.csv's netlist column), model, RTL.
 
 <!-- results:begin -->
-Generated by docs/make_datasheet.py from the sign-off's values of both configurations. Run: signoff run ebsampleclock, verdict SIGNOFF OPEN; signoff run ebsc_sampler, verdict SIGNOFF PASS (the clean-clone CI run (.ci/run, 8 cores)); commit b689319, 2026-12-21 02:56 UTC; values from build/signoff/ebsampleclock/spec/values.csv and build/signoff/ebsc_sampler/spec/values.csv; each row's status from the report.json of the same run. Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, its parameters from block runs at the same corner on the main configuration's cells: the drawn pulse generator and detector extracted, every other block its schematic), RTL.
+Generated by docs/make_datasheet.py from the sign-off's values of both configurations. Run: signoff run ebsampleclock, verdict SIGNOFF OPEN; signoff run ebsc_sampler, verdict SIGNOFF PASS (the clean-clone CI run (.ci/run, 8 cores)); commit 9181707, 2026-12-22 01:10 UTC; values from build/signoff/ebsampleclock/spec/values.csv and build/signoff/ebsc_sampler/spec/values.csv; each row's status from the report.json of the same run. Margin: distance inside the limit, in the row's unit (negative: outside). Source: schematic or extracted (values.csv's netlist column: the netlist simulated), model (the sampled loop model, its parameters from block runs at the same corner on the main configuration's cells: the drawn pulse generator and detector extracted, every other block its schematic), RTL.
 
 ### Each row at its worst corner
 
@@ -379,30 +377,30 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 | tuning_low | Lowest frequency reached (lowest band, control at its low end) | max 7.7 | 7.573 | fast temp=-40 | GHz | met | schematic |
 | tuning_high | Highest frequency reached (highest band, control at its high end) | min 8.05 | 8.201 | slow temp=105 | GHz | met | schematic |
 | band_overlap | Smallest overlap of two adjacent bands over the control range | min 1 | 37.54 | slow temp=-40 | MHz | met | schematic |
-| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | max 10 | 1.315 | tt | ppm | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | max 10 | 2.245 | fast | ppm | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | min 20 | 20.98 | fast | ps | met | schematic |
-| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | max 10 | 1.062 | tt ratio=31 | ppm | met | schematic |
-| power | Power from both supplies, locked, output driving 100 ohm differential | max 45 | 32.92 | tt | mW | met | schematic |
-| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | max -42 | -72.05 | slow | dBc | met | schematic |
-| ref_spur_stretch | Reference spur, stretch target | max -45 | -72.05 | slow | dBc | stretch | schematic |
+| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | max 10 | 1.288 | tt | ppm | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | max 10 | 3 | fast | ppm | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | min 20 | 22.44 | fast | ps | met | schematic |
+| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | max 10 | 0.9662 | tt ratio=31 | ppm | met | schematic |
+| power | Power from both supplies, locked, output driving 100 ohm differential | max 45 | 33.51 | tt | mW | met | schematic |
+| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | max -42 | -71.68 | slow | dBc | met | schematic |
+| ref_spur_stretch | Reference spur, stretch target | max -45 | -71.68 | slow | dBc | stretch | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | min 45 | 49.17 | slow | % | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | min 45 | 48.3 | tt sample 1 | % | met | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | quoted | 1.702 to 2.753 | slow to fast | mV/ps | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | quoted | 10.4 to 11.79 | slow to tt | ps | stretch | schematic |
-| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | quoted | 1.909 | tt, sigma of 8 samples | ps | stretch | schematic |
+| detector_gain | Detector gain at the lock point (quoted) | quoted | 1.616 to 3.226 | slow to fast | mV/ps | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | quoted | 12.02 to 13.65 | slow to tt | ps | stretch | schematic |
+| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | quoted | 0.8941 | tt, sigma of 8 samples | ps | stretch | schematic |
 | ref_spur_wire2x | Reference spur with the drawn blocks' extracted wire capacitance doubled | quoted | not measured | - | dBc | stretch | not run |
-| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | quoted | 0.3941 | slow | mV/ps | stretch | schematic |
-| detector_gain_wire2x_floor | Detector gain with the drawn blocks' extracted wire capacitance doubled: the gain must not hang on the wiring | min 1 | 0.3941 | slow | mV/ps | pending | schematic |
+| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | quoted | 1.294 | slow | mV/ps | stretch | schematic |
+| detector_gain_wire2x_floor | Detector gain with the drawn blocks' extracted wire capacitance doubled: the gain must not hang on the wiring | min 1 | 1.294 | slow | mV/ps | met | schematic |
 | ref4_spur | Sideband at 62.5 MHz offset (reference / 4), closed loop, transistors | max -60 | not measured | - | dBc | stretch | not run |
 | standby_power | Power from both supplies in standby, the reference running, band code held | max 200 | not measured | - | uW | pending | not run |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | max 1.5 | 0.1633 | slow ratio=31 | ps | met | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | max 1.1 | 0.1633 | slow ratio=31 | ps | stretch | model |
-| bandwidth | Closed-loop bandwidth | 4 to 8 | 4.584 | slow ratio=31 | MHz | met | model |
-| phase_margin | Phase margin | min 50 | 71.56 | tt ratio=31 | deg | met | model |
-| cold_start | Cold start to the lock flag, band search included | max 30 | 64.67 | fast ratio=32 | us | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | max 4 | 43.63 | fast ratio=31 | us | pending | model |
-| agreement | Model against the whole transistor loop: error of the phase-step response | max 20 | 13.42 | tt | % | met | model and schematic, pulsegen and cspd extracted |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | max 1.5 | 0.1635 | slow ratio=31 | ps | met | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | max 1.1 | 0.1635 | slow ratio=31 | ps | stretch | model |
+| bandwidth | Closed-loop bandwidth | 4 to 8 | 7.655 | fast ratio=32 | MHz | met | model |
+| phase_margin | Phase margin | min 50 | 71.04 | fast ratio=32 | deg | met | model |
+| cold_start | Cold start to the lock flag, band search included | max 30 | 64.55 | fast ratio=32 | us | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | max 4 | 43.55 | fast ratio=31 | us | pending | model |
+| agreement | Model against the whole transistor loop: error of the phase-step response | max 20 | 10.63 | tt | % | met | model and schematic, pulsegen and cspd extracted |
 | logic_bench | Logic bench around the model: failed cases not on its listed misses | max 0 | 0 | tt |  | met | RTL with model |
 | logic_cases | Logic bench: cases run | min 10 | 75 | tt |  | met | RTL with model |
 | logic_listed_misses | Logic bench: listed misses (quoted) | quoted | 6 | tt |  | stretch | RTL with model |
@@ -418,13 +416,15 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 
 | row | what | limit | worst value (least margin) | where | unit | status | source |
 |---|---|---|---|---|---|---|---|
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | 31 to 94 | 79.8 | slow | ps | met | extracted |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | min 1.5 | 1.702 | slow | mV/ps | met | extracted |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | quoted | 10.4 to 11.79 | slow to tt | ps | stretch | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | min 1.5 | 1.616 | slow vdd=1.14 | mV/ps | met | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | 31 to 94 | 86.05 | slow | ps | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | 31 to 94 | 86.05 | slow temp=105 vdd=1.14 | ps | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | min 1.5 | 1.616 | slow | mV/ps | met | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | quoted | 12.02 to 13.65 | slow to tt | ps | stretch | extracted |
 
 ### Every value: each corner, temperature, ratio and sample
 
-**ebsampleclock** (signoff/ebsampleclock.toml): 78 met, 14 pending, 18 stretch.
+**ebsampleclock** (signoff/ebsampleclock.toml): 79 met, 13 pending, 18 stretch.
 
 | row | what | corner/conditions | limit | value | unit | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
@@ -455,17 +455,17 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 | band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=-40 | min 1 | 71.3483 | MHz | 70.3 | met | schematic |
 | band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=27 | min 1 | 68.1792 | MHz | 67.2 | met | schematic |
 | band_overlap | Smallest overlap of two adjacent bands over the control range | fast temp=105 | min 1 | 63.3023 | MHz | 62.3 | met | schematic |
-| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | tt | max 10 | 1.31532 | ppm | 8.68 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | tt | max 10 | 1.31532 | ppm | 8.68 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | slow | max 10 | 1.52131 | ppm | 8.48 | met | schematic |
-| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | fast | max 10 | 2.24512 | ppm | 7.75 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | tt | min 20 | 23.6104 | ps | 3.61 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | slow | min 20 | 21.8306 | ps | 1.83 | met | schematic |
-| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | fast | min 20 | 20.9798 | ps | 0.98 | met | schematic |
-| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | tt ratio=31 | max 10 | 1.06232 | ppm | 8.94 | met | schematic |
-| power | Power from both supplies, locked, output driving 100 ohm differential | tt | max 45 | 32.9198 | mW | 12.1 | met | schematic |
-| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | slow | max -42 | -72.0531 | dBc | 30.1 | met | schematic |
-| ref_spur_stretch | Reference spur, stretch target | slow | max -45 | -72.0531 | dBc | 27.1 | stretch | schematic |
+| lock_typical | Closed loop, transistors: output frequency error over the last 16 reference cycles | tt | max 10 | 1.28827 | ppm | 8.71 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | tt | max 10 | 1.28827 | ppm | 8.71 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | slow | max 10 | 0.829154 | ppm | 9.17 | met | schematic |
+| lock_corners | Closed loop, transistors, every corner: output frequency error over the last 16 reference cycles | fast | max 10 | 3.00002 | ppm | 7 | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | tt | min 20 | 24.3228 | ps | 4.32 | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | slow | min 20 | 23.6689 | ps | 3.67 | met | schematic |
+| lock_start_error | Phase error, measured at the first reference edge, that the closed-loop run starts from | fast | min 20 | 22.4446 | ps | 2.44 | met | schematic |
+| lock_ratio31 | Closed loop, transistors, sampling ratio 31 (7.75 GHz): frequency error | tt ratio=31 | max 10 | 0.966178 | ppm | 9.03 | met | schematic |
+| power | Power from both supplies, locked, output driving 100 ohm differential | tt | max 45 | 33.5139 | mW | 11.5 | met | schematic |
+| ref_spur | Reference spur at 250 MHz offset, closed loop, transistors | slow | max -42 | -71.6818 | dBc | 29.7 | met | schematic |
+| ref_spur_stretch | Reference spur, stretch target | slow | max -45 | -71.6818 | dBc | 26.7 | stretch | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | tt | min 45 | 49.5965 | % | 4.6 | met | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | slow | min 45 | 49.1702 | % | 4.17 | met | schematic |
 | glitch | Shortest output pulse while the enable toggles, as a share of the period | fast | min 45 | 49.6695 | % | 4.67 | met | schematic |
@@ -477,54 +477,54 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 6 | min 45 | 48.3037 | % | 3.3 | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 7 | min 45 | 49.367 | % | 4.37 | met | schematic |
 | glitch_mismatch | Shortest output pulse while the enable toggles, every mismatch sample | tt sample 8 | min 45 | 49.6473 | % | 4.65 | met | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | tt | quoted | 2.37269 | mV/ps |  | stretch | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | slow | quoted | 1.70172 | mV/ps |  | stretch | schematic |
-| detector_gain | Detector gain at the lock point (quoted) | fast | quoted | 2.75347 | mV/ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | tt | quoted | 11.7898 | ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | slow | quoted | 10.4039 | ps |  | stretch | schematic |
-| detector_offset | Detector systematic offset, untrimmed (quoted) | fast | quoted | 10.7731 | ps |  | stretch | schematic |
-| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | tt, sigma of 8 samples | quoted | 1.90857 | ps |  | stretch | schematic |
-| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | slow | quoted | 0.39408 | mV/ps |  | stretch | schematic |
-| detector_gain_wire2x_floor | Detector gain with the drawn blocks' extracted wire capacitance doubled: the gain must not hang on the wiring | slow | min 1 | 0.39408 | mV/ps | -0.606 | pending | schematic |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=31 | max 1.5 | 0.129189 | ps | 1.37 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=32 | max 1.5 | 0.127721 | ps | 1.37 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=31 | max 1.5 | 0.163312 | ps | 1.34 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=32 | max 1.5 | 0.155754 | ps | 1.34 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=31 | max 1.5 | 0.121362 | ps | 1.38 | met | model |
-| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=32 | max 1.5 | 0.114602 | ps | 1.39 | met | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=31 | max 1.1 | 0.129189 | ps | 0.971 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=32 | max 1.1 | 0.127721 | ps | 0.972 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=31 | max 1.1 | 0.163312 | ps | 0.937 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=32 | max 1.1 | 0.155754 | ps | 0.944 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=31 | max 1.1 | 0.121362 | ps | 0.979 | stretch | model |
-| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=32 | max 1.1 | 0.114602 | ps | 0.985 | stretch | model |
-| bandwidth | Closed-loop bandwidth | tt ratio=31 | 4 to 8 | 6.9655 | MHz | 1.03 | met | model |
-| bandwidth | Closed-loop bandwidth | tt ratio=32 | 4 to 8 | 5.91164 | MHz | 1.91 | met | model |
-| bandwidth | Closed-loop bandwidth | slow ratio=31 | 4 to 8 | 4.58427 | MHz | 0.584 | met | model |
-| bandwidth | Closed-loop bandwidth | slow ratio=32 | 4 to 8 | 4.65679 | MHz | 0.657 | met | model |
-| bandwidth | Closed-loop bandwidth | fast ratio=31 | 4 to 8 | 6.51195 | MHz | 1.49 | met | model |
-| bandwidth | Closed-loop bandwidth | fast ratio=32 | 4 to 8 | 7.05169 | MHz | 0.948 | met | model |
-| phase_margin | Phase margin | tt ratio=31 | min 50 | 71.5635 | deg | 21.6 | met | model |
-| phase_margin | Phase margin | tt ratio=32 | min 50 | 72.7027 | deg | 22.7 | met | model |
-| phase_margin | Phase margin | slow ratio=31 | min 50 | 74.1809 | deg | 24.2 | met | model |
-| phase_margin | Phase margin | slow ratio=32 | min 50 | 74.0989 | deg | 24.1 | met | model |
-| phase_margin | Phase margin | fast ratio=31 | min 50 | 72.0809 | deg | 22.1 | met | model |
-| phase_margin | Phase margin | fast ratio=32 | min 50 | 71.5966 | deg | 21.6 | met | model |
-| cold_start | Cold start to the lock flag, band search included | tt ratio=31 | max 30 | 27.077 | us | 2.92 | pending | model |
-| cold_start | Cold start to the lock flag, band search included | tt ratio=32 | max 30 | 27.37 | us | 2.63 | pending | model |
-| cold_start | Cold start to the lock flag, band search included | slow ratio=31 | max 30 | 25.4061 | us | 4.59 | pending | model |
-| cold_start | Cold start to the lock flag, band search included | slow ratio=32 | max 30 | 26.554 | us | 3.45 | pending | model |
+| detector_gain | Detector gain at the lock point (quoted) | tt | quoted | 2.51277 | mV/ps |  | stretch | schematic |
+| detector_gain | Detector gain at the lock point (quoted) | slow | quoted | 1.61618 | mV/ps |  | stretch | schematic |
+| detector_gain | Detector gain at the lock point (quoted) | fast | quoted | 3.22642 | mV/ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | tt | quoted | 13.6496 | ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | slow | quoted | 12.021 | ps |  | stretch | schematic |
+| detector_offset | Detector systematic offset, untrimmed (quoted) | fast | quoted | 13.1952 | ps |  | stretch | schematic |
+| detector_offset_sigma | Detector offset, one sigma of mismatch, untrimmed (quoted) | tt, sigma of 8 samples | quoted | 0.894074 | ps |  | stretch | schematic |
+| detector_gain_wire2x | Detector gain with the drawn blocks' extracted wire capacitance doubled | slow | quoted | 1.29428 | mV/ps |  | stretch | schematic |
+| detector_gain_wire2x_floor | Detector gain with the drawn blocks' extracted wire capacitance doubled: the gain must not hang on the wiring | slow | min 1 | 1.29428 | mV/ps | 0.294 | met | schematic |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=31 | max 1.5 | 0.128681 | ps | 1.37 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | tt ratio=32 | max 1.5 | 0.127254 | ps | 1.37 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=31 | max 1.5 | 0.163549 | ps | 1.34 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | slow ratio=32 | max 1.5 | 0.15656 | ps | 1.34 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=31 | max 1.5 | 0.119149 | ps | 1.38 | met | model |
+| jitter | Integrated jitter 10 kHz to 100 MHz: estimate from .noise and simulated sensitivities | fast ratio=32 | max 1.5 | 0.112705 | ps | 1.39 | met | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=31 | max 1.1 | 0.128681 | ps | 0.971 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | tt ratio=32 | max 1.1 | 0.127254 | ps | 0.973 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=31 | max 1.1 | 0.163549 | ps | 0.936 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | slow ratio=32 | max 1.1 | 0.15656 | ps | 0.943 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=31 | max 1.1 | 0.119149 | ps | 0.981 | stretch | model |
+| jitter_stretch | Integrated jitter, stretch target (estimate) | fast ratio=32 | max 1.1 | 0.112705 | ps | 0.987 | stretch | model |
+| bandwidth | Closed-loop bandwidth | tt ratio=31 | 4 to 8 | 7.12128 | MHz | 0.879 | met | model |
+| bandwidth | Closed-loop bandwidth | tt ratio=32 | 4 to 8 | 6.01537 | MHz | 1.98 | met | model |
+| bandwidth | Closed-loop bandwidth | slow ratio=31 | 4 to 8 | 4.55725 | MHz | 0.557 | met | model |
+| bandwidth | Closed-loop bandwidth | slow ratio=32 | 4 to 8 | 4.55654 | MHz | 0.557 | met | model |
+| bandwidth | Closed-loop bandwidth | fast ratio=31 | 4 to 8 | 7.04706 | MHz | 0.953 | met | model |
+| bandwidth | Closed-loop bandwidth | fast ratio=32 | 4 to 8 | 7.65534 | MHz | 0.345 | met | model |
+| phase_margin | Phase margin | tt ratio=31 | min 50 | 71.3934 | deg | 21.4 | met | model |
+| phase_margin | Phase margin | tt ratio=32 | min 50 | 72.5946 | deg | 22.6 | met | model |
+| phase_margin | Phase margin | slow ratio=31 | min 50 | 74.2119 | deg | 24.2 | met | model |
+| phase_margin | Phase margin | slow ratio=32 | min 50 | 74.2127 | deg | 24.2 | met | model |
+| phase_margin | Phase margin | fast ratio=31 | min 50 | 71.6042 | deg | 21.6 | met | model |
+| phase_margin | Phase margin | fast ratio=32 | min 50 | 71.0384 | deg | 21 | met | model |
+| cold_start | Cold start to the lock flag, band search included | tt ratio=31 | max 30 | 27.141 | us | 2.86 | pending | model |
+| cold_start | Cold start to the lock flag, band search included | tt ratio=32 | max 30 | 27.402 | us | 2.6 | pending | model |
+| cold_start | Cold start to the lock flag, band search included | slow ratio=31 | max 30 | 25.3901 | us | 4.61 | pending | model |
+| cold_start | Cold start to the lock flag, band search included | slow ratio=32 | max 30 | 26.938 | us | 3.06 | pending | model |
 | cold_start | Cold start to the lock flag, band search included | fast ratio=31 | max 30 | 26.4476 | us | 3.55 | pending | model |
-| cold_start | Cold start to the lock flag, band search included | fast ratio=32 | max 30 | 64.666 | us | -34.7 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=31 | max 4 | 2.458 | us | 1.54 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=32 | max 4 | 3.13 | us | 0.87 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=31 | max 4 | 2.73 | us | 1.27 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=32 | max 4 | 2.554 | us | 1.45 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=31 | max 4 | 43.626 | us | -39.6 | pending | model |
-| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=32 | max 4 | 2.698 | us | 1.3 | pending | model |
-| agreement | Model against the whole transistor loop: error of the phase-step response | tt | max 20 | 13.4207 | % | 6.58 | met | model and schematic, pulsegen and cspd extracted |
-| agreement | Model against the whole transistor loop: error of the phase-step response | slow | max 20 | 4.7056 | % | 15.3 | met | model and schematic, pulsegen and cspd extracted |
-| agreement | Model against the whole transistor loop: error of the phase-step response | fast | max 20 | 10.3904 | % | 9.61 | met | model and schematic, pulsegen and cspd extracted |
+| cold_start | Cold start to the lock flag, band search included | fast ratio=32 | max 30 | 64.554 | us | -34.6 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=31 | max 4 | 2.602 | us | 1.4 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | tt ratio=32 | max 4 | 3.034 | us | 0.966 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=31 | max 4 | 2.858 | us | 1.14 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | slow ratio=32 | max 4 | 2.538 | us | 1.46 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=31 | max 4 | 43.546 | us | -39.5 | pending | model |
+| relock | Relock to the lock flag after a standby of up to 1 ms, band code held | fast ratio=32 | max 4 | 2.778 | us | 1.22 | pending | model |
+| agreement | Model against the whole transistor loop: error of the phase-step response | tt | max 20 | 10.633 | % | 9.37 | met | model and schematic, pulsegen and cspd extracted |
+| agreement | Model against the whole transistor loop: error of the phase-step response | slow | max 20 | 6.48469 | % | 13.5 | met | model and schematic, pulsegen and cspd extracted |
+| agreement | Model against the whole transistor loop: error of the phase-step response | fast | max 20 | 10.4875 | % | 9.51 | met | model and schematic, pulsegen and cspd extracted |
 | logic_bench | Logic bench around the model: failed cases not on its listed misses | tt | max 0 | 0 |  | 0 | met | RTL with model |
 | logic_cases | Logic bench: cases run | tt | min 10 | 75 |  | 65 | met | RTL with model |
 | logic_listed_misses | Logic bench: listed misses (quoted) | tt | quoted | 6 |  |  | stretch | RTL with model |
@@ -539,17 +539,41 @@ Generated by docs/make_datasheet.py from the sign-off's values of both configura
 | ref4_spur | Sideband at 62.5 MHz offset (reference / 4), closed loop, transistors | | max -60 | not measured | dBc | | stretch | not run |
 | standby_power | Power from both supplies in standby, the reference running, band code held | | max 200 | not measured | uW | | pending | not run |
 
-**ebsc_sampler** (signoff/ebsc_sampler.toml): 6 met, 3 stretch.
+**ebsc_sampler** (signoff/ebsc_sampler.toml): 30 met, 3 stretch.
 
 | row | what | corner/conditions | limit | value | unit | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | tt | 31 to 94 | 63.512 | ps | 30.5 | met | extracted |
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | slow | 31 to 94 | 79.802 | ps | 14.2 | met | extracted |
-| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | fast | 31 to 94 | 47.899 | ps | 16.9 | met | extracted |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | tt | min 1.5 | 2.37269 | mV/ps | 0.873 | met | extracted |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | slow | min 1.5 | 1.70172 | mV/ps | 0.202 | met | extracted |
-| detector_gain_drawn | Detector gain at the lock point, extracted layout | fast | min 1.5 | 2.75347 | mV/ps | 1.25 | met | extracted |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | tt | quoted | 11.7898 | ps |  | stretch | extracted |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | slow | quoted | 10.4039 | ps |  | stretch | extracted |
-| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | fast | quoted | 10.7731 | ps |  | stretch | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | tt | 31 to 94 | 67.017 | ps | 27 | met | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | slow | 31 to 94 | 86.045 | ps | 7.95 | met | extracted |
+| sampling_window | Width of the sampling pulse at the detector's input (VDD/2 crossings), driving the real detector input, extracted layout | fast | 31 to 94 | 52.087 | ps | 21.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=-40 vdd=1.14 | 31 to 94 | 63.942 | ps | 30.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=-40 vdd=1.26 | 31 to 94 | 65.111 | ps | 28.9 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=27 vdd=1.14 | 31 to 94 | 66.941 | ps | 27.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=27 vdd=1.26 | 31 to 94 | 67.253 | ps | 26.7 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=105 vdd=1.14 | 31 to 94 | 70.044 | ps | 24 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | tt temp=105 vdd=1.26 | 31 to 94 | 69.887 | ps | 24.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=-40 vdd=1.14 | 31 to 94 | 78.048 | ps | 16 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=-40 vdd=1.26 | 31 to 94 | 78.978 | ps | 15 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=27 vdd=1.14 | 31 to 94 | 81.902 | ps | 12.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=27 vdd=1.26 | 31 to 94 | 81.671 | ps | 12.3 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=105 vdd=1.14 | 31 to 94 | 86.045 | ps | 7.95 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | slow temp=105 vdd=1.26 | 31 to 94 | 85.113 | ps | 8.89 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=-40 vdd=1.14 | 31 to 94 | 50.809 | ps | 19.8 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=-40 vdd=1.26 | 31 to 94 | 52.087 | ps | 21.1 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=27 vdd=1.14 | 31 to 94 | 53.024 | ps | 22 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=27 vdd=1.26 | 31 to 94 | 53.74 | ps | 22.7 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=105 vdd=1.14 | 31 to 94 | 55.423 | ps | 24.4 | met | extracted |
+| sampling_window_supply | Width of the sampling pulse at the detector's input (VDD/2 crossings) at VDD 1.14 and 1.26 V and -40, 27 and 105 C, driving the real detector input, extracted layout | fast temp=105 vdd=1.26 | 31 to 94 | 55.833 | ps | 24.8 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | tt | min 1.5 | 2.51277 | mV/ps | 1.01 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | slow | min 1.5 | 1.61618 | mV/ps | 0.116 | met | extracted |
+| detector_gain_drawn | Detector gain at the lock point, extracted layout | fast | min 1.5 | 3.22642 | mV/ps | 1.73 | met | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | tt | quoted | 13.6496 | ps |  | stretch | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | slow | quoted | 12.021 | ps |  | stretch | extracted |
+| detector_offset_drawn | Detector systematic offset, untrimmed, extracted layout (quoted) | fast | quoted | 13.1952 | ps |  | stretch | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | tt vdd=1.14 | min 1.5 | 2.2485 | mV/ps | 0.748 | met | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | tt vdd=1.26 | min 1.5 | 2.6992 | mV/ps | 1.2 | met | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | slow vdd=1.14 | min 1.5 | 1.61618 | mV/ps | 0.116 | met | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | slow vdd=1.26 | min 1.5 | 1.63009 | mV/ps | 0.13 | met | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | fast vdd=1.14 | min 1.5 | 1.94876 | mV/ps | 0.449 | met | extracted |
+| detector_gain_supply | Detector gain at the lock point at VDD 1.14 and 1.26 V, extracted layout | fast vdd=1.26 | min 1.5 | 3.22642 | mV/ps | 1.73 | met | extracted |
 <!-- results:end -->

@@ -109,7 +109,7 @@ The first budget and, beside it, what each block's bench measured at tt after th
 | Kvco at mid range (0.4-0.8 V) | 197 / 203 / 170 MHz/V (27 C) | benches/vco.sp |
 | vco control input | 0.69-0.73 pF behind 1.65 kohm (pole 245-313 MHz) | benches/vco.sp |
 | loop filter | R = 5.7 kohm, C1 = 80 pF, C2 = 0.1 pF (+ 0.7 pF of the vco, 0.05 pF of ota and cp) | cells/lpf.sch |
-| crossover, phase margin, closed-loop bandwidth | 4.97 MHz, 71.1 deg, 7.35 MHz at tt, ratio 32; 71.1-74.2 deg and 4.53-7.35 MHz over the corners and ratios (schematics); on the drawn blocks extracted with Kpd at the lock point (2026-12-20): 71.4-75.0 deg, 3.83-7.07 MHz | benches/model.py (docs/notes/model.md, sections 8 and 18b) |
+| crossover, phase margin, closed-loop bandwidth | 4.97 MHz, 71.1 deg, 7.35 MHz at tt, ratio 32; 71.1-74.2 deg and 4.53-7.35 MHz over the corners and ratios (schematics); on the drawn blocks extracted with Kpd at the lock point (model bench in the clean-clone CI run of commit 9181707): 71.0-74.2 deg, 4.56-7.66 MHz | benches/model.py (docs/notes/model.md, sections 8 and 18b) |
 | helper dead zone (charge / dz flag) | +165/-175 / +225/-235 / +-125 ps at the three sign-off corners (tt; slow: ss, 105 C; fast: ff, -40 C); the dz flag at the same edges. With fast transistors at 105 C the zone is narrower than one VCO period: the contract's detector lock point inside it is not assured there, and the handover at that crossing has not been shown | benches/pfdcp.sp |
 | helper charge per surviving pulse | 893-976 / 831-990 / 852-945 fC (92-100 uA for about 10 ns); 0.51-0.72 pC up from vctrl 0.9 V, 0.57-0.63 pC down from 0.3 V | benches/pfdcp.sp; cells/cp.sch (scratch copy) |
 | pump preset (pre = 1) | 0.605 / 0.560 / 0.648 V through 2.13 / 2.22 / 2.63 kohm | benches/pfdcp.sp |

@@ -369,3 +369,24 @@
   freq_error_ppm 2.76, start_error_ps 21.29, bench_minutes 44.6; tt ratio 31 at 221.5 ns, 0.63 ppm, 23.25 ps, 46.5;
   slow at 221.4 ns, 0.92 ppm, 54.7; tt to its bound 234.8 ns, 1.43 ppm, 52.0. Faults 4 of 4 caught;
   signoff/ebsc_sampler.toml SIGNOFF PASS. The README's and the datasheet's tables stay those of commit b689319.
+
+## The clean-clone CI runs of the pulse generator with its steady ramp current (2026-12-21/22, alone on the machine)
+- Commit 6899023 (2026-12-21 23:13-23:37 UTC): 23.5 minutes, 150 processor-minutes; SIGNOFF FAIL: the loop bench
+  at tt ratio 31 gave no value, its closed-loop run ended by ngspice at its first settling stop's resume
+  (docs/notes/loop_lock.md, last section). Fix (commit d74fa47): such a run is run again without stops.
+- Commit d74fa47 (2026-12-22 00:10-00:39 UTC): 28.0 minutes, 171 processor-minutes; SIGNOFF FAIL: the run again
+  served at tt ratio 31, but the bench's note quoted ngspice's error line, which signoff takes for a failed run.
+  Fix (commit 9181707): the note names the kept logs only.
+- Commit 9181707 (2026-12-22 00:40:50-01:11:36 UTC): 30.8 minutes, 193 processor-minutes (11503 s user, 89 s
+  system), `/usr/bin/time -v bash .ci/run` with an empty HOME; SIGNOFF OPEN (cold start at fast ratio 32, relock at
+  fast ratio 31, standby power: pending), signoff/ebsc_sampler.toml SIGNOFF PASS, faults 4 of 4 caught. The
+  closed-loop benches: tt 25.9 minutes (21.5 processor-minutes; to its bound, 234.8 ns), tt ratio 31 28.5 (24.2;
+  run again without stops, 235.5 ns), slow 23.7 (19.5; settled at 221.4 ns), fast 19.3 (14.9; settled at its
+  first check, 157.0 ns); the main configuration's spec stage 28.5 minutes, its fault stage 1.2.
+- Against the run of commit 8e58b89 (59.3 minutes, 388 processor-minutes, the closed-loop benches 44.6-54.7
+  minutes): the closed loop at tt ran 94654 time points in about 15 minutes here against 100743 in 37 minutes
+  then (22 ms a step). Why a step now costs 2 to 3 times less is not traced: the pulse generator's runs, the
+  machine's load (this run alone on the machine) or the machine itself are guesses; a hand run of the tt ratio 31
+  deck to 165 ns took 6 minutes on an idle core (5.6 ms a step). The row that recorded the cost (loop_bench_cost)
+  is removed: the CI is within 90 minutes on 8 cores and at the specification's 30-minute aim, and at 193
+  processor-minutes a 2-core machine would need about 97 minutes (an estimate, not a run).
