@@ -16,10 +16,6 @@ VENV       := build/venv
 PYTHON     := $(VENV)/bin/python3
 # The benches' scripts run as `python3 ...` under signoff: the project's environment comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-# The command benches' ngspice runs keep their outputs here, keyed by the run's whole input (deck, the cells it
-# reaches, models, ngspice): a later run with the same key, in another bench or in a planted fault's copy of the
-# project (which inherits the variable), takes them instead of simulating again (benches/ngrun.py).
-export EBSC_RUN_CACHE ?= $(abspath build/runcache)
 
 .PHONY: all setup netlists layout test unit signoff lock clean readme synth-logic logic reset flow loop-long loop-spur-check wire2x-loop \
         bench-vco bench-cspd bench-outbuf bench-loop loop-relock

@@ -8,7 +8,7 @@ closed-loop run 40 minutes, 24 ms per step against 9.1; docs/notes/loop_lock.md)
 cells unmerged; on the merged cells (below) 45.9 processor-minutes at tt, ratio 32, against 52.1 with the
 merge switched off, side by side at a machine load of 6 to 9 (2026-12-20 17:08 UTC; docs/notes/extracted.md).
 With the guesses' op bounded and the preset stepped to the tank deck's zero (commit ec76f5f, each point run
-alone with signoff's environment, no run cache; docs/notes/ci_time.md): 53.5 processor-minutes at slow and 52.4
+alone with signoff's environment; docs/notes/ci_time.md): 53.5 processor-minutes at slow and 52.4
 at fast at a machine load of 7 to 14 (2026-12-20 23:26 UTC; the closed loop 36.4 and 44.2 minutes), 36.5 at tt
 ratio 31 and 41.4 at tt at a load of 1 to 4 (2026-12-21 00:23 UTC; the closed loop 29.4 and 32.2), against 54.7 /
 60.5 / 56.0 / 44.5 in the clean-clone CI run of commit 3d3a11c at a load of 5 to 12. The closed-loop run
@@ -798,12 +798,11 @@ class Bench:
                    f"write {raw}"]
         held = powerup_hold_lines(deck)
         # The enables' times past the run too (with otaon = cpon = 0 they switch nothing): the power-up of a
-        # closed-loop run is then the same run as that of the timing run at its preset (benches/ngrun.py).
+        # closed-loop run is then the same run as that of the timing run at its preset.
         powerup = {**params, "pu": 1, "kick": 0, "tref": 1.0, "otaon": 0, "cpon": 0, "tota": 1.0, "tcp": 1.0}
         # A power-up at the same deck and settings as an earlier one is that run again (the closed-loop run's
         # and the last timing run's at one preset): its node voltages are taken, not simulated a second time
-        # (1.2 minutes at slow in the clean-clone CI run of commit b689319, where the run cache missed it on the
-        # run's name).
+        # (1.2 minutes at slow in the clean-clone CI run of commit b689319); this bench's own run, not another's.
         memo = self.__dict__.setdefault("powerups", {})
         key = (deck, tuple(sorted(powerup.items())), tuple(extra))
         if key in memo:
@@ -1042,8 +1041,8 @@ def stop_times(delay, tstop):
 
 def stop_control(stem, tmax, tstop, vectors, data, times, f_target):
     """ngspice control lines of a run that stops at each of times, writes the output's waveform so far and calls
-    benches/loop_settled.py on it (`shell`; its sha256 stands in the line, so that a run kept by benches/ngrun.py
-    is one checked by the same script), reads its verdict back (`load` of the rawfile it writes), echoes it to
+    benches/loop_settled.py on it (`shell`; its sha256 stands in the line, which names the script's version in
+    the deck), reads its verdict back (`load` of the rawfile it writes), echoes it to
     the log (`settled_check T flag err_now err_prev`, read by settle_checks) and ends the run where the output's
     frequency lay within STOP_LIMIT_PPM over the two windows of 16 reference cycles that end at the stop and 16
     ns before it; else it resumes, to tstop at most. A stop on one of the reference's corners leaves the run's

@@ -78,25 +78,22 @@ tt -j 1` under /usr/bin/time, each ngspice run's processor time read from /proc 
 benches at a machine load of 5 to 11 on 8 cores, which moves one run's time by up to 20 %; docs/notes/ci_time.md):
 one point's 23 ngspice runs take 530 s at tt, ratio 32, of which the detector's 10 transients 283 s, the ISF's
 two 89 s, the tank's four 89 s, tank_ac 11 s; 8 runs (helper 4, lpf, preset, ref_noise, cspd_noise: 51 s) and
-since 2026-12-20 the two anchors (44 s) are the same decks at both ratios, so that under the run cache a corner's
-two points simulate them once. A corner's two points with the cache: 1009 s of ngspice before the cuts below,
-about 895 s with them (about 15 processor-minutes, 45 over the six points; the bench's Python, the sequence
-in Icarus and signoff's extraction add about 40 s a point): the fine detector points stop 0.3 ns past the read (7.2 ns at tt,
+since 2026-12-20 the two anchors (44 s) are the same decks at both ratios (each point simulates them: benches
+share no results). A corner's two points, then measured with their shared runs simulated once: 1009 s of
+ngspice before the cuts below, about 895 s with them (the bench's Python, the sequence in Icarus and signoff's
+extraction add about 40 s a point): the fine detector points stop 0.3 ns past the read (7.2 ns at tt,
 7.7 ns at slow, in place of 8.5: 14 to 16 % less a run, the same runs side by side), the reference path's
 transient 2 ns (4 ns before: 12.5 s in place of 17.8 s), the anchors shared. Every printed figure stayed the
 same at tt ratio 32 and slow ratio 32; at tt ratio 31 the anchors' step (0.625 ps in place of 0.645 ps) moved
-the band table by at most 18 ppm and cold_start_us by one ref4 cycle (26.206 -> 26.190 us). With the run cache
-warm, the loop filter's C1 fault (tests/faults/lpf_c1_one_unit.patch) simulates again only the runs that reach
-the lpf cell: lpf, the four helper runs (one set a corner) and leak at each ratio, 27 s at tt.
+the band table by at most 18 ppm and cold_start_us by one ref4 cycle (26.206 -> 26.190 us). The loop filter's
+planted faults rerun the whole bench at each point.
 Steps: the tank's transients at 200 steps per VCO cycle (the specification's known traps: trap at 50 runs an
 LC tank 1300 ppm slow), the detector's at 0.5 ps (at most 2.5 ps), the helper's at most 100 ps (its charges
 agree within 2 % with 20 ps).
 Bench `agreement` adds benches/loop.py's preset (corrected on the loop deck), timing and closed-loop run (the loop
 bench's own runs, to 230 ns after the reference's first edge at 50 steps per cycle, of which the first AGREE_SPAN
-after that edge, 130 ns, is compared). With
-$EBSC_RUN_CACHE set (the sign-off's runs: Makefile), a run whose deck and devices equal an earlier one's takes
-that run's outputs (benches/ngrun.py): the agreement's block runs are the model bench's at ratio 32 and its
-transistor runs the loop bench's, so the sign-off simulates each once.
+after that edge, 130 ns, is compared). It
+simulates all of these runs itself: no bench takes a run that another bench made.
 Printed (bench model): merged_mos, bandwidth_mhz, phase_margin_deg, crossover_mhz; cold_start_us and relock_us (worst of
 the seeds; _min_us the best), relock_droop_mv (mean of the seeds; _max_mv the largest), search_band; for the
 record, what the relock used: relock_leak_pa (= leak_pa), relock_standby_ms, relock_c_pf (C1 + C2, which the
@@ -164,7 +161,7 @@ DETECTOR_TAIL = 0.3e-9
 DETECTOR_STOP_GRID = 0.1e-9
 # The tank's two anchor runs (bands 0 and 31 at vctrl 0.6 V) do not depend on the ratio: their step is that of
 # 200 steps per cycle of the 8.0 GHz target at both ratios (the finer of the two), so that they are the same
-# deck at ratio 31 and 32 and the run cache simulates them once a corner.
+# deck at ratio 31 and 32 (each point simulates them itself).
 ANCHOR_STEP = 1.0 / (32 * F_REF * 200)
 # The reference path's transient reads ref_ck's first VDD/2 crossing (1.19 ns at tt: 0.12 ns after the
 # reference's own edge at 1.0-1.125 ns); the reference falls at 3.0 ns. 2 ns holds that read (4 ns before).
@@ -1039,8 +1036,7 @@ def agreement(runner, p):
             raise BenchError(f"transistor loop: its local Kvco at the preset is {start['kvco']!r}")
         scale = start["kvco"] / p.kvco(band)
         p = dataclasses.replace(p, kvco_hz_per_v=[k * scale for k in p.kvco_hz_per_v])
-        # The run is the loop bench's own closed-loop run (the same deck, length and vectors: with
-        # $EBSC_RUN_CACHE set, the sign-off's two benches share one simulation, benches/ngrun.py); the
+        # The run is the loop bench's closed-loop run (the same deck, length and vectors, simulated here); the
         # phase-step response is compared over its first AGREE_SPAN, the step's main transient, without the
         # lock bench's settling tail and spectrum window.
         t, v = b.closed_loop(band, vinit, delay, edges["ref4"][0] - edges["tref"], fine=False)

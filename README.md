@@ -266,12 +266,9 @@ On a fresh machine with the kit (`$PDK_ROOT`), ngspice, xschem, Icarus, Yosys an
 
 Both install the Python packages that the project imports into `build/venv` first (`make setup`).
 `.ci/run` does the same from a clean tree, with the apt packages it needs, and prints `signoff/pending`.
-The two configurations run at once, each into build/signoff-NAME.log, printed when both have ended. The
-command benches' ngspice runs are kept in build/runcache by their whole input (the deck, the cells it reaches,
-the models, ngspice; benches/ngrun.py): a run that another bench, or a planted fault's copy of the project, has
-already made with the same input is taken from there, so that agreement shares the model bench's block runs
-and the loop bench's transistor runs, and the loop filter's fault reruns only the runs that reach that cell
-(docs/notes/ci_time.md). Set EBSC_RUN_CACHE to another folder, or remove build/runcache, to simulate afresh.
+The two configurations run at once, each into build/signoff-NAME.log, printed when both have ended. Every
+bench simulates what it reads, every time: no bench takes a run or a figure that another bench made (agreement
+simulates its own block runs and closed loop, and each planted fault reruns its benches whole).
 Other targets: `make bench-NAME` (one bench at tt), `make logic`, `make reset`, `make synth-logic`, `make flow`,
 `make loop-long` (the closed loop 400 ns at tt), `make loop-spur-check` (the closed loop at slow at 100 steps per
 VCO cycle, to show the spur converged in step), `make wire2x-loop` (the wire2x bench with its closed loop on the
