@@ -192,6 +192,15 @@ pin d7     [expr {$X(xc8)+0.445}] 1.685
 pin x      [expr {$X(xx)+3.9}]   1.70
 
 # ---- the transistor columns
+# gatebar X0 B1 B2 GX2 GATE: a device's gate, a poly bar (B1-B2) over its finger ends to GX2, a contact on a tab
+# left of the active at X0, Via1 further left on the gate's track
+proc gatebar {x0 b1 b2 gx2 gate} {
+    set yc [expr {($b1 + $b2)/2}]
+    rect poly [expr {$x0 - 0.75}] $b1 $gx2 $b2
+    sq pc [expr {$x0 - 0.55}] $yc 0.08
+    rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
+    pin $gate [expr {$x0 - 0.88}] $yc
+}
 # mos TYPE CELL NAME W_FINGER L NG GATE STRIPS: strips left to right; VSS (n) or VDD (p) go to the rail
 proc mos {type cell name wf l ng gate strips} {
     global xcur yN yPtop yVDD local bars
@@ -209,12 +218,7 @@ proc mos {type cell name wf l ng gate strips} {
         global pspan
         lappend pspan [expr {$x0 - 1.1}] [expr {$x1 + 0.4}]
     }
-    set yc [expr {($b1 + $b2)/2}]
-    # gate: a poly bar over the finger ends, a contact on a tab left of the active, Via1 further left
-    rect poly [expr {$x0 - 0.75}] $b1 $gx2 $b2
-    sq pc [expr {$x0 - 0.55}] $yc 0.08
-    rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
-    pin $gate [expr {$x0 - 0.88}] $yc
+    gatebar $x0 $b1 $b2 $gx2 $gate
     set k 0
     foreach net $strips {
         set sx [expr {$x0 + 0.15 + $k*$pitch}]
@@ -276,11 +280,8 @@ proc lowp {cell name wf gate net} {
     global xcur yLow lowspan
     set x0 [expr {$xcur + 1.6}]
     place $cell $name $x0 $yLow
-    set b1 [expr {$yLow + $wf + 0.18}]; set b2 [expr {$b1 + 0.36}]; set yc [expr {($b1 + $b2)/2}]
-    rect poly [expr {$x0 - 0.75}] $b1 [expr {$x0 + 0.47}] $b2
-    sq pc [expr {$x0 - 0.55}] $yc 0.08
-    rect metal1 [expr {$x0 - 1.035}] [expr {$yc - 0.155}] [expr {$x0 - 0.40}] [expr {$yc + 0.155}]
-    pin $gate [expr {$x0 - 0.88}] $yc
+    set b1 [expr {$yLow + $wf + 0.18}]
+    gatebar $x0 $b1 [expr {$b1 + 0.36}] [expr {$x0 + 0.47}] $gate     ;# one 0.13 um finger
     pin $net [expr {$x0 + 0.66}] [expr {$yLow + $wf - 0.2}]
     rect metal1 [expr {$x0 + 0.07}] 3.56 [expr {$x0 + 0.23}] $yLow   ;# source down to the low VDD rail
     lappend lowspan [expr {$x0 - 0.5}] [expr {$x0 + 1.11}]
