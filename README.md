@@ -249,8 +249,9 @@ Known limits (details in the notes and in `signoff/pending`):
   clipped pulses do not hand over, and the second search locks (ebsampleclock:spec:cold_start,
   docs/notes/model.md section 19);
 - at VDD 1.14 V the drawn detector steers its tail fully only with the window's length: with fast transistors
-  at -40 C its gain is 1.95 mV/ps, and 1.37 mV/ps with the pulse generator's bias current 10 % high
-  (cspd_low_vdd_steering, docs/notes/pulsegen.md);
+  at -40 C its gain is 1.95 mV/ps (sampler sign-off, extracted, 2026-12-21), and 1.37 mV/ps with the pulse
+  generator's bias current 10 % high (hand run of the cspd bench's circuit, extracted, 2026-12-21;
+  cspd_low_vdd_steering, docs/notes/pulsegen.md);
 - the relock from the logic itself takes 43.5 us at fast, ratio 31, at some restart phases (limit 4): after
   ALIGN each helper pulse swings vctrl rail to rail and no run of 32 dz samples comes (ebsampleclock:spec:relock,
   helper_edge_stall); the ref/4 sideband is not shown converged in step (spur_convergence);
