@@ -293,8 +293,11 @@ The CI run of commit b689319 (2026-12-21 01:57 to 03:05 UTC) took 67.2 minutes a
 The CI run of commit 9181707 (2026-12-22 00:40:50 to 01:11:36 UTC, alone on the machine) took 30.8 minutes and
 193 processor-minutes and ended SIGNOFF OPEN (signoff/ebsc_sampler.toml SIGNOFF PASS): its four closed-loop
 benches took 19.3-28.5 minutes each (tt ratio 31 with its closed loop run again without settling stops,
-docs/notes/loop_lock.md); at that processor time a 2-core machine would need about 97 minutes (an estimate,
-not a run).
+docs/notes/loop_lock.md). With the run cache removed (commit 57cc118: every bench simulates what it reads), the
+CI run of commit ff6bedf (2026-12-22 01:19:16 to 02:09:37 UTC, alone on the machine) took 50.4 minutes and 289
+processor-minutes, ended SIGNOFF OPEN on the same three pending rows and gave every value of the run of commit
+9181707 to the last digit (the figures above); its spec stage took 41.4 minutes, its fault stage 8.0. At that
+processor time a 2-core machine would need about 2.4 hours, over CI's 120 minutes (an estimate, not a run).
 
 The lock transient at tt, ratio 32 (`docs/lock_transient.png`, drawn by `docs/plot_lock.py` from the loop
 bench's run at tt in the clean-clone CI run of commit 9181707, 2026-12-22; schematic, pulsegen and cspd

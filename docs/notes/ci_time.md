@@ -390,3 +390,11 @@
   deck to 165 ns took 6 minutes on an idle core (5.6 ms a step). The row that recorded the cost (loop_bench_cost)
   is removed: the CI is within 90 minutes on 8 cores and at the specification's 30-minute aim, and at 193
   processor-minutes a 2-core machine would need about 97 minutes (an estimate, not a run).
+- Commit ff6bedf, the run cache removed (commit 57cc118; 2026-12-22 01:19:16-02:09:37 UTC, alone on the machine):
+  50.4 minutes, 289 processor-minutes (17222 s user, 120 s system); SIGNOFF OPEN on the same three pending rows,
+  signoff/ebsc_sampler.toml SIGNOFF PASS, faults 4 of 4 caught. Every value of its values.csv equals the run of
+  commit 9181707's (sorted files compared), so the cache had changed no figure. The cost that the cache had saved:
+  96 processor-minutes (agreement's own block runs and closed loops at three corners, and the loop filter's two
+  faults rerunning the model bench whole at six points); the spec stage 41.4 minutes (28.5 with the cache), the
+  fault stage 8.0 (1.2). Within the 90 minutes on 8 cores; over the specification's 30-minute aim, and a 2-core
+  machine would need about 2.4 hours at that processor time (an estimate, not a run).
