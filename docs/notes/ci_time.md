@@ -388,8 +388,8 @@
   then (22 ms a step). Why a step now costs 2 to 3 times less is not traced: the pulse generator's runs, the
   machine's load (this run alone on the machine) or the machine itself are guesses; a hand run of the tt ratio 31
   deck to 165 ns took 6 minutes on an idle core (5.6 ms a step). The row that recorded the cost (loop_bench_cost)
-  is removed: the CI is within 90 minutes on 8 cores and at the specification's 30-minute aim, and at 193
-  processor-minutes a 2-core machine would need about 97 minutes (an estimate, not a run).
+  was removed then (the CI within 90 minutes on 8 cores and at the specification's 30-minute aim); without the
+  run cache (next entry) the CI is over that aim again, which the row ci_cost records.
 - Commit ff6bedf, the run cache removed (commit 57cc118; 2026-12-22 01:19:16-02:09:37 UTC, alone on the machine):
   50.4 minutes, 289 processor-minutes (17222 s user, 120 s system); SIGNOFF OPEN on the same three pending rows,
   signoff/ebsc_sampler.toml SIGNOFF PASS, faults 4 of 4 caught. Every value of its values.csv equals the run of
